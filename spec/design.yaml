@@ -1,0 +1,68 @@
+# Design parameters of the shaper that the hand analysis and the behavioural
+# model read.  They are the designer's choices (sizes, currents, ratios), not
+# measured results; every figure derived from them lives in qushape.spec.
+# Device data (mismatch coefficients, leakage, noise) is in `device:` with its
+# provenance.
+supply: {vdd: 1.8, tol: 0.10}
+corners:
+  process: [tt, ss, ff]
+  temp_c: [-40, 27, 125]
+  # res_high_po (+-14 %) and MIM (+-11.5 %) move only in the ll/hh/hl/lh
+  # sections; the plan runs hh and ll as the resistor/capacitor extremes
+  # beside the FET corners (see docs/spec-review.md).
+  rc_sections: [ll, hh]
+device:
+  source: "recipes/toolchain.md (measured on this kit) and build/hand ngspice probes"
+  # Pelgrom: nfet_01v8 2/0.5 um at Vgs=Vds=0.9 V gave sigma(Id)=3.0 % (400 MC runs).
+  mc_ref: {w: 2.0, l: 0.5, sigma_id: 0.030}
+  a_vt_mv_um: 5.0          # nfet_01v8 threshold mismatch, mV*um (kit mismatch model, consistent with mc_ref)
+  ioff_n_a_per_um: 2.0e-10 # nfet_01v8 l=0.15, Vds=1.98 V, ff, 125 C (probe)
+  ioff_p_a_per_um_l05: 3.6e-13 # pfet_01v8 l=0.5, same corner (probe); l=0.15 leaks 2.1e-7 A/um
+  mim_f_per_um2: 2.0e-15
+  r_sheet_high_po: 319.0   # ohm/sq, res_high_po_0p35 l=10 gave 10.9 kohm
+  # first-order spreads over the corner plan
+  spread: {vdd: 0.10, r_poly: 0.14, c_gate: 0.05, mim: 0.115}
+delay:
+  settings_ps: [80, 120, 160, 240]
+  intervals: 5             # taps T0..T5, cell k conducts from T(k-1) to T(k)
+  inverters_per_tap: 2
+  # current-starved inverter: tap delay ~ 2 * C_node * (VDD/2) / I_bias
+  c_node_ff: 12.0
+  # bias current is set ~1/R (constant-gm style); delay ~ C*VDD/I
+  sens: {vdd: 1.0, r_poly: 1.0, c_gate: 1.0}
+  noise_gamma: 0.667
+  vov_starve: 0.20
+  # steering-edge 10-90 % rise as a fraction of tau: the starved stages slew
+  # in proportion to their own delay
+  edge_rise_frac: 0.5
+  t_first_ps: 150          # trigger to T0 through input buffer and mux
+dac:
+  weights: [1, 2, 4, 2, 1]
+  unit: {w: 2.0, l: 1.0, m: 2}   # one unit weight = m devices of w/l
+  vov: 0.25
+  iunit_ua: 60.0
+  dummies: 2
+mixer:
+  i_tail_ma: 5.0
+  eta: 0.6                 # fraction of the tail steered at envelope peak
+  lower_pair: {w: 40.0, l: 1.0, vov: 0.25}
+  r_load_ohm: 200.0        # res_high_po per side to VDD
+  r_ext_diff_ohm: 100.0
+  c_out_ff: 250.0          # per side: pads, coupling MIM plates, quad drains
+  lo: {amp_v: 0.4, vsw: 0.12, freqs_ghz: [0.5, 1.0, 2.0]}
+  tail_gated: true
+  window_ns: 3.5           # tail on from TRIG for settle + 5*tau_max + tail-off
+bias:
+  i_static_ua: 150.0       # PTAT core + four delay-line biases (only the selected line toggles)
+  pulldown_ohm: 200.0e+3    # select/enable pull-down (long-L nfet), effective
+  float_r_ohm: 1.0e+6       # bench: undriven pin coupled to mid-rail
+  footer_w_um: 600.0       # total nfet width standing off VDD when disabled
+area:
+  mim_coupling_pf: 4.0     # 2 x 2 pF output coupling
+  mim_decap_pf: 20.0
+  fet_um2: 2500.0          # sum of FET active area incl. dummies
+  res_um2: 400.0
+  pnp_um2: 1200.0   # 9 pnp_05v5 W3p40 cells with spacing
+  routing_factor: 2.5
+pulse:
+  rate_hz: 10.0e+6

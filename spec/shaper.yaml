@@ -1,0 +1,120 @@
+# qushape specification table (CACE style: the table is data).
+# Each row keeps the user's figure (`user`) beside ours (`limit`).  A limit
+# that differs from the user's carries `revised:` with its engineering reason
+# (first milestone only, docs/spec-review.md).  `hand` names the function in
+# qushape.spec that derives the hand figure; `bench` the xschem testbench;
+# `measure` the function in qushape.measure that reads it.
+conditions: &pvt
+  process: [tt, ss, ff]
+  temp_c: [-40, 125]
+  vdd_v: [1.62, 1.98]
+rows:
+  - name: tap_delay
+    text: "Tap delay settings 80/120/160/240 ps, each within +-30 %, monotonic"
+    unit: ps
+    user: {target: [80, 120, 160, 240], tol_frac: 0.30, monotonic: true}
+    limit: {target: [80, 120, 160, 240], tol_frac: 0.30, monotonic: true}
+    conditions: *pvt
+    hand: hand_tap_delay
+    bench: tb_tapdelay
+    measure: tap_delays
+  - name: dac_weight_error
+    text: "DAC weight error at 1 sigma over 40 Monte Carlo runs"
+    unit: "%"
+    user: {max: 2.0}
+    limit: {max: 2.0}
+    conditions: {process: [tt_mm], runs: 40, seed: 7}
+    hand: hand_weight_error
+    bench: tb_dac
+    measure: weight_error
+  - name: envelope_rms_dev
+    text: "Envelope RMS deviation from a Gaussian fit, % of peak"
+    unit: "%"
+    user: {max: 10.0}
+    limit: {max: 10.0}
+    conditions: *pvt
+    hand: hand_envelope_fit
+    bench: tb_envelope
+    measure: envelope_fit
+  - name: envelope_sigma
+    text: "Fitted envelope sigma against the hand figure (added check, holds the 1:2:4:2:1 shape)"
+    unit: "%"
+    user: {note: "user states sigma = 1.095 tau for 1:2:4:2:1; no tolerance given"}
+    limit: {max_abs: 7.0}
+    added: "A free-sigma Gaussian fit alone misses a 1:2:2:2:1 DAC; holding sigma/tau to its hand figure catches it."
+    conditions: *pvt
+    hand: hand_envelope_sigma
+    bench: tb_envelope
+    measure: envelope_fit
+  - name: out_peak
+    text: "Differential output peak into 100 ohm at 1 GHz LO"
+    unit: mV
+    user: {min: 100.0}
+    limit: {min: 100.0}
+    conditions: {process: [tt, ss, ff], temp_c: [-40, 125], vdd_v: [1.62, 1.98], lo_ghz: 1.0, load: "100 ohm differential", lo_phase: worst}
+    hand: hand_out_peak
+    bench: tb_mixer
+    measure: diff_peak
+  - name: lo_leakage
+    text: "LO leakage relative to pulse peak"
+    unit: dB
+    user: {max: -30.0}
+    limit: {max: -30.0}
+    conditions: {process: [tt_mm], runs: 40, seed: 7, lo_ghz: 1.0}
+    hand: hand_lo_leakage
+    bench: tb_leak
+    measure: lo_leakage
+  - name: supply_avg
+    text: "Average supply current at 10 MHz pulse rate"
+    unit: mA
+    user: {max: 2.0}
+    limit: {max: 2.0}
+    conditions: {process: [tt, ss, ff], temp_c: [-40, 125], vdd_v: [1.98], rate_mhz: 10, lo_ghz: 2.0}
+    hand: hand_supply_avg
+    bench: tb_supply
+    measure: avg_current
+  - name: float_select_current
+    text: "Supply current with select pins undriven"
+    unit: mA
+    user: {max: 2.0}
+    limit: {max: 2.0}
+    conditions: {process: [tt, ss, ff], temp_c: [-40, 125], vdd_v: [1.98], pin: "open, and 1 Mohm to mid-rail"}
+    hand: hand_float_select
+    bench: tb_float_sel
+    measure: avg_current
+  - name: disabled_current
+    text: "Supply current with EN low"
+    unit: uA
+    user: {max: 1.0}
+    limit: {max: 1.0}
+    conditions: {process: [tt, ss, ff], temp_c: [-40, 125], vdd_v: [1.98]}
+    hand: hand_disabled
+    bench: tb_disabled
+    measure: avg_current
+  - name: jitter
+    text: "Pulse jitter, trnoise source sized from .noise"
+    unit: ps
+    user: {max: 2.0}
+    limit: {max: 2.0}
+    conditions: {process: [tt], temp_c: [125], vdd_v: [1.62], setting: 3}
+    hand: hand_jitter
+    bench: tb_jitter
+    measure: edge_jitter
+  - name: area
+    text: "Layout area (bounding box)"
+    unit: mm2
+    user: {max: 0.1}
+    limit: {max: 0.1}
+    conditions: {}
+    hand: hand_area
+    bench: layout
+    measure: bbox_area
+  - name: agreement
+    text: "Transistor vs behavioural view: envelope sigma and -10 dB bandwidth"
+    unit: "%"
+    user: {max: 15.0}
+    limit: {max: 15.0}
+    conditions: {settings: [0, 1, 2, 3], lo_ghz: [0.5, 1.0, 2.0]}
+    hand: hand_agreement
+    bench: agree
+    measure: rel_diff
