@@ -39,7 +39,7 @@ rows:
   - name: envelope_sigma
     text: "Fitted envelope sigma against the hand figure (added check, holds the 1:2:4:2:1 shape)"
     unit: "%"
-    user: {note: "user states sigma = 1.095 tau for 1:2:4:2:1; no tolerance given"}
+    user: {note: "sigma = 1.095 tau, no tolerance"}
     limit: {max_abs: 7.0}
     added: "A free-sigma Gaussian fit alone misses a 1:2:2:2:1 DAC; holding sigma/tau to its hand figure catches it."
     conditions: *pvt

@@ -1,0 +1,102 @@
+"""qushape command line: spec | char | sim envelope | sim mc | agree | layout | drc | lvs | pex | views."""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+
+from . import QushapeError
+from .tables import load_design
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse that reports bad input in one line, exit code 2."""
+
+    def error(self, message):
+        raise QushapeError(f"{self.prog}: {message}")
+
+
+def _setting(text: str) -> int:
+    n = len(load_design()["delay"]["settings_ps"])
+    try:
+        v = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"setting must be an integer 0..{n-1}, not {text!r}")
+    if not 0 <= v < n:
+        raise argparse.ArgumentTypeError(f"setting {v} out of range 0..{n-1}")
+    return v
+
+
+def _corner(text: str) -> str:
+    if text not in CORNERS:
+        raise argparse.ArgumentTypeError(f"unknown corner {text!r}: choose one of {', '.join(CORNERS)}")
+    return text
+
+
+def _positive(text: str) -> int:
+    try:
+        v = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"need a positive integer, not {text!r}")
+    if v < 1:
+        raise argparse.ArgumentTypeError(f"need at least 1, not {v}")
+    return v
+
+
+def _temp(text: str) -> float:
+    v = float(text)
+    if not -40 <= v <= 125:
+        raise argparse.ArgumentTypeError(f"temperature {v:g} C outside -40..125")
+    return v
+
+
+def _vdd(text: str) -> float:
+    v = float(text)
+    if not 1.62 <= v <= 1.98:
+        raise argparse.ArgumentTypeError(f"supply {v:g} V outside 1.62..1.98")
+    return v
+
+
+def build_parser() -> argparse.ArgumentParser:
+    ap = _Parser(prog="qushape", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    sp = sub.add_parser("spec", help="print the specification table with hand figures")
+    sp.add_argument("--json", action="store_true")
+    ch = sub.add_parser("char", help="characterise the behavioural view (numpy and Verilog-A)")
+    ch.add_argument("--no-va", action="store_true", help="skip the Verilog-A twin")
+    sim = sub.add_parser("sim", help="run benches")
+    simsub = sim.add_subparsers(dest="bench", required=True, parser_class=_Parser)
+    env = simsub.add_parser("envelope", help="tap delays, DAC cell currents, envelope sigma")
+    env.add_argument("--corner", type=_corner, default="tt")
+    env.add_argument("--setting", type=_setting, default=1)
+    env.add_argument("--temp", type=_temp, default=27.0)
+    env.add_argument("--vdd", type=_vdd, default=1.8)
+    env.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
+    mc = simsub.add_parser("mc", help="Monte Carlo of DAC weight error")
+    mc.add_argument("--runs", type=_positive, default=40)
+    mc.add_argument("--seed", type=int, default=7)
+    mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
+    ag = sub.add_parser("agree", help="compare transistor and behavioural views")
+    ag.add_argument("--view", choices=("schematic", "extracted", "va"), default="va")
+    for name in ("layout", "drc", "lvs", "pex", "views"):
+        sub.add_parser(name, help=f"{name} of the transistor view")
+    return ap
+
+
+def main(argv=None) -> int:
+    try:
+        args = build_parser().parse_args(argv)
+        from . import commands
+        return commands.dispatch(args)
+    except QushapeError as exc:
+        print(f"qushape: error: {exc}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("qushape: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

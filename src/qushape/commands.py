@@ -1,0 +1,152 @@
+"""What each qushape command does; cli.py only parses."""
+from __future__ import annotations
+
+import json
+import sys
+
+import numpy as np
+
+from . import QushapeError, project_root
+from .tables import load_design, spec_row
+from .tools import atomic_write
+
+
+def progress(done: int, total: int, what: str = "") -> None:
+    bar = "#" * int(30 * done / total)
+    print(f"\r[{bar:<30}] {done}/{total} {what}", end="" if done < total else "\n", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- spec
+def cmd_spec(args) -> int:
+    from .spec import spectrum_rows, table
+    rows = table()
+    if args.json:
+        print(json.dumps({"rows": rows, "spectrum": spectrum_rows()}, indent=1, default=float))
+        return 0
+    print(format_spec(rows))
+    print()
+    print(format_spectrum(spectrum_rows()))
+    return 0
+
+
+def format_spec(rows) -> str:
+    head = f"{'row':<21} {'user figure':<34} {'our limit':<34} {'hand':>10} {'margin':>8}  basis"
+    lines = [head, "-" * len(head)]
+    for r in rows:
+        m = "" if r["margin"] is None else f"{r['margin']:+.1f}{' dB' if r['unit'] == 'dB' else '%'}"
+        lines.append(f"{r['name']:<21} {r['user']:<34} {r['limit']:<34} {r['hand']:>8.4g} {r['hand_unit'].split()[0][:3]:<3}"
+                     f"{m:>8}  {r['hand_note']}")
+        if r["revised"]:
+            lines.append(f"{'':<21} revised: {r['revised']}")
+        if r["added"]:
+            lines.append(f"{'':<21} added: {r['added']}")
+    return "\n".join(lines)
+
+
+def format_spectrum(rows) -> str:
+    lines = ["hand spectrum (Gaussian envelope on the LO, crest aligned; axial resolution c/(2 BW)):",
+             f"{'set':>3} {'tau ps':>6} {'LO GHz':>6} {'sigma ps':>8} {'fc GHz':>7} {'BW GHz':>7} {'axial cm':>8}"]
+    for r in rows:
+        lines.append(f"{r['setting']:>3} {r['tau_ps']:>6} {r['lo_ghz']:>6} {r['sigma_ps']:>8.1f} {r['fc_ghz']:>7.3f}"
+                     f" {r['bw_ghz']:>7.3f} {r['axial_cm']:>8.2f}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- behavioural
+def cmd_char(args) -> int:
+    from .behavioural import sweep
+    rows = sweep(run_va=not args.no_va, progress=lambda i, n: progress(i, n, "behavioural sweep"))
+    text = format_char(rows)
+    print(text)
+    atomic_write(project_root() / "reports" / "behavioural.md", "# Behavioural view\n\n```\n" + text + "\n```\n")
+    return 0
+
+
+def format_char(rows) -> str:
+    keys = ("sigma_ps", "rms_dev_pct", "fc_ghz", "bw_ghz", "axial_cm", "peak_mv", "leak_db")
+    lines = [f"{'set':>3} {'LO':>4} {'view':<6} " + " ".join(f"{k:>11}" for k in keys)]
+    for r in rows:
+        for view in ("model", "va"):
+            if view in r:
+                lines.append(f"{r['setting']:>3} {r['lo_ghz']:>4} {view:<6} "
+                             + " ".join(f"{r[view][k]:>11.4g}" for k in keys))
+    return "\n".join(lines)
+
+
+def cmd_sim(args) -> int:
+    if args.view != "behavioural":
+        raise QushapeError(f"the {args.view} view is not built yet: only --view behavioural runs in this release")
+    if args.bench == "envelope":
+        return sim_envelope_behavioural(args)
+    return sim_mc_behavioural(args)
+
+
+def sim_envelope_behavioural(args) -> int:
+    from . import measure
+    from .model.behav import params_from_design, simulate
+    from .spec import margin
+    p = params_from_design(args.setting)
+    w = simulate(p)
+    lim = spec_row("tap_delay")["limit"]
+    target = lim["target"][args.setting]
+    print(f"behavioural view, setting {args.setting} (corner {args.corner}, {args.temp:g} C, {args.vdd:g} V "
+          "are transistor conditions; the model is nominal)")
+    dl = 1e12 * np.diff(w["taps"])
+    for k, x in enumerate(dl):
+        dev = 100 * abs(x / target - 1)
+        print(f"  tap T{k}->T{k+1}: {x:7.1f} ps  (limit {target} ps +-{100*lim['tol_frac']:.0f}%, margin {margin(lim, dev):+.1f}%)")
+    # DC current of each cell when steered on alone (what the transistor bench measures)
+    cells = [wk * (1 + ek) * p.iunit for wk, ek in zip(p.weights, p.cell_err)]
+    for k, c in enumerate(cells):
+        print(f"  DAC cell {k+1} (weight {p.weights[k]:g}): {1e6*c:7.1f} uA")
+    fit = measure.envelope_fit(w["t"], w["env"])
+    from .spec import hand_envelope_sigma
+    hs = hand_envelope_sigma(load_design())["value"]
+    dev = 100 * (fit["sigma"] / p.tau / hs - 1)
+    print(f"  envelope sigma: {1e12*fit['sigma']:.1f} ps = {fit['sigma']/p.tau:.3f} tau "
+          f"(hand {hs:.3f} tau, {dev:+.1f}%, margin {margin(spec_row('envelope_sigma')['limit'], dev):+.1f}%)")
+    print(f"  RMS deviation from Gaussian fit: {fit['rms_dev_pct']:.2f} % of peak "
+          f"(margin {margin(spec_row('envelope_rms_dev')['limit'], fit['rms_dev_pct']):+.1f}%)")
+    return 0
+
+
+def sim_mc_behavioural(args) -> int:
+    from .behavioural import model_mc
+    from .spec import margin
+    res = model_mc(args.runs, args.seed)
+    lim = spec_row("dac_weight_error")["limit"]
+    print(f"behavioural DAC Monte Carlo: {args.runs} runs, seed {args.seed}")
+    for k, e in enumerate(res["weight_err_pct"]):
+        print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
+    s = res["sigma_over_tau"]
+    print(f"  sigma/tau: mean {s.mean():.4f}, spread {s.std(ddof=1) if s.size > 1 else 0.0:.4f}")
+    worst = float(res["weight_err_pct"].max())
+    return 0 if worst <= lim["max"] else 1
+
+
+def cmd_agree(args) -> int:
+    if args.view != "va":
+        raise QushapeError(f"the {args.view} view is not built yet: compare --view va (Verilog-A twin) for now")
+    from .behavioural import sweep
+    from .measure import rel_diff
+    lim = spec_row("agreement")["limit"]["max"]
+    rows = sweep(run_va=True, progress=lambda i, n: progress(i, n, "model vs Verilog-A"))
+    worst = 0.0
+    print(f"{'set':>3} {'LO':>4} {'sigma m/va ps':>17} {'d%':>6} {'fc m/va GHz':>15} {'d%':>6} {'BW m/va GHz':>15} {'d%':>6}")
+    for r in rows:
+        m, v = r["model"], r["va"]
+        ds, df, db = (rel_diff(v[k], m[k]) for k in ("sigma_ps", "fc_ghz", "bw_ghz"))
+        worst = max(worst, ds, db)
+        print(f"{r['setting']:>3} {r['lo_ghz']:>4} {m['sigma_ps']:>8.2f}/{v['sigma_ps']:<8.2f} {ds:>6.2f} "
+              f"{m['fc_ghz']:>7.3f}/{v['fc_ghz']:<7.3f} {df:>6.2f} {m['bw_ghz']:>7.3f}/{v['bw_ghz']:<7.3f} {db:>6.2f}")
+    print(f"worst sigma/BW difference {worst:.2f} % (limit {lim:g} %, margin {lim - worst:+.2f} points)")
+    return 0 if worst <= lim else 1
+
+
+def cmd_later(args) -> int:
+    raise QushapeError(f"'{args.cmd}' needs the transistor layout, which is not built yet in this release")
+
+
+def dispatch(args) -> int:
+    table = {"spec": cmd_spec, "char": cmd_char, "sim": cmd_sim, "agree": cmd_agree}
+    return table.get(args.cmd, cmd_later)(args)

@@ -1,0 +1,49 @@
+// qushape behavioural shaper: Verilog-A twin of qushape/model/behav.py.
+// OpenVAF has no analog events or $random: the trigger is a parameter and
+// the envelope is a continuous function of $abstime (tanh-edged tap
+// intervals).  Mismatch enters as the per-cell errors e1..e5.
+`include "disciplines.vams"
+
+module shaper_beh(lop, lon, outp, outn, env);
+    inout lop, lon, outp, outn, env;
+    electrical lop, lon, outp, outn, env;
+
+    parameter real tau = 120e-12 from (0:inf);     // tap delay
+    parameter real w1 = 1.0, w2 = 2.0, w3 = 4.0, w4 = 2.0, w5 = 1.0; // weights (units)
+    parameter real e1 = 0.0, e2 = 0.0, e3 = 0.0, e4 = 0.0, e5 = 0.0; // cell errors
+    parameter real iunit = 60e-6 from (0:inf);     // DAC unit current
+    parameter real t0 = 27e-12 from (0:inf);       // tanh edge constant
+    parameter real t_trig = 0.2e-9;                // trigger edge
+    parameter real t_first = 150e-12;              // trigger to T0
+    parameter real i_tail = 5e-3 from (0:inf);     // mixer tail
+    parameter real eta = 0.6;                      // tail fraction at nominal peak
+    parameter real peak_units = 4.0 from (0:inf);  // nominal envelope peak
+    parameter real r_load = 200.0 from (0:inf);    // load per side
+    parameter real c_side = 250e-15 from [0:inf);  // capacitance per side
+    parameter real vsw = 0.12 from (0:inf);        // switching softness
+    parameter real lo_leak = 0.0;                  // LO feed-through / i_tail
+    parameter real tstep = 0.5e-12 from (0:inf);
+
+    real t, tk, e, sw, id;
+
+    analog begin
+        $bound_step(tstep);
+        t = $abstime;
+        tk = t_trig + t_first;
+        e = w1 * (1 + e1) * 0.5 * (tanh((t - tk) / t0) - tanh((t - tk - tau) / t0));
+        tk = tk + tau;
+        e = e + w2 * (1 + e2) * 0.5 * (tanh((t - tk) / t0) - tanh((t - tk - tau) / t0));
+        tk = tk + tau;
+        e = e + w3 * (1 + e3) * 0.5 * (tanh((t - tk) / t0) - tanh((t - tk - tau) / t0));
+        tk = tk + tau;
+        e = e + w4 * (1 + e4) * 0.5 * (tanh((t - tk) / t0) - tanh((t - tk - tau) / t0));
+        tk = tk + tau;
+        e = e + w5 * (1 + e5) * 0.5 * (tanh((t - tk) / t0) - tanh((t - tk - tau) / t0));
+        e = e * iunit;
+        sw = tanh(V(lop, lon) / vsw);
+        id = (eta * i_tail * e / (peak_units * iunit) + lo_leak * i_tail) * sw;
+        // differential Norton source id/2 into 2*r_load || c_side/2
+        I(outp, outn) <+ V(outp, outn) / (2 * r_load) + 0.5 * c_side * ddt(V(outp, outn)) - 0.5 * id;
+        V(env) <+ 1e3 * e;   // envelope current in mA, as volts
+    end
+endmodule

@@ -1,0 +1,1 @@
+"""Simulation runners: ngspice decks for the Verilog-A twin and the transistor benches."""

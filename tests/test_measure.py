@@ -1,0 +1,48 @@
+"""Measurements on waveforms with known answers."""
+import numpy as np
+import pytest
+
+from qushape import measure
+
+
+def test_gaussian_fit_exact():
+    t = np.linspace(0, 2e-9, 4001)
+    g = 3.0 * np.exp(-0.5 * ((t - 1e-9) / 150e-12) ** 2)
+    f = measure.envelope_fit(t, g)
+    assert f["sigma"] == pytest.approx(150e-12, rel=1e-6)
+    assert f["rms_dev_pct"] < 1e-6
+
+
+def test_crossings_and_tap_delays():
+    t = np.linspace(0, 1e-9, 1001)
+    taps = [np.clip((t - k * 100e-12) / 20e-12, 0, 1) * 1.8 for k in range(4)]
+    assert measure.tap_delays(t, taps, 0.9) == pytest.approx([100e-12] * 3, rel=1e-6)
+
+
+def test_weight_error_systematic_and_scale():
+    w = [1, 2, 4, 2, 1]
+    assert measure.weight_error([[2, 4, 8, 4, 2]], w) == pytest.approx([0] * 5, abs=1e-12)
+    e = measure.weight_error([[1, 2, 2, 2, 1]], w)
+    assert e[2] == pytest.approx(37.5)
+
+
+def test_centre_and_bw_of_gaussian_on_carrier():
+    t = np.arange(0, 20e-9, 1e-12)
+    s = 200e-12
+    v = np.exp(-0.5 * ((t - 10e-9) / s) ** 2) * np.cos(2 * np.pi * 4e9 * (t - 10e-9))
+    r = measure.centre_and_bw(t, v)
+    assert r["fc"] == pytest.approx(4e9, rel=2e-3)
+    assert r["bw"] == pytest.approx(2 * np.sqrt(np.log(10)) / (2 * np.pi * s), rel=5e-3)
+
+
+def test_lo_leakage_db():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = 0.01 * np.sin(2 * np.pi * 1e9 * t)
+    v[(t > 1e-9) & (t < 2e-9)] = 1.0
+    assert measure.lo_leakage(t, v, 5e-9, (1e-9, 2e-9)) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_jitter_and_average():
+    assert measure.edge_jitter([0, 2e-12, 4e-12]) == pytest.approx(2e-12)
+    t = np.linspace(0, 1, 11)
+    assert measure.avg_current(t, np.ones_like(t) * 3) == pytest.approx(3)

@@ -1,0 +1,56 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_dac: DAC cell currents (each cell steered on alone, DC) and MC weight error; run by ngspice/rf_dac*.cir} -700 -200 0 0 0.35 0.35 {}
+C {vsource.sym} 100 100 0 0 {name=VVDD value=\{vdd\}}
+C {lab_pin.sym} 100 70 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 100 130 0 0 {name=l2 lab=0}
+C {vsource.sym} 360 100 0 0 {name=VVSS value=0}
+C {lab_pin.sym} 360 70 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 360 130 0 0 {name=l5 lab=0}
+C {isource.sym} 620 100 0 0 {name=IREF value=\{iref\}}
+C {lab_pin.sym} 620 70 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 620 130 0 0 {name=l8 lab=IREF_DAC}
+C {vsource.sym} 880 100 0 0 {name=VEN value=\{en*vdd\}}
+C {lab_pin.sym} 880 70 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 880 130 0 0 {name=l11 lab=0}
+C {vsource.sym} 1140 100 0 0 {name=VWIN value="PULSE(0 \{win*vdd\} \{t0-tlead\} \{tr\} \{tr\} \{tlead+5*tau+tlag\} \{per\})"}
+C {lab_pin.sym} 1140 70 0 0 {name=l13 lab=WIN}
+C {lab_pin.sym} 1140 130 0 0 {name=l14 lab=0}
+C {vsource.sym} 1400 100 0 0 {name=VD1 value="PULSE(0 \{d1*vdd\} \{t0+0*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {lab_pin.sym} 1400 70 0 0 {name=l16 lab=D1}
+C {lab_pin.sym} 1400 130 0 0 {name=l17 lab=0}
+C {vsource.sym} 1660 100 0 0 {name=VD2 value="PULSE(0 \{d2*vdd\} \{t0+1*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {lab_pin.sym} 1660 70 0 0 {name=l19 lab=D2}
+C {lab_pin.sym} 1660 130 0 0 {name=l20 lab=0}
+C {vsource.sym} 1920 100 0 0 {name=VD3 value="PULSE(0 \{d3*vdd\} \{t0+2*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {lab_pin.sym} 1920 70 0 0 {name=l22 lab=D3}
+C {lab_pin.sym} 1920 130 0 0 {name=l23 lab=0}
+C {vsource.sym} 100 320 0 0 {name=VD4 value="PULSE(0 \{d4*vdd\} \{t0+3*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {lab_pin.sym} 100 290 0 0 {name=l25 lab=D4}
+C {lab_pin.sym} 100 350 0 0 {name=l26 lab=0}
+C {vsource.sym} 360 320 0 0 {name=VD5 value="PULSE(0 \{d5*vdd\} \{t0+4*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {lab_pin.sym} 360 290 0 0 {name=l28 lab=D5}
+C {lab_pin.sym} 360 350 0 0 {name=l29 lab=0}
+C {dac_steer.sym} 620 320 0 0 {name=xdac}
+C {lab_pin.sym} 500 320 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 500 340 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 500 360 0 1 {name=l33 lab=EN}
+C {lab_pin.sym} 500 380 0 1 {name=l34 lab=WIN}
+C {lab_pin.sym} 500 400 0 1 {name=l35 lab=IREF_DAC}
+C {lab_pin.sym} 500 420 0 1 {name=l36 lab=D1}
+C {lab_pin.sym} 500 440 0 1 {name=l37 lab=D2}
+C {lab_pin.sym} 500 460 0 1 {name=l38 lab=D3}
+C {lab_pin.sym} 500 480 0 1 {name=l39 lab=D4}
+C {lab_pin.sym} 500 500 0 1 {name=l40 lab=D5}
+C {lab_pin.sym} 500 520 0 1 {name=l41 lab=SA}
+C {lab_pin.sym} 500 540 0 1 {name=l42 lab=SB}
+C {vsource.sym} 880 320 0 0 {name=VSA value=\{vsa\}}
+C {lab_pin.sym} 880 290 0 0 {name=l44 lab=SA}
+C {lab_pin.sym} 880 350 0 0 {name=l45 lab=0}
+C {vsource.sym} 1140 320 0 0 {name=VSB value=\{vsa\}}
+C {lab_pin.sym} 1140 290 0 0 {name=l47 lab=SB}
+C {lab_pin.sym} 1140 350 0 0 {name=l48 lab=0}

@@ -1,0 +1,58 @@
+# Specification review (first milestone)
+
+This is the one review the brief allows: every row of the user's table is confirmed or revised
+from hand analysis, with the user's figure kept beside ours. The figures below come from
+`qushape spec` (code: `src/qushape/spec.py`, inputs `spec/design.yaml`); if the design
+parameters move, `qushape spec` is the authority and this page states the reasoning.
+
+**Outcome: every limit of the user's table is confirmed unchanged.** One check is *added*
+(envelope sigma against its hand figure) and several *conditions* are made precise (LO phase,
+corner plan for resistors and capacitors, the statistic behind "1 sigma"). No limit is loosened.
+
+## Corner plan
+FETs: tt, ss, ff x -40 / 27 / 125 °C x 1.62 / 1.8 / 1.98 V. The kit moves res_high_po (±14 %) and
+cap_mim_m3_1 (±11.5 %) only in the ll/hh/hl/lh sections, so the FET corners alone never move
+them. Rows that depend on a resistor or a MIM (tap delay through the bias resistor, output peak
+through the loads) are also run in the `ll` and `hh` sections at the temperature and supply
+extremes; the hand analysis stacks the resistor spread worst case with the FET spread.
+
+## Rows
+
+| row | user | ours | hand | decision and reason |
+|---|---|---|---|---|
+| tap delay | 80/120/160/240 ps ±30 %, monotonic | same | worst ±28.3 % (max/min 1.79) | **Confirmed, tight.** A plain inverter buffer spreads 2.13x over PVT (recipes), above the 1.86x that ±30 % allows even with a centred nominal. A current-starved stage, t = C·VDD/I, on a bias current set by a poly resistor (I ∝ 1/R) stacks VDD ±10 %, R ±14 % and gate C ±5 %: 1.79x, i.e. ±28.3 % with the nominal centred, 1.7 points of margin. The delay cell must therefore be starved from a resistor-defined, temperature-flat current (not a PTAT one: the recipes show PTAT bias spreads 1.7-1.9x), and the nominal must be trimmed to the centre of its corner spread, not to tt. Monotonic: settings differ by ≥ 1.33x, more than the spread of any one corner between neighbours (they share the bias), so monotonicity holds at every corner. |
+| DAC weight error | ≤ 2 % at 1σ, 40 MC runs | same | 1.42 % (weight-1 cells) | **Confirmed.** Pelgrom area scaling of the kit's measured nfet mismatch (2/0.5 µm: σ(Id) = 3.0 %) gives 2.12 % per 2/1 µm device; a unit weight is two such devices, so the weight-1 cells see 1.42 % after normalising to the mean unit. "1σ" is taken as the RMS over the runs about the nominal weight, so a systematic error (a mis-sized cell) counts as well as the spread. |
+| envelope RMS deviation from a Gaussian fit | ≤ 10 % of peak | same | 7.0 % | **Confirmed, with a design consequence.** Each cell conducts for one tap interval (cell k from T(k-1) to T(k)), which is the drive scheme for which σ = 1.095 τ holds. A staircase with sharp steps deviates 11.8 % from its best Gaussian, so it would fail: the steering edges must be slowed to about 0.5 τ (10-90 %). A starved delay stage slews in proportion to its own delay, so the DAC switches driven from the taps get that edge for every setting; the deviation is then 7.0 %. Measured over ±3σ of the fit. |
+| envelope sigma (added) | user: σ = 1.095 τ, no tolerance | fitted σ/τ within ±7 % of hand | 1.151 τ | **Added check.** 1.095 τ is the sigma of the weight sequence sampled once per interval; the continuous staircase adds τ²/12 (1.133 τ) and the tanh edges add π²t0²/12 (1.151 τ). A free-sigma fit alone does not catch a 1:2:2:2:1 DAC reliably; holding the fitted σ/τ to ±7 % of 1.151 does (the fault gives about +28 %), while the edge rate may vary ±50 % (σ moves 2 %). |
+| differential output peak | ≥ 100 mV into 100 Ω at 1 GHz LO | same | 120 mV | **Confirmed; conditions made precise.** Vd = η·I_tail·tanh(A_LO/V_sw)·(R_L ‖ 50 Ω) = 0.6·5 mA·40 Ω. The pulse (σ = 92-276 ps) is shorter than a 1 GHz LO period, so the peak depends on where the LO crest falls: the limit holds with the LO crest aligned to the envelope centre (the radar derives trigger and LO from one clock, so the phase is fixed and chosen); the worst-phase figure is reported beside it. The output is DC-coupled into the 100 Ω differential load (no series coupling MIM: 2 pF into 50 Ω would high-pass at 1.6 GHz); halving the tail gives 60 mV and fails, as the planted fault requires. The 65 nm predecessor collapsed into 100 Ω because its loads were sized for an open output; here R_L ‖ 50 Ω is in the equation from the start. |
+| LO leakage | ≤ -30 dB re pulse peak | same | -39.0 dB (3σ offset) | **Confirmed.** In a double-balanced cell the leak is the lower pair's offset steering ΔI = I_tail·Vos/(2 Vov) at zero envelope; relative to the pulse (η·I_tail): Vos/(2 Vov η). With a 40/1 µm pair, 3σ Vos = 3.4 mV, Vov 0.25 V: -39 dB. Judged on the worst of 40 MC runs. |
+| average supply current | ≤ 2 mA at 10 MHz | same | 0.36 mA | **Confirmed, with a design consequence.** A 5 mA tail left on would exceed 2 mA on its own; the tail and DAC are gated on for a 3.5 ns window from the trigger (3.5 % duty at 10 MHz). Static: PTAT core and delay bias 150 µA. |
+| current, selects undriven | ≤ 2 mA | same | 0.15 mA | **Confirmed.** Pull-downs (200 kΩ effective) hold an open pin at 0 V and a pin coupled to mid-rail through 1 MΩ at 165 mV, below any nfet threshold: logic 0, no crowbar. The predecessor drew 40 mA with floating selects. |
+| disabled current | ≤ 1 µA | same | 0.12 µA | **Confirmed, with a design consequence.** At ff/125 °C/1.98 V an nfet_01v8 (L 0.15) leaks 0.2 nA/µm but a pfet_01v8 at L 0.15 leaks 0.21 µA/µm (probe in this kit): every path from VDD must be cut by nfet footers (600 µm total) or pfets of L ≥ 0.5 µm (0.4 pA/µm). |
+| pulse jitter | ≤ 2 ps rms | same | 1.23 ps | **Confirmed, margin 38 %.** σ_t = √N·√(S_i/2·t_stage)/I with S_i = 4kTγ·gm of the starving device, at the slowest setting (N = 14 stages, I = 81 µA at 1.62 V, 125 °C). The trnoise source in the bench is sized from the cell's .noise result (NA = √(S/(2·NT))). |
+| area | ≤ 0.1 mm² | same | 0.040 mm² | **Confirmed.** Devices 16 100 µm² (MIM 12 000 µm² of it: 4 pF LO coupling, 20 pF decoupling) times 2.5 for routing, guard rings and common-centroid dummies. |
+| agreement between views | ≤ 15 % on sigma and BW | same | 2 % | **Confirmed.** The one soft assumption shared by the views is the edge rate; 50 % slower edges move σ by 2 %. Centre frequency is compared and reported but carries no limit in the user's table. |
+
+## Figures that follow from the table (hand, crest-aligned LO)
+The −10 dB bandwidth and centre frequency are measured from the spectrum of the output pulse
+(centre = mid-point of the −10 dB edges). For the short settings at a 0.5-1 GHz LO the
+envelope bandwidth exceeds twice the LO, the two images merge and the band reaches DC, so
+centre frequency and bandwidth are not LO ± BW/2 there. Axial resolution c/(2·BW) is 15 cm at
+1 GHz; per setting and LO it is printed by `qushape spec`:
+
+```
+hand spectrum (Gaussian envelope on the LO, crest aligned; axial resolution c/(2 BW)):
+set tau ps LO GHz sigma ps  fc GHz  BW GHz axial cm
+  0     80    0.5     92.1   1.367   2.734     5.48
+  0     80    1.0     92.1   1.553   3.106     4.83
+  0     80    2.0     92.1   2.263   4.527     3.31
+  1    120    0.5    138.2   0.961   1.923     7.80
+  1    120    1.0    138.2   1.254   2.508     5.98
+  1    120    2.0    138.2   1.873   3.746     4.00
+  2    160    0.5    184.2   0.777   1.553     9.65
+  2    160    1.0    184.2   1.132   2.263     6.62
+  2    160    2.0    184.2   1.992   2.637     5.69
+  3    240    0.5    276.4   0.627   1.254    11.95
+  3    240    1.0    276.4   0.936   1.873     8.00
+  3    240    2.0    276.4   2.000   1.747     8.58
+```
