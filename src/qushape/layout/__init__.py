@@ -1,0 +1,1 @@
+"""Layout flow: Magic device generators, klayout.db placement, ring check, pictures."""

@@ -1,0 +1,1 @@
+"""Verification: KLayout + Magic DRC, Magic extraction + netgen LVS, parasitic extraction."""
