@@ -27,32 +27,32 @@ C {lab_pin.sym} 380 130 0 0 {name=l18 lab=ENB}
 C {lab_pin.sym} 340 100 0 1 {name=l19 lab=EN}
 C {lab_pin.sym} 380 70 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 380 100 0 0 {name=l21 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MNAWQ W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MNAWQ W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 0 {name=l23 lab=WQB}
 C {lab_pin.sym} 600 100 0 1 {name=l24 lab=WIN}
 C {lab_pin.sym} 640 130 0 0 {name=l25 lab=nwq}
 C {lab_pin.sym} 640 100 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MNBWQ W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MNBWQ W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l28 lab=nwq}
 C {lab_pin.sym} 860 100 0 1 {name=l29 lab=EN}
 C {lab_pin.sym} 900 130 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 900 100 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 100 0 0 {name=MPAWQ W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 100 0 0 {name=MPAWQ W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 130 0 0 {name=l33 lab=WQB}
 C {lab_pin.sym} 1120 100 0 1 {name=l34 lab=WIN}
 C {lab_pin.sym} 1160 70 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1160 100 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MPBWQ W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MPBWQ W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l38 lab=WQB}
 C {lab_pin.sym} 1380 100 0 1 {name=l39 lab=EN}
 C {lab_pin.sym} 1420 70 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1420 100 0 0 {name=l41 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 100 0 0 {name=MNWQ W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 100 0 0 {name=MNWQ W=2 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 70 0 0 {name=l43 lab=WQ}
 C {lab_pin.sym} 1640 100 0 1 {name=l44 lab=WQB}
 C {lab_pin.sym} 1680 130 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1680 100 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=MPWQ W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=MPWQ W=4 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 130 0 0 {name=l48 lab=WQ}
 C {lab_pin.sym} 1900 100 0 1 {name=l49 lab=WQB}
 C {lab_pin.sym} 1940 70 0 0 {name=l50 lab=VDD}
@@ -85,402 +85,402 @@ C {lab_pin.sym} 1160 320 0 0 {name=l76 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 320 0 0 {name=CBP W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 290 0 0 {name=l78 lab=VBP}
 C {lab_pin.sym} 1400 350 0 0 {name=l79 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 320 0 0 {name=MU1 W=10 L=0.5 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 320 0 0 {name=MU1 W=10 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 350 0 0 {name=l81 lab=X1}
 C {lab_pin.sym} 1640 320 0 1 {name=l82 lab=VBP}
 C {lab_pin.sym} 1680 290 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 1680 320 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 320 0 0 {name=MS1 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 320 0 0 {name=MS1 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 350 0 0 {name=l86 lab=SA}
 C {lab_pin.sym} 1900 320 0 1 {name=l87 lab=GS1}
 C {lab_pin.sym} 1940 290 0 0 {name=l88 lab=X1}
 C {lab_pin.sym} 1940 320 0 0 {name=l89 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 540 0 0 {name=MD1 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 540 0 0 {name=MD1 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l91 lab=DUMP}
 C {lab_pin.sym} 80 540 0 1 {name=l92 lab=GD1}
 C {lab_pin.sym} 120 510 0 0 {name=l93 lab=X1}
 C {lab_pin.sym} 120 540 0 0 {name=l94 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 540 0 0 {name=MTN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 540 0 0 {name=MTN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 510 0 0 {name=l96 lab=DD1}
 C {lab_pin.sym} 340 540 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 380 570 0 0 {name=l98 lab=D1}
 C {lab_pin.sym} 380 540 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 540 0 0 {name=MTP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 540 0 0 {name=MTP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 570 0 0 {name=l101 lab=DD1}
 C {lab_pin.sym} 600 540 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 640 510 0 0 {name=l103 lab=D1}
 C {lab_pin.sym} 640 540 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 880 540 0 0 {name=MNA1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 540 0 0 {name=MNA1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 510 0 0 {name=l106 lab=DB1}
 C {lab_pin.sym} 860 540 0 1 {name=l107 lab=D1}
 C {lab_pin.sym} 900 570 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 900 540 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 540 0 0 {name=MPA1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 540 0 0 {name=MPA1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 570 0 0 {name=l111 lab=DB1}
 C {lab_pin.sym} 1120 540 0 1 {name=l112 lab=D1}
 C {lab_pin.sym} 1160 510 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1160 540 0 0 {name=l114 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=MNAS1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=MNAS1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l116 lab=GS1}
 C {lab_pin.sym} 1380 540 0 1 {name=l117 lab=DD1}
 C {lab_pin.sym} 1420 570 0 0 {name=l118 lab=ns1}
 C {lab_pin.sym} 1420 540 0 0 {name=l119 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 540 0 0 {name=MNBS1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 540 0 0 {name=MNBS1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 510 0 0 {name=l121 lab=ns1}
 C {lab_pin.sym} 1640 540 0 1 {name=l122 lab=WQ}
 C {lab_pin.sym} 1680 570 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1680 540 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 540 0 0 {name=MPAS1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 540 0 0 {name=MPAS1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 570 0 0 {name=l126 lab=GS1}
 C {lab_pin.sym} 1900 540 0 1 {name=l127 lab=DD1}
 C {lab_pin.sym} 1940 510 0 0 {name=l128 lab=VDD}
 C {lab_pin.sym} 1940 540 0 0 {name=l129 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 760 0 0 {name=MPBS1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 760 0 0 {name=MPBS1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 790 0 0 {name=l131 lab=GS1}
 C {lab_pin.sym} 80 760 0 1 {name=l132 lab=WQ}
 C {lab_pin.sym} 120 730 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 120 760 0 0 {name=l134 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 760 0 0 {name=MNAD1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 760 0 0 {name=MNAD1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 730 0 0 {name=l136 lab=GD1}
 C {lab_pin.sym} 340 760 0 1 {name=l137 lab=DB1}
 C {lab_pin.sym} 380 790 0 0 {name=l138 lab=nd1}
 C {lab_pin.sym} 380 760 0 0 {name=l139 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=MNBD1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=MNBD1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 730 0 0 {name=l141 lab=nd1}
 C {lab_pin.sym} 600 760 0 1 {name=l142 lab=WQ}
 C {lab_pin.sym} 640 790 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 640 760 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 760 0 0 {name=MPAD1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 760 0 0 {name=MPAD1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 790 0 0 {name=l146 lab=GD1}
 C {lab_pin.sym} 860 760 0 1 {name=l147 lab=DB1}
 C {lab_pin.sym} 900 730 0 0 {name=l148 lab=VDD}
 C {lab_pin.sym} 900 760 0 0 {name=l149 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 760 0 0 {name=MPBD1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 760 0 0 {name=MPBD1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 790 0 0 {name=l151 lab=GD1}
 C {lab_pin.sym} 1120 760 0 1 {name=l152 lab=WQ}
 C {lab_pin.sym} 1160 730 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 1160 760 0 0 {name=l154 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 760 0 0 {name=MU2 W=10 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 760 0 0 {name=MU2 W=10 L=0.5 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 790 0 0 {name=l156 lab=X2}
 C {lab_pin.sym} 1380 760 0 1 {name=l157 lab=VBP}
 C {lab_pin.sym} 1420 730 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 1420 760 0 0 {name=l159 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 760 0 0 {name=MS2 W=8 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 760 0 0 {name=MS2 W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 790 0 0 {name=l161 lab=SA}
 C {lab_pin.sym} 1640 760 0 1 {name=l162 lab=GS2}
 C {lab_pin.sym} 1680 730 0 0 {name=l163 lab=X2}
 C {lab_pin.sym} 1680 760 0 0 {name=l164 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 760 0 0 {name=MD2 W=8 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 760 0 0 {name=MD2 W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 790 0 0 {name=l166 lab=DUMP}
 C {lab_pin.sym} 1900 760 0 1 {name=l167 lab=GD2}
 C {lab_pin.sym} 1940 730 0 0 {name=l168 lab=X2}
 C {lab_pin.sym} 1940 760 0 0 {name=l169 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 980 0 0 {name=MTN2 W=1 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 980 0 0 {name=MTN2 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 950 0 0 {name=l171 lab=DD2}
 C {lab_pin.sym} 80 980 0 1 {name=l172 lab=VDD}
 C {lab_pin.sym} 120 1010 0 0 {name=l173 lab=D2}
 C {lab_pin.sym} 120 980 0 0 {name=l174 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 980 0 0 {name=MTP2 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 980 0 0 {name=MTP2 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1010 0 0 {name=l176 lab=DD2}
 C {lab_pin.sym} 340 980 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 380 950 0 0 {name=l178 lab=D2}
 C {lab_pin.sym} 380 980 0 0 {name=l179 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=MNA2 W=1 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=MNA2 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 950 0 0 {name=l181 lab=DB2}
 C {lab_pin.sym} 600 980 0 1 {name=l182 lab=D2}
 C {lab_pin.sym} 640 1010 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 640 980 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 980 0 0 {name=MPA2 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 980 0 0 {name=MPA2 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1010 0 0 {name=l186 lab=DB2}
 C {lab_pin.sym} 860 980 0 1 {name=l187 lab=D2}
 C {lab_pin.sym} 900 950 0 0 {name=l188 lab=VDD}
 C {lab_pin.sym} 900 980 0 0 {name=l189 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 980 0 0 {name=MNAS2 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 980 0 0 {name=MNAS2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 950 0 0 {name=l191 lab=GS2}
 C {lab_pin.sym} 1120 980 0 1 {name=l192 lab=DD2}
 C {lab_pin.sym} 1160 1010 0 0 {name=l193 lab=ns2}
 C {lab_pin.sym} 1160 980 0 0 {name=l194 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 980 0 0 {name=MNBS2 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 980 0 0 {name=MNBS2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 950 0 0 {name=l196 lab=ns2}
 C {lab_pin.sym} 1380 980 0 1 {name=l197 lab=WQ}
 C {lab_pin.sym} 1420 1010 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1420 980 0 0 {name=l199 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 980 0 0 {name=MPAS2 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 980 0 0 {name=MPAS2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1010 0 0 {name=l201 lab=GS2}
 C {lab_pin.sym} 1640 980 0 1 {name=l202 lab=DD2}
 C {lab_pin.sym} 1680 950 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 1680 980 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 980 0 0 {name=MPBS2 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 980 0 0 {name=MPBS2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1010 0 0 {name=l206 lab=GS2}
 C {lab_pin.sym} 1900 980 0 1 {name=l207 lab=WQ}
 C {lab_pin.sym} 1940 950 0 0 {name=l208 lab=VDD}
 C {lab_pin.sym} 1940 980 0 0 {name=l209 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MNAD2 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MNAD2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 0 {name=l211 lab=GD2}
 C {lab_pin.sym} 80 1200 0 1 {name=l212 lab=DB2}
 C {lab_pin.sym} 120 1230 0 0 {name=l213 lab=nd2}
 C {lab_pin.sym} 120 1200 0 0 {name=l214 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=MNBD2 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=MNBD2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1170 0 0 {name=l216 lab=nd2}
 C {lab_pin.sym} 340 1200 0 1 {name=l217 lab=WQ}
 C {lab_pin.sym} 380 1230 0 0 {name=l218 lab=VSS}
 C {lab_pin.sym} 380 1200 0 0 {name=l219 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=MPAD2 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=MPAD2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1230 0 0 {name=l221 lab=GD2}
 C {lab_pin.sym} 600 1200 0 1 {name=l222 lab=DB2}
 C {lab_pin.sym} 640 1170 0 0 {name=l223 lab=VDD}
 C {lab_pin.sym} 640 1200 0 0 {name=l224 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1200 0 0 {name=MPBD2 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1200 0 0 {name=MPBD2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1230 0 0 {name=l226 lab=GD2}
 C {lab_pin.sym} 860 1200 0 1 {name=l227 lab=WQ}
 C {lab_pin.sym} 900 1170 0 0 {name=l228 lab=VDD}
 C {lab_pin.sym} 900 1200 0 0 {name=l229 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1200 0 0 {name=MU3 W=10 L=0.5 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1200 0 0 {name=MU3 W=10 L=0.5 nf=1 mult=40 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1230 0 0 {name=l231 lab=X3}
 C {lab_pin.sym} 1120 1200 0 1 {name=l232 lab=VBP}
 C {lab_pin.sym} 1160 1170 0 0 {name=l233 lab=VDD}
 C {lab_pin.sym} 1160 1200 0 0 {name=l234 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=MS3 W=8 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=MS3 W=12 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1230 0 0 {name=l236 lab=SA}
 C {lab_pin.sym} 1380 1200 0 1 {name=l237 lab=GS3}
 C {lab_pin.sym} 1420 1170 0 0 {name=l238 lab=X3}
 C {lab_pin.sym} 1420 1200 0 0 {name=l239 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1200 0 0 {name=MD3 W=8 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1200 0 0 {name=MD3 W=12 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1230 0 0 {name=l241 lab=DUMP}
 C {lab_pin.sym} 1640 1200 0 1 {name=l242 lab=GD3}
 C {lab_pin.sym} 1680 1170 0 0 {name=l243 lab=X3}
 C {lab_pin.sym} 1680 1200 0 0 {name=l244 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=MTN3 W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=MTN3 W=2 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1170 0 0 {name=l246 lab=DD3}
 C {lab_pin.sym} 1900 1200 0 1 {name=l247 lab=VDD}
 C {lab_pin.sym} 1940 1230 0 0 {name=l248 lab=D3}
 C {lab_pin.sym} 1940 1200 0 0 {name=l249 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1420 0 0 {name=MTP3 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1420 0 0 {name=MTP3 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1450 0 0 {name=l251 lab=DD3}
 C {lab_pin.sym} 80 1420 0 1 {name=l252 lab=VSS}
 C {lab_pin.sym} 120 1390 0 0 {name=l253 lab=D3}
 C {lab_pin.sym} 120 1420 0 0 {name=l254 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1420 0 0 {name=MNA3 W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1420 0 0 {name=MNA3 W=2 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1390 0 0 {name=l256 lab=DB3}
 C {lab_pin.sym} 340 1420 0 1 {name=l257 lab=D3}
 C {lab_pin.sym} 380 1450 0 0 {name=l258 lab=VSS}
 C {lab_pin.sym} 380 1420 0 0 {name=l259 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=MPA3 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=MPA3 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1450 0 0 {name=l261 lab=DB3}
 C {lab_pin.sym} 600 1420 0 1 {name=l262 lab=D3}
 C {lab_pin.sym} 640 1390 0 0 {name=l263 lab=VDD}
 C {lab_pin.sym} 640 1420 0 0 {name=l264 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1420 0 0 {name=MNAS3 W=3 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1420 0 0 {name=MNAS3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1390 0 0 {name=l266 lab=GS3}
 C {lab_pin.sym} 860 1420 0 1 {name=l267 lab=DD3}
 C {lab_pin.sym} 900 1450 0 0 {name=l268 lab=ns3}
 C {lab_pin.sym} 900 1420 0 0 {name=l269 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1420 0 0 {name=MNBS3 W=3 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1420 0 0 {name=MNBS3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1390 0 0 {name=l271 lab=ns3}
 C {lab_pin.sym} 1120 1420 0 1 {name=l272 lab=WQ}
 C {lab_pin.sym} 1160 1450 0 0 {name=l273 lab=VSS}
 C {lab_pin.sym} 1160 1420 0 0 {name=l274 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1420 0 0 {name=MPAS3 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1420 0 0 {name=MPAS3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1450 0 0 {name=l276 lab=GS3}
 C {lab_pin.sym} 1380 1420 0 1 {name=l277 lab=DD3}
 C {lab_pin.sym} 1420 1390 0 0 {name=l278 lab=VDD}
 C {lab_pin.sym} 1420 1420 0 0 {name=l279 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1420 0 0 {name=MPBS3 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1420 0 0 {name=MPBS3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1450 0 0 {name=l281 lab=GS3}
 C {lab_pin.sym} 1640 1420 0 1 {name=l282 lab=WQ}
 C {lab_pin.sym} 1680 1390 0 0 {name=l283 lab=VDD}
 C {lab_pin.sym} 1680 1420 0 0 {name=l284 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1420 0 0 {name=MNAD3 W=3 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1420 0 0 {name=MNAD3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1390 0 0 {name=l286 lab=GD3}
 C {lab_pin.sym} 1900 1420 0 1 {name=l287 lab=DB3}
 C {lab_pin.sym} 1940 1450 0 0 {name=l288 lab=nd3}
 C {lab_pin.sym} 1940 1420 0 0 {name=l289 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1640 0 0 {name=MNBD3 W=3 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1640 0 0 {name=MNBD3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1610 0 0 {name=l291 lab=nd3}
 C {lab_pin.sym} 80 1640 0 1 {name=l292 lab=WQ}
 C {lab_pin.sym} 120 1670 0 0 {name=l293 lab=VSS}
 C {lab_pin.sym} 120 1640 0 0 {name=l294 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1640 0 0 {name=MPAD3 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1640 0 0 {name=MPAD3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1670 0 0 {name=l296 lab=GD3}
 C {lab_pin.sym} 340 1640 0 1 {name=l297 lab=DB3}
 C {lab_pin.sym} 380 1610 0 0 {name=l298 lab=VDD}
 C {lab_pin.sym} 380 1640 0 0 {name=l299 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=MPBD3 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=MPBD3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1670 0 0 {name=l301 lab=GD3}
 C {lab_pin.sym} 600 1640 0 1 {name=l302 lab=WQ}
 C {lab_pin.sym} 640 1610 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 640 1640 0 0 {name=l304 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 1640 0 0 {name=MU4 W=10 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 1640 0 0 {name=MU4 W=10 L=0.5 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 0 {name=l306 lab=X4}
 C {lab_pin.sym} 860 1640 0 1 {name=l307 lab=VBP}
 C {lab_pin.sym} 900 1610 0 0 {name=l308 lab=VDD}
 C {lab_pin.sym} 900 1640 0 0 {name=l309 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1640 0 0 {name=MS4 W=8 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1640 0 0 {name=MS4 W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1670 0 0 {name=l311 lab=SA}
 C {lab_pin.sym} 1120 1640 0 1 {name=l312 lab=GS4}
 C {lab_pin.sym} 1160 1610 0 0 {name=l313 lab=X4}
 C {lab_pin.sym} 1160 1640 0 0 {name=l314 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1640 0 0 {name=MD4 W=8 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1640 0 0 {name=MD4 W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1670 0 0 {name=l316 lab=DUMP}
 C {lab_pin.sym} 1380 1640 0 1 {name=l317 lab=GD4}
 C {lab_pin.sym} 1420 1610 0 0 {name=l318 lab=X4}
 C {lab_pin.sym} 1420 1640 0 0 {name=l319 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1640 0 0 {name=MTN4 W=1 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1640 0 0 {name=MTN4 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1610 0 0 {name=l321 lab=DD4}
 C {lab_pin.sym} 1640 1640 0 1 {name=l322 lab=VDD}
 C {lab_pin.sym} 1680 1670 0 0 {name=l323 lab=D4}
 C {lab_pin.sym} 1680 1640 0 0 {name=l324 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1640 0 0 {name=MTP4 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1640 0 0 {name=MTP4 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1670 0 0 {name=l326 lab=DD4}
 C {lab_pin.sym} 1900 1640 0 1 {name=l327 lab=VSS}
 C {lab_pin.sym} 1940 1610 0 0 {name=l328 lab=D4}
 C {lab_pin.sym} 1940 1640 0 0 {name=l329 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=MNA4 W=1 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=MNA4 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1830 0 0 {name=l331 lab=DB4}
 C {lab_pin.sym} 80 1860 0 1 {name=l332 lab=D4}
 C {lab_pin.sym} 120 1890 0 0 {name=l333 lab=VSS}
 C {lab_pin.sym} 120 1860 0 0 {name=l334 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1860 0 0 {name=MPA4 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1860 0 0 {name=MPA4 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1890 0 0 {name=l336 lab=DB4}
 C {lab_pin.sym} 340 1860 0 1 {name=l337 lab=D4}
 C {lab_pin.sym} 380 1830 0 0 {name=l338 lab=VDD}
 C {lab_pin.sym} 380 1860 0 0 {name=l339 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=MNAS4 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=MNAS4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l341 lab=GS4}
 C {lab_pin.sym} 600 1860 0 1 {name=l342 lab=DD4}
 C {lab_pin.sym} 640 1890 0 0 {name=l343 lab=ns4}
 C {lab_pin.sym} 640 1860 0 0 {name=l344 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1860 0 0 {name=MNBS4 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1860 0 0 {name=MNBS4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1830 0 0 {name=l346 lab=ns4}
 C {lab_pin.sym} 860 1860 0 1 {name=l347 lab=WQ}
 C {lab_pin.sym} 900 1890 0 0 {name=l348 lab=VSS}
 C {lab_pin.sym} 900 1860 0 0 {name=l349 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1860 0 0 {name=MPAS4 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1860 0 0 {name=MPAS4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1890 0 0 {name=l351 lab=GS4}
 C {lab_pin.sym} 1120 1860 0 1 {name=l352 lab=DD4}
 C {lab_pin.sym} 1160 1830 0 0 {name=l353 lab=VDD}
 C {lab_pin.sym} 1160 1860 0 0 {name=l354 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1860 0 0 {name=MPBS4 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1860 0 0 {name=MPBS4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1890 0 0 {name=l356 lab=GS4}
 C {lab_pin.sym} 1380 1860 0 1 {name=l357 lab=WQ}
 C {lab_pin.sym} 1420 1830 0 0 {name=l358 lab=VDD}
 C {lab_pin.sym} 1420 1860 0 0 {name=l359 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1860 0 0 {name=MNAD4 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1860 0 0 {name=MNAD4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1830 0 0 {name=l361 lab=GD4}
 C {lab_pin.sym} 1640 1860 0 1 {name=l362 lab=DB4}
 C {lab_pin.sym} 1680 1890 0 0 {name=l363 lab=nd4}
 C {lab_pin.sym} 1680 1860 0 0 {name=l364 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1860 0 0 {name=MNBD4 W=3 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1860 0 0 {name=MNBD4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1830 0 0 {name=l366 lab=nd4}
 C {lab_pin.sym} 1900 1860 0 1 {name=l367 lab=WQ}
 C {lab_pin.sym} 1940 1890 0 0 {name=l368 lab=VSS}
 C {lab_pin.sym} 1940 1860 0 0 {name=l369 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=MPAD4 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=MPAD4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2110 0 0 {name=l371 lab=GD4}
 C {lab_pin.sym} 80 2080 0 1 {name=l372 lab=DB4}
 C {lab_pin.sym} 120 2050 0 0 {name=l373 lab=VDD}
 C {lab_pin.sym} 120 2080 0 0 {name=l374 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2080 0 0 {name=MPBD4 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2080 0 0 {name=MPBD4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2110 0 0 {name=l376 lab=GD4}
 C {lab_pin.sym} 340 2080 0 1 {name=l377 lab=WQ}
 C {lab_pin.sym} 380 2050 0 0 {name=l378 lab=VDD}
 C {lab_pin.sym} 380 2080 0 0 {name=l379 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2080 0 0 {name=MU5 W=10 L=0.5 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2080 0 0 {name=MU5 W=10 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 2110 0 0 {name=l381 lab=X5}
 C {lab_pin.sym} 600 2080 0 1 {name=l382 lab=VBP}
 C {lab_pin.sym} 640 2050 0 0 {name=l383 lab=VDD}
 C {lab_pin.sym} 640 2080 0 0 {name=l384 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2080 0 0 {name=MS5 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2080 0 0 {name=MS5 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2110 0 0 {name=l386 lab=SA}
 C {lab_pin.sym} 860 2080 0 1 {name=l387 lab=GS5}
 C {lab_pin.sym} 900 2050 0 0 {name=l388 lab=X5}
 C {lab_pin.sym} 900 2080 0 0 {name=l389 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2080 0 0 {name=MD5 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2080 0 0 {name=MD5 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2110 0 0 {name=l391 lab=DUMP}
 C {lab_pin.sym} 1120 2080 0 1 {name=l392 lab=GD5}
 C {lab_pin.sym} 1160 2050 0 0 {name=l393 lab=X5}
 C {lab_pin.sym} 1160 2080 0 0 {name=l394 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2080 0 0 {name=MTN5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2080 0 0 {name=MTN5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2050 0 0 {name=l396 lab=DD5}
 C {lab_pin.sym} 1380 2080 0 1 {name=l397 lab=VDD}
 C {lab_pin.sym} 1420 2110 0 0 {name=l398 lab=D5}
 C {lab_pin.sym} 1420 2080 0 0 {name=l399 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2080 0 0 {name=MTP5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 2080 0 0 {name=MTP5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 2110 0 0 {name=l401 lab=DD5}
 C {lab_pin.sym} 1640 2080 0 1 {name=l402 lab=VSS}
 C {lab_pin.sym} 1680 2050 0 0 {name=l403 lab=D5}
 C {lab_pin.sym} 1680 2080 0 0 {name=l404 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 2080 0 0 {name=MNA5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2080 0 0 {name=MNA5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 2050 0 0 {name=l406 lab=DB5}
 C {lab_pin.sym} 1900 2080 0 1 {name=l407 lab=D5}
 C {lab_pin.sym} 1940 2110 0 0 {name=l408 lab=VSS}
 C {lab_pin.sym} 1940 2080 0 0 {name=l409 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MPA5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MPA5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2330 0 0 {name=l411 lab=DB5}
 C {lab_pin.sym} 80 2300 0 1 {name=l412 lab=D5}
 C {lab_pin.sym} 120 2270 0 0 {name=l413 lab=VDD}
 C {lab_pin.sym} 120 2300 0 0 {name=l414 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2300 0 0 {name=MNAS5 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2300 0 0 {name=MNAS5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2270 0 0 {name=l416 lab=GS5}
 C {lab_pin.sym} 340 2300 0 1 {name=l417 lab=DD5}
 C {lab_pin.sym} 380 2330 0 0 {name=l418 lab=ns5}
 C {lab_pin.sym} 380 2300 0 0 {name=l419 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2300 0 0 {name=MNBS5 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2300 0 0 {name=MNBS5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2270 0 0 {name=l421 lab=ns5}
 C {lab_pin.sym} 600 2300 0 1 {name=l422 lab=WQ}
 C {lab_pin.sym} 640 2330 0 0 {name=l423 lab=VSS}
 C {lab_pin.sym} 640 2300 0 0 {name=l424 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2300 0 0 {name=MPAS5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2300 0 0 {name=MPAS5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2330 0 0 {name=l426 lab=GS5}
 C {lab_pin.sym} 860 2300 0 1 {name=l427 lab=DD5}
 C {lab_pin.sym} 900 2270 0 0 {name=l428 lab=VDD}
 C {lab_pin.sym} 900 2300 0 0 {name=l429 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=MPBS5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=MPBS5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2330 0 0 {name=l431 lab=GS5}
 C {lab_pin.sym} 1120 2300 0 1 {name=l432 lab=WQ}
 C {lab_pin.sym} 1160 2270 0 0 {name=l433 lab=VDD}
 C {lab_pin.sym} 1160 2300 0 0 {name=l434 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2300 0 0 {name=MNAD5 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2300 0 0 {name=MNAD5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2270 0 0 {name=l436 lab=GD5}
 C {lab_pin.sym} 1380 2300 0 1 {name=l437 lab=DB5}
 C {lab_pin.sym} 1420 2330 0 0 {name=l438 lab=nd5}
 C {lab_pin.sym} 1420 2300 0 0 {name=l439 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 2300 0 0 {name=MNBD5 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 2300 0 0 {name=MNBD5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 2270 0 0 {name=l441 lab=nd5}
 C {lab_pin.sym} 1640 2300 0 1 {name=l442 lab=WQ}
 C {lab_pin.sym} 1680 2330 0 0 {name=l443 lab=VSS}
 C {lab_pin.sym} 1680 2300 0 0 {name=l444 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2300 0 0 {name=MPAD5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 2300 0 0 {name=MPAD5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 2330 0 0 {name=l446 lab=GD5}
 C {lab_pin.sym} 1900 2300 0 1 {name=l447 lab=DB5}
 C {lab_pin.sym} 1940 2270 0 0 {name=l448 lab=VDD}
 C {lab_pin.sym} 1940 2300 0 0 {name=l449 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2520 0 0 {name=MPBD5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2520 0 0 {name=MPBD5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2550 0 0 {name=l451 lab=GD5}
 C {lab_pin.sym} 80 2520 0 1 {name=l452 lab=WQ}
 C {lab_pin.sym} 120 2490 0 0 {name=l453 lab=VDD}
 C {lab_pin.sym} 120 2520 0 0 {name=l454 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2520 0 0 {name=MPA W=10 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2520 0 0 {name=MPA W=10 L=0.5 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 2550 0 0 {name=l456 lab=XPA}
 C {lab_pin.sym} 340 2520 0 1 {name=l457 lab=VBP}
 C {lab_pin.sym} 380 2490 0 0 {name=l458 lab=VDD}
 C {lab_pin.sym} 380 2520 0 0 {name=l459 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2520 0 0 {name=MPB W=10 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2520 0 0 {name=MPB W=10 L=0.5 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 2550 0 0 {name=l461 lab=XPB}
 C {lab_pin.sym} 600 2520 0 1 {name=l462 lab=VBP}
 C {lab_pin.sym} 640 2490 0 0 {name=l463 lab=VDD}
 C {lab_pin.sym} 640 2520 0 0 {name=l464 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2520 0 0 {name=MSPA W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2520 0 0 {name=MSPA W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2550 0 0 {name=l466 lab=SA}
 C {lab_pin.sym} 860 2520 0 1 {name=l467 lab=WQB}
 C {lab_pin.sym} 900 2490 0 0 {name=l468 lab=XPA}
 C {lab_pin.sym} 900 2520 0 0 {name=l469 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2520 0 0 {name=MSPB W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2520 0 0 {name=MSPB W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2550 0 0 {name=l471 lab=SB}
 C {lab_pin.sym} 1120 2520 0 1 {name=l472 lab=WQB}
 C {lab_pin.sym} 1160 2490 0 0 {name=l473 lab=XPB}
 C {lab_pin.sym} 1160 2520 0 0 {name=l474 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2520 0 0 {name=MNDUMP W=3 L=0.15 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2520 0 0 {name=MNDUMP W=3 L=0.15 nf=1 mult=96 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2490 0 0 {name=l476 lab=DUMP}
 C {lab_pin.sym} 1380 2520 0 1 {name=l477 lab=DUMP}
 C {lab_pin.sym} 1420 2550 0 0 {name=l478 lab=VSS}
@@ -490,7 +490,7 @@ C {lab_pin.sym} 1680 2550 0 0 {name=l481 lab=VDD}
 C {lab_pin.sym} 1640 2520 0 1 {name=l482 lab=VDD}
 C {lab_pin.sym} 1680 2490 0 0 {name=l483 lab=VDD}
 C {lab_pin.sym} 1680 2520 0 0 {name=l484 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2520 0 0 {name=MSDUM W=8 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 2520 0 0 {name=MSDUM W=12 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 2550 0 0 {name=l486 lab=VDD}
 C {lab_pin.sym} 1900 2520 0 1 {name=l487 lab=VDD}
 C {lab_pin.sym} 1940 2490 0 0 {name=l488 lab=VDD}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_dac: DAC cell currents (each cell steered on alone, DC) and MC weight error; run by ngspice/rf_dac*.cir} -700 -200 0 0 0.35 0.35 {}
+T {tb_dac: DAC cell currents (each cell steered on alone, DC) and MC weight error; run by ngspice/rf_dac.cir} -700 -200 0 0 0.35 0.35 {}
 C {vsource.sym} 100 100 0 0 {name=VVDD value=\{vdd\}}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=0}
@@ -17,22 +17,22 @@ C {lab_pin.sym} 620 130 0 0 {name=l8 lab=IREF_DAC}
 C {vsource.sym} 880 100 0 0 {name=VEN value=\{en*vdd\}}
 C {lab_pin.sym} 880 70 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 880 130 0 0 {name=l11 lab=0}
-C {vsource.sym} 1140 100 0 0 {name=VWIN value="PULSE(0 \{win*vdd\} \{t0-tlead\} \{tr\} \{tr\} \{tlead+5*tau+tlag\} \{per\})"}
+C {vsource.sym} 1140 100 0 0 {name=VWIN value=\{win*vdd\}}
 C {lab_pin.sym} 1140 70 0 0 {name=l13 lab=WIN}
 C {lab_pin.sym} 1140 130 0 0 {name=l14 lab=0}
-C {vsource.sym} 1400 100 0 0 {name=VD1 value="PULSE(0 \{d1*vdd\} \{t0+0*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {vsource.sym} 1400 100 0 0 {name=VD1 value=0}
 C {lab_pin.sym} 1400 70 0 0 {name=l16 lab=D1}
 C {lab_pin.sym} 1400 130 0 0 {name=l17 lab=0}
-C {vsource.sym} 1660 100 0 0 {name=VD2 value="PULSE(0 \{d2*vdd\} \{t0+1*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {vsource.sym} 1660 100 0 0 {name=VD2 value=0}
 C {lab_pin.sym} 1660 70 0 0 {name=l19 lab=D2}
 C {lab_pin.sym} 1660 130 0 0 {name=l20 lab=0}
-C {vsource.sym} 1920 100 0 0 {name=VD3 value="PULSE(0 \{d3*vdd\} \{t0+2*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {vsource.sym} 1920 100 0 0 {name=VD3 value=0}
 C {lab_pin.sym} 1920 70 0 0 {name=l22 lab=D3}
 C {lab_pin.sym} 1920 130 0 0 {name=l23 lab=0}
-C {vsource.sym} 100 320 0 0 {name=VD4 value="PULSE(0 \{d4*vdd\} \{t0+3*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {vsource.sym} 100 320 0 0 {name=VD4 value=0}
 C {lab_pin.sym} 100 290 0 0 {name=l25 lab=D4}
 C {lab_pin.sym} 100 350 0 0 {name=l26 lab=0}
-C {vsource.sym} 360 320 0 0 {name=VD5 value="PULSE(0 \{d5*vdd\} \{t0+4*tau\} \{tr\} \{tr\} \{tau-tr\} \{per\})"}
+C {vsource.sym} 360 320 0 0 {name=VD5 value=0}
 C {lab_pin.sym} 360 290 0 0 {name=l28 lab=D5}
 C {lab_pin.sym} 360 350 0 0 {name=l29 lab=0}
 C {dac_steer.sym} 620 320 0 0 {name=xdac}

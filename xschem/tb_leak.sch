@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_leak: LO leakage (no pulse, window on/off, MC) and disabled current (en=0); run by ngspice/rf_leak*.cir} -700 -200 0 0 0.35 0.35 {}
+T {tb_leak: LO leakage (no pulse, window on/off, MC) and disabled current (en=0); run by ngspice/rf_leak.cir} -700 -200 0 0 0.35 0.35 {}
 C {vsource.sym} 100 100 0 0 {name=VVDD value=\{vdd\}}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=0}

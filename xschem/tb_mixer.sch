@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_mixer: envelope (D1..D5 ideal pulses, tau param) and diff output into 2x50 ohm at LO {flo}; run by ngspice/rf_mixer*.cir} -700 -200 0 0 0.35 0.35 {}
+T {tb_mixer: envelope (D1..D5 ideal pulses, tau param) and diff output into 2x50 ohm at LO {flo}; run by ngspice/rf_mixer.cir} -700 -200 0 0 0.35 0.35 {}
 C {vsource.sym} 100 100 0 0 {name=VVDD value=\{vdd\}}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=0}

@@ -105,8 +105,15 @@ def gencell_args(dev: Device, options: dict) -> tuple[str, dict[str, str]]:
         args["l"] = p["l"]
         args["nx"] = str(int(_num(p.get("mf", "1"))) * mult)
     elif kind == "res":
-        if gen == "sky130_fd_pr__res_high_po":
-            args["w"] = p["w"]
+        if gen in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"):
+            # Magic has generators for the fixed widths only: map w to one of them
+            w = _num(p["w"])
+            widths = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+            tag = next((t for ww, t in widths.items() if abs(ww - w) < 1e-6), None)
+            if tag is None:
+                raise QushapeError(f"device {dev.name}: {gen} w={p['w']} has no Magic generator "
+                                   f"(widths {', '.join(str(k) for k in widths)})")
+            gen = f"{gen}_{tag}"
         args["l"] = p["l"]
         args["nx"] = str(mult)
     elif kind == "pnp":
@@ -117,7 +124,7 @@ def gencell_args(dev: Device, options: dict) -> tuple[str, dict[str, str]]:
 
 
 def write_tcl(devices: list[Device], options: dict, outdir: Path, top: str) -> Path:
-    """Tcl for magic batch: one gencell per device, read-back, rename, GDS per cell."""
+    """Tcl for magic batch: one gencell per device, parameters read back, one GDS per device."""
     lines = [
         "# written by qushape.layout.gen; do not edit",
         f"load {top}_devs -silent",
@@ -128,7 +135,6 @@ def write_tcl(devices: list[Device], options: dict, outdir: Path, top: str) -> P
     for d in devices:
         gen, args = gencell_args(d, options)
         arglist = " ".join(f"{k} {v}" for k, v in args.items())
-        cellname = f"{top}_{d.name}"
         lines += [
             f"load {top}_devs",
             f"box {x} 0 {x} 0",
@@ -177,13 +183,16 @@ def generate(netlist: Path, options: dict | None = None, cell: str | None = None
     """
     options = options or {}
     name, pins, devices = parse_netlist(Path(netlist), cell)
-    outdir = Path(outdir) if outdir else build_dir("layout", name)
+    outdir = (Path(outdir) if outdir else build_dir("layout", name)).resolve()
     devdir = outdir / "devices"
     devdir.mkdir(parents=True, exist_ok=True)
     for old in devdir.glob("*.gds"):
         old.unlink()
     tcl = write_tcl(devices, options, devdir, name)
-    run_magic(tcl, devdir, devdir / "gen.log")
+    log = run_magic(tcl, devdir, devdir / "gen.log")
+    err = next((l for l in log.splitlines() if l.startswith("Error")), None)
+    if err:
+        raise QushapeError(f"magic: {err.strip()[:200]}")
     ptxt = devdir / "params.txt"
     if not ptxt.is_file():
         raise QushapeError(f"magic did not finish device generation: see {devdir / 'gen.log'}")
