@@ -1,0 +1,1 @@
+"""Views written for users of the block: symbol, LEF, Verilog-A, datasheet."""
