@@ -24,12 +24,13 @@ TPL = os.path.join(ROOT, "ngspice")
 WEIGHTS = [1, 2, 4, 2, 1]
 TAUS = [80e-12, 120e-12, 160e-12, 240e-12]
 FLO = 1e9
-ALO = 0.4           # LO amplitude per side at the source [V peak]; AC-coupled on chip
+ALO = 0.5           # LO amplitude per side at the source [V peak]; AC-coupled on chip
 IREF = 20e-6
 PER = 100e-9        # 10 MHz pulse rate
 TAIL = "@m.xmix.xmta.msky130_fd_pr__nfet_01v8[id]"
 TAILB = "@m.xmix.xmtb.msky130_fd_pr__nfet_01v8[id]"
 
+REUSE = False      # --reuse: skip a job whose deck is unchanged and already ran
 SCHEMATICS = ["dac_steer", "gilbert", "outstage", "gilbert_rf"]
 BENCHES = ["tb_dac", "tb_mixer", "tb_leak"]
 
@@ -78,6 +79,9 @@ def render(tpl, **kw):
 def run_job(job):
     d = os.path.join(BUILD, "jobs", job["name"])
     os.makedirs(d, exist_ok=True)
+    deckf = os.path.join(d, "deck.cir")
+    if REUSE and os.path.exists(deckf) and open(deckf).read() == job["deck"] and os.path.exists(os.path.join(d, "log.txt")):
+        return job, d, 0.0
     shutil.copy(f"{PDK}/sky130A/libs.tech/ngspice/spinit", os.path.join(d, ".spiceinit"))
     open(os.path.join(d, "deck.cir"), "w").write(job["deck"])
     t = time.time()
@@ -109,23 +113,27 @@ def corner_pdk(c):
 
 
 # ----------------------------------------------------------------------------- mixer / envelope
-def mixer_job(corner, temp, vdd, tau, ph, alo=ALO, net=NET, tag=""):
-    t0 = 5e-9
-    tlead, tlag = 3e-9, 0.6e-9
+def mixer_job(corner, temp, vdd, tau, dph, alo=ALO, net=NET, tag="", tlead=3e-9):
+    """dph: LO phase offset [deg] from 'LO zero crossing at the envelope centre' (dph=0: worst case; 90: LO peak at centre)"""
+    t0 = 6e-9
+    tc = t0 + 2.5 * tau
+    ph = round((dph - 360 * FLO * tc) % 360, 3)
+    tlag = 0.6e-9
     tstop = t0 + 5 * tau + 2.0e-9
-    name = f"mix{tag}_{corner}_{temp}_{vdd}_{int(tau*1e12)}_{ph}_{alo}"
+    name = f"mix{tag}_{corner}_{temp}_{vdd}_{int(tau*1e12)}_{dph}_{alo}" + ("" if tlead == 3e-9 else f"_lead{tlead*1e12:.0f}")
     deck = render("rf_mixer.cir", lib=LIB, corner=corner, net=net, temp=temp, vdd=vdd, tau=tau, ph=ph,
                   alo=alo, flo=FLO, t0=t0, tlead=tlead, tlag=tlag, tstop=tstop, iref=IREF, per=PER,
                   tail=TAIL, tailb=TAILB)
-    return dict(name=name, deck=deck, kind="mixer", corner=corner, temp=temp, vdd=vdd, tau=tau, ph=ph, alo=alo,
+    return dict(name=name, deck=deck, kind="mixer", corner=corner, temp=temp, vdd=vdd, tau=tau, ph=dph, alo=alo,
                 t0=t0, tlead=tlead, tlag=tlag, tstop=tstop)
 
 
 def gauss_fit(t, y):
     from scipy.optimize import curve_fit
     i = int(np.argmax(y))
-    m1 = np.sum(t * y) / np.sum(y)
-    s0 = math.sqrt(max(np.sum((t - m1) ** 2 * y) / np.sum(y), 1e-24))
+    yc = np.clip(y, 0, None)
+    m1 = np.sum(t * yc) / np.sum(yc)
+    s0 = math.sqrt(max(np.sum((t - m1) ** 2 * yc) / np.sum(yc), 1e-24))
     f = lambda x, a, mu, s: a * np.exp(-0.5 * ((x - mu) / s) ** 2)
     p, _ = curve_fit(f, t, y, p0=[y[i], m1, s0])
     rms = math.sqrt(np.mean((y - f(t, *p)) ** 2)) / max(y)
@@ -229,6 +237,7 @@ def measure_leak(job, d):
 
 
 # ----------------------------------------------------------------------------- plans
+PHASES = [0, 30, 60, 90, 120, 150]   # LO phase offsets [deg] from "LO zero crossing at the nominal envelope centre"; |peak| is 180-periodic
 PVT = [(c, T, v) for c in ("tt", "ss", "ff") for T in (-40, 27, 125) for v in (1.62, 1.8, 1.98)]
 RC_PLAN = [(c, T, v) for c in ("ll", "hh", "hl", "lh") for T in (-40, 125) for v in (1.62, 1.98)]
 SHORT = [("tt", 27, 1.8), ("ss", 125, 1.62), ("ff", -40, 1.98)]
@@ -313,24 +322,45 @@ def worst_table(rows):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("what", choices=["short", "full", "rc", "mc", "fault", "dac", "off", "netlist", "leakmc"])
+    ap.add_argument("what", choices=["short", "full", "rc", "mc", "fault", "dac", "off", "netlist", "leakmc", "winlead"])
     ap.add_argument("--runs", type=int, default=40)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--json", default=None)
+    ap.add_argument("--reuse", action="store_true")
     a = ap.parse_args()
+    global REUSE
+    REUSE = a.reuse
     netlist()
     if a.what == "netlist":
         print("netlists in", NET); return
     out = {}
     if a.what in ("short", "full", "rc"):
         pvts = {"short": SHORT, "full": PVT, "rc": RC_PLAN}[a.what]
-        taus = TAUS if a.what != "short" else [80e-12, 240e-12]
-        res = run_corners(pvts, taus, [0, 90])
+        taus = TAUS if a.what == "full" else [80e-12, 240e-12]
+        res = run_corners(pvts, taus, PHASES if a.what != "rc" else [0, 60, 120])
         rows = summarize_mixer(res)
         out = dict(rows=rows, worst=worst_table(rows))
+    elif a.what == "winlead":
+        # how early must WIN rise before D1? peak vs lead time, and the resulting average supply current
+        jobs = [mixer_job(c, T, v, tau, 90, tlead=tl, tag="_wl") for c, T, v in SHORT + [("ss", -40, 1.62)]
+                for tau in (80e-12, 240e-12) for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)]
+        res = {}
+        for job, d, dt in pool(jobs):
+            r = measure_mixer(job, d)
+            res[(job["corner"], job["temp"], job["vdd"], job["tau"], job["tlead"])] = r
+        print("\nPVT / tau           lead:  " + "  ".join(f"{tl*1e9:5.1f}ns" for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)))
+        rows = []
+        for c, T, v in SHORT + [("ss", -40, 1.62)]:
+            for tau in (80e-12, 240e-12):
+                ref = res[(c, T, v, tau, 3e-9)]["vpk"]
+                line = [res[(c, T, v, tau, tl)] for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)]
+                print(f"{c} {T:>4}C {v:.2f}V {tau*1e12:4.0f}ps vpk/vpk(3ns): " + "  ".join(f"{x['vpk']/ref:6.3f}" for x in line)
+                      + "   I_avg uA: " + " ".join(f"{x['i_avg']*1e6:5.0f}" for x in line))
+                rows.append(dict(pvt=(c, T, v, tau), vpk=[x["vpk"] for x in line], i_avg=[x["i_avg"] for x in line], i_idle=line[0]["i_idle"]))
+        out = dict(rows=rows)
     elif a.what == "fault":
         fnet = fault_netlist("tail")
-        res = run_corners(SHORT, [80e-12, 240e-12], [0, 90], net=fnet, tag="_fault")
+        res = run_corners(SHORT, [80e-12, 240e-12], PHASES, net=fnet, tag="_fault")
         rows = summarize_mixer(res)
         out = dict(rows=rows, worst=worst_table(rows))
         best = max(r["vpk_best"] for r in rows)

@@ -58,3 +58,10 @@ C {lab_pin.sym} 2300 -1950 0 0 {name=l33 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2500 -1990 0 0 {name=l34 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 2500 -1970 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2500 -1950 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {delay_cell.sym} 2800 -2000 0 0 {name=XDUM}
+C {lab_pin.sym} 2700 -1990 0 0 {name=l37 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 2700 -1970 0 0 {name=l38 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2700 -1950 0 0 {name=l39 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2900 -1990 0 0 {name=l40 sig_type=std_logic lab=DUMO}
+C {lab_pin.sym} 2900 -1970 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2900 -1950 0 0 {name=l42 sig_type=std_logic lab=VSS}

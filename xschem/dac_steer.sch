@@ -130,12 +130,12 @@ C {lab_pin.sym} 1680 510 0 0 {name=l121 lab=ns1}
 C {lab_pin.sym} 1640 540 0 1 {name=l122 lab=WQ}
 C {lab_pin.sym} 1680 570 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1680 540 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 540 0 0 {name=MPAS1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 540 0 0 {name=MPAS1 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 570 0 0 {name=l126 lab=GS1}
 C {lab_pin.sym} 1900 540 0 1 {name=l127 lab=DD1}
 C {lab_pin.sym} 1940 510 0 0 {name=l128 lab=VDD}
 C {lab_pin.sym} 1940 540 0 0 {name=l129 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 760 0 0 {name=MPBS1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 760 0 0 {name=MPBS1 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 790 0 0 {name=l131 lab=GS1}
 C {lab_pin.sym} 80 760 0 1 {name=l132 lab=WQ}
 C {lab_pin.sym} 120 730 0 0 {name=l133 lab=VDD}
@@ -205,12 +205,12 @@ C {lab_pin.sym} 1420 950 0 0 {name=l196 lab=ns2}
 C {lab_pin.sym} 1380 980 0 1 {name=l197 lab=WQ}
 C {lab_pin.sym} 1420 1010 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1420 980 0 0 {name=l199 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 980 0 0 {name=MPAS2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 980 0 0 {name=MPAS2 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1010 0 0 {name=l201 lab=GS2}
 C {lab_pin.sym} 1640 980 0 1 {name=l202 lab=DD2}
 C {lab_pin.sym} 1680 950 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 1680 980 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 980 0 0 {name=MPBS2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 980 0 0 {name=MPBS2 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1010 0 0 {name=l206 lab=GS2}
 C {lab_pin.sym} 1900 980 0 1 {name=l207 lab=WQ}
 C {lab_pin.sym} 1940 950 0 0 {name=l208 lab=VDD}
@@ -280,12 +280,12 @@ C {lab_pin.sym} 1160 1390 0 0 {name=l271 lab=ns3}
 C {lab_pin.sym} 1120 1420 0 1 {name=l272 lab=WQ}
 C {lab_pin.sym} 1160 1450 0 0 {name=l273 lab=VSS}
 C {lab_pin.sym} 1160 1420 0 0 {name=l274 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1420 0 0 {name=MPAS3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1420 0 0 {name=MPAS3 W=1 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1450 0 0 {name=l276 lab=GS3}
 C {lab_pin.sym} 1380 1420 0 1 {name=l277 lab=DD3}
 C {lab_pin.sym} 1420 1390 0 0 {name=l278 lab=VDD}
 C {lab_pin.sym} 1420 1420 0 0 {name=l279 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1420 0 0 {name=MPBS3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1420 0 0 {name=MPBS3 W=1 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1450 0 0 {name=l281 lab=GS3}
 C {lab_pin.sym} 1640 1420 0 1 {name=l282 lab=WQ}
 C {lab_pin.sym} 1680 1390 0 0 {name=l283 lab=VDD}
@@ -355,12 +355,12 @@ C {lab_pin.sym} 900 1830 0 0 {name=l346 lab=ns4}
 C {lab_pin.sym} 860 1860 0 1 {name=l347 lab=WQ}
 C {lab_pin.sym} 900 1890 0 0 {name=l348 lab=VSS}
 C {lab_pin.sym} 900 1860 0 0 {name=l349 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1860 0 0 {name=MPAS4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1860 0 0 {name=MPAS4 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1890 0 0 {name=l351 lab=GS4}
 C {lab_pin.sym} 1120 1860 0 1 {name=l352 lab=DD4}
 C {lab_pin.sym} 1160 1830 0 0 {name=l353 lab=VDD}
 C {lab_pin.sym} 1160 1860 0 0 {name=l354 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1860 0 0 {name=MPBS4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1860 0 0 {name=MPBS4 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1890 0 0 {name=l356 lab=GS4}
 C {lab_pin.sym} 1380 1860 0 1 {name=l357 lab=WQ}
 C {lab_pin.sym} 1420 1830 0 0 {name=l358 lab=VDD}
@@ -430,12 +430,12 @@ C {lab_pin.sym} 640 2270 0 0 {name=l421 lab=ns5}
 C {lab_pin.sym} 600 2300 0 1 {name=l422 lab=WQ}
 C {lab_pin.sym} 640 2330 0 0 {name=l423 lab=VSS}
 C {lab_pin.sym} 640 2300 0 0 {name=l424 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2300 0 0 {name=MPAS5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2300 0 0 {name=MPAS5 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2330 0 0 {name=l426 lab=GS5}
 C {lab_pin.sym} 860 2300 0 1 {name=l427 lab=DD5}
 C {lab_pin.sym} 900 2270 0 0 {name=l428 lab=VDD}
 C {lab_pin.sym} 900 2300 0 0 {name=l429 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=MPBS5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=MPBS5 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2330 0 0 {name=l431 lab=GS5}
 C {lab_pin.sym} 1120 2300 0 1 {name=l432 lab=WQ}
 C {lab_pin.sym} 1160 2270 0 0 {name=l433 lab=VDD}

@@ -54,22 +54,22 @@ C {lab_pin.sym} 1940 70 0 0 {name=l45 lab=SB}
 C {lab_pin.sym} 1900 100 0 1 {name=l46 lab=ENB}
 C {lab_pin.sym} 1940 130 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1940 100 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MQ1 W=5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MQ1 W=5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 290 0 0 {name=l50 lab=XP}
 C {lab_pin.sym} 80 320 0 1 {name=l51 lab=GLP}
 C {lab_pin.sym} 120 350 0 0 {name=l52 lab=CA}
 C {lab_pin.sym} 120 320 0 0 {name=l53 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MQ2 W=5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MQ2 W=5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 290 0 0 {name=l55 lab=XN}
 C {lab_pin.sym} 340 320 0 1 {name=l56 lab=GLN}
 C {lab_pin.sym} 380 350 0 0 {name=l57 lab=CA}
 C {lab_pin.sym} 380 320 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MQ3 W=5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MQ3 W=5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l60 lab=XN}
 C {lab_pin.sym} 600 320 0 1 {name=l61 lab=GLP}
 C {lab_pin.sym} 640 350 0 0 {name=l62 lab=CB}
 C {lab_pin.sym} 640 320 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 320 0 0 {name=MQ4 W=5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 320 0 0 {name=MQ4 W=5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 290 0 0 {name=l65 lab=XP}
 C {lab_pin.sym} 860 320 0 1 {name=l66 lab=GLN}
 C {lab_pin.sym} 900 350 0 0 {name=l67 lab=CB}
@@ -101,11 +101,11 @@ C {lab_pin.sym} 640 570 0 0 {name=l92 lab=VDDC}
 C {lab_pin.sym} 600 540 0 1 {name=l93 lab=ENB}
 C {lab_pin.sym} 640 510 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 640 540 0 0 {name=l95 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 880 540 0 0 {name=RT W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 540 0 0 {name=RT W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 510 0 0 {name=l97 lab=VDDC}
 C {lab_pin.sym} 880 570 0 0 {name=l98 lab=VCM}
 C {lab_pin.sym} 860 540 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1140 540 0 0 {name=RB W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1140 540 0 0 {name=RB W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 510 0 0 {name=l101 lab=VCM}
 C {lab_pin.sym} 1140 570 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 1120 540 0 1 {name=l103 lab=VSS}

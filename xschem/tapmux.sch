@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 510 0 0 {name=l97 sig_type=std_logic lab=I3}
 C {lab_pin.sym} -20 480 0 0 {name=l98 sig_type=std_logic lab=I3b}
 C {lab_pin.sym} 20 450 0 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPO0_0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPO0_0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=l101 sig_type=std_logic lab=O0_x0}
 C {lab_pin.sym} 180 480 0 0 {name=l102 sig_type=std_logic lab=T0_0}
 C {lab_pin.sym} 220 450 0 0 {name=l103 sig_type=std_logic lab=VDD}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 420 450 0 0 {name=l105 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 380 480 0 0 {name=l106 sig_type=std_logic lab=T0_0}
 C {lab_pin.sym} 420 510 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 480 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPO0_1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPO0_1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 510 0 0 {name=l109 sig_type=std_logic lab=O0_x1}
 C {lab_pin.sym} 580 480 0 0 {name=l110 sig_type=std_logic lab=T1_0}
 C {lab_pin.sym} 620 450 0 0 {name=l111 sig_type=std_logic lab=O0_x0}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 820 450 0 0 {name=l113 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 780 480 0 0 {name=l114 sig_type=std_logic lab=T1_0}
 C {lab_pin.sym} 820 510 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 480 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MPO0_2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MPO0_2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 510 0 0 {name=l117 sig_type=std_logic lab=O0_x2}
 C {lab_pin.sym} 980 480 0 0 {name=l118 sig_type=std_logic lab=T2_0}
 C {lab_pin.sym} 1020 450 0 0 {name=l119 sig_type=std_logic lab=O0_x1}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1220 450 0 0 {name=l121 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 1180 480 0 0 {name=l122 sig_type=std_logic lab=T2_0}
 C {lab_pin.sym} 1220 510 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 480 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 480 0 0 {name=MPO0_3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 480 0 0 {name=MPO0_3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l125 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 1380 480 0 0 {name=l126 sig_type=std_logic lab=T3_0}
 C {lab_pin.sym} 1420 450 0 0 {name=l127 sig_type=std_logic lab=O0_x2}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 420 670 0 0 {name=l137 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 380 640 0 0 {name=l138 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 420 610 0 0 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 640 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 640 0 0 {name=MPO1_0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 640 0 0 {name=MPO1_0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l141 sig_type=std_logic lab=O1_x0}
 C {lab_pin.sym} 580 640 0 0 {name=l142 sig_type=std_logic lab=T0_1}
 C {lab_pin.sym} 620 610 0 0 {name=l143 sig_type=std_logic lab=VDD}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 820 610 0 0 {name=l145 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 780 640 0 0 {name=l146 sig_type=std_logic lab=T0_1}
 C {lab_pin.sym} 820 670 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 640 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 640 0 0 {name=MPO1_1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 640 0 0 {name=MPO1_1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 0 {name=l149 sig_type=std_logic lab=O1_x1}
 C {lab_pin.sym} 980 640 0 0 {name=l150 sig_type=std_logic lab=T1_1}
 C {lab_pin.sym} 1020 610 0 0 {name=l151 sig_type=std_logic lab=O1_x0}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1220 610 0 0 {name=l153 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 1180 640 0 0 {name=l154 sig_type=std_logic lab=T1_1}
 C {lab_pin.sym} 1220 670 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 640 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MPO1_2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MPO1_2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l157 sig_type=std_logic lab=O1_x2}
 C {lab_pin.sym} 1380 640 0 0 {name=l158 sig_type=std_logic lab=T2_1}
 C {lab_pin.sym} 1420 610 0 0 {name=l159 sig_type=std_logic lab=O1_x1}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l161 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} -20 800 0 0 {name=l162 sig_type=std_logic lab=T2_1}
 C {lab_pin.sym} 20 830 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MPO1_3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MPO1_3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l165 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 180 800 0 0 {name=l166 sig_type=std_logic lab=T3_1}
 C {lab_pin.sym} 220 770 0 0 {name=l167 sig_type=std_logic lab=O1_x2}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 820 830 0 0 {name=l177 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 780 800 0 0 {name=l178 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 820 770 0 0 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 800 0 0 {name=l180 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPO2_0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPO2_0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l181 sig_type=std_logic lab=O2_x0}
 C {lab_pin.sym} 980 800 0 0 {name=l182 sig_type=std_logic lab=T0_2}
 C {lab_pin.sym} 1020 770 0 0 {name=l183 sig_type=std_logic lab=VDD}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 1220 770 0 0 {name=l185 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 1180 800 0 0 {name=l186 sig_type=std_logic lab=T0_2}
 C {lab_pin.sym} 1220 830 0 0 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MPO2_1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MPO2_1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 0 {name=l189 sig_type=std_logic lab=O2_x1}
 C {lab_pin.sym} 1380 800 0 0 {name=l190 sig_type=std_logic lab=T1_2}
 C {lab_pin.sym} 1420 770 0 0 {name=l191 sig_type=std_logic lab=O2_x0}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 20 930 0 0 {name=l193 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} -20 960 0 0 {name=l194 sig_type=std_logic lab=T1_2}
 C {lab_pin.sym} 20 990 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MPO2_2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MPO2_2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 990 0 0 {name=l197 sig_type=std_logic lab=O2_x2}
 C {lab_pin.sym} 180 960 0 0 {name=l198 sig_type=std_logic lab=T2_2}
 C {lab_pin.sym} 220 930 0 0 {name=l199 sig_type=std_logic lab=O2_x1}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 420 930 0 0 {name=l201 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 380 960 0 0 {name=l202 sig_type=std_logic lab=T2_2}
 C {lab_pin.sym} 420 990 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 960 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 960 0 0 {name=MPO2_3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 960 0 0 {name=MPO2_3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 990 0 0 {name=l205 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 580 960 0 0 {name=l206 sig_type=std_logic lab=T3_2}
 C {lab_pin.sym} 620 930 0 0 {name=l207 sig_type=std_logic lab=O2_x2}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 1220 990 0 0 {name=l217 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1180 960 0 0 {name=l218 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 1220 930 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 960 0 0 {name=l220 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPO3_0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPO3_0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 990 0 0 {name=l221 sig_type=std_logic lab=O3_x0}
 C {lab_pin.sym} 1380 960 0 0 {name=l222 sig_type=std_logic lab=T0_3}
 C {lab_pin.sym} 1420 930 0 0 {name=l223 sig_type=std_logic lab=VDD}
@@ -337,7 +337,7 @@ C {lab_pin.sym} 20 1090 0 0 {name=l225 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} -20 1120 0 0 {name=l226 sig_type=std_logic lab=T0_3}
 C {lab_pin.sym} 20 1150 0 0 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1120 0 0 {name=l228 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1120 0 0 {name=MPO3_1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1120 0 0 {name=MPO3_1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1150 0 0 {name=l229 sig_type=std_logic lab=O3_x1}
 C {lab_pin.sym} 180 1120 0 0 {name=l230 sig_type=std_logic lab=T1_3}
 C {lab_pin.sym} 220 1090 0 0 {name=l231 sig_type=std_logic lab=O3_x0}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 420 1090 0 0 {name=l233 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 380 1120 0 0 {name=l234 sig_type=std_logic lab=T1_3}
 C {lab_pin.sym} 420 1150 0 0 {name=l235 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1120 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1120 0 0 {name=MPO3_2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1120 0 0 {name=MPO3_2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1150 0 0 {name=l237 sig_type=std_logic lab=O3_x2}
 C {lab_pin.sym} 580 1120 0 0 {name=l238 sig_type=std_logic lab=T2_3}
 C {lab_pin.sym} 620 1090 0 0 {name=l239 sig_type=std_logic lab=O3_x1}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 820 1090 0 0 {name=l241 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 780 1120 0 0 {name=l242 sig_type=std_logic lab=T2_3}
 C {lab_pin.sym} 820 1150 0 0 {name=l243 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1120 0 0 {name=l244 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1120 0 0 {name=MPO3_3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1120 0 0 {name=MPO3_3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1150 0 0 {name=l245 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 980 1120 0 0 {name=l246 sig_type=std_logic lab=T3_3}
 C {lab_pin.sym} 1020 1090 0 0 {name=l247 sig_type=std_logic lab=O3_x2}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 20 1310 0 0 {name=l257 sig_type=std_logic lab=T3}
 C {lab_pin.sym} -20 1280 0 0 {name=l258 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 20 1250 0 0 {name=l259 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1280 0 0 {name=l260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1280 0 0 {name=MPO4_0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1280 0 0 {name=MPO4_0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1310 0 0 {name=l261 sig_type=std_logic lab=O4_x0}
 C {lab_pin.sym} 180 1280 0 0 {name=l262 sig_type=std_logic lab=T0_4}
 C {lab_pin.sym} 220 1250 0 0 {name=l263 sig_type=std_logic lab=VDD}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 420 1250 0 0 {name=l265 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 380 1280 0 0 {name=l266 sig_type=std_logic lab=T0_4}
 C {lab_pin.sym} 420 1310 0 0 {name=l267 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1280 0 0 {name=l268 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1280 0 0 {name=MPO4_1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1280 0 0 {name=MPO4_1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1310 0 0 {name=l269 sig_type=std_logic lab=O4_x1}
 C {lab_pin.sym} 580 1280 0 0 {name=l270 sig_type=std_logic lab=T1_4}
 C {lab_pin.sym} 620 1250 0 0 {name=l271 sig_type=std_logic lab=O4_x0}
@@ -397,7 +397,7 @@ C {lab_pin.sym} 820 1250 0 0 {name=l273 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 780 1280 0 0 {name=l274 sig_type=std_logic lab=T1_4}
 C {lab_pin.sym} 820 1310 0 0 {name=l275 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1280 0 0 {name=l276 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1280 0 0 {name=MPO4_2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1280 0 0 {name=MPO4_2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1310 0 0 {name=l277 sig_type=std_logic lab=O4_x2}
 C {lab_pin.sym} 980 1280 0 0 {name=l278 sig_type=std_logic lab=T2_4}
 C {lab_pin.sym} 1020 1250 0 0 {name=l279 sig_type=std_logic lab=O4_x1}
@@ -407,7 +407,7 @@ C {lab_pin.sym} 1220 1250 0 0 {name=l281 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 1180 1280 0 0 {name=l282 sig_type=std_logic lab=T2_4}
 C {lab_pin.sym} 1220 1310 0 0 {name=l283 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1280 0 0 {name=l284 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1280 0 0 {name=MPO4_3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1280 0 0 {name=MPO4_3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1310 0 0 {name=l285 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 1380 1280 0 0 {name=l286 sig_type=std_logic lab=T3_4}
 C {lab_pin.sym} 1420 1250 0 0 {name=l287 sig_type=std_logic lab=O4_x2}
@@ -427,7 +427,7 @@ C {lab_pin.sym} 420 1470 0 0 {name=l297 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 380 1440 0 0 {name=l298 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 420 1410 0 0 {name=l299 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 1440 0 0 {name=l300 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1440 0 0 {name=MPO5_0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1440 0 0 {name=MPO5_0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l301 sig_type=std_logic lab=O5_x0}
 C {lab_pin.sym} 580 1440 0 0 {name=l302 sig_type=std_logic lab=T0_5}
 C {lab_pin.sym} 620 1410 0 0 {name=l303 sig_type=std_logic lab=VDD}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 820 1410 0 0 {name=l305 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 780 1440 0 0 {name=l306 sig_type=std_logic lab=T0_5}
 C {lab_pin.sym} 820 1470 0 0 {name=l307 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1440 0 0 {name=l308 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=MPO5_1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=MPO5_1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 0 {name=l309 sig_type=std_logic lab=O5_x1}
 C {lab_pin.sym} 980 1440 0 0 {name=l310 sig_type=std_logic lab=T1_5}
 C {lab_pin.sym} 1020 1410 0 0 {name=l311 sig_type=std_logic lab=O5_x0}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 1220 1410 0 0 {name=l313 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 1180 1440 0 0 {name=l314 sig_type=std_logic lab=T1_5}
 C {lab_pin.sym} 1220 1470 0 0 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1440 0 0 {name=l316 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1440 0 0 {name=MPO5_2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1440 0 0 {name=MPO5_2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 0 {name=l317 sig_type=std_logic lab=O5_x2}
 C {lab_pin.sym} 1380 1440 0 0 {name=l318 sig_type=std_logic lab=T2_5}
 C {lab_pin.sym} 1420 1410 0 0 {name=l319 sig_type=std_logic lab=O5_x1}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 20 1570 0 0 {name=l321 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} -20 1600 0 0 {name=l322 sig_type=std_logic lab=T2_5}
 C {lab_pin.sym} 20 1630 0 0 {name=l323 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1600 0 0 {name=l324 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPO5_3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPO5_3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 0 {name=l325 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 180 1600 0 0 {name=l326 sig_type=std_logic lab=T3_5}
 C {lab_pin.sym} 220 1570 0 0 {name=l327 sig_type=std_logic lab=O5_x2}
