@@ -70,12 +70,12 @@ C {lab_pin.sym} 20 190 0 0 {name=l30 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} -20 160 0 0 {name=l31 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 160 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=28 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=36 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l34 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 180 160 0 0 {name=l35 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 130 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 160 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=42 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=54 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 190 0 0 {name=l38 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 380 160 0 0 {name=l39 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 130 0 0 {name=l40 sig_type=std_logic lab=VDD}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 20 350 0 0 {name=l62 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} -20 320 0 0 {name=l63 sig_type=std_logic lab=L0B}
 C {lab_pin.sym} 20 290 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 320 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l66 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 180 320 0 0 {name=l67 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 290 0 0 {name=l68 sig_type=std_logic lab=VDD}
