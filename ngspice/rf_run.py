@@ -336,14 +336,14 @@ def main():
     out = {}
     if a.what in ("short", "full", "rc"):
         pvts = {"short": SHORT, "full": PVT, "rc": RC_PLAN}[a.what]
-        taus = TAUS if a.what == "full" else [80e-12, 240e-12]
+        taus = TAUS if a.what == "full" else ([80e-12, 240e-12] if a.what == "short" else [80e-12])
         res = run_corners(pvts, taus, PHASES if a.what != "rc" else [0, 60, 120])
         rows = summarize_mixer(res)
         out = dict(rows=rows, worst=worst_table(rows))
     elif a.what == "winlead":
         # how early must WIN rise before D1? peak vs lead time, and the resulting average supply current
         jobs = [mixer_job(c, T, v, tau, 90, tlead=tl, tag="_wl") for c, T, v in SHORT + [("ss", -40, 1.62)]
-                for tau in (80e-12, 240e-12) for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)]
+                for tau in (80e-12,) for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)]
         res = {}
         for job, d, dt in pool(jobs):
             r = measure_mixer(job, d)
@@ -351,7 +351,7 @@ def main():
         print("\nPVT / tau           lead:  " + "  ".join(f"{tl*1e9:5.1f}ns" for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)))
         rows = []
         for c, T, v in SHORT + [("ss", -40, 1.62)]:
-            for tau in (80e-12, 240e-12):
+            for tau in (80e-12,):
                 ref = res[(c, T, v, tau, 3e-9)]["vpk"]
                 line = [res[(c, T, v, tau, tl)] for tl in (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)]
                 print(f"{c} {T:>4}C {v:.2f}V {tau*1e12:4.0f}ps vpk/vpk(3ns): " + "  ".join(f"{x['vpk']/ref:6.3f}" for x in line)
@@ -363,9 +363,11 @@ def main():
         res = run_corners(SHORT, [80e-12, 240e-12], PHASES, net=fnet, tag="_fault")
         rows = summarize_mixer(res)
         out = dict(rows=rows, worst=worst_table(rows))
-        best = max(r["vpk_best"] for r in rows)
-        print(f"\nFAULT (XMTA halved): best-phase peak over runs = {best*1e3:.1f} mV -> "
-              f"{'CAUGHT (< 100 mV)' if best < 0.1 else 'NOT CAUGHT'}")
+        worst = min(r["vpk_worst"] for r in rows)
+        tt = [r["vpk_worst"] for r in rows if r["corner"] == "tt"]
+        print(f"\nFAULT (XMTA halved): worst-phase peak = {worst*1e3:.1f} mV over the short corners, "
+              f"{min(tt)*1e3:.1f} mV at tt -> {'CAUGHT (output-peak row < 100 mV)' if worst < 0.1 else 'NOT CAUGHT'}; "
+              f"LO leakage with the fault {max(r['leak_in_db'] for r in rows):.1f} dB (row -30 dB)")
     elif a.what in ("dac", "mc"):
         if a.what == "dac":
             jobs = [dac_job(c, T, v) for c, T, v in PVT]

@@ -38,29 +38,37 @@ delay:
   t_first_ps: 150          # trigger to T0 through input buffer and mux
 dac:
   weights: [1, 2, 4, 2, 1]
-  unit: {w: 2.0, l: 1.0, m: 2}   # one unit weight = m devices of w/l
-  vov: 0.25
-  iunit_ua: 60.0
+  # one weight unit = 10 base devices pfet_01v8_lvt 10/0.5 (xschem/dac_steer.sch)
+  unit: {w: 10.0, l: 0.5, m: 10}
+  vov: 0.35
+  iunit_ua: 500.0          # per weight unit, 25 x IREF_DAC (20 uA)
   dummies: 2
 mixer:
-  i_tail_ma: 5.0
-  eta: 0.6                 # fraction of the tail steered at envelope peak
-  lower_pair: {w: 40.0, l: 1.0, vov: 0.25}
-  r_load_ohm: 200.0        # res_high_po per side to VDD
+  # current-mode Gilbert (xschem/gilbert.sch): DAC current + pedestal mirrored
+  # x3 into tail A, pedestal alone into tail B; the quad cancels the pedestal.
+  mirror_k: 3
+  pedestal_ua: 300.0
+  # tail at the envelope peak = K (4 Iu + Iped) = 6.9 mA, of which the
+  # envelope part K 4 Iu (eta = 0.87) is commuted; the pedestal cancels
+  i_tail_ma: 6.9
+  eta: 0.87
+  tail_mismatch: {pedestal_devices: 6, mirror_diode_um2: 10.8, mirror_tail_um2: 32.4, vov: 0.20}
+  r_load_ohm: 299.0        # res_high_po 5.73 x 4 per side to VDD
   r_ext_diff_ohm: 100.0
-  c_out_ff: 250.0          # per side: pads, coupling MIM plates, quad drains
-  lo: {amp_v: 0.4, vsw: 0.12, freqs_ghz: [0.5, 1.0, 2.0]}
+  c_out_ff: 300.0          # per side at the quad drains: quad, load, MIM bottom plate
+  c_couple_pf: 3.64        # output coupling MIM per side (2 x 30x30 um)
+  lo: {amp_v: 1.0, vsw: 0.15, freqs_ghz: [0.5, 1.0, 2.0]}   # 0.5 V peak per side
   tail_gated: true
-  window_ns: 3.5           # tail on from TRIG for settle + 5*tau_max + tail-off
+  window_ns: 2.5           # WIN: 0.7 ns lead + 5 tau_max + 0.6 ns lag
 bias:
-  i_static_ua: 150.0       # PTAT core + four delay-line biases (only the selected line toggles)
+  i_static_ua: 250.0       # PTAT core, delay-line bias, IREF mirror, LO-bias divider
   pulldown_ohm: 200.0e+3    # select/enable pull-down (long-L nfet), effective
   float_r_ohm: 1.0e+6       # bench: undriven pin coupled to mid-rail
   footer_w_um: 600.0       # total nfet width standing off VDD when disabled
 area:
-  mim_coupling_pf: 4.0     # 2 x 2 pF output coupling
+  mim_coupling_pf: 9.1     # 2 x 3.64 pF output + 2 x 0.8 pF LO coupling
   mim_decap_pf: 20.0
-  fet_um2: 2500.0          # sum of FET active area incl. dummies
+  fet_um2: 6000.0          # sum of FET active area incl. dummies (DAC units 100 x 5 um2)
   res_um2: 400.0
   pnp_um2: 1200.0   # 9 pnp_05v5 W3p40 cells with spacing
   routing_factor: 2.5

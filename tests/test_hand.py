@@ -57,9 +57,12 @@ def test_tap_delay_spread_and_bias():
 def test_out_peak_scales_with_tail():
     d = load_design()
     full = spec.hand_out_peak(d)["value"]
-    half = spec.hand_out_peak(d, tail_scale=0.5)["value"]
-    assert half == pytest.approx(full / 2)
-    assert half < 100.0 <= full  # the planted tail fault fails in hand analysis too
+    half = spec.hand_out_peak(d, tail_a_scale=0.5)["value"]
+    m, dac = d["mixer"], d["dac"]
+    k, iu, iped = m["mirror_k"], dac["iunit_ua"] * 1e-6, m["pedestal_ua"] * 1e-6
+    assert full / half == pytest.approx(4 * iu / (0.5 * 4 * iu - 0.5 * iped))
+    # halving one tail loses more than half: the pedestal stops cancelling
+    assert half < full / 2 and full >= 100.0
 
 
 def test_table_has_every_user_row():

@@ -15,9 +15,9 @@ def pulse_figures(p, w: dict) -> dict:
     t = w["t"]
     fit = measure.envelope_fit(t, w["env"])
     sp = measure.centre_and_bw(t, w["vout"])
-    t_end = p.t_trig + p.t_first + len(p.weights) * p.tau
-    quiet = t_end + 8 * p.t0 + 10 * p.r_diff * p.c_side
-    leak = measure.lo_leakage(t, w["vout"], quiet, (p.t_trig, t_end + 4 * p.t0))
+    # leak is read once the pulse and the coupling high-pass have settled
+    quiet = p.t_end + 8 * p.t0 + 6 * p.t_hp
+    leak = measure.lo_leakage(t, w["vout"], quiet, (p.t_trig, p.t_end + 4 * p.t0))
     return {"sigma_ps": 1e12 * fit["sigma"], "sigma_over_tau": fit["sigma"] / p.tau,
             "rms_dev_pct": fit["rms_dev_pct"], "fc_ghz": sp["fc"] / 1e9, "bw_ghz": sp["bw"] / 1e9,
             "axial_cm": 100 * axial_resolution(sp["bw"]), "peak_mv": 1e3 * measure.diff_peak(w["vout"]),

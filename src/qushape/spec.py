@@ -129,9 +129,23 @@ def hand_weight_error(d: dict) -> dict:
 
 
 # ---------------------------------------------------------------- mixer
-def lower_pair_sigma_vos(d: dict) -> float:
-    lp = d["mixer"]["lower_pair"]
-    return math.sqrt(2) * d["device"]["a_vt_mv_um"] * 1e-3 / math.sqrt(lp["w"] * lp["l"])
+def tail_sigma_delta(d: dict) -> float:
+    """1 sigma relative difference of the two tails' pedestal currents.
+
+    Per side: the pedestal source (n base devices, Pelgrom on the DAC base
+    device) and the diode-to-tail mirror (2 A_VT / Vov * sqrt(1/A_d + 1/A_t));
+    the difference of two sides is sqrt(2) times one side.
+    """
+    tm = d["mixer"]["tail_mismatch"]
+    s_ped = sigma_id_unit(d) / math.sqrt(tm["pedestal_devices"])
+    s_mir = 2 * d["device"]["a_vt_mv_um"] * 1e-3 / tm["vov"] * math.sqrt(
+        1 / tm["mirror_diode_um2"] + 1 / tm["mirror_tail_um2"])
+    return math.sqrt(2) * math.hypot(s_ped, s_mir)
+
+
+def pedestal_tail_a(d: dict) -> float:
+    m = d["mixer"]
+    return m["mirror_k"] * m["pedestal_ua"] * 1e-6
 
 
 def r_side(d: dict) -> float:
@@ -146,27 +160,32 @@ def switch_fundamental(d: dict) -> float:
     return float(2 * np.mean(np.tanh(lo["amp_v"] * np.cos(x) / lo["vsw"]) * np.cos(x)))
 
 
-def hand_out_peak(d: dict, tail_scale: float = 1.0) -> dict:
-    """Vd = (eta I_tail) * sw(LO crest) * R_side at the envelope peak, LO crest aligned."""
-    m = d["mixer"]
+def hand_out_peak(d: dict, tail_a_scale: float = 1.0) -> dict:
+    """Vd = (tail A - tail B) at the envelope peak x tanh(A_LO/V_sw) x R_side,
+    LO crest aligned.  Tail A = s K (4 Iu + Iped), tail B = K Iped; s = 1 in
+    the design and 0.5 with the tail device halved (planted fault), when the
+    pedestal no longer cancels."""
+    m, dac = d["mixer"], d["dac"]
+    k, iu, iped = m["mirror_k"], dac["iunit_ua"] * 1e-6, m["pedestal_ua"] * 1e-6
+    i = tail_a_scale * k * (max(dac["weights"]) * iu + iped) - k * iped
     lo = m["lo"]
     crest = math.tanh(lo["amp_v"] / lo["vsw"])
-    i = m["eta"] * m["i_tail_ma"] * 1e-3 * tail_scale
     v = i * crest * r_side(d)
     pole = 1 / (2 * math.pi * r_side(d) * m["c_out_ff"] * 1e-15)
     return {"value": 1e3 * v, "unit": "mV", "pole_ghz": pole / 1e9,
-            "note": f"{m['eta']}x{m['i_tail_ma']} mA x {r_side(d):.0f} ohm/side, pole {pole/1e9:.1f} GHz, "
+            "note": f"{1e3*i:.2f} mA commuted x {r_side(d):.1f} ohm/side, pole {pole/1e9:.1f} GHz, "
                     f"carrier fundamental {switch_fundamental(d):.2f}"}
 
 
 def hand_lo_leakage(d: dict, k_sigma: float = 3.0) -> dict:
-    """Lower-pair offset steers dI = gm Vos = I_tail Vos / (2 Vov) at zero
-    envelope; relative to the pulse (eta I_tail): Vos / (2 Vov eta)."""
+    """With the window open and no pulse both tails carry K*Iped; the quad
+    cancels it but for their mismatch dI, which it commutes at the LO like
+    the signal: leak / pulse = dI / (eta I_tail)."""
     m = d["mixer"]
-    vos = k_sigma * lower_pair_sigma_vos(d)
-    ratio = vos / (2 * m["lower_pair"]["vov"] * m["eta"])
+    di = k_sigma * tail_sigma_delta(d) * pedestal_tail_a(d)
+    ratio = di / (m["eta"] * m["i_tail_ma"] * 1e-3)
     return {"value": 20 * math.log10(ratio), "unit": "dB",
-            "note": f"{k_sigma:.0f} sigma pair offset {1e3*vos:.1f} mV"}
+            "note": f"{k_sigma:.0f} sigma tail mismatch {1e6*di:.0f} uA of {1e3*pedestal_tail_a(d):.1f} mA pedestal"}
 
 
 # ---------------------------------------------------------------- currents

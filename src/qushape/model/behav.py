@@ -33,7 +33,8 @@ class ShaperParams:
     eta: float                     # tail fraction steered at nominal envelope peak
     r_load: float                  # res_high_po load per side, ohm
     r_ext: float                   # external differential load, ohm
-    c_side: float                  # capacitance per output side, F
+    c_side: float                  # capacitance per output side at the quad drains, F
+    c_couple: float                # series output coupling MIM per side, F
     lo_amp: float                  # LO differential amplitude, V
     lo_vsw: float                  # switching softness, V
     f_lo: float                    # Hz
@@ -48,7 +49,23 @@ class ShaperParams:
 
     @property
     def r_diff(self) -> float:
-        return 1.0 / (1.0 / (2 * self.r_load) + 1.0 / self.r_ext + 1.0 / (2 * R_CM))
+        """Differential resistance the quad sees at mid-band (coupling cap shorted)."""
+        return 1.0 / (1.0 / (2 * self.r_load) + 1.0 / self.r_out)
+
+    @property
+    def r_out(self) -> float:
+        """External load in parallel with the bench's common-mode resistors."""
+        return 1.0 / (1.0 / self.r_ext + 1.0 / (2 * R_CM))
+
+    @property
+    def t_hp(self) -> float:
+        """Time constant of the output coupling high-pass."""
+        return (2 * self.r_load + self.r_out) * self.c_couple / 2.0
+
+    @property
+    def t_end(self) -> float:
+        """Last tap edge: the envelope is over."""
+        return self.t_trig + self.t_first + len(self.weights) * self.tau
 
     @property
     def t_centre(self) -> float:
@@ -75,6 +92,7 @@ def params_from_design(setting: int = 1, f_lo: float = 1e9, lo_phase_deg: float 
         t_first=dl["t_first_ps"] * 1e-12,
         i_tail=mix["i_tail_ma"] * 1e-3 * i_tail_scale, eta=mix["eta"],
         r_load=mix["r_load_ohm"], r_ext=mix["r_ext_diff_ohm"], c_side=mix["c_out_ff"] * 1e-15,
+        c_couple=mix["c_couple_pf"] * 1e-12,
         lo_amp=mix["lo"]["amp_v"], lo_vsw=mix["lo"]["vsw"], f_lo=f_lo, lo_phase_deg=0.0,
         lo_leak=lo_leak_fraction(d),
     )
@@ -85,18 +103,15 @@ def params_from_design(setting: int = 1, f_lo: float = 1e9, lo_phase_deg: float 
 
 
 def lo_leak_fraction(d: dict) -> float:
-    """Nominal LO feed-through of the model: 1 sigma lower-pair offset steering.
-
-    dI/I_tail = Vos/Vov (first order, square law); the spec check uses 3 sigma.
-    """
-    from ..spec import lower_pair_sigma_vos  # hand analysis owns the formula
-    lp = d["mixer"]["lower_pair"]
-    return lower_pair_sigma_vos(d) / lp["vov"] / 2.0
+    """Nominal LO feed-through of the model: the 1 sigma tail mismatch current
+    as a fraction of the tail (the spec check uses 3 sigma)."""
+    from ..spec import pedestal_tail_a, tail_sigma_delta  # hand analysis owns the formula
+    return tail_sigma_delta(d) * pedestal_tail_a(d) / (d["mixer"]["i_tail_ma"] * 1e-3)
 
 
 def time_grid(p: ShaperParams, dt: float = 0.5e-12, t_stop: float | None = None) -> np.ndarray:
     if t_stop is None:
-        t_stop = p.t_trig + p.t_first + (len(p.weights) + 6) * p.tau + 3e-9
+        t_stop = p.t_end + 8 * p.t_hp + 2e-9
     return np.arange(0.0, t_stop, dt)
 
 
@@ -131,18 +146,33 @@ def output_current(p: ShaperParams, env: np.ndarray, sw: np.ndarray) -> np.ndarr
 
 
 def output_voltage(p: ShaperParams, t: np.ndarray, i_d: np.ndarray) -> np.ndarray:
-    """v_d with the differential Norton source i_d/2 into r_diff || c_side/2.
+    """Differential output across the external load.
 
-    Trapezoidal integration, as ngspice does, so both views share the pole.
+    Half-circuit made differential: Norton source i_d/2 into 2 R_L || C_side/2
+    at the quad drains, then the coupling MIM (C_couple/2 in the differential
+    loop) in series with the load.  States: drain voltage v_a and the voltage
+    u across the coupling cap.  Discretised with the trapezoidal rule, as
+    ngspice integrates, so both views share the network exactly.
     """
-    r, c = p.r_diff, p.c_side / 2.0
     h = float(t[1] - t[0])
     if not np.allclose(np.diff(t), h, rtol=1e-6, atol=0.0):
         raise ValueError("output_voltage needs a uniform time grid")
-    a = c / h
-    b0 = 0.5 * 0.5 / (a + 0.5 / r)
-    a1 = (a - 0.5 / r) / (a + 0.5 / r)
-    return lfilter([b0, b0], [1.0, -a1], i_d)
+    r1, c1 = 2 * p.r_load, p.c_side / 2.0
+    r2, cc = p.r_out, p.c_couple / 2.0
+    a = np.array([[-(1 / r1 + 1 / r2) / c1, 1 / (r2 * c1)],
+                  [1 / (r2 * cc), -1 / (r2 * cc)]])
+    b = np.array([[1 / c1], [0.0]])
+    c = np.array([[1.0, -1.0]])
+    bd, ad = _bilinear(a, b, c, h)
+    return lfilter(bd, ad, 0.5 * i_d)
+
+
+def _bilinear(a, b, c, h):
+    """Trapezoidal (bilinear) discretisation of a SISO state-space system."""
+    from scipy.signal import cont2discrete, ss2tf
+    ad, bd, cd, dd, _ = cont2discrete((a, b, c, np.zeros((1, 1))), h, method="bilinear")
+    num, den = ss2tf(ad, bd, cd, dd)
+    return num[0], den
 
 
 def simulate(p: ShaperParams, t: np.ndarray | None = None) -> dict:

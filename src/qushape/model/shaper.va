@@ -7,6 +7,7 @@
 module shaper_beh(lop, lon, outp, outn, env);
     inout lop, lon, outp, outn, env;
     electrical lop, lon, outp, outn, env;
+    electrical xp;   // quad drain (differential, referred to outn)
 
     parameter real tau = 120e-12 from (0:inf);     // tap delay
     parameter real w1 = 1.0, w2 = 2.0, w3 = 4.0, w4 = 2.0, w5 = 1.0; // weights (units)
@@ -19,7 +20,8 @@ module shaper_beh(lop, lon, outp, outn, env);
     parameter real eta = 0.6;                      // tail fraction at nominal peak
     parameter real peak_units = 4.0 from (0:inf);  // nominal envelope peak
     parameter real r_load = 200.0 from (0:inf);    // load per side
-    parameter real c_side = 250e-15 from [0:inf);  // capacitance per side
+    parameter real c_side = 250e-15 from [0:inf);  // capacitance per side at the quad
+    parameter real c_couple = 3.64e-12 from (0:inf); // output coupling MIM per side
     parameter real vsw = 0.12 from (0:inf);        // switching softness
     parameter real lo_leak = 0.0;                  // LO feed-through / i_tail
     parameter real tstep = 0.5e-12 from (0:inf);
@@ -42,8 +44,10 @@ module shaper_beh(lop, lon, outp, outn, env);
         e = e * iunit;
         sw = tanh(V(lop, lon) / vsw);
         id = (eta * i_tail * e / (peak_units * iunit) + lo_leak * i_tail) * sw;
-        // differential Norton source id/2 into 2*r_load || c_side/2
-        I(outp, outn) <+ V(outp, outn) / (2 * r_load) + 0.5 * c_side * ddt(V(outp, outn)) - 0.5 * id;
+        // differential Norton source id/2 into 2*r_load || c_side/2 at the quad,
+        // then the coupling MIMs (c_couple/2 in the loop) to the outputs
+        I(xp, outn) <+ V(xp, outn) / (2 * r_load) + 0.5 * c_side * ddt(V(xp, outn)) - 0.5 * id;
+        I(xp, outp) <+ 0.5 * c_couple * ddt(V(xp, outp));
         V(env) <+ 1e3 * e;   // envelope current in mA, as volts
     end
 endmodule

@@ -84,7 +84,8 @@ def parse_report(report: Path, log_text: str = "") -> dict:
     text = Path(report).read_text() if Path(report).is_file() else ""
     finals = re.findall(r"Final result:\s*(.*)", text)
     match = "Circuits match uniquely." in text and bool(finals) and all("match uniquely" in f for f in finals)
-    prop_err = "Property errors were found" in text or bool(re.search(r"^.*property.*mismatch", text, re.I | re.M))
+    prop_err = ("Property errors were found" in text or "with property errors" in text
+                or bool(re.search(r"^.*property.*mismatch", text, re.I | re.M)))
     pin_lines = re.findall(r"^Cell pin lists.*$", text, re.M)
     pin_err = (not pin_lines) or "equivalent" not in pin_lines[-1] or bool(
         re.search(r"Mismatch in number of pins|no matching pin", text, re.I))

@@ -15,7 +15,7 @@ def design_va(setting: int = 1) -> str:
     p = params_from_design(setting)
     vals = {"tau": p.tau, "iunit": p.iunit, "t0": p.t0, "t_trig": p.t_trig, "t_first": p.t_first,
             "i_tail": p.i_tail, "eta": p.eta, "peak_units": p.peak_units, "r_load": p.r_load,
-            "c_side": p.c_side, "vsw": p.lo_vsw, "lo_leak": p.lo_leak}
+            "c_side": p.c_side, "c_couple": p.c_couple, "vsw": p.lo_vsw, "lo_leak": p.lo_leak}
     vals.update({f"w{k+1}": w for k, w in enumerate(p.weights)})
     for name, v in vals.items():
         text = f"{v:.6g}"
