@@ -82,6 +82,9 @@ def run_job(job):
     deckf = os.path.join(d, "deck.cir")
     if REUSE and os.path.exists(deckf) and open(deckf).read() == job["deck"] and os.path.exists(os.path.join(d, "log.txt")):
         return job, d, 0.0
+    for f in ("wave.txt", "leak.txt", "log.txt"):      # wrdata appends in rf_leak.cir: start clean
+        if os.path.exists(os.path.join(d, f)):
+            os.remove(os.path.join(d, f))
     shutil.copy(f"{PDK}/sky130A/libs.tech/ngspice/spinit", os.path.join(d, ".spiceinit"))
     open(os.path.join(d, "deck.cir"), "w").write(job["deck"])
     t = time.time()
@@ -337,7 +340,7 @@ def main():
     if a.what in ("short", "full", "rc"):
         pvts = {"short": SHORT, "full": PVT, "rc": RC_PLAN}[a.what]
         taus = TAUS if a.what == "full" else ([80e-12, 240e-12] if a.what == "short" else [80e-12])
-        res = run_corners(pvts, taus, PHASES if a.what != "rc" else [0, 60, 120])
+        res = run_corners(pvts, taus, PHASES if a.what == "short" else [0, 60, 120])
         rows = summarize_mixer(res)
         out = dict(rows=rows, worst=worst_table(rows))
     elif a.what == "winlead":

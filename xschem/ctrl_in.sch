@@ -30,17 +30,17 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=PIN}
 C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=PIN}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=p1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 160 0 0 {name=MP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l33 sig_type=std_logic lab=Z}
 C {lab_pin.sym} -20 160 0 0 {name=l34 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 20 130 0 0 {name=l35 sig_type=std_logic lab=VDD}

@@ -14,12 +14,12 @@ C {ipin.sym} -200 150 0 0 {name=p6 lab=LOP}
 C {ipin.sym} -200 180 0 0 {name=p7 lab=LON}
 C {opin.sym} -200 210 0 0 {name=p8 lab=XP}
 C {opin.sym} -200 240 0 0 {name=p9 lab=XN}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MNEN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MNEN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} 80 100 0 1 {name=l11 lab=EN}
 C {lab_pin.sym} 120 130 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 120 100 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 100 0 0 {name=MPEN W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 100 0 0 {name=MPEN W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 130 0 0 {name=l15 lab=ENB}
 C {lab_pin.sym} 340 100 0 1 {name=l16 lab=EN}
 C {lab_pin.sym} 380 70 0 0 {name=l17 lab=VDD}
@@ -96,7 +96,7 @@ C {sky130_fd_pr/res_high_po.sym} 360 540 0 0 {name=RBN W=0.35 L=20 model=res_hig
 C {lab_pin.sym} 360 510 0 0 {name=l88 lab=VCM}
 C {lab_pin.sym} 360 570 0 0 {name=l89 lab=GLN}
 C {lab_pin.sym} 340 540 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 540 0 0 {name=MCMEN W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 540 0 0 {name=MCMEN W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 640 570 0 0 {name=l92 lab=VDDC}
 C {lab_pin.sym} 600 540 0 1 {name=l93 lab=ENB}
 C {lab_pin.sym} 640 510 0 0 {name=l94 lab=VDD}

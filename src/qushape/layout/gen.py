@@ -103,7 +103,8 @@ def gencell_args(dev: Device, options: dict) -> tuple[str, dict[str, str]]:
     elif kind == "cap":
         args["w"] = p["w"]
         args["l"] = p["l"]
-        args["nx"] = str(int(_num(p.get("mf", "1"))) * mult)
+        # xschem writes MF=k m=k for the same k caps: count them once
+        args["nx"] = str(int(_num(p.get("mf", "0"))) or mult)
     elif kind == "res":
         if gen in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"):
             # Magic has generators for the fixed widths only: map w to one of them

@@ -82,15 +82,21 @@ def place_row(a: Assembly, insts: list[str | None], x0: float, pitch: float, y: 
     return cols
 
 
-def centroid_map(weights: list[int], units_per_weight: int, cols: int, dummy_ring: int = 1) -> list[list[int]]:
+def centroid_map(weights: list[int], units_per_weight: int, cols: int, dummy_ring=1) -> list[list[int]]:
     """Common-centroid map: rows x cols of cell indices (0-based), -1 for a dummy.
 
     Each cell k has weights[k]*units_per_weight units. Units are dealt in point-symmetric
     pairs (position p and its mirror through the array centre), so every cell with an even
     unit count has its centroid exactly at the array centre. The active area is surrounded by
-    ``dummy_ring`` rings of dummies. Cells are dealt largest first in a row-interleaved order
+    ``dummy_ring`` rings of dummies; ``dummy_ring`` may also be a pair [rows, columns]: that
+    many dummy rows above and below and dummy columns left and right (e.g. [0, 1]: one dummy
+    column on each side only). Cells are dealt largest first in a row-interleaved order
     so each spreads over the whole array.
     """
+    if isinstance(dummy_ring, (list, tuple)):
+        dr, dc = (int(v) for v in dummy_ring)
+    else:
+        dr = dc = int(dummy_ring)
     counts = [w * units_per_weight for w in weights]
     n = sum(counts)
     if n % cols:
@@ -109,10 +115,10 @@ def centroid_map(weights: list[int], units_per_weight: int, cols: int, dummy_rin
         given[k] += 2
         grid[r][c] = k
         grid[rows - 1 - r][cols - 1 - c] = k
-    full = [[-1] * (cols + 2 * dummy_ring) for _ in range(rows + 2 * dummy_ring)]
+    full = [[-1] * (cols + 2 * dc) for _ in range(rows + 2 * dr)]
     for r in range(rows):
         for c in range(cols):
-            full[r + dummy_ring][c + dummy_ring] = grid[r][c]
+            full[r + dr][c + dc] = grid[r][c]
     return full
 
 

@@ -132,12 +132,15 @@ def build(block: str, cfg: dict | None = None, outdir: Path | None = None) -> di
     tw = a.tech["guard_ring"]["tap_width"]
     ring_out = box(ring_in.left - tw, ring_in.bottom - tw, ring_in.right + tw, ring_in.top + tw)
     colx = {n: snap(ring_out.right + p["col_first"] + i * p["col_pitch"]) for i, n in enumerate(drains)}
-    left = _uniq(gates + straps)
+    # a net that is a drain and a gate (diode-connected units) keeps its one (right) column
+    left = _uniq(n for n in gates + straps if n not in drains)
     colx.update({n: snap(ring_out.left - p["col_first"] - i * p["col_pitch"]) for i, n in enumerate(left)})
     ys_of: dict[str, list[float]] = {n: [] for n in colx}
     active = [any(grid[r][c] >= 0 for c in range(cols)) for r in range(rows)]
 
     def run(net, y, x_from, x_to):
+        # across the whole array and on to the net's column, wherever that is
+        x_from, x_to = min(x_from, x_to, arr.left, colx[net]), max(x_from, x_to, arr.right, colx[net])
         a.wire("met2", [(snap(x_from), y), (snap(x_to), y)])
         a.stack(colx[net], y, "met2", "met3")
         ys_of[net].append(y)

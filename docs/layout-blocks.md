@@ -154,3 +154,127 @@ clean DAC array when its channel is widened to 3.9 um (5000 um^2 instead of 4771
 - The DAC routing is matched in structure (every row carries all five drain tracks, same track
   order) but track lengths to the met3 columns differ by up to 4 um between cells.
 - The dummy count of the layout (62) is not the schematic's `MDUM mult=8`; see above.
+
+## Whole blocks, second round: `ptat_ref`, `outstage`, `gilbert`
+
+Code: `src/qushape/layout/blocks/{ptat_ref,outstage,gilbert}.py`;
+parameters: `layout/{ptat_ref,outstage,gilbert}.yaml`; tests: `tests/test_layout_blocks2.py`.
+All three are the **whole** schematic. `ptat_ref` and `outstage` are compared with the xschem
+netlist itself; `gilbert` with the xschem netlist in which only the six generic
+`res_high_po W=...` lines carry the fixed-width model name (see below).
+
+```python
+from qushape.layout.blocks import ptat_ref, outstage
+r = ptat_ref.build()     # {'gds', 'cell', 'netlist', 'devices'}
+```
+
+| Block | Schematic | Devices (layout) | Area (bbox) | KLayout feol+beol+offgrid | Magic drc(full) | LVS |
+|---|---|---|---|---|---|---|
+| `ptat_ref` | `xschem/ptat_ref.sch` | 13 pfet + 8 nfet units, 9 pnp_05v5 (Q1 + 8 x Q8, 3x3 block, Q1 in the centre), 1 res_high_po_0p35, 1 MIM 10x10 | 95.08 x 50.20 um = 4773 um^2 (0.0048 mm^2) | 0 | 0 | Circuits match uniquely, 20 = 20 devices after merging (pnp 9->2 on both sides), 8 pins equivalent, no property errors |
+| `outstage` | `xschem/outstage.sch` | 8 MIM 30x30 (XCOP 2, XCON 2, XCDEC 4) | 133.84 x 70.00 um = 9369 um^2 (0.0094 mm^2) | 0 | 0 | Circuits match uniquely, 3 = 3 devices, 6 pins equivalent, no property errors |
+| `gilbert` | `xschem/gilbert.sch` (res names fixed-width, below) | quad 64 units (4 x 16, MQ1..4) + tail/bias mirror 192 units (8 x 24, MDA/MDB 24, MTA/MTB 72) as unit arrays, 3 nfet + 2 pfet, 6 res_high_po (2 x 5p73, 4 x 0p35), 3 MIM | 132.78 x 117.66 um = 15623 um^2 (0.0156 mm^2) | 0 | 0 | Circuits match uniquely, 22 = 22 devices (nfet 259->11), 9 pins equivalent, no property errors, `gilbert_quad`/`gilbert_tail` flattened (no black box) |
+
+Run times (2 cores), gen + assembly / KLayout / Magic / extraction + netgen: ptat_ref 1.4-1.8 s /
+4.0-4.6 s / 1.2-1.4 s / 1.5 s; outstage 0.6 s / 5.7 s / 1.1 s / 0.7 s; gilbert (both arrays built
+too) 1.9-2.1 s / 3.9-5.3 s / 2.5-3.5 s / 7.5-9.4 s. `tests/test_layout_blocks2.py` (10 tests)
+41-51 s on `taskset -c 0,1`. Device counts in the tests are read from the netlist, so size/mult
+tuning of the schematics does not break them (a changed pnp count needs `pnp_block` in the YAML).
+
+Planted faults in the tests (on a copy of the reference netlist): `XQ8` one unit short of the laid-out
+pnps fails LVS ("Property errors were found"); `XCDEC` one unit short fails LVS; `XMTA` halved (the
+mission's "mixer tail device halved", here as an LVS check) fails LVS.
+
+### ptat_ref: a two-row channel router
+`ptat_ref.py` is a small generic floorplan that other mixed blocks can copy: the pfet row (one
+nwell, an n-tap ring = VDD) above a routing channel of met3 tracks (one per net, order in the
+YAML), the nfet row (p-tap ring = VSS) below it, MIM to the right of the pfet ring, res and the pnp
+block to the right of the nfet ring. Every terminal drops a via1 and runs a met2 vertical to its
+net's track (via2 there); rail sources go on met1 straight to their ring; gates are brought out on
+met1 to a via left of the device, so L=0.15 devices (strips 0.44 um apart) still get separate
+verticals (strip vias use a 0.26 x 0.32 um pad: via1 enclosure 0.055/0.085). The bottom row is
+shifted in 0.1 um steps until no met2 vertical of another net is closer than 0.62 um to a
+vertical from the top row. MIM plates reach their tracks with met4 risers and via3. The pnp bases
+and collectors (all VSS) get mcon rows on their li1 rings under one met1 plate with holes around
+the emitters; each emitter's via is offset per pnp row so three emitters of a column have three
+verticals.
+
+Devices with m=k are generated as k single units `<dev>_<k>` from a split copy of the netlist
+(`split_netlist`); netgen merges them back ("Merged 12 parallel devices").
+
+### outstage
+One generator cell per MIM (nx = m), arrays in rows (`rows` in the YAML). The bottom plates of an
+array are joined by filling the met3 gaps between the units, the top plates by met4 risers to a met4
+bus above the array (pin there, on met4); bottom-plate pin on met3.
+
+### gilbert
+Same floorplan as ptat_ref (`gilbert.py` reuses `ptat_ref._Router` and `split_netlist`): MPEN, MCMEN
+in the n-tap ring, the three MIMs right of it; MNEN, MOFFA, MOFFB in a p-tap ring, then the quad
+and the tail arrays, then the six resistors, under the channel (16 tracks). The arrays are
+`unit_array.build` (the mixer_quad builder) with configs in `layout/gilbert.yaml` `arrays`, placed
+as subcells; each met3 column is extended up past the array ring and drops a via2 to a met2
+vertical to the track; the array's p-tap ring gets a via1 + vertical to the VSS track.
+Everything else is generated by Magic from `gilbert_misc.spice` (the netlist without the array
+devices, m split into units).
+
+- **No dummies**: gilbert.sch has no dummy device, so the arrays are built with `dummy_ring: 0`
+  (a layout dummy would be an extra device in LVS: tried, "Number of devices: 5 / 4"). With no
+  dummy rows the outer rows' drain and gate tracks lie outside the units, so `ring_margin` is
+  1.6 um (quad) / 2.6 um (tail). To have dummies, the schematic needs e.g. `MQDUM` lines.
+- **Resistor model names**: gilbert.sch uses the generic `sky130_fd_pr__res_high_po W=5.73` /
+  `W=0.35`; Magic generates (and extracts) `sky130_fd_pr__res_high_po_5p73` / `_0p35` (the generic
+  one has no generator), and netgen treats them as different classes: against the raw xschem
+  netlist LVS fails only there ("(no matching element)" for the 6 resistors). `gilbert.lvs_reference`
+  writes `gilbert_lvs_ref.spice`, the xschem netlist with only those six model names replaced (W
+  dropped, L kept); a test checks that nothing else differs. **The schematic owner should use the
+  fixed-width symbols** (`res_high_po_5p73`, `res_high_po_0p35`, as ptat_ref.sch does); then the
+  reference is the raw netlist.
+- **Fix in `unit_array` (compatible)**: a net that is both a drain and a gate (diode-connected
+  MDA/MDB: `SA SA VSS`) got a right (drain) column that the left (gate) column then replaced, and
+  the drain tracks ran from the array's left edge to the left column: two units were left open
+  ("Netlists do not match" on the tail alone). Such a net now keeps its one right column, and every
+  track runs across the whole array and on to its column. mixer_quad / dac layouts are unchanged
+  (their nets are never both).
+- Same-net met2 verticals closer than the via2 pad merge their cuts into a non-square via2
+  (KLayout `via2.1a_b`): gilbert's router keeps same-net verticals on one x or 0.62 um apart.
+
+### dac_steer: not laid out; what stands in the way
+- **MDUM vs the layout's dummies.** The schematic has `XMDUM VDDA VDDA VDDA VDDA
+  sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 mult=8 m=8` (and `XMSDUM ... pfet_01v8 L=0.15 W=12
+  mult=2 m=2` for the switches). `dac_array` lays out 62 dummies (25 x 4 units, one dummy ring:
+  27 x 6 - 100). For LVS the schematic's MDUM must be `mult=62` (with the array as it is), or the
+  array must have 8 dummies. Tried (script only, not committed): the same 100 units with **one dummy
+  column on each side and no dummy rows** (4 x 27 = 108) gives exactly 8 dummies, built by
+  `unit_array.build` (VDDA body, `ring_margin` 3.3 um for the outer rows' tracks): KLayout 0, Magic 0,
+  and "Circuits match uniquely" against MU1..MU5 + the schematic's own `MDUM mult=8` line. So 8 is
+  consistent with "dummies left and right only"; "dummies on every side" needs 62.
+- **`dac_array` no longer builds**: dac_steer.sch (working tree, another helper) now drives the
+  units from the header node: `XMU1 X1 VBP VDDA VDDA`, while `dac_array.reference` requires
+  source/body `VDD` ("MU1: not a unit device of the array (nodes ['X1','VBP','VDDA','VDDA'])").
+  The 4 dac tests of `tests/test_layout_blocks.py` fail for that reason (not touched here; the
+  owner of `dac_array.py` should take the source/body net from the schematic).
+- Size: dac_steer is about 270 single units outside the three arrays (MHDR 100 x W10 hvt, MU 100 + 8
+  dummies, MNDUMP 96): per-cell logic 12 devices x 10 units, switches 34, the WQ buffer etc., and 58
+  nets. Tried in the two-row channel floorplan of gilbert (arrays via `unit_array`, the DAC with
+  `dummy_ring: [0, 1]`): 887 x 154 um = 0.137 mm^2, more than the whole shaper's 0.1 mm^2, and not
+  yet clean (183 KLayout m2.2 where column stubs meet verticals). Dropped (not in the tree). It
+  needs a per-weight slice floorplan (switch pair + its logic under its DAC column, local nets
+  ns/nd/DD/DB/GS/GD kept in the slice instead of on channel tracks).
+- `common.centroid_map` now also takes `dummy_ring` as a pair [rows, columns] (an int works as
+  before), for the 8-dummy map above.
+
+### Learned the hard way (second round)
+- **MIM multiplicity is counted twice by `gen`.** xschem writes `MF=k m=k` for the same k devices;
+  `gen.gencell_args` sets `nx = MF * m` (k^2 units). netgen drops `mf`/`mult` and counts `m`, so a
+  layout with k^2 units fails as a property error. `outstage` feeds `gen` a copy without `MF`
+  (`outstage_gen.spice`). The owner of `gen.py` should use `m` alone (it is harmless for MF=1,
+  which is all the earlier blocks used).
+- **The pnp generator ignores nx.** `nx 8` gives one kit cell (one device), silently. Generate m
+  single units (split netlist) and place them yourself.
+- **FET generator with m>1** stacks the units vertically in one cell, each with its own gate pad;
+  single units are easier to route.
+- **MIM near other met3**: Magic `capm.11` wants 1.34 um from the capm to any unrelated met3 and
+  KLayout `capm.2b` flags a via3 too close to the capm: keep the MIM 2.5 um above the channel.
+- **Notches between via2 pads**: via2's 0.6 um met3 pad on a 0.4 um track leaves 0.1 um steps;
+  two pads 0.18 um apart on the same track give `m3.2`. Tracks as wide as the pad (0.6 um).
+- **pnp mcon corners**: mcon rows on both sides of a ring corner must start 0.45 um in, or the
+  corner cuts are closer than 0.19 um (`ct.2`/`mcon.2`).
