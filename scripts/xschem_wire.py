@@ -52,5 +52,26 @@ def main(spec_file, out_file):
     Path(out_file).write_text("\n".join(lines) + "\n")
 
 
+
+
+def write_sym(spec_file, out_sym):
+    """A box symbol whose pins follow the spec's pin order (inputs left, outputs right)."""
+    spec = yaml.safe_load(Path(spec_file).read_text())
+    pins = list(spec["pins"].items())
+    h = 20 * len(pins) + 20
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+             f"P 4 5 -100 -20 100 -20 100 {h - 20} -100 {h - 20} -100 -20 {{}}"]
+    for i, (name, d) in enumerate(pins):
+        y = 20 * i
+        lines += [f"L 4 -120 {y} -100 {y} {{}}",
+                  f"B 5 -122.5 {y - 2.5} -117.5 {y + 2.5} {{name={name} dir={d}}}",
+                  f"T {{{name}}} -95 {y - 6} 0 0 0.2 0.2 {{}}"]
+    lines.append(f"T {{@symname}} -60 {h - 15} 0 0 0.3 0.3 {{}}")
+    Path(out_sym).write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main(*sys.argv[1:3])
+    if len(sys.argv) > 3:
+        write_sym(sys.argv[1], sys.argv[3])

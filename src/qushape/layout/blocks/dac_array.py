@@ -19,6 +19,8 @@ in this layout.
 """
 from __future__ import annotations
 
+import re
+
 from pathlib import Path
 
 from ... import QushapeError, project_root
@@ -36,6 +38,7 @@ def reference(cfg: dict, outdir: Path, ndummy: int) -> tuple[Path, Path, dict]:
     lines = {inst_nodes(l)[0][1:]: l for l in subckts(sch)[cfg["sch_cell"]]["lines"]}
     cells = {}
     unit = None
+    supply = None  # the units' source/body net (a gated rail in the schematic); the array calls it VDD
     for k, (name, w) in enumerate(zip(cfg["cells"], cfg["weights"])):
         if name not in lines:
             raise QushapeError(f"{cfg['schematic']}: no device {name}")
@@ -43,7 +46,8 @@ def reference(cfg: dict, outdir: Path, ndummy: int) -> tuple[Path, Path, dict]:
         mult = int(float(p.get("mult", p.get("m", "1"))))
         if mult != w * cfg["units_per_weight"]:
             raise QushapeError(f"{name}: mult={mult}, expected weight {w} x {cfg['units_per_weight']} units")
-        if nodes[1:] != [nodes[1], "VDD", "VDD"] or (unit and (p["w"], p["l"], m) != unit):
+        supply = supply or nodes[2]
+        if nodes[2:] != [supply, supply] or (unit and (p["w"], p["l"], m) != unit):
             raise QushapeError(f"{name}: not a unit device of the array (nodes {nodes}, W/L {p['w']}/{p['l']})")
         unit = (p["w"], p["l"], m)
         cells[name] = (nodes[0], nodes[1])
@@ -55,7 +59,7 @@ def reference(cfg: dict, outdir: Path, ndummy: int) -> tuple[Path, Path, dict]:
     drains = [d for d, _ in cells.values()]
     ref = outdir / f"{cfg['cell']}.spice"
     body = [f".subckt {cfg['cell']} VDD {gate} {' '.join(drains)}"]
-    body += [lines[n] for n in cfg["cells"]]
+    body += [re.sub(rf"(?<=\s){re.escape(supply)}(?=\s)", "VDD", lines[n]) for n in cfg["cells"]]
     body += [f"XMDUM VDD VDD VDD VDD {m} L={l} W={w} nf=1 mult={ndummy} m={ndummy}", ".ends", ""]
     atomic_write(ref, "\n".join(body))
     proto = outdir / "unit.spice"

@@ -1,0 +1,75 @@
+"""Benches on the whole shaper (xschem/shaper.sch) at one corner."""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .. import QushapeError, measure, project_root
+from ..tools import build_dir, pdk_root, tool
+from .corners import Corner
+from .runner import run_bench
+
+
+def netlist(cell: str = "shaper", fault: str | None = None) -> Path:
+    """xschem netlist of a cell into build/net/ (a planted fault edits a copy)."""
+    out = build_dir("net")
+    rc = pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    sch = project_root() / "xschem" / f"{cell}.sch"
+    if not sch.is_file():
+        raise QushapeError(f"schematic {sch.name} not found")
+    proc = subprocess.run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
+                           "-o", str(out), "-N", f"{cell}.spice", str(sch)], cwd=sch.parent, capture_output=True, text=True)
+    net = out / f"{cell}.spice"
+    if proc.returncode != 0 or not net.is_file():
+        raise QushapeError(f"xschem could not netlist {sch.name}")
+    if fault:
+        net = plant(net, fault)
+    return net
+
+
+FAULTS = {
+    # mixer tail device XMTA halved (planted on a copy, never in the design)
+    "tail_half": (r"^(XMTA .*?mult=)(\d+)( m=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2))//2}{m.group(3)}{int(m.group(4))//2}"),
+    # weight-4 DAC cell built with weight-2 unit count
+    "dac_w4_as_2": (r"^(XMU3 .*?mult=)(\d+)( m=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2))//2}{m.group(3)}{int(m.group(4))//2}"),
+}
+
+
+def plant(net: Path, fault: str) -> Path:
+    if fault not in FAULTS:
+        raise QushapeError(f"unknown fault {fault!r}: choose one of {', '.join(FAULTS)}")
+    pat, rep = FAULTS[fault]
+    text, n = re.subn(pat, rep, net.read_text(), flags=re.M | re.S)
+    if n != 1:
+        raise QushapeError(f"fault {fault}: expected one device to edit, found {n}")
+    out = net.with_name(f"{net.stem}_{fault}.spice")
+    out.write_text(text)
+    return out
+
+
+def pulse(c: Corner, setting: int, f_lo: float = 1e9, lo_phase_deg: float = 0.0, net: Path | None = None,
+          tag: str = "") -> dict:
+    """One trigger through the whole shaper; returns waveforms on a 1 ps grid."""
+    net = net or netlist()
+    root = project_root() / "ngspice"
+    t_trig, t_fall, t_stop = 1e-9, 7e-9, 10e-9
+    body = (root / "tb_shaper_pulse.spice").read_text().format(
+        netlist=net, en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
+        t_trig=t_trig, t_trig_r=t_trig + 50e-12, t_fall=t_fall, t_fall_r=t_fall + 50e-12,
+        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=lo_phase_deg)
+    ctl = (root / "tb_shaper_pulse.control").read_text().format(t_stop=t_stop)
+    w = run_bench("tb_shaper_pulse", body, ctl, c, extra=f"_s{setting}_lo{f_lo/1e9:g}_ph{lo_phase_deg:g}{tag}")["out.txt"]
+    return {"t": w["time"], "vout": w["vdiff"], "env": w["ienv"], "isup": w["isup"],
+            "d1": w["v(x1.d1)"], "d5": w["v(x1.d5)"], "vdd": c.vdd}
+
+
+def pulse_figures(w: dict) -> dict:
+    """Spec figures of one shaper pulse."""
+    t = w["t"]
+    fit = measure.envelope_fit(t, w["env"] - np.median(w["env"]))
+    sp = measure.centre_and_bw(t, w["vout"])
+    return {"sigma_ps": 1e12 * fit["sigma"], "rms_dev_pct": fit["rms_dev_pct"], "peak_mv": 1e3 * measure.diff_peak(w["vout"]),
+            "fc_ghz": sp["fc"] / 1e9, "bw_ghz": sp["bw"] / 1e9, "i_avg_ma": 1e3 * measure.avg_current(t, w["isup"])}

@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 100 -100 100 -100 -20 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=TRIG dir=in}
+T {TRIG} -95 -6 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=WIN dir=out}
+T {WIN} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=TRIGD dir=out}
+T {TRIGD} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=VDD dir=inout}
+T {VDD} -95 54 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VSS dir=inout}
+T {VSS} -95 74 0 0 0.2 0.2 {}
+T {@symname} -60 105 0 0 0.3 0.3 {}
