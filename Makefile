@@ -24,6 +24,7 @@ run: venv tools
 	$(BIN)/qushape char
 	$(BIN)/qushape sim mc --runs 40 --seed 7
 	$(BIN)/qushape agree --view va
+	-$(BIN)/qushape sim check   # transistor short form: reports/schematic-short.md (known failures listed there)
 
 test: venv tools
 	$(BIN)/python -m pytest -q

@@ -78,6 +78,7 @@ def build_parser() -> argparse.ArgumentParser:
     mc.add_argument("--runs", type=_positive, default=40)
     mc.add_argument("--seed", type=int, default=7)
     mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
+    simsub.add_parser("check", help="whole-shaper pulse bench, short form, with the tail fault; writes reports/schematic-short.md")
     ag = sub.add_parser("agree", help="compare transistor and behavioural views")
     ag.add_argument("--view", choices=("schematic", "extracted", "va"), default="va")
     for name in ("layout", "drc", "lvs", "pex", "views"):

@@ -74,6 +74,15 @@ def format_char(rows) -> str:
 
 
 def cmd_sim(args) -> int:
+    if args.bench == "check":
+        from .sim import check
+        rs = check.rows(check.run())
+        check.write(rs)
+        text = check.report(rs)
+        print(text)
+        design_ok = all(r["peak_ok"] and r["fit_ok"] and r["sigma_ok"] for r in rs if not r["fault"])
+        faults_caught = all(not r["peak_ok"] for r in rs if r["fault"])
+        return 0 if design_ok and faults_caught else 1
     if args.view != "behavioural":
         raise QushapeError(f"the {args.view} view is not built yet: only --view behavioural runs in this release")
     if args.bench == "envelope":

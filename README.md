@@ -1,7 +1,7 @@
 # qushape
 
 ```
-make run     # installs .venv, prints the spec table with hand figures, characterises the behavioural view
+make run     # installs .venv; spec table with hand figures, behavioural view (numpy + Verilog-A), whole-shaper short check
 make test    # installs .venv and runs the checks (what CI runs)
 ```
 
@@ -11,7 +11,13 @@ qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and kee
   (`src/qushape/model/shaper.va`, compiled by OpenVAF into `build/va/` and run in ngspice on
   `ngspice/tb_va_shaper.spice`);
 - a **transistor view** (in progress): CTBV delay lines with four tap-delay settings, a 1:2:4:2:1
-  current-steering DAC, a double-balanced Gilbert mixer, a pnp_05v5 PTAT reference, drawn in `xschem/`.
+  current-steering DAC, a double-balanced Gilbert mixer, a pnp_05v5 PTAT reference, drawn in `xschem/`
+  (top cell `shaper.sch`; block notes in `docs/design-timing.md`, `docs/design-rf.md`). Its present
+  status against the table is `reports/schematic-short.md`: settings 2 and 3 pass at typical, setting 0
+  and the slow corner fail (see the issue notes).
+- **layouts** of blocks (`src/qushape/layout/blocks/`): ctbv_line in its guard ring, the DAC unit array
+  (common centroid), the mixer quad, gilbert, ptat_ref and outstage are DRC-clean on both decks and
+  LVS-clean; the whole shaper is not assembled yet (`docs/layout-blocks.md`).
 
 The user's request is `../shared/mission.md`; the specification table is data in
 `spec/shaper.yaml` (limits, user figures, benches, measurements), the design choices it is
@@ -27,6 +33,7 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape sim envelope --setting N [--corner C --temp T --vdd V] [--view behavioural]` | tap delays, DAC cell currents, envelope sigma and fit, with margins |
 | `qushape sim mc --runs N --seed S` | DAC weight-error Monte Carlo (behavioural view for now) |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
+| `qushape sim check` | whole shaper (`xschem/shaper.sch`), pulse bench at tt and two extreme corners, 4 settings, plus the planted mixer-tail fault; writes `reports/schematic-short.md` |
 | `qushape layout / drc / lvs / pex / views`, `--view schematic/extracted` | transistor view: not built yet; they say so and exit 2 |
 
 Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
