@@ -47,12 +47,12 @@ mixer:
   # current-mode Gilbert (xschem/gilbert.sch): DAC current + pedestal mirrored
   # x3 into tail A, pedestal alone into tail B; the quad cancels the pedestal.
   mirror_k: 3
-  pedestal_ua: 300.0
-  # tail at the envelope peak = K (4 Iu + Iped) = 6.9 mA, of which the
-  # envelope part K 4 Iu (eta = 0.87) is commuted; the pedestal cancels
-  i_tail_ma: 6.9
-  eta: 0.87
-  tail_mismatch: {pedestal_devices: 6, mirror_diode_um2: 10.8, mirror_tail_um2: 32.4, vov: 0.20}
+  pedestal_ua: 150.0
+  # tail at the envelope peak = K (4 Iu + Iped) = 6.45 mA, of which the
+  # envelope part K 4 Iu (eta = 0.93) is commuted; the pedestal cancels
+  i_tail_ma: 6.45
+  eta: 0.93
+  tail_mismatch: {pedestal_devices: 3, mirror_diode_um2: 10.8, mirror_tail_um2: 32.4, vov: 0.20}
   r_load_ohm: 299.0        # res_high_po 5.73 x 4 per side to VDD
   r_ext_diff_ohm: 100.0
   c_out_ff: 300.0          # per side at the quad drains: quad, load, MIM bottom plate

@@ -21,16 +21,16 @@ extremes; the hand analysis stacks the resistor spread worst case with the FET s
 | row | user | ours | hand | decision and reason |
 |---|---|---|---|---|
 | tap delay | 80/120/160/240 ps ±30 %, monotonic | same | worst ±28.3 % (max/min 1.79) | **Confirmed, tight.** A plain inverter buffer spreads 2.13x over PVT (recipes), above the 1.86x that ±30 % allows even with a centred nominal. A current-starved stage, t = C·VDD/I, on a bias current set by a poly resistor (I ∝ 1/R) stacks VDD ±10 %, R ±14 % and gate C ±5 %: 1.79x, i.e. ±28.3 % with the nominal centred, 1.7 points of margin. The delay cell must therefore be starved from a resistor-defined, temperature-flat current (not a PTAT one: the recipes show PTAT bias spreads 1.7-1.9x), and the nominal must be trimmed to the centre of its corner spread, not to tt. Monotonic: settings differ by ≥ 1.33x, more than the spread of any one corner between neighbours (they share the bias), so monotonicity holds at every corner. |
-| DAC weight error | ≤ 2 % at 1σ, 40 MC runs | same | 1.42 % (weight-1 cells) | **Confirmed.** Pelgrom area scaling of the kit's measured nfet mismatch (2/0.5 µm: σ(Id) = 3.0 %) gives 2.12 % per 2/1 µm device; a unit weight is two such devices, so the weight-1 cells see 1.42 % after normalising to the mean unit. "1σ" is taken as the RMS over the runs about the nominal weight, so a systematic error (a mis-sized cell) counts as well as the spread. |
+| DAC weight error | ≤ 2 % at 1σ, 40 MC runs | same | 0.40 % (weight-1 cells) | **Confirmed.** Pelgrom area scaling of the kit's measured nfet mismatch (2/0.5 µm: σ(Id) = 3.0 %) to the DAC base device (pfet_01v8_lvt 10/0.5 µm) gives 1.34 % per device; a unit weight is ten of them, so the weight-1 cells see 0.40 % after normalising to the mean unit (the RF helper measured A_VT ≈ 9 mV·µm for the lvt pfet, hand 0.69 %; 40-run MC 0.73 %). "1σ" is the RMS over the runs about the nominal weight, so a systematic error (a mis-sized cell) counts as well as the spread. |
 | envelope RMS deviation from a Gaussian fit | ≤ 10 % of peak | same | 7.0 % | **Confirmed, with a design consequence.** Each cell conducts for one tap interval (cell k from T(k-1) to T(k)), which is the drive scheme for which σ = 1.095 τ holds. A staircase with sharp steps deviates 11.8 % from its best Gaussian, so it would fail: the steering edges must be slowed to about 0.5 τ (10-90 %). A starved delay stage slews in proportion to its own delay, so the DAC switches driven from the taps get that edge for every setting; the deviation is then 7.0 %. Measured over ±3σ of the fit. |
 | envelope sigma (added) | user: σ = 1.095 τ, no tolerance | fitted σ/τ within ±7 % of hand | 1.151 τ | **Added check.** 1.095 τ is the sigma of the weight sequence sampled once per interval; the continuous staircase adds τ²/12 (1.133 τ) and the tanh edges add π²t0²/12 (1.151 τ). A free-sigma fit alone does not catch a 1:2:2:2:1 DAC reliably; holding the fitted σ/τ to ±7 % of 1.151 does (the fault gives about +28 %), while the edge rate may vary ±50 % (σ moves 2 %). |
-| differential output peak | ≥ 100 mV into 100 Ω at 1 GHz LO | same | 120 mV | **Confirmed; conditions made precise.** Vd = η·I_tail·tanh(A_LO/V_sw)·(R_L ‖ 50 Ω) = 0.6·5 mA·40 Ω. The pulse (σ = 92-276 ps) is shorter than a 1 GHz LO period, so the peak depends on where the LO crest falls: the limit holds with the LO crest aligned to the envelope centre (the radar derives trigger and LO from one clock, so the phase is fixed and chosen); the worst-phase figure is reported beside it. The output is DC-coupled into the 100 Ω differential load (no series coupling MIM: 2 pF into 50 Ω would high-pass at 1.6 GHz); halving the tail gives 60 mV and fails, as the planted fault requires. The 65 nm predecessor collapsed into 100 Ω because its loads were sized for an open output; here R_L ‖ 50 Ω is in the equation from the start. |
-| LO leakage | ≤ -30 dB re pulse peak | same | -39.0 dB (3σ offset) | **Confirmed.** In a double-balanced cell the leak is the lower pair's offset steering ΔI = I_tail·Vos/(2 Vov) at zero envelope; relative to the pulse (η·I_tail): Vos/(2 Vov η). With a 40/1 µm pair, 3σ Vos = 3.4 mV, Vov 0.25 V: -39 dB. Judged on the worst of 40 MC runs. |
-| average supply current | ≤ 2 mA at 10 MHz | same | 0.36 mA | **Confirmed, with a design consequence.** A 5 mA tail left on would exceed 2 mA on its own; the tail and DAC are gated on for a 3.5 ns window from the trigger (3.5 % duty at 10 MHz). Static: PTAT core and delay bias 150 µA. |
+| differential output peak | ≥ 100 mV into 100 Ω at 1 GHz LO | same | 257 mV | **Confirmed; conditions made precise.** Current-mode Gilbert: the DAC current (peak 4·0.5 mA) plus a pedestal is mirrored ×3 into tail A, the pedestal alone into tail B; the quad commutes the difference, 6 mA, into R_L ‖ 50 Ω = 42.8 Ω per side (res_high_po 299 Ω to VDD, 3.64 pF MIM to the 50 Ω per side load, high-pass 125 MHz). The pulse (σ = 92-276 ps) is shorter than a 1 GHz LO period, so the peak depends on where the LO crest falls: the limit holds with the crest aligned to the envelope centre (the radar derives trigger and LO from one clock, so the phase is fixed and chosen), and the worst phase is reported beside it. The 65 nm predecessor collapsed into 100 Ω because its loads were sized for an open output; here R_L ‖ 50 Ω is in the equation from the start. Planted fault (tail A halved): the pedestal stops cancelling and the hand figure drops to 119 mV at an aligned crest — the hand analysis alone does **not** fail it; the circuit measures 52-87 mV (switching and mirror losses), which is what the check relies on. |
+| LO leakage | ≤ -30 dB re pulse peak | same | -44 dB (3σ tail mismatch) | **Confirmed.** With the window open and no pulse both tails carry the pedestal (0.45 mA); the quad cancels it but for the tails' mismatch (pedestal sources and mirrors, Pelgrom), which it commutes like the signal: leak/pulse = ΔI/(η·I_tail). The block bench's worst of 40 MC runs is -30.1 dB, 14 dB worse than this hand figure: the hand model misses a mechanism (quad offset with the soft LO or LO feed-through by capacitance), an open item. |
+| average supply current | ≤ 2 mA at 10 MHz | same | 0.55 mA | **Confirmed, with a design consequence.** The DAC and mixer draw 5-9 mA while running; left on they would exceed 2 mA on their own, so they run only inside a window WIN opened by TRIG ≥ 0.7 ns before the first tap (block `trig_win` delays the line start) and closed when TRIG falls (2.5 % duty at 10 MHz for a 2.5 ns window). Static: PTAT core, delay bias, IREF mirror, LO-bias divider 250 µA. |
 | current, selects undriven | ≤ 2 mA | same | 0.15 mA | **Confirmed.** Pull-downs (200 kΩ effective) hold an open pin at 0 V and a pin coupled to mid-rail through 1 MΩ at 165 mV, below any nfet threshold: logic 0, no crowbar. The predecessor drew 40 mA with floating selects. |
 | disabled current | ≤ 1 µA | same | 0.12 µA | **Confirmed, with a design consequence.** At ff/125 °C/1.98 V an nfet_01v8 (L 0.15) leaks 0.2 nA/µm but a pfet_01v8 at L 0.15 leaks 0.21 µA/µm (probe in this kit): every path from VDD must be cut by nfet footers (600 µm total) or pfets of L ≥ 0.5 µm (0.4 pA/µm). |
 | pulse jitter | ≤ 2 ps rms | same | 1.23 ps | **Confirmed, margin 38 %.** σ_t = √N·√(S_i/2·t_stage)/I with S_i = 4kTγ·gm of the starving device, at the slowest setting (N = 14 stages, I = 81 µA at 1.62 V, 125 °C). The trnoise source in the bench is sized from the cell's .noise result (NA = √(S/(2·NT))). |
-| area | ≤ 0.1 mm² | same | 0.040 mm² | **Confirmed.** Devices 16 100 µm² (MIM 12 000 µm² of it: 4 pF LO coupling, 20 pF decoupling) times 2.5 for routing, guard rings and common-centroid dummies. |
+| area | ≤ 0.1 mm² | same | 0.055 mm² | **Confirmed.** Devices 22 150 µm² (MIM 14 550 µm² of it: output and LO coupling, decoupling) times 2.5 for routing, guard rings and common-centroid dummies. |
 | agreement between views | ≤ 15 % on sigma and BW | same | 2 % | **Confirmed.** The one soft assumption shared by the views is the edge rate; 50 % slower edges move σ by 2 %. Centre frequency is compared and reported but carries no limit in the user's table. |
 
 ## Figures that follow from the table (hand, crest-aligned LO)
