@@ -83,8 +83,10 @@ def cmd_sim(args) -> int:
         design_ok = all(r["peak_ok"] and r["fit_ok"] and r["sigma_ok"] for r in rs if not r["fault"])
         faults_caught = all(not r["peak_ok"] for r in rs if r["fault"])
         return 0 if design_ok and faults_caught else 1
-    if args.view != "behavioural":
-        raise QushapeError(f"the {args.view} view is not built yet: only --view behavioural runs in this release")
+    if args.view == "extracted":
+        raise QushapeError("the extracted view is not built yet (the whole shaper is not laid out)")
+    if args.view == "schematic":
+        return sim_envelope_schematic(args) if args.bench == "envelope" else sim_mc_schematic(args)
     if args.bench == "envelope":
         return sim_envelope_behavioural(args)
     return sim_mc_behavioural(args)
@@ -117,6 +119,48 @@ def sim_envelope_behavioural(args) -> int:
     print(f"  RMS deviation from Gaussian fit: {fit['rms_dev_pct']:.2f} % of peak "
           f"(margin {margin(spec_row('envelope_rms_dev')['limit'], fit['rms_dev_pct']):+.1f}%)")
     return 0
+
+
+def sim_envelope_schematic(args) -> int:
+    from .sim.check import tap_from_drive
+    from .sim.corners import Corner
+    from .sim.dac import cell_currents
+    from .sim.shaper import pulse, pulse_figures
+    from .spec import hand_envelope_sigma, margin
+    c = Corner(args.corner, "typ", args.temp, args.vdd)
+    w = pulse(c, args.setting)
+    lim = spec_row("tap_delay")["limit"]
+    target = lim["target"][args.setting]
+    print(f"schematic view, setting {args.setting}, {c}")
+    tau = tap_from_drive(w)
+    dev = 100 * abs(tau * 1e12 / target - 1)
+    print(f"  tap delay (D1->D5 rise / 4): {1e12*tau:.1f} ps (limit {target} ps +-{100*lim['tol_frac']:.0f}%, "
+          f"margin {margin(lim, dev):+.1f}%)")
+    cells = cell_currents(c)[0]
+    for k, i in enumerate(cells):
+        print(f"  DAC cell {k+1}: {1e6*i:8.1f} uA")
+    f = pulse_figures(w)
+    hs = hand_envelope_sigma(load_design())["value"]
+    sdev = 100 * (f["sigma_ps"] / (1e12 * tau) / hs - 1)
+    print(f"  envelope sigma: {f['sigma_ps']:.1f} ps = {f['sigma_ps']/(1e12*tau):.3f} tau (hand {hs:.3f}, {sdev:+.1f}%, "
+          f"margin {margin(spec_row('envelope_sigma')['limit'], sdev):+.1f}%)")
+    print(f"  RMS deviation from Gaussian fit: {f['rms_dev_pct']:.2f} % (margin "
+          f"{margin(spec_row('envelope_rms_dev')['limit'], f['rms_dev_pct']):+.1f}%)")
+    print(f"  output peak at LO phase 0: {f['peak_mv']:.1f} mV (margin {margin(spec_row('out_peak')['limit'], f['peak_mv']):+.1f}%)")
+    return 0
+
+
+def sim_mc_schematic(args) -> int:
+    from .sim.corners import Corner
+    from .sim.dac import cell_currents, weight_error
+    from .spec import margin
+    cur = cell_currents(Corner(), runs=args.runs, seed=args.seed)
+    lim = spec_row("dac_weight_error")["limit"]
+    err = weight_error(cur)
+    print(f"schematic DAC Monte Carlo (tt_mm, 27 C, 1.8 V): {len(cur)} runs, seed {args.seed}")
+    for k, e in enumerate(err):
+        print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
+    return 0 if err.max() <= lim["max"] else 1
 
 
 def sim_mc_behavioural(args) -> int:
