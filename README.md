@@ -30,11 +30,11 @@ Why each row stands as it does: `docs/spec-review.md`.
 |---|---|
 | `qushape spec [--json]` | the table: user figure, our limit, hand figure, margin, basis; hand spectrum and axial resolution per setting and LO |
 | `qushape char [--no-va]` | behavioural characterisation, 4 settings x 0.5/1/2 GHz LO, numpy and Verilog-A; writes `reports/behavioural.md` |
-| `qushape sim envelope --setting N [--corner C --temp T --vdd V] [--view behavioural]` | tap delays, DAC cell currents, envelope sigma and fit, with margins |
-| `qushape sim mc --runs N --seed S` | DAC weight-error Monte Carlo (behavioural view for now) |
+| `qushape sim envelope --setting N [--corner C --temp T --vdd V] [--view behavioural\|schematic]` | tap delay, DAC cell currents, envelope sigma and fit, output peak, with margins (schematic: whole-shaper pulse bench + `tb_dac`) |
+| `qushape sim mc --runs N --seed S [--view behavioural\|schematic]` | DAC weight-error Monte Carlo (schematic: kit `_mm` models, `setseed` + `mc_source`, repeatable) |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
 | `qushape sim check` | whole shaper (`xschem/shaper.sch`), pulse bench at tt and two extreme corners, 4 settings, plus the planted mixer-tail fault; writes `reports/schematic-short.md` |
-| `qushape layout / drc / lvs / pex / views`, `--view schematic/extracted` | transistor view: not built yet; they say so and exit 2 |
+| `qushape layout / drc / lvs / pex / views`, `--view extracted` | whole-shaper layout: not assembled yet; they say so and exit 2 (block layouts run in the tests) |
 
 Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
 of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are written atomically.
