@@ -150,11 +150,10 @@ class Assembly:
         t = kdb.DText(net, kdb.DTrans(snap(x), snap(y)))
         self.top.shapes(self.li(layer + "_pin")).insert(t)
 
-    def guard_ring(self, group: str, inner: "kdb.DBox", members: list[str] | None = None) -> "kdb.DBox":
-        """Closed contacted p-tap ring (tap, licon, li1, mcon, met1) outside ``inner``.
-
-        Returns the outer box; the group is recorded for the ring check.
-        """
+    def tap_ring(self, inner: "kdb.DBox", implant: str = "psdm") -> "kdb.DBox":
+        """Closed contacted tap ring (tap, licon, li1, mcon, met1 and an implant) just
+        outside ``inner``: 'psdm' makes a p-tap ring, 'nsdm' an n-tap (well contact) ring.
+        Widths and cut pitches from tech.yaml guard_ring.  Returns the outer box."""
         g = self.tech["guard_ring"]
         tw = g["tap_width"]
         ib = box(inner.left, inner.bottom, inner.right, inner.top)
@@ -165,29 +164,31 @@ class Assembly:
             i = kdb.Region(ib.enlarged(-grow, -grow).to_itype(self.ly.dbu))
             self.top.shapes(self.li(layer)).insert(o - i)
 
-        frame("tap")
-        frame("li1")
-        frame("met1")
-        frame("psdm", g["psdm_enclosure"])
+        for layer in ("tap", "li1", "met1"):
+            frame(layer)
+        frame(implant, g["psdm_enclosure"])
         # cuts along the centre line of each side, clear of the corners
+        k = g["corner_keepout"]
         for cut, pitch in (("licon", g["licon_pitch"]), ("mcon", g["mcon_pitch"])):
             s = g[cut] / 2
-            k = g["corner_keepout"]
-            cx = (ib.left - tw / 2, ib.right + tw / 2)
-            cy = (ib.bottom - tw / 2, ib.top + tw / 2)
-            # horizontal sides
-            n = int((ib.width() - 2 * k) / pitch) + 1
-            x0 = ib.center().x - (n - 1) * pitch / 2
-            for y in cy:
-                for j in range(n):
-                    x = x0 + j * pitch
-                    self.rect(cut, box(x - s, y - s, x + s, y + s))
-            n = int((ib.height() - 2 * k) / pitch) + 1
-            y0 = ib.center().y - (n - 1) * pitch / 2
-            for x in cx:
-                for j in range(n):
-                    y = y0 + j * pitch
-                    self.rect(cut, box(x - s, y - s, x + s, y + s))
+            for horizontal, length, centre, lines in (
+                    (True, ib.width(), ib.center().x, (ib.bottom - tw / 2, ib.top + tw / 2)),
+                    (False, ib.height(), ib.center().y, (ib.left - tw / 2, ib.right + tw / 2))):
+                n = int((length - 2 * k) / pitch) + 1
+                first = centre - (n - 1) * pitch / 2
+                for line in lines:
+                    for j in range(n):
+                        x, y = (first + j * pitch, line) if horizontal else (line, first + j * pitch)
+                        self.rect(cut, box(x - s, y - s, x + s, y + s))
+        return ob
+
+    def guard_ring(self, group: str, inner: "kdb.DBox", members: list[str] | None = None) -> "kdb.DBox":
+        """Closed contacted p-tap ring outside ``inner``, recorded for the ring check.
+
+        Returns the outer box.
+        """
+        ob = self.tap_ring(inner, "psdm")
+        ib = box(inner.left, inner.bottom, inner.right, inner.top)
         g = self.groups.setdefault(group, {"members": members or []})
         if "box" not in g:
             g["box"] = [ib.left, ib.bottom, ib.right, ib.top]

@@ -146,36 +146,6 @@ def ring_box(inner, margin: float, grid: float = 0.01):
 
 
 def tap_ring(a: Assembly, inner, implant: str = "nsdm") -> "object":
-    """Closed contacted tap ring (tap, licon, li1, mcon, met1 and an implant) just outside
-    ``inner``; ``implant`` 'nsdm' makes an n-tap ring (well contact), 'psdm' a p-tap ring.
-    Widths and cut pitches from tech.yaml guard_ring. Returns the outer box."""
-    import klayout.db as kdb
-    g = a.tech["guard_ring"]
-    tw = g["tap_width"]
-    ib = box(inner.left, inner.bottom, inner.right, inner.top)
-    ob = box(ib.left - tw, ib.bottom - tw, ib.right + tw, ib.top + tw)
-
-    def frame(layer: str, grow: float = 0.0):
-        o = kdb.Region(ob.enlarged(grow, grow).to_itype(a.ly.dbu))
-        i = kdb.Region(ib.enlarged(-grow, -grow).to_itype(a.ly.dbu))
-        a.top.shapes(a.li(layer)).insert(o - i)
-
-    for layer in ("tap", "li1", "met1"):
-        frame(layer)
-    frame(implant, g["psdm_enclosure"])
-    k = g["corner_keepout"]
-    for cut, pitch in (("licon", g["licon_pitch"]), ("mcon", g["mcon_pitch"])):
-        s = g[cut] / 2
-        n = int((ib.width() - 2 * k) / pitch) + 1
-        x0 = ib.center().x - (n - 1) * pitch / 2
-        for y in (ib.bottom - tw / 2, ib.top + tw / 2):
-            for j in range(n):
-                x = x0 + j * pitch
-                a.rect(cut, box(x - s, y - s, x + s, y + s))
-        n = int((ib.height() - 2 * k) / pitch) + 1
-        y0 = ib.center().y - (n - 1) * pitch / 2
-        for x in (ib.left - tw / 2, ib.right + tw / 2):
-            for j in range(n):
-                y = y0 + j * pitch
-                a.rect(cut, box(x - s, y - s, x + s, y + s))
-    return ob
+    """Tap ring just outside ``inner`` ('nsdm': n-tap well contact, 'psdm': p-tap);
+    drawn by Assembly.tap_ring, the same mechanism as the guard rings."""
+    return a.tap_ring(inner, implant)
