@@ -19,12 +19,10 @@ venv: $(BIN)/.stamp
 tools:
 	@scripts/check_tools.sh
 
+# the whole flow: spec, behavioural, schematic corners + MC, layout, DRC, LVS, PEX,
+# extracted view, agreement, views/datasheet (scripts/flow.sh prints a summary; exit 1 if a step fails)
 run: venv tools
-	$(BIN)/qushape spec
-	$(BIN)/qushape char
-	$(BIN)/qushape sim mc --runs 40 --seed 7
-	$(BIN)/qushape agree --view va
-	-$(BIN)/qushape sim check   # transistor short form: reports/schematic-short.md (known failures listed there)
+	scripts/flow.sh
 
 test: venv tools
 	$(BIN)/python -m pytest -q

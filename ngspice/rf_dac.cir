@@ -1,4 +1,4 @@
-* rf_dac: DAC cell currents, each cell steered on alone (DC), optional MC (tb_dac); rendered by rf_run.py
+* rf_dac: DAC cell currents, each cell steered on alone (DC), optional MC (tb_dac); rendered by qushape.sim.dac
 * rows: DACROW pedestal cell1..cell5 (current into SA incl. pedestal) supply
 .lib @LIB@ @CORNER@
 .include @NET@/tb_dac.spice

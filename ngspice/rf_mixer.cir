@@ -1,4 +1,4 @@
-* rf_mixer: DAC envelope + Gilbert mixer diff output into 2 x 50 ohm (tb_mixer); rendered by rf_run.py
+* rf_mixer: DAC envelope + Gilbert mixer diff output into 2 x 50 ohm (tb_mixer); rendered by qushape.sim.rf
 .lib @LIB@ @CORNER@
 .include @NET@/tb_mixer.spice
 .param vdd=@VDD@ iref=@IREF@ en=1 win=1 tlead=@TLEAD@ tlag=@TLAG@ tau=@TAU@ tr=20p per=@PER@ t0=@T0@

@@ -2,7 +2,6 @@
 the xschem schematic, guard-ring check; planted faults on copies of the GDS."""
 from __future__ import annotations
 
-import json
 import shutil
 from pathlib import Path
 
@@ -13,10 +12,9 @@ for _t in ("magic", "netgen", "klayout", "xschem"):
     if shutil.which(_t) is None:
         pytest.skip(f"{_t} not on PATH", allow_module_level=True)
 
-import klayout.db as kdb  # noqa: E402
 
-from qushape.layout import faults, ring  # noqa: E402
-from qushape.layout.blocks import ctbv_line, dac_array, mixer_quad  # noqa: E402
+from qushape.layout import ring  # noqa: E402
+from qushape.layout.blocks import dac_array, mixer_quad  # noqa: E402
 from qushape.layout.place import bbox_area  # noqa: E402
 from qushape.tools import build_dir  # noqa: E402
 from qushape.verify import drc, lvs  # noqa: E402
@@ -28,54 +26,8 @@ def _lvs_ok(res):
     assert not res["property_errors"] and not res["pin_mismatch"] and not res["black_boxes"]
 
 
-# ---------------------------------------------------------------- ctbv_line
-@pytest.fixture(scope="module")
-def line():
-    return ctbv_line.build()
-
-
-def test_line_drc_clean(line):
-    res = drc.drc(line["gds"], line["cell"])
-    assert res["klayout"]["total"] == 0, drc.format_counts(res)
-    assert res["magic"]["total"] == 0, drc.format_counts(res)
-
-
-def test_line_lvs_match(line):
-    res = lvs.lvs(line["gds"], line["cell"], line["netlist"], sch_cell=line["cell"])
-    _lvs_ok(res)
-    # the delay_cell subckt of the schematic was flattened into kit devices, none missing
-    text = Path(res["report"]).read_text()
-    assert "Flattening unmatched subcell delay_cell" in text
-    assert "Number of devices: 56 " in text and "Number of devices: 0 " not in text
-
-
-def test_line_ring_and_area(line):
-    res = ring.check_rings(line["gds"])
-    assert res["ok"], ring.format_result(res)
-    assert set(res["groups"]) == {"line"}
-    assert bbox_area(line["gds"], line["cell"])["area_mm2"] < 0.01
-
-
-def test_line_ring_gap_caught(line):
-    g = json.loads(Path(line["groups"]).read_text())["groups"]["line"]
-    ox1, oy1, ox2, oy2 = g["ring_outer"]
-    ix1 = g["ring_inner"][0]
-    yc = (oy1 + oy2) / 2 + 1.0
-    bad = faults.cut(line["gds"], build_dir("layout", line["cell"], "faults") / "ring_gap.gds",
-                     ["tap", "li1", "met1", "licon", "mcon"], kdb.DBox(ox1 - 0.2, yc - 0.5, ix1, yc + 0.5))
-    res = ring.check_rings(bad, line["cell"], line["groups"])
-    assert not res["ok"] and res["missing"] == ["line"]
-    assert "line: FAIL" in ring.format_result(res)
-
-
-def test_line_open_tap_caught(line):
-    x, y, layer = line["taps"]["T2"][0], line["taps"]["T2"][1], "met2"
-    # cut the T2 drain vertical just below the pin, between the nfet and pfet drains
-    bad = faults.cut(line["gds"], build_dir("layout", line["cell"], "faults") / "open_tap.gds",
-                     [layer], kdb.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.1))
-    res = lvs.lvs(bad, line["cell"], line["netlist"], build_dir("layout", line["cell"], "faults", "lvs_open"),
-                  sch_cell=line["cell"])
-    assert not res["ok"] and not res["match"], res
+# The delay line is laid out by the netlist-driven row builder inside ctbv_timing; its
+# DRC/LVS/ring checks and planted faults live in tests/test_layout_timing.py.
 
 
 # ---------------------------------------------------------------- DAC unit array

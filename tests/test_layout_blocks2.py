@@ -114,15 +114,14 @@ def test_gilbert_drc_clean(gil):
 
 
 def test_gilbert_reference_is_the_schematic_with_fixed_width_res(gil):
-    """The LVS reference differs from the xschem netlist only in the res_high_po model names."""
+    """gilbert.sch draws the fixed-width res_high_po symbols, so the LVS reference is the
+    xschem netlist itself (lvs_reference changes nothing)."""
     from qushape.layout.gen import _join_lines
     raw = _join_lines(Path(gil["xschem_netlist"]).read_text())
     ref = _join_lines(Path(gil["netlist"]).read_text())
-    assert len(raw) == len(ref)
-    diff = [(a, b) for a, b in zip(raw, ref) if a.split() != b.split()]
-    assert len(diff) == 6
-    for a, b in diff:
-        assert "sky130_fd_pr__res_high_po " in a and "sky130_fd_pr__res_high_po_" in b
+    assert [a.split() for a in raw] == [b.split() for b in ref]
+    res = [a for a in raw if "res_high_po" in a]
+    assert len(res) == 6 and all("sky130_fd_pr__res_high_po_" in a for a in res)
 
 
 def test_gilbert_lvs_match(gil):

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from qushape import measure
+from qushape import QushapeError, measure
 
 
 def test_gaussian_fit_exact():
@@ -46,3 +46,24 @@ def test_jitter_and_average():
     assert measure.edge_jitter([0, 2e-12, 4e-12]) == pytest.approx(2e-12)
     t = np.linspace(0, 1, 11)
     assert measure.avg_current(t, np.ones_like(t) * 3) == pytest.approx(3)
+
+
+@pytest.mark.parametrize("sigma", [88e-12, 175e-12, 263e-12])
+@pytest.mark.parametrize("drive", ["sine", "switching"])
+def test_iq_envelope_recovers_gaussian_sigma(sigma, drive):
+    """Quadrature pair of a Gaussian on a 1 GHz carrier, with LO leakage and offsets: exact on a
+    sine carrier; a switching carrier leaves a 4 f_lo ripple that costs 7 % at sigma 88 ps."""
+    t = np.arange(0, 10e-9, 1e-12)
+    env = 0.2 * np.exp(-0.5 * ((t - 3e-9) / sigma) ** 2)
+    g = (lambda x: np.sin(x)) if drive == "sine" else (lambda x: np.tanh(1.5 * np.sin(x)) / np.tanh(1.5))
+    ph = 2 * np.pi * 1e9 * t + 0.7
+    v_i = env * g(ph) + 3e-3 * np.sin(ph) + 0.01
+    v_q = env * g(ph + np.pi / 2) + 3e-3 * np.cos(ph) - 0.02
+    fit = measure.envelope_fit(t, measure.iq_envelope(v_i, v_q, t, 1e9))
+    assert fit["sigma"] == pytest.approx(sigma, rel=0.005 if drive == "sine" else (0.08 if sigma < 1e-10 else 0.02))
+    assert fit["mu"] == pytest.approx(3e-9, abs=5e-12)
+
+
+def test_iq_envelope_rejects_mismatched_records():
+    with pytest.raises(QushapeError):
+        measure.iq_envelope(np.zeros(10), np.zeros(11), np.zeros(10), 1e9)

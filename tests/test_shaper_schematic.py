@@ -4,7 +4,8 @@ Each case is held against the table; the cases that the present design is
 known to fail are marked xfail(strict=True) with the measured reason, so the
 suite fails both when a passing case regresses and when a failing case starts
 to pass unnoticed.  The planted mixer-tail fault must fail the output-swing
-row.  Results go to reports/schematic-short.md.
+row, the planted weight-4-as-2 DAC fault the envelope rows (fit or sigma).
+Results go to reports/schematic-short.md.
 """
 import pytest
 
@@ -14,17 +15,20 @@ from .conftest import need
 
 CASES = check.cases()
 
-# measured 2026-12-16 (reports/schematic-short.md); why each fails is in the closing note
+# measured 2026-12-16 after the edge-driven DAC drive (reports/schematic-short.md), keyed (corner, setting, LO phase).
+# Most sigma failures at settings 0-2 come from the DAC-to-mixer-tail path, not the drive: the tail current settles
+# with a ~80 ps time constant (SA diode node), which adds in quadrature to the drive's 1.1*tau; the LO phase also moves
+# the sigma measured on the tail currents by up to +-10 %.
 KNOWN_FAIL = {
-    ("tt 27C 1.80V", 0): "setting 0: D pulses of ~63 ps do not switch the DAC (no output)",
-    ("tt 27C 1.80V", 1): "sigma/tau 1.31-1.40: the D pulses are narrower than tau and the DAC edges smear",
-    ("ss/hh -40C 1.62V", 0): "setting 0: no output at the slow corner",
-    ("ss/hh -40C 1.62V", 1): "slow corner: D pulses collapse, 27 mV peak",
-    ("ss/hh -40C 1.62V", 2): "slow corner: envelope fit 11.9 % of peak",
-    ("ss/hh -40C 1.62V", 3): "slow corner: envelope fit 11.9 % of peak",
-    ("ff/ll 125C 1.98V", 0): "setting 0: 7 mV peak",
-    ("ff/ll 125C 1.98V", 1): "sigma/tau 1.29",
-    ("ff/ll 125C 1.98V", 2): "sigma/tau 1.29",
+    ("tt 27C 1.80V", 0, 0): "setting 0: sigma/tau 1.38, the ~80 ps DAC/tail settling widens a 78 ps-tau envelope",
+    ("tt 27C 1.80V", 0, 90): "setting 0: 79 mV peak and sigma/tau 1.24 at this LO phase (DAC/tail settling)",
+    ("tt 27C 1.80V", 1, 90): "setting 1: sigma/tau 1.25 at this LO phase (1.18 at 0 deg, which passes)",
+    ("tt 27C 1.80V", 3, 90): "setting 3: sigma/tau 1.02, below the -7 % limit at this LO phase (1.21 at 0 deg)",
+    ("ss/hh -40C 1.62V", 0, 0): "slow corner setting 0: 96 mV peak, fit 10.8 %, sigma/tau 0.97",
+    ("ss/hh -40C 1.62V", 1, 0): "slow corner setting 1: fit 11.6 % of peak, sigma/tau 1.33",
+    ("ss/hh -40C 1.62V", 3, 0): "slow corner setting 3: 98 mV peak at 0 deg LO (fit 9.98 %, marginal)",
+    ("ff/ll 125C 1.98V", 0, 0): "fast corner setting 0: sigma/tau 1.26 (64 ps tau against the DAC/tail settling)",
+    ("ff/ll 125C 1.98V", 2, 0): "fast corner setting 2: sigma/tau 1.26",
 }
 
 
@@ -45,7 +49,7 @@ def _id(case):
 @pytest.mark.parametrize("case", [c for c in CASES if c[3] is None], ids=_id)
 def test_design_case_meets_table(results, case, request):
     c, s, ph, _ = case
-    reason = KNOWN_FAIL.get((str(c), s))
+    reason = KNOWN_FAIL.get((str(c), s, ph))
     if reason:
         request.applymarker(pytest.mark.xfail(strict=True, reason=reason))
     r = results[(str(c), s, ph, None)]
@@ -57,4 +61,12 @@ def test_design_case_meets_table(results, case, request):
 @pytest.mark.parametrize("case", [c for c in CASES if c[3] == "tail_half"], ids=_id)
 def test_tail_fault_fails_output_swing(results, case):
     c, s, ph, fault = case
-    assert not results[(str(c), s, ph, fault)]["peak_ok"]
+    r = results[(str(c), s, ph, fault)]
+    assert check.caught(r), f"worst-phase peak {r['peak_worst_mv']:.1f} mV"
+
+
+@pytest.mark.parametrize("case", [c for c in CASES if c[3] == "dac_w4_as_2"], ids=_id)
+def test_dac_weight_fault_fails_envelope(results, case):
+    c, s, ph, fault = case
+    r = results[(str(c), s, ph, fault)]
+    assert check.caught(r), f"fit {r['rms_dev_pct']:.2f} %, sigma/tau {r['sigma_over_tau']:.3f}"

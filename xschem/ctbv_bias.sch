@@ -70,17 +70,17 @@ C {lab_pin.sym} 20 190 0 0 {name=l30 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} -20 160 0 0 {name=l31 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 160 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=36 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=86 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l34 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 180 160 0 0 {name=l35 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 130 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 160 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=54 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=73 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 190 0 0 {name=l38 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 380 160 0 0 {name=l39 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 130 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 160 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MND0 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MND0 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l42 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 580 160 0 0 {name=l43 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 620 190 0 0 {name=l44 sig_type=std_logic lab=SN0}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 1020 190 0 0 {name=l50 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 980 160 0 0 {name=l51 sig_type=std_logic lab=L0}
 C {lab_pin.sym} 1020 130 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 160 0 0 {name=l53 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MNM0 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MNM0 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l54 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 1180 160 0 0 {name=l55 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 1220 190 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 160 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=MPD0 W=4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=MPD0 W=4 L=0.3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 190 0 0 {name=l58 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 1380 160 0 0 {name=l59 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 1420 130 0 0 {name=l60 sig_type=std_logic lab=SP0}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 20 350 0 0 {name=l62 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} -20 320 0 0 {name=l63 sig_type=std_logic lab=L0B}
 C {lab_pin.sym} 20 290 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 320 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l66 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 180 320 0 0 {name=l67 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 290 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 320 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=26 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l70 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 380 320 0 0 {name=l71 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 290 0 0 {name=l72 sig_type=std_logic lab=VDD}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1020 350 0 0 {name=l82 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 980 320 0 0 {name=l83 sig_type=std_logic lab=L1}
 C {lab_pin.sym} 1020 290 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 320 0 0 {name=l85 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MNM1 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MNM1 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l86 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 1180 320 0 0 {name=l87 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1220 350 0 0 {name=l88 sig_type=std_logic lab=VSS}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 20 510 0 0 {name=l94 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} -20 480 0 0 {name=l95 sig_type=std_logic lab=L1B}
 C {lab_pin.sym} 20 450 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPP2 W=0.625 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPP2 W=0.625 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=l98 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 180 480 0 0 {name=l99 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 450 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 510 0 0 {name=l102 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 380 480 0 0 {name=l103 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 450 0 0 {name=l104 sig_type=std_logic lab=VDD}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1020 510 0 0 {name=l114 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 980 480 0 0 {name=l115 sig_type=std_logic lab=L2}
 C {lab_pin.sym} 1020 450 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 480 0 0 {name=l117 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MNM2 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MNM2 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l118 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 1180 480 0 0 {name=l119 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1220 510 0 0 {name=l120 sig_type=std_logic lab=VSS}
@@ -195,12 +195,12 @@ C {lab_pin.sym} 220 670 0 0 {name=l130 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 180 640 0 0 {name=l131 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 610 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 640 0 0 {name=l133 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPQ3 W=0.625 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPQ3 W=0.625 L=1 nf=1 mult=11 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l134 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 380 640 0 0 {name=l135 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 610 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 640 0 0 {name=l137 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MND3 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MND3 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 610 0 0 {name=l138 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 580 640 0 0 {name=l139 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 620 670 0 0 {name=l140 sig_type=std_logic lab=SN3}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 1220 610 0 0 {name=l150 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 1180 640 0 0 {name=l151 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 1220 670 0 0 {name=l152 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 640 0 0 {name=l153 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MPD3 W=4 L=0.3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MPD3 W=4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l154 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 1380 640 0 0 {name=l155 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 1420 610 0 0 {name=l156 sig_type=std_logic lab=SP3}

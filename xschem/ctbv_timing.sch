@@ -14,6 +14,7 @@ C {opin.sym} -300 150 0 0 {name=p5 lab=D2}
 C {opin.sym} -300 180 0 0 {name=p6 lab=D3}
 C {opin.sym} -300 210 0 0 {name=p7 lab=D4}
 C {opin.sym} -300 240 0 0 {name=p8 lab=D5}
+C {opin.sym} -300 420 0 0 {name=p14 lab=D6}
 C {opin.sym} -300 270 0 0 {name=p9 lab=IREF_DAC}
 C {opin.sym} -300 300 0 0 {name=p10 lab=EN_I}
 C {opin.sym} -300 330 0 0 {name=p11 lab=ENB_I}
@@ -173,22 +174,17 @@ C {lab_pin.sym} 3300 -1690 0 0 {name=l141 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 3300 -1670 0 0 {name=l142 sig_type=std_logic lab=VDDS}
 C {lab_pin.sym} 3300 -1650 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {pulse_drive.sym} 3600 -2000 0 0 {name=XD}
-C {lab_pin.sym} 3500 -1990 0 0 {name=l144 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 3500 -1970 0 0 {name=l145 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 3500 -1950 0 0 {name=l146 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 3500 -1930 0 0 {name=l147 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 3500 -1910 0 0 {name=l148 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 3500 -1890 0 0 {name=l149 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 3500 -1870 0 0 {name=l150 sig_type=std_logic lab=TB0}
-C {lab_pin.sym} 3500 -1850 0 0 {name=l151 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 3500 -1830 0 0 {name=l152 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 3500 -1810 0 0 {name=l153 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 3500 -1790 0 0 {name=l154 sig_type=std_logic lab=TB4}
-C {lab_pin.sym} 3500 -1770 0 0 {name=l155 sig_type=std_logic lab=TB5}
-C {lab_pin.sym} 3700 -1990 0 0 {name=l156 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 3700 -1970 0 0 {name=l157 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 3700 -1950 0 0 {name=l158 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 3700 -1930 0 0 {name=l159 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 3700 -1910 0 0 {name=l160 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 3700 -1890 0 0 {name=l161 sig_type=std_logic lab=VDDS}
-C {lab_pin.sym} 3700 -1870 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3500 -1990 0 0 {name=l2000 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 3500 -1970 0 0 {name=l2001 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 3500 -1950 0 0 {name=l2002 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 3500 -1930 0 0 {name=l2003 sig_type=std_logic lab=TB3}
+C {lab_pin.sym} 3500 -1910 0 0 {name=l2004 sig_type=std_logic lab=TB4}
+C {lab_pin.sym} 3500 -1890 0 0 {name=l2005 sig_type=std_logic lab=TB5}
+C {lab_pin.sym} 3700 -1990 0 0 {name=l2006 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 3700 -1970 0 0 {name=l2007 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 3700 -1950 0 0 {name=l2008 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 3700 -1930 0 0 {name=l2009 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 3700 -1910 0 0 {name=l2010 sig_type=std_logic lab=D5}
+C {lab_pin.sym} 3700 -1890 0 0 {name=l2011 sig_type=std_logic lab=D6}
+C {lab_pin.sym} 3700 -1870 0 0 {name=l2012 sig_type=std_logic lab=VDDS}
+C {lab_pin.sym} 3700 -1850 0 0 {name=l2013 sig_type=std_logic lab=VSS}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 210 {}
+B 4 -80 -10 80 230 {}
 T {@symname} -70 -30 0 0 0.25 0.25 {}
 T {@name} -70 215 0 0 0.25 0.25 {}
 L 4 -100 10 -80 10 {}
@@ -52,3 +52,6 @@ B 5 97.5 167.5 102.5 172.5 {name=VDD dir=inout}
 L 4 80 190 100 190 {}
 T {VSS} 75 184 0 1 0.15 0.15 {}
 B 5 97.5 187.5 102.5 192.5 {name=VSS dir=inout}
+L 4 80 210 100 210 {}
+T {D6} 75 204 0 1 0.15 0.15 {}
+B 5 97.5 207.5 102.5 212.5 {name=D6 dir=out}

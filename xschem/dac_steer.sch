@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dac_steer: 5 current-steering cells 1:2:4:2:1 (pfet unit sources, one unit device), pedestal sources, window gate} -700 -200 0 0 0.35 0.35 {}
+T {dac_steer: 5 current-steering cells (each formed from two tap edges in its last gate) 1:2:4:2:1 (pfet unit sources, one unit device), pedestal sources, window gate} -700 -200 0 0 0.35 0.35 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=EN}
@@ -17,6 +17,7 @@ C {ipin.sym} -200 240 0 0 {name=p9 lab=D4}
 C {ipin.sym} -200 270 0 0 {name=p10 lab=D5}
 C {opin.sym} -200 300 0 0 {name=p11 lab=SA}
 C {opin.sym} -200 330 0 0 {name=p12 lab=SB}
+C {ipin.sym} -200 360 0 0 {name=p13 lab=D6}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MNEN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l13 lab=ENB}
 C {lab_pin.sym} 80 100 0 1 {name=l14 lab=EN}
@@ -108,66 +109,6 @@ C {lab_pin.sym} 640 570 0 0 {name=l99 lab=DUMP}
 C {lab_pin.sym} 600 540 0 1 {name=l100 lab=GD1}
 C {lab_pin.sym} 640 510 0 0 {name=l101 lab=X1}
 C {lab_pin.sym} 640 540 0 0 {name=l102 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 880 540 0 0 {name=MTN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 510 0 0 {name=l104 lab=DD1}
-C {lab_pin.sym} 860 540 0 1 {name=l105 lab=VDDA}
-C {lab_pin.sym} 900 570 0 0 {name=l106 lab=D1}
-C {lab_pin.sym} 900 540 0 0 {name=l107 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 540 0 0 {name=MTP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 570 0 0 {name=l109 lab=DD1}
-C {lab_pin.sym} 1120 540 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 1160 510 0 0 {name=l111 lab=D1}
-C {lab_pin.sym} 1160 540 0 0 {name=l112 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=MNA1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 510 0 0 {name=l114 lab=DB1}
-C {lab_pin.sym} 1380 540 0 1 {name=l115 lab=D1}
-C {lab_pin.sym} 1420 570 0 0 {name=l116 lab=VSS}
-C {lab_pin.sym} 1420 540 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 540 0 0 {name=MPA1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 0 {name=l119 lab=DB1}
-C {lab_pin.sym} 1640 540 0 1 {name=l120 lab=D1}
-C {lab_pin.sym} 1680 510 0 0 {name=l121 lab=VDDA}
-C {lab_pin.sym} 1680 540 0 0 {name=l122 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 540 0 0 {name=MNAS1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 510 0 0 {name=l124 lab=GS1}
-C {lab_pin.sym} 1900 540 0 1 {name=l125 lab=DD1}
-C {lab_pin.sym} 1940 570 0 0 {name=l126 lab=ns1}
-C {lab_pin.sym} 1940 540 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNBS1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 730 0 0 {name=l129 lab=ns1}
-C {lab_pin.sym} 80 760 0 1 {name=l130 lab=WQ}
-C {lab_pin.sym} 120 790 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 120 760 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 760 0 0 {name=MPAS1 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 790 0 0 {name=l134 lab=GS1}
-C {lab_pin.sym} 340 760 0 1 {name=l135 lab=DD1}
-C {lab_pin.sym} 380 730 0 0 {name=l136 lab=VDDA}
-C {lab_pin.sym} 380 760 0 0 {name=l137 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 620 760 0 0 {name=MPBS1 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 790 0 0 {name=l139 lab=GS1}
-C {lab_pin.sym} 600 760 0 1 {name=l140 lab=WQ}
-C {lab_pin.sym} 640 730 0 0 {name=l141 lab=VDDA}
-C {lab_pin.sym} 640 760 0 0 {name=l142 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 880 760 0 0 {name=MNAD1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 730 0 0 {name=l144 lab=GD1}
-C {lab_pin.sym} 860 760 0 1 {name=l145 lab=DB1}
-C {lab_pin.sym} 900 790 0 0 {name=l146 lab=nd1}
-C {lab_pin.sym} 900 760 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 760 0 0 {name=MNBD1 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 730 0 0 {name=l149 lab=nd1}
-C {lab_pin.sym} 1120 760 0 1 {name=l150 lab=WQ}
-C {lab_pin.sym} 1160 790 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 1160 760 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 760 0 0 {name=MPAD1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 790 0 0 {name=l154 lab=GD1}
-C {lab_pin.sym} 1380 760 0 1 {name=l155 lab=DB1}
-C {lab_pin.sym} 1420 730 0 0 {name=l156 lab=VDDA}
-C {lab_pin.sym} 1420 760 0 0 {name=l157 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 760 0 0 {name=MPBD1 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 790 0 0 {name=l159 lab=GD1}
-C {lab_pin.sym} 1640 760 0 1 {name=l160 lab=WQ}
-C {lab_pin.sym} 1680 730 0 0 {name=l161 lab=VDDA}
-C {lab_pin.sym} 1680 760 0 0 {name=l162 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 760 0 0 {name=MU2 W=10 L=0.5 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 790 0 0 {name=l164 lab=X2}
 C {lab_pin.sym} 1900 760 0 1 {name=l165 lab=VBP}
@@ -183,66 +124,6 @@ C {lab_pin.sym} 380 1010 0 0 {name=l174 lab=DUMP}
 C {lab_pin.sym} 340 980 0 1 {name=l175 lab=GD2}
 C {lab_pin.sym} 380 950 0 0 {name=l176 lab=X2}
 C {lab_pin.sym} 380 980 0 0 {name=l177 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=MTN2 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 950 0 0 {name=l179 lab=DD2}
-C {lab_pin.sym} 600 980 0 1 {name=l180 lab=VDDA}
-C {lab_pin.sym} 640 1010 0 0 {name=l181 lab=D2}
-C {lab_pin.sym} 640 980 0 0 {name=l182 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 980 0 0 {name=MTP2 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1010 0 0 {name=l184 lab=DD2}
-C {lab_pin.sym} 860 980 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 900 950 0 0 {name=l186 lab=D2}
-C {lab_pin.sym} 900 980 0 0 {name=l187 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 980 0 0 {name=MNA2 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 950 0 0 {name=l189 lab=DB2}
-C {lab_pin.sym} 1120 980 0 1 {name=l190 lab=D2}
-C {lab_pin.sym} 1160 1010 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 1160 980 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 980 0 0 {name=MPA2 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1010 0 0 {name=l194 lab=DB2}
-C {lab_pin.sym} 1380 980 0 1 {name=l195 lab=D2}
-C {lab_pin.sym} 1420 950 0 0 {name=l196 lab=VDDA}
-C {lab_pin.sym} 1420 980 0 0 {name=l197 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 980 0 0 {name=MNAS2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 950 0 0 {name=l199 lab=GS2}
-C {lab_pin.sym} 1640 980 0 1 {name=l200 lab=DD2}
-C {lab_pin.sym} 1680 1010 0 0 {name=l201 lab=ns2}
-C {lab_pin.sym} 1680 980 0 0 {name=l202 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 980 0 0 {name=MNBS2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 950 0 0 {name=l204 lab=ns2}
-C {lab_pin.sym} 1900 980 0 1 {name=l205 lab=WQ}
-C {lab_pin.sym} 1940 1010 0 0 {name=l206 lab=VSS}
-C {lab_pin.sym} 1940 980 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MPAS2 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1230 0 0 {name=l209 lab=GS2}
-C {lab_pin.sym} 80 1200 0 1 {name=l210 lab=DD2}
-C {lab_pin.sym} 120 1170 0 0 {name=l211 lab=VDDA}
-C {lab_pin.sym} 120 1200 0 0 {name=l212 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1200 0 0 {name=MPBS2 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1230 0 0 {name=l214 lab=GS2}
-C {lab_pin.sym} 340 1200 0 1 {name=l215 lab=WQ}
-C {lab_pin.sym} 380 1170 0 0 {name=l216 lab=VDDA}
-C {lab_pin.sym} 380 1200 0 0 {name=l217 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=MNAD2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 0 {name=l219 lab=GD2}
-C {lab_pin.sym} 600 1200 0 1 {name=l220 lab=DB2}
-C {lab_pin.sym} 640 1230 0 0 {name=l221 lab=nd2}
-C {lab_pin.sym} 640 1200 0 0 {name=l222 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1200 0 0 {name=MNBD2 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l224 lab=nd2}
-C {lab_pin.sym} 860 1200 0 1 {name=l225 lab=WQ}
-C {lab_pin.sym} 900 1230 0 0 {name=l226 lab=VSS}
-C {lab_pin.sym} 900 1200 0 0 {name=l227 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1200 0 0 {name=MPAD2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1230 0 0 {name=l229 lab=GD2}
-C {lab_pin.sym} 1120 1200 0 1 {name=l230 lab=DB2}
-C {lab_pin.sym} 1160 1170 0 0 {name=l231 lab=VDDA}
-C {lab_pin.sym} 1160 1200 0 0 {name=l232 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=MPBD2 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1230 0 0 {name=l234 lab=GD2}
-C {lab_pin.sym} 1380 1200 0 1 {name=l235 lab=WQ}
-C {lab_pin.sym} 1420 1170 0 0 {name=l236 lab=VDDA}
-C {lab_pin.sym} 1420 1200 0 0 {name=l237 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1200 0 0 {name=MU3 W=10 L=0.5 nf=1 mult=40 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 1230 0 0 {name=l239 lab=X3}
 C {lab_pin.sym} 1640 1200 0 1 {name=l240 lab=VBP}
@@ -258,66 +139,6 @@ C {lab_pin.sym} 120 1450 0 0 {name=l249 lab=DUMP}
 C {lab_pin.sym} 80 1420 0 1 {name=l250 lab=GD3}
 C {lab_pin.sym} 120 1390 0 0 {name=l251 lab=X3}
 C {lab_pin.sym} 120 1420 0 0 {name=l252 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1420 0 0 {name=MTN3 W=2 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1390 0 0 {name=l254 lab=DD3}
-C {lab_pin.sym} 340 1420 0 1 {name=l255 lab=VDDA}
-C {lab_pin.sym} 380 1450 0 0 {name=l256 lab=D3}
-C {lab_pin.sym} 380 1420 0 0 {name=l257 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=MTP3 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1450 0 0 {name=l259 lab=DD3}
-C {lab_pin.sym} 600 1420 0 1 {name=l260 lab=VSS}
-C {lab_pin.sym} 640 1390 0 0 {name=l261 lab=D3}
-C {lab_pin.sym} 640 1420 0 0 {name=l262 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1420 0 0 {name=MNA3 W=2 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1390 0 0 {name=l264 lab=DB3}
-C {lab_pin.sym} 860 1420 0 1 {name=l265 lab=D3}
-C {lab_pin.sym} 900 1450 0 0 {name=l266 lab=VSS}
-C {lab_pin.sym} 900 1420 0 0 {name=l267 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1420 0 0 {name=MPA3 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1450 0 0 {name=l269 lab=DB3}
-C {lab_pin.sym} 1120 1420 0 1 {name=l270 lab=D3}
-C {lab_pin.sym} 1160 1390 0 0 {name=l271 lab=VDDA}
-C {lab_pin.sym} 1160 1420 0 0 {name=l272 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1420 0 0 {name=MNAS3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1390 0 0 {name=l274 lab=GS3}
-C {lab_pin.sym} 1380 1420 0 1 {name=l275 lab=DD3}
-C {lab_pin.sym} 1420 1450 0 0 {name=l276 lab=ns3}
-C {lab_pin.sym} 1420 1420 0 0 {name=l277 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1420 0 0 {name=MNBS3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1390 0 0 {name=l279 lab=ns3}
-C {lab_pin.sym} 1640 1420 0 1 {name=l280 lab=WQ}
-C {lab_pin.sym} 1680 1450 0 0 {name=l281 lab=VSS}
-C {lab_pin.sym} 1680 1420 0 0 {name=l282 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1420 0 0 {name=MPAS3 W=1 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 1450 0 0 {name=l284 lab=GS3}
-C {lab_pin.sym} 1900 1420 0 1 {name=l285 lab=DD3}
-C {lab_pin.sym} 1940 1390 0 0 {name=l286 lab=VDDA}
-C {lab_pin.sym} 1940 1420 0 0 {name=l287 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MPBS3 W=1 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1670 0 0 {name=l289 lab=GS3}
-C {lab_pin.sym} 80 1640 0 1 {name=l290 lab=WQ}
-C {lab_pin.sym} 120 1610 0 0 {name=l291 lab=VDDA}
-C {lab_pin.sym} 120 1640 0 0 {name=l292 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1640 0 0 {name=MNAD3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1610 0 0 {name=l294 lab=GD3}
-C {lab_pin.sym} 340 1640 0 1 {name=l295 lab=DB3}
-C {lab_pin.sym} 380 1670 0 0 {name=l296 lab=nd3}
-C {lab_pin.sym} 380 1640 0 0 {name=l297 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1640 0 0 {name=MNBD3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1610 0 0 {name=l299 lab=nd3}
-C {lab_pin.sym} 600 1640 0 1 {name=l300 lab=WQ}
-C {lab_pin.sym} 640 1670 0 0 {name=l301 lab=VSS}
-C {lab_pin.sym} 640 1640 0 0 {name=l302 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1640 0 0 {name=MPAD3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1670 0 0 {name=l304 lab=GD3}
-C {lab_pin.sym} 860 1640 0 1 {name=l305 lab=DB3}
-C {lab_pin.sym} 900 1610 0 0 {name=l306 lab=VDDA}
-C {lab_pin.sym} 900 1640 0 0 {name=l307 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1640 0 0 {name=MPBD3 W=3 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1670 0 0 {name=l309 lab=GD3}
-C {lab_pin.sym} 1120 1640 0 1 {name=l310 lab=WQ}
-C {lab_pin.sym} 1160 1610 0 0 {name=l311 lab=VDDA}
-C {lab_pin.sym} 1160 1640 0 0 {name=l312 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1640 0 0 {name=MU4 W=10 L=0.5 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1670 0 0 {name=l314 lab=X4}
 C {lab_pin.sym} 1380 1640 0 1 {name=l315 lab=VBP}
@@ -333,66 +154,6 @@ C {lab_pin.sym} 1940 1670 0 0 {name=l324 lab=DUMP}
 C {lab_pin.sym} 1900 1640 0 1 {name=l325 lab=GD4}
 C {lab_pin.sym} 1940 1610 0 0 {name=l326 lab=X4}
 C {lab_pin.sym} 1940 1640 0 0 {name=l327 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=MTN4 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1830 0 0 {name=l329 lab=DD4}
-C {lab_pin.sym} 80 1860 0 1 {name=l330 lab=VDDA}
-C {lab_pin.sym} 120 1890 0 0 {name=l331 lab=D4}
-C {lab_pin.sym} 120 1860 0 0 {name=l332 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1860 0 0 {name=MTP4 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1890 0 0 {name=l334 lab=DD4}
-C {lab_pin.sym} 340 1860 0 1 {name=l335 lab=VSS}
-C {lab_pin.sym} 380 1830 0 0 {name=l336 lab=D4}
-C {lab_pin.sym} 380 1860 0 0 {name=l337 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=MNA4 W=2 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1830 0 0 {name=l339 lab=DB4}
-C {lab_pin.sym} 600 1860 0 1 {name=l340 lab=D4}
-C {lab_pin.sym} 640 1890 0 0 {name=l341 lab=VSS}
-C {lab_pin.sym} 640 1860 0 0 {name=l342 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1860 0 0 {name=MPA4 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 1890 0 0 {name=l344 lab=DB4}
-C {lab_pin.sym} 860 1860 0 1 {name=l345 lab=D4}
-C {lab_pin.sym} 900 1830 0 0 {name=l346 lab=VDDA}
-C {lab_pin.sym} 900 1860 0 0 {name=l347 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1860 0 0 {name=MNAS4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1830 0 0 {name=l349 lab=GS4}
-C {lab_pin.sym} 1120 1860 0 1 {name=l350 lab=DD4}
-C {lab_pin.sym} 1160 1890 0 0 {name=l351 lab=ns4}
-C {lab_pin.sym} 1160 1860 0 0 {name=l352 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1860 0 0 {name=MNBS4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1830 0 0 {name=l354 lab=ns4}
-C {lab_pin.sym} 1380 1860 0 1 {name=l355 lab=WQ}
-C {lab_pin.sym} 1420 1890 0 0 {name=l356 lab=VSS}
-C {lab_pin.sym} 1420 1860 0 0 {name=l357 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1860 0 0 {name=MPAS4 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1890 0 0 {name=l359 lab=GS4}
-C {lab_pin.sym} 1640 1860 0 1 {name=l360 lab=DD4}
-C {lab_pin.sym} 1680 1830 0 0 {name=l361 lab=VDDA}
-C {lab_pin.sym} 1680 1860 0 0 {name=l362 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1860 0 0 {name=MPBS4 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 1890 0 0 {name=l364 lab=GS4}
-C {lab_pin.sym} 1900 1860 0 1 {name=l365 lab=WQ}
-C {lab_pin.sym} 1940 1830 0 0 {name=l366 lab=VDDA}
-C {lab_pin.sym} 1940 1860 0 0 {name=l367 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2080 0 0 {name=MNAD4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2050 0 0 {name=l369 lab=GD4}
-C {lab_pin.sym} 80 2080 0 1 {name=l370 lab=DB4}
-C {lab_pin.sym} 120 2110 0 0 {name=l371 lab=nd4}
-C {lab_pin.sym} 120 2080 0 0 {name=l372 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2080 0 0 {name=MNBD4 W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2050 0 0 {name=l374 lab=nd4}
-C {lab_pin.sym} 340 2080 0 1 {name=l375 lab=WQ}
-C {lab_pin.sym} 380 2110 0 0 {name=l376 lab=VSS}
-C {lab_pin.sym} 380 2080 0 0 {name=l377 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2080 0 0 {name=MPAD4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2110 0 0 {name=l379 lab=GD4}
-C {lab_pin.sym} 600 2080 0 1 {name=l380 lab=DB4}
-C {lab_pin.sym} 640 2050 0 0 {name=l381 lab=VDDA}
-C {lab_pin.sym} 640 2080 0 0 {name=l382 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2080 0 0 {name=MPBD4 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2110 0 0 {name=l384 lab=GD4}
-C {lab_pin.sym} 860 2080 0 1 {name=l385 lab=WQ}
-C {lab_pin.sym} 900 2050 0 0 {name=l386 lab=VDDA}
-C {lab_pin.sym} 900 2080 0 0 {name=l387 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2080 0 0 {name=MU5 W=10 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 2110 0 0 {name=l389 lab=X5}
 C {lab_pin.sym} 1120 2080 0 1 {name=l390 lab=VBP}
@@ -408,66 +169,6 @@ C {lab_pin.sym} 1680 2110 0 0 {name=l399 lab=DUMP}
 C {lab_pin.sym} 1640 2080 0 1 {name=l400 lab=GD5}
 C {lab_pin.sym} 1680 2050 0 0 {name=l401 lab=X5}
 C {lab_pin.sym} 1680 2080 0 0 {name=l402 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 2080 0 0 {name=MTN5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 2050 0 0 {name=l404 lab=DD5}
-C {lab_pin.sym} 1900 2080 0 1 {name=l405 lab=VDDA}
-C {lab_pin.sym} 1940 2110 0 0 {name=l406 lab=D5}
-C {lab_pin.sym} 1940 2080 0 0 {name=l407 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MTP5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2330 0 0 {name=l409 lab=DD5}
-C {lab_pin.sym} 80 2300 0 1 {name=l410 lab=VSS}
-C {lab_pin.sym} 120 2270 0 0 {name=l411 lab=D5}
-C {lab_pin.sym} 120 2300 0 0 {name=l412 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2300 0 0 {name=MNA5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2270 0 0 {name=l414 lab=DB5}
-C {lab_pin.sym} 340 2300 0 1 {name=l415 lab=D5}
-C {lab_pin.sym} 380 2330 0 0 {name=l416 lab=VSS}
-C {lab_pin.sym} 380 2300 0 0 {name=l417 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=MPA5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2330 0 0 {name=l419 lab=DB5}
-C {lab_pin.sym} 600 2300 0 1 {name=l420 lab=D5}
-C {lab_pin.sym} 640 2270 0 0 {name=l421 lab=VDDA}
-C {lab_pin.sym} 640 2300 0 0 {name=l422 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2300 0 0 {name=MNAS5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2270 0 0 {name=l424 lab=GS5}
-C {lab_pin.sym} 860 2300 0 1 {name=l425 lab=DD5}
-C {lab_pin.sym} 900 2330 0 0 {name=l426 lab=ns5}
-C {lab_pin.sym} 900 2300 0 0 {name=l427 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2300 0 0 {name=MNBS5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 2270 0 0 {name=l429 lab=ns5}
-C {lab_pin.sym} 1120 2300 0 1 {name=l430 lab=WQ}
-C {lab_pin.sym} 1160 2330 0 0 {name=l431 lab=VSS}
-C {lab_pin.sym} 1160 2300 0 0 {name=l432 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2300 0 0 {name=MPAS5 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 2330 0 0 {name=l434 lab=GS5}
-C {lab_pin.sym} 1380 2300 0 1 {name=l435 lab=DD5}
-C {lab_pin.sym} 1420 2270 0 0 {name=l436 lab=VDDA}
-C {lab_pin.sym} 1420 2300 0 0 {name=l437 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2300 0 0 {name=MPBS5 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 2330 0 0 {name=l439 lab=GS5}
-C {lab_pin.sym} 1640 2300 0 1 {name=l440 lab=WQ}
-C {lab_pin.sym} 1680 2270 0 0 {name=l441 lab=VDDA}
-C {lab_pin.sym} 1680 2300 0 0 {name=l442 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 2300 0 0 {name=MNAD5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 2270 0 0 {name=l444 lab=GD5}
-C {lab_pin.sym} 1900 2300 0 1 {name=l445 lab=DB5}
-C {lab_pin.sym} 1940 2330 0 0 {name=l446 lab=nd5}
-C {lab_pin.sym} 1940 2300 0 0 {name=l447 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2520 0 0 {name=MNBD5 W=4 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2490 0 0 {name=l449 lab=nd5}
-C {lab_pin.sym} 80 2520 0 1 {name=l450 lab=WQ}
-C {lab_pin.sym} 120 2550 0 0 {name=l451 lab=VSS}
-C {lab_pin.sym} 120 2520 0 0 {name=l452 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2520 0 0 {name=MPAD5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2550 0 0 {name=l454 lab=GD5}
-C {lab_pin.sym} 340 2520 0 1 {name=l455 lab=DB5}
-C {lab_pin.sym} 380 2490 0 0 {name=l456 lab=VDDA}
-C {lab_pin.sym} 380 2520 0 0 {name=l457 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2520 0 0 {name=MPBD5 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2550 0 0 {name=l459 lab=GD5}
-C {lab_pin.sym} 600 2520 0 1 {name=l460 lab=WQ}
-C {lab_pin.sym} 640 2490 0 0 {name=l461 lab=VDDA}
-C {lab_pin.sym} 640 2520 0 0 {name=l462 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 2520 0 0 {name=MPA W=10 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 2550 0 0 {name=l464 lab=XPA}
 C {lab_pin.sym} 860 2520 0 1 {name=l465 lab=VBP}
@@ -508,3 +209,443 @@ C {lab_pin.sym} 640 2770 0 0 {name=l499 lab=VDDA}
 C {lab_pin.sym} 600 2740 0 1 {name=l500 lab=VDDA}
 C {lab_pin.sym} 640 2710 0 0 {name=l501 lab=VDDA}
 C {lab_pin.sym} 640 2740 0 0 {name=l502 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MNWN W=2 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l1000 lab=WQN}
+C {lab_pin.sym} -20 3200 0 1 {name=l1001 lab=WQ}
+C {lab_pin.sym} 20 3230 0 0 {name=l1002 lab=VSS}
+C {lab_pin.sym} 20 3200 0 0 {name=l1003 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3200 0 0 {name=MPWN W=4 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 3230 0 0 {name=l1004 lab=WQN}
+C {lab_pin.sym} 240 3200 0 1 {name=l1005 lab=WQ}
+C {lab_pin.sym} 280 3170 0 0 {name=l1006 lab=VDDA}
+C {lab_pin.sym} 280 3200 0 0 {name=l1007 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3200 0 0 {name=MTN1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3170 0 0 {name=l1008 lab=DD1}
+C {lab_pin.sym} 500 3200 0 1 {name=l1009 lab=VDDA}
+C {lab_pin.sym} 540 3230 0 0 {name=l1010 lab=D1}
+C {lab_pin.sym} 540 3200 0 0 {name=l1011 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 3200 0 0 {name=MTP1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 3230 0 0 {name=l1012 lab=DD1}
+C {lab_pin.sym} 760 3200 0 1 {name=l1013 lab=VSS}
+C {lab_pin.sym} 800 3170 0 0 {name=l1014 lab=D1}
+C {lab_pin.sym} 800 3200 0 0 {name=l1015 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3200 0 0 {name=MNE1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3170 0 0 {name=l1016 lab=DB1}
+C {lab_pin.sym} 1020 3200 0 1 {name=l1017 lab=D1}
+C {lab_pin.sym} 1060 3230 0 0 {name=l1018 lab=VSS}
+C {lab_pin.sym} 1060 3200 0 0 {name=l1019 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 3200 0 0 {name=MNW1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 3170 0 0 {name=l1020 lab=DB1}
+C {lab_pin.sym} 1280 3200 0 1 {name=l1021 lab=WQN}
+C {lab_pin.sym} 1320 3230 0 0 {name=l1022 lab=VSS}
+C {lab_pin.sym} 1320 3200 0 0 {name=l1023 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3200 0 0 {name=MPW1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3230 0 0 {name=l1024 lab=pe1}
+C {lab_pin.sym} 1540 3200 0 1 {name=l1025 lab=WQN}
+C {lab_pin.sym} 1580 3170 0 0 {name=l1026 lab=VDDA}
+C {lab_pin.sym} 1580 3200 0 0 {name=l1027 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 3200 0 0 {name=MPE1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 3230 0 0 {name=l1028 lab=DB1}
+C {lab_pin.sym} 1800 3200 0 1 {name=l1029 lab=D1}
+C {lab_pin.sym} 1840 3170 0 0 {name=l1030 lab=pe1}
+C {lab_pin.sym} 1840 3200 0 0 {name=l1031 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3420 0 0 {name=MTN2 W=3 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3390 0 0 {name=l1032 lab=DD2}
+C {lab_pin.sym} -20 3420 0 1 {name=l1033 lab=VDDA}
+C {lab_pin.sym} 20 3450 0 0 {name=l1034 lab=D2}
+C {lab_pin.sym} 20 3420 0 0 {name=l1035 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3420 0 0 {name=MTP2 W=6 L=0.15 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 3450 0 0 {name=l1036 lab=DD2}
+C {lab_pin.sym} 240 3420 0 1 {name=l1037 lab=VSS}
+C {lab_pin.sym} 280 3390 0 0 {name=l1038 lab=D2}
+C {lab_pin.sym} 280 3420 0 0 {name=l1039 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3420 0 0 {name=MNE2 W=3 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3390 0 0 {name=l1040 lab=DB2}
+C {lab_pin.sym} 500 3420 0 1 {name=l1041 lab=D2}
+C {lab_pin.sym} 540 3450 0 0 {name=l1042 lab=VSS}
+C {lab_pin.sym} 540 3420 0 0 {name=l1043 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 3420 0 0 {name=MNW2 W=3 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 3390 0 0 {name=l1044 lab=DB2}
+C {lab_pin.sym} 760 3420 0 1 {name=l1045 lab=WQN}
+C {lab_pin.sym} 800 3450 0 0 {name=l1046 lab=VSS}
+C {lab_pin.sym} 800 3420 0 0 {name=l1047 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3420 0 0 {name=MPW2 W=6 L=0.15 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3450 0 0 {name=l1048 lab=pe2}
+C {lab_pin.sym} 1020 3420 0 1 {name=l1049 lab=WQN}
+C {lab_pin.sym} 1060 3390 0 0 {name=l1050 lab=VDDA}
+C {lab_pin.sym} 1060 3420 0 0 {name=l1051 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3420 0 0 {name=MPE2 W=6 L=0.15 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 3450 0 0 {name=l1052 lab=DB2}
+C {lab_pin.sym} 1280 3420 0 1 {name=l1053 lab=D2}
+C {lab_pin.sym} 1320 3390 0 0 {name=l1054 lab=pe2}
+C {lab_pin.sym} 1320 3420 0 0 {name=l1055 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3420 0 0 {name=MTN3 W=3 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3390 0 0 {name=l1056 lab=DD3}
+C {lab_pin.sym} 1540 3420 0 1 {name=l1057 lab=VDDA}
+C {lab_pin.sym} 1580 3450 0 0 {name=l1058 lab=D3}
+C {lab_pin.sym} 1580 3420 0 0 {name=l1059 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 3420 0 0 {name=MTP3 W=6 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 3450 0 0 {name=l1060 lab=DD3}
+C {lab_pin.sym} 1800 3420 0 1 {name=l1061 lab=VSS}
+C {lab_pin.sym} 1840 3390 0 0 {name=l1062 lab=D3}
+C {lab_pin.sym} 1840 3420 0 0 {name=l1063 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=MNE3 W=3 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l1064 lab=DB3}
+C {lab_pin.sym} -20 3640 0 1 {name=l1065 lab=D3}
+C {lab_pin.sym} 20 3670 0 0 {name=l1066 lab=VSS}
+C {lab_pin.sym} 20 3640 0 0 {name=l1067 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 3640 0 0 {name=MNW3 W=3 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 3610 0 0 {name=l1068 lab=DB3}
+C {lab_pin.sym} 240 3640 0 1 {name=l1069 lab=WQN}
+C {lab_pin.sym} 280 3670 0 0 {name=l1070 lab=VSS}
+C {lab_pin.sym} 280 3640 0 0 {name=l1071 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 3640 0 0 {name=MPW3 W=6 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3670 0 0 {name=l1072 lab=pe3}
+C {lab_pin.sym} 500 3640 0 1 {name=l1073 lab=WQN}
+C {lab_pin.sym} 540 3610 0 0 {name=l1074 lab=VDDA}
+C {lab_pin.sym} 540 3640 0 0 {name=l1075 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 780 3640 0 0 {name=MPE3 W=6 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 3670 0 0 {name=l1076 lab=DB3}
+C {lab_pin.sym} 760 3640 0 1 {name=l1077 lab=D3}
+C {lab_pin.sym} 800 3610 0 0 {name=l1078 lab=pe3}
+C {lab_pin.sym} 800 3640 0 0 {name=l1079 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3640 0 0 {name=MTN4 W=3 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3610 0 0 {name=l1080 lab=DD4}
+C {lab_pin.sym} 1020 3640 0 1 {name=l1081 lab=VDDA}
+C {lab_pin.sym} 1060 3670 0 0 {name=l1082 lab=D4}
+C {lab_pin.sym} 1060 3640 0 0 {name=l1083 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3640 0 0 {name=MTP4 W=6 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 3670 0 0 {name=l1084 lab=DD4}
+C {lab_pin.sym} 1280 3640 0 1 {name=l1085 lab=VSS}
+C {lab_pin.sym} 1320 3610 0 0 {name=l1086 lab=D4}
+C {lab_pin.sym} 1320 3640 0 0 {name=l1087 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3640 0 0 {name=MNE4 W=3 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3610 0 0 {name=l1088 lab=DB4}
+C {lab_pin.sym} 1540 3640 0 1 {name=l1089 lab=D4}
+C {lab_pin.sym} 1580 3670 0 0 {name=l1090 lab=VSS}
+C {lab_pin.sym} 1580 3640 0 0 {name=l1091 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 3640 0 0 {name=MNW4 W=3 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 3610 0 0 {name=l1092 lab=DB4}
+C {lab_pin.sym} 1800 3640 0 1 {name=l1093 lab=WQN}
+C {lab_pin.sym} 1840 3670 0 0 {name=l1094 lab=VSS}
+C {lab_pin.sym} 1840 3640 0 0 {name=l1095 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3860 0 0 {name=MPW4 W=6 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3890 0 0 {name=l1096 lab=pe4}
+C {lab_pin.sym} -20 3860 0 1 {name=l1097 lab=WQN}
+C {lab_pin.sym} 20 3830 0 0 {name=l1098 lab=VDDA}
+C {lab_pin.sym} 20 3860 0 0 {name=l1099 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3860 0 0 {name=MPE4 W=6 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 3890 0 0 {name=l1100 lab=DB4}
+C {lab_pin.sym} 240 3860 0 1 {name=l1101 lab=D4}
+C {lab_pin.sym} 280 3830 0 0 {name=l1102 lab=pe4}
+C {lab_pin.sym} 280 3860 0 0 {name=l1103 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3860 0 0 {name=MTN5 W=3 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3830 0 0 {name=l1104 lab=DD5}
+C {lab_pin.sym} 500 3860 0 1 {name=l1105 lab=VDDA}
+C {lab_pin.sym} 540 3890 0 0 {name=l1106 lab=D5}
+C {lab_pin.sym} 540 3860 0 0 {name=l1107 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 3860 0 0 {name=MTP5 W=6 L=0.15 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 3890 0 0 {name=l1108 lab=DD5}
+C {lab_pin.sym} 760 3860 0 1 {name=l1109 lab=VSS}
+C {lab_pin.sym} 800 3830 0 0 {name=l1110 lab=D5}
+C {lab_pin.sym} 800 3860 0 0 {name=l1111 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3860 0 0 {name=MNE5 W=3 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3830 0 0 {name=l1112 lab=DB5}
+C {lab_pin.sym} 1020 3860 0 1 {name=l1113 lab=D5}
+C {lab_pin.sym} 1060 3890 0 0 {name=l1114 lab=VSS}
+C {lab_pin.sym} 1060 3860 0 0 {name=l1115 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 3860 0 0 {name=MNW5 W=3 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 3830 0 0 {name=l1116 lab=DB5}
+C {lab_pin.sym} 1280 3860 0 1 {name=l1117 lab=WQN}
+C {lab_pin.sym} 1320 3890 0 0 {name=l1118 lab=VSS}
+C {lab_pin.sym} 1320 3860 0 0 {name=l1119 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3860 0 0 {name=MPW5 W=6 L=0.15 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3890 0 0 {name=l1120 lab=pe5}
+C {lab_pin.sym} 1540 3860 0 1 {name=l1121 lab=WQN}
+C {lab_pin.sym} 1580 3830 0 0 {name=l1122 lab=VDDA}
+C {lab_pin.sym} 1580 3860 0 0 {name=l1123 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 3860 0 0 {name=MPE5 W=6 L=0.15 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 3890 0 0 {name=l1124 lab=DB5}
+C {lab_pin.sym} 1800 3860 0 1 {name=l1125 lab=D5}
+C {lab_pin.sym} 1840 3830 0 0 {name=l1126 lab=pe5}
+C {lab_pin.sym} 1840 3860 0 0 {name=l1127 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4080 0 0 {name=MTN6 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4050 0 0 {name=l1128 lab=DD6}
+C {lab_pin.sym} -20 4080 0 1 {name=l1129 lab=VDDA}
+C {lab_pin.sym} 20 4110 0 0 {name=l1130 lab=D6}
+C {lab_pin.sym} 20 4080 0 0 {name=l1131 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 4080 0 0 {name=MTP6 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 4110 0 0 {name=l1132 lab=DD6}
+C {lab_pin.sym} 240 4080 0 1 {name=l1133 lab=VSS}
+C {lab_pin.sym} 280 4050 0 0 {name=l1134 lab=D6}
+C {lab_pin.sym} 280 4080 0 0 {name=l1135 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4080 0 0 {name=MNE6 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4050 0 0 {name=l1136 lab=DB6}
+C {lab_pin.sym} 500 4080 0 1 {name=l1137 lab=D6}
+C {lab_pin.sym} 540 4110 0 0 {name=l1138 lab=VSS}
+C {lab_pin.sym} 540 4080 0 0 {name=l1139 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 4080 0 0 {name=MNW6 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 4050 0 0 {name=l1140 lab=DB6}
+C {lab_pin.sym} 760 4080 0 1 {name=l1141 lab=WQN}
+C {lab_pin.sym} 800 4110 0 0 {name=l1142 lab=VSS}
+C {lab_pin.sym} 800 4080 0 0 {name=l1143 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 4080 0 0 {name=MPW6 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4110 0 0 {name=l1144 lab=pe6}
+C {lab_pin.sym} 1020 4080 0 1 {name=l1145 lab=WQN}
+C {lab_pin.sym} 1060 4050 0 0 {name=l1146 lab=VDDA}
+C {lab_pin.sym} 1060 4080 0 0 {name=l1147 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 4080 0 0 {name=MPE6 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 4110 0 0 {name=l1148 lab=DB6}
+C {lab_pin.sym} 1280 4080 0 1 {name=l1149 lab=D6}
+C {lab_pin.sym} 1320 4050 0 0 {name=l1150 lab=pe6}
+C {lab_pin.sym} 1320 4080 0 0 {name=l1151 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 4080 0 0 {name=MNAS1 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4050 0 0 {name=l1152 lab=GS1}
+C {lab_pin.sym} 1540 4080 0 1 {name=l1153 lab=DD1}
+C {lab_pin.sym} 1580 4110 0 0 {name=l1154 lab=ns1}
+C {lab_pin.sym} 1580 4080 0 0 {name=l1155 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 4080 0 0 {name=MNBS1 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 4050 0 0 {name=l1156 lab=ns1}
+C {lab_pin.sym} 1800 4080 0 1 {name=l1157 lab=DB2}
+C {lab_pin.sym} 1840 4110 0 0 {name=l1158 lab=VSS}
+C {lab_pin.sym} 1840 4080 0 0 {name=l1159 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4300 0 0 {name=MPAS1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4330 0 0 {name=l1160 lab=GS1}
+C {lab_pin.sym} -20 4300 0 1 {name=l1161 lab=DD1}
+C {lab_pin.sym} 20 4270 0 0 {name=l1162 lab=VDDA}
+C {lab_pin.sym} 20 4300 0 0 {name=l1163 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 260 4300 0 0 {name=MPBS1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 4330 0 0 {name=l1164 lab=GS1}
+C {lab_pin.sym} 240 4300 0 1 {name=l1165 lab=DB2}
+C {lab_pin.sym} 280 4270 0 0 {name=l1166 lab=VDDA}
+C {lab_pin.sym} 280 4300 0 0 {name=l1167 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4300 0 0 {name=MNAD1 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4270 0 0 {name=l1168 lab=GD1}
+C {lab_pin.sym} 500 4300 0 1 {name=l1169 lab=DB1}
+C {lab_pin.sym} 540 4330 0 0 {name=l1170 lab=VSS}
+C {lab_pin.sym} 540 4300 0 0 {name=l1171 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 4300 0 0 {name=MNBD1 W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 4270 0 0 {name=l1172 lab=GD1}
+C {lab_pin.sym} 760 4300 0 1 {name=l1173 lab=DD2}
+C {lab_pin.sym} 800 4330 0 0 {name=l1174 lab=nx1}
+C {lab_pin.sym} 800 4300 0 0 {name=l1175 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4300 0 0 {name=MNWD1 W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4270 0 0 {name=l1176 lab=nx1}
+C {lab_pin.sym} 1020 4300 0 1 {name=l1177 lab=WQ}
+C {lab_pin.sym} 1060 4330 0 0 {name=l1178 lab=VSS}
+C {lab_pin.sym} 1060 4300 0 0 {name=l1179 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 4300 0 0 {name=MPBD1 W=14 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 4330 0 0 {name=l1180 lab=pd1}
+C {lab_pin.sym} 1280 4300 0 1 {name=l1181 lab=DD2}
+C {lab_pin.sym} 1320 4270 0 0 {name=l1182 lab=VDDA}
+C {lab_pin.sym} 1320 4300 0 0 {name=l1183 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 4300 0 0 {name=MPWD1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4330 0 0 {name=l1184 lab=pd1}
+C {lab_pin.sym} 1540 4300 0 1 {name=l1185 lab=WQ}
+C {lab_pin.sym} 1580 4270 0 0 {name=l1186 lab=VDDA}
+C {lab_pin.sym} 1580 4300 0 0 {name=l1187 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 4300 0 0 {name=MPAD1 W=14 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 4330 0 0 {name=l1188 lab=GD1}
+C {lab_pin.sym} 1800 4300 0 1 {name=l1189 lab=DB1}
+C {lab_pin.sym} 1840 4270 0 0 {name=l1190 lab=pd1}
+C {lab_pin.sym} 1840 4300 0 0 {name=l1191 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4520 0 0 {name=MNAS2 W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4490 0 0 {name=l1192 lab=GS2}
+C {lab_pin.sym} -20 4520 0 1 {name=l1193 lab=DD2}
+C {lab_pin.sym} 20 4550 0 0 {name=l1194 lab=ns2}
+C {lab_pin.sym} 20 4520 0 0 {name=l1195 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 4520 0 0 {name=MNBS2 W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 4490 0 0 {name=l1196 lab=ns2}
+C {lab_pin.sym} 240 4520 0 1 {name=l1197 lab=DB3}
+C {lab_pin.sym} 280 4550 0 0 {name=l1198 lab=VSS}
+C {lab_pin.sym} 280 4520 0 0 {name=l1199 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 4520 0 0 {name=MPAS2 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4550 0 0 {name=l1200 lab=GS2}
+C {lab_pin.sym} 500 4520 0 1 {name=l1201 lab=DD2}
+C {lab_pin.sym} 540 4490 0 0 {name=l1202 lab=VDDA}
+C {lab_pin.sym} 540 4520 0 0 {name=l1203 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 780 4520 0 0 {name=MPBS2 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 4550 0 0 {name=l1204 lab=GS2}
+C {lab_pin.sym} 760 4520 0 1 {name=l1205 lab=DB3}
+C {lab_pin.sym} 800 4490 0 0 {name=l1206 lab=VDDA}
+C {lab_pin.sym} 800 4520 0 0 {name=l1207 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4520 0 0 {name=MNAD2 W=12 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4490 0 0 {name=l1208 lab=GD2}
+C {lab_pin.sym} 1020 4520 0 1 {name=l1209 lab=DB2}
+C {lab_pin.sym} 1060 4550 0 0 {name=l1210 lab=VSS}
+C {lab_pin.sym} 1060 4520 0 0 {name=l1211 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 4520 0 0 {name=MNBD2 W=16 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 4490 0 0 {name=l1212 lab=GD2}
+C {lab_pin.sym} 1280 4520 0 1 {name=l1213 lab=DD3}
+C {lab_pin.sym} 1320 4550 0 0 {name=l1214 lab=nx2}
+C {lab_pin.sym} 1320 4520 0 0 {name=l1215 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 4520 0 0 {name=MNWD2 W=16 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4490 0 0 {name=l1216 lab=nx2}
+C {lab_pin.sym} 1540 4520 0 1 {name=l1217 lab=WQ}
+C {lab_pin.sym} 1580 4550 0 0 {name=l1218 lab=VSS}
+C {lab_pin.sym} 1580 4520 0 0 {name=l1219 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 4520 0 0 {name=MPBD2 W=14 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 4550 0 0 {name=l1220 lab=pd2}
+C {lab_pin.sym} 1800 4520 0 1 {name=l1221 lab=DD3}
+C {lab_pin.sym} 1840 4490 0 0 {name=l1222 lab=VDDA}
+C {lab_pin.sym} 1840 4520 0 0 {name=l1223 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4740 0 0 {name=MPWD2 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 0 {name=l1224 lab=pd2}
+C {lab_pin.sym} -20 4740 0 1 {name=l1225 lab=WQ}
+C {lab_pin.sym} 20 4710 0 0 {name=l1226 lab=VDDA}
+C {lab_pin.sym} 20 4740 0 0 {name=l1227 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 260 4740 0 0 {name=MPAD2 W=14 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 4770 0 0 {name=l1228 lab=GD2}
+C {lab_pin.sym} 240 4740 0 1 {name=l1229 lab=DB2}
+C {lab_pin.sym} 280 4710 0 0 {name=l1230 lab=pd2}
+C {lab_pin.sym} 280 4740 0 0 {name=l1231 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4740 0 0 {name=MNAS3 W=6 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4710 0 0 {name=l1232 lab=GS3}
+C {lab_pin.sym} 500 4740 0 1 {name=l1233 lab=DD3}
+C {lab_pin.sym} 540 4770 0 0 {name=l1234 lab=ns3}
+C {lab_pin.sym} 540 4740 0 0 {name=l1235 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 4740 0 0 {name=MNBS3 W=6 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 4710 0 0 {name=l1236 lab=ns3}
+C {lab_pin.sym} 760 4740 0 1 {name=l1237 lab=DB4}
+C {lab_pin.sym} 800 4770 0 0 {name=l1238 lab=VSS}
+C {lab_pin.sym} 800 4740 0 0 {name=l1239 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 4740 0 0 {name=MPAS3 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4770 0 0 {name=l1240 lab=GS3}
+C {lab_pin.sym} 1020 4740 0 1 {name=l1241 lab=DD3}
+C {lab_pin.sym} 1060 4710 0 0 {name=l1242 lab=VDDA}
+C {lab_pin.sym} 1060 4740 0 0 {name=l1243 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 4740 0 0 {name=MPBS3 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 4770 0 0 {name=l1244 lab=GS3}
+C {lab_pin.sym} 1280 4740 0 1 {name=l1245 lab=DB4}
+C {lab_pin.sym} 1320 4710 0 0 {name=l1246 lab=VDDA}
+C {lab_pin.sym} 1320 4740 0 0 {name=l1247 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 4740 0 0 {name=MNAD3 W=12 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4710 0 0 {name=l1248 lab=GD3}
+C {lab_pin.sym} 1540 4740 0 1 {name=l1249 lab=DB3}
+C {lab_pin.sym} 1580 4770 0 0 {name=l1250 lab=VSS}
+C {lab_pin.sym} 1580 4740 0 0 {name=l1251 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 4740 0 0 {name=MNBD3 W=16 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 4710 0 0 {name=l1252 lab=GD3}
+C {lab_pin.sym} 1800 4740 0 1 {name=l1253 lab=DD4}
+C {lab_pin.sym} 1840 4770 0 0 {name=l1254 lab=nx3}
+C {lab_pin.sym} 1840 4740 0 0 {name=l1255 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4960 0 0 {name=MNWD3 W=16 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4930 0 0 {name=l1256 lab=nx3}
+C {lab_pin.sym} -20 4960 0 1 {name=l1257 lab=WQ}
+C {lab_pin.sym} 20 4990 0 0 {name=l1258 lab=VSS}
+C {lab_pin.sym} 20 4960 0 0 {name=l1259 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 4960 0 0 {name=MPBD3 W=14 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 4990 0 0 {name=l1260 lab=pd3}
+C {lab_pin.sym} 240 4960 0 1 {name=l1261 lab=DD4}
+C {lab_pin.sym} 280 4930 0 0 {name=l1262 lab=VDDA}
+C {lab_pin.sym} 280 4960 0 0 {name=l1263 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 520 4960 0 0 {name=MPWD3 W=3 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4990 0 0 {name=l1264 lab=pd3}
+C {lab_pin.sym} 500 4960 0 1 {name=l1265 lab=WQ}
+C {lab_pin.sym} 540 4930 0 0 {name=l1266 lab=VDDA}
+C {lab_pin.sym} 540 4960 0 0 {name=l1267 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 780 4960 0 0 {name=MPAD3 W=14 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 4990 0 0 {name=l1268 lab=GD3}
+C {lab_pin.sym} 760 4960 0 1 {name=l1269 lab=DB3}
+C {lab_pin.sym} 800 4930 0 0 {name=l1270 lab=pd3}
+C {lab_pin.sym} 800 4960 0 0 {name=l1271 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4960 0 0 {name=MNAS4 W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4930 0 0 {name=l1272 lab=GS4}
+C {lab_pin.sym} 1020 4960 0 1 {name=l1273 lab=DD4}
+C {lab_pin.sym} 1060 4990 0 0 {name=l1274 lab=ns4}
+C {lab_pin.sym} 1060 4960 0 0 {name=l1275 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 4960 0 0 {name=MNBS4 W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 4930 0 0 {name=l1276 lab=ns4}
+C {lab_pin.sym} 1280 4960 0 1 {name=l1277 lab=DB5}
+C {lab_pin.sym} 1320 4990 0 0 {name=l1278 lab=VSS}
+C {lab_pin.sym} 1320 4960 0 0 {name=l1279 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 4960 0 0 {name=MPAS4 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4990 0 0 {name=l1280 lab=GS4}
+C {lab_pin.sym} 1540 4960 0 1 {name=l1281 lab=DD4}
+C {lab_pin.sym} 1580 4930 0 0 {name=l1282 lab=VDDA}
+C {lab_pin.sym} 1580 4960 0 0 {name=l1283 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 4960 0 0 {name=MPBS4 W=4 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 4990 0 0 {name=l1284 lab=GS4}
+C {lab_pin.sym} 1800 4960 0 1 {name=l1285 lab=DB5}
+C {lab_pin.sym} 1840 4930 0 0 {name=l1286 lab=VDDA}
+C {lab_pin.sym} 1840 4960 0 0 {name=l1287 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5180 0 0 {name=MNAD4 W=12 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5150 0 0 {name=l1288 lab=GD4}
+C {lab_pin.sym} -20 5180 0 1 {name=l1289 lab=DB4}
+C {lab_pin.sym} 20 5210 0 0 {name=l1290 lab=VSS}
+C {lab_pin.sym} 20 5180 0 0 {name=l1291 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 5180 0 0 {name=MNBD4 W=16 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 5150 0 0 {name=l1292 lab=GD4}
+C {lab_pin.sym} 240 5180 0 1 {name=l1293 lab=DD5}
+C {lab_pin.sym} 280 5210 0 0 {name=l1294 lab=nx4}
+C {lab_pin.sym} 280 5180 0 0 {name=l1295 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 5180 0 0 {name=MNWD4 W=16 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 5150 0 0 {name=l1296 lab=nx4}
+C {lab_pin.sym} 500 5180 0 1 {name=l1297 lab=WQ}
+C {lab_pin.sym} 540 5210 0 0 {name=l1298 lab=VSS}
+C {lab_pin.sym} 540 5180 0 0 {name=l1299 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 5180 0 0 {name=MPBD4 W=14 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 5210 0 0 {name=l1300 lab=pd4}
+C {lab_pin.sym} 760 5180 0 1 {name=l1301 lab=DD5}
+C {lab_pin.sym} 800 5150 0 0 {name=l1302 lab=VDDA}
+C {lab_pin.sym} 800 5180 0 0 {name=l1303 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 5180 0 0 {name=MPWD4 W=3 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 5210 0 0 {name=l1304 lab=pd4}
+C {lab_pin.sym} 1020 5180 0 1 {name=l1305 lab=WQ}
+C {lab_pin.sym} 1060 5150 0 0 {name=l1306 lab=VDDA}
+C {lab_pin.sym} 1060 5180 0 0 {name=l1307 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 5180 0 0 {name=MPAD4 W=14 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 5210 0 0 {name=l1308 lab=GD4}
+C {lab_pin.sym} 1280 5180 0 1 {name=l1309 lab=DB4}
+C {lab_pin.sym} 1320 5150 0 0 {name=l1310 lab=pd4}
+C {lab_pin.sym} 1320 5180 0 0 {name=l1311 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 5180 0 0 {name=MNAS5 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 5150 0 0 {name=l1312 lab=GS5}
+C {lab_pin.sym} 1540 5180 0 1 {name=l1313 lab=DD5}
+C {lab_pin.sym} 1580 5210 0 0 {name=l1314 lab=ns5}
+C {lab_pin.sym} 1580 5180 0 0 {name=l1315 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 5180 0 0 {name=MNBS5 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 5150 0 0 {name=l1316 lab=ns5}
+C {lab_pin.sym} 1800 5180 0 1 {name=l1317 lab=DB6}
+C {lab_pin.sym} 1840 5210 0 0 {name=l1318 lab=VSS}
+C {lab_pin.sym} 1840 5180 0 0 {name=l1319 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5400 0 0 {name=MPAS5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5430 0 0 {name=l1320 lab=GS5}
+C {lab_pin.sym} -20 5400 0 1 {name=l1321 lab=DD5}
+C {lab_pin.sym} 20 5370 0 0 {name=l1322 lab=VDDA}
+C {lab_pin.sym} 20 5400 0 0 {name=l1323 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 260 5400 0 0 {name=MPBS5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 5430 0 0 {name=l1324 lab=GS5}
+C {lab_pin.sym} 240 5400 0 1 {name=l1325 lab=DB6}
+C {lab_pin.sym} 280 5370 0 0 {name=l1326 lab=VDDA}
+C {lab_pin.sym} 280 5400 0 0 {name=l1327 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 520 5400 0 0 {name=MNAD5 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 5370 0 0 {name=l1328 lab=GD5}
+C {lab_pin.sym} 500 5400 0 1 {name=l1329 lab=DB5}
+C {lab_pin.sym} 540 5430 0 0 {name=l1330 lab=VSS}
+C {lab_pin.sym} 540 5400 0 0 {name=l1331 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 5400 0 0 {name=MNBD5 W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 5370 0 0 {name=l1332 lab=GD5}
+C {lab_pin.sym} 760 5400 0 1 {name=l1333 lab=DD6}
+C {lab_pin.sym} 800 5430 0 0 {name=l1334 lab=nx5}
+C {lab_pin.sym} 800 5400 0 0 {name=l1335 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 5400 0 0 {name=MNWD5 W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 5370 0 0 {name=l1336 lab=nx5}
+C {lab_pin.sym} 1020 5400 0 1 {name=l1337 lab=WQ}
+C {lab_pin.sym} 1060 5430 0 0 {name=l1338 lab=VSS}
+C {lab_pin.sym} 1060 5400 0 0 {name=l1339 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 5400 0 0 {name=MPBD5 W=14 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 5430 0 0 {name=l1340 lab=pd5}
+C {lab_pin.sym} 1280 5400 0 1 {name=l1341 lab=DD6}
+C {lab_pin.sym} 1320 5370 0 0 {name=l1342 lab=VDDA}
+C {lab_pin.sym} 1320 5400 0 0 {name=l1343 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 5400 0 0 {name=MPWD5 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 5430 0 0 {name=l1344 lab=pd5}
+C {lab_pin.sym} 1540 5400 0 1 {name=l1345 lab=WQ}
+C {lab_pin.sym} 1580 5370 0 0 {name=l1346 lab=VDDA}
+C {lab_pin.sym} 1580 5400 0 0 {name=l1347 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 5400 0 0 {name=MPAD5 W=14 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 5430 0 0 {name=l1348 lab=GD5}
+C {lab_pin.sym} 1800 5400 0 1 {name=l1349 lab=DB5}
+C {lab_pin.sym} 1840 5370 0 0 {name=l1350 lab=pd5}
+C {lab_pin.sym} 1840 5400 0 0 {name=l1351 lab=VDDA}

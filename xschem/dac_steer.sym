@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 240 -100 240 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 260 -100 260 -100 -20 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -44,5 +44,8 @@ T {SA} -95 194 0 0 0.2 0.2 {}
 L 4 -120 220 -100 220 {}
 B 5 -122.5 217.5 -117.5 222.5 {name=SB dir=out}
 T {SB} -95 214 0 0 0.2 0.2 {}
+L 4 -120 240 -100 240 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=D6 dir=in}
+T {D6} -95 234 0 0 0.2 0.2 {}
 T {@symname} -90 245 0 0 0.25 0.25 {}
 T {@name} -90 -40 0 0 0.25 0.25 {}

@@ -74,11 +74,11 @@ C {lab_pin.sym} 900 290 0 0 {name=l65 lab=XP}
 C {lab_pin.sym} 860 320 0 1 {name=l66 lab=GLN}
 C {lab_pin.sym} 900 350 0 0 {name=l67 lab=CB}
 C {lab_pin.sym} 900 320 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1140 320 0 0 {name=RLP W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1140 320 0 0 {name=RLP L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 290 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 1140 350 0 0 {name=l71 lab=XP}
 C {lab_pin.sym} 1120 320 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1400 320 0 0 {name=RLN W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 320 0 0 {name=RLN L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 290 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 1400 350 0 0 {name=l75 lab=XN}
 C {lab_pin.sym} 1380 320 0 1 {name=l76 lab=VSS}
@@ -88,11 +88,11 @@ C {lab_pin.sym} 1660 350 0 0 {name=l79 lab=GLP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 320 0 0 {name=CLN W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1920 290 0 0 {name=l81 lab=LON}
 C {lab_pin.sym} 1920 350 0 0 {name=l82 lab=GLN}
-C {sky130_fd_pr/res_high_po.sym} 100 540 0 0 {name=RBP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 540 0 0 {name=RBP L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 510 0 0 {name=l84 lab=VCM}
 C {lab_pin.sym} 100 570 0 0 {name=l85 lab=GLP}
 C {lab_pin.sym} 80 540 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 540 0 0 {name=RBN W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 540 0 0 {name=RBN L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 360 510 0 0 {name=l88 lab=VCM}
 C {lab_pin.sym} 360 570 0 0 {name=l89 lab=GLN}
 C {lab_pin.sym} 340 540 0 1 {name=l90 lab=VSS}
@@ -101,11 +101,11 @@ C {lab_pin.sym} 640 570 0 0 {name=l92 lab=VDDC}
 C {lab_pin.sym} 600 540 0 1 {name=l93 lab=ENB}
 C {lab_pin.sym} 640 510 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 640 540 0 0 {name=l95 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 880 540 0 0 {name=RT W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 540 0 0 {name=RT L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 510 0 0 {name=l97 lab=VDDC}
 C {lab_pin.sym} 880 570 0 0 {name=l98 lab=VCM}
 C {lab_pin.sym} 860 540 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1140 540 0 0 {name=RB W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 540 0 0 {name=RB L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 510 0 0 {name=l101 lab=VCM}
 C {lab_pin.sym} 1140 570 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 1120 540 0 1 {name=l103 lab=VSS}

@@ -15,6 +15,7 @@ C {ipin.sym} -200 180 0 0 {name=p7 lab=D2}
 C {ipin.sym} -200 210 0 0 {name=p8 lab=D3}
 C {ipin.sym} -200 240 0 0 {name=p9 lab=D4}
 C {ipin.sym} -200 270 0 0 {name=p10 lab=D5}
+C {ipin.sym} -200 420 0 0 {name=p15 lab=D6}
 C {ipin.sym} -200 300 0 0 {name=p11 lab=LOP}
 C {ipin.sym} -200 330 0 0 {name=p12 lab=LON}
 C {opin.sym} -200 360 0 0 {name=p13 lab=OUTP}
@@ -32,6 +33,7 @@ C {lab_pin.sym} -20 260 0 1 {name=l23 lab=D4}
 C {lab_pin.sym} -20 280 0 1 {name=l24 lab=D5}
 C {lab_pin.sym} -20 300 0 1 {name=l25 lab=SA}
 C {lab_pin.sym} -20 320 0 1 {name=l26 lab=SB}
+C {lab_pin.sym} -20 340 0 1 {name=l27 lab=D6}
 C {gilbert.sym} 360 100 0 0 {name=xmix}
 C {lab_pin.sym} 240 100 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 240 120 0 1 {name=l29 lab=VSS}

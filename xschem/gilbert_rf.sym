@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 280 -100 280 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 300 -100 300 -100 -20 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -50,5 +50,8 @@ T {OUTP} -95 234 0 0 0.2 0.2 {}
 L 4 -120 260 -100 260 {}
 B 5 -122.5 257.5 -117.5 262.5 {name=OUTN dir=out}
 T {OUTN} -95 254 0 0 0.2 0.2 {}
+L 4 -120 280 -100 280 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=D6 dir=in}
+T {D6} -95 274 0 0 0.2 0.2 {}
 T {@symname} -90 285 0 0 0.25 0.25 {}
 T {@name} -90 -40 0 0 0.25 0.25 {}

@@ -4,243 +4,78 @@ K {}
 V {}
 S {}
 E {}
-T {pulse_drive: Dk = NOR(TB(k-1), Tk) = T(k-1) & !Tk, then 2 inverters (drive)} 0 -120 0 0 0.4 0.4 {}
-C {ipin.sym} -300 0 0 0 {name=p0 lab=T0}
-C {ipin.sym} -300 30 0 0 {name=p1 lab=T1}
-C {ipin.sym} -300 60 0 0 {name=p2 lab=T2}
-C {ipin.sym} -300 90 0 0 {name=p3 lab=T3}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=T4}
-C {ipin.sym} -300 150 0 0 {name=p5 lab=T5}
-C {ipin.sym} -300 180 0 0 {name=p6 lab=TB0}
-C {ipin.sym} -300 210 0 0 {name=p7 lab=TB1}
-C {ipin.sym} -300 240 0 0 {name=p8 lab=TB2}
-C {ipin.sym} -300 270 0 0 {name=p9 lab=TB3}
-C {ipin.sym} -300 300 0 0 {name=p10 lab=TB4}
-C {ipin.sym} -300 330 0 0 {name=p11 lab=TB5}
-C {opin.sym} -300 360 0 0 {name=p12 lab=D1}
-C {opin.sym} -300 390 0 0 {name=p13 lab=D2}
-C {opin.sym} -300 420 0 0 {name=p14 lab=D3}
-C {opin.sym} -300 450 0 0 {name=p15 lab=D4}
-C {opin.sym} -300 480 0 0 {name=p16 lab=D5}
-C {iopin.sym} -300 510 0 0 {name=p17 lab=VDD}
-C {iopin.sym} -300 540 0 0 {name=p18 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPN1_0 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=N1_x0}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TB0}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNN1_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=TB0}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPN1_1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=N1_x0}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNN1_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNA1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=ndb1}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPA1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=ndb1}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=nd1}
-C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=ndb1}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=l29 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=ndb1}
-C {lab_pin.sym} 1420 -30 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPN2_0 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l33 sig_type=std_logic lab=N2_x0}
-C {lab_pin.sym} -20 160 0 0 {name=l34 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 20 130 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 160 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MNN2_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 130 0 0 {name=l37 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 180 160 0 0 {name=l38 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 220 190 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 160 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPN2_1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 190 0 0 {name=l41 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 380 160 0 0 {name=l42 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 420 130 0 0 {name=l43 sig_type=std_logic lab=N2_x0}
-C {lab_pin.sym} 420 160 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MNN2_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 130 0 0 {name=l45 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 580 160 0 0 {name=l46 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 620 190 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 160 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=MNA2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 130 0 0 {name=l49 sig_type=std_logic lab=ndb2}
-C {lab_pin.sym} 780 160 0 0 {name=l50 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 820 190 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 160 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPA2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 190 0 0 {name=l53 sig_type=std_logic lab=ndb2}
-C {lab_pin.sym} 980 160 0 0 {name=l54 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 1020 130 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 160 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MNB2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 0 {name=l57 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1180 160 0 0 {name=l58 sig_type=std_logic lab=ndb2}
-C {lab_pin.sym} 1220 190 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 160 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=MPB2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 190 0 0 {name=l61 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1380 160 0 0 {name=l62 sig_type=std_logic lab=ndb2}
-C {lab_pin.sym} 1420 130 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 160 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPN3_0 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 350 0 0 {name=l65 sig_type=std_logic lab=N3_x0}
-C {lab_pin.sym} -20 320 0 0 {name=l66 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 20 290 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 320 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MNN3_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 290 0 0 {name=l69 sig_type=std_logic lab=nd3}
-C {lab_pin.sym} 180 320 0 0 {name=l70 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 220 350 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 320 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPN3_1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 350 0 0 {name=l73 sig_type=std_logic lab=nd3}
-C {lab_pin.sym} 380 320 0 0 {name=l74 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 420 290 0 0 {name=l75 sig_type=std_logic lab=N3_x0}
-C {lab_pin.sym} 420 320 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MNN3_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=l77 sig_type=std_logic lab=nd3}
-C {lab_pin.sym} 580 320 0 0 {name=l78 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 620 350 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 320 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MNA3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=l81 sig_type=std_logic lab=ndb3}
-C {lab_pin.sym} 780 320 0 0 {name=l82 sig_type=std_logic lab=nd3}
-C {lab_pin.sym} 820 350 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 320 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MPA3 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 350 0 0 {name=l85 sig_type=std_logic lab=ndb3}
-C {lab_pin.sym} 980 320 0 0 {name=l86 sig_type=std_logic lab=nd3}
-C {lab_pin.sym} 1020 290 0 0 {name=l87 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 320 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MNB3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 0 {name=l89 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 1180 320 0 0 {name=l90 sig_type=std_logic lab=ndb3}
-C {lab_pin.sym} 1220 350 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 320 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=MPB3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 350 0 0 {name=l93 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 1380 320 0 0 {name=l94 sig_type=std_logic lab=ndb3}
-C {lab_pin.sym} 1420 290 0 0 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 320 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPN4_0 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 510 0 0 {name=l97 sig_type=std_logic lab=N4_x0}
-C {lab_pin.sym} -20 480 0 0 {name=l98 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 20 450 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 480 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MNN4_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 450 0 0 {name=l101 sig_type=std_logic lab=nd4}
-C {lab_pin.sym} 180 480 0 0 {name=l102 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 220 510 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 480 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPN4_1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 510 0 0 {name=l105 sig_type=std_logic lab=nd4}
-C {lab_pin.sym} 380 480 0 0 {name=l106 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 420 450 0 0 {name=l107 sig_type=std_logic lab=N4_x0}
-C {lab_pin.sym} 420 480 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MNN4_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 450 0 0 {name=l109 sig_type=std_logic lab=nd4}
-C {lab_pin.sym} 580 480 0 0 {name=l110 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 620 510 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 480 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MNA4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 450 0 0 {name=l113 sig_type=std_logic lab=ndb4}
-C {lab_pin.sym} 780 480 0 0 {name=l114 sig_type=std_logic lab=nd4}
-C {lab_pin.sym} 820 510 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 480 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MPA4 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 510 0 0 {name=l117 sig_type=std_logic lab=ndb4}
-C {lab_pin.sym} 980 480 0 0 {name=l118 sig_type=std_logic lab=nd4}
-C {lab_pin.sym} 1020 450 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 480 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MNB4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 0 {name=l121 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 1180 480 0 0 {name=l122 sig_type=std_logic lab=ndb4}
-C {lab_pin.sym} 1220 510 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 480 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 480 0 0 {name=MPB4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 510 0 0 {name=l125 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 1380 480 0 0 {name=l126 sig_type=std_logic lab=ndb4}
-C {lab_pin.sym} 1420 450 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 480 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPN5_0 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l129 sig_type=std_logic lab=N5_x0}
-C {lab_pin.sym} -20 640 0 0 {name=l130 sig_type=std_logic lab=TB4}
-C {lab_pin.sym} 20 610 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 640 0 0 {name=l132 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MNN5_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 610 0 0 {name=l133 sig_type=std_logic lab=nd5}
-C {lab_pin.sym} 180 640 0 0 {name=l134 sig_type=std_logic lab=TB4}
-C {lab_pin.sym} 220 670 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 640 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPN5_1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l137 sig_type=std_logic lab=nd5}
-C {lab_pin.sym} 380 640 0 0 {name=l138 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 420 610 0 0 {name=l139 sig_type=std_logic lab=N5_x0}
-C {lab_pin.sym} 420 640 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MNN5_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 610 0 0 {name=l141 sig_type=std_logic lab=nd5}
-C {lab_pin.sym} 580 640 0 0 {name=l142 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 620 670 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 640 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MNA5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 610 0 0 {name=l145 sig_type=std_logic lab=ndb5}
-C {lab_pin.sym} 780 640 0 0 {name=l146 sig_type=std_logic lab=nd5}
-C {lab_pin.sym} 820 670 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 640 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 640 0 0 {name=MPA5 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 670 0 0 {name=l149 sig_type=std_logic lab=ndb5}
-C {lab_pin.sym} 980 640 0 0 {name=l150 sig_type=std_logic lab=nd5}
-C {lab_pin.sym} 1020 610 0 0 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 640 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MNB5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 610 0 0 {name=l153 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 1180 640 0 0 {name=l154 sig_type=std_logic lab=ndb5}
-C {lab_pin.sym} 1220 670 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 640 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MPB5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 670 0 0 {name=l157 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 1380 640 0 0 {name=l158 sig_type=std_logic lab=ndb5}
-C {lab_pin.sym} 1420 610 0 0 {name=l159 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 640 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPN6_0 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l161 sig_type=std_logic lab=N6_x0}
-C {lab_pin.sym} -20 800 0 0 {name=l162 sig_type=std_logic lab=TB5}
-C {lab_pin.sym} 20 770 0 0 {name=l163 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 800 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNN6_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 770 0 0 {name=l165 sig_type=std_logic lab=nd6}
-C {lab_pin.sym} 180 800 0 0 {name=l166 sig_type=std_logic lab=TB5}
-C {lab_pin.sym} 220 830 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 800 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPN6_1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 830 0 0 {name=l169 sig_type=std_logic lab=nd6}
-C {lab_pin.sym} 380 800 0 0 {name=l170 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 420 770 0 0 {name=l171 sig_type=std_logic lab=N6_x0}
-C {lab_pin.sym} 420 800 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNN6_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l173 sig_type=std_logic lab=nd6}
-C {lab_pin.sym} 580 800 0 0 {name=l174 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 620 830 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 800 0 0 {name=l176 sig_type=std_logic lab=VSS}
+T {pulse_drive: edge Dj = NOT TB(j-1) = tap T(j-1), one inverter per tap, all six identical (equal load on every tap); the DAC forms each cell's interval from two edges} -400 -300 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -200 0 0 {name=p0 lab=TB0}
+C {ipin.sym} -400 -170 0 0 {name=p1 lab=TB1}
+C {ipin.sym} -400 -140 0 0 {name=p2 lab=TB2}
+C {ipin.sym} -400 -110 0 0 {name=p3 lab=TB3}
+C {ipin.sym} -400 -80 0 0 {name=p4 lab=TB4}
+C {ipin.sym} -400 -50 0 0 {name=p5 lab=TB5}
+C {opin.sym} -400 -20 0 0 {name=p6 lab=D1}
+C {opin.sym} -400 10 0 0 {name=p7 lab=D2}
+C {opin.sym} -400 40 0 0 {name=p8 lab=D3}
+C {opin.sym} -400 70 0 0 {name=p9 lab=D4}
+C {opin.sym} -400 100 0 0 {name=p10 lab=D5}
+C {opin.sym} -400 130 0 0 {name=p11 lab=D6}
+C {iopin.sym} -400 160 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -400 190 0 0 {name=p13 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNE1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l0 sig_type=std_logic lab=D1}
+C {lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPE1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 30 0 0 {name=l4 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 240 0 0 1 {name=l5 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 280 -30 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNE2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l8 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 500 0 0 1 {name=l9 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MPE2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 760 0 0 1 {name=l13 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 800 -30 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNE3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l16 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1020 0 0 1 {name=l17 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPE3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 30 0 0 {name=l20 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1280 0 0 1 {name=l21 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 1320 -30 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MNE4 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l24 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1540 0 0 1 {name=l25 sig_type=std_logic lab=TB3}
+C {lab_pin.sym} 1580 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPE4 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 30 0 0 {name=l28 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1800 0 0 1 {name=l29 sig_type=std_logic lab=TB3}
+C {lab_pin.sym} 1840 -30 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 0 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNE5 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l32 sig_type=std_logic lab=D5}
+C {lab_pin.sym} -20 220 0 1 {name=l33 sig_type=std_logic lab=TB4}
+C {lab_pin.sym} 20 250 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 220 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MPE5 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 250 0 0 {name=l36 sig_type=std_logic lab=D5}
+C {lab_pin.sym} 240 220 0 1 {name=l37 sig_type=std_logic lab=TB4}
+C {lab_pin.sym} 280 190 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 220 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=MNE6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 190 0 0 {name=l40 sig_type=std_logic lab=D6}
+C {lab_pin.sym} 500 220 0 1 {name=l41 sig_type=std_logic lab=TB5}
+C {lab_pin.sym} 540 250 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 220 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MPE6 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 250 0 0 {name=l44 sig_type=std_logic lab=D6}
+C {lab_pin.sym} 760 220 0 1 {name=l45 sig_type=std_logic lab=TB5}
+C {lab_pin.sym} 800 190 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 220 0 0 {name=l47 sig_type=std_logic lab=VDD}

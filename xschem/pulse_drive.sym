@@ -7,45 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 250 {}
+B 4 -80 -10 80 170 {}
 T {@symname} -70 -30 0 0 0.25 0.25 {}
-T {@name} -70 255 0 0 0.25 0.25 {}
+T {@name} -70 175 0 0 0.25 0.25 {}
 L 4 -100 10 -80 10 {}
-T {T0} -75 4 0 0 0.15 0.15 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=T0 dir=in}
+T {TB0} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=TB0 dir=in}
 L 4 -100 30 -80 30 {}
-T {T1} -75 24 0 0 0.15 0.15 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=T1 dir=in}
+T {TB1} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=TB1 dir=in}
 L 4 -100 50 -80 50 {}
-T {T2} -75 44 0 0 0.15 0.15 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=T2 dir=in}
+T {TB2} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=TB2 dir=in}
 L 4 -100 70 -80 70 {}
-T {T3} -75 64 0 0 0.15 0.15 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=T3 dir=in}
+T {TB3} -75 64 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=TB3 dir=in}
 L 4 -100 90 -80 90 {}
-T {T4} -75 84 0 0 0.15 0.15 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=T4 dir=in}
+T {TB4} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=TB4 dir=in}
 L 4 -100 110 -80 110 {}
-T {T5} -75 104 0 0 0.15 0.15 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=T5 dir=in}
-L 4 -100 130 -80 130 {}
-T {TB0} -75 124 0 0 0.15 0.15 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=TB0 dir=in}
-L 4 -100 150 -80 150 {}
-T {TB1} -75 144 0 0 0.15 0.15 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=TB1 dir=in}
-L 4 -100 170 -80 170 {}
-T {TB2} -75 164 0 0 0.15 0.15 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=TB2 dir=in}
-L 4 -100 190 -80 190 {}
-T {TB3} -75 184 0 0 0.15 0.15 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=TB3 dir=in}
-L 4 -100 210 -80 210 {}
-T {TB4} -75 204 0 0 0.15 0.15 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=TB4 dir=in}
-L 4 -100 230 -80 230 {}
-T {TB5} -75 224 0 0 0.15 0.15 {}
-B 5 -102.5 227.5 -97.5 232.5 {name=TB5 dir=in}
+T {TB5} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=TB5 dir=in}
 L 4 80 10 100 10 {}
 T {D1} 75 4 0 1 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=D1 dir=out}
@@ -62,8 +44,11 @@ L 4 80 90 100 90 {}
 T {D5} 75 84 0 1 0.15 0.15 {}
 B 5 97.5 87.5 102.5 92.5 {name=D5 dir=out}
 L 4 80 110 100 110 {}
-T {VDD} 75 104 0 1 0.15 0.15 {}
-B 5 97.5 107.5 102.5 112.5 {name=VDD dir=inout}
+T {D6} 75 104 0 1 0.15 0.15 {}
+B 5 97.5 107.5 102.5 112.5 {name=D6 dir=out}
 L 4 80 130 100 130 {}
-T {VSS} 75 124 0 1 0.15 0.15 {}
-B 5 97.5 127.5 102.5 132.5 {name=VSS dir=inout}
+T {VDD} 75 124 0 1 0.15 0.15 {}
+B 5 97.5 127.5 102.5 132.5 {name=VDD dir=inout}
+L 4 80 150 100 150 {}
+T {VSS} 75 144 0 1 0.15 0.15 {}
+B 5 97.5 147.5 102.5 152.5 {name=VSS dir=inout}

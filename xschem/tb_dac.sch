@@ -54,3 +54,4 @@ C {lab_pin.sym} 880 350 0 0 {name=l45 lab=0}
 C {vsource.sym} 1140 320 0 0 {name=VSB value=\{vsa\}}
 C {lab_pin.sym} 1140 290 0 0 {name=l47 lab=SB}
 C {lab_pin.sym} 1140 350 0 0 {name=l48 lab=0}
+C {lab_pin.sym} 500 560 0 1 {name=l900 lab=VSS}

@@ -68,3 +68,4 @@ C {lab_pin.sym} -20 740 0 1 {name=l59 lab=LOP}
 C {lab_pin.sym} -20 760 0 1 {name=l60 lab=LON}
 C {lab_pin.sym} -20 780 0 1 {name=l61 lab=OUTP}
 C {lab_pin.sym} -20 800 0 1 {name=l62 lab=OUTN}
+C {lab_pin.sym} -20 820 0 1 {name=l900 lab=VSS}

@@ -89,3 +89,4 @@ C {lab_pin.sym} 1020 580 0 1 {name=l80 lab=XP}
 C {lab_pin.sym} 1020 600 0 1 {name=l81 lab=XN}
 C {lab_pin.sym} 1020 620 0 1 {name=l82 lab=OUTP}
 C {lab_pin.sym} 1020 640 0 1 {name=l83 lab=OUTN}
+C {lab_pin.sym} -20 780 0 1 {name=l900 lab=VSS}

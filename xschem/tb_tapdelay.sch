@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_tapdelay: tap delay per setting (control: ngspice/timing_tapdelay.control)} 0 -120 0 0 0.4 0.4 {}
+T {tb_tapdelay: tap delay per setting and D1..D6 edge intervals, D loaded with 20 fF each (control: ngspice/timing_tapdelay.control)} 0 -120 0 0 0.4 0.4 {}
 C {ctbv_timing.sym} 400 -2000 0 0 {name=X1}
 C {lab_pin.sym} 300 -1990 0 0 {name=l1 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} 300 -1970 0 0 {name=l2 sig_type=std_logic lab=SEL0}
@@ -20,6 +20,7 @@ C {lab_pin.sym} 500 -1870 0 0 {name=l11 sig_type=std_logic lab=EN_I}
 C {lab_pin.sym} 500 -1850 0 0 {name=l12 sig_type=std_logic lab=ENB_I}
 C {lab_pin.sym} 500 -1830 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 -1810 0 0 {name=l14 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 -1790 0 0 {name=l37 sig_type=std_logic lab=D6}
 C {vsource.sym} 0 0 0 0 {name=VDD value="\{vdd\}"}
 C {lab_pin.sym} 0 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l16 sig_type=std_logic lab=0}
@@ -53,6 +54,9 @@ C {lab_pin.sym} 200 190 0 0 {name=l34 sig_type=std_logic lab=0}
 C {capa.sym} 400 160 0 0 {name=CD5 value="20f" m=1}
 C {lab_pin.sym} 400 130 0 0 {name=l35 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 400 190 0 0 {name=l36 sig_type=std_logic lab=0}
+C {capa.sym} 600 320 0 0 {name=CD6 value="20f" m=1}
+C {lab_pin.sym} 600 290 0 0 {name=l38 sig_type=std_logic lab=D6}
+C {lab_pin.sym} 600 350 0 0 {name=l39 sig_type=std_logic lab=0}
 C {code.sym} 600 160 0 0 {name=s0 only_toplevel=false value=".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .option temp=27
 .param vdd=1.8

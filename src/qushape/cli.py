@@ -45,6 +45,16 @@ def _positive(text: str) -> int:
     return v
 
 
+def _lo_ghz(text: str) -> float:
+    try:
+        v = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"LO frequency must be a number in GHz, not {text!r}")
+    if not 0.5 <= v <= 2.0:
+        raise argparse.ArgumentTypeError(f"LO {v:g} GHz outside 0.5..2")
+    return v
+
+
 def _temp(text: str) -> float:
     v = float(text)
     if not -40 <= v <= 125:
@@ -57,6 +67,14 @@ def _vdd(text: str) -> float:
     if not 1.62 <= v <= 1.98:
         raise argparse.ArgumentTypeError(f"supply {v:g} V outside 1.62..1.98")
     return v
+
+
+def _floorplan(text: str):
+    from pathlib import Path
+    p = Path(text)
+    if not p.is_file():
+        raise argparse.ArgumentTypeError(f"floorplan {text} not found")
+    return p.resolve()
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -79,10 +97,30 @@ def build_parser() -> argparse.ArgumentParser:
     mc.add_argument("--seed", type=int, default=7)
     mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
     simsub.add_parser("check", help="whole-shaper pulse bench, short form, with the tail fault; writes reports/schematic-short.md")
+    co = simsub.add_parser("corners", help="every bench over its corner plan; writes reports/schematic.md and .json")
+    co.add_argument("--short", action="store_true", help="typical and the extremes of each row (CI)")
+    co.add_argument("--rows", default=None, help="comma-separated spec rows, e.g. tap_delay,out_peak (default: all simulated rows)")
+    co.add_argument("--jobs", type=_positive, default=None, help="ngspice runs in parallel (default: all cores)")
+    co.add_argument("--resume", action="store_true", help="reuse points in build/sim/corners whose inputs did not change")
+    co.add_argument("--report", default=None, help="report path without suffix (default: reports/schematic for the full run)")
     ag = sub.add_parser("agree", help="compare transistor and behavioural views")
     ag.add_argument("--view", choices=("schematic", "extracted", "va"), default="va")
-    for name in ("layout", "drc", "lvs", "pex", "views"):
-        sub.add_parser(name, help=f"{name} of the transistor view")
+    ag.add_argument("--setting", type=_setting, action="append", help="schematic/extracted: only this setting (repeatable)")
+    ag.add_argument("--lo", type=_lo_ghz, action="append", help="schematic/extracted: only this LO in GHz (repeatable)")
+    ag.add_argument("--jobs", type=_positive, default=2, help="ngspice runs in parallel")
+    for name, what in (("layout", "build every block and the top into build/layout/shaper.gds; area against the limit"),
+                       ("drc", "KLayout sky130A_mr.drc (feol, beol, offgrid) and Magic drc(full) on the top, plus the ring check"),
+                       ("lvs", "netgen (kit setup) of the top layout against the xschem netlist, hierarchical"),
+                       ("pex", "Magic R+C extraction of the top into build/pex/shaper.spice")):
+        lp = sub.add_parser(name, help=what)
+        lp.add_argument("--floorplan", type=_floorplan, default=None,
+                        help="floorplan YAML of another top (default layout/shaper.yaml; tests use a reduced top)")
+        if name == "pex":
+            lp.add_argument("--full-rc", action="store_true",
+                            help="keep the VDD/VSS resistor meshes too (~65k R; transient impractical)")
+    vw = sub.add_parser("views", help="write views/ (symbol, LEF, Verilog-A) and docs/datasheet.md")
+    vw.add_argument("--jobs", type=_positive, default=2, help="ngspice runs in parallel")
+    vw.add_argument("--short", action="store_true", help="short datasheet: one setting, tt tap delay, 8 MC runs")
     return ap
 
 

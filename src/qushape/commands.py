@@ -74,6 +74,8 @@ def format_char(rows) -> str:
 
 
 def cmd_sim(args) -> int:
+    if args.bench == "corners":
+        return sim_corners(args)
     if args.bench == "check":
         from .sim import check
         rs = check.rows(check.run())
@@ -83,13 +85,30 @@ def cmd_sim(args) -> int:
         design_ok = all(r["peak_ok"] and r["fit_ok"] and r["sigma_ok"] for r in rs if not r["fault"])
         faults_caught = all(not r["peak_ok"] for r in rs if r["fault"])
         return 0 if design_ok and faults_caught else 1
-    if args.view == "extracted":
-        raise QushapeError("the extracted view is not built yet (the whole shaper is not laid out)")
+    if args.view == "extracted" and args.bench != "envelope":
+        raise QushapeError("sim mc --view extracted: Monte Carlo runs on the schematic view (mismatch is not extracted)")
+    if args.view in ("schematic", "extracted") and args.bench == "envelope":
+        return sim_envelope_schematic(args)
     if args.view == "schematic":
         return sim_envelope_schematic(args) if args.bench == "envelope" else sim_mc_schematic(args)
     if args.bench == "envelope":
         return sim_envelope_behavioural(args)
     return sim_mc_behavioural(args)
+
+
+def sim_corners(args) -> int:
+    from .sim import sweep
+    rows = sweep.parse_rows(args.rows)
+    out = sweep.run(rows, short=args.short, jobs=args.jobs, resume=args.resume, report=args.report)
+    res = out["rows"]
+    for name, r in res.items():
+        if r["pass"] is None:
+            continue
+        m = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f} {r['margin_unit']}"
+        w = "-" if r["worst"] is None else f"{r['worst']:.4g} {r['worst_unit']}"
+        print(f"{name:<21} {w:>14}  margin {m:<18} {'PASS' if r['pass'] else 'FAIL'}  at {r['corner']}")
+    print(f"wrote {out['report'].with_suffix('.md')} and .json")
+    return 0 if all(r["pass"] for r in res.values() if r["pass"] is not None) else 1
 
 
 def sim_envelope_behavioural(args) -> int:
@@ -128,10 +147,18 @@ def sim_envelope_schematic(args) -> int:
     from .sim.shaper import pulse, pulse_figures
     from .spec import hand_envelope_sigma, margin
     c = Corner(args.corner, "typ", args.temp, args.vdd)
-    w = pulse(c, args.setting)
+    view = getattr(args, "view", "schematic")
+    ws = None
+    if view == "extracted":   # the PEX subckt replaces the schematic's shaper in the same bench; envelope
+        from .sim.extracted import iq_pulse, pex_bench_net   # from the outputs (I/Q pair) in both views
+        from .sim.shaper import netlist
+        w = iq_pulse(c, args.setting, pex_bench_net(), "_extracted")
+        ws = iq_pulse(c, args.setting, netlist(), "_schematic")
+    else:
+        w = pulse(c, args.setting)
     lim = spec_row("tap_delay")["limit"]
     target = lim["target"][args.setting]
-    print(f"schematic view, setting {args.setting}, {c}")
+    print(f"{view} view, setting {args.setting}, {c}")
     tau = tap_from_drive(w)
     dev = 100 * abs(tau * 1e12 / target - 1)
     print(f"  tap delay (D1->D5 rise / 4): {1e12*tau:.1f} ps (limit {target} ps +-{100*lim['tol_frac']:.0f}%, "
@@ -147,6 +174,11 @@ def sim_envelope_schematic(args) -> int:
     print(f"  RMS deviation from Gaussian fit: {f['rms_dev_pct']:.2f} % (margin "
           f"{margin(spec_row('envelope_rms_dev')['limit'], f['rms_dev_pct']):+.1f}%)")
     print(f"  output peak at LO phase 0: {f['peak_mv']:.1f} mV (margin {margin(spec_row('out_peak')['limit'], f['peak_mv']):+.1f}%)")
+    if ws is not None:
+        fs, taus = pulse_figures(ws), tap_from_drive(ws)
+        print(f"  schematic, same output I/Q probe: tap delay {1e12*taus:.1f} ps, sigma {fs['sigma_ps']:.1f} ps, "
+              f"peak {fs['peak_mv']:.1f} mV; extracted shift: tap delay {100*(tau/taus-1):+.1f}%, "
+              f"sigma {100*(f['sigma_ps']/fs['sigma_ps']-1):+.1f}%, peak {100*(f['peak_mv']/fs['peak_mv']-1):+.1f}%")
     return 0
 
 
@@ -179,7 +211,7 @@ def sim_mc_behavioural(args) -> int:
 
 def cmd_agree(args) -> int:
     if args.view != "va":
-        raise QushapeError(f"the {args.view} view is not built yet: compare --view va (Verilog-A twin) for now")
+        return agree_transistor(args)
     from .behavioural import sweep
     from .measure import rel_diff
     lim = spec_row("agreement")["limit"]["max"]
@@ -196,10 +228,67 @@ def cmd_agree(args) -> int:
     return 0 if worst <= lim else 1
 
 
+def agree_transistor(args) -> int:
+    """--view schematic|extracted: pulse benches against the behavioural model (issue 5)."""
+    import math
+    from . import agree
+    settings = tuple(sorted(set(args.setting))) if args.setting else tuple(range(len(load_design()["delay"]["settings_ps"])))
+    rows = agree.run(args.view, settings=settings, los=sorted(set(args.lo)) if args.lo else None, jobs=args.jobs)
+    text = agree.table(rows, args.view)
+    print(text)
+    if not args.setting and not args.lo:  # only the whole sweep is the report
+        from .sim.corners import Corner
+        atomic_write(project_root() / "reports" / f"agree-{args.view}.md", agree.report_md(rows, args.view, str(Corner())))
+    w = agree.worst(rows)
+    return 0 if math.isfinite(w) and w <= agree.limit_pct() else 1
+
+
+def cmd_views(args) -> int:
+    from .views.write import write_views
+    res = write_views(short=args.short, jobs=args.jobs)
+    root = project_root()
+    for p in res["written"]:
+        print(f"wrote {p.relative_to(root) if p.is_relative_to(root) else p}")
+    for k, v in res["datasheet"]["notes"].items():
+        print(f"datasheet: {k} not included: {v}")
+    for k, v in res["skipped"].items():
+        print(f"skipped {k}: {v}")
+    return 1 if res["skipped"] else 0
+
+
+def cmd_layout(args) -> int:
+    from .verify import signoff
+    r = signoff.layout(args.floorplan)
+    print(signoff.format_layout(r))
+    return 0 if r["area_ok"] else 1
+
+
+def cmd_drc(args) -> int:
+    from .verify import signoff
+    r = signoff.drc(args.floorplan)
+    print(signoff.format_drc(r))
+    return 0 if r["ok"] else 1
+
+
+def cmd_lvs(args) -> int:
+    from .verify import signoff
+    r = signoff.lvs(args.floorplan)
+    print(signoff.format_lvs(r))
+    return 0 if r["ok"] else 1
+
+
+def cmd_pex(args) -> int:
+    from .verify import signoff
+    r = signoff.pex(args.floorplan, mode="full" if args.full_rc else "signal")
+    print(signoff.format_pex(r))
+    return 0
+
+
 def cmd_later(args) -> int:
     raise QushapeError(f"'{args.cmd}' needs the transistor layout, which is not built yet in this release")
 
 
 def dispatch(args) -> int:
-    table = {"spec": cmd_spec, "char": cmd_char, "sim": cmd_sim, "agree": cmd_agree}
+    table = {"spec": cmd_spec, "char": cmd_char, "sim": cmd_sim, "agree": cmd_agree, "views": cmd_views,
+             "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "pex": cmd_pex}
     return table.get(args.cmd, cmd_later)(args)

@@ -136,3 +136,31 @@ def avg_current(t: np.ndarray, i: np.ndarray) -> float:
 def rel_diff(a: float, b: float) -> float:
     """|a - b| / |b| in %."""
     return float(100.0 * abs(a - b) / abs(b))
+
+
+
+
+def iq_envelope(v_i: np.ndarray, v_q: np.ndarray, t: np.ndarray, f_lo: float) -> np.ndarray:
+    """Envelope of an up-converted pulse seen only at the output, from two runs whose LO
+    differs by 90 degrees (I: the bench's LO sin(2 pi f_lo t), Q: the same LO + 90 deg).
+
+    I + jQ is turned back to baseband with the bench's own LO (times exp(+j 2 pi f_lo t)):
+    the pulse becomes e(t) at a fixed phase and LO leakage a constant phasor, removed as
+    the complex median of the record (the pulse fills a small part of it), after the
+    offset of each run; the envelope
+    is the magnitude.  Why two runs and not a demodulation of one: at 1 GHz LO the
+    envelope (sigma 88 to 263 ps) is as wide in frequency as the carrier, so the 2 f_lo
+    image of a one-run demodulation cannot be filtered off without widening the pulse
+    (on the schematic it missed the tail-current sigma by 30 to 45 %).  With a quadrature
+    pair the image cancels for a sinusoidal mixer; a switching mixer leaves a ripple at
+    multiples of 4 f_lo.  Both records must share the time grid t.
+    """
+    v_i = np.asarray(v_i, dtype=float)
+    v_q = np.asarray(v_q, dtype=float)
+    t = np.asarray(t, dtype=float)
+    if not (v_i.shape == v_q.shape == t.shape):
+        raise QushapeError(f"I, Q and time records differ in length ({v_i.size}, {v_q.size}, {t.size})")
+    # output offsets first (a constant in each run), then the LO leakage (a constant after derotation)
+    z = ((v_i - np.median(v_i)) + 1j * (v_q - np.median(v_q))) * np.exp(2j * np.pi * f_lo * t)
+    z -= np.median(z.real) + 1j * np.median(z.imag)
+    return np.abs(z)

@@ -1,6 +1,8 @@
 """Short schematic check of the whole shaper: the pulse bench at typical and
-two extreme corners, the planted mixer-tail fault, held against the table."""
+two extreme corners, the planted mixer-tail and DAC weight-4 faults, held against the table."""
 from __future__ import annotations
+
+import os
 
 import numpy as np
 
@@ -27,11 +29,20 @@ def cases(settings=(0, 1, 2, 3)) -> list:
     plan = short_plan()[:1] + [short_plan()[2], short_plan()[4]]  # tt, ss/hh cold slow, ff/ll hot fast
     out = [(c, s, ph, None) for c in plan for s in settings for ph in (PHASES if c.fet == "tt" else PHASES[:1])]
     out += [(plan[0], s, ph, "tail_half") for s in (1,) for ph in PHASES]
+    out += [(plan[0], 2, PHASES[0], "dac_w4_as_2")]  # weight-4 cell built as weight 2: the envelope rows must fail
     return out
 
 
-def run(settings=(0, 1, 2, 3)) -> list:
-    nets = {None: netlist(), "tail_half": netlist(fault="tail_half")}
+def caught(r: dict) -> bool:
+    """A planted fault is caught when the row it targets fails; out_peak is a worst-LO-phase figure, so the
+    tail fault is judged on the lowest peak over the phases run for it."""
+    if r["fault"] == "tail_half":
+        return r["peak_worst_mv"] < spec_row("out_peak")["limit"]["min"]
+    return not (r["fit_ok"] and r["sigma_ok"])
+
+
+def run(settings=(0, 1, 2, 3), workers: int | None = None) -> list:
+    nets = {None: netlist(), **{f: netlist(fault=f) for f in ("tail_half", "dac_w4_as_2")}}
     jobs = cases(settings)
 
     def one(job):
@@ -45,7 +56,8 @@ def run(settings=(0, 1, 2, 3)) -> list:
         f["tau_ps"] = 1e12 * tap_from_drive(w)
         return {"corner": str(c), "setting": s, "phase": ph, "fault": fault, **f}
 
-    return run_parallel([lambda j=j: one(j) for j in jobs], "shaper short benches")
+    workers = workers or len(os.sched_getaffinity(0))  # the CPUs this process may use (CI: 2), not the machine's
+    return run_parallel([lambda j=j: one(j) for j in jobs], "shaper short benches", workers=workers)
 
 
 def rows(results: list) -> list:
@@ -59,6 +71,9 @@ def rows(results: list) -> list:
                     "peak_ok": r["peak_mv"] >= spec_row("out_peak")["limit"]["min"],
                     "fit_ok": r["rms_dev_pct"] <= spec_row("envelope_rms_dev")["limit"]["max"],
                     "sigma_ok": abs(dev) <= spec_row("envelope_sigma")["limit"]["max_abs"]})
+    for r in out:  # lowest peak over the LO phases of the same corner, setting and fault
+        r["peak_worst_mv"] = min(q["peak_mv"] for q in out
+                                 if (q["corner"], q["setting"], q["fault"]) == (r["corner"], r["setting"], r["fault"]))
     return out
 
 
@@ -70,7 +85,7 @@ def report(rs: list) -> str:
              "| corner | set | LO phase | fault | tau ps | peak mV | fit RMS % | sigma/tau | verdict |", "|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
         ok = r["peak_ok"] and r["fit_ok"] and r["sigma_ok"]
-        v = ("caught" if not r["peak_ok"] else "NOT CAUGHT") if r["fault"] else ("PASS" if ok else "FAIL: " + ", ".join(
+        v = ("caught" if caught(r) else "NOT CAUGHT") if r["fault"] else ("PASS" if ok else "FAIL: " + ", ".join(
             n for n, k in (("peak", "peak_ok"), ("fit", "fit_ok"), ("sigma", "sigma_ok")) if not r[k]))
         lines.append(f"| {r['corner']} | {r['setting']} | {r['phase']:g} | {r['fault'] or ''} | {r['tau_ps']:.1f} | "
                      f"{r['peak_mv']:.1f} | {r['rms_dev_pct']:.2f} | {r['sigma_over_tau']:.3f} | {v} |")

@@ -10,6 +10,8 @@ the kit's sections use; nothing of the kit is copied.
 from __future__ import annotations
 
 import itertools
+import os
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -86,6 +88,30 @@ def corner_lib() -> Path:
     text = "\n".join(body).replace(".include ", f".include {combined}/")
     if not out.exists() or out.read_text() != text:
         atomic_write(out, text)
+    return out
+
+
+_LIB_LOCK = threading.Lock()
+
+
+def section_lib(section: str) -> Path:
+    """A library file holding one section only.  ngspice reads every section's
+    includes of a multi-section file: loading the shaper took 43 s from
+    qushape.lib against 1.5 s from a one-section file (same models)."""
+    fet, rc, *mm = section.split("_")
+    if fet not in FETS or rc not in RCS or mm not in ([], ["mm"]):
+        raise QushapeError(f"unknown corner section {section!r}")
+    combined = pdk_root() / "sky130A" / "libs.tech" / "combined"
+    if not (combined / "continuous" / "models_fet.spice").is_file():
+        raise QushapeError(f"kit models not found under {combined}")
+    text = (f"* qushape corner library, section {section} only\n* kit: {combined}\n"
+            + _section(section, fet, rc, bool(mm)).replace(".include ", f".include {combined}/"))
+    out = build_dir("corners") / f"{section}.lib"
+    with _LIB_LOCK:  # benches of one sweep run in threads; other processes write the same file
+        if not out.exists() or out.read_text() != text:
+            tmp = out.with_name(f"{out.name}.{os.getpid()}.tmp")
+            tmp.write_text(text)
+            os.replace(tmp, out)
     return out
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from .. import QushapeError, measure, project_root
 from ..tables import load_design
 from ..tools import build_dir, pdk_root, tool
-from .corners import Corner, corner_lib
+from .corners import Corner, section_lib
 from .ngspice import run_deck
 from .runner import prepare_dir
 
@@ -41,7 +41,7 @@ def cell_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = N
     mc = runs > 0
     c = Corner(c.fet, c.rc, c.temp, c.vdd, mm=mc)
     deck_t = (project_root() / "ngspice" / "rf_dac.cir").read_text()
-    vals = {"LIB": corner_lib(), "CORNER": c.section, "NET": bench_netlist(fault), "VDD": c.vdd, "IREF": IREF,
+    vals = {"LIB": section_lib(c.section), "CORNER": c.section, "NET": bench_netlist(fault), "VDD": c.vdd, "IREF": IREF,
             "TEMP": c.temp, "SEED": seed, "MC": 1 if mc else 0, "RUNS": max(runs, 1)}
     deck = re.sub(r"@([A-Z_]+)@", lambda m: str(vals[m.group(1)]), deck_t)
     run = prepare_dir("tb_dac", c, f"_mc{runs}_seed{seed}" + (f"_{fault}" if fault else ""))

@@ -8,13 +8,13 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from ..tools import build_dir, pdk_root
-from .corners import Corner, corner_lib
+from .corners import Corner, section_lib
 from .ngspice import read_wrdata, run_deck
 
 
 def header(c: Corner) -> str:
     """Model library, temperature and supply of one corner."""
-    return "\n".join([f".lib {corner_lib()} {c.section}", f".temp {c.temp:g}", f".param vdd={c.vdd:g}",
+    return "\n".join([f".lib {section_lib(c.section)} {c.section}", f".temp {c.temp:g}", f".param vdd={c.vdd:g}",
                       ".options klu method=gear", ""])
 
 

@@ -51,18 +51,25 @@ def plant(net: Path, fault: str) -> Path:
 
 
 def pulse(c: Corner, setting: int, f_lo: float = 1e9, lo_phase_deg: float = 0.0, net: Path | None = None,
-          tag: str = "") -> dict:
-    """One trigger through the whole shaper; returns waveforms on a 1 ps grid."""
+          tag: str = "", probe: str = "tail", t_stop: float = 10e-9) -> dict:
+    """One trigger through the whole shaper; returns waveforms on a 1 ps grid.
+
+    probe="tail": env is the mixer tail current difference (schematic only);
+    probe="out": only outputs, supply and D1/D5 are probed (names that survive
+    extraction), env is None: take it from an I/Q pair (qushape.sim.extracted)."""
     net = net or netlist()
     root = project_root() / "ngspice"
-    t_trig, t_fall, t_stop = 1e-9, 7e-9, 10e-9
+    t_trig, t_fall = 1e-9, 7e-9
+    if t_stop != 10e-9:   # a longer record only (same trigger): its own run folder
+        tag = f"_rec{t_stop * 1e9:g}ns{tag}"
     body = (root / "tb_shaper_pulse.spice").read_text().format(
         netlist=net, en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
         t_trig=t_trig, t_trig_r=t_trig + 50e-12, t_fall=t_fall, t_fall_r=t_fall + 50e-12,
         lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=lo_phase_deg)
-    ctl = (root / "tb_shaper_pulse.control").read_text().format(t_stop=t_stop)
-    w = run_bench("tb_shaper_pulse", body, ctl, c, extra=f"_s{setting}_lo{f_lo/1e9:g}_ph{lo_phase_deg:g}{tag}")["out.txt"]
-    return {"t": w["time"], "vout": w["vdiff"], "env": w["ienv"], "isup": w["isup"],
+    bench = {"tail": "tb_shaper_pulse", "out": "tb_shaper_pulse_out"}[probe]
+    ctl = (root / f"{bench}.control").read_text().format(t_stop=t_stop)
+    w = run_bench(bench, body, ctl, c, extra=f"_s{setting}_lo{f_lo/1e9:g}_ph{lo_phase_deg:g}{tag}")["out.txt"]
+    return {"t": w["time"], "vout": w["vdiff"], "env": w.get("ienv"), "isup": w["isup"],
             "d1": w["v(x1.d1)"], "d5": w["v(x1.d5)"], "vdd": c.vdd}
 
 

@@ -44,13 +44,22 @@ def xschem_netlist(sch: Path, outdir: Path | None = None) -> Path:
     outdir = Path(outdir) if outdir else build_dir("layout", sch.stem, "xschem")
     outdir.mkdir(parents=True, exist_ok=True)
     out = outdir / f"{sch.stem}.spice"
-    if out.exists():
-        out.unlink()
-    rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
-    _run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
-          "-o", str(outdir), "-N", out.name, str(sch)], sch.parent, outdir / "xschem.log", 120)
-    if not out.is_file() or ".subckt" not in out.read_text():
-        raise QushapeError(f"xschem wrote no subckt netlist for {sch.name} (log {outdir / 'xschem.log'})")
+    # netlist into a private folder and rename: parallel builds of one block must not see a half file
+    import tempfile
+    with tempfile.TemporaryDirectory(dir=outdir, prefix=".xs-") as tmp:
+        tmp = Path(tmp)
+        rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
+        _run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
+              "-o", str(tmp), "-N", out.name, str(sch)], sch.parent, tmp / "xschem.log", 120)
+        made = tmp / out.name
+        if not made.is_file() or ".subckt" not in made.read_text():
+            log = outdir / "xschem.log"
+            if (tmp / "xschem.log").is_file():
+                (tmp / "xschem.log").replace(log)
+            raise QushapeError(f"xschem wrote no subckt netlist for {sch.name} (log {log})")
+        if (tmp / "xschem.log").is_file():
+            (tmp / "xschem.log").replace(outdir / "xschem.log")
+        made.replace(out)
     return out
 
 

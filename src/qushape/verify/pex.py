@@ -15,13 +15,45 @@ from ..tools import atomic_write, build_dir, pdk_root, tool
 from .lvs import magic
 
 
+# Where the resistor networks stay (docs/extraction.md).  C (to substrate and coupling)
+# is always kept in full; Magic's extresist builds R networks for the port nets.
+#   full:   every R network, supplies included: ~65k R, of which 64.9k are the VDD/VSS
+#           meshes (metal + substrate/well taps); the 10 ns transient does not finish.
+#   signal: the VDD/VSS meshes are collapsed to one node each (their capacitance is kept,
+#           moved onto that node); TRIG/SEL/EN/LO/OUT keep their R.  (`extresist ignore`
+#           does not skip nets in Magic 8.3, so the collapse is done on the netlist.)
+MODES = ("full", "signal")
+SUPPLY_NETS = ("VDD", "VSS")
+
+
+def collapse_nets(text: str, nets=SUPPLY_NETS) -> tuple[str, int]:
+    """Short the R networks of ``nets``: every node <net>.<suffix> becomes <net>, resistors
+    left between one node and itself are dropped, and so are capacitors.  Returns the new
+    netlist text and how many resistors went."""
+    pat = re.compile(r"^(%s)\.\S+$" % "|".join(map(re.escape, nets)))
+    out, dropped = [], 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line and line[0] not in "*.":
+            tok = line.split()
+            tok = [tok[0]] + [pat.sub(r"\1", t) for t in tok[1:]]
+            if tok[0][0] in "RrCc" and tok[1] == tok[2]:
+                dropped += tok[0][0] in "Rr"
+                continue
+            line = " ".join(tok)
+        out.append(line)
+    return "\n".join(out) + "\n", dropped
+
+
 def pex(gds: Path, cell: str, workdir: Path | None = None, rthresh: float = 1.0,
-        cthresh: float = 0.01) -> dict:
-    """Extract ``cell`` flat with parasitic R (extresist) and C.
+        cthresh: float = 0.01, mode: str = "full") -> dict:
+    """Extract ``cell`` flat with parasitic R (extresist, scope by ``mode``) and C.
 
     rthresh (ohm) and cthresh (fF) drop tiny parasitics. Returns {'netlist',
-    'resistors', 'capacitors', 'devices', 'seconds'}; the netlist is <workdir>/<cell>_pex.spice.
+    'resistors', 'capacitors', 'devices', 'seconds', 'mode'}; the netlist is
+    <workdir>/<cell>_pex.spice.
     """
+    if mode not in MODES:
+        raise QushapeError(f"unknown extraction mode {mode!r}: choose one of {', '.join(MODES)}")
     t0 = time.time()
     gds = Path(gds).resolve()
     workdir = (Path(workdir) if workdir else build_dir("layout", cell, "pex")).resolve()
@@ -62,6 +94,9 @@ ext2spice -p {{{workdir}}} -o {{{out}}} {cell}
     if not out.is_file():
         raise QushapeError(f"magic PEX wrote no netlist (log {workdir / 'pex.log'})")
     text = out.read_text()
+    if mode == "signal":
+        text, _ = collapse_nets(text)
+        atomic_write(out, text)
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
         raise QushapeError(f"PEX netlist {out.name} has no .subckt {cell}")
     lines = [l for l in text.splitlines() if l and l[0] not in "*."]
@@ -69,7 +104,7 @@ ext2spice -p {{{workdir}}} -o {{{out}}} {cell}
            "resistors": sum(1 for l in lines if l[0] in "Rr"),
            "capacitors": sum(1 for l in lines if l[0] in "Cc"),
            "devices": sum(1 for l in lines if l[0] in "Xx"),
-           "seconds": round(time.time() - t0, 1)}
+           "seconds": round(time.time() - t0, 1), "mode": mode}
     return res
 
 
@@ -109,3 +144,29 @@ def simulate(netlist: Path, cell: str, bench: str, workdir: Path, corner: str = 
             pass
     failed = r.returncode != 0 or re.search(r"^Error|fatal|simulation\(s\) aborted|failed", log, re.M | re.I)
     return {"ok": not failed, "meas": meas, "log": str(workdir / "bench.log")}
+
+
+def bench_netlist(pex_net: Path, cell: str = "shaper", schematic_net: Path | None = None) -> Path:
+    """The PEX netlist made ready for a bench written for the schematic: its .subckt line
+    is rewritten with the schematic's pin order (benches connect by position) into
+    build/pex/<cell>_bench.spice. A schematic pin missing from the extracted ports is an error."""
+    pex_net = Path(pex_net)
+    if not pex_net.is_file():
+        raise QushapeError(f"no extracted netlist {pex_net}: run qushape pex first")
+    if schematic_net is None:
+        from ..sim.shaper import netlist
+        schematic_net = netlist(cell)
+    want = subckt_pins(schematic_net, cell)
+    text = re.sub(r"\n\+", " ", pex_net.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise QushapeError(f"{pex_net}: no .subckt {cell}")
+    have = [p for p in m.group(1).split() if "=" not in p]
+    missing = [p for p in want if p not in have]
+    if missing:
+        raise QushapeError(f"extracted {cell} lacks the ports {', '.join(missing)} (pins on /16 layers?)")
+    # ports the schematic does not have (e.g. floating wells) are left as internal nodes
+    text = text[:m.start()] + f".subckt {cell} {' '.join(want)}" + text[m.end():]
+    out = build_dir("pex") / f"{cell}_bench.spice"
+    atomic_write(out, text)
+    return out

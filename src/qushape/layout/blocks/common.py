@@ -1,6 +1,6 @@
 """Shared placement helpers for the block layouts.
 
-- ``config``: read layout/<block>.yaml.
+- ``config``: read layout/<block>.yaml; ``schematic_netlist``: its fresh xschem netlist.
 - ``subckts``: parse every .subckt of a SPICE netlist (kit devices and sub-instances).
 - ``place_at``: place a device so that a corner/edge of its bounding box sits at a point.
 - ``place_row``: a row of devices at a fixed column pitch, aligned on their bottom or top edge.
@@ -18,6 +18,15 @@ import yaml
 from ... import QushapeError, project_root
 from ..gen import _join_lines
 from ..place import Assembly, box, snap
+
+
+def schematic_netlist(cfg: dict, outdir: Path | None = None) -> Path:
+    """Fresh xschem netlist of cfg['schematic'] (a block's subckt and its sub-subckts), written to
+    ``outdir`` or build/layout/<cell>/xschem/. Shared by the block builders."""
+    from ...tools import build_dir
+    from ...verify.lvs import xschem_netlist
+    out = Path(outdir) if outdir else build_dir("layout", cfg["cell"], "xschem")
+    return xschem_netlist(project_root() / cfg["schematic"], out.resolve())
 
 
 def config(block: str) -> dict:

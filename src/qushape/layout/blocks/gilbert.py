@@ -1,9 +1,14 @@
 """Layout of the whole Gilbert mixer (xschem/gilbert.sch), in the two-row channel floorplan of
 ``ptat_ref``:
 
-    [ pfet row (MPEN, MCMEN), n-tap ring VDD ]  [ CLP ] [ CLN ] [ CCM ]
+    [ pfet row (MPEN, MCMEN), n-tap ring VDD ]  [ MIMs not in caps_below ]
     ==== channel: one met3 track per net ====
     [ nfet row, p-tap ring VSS ] [ quad array ] [ tail array ] [ RLP RLN RBP RBN RT RB ]
+       + MIMs listed in ``caps_below`` laid over these (_place_cap_below)
+
+The MIMs under the channel (CLP, CLN, CCM in layout/gilbert.yaml) fill the room the tall RB
+leaves below the nfet row and the quad: the block loses the MIM row above the pfets (117.7 ->
+100.4 um high, same width).
 
 The switching quad (MQ1..MQ4) and the tail/bias mirror (MDA, MDB, MTA, MTB) are common-centroid
 unit arrays from ``unit_array.build`` (the mixer_quad builder), placed as subcells; their met3
@@ -39,6 +44,57 @@ class _GRouter(_Router):
 
 
 RES_FIXED = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
+def _occupied(a: Assembly, layers: tuple[str, ...]) -> list["kdb.DBox"]:
+    """Bounding boxes of the merged shapes on ``layers`` in the block so far (with subcells)."""
+    reg = kdb.Region()
+    for ln in layers:
+        reg += kdb.Region(a.top.begin_shapes_rec(a.li(ln)))
+    return [q.bbox().to_dtype(a.ly.dbu) for q in reg.merged().each()]
+
+
+def _place_cap_below(a: Assembly, n: str, y_first: float, p: dict, track_y, nodes) -> None:
+    """Put MIM ``n`` under the channel, over the device rows and resistors, inside the block's
+    current bbox: the first spot (top down, then left to right) whose met3 bottom plate (plus
+    cap_gap) meets no met3/met4/capm of the block and whose two met4 risers (top plate, bottom
+    plate contact) have a clear path up to their tracks (no other met4/capm), and away from the
+    instances in ``caps_avoid`` (the tail mirror: no LO-side plate over it). Rows and resistors
+    use met1/met2 only, so a MIM over them costs no area."""
+    g, step = p["cap_gap"], 0.5
+    block = a.top.dbbox()
+    a.place(n, 0.0, 0.0)
+    cb = a.bbox(n)
+    ct = a.terminals(n)
+    rel = [(ct["top"][0], nodes[0]), (ct["bot"][0], nodes[1])]
+    a.insts.pop(n).delete()
+    m34 = _occupied(a, ("met3", "met4", "capm")) + [a.bbox(k) for k in p.get("caps_avoid", []) if k in a.insts]
+    m4 = _occupied(a, ("met4", "capm"))
+    w = p["cap_riser_width"] / 2 + 0.4
+    # highest spot first (then left to right): the MIMs stay near the channel and leave the
+    # block's bottom edge to the tall devices, so the block below can come close
+    y = y_first
+    while y - cb.height() >= block.bottom:
+        dy = snap(y - cb.top)
+        rows = [b for b in m34 if b.top > y - cb.height() - g and b.bottom < y + g]
+        x = block.left
+        while x + cb.width() <= block.right:
+            dx = snap(x - cb.left)
+            fp = kdb.DBox(x - g, y - cb.height() - g, x + cb.width() + g, y + g)
+            if not any(b.overlaps(fp) for b in rows):
+                ok = True
+                for pl, nn in rel:
+                    cx = snap(pl.center().x + dx)
+                    cor = kdb.DBox(cx - w, pl.top + dy, cx + w, track_y(nn) + 0.7)
+                    if any(b.overlaps(cor) for b in m4):
+                        ok = False
+                        break
+                if ok:
+                    a.place(n, dx, dy)
+                    return
+            x = snap(x + step)
+        y = snap(y - step)
+    raise QushapeError(f"gilbert: no room under the channel for MIM {n} (caps_below)")
 
 
 def lvs_reference(net: Path, out: Path) -> Path:
@@ -172,7 +228,8 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
         fet_terms(n, True, "VDD", pin_)
     r.add("VDD", free_x(pin_.left + 0.5, "VDD"), snap(pin_.bottom - tw / 2), "top", via="via1")
     xc = pout.right + p["nwell_enclosure"] + p["block_gap"]
-    for n in caps:
+    below = [n for n in caps if n.rsplit("_", 1)[0] in cfg.get("caps_below", []) or n in cfg.get("caps_below", [])]
+    for n in (c for c in caps if c not in below):
         cb = cell_bbox(a, n)
         a.place(n, snap(xc - cb.left), snap(pout.bottom + p["cap_lift"] - cb.bottom))
         xc = a.bbox(n).right + p["cap_gap"]
@@ -258,15 +315,24 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
         a.rect("met2", box(vx - vw / 2, min(vy, yt), vx + vw / 2, max(vy, yt)))
         a.via("via2", vx, yt)
     risers = []
-    for n in caps:
+
+    def cap_risers(n: str) -> None:
         ct = a.terminals(n)
         cn = D[n]["nodes"]
         for plate_, nn in ((ct["top"][0], cn[0]), (ct["bot"][0], cn[1])):
             cx = snap(plate_.center().x)
             w = min(p["cap_riser_width"], plate_.width())
-            a.rect("met4", box(cx - w / 2, ty[nn] - 0.3, cx + w / 2, plate_.bottom + 1.0))
+            # from the track to 1 um into the plate's met4, whichever side of the channel it is on
+            y0, y1 = (plate_.top - 1.0, ty[nn] + 0.3) if plate_.top < ty[nn] else (ty[nn] - 0.3, plate_.bottom + 1.0)
+            a.rect("met4", box(cx - w / 2, y0, cx + w / 2, y1))
             a.via("via3", cx, ty[nn])
             risers.append(cx)
+
+    for n in below:
+        _place_cap_below(a, n, snap(nout_top - p["cap_gap"]), p, lambda nn: ty[nn], D[n]["nodes"])
+        cap_risers(n)
+    for n in (c for c in caps if c not in below):
+        cap_risers(n)
     allx = [v[1] for v in r.verts] + risers
     x0, x1 = snap(min(allx) - 0.6), snap(max(allx) + 0.6)
     for nn, y in ty.items():

@@ -23,16 +23,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ... import QushapeError, project_root
+from ... import QushapeError
 from ...tools import build_dir
 from .. import gen
 from ..place import Assembly, box, snap
-from .common import cell_bbox, config, ring_box, tap_ring
+from .common import cell_bbox, config, ring_box, tap_ring, schematic_netlist
 
 
 def netlist(cfg: dict) -> Path:
-    from ...verify.lvs import xschem_netlist
-    return xschem_netlist(project_root() / cfg["schematic"], build_dir("layout", cfg["cell"], "xschem").resolve())
+    return schematic_netlist(cfg)
 
 
 def split_netlist(net: Path, out: Path) -> Path:

@@ -1,0 +1,197 @@
+"""One function per spec row: run that row's bench at one corner and return
+the measured figures as plain numbers (JSON-ready).
+
+Netlists are written once by `netlists()` before a sweep (xschem is not run
+from parallel threads); every function takes them as arguments.  Benches of
+the timing half (xschem/tb_*.sch) carry the kit's `.lib ... tt`, `.option
+temp` and `.param vdd` in their code block: `corner_deck` swaps those three
+lines for the corner header of qushape.sim.runner.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import QushapeError, measure, project_root
+from ..spec import hand_envelope_sigma
+from ..tables import load_design
+from .check import tap_from_drive
+from . import rf
+from .corners import Corner
+from .dac import cell_currents, weight_error
+from .ngspice import run_deck
+from .runner import header, prepare_dir
+from .shaper import netlist as shaper_netlist, pulse, pulse_figures
+from .tapdelay import netlist as tb_netlist, parse as tapdelay_parse, run_corner as tapdelay_corner
+
+TB_CELLS = ("tb_tapdelay", "tb_jitter", "tb_leak")
+PERIOD = 1.0 / load_design()["pulse"]["rate_hz"]   # 10 MHz pulse rate
+
+
+# ---------------------------------------------------------------- netlists and decks
+def netlists(cells=("shaper",) + TB_CELLS) -> dict:
+    """Netlist every cell a sweep needs, once, in the calling thread."""
+    return {c: shaper_netlist() if c == "shaper" else tb_netlist(c) for c in cells}
+
+
+def corner_deck(net: Path, c: Corner, edit=None) -> str:
+    """Bench netlist with its nominal model/temperature/supply lines replaced by the corner's."""
+    text = net.read_text()
+    text = re.sub(r"^\.lib .*sky130\.lib\.spice.*$", "", text, flags=re.M)
+    text = re.sub(r"^\.option temp=.*$", "", text, flags=re.M)
+    text = re.sub(r"^\.param vdd=.*$", "", text, flags=re.M)
+    text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
+    if edit:
+        text = edit(text)
+    return f"* {net.stem} at {c}\n" + header(c) + text + "\n.end\n"
+
+
+TAG = "_corners"   # run folders of this module: apart from other commands running the same bench
+
+
+def run_text(bench: str, deck: str, c: Corner, extra: str = "") -> tuple:
+    """Write and run one deck in its own folder; (log, folder)."""
+    run = prepare_dir(bench, c, extra + TAG)
+    path = run / f"{bench}.spice"
+    path.write_text(deck)
+    return run_deck(path, run, timeout=3000), run
+
+
+def echoed(log: str, name: str) -> float:
+    """Value of an `echo "name = value"` or `meas` line; a missing one is an error."""
+    m = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.M)
+    if not m:
+        raise QushapeError(f"'{name}' not found in the ngspice log")
+    return float(m.group(1))
+
+
+# ---------------------------------------------------------------- tap_delay: tb_tapdelay (ctbv_timing)
+def tap_delay(c: Corner, nets: dict) -> dict:
+    """Tap delay (T0->T5)/5 of each setting, each interval and the D(j)->D(j+1) drive-edge intervals, ps
+    (qushape.sim.tapdelay runs the bench; a failed measurement is None)."""
+    warning = None
+    try:
+        r = tapdelay_corner(c, nets["tb_tapdelay"], tag=TAG)
+    except QushapeError as exc:
+        # an auxiliary meas (e.g. a D width) that fails stops ngspice's error check,
+        # not the tap delays: keep those that were printed, and say what failed
+        log = prepare_dir("tapdelay", c, TAG) / "tapdelay.log"
+        r = tapdelay_parse(log.read_text()) if log.is_file() else {}
+        warning = str(exc)
+    ps = lambda x: None if x is None else 1e12 * x
+    n = len(load_design()["delay"]["settings_ps"])
+    return {"tap_ps": [ps(r.get(s, {}).get("tap")) for s in range(n)],
+            "int_ps": [[ps(x) for x in r.get(s, {}).get("int", [None] * 5)] for s in range(n)],
+            "dint_ps": [[ps(x) for x in r.get(s, {}).get("dint", [None] * 5)] for s in range(n)],
+            "warning": warning}
+
+
+# ---------------------------------------------------------------- dac_weight_error: tb_dac MC
+def dac_mc(c: Corner, runs: int, seed: int) -> dict:
+    cur = cell_currents(c, runs=runs, seed=seed)
+    return {"err_pct": weight_error(cur).tolist(), "runs": int(len(cur)),
+            "unit_ua_mean": float(1e6 * cur.sum(axis=1).mean() / sum(load_design()["dac"]["weights"]))}
+
+
+# ---------------------------------------------------------------- envelope rows + out_peak: whole shaper
+def shaper_pulse(c: Corner, setting: int, phase: float, nets: dict, f_lo: float = 1e9) -> dict:
+    """One trigger through the whole shaper: envelope fit, sigma/tau against the
+    hand figure (tau from the D1..D5 drive edges), output peak at this LO phase,
+    and the mean supply current of the record."""
+    w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=phase, net=nets["shaper"], tag=TAG)
+    out = {"peak_mv": 1e3 * measure.diff_peak(w["vout"]), "tau_ps": 1e12 * tap_from_drive(w)}
+    try:
+        f = pulse_figures(w)
+    except Exception as exc:  # no envelope to fit is a measured failure of that point, not a crash
+        raise QushapeError(f"no envelope to fit ({exc}); peak {out['peak_mv']:.1f} mV")
+    hs = hand_envelope_sigma(load_design())["value"]
+    sig = f["sigma_ps"] / out["tau_ps"]
+    out.update({"sigma_ps": f["sigma_ps"], "rms_dev_pct": f["rms_dev_pct"], "sigma_over_tau": sig,
+                "sigma_dev_pct": 100 * (sig / hs - 1), "fc_ghz": f["fc_ghz"], "bw_ghz": f["bw_ghz"],
+                "i_rec_ma": f["i_avg_ma"]})
+    return out
+
+
+def supply(c: Corner, setting: int, nets: dict, f_lo: float = 2e9, t_stop: float = 30e-9) -> dict:
+    """Average supply current at the pulse rate: the whole-shaper pulse deck
+    (one trigger, LO running) over a 30 ns record on a 5 ps step; the charge
+    of the record plus, for the rest of the period, the larger of the
+    operating-point current (before the trigger) and the current at the end
+    of the record (in case it has not settled back)."""
+    root = project_root() / "ngspice"
+    t_trig, t_fall = 1e-9, 7e-9
+    body = (root / "tb_shaper_pulse.spice").read_text().format(
+        netlist=nets["shaper"], en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
+        t_trig=t_trig, t_trig_r=t_trig + 50e-12, t_fall=t_fall, t_fall_r=t_fall + 50e-12,
+        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=0.0)
+    ctl = (f"set num_threads=1\ntran 5p {t_stop:g}\nlet isup=-i(vvdd)\n"
+           "meas tran i_idle avg isup from=0.1n to=0.9n\n"
+           f"meas tran i_end avg isup from={t_stop - 2e-9:g} to={t_stop:g}\n"
+           f"meas tran q integ isup from=0 to={t_stop:g}\n")
+    log, _ = run_text("tb_supply", header(c) + body + "\n.control\n" + ctl + "quit\n.endc\n.end\n", c,
+                      extra=f"_s{setting}_lo{f_lo / 1e9:g}")
+    i_idle, i_end, q = echoed(log, "i_idle"), echoed(log, "i_end"), echoed(log, "q")
+    rest = max(i_idle, i_end)
+    return {"i_idle_ma": 1e3 * i_idle, "i_end_ma": 1e3 * i_end, "q_pc": 1e12 * q,
+            "i_avg_ma": 1e3 * (q + rest * (PERIOD - t_stop)) / PERIOD}
+
+
+# ---------------------------------------------------------------- lo_leakage: tb_leak MC (window open, no pulse)
+def lo_leak_mc(c: Corner, runs: int, seed: int, nets: dict, f_lo: float = 1e9) -> dict:
+    """LO fundamental at the output with the window open and no pulse, one
+    amplitude per Monte Carlo run (setseed + mc_source: repeatable)."""
+    return {"leak_mv": [1e3 * x for x in rf.leak_mc(c, nets["tb_leak"].parent, runs, seed, f_lo)]}
+
+
+# ---------------------------------------------------------------- currents: whole shaper, static benches
+def disabled(c: Corner, nets: dict) -> dict:
+    """Supply current with EN driven low, TRIG low, LO at rest; selects low and high."""
+    tpl = (project_root() / "ngspice" / "tb_shaper_static.spice").read_text()
+    body = tpl.format(netlist=nets["shaper"], en=0, sel0="VS0 sel0 0 {sel}", sel1="VS1 sel1 0 {sel}", ic="")
+    ctl = ("set num_threads=1\nop\nlet i0=-i(vvdd)\necho \"idis_sel0 = $&i0\"\n"
+           f"alterparam sel={c.vdd:g}\nreset\nop\nlet i1=-i(vvdd)\necho \"idis_sel1 = $&i1\"\n")
+    log, _ = run_text("tb_disabled_shaper", header(c) + ".param sel=0\n" + body + "\n.control\n" + ctl
+                      + "quit\n.endc\n.end\n", c)
+    return {"i_sel0_ua": 1e6 * echoed(log, "idis_sel0"), "i_sel1_ua": 1e6 * echoed(log, "idis_sel1")}
+
+
+def float_select(c: Corner, nets: dict) -> dict:
+    """Supply current, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven:
+    (a) pin with only its pull-down and gate load, started at mid-rail
+    (.ic), average over the last 10 ns of 20 ns; (b) each pin 1 Mohm to VDD/2 (op)."""
+    tpl = (project_root() / "ngspice" / "tb_shaper_static.spice").read_text()
+    body = tpl.format(netlist=nets["shaper"], en="{vdd}", sel0="RF0 sel0 mid {rf}", sel1="RF1 sel1 mid {rf}",
+                      ic=".ic v(sel0)={vdd/2} v(sel1)={vdd/2}\nVMID mid 0 {vdd/2}")
+    ctl = ("set num_threads=1\ntran 20p 20n\n"
+           "meas tran iavg_a avg i(vvdd) from=10n to=20n\nmeas tran imax_a min i(vvdd) from=0.1n to=20n\n"
+           "meas tran vsel_a find v(sel0) at=20n\n"
+           "let ia=-iavg_a\nlet im=-imax_a\necho \"open_avg = $&ia\"\necho \"open_peak = $&im\"\necho \"open_vsel = $&vsel_a\"\n"
+           "alterparam rf=1e6\nreset\nop\nlet ib=-i(vvdd)\nlet vb=v(sel0)\n"
+           "echo \"mid1meg = $&ib\"\necho \"mid1meg_vsel = $&vb\"\n")
+    log, _ = run_text("tb_float_sel_shaper", header(c) + ".param rf=1e15\n" + body + "\n.control\n" + ctl
+                      + "quit\n.endc\n.end\n", c)
+    return {"open_avg_ma": 1e3 * echoed(log, "open_avg"), "open_peak_ma": 1e3 * echoed(log, "open_peak"),
+            "open_vsel_v": echoed(log, "open_vsel"), "mid1meg_ma": 1e3 * echoed(log, "mid1meg"),
+            "mid1meg_vsel_v": echoed(log, "mid1meg_vsel")}
+
+
+# ---------------------------------------------------------------- jitter: tb_jitter
+def jitter_edges(c: Corner, nets: dict, noise: bool = True) -> dict:
+    """T5 edge times (s) of tb_jitter's 20 triggers, with its trnoise sources or with them zeroed."""
+    edit = None if noise else (lambda s: re.sub(r"trnoise\(\s*\S+", "trnoise(0", s))
+    log, _ = run_text("tb_jitter", corner_deck(nets["tb_jitter"], c, edit=edit), c, extra="" if noise else "_noiseless")
+    e = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^t5_(\d+)\s*=\s*(\S+)", log, flags=re.M))]
+    if len(e) < 2:
+        raise QushapeError("tb_jitter: fewer than two T5 edges measured")
+    return {"edges_s": e}
+
+
+def jitter(noisy: list, quiet: list) -> dict:
+    """sigma of (noisy - noiseless) T5 edge times: the noiseless run removes the
+    deterministic settling of the first edges."""
+    n = min(len(noisy), len(quiet))
+    a, b = np.array(noisy[:n]), np.array(quiet[:n])
+    return {"jitter_ps": 1e12 * measure.edge_jitter(a - b), "edges": int(n),
+            "raw_sigma_ps": 1e12 * measure.edge_jitter(a)}

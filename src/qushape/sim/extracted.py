@@ -1,0 +1,268 @@
+"""The extracted view on the schematic's benches (issue 5), and its report.
+
+The PEX netlist (build/pex/shaper.spice, `qushape pex`) replaces the schematic's
+shaper in the same decks.  Internal device names do not survive extraction, so
+the envelope is taken where both views can be probed: at the outputs, as the
+|I + jQ| of two runs whose LO differs by 90 degrees (qushape.measure.iq_envelope).
+Both views are measured this way, so the shift between them is like for like.
+"""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import QushapeError, measure, project_root
+from ..spec import hand_envelope_sigma, margin
+from ..tables import load_design, spec_row
+from ..tools import atomic_write
+from .benches import PERIOD, echoed, run_text
+from .check import tap_from_drive
+from .corners import Corner
+from .runner import header, run_parallel
+from .shaper import pulse, pulse_figures
+
+TAG = "_xview"          # run folders of this module, apart from the other sweeps'
+PHASES = (0.0, 90.0)    # I and Q runs
+
+
+def pex_bench_net() -> Path:
+    """build/pex/shaper.spice with the schematic's pin order, or a one-line error."""
+    from ..verify.pex import bench_netlist
+    pex = project_root() / "build" / "pex" / "shaper.spice"
+    if not pex.is_file():
+        raise QushapeError("no build/pex/shaper.spice: run qushape layout and qushape pex first")
+    return bench_netlist(pex)
+
+
+def iq_pulse(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9,
+             t_stop: float = 10e-9) -> dict:
+    """The I and Q pulse runs of one view; waveforms of the I run with env = |I + jQ|.
+    A pulse that runs into the end of the record (peak in its last 2 ns: the extracted
+    line is slow) is run again on a record 6 ns longer, same trigger."""
+    runs = run_parallel([lambda ph=ph: pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag + TAG,
+                                             probe="out", t_stop=t_stop) for ph in PHASES],
+                        label=f"{c} s{setting}{tag}", workers=jobs)
+    w = combine(runs[0], runs[1], f_lo)
+    if w["t"][np.argmax(w["env"])] > w["t"][-1] - 2e-9 and t_stop < 22e-9:
+        return iq_pulse(c, setting, net, tag, jobs, f_lo, t_stop + 6e-9)
+    return w
+
+
+def combine(w_i: dict, w_q: dict, f_lo: float = 1e9) -> dict:
+    w = dict(w_i)
+    w["env"] = measure.iq_envelope(w_i["vout"], w_q["vout"], w_i["t"], f_lo)
+    w["vout_q"] = w_q["vout"]
+    return w
+
+
+def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: float = 10e-9) -> dict:
+    """The I/Q pair of a finished run() read back from its run folders (re-measure without
+    ngspice), with the same longer-record rule as iq_pulse."""
+    from ..tools import build_dir
+    from .ngspice import read_wrdata
+    ws = []
+    rec = "" if t_stop == 10e-9 else f"_rec{t_stop * 1e9:g}ns"
+    for ph in PHASES:
+        f = build_dir("sim", "tb_shaper_pulse_out",
+                      f"{c.tag}_s{setting}_lo{f_lo/1e9:g}_ph{ph:g}{rec}_{view}{TAG}") / "out.txt"
+        if not f.is_file():
+            raise QushapeError(f"no stored run {f}")
+        w = read_wrdata(f)
+        ws.append({"t": w["time"], "vout": w["vdiff"], "env": None, "isup": w["isup"], "d1": w["v(x1.d1)"],
+                   "d5": w["v(x1.d5)"], "vdd": c.vdd})
+    w = combine(ws[0], ws[1], f_lo)
+    if w["t"][np.argmax(w["env"])] > w["t"][-1] - 2e-9 and t_stop < 22e-9:
+        return stored_pair(c, setting, view, f_lo, t_stop + 6e-9)
+    return w
+
+
+def figures(w: dict) -> dict:
+    """Spec figures of one I/Q pulse: tap delay, envelope, output peak, mean supply."""
+    tau = tap_from_drive(w)
+    f = pulse_figures(w)
+    hs = hand_envelope_sigma(load_design())["value"]
+    sig = f["sigma_ps"] / (1e12 * tau)
+    t, isup = w["t"], w["isup"]
+    i_idle = float(np.mean(isup[(t > 0.1e-9) & (t < 0.9e-9)]))
+    q = float(np.trapezoid(isup, t))
+    return {**f, "tau_ps": 1e12 * tau, "sigma_over_tau": sig, "sigma_dev_pct": 100 * (sig / hs - 1),
+            "peak_mv": 1e3 * max(measure.diff_peak(w["vout"]), measure.diff_peak(w["vout_q"])),
+            "i_idle_ma": 1e3 * i_idle,
+            # one 10 ns record at 1 GHz LO, then idle for the rest of the 100 ns period
+            "i_avg_ma": 1e3 * (q + max(i_idle, float(np.mean(isup[t > t[-1] - 1e-9]))) * (PERIOD - t[-1])) / PERIOD}
+
+
+def disabled(c: Corner, net: Path, tag: str, stored: bool = False) -> dict:
+    """Supply current, EN low, TRIG low, LO at rest, selects low: one operating point."""
+    if stored:
+        from ..tools import build_dir
+        log = build_dir("sim", "tb_disabled_shaper", f"{c.tag}{tag}{TAG}_corners") / "tb_disabled_shaper.log"
+        return {"i_disabled_ua": 1e6 * echoed(log.read_text(), "idis")}
+    tpl = (project_root() / "ngspice" / "tb_shaper_static.spice").read_text()
+    body = tpl.format(netlist=net, en=0, sel0="VS0 sel0 0 0", sel1="VS1 sel1 0 0", ic="")
+    ctl = "set num_threads=1\nop\nlet i0=-i(vvdd)\necho \"idis = $&i0\"\n"
+    log, _ = run_text("tb_disabled_shaper", header(c) + body + "\n.control\n" + ctl + "quit\n.endc\n.end\n",
+                      c, extra=tag + TAG)
+    return {"i_disabled_ua": 1e6 * echoed(log, "idis")}
+
+
+# ---------------------------------------------------------------- report
+PLAN = (Corner("tt", "typ", 27.0, 1.8), Corner("ss", "hh", -40.0, 1.62), Corner("ff", "ll", 125.0, 1.98))
+
+
+def measure_point(c: Corner, setting: int, nets: dict, jobs: int = 2, stored: bool = False) -> dict:
+    """Both views at one corner and setting: {'schematic': figs, 'extracted': figs, 'seconds': {...}}."""
+    out = {"seconds": {}}
+    for view, net in nets.items():
+        t0 = time.time()
+        try:
+            out[view] = figures(stored_pair(c, setting, view) if stored else iq_pulse(c, setting, net, f"_{view}", jobs))
+        except Exception as exc:  # a pulse that cannot be fitted is a measured failure of that point
+            out[view] = {"error": str(exc)}
+        out["seconds"][view] = None if stored else round(time.time() - t0, 1)
+    return out
+
+
+ROWS = {  # spec row: (figure, how it is held)
+    "tap_delay": ("tau_ps", "tap"),
+    "envelope_sigma": ("sigma_dev_pct", "abs"),
+    "envelope_rms_dev": ("rms_dev_pct", "max"),
+    "out_peak": ("peak_mv", "min"),
+    "supply_avg": ("i_avg_ma", "max"),
+}
+
+
+def _tap_dev(setting: int, tau_ps: float) -> float:
+    target = spec_row("tap_delay")["limit"]["target"][setting]
+    return 100 * abs(tau_ps / target - 1)
+
+
+def rows_from(points: dict, dis: dict) -> dict:
+    """{row: {worst, corner, margin_pct, pass, unit, user, limit, hand, n_points, schematic_worst, shift_pct}}.
+
+    points: {(corner label, setting): measure_point(...)}; dis: {corner label: {view: figs}}."""
+    from ..spec import table
+    spec = {r["name"]: r for r in table()}
+    out = {}
+    for name, (key, how) in ROWS.items():
+        per = {}
+        for view in ("extracted", "schematic"):
+            items = []
+            for (lab, s), p in points.items():
+                f = p.get(view, {})
+                if key not in f or not np.isfinite(f[key]):
+                    items.append((float("nan"), f"{lab} s{s}"))
+                    continue
+                v = f[key]
+                if how == "tap":
+                    v = _tap_dev(s, v)
+                items.append((abs(v) if how == "abs" else v, f"{lab} s{s}"))
+            good = [x for x in items if np.isfinite(x[0])]
+            fn = min if how == "min" else max
+            per[view] = (fn(good, key=lambda x: x[0]) if good else (None, ""), len(items) - len(good))
+        out[name] = _row(spec[name], per, len(points), "% from target" if how == "tap" else
+                         "% from hand sigma/tau" if how == "abs" else None)
+    items = {v: [(d[v]["i_disabled_ua"], lab) for lab, d in dis.items() if v in d] for v in ("extracted", "schematic")}
+    per = {v: (max(items[v]) if items[v] else (None, ""), len(dis) - len(items[v])) for v in items}
+    out["disabled_current"] = _row(spec["disabled_current"], per, len(dis))
+    return out
+
+
+def _row(r: dict, per: dict, n: int, unit: str | None = None) -> dict:
+    (worst, at), missing = per["extracted"]
+    (sch, _), _ = per["schematic"]
+    m = None if worst is None else margin(spec_row(r["name"])["limit"], worst, r["unit"])
+    return {"worst": worst, "corner": at, "margin_pct": m, "pass": bool(m is not None and m >= 0 and not missing),
+            "unit": unit or r["unit"], "user": r["user"], "limit": r["limit"], "hand": r["hand"], "n_points": n,
+            "schematic_worst": sch, "shift_pct": None if worst is None or not sch else 100 * (worst / sch - 1),
+            "missing_points": missing}
+
+
+def markdown(rows: dict, points: dict, dis: dict, pex: dict, seconds: float | None) -> str:
+    how = ("re-measured from the stored runs (`--stored`, no ngspice)" if seconds is None
+           else f"in {seconds / 60:.1f} min")
+    lines = ["# Extracted view", "",
+             f"Written by `python -m qushape.sim.extracted` on {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} "
+             f"{how}.  Netlist: {pex.get('netlist', 'build/pex/shaper.spice')} "
+             f"(mode {pex.get('mode', '?')}: {pex.get('devices', '?')} devices, {pex.get('resistors', '?')} R, "
+             f"{pex.get('capacitors', '?')} C; see docs/extraction.md).  Envelope of both views from the outputs, "
+             "|I + jQ| of an LO 0/90 degree pair, so the shift column compares like with like.", "",
+             "| row | user figure | our limit | worst extracted | at | margin | schematic worst | shift | points | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, r in rows.items():
+        f = (lambda v: "-" if v is None else f"{v:.4g}")
+        mg = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f}"
+        sh = "-" if r["shift_pct"] is None else f"{r['shift_pct']:+.1f} %"
+        lines.append(f"| {name} | {r['user']} | {r['limit']} | {f(r['worst'])} {r['unit']} | {r['corner'] or '-'} | "
+                     f"{mg} | {f(r['schematic_worst'])} | {sh} | {r['n_points']} | {'PASS' if r['pass'] else 'FAIL'} |")
+    lines += ["", "Tap-delay and sigma rows hold the deviation in % (from the setting's target and from the hand "
+              "sigma/tau); margins in % of the limit (in points for +-% rows).", "",
+              "## Points", "", "| corner | setting | view | tau ps | sigma ps | sigma/tau | rms dev % | peak mV | "
+              "I avg mA | I idle mA | run s |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (lab, s), p in points.items():
+        for view in ("schematic", "extracted"):
+            f = p.get(view, {})
+            if "error" in f:
+                lines.append(f"| {lab} | {s} | {view} | error: {f['error'][:80]} |||||||")
+                continue
+            lines.append(f"| {lab} | {s} | {view} | {f['tau_ps']:.1f} | {f['sigma_ps']:.1f} | {f['sigma_over_tau']:.3f} | "
+                         f"{f['rms_dev_pct']:.2f} | {f['peak_mv']:.1f} | {f['i_avg_ma']:.3f} | {f['i_idle_ma']:.3f} | "
+                         f"{p['seconds'][view] or '-'} |")
+    lines += ["", "## Notes", "",
+              "- Both views carry the same bench (TRIG high 1-7 ns, 50 ohm loads, LO 0.5 V per side at 1 GHz); "
+              "a pulse whose envelope peaks in the last 2 ns of the 10 ns record is run again on a longer "
+              "record (same trigger), which the slow extracted line needs at ss.",
+              "- out_peak is the larger of the I and Q runs' peaks (LO phase 0 and 90 degrees).",
+              "- supply_avg: the charge of the record plus, for the rest of the 100 ns period, the larger of the "
+              "idle and end-of-record currents; an upper bound when the record ends before the shaper has "
+              "settled (the extracted pulses end late), so the schematic-view report (30 ns record) is the "
+              "reference for this row.",
+              "- The DAC cell currents and Monte Carlo rows stay on the schematic benches (mismatch is not "
+              "extracted); LO leakage, jitter and floating-select rows are not run on the extracted view yet."]
+    lines += ["", "## Disabled current (EN low)", ""]
+    for lab, d in dis.items():
+        lines.append(f"- {lab}: " + ", ".join(f"{v} {d[v]['i_disabled_ua']:.4g} uA" for v in d if "i_disabled_ua" in d[v]))
+    return "\n".join(lines) + "\n"
+
+
+def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict:
+    """Both views over ``plan`` x ``settings``; writes reports/extracted.md and .json.
+    stored=True re-measures the runs a previous run() left in build/sim (no ngspice)."""
+    from .shaper import netlist
+    t0 = time.time()
+    nets = {"schematic": netlist(), "extracted": pex_bench_net()}
+    points, dis = {}, {}
+    for c in plan:
+        for s in settings:
+            points[(str(c), s)] = measure_point(c, s, nets, jobs, stored)
+        d = {}
+        for view, net in nets.items():
+            try:
+                d[view] = disabled(c, net, f"_{view}", stored)
+            except Exception as exc:
+                d[view] = {"error": str(exc)}
+        dis[str(c)] = d
+    rows = rows_from(points, dis)
+    # the extraction the runs used: saved beside the runs, so --stored reports it and not a later one
+    pj = project_root() / "build" / "verify" / "shaper_pex.json"
+    pj_runs = project_root() / "build" / "sim" / "extracted_pex.json"
+    if not stored and pj.is_file():
+        atomic_write(pj_runs, pj.read_text())
+    pex = json.loads(pj_runs.read_text()) if pj_runs.is_file() else {}
+    rep = project_root() / "reports"
+    atomic_write(rep / "extracted.json", json.dumps(rows, indent=1, default=str))
+    atomic_write(rep / "extracted.md", markdown(rows, points, dis, pex, None if stored else time.time() - t0))
+    atomic_write(project_root() / "build" / "sim" / "extracted_points.json",
+                 json.dumps({f"{k[0]}|{k[1]}": v for k, v in points.items()} | {"disabled": dis}, indent=1, default=str))
+    return rows
+
+
+if __name__ == "__main__":
+    import sys
+    stored = "--stored" in sys.argv
+    sets = tuple(int(a) for a in sys.argv[1:] if a != "--stored") or (1, 2)
+    for k, v in run(sets, stored=stored).items():
+        print(k, v)

@@ -1,0 +1,211 @@
+"""RF half on its own benches (DAC + Gilbert mixer + output stage, ideal D1..D5
+drive): xschem/tb_mixer.sch, tb_leak.sch with the control decks
+ngspice/rf_mixer.cir and rf_leak.cir.  (Was ngspice/rf_run.py; the corner
+header, the parallel runner and the measurements are the package's own.)
+
+    python -m qushape.sim.rf short|full|rc|fault|off|leakmc|winlead [--jobs N]
+
+prints per-corner tables; the spec rows themselves are `qushape sim corners`.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import QushapeError, measure, project_root
+from ..tables import load_design
+from .corners import Corner, section_lib
+from .ngspice import run_deck
+from .runner import prepare_dir, run_parallel
+
+IREF = 20e-6        # bench reference current into IREF_DAC (the PTAT block's nominal)
+ALO = 0.5           # LO amplitude per side at the source, V peak
+FLO = 1e9
+PERIOD = 1.0 / load_design()["pulse"]["rate_hz"]
+TAIL = "@m.xmix.xmta.msky130_fd_pr__nfet_01v8[id]"
+TAILB = "@m.xmix.xmtb.msky130_fd_pr__nfet_01v8[id]"
+
+
+def render(template: str, **vals) -> str:
+    """Fill @KEY@ fields of an ngspice/rf_*.cir deck; an unset field is an error."""
+    text = (project_root() / "ngspice" / template).read_text()
+    vals = {k.upper(): v for k, v in vals.items()}
+    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)) - set(vals))
+    if left:
+        raise QushapeError(f"{template}: unset fields {', '.join(left)}")
+    return re.sub(r"@([A-Z0-9_]+)@", lambda m: str(vals[m.group(1)]), text)
+
+
+def _run(bench: str, deck: str, c: Corner, extra: str, clean=()) -> tuple:
+    run = prepare_dir(bench, c, extra)
+    for f in clean:                      # decks that append (wrdata + appendwrite) start clean
+        (run / f).unlink(missing_ok=True)
+    (run / f"{bench}.cir").write_text(deck)
+    return run_deck(run / f"{bench}.cir", run, timeout=3000), run
+
+
+def lo_amplitude(t, v, t1, t2, f=FLO) -> float:
+    """Amplitude of the f component of v over [t1, t2]."""
+    tu = np.linspace(t1, t2, 4000, endpoint=False)
+    vu = np.interp(tu, t, v)
+    vu = vu - vu.mean()
+    return float(abs(2 * np.mean(vu * np.exp(-2j * np.pi * f * tu))))
+
+
+# ---------------------------------------------------------------- mixer with ideal drive
+def mixer(c: Corner, net_dir: Path, tau: float, dph: float, alo: float = ALO, tlead: float = 3e-9,
+          tag: str = "") -> dict:
+    """One pulse through DAC + mixer + output.  dph: LO phase offset from 'LO zero
+    crossing at the envelope centre' (0: worst; 90: crest at the centre)."""
+    t0, tlag = 6e-9, 0.6e-9
+    ph = round((dph - 360 * FLO * (t0 + 2.5 * tau)) % 360, 3)
+    tstop = t0 + 5 * tau + 2.0e-9
+    deck = render("rf_mixer.cir", lib=section_lib(c.section), corner=c.section, net=net_dir, temp=c.temp, vdd=c.vdd,
+                  tau=tau, ph=ph, alo=alo, flo=FLO, t0=t0, tlead=tlead, tlag=tlag, tstop=tstop, iref=IREF,
+                  per=PERIOD, tail=TAIL, tailb=TAILB)
+    _, run = _run("tb_mixer", deck, c, f"_tau{tau * 1e12:.0f}_ph{dph:g}_alo{alo:g}_lead{tlead * 1e12:.0f}{tag}")
+    a = np.loadtxt(run / "wave.txt", ndmin=2)       # (time, value) column pairs
+    t, vd, idd, ta = a[:, 0], a[:, 1], a[:, 5], a[:, 7]   # vdiff, i(vama), i(vvdd), tail A, tail B
+    r = {}
+    pulse = (t >= t0) & (t <= t0 + 5 * tau + 0.8e-9)
+    r["vpk"] = measure.diff_peak(vd[pulse])
+    r["leak_in"] = lo_amplitude(t, vd, t0 - 2e-9, t0)            # window open, no pulse yet
+    ws = t0 - tlead
+    r["leak_out"] = lo_amplitude(t, vd, ws - 2e-9, ws) if ws >= 2.2e-9 else lo_amplitude(t, vd, 0.2e-9, ws)
+    idle = (t > 0.3e-9) & (t < ws - 0.1e-9)
+    i_idle = -float(np.mean(idd[idle]))
+    we = t0 + 5 * tau + tlag + 0.5e-9
+    seg = (t >= ws - 0.1e-9) & (t <= we)
+    q = -float(np.trapezoid(idd[seg], t[seg]))
+    r["i_idle"], r["i_win"] = i_idle, -float(np.mean(idd[(t > t0 - 1e-9) & (t < t0)]))
+    r["i_avg"] = (q + i_idle * (PERIOD - (we - ws + 0.1e-9))) / PERIOD
+    # envelope at the quad: tail A current above its pedestal (meaningful with the LO static, alo=0)
+    env = ta - float(np.mean(ta[(t > t0 - 0.5e-9) & (t < t0)]))
+    m = (t >= t0 - 0.5e-9) & (t <= t0 + 5 * tau + 1.0e-9)
+    try:
+        fit = measure.envelope_fit(t[m] - t0, env[m])
+        r["sigma_fit"], r["fit_rms_pct"] = fit["sigma"], fit["rms_dev_pct"]
+    except (QushapeError, RuntimeError):
+        r["sigma_fit"], r["fit_rms_pct"] = float("nan"), float("nan")
+    r["levels"] = [float(np.mean(env[(t >= t0 + (k + 0.5) * tau) & (t <= t0 + (k + 1) * tau)])) for k in range(5)]
+    return r
+
+
+# ---------------------------------------------------------------- LO leakage (MC) and disabled current, tb_leak
+def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int = 7, f_lo: float = FLO) -> list:
+    """LO amplitude at the output, window open and no pulse, one per Monte Carlo run."""
+    mc = Corner(c.fet, c.rc, c.temp, c.vdd, mm=True)
+    deck = render("rf_leak.cir", lib=section_lib(mc.section), corner=mc.section, net=net_dir, temp=c.temp,
+                  vdd=c.vdd, en=1, iref=IREF, per=PERIOD, alo=ALO, flo=f_lo, seed=seed, runs=runs)
+    _, run = _run("tb_leak", deck, mc, f"_mc{runs}_seed{seed}", clean=("leak.txt",))
+    a = np.loadtxt(run / "leak.txt", ndmin=2)
+    cuts = [0] + [k for k in range(1, len(a)) if a[k, 0] < a[k - 1, 0]] + [len(a)]
+    amps = [lo_amplitude(a[i:j, 0], a[i:j, 1], 1.0e-9, 3.0e-9, f_lo) for i, j in zip(cuts[:-1], cuts[1:])]
+    if len(amps) != runs:
+        raise QushapeError(f"tb_leak: {len(amps)} records for {runs} Monte Carlo runs")
+    return amps
+
+
+def rf_off(c: Corner, net_dir: Path) -> float:
+    """Supply current of the RF half with EN low (operating point), A."""
+    deck = render("rf_leak.cir", lib=section_lib(c.section), corner=c.section, net=net_dir, temp=c.temp, vdd=c.vdd,
+                  en=0, iref=IREF, per=PERIOD, alo=ALO, flo=FLO, seed=7, runs=1)
+    log, _ = _run("tb_leak", deck, c, "_off")
+    m = re.search(r"^ioff\s*=\s*(\S+)", log, flags=re.M)
+    if not m:
+        raise QushapeError("tb_leak: no ioff in the log")
+    return -float(m.group(1))
+
+
+# ---------------------------------------------------------------- command line (exploration tables)
+def _nets(fault: str | None = None) -> Path:
+    from .benches import tb_netlist
+    from .shaper import plant
+    net = tb_netlist("tb_mixer")
+    tb_netlist("tb_leak")
+    if fault:
+        d = net.parent / f"fault_{fault}"
+        d.mkdir(exist_ok=True)
+        plant(net, fault).replace(d / "tb_mixer.spice")
+        return d
+    return net.parent
+
+
+def _pvt(kind: str) -> list:
+    d = load_design()
+    v, tol = d["supply"]["vdd"], d["supply"]["tol"]
+    vs = (round(v * (1 - tol), 3), v, round(v * (1 + tol), 3))
+    if kind == "short":
+        return [Corner(), Corner("ss", "typ", 125, vs[0]), Corner("ff", "typ", -40, vs[2])]
+    if kind == "rc":
+        return [Corner("tt", rc, t, vv) for rc in ("ll", "hh", "hl", "lh") for t in (-40, 125) for vv in (vs[0], vs[2])]
+    return [Corner(f, "typ", t, vv) for f in ("tt", "ss", "ff") for t in (-40, 27, 125) for vv in vs]
+
+
+def _table(jobs_in: list, res: list) -> None:
+    print(f"{'corner':<22} {'tau':>4} | {'vpk worst mV':>12} {'best':>6} | {'leak in/out dB':>15} | "
+          f"{'I_avg uA':>8} | {'sigma/tau':>9} {'fit %':>6}")
+    groups = {}
+    for (c, tau, dph, alo), r in zip(jobs_in, res):
+        groups.setdefault((str(c), tau), []).append((dph, alo, r))
+    for (c, tau), g in groups.items():
+        mix = [r for dph, alo, r in g if alo > 0]
+        env = [r for dph, alo, r in g if alo == 0]
+        if not mix:
+            continue
+        w = min(r["vpk"] for r in mix)
+        li = 20 * np.log10(max(max(r["leak_in"] for r in mix), 1e-15) / w)
+        lo = 20 * np.log10(max(max(r["leak_out"] for r in mix), 1e-15) / w)
+        e = env[0] if env else {"sigma_fit": float("nan"), "fit_rms_pct": float("nan")}
+        print(f"{c:<22} {tau * 1e12:>4.0f} | {1e3 * w:>12.1f} {1e3 * max(r['vpk'] for r in mix):>6.1f} | "
+              f"{li:>7.1f}/{lo:>7.1f} | {1e6 * max(r['i_avg'] for r in mix):>8.1f} | "
+              f"{e['sigma_fit'] / tau:>9.3f} {e['fit_rms_pct']:>6.2f}")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m qushape.sim.rf", description=__doc__.splitlines()[0])
+    ap.add_argument("what", choices=["short", "full", "rc", "fault", "off", "leakmc", "winlead"])
+    ap.add_argument("--runs", type=int, default=40)
+    ap.add_argument("--seed", type=int, default=7)
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    try:
+        net = _nets("tail_half" if a.what == "fault" else None)
+        if a.what in ("short", "full", "rc", "fault"):
+            taus = {"full": (80e-12, 120e-12, 160e-12, 240e-12), "rc": (80e-12,)}.get(a.what, (80e-12, 240e-12))
+            phases = (0, 30, 60, 90, 120, 150) if a.what in ("short", "fault") else (0, 60, 120)
+            pvt = _pvt("short" if a.what == "fault" else a.what)
+            jobs = [(c, tau, dph, alo) for c in pvt for tau in taus
+                    for dph, alo in [(0, 0.0)] + [(ph, ALO) for ph in phases]]
+            res = run_parallel([lambda j=j: mixer(j[0], net, j[1], j[2], j[3], tag="_" + a.what if a.what == "fault" else "")
+                                for j in jobs], f"rf {a.what}", a.jobs)
+            _table(jobs, res)
+        elif a.what == "winlead":
+            leads = (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)
+            jobs = [(c, tl) for c in _pvt("short") for tl in leads]
+            res = run_parallel([lambda j=j: mixer(j[0], net, 80e-12, 90, tlead=j[1]) for j in jobs], "rf winlead", a.jobs)
+            for (c, tl), r in zip(jobs, res):
+                print(f"{str(c):<22} lead {tl * 1e9:4.1f} ns: vpk {1e3 * r['vpk']:6.1f} mV, I_avg {1e6 * r['i_avg']:6.1f} uA")
+        elif a.what == "off":
+            pvt = _pvt("full")
+            res = run_parallel([lambda c=c: rf_off(c, net) for c in pvt], "rf off", a.jobs)
+            for c, i in sorted(zip(pvt, res), key=lambda x: -x[1])[:5]:
+                print(f"{str(c):<22} I(EN=0) = {1e9 * i:.1f} nA")
+        else:
+            pvt = _pvt("short")
+            res = run_parallel([lambda c=c: leak_mc(c, net, a.runs, a.seed) for c in pvt], "rf leakmc", a.jobs)
+            for c, amps in zip(pvt, res):
+                print(f"{str(c):<22} LO leak over {len(amps)} runs: mean {1e3 * np.mean(amps):.3f} mV, "
+                      f"max {1e3 * max(amps):.3f} mV")
+    except QushapeError as exc:
+        print(f"qushape: error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

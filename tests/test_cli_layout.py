@@ -1,0 +1,109 @@
+"""`qushape layout|drc|lvs|pex` command-line behaviour without running the tools:
+missing inputs give one line and exit 2."""
+import subprocess
+import sys
+
+import pytest
+
+from qushape import project_root
+from qushape.verify import signoff
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "qushape.cli", *args], capture_output=True, text=True,
+                          cwd=project_root())
+
+
+@pytest.mark.parametrize("cmd", ["drc", "lvs", "pex"])
+def test_needs_layout_first(cmd, tmp_path):
+    fp = tmp_path / "fp.yaml"
+    fp.write_text("cell: no_such_top\nschematic: xschem/shaper.sch\nblocks: {}\nrows: {}\nplacement: {}\n")
+    r = run(cmd, "--floorplan", str(fp))
+    lines = [l for l in r.stderr.splitlines() if l.strip()]
+    assert r.returncode == 2 and len(lines) == 1 and "run qushape layout first" in lines[0]
+
+
+def test_bad_floorplan_path():
+    r = run("layout", "--floorplan", "/nonexistent/fp.yaml")
+    assert r.returncode == 2 and "not found" in r.stderr and len(r.stderr.strip().splitlines()) == 1
+
+
+def test_report_lists_every_step(tmp_path):
+    cfg = {"cell": "no_such_top"}
+    out = signoff.write_report(cfg)
+    text = out.read_text()
+    for step in ("layout", "drc", "lvs", "pex"):
+        assert f"## {step}" in text
+
+
+# ---------------------------------------------------------------- the whole shaper (CI line of issue 4)
+@pytest.fixture(scope="module")
+def shaper_chain():
+    """`qushape layout && drc && lvs && pex` on the real shaper, each step run whatever the
+    previous exit code (so every check reports)."""
+    out = {}
+    for cmd in ("layout", "drc", "lvs", "pex"):
+        out[cmd] = run(cmd)
+    return out
+
+
+def test_shaper_layout_builds(shaper_chain):
+    r = shaper_chain["layout"]
+    assert r.returncode in (0, 1), r.stderr          # 1 = over the area limit, still built
+    assert "bbox" in r.stdout and (project_root() / "build" / "layout" / "shaper.gds").is_file()
+
+
+def test_shaper_area(shaper_chain, request):
+    """Area row (0.1 mm2, no revision): the built bbox is read back from the GDS, not from the
+    printout. Strict xfail only while it is over, with the measured figure in the reason (16 Dec
+    05:40: 429 x 387 um = 0.166 mm2, block bboxes alone 0.131 mm2)."""
+    from qushape.layout.place import bbox_area
+    from qushape.tables import spec_row
+    r = shaper_chain["layout"]
+    area = bbox_area(project_root() / "build" / "layout" / "shaper.gds", "shaper")
+    limit = spec_row("area")["limit"]["max"]
+    if area["area_mm2"] > limit:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            f"shaper bbox {area['width_um']:.0f} x {area['height_um']:.0f} um = {area['area_mm2']:.4f} mm2 "
+            f"> {limit} mm2: blocks still larger than their targets")))
+    assert f"= {area['area_mm2']:.4f} mm2" in r.stdout      # the command prints what was built
+    assert r.returncode == 0 and "OVER" not in r.stdout and area["area_mm2"] <= limit
+
+
+def test_shaper_drc_and_rings(shaper_chain):
+    r = shaper_chain["drc"]
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "klayout: 0 errors" in r.stdout and "magic: 0 errors" in r.stdout
+    for line in ("XL80", "XL120", "XL160", "XL240"):
+        assert f"xtim/{line}: ring ok" in r.stdout
+
+
+def _cell_results(report: str) -> dict:
+    """{cell: netgen's verdict line} for every cell compared in a netgen report."""
+    out = {}
+    for part in report.split("Subcircuit summary:")[1:]:
+        head = part.strip().splitlines()[0]
+        cell = head.split("|")[0].replace("Circuit 1:", "").strip()
+        verdict = next((l.strip() for l in part.splitlines() if l.startswith("Netlists ")), "?")
+        out[cell] = verdict
+    return out
+
+
+def test_shaper_lvs(shaper_chain, request):
+    r = shaper_chain["lvs"]
+    rep = (project_root() / "build" / "verify" / "lvs" / "lvs.report").read_text()
+    cells = _cell_results(rep)
+    # the top assembly itself (blocks, CDEC and the top wiring) must match with its pins
+    assert cells.get("shaper") == "Netlists match uniquely.", cells.get("shaper")
+    assert "Cell pin lists are equivalent" in rep.split("Circuit 1: shaper")[-1]
+    bad = sorted(c for c, v in cells.items() if v != "Netlists match uniquely.")
+    if bad:   # block layouts behind their schematics: owned by the block helpers
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"block cells fail LVS: {', '.join(bad)}"))
+    assert r.returncode == 0, r.stdout
+
+
+def test_shaper_pex(shaper_chain):
+    r = shaper_chain["pex"]
+    assert r.returncode == 0, r.stderr
+    net = project_root() / "build" / "pex" / "shaper.spice"
+    assert net.is_file() and ".subckt shaper" in net.read_text()

@@ -1,7 +1,7 @@
 # qushape
 
 ```
-make run     # installs .venv; spec table with hand figures, behavioural view (numpy + Verilog-A), whole-shaper short check
+make run     # installs .venv, then the whole flow with progress: spec, behavioural, schematic corners + MC, layout, DRC, LVS, PEX, extracted view, agree, views/datasheet (~1.5 h on 8 cores; summary per step, exit 1 if a step fails)
 make test    # installs .venv and runs the checks (what CI runs)
 ```
 
@@ -10,14 +10,39 @@ qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and kee
 - a **behavioural view**: a numpy model (`src/qushape/model/behav.py`) and its Verilog-A twin
   (`src/qushape/model/shaper.va`, compiled by OpenVAF into `build/va/` and run in ngspice on
   `ngspice/tb_va_shaper.spice`);
-- a **transistor view** (in progress): CTBV delay lines with four tap-delay settings, a 1:2:4:2:1
-  current-steering DAC, a double-balanced Gilbert mixer, a pnp_05v5 PTAT reference, drawn in `xschem/`
-  (top cell `shaper.sch`; block notes in `docs/design-timing.md`, `docs/design-rf.md`). Its present
-  status against the table is `reports/schematic-short.md`: settings 2 and 3 pass at typical, setting 0
-  and the slow corner fail (see the issue notes).
-- **layouts** of blocks (`src/qushape/layout/blocks/`): ctbv_line in its guard ring, the DAC unit array
-  (common centroid), the mixer quad, gilbert, ptat_ref and outstage are DRC-clean on both decks and
-  LVS-clean; the whole shaper is not assembled yet (`docs/layout-blocks.md`).
+- a **transistor view**: CTBV delay lines with four tap-delay settings (each line its own cell and guard
+  ring), a tap mux, a 1:2:4:2:1 current-steering DAC from one unit device (common centroid), a
+  double-balanced Gilbert mixer with res_high_po loads, a pnp_05v5 PTAT reference, MIM coupling and
+  decoupling, select pull-downs and an enable, drawn in `xschem/` (top `shaper.sch`; block notes in
+  `docs/design-timing.md`, `docs/design-rf.md`);
+- a **layout** of the whole shaper (`qushape layout`): Magic-generated devices placed and wired with
+  klayout.db, DRC-clean on both kit decks, LVS-clean (hierarchical netgen), rings checked, extracted
+  (`docs/layout-top.md`, `docs/layout-blocks.md`, `docs/extraction.md`).
+
+## Where it stands (from `docs/datasheet.md`, written by `qushape views`)
+
+The design does **not** meet the whole table yet: tap delay, DAC weights, supply, floating-select and
+disabled current pass over every corner at schematic level; the envelope shape and output peak fail at
+the extreme corners, LO leakage, jitter and area fail, and after extraction the delay line is 2.4x slow
+(routing load on the taps). Reports: `reports/schematic.md` (full corners), `reports/extracted.md`,
+`reports/agree-schematic.md`, `reports/layout.md`.
+
+| row | user figure | our limit | hand | schematic worst | extracted worst | margin |
+|---|---|---|---|---|---|---|
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 26.1 % from target (ff/ll 125C 1.98V set3: 177.4 ps of 240) | 224.4 % from target (ss/hh -40C 1.62V s2) FAIL | -194.4 % (extracted) |
+| dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | not measured | +63.1 % (schematic) |
+| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 16.46 % (ss/hh -40C 1.62V s1) FAIL | -64.6 % (extracted) |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 71.13 % from hand sigma/tau (ss/hh -40C 1.62V s2) FAIL | -64.1 % (extracted) |
+| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 55.91 mV (ss/hh -40C 1.62V s2) FAIL | -44.1 % (extracted) |
+| lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | not measured | -5.6 dB (schematic) |
+| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 6.835 mA (tt 27C 1.80V s2) FAIL | -241.7 % (extracted) |
+| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | not measured | +50.6 % (schematic) |
+| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2511 uA (ff/ll 125C 1.98V) | +74.9 % (extracted) |
+| jitter | <= 2 ps | <= 2 ps | 1.233 ps | 3.732 ps (tt 125C 1.62V) FAIL | not measured | -86.6 % (schematic) |
+| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1305 mm2 (378.2 x 345.1 um, layout bbox) FAIL | 0.1305 mm2 (378.2 x 345.1 um, layout bbox) FAIL | -30.5 % (layout) |
+| agreement | <= 15 % | <= 15 % | 1.988 % | 16.3 % (reports/agree-schematic.md) FAIL | not run | -8.7 % (schematic) |
+
+![layout](docs/img/layout.png)
 
 The user's request is `../shared/mission.md`; the specification table is data in
 `spec/shaper.yaml` (limits, user figures, benches, measurements), the design choices it is
@@ -33,8 +58,13 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape sim envelope --setting N [--corner C --temp T --vdd V] [--view behavioural\|schematic]` | tap delay, DAC cell currents, envelope sigma and fit, output peak, with margins (schematic: whole-shaper pulse bench + `tb_dac`) |
 | `qushape sim mc --runs N --seed S [--view behavioural\|schematic]` | DAC weight-error Monte Carlo (schematic: kit `_mm` models, `setseed` + `mc_source`, repeatable) |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
+| `qushape agree --view schematic\|extracted [--setting N] [--lo GHZ] [--jobs J]` | whole-shaper pulse bench (tt) against the behavioural model, 4 settings x 0.5/1/2 GHz LO; table of both values and the difference; exit 1 beyond 15 % on sigma or BW; full sweep writes `reports/agree-<view>.md`; extracted needs `qushape pex` first |
+| `qushape views [--short] [--jobs J]` | writes `views/shaper.sym` (pins checked against the schematic), `views/shaper.va`, `views/shaper.lef` (Magic `lef write` from `build/layout/shaper.gds`; skipped with exit 1 when there is no layout) and `docs/datasheet.md` with PNGs in `docs/img/` from runs (matplotlib) |
 | `qushape sim check` | whole shaper (`xschem/shaper.sch`), pulse bench at tt and two extreme corners, 4 settings, plus the planted mixer-tail fault; writes `reports/schematic-short.md` |
-| `qushape layout / drc / lvs / pex / views`, `--view extracted` | whole-shaper layout: not assembled yet; they say so and exit 2 (block layouts run in the tests) |
+| `qushape sim corners [--short] [--rows a,b] [--jobs N] [--resume]` | every transistor bench over its corner plan (tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V with the hh/ll resistor/MIM pairs; per-row reductions stated in the report), in parallel, one progress line per point; writes `reports/schematic.md` + `.json` (worst value, its corner, margin, verdict per spec row; `--short`/`--rows` write under `build/sim/corners/`); per-point figures in `build/sim/corners/*.json` for `--resume`; exit 1 if a row fails |
+| `qushape layout` | builds every block and the top (`layout/shaper.yaml`: two rows around a met3 routing channel, met4 risers to the block pins) into `build/layout/shaper.gds`; prints the bbox area against the 0.1 mm² row; exit 1 over the limit |
+| `qushape drc` / `lvs` / `pex` | on `build/layout/shaper.gds` ("run qushape layout first" otherwise): KLayout sky130A_mr.drc feol+beol+offgrid and Magic drc(full) counts per rule plus the ring check; netgen hierarchical LVS (match, property errors, pins); Magic extraction into `build/pex/shaper.spice` (all C, R on the signal nets, supply meshes collapsed; `pex --full-rc` keeps every R: docs/extraction.md); results in `build/verify/`, `reports/layout.md`; `--floorplan` takes another top (the tests use `tests/cases/layout_top/mini_top.yaml`) |
+| `qushape sim envelope --view extracted` | the pulse bench with the PEX `shaper` (pins reordered to the schematic's) in place of the schematic one, envelope read at the outputs (I/Q pair of runs, LO 0/90 deg) in both views; prints the schematic's figures for the extracted netlist, then the schematic with the same probe and the shift; needs `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views) |
 
 Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
 of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are written atomically.
@@ -43,7 +73,7 @@ of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are wr
 
 ## Set-up
 
-Python packages install from PyPI into `.venv` (numpy, scipy, PyYAML, pytest). The EDA tools
+Python packages install from PyPI into `.venv` (numpy, scipy, PyYAML, matplotlib, klayout, pytest: see pyproject.toml). The EDA tools
 (ngspice, openvaf, xschem, magic, netgen, klayout) are taken from PATH and the kit from
 `$PDK_ROOT/sky130A`; `scripts/check_tools.sh` names any that is missing.
 

@@ -15,7 +15,7 @@ All numbers below were measured with ngspice 45 and the kit models on this machi
 | `xschem/tb_mixer.sch` | transient bench: D1..D5 ideal pulses at τ, WIN, LO, 2×50 Ω load; DAC current probe (VAMA) between DAC and mixer |
 | `xschem/tb_leak.sch` | bench on the wrapper `gilbert_rf`: LO leakage with window open and no pulse (MC), disabled current (EN=0) |
 | `ngspice/rf_mixer.cir`, `rf_dac.cir`, `rf_leak.cir` | control-deck templates (rendered per corner) |
-| `ngspice/rf_run.py` | netlists every .sch with xschem headless, renders the decks, runs one ngspice per core (`num_threads=1`), measures, prints tables; `short`, `full`, `rc`, `mc`, `dac`, `leakmc`, `off`, `fault`, `winlead` |
+| `src/qushape/sim/rf.py` (`python -m qushape.sim.rf`; was ngspice/rf_run.py) | netlists every .sch with xschem headless, renders the decks, runs one ngspice per core (`num_threads=1`), measures, prints tables; `short`, `full`, `rc`, `mc`, `dac`, `leakmc`, `off`, `fault`, `winlead` |
 
 Pin orders (from the netlists xschem writes with `top_is_subckt 1`):
 
@@ -28,7 +28,7 @@ Pin orders (from the netlists xschem writes with `top_is_subckt 1`):
 
 Waveforms (for the lead's Python): every mixer/envelope job writes `build/rf/jobs/<job>/wave.txt` (ngspice `wrdata`: pairs of columns *time, value*):
 `v(OUTP)-v(OUTN)` [V], `i(VAMA)` DAC current into SA [A], `i(VVDD)` [A, negative = drawn], `id(XMTA)` tail A [A], `id(XMTB)` tail B [A].
-`rf_run.py --json f.json` dumps every measured figure.
+`python -m qushape.sim.rf ... --json f.json` dumps every measured figure.
 
 ## Interface the lead must provide (differs from the brief in one point: **WIN**)
 
@@ -54,7 +54,7 @@ Waveforms (for the lead's Python): every mixer/envelope job writes `build/rf/job
 ```
 
 * **Current-mode Gilbert.** The DAC current (envelope + pedestal) is mirrored ×3 into tail A; a matched pedestal is mirrored into tail B. The quad is a standard double-balanced quad with crossed outputs, so every current common to both tails (the pedestal) cancels at the output; only the envelope is up-converted. Keeping the envelope in current form makes it linear by construction (no voltage-driven transconductor to compress the level-4 step); the mirror gain K = 3 is a device-count ratio.
-* **Mixer tail device = `XMTA`** (in `gilbert`, `m=72` of nfet 3/0.15). The output is ∝ its multiplier. Planted fault = `m=36` (`rf_run.py fault` edits a copy of the netlist).
+* **Mixer tail device = `XMTA`** (in `gilbert`, `m=72` of nfet 3/0.15). The output is ∝ its multiplier. Planted fault = `m=36` (`python -m qushape.sim.rf fault` edits a copy of the netlist).
 * **Pedestal** (150 µA per side into SA/SB, i.e. 0.45 mA per tail) keeps the mirror diodes alive so that the level-1 step does not start from a dead node; it costs LO leakage only through tail mismatch (double balance).
 * **Dump into a diode** (MNDUMP, 96 × 3/0.15) instead of VSS: the steering node Xk sits at almost the same voltage whether the cell steers to SA or to DUMP, so the big unit-device drain capacitance is not recharged at every step.
 * **Drivers**: D → pass gate → NAND(·, WQ) → signal switch gate; D → inverter → NAND(·, WQ) → dump switch gate (both two stages). The signal-gate NAND has a weak pull-up: the signal switch turns on fast and off slowly, which removed a 30 ps dip between consecutive cells (the pfet switch turns off at 1/3 of its gate swing but on at 2/3). With WQ low (window closed) both switches of every cell are off, so the DAC draws nothing.
@@ -78,15 +78,15 @@ Waveforms (for the lead's Python): every mixer/envelope job writes `build/rf/job
 ## Benches and how to run them
 
 ```
-python3 ngspice/rf_run.py short      # CI: tt/27/1.8, ss/125/1.62, ff/-40/1.98; tau 80/240 ps; 6 LO phases; envelope runs (LO static)
-python3 ngspice/rf_run.py full       # 27 PVT x 4 tau x (envelope + 3 LO phases) = 432 runs, ~17 min on 8 cores
-python3 ngspice/rf_run.py rc         # ll/hh/hl/lh x -40/125 C x 1.62/1.98 V, tau 80 ps (resistor/MIM spread)
-python3 ngspice/rf_run.py dac        # DC cell currents over the 27 PVT corners
-python3 ngspice/rf_run.py mc --runs 40 --seed 7      # weight error, tt_mm (repeatable: setseed + mc_source)
-python3 ngspice/rf_run.py leakmc --runs 40 --seed 7  # LO leakage with mismatch (tt/ss/ff _mm, window open, no pulse)
-python3 ngspice/rf_run.py off        # disabled current (EN=0, IREF=0, LO off) over 27 PVT
-python3 ngspice/rf_run.py fault      # XMTA halved on a copy of the netlist, short corners
-python3 ngspice/rf_run.py winlead    # output peak vs WIN lead time
+.venv/bin/python -m qushape.sim.rf short      # CI: tt/27/1.8, ss/125/1.62, ff/-40/1.98; tau 80/240 ps; 6 LO phases; envelope runs (LO static)
+.venv/bin/python -m qushape.sim.rf full       # 27 PVT x 4 tau x (envelope + 3 LO phases) = 432 runs, ~17 min on 8 cores
+.venv/bin/python -m qushape.sim.rf rc         # ll/hh/hl/lh x -40/125 C x 1.62/1.98 V, tau 80 ps (resistor/MIM spread)
+qushape sim corners --rows dac_weight_error   # DC cell currents and MC (was rf_run dac)
+qushape sim mc --view schematic --runs 40 --seed 7   # weight error, tt_mm (was rf_run mc)
+.venv/bin/python -m qushape.sim.rf leakmc --runs 40 --seed 7  # LO leakage with mismatch (tt/ss/ff _mm, window open, no pulse)
+.venv/bin/python -m qushape.sim.rf off        # disabled current (EN=0, IREF=0, LO off) over 27 PVT
+.venv/bin/python -m qushape.sim.rf fault      # XMTA halved on a copy of the netlist, short corners
+.venv/bin/python -m qushape.sim.rf winlead    # output peak vs WIN lead time
 ```
 Needs numpy + scipy (Gaussian fit); I used a venv in build/h2. CI note: `short` (42 ngspice runs) + `fault` + `mc` took ≈ 5 min on 8 cores; expect ≈ 20 min on 2 cores — trim `PHASES` to [0, 60, 120] and one τ in CI if needed.
 

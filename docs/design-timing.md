@@ -19,7 +19,7 @@ extrapolated. Failing rows are marked **FAIL** with the reason.
 | `ptat_ref` | `EN ENB IREF_DAC PGP NBP VBE VDD VSS` | pnp_05v5 1:8 ΔVbe/R core; `PGP/NBP/VBE` feed `ctbv_bias` |
 | `ctbv_bias` | `EN ENB L0 L1 L2 L3 L0B L1B L2B L3B PGP NBP VBE NB0 NB1 NB2 NB3 PB0 PB1 PB2 PB3 VDD VSS` | PTAT + CTAT current per line into `NBk/PBk`; unselected line: `NBk=VDD, PBk=VSS` |
 | `ctbv_line` | `IN NB PB T0 T1 T2 T3 T4 T5 VDD VSS` | one instance per setting (`XL80 XL120 XL160 XL240` in `ctbv_timing`), each its own guard ring; 6 taps + 1 dummy cell |
-| `delay_cell` | `IN NB PB OUT VDD VSS` | current-starved buffer (two starved inverters) |
+| `delay_cell` | `IN NB PB OUT VDD VSS` | starved inverter (rising tap edge set by the NB starve current) + fast pfet-skewed inverter |
 | `tapmux` | `TRIG L0..L3 T0_0..T0_5 T1_0..T1_5 T2_0..T2_5 T3_0..T3_5 I0..I3 T0..T5 TB0..TB5 VDD VSS` | TRIG steered to the selected line only; taps ORed |
 | `pulse_drive` | `T0..T5 TB0..TB5 D1..D5 VDD VSS` | `Dk = NOR(TB(k-1), Tk) = T(k-1)·!Tk`, then 2 inverters (last W 2/4) |
 
@@ -57,22 +57,48 @@ over FET/T/V, against 2.1× for a plain chain; PTAT bias made it worse. So the l
 flat in temperature: I_line = a·I_PTAT + b·I_CTAT.
 * CTAT: second OTA (same cell) forces V(X) = VBE (Q1 emitter of the PTAT core) across R2 (res_high_po_0p35
   L 60 ≈ 65 kΩ): I_CTAT = Vbe/R2 ≈ 11 µA at 27 °C, slope ≈ −0.23 %/K.
-* Per line k, unit pfets W 0.625 L 1 from PGP (PTAT unit ≈ 0.58 µA) and from PGC (CTAT unit ≈ 0.71 µA) sum into an
-  nfet diode (W 2 L 0.3, ×DM), mirrored to a pfet diode (W 4 L 0.3, ×DM) → `NBk`, `PBk`.
-  Unit counts (PTAT, CTAT, DM) = line80 (36, 54, 1), line120 (5, 9, 1), line160 (3, 4, 1), line240 (3, 3, 2).
-  Diode current at 27 °C ≈ 59, 9.3, 4.6, 3.9 µA; starve devices are 5× (DM=1) or 2.5× (DM=2) of the diode.
+* Per line k, unit pfets W 0.625 L 1 from PGP (PTAT unit) and from PGC (CTAT unit) sum into an nfet diode
+  (`MNDk`, W 2 L 0.3 × DMk) → `NBk`; a mirror `MNMk` (W 2 L 0.3 × 2) feeds the pfet diode `MPDk` (W 4 L 0.3 × DMk) → `PBk`.
+  **Unit counts (PTAT, CTAT, DM) = line80 (86, 73, 2), line120 (13, 26, 1), line160 (4, 20, 1), line240 (3, 11, 1).**
+  The stage-1 starve nfet of `delay_cell` is W 4 L 0.3, so it carries 1× the diode current on line80 (DM 2) and
+  2× on the other lines (DM 1); the PB branch carries the starve current.
+* What changed (issue 3) and why: the old counts (36, 54, 1), (5, 9, 1), (3, 4, 1), (3, 3, 2) fed a cell whose
+  delay was mostly un-starved (see 2.4). With the new cell the tap delay is ≈ C·ΔV/I, so every line runs at
+  a higher current: line240 went from ≈ 4 µA to ≈ 21 µA of diode current (its starve nfet carries 42 µA at tt/125 °C/1.62 V, 4.6), which
+  removes the slow-down at ff/125 °C/1.98 V (whether it was leakage was not verified) and raises gm of the starve
+  device; the jitter still fails (4.6). Line80 got DM 2 so that
+  its ≈ 0.2 mA (from the supply-current difference between settings 0 and 3) does not push a 2 µm diode to Vgs ≈ 1.4 V, where the L 1 unit pfets left saturation at 1.62 V
+  (that compression made line80 slow at low supply). The PTAT:CTAT split of each line started from a fit of the tap
+  delay over all 51 corners (scratch in `build/`: delay = f(1/I) per corner from three unit mixes, then a grid
+  search of the unit counts for the largest worst-case margin); the final counts were then adjusted by hand from
+  runs of a lean bench at 8 extreme corners and checked by the full bench (4.1).
 * Line switch: when `Lk` is low the diode sources are opened (nfet/pfet series switches) and `NBk` is pulled
   to VDD, `PBk` to VSS: the unselected line becomes a plain static inverter chain with a low input — no
   bias current, no toggling, no floating node.
 * Both I_PTAT and I_CTAT scale as 1/R (res_high_po ±14 % in hh/ll); this is the main residual process term.
 
 ### 2.4 `delay_cell`, `ctbv_line`
-Starved inverter ×2: pfet starve W 20 L 0.3 (gate PB) – pfet W 2 L 0.15 – nfet W 1 L 0.15 – nfet starve W 10 L 0.3
-(gate NB). `ctbv_line`: 6 cells (taps T0..T5) + 1 dummy cell so that T5 sees the same load as T0..T4.
-Hand model: t_tap ≈ t_i + 2·C·(VDD/2)/I_starve, with the intrinsic part t_i ≈ 55–60 ps (two FO≈2 stages);
-a fit of the tt runs over the four lines gives t_tap ≈ t_i + b/I_diode with t_i ≈ 60–65 ps and b ≈ 310 ps·µA.
-This is the key limitation of the 80 ps setting: about 3/4 of its delay is the un-starved intrinsic delay,
-which spreads like a plain inverter chain (≈ 1.9× over PVT). The 120–240 ps lines are starved-dominated.
+`delay_cell` (same 8 devices and nets as before, sizes changed; see section 8 for the layout consequence): stage 1 = starved inverter pfet starve W 4 L 0.3 (gate PB) – pfet W 2 L 0.15 – nfet W 2 L 0.15 –
+nfet starve W 4 L 0.3 (gate NB); stage 2 = fast, pfet-skewed inverter: pfet starve W 40 L 0.3 – pfet W 8 L 0.15 –
+nfet W 0.42 L 0.15 – nfet starve W 10 L 0.3. `ctbv_line`: 6 cells (taps T0..T5) + 1 dummy cell so that T5 sees
+the same load as T0..T4 (unchanged).
+
+Why (issue 3): the old cell had two equal starved inverters with starve devices 5× the diode, so on line80 the
+"starved" current was ≈ 0.3 mA and ≈ 60 of its 80 ps was the intrinsic delay of two inverters, which spreads like a
+plain chain (1.94× over the grid). Starved stages that drive each other also see slow input edges, so both
+switches conduct during the transition and the delay depends on the overlap window (VDD, Vt) — that made even
+line240 spread 1.74×. Only the *rising* tap edge matters (tap delay, and the D edges the DAC uses, are rising
+edges of T0..T5), so the new cell sets that edge with one starved discharge and restores a sharp edge right away:
+* IN rises (sharp, from the previous cell's stage 2) → stage 1 discharges MID through MNS0 at I_starve;
+* stage 2 (W 8 pfet, W 0.42 nfet) has its trip point high (≈ VDD − |Vtp| − a little), so OUT rises once MID has
+  fallen by ΔV ≈ 0.5–0.7 V: t_tap ≈ C_MID·ΔV/I_starve + t_stage2, C_MID ≈ 10 fF (mostly the W 8 pfet gate);
+* the falling edge (TRIG low, reset) goes through the PB side and is not timed.
+Tap polarity and timing meaning are unchanged (T(k) rises one tap after T(k−1)), so `tapmux` and the drivers
+see the same interface. Where the spread comes from (line80, an intermediate version of the cell with MP1 W 4,
+lean bench = ptat_ref + ctbv_bias + one line + tapmux, tt unless stated): supply 1.62→1.98 V 1.13×,
+−40→125 °C 1.03×, res hh vs typ 1.06×, ss vs ff 1.23×. Final max/min over the 51-point grid: 1.58–1.64 for every
+line instead of 1.74–1.94 (4.1). Tried and dropped: starve devices at L 1 (worse: more capacitance on the starve
+node, 1.93×), narrower MN0/MP0 (1.82×), a weaker stage 2 (MP1 W 2: 1.78×).
 
 ### 2.5 `tapmux`, `pulse_drive`
 * TRIG → NAND2(TRIG, Lk) → INV → `Ik` (line k input). Only the selected line toggles; TRIG falling resets it.
@@ -93,49 +119,44 @@ which spreads like a plain inverter chain (≈ 1.9× over PVT). The 120–240 ps
 
 ## 4. Results
 
-### 4.1 Tap delay per setting over PVT (bench `tb_tapdelay`, full chain `ctbv_timing`, 47 points per setting)
-Tap delay = (t(T5) − t(T0))/5 at VDD/2 on the muxed taps, TRIG edge 50 ps, D1..D5 loaded with 20 fF each.
-Limits: ±30 % of the target (56/84/112/168 … 104/156/208/312 ps).
+### 4.1 Tap delay per setting over PVT (bench `tb_tapdelay`, full chain `ctbv_timing`, 51 points per setting)
+Tap delay = (t(T5) − t(T0))/5 at VDD/2 on the muxed taps, TRIG edge 50 ps, D1..D6 loaded with 20 fF each.
+Limits: ±30 % of the target (56/84/112/168 … 104/156/208/312 ps). Corner plan: `qushape.sim.corners.full_plan()`
+(27 FET points + tt/ss/ff × hh/ll × −40/125 °C × 1.62/1.98 V = 51; the old table had 47, without tt_hh/tt_ll).
+Run: `qushape.sim.tapdelay.sweep()` (all four settings per deck, 2 decks in parallel, ≈ 20 min on the shared machine).
 
 | setting | target | tt/27/1.8 | min (corner) | max (corner) | max/min | min vs −30 % | max vs +30 % | FET-only grid min–max | monotonic at every corner |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 80 | 80.3 | 60.7 (ff_ll -40 1.98) | 117.6 (ss_hh -40 1.62) | 1.94 | -24.2 % (pass, margin +8.3 %) | +47.0 % (FAIL, margin -11.6 %) | 61.0–117.3 | yes |
-| 1 | 120 | 107.3 | 84.8 (ff_ll -40 1.98) | 153.0 (ss_hh -40 1.62) | 1.80 | -29.3 % (pass, margin +1.0 %) | +27.5 % (pass, margin +2.0 %) | 88.9–148.7 | yes |
-| 2 | 160 | 143.9 | 118.7 (ff_ll 27 1.98) | 213.0 (ss_hh -40 1.62) | 1.79 | -25.8 % (pass, margin +6.0 %) | +33.1 % (FAIL, margin -2.4 %) | 127.1–203.0 | yes |
-| 3 | 240 | 229.9 | 212.8 (ss_ll 125 1.98) | 369.8 (ff_hh 125 1.98) | 1.74 | -11.3 % (pass, margin +26.7 %) | +54.1 % (FAIL, margin -15.6 %) | 226.4–336.4 | yes |
+| 0 | 80 | 74.9 | 61.1 (ff_ll 125 1.98) | 99.5 (ss_hh -40 1.62) | 1.63 | -23.6 % (pass, margin +6.4 %) | +24.4 % (pass, margin +5.6 %) | 64.2–96.2 | yes |
+| 1 | 120 | 112.7 | 92.0 (ff_ll 125 1.98) | 146.7 (ss_hh -40 1.62) | 1.60 | -23.4 % (pass, margin +6.6 %) | +22.3 % (pass, margin +7.7 %) | 98.3–138.6 | yes |
+| 2 | 160 | 149.5 | 123.3 (ff_ll -40 1.98) | 194.3 (ss_hh -40 1.62) | 1.58 | -22.9 % (pass, margin +7.1 %) | +21.4 % (pass, margin +8.6 %) | 132.6–182.4 | yes |
+| 3 | 240 | 215.6 | 177.4 (ff_ll 125 1.98) | 291.2 (ss_hh -40 1.62) | 1.64 | -26.1 % (pass, margin +3.9 %) | +21.3 % (pass, margin +8.7 %) | 192.3–272.2 | yes |
 
-Monotonic across settings at every one of the 47 points: yes (see full grid below).
-Intervals (tt, ps): set0 82.1/79.6/79.9/79.9/80.0; set1 110.9/106.3/106.4/106.4/106.6; set2 150.3/142.4/142.1/142.2/142.7;
-set3 239.1/229.1/226.9/226.5/227.7. The first interval is 3–5 % long (the line input edge from the NAND2/INV is
-sharper than the line's own edges); worst deviation of any interval from the mean over all 47 points:
-2.9 / 5.1 / 8.0 / 7.5 % for settings 0..3.
+Monotonic across settings (tap0 < tap1 < tap2 < tap3) at every one of the 51 points: yes.
+Intervals at tt (ps): set0 74.5/74.8/74.9/75.0/75.0; set1 112.1/112.5/112.6/113.0/113.2; set2 148.5/148.9/149.6/150.1/150.6; set3 213.8/214.0/215.5/216.8/218.0.
+Worst deviation of any interval from its line's mean over all points: 1.3 / 1.1 / 1.3 / 1.7 % for settings 0..3.
 
-**Shortfalls.**
-* Setting 0 (80 ps) **FAILS** the +30 % limit at the slow corner (ss/−40 °C/1.62 V: +47 % with R high,
-  +47 % with R nominal too). Cause: ≈ 60 ps of its 80 ps is the intrinsic delay of the two inverters (not
-  controlled by the bias), which spreads like a plain chain. Max/min is 1.94 while ±30 % allows 1.86, so no
-  re-centring can fix it. Fix: one starved *inverting* stage per tap (taps of alternating polarity, mux
-  inverts odd taps) halves the intrinsic share; or a regulated line supply (removes the 1.62 V corner).
-* Setting 2 passes on the FET grid (127–203 ps, +26.9 %) but **FAILS** by 2.4 % at ss_hh/−40 °C/1.62 V
-  (213 ps) once res_high_po at +14 % is combined with ss FETs. One more CTAT unit for line160 re-centres it
-  (not re-run for lack of time).
-* Setting 3 (240 ps) **FAILS** at 125 °C / 1.98 V with ff FETs (323 ps nominal R, 370 ps ff_hh) and is +40 %
-  at ss/−40 °C/1.62 V. Its diode current is only ≈ 3.9 µA; at 125 °C/ff the line slows instead of speeding up,
-  which points at leakage against the low starve current (not verified in the time available). Fix: run
-  line240 at ≥ 2× the current with a heavier load (MOS cap on each tap) instead of a lower current.
-* Setting 1 passes with thin margins (−29.3 % / +27.5 %).
+**What changed (issue 3).** New `delay_cell` (2.4: one starved discharge per tap + a sharp, skewed second stage)
+and new per-line unit counts (2.3). Old → new worst-case: setting 0 +47.0 % → +24.4 % (max), setting 2 +33.1 % → +21.4 %, setting 3 +54.1 % → +21.3 %; setting 1 margins −29.3/+27.5 % → -23.4 %/+22.3 %. Max/min is now 1.58–1.64 for every line (was 1.74–1.94), so all four fit ±30 % (≤ 1.86 if centred).
+The ff/125 °C/1.98 V slow-down of line240 (369.8 ps) is gone: its diode current is now ≈ 5× higher.
+Taps are in order inside every line at every point (all intervals > 0) and the intervals are even (line above).
+Setting 0 rows come from a setting-0-only re-run of the same bench on all 51 points after line80 was re-centred
+from (82, 70) to (86, 73) units (the other settings are unchanged, from the full run just before). Smallest margin:
+setting 3 at ff_ll/125 °C/1.98 V (3.9 %); one CTAT unit less on line240 (11 → 10) is too coarse a step (≈ +8 % delay).
+TRIG→T0 latency at tt: 223/264/303/376 ps for settings 0..3 (the first cell of each line plus the mux).
 
-### 4.2 D1..D5 pulse widths (drive for the DAC)
-| setting | tt tap | tt D1/D3/D5 width | worst abs(width − tap) over grid (corner) |
+### 4.2 D1..D6 drive edges (for the DAC)
+`pulse_drive` now passes tap edges (Dj = T(j−1) through an inverter and `dbuf`, T-DRIVE's blocks), so the
+bench measures the interval between the rising edges of D(j) and D(j+1) instead of pulse widths. Each should equal the tap delay:
+
+| setting | tt tap | tt D1→D2 … D5→D6 intervals | worst abs(D interval − tap) over grid (corner) |
 |---|---|---|---|
-| 0 | 80.3 | 63.7/63.4/63.2 | 37.4 ps (ss_ll -40 1.62) |
-| 1 | 107.3 | 108.0/107.9/107.6 | 20.0 ps (ss_ll -40 1.62) |
-| 2 | 143.9 | 154.7/153.8/154.0 | 30.6 ps (ff_hh 125 1.98) |
-| 3 | 229.9 | 246.1/244.6/245.1 | D5 not complete inside the 3.4 ns window of the sweep at ss −40 °C 1.62 V (T5 ≈ 3.4 ns); window now 3.9 ns in the control script, not re-run |
+| 0 | 74.9 | 74.9/75.0/75.0/75.0/74.8 | 0.8 ps (ff_hh -40 1.62) |
+| 1 | 112.7 | 112.4/112.5/112.7/113.0/113.2 | 1.2 ps (ff_hh -40 1.62) |
+| 2 | 149.5 | 148.7/149.0/149.6/150.2/150.6 | 1.8 ps (ff_hh -40 1.98) |
+| 3 | 215.6 | 213.8/214.0/215.6/216.9/218.0 | 3.7 ps (ff_hh -40 1.98) |
 
-At tt the D widths equal the tap delay within 1 ps for setting 1 and +7 % for settings 2–3, but setting 0
-is 17 ps short (the NOR2 rise/fall difference does not scale with tap delay). The lead should use the
-measured D widths, not the tap delay, for the envelope check. Fix: skew-matched complementary taps.
+Every D interval is within 1.7 % (3.7 ps, setting 3) of its line's mean tap delay at every point of the grid.
 
 ### 4.3 PTAT reference `IREF_DAC` (bench `tb_ptat`, VDD and EN ramped 0 → VDD in 2 µs)
 Current **sourced** by `IREF_DAC` into 0.7 V, µA:
@@ -160,6 +181,11 @@ All 47 points started (IREF_DAC > 5 µA at 10 µs after the ramp; max drift betw
 (ratio 1.58; pure T ratio 1.71, the rest is the res_high_po temperature coefficient). Supply sensitivity
 < 0.3 % over 1.62–1.98 V. Resistor corner: ±10 % (hh/ll).
 
+Re-checked after the issue-3 bias change (86+13+4+3 PTAT and 73+26+20+11 CTAT unit gates now hang on PGP/PGC,
+was 47/70): same 2 µs ramp at tt, ss_hh −40 °C 1.62 V, ff_ll 125 °C 1.98 V, ff_hh −40 °C 1.62 V, ss_ll 125 °C 1.98 V,
+ss −40 °C 1.62 V: `IREF_DAC` = 18.44/13.28/26.14/12.40/27.89/15.11 µA at 10 µs, drift 5→10 µs = 0 at all six
+(identical to the table above: the extra gate load only slows nothing that is timed).
+
 ### 4.4 Selects undriven (bench `tb_float_sel`, EN high, TRIG at 10 MHz, 200 ns)
 | corner | (a) pin floating (pull-down + gate only, starts at VDD/2): avg VDD current / pin voltage at 200 ns | (b) pin to VDD/2 through 1 MΩ: avg current / pin voltage |
 |---|---|---|
@@ -178,33 +204,65 @@ Worst VDD current of the timing half: **20.5 nA** (ff, 125 °C, 1.98 V) with SEL
 margin 0 %). The pre-header version drew 20.5 µA at ff/125 °C, all of it pfet subthreshold leakage
 (≈ 0.2 µA per µm of `pfet_01v8` at ff/125 °C/1.98 V), hence the hvt header and hvt control logic.
 
-### 4.6 Jitter (bench `tb_jitter`, line240 bias = slowest line, 27 °C tt)
-* `.noise` (`ngspice/timing_noise.spice`): one starved inverter of `delay_cell` at its trip point (input
-  0.853 V), line240 bias, loaded by the next cells. Output noise 1.55 µV/√Hz at 1 MHz, 0.72 µV/√Hz at
-  10 MHz, 0.30 at 100 MHz (output pole ≈ 150 MHz), 64 nV/√Hz at 1 GHz; output resistance (`.tf`) 108 kΩ.
-* Noise current at the output node: i_n = 0.72 µV / 108 kΩ = 6.7 pA/√Hz (taken at 10 MHz, so it includes
-  some flicker — conservative; the recipe's inverter gave 3 pA/√Hz).
-* trnoise sizing: one-sided PSD of `trnoise(NA NT 0 0)` is 2·NA²·NT, so NA = √(S/(2·NT)) =
-  √((6.7 pA)²/(2·1 ps)) = 4.7 µA per inverter; two inverters per cell lumped at the cell output → ×√2 →
-  `trnoise(6.6u 1p 0 0)` on each of the 7 cell outputs, `setseed 7`, 1 ps step, 20 TRIG edges.
-* The noiseless run (NA = 0) shows a deterministic settling of the T5 edge over the first 10 edges
-  (943 → 971 ps); jitter is therefore taken as σ of (noisy − noiseless) per edge:
-  **3.5 ps rms over 20 edges, 2.8 ps over the last 10 — FAILS the 2 ps limit** (small sample: ±16 % on σ).
-  Fix: more starve current with more load capacitance (σ ∝ √(kT·C)/(I)), e.g. 2× current and 2× C on line240
-  halves the variance; this matches the fix proposed for setting 3 above.
+Re-checked after the issue-3 changes (EN undriven, TRIG low): 20.1 nA (ff, 125 °C, 1.98 V, SEL low), 18.2 nA
+(SEL high); ss 125 °C 1.98 V: 2.7 nA / 0.300 µA (the unexplained SEL-high reading is unchanged); tt: 0.13 nA.
+The new bias units sit behind the header like the old ones, so the disabled current does not move.
+
+### 4.6 Jitter (bench `tb_jitter`, line240 = slowest line, tt, 125 °C, 1.62 V)
+What sets a rising tap edge in the new cell is the stage-1 discharge of MID by the starve nfet MNS0 with IN
+already high (2.4), so the noise that matters is the drain-current noise into MID during that ramp.
+* `.noise` (`ngspice/timing_noise.spice`): a copy of stage 1 with IN = VDD and MID held by a 0 V-referenced
+  source at the stage-2 trip voltage (1.011 V, found by a DC sweep of a real `delay_cell`); a CCVS turns the
+  current through that source into the output, so `onoise` is the noise current in A/√Hz. Line240 bias from the
+  real `ptat_ref` + `ctbv_bias`, the whole idle `ctbv_line` on NB3/PB3 as load. MNS0 at that point: I_D = 42.1 µA,
+  gm = 0.416 mS (old cell: ≈ 10 µA). Two copies: A on the real NB3, B on a noiseless source at the same voltage:
+
+  | f | total (A) | local (B: MNS0 + MN0) | shared bias-line part √(A² − B²) |
+  |---|---|---|---|
+  | 10 MHz | 14.50 pA/√Hz | 7.42 pA/√Hz | 12.45 pA/√Hz |
+  | 100 MHz | 7.48 | 4.89 | 5.65 |
+  | 1 GHz | 4.46 | 4.41 | 0.69 |
+
+  Flicker dominates below ≈ 1 GHz; the shared part (PTAT/CTAT unit pfets W 0.625 L 1, diode, OTA) is rolled off
+  by the NB node above ≈ 100 MHz.
+* trnoise sizing: each current noise is moved to the gate of the starve device as a series voltage
+  v_n = i_n/gm (same drain current), and `trnoise(NA NT 0 0)` has one-sided PSD 2·NA²·NT. With the 10 MHz
+  densities taken as white up to 1/(2·NT) (conservative: the spectra fall above 10 MHz), NT = 1 ps:
+  local v_n = 7.42 p/0.416 m = 17.9 nV/√Hz, one per cell in series with its NB pin (independent);
+  shared v_n = 12.45 p/0.416 m = 29.9 nV/√Hz, one for the whole line in series with NB3 (correlated, as it is
+  physically). Each series voltage is a trnoise current through a resistor (NB pins draw no current; R times the
+  gate capacitance puts the pole above 0.6 GHz): NA = v_n/(R·√(2·NT)) → 12.6 µA through 1 kΩ per cell,
+  212 µA through 100 Ω for the line. (A trnoise *voltage* source with amplitude 0, as the noiseless reference
+  needs, stops the transient at the first edge in ngspice 45; the current form runs; trnoise takes no `{param}`,
+  so the numbers are written in `tb_jitter`.)
+* Transient: 20 TRIG-like edges 5 ns apart into the line (7 cells), 1 ps step, `setseed 7`; jitter = rms over the
+  edges of (noisy − noiseless) T5 time, the noiseless run being the same deck with every trnoise amplitude set to 0
+  (its T5 settles by a few ps over the first edges, which this cancels). T5 − IN = 1.163 ns (noiseless).
+  **Result: 3.57 ps rms over 20 edges (4.02 ps over the last 10) — FAILS the 2 ps limit** (old cell: 3.5 ps at
+  27 °C; 20 edges give ±16 % on σ). A first run with trnoise *voltage* sources in series with NB (same NA in volts,
+  noiseless reference without any trnoise) gave 3.08 ps (2.59 over the last 10) and T5 − IN = 1.213 ns; the 50 ps
+  shift is presumably the 1 kΩ per NB pin, which isolates each cell's gate kick-back from the shared NB line
+  (not checked). Both
+  fail by the same margin.
+* Where it comes from (by the amplitudes, not separated by simulation): the shared bias-line noise acts on all six
+  cells at once and adds coherently (×6 in amplitude, against ×√6 for the local part), so it should dominate. Next steps, not done: larger-area PTAT/CTAT unit
+  pfets (flicker ∝ 1/(W·L); the W 0.625 L 1 units are small) and a MOS capacitor on each NBk (NB sees ≈ 1/gm of the diode, ≈ 2 kΩ, so ≈ 8 pF for a
+  10 MHz pole); then refit the unit counts (4.1) because the line currents must not move.
 
 ### 4.7 Supply current (informative)
-Static, enabled, TRIG idle: 233–380 µA over the 47 points (PTAT core ≈ 50 µA, CTAT V-I ≈ 25 µA, selected line
-bias 2 × I_line, pull-ups/OTAs). Average over one TRIG pulse window at tt (setting 0..3): 479/296/280/276 µA.
-At a 10 MHz pulse rate the dynamic part is small (≈ 0.6 pC per TRIG edge from the window average at setting 0,
-i.e. ≈ 10–15 µA at 10 MHz), so the timing half uses ≈ 0.25–0.4 mA of the 2 mA budget.
+Static, enabled, TRIG idle, setting 0 selected (bench `tb_ptat`, 6 corners: tt, ss_hh −40 °C 1.62 V, ff_ll 125 °C 1.98 V,
+ff_hh −40 °C 1.62 V, ss_ll 125 °C 1.98 V, ss −40 °C 1.62 V): 360–661 µA (was 233–380 µA): line80 now runs
+≈ 0.2 mA in its diode and the same in its PB branch. Average over the TRIG window of `tb_tapdelay` at tt
+(setting 0..3): 643/378/318/271 µA (was 479/296/280/276); worst 831 µA (setting 0, ff_ll 125 °C 1.98 V).
+This is the price of a starved-dominated 80 ps line; the 2 mA budget row should be re-checked on the whole
+shaper (`qushape sim corners`), where it had 0.55 mA by hand.
 
 ## 5. Device sizes (µm, W/L, m)
 | block | devices |
 |---|---|
-| delay_cell | starve P 20/0.3, P 2/0.15, N 1/0.15, starve N 10/0.3 (×2 stages) |
+| delay_cell | stage 1: starve P 4/0.3, P 2/0.15, N 2/0.15, starve N 4/0.3; stage 2: starve P 40/0.3, P 8/0.15, N 0.42/0.15, starve N 10/0.3 |
 | ptat_ref | Q1 pnp_05v5 W3p40 m=1, Q8 m=8; R1 res_high_po_0p35 L 5; MPA/MPB 5/1 m2; OTA N-lvt 4/1, P 2/1, tail 2/2; MP6 5/1; MN7 2/2; CC MIM 10×10; start-up P 0.42/20, N 1/1, N 0.42/1, N 0.42/0.15; enable P/N 0.42/0.15; MPO 5/1 m4 |
-| ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=36/5/3/3, MPQ 0.625/1 m=54/9/4/3, MND 2/0.3 m=DM, MNM 2/0.3 m=DM, MPD 4/0.3 m=DM (DM = 1,1,1,2), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15 |
+| ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=86/13/4/3, MPQ 0.625/1 m=73/26/20/11, MND 2/0.3 m=DM, MNM 2/0.3 m=2, MPD 4/0.3 m=DM (DM = 2,1,1,1), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15 |
 | ctrl_in | pull-down N 0.42/8; Schmitt N 0.42/0.5 ×2, N 0.42/0.15 feedback, P-hvt 0.42/0.5 ×2, P-hvt 0.42/0.15; INV N 0.42 / P-hvt 0.84 |
 | ctrl_io | 3 × ctrl_in; NAND3 N 1.26 / P-hvt 0.84; INV N 0.42 / P-hvt 0.84 |
 | tapmux | TRIG pull-down N 0.42/8; NAND2 N 1/ P 1; INV 1/2; NOR4 N 0.84 / P 1.26; INV 0.84/1.68 |
@@ -216,11 +274,11 @@ i.e. ≈ 10–15 µA at 10 MHz), so the timing half uses ≈ 0.25–0.4 mA of th
 
 | bench (xschem) | control script | measures | short form (CI) | full form |
 |---|---|---|---|---|
-| `tb_tapdelay.sch` | `ngspice/timing_tapdelay.control` | tap delay per setting (mean T0→T5 / 5), each interval, D1..D5 widths, TRIG→T0 latency, supply current; all 4 settings in one run | tt 27 °C 1.8 V; ss −40 °C 1.62 V; ff −40 °C 1.98 V (the measured extremes) | 27 FET points + 20 R/C points (section 3) |
+| `tb_tapdelay.sch` | `ngspice/timing_tapdelay.control` | tap delay per setting (mean T0→T5 / 5), each interval, D1→D6 edge intervals, TRIG→T0 latency, supply current; all 4 settings in one run (sweep: `qushape.sim.tapdelay.sweep`) | tt 27 °C 1.8 V; ss −40 °C 1.62 V; ff −40 °C 1.98 V (the measured extremes) | 27 FET points + 20 R/C points (section 3) |
 | `tb_ptat.sch` | `ngspice/timing_ptat.control` | `IREF_DAC` at 10 µs after VDD/EN ramp 0→V in 2 µs (start-up), drift 5→10 µs, static supply current | same three corners | same 47 points |
 | `tb_float_sel.sch` | `ngspice/timing_float_sel.control` | supply current with SEL0/SEL1 undriven: (a) pin = pull-down + gate only, starting at VDD/2 (`.ic`); (b) pin tied to VDD/2 through 1 MΩ (`alterparam rf=1e6`); TRIG pulsing at 10 MHz | tt, ff 125 °C 1.98 V, ss −40 °C 1.62 V | 8-point set |
 | `tb_disabled.sch` | `ngspice/timing_disabled.control` | VDD current with EN undriven (1 TΩ to ground), SEL low and SEL driven high | ff 125 °C 1.98 V (worst), tt | 47 points |
-| `tb_jitter.sch` | `ngspice/timing_jitter.control` (+ `ngspice/timing_noise.spice` for the .noise step) | σ of the T5 edge over 20 edges with trnoise current at every cell output | tt only (long transient) | — |
+| `tb_jitter.sch` | `ngspice/timing_jitter.control` (+ `ngspice/timing_noise.spice` for the .noise step) | T5 edge times over 20 edges with trnoise voltages in series with NB (shared + per cell); jitter = rms(noisy − noiseless) | tt 125 °C 1.62 V only (long transient, ≈ 8 min) | — |
 
 The tb code block sets `.lib …/sky130.lib.spice tt`, `.option temp=27`, `.param vdd=1.8`; a runner
 substitutes these three lines per corner (resistor/cap combinations use `ngspice/timing_rccorners.spice`,
@@ -234,61 +292,79 @@ from `ngspice/`. Check of the chain bench itself: `tb_tapdelay` + `timing_tapdel
 
 
 ## 7. Full tap-delay grid (ps)
-| corner (FET_RC, °C, V) | set0 80 ps | set1 120 ps | set2 160 ps | set3 240 ps |
-|---|---|---|---|---|
-| ff_nn -40 1.62 | 86.9 | 114.6 | 162.0 | 277.4 |
-| ff_nn -40 1.8 | 70.7 | 98.7 | 140.9 | 246.7 |
-| ff_nn -40 1.98 | 61.0 | 88.9 | 128.9 | 247.4 |
-| ff_nn 27 1.62 | 85.9 | 111.1 | 148.5 | 238.0 |
-| ff_nn 27 1.8 | 72.0 | 97.4 | 133.4 | 230.6 |
-| ff_nn 27 1.98 | 63.2 | 89.1 | 127.1 | 254.4 |
-| ff_nn 125 1.62 | 86.4 | 111.3 | 144.6 | 237.3 |
-| ff_nn 125 1.8 | 74.6 | 100.2 | 136.7 | 262.6 |
-| ff_nn 125 1.98 | 66.7 | 94.2 | 137.1 | 323.5 |
-| ss_nn -40 1.62 | 117.3 | 148.7 | 203.0 | 336.4 |
-| ss_nn -40 1.8 | 91.6 | 122.7 | 170.7 | 280.1 |
-| ss_nn -40 1.98 | 76.8 | 107.2 | 149.2 | 244.5 |
-| ss_nn 27 1.62 | 114.3 | 143.7 | 186.6 | 284.4 |
-| ss_nn 27 1.8 | 92.9 | 121.5 | 160.4 | 245.9 |
-| ss_nn 27 1.98 | 79.6 | 107.6 | 143.4 | 226.4 |
-| ss_nn 125 1.62 | 112.3 | 140.7 | 174.4 | 249.3 |
-| ss_nn 125 1.8 | 94.9 | 122.2 | 154.7 | 231.3 |
-| ss_nn 125 1.98 | 83.5 | 110.5 | 143.5 | 232.9 |
-| tt_nn -40 1.62 | 98.5 | 128.5 | 179.5 | 302.7 |
-| tt_nn -40 1.8 | 78.8 | 108.6 | 153.4 | 257.7 |
-| tt_nn -40 1.98 | 67.2 | 96.3 | 136.4 | 236.3 |
-| tt_nn 27 1.62 | 97.1 | 124.6 | 164.4 | 255.4 |
-| tt_nn 27 1.8 | 80.3 | 107.3 | 143.9 | 229.9 |
-| tt_nn 27 1.98 | 69.7 | 96.5 | 131.8 | 226.9 |
-| tt_nn 125 1.62 | 96.8 | 123.3 | 155.7 | 234.0 |
-| tt_nn 125 1.8 | 82.8 | 108.9 | 141.9 | 233.0 |
-| tt_nn 125 1.98 | 73.5 | 100.2 | 136.3 | 259.3 |
-| ff_hh -40 1.62 | 87.0 | 118.5 | 170.4 | 295.7 |
-| ff_hh -40 1.98 | 61.3 | 92.5 | 136.2 | 270.5 |
-| ff_hh 125 1.62 | 86.7 | 114.5 | 151.4 | 257.3 |
-| ff_hh 125 1.98 | 67.2 | 98.1 | 147.4 | 369.8 |
-| ff_ll -40 1.62 | 86.7 | 110.4 | 152.5 | 256.6 |
-| ff_ll -40 1.98 | 60.7 | 84.8 | 120.7 | 222.7 |
-| ff_ll 27 1.62 | 85.7 | 107.5 | 140.7 | 220.8 |
-| ff_ll 27 1.98 | 62.8 | 85.3 | 118.7 | 224.8 |
-| ff_ll 125 1.62 | 86.0 | 108.0 | 137.1 | 216.4 |
-| ff_ll 125 1.98 | 66.3 | 90.0 | 126.5 | 275.4 |
-| ss_hh -40 1.62 | 117.6 | 153.0 | 213.0 | n/a |
-| ss_hh -40 1.98 | 77.2 | 111.2 | 156.3 | 259.9 |
-| ss_hh 27 1.62 | 114.7 | 147.5 | 194.6 | 300.2 |
-| ss_hh 27 1.98 | 80.1 | 111.2 | 149.8 | 241.1 |
-| ss_hh 125 1.62 | 112.8 | 144.0 | 180.8 | 262.4 |
-| ss_hh 125 1.98 | 84.0 | 113.9 | 150.1 | 252.2 |
-| ss_ll -40 1.62 | 117.0 | 144.1 | 191.7 | 312.2 |
-| ss_ll -40 1.98 | 76.3 | 102.8 | 141.0 | 227.2 |
-| ss_ll 125 1.62 | 111.8 | 137.1 | 167.0 | 234.6 |
-| ss_ll 125 1.98 | 83.0 | 106.7 | 136.2 | 212.8 |
+| corner (FET_RC, °C, V) | set0 80 ps | set1 120 ps | set2 160 ps | set3 240 ps | VDD current set0/set3 (µA, avg TRIG window) |
+|---|---|---|---|---|---|
+| tt_nn -40 1.62 | 85.5 | 126.6 | 167.3 | 249.8 | 537/242 |
+| tt_nn -40 1.8 | 76.1 | 116.4 | 153.7 | 227.7 | 615/261 |
+| tt_nn -40 1.98 | 71.0 | 108.8 | 143.3 | 211.7 | 668/280 |
+| tt_nn 27 1.62 | 84.3 | 121.7 | 161.2 | 232.7 | 572/251 |
+| tt_nn 27 1.8 | 74.9 | 112.7 | 149.5 | 215.6 | 643/271 |
+| tt_nn 27 1.98 | 69.7 | 106.3 | 141.4 | 205.2 | 693/292 |
+| tt_nn 125 1.62 | 83.9 | 117.5 | 157.4 | 218.7 | 609/261 |
+| tt_nn 125 1.8 | 74.5 | 110.0 | 148.7 | 208.5 | 673/284 |
+| tt_nn 125 1.98 | 69.1 | 105.0 | 143.3 | 202.8 | 719/310 |
+| ss_nn -40 1.62 | 96.2 | 138.6 | 182.4 | 272.2 | 516/240 |
+| ss_nn -40 1.8 | 83.6 | 126.6 | 167.2 | 247.5 | 594/259 |
+| ss_nn -40 1.98 | 77.1 | 117.8 | 154.8 | 227.2 | 650/277 |
+| ss_nn 27 1.62 | 95.1 | 133.8 | 176.6 | 254.9 | 550/249 |
+| ss_nn 27 1.8 | 82.5 | 122.8 | 162.7 | 233.4 | 620/268 |
+| ss_nn 27 1.98 | 75.8 | 114.8 | 151.8 | 217.7 | 674/287 |
+| ss_nn 125 1.62 | 94.3 | 129.0 | 171.9 | 237.6 | 583/255 |
+| ss_nn 125 1.8 | 82.4 | 119.3 | 160.1 | 222.1 | 647/275 |
+| ss_nn 125 1.98 | 75.3 | 112.6 | 152.0 | 212.5 | 695/297 |
+| ff_nn -40 1.62 | 78.4 | 116.4 | 153.4 | 227.7 | 548/239 |
+| ff_nn -40 1.8 | 70.7 | 107.3 | 141.3 | 209.2 | 629/261 |
+| ff_nn -40 1.98 | 66.2 | 100.9 | 133.2 | 198.4 | 682/284 |
+| ff_nn 27 1.62 | 76.4 | 111.3 | 147.3 | 212.4 | 586/251 |
+| ff_nn 27 1.8 | 68.9 | 103.9 | 138.2 | 200.5 | 660/274 |
+| ff_nn 27 1.98 | 64.7 | 99.1 | 132.6 | 194.4 | 710/299 |
+| ff_nn 125 1.62 | 76.0 | 107.7 | 144.6 | 201.8 | 640/280 |
+| ff_nn 125 1.8 | 68.4 | 101.9 | 138.5 | 195.6 | 712/314 |
+| ff_nn 125 1.98 | 64.2 | 98.3 | 135.0 | 192.3 | 768/355 |
+| tt_ll -40 1.62 | 81.9 | 118.0 | 154.8 | 229.9 | 574/259 |
+| tt_ll -40 1.98 | 66.7 | 101.2 | 132.7 | 195.1 | 724/297 |
+| tt_ll 125 1.62 | 81.6 | 110.7 | 146.9 | 202.9 | 651/278 |
+| tt_ll 125 1.98 | 66.0 | 98.3 | 133.2 | 187.3 | 779/326 |
+| tt_hh -40 1.62 | 88.9 | 134.3 | 178.3 | 267.2 | 510/230 |
+| tt_hh -40 1.98 | 74.9 | 115.4 | 152.5 | 226.2 | 626/268 |
+| tt_hh 125 1.62 | 86.0 | 123.5 | 166.6 | 232.5 | 576/249 |
+| tt_hh 125 1.98 | 72.1 | 110.9 | 152.1 | 216.5 | 673/298 |
+| ss_ll -40 1.62 | 92.8 | 129.5 | 168.8 | 250.5 | 551/257 |
+| ss_ll -40 1.98 | 72.5 | 109.6 | 143.4 | 209.8 | 703/295 |
+| ss_ll 125 1.62 | 92.1 | 121.8 | 160.6 | 220.8 | 623/272 |
+| ss_ll 125 1.98 | 72.2 | 105.7 | 141.7 | 196.9 | 752/314 |
+| ss_hh -40 1.62 | 99.5 | 146.7 | 194.3 | 291.2 | 490/228 |
+| ss_hh -40 1.98 | 81.2 | 124.9 | 164.6 | 242.3 | 610/265 |
+| ss_hh 125 1.62 | 96.5 | 135.5 | 181.7 | 252.2 | 553/242 |
+| ss_hh 125 1.98 | 78.3 | 118.7 | 161.0 | 226.3 | 651/285 |
+| ff_ll -40 1.62 | 74.9 | 108.5 | 142.1 | 210.0 | 585/256 |
+| ff_ll -40 1.98 | 62.2 | 93.9 | 123.3 | 182.5 | 739/301 |
+| ff_ll 125 1.62 | 73.9 | 101.4 | 134.9 | 187.0 | 684/297 |
+| ff_ll 125 1.98 | 61.1 | 92.0 | 125.3 | 177.4 | 831/370 |
+| ff_hh -40 1.62 | 81.7 | 123.3 | 163.2 | 243.3 | 520/226 |
+| ff_hh -40 1.98 | 69.8 | 107.0 | 141.9 | 212.4 | 638/272 |
+| ff_hh 125 1.62 | 78.0 | 113.2 | 153.1 | 214.9 | 607/268 |
+| ff_hh 125 1.98 | 67.0 | 103.9 | 143.5 | 205.6 | 721/344 |
 
 
 ## 8. What is not done / open points
-* Settings 0 and 3 fail ±30 % (and setting 2 with R at hh); jitter 3.5 ps > 2 ps. Fixes are proposed in 4.1 and 4.6.
+* Jitter 3.57 ps rms > 2 ps (4.6, conservative sizing: 10 MHz densities as white); the shared bias-line noise
+  dominates. Fix proposed in 4.6. The 1 kΩ noise resistors in `tb_jitter` move the T5 time by 50 ps (bench artefact).
+* Tap delay: all four settings pass on 51 points; smallest margin 3.9 % (setting 3, ff_ll 125 °C 1.98 V).
+* **Layout of `ctbv_line` no longer passes LVS with the new sizes** (`tests/test_layout_blocks.py::test_line_lvs_match`:
+  "Top level cell failed pin matching"; DRC still 0). `delay_cell` keeps its 8 devices and nets, but the row
+  placement of `layout/blocks/ctbv_line.py` shorts nets when the stage-1 pfet starve is W 4 or the stage-2 pfet
+  starve is W 40 (checked one change at a time against the old sizes: MP1 W 8, MN0 W 2, MNS0 W 4, MN1 W 0.42 each
+  still match; MPS0 W 4 alone or MPS1 W 40 alone fail). Keeping both at the old W 20 makes the layout match again,
+  costs setting 0: max/min 1.70 instead of 1.63 on the lean bench (ptat_ref + ctbv_bias + one line + tapmux,
+  8 extreme corners; −22.5/+31.5 % before re-centring), which leaves ≈ 0–1 % margin after re-centring, not
+  verified on the full grid. So the layout flow should learn these widths (multi-finger MPS1, or a pfet row that
+  tolerates unequal device heights) — left to the layout owner.
+* Static current of the timing half went up (4.7): 360–661 µA, ≤ 0.83 mA averaged over the TRIG window.
+* `tb_jitter` injects noise as trnoise *currents* through resistors in series with NB: a trnoise voltage source
+  with amplitude 0 (the noiseless reference of `qushape.sim.benches.jitter_edges`) stops the transient at the first
+  edge in ngspice 45, the current form does not. Only tt/125 °C/1.62 V was run (one transient pair ≈ 10 min).
 * The 0.300 µA disabled reading at ss/125 °C/1.98 V with SEL driven high is unexplained (1.8 V gives 23 nA).
-* D widths deviate from the tap delay (−17 ps at setting 0); the envelope check should use measured D widths.
 * Start-up was proven with a 2 µs VDD/EN ramp; a fast (< 10 ns) ramp and EN toggling while powered were not simulated.
 * No Monte Carlo on the timing half yet (mismatch of the line mirrors shifts delay per line, not the intervals).
 * xschem drawings are generated net-label style (every pin carries a net label); they netlist cleanly but are

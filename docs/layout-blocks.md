@@ -7,13 +7,17 @@ parameters: `layout/ctbv_line.yaml`, `layout/dac_array.yaml`, `layout/mixer_quad
 tests: `tests/test_layout_blocks.py`. Everything generated goes to `build/layout/<cell>/`.
 
 ```python
-from qushape.layout.blocks import ctbv_line, dac_array, mixer_quad
-r = ctbv_line.build()          # {'gds', 'cell', 'netlist', 'groups', 'taps', ...}
+from qushape.layout.blocks import logic_rows, dac_array, mixer_quad
+r = logic_rows.build('ctbv_line_rows')   # {'gds', 'cell', 'netlist', 'groups', 'pins', ...}
 from qushape.layout import flow
 flow.check(r["gds"], r["cell"], r["netlist"], sch_cell=r["cell"])
 ```
 
 ## Results
+
+> The first, hand-floorplanned `ctbv_line` (row below, module `blocks/ctbv_line.py`) was removed when
+> the delay cell was resized; the line is now built by the netlist-driven row builder from
+> `layout/ctbv_line_rows.yaml` (see the ctbv_timing section).
 
 | Block | Schematic | Devices (layout) | Area (bbox) | KLayout feol+beol+offgrid | Magic drc(full) | LVS | Ring |
 |---|---|---|---|---|---|---|---|
@@ -64,6 +68,10 @@ ring; NB/PB overhang the ring on met3. The dummy load cell XDUM and its output D
 (DUMO is an internal net, as in the schematic).
 
 ### dac_array (common-centroid unit array)
+Now built by `unit_array.build` (one wiring for every unit array; `dac_array.py` is a wrapper like
+`mixer_quad.py`), channel 3.9 um: 57.08 x 87.59 um = 5000 um^2, 62 dummies; the text below
+describes the map, which is unchanged.
+
 `common.centroid_map(weights, units_per_weight, columns, dummy_ring)` deals units in
 point-symmetric pairs (position p and its mirror through the array centre), so every cell with an
 even unit count has its centroid exactly at the centre, and surrounds the active area with
@@ -237,7 +245,7 @@ devices, m split into units).
 - Same-net met2 verticals closer than the via2 pad merge their cuts into a non-square via2
   (KLayout `via2.1a_b`): gilbert's router keeps same-net verticals on one x or 0.62 um apart.
 
-### dac_steer: not laid out; what stands in the way
+### dac_steer: not laid out; what stands in the way (superseded: see "RF half" at the end)
 - **MDUM vs the layout's dummies.** The schematic has `XMDUM VDDA VDDA VDDA VDDA
   sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 mult=8 m=8` (and `XMSDUM ... pfet_01v8 L=0.15 W=12
   mult=2 m=2` for the switches). `dac_array` lays out 62 dummies (25 x 4 units, one dummy ring:
@@ -278,3 +286,205 @@ devices, m split into units).
   two pads 0.18 um apart on the same track give `m3.2`. Tracks as wide as the pad (0.6 um).
 - **pnp mcon corners**: mcon rows on both sides of a ring corner must start 0.45 um in, or the
   corner cuts are closer than 0.19 um (`ct.2`/`mcon.2`).
+
+## Timing half `ctbv_timing` (hierarchical) and the logic-row builder
+
+Code: `src/qushape/layout/blocks/{logic_rows,ctbv_timing,timing_met5}.py`; parameters:
+`layout/{ctrl_io,tapmux,ctbv_bias,pulse_drive,ctbv_line_rows,ctbv_hdr,ctbv_timing}.yaml`;
+tests: `tests/test_layout_timing.py` (11 tests, 78-81 s on `taskset -c 0,1`).
+
+```python
+from qushape.layout.blocks import ctbv_timing, logic_rows
+r = ctbv_timing.build()          # {'gds','cell','netlist','groups','blocks','tracks','line','seconds'}
+b = logic_rows.build("tapmux")   # any FET(+res/MIM) subckt from its yaml: {'gds','cell','tracks',...}
+```
+
+### logic_rows: netlist-driven placement and routing (a changed schematic costs a re-run)
+`logic_rows.build(block, outdir=None, netlist=None)` lays out any subckt of kit FETs (plus
+res_high_po and MIM) by rules, reading the xschem netlist each time; sub-instances (ctrl_in
+in ctrl_io, delay_cell in ctbv_line) are flattened with an `<inst>_` prefix.
+- pfet row (one nwell, n-tap ring = the block's VDD), met3 channel, nfet row (p-tap ring = VSS).
+  Device order = netlist order. Every terminal: via1 + met2 vertical to its net's track (via2
+  with a 0.28 um met2 pad, because an L=0.15 device's verticals are only 0.44 um apart); S/D
+  strips on the row's rail go on met1 straight to the ring; gates on met1 to a via left of the
+  device.
+- nfets are placed **first fit**: leftmost x with no overlap and no met2 vertical within
+  `vertical_space` of another nfet vertical; a pfet vertical of another net may come closer
+  when the pfet net's track can lie *above* the nfet net's track (the two then do not overlap
+  in y). These constraints form a vertical-constraint graph that is kept acyclic; the channel
+  is packed left-edge, top track first, honouring it (`_pack_tracks`), and nets with disjoint
+  spans share a track. (Without this, every nfet had to sit clear of all pfet verticals and
+  tapmux was 195 um wide; with it 112 um.)
+- `stack: k`: a device of m=n is generated as ceil(n/k) generator stacks (Magic `m=`) of
+  parallel units; the units' left strips form one met2 column, the right strips another, the
+  gates a third (stacks on the rail get a met2 column to a via1 on the ring). ctbv_bias (about
+  400 unit pfets W=0.625) went from 443 x 39 um (single units) to 148 x 52 um (stack 16).
+- `max_w: w`: a FET wider than w is generated as n parallel units of W/n; netgen merges
+  parallel devices and adds W, so it still matches the schematic's single wide device (the
+  delay cell's W=40 pfet as 2 x 20: lower row, P-diff within 15 um of the ring tap, Magic LU.3).
+- resistors lie horizontally in a zone under the lowest track (met2 verticals pass over the
+  poly); ends jog on met1 to a free x. MIMs sit right of the pfet ring with met4 risers.
+- `guard_ring: {group, margin}`: the whole block in one closed, contacted p-tap ring (recorded
+  for `ring.check_rings`), tied to the nfet ring by a met1 bridge (the delay line).
+- `pin_span: full`: pin tracks run the whole channel (small blocks, room for the parent's via3).
+- Pins are met3 labels on the tracks; a pin no device uses gets a labelled met3 stub.
+
+### ctbv_timing top
+Blocks are subcells named as their subckts (ctrl_io, ptat_ref, ctbv_bias, ctbv_line x 4,
+tapmux, pulse_drive), so netgen compares each by name; MPH (hvt header, m=40) and CDS (4 MIM)
+sit in a subcell `ctbv_hdr` (built by logic_rows from the top's own device lines) that netgen
+flattens. Every block is rebuilt from the same fresh ctbv_timing netlist (private outdir
+`build/layout/ctbv_timing/blocks/`). The delay lines use the logic-row layout
+`ctbv_line_rows.yaml`; ring groups are named by instance, XL80 XL120 XL160 XL240.
+
+Floor plan (`rows` in `layout/ctbv_timing.yaml`): row `above` = ptat_ref, tapmux, ctbv_bias,
+pulse_drive; row `below` in two tiers, the four lines next to the middle and ctbv_hdr + ctrl_io
+under them. A row may be a list of tiers (each tier block_gap further out; the outer tiers'
+verticals cross the inner tier, whose met4 is an obstacle). The rows abut (block_gap 0.6 um,
+DRC clean): there is no routing channel.
+
+Router `met5` (`blocks/timing_met5.py`, `placement.router: met5`): met5 is unused inside the
+blocks, so every net on two or more block pins (and every top pin) is one horizontal met5 track
+(1.6 um, slots at 3.2 um pitch) lying over the blocks, and every block pin (met3 segment: free
+x along it; met1/met2 point: via stack) gets a met4 vertical (0.4 um, via3 at the pin, via4 with
+a 1.2 um met4 pad at the track). A net takes the free slot nearest the median y of its pins
+(nets whose x hulls overlap do not share a slot; a slot is refused if some pin cannot reach it
+past the blocks' met4: MIM plates of ctbv_hdr, risers of ctbv_bias/ptat_ref). Verticals keep
+0.3 um (m4.2) from all met4 of other nets, and from the same net's unless they share the x
+(no notches, no merged via4 cuts), 0.4 um from block met4; the accesses with the fewest clear x
+go first. When a pin finds no x, its net is ripped up and re-assigned first with its track near
+that pin (later rounds: a seeded random y along the net), up to `route_attempts` rounds. Each top
+pin is a met4 riser from its track to the top edge with a met4 pin there (docs/layout-top.md pin
+contract; the shaper top reaches it from above). `router: channel` keeps the older floor plan
+(two rows around a met3 channel, the met4/met3 constraint router above).
+
+| Item (schematics of 05:55 UTC) | Result |
+|---|---|
+| Area (bbox) | 304.4 x 137.5 um = 41849 um^2 (0.0418 mm^2; was 430.0 x 146.1 um = 0.063 mm^2); 40 met5 tracks; blocks: 4 x ctbv_line 75.6 x 56.2, ctbv_bias 101.7 x 49.5, tapmux 85.0 x 38.3, ptat_ref 95.1 x 50.2, ctrl_io 83.7 x 24.8, ctbv_hdr 116.8 x 29.9, pulse_drive 17.2 x 24.5 (sum 36.0k um^2, 86 % of the bbox) |
+| KLayout sky130A_mr.drc feol+beol+offgrid | 0 |
+| Magic drc(full) | 0 |
+| LVS (netgen, hierarchical) | Circuits match uniquely; each block compared as its subckt; no property errors; pins matched; only ctbv_hdr (and the schematic's ctrl_in, delay_cell) flattened |
+| Ring check | XL80, XL120, XL160, XL240: closed and contacted |
+| Planted: met3 track of tap T2 of XL120 cut (instance flattened in a copy) | LVS "Netlists do not match" |
+| Planted: met5 track of a two-pin net cut between its via4s (copy) | LVS "Netlists do not match" |
+| Planted: gap through tap/li1/met1/licon/mcon of XL160's ring (copy) | ring check fails, names XL160 only |
+| Shaper top assembled with it (current shaper.yaml, other blocks as built at 05:49) | 411.6 x 353.8 um; KLayout 0, Magic 0, LVS "Circuits match uniquely" |
+| Run times (2 cores) | blocks (7 Magic generations + assembly) 11-17 s, met5 routing 2-5 s, LVS 25-30 s, KLayout 5-6 s, Magic 8-11 s; `tests/test_layout_timing.py` (11 tests) 78-81 s |
+
+Steps from 0.063 mm^2: the lower row in two tiers to a width <= 340 um (0.058); met3 track
+pitch 1.0 -> 0.9 um (0.6 track + 0.3 m3.2) in the top and the blocks, device gap 0.8 -> 0.7 um
+in the logic blocks (pulse_drive keeps 1.3), block gap 2.0 -> 1.5 (0.055); the met5 router
+instead of the channel, block gap 0.6 (0.0418).
+
+**Margin.** 0.0418 against the 0.042 target leaves 150 um^2: a schematic change that makes a
+line or ptat_ref taller fails `test_timing_area` (it asserts <= 0.042 mm^2 and <= 340 um wide).
+The bbox is set by the four lines side by side (width) and ptat_ref + line + ctbv_hdr (height);
+the next room is in the blocks (ctbv_hdr's MIM could go over a block with no met3 in the way;
+the W=40 line pfets). The `ctbv_line.py` hand layout and its tests in `test_layout_blocks.py`
+follow the old delay_cell sizes.
+
+## RF half: `dac_steer` and `gilbert_rf` (issue 4)
+
+Code: `src/qushape/layout/blocks/dac_steer.py`, `blocks/gilbert_rf.py`; parameters
+`layout/dac_steer.yaml`, `layout/gilbert_rf.yaml`; tests `tests/test_layout_rf.py` (7 tests,
+100-136 s on `taskset -c 0,1`, in their own folder `build/layout/test_rf/`: the shaper's top level
+builds the same blocks). `gilbert_rf.build(outdir)` builds its blocks under `outdir/<block>/`.
+
+```python
+from qushape.layout.blocks import dac_steer, gilbert_rf
+ds = dac_steer.build()                       # {'gds','cell','netlist','devices','arrays','tracks',
+                                             #  'channel_height','track_of','routes','verticals'}
+rf = gilbert_rf.build(blocks={"dac_steer": ds})   # {'gds','cell','netlist','blocks','offsets'}
+```
+
+| Block | Schematic | Layout | Area (bbox) | KLayout feol+beol+offgrid | Magic drc(full) | LVS |
+|---|---|---|---|---|---|---|
+| `dac_steer` | `xschem/dac_steer.sch` as it is (T-DRIVE's driver with D6, MOS caps) | 3 unit arrays (DAC 100 + 8 dummies = MDUM, MHDR 100, MNDUMP 96) + about 190 single-finger units in 4 rows + 2 MIM 30x30 | 275.27 x 94.03 um = 25884 um^2 (0.0259 mm^2) | 0 | 0 | Circuits match uniquely, 117 = 117 devices after merging, pins equivalent, no property errors |
+| `gilbert_rf` | `xschem/gilbert_rf.sch` | subcells `dac_steer`, `gilbert`, `outstage` | 280.47 x 213.69 um = 59934 um^2 (0.0599 mm^2) | 0 | 0 | Circuits match uniquely, each of `dac_steer`, `gilbert`, `outstage` compared as its own class ("Netlists match uniquely" per cell, no black box, nothing of ours flattened into the top) |
+
+Run times (2 cores): dac_steer build (xschem + 3 arrays + Magic generation + assembly) 12-16 s,
+KLayout 8-9 s, Magic 14-15 s, extraction + netgen 30-38 s; gilbert_rf assembly with dac_steer given 5 s
+(gilbert 2.4 s, outstage 0.6 s), KLayout 13 s, Magic 22 s, extraction + netgen 46-50 s.
+
+### dac_steer: netlist-driven channel floorplan
+One met3 channel; everything else sits on its two sides (YAML `top`, `bottom`, left to right):
+
+    top:    [ VDDA pfet row (MIMs CVA, CBP over it) ] [ MHDR array ] [ steer row ]
+    ======== channel: 35 met3 tracks at 0.7 um ========
+    bottom: [ VSS nfet row ] [ MNDUMP array ] [ VDD row (MPEN) ] [ DAC array, X1..X5 columns ]
+
+- No device list in the YAML: every device of the xschem netlist that is not in an array goes to
+  a row (pfets by body net, nfets to the VSS row, or a named row whose regex matches the schematic
+  name, `rows: steer`). A device of m=k is written as the fewest single-finger units of equal
+  width <= `w_max` (24 um) that add up to k x W (`units_netlist`); netgen adds parallel widths
+  (`parallel {w add}` in the kit setup), so LVS compares against the schematic as drawn.
+  Rows are ordered by the trailing digit of the name (the DAC cell), so a cell's driver gates
+  sit together. T-DRIVE changed the driver twice during this work (D6, new gates, MOS caps, new
+  sizes); each time the layout followed with no edit and LVS matched.
+- Arrays are `unit_array.build` subcells (`arrays` in the YAML, 2 rows each so the sides stay
+  low); MDUM (m=8) is the DAC array's 8 dummies (`dummy_ring: [0, 2]`, checked against the
+  schematic's m).
+- Routing: every terminal drops a via1 and a met2 vertical to its net's track (narrow via2 pad,
+  0.28 x 0.37 um, so verticals 0.44 um apart clear met2 spacing). Rail terminals (sources, both
+  strips of a MOS cap) strap on met1 to their ring. Two verticals of one side and different nets
+  are never closer than 0.44 um; a top and a bottom vertical may be, if the top net's track lies
+  above the bottom net's: such pairs become edges of a constraint graph (refused if they close a
+  cycle), and `pack_tracks` is a constrained left-edge packer (nets with disjoint spans share a
+  track). This took the block from 705 x 117 um (global spacing, one track per net) to
+  275 x 93 um.
+- `edge_pins: all`: every pin's track runs to the channel's left end, where gilbert_rf joins
+  VDD VSS EN SA SB to gilbert and extends the rest to its own left edge (with a list, the
+  other pins sit at the left end of their own track: 2 tracks less).
+- MIMs sit over the VDDA row (rows use met1/met2 only); met4 risers + a track-wide via3 reach the
+  tracks. The MIM cell keeps 2.5 um from the channel (Magic capm.11).
+- Steering outputs: the switches (MS*, MD*, MSPA/B, MSBL, MSDUM, MPA/B) are the `steer` row,
+  right across the channel from the DAC array's X columns. The bottom side (DAC array) is
+  placed first (`first_side: bottom`) and X1..X5 are `matched_tracks`: their verticals keep
+  0.44 um from every other net (no ordering edge can push them down the channel) and their met3
+  tracks are drawn equally long. Measured (`routes`): tracks 20.46 um each (top rows of the
+  channel), met2 verticals 32.0 / 33.4 / 45.3 / 34.8 / 35.5 um, i.e. 52.5 / 53.9 / 65.7 / 55.3 /
+  56.0 um of wire; 3 verticals each (2 switch units + the array column), X3 5 (its switches are
+  W=48 > w_max: two units each). Every switch unit has the same via1 + via2 path.
+  `min_units: {"M(S|D)[0-9]+": 2}` gives every X net the same 5 verticals (62-71 um of wire)
+  but 18 um more width (0.0272 vs 0.0255 mm^2, both measured with 5 edge pins); it is off to
+  keep the RF half under 0.06 mm^2.
+  Without matching the tracks were 47-70 um long, each X a different length.
+
+### gilbert_rf
+`dac_steer` at the bottom, `gilbert` and `outstage` above it (cells keep their schematic subckt
+names, so netgen compares them hierarchically). Left of the blocks one met4 column per net shared
+by dac_steer and gilbert (VDD VSS EN SA SB): each block's pin track is extended left on met3 to
+it, via3 there. In the gap between gilbert and outstage one met4 column per net (XN XP VDD VSS)
+from gilbert's track right ends: VSS goes on met3 to the decap's bottom plate, XP and VDD reach
+their met4 buses with met5 bridges (via4), XN's bridge passes over the outstage top. Top-level
+pins: VDD/VSS/EN on the left met4 columns; the other met3 pins of dac_steer and gilbert (WIN,
+IREF_DAC, D1..D6, LOP, LON) run on met3 to the left edge (for the shaper's `edge_escape`);
+OUTP/OUTN are labels on the outstage's bottom plates, inside the block (not at an edge).
+If a block passed in was built from another version of its schematic than the gilbert_rf netlist
+holds, it is built again (the test once caught T-DRIVE's edit between two fixtures).
+
+### gilbert.sch: fixed-width resistors
+RLP/RLN use `res_high_po_5p73`, RBP/RBN/RT/RB `res_high_po_0p35` (the symbols' L only), so LVS
+runs against the real schematic; `gilbert.lvs_reference` now changes nothing. Netlist-equivalent:
+ngspice op of tb_mixer (tt, DC window, D3 on) gives identical XP/XN (1.074765 V), VCM
+(1.259885 V), SA/SB and supply current with the old and new gilbert.sch.
+
+### Tests (`tests/test_layout_rf.py`)
+`_split_width` and `pack_tracks` (order constraints, sharing, cycle refused); every schematic
+device laid out with the schematic's m x W (MDUM = the array's dummies); X1..X5 tracks short
+(< 1/4 of the block width) and equally long; planted on a copy: one X3 met2 vertical to a steering switch cut
+open -> dac_steer LVS fails; gilbert_rf DRC 0 on both decks; gilbert_rf LVS match with each block
+compared as its own cell, area <= 0.1 mm^2 (the whole shaper's limit).
+
+### What falls short (RF half)
+- **Area.** dac_steer 0.0259 mm^2, RF half 0.0599 mm^2: under 0.06 but not "well under". The
+  three blocks alone are 0.0509 mm^2 (gilbert 0.0156 + outstage 0.0094 fixed); the bbox loses
+  134 x 48 um above outstage (shorter than gilbert) and 5.2 + 8.2 um of routing columns. Next:
+  reshape outstage to gilbert's height (one column of arrays) or put CDEC elsewhere; a
+  narrower dac_steer (the VDDA row is the longest part).
+- **X routes equal in track length only.** The wire per X differs by up to 13 um (X3, two units
+  per switch); with `min_units` on, 62-71 um (see above).
+- OUTP/OUTN are interior pins (outstage bottom plates); the shaper's top level must reach them
+  from above/below or outstage must bring them to an edge.
+- The SA output runs the whole channel to the left edge pin (SA is an edge pin for gilbert).
+- No PEX of the RF half yet; `verify.pex.pex` should run on it unchanged.

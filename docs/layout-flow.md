@@ -16,7 +16,7 @@ Everything generated goes to `build/layout/<cell>/` (ignored); no GDS, .ext or e
 | sample | `qushape.layout.sample.build(cfg=None, outdir=None)` | `{"gds","cell","netlist","groups","devices"}` |
 | DRC | `qushape.verify.drc.drc(gds, cell, workdir=None, threads=2)`; also `klayout_drc(...)`, `magic_drc(...)`, `format_counts(res)` | `{"ok","klayout":{"total","rules":{rule:n},"report","seconds"},"magic":{...}}` |
 | LVS | `qushape.verify.lvs.lvs(gds, cell, schematic, workdir=None, sch_cell=None)` (schematic `.sch` or `.spice`) | `{"ok","match","property_errors","pin_mismatch","black_boxes","final","report",...}`; never raises on a mismatch |
-| PEX | `qushape.verify.pex.pex(gds, cell, workdir=None, rthresh=1.0, cthresh=0.01)`; `simulate(netlist, cell, bench, workdir, corner="tt")`; `subckt_pins(netlist, cell)` | `{"netlist","resistors","capacitors","devices","seconds"}`; `simulate` -> `{"ok","meas","log"}` |
+| PEX | `qushape.verify.pex.pex(gds, cell, workdir=None, rthresh=1.0, cthresh=0.01, mode="full")` (mode "signal": supply meshes collapsed, docs/extraction.md); `simulate(netlist, cell, bench, workdir, corner="tt")`; `subckt_pins(netlist, cell)` | `{"netlist","resistors","capacitors","devices","seconds"}`; `simulate` -> `{"ok","meas","log"}` |
 | ring | `qushape.layout.ring.check_rings(gds, cell=None, groups=None)`; `format_result(res)` | `{"ok","groups":{name:{"closed","contacted","reason"}},"missing":[names]}` |
 | picture | `qushape.layout.picture.picture(gds, png=None, width=1600, height=900)` | Path of the PNG (klayout `-zz`, `pya.LayoutView`, kit `.lyp`) |
 | all checks | `qushape.layout.flow.check(gds, cell, schematic, sch_cell=None, groups=None, area_limit_mm2=None)` | all of the above plus seconds per step; writes `flow.json` |
