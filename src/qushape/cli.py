@@ -96,6 +96,8 @@ def build_parser() -> argparse.ArgumentParser:
     mc.add_argument("--runs", type=_positive, default=40)
     mc.add_argument("--seed", type=int, default=7)
     mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
+    mc.add_argument("--pulse", action="store_true", help="schematic: also the whole-shaper pulse with mismatch (sigma, fit and peak spread)")
+    mc.add_argument("--setting", type=_setting, default=2, help="setting of the pulse Monte Carlo")
     simsub.add_parser("check", help="whole-shaper pulse bench, short form, with the tail fault; writes reports/schematic-short.md")
     co = simsub.add_parser("corners", help="every bench over its corner plan; writes reports/schematic.md and .json")
     co.add_argument("--short", action="store_true", help="typical and the extremes of each row (CI)")

@@ -192,7 +192,43 @@ def sim_mc_schematic(args) -> int:
     print(f"schematic DAC Monte Carlo (tt_mm, 27 C, 1.8 V): {len(cur)} runs, seed {args.seed}")
     for k, e in enumerate(err):
         print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
-    return 0 if err.max() <= lim["max"] else 1
+    ok = err.max() <= lim["max"]
+    if args.pulse:
+        ok = _pulse_mc(args) and ok
+    return 0 if ok else 1
+
+
+def _pulse_mc(args) -> bool:
+    """Whole-shaper pulse with mismatch (tt_mm): spread of sigma/tau, fit and peak; run k has seed+k."""
+    import numpy as np
+    from .sim.check import tap_from_drive
+    from .sim.corners import Corner, corner_lib
+    from .sim.runner import run_parallel
+    from .sim.shaper import netlist, pulse, pulse_figures
+    from .spec import hand_envelope_sigma
+    c = Corner(mm=True)
+    corner_lib()
+    net = netlist()   # once: parallel runs must not re-netlist the shared file under each other
+    jobs = [lambda k=k: pulse(c, args.setting, net=net, seed=args.seed + k) for k in range(args.runs)]
+    figs = []
+    for w in run_parallel(jobs, f"pulse MC setting {args.setting}"):
+        f = pulse_figures(w)
+        f["sigma_over_tau"] = f["sigma_ps"] / (1e12 * tap_from_drive(w))
+        figs.append(f)
+    hand = hand_envelope_sigma(load_design())["value"]
+    st = np.array([f["sigma_over_tau"] for f in figs])
+    dev = 100 * (st - hand) / hand
+    fit = np.array([f["rms_dev_pct"] for f in figs])
+    pk = np.array([f["peak_mv"] for f in figs])
+    sd = lambda x: x.std(ddof=1) if len(x) > 1 else 0.0
+    lim_s, lim_f = spec_row("envelope_sigma")["limit"]["max_abs"], spec_row("envelope_rms_dev")["limit"]["max"]
+    print(f"schematic pulse Monte Carlo (tt_mm, 27 C, 1.8 V, setting {args.setting}, LO 1 GHz, phase 0): "
+          f"{len(figs)} runs, seeds {args.seed}..{args.seed + args.runs - 1}")
+    print(f"  sigma/tau  mean {st.mean():.3f}  sd {sd(st):.3f}  worst dev from hand {dev[np.argmax(abs(dev))]:+.1f} % "
+          f"(limit +-{lim_s:g} %)")
+    print(f"  fit RMS    mean {fit.mean():.2f} %  sd {sd(fit):.2f} %  worst {fit.max():.2f} % (limit {lim_f:g} %)")
+    print(f"  peak       mean {pk.mean():.1f} mV  sd {sd(pk):.1f} mV  min {pk.min():.1f} mV")
+    return bool(abs(dev).max() <= lim_s and fit.max() <= lim_f)
 
 
 def sim_mc_behavioural(args) -> int:

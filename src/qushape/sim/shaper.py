@@ -51,7 +51,7 @@ def plant(net: Path, fault: str) -> Path:
 
 
 def pulse(c: Corner, setting: int, f_lo: float = 1e9, lo_phase_deg: float = 0.0, net: Path | None = None,
-          tag: str = "", probe: str = "tail", t_stop: float = 10e-9) -> dict:
+          tag: str = "", probe: str = "tail", t_stop: float = 10e-9, seed: int | None = None) -> dict:
     """One trigger through the whole shaper; returns waveforms on a 1 ps grid.
 
     probe="tail": env is the mixer tail current difference (schematic only);
@@ -68,6 +68,9 @@ def pulse(c: Corner, setting: int, f_lo: float = 1e9, lo_phase_deg: float = 0.0,
         lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=lo_phase_deg)
     bench = {"tail": "tb_shaper_pulse", "out": "tb_shaper_pulse_out"}[probe]
     ctl = (root / f"{bench}.control").read_text().format(t_stop=t_stop)
+    if seed is not None:   # Monte Carlo (c.mm): this run's mismatch is drawn at parse time from its seed
+        body = body + f"\n.option seed={seed}\n"
+        tag = f"_seed{seed}{tag}"
     w = run_bench(bench, body, ctl, c, extra=f"_s{setting}_lo{f_lo/1e9:g}_ph{lo_phase_deg:g}{tag}")["out.txt"]
     return {"t": w["time"], "vout": w["vdiff"], "env": w.get("ienv"), "isup": w["isup"],
             "d1": w["v(x1.d1)"], "d5": w["v(x1.d5)"], "vdd": c.vdd}
