@@ -18,12 +18,7 @@ from qushape.layout.blocks import dac_array, mixer_quad  # noqa: E402
 from qushape.layout.place import bbox_area  # noqa: E402
 from qushape.tools import build_dir  # noqa: E402
 from qushape.verify import drc, lvs  # noqa: E402
-
-
-def _lvs_ok(res):
-    assert res["ok"], res
-    assert res["final"] == "Circuits match uniquely."
-    assert not res["property_errors"] and not res["pin_mismatch"] and not res["black_boxes"]
+from tests.layout_checks import assert_lvs_match  # noqa: E402
 
 
 # The delay line is laid out by the netlist-driven row builder inside ctbv_timing; its
@@ -52,7 +47,7 @@ def test_dac_drc_clean(dac):
 
 
 def test_dac_lvs_match(dac):
-    _lvs_ok(lvs.lvs(dac["gds"], dac["cell"], dac["netlist"], sch_cell=dac["cell"]))
+    assert_lvs_match(lvs.lvs(dac["gds"], dac["cell"], dac["netlist"], sch_cell=dac["cell"]))
 
 
 def test_dac_weight4_resized_caught(dac):
@@ -88,6 +83,6 @@ def test_quad_drc_clean(quad):
 
 
 def test_quad_lvs_match_and_ring(quad):
-    _lvs_ok(lvs.lvs(quad["gds"], quad["cell"], quad["netlist"], sch_cell=quad["cell"]))
+    assert_lvs_match(lvs.lvs(quad["gds"], quad["cell"], quad["netlist"], sch_cell=quad["cell"]))
     res = ring.check_rings(quad["gds"])
     assert res["ok"] and set(res["groups"]) == {"quad"}, ring.format_result(res)

@@ -17,6 +17,7 @@ from qushape.layout.blocks import gilbert, outstage, ptat_ref  # noqa: E402
 from qushape.layout.place import bbox_area  # noqa: E402
 from qushape.tools import build_dir  # noqa: E402
 from qushape.verify import drc, lvs  # noqa: E402
+from tests.layout_checks import assert_lvs_match  # noqa: E402
 
 
 def _ndevices(netlist, cell):
@@ -24,12 +25,6 @@ def _ndevices(netlist, cell):
     as long as no two schematic devices are parallel)."""
     from qushape.layout.blocks.common import subckts
     return len(subckts(Path(netlist))[cell]["lines"])
-
-
-def _lvs_ok(res):
-    assert res["ok"], res
-    assert res["final"] == "Circuits match uniquely."
-    assert not res["property_errors"] and not res["pin_mismatch"] and not res["black_boxes"]
 
 
 # ---------------------------------------------------------------- outstage
@@ -46,7 +41,7 @@ def test_outstage_drc_clean(ost):
 
 def test_outstage_lvs_match(ost):
     res = lvs.lvs(ost["gds"], ost["cell"], ost["netlist"], sch_cell=ost["cell"])
-    _lvs_ok(res)
+    assert_lvs_match(res)
     text = Path(res["report"]).read_text()
     assert "Number of devices: 3                       |Number of devices: 3" in text
     assert bbox_area(ost["gds"], ost["cell"])["area_mm2"] < 0.02
@@ -79,7 +74,7 @@ def test_ptat_drc_clean(ptat):
 
 def test_ptat_lvs_match(ptat):
     res = lvs.lvs(ptat["gds"], ptat["cell"], ptat["netlist"], sch_cell=ptat["cell"])
-    _lvs_ok(res)
+    assert_lvs_match(res)
     text = Path(res["report"]).read_text()
     # every schematic device is there (units merged back), the pnp units on both sides
     ndev = _ndevices(ptat["netlist"], "ptat_ref")
@@ -126,7 +121,7 @@ def test_gilbert_reference_is_the_schematic_with_fixed_width_res(gil):
 
 def test_gilbert_lvs_match(gil):
     res = lvs.lvs(gil["gds"], gil["cell"], gil["netlist"], sch_cell=gil["cell"])
-    _lvs_ok(res)
+    assert_lvs_match(res)
     text = Path(res["report"]).read_text()
     # the arrays are flattened (no black box) and every schematic device is there
     assert "Flattening unmatched subcell gilbert_quad" in text and "Flattening unmatched subcell gilbert_tail" in text

@@ -24,12 +24,7 @@ from qushape.layout.blocks.common import inst_nodes, subckts  # noqa: E402
 from qushape.layout.place import bbox_area  # noqa: E402
 from qushape.tools import build_dir  # noqa: E402
 from qushape.verify import drc, lvs  # noqa: E402
-
-
-def _lvs_ok(res):
-    assert res["ok"], res
-    assert res["final"] == "Circuits match uniquely."
-    assert not res["property_errors"] and not res["pin_mismatch"] and not res["black_boxes"]
+from tests.layout_checks import assert_lvs_match  # noqa: E402
 
 
 # ---------------------------------------------------------------- pure helpers (fast)
@@ -121,7 +116,7 @@ def test_gilbert_rf_drc_clean(rf):
 
 def test_gilbert_rf_lvs_hierarchical(rf):
     res = lvs.lvs(rf["gds"], rf["cell"], rf["netlist"], OUT / "lvs", sch_cell=rf["cell"])
-    _lvs_ok(res)
+    assert_lvs_match(res)
     text = Path(res["report"]).read_text()
     # each block compared as its own cell (not flattened into the top)
     for blk in ("dac_steer", "gilbert", "outstage"):
