@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ctbv_line: 6 starved buffer taps TI0..TI5, each buffered (INV 1/2 + INV 2/6) to its output T0..T5 so the route to the mux does not load the starved stage; one instance per setting, each in its own guard ring} 0 -120 0 0 0.4 0.4 {}
+T {ctbv_line: 6 starved buffer taps TI0..TI5, each buffered (INV 1/2 + INV 2/6) to its output T0..T5 so the route to the mux does not load the starved stage; TI5 loaded by a gate-only dummy pair (MNDUM/MPDUM) like the next cell input; one instance per setting, each in its own guard ring} 0 -120 0 0 0.4 0.4 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=IN}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=NB}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=PB}
@@ -58,13 +58,6 @@ C {lab_pin.sym} 2300 -1950 0 0 {name=l33 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2500 -1990 0 0 {name=l34 sig_type=std_logic lab=TI5}
 C {lab_pin.sym} 2500 -1970 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2500 -1950 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {delay_cell.sym} 2800 -2000 0 0 {name=XDUM}
-C {lab_pin.sym} 2700 -1990 0 0 {name=l37 sig_type=std_logic lab=TI5}
-C {lab_pin.sym} 2700 -1970 0 0 {name=l38 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2700 -1950 0 0 {name=l39 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 2900 -1990 0 0 {name=l40 sig_type=std_logic lab=DUMO}
-C {lab_pin.sym} 2900 -1970 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2900 -1950 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -1600 0 0 {name=MNTA0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -1630 0 0 {name=l101 sig_type=std_logic lab=TX0}
 C {lab_pin.sym} 380 -1600 0 1 {name=l102 sig_type=std_logic lab=TI0}
@@ -185,3 +178,13 @@ C {lab_pin.sym} 2620 -1370 0 0 {name=l193 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 2580 -1400 0 1 {name=l194 sig_type=std_logic lab=TX5}
 C {lab_pin.sym} 2620 -1430 0 0 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 -1400 0 0 {name=l196 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -2000 0 0 {name=MNDUM W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -2030 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 -2000 0 1 {name=l37 sig_type=std_logic lab=TI5}
+C {lab_pin.sym} 2820 -1970 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -2000 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -2000 0 0 {name=MPDUM W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -1970 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 -2000 0 1 {name=l42 sig_type=std_logic lab=TI5}
+C {lab_pin.sym} 3020 -2030 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 -2000 0 0 {name=l44 sig_type=std_logic lab=VDD}

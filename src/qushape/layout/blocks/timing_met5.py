@@ -24,6 +24,9 @@ from ..place import Assembly, box, snap
 BUCKET = 4.0      # um: x buckets of placed met4 rectangles (fast neighbour look-up)
 
 
+VIA4_PITCH = 1.6        # via4 0.8 cut + 0.8 spacing (via4.2)
+
+
 def _via4(a: Assembly, x: float, y: float, pad4: float, pad5: float) -> None:
     a.rect("via4", box(x - 0.4, y - 0.4, x + 0.4, y + 0.4))
     a.rect("met4", box(x - pad4 / 2, y - pad4 / 2, x + pad4 / 2, y + pad4 / 2))
@@ -49,6 +52,8 @@ class _Met4:
                 for (u0, v0, u1, v1, n, ux) in self.buckets.get(k, ()):
                     if n == net and abs(ux - x) < 1e-6:
                         continue
+                    if n == net and abs(ux - x) < VIA4_PITCH - 1e-6 and min(v1, y1) > max(v0, y0):
+                        return False        # two via4 cuts on one track closer than via4.2
                     if max(u0 - x1, x0 - u1, v0 - y1, y0 - v1) < self.space - 1e-6:
                         return False
         return True
