@@ -146,8 +146,6 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
         x = 0.0
         for iname in row:
             a.place(iname, 0, 0)
-            if iname in cfg.get("mirror", []):       # about x: its pins face the other side
-                a.insts[iname].transform(kdb.DCplxTrans(1.0, 0, True, 0, 0))
             bb = a.bbox(iname)
             dy = (y - bb.top) if align_top else (y - bb.bottom)
             a.insts[iname].transform(kdb.DCplxTrans(1.0, 0, False, snap(x - bb.left), snap(dy)))
