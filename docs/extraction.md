@@ -83,6 +83,47 @@ sized for. The delay line needs sizing against its extracted load (bias current 
 per tap before the long routes); until then the extracted view fails tap delay, envelope
 sigma, RMS deviation and (at ss) output peak.
 
+## Where the delay-line slow-down comes from (session 3, measured)
+
+The first guess above (the ~50 fF routes from each tap to the mux) was tested and is wrong:
+
+- A two-inverter buffer per tap inside `ctbv_line` (INV 1/2 + INV 2/6, so the route hangs on
+  the buffer, not on the starved stage) left the extracted whole shaper as slow as before:
+  tt setting 1 tap delay 279 ps extracted (272 ps without buffers), schematic 117 ps. The
+  buffers were taken out again (they cost 0.005 mm2 of line area for nothing).
+- The extracted timing half alone (`ctbv_timing` extracted by itself, ideal TRIG/SEL/EN,
+  150 fF on each D) shows it too: D1..D5 at 293/302/296/285 ps intervals against 120 ps in
+  the schematic, with the line bias within 4 mV (NB 0.928 vs 0.932 V) and 15 mV (PB) of the
+  schematic. So the bias is right and the time is lost inside the delay cells.
+- Extracted `ctbv_line` alone (Magic, signal mode): every internal tap node carries about
+  25 fF of wiring capacitance (met2 verticals + met3 channel tracks of the row builder, 3 fF of
+  it coupling to the next cell's MID node, which swings the other way), every MID node 12.5-15 fF,
+  and the node between the stage-2 pfet starve device (2 x W 20) and MP1 15 fF. The cell was
+  sized for C_MID of about 10 fF of device capacitance, and its delay is C dV / I: twice the
+  capacitance, twice the delay.
+
+Scaling the cell does not cure it with this layout style. Scratch experiment: `ctbv_line`
+alone, ideal bias (NB 0.93 V, PB 0.32 V, line120 at tt), 50 fF on each tap for the route, stage 1
+and the stage-2 pull-up (MN0, MNS0, MP1, MPS1) scaled by k, laid out by the same row builder
+and extracted:
+
+| k | schematic tap interval | extracted tap intervals | ratio |
+|---|---|---|---|
+| 1 | 193 ps | 320 / 335 / 320 / 362 / 343 ps | 1.66-1.87 |
+| 2.5 | 127 ps | 198 / 209 / 216 / 237 / 204 ps | 1.56-1.86 |
+| 4 | 109 ps | 167 / 176 / 198 / 196 / 201 ps | 1.53-1.84 |
+
+The wiring grows with the devices (wider diffusions, longer met2 verticals to the met3 channel),
+so its share stays near 40 %, and the intervals differ by up to 20 % from cell to cell (the
+channel tracks are not the same length for every cell), which the envelope would see.
+(The schematic figures here carry the 50 fF route load; in the shaper bench the schematic line
+sees only the mux gates, hence 117 ps there.)
+
+What will fix it (not done in this session): a hand-drawn delay cell (MID and the tap as
+short met1/poly inside the cell, every cell identical, abutted), so that wiring is a small and
+equal share; then re-centre the line unit counts on the extracted view, with the route load
+of each tap kept equal (buffer per tap only once the cell itself is compact).
+
 ## Commands
 
 - `qushape pex [--full-rc]` writes build/pex/shaper.spice (mode printed).
