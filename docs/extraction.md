@@ -90,7 +90,13 @@ The first guess above (the ~50 fF routes from each tap to the mux) was tested an
 - A two-inverter buffer per tap inside `ctbv_line` (INV 1/2 + INV 2/6, so the route hangs on
   the buffer, not on the starved stage) left the extracted whole shaper as slow as before:
   tt setting 1 tap delay 279 ps extracted (272 ps without buffers), schematic 117 ps. The
-  buffers were taken out again (they cost 0.005 mm2 of line area for nothing).
+  buffers were taken out again: in the floorplan they widened ctbv_timing from 304 to 355 um
+  (top 0.1305 -> 0.151 mm2). In the schematic they did help setting 0 (tt: sigma/tau 1.27
+  instead of 1.38, peak 162 instead of 136 mV at LO phase 0: the mux's NOR4 inputs slow the
+  starved stage's edge), worth keeping in mind once the area is found.
+- Three-stage D drivers in `pulse_drive` (1.5/3, 2/4, 5/10, for the 120-200 fF D routes) were
+  tried too: no change in the schematic (set0 sigma/tau 1.373 vs 1.384), +26 um of timing width;
+  taken out.
 - The extracted timing half alone (`ctbv_timing` extracted by itself, ideal TRIG/SEL/EN,
   150 fF on each D) shows it too: D1..D5 at 293/302/296/285 ps intervals against 120 ps in
   the schematic, with the line bias within 4 mV (NB 0.928 vs 0.932 V) and 15 mV (PB) of the
