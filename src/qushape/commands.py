@@ -86,7 +86,9 @@ def cmd_sim(args) -> int:
         faults_caught = all(not r["peak_ok"] for r in rs if r["fault"])
         return 0 if design_ok and faults_caught else 1
     if args.view == "extracted" and args.bench != "envelope":
-        raise QushapeError("sim mc --view extracted: Monte Carlo runs on the schematic view (mismatch is not extracted)")
+        if args.pulse:
+            raise QushapeError("sim mc --view extracted --pulse: the pulse Monte Carlo runs on the schematic view only")
+        return sim_mc_schematic(args)
     if args.view in ("schematic", "extracted") and args.bench == "envelope":
         return sim_envelope_schematic(args)
     if args.view == "schematic":
@@ -186,10 +188,11 @@ def sim_mc_schematic(args) -> int:
     from .sim.corners import Corner
     from .sim.dac import cell_currents, weight_error
     from .spec import margin
-    cur = cell_currents(Corner(), runs=args.runs, seed=args.seed)
+    view = getattr(args, "view", "schematic")
+    cur = cell_currents(Corner(), runs=args.runs, seed=args.seed, view=view)
     lim = spec_row("dac_weight_error")["limit"]
     err = weight_error(cur)
-    print(f"schematic DAC Monte Carlo (tt_mm, 27 C, 1.8 V): {len(cur)} runs, seed {args.seed}")
+    print(f"{view} DAC Monte Carlo (tt_mm, 27 C, 1.8 V): {len(cur)} runs, seed {args.seed}")
     for k, e in enumerate(err):
         print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
     ok = err.max() <= lim["max"]

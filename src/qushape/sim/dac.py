@@ -4,12 +4,13 @@ from __future__ import annotations
 
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
 from .. import QushapeError, measure, project_root
 from ..tables import load_design
-from ..tools import build_dir, pdk_root, tool
+from ..tools import atomic_write, build_dir, pdk_root, tool
 from .corners import Corner, section_lib
 from .ngspice import run_deck
 from .runner import prepare_dir
@@ -34,17 +35,42 @@ def bench_netlist(fault: str | None = None) -> str:
     return str(out)
 
 
-def cell_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = None) -> np.ndarray:
-    """(runs or 1, 5) cell currents in A, pedestal removed."""
+def extracted_bench_netlist() -> str:
+    """Folder holding a tb_dac.spice whose dac_steer is the Magic extraction of the laid-out
+    block (build/layout/gilbert_rf/dac_steer/dac_steer.gds from `qushape layout`). The
+    extracted devices are the kit's own subckts, so the _mm sections' mismatch applies to
+    them as to the schematic's."""
+    from ..verify.pex import bench_netlist as pex_bench, pex
+    gds = build_dir("layout", "gilbert_rf", "dac_steer") / "dac_steer.gds"
+    if not gds.is_file():
+        raise QushapeError(f"no laid-out dac_steer ({gds}): run qushape layout first")
+    sch = Path(bench_netlist()) / "tb_dac.spice"
+    res = pex(gds, "dac_steer", workdir=build_dir("pex", "dac_steer"), mode="signal")
+    ext = pex_bench(Path(res["netlist"]), "dac_steer", schematic_net=sch)
+    text = re.sub(r"\n\+", " ", sch.read_text())
+    m = re.search(r"^\.subckt dac_steer .*?^\.ends\s*$", text, re.M | re.S)
+    if not m:
+        raise QushapeError(f"{sch}: no .subckt dac_steer to replace")
+    out = build_dir("net", "extracted")
+    atomic_write(out / "tb_dac.spice", text[:m.start()] + f".include {ext}\n" + text[m.end():])
+    return str(out)
+
+
+def cell_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = None,
+                  view: str = "schematic") -> np.ndarray:
+    """(runs or 1, 5) cell currents in A, pedestal removed; view schematic or extracted."""
     if runs < 0:
         raise QushapeError("runs must be >= 0")
     mc = runs > 0
     c = Corner(c.fet, c.rc, c.temp, c.vdd, mm=mc)
     deck_t = (project_root() / "ngspice" / "rf_dac.cir").read_text()
-    vals = {"LIB": section_lib(c.section), "CORNER": c.section, "NET": bench_netlist(fault), "VDD": c.vdd, "IREF": IREF,
+    vals = {"LIB": section_lib(c.section), "CORNER": c.section, "NET": extracted_bench_netlist() if view == "extracted" else bench_netlist(fault), "VDD": c.vdd, "IREF": IREF,
             "TEMP": c.temp, "SEED": seed, "MC": 1 if mc else 0, "RUNS": max(runs, 1)}
     deck = re.sub(r"@([A-Z_]+)@", lambda m: str(vals[m.group(1)]), deck_t)
-    run = prepare_dir("tb_dac", c, f"_mc{runs}_seed{seed}" + (f"_{fault}" if fault else ""))
+    if view == "extracted" and fault:
+        raise QushapeError("planted DAC faults are schematic edits: use the schematic view")
+    run = prepare_dir("tb_dac", c, f"_mc{runs}_seed{seed}" + (f"_{fault}" if fault else "")
+                      + ("_extracted" if view == "extracted" else ""))
     (run / "tb_dac.cir").write_text(deck)
     log = run_deck(run / "tb_dac.cir", run, timeout=3000)
     names = ["ped", "c1", "c2", "c3", "c4", "c5"]
