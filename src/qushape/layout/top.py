@@ -423,11 +423,72 @@ def _orient(spec: dict) -> "kdb.DTrans":
     return kdb.DTrans(rot // 90, bool(spec.get("mirror")), kdb.DVector())
 
 
+def _drawn(a: Assembly, inst: "kdb.Instance") -> "kdb.Region":
+    """Every drawn shape (no pin/label purposes) of a placed block, in top coordinates, merged."""
+    reg = kdb.Region()
+    for li in a.ly.layer_indexes():
+        if a.ly.get_info(li).datatype not in (5, 16):
+            reg += kdb.Region(inst.cell.begin_shapes_rec(li))
+    return reg.merged().transformed(inst.cplx_trans)
+
+
+def _tuck(a: Assembly, cfg: dict, cells: dict, column: list[str], row: str, edge: float,
+          placed: dict, row_insts: set[str]) -> None:
+    """Place a column of small blocks (first one nearest the channel, block_gap apart) over the
+    blocks already placed in this row where their drawn shapes leave room (a shelf on a block
+    whose side away from the channel is ragged), at the x that keeps the bbox of everything
+    placed so far smallest (then the x nearest the row's start). Every drawn shape of the column
+    stays block_gap from every drawn shape of the blocks under it (any layer); its risers pass
+    over them on met4 (checked by the router)."""
+    pl = cfg["placement"]
+    gap = pl["block_gap"]
+    dbu = a.ly.dbu
+    mine = [placed[n] for n in placed if n in row_insts]
+    under = kdb.Region()
+    for inst in mine:
+        under += _drawn(a, inst)
+    under = under.merged()
+    bbs = [(_orient(cfg["blocks"][n]) * cells[n].dbbox()) for n in column]
+    w = max(b.width() for b in bbs)
+    h = sum(b.height() for b in bbs) + gap * (len(bbs) - 1)
+    allb = a.top.dbbox()
+    step = 0.5
+    best = None
+    x = snap(allb.left)
+    while x <= allb.right + step:
+        # the column as one box (grown by gap) at x; its channel-side edge as near the channel as
+        # the shapes under it allow
+        probe = kdb.DBox(x - gap, -1e5, x + w + gap, 1e5)
+        hit = under & kdb.Region(probe.to_itype(dbu))
+        if row == "top":
+            lo = max(edge, (hit.bbox().to_dtype(dbu).top + gap) if not hit.is_empty() else edge)
+            b = kdb.DBox(x, lo, x + w, lo + h)
+        else:
+            hi = min(edge, (hit.bbox().to_dtype(dbu).bottom - gap) if not hit.is_empty() else edge)
+            b = kdb.DBox(x, hi - h, x + w, hi)
+        u = allb + b
+        key = (round(u.area(), 1), x)
+        if best is None or key < best[0]:
+            best = (key, b)
+        x = snap(x + step)
+    b = best[1]
+    y = b.bottom if row == "top" else b.top
+    for n, bb in zip(column, bbs):
+        o = _orient(cfg["blocks"][n])
+        dy = y - bb.bottom if row == "top" else y - bb.top
+        t = kdb.DCplxTrans(kdb.DTrans(snap(b.left - bb.left), snap(dy))) * kdb.DCplxTrans(o)
+        placed[n] = a.top.insert(kdb.DCellInstArray(cells[n].cell_index(), t))
+        pb = placed[n].dbbox()
+        y = pb.top + gap if row == "top" else pb.bottom - gap
+
+
 def place_rows(a: Assembly, cfg: dict, cells: dict, ch_top: float) -> dict:
     """Two rows around the channel: the top row's blocks stand on y=ch_top, the bottom row's hang
     from y=0, left to right with block_gap. A row entry that is a list is a column of small blocks
     stacked away from the channel (first entry nearest it), block_gap apart: their risers pass
-    over the blocks nearer the channel on met4 (checked by the router like any other geometry)."""
+    over the blocks nearer the channel on met4 (checked by the router like any other geometry).
+    An entry {tuck: [..]} is such a column placed on a shelf of the blocks already placed
+    (see _tuck), not beside them."""
     pl = cfg["placement"]
     placed = {}
     for row in ("bottom", "top"):
@@ -435,6 +496,10 @@ def place_rows(a: Assembly, cfg: dict, cells: dict, ch_top: float) -> dict:
         first = entries[0] if entries and isinstance(entries[0], str) else None
         x = pl.get("edge_room", 0.0) if first in cfg.get("edge_escape", []) else 0.0
         for entry in entries:
+            if isinstance(entry, dict):
+                _tuck(a, cfg, cells, list(entry["tuck"]), row, ch_top if row == "top" else 0.0, placed,
+                      {n for e in entries if not isinstance(e, dict) for n in ([e] if isinstance(e, str) else e)})
+                continue
             column = [entry] if isinstance(entry, str) else list(entry)
             edge = ch_top if row == "top" else 0.0     # channel-side edge of the next block
             right = x
