@@ -178,6 +178,22 @@ def test_place_rows_columns_and_orientation():
         top._orient({"cell": "x", "rot": 45})
 
 
+def test_place_rows_tuck_on_shelf():
+    """{tuck: [...]}: a column of small blocks stands on the low part of a ragged block already
+    in the row (block_gap from its drawn shapes), where the overall bbox stays smallest."""
+    a, cells = _boxes_layout({"wide": (100, 40), "s1": (30, 10), "s2": (20, 8)})
+    # an L-shaped top-row block: 100 x 20 on the channel, 40 x 40 over its left end
+    cells["wide"].shapes(a.li("met1")).clear()
+    cells["wide"].shapes(a.li("met1")).insert(kdb.DBox(0, 0, 100, 20))
+    cells["wide"].shapes(a.li("met1")).insert(kdb.DBox(0, 0, 40, 40))
+    cfg = {"rows": {"top": ["wide", {"tuck": ["s1", "s2"]}]},
+           "blocks": {"wide": {}, "s1": {}, "s2": {}}, "placement": {"block_gap": 4.0}}
+    p = {k: v.dbbox() for k, v in top.place_rows(a, cfg, cells, 10.0).items()}
+    assert p["wide"] == kdb.DBox(0, 10, 100, 50)
+    assert p["s1"] == kdb.DBox(44, 34, 74, 44)                   # on the shelf, 4 um from both arms
+    assert p["s2"] == kdb.DBox(44, 48, 64, 56)                   # next one further out (over the top)
+
+
 def test_layout_text_gives_margin():
     r = {"gds": "g", "area": {"width_um": 300, "height_um": 300, "area_mm2": 0.09}, "area_limit_mm2": 0.1,
          "area_ok": True, "area_margin_mm2": 0.01, "nets": [], "risers": 0, "seconds": {}}
