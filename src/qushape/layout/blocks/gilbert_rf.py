@@ -26,7 +26,7 @@ from ... import QushapeError, project_root
 from ...tools import build_dir
 from ..place import Assembly, box, snap
 from . import dac_steer, gilbert, outstage
-from .common import config, subckts
+from .common import config, inst_nodes, subckts
 
 
 def block_pins(gds: Path) -> dict[str, tuple[str, float, float]]:
@@ -87,6 +87,74 @@ def _lowest_fit(upper: Path, lower: Path, dx: float, y_start: float, clearance: 
         y = nxt
 
 
+def _conflicts(gds: Path, layers: list[tuple[int, int]]) -> "kdb.Region":
+    """Merged shapes of ``layers`` in the top cell of ``gds`` (with subcells)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    reg = kdb.Region()
+    for ln, dt in layers:
+        li = ly.find_layer(ln, dt)
+        if li is not None:
+            reg += kdb.Region(ly.top_cell().begin_shapes_rec(li))
+    return reg.merged()
+
+
+def _outstage_over(cfg: dict, blocks: dict, outdir: Path) -> dict:
+    """outstage with its coupling caps (YAML ``outstage.rows``, top plates on met5 straps) over
+    dac_steer's device rows, which use met1/met2 only: the lowest, then leftmost spot inside
+    dac_steer's bbox where the row's box, grown by ``clearance``, touches no met3/via2/via3/met4/
+    capm/via4/met5 of dac_steer (capm.11: 1.34 um from a MIM to unrelated met3). The other
+    arrays (``at``: the decoupling MIM) go right of gilbert over dac_steer's top, as before.
+    Returns the outstage result plus 'origin': the row's lower left in dac_steer coordinates."""
+    o = cfg["outstage"]
+    p = cfg["placement"]
+    ocfg = dict(config("outstage"), **{k: v for k, v in o.items() if k not in ("clearance", "search")})
+    probe = outstage.build(ocfg, outdir / "outstage_probe", at={n: (0.0, 100.0) for n in o["at"]})
+    ly = kdb.Layout()
+    ly.read(str(probe["gds"]))
+    names = [n for row in o["rows"] for n in row]
+    row = kdb.DBox()
+    for inst in ly.top_cell().each_inst():
+        b = inst.dbbox()
+        if b.bottom < 50.0:            # the row (the ``at`` arrays were put at y=100 here)
+            row += b
+    ds = blocks["dac_steer"]["gds"]
+    lyd = kdb.Layout()
+    lyd.read(str(ds))
+    db = lyd.top_cell().dbbox()
+    bad = _conflicts(ds, [(70, 20), (69, 44), (70, 44), (71, 20), (89, 44), (71, 44), (72, 20)])
+    c = o.get("clearance", 1.5)
+    dbu = 0.001
+    x0s = [snap(db.left + c + 0.5 * i) for i in range(int(o.get("search", 60) / 0.5))]
+    y0s = [snap(db.bottom + c + 0.5 * i) for i in range(int(o.get("search", 60) / 0.5))]
+    spot = None
+    for y0 in y0s:
+        for x0 in x0s:
+            bx = kdb.DBox(x0 - c, y0 - c, x0 + row.width() + c, y0 + row.height() + c)
+            if bx.right > db.right or bx.top > db.top:
+                continue
+            if (bad & kdb.Region(bx.to_itype(dbu))).is_empty():
+                spot = (x0, y0)
+                break
+        if spot:
+            break
+    if spot is None:
+        raise QushapeError(f"gilbert_rf: no room for outstage {names} over dac_steer")
+    # row origin (outstage coordinates: row lower left at (row.left, row.bottom)) in dac_steer coordinates
+    ox, oy = snap(spot[0] - row.left), snap(spot[1] - row.bottom)
+    # the other arrays right of gilbert, block_gap over dac_steer's top (dac_steer coordinates)
+    lyg = kdb.Layout()
+    lyg.read(str(blocks["gilbert"]["gds"]))
+    gw = lyg.top_cell().dbbox().width()
+    at = {}
+    x = snap(db.left + gw + p["gap_width"])
+    for n in o["at"]:
+        at[n] = (snap(x - ox), snap(db.top + p["block_gap"] - oy))
+    res = outstage.build(ocfg, outdir / "outstage", at=at)
+    res["origin"] = (ox, oy)
+    return res
+
+
 def _via34(a: Assembly, x: float, y: float, metal3_pad: float = 0.4) -> None:
     """via3 with a met3 pad no wider than a dac_steer track (0.4) and a met4 pad."""
     a.rect("via3", box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
@@ -121,7 +189,13 @@ def build(cfg: dict | None = None, outdir: Path | None = None, blocks: dict | No
         if res and k in top_subs and sorted(subckts(Path(res["netlist"])).get(k, {}).get("lines", [])) \
                 != sorted(top_subs[k]["lines"]):
             blocks[k] = None
+    over = cfg.get("outstage")     # outstage's coupling caps over dac_steer's device rows (below)
+    if over:
+        blocks.pop("outstage", None)
+        builders.pop("outstage")
     blocks = {k: blocks.get(k) or fn() for k, fn in builders.items()}
+    if over:
+        blocks["outstage"] = _outstage_over(cfg, blocks, outdir)
     a = Assembly(cell)
     for k in ("layers",):
         a.tech[k].setdefault("via4", [71, 44])
@@ -147,7 +221,12 @@ def build(cfg: dict | None = None, outdir: Path | None = None, blocks: dict | No
                                       off["gilbert"][0] - off["dac_steer"][0], off["gilbert"][1] - off["dac_steer"][1],
                                       p["drop_clearance"]) + off["dac_steer"][1])
     x_out = snap(bb["gilbert"].width() + p["gap_width"])
-    off["outstage"] = (snap(x_out - bb["outstage"].left), snap(y_up - bb["outstage"].bottom))
+    if over:
+        # the row's lower left as found by _outstage_over (dac_steer coordinates, as placed)
+        ox, oy = blocks["outstage"]["origin"]
+        off["outstage"] = (snap(ox + off["dac_steer"][0]), snap(oy + off["dac_steer"][1]))
+    else:
+        off["outstage"] = (snap(x_out - bb["outstage"].left), snap(y_up - bb["outstage"].bottom))
     for name, (dx, dy) in off.items():
         a.place(name, dx, dy)
 
@@ -185,6 +264,9 @@ def build(cfg: dict | None = None, outdir: Path | None = None, blocks: dict | No
     if max(gcol.values()) + 0.6 + p["gap_first"] > x_out + 1e-6:
         raise QushapeError("gilbert_rf: gap_width too small for the gap columns")
     gil_gds, out_gds = blocks["gilbert"]["gds"], blocks["outstage"]["gds"]
+    onodes = {inst_nodes(l)[0][1:]: inst_nodes(l)[1] for l in subckts(net)["outstage"]["lines"]}
+    strapped = {onodes[n][0] for row in (over or {}).get("rows", []) for n in row} \
+        if over and over.get("top_plate") == "met5" else set()
     y_over = snap(off["outstage"][1] + bb["outstage"].top + p["bridge_over"])
     for n, xc in gcol.items():
         m, x, y = pin("gilbert", n)
@@ -204,10 +286,13 @@ def build(cfg: dict | None = None, outdir: Path | None = None, blocks: dict | No
             a.rect("met5", box(xo - 0.8, yo - 0.8, xo + 0.8, y_over + 0.8))
             _via4(a, xo, yo)
             y_top = y_over
+        elif n in strapped and abs(xo - xc) < 1.5:  # the column lands on the array's via4 pad (met4)
+            y_top = yo
         else:                                       # met5 bridge at the bus height
             _via4(a, xc, yo)
             a.rect("met5", box(xc - 0.8, yo - 0.8, xo + 0.8, yo + 0.8))
-            _via4(a, xo, yo)
+            if n not in strapped:                   # a strapped array's pin has its via4 in outstage
+                _via4(a, xo, yo)
             y_top = yo
         a.rect("met4", box(xc - 0.3, min(y, y_top) - 0.3, xc + 0.3, max(y, y_top) + 0.3))
     # ---------------------------------------------------------------- top-level pins

@@ -36,13 +36,30 @@ def _gen_netlist(net: Path, outdir: Path) -> Path:
     return out
 
 
-def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
+def build(cfg: dict | None = None, outdir: Path | None = None,
+          at: dict[str, tuple[float, float]] | None = None) -> dict:
+    """``cfg`` keys beyond layout/outstage.yaml (gilbert_rf passes them): ``ny: {array: rows}``
+    draws an array of k caps as rows of k/ny; ``top_plate: met5`` joins each array's top plates
+    by a met4 bar at the strap height that ends ``tab`` right of the array in a via4 + met5 pad
+    (no met4 bus above the array: the array may lie beside other met4, e.g. over another
+    block's device rows), the top-net pin (met4) on the pad; ``strap_at: {array: fraction of the array height}``. ``at: {array: (x, y)}``
+    places arrays that are in no row with their lower left at (x, y) (cell coordinates; row 1
+    starts at y=0 and hangs down)."""
     cfg = cfg or config("outstage")
     cell = cfg["cell"]
     outdir = (Path(outdir) if outdir else build_dir("layout", cell)).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     net = netlist(cfg)
-    devs = gen.generate(_gen_netlist(net, outdir), cfg["generator"], cell, outdir)
+    gnet = _gen_netlist(net, outdir)
+    nys = cfg.get("ny") or {}
+    devs = gen.generate(_drop(gnet, set(nys), outdir / f"{net.stem}_gen1.spice"), cfg["generator"], cell, outdir)
+    for name, ny in nys.items():
+        # arrays drawn as ny rows: own netlist and generator run (the generator's ny is global)
+        from ..top import _cap_rows
+        sub = _only(gnet, name, ny, outdir / f"{net.stem}_{name}.spice")
+        more = gen.generate(sub, dict(cfg["generator"], cap=dict(cfg["generator"].get("cap") or {}, ny=ny)),
+                            cell, outdir / f"ny_{name}")
+        devs["devices"].update(more["devices"])
     sub = subckts(net)[cell]
     nodes = {}
     for line in sub["lines"]:
@@ -53,7 +70,8 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
         if d["kind"] != "cap":
             raise QushapeError(f"outstage: device {name} is a {d['kind']}, expected MIM caps only")
         a.add_device(name, d["gds"], d["kind"])
-    placed = [n for row in cfg["rows"] for n in row]
+    at = at or {}
+    placed = [n for row in cfg["rows"] for n in row] + list(at)
     if sorted(placed) != sorted(devs["devices"]):
         raise QushapeError(f"outstage: rows {placed} do not list the devices {sorted(devs['devices'])}")
     p = cfg["placement"]
@@ -66,6 +84,13 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
             a.place(n, snap(x - b.left), snap(y - b.top))
             x += b.width() + p["array_gap"]
         y -= h + p["row_gap"]
+    for n, (x, y) in at.items():
+        b = cell_bbox(a, n)
+        a.place(n, snap(x - b.left), snap(y - b.bottom))
+    met5 = cfg.get("top_plate") == "met5"
+    if met5:
+        a.tech["layers"].setdefault("via4", [71, 44])
+        a.tech["layers"].setdefault("met5", [72, 20])
     for n in placed:
         top_net, bot_net = nodes[n]
         b = a.bbox(n)
@@ -74,10 +99,21 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
         hull = kdb.Region(m3.bbox())
         a.top.shapes(a.li("met3")).insert(hull - m3)
         a.pin(bot_net, "met3", snap(b.left + 0.3), snap(b.center().y))
-        # top plates: met4 risers to a bus above the array
         t = a.terminals(n)["top"]
         if not t:
             raise QushapeError(f"outstage: {n} has no top plate")
+        if met5 and n not in at:
+            # a met4 bar joins the top plates at the strap height and runs on past the array's
+            # right edge to a via4 + met5 pad there (no via4 over the plates' via3 contacts)
+            ys = snap(b.bottom + (cfg.get("strap_at") or {}).get(n, 0.5) * b.height())
+            xs = sorted(snap(tp.center().x) for tp in t)
+            xv = snap(b.right + cfg.get("tab", 1.3))
+            a.rect("met4", box(xs[0], ys - 0.6, xv + 0.6, ys + 0.6))
+            a.rect("via4", box(xv - 0.4, ys - 0.4, xv + 0.4, ys + 0.4))
+            a.rect("met5", box(xv - 1.05, ys - 1.05, xv + 1.05, ys + 1.05))   # met5.4: 4 um2 alone
+            a.pin(top_net, "met4", xv, ys)
+            continue
+        # top plates: met4 risers to a bus above the array
         yb0 = snap(b.top + p["bus_offset"])
         yb1 = snap(yb0 + p["bus_width"])
         rw = p["riser_width"]
@@ -89,3 +125,25 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
         a.pin(top_net, "met4", snap((xl + xr) / 2), snap((yb0 + yb1) / 2))
     gds = a.write(outdir / f"{cell}.gds")
     return {"gds": gds, "cell": cell, "netlist": net, "devices": devs}
+
+
+def _drop(net: Path, names: set[str], out: Path) -> Path:
+    """Copy of a netlist without the instance lines of ``names``."""
+    keep = [l for l in net.read_text().splitlines()
+            if not (l[:1] in "Xx" and l.split()[0][1:] in names)]
+    out.write_text("\n".join(keep) + "\n")
+    return out
+
+
+def _only(net: Path, name: str, ny: int, out: Path) -> Path:
+    """Copy of a netlist with only the instance ``name`` (its MF/m split into ny rows)."""
+    from ..top import _cap_rows
+    keep = []
+    for l in net.read_text().splitlines():
+        if l[:1] in "Xx":
+            if l.split()[0][1:] != name:
+                continue
+            l = _cap_rows(l, ny)
+        keep.append(l)
+    out.write_text("\n".join(keep) + "\n")
+    return out
