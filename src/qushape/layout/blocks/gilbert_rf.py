@@ -114,34 +114,45 @@ def _outstage_over(cfg: dict, blocks: dict, outdir: Path) -> dict:
     ly.read(str(probe["gds"]))
     names = [n for row in o["rows"] for n in row]
     row = kdb.DBox()
-    for inst in ly.top_cell().each_inst():
-        b = inst.dbbox()
-        if b.bottom < 50.0:            # the row (the ``at`` arrays were put at y=100 here)
-            row += b
+    # the row's shapes (the ``at`` arrays were put at y=100 here): its MIM layers (met3, capm)
+    # keep ``clearance`` from dac_steer's met3/via2/via3/capm; its met4/via4/met5 0.5 um from
+    # dac_steer's met4/via3/via4/met5/capm
+    def layers(lyo, cello, lst):
+        r = kdb.Region()
+        for ln, dt in lst:
+            li = lyo.find_layer(ln, dt)
+            if li is not None:
+                r += kdb.Region(cello.begin_shapes_rec(li))
+        return r.merged()
+    keep = kdb.Region(kdb.DBox(-1e3, -1e3, 1e3, 50.0).to_itype(ly.dbu))
+    c = o.get("clearance", 1.5)
+    mim = (layers(ly, ly.top_cell(), [(70, 20), (89, 44)]) & keep).sized(int(round(c / 0.001)))
+    upper = (layers(ly, ly.top_cell(), [(71, 20), (71, 44), (72, 20)]) & keep).sized(500)
+    row = (mim + upper).bbox().to_dtype(ly.dbu)           # grown footprint
     ds = blocks["dac_steer"]["gds"]
     lyd = kdb.Layout()
     lyd.read(str(ds))
     db = lyd.top_cell().dbbox()
-    bad = _conflicts(ds, [(70, 20), (69, 44), (70, 44), (71, 20), (89, 44), (71, 44), (72, 20)])
-    c = o.get("clearance", 1.5)
+    bad_mim = _conflicts(ds, [(70, 20), (69, 44), (70, 44), (89, 44)])
+    bad_up = _conflicts(ds, [(71, 20), (70, 44), (71, 44), (72, 20), (89, 44)])
     dbu = 0.001
-    x0s = [snap(db.left + c + 0.5 * i) for i in range(int(o.get("search", 60) / 0.5))]
-    y0s = [snap(db.bottom + c + 0.5 * i) for i in range(int(o.get("search", 60) / 0.5))]
+    steps = int(o.get("search", 60) / 0.5)
     spot = None
-    for y0 in y0s:
-        for x0 in x0s:
-            bx = kdb.DBox(x0 - c, y0 - c, x0 + row.width() + c, y0 + row.height() + c)
-            if bx.right > db.right or bx.top > db.top:
+    for j in range(steps):
+        for i in range(steps):
+            dx, dy = snap(db.left - row.left + 0.5 * i), snap(db.bottom - row.bottom + 0.5 * j)
+            if row.right + dx > db.right or row.top + dy > db.top:
                 continue
-            if (bad & kdb.Region(bx.to_itype(dbu))).is_empty():
-                spot = (x0, y0)
+            t = kdb.ICplxTrans(1.0, 0, False, int(round(dx / dbu)), int(round(dy / dbu)))
+            if (bad_mim & mim.transformed(t)).is_empty() and (bad_up & upper.transformed(t)).is_empty():
+                spot = (dx, dy)
                 break
         if spot:
             break
     if spot is None:
         raise QushapeError(f"gilbert_rf: no room for outstage {names} over dac_steer")
-    # row origin (outstage coordinates: row lower left at (row.left, row.bottom)) in dac_steer coordinates
-    ox, oy = snap(spot[0] - row.left), snap(spot[1] - row.bottom)
+    # outstage coordinates -> dac_steer coordinates: shift by spot
+    ox, oy = spot
     # the other arrays right of gilbert, block_gap over dac_steer's top (dac_steer coordinates)
     lyg = kdb.Layout()
     lyg.read(str(blocks["gilbert"]["gds"]))
@@ -288,11 +299,15 @@ def build(cfg: dict | None = None, outdir: Path | None = None, blocks: dict | No
             y_top = y_over
         elif n in strapped and abs(xo - xc) < 1.5:  # the column lands on the array's via4 pad (met4)
             y_top = yo
+        elif n in strapped:                         # met5 run over the row, then down to the pad
+            y_top = snap(yo + over.get("run_dy", 14.0))
+            _via4(a, xc, y_top)
+            a.rect("met5", box(xc - 0.8, y_top - 0.8, xo + 0.8, y_top + 0.8))
+            a.rect("met5", box(xo - 0.8, yo - 0.8, xo + 0.8, y_top + 0.8))
         else:                                       # met5 bridge at the bus height
             _via4(a, xc, yo)
             a.rect("met5", box(xc - 0.8, yo - 0.8, xo + 0.8, yo + 0.8))
-            if n not in strapped:                   # a strapped array's pin has its via4 in outstage
-                _via4(a, xo, yo)
+            _via4(a, xo, yo)
             y_top = yo
         a.rect("met4", box(xc - 0.3, min(y, y_top) - 0.3, xc + 0.3, max(y, y_top) + 0.3))
     # ---------------------------------------------------------------- top-level pins

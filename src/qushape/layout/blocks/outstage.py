@@ -40,9 +40,9 @@ def build(cfg: dict | None = None, outdir: Path | None = None,
           at: dict[str, tuple[float, float]] | None = None) -> dict:
     """``cfg`` keys beyond layout/outstage.yaml (gilbert_rf passes them): ``ny: {array: rows}``
     draws an array of k caps as rows of k/ny; ``top_plate: met5`` joins each array's top plates
-    by a met4 bar at the strap height that ends ``tab`` right of the array in a via4 + met5 pad
-    (no met4 bus above the array: the array may lie beside other met4, e.g. over another
-    block's device rows), the top-net pin (met4) on the pad; ``strap_at: {array: fraction of the array height}``. ``at: {array: (x, y)}``
+    by met4 risers to a thin met4 bus under the array that ends ``tab`` right of it in a via4 +
+    met5 pad (no bus above the array: the array may lie beside other met4, e.g. over another
+    block's device rows), the top-net pin (met4) on the pad. ``at: {array: (x, y)}``
     places arrays that are in no row with their lower left at (x, y) (cell coordinates; row 1
     starts at y=0 and hangs down)."""
     cfg = cfg or config("outstage")
@@ -103,15 +103,23 @@ def build(cfg: dict | None = None, outdir: Path | None = None,
         if not t:
             raise QushapeError(f"outstage: {n} has no top plate")
         if met5 and n not in at:
-            # a met4 bar joins the top plates at the strap height and runs on past the array's
-            # right edge to a via4 + met5 pad there (no via4 over the plates' via3 contacts)
-            ys = snap(b.bottom + (cfg.get("strap_at") or {}).get(n, 0.5) * b.height())
-            xs = sorted(snap(tp.center().x) for tp in t)
+            # met4 risers from the top plates down to a met4 bus under the array (the generator's
+            # bottom-plate met4 strips run the full height at each unit's side, so nothing may
+            # cross them sideways), the bus on past the array's right edge to a via4 + met5 pad
+            # (no via4 over the plates' via3 contacts: Magic refuses that)
+            yb1 = snap(b.bottom - 0.3)
+            yb0 = snap(yb1 - 0.8)
+            rw = p["riser_width"]
+            for tp in t:
+                xc = tp.center().x
+                a.rect("met4", box(xc - rw / 2, yb0, xc + rw / 2, tp.bottom + 1.0))
             xv = snap(b.right + cfg.get("tab", 1.3))
-            a.rect("met4", box(xs[0], ys - 0.6, xv + 0.6, ys + 0.6))
-            a.rect("via4", box(xv - 0.4, ys - 0.4, xv + 0.4, ys + 0.4))
-            a.rect("met5", box(xv - 1.05, ys - 1.05, xv + 1.05, ys + 1.05))   # met5.4: 4 um2 alone
-            a.pin(top_net, "met4", xv, ys)
+            yc = snap((yb0 + yb1) / 2)
+            a.rect("met4", box(min(tp.left for tp in t), yb0, xv + 0.6, yb1))
+            a.rect("met4", box(xv - 0.6, yc - 0.6, xv + 0.6, yc + 0.6))
+            a.rect("via4", box(xv - 0.4, yc - 0.4, xv + 0.4, yc + 0.4))
+            a.rect("met5", box(xv - 1.05, yc - 1.05, xv + 1.05, yc + 1.05))   # met5.4: 4 um2 alone
+            a.pin(top_net, "met4", xv, yc)
             continue
         # top plates: met4 risers to a bus above the array
         yb0 = snap(b.top + p["bus_offset"])
