@@ -452,11 +452,22 @@ One met3 channel; everything else sits on its two sides (YAML `top`, `bottom`, l
 
 ### gilbert_rf
 `dac_steer` at the bottom, `gilbert` and `outstage` above it (cells keep their schematic subckt
-names, so netgen compares them hierarchically). Left of the blocks one met4 column per net shared
+names, so netgen compares them hierarchically). With `outstage:` in `layout/gilbert_rf.yaml`
+(the default now) outstage is built by gilbert_rf (`_outstage_over`): its coupling caps COP, CON
+(one row, 134 x 30 um) lie over dac_steer's VSS device row (met1/met2 only): the lowest, then
+leftmost spot in dac_steer's bbox where the row's box grown by 1.5 um touches no met3, via2, via3,
+met4, capm, via4 or met5 of dac_steer (capm.11). Their top plates are joined by a met4 bar that
+ends right of the array in a via4 + met5 pad (`outstage.build(top_plate: met5)`; no via4 over
+the plates' contacts: Magic refuses that, and no met4 bus, which would cross dac_steer's MIM
+risers); XN's gap column lands on CON's pad, XP's met5 run passes over CON to COP's. The
+decoupling MIM CDEC is drawn 2 x 2 (`ny`) right of gilbert, over dac_steer's top. gilbert_rf keeps
+312 x 188 um, but right of CDEC 96 x 94 um over dac_steer stay free: the shaper puts dbuf and
+trig_win there (docs/layout-top.md, `tuck`). Left of the blocks one met4 column per net shared
 by dac_steer and gilbert (VDD VSS EN SA SB): each block's pin track is extended left on met3 to
 it, via3 there. In the gap between gilbert and outstage one met4 column per net (XN XP VDD VSS)
-from gilbert's track right ends: VSS goes on met3 to the decap's bottom plate, XP and VDD reach
-their met4 buses with met5 bridges (via4), XN's bridge passes over the outstage top. Top-level
+from gilbert's track right ends: VSS goes on met3 to the decap's bottom plate, VDD reaches its
+met4 bus with a met5 bridge (via4), XP/XN go down beside gilbert to the caps over dac_steer
+(before: XP's bridge at its bus, XN's over the outstage top, outstage 134 x 70 um right of gilbert). Top-level
 pins: VDD/VSS/EN on the left met4 columns; the other met3 pins of dac_steer and gilbert (WIN,
 IREF_DAC, D1..D6, LOP, LON) run on met3 to the left edge (for the shaper's `edge_escape`);
 OUTP/OUTN are labels on the outstage's bottom plates, inside the block (not at an edge).

@@ -52,23 +52,61 @@ the pin's met3 shape starts within `edge_reach` of the left edge.
 
 ```
  y
- ^   +--+--------------------------------+
- |   |ec|  gilbert_rf  (pins lower left)  |          top row: stands on the channel
- |   +--+--------------------------------+
+ ^   +--+-----------------+------------------------+
+ |   |ec|  gilbert        | CDEC(o) | trig_w  |    |    top row: gilbert_rf stands on the channel;
+ |   |  |                 | 2x2     | dbuf    |    |    dbuf/trig_win tucked on its shelf
+ |   |  +-----------------+---------+---------+----+    ({tuck: [xdb, xwin]}), risers over dac_steer
+ |   |  | dac_steer  (COP/CON over its VSS row)      |
+ |   +--+--------------------------------------------+
  |   ======== channel: VDD, VSS (2 um), 16 signal tracks 0.4 um at 0.7 um pitch (met3) ========
- |   +-------------------------------+ +-------+
- |   |  ctbv_timing (outputs on top) | | dbuf  |      bottom row: hangs from the channel;
- |   |  XL80/120/160/240 in rings    | | trig_w|      a column of small blocks beside the
- |   |                               | | CDEC  |      narrower big block (2 x 2 MIM, bus up)
- |   +-------------------------------+ +-------+
+ |   +-------------------------------+ +----+
+ |   |  ctbv_timing (outputs on top) | |CDEC|     bottom row: hangs from the channel
+ |   |  XL80/120/160/240 in rings    | |1x4 |     (shaper's MIM array, met4 bus up)
+ |   +-------------------------------+ +----+
  ec = edge_room: columns where gilbert_rf's left-edge met3 pins rise to the channel (8 pins)
+ CDEC(o) = outstage's decoupling MIM (inside gilbert_rf)
 ```
 
-The small blocks go beside whichever big block is narrower (edit `rows:`); the bbox width is
-max(timing + 4 + 103 (dbuf), 11 + gilbert_rf) and the height timing + 19.3 um channel + gilbert_rf.
-dbuf (103 x 30 um, one logic row) sets the column width: a two-row dbuf (about 52 x 62 um) would
-shrink the width to timing + 72 um (CDEC 68 um wide). Turned 90 degrees dbuf does not route (its
-pins share channel tracks: stacked risers block each other).
+A row entry `{tuck: [blocks]}` (`top.place_rows` / `_tuck`) is a column of small blocks placed
+on a shelf of the blocks already in that row: at each x its channel-side edge goes block_gap
+above the highest drawn shape (any layer) of the row's blocks under it, and the x kept is the
+one with the smallest overall bbox (then the leftmost). Its risers pass over the block below on
+met4 and are checked by the router like any other. Here the shelf is dac_steer's right part,
+right of outstage's CDEC: dbuf (70 x 46) and trig_win sit there, so the bottom row is only
+ctbv_timing + the shaper's CDEC (one column of 4, 35 x 130).
+
+Width = ctbv_timing + 4 + 35 (CDEC); height = ctbv_timing + 18.5 um channel + gilbert_rf.
+Tried and dropped: dbuf with `stack: 3` (50.6 x 63.5 um) fails Magic LU.3 (36 um pfet stacks);
+`max_w` variants are no narrower than 70 um; dbuf turned 90/270 degrees does not route (DI1/D3
+risers blocked); trig_win tucked under ctbv_timing does not route (its VDD riser).
+
+Area budget (why 0.092 mm2 is out of reach by floorplan alone): ctbv_timing 304 x 138 (0.042)
+and gilbert_rf 312 x 188 (0.059) are set by their contents; gilbert_rf's height is gilbert
+(133 x 100, fixed here) on dac_steer (307 x 95), already nested 7.5 um; gilbert cannot stand beside
+dac_steer unless dac_steer is about 180 um wide, and at the same density that makes it about
+160 um tall (no gain). The non-overlapping contents alone (timing, dac_steer, gilbert, dbuf,
+trig_win, channel) add to about 0.094 mm2 even with every MIM over device rows. Going below
+needs denser blocks: dac_steer is 60 % empty (156 single devices 4.3k um2 + arrays 7.2k um2 in
+29.3k um2; its channel of 35 tracks is 27 um tall over 307 um), gilbert about half empty.
+
+## Measured after the area floorplan (16 Dec, 08:10-08:40 UTC, branch `area`)
+
+| Step | Result |
+|---|---|
+| `qushape layout` | 343.26 x 345.07 um = 0.1185 mm2 (was 378.15 x 345.07 = 0.1305), still OVER the 0.1 mm2 row by 0.0185: exit 1. Blocks: ctbv_timing 304.4 x 138.3, gilbert_rf 312.5 x 188.3 (outstage's COP/CON now over dac_steer, its CDEC 2 x 2 right of gilbert), dbuf 69.8 x 45.9 and trig_win 29.2 x 28.3 on gilbert_rf's shelf, CDEC 34.9 x 129.6 beside ctbv_timing. 76 s |
+| `qushape drc` | KLayout 0 (33 s), Magic 0 (79 s); rings XL80/120/160/240 closed and contacted |
+| `qushape lvs` | Circuits match uniquely, no property errors, pins equivalent, no own black box (236 s) |
+| tests | `tests/test_cli_layout.py tests/test_layout_top.py tests/test_layout_rf.py` + the three outstage tests of `test_layout_blocks2.py`: 36 passed, 2 xfailed (shaper area over 0.1; RF 0.045 target), 15 min 53 s on 3 cores (machine shared) |
+
+Steps: dbuf/trig_win on the shelf instead of beside ctbv_timing: 365.3 x 345.1 = 0.1260;
+outstage's coupling caps over dac_steer (shelf 166 um instead of 32 um wide): 0.1185.
+
+**ctbv_timing growth.** The timing block as built from /work/main at 08:09 (tap buffers, bigger
+D drivers) is 354.8 x 144.6 um (+17 % wide, +23 % area, more than the 5-10 % expected). In
+this floorplan the width would then be 354.8 + 4 + 35 (CDEC) = 394 um and the bbox about
+394 x 351 = 0.138 mm2; with the CDEC moved to the top row (`top: [xrf, {tuck: [xdb, xwin]},
+{tuck: [xcdec]}]` and `prims.bus: below`, so it stands on the channel right of gilbert_rf with its bus facing the channel) about 362 x 351 = 0.127.
+Not built here (the timing change is not on this branch).
 
 ## Measured (this machine, 16 Dec, block GDS as their helpers had them then)
 
