@@ -100,10 +100,11 @@ def _conflicts(gds: Path, layers: list[tuple[int, int]]) -> "kdb.Region":
 
 
 def _outstage_over(cfg: dict, blocks: dict, outdir: Path) -> dict:
-    """outstage with its coupling caps (YAML ``outstage.rows``, top plates on met5 straps) over
-    dac_steer's device rows, which use met1/met2 only: the lowest, then leftmost spot inside
-    dac_steer's bbox where the row's box, grown by ``clearance``, touches no met3/via2/via3/met4/
-    capm/via4/met5 of dac_steer (capm.11: 1.34 um from a MIM to unrelated met3). The other
+    """outstage with its coupling caps (YAML ``outstage.rows``, top plates to a via4 + met5 pad)
+    over dac_steer's device rows, which use met1/met2 only: the lowest, then leftmost spot inside
+    dac_steer's bbox where the row's met3/capm, grown by ``clearance``, touch no met3/via2/via3/capm
+    of dac_steer (capm.11: 1.34 um from a MIM to unrelated met3) and its met4/via4/met5, grown by
+    0.5 um, no met4/via3/via4/met5/capm. The other
     arrays (``at``: the decoupling MIM) go right of gilbert over dac_steer's top, as before.
     Returns the outstage result plus 'origin': the row's lower left in dac_steer coordinates."""
     o = cfg["outstage"]

@@ -456,10 +456,12 @@ names, so netgen compares them hierarchically). With `outstage:` in `layout/gilb
 (the default now) outstage is built by gilbert_rf (`_outstage_over`): its coupling caps COP, CON
 (one row, 134 x 30 um) lie over dac_steer's VSS device row (met1/met2 only): the lowest, then
 leftmost spot in dac_steer's bbox where the row's box grown by 1.5 um touches no met3, via2, via3,
-met4, capm, via4 or met5 of dac_steer (capm.11). Their top plates are joined by a met4 bar that
-ends right of the array in a via4 + met5 pad (`outstage.build(top_plate: met5)`; no via4 over
-the plates' contacts: Magic refuses that, and no met4 bus, which would cross dac_steer's MIM
-risers); XN's gap column lands on CON's pad, XP's met5 run passes over CON to COP's. The
+met4, capm, via4 or met5 of dac_steer (capm.11). Their top plates go by met4 risers down to a thin met4
+bus under the array that ends right of it in a via4 + met5 pad (`outstage.build(top_plate:
+met5)`). Not possible: a via4 on the plates (Magic refuses it over their via3 contacts), a met4
+bar across the units (the generator's bottom-plate met4 strips at each unit's side: LVS found
+top and bottom plates shorted), a bus above (it would cross dac_steer's MIM risers). XN's gap
+column lands on CON's pad; XP's met5 runs over CON, then down to COP's pad. The
 decoupling MIM CDEC is drawn 2 x 2 (`ny`) right of gilbert, over dac_steer's top. gilbert_rf keeps
 312 x 188 um, but right of CDEC 96 x 94 um over dac_steer stay free: the shaper puts dbuf and
 trig_win there (docs/layout-top.md, `tuck`). Left of the blocks one met4 column per net shared
