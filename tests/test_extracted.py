@@ -18,6 +18,11 @@ from qushape.spec import margin
 from qushape.tables import spec_row
 
 SETTING = 1
+SLOW_LINE = ("KNOWN FAIL (measured 2026-12-16): after layout the delay line runs ~2.4x slower (tap 117 -> 279 ps "
+             "at tt setting 1), so sigma is ~3x the schematic's. Cause (docs/extraction.md): the row builder's "
+             "wiring inside each delay cell, ~25 fF on every internal tap node and 12-15 fF on every MID node, "
+             "against ~10 fF of device C the cell was sized for; a buffer per tap was tried and did not help. "
+             "Fix: a compact hand-placed delay cell, then re-centre the line bias on the extracted view.")
 
 
 def qushape(*args):
@@ -52,7 +57,7 @@ def test_envelope_probe_is_the_output(views):
     assert env.max() > 20 * np.median(env)
 
 
-@pytest.mark.xfail(strict=True, reason="KNOWN FAIL (measured 2026-12-16): after layout the delay line runs ~2.4x slower (tap 113 -> 272 ps at tt setting 1; ~55 fF of extracted routing on each tap node, 120-190 fF on D1..D5), so sigma/tau is ~1.4 (limit +-7 % of hand) and the extracted sigma is ~2.8x the schematic. Fix: buffer each tap inside ctbv_line before the long routes to the mux; re-centre the line bias.")
+@pytest.mark.xfail(strict=True, reason=SLOW_LINE)
 def test_extracted_sigma_in_spec(views):
     f = views["fig"]["extracted"]
     lim = spec_row("envelope_sigma")["limit"]
@@ -60,7 +65,7 @@ def test_extracted_sigma_in_spec(views):
     assert m is not None and m >= 0, f"sigma/tau {f['sigma_over_tau']:.3f} ({f['sigma_dev_pct']:+.1f}% from hand)"
 
 
-@pytest.mark.xfail(strict=True, reason="KNOWN FAIL (measured 2026-12-16): after layout the delay line runs ~2.4x slower (tap 113 -> 272 ps at tt setting 1; ~55 fF of extracted routing on each tap node, 120-190 fF on D1..D5), so sigma/tau is ~1.4 (limit +-7 % of hand) and the extracted sigma is ~2.8x the schematic. Fix: buffer each tap inside ctbv_line before the long routes to the mux; re-centre the line bias.")
+@pytest.mark.xfail(strict=True, reason=SLOW_LINE)
 def test_extracted_sigma_agrees_with_schematic(views):
     fe, fs = views["fig"]["extracted"], views["fig"]["schematic"]
     shift = measure.rel_diff(fe["sigma_ps"], fs["sigma_ps"])
@@ -78,3 +83,28 @@ def test_collapse_nets_shorts_only_supply_meshes():
     assert "C0 VDD VSS 1f" in lines                     # supply C stays, on the collapsed nodes
     assert not any(line.startswith("C1") for line in lines)
     assert "X0 A.t0 A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines
+
+
+def test_extracted_dac_weight_error_short_mc():
+    """DAC Monte Carlo on the extracted dac_steer (kit _mm mismatch on the extracted devices),
+    the row's own 40 runs, seed 7 (8 runs read 2.03 % on cell 5: the margin is thin), every cell within the row."""
+    from qushape.sim.dac import cell_currents, weight_error
+    gds = project_root() / "build" / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
+    if not gds.is_file():
+        qushape("layout")            # exit 1 over the area row, the GDS is still written
+    assert gds.is_file(), "qushape layout wrote no dac_steer"
+    err = weight_error(cell_currents(Corner(), runs=40, seed=7, view="extracted"))
+    lim = spec_row("dac_weight_error")["limit"]["max"]
+    assert len(err) == 5 and err.max() <= lim, f"weight error per cell {np.round(err, 2)} % (limit {lim} %)"
+
+
+def test_extracted_dac_is_not_the_schematic():
+    """The extracted bench really swaps the block: its nominal cell currents differ from the
+    schematic's (no nrd/nrs on extracted devices, SA/SB wiring R), so the check above sees layout."""
+    from qushape.sim.dac import cell_currents
+    gds = project_root() / "build" / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
+    if not gds.is_file():
+        qushape("layout")
+    sch = cell_currents(Corner(), runs=0)[0]
+    ext = cell_currents(Corner(), runs=0, view="extracted")[0]
+    assert abs(ext[0] / sch[0] - 1) > 0.01, f"unit cell {ext[0]*1e6:.1f} uA extracted vs {sch[0]*1e6:.1f} uA schematic"
