@@ -171,6 +171,27 @@ def rows_from(points: dict, dis: dict) -> dict:
     return out
 
 
+DAC_MC = {"runs": 40, "seed": 7}    # the row's own Monte Carlo, tt_mm 27 C 1.8 V
+
+
+def dac_row(stored: bool = False) -> dict:
+    """Weight-error row from the DAC Monte Carlo on both views (extracted: the Magic
+    extraction of the laid-out dac_steer); stored=True reads the figures a previous run kept."""
+    from ..spec import table
+    from .dac import cell_currents, weight_error
+    keep = project_root() / "build" / "sim" / "extracted_dac.json"
+    if stored and keep.is_file():
+        err = json.loads(keep.read_text())
+    else:
+        err = {v: [float(e) for e in weight_error(cell_currents(Corner(), view=v, **DAC_MC))]
+               for v in ("extracted", "schematic")}
+        atomic_write(keep, json.dumps(err))
+    at = f"tt_mm 27C 1.80V, {DAC_MC['runs']} runs seed {DAC_MC['seed']}"
+    per = {v: ((max(e), f"{at}, cell {int(np.argmax(e)) + 1}"), 0) for v, e in err.items()}
+    spec = {r["name"]: r for r in table()}
+    return _row(spec["dac_weight_error"], per, DAC_MC["runs"])
+
+
 def _row(r: dict, per: dict, n: int, unit: str | None = None) -> dict:
     (worst, at), missing = per["extracted"]
     (sch, _), _ = per["schematic"]
@@ -220,8 +241,11 @@ def markdown(rows: dict, points: dict, dis: dict, pex: dict, seconds: float | No
               "idle and end-of-record currents; an upper bound when the record ends before the shaper has "
               "settled (the extracted pulses end late), so the schematic-view report (30 ns record) is the "
               "reference for this row.",
-              "- The DAC cell currents and Monte Carlo rows stay on the schematic benches (mismatch is not "
-              "extracted); LO leakage, jitter and floating-select rows are not run on the extracted view yet."]
+              "- dac_weight_error: tb_dac with the extracted dac_steer in place of the schematic one (the kit's _mm "
+              "mismatch applies to extracted devices as to drawn ones); points = Monte Carlo runs. The shift is "
+              "mostly systematic: with the extracted SA/SB wiring R the weight-4 cell carries 3.90 units instead "
+              "of 4.00 (1.9997 with that R shorted), which the weight normalisation shows on the weight-1 cells.",
+              "- LO leakage, jitter and floating-select rows are not run on the extracted view yet."]
     lines += ["", "## Disabled current (EN low)", ""]
     for lab, d in dis.items():
         lines.append(f"- {lab}: " + ", ".join(f"{v} {d[v]['i_disabled_ua']:.4g} uA" for v in d if "i_disabled_ua" in d[v]))
@@ -246,6 +270,7 @@ def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict
                 d[view] = {"error": str(exc)}
         dis[str(c)] = d
     rows = rows_from(points, dis)
+    rows["dac_weight_error"] = dac_row(stored)
     # the extraction the runs used: saved beside the runs, so --stored reports it and not a later one
     pj = project_root() / "build" / "verify" / "shaper_pex.json"
     pj_runs = project_root() / "build" / "sim" / "extracted_pex.json"
