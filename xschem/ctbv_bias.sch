@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ctbv_bias: CTAT current VBE/R2 (OTA V-I) + PTAT mirror (PGP) summed per line into NBk/PBk; line off -> NB=VDD PB=VSS} 0 -120 0 0 0.4 0.4 {}
+T {ctbv_bias: CTAT current VBE/R2 (OTA V-I) + PTAT mirror (PGP) summed per line into NBk/PBk; line off -> NB=VDD PB=VSS; NBk = diode node NBDk through RFk (res_xhigh_po_0p35 L 4, 29 kohm) into MOS cap MCNk (nfet W 5.5 L 15.5 x2 to VSS): bias-line noise filter} 0 -120 0 0 0.4 0.4 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=EN}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=ENB}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=L0}
@@ -71,18 +71,18 @@ C {lab_pin.sym} -20 160 0 0 {name=l31 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 160 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=86 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 190 0 0 {name=l34 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 220 190 0 0 {name=l34 sig_type=std_logic lab=NBD0}
 C {lab_pin.sym} 180 160 0 0 {name=l35 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 130 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 160 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=73 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 190 0 0 {name=l38 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 420 190 0 0 {name=l38 sig_type=std_logic lab=NBD0}
 C {lab_pin.sym} 380 160 0 0 {name=l39 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 130 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 160 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MND0 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 130 0 0 {name=l42 sig_type=std_logic lab=NB0}
-C {lab_pin.sym} 580 160 0 0 {name=l43 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 620 130 0 0 {name=l42 sig_type=std_logic lab=NBD0}
+C {lab_pin.sym} 580 160 0 0 {name=l43 sig_type=std_logic lab=NBD0}
 C {lab_pin.sym} 620 190 0 0 {name=l44 sig_type=std_logic lab=SN0}
 C {lab_pin.sym} 620 160 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=MNW0 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -111,18 +111,18 @@ C {lab_pin.sym} -20 320 0 0 {name=l63 sig_type=std_logic lab=L0B}
 C {lab_pin.sym} 20 290 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 320 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 350 0 0 {name=l66 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 220 350 0 0 {name=l66 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 180 320 0 0 {name=l67 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 290 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 320 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=26 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 350 0 0 {name=l70 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 420 350 0 0 {name=l70 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 380 320 0 0 {name=l71 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 290 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 320 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=l74 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 580 320 0 0 {name=l75 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 620 290 0 0 {name=l74 sig_type=std_logic lab=NBD1}
+C {lab_pin.sym} 580 320 0 0 {name=l75 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 620 350 0 0 {name=l76 sig_type=std_logic lab=SN1}
 C {lab_pin.sym} 620 320 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MNW1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -151,18 +151,18 @@ C {lab_pin.sym} -20 480 0 0 {name=l95 sig_type=std_logic lab=L1B}
 C {lab_pin.sym} 20 450 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l97 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPP2 W=0.625 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 510 0 0 {name=l98 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 220 510 0 0 {name=l98 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 180 480 0 0 {name=l99 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 450 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 0 {name=l101 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 510 0 0 {name=l102 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 420 510 0 0 {name=l102 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 380 480 0 0 {name=l103 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 450 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 480 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MND2 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 450 0 0 {name=l106 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 580 480 0 0 {name=l107 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 620 450 0 0 {name=l106 sig_type=std_logic lab=NBD2}
+C {lab_pin.sym} 580 480 0 0 {name=l107 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 620 510 0 0 {name=l108 sig_type=std_logic lab=SN2}
 C {lab_pin.sym} 620 480 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MNW2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -191,18 +191,18 @@ C {lab_pin.sym} -20 640 0 0 {name=l127 sig_type=std_logic lab=L2B}
 C {lab_pin.sym} 20 610 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 640 0 0 {name=l129 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 640 0 0 {name=MPP3 W=0.625 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 670 0 0 {name=l130 sig_type=std_logic lab=NB3}
+C {lab_pin.sym} 220 670 0 0 {name=l130 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 180 640 0 0 {name=l131 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 610 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 640 0 0 {name=l133 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPQ3 W=0.625 L=1 nf=1 mult=11 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l134 sig_type=std_logic lab=NB3}
+C {lab_pin.sym} 420 670 0 0 {name=l134 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 380 640 0 0 {name=l135 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 610 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 640 0 0 {name=l137 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MND3 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 610 0 0 {name=l138 sig_type=std_logic lab=NB3}
-C {lab_pin.sym} 580 640 0 0 {name=l139 sig_type=std_logic lab=NB3}
+C {lab_pin.sym} 620 610 0 0 {name=l138 sig_type=std_logic lab=NBD3}
+C {lab_pin.sym} 580 640 0 0 {name=l139 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 620 670 0 0 {name=l140 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 620 640 0 0 {name=l141 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MNW3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -230,3 +230,39 @@ C {lab_pin.sym} 20 830 0 0 {name=l158 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} -20 800 0 0 {name=l159 sig_type=std_logic lab=L3B}
 C {lab_pin.sym} 20 770 0 0 {name=l160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 160 0 0 {name=RF0 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 130 0 0 {name=l1000 sig_type=std_logic lab=NBD0}
+C {lab_pin.sym} 1600 190 0 0 {name=l1001 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 1580 160 0 0 {name=l1002 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=MCN0 W=5.5 L=15.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 0 {name=l1003 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 160 0 0 {name=l1004 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 1820 190 0 0 {name=l1005 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 160 0 0 {name=l1006 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 320 0 0 {name=RF1 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 290 0 0 {name=l1010 sig_type=std_logic lab=NBD1}
+C {lab_pin.sym} 1600 350 0 0 {name=l1011 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 1580 320 0 0 {name=l1012 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MCN1 W=5.5 L=15.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 0 {name=l1013 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 320 0 0 {name=l1014 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 1820 350 0 0 {name=l1015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 320 0 0 {name=l1016 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 480 0 0 {name=RF2 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 450 0 0 {name=l1020 sig_type=std_logic lab=NBD2}
+C {lab_pin.sym} 1600 510 0 0 {name=l1021 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 1580 480 0 0 {name=l1022 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=MCN2 W=5.5 L=15.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 450 0 0 {name=l1023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 480 0 0 {name=l1024 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 1820 510 0 0 {name=l1025 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 480 0 0 {name=l1026 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 640 0 0 {name=RF3 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 610 0 0 {name=l1030 sig_type=std_logic lab=NBD3}
+C {lab_pin.sym} 1600 670 0 0 {name=l1031 sig_type=std_logic lab=NB3}
+C {lab_pin.sym} 1580 640 0 0 {name=l1032 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MCN3 W=5.5 L=15.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 610 0 0 {name=l1033 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 640 0 0 {name=l1034 sig_type=std_logic lab=NB3}
+C {lab_pin.sym} 1820 670 0 0 {name=l1035 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 640 0 0 {name=l1036 sig_type=std_logic lab=VSS}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 900 -1850 0 0 {name=l29 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 900 -1830 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -1810 0 0 {name=l31 sig_type=std_logic lab=0}
 C {res.sym} 1600 160 0 0 {name=RNS value=100 m=1}
-C {isource.sym} 1800 160 0 0 {name=INS value="dc 0 trnoise(212u 1p 0 0)"}
+C {isource.sym} 1800 160 0 0 {name=INS value="dc 0 trnoise(61.7u 1p 0 0)"}
 C {lab_pin.sym} 1800 130 0 0 {name=l300 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 1800 190 0 0 {name=l301 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 1600 130 0 0 {name=l101 sig_type=std_logic lab=NBN}

@@ -314,6 +314,7 @@ def build(block: str | dict, outdir: Path | None = None, netlist: Path | None = 
     # resistors lie horizontally in a zone under the lowest track (poly only: met2 verticals
     # pass over them); each end jogs on met1 to a free x and rises like an nfet vertical
     rx = x_start
+    m1_right, m1_space = -1e9, 0.14                 # right edge of the last resistor's met1 (m1.2)
     res_ends = []                                   # (inst, end box index, net, x of the vertical)
     for n in res:
         a.place(n, 0, 0, rot=90)
@@ -327,11 +328,17 @@ def build(block: str | dict, outdir: Path | None = None, netlist: Path | None = 
             step = -0.05 if k == 0 else 0.05
             while (new := clash([(nn, vx)])) is None:
                 vx = snap(vx + step)
+                if k == 0 and vx - 0.16 < m1_right + m1_space:
+                    # the left end's met1 jog would reach the previous resistor's end: look right
+                    vx, step = snap(e.center().x + 0.05), 0.05
             for kk, v in new.items():
                 above.setdefault(kk, set()).update(v)
             nxs.append((nn, vx))
             res_ends.append((n, k, nn, vx))
-        rx = a.bbox(n).right + 2.0
+            if k == 1:
+                m1_right = max(e.right, vx + 0.16)
+        # the next resistor clears this one's right-end met1 jog too
+        rx = max(a.bbox(n).right + 2.0, snap(m1_right + m1_space + 0.3))
     # MIMs right of the pfet ring, bottom cap_lift above the ring's outer bottom
     cx = pout.right + p.get("block_gap", 2.0) + p["nwell_enclosure"]
     risers = []                                     # (net, x, plate box)
