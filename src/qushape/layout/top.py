@@ -262,10 +262,14 @@ class Router:
             grown = reg.sized(int(round(KEEP[lay] / self.dbu)) - 1)
             # the net's own shapes are fine where the new shape overlaps them (they merge);
             # an own shape left a sliver away is a spacing error like any other
-            obst = obst_all[lay].not_interacting(own[lay].interacting(reg)) if lay in own else obst_all[lay]
-            if not (grown & obst).is_empty():
-                self.why[f"block {lay}"] = self.why.get(f"block {lay}", 0) + 1
-                return False
+            # shape by shape: an own shape one box merges with is no excuse for another box
+            # (e.g. a riser beside the pin pad its jog lands on) to come within a sliver of it
+            for b in boxes:
+                rb = kdb.Region(b.to_itype(self.dbu))
+                obst = obst_all[lay].not_interacting(own[lay].interacting(rb)) if lay in own else obst_all[lay]
+                if not (rb.sized(int(round(KEEP[lay] / self.dbu)) - 1) & obst).is_empty():
+                    self.why[f"block {lay}"] = self.why.get(f"block {lay}", 0) + 1
+                    return False
             for n2, r2 in self.drawn[lay]:
                 if n2 != net and not (grown & r2).is_empty():
                     self.why[f"riser of {n2} ({lay})"] = self.why.get(f"riser of {n2} ({lay})", 0) + 1

@@ -30,6 +30,9 @@ def _via4(a: Assembly, x: float, y: float, pad4: float, pad5: float) -> None:
     a.rect("met5", box(x - pad5 / 2, y - pad5 / 2, x + pad5 / 2, y + pad5 / 2))
 
 
+SAME_NET_PAD_SPACE = 0.4
+
+
 class _Met4:
     """Placed met4 rectangles (x0, y0, x1, y1, net) bucketed by x."""
 
@@ -49,7 +52,10 @@ class _Met4:
                 for (u0, v0, u1, v1, n, ux) in self.buckets.get(k, ()):
                     if n == net and abs(ux - x) < 1e-6:
                         continue
-                    if max(u0 - x1, x0 - u1, v0 - y1, y0 - v1) < self.space - 1e-6:
+                    # the same net's pads at another x: 0.4 apart, so that their 0.8 via4 cuts
+                    # (0.2 inside the 1.2 pads) keep via4.2 (0.8) on a shared met5 track
+                    need = max(self.space, SAME_NET_PAD_SPACE) if n == net else self.space
+                    if max(u0 - x1, x0 - u1, v0 - y1, y0 - v1) < need - 1e-6:
                         return False
         return True
 

@@ -72,6 +72,9 @@ flat in temperature: I_line = a·I_PTAT + b·I_CTAT.
   delay over all 51 corners (scratch in `build/`: delay = f(1/I) per corner from three unit mixes, then a grid
   search of the unit counts for the largest worst-case margin); the final counts were then adjusted by hand from
   runs of a lean bench at 8 extreme corners and checked by the full bench (4.1).
+* Bias-line filter (4.6): the units and `MNDk` meet on `NBDk`; `NBk` = `NBDk` through `RFk` (res_xhigh_po_0p35
+  L 4, ≈ 29 kΩ) into `MCNk` (nfet W 5.5 L 15.5 ×2 as MOS cap to VSS); `MNMk` takes the filtered `NBk`. No DC
+  current flows in `RFk`, so the line currents do not move; settling after a select change ≤ 0.44 µs (4.6).
 * Line switch: when `Lk` is low the diode sources are opened (nfet/pfet series switches) and `NBk` is pulled
   to VDD, `PBk` to VSS: the unselected line becomes a plain static inverter chain with a low input — no
   bias current, no toggling, no floating node.
@@ -244,10 +247,41 @@ already high (2.4), so the noise that matters is the drain-current noise into MI
   shift is presumably the 1 kΩ per NB pin, which isolates each cell's gate kick-back from the shared NB line
   (not checked). Both
   fail by the same margin.
-* Where it comes from (by the amplitudes, not separated by simulation): the shared bias-line noise acts on all six
-  cells at once and adds coherently (×6 in amplitude, against ×√6 for the local part), so it should dominate. Next steps, not done: larger-area PTAT/CTAT unit
-  pfets (flicker ∝ 1/(W·L); the W 0.625 L 1 units are small) and a MOS capacitor on each NBk (NB sees ≈ 1/gm of the diode, ≈ 2 kΩ, so ≈ 8 pF for a
-  10 MHz pole); then refit the unit counts (4.1) because the line currents must not move.
+* The text above is the state before the bias-line filter (3.57 ps). "Shared noise dominates" was an estimate by
+  the amplitudes; the decomposition below (separate runs) shows it does not.
+
+**Bias-line filter (issue: jitter; `ctbv_bias`, 2.3).** Per line the diode node is now `NBDk`, and `NBk` is
+`NBDk` through `RFk` (res_xhigh_po_0p35 L 4, ≈ 29 kΩ, flat over T) into a MOS capacitor `MCNk` (nfet_01v8 W 5.5
+L 15.5 ×2 = 171 µm², gate on NBk, S/D/B on VSS, ≈ 1.4 pF). Pole ≈ (29 k + 1/gm_diode)·C ≈ 3 MHz on line240.
+Also considered (`.noise` at tt/125 °C/1.62 V, shared part at 10 MHz, pA/√Hz): none 12.44; MOS cap alone on
+NB3 (nfet W 10 L 10 ×10, 1000 µm²) 4.39; 29 k + 180 µm² 3.48; 15 k + 360 µm² 3.81; chosen 29 k + 171 µm² **3.63**.
+The RC gives the same filtering as the pure MOS cap at 1/6 of the area (the 29 kΩ adds 4kTR noise, filtered by
+the same pole; the gate cap adds none). Larger PTAT/CTAT units were not done: the filter acts on every shared
+source (units, diode, OTA) at once, and longer units would move the line currents (refit of 4.1).
+`MNMk` (PB mirror) takes the filtered NBk, so PB is filtered too: v(PB3) noise at 10 MHz 67.5 → 39.8 nV/√Hz
+(NB3: 30.8 → 8.8 nV/√Hz; at 1 MHz NB3 63 → 60 nV/√Hz, below the pole nothing changes). No cap on PB: a pfet
+cap would go into the pfet row, which sets the width of the timing half; PB acts on the untimed falling edge
+and on stage 2 (W 40 starve, not limiting), and the bench injects no PB noise (as before).
+* Select settling (tt/125 °C/1.62 V and ss/−40 °C/1.62 V, L0 → L3 at t0, line80 and line240 loaded by a
+  `ctbv_line` each): NB3 within 1 mV of its final value 0.36 µs after the select edge (0.5 mV: 0.40 µs), PB3
+  within 0.5 mV after 0.44 µs (ss/−40 °C: 0.36/0.39/0.43 µs); without the filter 0.12/0.15/0.19 µs
+  (the remaining tail there is the PTAT/CTAT loops). 1 mV on NB3 ≈ 1 % of delay (gm/I ≈ 10 /V).
+* Bench: `scripts/jitter_noise.py --write` runs this `.noise` deck and writes the two trnoise amplitudes into
+  `tb_jitter.sch` (same sizing as above): shared 212 µA → **61.7 µA** (v_n 29.9 → 8.7 nV/√Hz), local
+  unchanged 12.6 µA. MNS0: 42.15 µA, gm 0.416 mS (unchanged).
+* **Result (tt/125 °C/1.62 V, `qushape sim corners --rows jitter`): 3.48 ps rms over 20 edges (3.59 over the
+  last 10) — still FAILS ≤ 2 ps.** T5 − IN = 1.200 ns (was 1.163). tt/27 °C/1.8 V (amplitudes from `.noise`
+  there: shared 184.7 → 54.1 µA, local 11.5 µA): JIT27.
+* Decomposition (same deck and seed, R 29 k + 180 µm² version, its noiseless reference): all sources 3.31 ps;
+  **local (per-cell) sources only 2.90 ps**; shared only 1.23 ps; all amplitudes × 10⁻³ 0.005 ps (numerical
+  floor). So the per-cell noise of MNS0 + MN0 alone exceeds 2 ps in this bench; the filter cannot fix the row.
+  A cross-check by hand: at 42 µA a tap discharges Q = C_MID·ΔV ≈ 6–8 fC; the white part (4.4 pA/√Hz at 1 GHz,
+  ≈ shot noise 2qI) over a ≈ 190 ps discharge gives ≈ 0.5 % of Q, ≈ 0.9 ps per tap, ≈ 2.2 ps over the six
+  taps of line240: that is a property of the cell (charge per tap), owned by `delay_cell`.
+  The bench also over-states the local part: it takes the 10 MHz density (7.43 pA/√Hz, flicker) as white, while
+  above 100 MHz — the band a 190 ps discharge integrates — it is 4.4–4.9 pA/√Hz. Next steps (not mine):
+  more charge per tap in `delay_cell` (C_MID and I_starve both ×k: jitter / √k at the same delay, k× current),
+  and a two-part bench model (white at the GHz density + trnoise 1/f part fitted to the `.noise` spectrum).
 
 ### 4.7 Supply current (informative)
 Static, enabled, TRIG idle, setting 0 selected (bench `tb_ptat`, 6 corners: tt, ss_hh −40 °C 1.62 V, ff_ll 125 °C 1.98 V,
@@ -262,7 +296,7 @@ shaper (`qushape sim corners`), where it had 0.55 mA by hand.
 |---|---|
 | delay_cell | stage 1: starve P 4/0.3, P 2/0.15, N 2/0.15, starve N 4/0.3; stage 2: starve P 40/0.3, P 8/0.15, N 0.42/0.15, starve N 10/0.3 |
 | ptat_ref | Q1 pnp_05v5 W3p40 m=1, Q8 m=8; R1 res_high_po_0p35 L 5; MPA/MPB 5/1 m2; OTA N-lvt 4/1, P 2/1, tail 2/2; MP6 5/1; MN7 2/2; CC MIM 10×10; start-up P 0.42/20, N 1/1, N 0.42/1, N 0.42/0.15; enable P/N 0.42/0.15; MPO 5/1 m4 |
-| ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=86/13/4/3, MPQ 0.625/1 m=73/26/20/11, MND 2/0.3 m=DM, MNM 2/0.3 m=2, MPD 4/0.3 m=DM (DM = 2,1,1,1), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15 |
+| ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=86/13/4/3, MPQ 0.625/1 m=73/26/20/11, MND 2/0.3 m=DM, MNM 2/0.3 m=2, MPD 4/0.3 m=DM (DM = 2,1,1,1), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15; filter RF res_xhigh_po_0p35 L 4, MCN nfet 5.5/15.5 m=2 (MOS cap) |
 | ctrl_in | pull-down N 0.42/8; Schmitt N 0.42/0.5 ×2, N 0.42/0.15 feedback, P-hvt 0.42/0.5 ×2, P-hvt 0.42/0.15; INV N 0.42 / P-hvt 0.84 |
 | ctrl_io | 3 × ctrl_in; NAND3 N 1.26 / P-hvt 0.84; INV N 0.42 / P-hvt 0.84 |
 | tapmux | TRIG pull-down N 0.42/8; NAND2 N 1/ P 1; INV 1/2; NOR4 N 0.84 / P 1.26; INV 0.84/1.68 |
@@ -348,8 +382,9 @@ from `ngspice/`. Check of the chain bench itself: `tb_tapdelay` + `timing_tapdel
 
 
 ## 8. What is not done / open points
-* Jitter 3.57 ps rms > 2 ps (4.6, conservative sizing: 10 MHz densities as white); the shared bias-line noise
-  dominates. Fix proposed in 4.6. The 1 kΩ noise resistors in `tb_jitter` move the T5 time by 50 ps (bench artefact).
+* Jitter 3.48 ps rms > 2 ps after the bias-line filter (4.6, conservative sizing: 10 MHz densities as white):
+  the per-cell noise alone gives 2.90 ps in this bench, the shared part is down to 1.23 ps. Needs a `delay_cell`
+  change (more charge per tap) and/or a spectrum-true bench model (4.6). The 1 kΩ noise resistors in `tb_jitter` move the T5 time by 50 ps (bench artefact).
 * Tap delay: all four settings pass on 51 points; smallest margin 3.9 % (setting 3, ff_ll 125 °C 1.98 V).
 * **Layout of `ctbv_line` no longer passes LVS with the new sizes** (`tests/test_layout_blocks.py::test_line_lvs_match`:
   "Top level cell failed pin matching"; DRC still 0). `delay_cell` keeps its 8 devices and nets, but the row
