@@ -266,12 +266,25 @@ and on stage 2 (W 40 starve, not limiting), and the bench injects no PB noise (a
   `ctbv_line` each): NB3 within 1 mV of its final value 0.36 µs after the select edge (0.5 mV: 0.40 µs), PB3
   within 0.5 mV after 0.44 µs (ss/−40 °C: 0.36/0.39/0.43 µs); without the filter 0.12/0.15/0.19 µs
   (the remaining tail there is the PTAT/CTAT loops). 1 mV on NB3 ≈ 1 % of delay (gm/I ≈ 10 /V).
+* Tap delay with the filter (`qushape sim corners --rows tap_delay --short`: tt/27 °C/1.8 V, ss_hh/−40 °C/1.62 V,
+  ff_ll/−40 °C/1.98 V, ff_ll/125 °C/1.98 V), ps: setting 0 61.1–99.4 (−23.6/+24.2 %), setting 1 93.3–147.4
+  (−22.3/+22.8 %), setting 2 125.4–195.8 (−21.6/+22.4 %), setting 3 185.7–294.7 (−22.6/+22.8 %); tt 74.8/113.8/
+  152.0/221.2 (was 74.9/112.7/149.5/215.6). All pass ±30 %; the lines are ≈ 1–3 % slower (NB no longer kicked
+  by the cells' gates), setting 3's low side gained margin (177.4 → 185.7 ps at ff_ll/125 °C/1.98 V). Only these
+  4 corners were re-run, not the 51-point grid of 4.1.
+* Layout cost: `ctbv_bias` 101.7 × 51.0 → 111.7 × 61.6 µm (four RF in the resistor row, four MCN stacks in the
+  nfet row); `ctbv_timing` 304 × 138 → 311 × 149 µm; whole shaper 0.1305 → **0.1369 mm²** (limit 0.1, was
+  already over). DRC 0 (KLayout + Magic), rings ok, LVS "Circuits match uniquely" on the whole shaper. Two
+  router bugs the new geometry exposed were fixed: the met5 router let two same-net via4 pads on one track sit
+  0.3 apart (via4 cuts 0.795 apart, via4.2 needs 0.8: now 0.4), and the top router excused a riser 0.2 µm
+  beside the pin pad its own jog lands on (m4.2 notch: now checked box by box). `logic_rows` keeps a resistor's
+  met1 end jog 0.14 µm from the previous resistor's end.
 * Bench: `scripts/jitter_noise.py --write` runs this `.noise` deck and writes the two trnoise amplitudes into
   `tb_jitter.sch` (same sizing as above): shared 212 µA → **61.7 µA** (v_n 29.9 → 8.7 nV/√Hz), local
   unchanged 12.6 µA. MNS0: 42.15 µA, gm 0.416 mS (unchanged).
 * **Result (tt/125 °C/1.62 V, `qushape sim corners --rows jitter`): 3.48 ps rms over 20 edges (3.59 over the
   last 10) — still FAILS ≤ 2 ps.** T5 − IN = 1.200 ns (was 1.163). tt/27 °C/1.8 V (amplitudes from `.noise`
-  there: shared 184.7 → 54.1 µA, local 11.5 µA): JIT27.
+  there: shared 184.7 → 54.1 µA, local 11.5 µA): **2.90 ps** (fails; MNS0 48.8 µA, gm 0.530 mS there).
 * Decomposition (same deck and seed, R 29 k + 180 µm² version, its noiseless reference): all sources 3.31 ps;
   **local (per-cell) sources only 2.90 ps**; shared only 1.23 ps; all amplitudes × 10⁻³ 0.005 ps (numerical
   floor). So the per-cell noise of MNS0 + MN0 alone exceeds 2 ps in this bench; the filter cannot fix the row.
