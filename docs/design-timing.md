@@ -258,11 +258,12 @@ NB3 (nfet W 10 L 10 ×10, 1000 µm²) 4.39; 29 k + 180 µm² 3.48; 15 k + 360 µ
 The RC gives the same filtering as the pure MOS cap at 1/6 of the area (the 29 kΩ adds 4kTR noise, filtered by
 the same pole; the gate cap adds none). Larger PTAT/CTAT units were not done: the filter acts on every shared
 source (units, diode, OTA) at once, and longer units would move the line currents (refit of 4.1).
-`MNMk` (PB mirror) takes the filtered NBk, so PB is filtered too: v(PB3) noise at 10 MHz 67.5 → 39.8 nV/√Hz
+`MNMk` (PB mirror) takes the filtered NBk, so PB is filtered too (180 µm² variant): v(PB3) noise at 10 MHz 67.5 → 39.8 nV/√Hz
 (NB3: 30.8 → 8.8 nV/√Hz; at 1 MHz NB3 63 → 60 nV/√Hz, below the pole nothing changes). No cap on PB: a pfet
 cap would go into the pfet row, which sets the width of the timing half; PB acts on the untimed falling edge
 and on stage 2 (W 40 starve, not limiting), and the bench injects no PB noise (as before).
-* Select settling (tt/125 °C/1.62 V and ss/−40 °C/1.62 V, L0 → L3 at t0, line80 and line240 loaded by a
+* Select settling (measured on the 180 µm² MOS-cap variant, W 7.5 L 12 ×2, same RF; the final 171 µm² settles
+  slightly faster; tt/125 °C/1.62 V and ss/−40 °C/1.62 V, L0 → L3 at t0, line80 and line240 loaded by a
   `ctbv_line` each): NB3 within 1 mV of its final value 0.36 µs after the select edge (0.5 mV: 0.40 µs), PB3
   within 0.5 mV after 0.44 µs (ss/−40 °C: 0.36/0.39/0.43 µs); without the filter 0.12/0.15/0.19 µs
   (the remaining tail there is the PTAT/CTAT loops). 1 mV on NB3 ≈ 1 % of delay (gm/I ≈ 10 /V).
