@@ -89,9 +89,9 @@ def test_timing_pins_on_top_edge(tim):
     assert all(ytop - t.y < 1.0 for t in texts.values())
 
 
-@pytest.mark.xfail(strict=True, reason="KNOWN FAIL (measured 2026-12-16): 304.4 x 138.3 um = 0.04209 mm2, "
-                   "88 um2 over the timing half's 0.042 mm2 share (the rail-pad strip added for stacked rail "
-                   "devices in logic_rows grew ctbv_bias); the whole shaper is 0.1305 mm2 against 0.1")
+@pytest.mark.xfail(strict=True, reason="KNOWN FAIL (measured 2026-12-16): 311.2 x 148.9 um = 0.04633 mm2, "
+                   "over the timing half's 0.042 mm2 share (rail-pad strip of logic_rows, then the bias-line "
+                   "RC filters in ctbv_bias); the whole shaper is 0.1369 mm2 against 0.1")
 def test_timing_area(tim):
     a = bbox_area(tim["gds"], tim["cell"])
     # the whole shaper must be <= 0.1 mm^2: the timing half's share is <= 0.042 mm^2, and it
