@@ -224,3 +224,38 @@ Per tap setting, over the 27 PVT corners:
 * **Schematics are drawn by label**, not by wires: every device pin carries a net label (xschem netlists by label name). They netlist cleanly with xschem 3.4.7 headless (`rf_run.py` does it each run) but are not pretty to look at.
 * Only schematic-level numbers; no layout, no extraction. Layout hints: unit base devices in a common-centroid array with the 8 dummies on the edges; MDA/MDB and XMTA/XMTB interdigitated; quad as one cross-coupled group; MSBL next to MS1..MS5.
 * **My mistake to report:** at ≈ 01:39 UTC I ran `rm -rf /work/main/xschem` to clear my own generated files and recreated the folder. Files the delay-line helper may have written there between ≈ 01:33 and 01:39 were deleted; its files present now carry 02:00 timestamps (regenerated after that). Please check that its set is complete.
+
+## Tried and not adopted (2026-12-16, session 3): faster SA node, lvt mirror and quad
+
+Not in the design: it closes no row, makes the envelope fit at ss/hh -40 C worse (all four settings
+fail 10 %) and cuts the supply-current margin to 3.3 % (1.935 mA, lvt off-current at hot idle). Kept here
+for its measurements and findings.
+
+Trial change (gilbert.sch, layout/gilbert.yaml followed; gilbert block DRC+LVS passed):
+MDA/MDB 24 -> 12 x (3/0.15), MTA/MTB 72 -> 36 x (3/0.15) (K = 3 kept), all four nfet_01v8 -> nfet_01v8_lvt;
+quad MQ1..MQ4 nfet_01v8 -> nfet_01v8_lvt (same 16 x 5/0.15). The tail probe in tb_shaper_pulse.control and rf.py
+now names the lvt model. dac_steer.sch and dbuf.sch are unchanged.
+
+Why: half the mirror capacitance on SA (tail decay after the last step visibly shorter), and the lvt quad lifts CA
+by ~0.08 V (0.30 -> 0.38 V at ss/hh -40 C 1.62 V), taking the tail out of triode at the slow-cold corner.
+
+Measured (whole shaper, `qushape sim check`, reports/schematic-short.md; before -> after):
+tt set0 peak 138.6 -> 181.6 mV (ph0), 75.4 -> 73.3 mV (ph90, still the worst: FAIL);
+ss/hh -40 C 1.62 V set0 ph0 93.7 -> 122.3 mV, set3 98.0 -> 115.4 mV, set0 ph90 57.9 -> 108.1 mV (scratch run);
+ff -40 C 1.98 V set0 sigma/tau 1.397 -> 1.300 (scratch run); ff/ll 125 C sigma/tau 1.21..1.26 -> 1.24..1.28;
+fit RMS at ss/hh -40 C 1.62 V got WORSE: 9.6..11.6 % -> 11.2..13.2 % (all four settings now fail 10 %).
+LO leak MC (tt_mm, 40 runs, seed 7): max 4.41 mV (was ~4.5 mV) -> -24.4 dB against 73.3 mV: unchanged, FAIL.
+
+Findings from scratch runs (netlist edits, not in the design):
+* The worst LO phase at set0 is the phase that puts an LO zero crossing on the envelope maximum. The tail-current
+  envelope at set0 is a narrow peak, not a 1:2:4:2:1 staircase: the level-4 current never settles in one 76 ps
+  interval, so the output at that phase is ~0.35 of env x R. Larger LO coupling MIMs (30x30) plus a 2x quad gained only
+  4 mV there: quad switching is not the limit, the envelope shape is.
+* Signal-switch gate feedthrough (pfet 12/0.15 x w, Cgd to SA) makes spike/dip pairs at every step; halving the
+  switches (W 12 -> 6) smooths them, but with this mirror it lowered the peak (tt ph0 169 -> 147 mV).
+* The dump gates GDk only reach ~0.85 V at set0 (76 ps pulse through the 6-transistor gate); GD = NAND(GS, WQ)
+  restores a full swing, but the envelope peak did not rise: the dump is not where the level-4 current goes.
+* At ss/-40 C the envelope is small mainly because the unit current is (IREF from ptat_ref is PTAT): 2.56 mA of tail
+  envelope at set3 against 6.95 mA at ff/ll 125 C. That is outside the RF half.
+* Other rows after the change (`qushape sim corners --short --rows ...`): supply_avg 1.757 -> 1.935 mA (ff/ll 125 C
+  1.98 V set0; PASS, margin 3.3 %: lvt off-current in the hot idle state), disabled_current 0.251 -> 0.297 uA (PASS).
