@@ -10,10 +10,15 @@ from .. import QushapeError
 from ..tools import tool
 
 
-def run_deck(deck: Path, cwd: Path, timeout: float = 600.0) -> str:
-    """Run one deck; raise with the first error line when ngspice fails."""
+def run_deck(deck: Path, cwd: Path, timeout: float = 3000.0) -> str:
+    """Run one deck; raise with the first error line when ngspice fails. The timeout is
+    generous: an extracted whole-shaper pulse takes ~4 min alone and far longer on a loaded
+    2-core machine."""
     exe = tool("ngspice")
-    proc = subprocess.run([exe, "-b", str(deck)], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    try:
+        proc = subprocess.run([exe, "-b", str(deck)], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise QushapeError(f"ngspice did not finish {deck.name} within {timeout:.0f} s") from exc
     log = proc.stdout + proc.stderr
     (cwd / (deck.stem + ".log")).write_text(log)
     bad = [ln for ln in log.splitlines() if ln.lower().startswith(("error", "fatal")) or "cannot" in ln.lower()]

@@ -56,7 +56,7 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape spec [--json]` | the table: user figure, our limit, hand figure, margin, basis; hand spectrum and axial resolution per setting and LO |
 | `qushape char [--no-va]` | behavioural characterisation, 4 settings x 0.5/1/2 GHz LO, numpy and Verilog-A; writes `reports/behavioural.md` |
 | `qushape sim envelope --setting N [--corner C --temp T --vdd V] [--view behavioural\|schematic]` | tap delay, DAC cell currents, envelope sigma and fit, output peak, with margins (schematic: whole-shaper pulse bench + `tb_dac`) |
-| `qushape sim mc --runs N --seed S [--view behavioural\|schematic] [--pulse --setting N]` | DAC weight-error Monte Carlo (schematic: kit `_mm` models, `setseed` + `mc_source`, repeatable); `--pulse`: also the whole shaper with mismatch (run k seeded S+k), spread of sigma/tau, fit and peak |
+| `qushape sim mc --runs N --seed S [--view behavioural\|schematic\|extracted] [--pulse --setting N]` | DAC weight-error Monte Carlo (kit `_mm` models, `setseed` + `mc_source`, repeatable); `--view extracted` runs it on the Magic extraction of the laid-out `dac_steer` (needs `qushape layout`); `--pulse` (schematic): also the whole shaper with mismatch (run k seeded S+k), spread of sigma/tau, fit and peak |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
 | `qushape agree --view schematic\|extracted [--setting N] [--lo GHZ] [--jobs J]` | whole-shaper pulse bench (tt) against the behavioural model, 4 settings x 0.5/1/2 GHz LO; table of both values and the difference; exit 1 beyond 15 % on sigma or BW; full sweep writes `reports/agree-<view>.md`; extracted needs `qushape pex` first |
 | `qushape views [--short] [--jobs J]` | writes `views/shaper.sym` (pins checked against the schematic), `views/shaper.va`, `views/shaper.lef` (Magic `lef write` from `build/layout/shaper.gds`; skipped with exit 1 when there is no layout) and `docs/datasheet.md` with PNGs in `docs/img/` from runs (matplotlib) |
