@@ -23,17 +23,17 @@ UWB Gaussian pulse shaper, SKY130 1.8 V: delay line of buffer taps (four setting
 
 | row | user figure | our limit | hand | schematic worst | extracted worst | margin |
 |---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 26.1 % from target (ff/ll 125C 1.98V set3: 177.4 ps of 240) | 224.4 % from target (ss/hh -40C 1.62V s2) FAIL | -194.4 % (extracted) |
-| dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | not measured | +63.1 % (schematic) |
-| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 16.46 % (ss/hh -40C 1.62V s1) FAIL | -64.6 % (extracted) |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 71.13 % from hand sigma/tau (ss/hh -40C 1.62V s2) FAIL | -64.1 % (extracted) |
-| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 55.91 mV (ss/hh -40C 1.62V s2) FAIL | -44.1 % (extracted) |
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 26.1 % from target (ff/ll 125C 1.98V set3: 177.4 ps of 240) | 210.3 % from target (ss/hh -40C 1.62V s2) FAIL | -180.3 % (extracted) |
+| dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | 1.955 % (tt_mm 27C 1.80V, 40 runs seed 7, cell 1) | +2.2 % (extracted) |
+| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 12.14 % (ff/ll 125C 1.98V s1) FAIL | -21.4 % (extracted) |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 73.37 % from hand sigma/tau (ss/hh -40C 1.62V s2) FAIL | -66.4 % (extracted) |
+| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 49.26 mV (ss/hh -40C 1.62V s2) FAIL | -50.7 % (extracted) |
 | lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | not measured | -5.6 dB (schematic) |
-| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 6.835 mA (tt 27C 1.80V s2) FAIL | -241.7 % (extracted) |
+| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 2.318 mA (ff/ll 125C 1.98V s2) FAIL | -15.9 % (extracted) |
 | float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | not measured | +50.6 % (schematic) |
 | disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2511 uA (ff/ll 125C 1.98V) | +74.9 % (extracted) |
 | jitter | <= 2 ps | <= 2 ps | 1.233 ps | 3.732 ps (tt 125C 1.62V) FAIL | not measured | -86.6 % (schematic) |
-| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1305 mm2 (378.2 x 345.1 um, layout bbox) FAIL | 0.1305 mm2 (378.2 x 345.1 um, layout bbox) FAIL | -30.5 % (layout) |
+| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1245 mm2 (350.2 x 355.7 um, layout bbox) FAIL | 0.1245 mm2 (350.2 x 355.7 um, layout bbox) FAIL | -24.5 % (layout) |
 | agreement | <= 15 % | <= 15 % | 1.988 % | 16.3 % (reports/agree-schematic.md) FAIL | not run | -8.7 % (schematic) |
 
 `not run`: that report file does not exist yet.
@@ -54,10 +54,10 @@ Figures of these tt runs against the model:
 schematic (tt, LO 1 GHz) view vs behavioural model (limit 15 % on sigma and BW; fc reported)
 set LO GHz |   sigma ps tr/model     d% |   fc GHz tr/model     d% |   BW GHz tr/model     d% | verdict
 -------------------------------------------------------------------------------------------------------
-  0      1 |    105.3/92.8        13.5 |   3.021/2.901       4.1 |   5.283/5.470       3.4 | PASS
-  1      1 |    133.6/139.1        3.9 |   1.894/1.851       2.4 |   3.700/3.605       2.6 | PASS
-  2      1 |    161.5/185.5       13.0 |   1.088/1.077       1.1 |   2.082/2.060       1.1 | PASS
-  3      1 |    262.1/278.3        5.8 |   1.093/1.070       2.2 |   1.742/1.626       7.2 | PASS
+  0      1 |    105.3/92.8        13.5 |   3.026/2.900       4.3 |   5.294/5.454       2.9 | PASS
+  1      1 |    134.1/139.1        3.6 |   1.875/1.825       2.7 |   3.662/3.557       3.0 | PASS
+  2      1 |    164.7/185.5       11.2 |   1.086/1.073       1.3 |   2.076/2.052       1.1 | PASS
+  3      1 |    268.3/278.3        3.6 |   1.082/1.078       0.4 |   1.675/1.626       3.0 | PASS
 worst sigma/BW difference: 13.5 % (limit 15 %); 4/4 cases pass
 ```
 
