@@ -4,7 +4,7 @@ schematic: tests/cases/layout_top/mini_top.spice
 include_schematics: [xschem/trig_win.sch, xschem/ctbv_line.sch, xschem/dbuf.sch]
 blocks:
   xwin: {cell: trig_win, builder: "qushape.layout.blocks.logic_rows:build", args: [trig_win]}
-  xline: {cell: ctbv_line, builder: "qushape.layout.blocks.logic_rows:build", args: [ctbv_line_rows]}
+  xline: {cell: ctbv_line, builder: "qushape.layout.blocks.delay_line:build"}
   xdb: {cell: dbuf, builder: "qushape.layout.blocks.logic_rows:build", args: [dbuf]}
   xcdec: {cell: mini_top_cdec, prims: [CDEC]}
 ring_groups: [xline/line]   # the delay line must keep its guard ring in the top

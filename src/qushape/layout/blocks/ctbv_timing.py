@@ -5,8 +5,9 @@ hierarchically): ctrl_io, ptat_ref, ctbv_bias, four ctbv_line (XL80 XL120 XL160 
 inside its own closed, contacted p-tap guard ring, recorded as a ring group named by the
 instance), tapmux, pulse_drive. The top-level devices (hvt header MPH, VDDS decoupling CDS)
 sit in one more subcell, ``ctbv_hdr``, that netgen flattens (no schematic subckt of that name).
-All blocks but ptat_ref are laid out by the netlist-driven logic-row builder (logic_rows.py;
-the line from layout/ctbv_line_rows.yaml, with its guard ring), from the same fresh netlist.
+All blocks but ptat_ref and the line are laid out by the netlist-driven logic-row builder
+(logic_rows.py); the line by its hand floor plan (delay_line.py, layout/ctbv_line.yaml, with its
+guard ring); all from the same fresh netlist.
 
 Floor plan (layout/ctbv_timing.yaml ``rows``): two rows of blocks; a row is one tier or a list
 of tiers (the first next to the middle, the next ones block_gap further out).
@@ -37,7 +38,7 @@ import klayout.db as kdb
 from ... import QushapeError
 from ...tools import atomic_write, build_dir
 from ..place import Assembly, box, snap
-from . import logic_rows, ptat_ref, timing_met5
+from . import delay_line, logic_rows, ptat_ref, timing_met5
 from .common import config, inst_nodes, subckts, schematic_netlist
 from .logic_rows import _pack_tracks
 
@@ -112,7 +113,7 @@ def build(cfg: dict | None = None, outdir: Path | None = None) -> dict:
     for b in LOGIC_BLOCKS:
         blocks[b] = logic_rows.build(b, outdir=bdir / b, netlist=net)
     blocks["ptat_ref"] = ptat_ref.build(outdir=bdir / "ptat_ref")
-    blocks["ctbv_line"] = logic_rows.build("ctbv_line_rows", outdir=bdir / "ctbv_line", netlist=net)
+    blocks["ctbv_line"] = delay_line.build(outdir=bdir / "ctbv_line", netlist=net)
     hcfg = config("ctbv_hdr")
     hnet = header_netlist(net, cell, outdir / "ctbv_hdr_src.spice")
     blocks["ctbv_hdr"] = logic_rows.build(hcfg, outdir=bdir / "ctbv_hdr", netlist=hnet)
