@@ -70,12 +70,12 @@ C {lab_pin.sym} 20 190 0 0 {name=l30 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} -20 160 0 0 {name=l31 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 160 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=86 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPP0 W=0.625 L=1 nf=1 mult=87 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l34 sig_type=std_logic lab=NBD0}
 C {lab_pin.sym} 180 160 0 0 {name=l35 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 130 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 160 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=73 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPQ0 W=0.625 L=1 nf=1 mult=74 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 190 0 0 {name=l38 sig_type=std_logic lab=NBD0}
 C {lab_pin.sym} 380 160 0 0 {name=l39 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 130 0 0 {name=l40 sig_type=std_logic lab=VDD}
@@ -110,17 +110,17 @@ C {lab_pin.sym} 20 350 0 0 {name=l62 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} -20 320 0 0 {name=l63 sig_type=std_logic lab=L0B}
 C {lab_pin.sym} 20 290 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 320 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l66 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 180 320 0 0 {name=l67 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 290 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 320 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=26 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=31 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l70 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 380 320 0 0 {name=l71 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 290 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 320 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MND1 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l74 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 580 320 0 0 {name=l75 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 620 350 0 0 {name=l76 sig_type=std_logic lab=SN1}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 220 510 0 0 {name=l98 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 180 480 0 0 {name=l99 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 450 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=22 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 510 0 0 {name=l102 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 380 480 0 0 {name=l103 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 450 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 480 0 0 {name=l105 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MND2 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MND2 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 450 0 0 {name=l106 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 580 480 0 0 {name=l107 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 620 510 0 0 {name=l108 sig_type=std_logic lab=SN2}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 420 670 0 0 {name=l134 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 380 640 0 0 {name=l135 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 610 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 640 0 0 {name=l137 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MND3 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MND3 W=2 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 610 0 0 {name=l138 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 580 640 0 0 {name=l139 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 620 670 0 0 {name=l140 sig_type=std_logic lab=SN3}

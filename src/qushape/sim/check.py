@@ -27,7 +27,10 @@ def tap_from_drive(w: dict) -> float:
 
 def cases(settings=(0, 1, 2, 3)) -> list:
     plan = short_plan()[:1] + [short_plan()[2], short_plan()[4]]  # tt, ss/hh cold slow, ff/ll hot fast
-    out = [(c, s, ph, None) for c in plan for s in settings for ph in (PHASES if c.fet == "tt" else PHASES[:1])]
+    # CI budget (a pulse is ~80 s on one core): every setting at tt, the 90 deg LO phase at setting 1,
+    # the extreme settings at the extreme corners; the full corner run (qushape sim corners) does the rest
+    out = [(plan[0], s, ph, None) for s in settings for ph in (PHASES if s == 1 else PHASES[:1])]
+    out += [(c, s, PHASES[0], None) for c in plan[1:] for s in settings if s in (min(settings), max(settings))]
     out += [(plan[0], s, ph, "tail_half") for s in (1,) for ph in PHASES]
     out += [(plan[0], 2, PHASES[0], "dac_w4_as_2")]  # weight-4 cell built as weight 2: the envelope rows must fail
     return out

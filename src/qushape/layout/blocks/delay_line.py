@@ -6,18 +6,19 @@ builder) / 1.4x (row builder, cells aligned) slower than its schematic (docs/ext
 Here every cell is the same column pattern and the two timing nodes stay local:
 
     n-tap strip (VDD)  ==========================================================
-    p row  [MPS1 MPS1 MPS1 MPS0 |MP0| .  |MP1| MPS1 ]   gates at the bottom (botc)
+    p row  [MPS1 x3  MPS0 x2 |MP0| MP1 |MP1| MPS1 ]      gates at the bottom (botc); MP1 = 2 units
     gap    PB met3 rail on the p gate-pad line
            IN  : met1 from MP0 gate straight down to MN0 gate (column A)
            MID : met2 from MP0/MN0 drain strips (x_A + 0.3), met2 across to column B,
-                 met1 from MP1 gate straight down to MN1 gate, met1 on to the MC gate
+                 met1 from MP1 gate straight down to MN1 gate, met1 on to the MC gate and
+                 along the gate-pad line to the second MP1 unit
            OUT : met2 from MP1/MN1 drain strips (x_B + 0.3), met2 on to the next cell's IN
            NB met3 rail on the n gate-pad line
-    n row  [MNS0 MNS0 MNS0 MNS0 |MN0| MNS1 |MN1| MC ]   gates at the top (topc)
+    n row  [MNS0 x4   .  |MN0| MNS1 |MN1| MC ]           gates at the top (topc)
     p-tap strip (VSS)  ==========================================================
 
-Series internal nodes (xp0, xn1) are met1 bridges between neighbouring strips; xp1 and xn0
-are met2 bars across the far end of the row. VDD/VSS strips run on met1 to the tap strips.
+The series node xn1 is a met1 bridge between neighbouring strips; xp0, xp1 and xn0 are met2
+bars across the far end of the row. VDD/VSS strips run on met1 to the tap strips.
 The whole line sits in one closed, contacted p-tap guard ring (ring group 'line').
 Pins for the parent's router: met3 segments (IN, T0..T5, NB, PB, VDD, VSS).
 Parameters: layout/ctbv_line.yaml.
@@ -37,11 +38,11 @@ from .common import cell_bbox, config, ring_box, schematic_netlist
 from .logic_rows import flatten, split_netlist
 
 # slot of each device role in a cell (column index; A = input column, B = output column)
-P_SLOTS = {"MPS1_1": 0, "MPS1_2": 1, "MPS1_3": 2, "MPS0": 3, "MP0": 4, "MP1": 6, "MPS1_4": 7}
-N_SLOTS = {"MNS0_1": 0, "MNS0_2": 1, "MNS0_3": 2, "MNS0_4": 3, "MN0": 4, "MNS1": 5, "MN1": 6, "MC": 7}
-COL_A, COL_B = 4, 6
+P_SLOTS = {"MPS1_1": 0, "MPS1_2": 1, "MPS1_3": 2, "MPS0_1": 3, "MPS0_2": 4, "MP0": 5, "MP1_2": 6, "MP1_1": 7,
+           "MPS1_4": 8}
+N_SLOTS = {"MNS0_1": 0, "MNS0_2": 1, "MNS0_3": 2, "MNS0_4": 3, "MN0": 5, "MNS1": 6, "MN1": 7, "MC": 8}
 # which terminal (d: drain node, s: source node) goes on the device's left / right strip
-STRIPS = {"MPS0": ("s", "d"), "MP0": ("s", "d"), "MP1": ("s", "d"), "MN0": ("s", "d"),
+STRIPS = {"MP0": ("s", "d"), "MP1_1": ("s", "d"), "MP1_2": ("s", "d"), "MN0": ("s", "d"),
           "MNS1": ("s", "d"), "MN1": ("s", "d")}
 
 
@@ -83,7 +84,7 @@ def build(outdir: Path | None = None, netlist: Path | None = None, cfg: dict | N
         pre, role = name.split("_", 1)
         cells.setdefault(pre, {})[role] = name
     gate_of = {pre: D[r["MP0"]]["nodes"][1] for pre, r in cells.items()}
-    out_of = {pre: D[r["MP1"]]["nodes"][0] for pre, r in cells.items()}
+    out_of = {pre: D[r["MP1_1"]]["nodes"][0] for pre, r in cells.items()}
     order, cur = [], "IN"
     while True:
         nxt = [pre for pre, g in gate_of.items() if g == cur]
@@ -187,15 +188,18 @@ def build(outdir: Path | None = None, netlist: Path | None = None, cfg: dict | N
             for side in "LR":
                 if nets[side] == vss:
                     to_rail(T[role][side], False)
-        # xp0: MPS0.R - MP0.L ; xn1: MNS1.R - MN1.L (met1 bridges between neighbours)
-        for left, right in (("MPS0", "MP0"), ("MNS1", "MN1")):
+        # xn1: MNS1.R - MN1.L (met1 bridge between neighbours)
+        for left, right in (("MNS1", "MN1"),):
             ls, rs = T[left]["R"], T[right]["L"]
             lo, hi = max(ls.bottom, rs.bottom), min(ls.top, rs.top)
             yb = snap((lo + hi) / 2)
             a.rect("met1", box(ls.left, yb - 0.115, rs.right, yb + 0.115))
-        # xp1: met2 bar across the p row below the shortest strip top; xn0 likewise in the n row
-        for roles, net_role, top in (([k for k in P_SLOTS if k.startswith("MPS1")] + ["MP1"], "xp1", True),
-                                     ([k for k in N_SLOTS if k.startswith("MNS0")] + ["MN0"], "xn0", False)):
+        # xp1, xp0: met2 bars across the p row below the shortest strip top (xp0 one level lower);
+        # xn0 likewise in the n row
+        for roles, net_role, top, inset in (
+                ([k for k in P_SLOTS if k.startswith(("MPS1", "MP1"))], "xp1", True, p["bar_inset"]),
+                ([k for k in P_SLOTS if k.startswith(("MPS0", "MP0"))], "xp0", True, p["bar_inset"] + p["bar_pitch"]),
+                ([k for k in N_SLOTS if k.startswith("MNS0")] + ["MN0"], "xn0", False, p["bar_inset"])):
             pts = []
             for role in roles:
                 nets = strip_nets(r[role], role)
@@ -203,9 +207,9 @@ def build(outdir: Path | None = None, netlist: Path | None = None, cfg: dict | N
                     if nets[side].endswith("_" + net_role):
                         pts.append(T[role][side])
             if top:
-                yb = snap(min(s.top for s in pts) - p["bar_inset"])
+                yb = snap(min(s.top for s in pts) - inset)
             else:
-                yb = snap(max(s.bottom for s in pts) + p["bar_inset"])
+                yb = snap(max(s.bottom for s in pts) + inset)
             xs = [snap(s.center().x) for s in pts]
             for xx in xs:
                 a.via("via1", xx, yb)
@@ -222,15 +226,17 @@ def build(outdir: Path | None = None, netlist: Path | None = None, cfg: dict | N
                 nb_x.append((snap(g.center().x), snap(g.bottom + v1)))
         # column A (IN): gate to gate on met1, jog left to a via1 on the gap line
         xa = snap(T["MP0"]["g"].center().x)
-        xb = snap(T["MP1"]["g"].center().x)
-        for col, (pg, ng) in ((xa, ("MP0", "MN0")), (xb, ("MP1", "MN1"))):
+        xb = snap(T["MP1_1"]["g"].center().x)
+        for col, (pg, ng) in ((xa, ("MP0", "MN0")), (xb, ("MP1_1", "MN1"))):
             gp, gn = T[pg]["g"], T[ng]["g"]
             a.rect("met1", box(col - 0.115, gn.center().y, col + 0.115, gp.center().y))
             a.rect("met1", box(col - jog - 0.115, y_mid - 0.115, col + 0.115, y_mid + 0.115))
             a.via("via1", col - jog, y_mid)
-        # MC gate joins MN1's gate on the n gate-pad line
+        # MC gate joins MN1's gate on the n gate-pad line, the second MP1 unit MP1_1's on the p line
         gc, g1 = T["MC"]["g"], T["MN1"]["g"]
         a.rect("met1", box(g1.left, g1.bottom, gc.right, g1.top))
+        g2, g1 = T["MP1_2"]["g"], T["MP1_1"]["g"]
+        a.rect("met1", box(g2.left, max(g1.bottom, g2.bottom), g1.right, min(g1.top, g2.top)))
         # MID: MP0.R and MN0.R strips on one met2 vertical, across to column B's jog
         xm = snap(T["MP0"]["R"].center().x)
         ym_p = snap(T["MP0"]["R"].bottom + 0.16)
@@ -239,14 +245,18 @@ def build(outdir: Path | None = None, netlist: Path | None = None, cfg: dict | N
             a.via("via1", xm, yy)
         a.rect("met2", box(xm - 0.1, ym_n, xm + 0.1, ym_p))
         a.rect("met2", box(xm - 0.1, y_mid - 0.1, xb - jog, y_mid + 0.1))
-        # OUT: MP1.R and MN1.R on one met2 vertical; met2 on the gap line to the next IN jog
-        xo = snap(T["MP1"]["R"].center().x)
-        yo_p = snap(T["MP1"]["R"].bottom + 0.16)
+        # OUT: MP1.R and MN1.R on one met2 vertical; met2 on the gap line to the next IN jog;
+        # the second MP1 unit's drain joins on met2 across the strip ends
+        xo = snap(T["MP1_1"]["R"].center().x)
+        yo_p = snap(T["MP1_1"]["R"].bottom + 0.16)
+        x2 = snap(T["MP1_2"]["R"].center().x)
+        a.via("via1", x2, yo_p)
+        a.rect("met2", box(x2 - 0.1, yo_p - 0.1, xo + 0.1, yo_p + 0.1))
         yo_n = snap(T["MN1"]["R"].center().y)
         for yy in (yo_p, yo_n):
             a.via("via1", xo, yy)
         a.rect("met2", box(xo - 0.1, yo_n, xo + 0.1, yo_p))
-        out_net = D[r["MP1"]]["nodes"][0]
+        out_net = D[r["MP1_1"]]["nodes"][0]
         in_net = D[r["MP0"]]["nodes"][1]
         if prev_out is None:                        # the line's input: a met3 pin stub to the left
             xs = snap(xa - jog - p["pin_stub"])

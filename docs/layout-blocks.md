@@ -7,17 +7,21 @@ parameters: `layout/ctbv_line.yaml`, `layout/dac_array.yaml`, `layout/mixer_quad
 tests: `tests/test_layout_blocks.py`. Everything generated goes to `build/layout/<cell>/`.
 
 ```python
-from qushape.layout.blocks import logic_rows, dac_array, mixer_quad
-r = logic_rows.build('ctbv_line_rows')   # {'gds', 'cell', 'netlist', 'groups', 'pins', ...}
+from qushape.layout.blocks import delay_line, dac_array, mixer_quad
+r = delay_line.build()                   # {'gds', 'cell', 'netlist', 'groups', 'pins', ...}
 from qushape.layout import flow
 flow.check(r["gds"], r["cell"], r["netlist"], sch_cell=r["cell"])
 ```
 
 ## Results
 
-> The first, hand-floorplanned `ctbv_line` (row below, module `blocks/ctbv_line.py`) was removed when
-> the delay cell was resized; the line is now built by the netlist-driven row builder from
-> `layout/ctbv_line_rows.yaml` (see the ctbv_timing section).
+> `ctbv_line` history: a first hand floor plan was replaced by the netlist-driven row builder
+> (`ctbv_line_rows.yaml`) when the delay cell was resized; its met2-vertical/met3-channel wiring
+> (~10 fF on every node) made the extracted line 2x slower than the schematic. Since session 4 the line
+> is a hand floor plan again, `blocks/delay_line.py` + `layout/ctbv_line.yaml`: identical abutted cells,
+> the delay node MID and the tap OUT on short local met1/met2, PB/NB met3 rails in the row gap
+> (line alone, ideal bias, 20 fF per tap: extracted/schematic tap interval 1.13, was 1.94).
+> The table row below is the old block's.
 
 | Block | Schematic | Devices (layout) | Area (bbox) | KLayout feol+beol+offgrid | Magic drc(full) | LVS | Ring |
 |---|---|---|---|---|---|---|---|
@@ -290,7 +294,7 @@ devices, m split into units).
 ## Timing half `ctbv_timing` (hierarchical) and the logic-row builder
 
 Code: `src/qushape/layout/blocks/{logic_rows,ctbv_timing,timing_met5}.py`; parameters:
-`layout/{ctrl_io,tapmux,ctbv_bias,pulse_drive,ctbv_line_rows,ctbv_hdr,ctbv_timing}.yaml`;
+`layout/{ctrl_io,tapmux,ctbv_bias,pulse_drive,ctbv_line,ctbv_hdr,ctbv_timing}.yaml`;
 tests: `tests/test_layout_timing.py` (11 tests, 78-81 s on `taskset -c 0,1`).
 
 ```python
@@ -334,12 +338,12 @@ Blocks are subcells named as their subckts (ctrl_io, ptat_ref, ctbv_bias, ctbv_l
 tapmux, pulse_drive), so netgen compares each by name; MPH (hvt header, m=40) and CDS (4 MIM)
 sit in a subcell `ctbv_hdr` (built by logic_rows from the top's own device lines) that netgen
 flattens. Every block is rebuilt from the same fresh ctbv_timing netlist (private outdir
-`build/layout/ctbv_timing/blocks/`). The delay lines use the logic-row layout
-`ctbv_line_rows.yaml`; ring groups are named by instance, XL80 XL120 XL160 XL240.
+`build/layout/ctbv_timing/blocks/`). The delay lines use the hand floor plan
+`delay_line.py` (`ctbv_line.yaml`); ring groups are named by instance, XL80 XL120 XL160 XL240.
 
 Floor plan (`rows` in `layout/ctbv_timing.yaml`): row `above` = ptat_ref, tapmux, ctbv_bias,
-pulse_drive; row `below` in two tiers, the four lines next to the middle and ctbv_hdr + ctrl_io
-under them. A row may be a list of tiers (each tier block_gap further out; the outer tiers'
+pulse_drive; row `below` in two tiers, XL80 XL120 ctrl_io next to the middle and XL160 XL240 ctbv_hdr
+under them (the compact lines are 95 x 30 um; four in one tier left the met5 router too few tracks). A row may be a list of tiers (each tier block_gap further out; the outer tiers'
 verticals cross the inner tier, whose met4 is an obstacle). The rows abut (block_gap 0.6 um,
 DRC clean): there is no routing channel.
 
