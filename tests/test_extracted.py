@@ -18,11 +18,9 @@ from qushape.spec import margin
 from qushape.tables import spec_row
 
 SETTING = 1
-SLOW_LINE = ("KNOWN FAIL (measured 2026-12-16): after layout the delay line runs ~2.4x slower (tap 117 -> 279 ps "
-             "at tt setting 1), so sigma is ~3x the schematic's. Cause (docs/extraction.md): the row builder's "
-             "wiring inside each delay cell, ~25 fF on every internal tap node and 12-15 fF on every MID node, "
-             "against ~10 fF of device C the cell was sized for; a buffer per tap was tried and did not help. "
-             "Fix: a compact hand-placed delay cell, then re-centre the line bias on the extracted view.")
+# Measured 2026-12-16 (session 4, hand-placed delay line): tt setting 1 extracted tap 122 ps / sigma 127 ps
+# against the schematic's 113 / 113 ps, sigma/tau 1.05 (hand 1.095): both checks below pass, with
+# 2.6 % of the 15 % agreement limit and 2.7 of the 7 sigma points left (they failed 2.4x slow before).
 
 
 def qushape(*args):
@@ -57,7 +55,6 @@ def test_envelope_probe_is_the_output(views):
     assert env.max() > 20 * np.median(env)
 
 
-@pytest.mark.xfail(strict=True, reason=SLOW_LINE)
 def test_extracted_sigma_in_spec(views):
     f = views["fig"]["extracted"]
     lim = spec_row("envelope_sigma")["limit"]
@@ -65,7 +62,6 @@ def test_extracted_sigma_in_spec(views):
     assert m is not None and m >= 0, f"sigma/tau {f['sigma_over_tau']:.3f} ({f['sigma_dev_pct']:+.1f}% from hand)"
 
 
-@pytest.mark.xfail(strict=True, reason=SLOW_LINE)
 def test_extracted_sigma_agrees_with_schematic(views):
     fe, fs = views["fig"]["extracted"], views["fig"]["schematic"]
     shift = measure.rel_diff(fe["sigma_ps"], fs["sigma_ps"])

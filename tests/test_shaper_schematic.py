@@ -15,27 +15,23 @@ from .conftest import need
 
 CASES = check.cases()
 
-# measured 2026-12-16 after the edge-driven DAC drive (reports/schematic-short.md), keyed (corner, setting, LO phase).
-# Most sigma failures at settings 0-2 come from the DAC-to-mixer-tail path, not the drive: the tail current settles
-# with a ~80 ps time constant (SA diode node), which adds in quadrature to the drive's 1.1*tau; the LO phase also moves
-# the sigma measured on the tail currents by up to +-10 %.
+# measured 2026-12-16 (session 4: resized delay cell, re-centred line bias; reports/schematic-short.md), keyed
+# (corner, setting, LO phase). The sigma failures come from the DAC-to-mixer-tail path, not the drive: the tail
+# current settles with a ~80 ps time constant (SA diode node), which adds in quadrature to the drive's 1.1*tau and
+# weighs most at setting 0; the LO phase also moves the sigma measured on the tail currents by up to +-10 %.
 KNOWN_FAIL = {
-    ("tt 27C 1.80V", 0, 0): "setting 0: sigma/tau 1.38, the ~80 ps DAC/tail settling widens a 78 ps-tau envelope",
-    ("tt 27C 1.80V", 0, 90): "setting 0: 79 mV peak and sigma/tau 1.24 at this LO phase (DAC/tail settling)",
-    ("tt 27C 1.80V", 1, 90): "setting 1: sigma/tau 1.25 at this LO phase (1.18 at 0 deg, which passes)",
-    ("tt 27C 1.80V", 3, 90): "setting 3: sigma/tau 1.02, below the -7 % limit at this LO phase (1.21 at 0 deg)",
-    ("ss/hh -40C 1.62V", 0, 0): "slow corner setting 0: 96 mV peak, fit 10.8 %, sigma/tau 0.97",
-    ("ss/hh -40C 1.62V", 1, 0): "slow corner setting 1: fit 11.6 % of peak, sigma/tau 1.33",
-    ("ff/ll 125C 1.98V", 0, 0): "fast corner setting 0: sigma/tau 1.26 (64 ps tau against the DAC/tail settling)",
-    ("ff/ll 125C 1.98V", 2, 0): "fast corner setting 2: sigma/tau 1.26",
+    ("tt 27C 1.80V", 0, 0): "setting 0: sigma/tau 1.35, the ~80 ps DAC/tail settling widens a 73 ps-tau envelope",
+    ("tt 27C 1.80V", 1, 90): "setting 1: sigma/tau 1.24 at this LO phase (1.11 at 0 deg, which passes)",
+    ("ss/hh -40C 1.62V", 0, 0): "slow corner setting 0: 76 mV peak, fit 12.2 %",
+    ("ff/ll 125C 1.98V", 0, 0): "fast corner setting 0: sigma/tau 1.27 (62 ps tau against the DAC/tail settling)",
 }
 
-# Points that sit on a limit: the 2-core CI host and this machine land on either side of it
-# (ss/hh setting 3: 98 mV / fit 9.98 % here, a pass in CI), so neither pass nor strict xfail is a
-# stable statement.  They are held to a band instead: no worse than measured by the margin given,
-# which still fails on a real regression.  Keyed like KNOWN_FAIL: (peak floor mV, fit ceiling %).
+# Points that sit on a limit: the 2-core CI host and this machine have landed on either side of it
+# (ss/hh setting 3: fit 9.98 % here and a pass in CI before the session-4 cell; 9.75 % now), so neither
+# pass nor strict xfail is a stable statement. They are held to a band instead, a little worse than
+# measured, which still fails on a real regression. Keyed like KNOWN_FAIL: (peak floor mV, fit ceiling %).
 MARGINAL = {
-    ("ss/hh -40C 1.62V", 3, 0): (95.0, 10.5),
+    ("ss/hh -40C 1.62V", 3, 0): (130.0, 10.3),   # measured 141.9 mV, 9.75 %
 }
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {delay_cell: starved inverter (n-starve NB sets the rising-tap delay) + fast pfet-skewed inverter (sharp edges, high trip point); PB side only resets; MC (MOS cap) and an 8x starve device (MNS0 W 4->32, MN0 2->8): the delay is set by device C the layout does not add to, more charge per edge lowers jitter; MP1 16 and MPS1 at L 0.15: sharper OUT, less sensitive to the tap load (0.8 ps/fF, was 1.7); reset side scaled with it (MPS0 16/0.15, MP0 8, MN1 1) so a 5 ns trigger period resets the line: the delay is set by C the layout does not add, and more charge per edge lowers jitter. Instance order = layout order (MID devices adjacent)} 0 -120 0 0 0.4 0.4 {}
+T {delay_cell: starved inverter (n-starve NB sets the rising-tap delay) + fast pfet-skewed inverter (sharp edges, high trip point); PB side only resets; MC (MOS cap) and an 8x starve device (MNS0 W 4->32, MN0 2->8): the delay is set by device C the layout does not add to, more charge per edge lowers jitter; MP1 16 and MPS1 at L 0.15: sharper OUT, less sensitive to the tap load (0.8 ps/fF, was 1.7); reset side scaled with it (MPS0 8/0.15, MP0 4, MN1 1: MP0 8 with MPS0 16 stopped the ss/hh -40 C transient, timestep too small) so a 5 ns trigger period resets the line: the delay is set by C the layout does not add, and more charge per edge lowers jitter. Instance order = layout order (MID devices adjacent)} 0 -120 0 0 0.4 0.4 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=IN}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=NB}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=PB}
@@ -36,12 +36,12 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP0 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP0 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPS0 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPS0 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}

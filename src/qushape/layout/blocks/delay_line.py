@@ -6,7 +6,7 @@ builder) / 1.4x (row builder, cells aligned) slower than its schematic (docs/ext
 Here every cell is the same column pattern and the two timing nodes stay local:
 
     n-tap strip (VDD)  ==========================================================
-    p row  [MPS1 x3  MPS0 x2 |MP0| MP1 |MP1| MPS1 ]      gates at the bottom (botc); MP1 = 2 units
+    p row  [MPS1 x3  MPS0 |MP0| MP1 |MP1| MPS1 ]         gates at the bottom (botc); MP1 = 2 units
     gap    PB met3 rail on the p gate-pad line
            IN  : met1 from MP0 gate straight down to MN0 gate (column A)
            MID : met2 from MP0/MN0 drain strips (x_A + 0.3), met2 across to column B,
@@ -14,7 +14,7 @@ Here every cell is the same column pattern and the two timing nodes stay local:
                  along the gate-pad line to the second MP1 unit
            OUT : met2 from MP1/MN1 drain strips (x_B + 0.3), met2 on to the next cell's IN
            NB met3 rail on the n gate-pad line
-    n row  [MNS0 x4   .  |MN0| MNS1 |MN1| MC ]           gates at the top (topc)
+    n row  [MNS0 x4      |MN0| MNS1 |MN1| MC ]           gates at the top (topc)
     p-tap strip (VSS)  ==========================================================
 
 The series node xn1 is a met1 bridge between neighbouring strips; xp0, xp1 and xn0 are met2
@@ -38,9 +38,8 @@ from .common import cell_bbox, config, ring_box, schematic_netlist
 from .logic_rows import flatten, split_netlist
 
 # slot of each device role in a cell (column index; A = input column, B = output column)
-P_SLOTS = {"MPS1_1": 0, "MPS1_2": 1, "MPS1_3": 2, "MPS0_1": 3, "MPS0_2": 4, "MP0": 5, "MP1_2": 6, "MP1_1": 7,
-           "MPS1_4": 8}
-N_SLOTS = {"MNS0_1": 0, "MNS0_2": 1, "MNS0_3": 2, "MNS0_4": 3, "MN0": 5, "MNS1": 6, "MN1": 7, "MC": 8}
+P_SLOTS = {"MPS1_1": 0, "MPS1_2": 1, "MPS1_3": 2, "MPS0": 3, "MP0": 4, "MP1_2": 5, "MP1_1": 6, "MPS1_4": 7}
+N_SLOTS = {"MNS0_1": 0, "MNS0_2": 1, "MNS0_3": 2, "MNS0_4": 3, "MN0": 4, "MNS1": 5, "MN1": 6, "MC": 7}
 # which terminal (d: drain node, s: source node) goes on the device's left / right strip
 STRIPS = {"MP0": ("s", "d"), "MP1_1": ("s", "d"), "MP1_2": ("s", "d"), "MN0": ("s", "d"),
           "MNS1": ("s", "d"), "MN1": ("s", "d")}

@@ -1,15 +1,15 @@
 # Extracted view
 
-Written by `python -m qushape.sim.extracted` on 2026-12-16 09:39 UTC re-measured from the stored runs (`--stored`, no ngspice).  Netlist: /work/main/build/pex/shaper.spice (mode signal: 1618 devices, 46 R, 6707 C; see docs/extraction.md).  Envelope of both views from the outputs, |I + jQ| of an LO 0/90 degree pair, so the shift column compares like with like.
+Written by `python -m qushape.sim.extracted` on 2026-12-16 13:36 UTC re-measured from the stored runs (`--stored`, no ngspice).  Netlist: /work/main/build/pex/shaper.spice (mode signal: 1618 devices, 46 R, 6707 C; see docs/extraction.md).  Envelope of both views from the outputs, |I + jQ| of an LO 0/90 degree pair, so the shift column compares like with like.
 
 | row | user figure | our limit | worst extracted | at | margin | schematic worst | shift | points | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 210.3 % from target | ss/hh -40C 1.62V s2 | -180.3 | 24.39 | +762.1 % | 6 | FAIL |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | |dev| <= 7 % | 73.37 % from hand sigma/tau | ss/hh -40C 1.62V s2 | -66.4 | 43.1 | +70.2 % | 6 | FAIL |
-| envelope_rms_dev | <= 10 % | <= 10 % | 12.14 % | ff/ll 125C 1.98V s1 | -21.4 | 13.89 | -12.6 % | 6 | FAIL |
-| out_peak | >= 100 mV | >= 100 mV | 49.26 mV | ss/hh -40C 1.62V s2 | -50.7 | 101.6 | -51.5 % | 6 | FAIL |
-| supply_avg | <= 2 mA | <= 2 mA | 2.318 mA | ff/ll 125C 1.98V s2 | -15.9 | 3.58 | -35.2 % | 6 | FAIL |
-| disabled_current | <= 1 uA | <= 1 uA | 0.2511 uA | ff/ll 125C 1.98V | +74.9 | 0.2506 | +0.2 % | 3 | PASS |
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 46.29 % from target | ss/hh -40C 1.62V s2 | -16.3 | 24.86 | +86.2 % | 6 | FAIL |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | |dev| <= 7 % | 60.82 % from hand sigma/tau | ff/ll 125C 1.98V s2 | -53.8 | 44.24 | +37.5 % | 6 | FAIL |
+| envelope_rms_dev | <= 10 % | <= 10 % | 15.99 % | ff/ll 125C 1.98V s1 | -59.9 | 16.82 | -4.9 % | 6 | FAIL |
+| out_peak | >= 100 mV | >= 100 mV | 80.75 mV | ss/hh -40C 1.62V s1 | -19.2 | 4.922e-08 | +164059676760.0 % | 6 | FAIL |
+| supply_avg | <= 2 mA | <= 2 mA | 2.249 mA | ff/ll 125C 1.98V s1 | -12.5 | 3.582 | -37.2 % | 6 | FAIL |
+| disabled_current | <= 1 uA | <= 1 uA | 0.2086 uA | ff/ll 125C 1.98V | +79.1 | 0.2087 | -0.0 % | 3 | PASS |
 | dac_weight_error | <= 2 % | <= 2 % | 1.955 % | tt_mm 27C 1.80V, 40 runs seed 7, cell 1 | +2.2 | 0.739 | +164.6 % | 40 | PASS |
 
 Tap-delay and sigma rows hold the deviation in % (from the setting's target and from the hand sigma/tau); margins in % of the limit (in points for +-% rows).
@@ -18,18 +18,18 @@ Tap-delay and sigma rows hold the deviation in % (from the setting's target and 
 
 | corner | setting | view | tau ps | sigma ps | sigma/tau | rms dev % | peak mV | I avg mA | I idle mA | run s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 27C 1.80V | 1 | schematic | 114.7 | 124.2 | 1.082 | 7.38 | 207.1 | 1.963 | 0.318 | - |
-| tt 27C 1.80V | 1 | extracted | 281.9 | 383.2 | 1.359 | 11.55 | 222.1 | 1.608 | 0.321 | - |
-| tt 27C 1.80V | 2 | schematic | 152.5 | 162.6 | 1.066 | 13.39 | 207.4 | 1.535 | 0.261 | - |
-| tt 27C 1.80V | 2 | extracted | 398.7 | 451.5 | 1.132 | 10.66 | 226.2 | 1.775 | 0.263 | - |
-| ss/hh -40C 1.62V | 1 | schematic | 149.3 | 208.3 | 1.395 | 10.57 | 101.6 | 0.739 | 0.249 | - |
-| ss/hh -40C 1.62V | 1 | extracted | error: no stored run /work/main/build/sim/tb_shaper_pulse_out/ss_hh_m40C_1p62V_s1_lo1_p |||||||
-| ss/hh -40C 1.62V | 2 | schematic | 197.0 | 196.1 | 0.996 | 13.89 | 137.5 | 0.709 | 0.195 | - |
-| ss/hh -40C 1.62V | 2 | extracted | 496.5 | 152.2 | 0.307 | 9.49 | 49.3 | 0.638 | 0.201 | - |
-| ff/ll 125C 1.98V | 1 | schematic | 94.5 | 109.4 | 1.158 | 12.01 | 296.1 | 3.580 | 0.648 | - |
-| ff/ll 125C 1.98V | 1 | extracted | 231.0 | 348.5 | 1.509 | 12.14 | 305.2 | 2.274 | 0.669 | - |
-| ff/ll 125C 1.98V | 2 | schematic | 129.6 | 213.6 | 1.648 | 11.53 | 281.4 | 3.024 | 0.574 | - |
-| ff/ll 125C 1.98V | 2 | extracted | 336.8 | 410.9 | 1.220 | 8.99 | 317.5 | 2.318 | 0.595 | - |
+| tt 27C 1.80V | 1 | schematic | 113.3 | 113.0 | 0.998 | 6.31 | 203.6 | 1.858 | 0.294 | - |
+| tt 27C 1.80V | 1 | extracted | 121.7 | 127.5 | 1.048 | 11.01 | 186.0 | 1.399 | 0.296 | - |
+| tt 27C 1.80V | 2 | schematic | 154.5 | 189.5 | 1.227 | 12.68 | 210.0 | 1.601 | 0.234 | - |
+| tt 27C 1.80V | 2 | extracted | 183.6 | 294.7 | 1.605 | 10.17 | 166.4 | 1.416 | 0.236 | - |
+| ss/hh -40C 1.62V | 1 | schematic | nan | 21.1 | nan | 16.82 | 0.0 | 0.000 | 0.000 | - |
+| ss/hh -40C 1.62V | 1 | extracted | 152.6 | 264.5 | 1.733 | 10.90 | 80.8 | 0.843 | 0.228 | - |
+| ss/hh -40C 1.62V | 2 | schematic | 199.8 | 175.7 | 0.879 | 14.87 | 144.0 | 0.790 | 0.175 | - |
+| ss/hh -40C 1.62V | 2 | extracted | 234.1 | 158.8 | 0.678 | 13.52 | 128.4 | 0.697 | 0.181 | - |
+| ff/ll 125C 1.98V | 1 | schematic | 90.3 | 108.1 | 1.197 | 12.19 | 293.6 | 3.582 | 0.654 | - |
+| ff/ll 125C 1.98V | 1 | extracted | 97.4 | 112.4 | 1.154 | 15.99 | 255.9 | 2.249 | 0.678 | - |
+| ff/ll 125C 1.98V | 2 | schematic | 120.9 | 200.8 | 1.661 | 11.91 | 277.1 | 2.812 | 0.582 | - |
+| ff/ll 125C 1.98V | 2 | extracted | 145.9 | 270.2 | 1.852 | 11.14 | 217.9 | 2.221 | 0.606 | - |
 
 ## Notes
 
@@ -41,6 +41,6 @@ Tap-delay and sigma rows hold the deviation in % (from the setting's target and 
 
 ## Disabled current (EN low)
 
-- tt 27C 1.80V: schematic 0.008112 uA, extracted 0.008142 uA
-- ss/hh -40C 1.62V: schematic 0.04007 uA, extracted 0.03868 uA
-- ff/ll 125C 1.98V: schematic 0.2506 uA, extracted 0.2511 uA
+- tt 27C 1.80V: schematic 0.0008733 uA, extracted 0.000867 uA
+- ss/hh -40C 1.62V: schematic 0.0003669 uA, extracted 0.00034 uA
+- ff/ll 125C 1.98V: schematic 0.2087 uA, extracted 0.2086 uA
