@@ -23,15 +23,15 @@ XL 0 nb3 pb3 t0 t1 t2 t3 t4 t5 vdd 0 ctbv_line
 * trip point of stage 2: a delay_cell swept at its input; MID where OUT crosses VDD/2
 XT tin nb3 pb3 tout vdd 0 delay_cell
 Vtin tin 0 0
-* stage-1 copies (MPS0 4/0.3, MP0 2/0.15, MN0 4/0.15, MNS0 32/0.3): A on nb3, B on Vq set to the operating-point v(nb3)
-XPS xp pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
-XP0 mid in xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XN0 mid in xn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* stage-1 copies (MPS0 8/0.15, MP0 4/0.15, MN0 8/0.15, MNS0 32/0.3): A on nb3, B on Vq set to the operating-point v(nb3)
+XPS xp pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XP0 mid in xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN0 mid in xn 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XNS xn nb3 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3
 Vq nbq 0 dc 0.7
-XPSb xpb pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
-XP0b midb in xpb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XN0b midb in xnb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XPSb xpb pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XP0b midb in xpb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN0b midb in xnb 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XNSb xnb nbq 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3
 Vin in 0 dc {vdd} ac 1
 Vm mid 0 dc 1.0
