@@ -110,12 +110,12 @@ C {lab_pin.sym} 20 350 0 0 {name=l62 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} -20 320 0 0 {name=l63 sig_type=std_logic lab=L0B}
 C {lab_pin.sym} 20 290 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 320 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MPP1 W=0.625 L=1 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l66 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 180 320 0 0 {name=l67 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 290 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 320 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=30 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPQ1 W=0.625 L=1 nf=1 mult=26 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l70 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 380 320 0 0 {name=l71 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 290 0 0 {name=l72 sig_type=std_logic lab=VDD}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 20 510 0 0 {name=l94 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} -20 480 0 0 {name=l95 sig_type=std_logic lab=L1B}
 C {lab_pin.sym} 20 450 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPP2 W=0.625 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MPP2 W=0.625 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=l98 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 180 480 0 0 {name=l99 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 450 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=21 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPQ2 W=0.625 L=1 nf=1 mult=19 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 510 0 0 {name=l102 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 380 480 0 0 {name=l103 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 450 0 0 {name=l104 sig_type=std_logic lab=VDD}
@@ -190,12 +190,12 @@ C {lab_pin.sym} 20 670 0 0 {name=l126 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} -20 640 0 0 {name=l127 sig_type=std_logic lab=L2B}
 C {lab_pin.sym} 20 610 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 640 0 0 {name=l129 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 640 0 0 {name=MPP3 W=0.625 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 640 0 0 {name=MPP3 W=0.625 L=1 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l130 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 180 640 0 0 {name=l131 sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 220 610 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 640 0 0 {name=l133 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPQ3 W=0.625 L=1 nf=1 mult=22 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPQ3 W=0.625 L=1 nf=1 mult=18 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l134 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 380 640 0 0 {name=l135 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 420 610 0 0 {name=l136 sig_type=std_logic lab=VDD}

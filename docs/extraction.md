@@ -125,10 +125,49 @@ channel tracks are not the same length for every cell), which the envelope would
 (The schematic figures here carry the 50 fF route load; in the shaper bench the schematic line
 sees only the mux gates, hence 117 ps there.)
 
-What will fix it (not done in this session): a hand-drawn delay cell (MID and the tap as
-short met1/poly inside the cell, every cell identical, abutted), so that wiring is a small and
-equal share; then re-centre the line unit counts on the extracted view, with the route load
-of each tap kept equal (buffer per tap only once the cell itself is compact).
+What will fix it (session 3's plan): a hand-drawn delay cell (MID and the tap as short
+met1/poly inside the cell, every cell identical, abutted), so that wiring is a small and equal
+share; then re-centre the line unit counts.
+
+## The line rebuilt (session 4, measured)
+
+Harness: `ctbv_line` alone, ideal edge, NB 0.932 V / PB 0.314 V (setting-1 bias at tt), 20 fF on
+every tap in both views (`qushape.sim.line_alone`, `tests/test_delay_line.py`). Same harness for
+every row:
+
+| layout | delay cell | schematic interval | extracted | ratio | cell-to-cell spread |
+|---|---|---|---|---|---|
+| row builder | session-3 cell | 149 ps | 273-316 ps | 1.94 | 15 % |
+| row builder, nfets aligned under their cell's pfets | session-3 cell | 149 ps | 248 ps | 1.66 | 0.2 % |
+| row builder, aligned | MOS cap on MID + 4x starve | 147 ps | 206-210 ps | 1.42 | 2 % |
+| row builder, aligned | 3-inverter buffered cell (tried) | 196 ps | 285 ps | 1.46 | 0.2 % |
+| **hand floor plan** `delay_line.py` | MOS cap + 8x starve, MP1 8 | 148 ps | 167 ps | 1.13 | 0 % |
+| **hand floor plan** (final) | + MP1 16, MPS1 L 0.15, MN0 8, MPS0 8/0.15, MP0 4, MN1 1 | 97 ps | 121 ps | 1.24 | 0 % |
+
+Where the rest goes (final cell, stripping extracted C by class): the tap nodes' wiring
+(~15 fF: drain-to-source strip coupling of MP1, the met2 gap line to the next cell) costs 16 ps,
+the MID wiring (~6 fF) 8 ps. Why the cell was resized: the tap node's delay sensitivity was
+1.7 ps/fF with MP1 8 (a slow MID ramp drives the stage-2 pfet); MP1 16 with MPS1 at L 0.15 gives
+0.8 ps/fF and a floor of ~75 ps instead of ~127 ps (setting 0 needs 80 ps). The MOS cap (MC) and
+the 8x starve device make the delay a matter of device C, and the per-cell jitter noise voltage
+fell from 17.9 to 6.8 nV/rtHz (ngspice/timing_noise.spice).
+
+Costs found on the way:
+- The reset side must scale with the cell (IN low: MID rises through MPS0/MP0, OUT falls
+  through MN1/MNS1): at the 8x cell with the old reset devices the line did not reset inside the
+  jitter bench's 5 ns period. MP0 8 together with MPS0 16/0.15 made the schematic transient fail at
+  ss/hh -40 C 1.62 V (timestep too small on the trigger-window node, from t = 65 ps; bisected
+  device by device); MP0 4 with MPS0 8/0.15 runs.
+- Corner spread of the tap delay is larger than with the session-3 cell (set3, schematic,
+  tb_tapdelay): tt 209 ps, tt -40 C 232, tt 125 C 187, ff/ll 125 C 1.98 V 148 ps (-38 % of the
+  240 ps target): the schematic tap-delay row, which passed at 51 corners (+3.9 points), now
+  fails at the fast-hot corner. The slow lines already run on almost pure CTAT current (PTAT 1 of
+  22-23 units); the cell's own delay falls with temperature (|Vtp|), so a current that falls with
+  temperature faster than VBE/R is what the bias would need.
+
+In the shaper (both views, `tests/test_extracted.py`, tt setting 1): extracted tap 122 ps against
+113 ps (was 272 vs 113), sigma 127 vs 113 ps, sigma/tau 1.05, peak 186 mV (was 49 mV at ss):
+both extracted sigma checks pass now. reports/extracted.md holds the three-corner run.
 
 ## Commands
 
