@@ -28,11 +28,11 @@ DRC clean, ring ok (87.6 s + 2.5 s)
 ## lvs
 
 ```
-LVS: Circuits match uniquely.; property errors: no; pins: equivalent; own black boxes: none -> ok (141.6 s, report /work/main/build/verify/lvs/lvs.report)
+LVS: Circuits match uniquely.; property errors: no; pins: equivalent; own black boxes: none -> ok (197.9 s, report /work/main/build/verify/lvs/lvs.report)
 ```
 
 ## pex
 
 ```
-PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 6287 C (52.0 s)
+PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 6283 C (35.4 s)
 ```
