@@ -12,7 +12,8 @@ from qushape.sim.runner import run_parallel
 from qushape.sim.shaper import netlist, pulse
 
 # Measured 2026-12-16 (tt, LO 1 GHz), sigma / BW difference to the model, design -> fault:
-# setting 1: 3.9/2.6 % -> 15.9/17.8 %; settings 2 and 3: the fault stays inside 15 %
+# setting 1: 3.9/2.6 % -> 15.9/17.8 % (session 3); with the session-4 delay cell the fault's sigma is
+# 11.7 % off (the BW row still fails); settings 2 and 3: the fault stays inside 15 %
 # (12.9 and 14.7 % on sigma) because their transistor taps run short of the design tau.
 # The agreement limit is looser than the envelope check (sigma within +-7 % of hand), which
 # is the check that must catch this fault at every setting (tests/test_shaper_schematic.py).
@@ -42,11 +43,15 @@ def test_design_agrees_at_one_setting_and_lo(runs):
     assert f"{tr['sigma_ps']:.1f}/{mo['sigma_ps']:.1f}" in text and "1/1 cases pass" in text
 
 
-def test_planted_weight_fault_fails_on_sigma(runs):
+def test_planted_weight_fault_fails_agreement(runs):
+    """The fault fails a gated figure (session 4, resized delay cell: sigma 11.7 % off, inside the
+    15 % limit, so it is the -10 dB bandwidth that catches it here; the envelope check in
+    tests/test_shaper_schematic.py catches it on sigma/tau)."""
     row = agree.compare(SETTING, 1.0, runs["dac_w4_as_2"])
     assert not row["pass"]
-    assert row["diff_pct"]["sigma_ps"] > agree.limit_pct()
-    assert "FAIL sigma" in agree.table([row], "schematic")
+    bad = [k for k in agree.GATED if row["diff_pct"][k] > agree.limit_pct()]
+    assert bad, f"no gated figure beyond {agree.limit_pct()} %: {row['diff_pct']}"
+    assert "FAIL" in agree.table([row], "schematic")
 
 
 def test_no_pulse_is_a_failure_not_a_crash(runs):

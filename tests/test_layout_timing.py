@@ -89,13 +89,11 @@ def test_timing_pins_on_top_edge(tim):
     assert all(ytop - t.y < 1.0 for t in texts.values())
 
 
-@pytest.mark.xfail(strict=True, reason="KNOWN FAIL (measured 2026-12-16): 311.2 x 148.9 um = 0.04633 mm2, "
-                   "over the timing half's 0.042 mm2 share (rail-pad strip of logic_rows, then the bias-line "
-                   "RC filters in ctbv_bias); the whole shaper is 0.1369 mm2 against 0.1")
 def test_timing_area(tim):
     a = bbox_area(tim["gds"], tim["cell"])
     # the whole shaper must be <= 0.1 mm^2: the timing half's share is <= 0.042 mm^2, and it
-    # stacks over the RF half, so it is no wider than 340 um
+    # stacks over the RF half, so it is no wider than 340 um (session 4, compact lines two by two:
+    # 311 x 123 um = 0.0383 mm^2)
     assert a["area_mm2"] <= 0.042, a
     assert a["width_um"] <= 340.0, a
 

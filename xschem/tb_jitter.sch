@@ -138,7 +138,7 @@ C {lab_pin.sym} 1200 30 0 0 {name=l158 sig_type=std_logic lab=NBN}
 C {vsource.sym} 1400 0 0 0 {name=VDD value="\{vdd\}"}
 C {lab_pin.sym} 1400 -30 0 0 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 30 0 0 {name=l160 sig_type=std_logic lab=0}
-C {vsource.sym} 0 160 0 0 {name=VIN value="pulse(0 \{vdd\} 1n 50p 50p 2.5n 5n)"}
+C {vsource.sym} 0 160 0 0 {name=VIN value="pulse(0 \{vdd\} 1n 50p 50p 5n 10n)"}
 C {lab_pin.sym} 0 130 0 0 {name=l161 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 0 190 0 0 {name=l162 sig_type=std_logic lab=0}
 C {vsource.sym} 200 160 0 0 {name=VL value="0.7"}

@@ -9,7 +9,7 @@ blocks:
   xcdec: {cell: mini_top_cdec, prims: [CDEC]}
 ring_groups: [xline/line]   # the delay line must keep its guard ring in the top
 rows:
-  top: [xline, xcdec]
+  top: [xcdec, xline]   # line on the right: with the line on the left the riser router left two met4 risers 0.29 um apart (m4.2; router bug, session 4, not fixed)
   bottom: [[xdb, xwin]]   # a column: trig_win's risers pass over dbuf (as in the shaper)
 track_order: [VDD, VSS]
 track_width: {VDD: 2.0, VSS: 2.0}
