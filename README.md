@@ -21,34 +21,39 @@ qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and kee
 
 ## Where it stands (from `docs/datasheet.md`, written by `qushape views`)
 
-The design does **not** meet the whole table yet. At schematic level tap delay, DAC weights, supply,
-floating-select and disabled current pass over every corner; envelope shape and output peak fail at the
-extreme corners; LO leakage, jitter and area fail. After extraction the delay line is 2.4x slow: the
-wiring inside each delay cell (row-builder channel routing, ~25 fF per internal tap node, 12-15 fF per
-MID node) doubles the capacitance the starved cells were sized for (docs/extraction.md); a buffer per
-tap and bigger D drivers were tried and did not cure it. The DAC passes on the extracted view with a
-thin margin (1.96 % against 2 %). The jitter figure below is the stored full-corner run (3.73 ps); with
-the bias-line RC filter now in `ctbv_bias` it measures 3.48 ps (tt 125 C 1.62 V, docs/design-timing.md
-4.6): the per-cell noise of the delay cells (2.9 ps alone) dominates. Reports: `reports/schematic.md`
-(full corners), `reports/extracted.md`, `reports/agree-schematic.md`, `reports/layout.md`.
-`qushape agree --view extracted --setting 1 --lo 1` (one case, run this session): sigma 383 vs 139 ps
-(175 %), BW 1.27 vs 2.24 GHz (44 %): FAIL, for the delay-line reason above. The extracted supply_avg
-figure is an upper bound from a 10 ns record that ends before the slow extracted pulse has settled
-(reports/extracted.md notes); the schematic's 30 ns-record bench is the reference for that row.
+The design does **not** meet the whole table yet. Session 4 (issue 5) rebuilt the delay line: a hand
+floor plan (`src/qushape/layout/blocks/delay_line.py`, identical abutted cells, the delay node and the tap
+local) and a resized delay cell (MOS cap on the delay node, 8x starve device, stronger output stage). The
+extracted tap delay came from 2.4x the schematic to 1.1x (tt setting 1: 123 vs 112 ps; the line alone
+1.24x, was 1.94x), the extracted peak from 49 to 81 mV worst (ss/hh), and the layout from 0.1245 to
+0.1176 mm2 (the timing half now meets its 0.042 mm2 share). What this session measured and did not fix:
+
+- the extracted envelope is misshapen (tt setting 1: sigma 183 vs 116 ps, RMS deviation 20 %), not diagnosed;
+- the new cell's tap delay spreads wider over corners (setting 3: 148 ps at ff/ll 125 C 1.98 V, 311 ps at
+  ss/hh -40 C 1.62 V, 214 ps at tt), so the schematic tap-delay row now fails at the fast-hot corner;
+- at ss/hh -40 C 1.62 V the whole-shaper transient stops at 80 ps for setting 3 (and setting 1 in the
+  output-probe bench): the operating point puts NB3 at -376 V (either the new line bias or the new cell
+  alone gives a sane one);
+- the line-3 cells reset too slowly for the jitter bench (edges missed even at a 10 ns trigger period),
+  so the jitter row has no valid figure this session (3.48 ps with the session-3 cell).
+
+The figures in the table below are the stored session-3 full-corner run (`reports/schematic.md`, not
+re-run for the new cell: ~1.5 h) and the session-4 extracted report (`reports/extracted.md`); the session-4
+schematic figures are in `reports/schematic-short.md` and docs/extraction.md.
 
 | row | user figure | our limit | hand | schematic worst | extracted worst | margin |
 |---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 26.1 % from target (ff/ll 125C 1.98V set3: 177.4 ps of 240) | 210.3 % from target (ss/hh -40C 1.62V s2) FAIL | -180.3 % (extracted) |
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | session 3: 26.1 % (ff/ll 125C 1.98V set3); session 4 (5 corners, tb_tapdelay): set3 311 ps at ss/hh -40C 1.62V (+30 %), ~148 ps at ff/ll 125C 1.98V (-38 %) FAIL | 51.95 % from target (ss/hh -40C 1.62V s2) FAIL | -21.9 % (extracted) |
 | dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | 1.955 % (tt_mm 27C 1.80V, 40 runs seed 7, cell 1) | +2.2 % (extracted) |
-| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 12.14 % (ff/ll 125C 1.98V s1) FAIL | -21.4 % (extracted) |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 73.37 % from hand sigma/tau (ss/hh -40C 1.62V s2) FAIL | -66.4 % (extracted) |
-| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 49.26 mV (ss/hh -40C 1.62V s2) FAIL | -50.7 % (extracted) |
+| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 20.11 % (tt 27C 1.80V s1) FAIL | -101.1 % (extracted) |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 66.69 % from hand sigma/tau (ff/ll 125C 1.98V s2) FAIL | -59.7 % (extracted) |
+| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph0) FAIL | 90.45 mV (ss/hh -40C 1.62V s1) FAIL | -9.5 % (extracted) |
 | lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | not measured | -5.6 dB (schematic) |
-| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 2.318 mA (ff/ll 125C 1.98V s2) FAIL | -15.9 % (extracted) |
+| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 2.182 mA (ff/ll 125C 1.98V s1) FAIL | -9.1 % (extracted) |
 | float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | not measured | +50.6 % (schematic) |
-| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2511 uA (ff/ll 125C 1.98V) | +74.9 % (extracted) |
-| jitter | <= 2 ps | <= 2 ps | 1.233 ps | 3.732 ps (tt 125C 1.62V) FAIL | not measured | -86.6 % (schematic) |
-| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1245 mm2 (350.2 x 355.7 um, layout bbox) FAIL | 0.1245 mm2 (350.2 x 355.7 um, layout bbox) FAIL | -24.5 % (layout) |
+| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2085 uA (ff/ll 125C 1.98V) | +79.1 % (extracted) |
+| jitter | <= 2 ps | <= 2 ps | 1.233 ps | session 3: 3.732 ps (tt 125C 1.62V) FAIL; session 4: no valid figure (line 3 misses resets in the bench) | not measured | - |
+| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1176 mm2 (349.7 x 336.4 um, layout bbox) FAIL | 0.1176 mm2 (layout bbox) FAIL | -17.6 % (layout) |
 | agreement | <= 15 % | <= 15 % | 1.988 % | 16.3 % (reports/agree-schematic.md) FAIL | not run | -8.7 % (schematic) |
 
 ![layout](docs/img/layout.png)

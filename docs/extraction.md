@@ -159,15 +159,42 @@ Costs found on the way:
   ss/hh -40 C 1.62 V (timestep too small on the trigger-window node, from t = 65 ps; bisected
   device by device); MP0 4 with MPS0 8/0.15 runs.
 - Corner spread of the tap delay is larger than with the session-3 cell (set3, schematic,
-  tb_tapdelay): tt 209 ps, tt -40 C 232, tt 125 C 187, ff/ll 125 C 1.98 V 148 ps (-38 % of the
-  240 ps target): the schematic tap-delay row, which passed at 51 corners (+3.9 points), now
-  fails at the fast-hot corner. The slow lines already run on almost pure CTAT current (PTAT 1 of
-  22-23 units); the cell's own delay falls with temperature (|Vtp|), so a current that falls with
-  temperature faster than VBE/R is what the bias would need.
+  tb_tapdelay). Final bias (line 3: PTAT 5 / CTAT 18 units on a x4 diode): tt 214 ps, ss/hh -40 C
+  1.62 V 311 ps (+30 %). With the slow lines on PTAT 1 unit (tried): tt 209, tt -40 C 232, tt 125 C
+  187, ff/ll 125 C 1.98 V 148 ps (-38 % of 240). The schematic tap-delay row, which passed at 51
+  corners (+3.9 points) with the session-3 cell, now fails at the fast-hot corner; the full corner run
+  was not repeated. The cell's own delay falls with temperature (|Vtp|) even on nearly pure CTAT
+  current, so a bias current that falls with temperature faster than VBE/R is what the line needs.
 
-In the shaper (both views, `tests/test_extracted.py`, tt setting 1): extracted tap 122 ps against
-113 ps (was 272 vs 113), sigma 127 vs 113 ps, sigma/tau 1.05, peak 186 mV (was 49 mV at ss):
-both extracted sigma checks pass now. reports/extracted.md holds the three-corner run.
+In the shaper (both views, output I/Q probe, reports/extracted.md): with an interim cell (reset side
+MP0 8, MPS0 16/0.15; line bias 16/31 units on line 1) tt setting 1 measured extracted tap 122 vs 113 ps,
+sigma 127 vs 113 ps, sigma/tau 1.05, peak 186 mV, and both extracted sigma checks passed. That cell
+stopped the ss/hh -40 C transient (above) and was dropped. With the final cell (MP0 4, MPS0 8/0.15):
+
+| corner | set | tap sch / ext | sigma sch / ext | fit % sch / ext | peak mV sch / ext |
+|---|---|---|---|---|---|
+| tt | 1 | 112 / 123 ps | 116 / 183 ps | 5.9 / 20.1 | 205 / 179 |
+| tt | 2 | 151 / 187 | 173 / 301 | 13.2 / 11.0 | 209 / 171 |
+| ss/hh -40 C 1.62 V | 1 | transient stops / 157 | - / 284 | - / 11.2 | 0 / 90 |
+| ss/hh -40 C 1.62 V | 2 | 203 / 243 | 183 / 130 | 14.3 / 15.3 | 142 / 133 |
+| ff/ll 125 C 1.98 V | 1 | 86 / 94 | 95 / 128 | 10.2 / 18.1 | 293 / 233 |
+| ff/ll 125 C 1.98 V | 2 | 112 / 141 | 177 / 271 | 11.8 / 13.1 | 289 / 227 |
+
+So the tap delay now follows the schematic within 10-30 % (it was 2.4x), and the peak holds, but
+the extracted envelope is wider and less Gaussian than the tap spacing explains (tt setting 1: sigma
+1.48 tau); the interim cell did not show this. Not diagnosed this session; candidates are the reset
+edges (slower with the final reset devices) and the D1..D5 routes (their edges rise in ~180 ps
+extracted against ~85 ps in the schematic, session-3 measurement).
+
+Open problems this session found and left:
+- ss/hh -40 C 1.62 V: the whole-shaper transient stops at 65-80 ps (timestep too small) for settings 1
+  and 3; the operating point has NB3 at -376 V and NBD3 at 2.4 V. The session-3 netlist gives 0.85 V;
+  the new ctbv_bias with the old cell gives 0.85 V, the old ctbv_bias with the new cell 0.80 V: only the
+  combination diverges. tb_tapdelay at that corner hung once the slow lines went to PTAT 1 units.
+- Reset: at the line-3 bias the cells do not reset inside the jitter bench's low time (5 ns, also at
+  a 10 ns period): the noisy-minus-noiseless jitter came out 0.56 ps, but the raw edge times scatter by
+  59 ns (missed triggers), so that figure is not a valid jitter measurement. MNS1 (W 10, NB-starved,
+  pulls OUT down on reset) was not scaled with the 8x cell: the first thing to try.
 
 ## Commands
 

@@ -1,15 +1,15 @@
 # Extracted view
 
-Written by `python -m qushape.sim.extracted` on 2026-12-16 13:36 UTC re-measured from the stored runs (`--stored`, no ngspice).  Netlist: /work/main/build/pex/shaper.spice (mode signal: 1618 devices, 46 R, 6707 C; see docs/extraction.md).  Envelope of both views from the outputs, |I + jQ| of an LO 0/90 degree pair, so the shift column compares like with like.
+Written by `python -m qushape.sim.extracted` on 2026-12-16 15:29 UTC re-measured from the stored runs (`--stored`, no ngspice).  Netlist: /work/main/build/pex/shaper.spice (mode signal: 1796 devices, 45 R, 6283 C; see docs/extraction.md).  Envelope of both views from the outputs, |I + jQ| of an LO 0/90 degree pair, so the shift column compares like with like.
 
 | row | user figure | our limit | worst extracted | at | margin | schematic worst | shift | points | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 46.29 % from target | ss/hh -40C 1.62V s2 | -16.3 | 24.86 | +86.2 % | 6 | FAIL |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | |dev| <= 7 % | 60.82 % from hand sigma/tau | ff/ll 125C 1.98V s2 | -53.8 | 44.24 | +37.5 % | 6 | FAIL |
-| envelope_rms_dev | <= 10 % | <= 10 % | 15.99 % | ff/ll 125C 1.98V s1 | -59.9 | 16.82 | -4.9 % | 6 | FAIL |
-| out_peak | >= 100 mV | >= 100 mV | 80.75 mV | ss/hh -40C 1.62V s1 | -19.2 | 4.922e-08 | +164059676760.0 % | 6 | FAIL |
-| supply_avg | <= 2 mA | <= 2 mA | 2.249 mA | ff/ll 125C 1.98V s1 | -12.5 | 3.582 | -37.2 % | 6 | FAIL |
-| disabled_current | <= 1 uA | <= 1 uA | 0.2086 uA | ff/ll 125C 1.98V | +79.1 | 0.2087 | -0.0 % | 3 | PASS |
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 51.95 % from target | ss/hh -40C 1.62V s2 | -21.9 | 29.99 | +73.2 % | 6 | FAIL |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | |dev| <= 7 % | 66.69 % from hand sigma/tau | ff/ll 125C 1.98V s2 | -59.7 | 37.03 | +80.1 % | 6 | FAIL |
+| envelope_rms_dev | <= 10 % | <= 10 % | 20.11 % | tt 27C 1.80V s1 | -101.1 | 17.11 | +17.6 % | 6 | FAIL |
+| out_peak | >= 100 mV | >= 100 mV | 90.45 mV | ss/hh -40C 1.62V s1 | -9.5 | 2.094e-08 | +431907006455.6 % | 6 | FAIL |
+| supply_avg | <= 2 mA | <= 2 mA | 2.182 mA | ff/ll 125C 1.98V s1 | -9.1 | 2.862 | -23.8 % | 6 | FAIL |
+| disabled_current | <= 1 uA | <= 1 uA | 0.2085 uA | ff/ll 125C 1.98V | +79.1 | 0.2086 | -0.0 % | 3 | PASS |
 | dac_weight_error | <= 2 % | <= 2 % | 1.955 % | tt_mm 27C 1.80V, 40 runs seed 7, cell 1 | +2.2 | 0.739 | +164.6 % | 40 | PASS |
 
 Tap-delay and sigma rows hold the deviation in % (from the setting's target and from the hand sigma/tau); margins in % of the limit (in points for +-% rows).
@@ -18,18 +18,18 @@ Tap-delay and sigma rows hold the deviation in % (from the setting's target and 
 
 | corner | setting | view | tau ps | sigma ps | sigma/tau | rms dev % | peak mV | I avg mA | I idle mA | run s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 27C 1.80V | 1 | schematic | 113.3 | 113.0 | 0.998 | 6.31 | 203.6 | 1.858 | 0.294 | - |
-| tt 27C 1.80V | 1 | extracted | 121.7 | 127.5 | 1.048 | 11.01 | 186.0 | 1.399 | 0.296 | - |
-| tt 27C 1.80V | 2 | schematic | 154.5 | 189.5 | 1.227 | 12.68 | 210.0 | 1.601 | 0.234 | - |
-| tt 27C 1.80V | 2 | extracted | 183.6 | 294.7 | 1.605 | 10.17 | 166.4 | 1.416 | 0.236 | - |
-| ss/hh -40C 1.62V | 1 | schematic | nan | 21.1 | nan | 16.82 | 0.0 | 0.000 | 0.000 | - |
-| ss/hh -40C 1.62V | 1 | extracted | 152.6 | 264.5 | 1.733 | 10.90 | 80.8 | 0.843 | 0.228 | - |
-| ss/hh -40C 1.62V | 2 | schematic | 199.8 | 175.7 | 0.879 | 14.87 | 144.0 | 0.790 | 0.175 | - |
-| ss/hh -40C 1.62V | 2 | extracted | 234.1 | 158.8 | 0.678 | 13.52 | 128.4 | 0.697 | 0.181 | - |
-| ff/ll 125C 1.98V | 1 | schematic | 90.3 | 108.1 | 1.197 | 12.19 | 293.6 | 3.582 | 0.654 | - |
-| ff/ll 125C 1.98V | 1 | extracted | 97.4 | 112.4 | 1.154 | 15.99 | 255.9 | 2.249 | 0.678 | - |
-| ff/ll 125C 1.98V | 2 | schematic | 120.9 | 200.8 | 1.661 | 11.91 | 277.1 | 2.812 | 0.582 | - |
-| ff/ll 125C 1.98V | 2 | extracted | 145.9 | 270.2 | 1.852 | 11.14 | 217.9 | 2.221 | 0.606 | - |
+| tt 27C 1.80V | 1 | schematic | 112.3 | 115.9 | 1.033 | 5.93 | 204.8 | 1.608 | 0.270 | - |
+| tt 27C 1.80V | 1 | extracted | 123.2 | 182.8 | 1.484 | 20.11 | 178.7 | 1.376 | 0.272 | - |
+| tt 27C 1.80V | 2 | schematic | 150.9 | 172.7 | 1.145 | 13.21 | 208.7 | 1.289 | 0.222 | - |
+| tt 27C 1.80V | 2 | extracted | 187.3 | 301.1 | 1.607 | 11.02 | 171.5 | 1.401 | 0.224 | - |
+| ss/hh -40C 1.62V | 1 | schematic | nan | 6.7 | nan | 17.11 | 0.0 | 0.000 | 0.000 | - |
+| ss/hh -40C 1.62V | 1 | extracted | 157.3 | 283.9 | 1.805 | 11.16 | 90.5 | 0.765 | 0.209 | - |
+| ss/hh -40C 1.62V | 2 | schematic | 203.0 | 182.8 | 0.901 | 14.34 | 142.0 | 0.732 | 0.165 | - |
+| ss/hh -40C 1.62V | 2 | extracted | 243.1 | 130.1 | 0.535 | 15.31 | 133.1 | 0.654 | 0.170 | - |
+| ff/ll 125C 1.98V | 1 | schematic | 85.5 | 94.6 | 1.107 | 10.15 | 293.0 | 2.862 | 0.628 | - |
+| ff/ll 125C 1.98V | 1 | extracted | 93.9 | 127.7 | 1.359 | 18.06 | 233.3 | 2.182 | 0.652 | - |
+| ff/ll 125C 1.98V | 2 | schematic | 112.0 | 176.7 | 1.578 | 11.78 | 289.3 | 2.277 | 0.569 | - |
+| ff/ll 125C 1.98V | 2 | extracted | 141.1 | 270.9 | 1.919 | 13.13 | 227.2 | 2.168 | 0.593 | - |
 
 ## Notes
 
@@ -41,6 +41,6 @@ Tap-delay and sigma rows hold the deviation in % (from the setting's target and 
 
 ## Disabled current (EN low)
 
-- tt 27C 1.80V: schematic 0.0008733 uA, extracted 0.000867 uA
-- ss/hh -40C 1.62V: schematic 0.0003669 uA, extracted 0.00034 uA
-- ff/ll 125C 1.98V: schematic 0.2087 uA, extracted 0.2086 uA
+- tt 27C 1.80V: schematic 0.0008847 uA, extracted 0.0008786 uA
+- ss/hh -40C 1.62V: schematic 0.0003671 uA, extracted 0.0003413 uA
+- ff/ll 125C 1.98V: schematic 0.2086 uA, extracted 0.2085 uA
