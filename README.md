@@ -47,7 +47,7 @@ schematic figures are in `reports/schematic-short.md` and docs/extraction.md.
 | dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | 1.955 % (tt_mm 27C 1.80V, 40 runs seed 7, cell 1) | +2.2 % (extracted) |
 | envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 20.11 % (tt 27C 1.80V s1) FAIL | -101.1 % (extracted) |
 | envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 66.69 % from hand sigma/tau (ff/ll 125C 1.98V s2) FAIL | -59.7 % (extracted) |
-| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph0) FAIL | 90.45 mV (ss/hh -40C 1.62V s1) FAIL | -9.5 % (extracted) |
+| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 90.45 mV (ss/hh -40C 1.62V s1) FAIL | -9.5 % (extracted) |
 | lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | not measured | -5.6 dB (schematic) |
 | supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 2.182 mA (ff/ll 125C 1.98V s1) FAIL | -9.1 % (extracted) |
 | float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | not measured | +50.6 % (schematic) |
