@@ -3,7 +3,7 @@
 Built alone from the schematic netlist: both DRC decks clean, LVS match, its ring group, and
 the layout's cost in tap delay (line alone, ideal bias and edge, 20 fF per tap in both views):
 the extracted tap interval within 30 % of the schematic's and the same for every cell. The row
-builder this replaced ran 1.94x (measured 2026-12-16), this floor plan 1.22x.
+builder this replaced ran 1.94x (measured 2026-12-16), this floor plan 1.24x.
 """
 import json
 from pathlib import Path

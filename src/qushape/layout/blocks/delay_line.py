@@ -188,11 +188,9 @@ def build(outdir: Path | None = None, netlist: Path | None = None, cfg: dict | N
                 if nets[side] == vss:
                     to_rail(T[role][side], False)
         # xn1: MNS1.R - MN1.L (met1 bridge between neighbours)
-        for left, right in (("MNS1", "MN1"),):
-            ls, rs = T[left]["R"], T[right]["L"]
-            lo, hi = max(ls.bottom, rs.bottom), min(ls.top, rs.top)
-            yb = snap((lo + hi) / 2)
-            a.rect("met1", box(ls.left, yb - 0.115, rs.right, yb + 0.115))
+        ls, rs = T["MNS1"]["R"], T["MN1"]["L"]
+        yb = snap((max(ls.bottom, rs.bottom) + min(ls.top, rs.top)) / 2)
+        a.rect("met1", box(ls.left, yb - 0.115, rs.right, yb + 0.115))
         # xp1, xp0: met2 bars across the p row below the shortest strip top (xp0 one level lower);
         # xn0 likewise in the n row
         for roles, net_role, top, inset in (
