@@ -157,10 +157,14 @@ def disabled(c: Corner, nets: dict) -> dict:
     return {"i_sel0_ua": 1e6 * echoed(log, "idis_sel0"), "i_sel1_ua": 1e6 * echoed(log, "idis_sel1")}
 
 
-def float_select(c: Corner, nets: dict) -> dict:
+FLOAT_SEL = "tb_float_sel_shaper"
+
+
+def float_select(c: Corner, nets: dict, extra: str = "") -> dict:
     """Supply current, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven:
     (a) pin with only its pull-down and gate load, started at mid-rail
-    (.ic), average over the last 10 ns of 20 ns; (b) each pin 1 Mohm to VDD/2 (op)."""
+    (.ic), average over the last 10 ns of 20 ns; (b) each pin 1 Mohm to VDD/2 (op).
+    ``extra`` names the run folder (another view of the shaper runs apart)."""
     tpl = (project_root() / "ngspice" / "tb_shaper_static.spice").read_text()
     body = tpl.format(netlist=nets["shaper"], en="{vdd}", sel0="RF0 sel0 mid {rf}", sel1="RF1 sel1 mid {rf}",
                       ic=".ic v(sel0)={vdd/2} v(sel1)={vdd/2}\nVMID mid 0 {vdd/2}")
@@ -170,8 +174,13 @@ def float_select(c: Corner, nets: dict) -> dict:
            "let ia=-iavg_a\nlet im=-imax_a\necho \"open_avg = $&ia\"\necho \"open_peak = $&im\"\necho \"open_vsel = $&vsel_a\"\n"
            "alterparam rf=1e6\nreset\nop\nlet ib=-i(vvdd)\nlet vb=v(sel0)\n"
            "echo \"mid1meg = $&ib\"\necho \"mid1meg_vsel = $&vb\"\n")
-    log, _ = run_text("tb_float_sel_shaper", header(c) + ".param rf=1e15\n" + body + "\n.control\n" + ctl
-                      + "quit\n.endc\n.end\n", c)
+    log, _ = run_text(FLOAT_SEL, header(c) + ".param rf=1e15\n" + body + "\n.control\n" + ctl
+                      + "quit\n.endc\n.end\n", c, extra)
+    return float_select_figures(log)
+
+
+def float_select_figures(log: str) -> dict:
+    """The floating-select figures echoed in a tb_float_sel_shaper log."""
     return {"open_avg_ma": 1e3 * echoed(log, "open_avg"), "open_peak_ma": 1e3 * echoed(log, "open_peak"),
             "open_vsel_v": echoed(log, "open_vsel"), "mid1meg_ma": 1e3 * echoed(log, "mid1meg"),
             "mid1meg_vsel_v": echoed(log, "mid1meg_vsel")}

@@ -18,6 +18,7 @@ from .. import QushapeError, measure, project_root
 from ..spec import hand_envelope_sigma, margin
 from ..tables import load_design, spec_row
 from ..tools import atomic_write
+from . import benches
 from .benches import PERIOD, echoed, run_text
 from .check import tap_from_drive
 from .corners import Corner
@@ -109,6 +110,15 @@ def disabled(c: Corner, net: Path, tag: str, stored: bool = False) -> dict:
     return {"i_disabled_ua": 1e6 * echoed(log, "idis")}
 
 
+def float_select(c: Corner, net: Path, tag: str, stored: bool = False) -> dict:
+    """The schematic's floating-select bench (benches.float_select) on one view's shaper."""
+    if stored:
+        from ..tools import build_dir
+        log = build_dir("sim", benches.FLOAT_SEL, f"{c.tag}{tag}{TAG}{benches.TAG}") / f"{benches.FLOAT_SEL}.log"
+        return benches.float_select_figures(log.read_text())
+    return benches.float_select(c, {"shaper": net}, extra=tag + TAG)
+
+
 # ---------------------------------------------------------------- report
 PLAN = (Corner("tt", "typ", 27.0, 1.8), Corner("ss", "hh", -40.0, 1.62), Corner("ff", "ll", 125.0, 1.98))
 
@@ -140,10 +150,11 @@ def _tap_dev(setting: int, tau_ps: float) -> float:
     return 100 * abs(tau_ps / target - 1)
 
 
-def rows_from(points: dict, dis: dict) -> dict:
+def rows_from(points: dict, dis: dict, fsel: dict) -> dict:
     """{row: {worst, corner, margin_pct, pass, unit, user, limit, hand, n_points, schematic_worst, shift_pct}}.
 
-    points: {(corner label, setting): measure_point(...)}; dis: {corner label: {view: figs}}."""
+    points: {(corner label, setting): measure_point(...)}; dis, fsel: {corner label: {view: figs}} of the
+    disabled and floating-select benches."""
     from ..spec import table
     spec = {r["name"]: r for r in table()}
     out = {}
@@ -165,10 +176,23 @@ def rows_from(points: dict, dis: dict) -> dict:
             per[view] = (fn(good, key=lambda x: x[0]) if good else (None, ""), len(items) - len(good))
         out[name] = _row(spec[name], per, len(points), "% from target" if how == "tap" else
                          "% from hand sigma/tau" if how == "abs" else None)
-    items = {v: [(d[v]["i_disabled_ua"], lab) for lab, d in dis.items() if v in d] for v in ("extracted", "schematic")}
-    per = {v: (max(items[v]) if items[v] else (None, ""), len(dis) - len(items[v])) for v in items}
-    out["disabled_current"] = _row(spec["disabled_current"], per, len(dis))
+    out["disabled_current"] = _static_row(spec["disabled_current"], dis, lambda f: [(f["i_disabled_ua"], "")])
+    out["float_select_current"] = _static_row(
+        spec["float_select_current"], fsel,
+        lambda f: [(f["open_avg_ma"], f"open, pin {1e3 * f['open_vsel_v']:.1f} mV"),
+                   (f["mid1meg_ma"], f"1 Mohm to mid-rail, pin {1e3 * f['mid1meg_vsel_v']:.0f} mV")])
     return out
+
+
+def _static_row(r: dict, per_corner: dict, values) -> dict:
+    """Worst (largest) of a static bench's figures over the corners, both views; values(figs) -> [(value, where)]."""
+    per = {}
+    for v in ("extracted", "schematic"):
+        items = [(x, f"{lab} ({at})" if at else lab) for lab, d in per_corner.items()
+                 if "error" not in d.get(v, {"error": 1}) for x, at in values(d[v])]
+        n_ok = sum(1 for d in per_corner.values() if "error" not in d.get(v, {"error": 1}))
+        per[v] = (max(items) if items else (None, ""), len(per_corner) - n_ok)
+    return _row(r, per, len(per_corner))
 
 
 DAC_MC = {"runs": 40, "seed": 7}    # the row's own Monte Carlo, tt_mm 27 C 1.8 V
@@ -202,7 +226,7 @@ def _row(r: dict, per: dict, n: int, unit: str | None = None) -> dict:
             "missing_points": missing}
 
 
-def markdown(rows: dict, points: dict, dis: dict, pex: dict, seconds: float | None) -> str:
+def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds: float | None) -> str:
     how = ("re-measured from the stored runs (`--stored`, no ngspice)" if seconds is None
            else f"in {seconds / 60:.1f} min")
     lines = ["# Extracted view", "",
@@ -245,11 +269,30 @@ def markdown(rows: dict, points: dict, dis: dict, pex: dict, seconds: float | No
               "mismatch applies to extracted devices as to drawn ones); points = Monte Carlo runs. The shift is "
               "mostly systematic: with the extracted SA/SB wiring R the weight-4 cell carries 3.90 units instead "
               "of 4.00 (1.9997 with that R shorted), which the weight normalisation shows on the weight-1 cells.",
-              "- LO leakage, jitter and floating-select rows are not run on the extracted view yet."]
+              "- float_select_current: the schematic's floating-select bench (EN high, TRIG idle, SEL0/SEL1 "
+              "undriven: left open from mid-rail, and 1 Mohm to mid-rail) on both views, at each corner.",
+              "- LO leakage and jitter rows are not run on the extracted view yet (their benches are on "
+              "gilbert_rf and the delay line alone, not on the whole shaper)."]
     lines += ["", "## Disabled current (EN low)", ""]
     for lab, d in dis.items():
         lines.append(f"- {lab}: " + ", ".join(f"{v} {d[v]['i_disabled_ua']:.4g} uA" for v in d if "i_disabled_ua" in d[v]))
+    lines += ["", "## Floating selects (EN high, SEL0/SEL1 undriven)", ""]
+    for lab, d in fsel.items():
+        lines.append(f"- {lab}: " + ", ".join(
+            f"{v} open {d[v]['open_avg_ma']:.4g} mA (peak {d[v]['open_peak_ma']:.3g} mA), 1 Mohm to mid-rail "
+            f"{d[v]['mid1meg_ma']:.4g} mA" if "open_avg_ma" in d[v] else f"{v} error" for v in d))
     return "\n".join(lines) + "\n"
+
+
+def _static(bench, c: Corner, nets: dict, stored: bool) -> dict:
+    """One static bench on both views at one corner: {view: figures or {'error': ...}}."""
+    out = {}
+    for view, net in nets.items():
+        try:
+            out[view] = bench(c, net, f"_{view}", stored)
+        except Exception as exc:  # a bench that does not converge is a measured failure of that corner
+            out[view] = {"error": str(exc)}
+    return out
 
 
 def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict:
@@ -258,18 +301,13 @@ def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict
     from .shaper import netlist
     t0 = time.time()
     nets = {"schematic": netlist(), "extracted": pex_bench_net()}
-    points, dis = {}, {}
+    points, dis, fsel = {}, {}, {}
     for c in plan:
         for s in settings:
             points[(str(c), s)] = measure_point(c, s, nets, jobs, stored)
-        d = {}
-        for view, net in nets.items():
-            try:
-                d[view] = disabled(c, net, f"_{view}", stored)
-            except Exception as exc:
-                d[view] = {"error": str(exc)}
-        dis[str(c)] = d
-    rows = rows_from(points, dis)
+        dis[str(c)] = _static(disabled, c, nets, stored)
+        fsel[str(c)] = _static(float_select, c, nets, stored)
+    rows = rows_from(points, dis, fsel)
     rows["dac_weight_error"] = dac_row(stored)
     # the extraction the runs used: saved beside the runs, so --stored reports it and not a later one
     pj = project_root() / "build" / "verify" / "shaper_pex.json"
@@ -279,9 +317,10 @@ def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict
     pex = json.loads(pj_runs.read_text()) if pj_runs.is_file() else {}
     rep = project_root() / "reports"
     atomic_write(rep / "extracted.json", json.dumps(rows, indent=1, default=str))
-    atomic_write(rep / "extracted.md", markdown(rows, points, dis, pex, None if stored else time.time() - t0))
+    atomic_write(rep / "extracted.md", markdown(rows, points, dis, fsel, pex, None if stored else time.time() - t0))
     atomic_write(project_root() / "build" / "sim" / "extracted_points.json",
-                 json.dumps({f"{k[0]}|{k[1]}": v for k, v in points.items()} | {"disabled": dis}, indent=1, default=str))
+                 json.dumps({f"{k[0]}|{k[1]}": v for k, v in points.items()} | {"disabled": dis, "float_select": fsel},
+                            indent=1, default=str))
     return rows
 
 
