@@ -114,7 +114,15 @@ def shaper_pulse(c: Corner, setting: int, phase: float, nets: dict, f_lo: float 
     return out
 
 
-def supply(c: Corner, setting: int, nets: dict, f_lo: float = 2e9, t_stop: float = 30e-9) -> dict:
+SUPPLY = "tb_supply"
+
+
+def supply_dir(setting: int, f_lo: float = 2e9, extra: str = "") -> str:
+    """Run-folder suffix of one supply run (read back by the extracted view's --stored report)."""
+    return f"_s{setting}_lo{f_lo / 1e9:g}{extra}"
+
+
+def supply(c: Corner, setting: int, nets: dict, f_lo: float = 2e9, t_stop: float = 30e-9, extra: str = "") -> dict:
     """Average supply current at the pulse rate: the whole-shaper pulse deck
     (one trigger, LO running) over a 30 ns record on a 5 ps step; the charge
     of the record plus, for the rest of the period, the larger of the
@@ -130,8 +138,13 @@ def supply(c: Corner, setting: int, nets: dict, f_lo: float = 2e9, t_stop: float
            "meas tran i_idle avg isup from=0.1n to=0.9n\n"
            f"meas tran i_end avg isup from={t_stop - 2e-9:g} to={t_stop:g}\n"
            f"meas tran q integ isup from=0 to={t_stop:g}\n")
-    log, _ = run_text("tb_supply", header(c) + body + "\n.control\n" + ctl + "quit\n.endc\n.end\n", c,
-                      extra=f"_s{setting}_lo{f_lo / 1e9:g}")
+    log, _ = run_text(SUPPLY, header(c) + body + "\n.control\n" + ctl + "quit\n.endc\n.end\n", c,
+                      extra=supply_dir(setting, f_lo, extra))
+    return supply_figures(log, t_stop)
+
+
+def supply_figures(log: str, t_stop: float = 30e-9) -> dict:
+    """Average supply current at the pulse rate from a tb_supply log of a t_stop record."""
     i_idle, i_end, q = echoed(log, "i_idle"), echoed(log, "i_end"), echoed(log, "q")
     rest = max(i_idle, i_end)
     return {"i_idle_ma": 1e3 * i_idle, "i_end_ma": 1e3 * i_end, "q_pc": 1e12 * q,

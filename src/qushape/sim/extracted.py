@@ -123,16 +123,43 @@ def float_select(c: Corner, net: Path, tag: str, stored: bool = False) -> dict:
 PLAN = (Corner("tt", "typ", 27.0, 1.8), Corner("ss", "hh", -40.0, 1.62), Corner("ff", "ll", 125.0, 1.98))
 
 
+def supply_avg(c: Corner, setting: int, net: Path, tag: str, stored: bool = False) -> dict:
+    """The schematic's supply_avg bench (benches.supply: 30 ns record, 2 GHz LO) on one view's shaper."""
+    if stored:
+        from ..tools import build_dir
+        d = build_dir("sim", benches.SUPPLY, c.tag + benches.supply_dir(setting, extra=tag + TAG) + benches.TAG)
+        return benches.supply_figures((d / f"{benches.SUPPLY}.log").read_text())
+    return benches.supply(c, setting, {"shaper": net}, extra=tag + TAG)
+
+
 def measure_point(c: Corner, setting: int, nets: dict, jobs: int = 2, stored: bool = False) -> dict:
-    """Both views at one corner and setting: {'schematic': figs, 'extracted': figs, 'seconds': {...}}."""
-    out = {"seconds": {}}
-    for view, net in nets.items():
+    """Both views at one corner and setting: {'schematic': figs, 'extracted': figs, 'seconds': {...}}.
+    Each view: the I/Q pulse pair (10 ns record) and the supply bench (30 ns record), all in parallel;
+    i_avg_ma is the supply bench's (the 10 ns record's estimate is kept as i_avg_rec_ma)."""
+    def pair(view, net):
         t0 = time.time()
         try:
-            out[view] = figures(stored_pair(c, setting, view) if stored else iq_pulse(c, setting, net, f"_{view}", jobs))
+            f = figures(stored_pair(c, setting, view) if stored else iq_pulse(c, setting, net, f"_{view}", jobs))
         except Exception as exc:  # a pulse that cannot be fitted is a measured failure of that point
-            out[view] = {"error": str(exc)}
-        out["seconds"][view] = None if stored else round(time.time() - t0, 1)
+            f = {"error": str(exc)}
+        return f, None if stored else round(time.time() - t0, 1)
+
+    def sup(view, net):
+        try:
+            return supply_avg(c, setting, net, f"_{view}", stored)
+        except Exception as exc:
+            return {"error": str(exc)}
+
+    views = list(nets.items())
+    res = run_parallel([lambda v=v, n=n: pair(v, n) for v, n in views] + [lambda v=v, n=n: sup(v, n) for v, n in views],
+                       label=f"{c} s{setting} both views", workers=2 * len(views))
+    out = {"seconds": {}}
+    for (view, _), (f, sec), s in zip(views, res[:len(views)], res[len(views):]):
+        if "error" not in f:
+            f["i_avg_rec_ma"] = f.pop("i_avg_ma")
+            f["i_avg_ma"] = s.get("i_avg_ma", float("nan"))
+            f["supply"] = s
+        out[view], out["seconds"][view] = f, sec
     return out
 
 
@@ -261,10 +288,9 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
               "a pulse whose envelope peaks in the last 2 ns of the 10 ns record is run again on a longer "
               "record (same trigger), which the slow extracted line needs at ss.",
               "- out_peak is the larger of the I and Q runs' peaks (LO phase 0 and 90 degrees).",
-              "- supply_avg: the charge of the record plus, for the rest of the 100 ns period, the larger of the "
-              "idle and end-of-record currents; an upper bound when the record ends before the shaper has "
-              "settled (the extracted pulses end late), so the schematic-view report (30 ns record) is the "
-              "reference for this row.",
+              "- supply_avg: the schematic report's supply bench on both views (one trigger, 2 GHz LO, 30 ns "
+              "record on a 5 ps step; its charge plus, for the rest of the 100 ns period, the larger of the idle "
+              "and end-of-record currents). The table's I avg column is that figure.",
               "- dac_weight_error: tb_dac with the extracted dac_steer in place of the schematic one (the kit's _mm "
               "mismatch applies to extracted devices as to drawn ones); points = Monte Carlo runs. The shift is "
               "mostly systematic: with the extracted SA/SB wiring R the weight-4 cell carries 3.90 units instead "
