@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import QushapeError, measure, project_root
 from ..tables import load_design
-from ..tools import atomic_write, build_dir, pdk_root, tool
+from ..tools import build_dir, pdk_root, tool
 from .corners import Corner, section_lib
 from .ngspice import run_deck
 from .runner import prepare_dir
@@ -37,23 +37,11 @@ def bench_netlist(fault: str | None = None) -> str:
 
 def extracted_bench_netlist() -> str:
     """Folder holding a tb_dac.spice whose dac_steer is the Magic extraction of the laid-out
-    block (build/layout/gilbert_rf/dac_steer/dac_steer.gds from `qushape layout`). The
-    extracted devices are the kit's own subckts, so the _mm sections' mismatch applies to
-    them as to the schematic's."""
-    from ..verify.pex import bench_netlist as pex_bench, pex
+    block (build/layout/gilbert_rf/dac_steer/dac_steer.gds from `qushape layout`)."""
+    from ..verify.pex import bench_with_extracted
     gds = build_dir("layout", "gilbert_rf", "dac_steer") / "dac_steer.gds"
-    if not gds.is_file():
-        raise QushapeError(f"no laid-out dac_steer ({gds}): run qushape layout first")
-    sch = Path(bench_netlist()) / "tb_dac.spice"
-    res = pex(gds, "dac_steer", workdir=build_dir("pex", "dac_steer"), mode="signal")
-    ext = pex_bench(Path(res["netlist"]), "dac_steer", schematic_net=sch)
-    text = re.sub(r"\n\+", " ", sch.read_text())
-    m = re.search(r"^\.subckt dac_steer .*?^\.ends\s*$", text, re.M | re.S)
-    if not m:
-        raise QushapeError(f"{sch}: no .subckt dac_steer to replace")
-    out = build_dir("net", "extracted")
-    atomic_write(out / "tb_dac.spice", text[:m.start()] + f".include {ext}\n" + text[m.end():])
-    return str(out)
+    return str(bench_with_extracted(Path(bench_netlist()) / "tb_dac.spice", "dac_steer", gds,
+                                    build_dir("net", "extracted")).parent)
 
 
 def cell_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = None,

@@ -91,6 +91,7 @@ def figures(w: dict) -> dict:
     q = float(np.trapezoid(isup, t))
     return {**f, "tau_ps": 1e12 * tau, "sigma_over_tau": sig, "sigma_dev_pct": 100 * (sig / hs - 1),
             "peak_mv": 1e3 * max(measure.diff_peak(w["vout"]), measure.diff_peak(w["vout_q"])),
+            "peak_min_mv": 1e3 * min(measure.diff_peak(w["vout"]), measure.diff_peak(w["vout_q"])),
             "i_idle_ma": 1e3 * i_idle,
             # one 10 ns record at 1 GHz LO, then idle for the rest of the 100 ns period
             "i_avg_ma": 1e3 * (q + max(i_idle, float(np.mean(isup[t > t[-1] - 1e-9]))) * (PERIOD - t[-1])) / PERIOD}
@@ -243,6 +244,37 @@ def dac_row(stored: bool = False) -> dict:
     return _row(spec["dac_weight_error"], per, DAC_MC["runs"])
 
 
+def leak_row(points: dict, stored: bool = False) -> dict:
+    """LO-leakage row on both views: tb_leak (window open, no pulse) with the schematic's gilbert_rf and
+    with the extraction of the laid-out one, the row's own Monte Carlo (tt_mm, 40 runs, seed 7); the
+    largest leak over the smallest output peak of that view at tt (either LO phase, any setting run)."""
+    from ..spec import table
+    from .rf import extracted_leak_dir, leak_mc
+    from .tapdelay import netlist as tb_netlist
+    keep = project_root() / "build" / "sim" / "extracted_leak.json"
+    if stored and keep.is_file():
+        leak = json.loads(keep.read_text())
+    else:
+        dirs = {"schematic": tb_netlist("tb_leak").parent, "extracted": extracted_leak_dir()}
+        leak = {v: [1e3 * a for a in leak_mc(Corner(), d, DAC_MC["runs"], DAC_MC["seed"], extra=f"_{v}{TAG}")]
+                for v, d in dirs.items()}
+        atomic_write(keep, json.dumps(leak))
+    tt = str(Corner())
+    per = {}
+    for v, mv in leak.items():
+        peaks = [(p[v]["peak_min_mv"], f"{lab} s{s}") for (lab, s), p in points.items()
+                 if lab == tt and "peak_min_mv" in p.get(v, {})]
+        if not peaks:
+            per[v] = ((None, ""), 1)
+            continue
+        ref, at = min(peaks)
+        db = 20 * np.log10(max(max(mv), 1e-9) / ref)
+        per[v] = ((float(db), f"tt_mm MC {len(mv)} runs seed {DAC_MC['seed']}: {max(mv):.3f} mV over {ref:.1f} mV "
+                              f"({at})"), 0)
+    spec = {r["name"]: r for r in table()}
+    return _row(spec["lo_leakage"], per, DAC_MC["runs"])
+
+
 def _row(r: dict, per: dict, n: int, unit: str | None = None) -> dict:
     (worst, at), missing = per["extracted"]
     (sch, _), _ = per["schematic"]
@@ -297,8 +329,11 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
               "of 4.00 (1.9997 with that R shorted), which the weight normalisation shows on the weight-1 cells.",
               "- float_select_current: the schematic's floating-select bench (EN high, TRIG idle, SEL0/SEL1 "
               "undriven: left open from mid-rail, and 1 Mohm to mid-rail) on both views, at each corner.",
-              "- LO leakage and jitter rows are not run on the extracted view yet (their benches are on "
-              "gilbert_rf and the delay line alone, not on the whole shaper)."]
+              "- lo_leakage: tb_leak (gilbert_rf, window open, no pulse) with the schematic's and with the extracted "
+              "gilbert_rf (the laid-out RF half), tt_mm 40 runs seed 7; reference: the smallest output peak of "
+              "that view at tt (the smaller of the I and Q runs' peaks, any setting run).",
+              "- jitter is not run on the extracted view yet (its bench is the delay line alone, with noise "
+              "sources sized per device from .noise)."]
     lines += ["", "## Disabled current (EN low)", ""]
     for lab, d in dis.items():
         lines.append(f"- {lab}: " + ", ".join(f"{v} {d[v]['i_disabled_ua']:.4g} uA" for v in d if "i_disabled_ua" in d[v]))
@@ -335,6 +370,7 @@ def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict
         fsel[str(c)] = _static(float_select, c, nets, stored)
     rows = rows_from(points, dis, fsel)
     rows["dac_weight_error"] = dac_row(stored)
+    rows["lo_leakage"] = leak_row(points, stored)
     # the extraction the runs used: saved beside the runs, so --stored reports it and not a later one
     pj = project_root() / "build" / "verify" / "shaper_pex.json"
     pj_runs = project_root() / "build" / "sim" / "extracted_pex.json"

@@ -96,18 +96,29 @@ def mixer(c: Corner, net_dir: Path, tau: float, dph: float, alo: float = ALO, tl
 
 
 # ---------------------------------------------------------------- LO leakage (MC) and disabled current, tb_leak
-def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int = 7, f_lo: float = FLO) -> list:
-    """LO amplitude at the output, window open and no pulse, one per Monte Carlo run."""
+def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int = 7, f_lo: float = FLO, extra: str = "") -> list:
+    """LO amplitude at the output, window open and no pulse, one per Monte Carlo run;
+    net_dir holds the tb_leak.spice to run (``extra`` names its run folder)."""
     mc = Corner(c.fet, c.rc, c.temp, c.vdd, mm=True)
     deck = render("rf_leak.cir", lib=section_lib(mc.section), corner=mc.section, net=net_dir, temp=c.temp,
                   vdd=c.vdd, en=1, iref=IREF, per=PERIOD, alo=ALO, flo=f_lo, seed=seed, runs=runs)
-    _, run = _run("tb_leak", deck, mc, f"_mc{runs}_seed{seed}", clean=("leak.txt",))
+    _, run = _run("tb_leak", deck, mc, f"_mc{runs}_seed{seed}{extra}", clean=("leak.txt",))
     a = np.loadtxt(run / "leak.txt", ndmin=2)
     cuts = [0] + [k for k in range(1, len(a)) if a[k, 0] < a[k - 1, 0]] + [len(a)]
     amps = [lo_amplitude(a[i:j, 0], a[i:j, 1], 1.0e-9, 3.0e-9, f_lo) for i, j in zip(cuts[:-1], cuts[1:])]
     if len(amps) != runs:
         raise QushapeError(f"tb_leak: {len(amps)} records for {runs} Monte Carlo runs")
     return amps
+
+
+def extracted_leak_dir() -> Path:
+    """Folder holding a tb_leak.spice whose gilbert_rf is the Magic extraction of the laid-out
+    RF half (build/layout/gilbert_rf/gilbert_rf.gds from `qushape layout`)."""
+    from ..tools import build_dir
+    from ..verify.pex import bench_with_extracted
+    from .tapdelay import netlist as tb_netlist
+    gds = build_dir("layout", "gilbert_rf") / "gilbert_rf.gds"
+    return bench_with_extracted(tb_netlist("tb_leak"), "gilbert_rf", gds, build_dir("net", "extracted_leak")).parent
 
 
 def rf_off(c: Corner, net_dir: Path) -> float:

@@ -170,3 +170,22 @@ def bench_netlist(pex_net: Path, cell: str = "shaper", schematic_net: Path | Non
     out = build_dir("pex") / f"{cell}_bench.spice"
     atomic_write(out, text)
     return out
+
+
+def bench_with_extracted(bench_net: Path, cell: str, gds: Path, out_dir: Path) -> Path:
+    """out_dir/<bench_net.name>: a schematic bench netlist whose .subckt ``cell`` is replaced by the
+    Magic extraction (signal mode) of ``gds``, pins in the schematic's order. The extracted devices
+    are the kit's own subckts, so the _mm sections' mismatch applies to them as to drawn ones."""
+    bench_net = Path(bench_net)
+    if not Path(gds).is_file():
+        raise QushapeError(f"no laid-out {cell} ({gds}): run qushape layout first")
+    res = pex(Path(gds), cell, workdir=build_dir("pex", cell), mode="signal")
+    ext = bench_netlist(Path(res["netlist"]), cell, schematic_net=bench_net)
+    text = re.sub(r"\n\+", " ", bench_net.read_text())
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\s*$", text, re.M | re.S | re.I)
+    if not m:
+        raise QushapeError(f"{bench_net}: no .subckt {cell} to replace")
+    out = Path(out_dir) / bench_net.name
+    atomic_write(out, text[:m.start()] + f".include {ext}\n" + text[m.end():])
+    return out
+

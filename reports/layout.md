@@ -27,5 +27,5 @@ not run
 ## pex
 
 ```
-not run
+PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 6283 C (25.6 s)
 ```
