@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ctbv_bias: CTAT current VBE/R2 (OTA V-I) + PTAT mirror (PGP) summed per line into NBk/PBk; line off -> NB=VDD PB=VSS; NBk = diode node NBDk through RFk (res_xhigh_po_0p35 L 4, 29 kohm) into MOS cap MCNk (nfet W 5.5 L 15.5 x2 to VSS): bias-line noise filter} 0 -120 0 0 0.4 0.4 {}
+T {ctbv_bias: CTAT current VBE/R2 (OTA V-I) + PTAT mirror (PGP) summed per line into NBk/PBk; line off -> NB=VDD PB=VSS; NBk = diode node NBDk through RFk (res_high_po_0p35 L 28.5, 29 kohm) into MOS cap MCNk (nfet W 5.5 L 15.5 x2 to VSS): bias-line noise filter. RFk is res_high_po, not res_xhigh_po: NBk has no DC path but RFk, and the xhigh_po voltage-coefficient fit turns into a negative resistance past ~60 V across an L 4 device, which let the .op settle at NB3 = -376 V (ss/hh -40 C); the high_po model is linear} 0 -120 0 0 0.4 0.4 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=EN}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=ENB}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=L0}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l158 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} -20 800 0 0 {name=l159 sig_type=std_logic lab=L3B}
 C {lab_pin.sym} 20 770 0 0 {name=l160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=l161 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 160 0 0 {name=RF0 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 160 0 0 {name=RF0 L=28.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 130 0 0 {name=l1000 sig_type=std_logic lab=NBD0}
 C {lab_pin.sym} 1600 190 0 0 {name=l1001 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 1580 160 0 0 {name=l1002 sig_type=std_logic lab=VSS}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 1820 130 0 0 {name=l1003 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 160 0 0 {name=l1004 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 1820 190 0 0 {name=l1005 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 160 0 0 {name=l1006 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 320 0 0 {name=RF1 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 320 0 0 {name=RF1 L=28.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 290 0 0 {name=l1010 sig_type=std_logic lab=NBD1}
 C {lab_pin.sym} 1600 350 0 0 {name=l1011 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1580 320 0 0 {name=l1012 sig_type=std_logic lab=VSS}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 1820 290 0 0 {name=l1013 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 320 0 0 {name=l1014 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1820 350 0 0 {name=l1015 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 320 0 0 {name=l1016 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 480 0 0 {name=RF2 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 480 0 0 {name=RF2 L=28.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 450 0 0 {name=l1020 sig_type=std_logic lab=NBD2}
 C {lab_pin.sym} 1600 510 0 0 {name=l1021 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1580 480 0 0 {name=l1022 sig_type=std_logic lab=VSS}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 1820 450 0 0 {name=l1023 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 480 0 0 {name=l1024 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1820 510 0 0 {name=l1025 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 480 0 0 {name=l1026 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 640 0 0 {name=RF3 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 640 0 0 {name=RF3 L=28.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 610 0 0 {name=l1030 sig_type=std_logic lab=NBD3}
 C {lab_pin.sym} 1600 670 0 0 {name=l1031 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 1580 640 0 0 {name=l1032 sig_type=std_logic lab=VSS}
