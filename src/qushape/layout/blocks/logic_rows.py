@@ -313,12 +313,20 @@ def build(block: str | dict, outdir: Path | None = None, netlist: Path | None = 
     r.verts.append((vss, xvss, 0.0, "bot"))         # placeholder; y fixed below
     # resistors lie horizontally in a zone under the lowest track (poly only: met2 verticals
     # pass over them); each end jogs on met1 to a free x and rises like an nfet vertical
+    # (placement key res_wrap: a resistor that would end right of the pfet ring starts a new
+    # resistor row under the previous one, so long resistors do not widen the block)
     rx = x_start
     m1_right, m1_space = -1e9, 0.14                 # right edge of the last resistor's met1 (m1.2)
     res_ends = []                                   # (inst, end box index, net, x of the vertical)
+    res_row: dict[str, int] = {}
     for n in res:
         a.place(n, 0, 0, rot=90)
         rb = a.bbox(n)
+        if p.get("res_wrap") and res_row and rx + rb.width() > pout.right:
+            rx, m1_right = x_start, -1e9
+            res_row[n] = max(res_row.values()) + 1
+        else:
+            res_row[n] = max(res_row.values(), default=0)
         a.insts[n].transform(kdb.DCplxTrans(1.0, 0, False, snap(rx - rb.left), snap(-rb.top)))
         ends = sorted(a.terminals(n)["ends"], key=lambda e: e.left)
         nets = D[n]["nodes"][:2]
@@ -368,9 +376,11 @@ def build(block: str | dict, outdir: Path | None = None, netlist: Path | None = 
     ybot = ytr[-1]
     if res:
         hz = max(a.bbox(n).height() for n in res)
-        ybot = snap(ybot - p["channel_gap"] - hz)
-        for n in res:
-            a.insts[n].transform(kdb.DCplxTrans(1.0, 0, False, 0, snap(ybot - a.bbox(n).bottom)))
+        for row in range(max(res_row.values()) + 1):
+            ybot = snap(ybot - (p["channel_gap"] if row == 0 else p.get("res_row_gap", 2.0)) - hz)
+            for n in res:
+                if res_row[n] == row:
+                    a.insts[n].transform(kdb.DCplxTrans(1.0, 0, False, 0, snap(ybot - a.bbox(n).bottom)))
         ybot = snap(ybot - 0.4)
     nout_top = snap(ybot - p["channel_gap"])
     dy = snap(nout_top - tw - p["ring_margin"] - nrow.top)
