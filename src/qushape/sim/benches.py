@@ -43,6 +43,10 @@ def corner_deck(net: Path, c: Corner, edit=None) -> str:
     text = re.sub(r"^\.option temp=.*$", "", text, flags=re.M)
     text = re.sub(r"^\.param vdd=.*$", "", text, flags=re.M)
     text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
+    # the bench's code block names its control script by an absolute path of the tree it was drawn in:
+    # take the script of this tree (a clone elsewhere, CI, a worktree), not that one
+    text = re.sub(r"^\.include\s+\S*/ngspice/([\w.-]+\.control)\s*$",
+                  lambda m: f".include {project_root() / 'ngspice' / m.group(1)}", text, flags=re.M)
     if edit:
         text = edit(text)
     return f"* {net.stem} at {c}\n" + header(c) + text + "\n.end\n"
@@ -185,13 +189,38 @@ def jitter_edges(c: Corner, nets: dict, noise: bool = True) -> dict:
     e = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^t5_(\d+)\s*=\s*(\S+)", log, flags=re.M))]
     if len(e) < 2:
         raise QushapeError("tb_jitter: fewer than two T5 edges measured")
-    return {"edges_s": e}
+    m = re.search(r"^VIN\s+\S+\s+\S+\s+pulse\(([^)]*)\)", nets["tb_jitter"].read_text(), flags=re.M | re.I)
+    if not m or len(m.group(1).split()) < 7:
+        raise QushapeError("tb_jitter: no VIN pulse(...) source to read the trigger period from")
+    return {"edges_s": e, "period_s": _spice_num(m.group(1).split()[6])}
 
 
-def jitter(noisy: list, quiet: list) -> dict:
+def _spice_num(tok: str) -> float:
+    """A SPICE number with its scale suffix (10n, 5p, 1.2u)."""
+    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumk]?)", tok.strip().lower())
+    if not m:
+        raise QushapeError(f"not a SPICE number: {tok!r}")
+    return float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+                                "meg": 1e6}[m.group(2)]
+
+
+def jitter(noisy: list, quiet: list, period: float) -> dict:
     """sigma of (noisy - noiseless) T5 edge times: the noiseless run removes the
-    deterministic settling of the first edges."""
+    deterministic settling of the first edges.
+
+    The edge times are absolute (edge k near k * period), so their own standard deviation is
+    that of the trigger grid (59 ns for 20 edges at 10 ns), not a scatter: `raw_sigma_ps` is
+    the scatter of the noisy edges about the trigger grid instead, and an edge more than a
+    quarter period off its slot (a trigger the line missed: not reset in time) is an error."""
     n = min(len(noisy), len(quiet))
     a, b = np.array(noisy[:n]), np.array(quiet[:n])
+    k = np.arange(n)
+    for name, e in (("noisy", a), ("noiseless", b)):
+        off = e - e[0] - k * period
+        if np.any(np.abs(off) > period / 4):
+            bad = int(np.argmax(np.abs(off) > period / 4))
+            raise QushapeError(f"tb_jitter ({name}): T5 edge {bad} is {1e9 * off[bad]:.2f} ns off its trigger slot "
+                               "(missed trigger: the line did not reset inside the low time)")
     return {"jitter_ps": 1e12 * measure.edge_jitter(a - b), "edges": int(n),
-            "raw_sigma_ps": 1e12 * measure.edge_jitter(a)}
+            "raw_sigma_ps": 1e12 * measure.edge_jitter(a - k * period),
+            "quiet_drift_ps": 1e12 * float(np.ptp(b - k * period))}

@@ -334,9 +334,13 @@ def reduce_jitter(res):
     if set(by) != {"jitter", "jitter_quiet"}:
         return {"items": [], "fn": max, "detail": "", "fail": ["noisy or noiseless jitter run missing"]}
     p, noisy = by["jitter"]
-    f = benches.jitter(noisy["edges_s"], by["jitter_quiet"][1]["edges_s"])
+    try:
+        f = benches.jitter(noisy["edges_s"], by["jitter_quiet"][1]["edges_s"], noisy["period_s"])
+    except QushapeError as exc:   # a missed trigger: no valid jitter figure, a failed row
+        return {"items": [], "fn": max, "detail": "", "fail": [str(exc)]}
     return {"items": [(f["jitter_ps"], _at(p))], "fn": max, "fail": [],
-            "detail": f"{f['edges']} edges; raw sigma of the noisy edges {f['raw_sigma_ps']:.2f} ps"}
+            "detail": f"{f['edges']} edges; noisy edges about the trigger grid {f['raw_sigma_ps']:.2f} ps rms, "
+                      f"noiseless edge drift {f['quiet_drift_ps']:.2f} ps p-p"}
 
 
 def _pulse_1g(short):
