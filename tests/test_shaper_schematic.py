@@ -16,6 +16,8 @@ from .conftest import need
 CASES = check.cases()
 
 # measured 2026-12-16 14:20 (session 4: resized delay cell, re-centred line bias; reports/schematic-short.md), keyed
+# (ss/hh -40C setting 3 left the list 2026-12-16 17:05: the line filter resistors are res_high_po now, the .op no longer
+# lands on the spurious NB3 = -376 V point; measured tau 312.8 ps, 142 mV, fit 9.36 %, sigma/tau 1.172, passes),
 # (corner, setting, LO phase). The sigma failures come from the DAC-to-mixer-tail path, not the drive: the tail
 # current settles with a ~80 ps time constant (SA diode node), which adds in quadrature to the drive's 1.1*tau and
 # weighs most at setting 0; the LO phase also moves the sigma measured on the tail currents by up to +-10 %.
@@ -23,9 +25,6 @@ KNOWN_FAIL = {
     ("tt 27C 1.80V", 0, 0): "setting 0: sigma/tau 1.41, the ~80 ps DAC/tail settling widens a 69 ps-tau envelope",
     ("tt 27C 1.80V", 1, 90): "setting 1: sigma/tau 1.24 at this LO phase (1.14 at 0 deg, which passes)",
     ("ss/hh -40C 1.62V", 0, 0): "slow corner setting 0: 76 mV peak, fit 10.8 %, sigma/tau 0.94",
-    ("ss/hh -40C 1.62V", 3, 0): "slow corner setting 3: the transient stops at 80 ps (timestep too small): the operating "
-                                "point puts NB3 at -376 V. Session-4 regression (new line-3 bias with the 8x delay cell; "
-                                "either one alone gives a sane NB3), docs/extraction.md",
     ("ff/ll 125C 1.98V", 0, 0): "fast corner setting 0: sigma/tau 1.28 (58 ps tau against the DAC/tail settling)",
     ("ff/ll 125C 1.98V", 3, 0): "fast corner setting 3: sigma/tau 1.25",
 }

@@ -10,7 +10,7 @@ Pulse bench `ngspice/tb_shaper_pulse.spice` on `xschem/shaper.sch`; LO 1 GHz, 0.
 | tt 27C 1.80V | 2 | 0 |  | 150.9 | 198.0 | 9.16 | 1.092 | PASS |
 | tt 27C 1.80V | 3 | 0 |  | 214.8 | 204.4 | 6.94 | 1.213 | PASS |
 | ss/hh -40C 1.62V | 0 | 0 |  | 94.6 | 76.4 | 10.83 | 0.937 | FAIL: peak, fit, sigma |
-| ss/hh -40C 1.62V | 3 | 0 |  | nan | 0.0 | 17.38 | nan | FAIL: peak, fit, sigma |
+| ss/hh -40C 1.62V | 3 | 0 |  | 312.8 | 142.0 | 9.36 | 1.172 | PASS |
 | ff/ll 125C 1.98V | 0 | 0 |  | 57.6 | 241.3 | 6.45 | 1.281 | FAIL: sigma |
 | ff/ll 125C 1.98V | 3 | 0 |  | 146.6 | 232.0 | 6.68 | 1.253 | FAIL: sigma |
 | tt 27C 1.80V | 1 | 0 | tail_half | 112.3 | 97.0 | nan | 0.009 | caught |
