@@ -72,7 +72,7 @@ flat in temperature: I_line = a·I_PTAT + b·I_CTAT.
   delay over all 51 corners (scratch in `build/`: delay = f(1/I) per corner from three unit mixes, then a grid
   search of the unit counts for the largest worst-case margin); the final counts were then adjusted by hand from
   runs of a lean bench at 8 extreme corners and checked by the full bench (4.1).
-* Bias-line filter (4.6): the units and `MNDk` meet on `NBDk`; `NBk` = `NBDk` through `RFk` (res_xhigh_po_0p35
+* Bias-line filter (4.6): the units and `MNDk` meet on `NBDk`; `NBk` = `NBDk` through `RFk` (res_high_po_0p35 L 28.5 since session 5, was res_xhigh_po_0p35
   L 4, ≈ 29 kΩ) into `MCNk` (nfet W 5.5 L 15.5 ×2 as MOS cap to VSS); `MNMk` takes the filtered `NBk`. No DC
   current flows in `RFk`, so the line currents do not move; settling after a select change ≤ 0.44 µs (4.6).
 * Line switch: when `Lk` is low the diode sources are opened (nfet/pfet series switches) and `NBk` is pulled
@@ -305,12 +305,93 @@ ff_hh −40 °C 1.62 V, ss_ll 125 °C 1.98 V, ss −40 °C 1.62 V): 360–661 µ
 This is the price of a starved-dominated 80 ps line; the 2 mA budget row should be re-checked on the whole
 shaper (`qushape sim corners`), where it had 0.55 mA by hand.
 
+### 4.8 Operating point at ss/hh −40 °C 1.62 V: a spurious DC solution, not a second operating point (session 5)
+Symptom (session 4): the whole-shaper pulse bench stopped at 65–80 ps (timestep too small) for settings 1 and 3;
+the `.op` had NB3 = −376 V, NBD3 = 2.40 V. Diagnosis (scratch decks in `build/dbg/`, same netlist, setting 3):
+
+| how the DC point was found | NB3 | NBD3 | VDDS |
+|---|---|---|---|
+| default `.op` (direct Newton fails, dynamic gmin stepping) | −375.9 V | 2.398 V | 1.580 V |
+| `.options gminsteps=20` (spice3 gmin stepping) | −375.9 V | 2.398 V | 1.580 V |
+| `.options gminsteps=0` (source stepping) | 0.797 V | 0.797 V | 1.617 V |
+| transient, VDD 0 → 1.62 V in 2 µs from all nodes at 0 (EN/SEL tied to 1.62 V, no LO, no TRIG), at 4 µs | 0.797 V | 0.797 V | 1.617 V |
+| bias loop alone (ptat_ref + ctbv_bias + 4 lines), default `.op` | 0.797 V | 0.797 V | – |
+| bias loop alone, DC sweep of VDD 0 → 1.62 V (EN, L3 follow VDD) | smooth, 0.797 V at 1.62 V, but **−376 V at the single point VDD = 0.40 V** (NBD3 1.48 V) | | |
+
+What holds the −376 V point up (device currents at that solution): NB3 has no DC path but the filter resistor RF3
+(it drives only gates, the MOS cap MCN3 and the drain of the off pull-up MPU3). The res_xhigh_po model's body
+resistance is `rbody·(1 − bp2 + bp2·sqrt(1 + (bq2·|V|·Efac)²))` with bp2 = −0.1228: it falls to zero at ≈ 63 V across
+an L 4 device and is negative beyond (a fit of the voltage coefficient, valid for a few volts). At the spurious
+point RF3 has 378.8 V across its body and carries 2.2 mA *uphill* from NB3 into NBD3, where the diode MND3 sinks it
+at Vgs = 2.4 V; the 2 mA come from MPU3 (gate high, "off"), which conducts 1.94 mA by DIBL at Vsd = 377 V
+(BSIM4 Vth −41.5 V). Both are model extrapolations; nothing physical can put 377 V on a 1.62 V chip. So: one
+operating point (source stepping, the DC sweep at every other supply value and the supply-ramp transient all land
+on NB3 = 0.797 V), and a spurious solution of the model equations that Newton/gmin stepping can fall into. It is
+not a start-up problem, and no branch is out of saturation at the real point. The session-4 bisection (new bias +
+new cell) only moved the Newton path.
+
+Fix: `RFk` is now res_high_po_0p35 L 28.5 (29.32 kΩ at tt 27 °C against 29.28 kΩ before; 31.4 against 33.7 kΩ at
+ss_hh −40 °C), whose model is linear, so the filter resistor can no longer act as a source. No `.nodeset`/`.ic`.
+Tried first and dropped: a junction clamp on NBk (an off nfet W 0.42 L 1 with its drain on NBk): the default `.op`
+then found the real point at setting 3, but the pulse deck's `.op` found another spurious point (NB3 = −38.7 V,
+VDDS = 2.72 V, 86 mA through the RF3 heads): a resistor model with a negative-resistance branch can feed any
+clamp. After the fix: `.op` of the whole shaper at all 51 corners × 4 settings (204 points): no node outside
+[−0.3 V, VDD + 0.3 V], NBk of the selected line inside (0.3 V, VDD) at every point. Whole-shaper pulse
+(`tb_shaper_pulse`, LO 0°) at ss/hh −40 °C 1.62 V now runs for every setting:
+
+| setting | tau (ps) | peak (mV) | fit RMS (%) | sigma/tau | verdict |
+|---|---|---|---|---|---|
+| 0 | 94.6 | 76.4 | 10.83 | 0.937 | FAIL peak, fit, sigma (unchanged, known fail) |
+| 1 | 147.8 | 95.3 | 10.66 | 1.338 | FAIL peak, fit, sigma (was: transient stopped; not a CI case) |
+| 2 | 203.0 | 123.1 | 12.51 | 1.043 | FAIL fit, sigma (not a CI case) |
+| 3 | 312.8 | 142.0 | 9.36 | 1.172 | PASS (was: transient stopped) |
+
+Layout cost: the four L 28.5 resistors widened `ctbv_bias` from 112 to 210 µm in one resistor row; the logic-row
+builder now wraps resistors into rows no wider than the pfet ring (`res_wrap` in `layout/ctbv_bias.yaml`):
+108 × 68 µm (was 112 × 62). `tests/test_layout_timing.py`: 11 passed (DRC 0 on both decks, LVS match, rings).
+Noise: the xhigh_po body resistor is a behavioural (voltage-dependent) element, which ngspice treats as
+noiseless, so the old `.noise` had no thermal noise of RFk at all. With res_high_po the shared bias-line noise at
+10 MHz is 15.76 pA/√Hz (was 9.92 with the same netlist and xhigh_po), so the shared trnoise source went from
+31.6 (32.7 written) to 50.2 µA; local 4.78 µA (unchanged). `scripts/jitter_noise.py --write`.
+
+### 4.9 Reset of the line and a valid jitter figure (session 5)
+The "raw edge scatter 59 ns" of session 4 was `np.std` of the absolute T5 edge times, i.e. of a 10 ns grid over
+20 edges (10 ns × std(0..19) = 59.2 ns), not missed triggers. `qushape.sim.benches.jitter` now reports the scatter
+of the noisy edges about the trigger grid and fails outright when an edge sits more than a quarter period off its
+slot (a trigger the line missed); the period is read from the bench's VIN source.
+
+Reset time (line-3 bias from the real `ptat_ref` + `ctbv_bias`, the 7 cells of `tb_jitter` without noise sources,
+tt 125 °C 1.62 V, IN high 5 ns / period 10 ns; reset = IN fall to T5 fall at VDD/2; forward = first T5 rise):
+
+| cell change (one deck each) | reset IN↓ → T5↓ | forward IN↑ → T5↑ (6 cells) |
+|---|---|---|
+| as built (MN1 1/0.15, MNS1 10/0.3, MP0 4/0.15, MPS0 8/0.15) | 4.88 ns (T0: 0.71 ns) | 0.915 ns |
+| MN1 W 4 | 5.01 ns | 1.074 ns |
+| MNS1 L 0.15 | 4.16 ns | 0.897 ns |
+| MP0 W 8 | 4.91 ns | 1.081 ns |
+| MNS1 L 0.15 + MPS0 W 10 | 3.86 ns | 0.895 ns |
+| MNS1 L 0.15 + PB mirror MNM3 ×2 | 3.76 ns | 0.870 ns |
+| MN1 W 4 + MNS1 L 0.15 + MP0 W 8 | 3.89 ns | 1.222 ns |
+
+Per cell the reset is ≈ 0.3 ns of MID rise (PB-starved MPS0) plus ≈ 0.45 ns of OUT fall (NB-starved MNS1). A wider
+MN1 or MP0 only loads MID/IN: the forward edge slows by 27 ps/tap and the reset does not improve. MNS1 at L 0.15
+is the cheap one (−0.7 ns, forward unchanged), but the reset is not a problem of the shaper: TRIG is low for
+≈ 93 ns of its 100 ns period, and in `tb_jitter` (5 ns low) the noiseless T5 edges land on their slots within
+4.9 ps p-p (a settling of the first edges, cancelled by the noisy − noiseless difference). So the cell was not
+changed (a device change also moves the hand floor plan, the extracted line and the noise sizing).
+
+Jitter, tt 125 °C 1.62 V (`qushape sim corners --rows jitter --jobs 2`, trnoise re-sized from `.noise` with
+the res_high_po filter, 4.8): **0.73 ps rms** over 20 edges (noisy − noiseless; ±16 % for 20 edges), all 20
+T5 edges on their trigger slots; noisy edges about the grid 1.38 ps rms (includes the deterministic drift);
+T5 − IN = 0.914 ns. Limit 2 ps: passes. (Session 4's 3.48 ps was measured on the earlier cell, before the MOS cap
+and the 8× starve device.)
+
 ## 5. Device sizes (µm, W/L, m)
 | block | devices |
 |---|---|
 | delay_cell | stage 1: starve P 4/0.3, P 2/0.15, N 2/0.15, starve N 4/0.3; stage 2: starve P 40/0.3, P 8/0.15, N 0.42/0.15, starve N 10/0.3 |
 | ptat_ref | Q1 pnp_05v5 W3p40 m=1, Q8 m=8; R1 res_high_po_0p35 L 5; MPA/MPB 5/1 m2; OTA N-lvt 4/1, P 2/1, tail 2/2; MP6 5/1; MN7 2/2; CC MIM 10×10; start-up P 0.42/20, N 1/1, N 0.42/1, N 0.42/0.15; enable P/N 0.42/0.15; MPO 5/1 m4 |
-| ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=86/13/4/3, MPQ 0.625/1 m=73/26/20/11, MND 2/0.3 m=DM, MNM 2/0.3 m=2, MPD 4/0.3 m=DM (DM = 2,1,1,1), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15; filter RF res_xhigh_po_0p35 L 4, MCN nfet 5.5/15.5 m=2 (MOS cap) |
+| ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=86/13/4/3, MPQ 0.625/1 m=73/26/20/11, MND 2/0.3 m=DM, MNM 2/0.3 m=2, MPD 4/0.3 m=DM (DM = 2,1,1,1), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15; filter RF res_high_po_0p35 L 28.5 (was res_xhigh_po_0p35 L 4, see 4.8), MCN nfet 5.5/15.5 m=2 (MOS cap) |
 | ctrl_in | pull-down N 0.42/8; Schmitt N 0.42/0.5 ×2, N 0.42/0.15 feedback, P-hvt 0.42/0.5 ×2, P-hvt 0.42/0.15; INV N 0.42 / P-hvt 0.84 |
 | ctrl_io | 3 × ctrl_in; NAND3 N 1.26 / P-hvt 0.84; INV N 0.42 / P-hvt 0.84 |
 | tapmux | TRIG pull-down N 0.42/8; NAND2 N 1/ P 1; INV 1/2; NOR4 N 0.84 / P 1.26; INV 0.84/1.68 |
@@ -396,9 +477,8 @@ from `ngspice/`. Check of the chain bench itself: `tb_tapdelay` + `timing_tapdel
 
 
 ## 8. What is not done / open points
-* Jitter 3.48 ps rms > 2 ps after the bias-line filter (4.6, conservative sizing: 10 MHz densities as white):
-  the per-cell noise alone gives 2.90 ps in this bench, the shared part is down to 1.23 ps. Needs a `delay_cell`
-  change (more charge per tap) and/or a spectrum-true bench model (4.6). The 1 kΩ noise resistors in `tb_jitter` move the T5 time by 50 ps (bench artefact).
+* Jitter: 0.73 ps rms at tt 125 °C 1.62 V with every T5 edge on its slot (4.9); only that corner was run. The
+  1 kΩ noise resistors in `tb_jitter` move the T5 time by 50 ps (bench artefact, session 4).
 * Tap delay: all four settings pass on 51 points; smallest margin 3.9 % (setting 3, ff_ll 125 °C 1.98 V).
 * **Layout of `ctbv_line` no longer passes LVS with the new sizes** (`tests/test_layout_blocks.py::test_line_lvs_match`:
   "Top level cell failed pin matching"; DRC still 0). `delay_cell` keeps its 8 devices and nets, but the row

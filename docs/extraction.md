@@ -187,14 +187,18 @@ edges (slower with the final reset devices) and the D1..D5 routes (their edges r
 extracted against ~85 ps in the schematic, session-3 measurement).
 
 Open problems this session found and left:
-- ss/hh -40 C 1.62 V: the whole-shaper transient stops at 65-80 ps (timestep too small) for settings 1
-  and 3; the operating point has NB3 at -376 V and NBD3 at 2.4 V. The session-3 netlist gives 0.85 V;
-  the new ctbv_bias with the old cell gives 0.85 V, the old ctbv_bias with the new cell 0.80 V: only the
-  combination diverges. tb_tapdelay at that corner hung once the slow lines went to PTAT 1 units.
+- ss/hh -40 C 1.62 V: the whole-shaper transient stopped at 65-80 ps (timestep too small) for settings 1
+  and 3; the operating point had NB3 at -376 V. Resolved in session 5 (docs/design-timing.md 4.8): a spurious
+  DC solution of the res_xhigh_po model (negative resistance past ~60 V) fed by the off pull-up's DIBL at 377 V;
+  source stepping and a supply ramp give NB3 = 0.797 V. The line filter resistors are res_high_po now; the
+  pulse bench runs at that corner for settings 0..3 (setting 3 passes).
 - Reset: at the line-3 bias the cells do not reset inside the jitter bench's low time (5 ns, also at
   a 10 ns period): the noisy-minus-noiseless jitter came out 0.56 ps, but the raw edge times scatter by
   59 ns (missed triggers), so that figure is not a valid jitter measurement. MNS1 (W 10, NB-starved,
   pulls OUT down on reset) was not scaled with the 8x cell: the first thing to try.
+  Session 5: the 59 ns was the standard deviation of the absolute edge times (a 10 ns grid over 20 edges:
+  10 ns x std(0..19) = 59.2 ns), not missed triggers; see docs/design-timing.md 4.9 for the reset time and the
+  jitter figure.
 
 ## Commands
 
