@@ -350,7 +350,9 @@ Layout cost: the four L 28.5 resistors widened `ctbv_bias` from 112 to 210 µm i
 builder now wraps resistors into rows no wider than the pfet ring (`res_wrap` in `layout/ctbv_bias.yaml`):
 108 × 68 µm (was 112 × 62). `tests/test_layout_timing.py`: 11 passed (DRC 0 on both decks, LVS match, rings).
 Noise: the xhigh_po body resistor is a behavioural (voltage-dependent) element, which ngspice treats as
-noiseless, so the old `.noise` had no thermal noise of RFk at all. With res_high_po the shared bias-line noise at
+noiseless, so the old `.noise` had no thermal noise of RFk at all (checked: `.noise` of each resistor into 1 fF at
+1 kHz, tt 27 °C: xhigh_po L 4 gives 1.9 nV/√Hz, only its two head resistors; high_po L 28.5 gives 22.0 nV/√Hz =
+√(4kT·29.3 kΩ)). With res_high_po the shared bias-line noise at
 10 MHz is 15.76 pA/√Hz (was 9.92 with the same netlist and xhigh_po), so the shared trnoise source went from
 31.6 (32.7 written) to 50.2 µA; local 4.78 µA (unchanged). `scripts/jitter_noise.py --write`.
 
@@ -385,6 +387,23 @@ the res_high_po filter, 4.8): **0.73 ps rms** over 20 edges (noisy − noiseless
 T5 edges on their trigger slots; noisy edges about the grid 1.38 ps rms (includes the deterministic drift);
 T5 − IN = 0.914 ns. Limit 2 ps: passes. (Session 4's 3.48 ps was measured on the earlier cell, before the MOS cap
 and the 8× starve device.)
+
+### 4.10 Tap delay re-measured on the full grid (session 5: session-4 cell and bias, res_high_po filter)
+`qushape.sim.tapdelay.sweep()` on all 51 points (2 decks in parallel, 8 min); every deck ran (the session-4 hang
+at ss/hh −40 °C was on the PTAT-1 bias, not re-tried). The filter resistor carries no DC current, so this is the
+session-4 cell and bias as they are (ss/hh −40 °C 1.62 V setting 3: 311.3 ps, as session 4 measured).
+
+| setting | target | tt 27 °C 1.8 V | min (corner) | max (corner) | max/min | verdict |
+|---|---|---|---|---|---|---|
+| 0 | 80 | 68.1 | 52.8 (ff/ll −40 1.98), −34.0 % | 92.2 (ss/hh −40 1.62), +15.3 % | 1.75 | **FAIL** at 4 fast 1.98 V corners |
+| 1 | 120 | 111.1 | 83.9 (ff/ll 125 1.98), −30.1 % | 145.7 (ss/hh −40 1.62), +21.4 % | 1.74 | **FAIL** at ff/ll 125 1.98 |
+| 2 | 160 | 150.2 | 110.7 (ff/ll 125 1.98), −30.8 % | 201.7 (ss/hh −40 1.62), +26.0 % | 1.82 | **FAIL** at ff/ll 125 1.98 |
+| 3 | 240 | 213.7 | 145.1 (ff/ll 125 1.98), −39.5 % | 311.3 (ss/hh −40 1.62), +29.7 % | 2.15 | **FAIL** at 5 hot 1.8/1.98 V corners |
+
+Monotonic across settings at all 51 points. Settings 0–2 spread 1.74–1.82× (±30 % allows 1.86× if centred):
+re-centring line 0 by ≈ +9 % would fit it; setting 3 (2.15×) cannot be fixed by centring — its delay falls with
+temperature at the fast corners, so line 3 needs a current that falls faster with temperature (more CTAT than
+the 5/18 units, or a cell with less |Vtp| dependence). Not changed this session (item 3 of the brief, no time).
 
 ## 5. Device sizes (µm, W/L, m)
 | block | devices |
@@ -479,7 +498,8 @@ from `ngspice/`. Check of the chain bench itself: `tb_tapdelay` + `timing_tapdel
 ## 8. What is not done / open points
 * Jitter: 0.73 ps rms at tt 125 °C 1.62 V with every T5 edge on its slot (4.9); only that corner was run. The
   1 kΩ noise resistors in `tb_jitter` move the T5 time by 50 ps (bench artefact, session 4).
-* Tap delay: all four settings pass on 51 points; smallest margin 3.9 % (setting 3, ff_ll 125 °C 1.98 V).
+* Tap delay: with the session-4 cell every setting fails somewhere on the 51 points (4.10; table 4.1 is the session-3
+  cell): setting 3 spreads 2.15× (145–311 ps), settings 0–2 1.74–1.82× and need re-centring.
 * **Layout of `ctbv_line` no longer passes LVS with the new sizes** (`tests/test_layout_blocks.py::test_line_lvs_match`:
   "Top level cell failed pin matching"; DRC still 0). `delay_cell` keeps its 8 devices and nets, but the row
   placement of `layout/blocks/ctbv_line.py` shorts nets when the stage-1 pfet starve is W 4 or the stage-2 pfet
