@@ -182,7 +182,7 @@ C {lab_pin.sym} 220 510 0 0 {name=l101 sig_type=std_logic lab=O0_x0}
 C {lab_pin.sym} 180 480 0 0 {name=l102 sig_type=std_logic lab=T0_0}
 C {lab_pin.sym} 220 450 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MNO0_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MNO0_0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l105 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 380 480 0 0 {name=l106 sig_type=std_logic lab=T0_0}
 C {lab_pin.sym} 420 510 0 0 {name=l107 sig_type=std_logic lab=VSS}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 620 510 0 0 {name=l109 sig_type=std_logic lab=O0_x1}
 C {lab_pin.sym} 580 480 0 0 {name=l110 sig_type=std_logic lab=T1_0}
 C {lab_pin.sym} 620 450 0 0 {name=l111 sig_type=std_logic lab=O0_x0}
 C {lab_pin.sym} 620 480 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MNO0_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MNO0_1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 450 0 0 {name=l113 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 780 480 0 0 {name=l114 sig_type=std_logic lab=T1_0}
 C {lab_pin.sym} 820 510 0 0 {name=l115 sig_type=std_logic lab=VSS}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1020 510 0 0 {name=l117 sig_type=std_logic lab=O0_x2}
 C {lab_pin.sym} 980 480 0 0 {name=l118 sig_type=std_logic lab=T2_0}
 C {lab_pin.sym} 1020 450 0 0 {name=l119 sig_type=std_logic lab=O0_x1}
 C {lab_pin.sym} 1020 480 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MNO0_2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MNO0_2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l121 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 1180 480 0 0 {name=l122 sig_type=std_logic lab=T2_0}
 C {lab_pin.sym} 1220 510 0 0 {name=l123 sig_type=std_logic lab=VSS}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1420 510 0 0 {name=l125 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 1380 480 0 0 {name=l126 sig_type=std_logic lab=T3_0}
 C {lab_pin.sym} 1420 450 0 0 {name=l127 sig_type=std_logic lab=O0_x2}
 C {lab_pin.sym} 1420 480 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MNO0_3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MNO0_3 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l129 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} -20 640 0 0 {name=l130 sig_type=std_logic lab=T3_0}
 C {lab_pin.sym} 20 670 0 0 {name=l131 sig_type=std_logic lab=VSS}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 620 670 0 0 {name=l141 sig_type=std_logic lab=O1_x0}
 C {lab_pin.sym} 580 640 0 0 {name=l142 sig_type=std_logic lab=T0_1}
 C {lab_pin.sym} 620 610 0 0 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 640 0 0 {name=l144 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MNO1_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MNO1_0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 610 0 0 {name=l145 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 780 640 0 0 {name=l146 sig_type=std_logic lab=T0_1}
 C {lab_pin.sym} 820 670 0 0 {name=l147 sig_type=std_logic lab=VSS}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1020 670 0 0 {name=l149 sig_type=std_logic lab=O1_x1}
 C {lab_pin.sym} 980 640 0 0 {name=l150 sig_type=std_logic lab=T1_1}
 C {lab_pin.sym} 1020 610 0 0 {name=l151 sig_type=std_logic lab=O1_x0}
 C {lab_pin.sym} 1020 640 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MNO1_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MNO1_1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l153 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 1180 640 0 0 {name=l154 sig_type=std_logic lab=T1_1}
 C {lab_pin.sym} 1220 670 0 0 {name=l155 sig_type=std_logic lab=VSS}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 1420 670 0 0 {name=l157 sig_type=std_logic lab=O1_x2}
 C {lab_pin.sym} 1380 640 0 0 {name=l158 sig_type=std_logic lab=T2_1}
 C {lab_pin.sym} 1420 610 0 0 {name=l159 sig_type=std_logic lab=O1_x1}
 C {lab_pin.sym} 1420 640 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNO1_2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNO1_2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l161 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} -20 800 0 0 {name=l162 sig_type=std_logic lab=T2_1}
 C {lab_pin.sym} 20 830 0 0 {name=l163 sig_type=std_logic lab=VSS}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 220 830 0 0 {name=l165 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 180 800 0 0 {name=l166 sig_type=std_logic lab=T3_1}
 C {lab_pin.sym} 220 770 0 0 {name=l167 sig_type=std_logic lab=O1_x2}
 C {lab_pin.sym} 220 800 0 0 {name=l168 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNO1_3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNO1_3 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l169 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 380 800 0 0 {name=l170 sig_type=std_logic lab=T3_1}
 C {lab_pin.sym} 420 830 0 0 {name=l171 sig_type=std_logic lab=VSS}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1020 830 0 0 {name=l181 sig_type=std_logic lab=O2_x0}
 C {lab_pin.sym} 980 800 0 0 {name=l182 sig_type=std_logic lab=T0_2}
 C {lab_pin.sym} 1020 770 0 0 {name=l183 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 800 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNO2_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNO2_0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l185 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 1180 800 0 0 {name=l186 sig_type=std_logic lab=T0_2}
 C {lab_pin.sym} 1220 830 0 0 {name=l187 sig_type=std_logic lab=VSS}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1420 830 0 0 {name=l189 sig_type=std_logic lab=O2_x1}
 C {lab_pin.sym} 1380 800 0 0 {name=l190 sig_type=std_logic lab=T1_2}
 C {lab_pin.sym} 1420 770 0 0 {name=l191 sig_type=std_logic lab=O2_x0}
 C {lab_pin.sym} 1420 800 0 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNO2_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNO2_1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l193 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} -20 960 0 0 {name=l194 sig_type=std_logic lab=T1_2}
 C {lab_pin.sym} 20 990 0 0 {name=l195 sig_type=std_logic lab=VSS}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 220 990 0 0 {name=l197 sig_type=std_logic lab=O2_x2}
 C {lab_pin.sym} 180 960 0 0 {name=l198 sig_type=std_logic lab=T2_2}
 C {lab_pin.sym} 220 930 0 0 {name=l199 sig_type=std_logic lab=O2_x1}
 C {lab_pin.sym} 220 960 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MNO2_2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MNO2_2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l201 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 380 960 0 0 {name=l202 sig_type=std_logic lab=T2_2}
 C {lab_pin.sym} 420 990 0 0 {name=l203 sig_type=std_logic lab=VSS}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 620 990 0 0 {name=l205 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 580 960 0 0 {name=l206 sig_type=std_logic lab=T3_2}
 C {lab_pin.sym} 620 930 0 0 {name=l207 sig_type=std_logic lab=O2_x2}
 C {lab_pin.sym} 620 960 0 0 {name=l208 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MNO2_3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MNO2_3 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 930 0 0 {name=l209 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 780 960 0 0 {name=l210 sig_type=std_logic lab=T3_2}
 C {lab_pin.sym} 820 990 0 0 {name=l211 sig_type=std_logic lab=VSS}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 1420 990 0 0 {name=l221 sig_type=std_logic lab=O3_x0}
 C {lab_pin.sym} 1380 960 0 0 {name=l222 sig_type=std_logic lab=T0_3}
 C {lab_pin.sym} 1420 930 0 0 {name=l223 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 960 0 0 {name=l224 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MNO3_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MNO3_0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l225 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} -20 1120 0 0 {name=l226 sig_type=std_logic lab=T0_3}
 C {lab_pin.sym} 20 1150 0 0 {name=l227 sig_type=std_logic lab=VSS}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 220 1150 0 0 {name=l229 sig_type=std_logic lab=O3_x1}
 C {lab_pin.sym} 180 1120 0 0 {name=l230 sig_type=std_logic lab=T1_3}
 C {lab_pin.sym} 220 1090 0 0 {name=l231 sig_type=std_logic lab=O3_x0}
 C {lab_pin.sym} 220 1120 0 0 {name=l232 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1120 0 0 {name=MNO3_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1120 0 0 {name=MNO3_1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1090 0 0 {name=l233 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 380 1120 0 0 {name=l234 sig_type=std_logic lab=T1_3}
 C {lab_pin.sym} 420 1150 0 0 {name=l235 sig_type=std_logic lab=VSS}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 620 1150 0 0 {name=l237 sig_type=std_logic lab=O3_x2}
 C {lab_pin.sym} 580 1120 0 0 {name=l238 sig_type=std_logic lab=T2_3}
 C {lab_pin.sym} 620 1090 0 0 {name=l239 sig_type=std_logic lab=O3_x1}
 C {lab_pin.sym} 620 1120 0 0 {name=l240 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1120 0 0 {name=MNO3_2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1120 0 0 {name=MNO3_2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1090 0 0 {name=l241 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 780 1120 0 0 {name=l242 sig_type=std_logic lab=T2_3}
 C {lab_pin.sym} 820 1150 0 0 {name=l243 sig_type=std_logic lab=VSS}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1020 1150 0 0 {name=l245 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 980 1120 0 0 {name=l246 sig_type=std_logic lab=T3_3}
 C {lab_pin.sym} 1020 1090 0 0 {name=l247 sig_type=std_logic lab=O3_x2}
 C {lab_pin.sym} 1020 1120 0 0 {name=l248 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1120 0 0 {name=MNO3_3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1120 0 0 {name=MNO3_3 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1090 0 0 {name=l249 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 1180 1120 0 0 {name=l250 sig_type=std_logic lab=T3_3}
 C {lab_pin.sym} 1220 1150 0 0 {name=l251 sig_type=std_logic lab=VSS}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 220 1310 0 0 {name=l261 sig_type=std_logic lab=O4_x0}
 C {lab_pin.sym} 180 1280 0 0 {name=l262 sig_type=std_logic lab=T0_4}
 C {lab_pin.sym} 220 1250 0 0 {name=l263 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1280 0 0 {name=l264 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1280 0 0 {name=MNO4_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1280 0 0 {name=MNO4_0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1250 0 0 {name=l265 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 380 1280 0 0 {name=l266 sig_type=std_logic lab=T0_4}
 C {lab_pin.sym} 420 1310 0 0 {name=l267 sig_type=std_logic lab=VSS}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 620 1310 0 0 {name=l269 sig_type=std_logic lab=O4_x1}
 C {lab_pin.sym} 580 1280 0 0 {name=l270 sig_type=std_logic lab=T1_4}
 C {lab_pin.sym} 620 1250 0 0 {name=l271 sig_type=std_logic lab=O4_x0}
 C {lab_pin.sym} 620 1280 0 0 {name=l272 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1280 0 0 {name=MNO4_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1280 0 0 {name=MNO4_1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1250 0 0 {name=l273 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 780 1280 0 0 {name=l274 sig_type=std_logic lab=T1_4}
 C {lab_pin.sym} 820 1310 0 0 {name=l275 sig_type=std_logic lab=VSS}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 1020 1310 0 0 {name=l277 sig_type=std_logic lab=O4_x2}
 C {lab_pin.sym} 980 1280 0 0 {name=l278 sig_type=std_logic lab=T2_4}
 C {lab_pin.sym} 1020 1250 0 0 {name=l279 sig_type=std_logic lab=O4_x1}
 C {lab_pin.sym} 1020 1280 0 0 {name=l280 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1280 0 0 {name=MNO4_2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1280 0 0 {name=MNO4_2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1250 0 0 {name=l281 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 1180 1280 0 0 {name=l282 sig_type=std_logic lab=T2_4}
 C {lab_pin.sym} 1220 1310 0 0 {name=l283 sig_type=std_logic lab=VSS}
@@ -412,7 +412,7 @@ C {lab_pin.sym} 1420 1310 0 0 {name=l285 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 1380 1280 0 0 {name=l286 sig_type=std_logic lab=T3_4}
 C {lab_pin.sym} 1420 1250 0 0 {name=l287 sig_type=std_logic lab=O4_x2}
 C {lab_pin.sym} 1420 1280 0 0 {name=l288 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MNO4_3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MNO4_3 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l289 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} -20 1440 0 0 {name=l290 sig_type=std_logic lab=T3_4}
 C {lab_pin.sym} 20 1470 0 0 {name=l291 sig_type=std_logic lab=VSS}
@@ -432,7 +432,7 @@ C {lab_pin.sym} 620 1470 0 0 {name=l301 sig_type=std_logic lab=O5_x0}
 C {lab_pin.sym} 580 1440 0 0 {name=l302 sig_type=std_logic lab=T0_5}
 C {lab_pin.sym} 620 1410 0 0 {name=l303 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1440 0 0 {name=l304 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1440 0 0 {name=MNO5_0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1440 0 0 {name=MNO5_0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1410 0 0 {name=l305 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 780 1440 0 0 {name=l306 sig_type=std_logic lab=T0_5}
 C {lab_pin.sym} 820 1470 0 0 {name=l307 sig_type=std_logic lab=VSS}
@@ -442,7 +442,7 @@ C {lab_pin.sym} 1020 1470 0 0 {name=l309 sig_type=std_logic lab=O5_x1}
 C {lab_pin.sym} 980 1440 0 0 {name=l310 sig_type=std_logic lab=T1_5}
 C {lab_pin.sym} 1020 1410 0 0 {name=l311 sig_type=std_logic lab=O5_x0}
 C {lab_pin.sym} 1020 1440 0 0 {name=l312 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=MNO5_1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=MNO5_1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 0 {name=l313 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 1180 1440 0 0 {name=l314 sig_type=std_logic lab=T1_5}
 C {lab_pin.sym} 1220 1470 0 0 {name=l315 sig_type=std_logic lab=VSS}
@@ -452,7 +452,7 @@ C {lab_pin.sym} 1420 1470 0 0 {name=l317 sig_type=std_logic lab=O5_x2}
 C {lab_pin.sym} 1380 1440 0 0 {name=l318 sig_type=std_logic lab=T2_5}
 C {lab_pin.sym} 1420 1410 0 0 {name=l319 sig_type=std_logic lab=O5_x1}
 C {lab_pin.sym} 1420 1440 0 0 {name=l320 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNO5_2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNO5_2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l321 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} -20 1600 0 0 {name=l322 sig_type=std_logic lab=T2_5}
 C {lab_pin.sym} 20 1630 0 0 {name=l323 sig_type=std_logic lab=VSS}
@@ -462,7 +462,7 @@ C {lab_pin.sym} 220 1630 0 0 {name=l325 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 180 1600 0 0 {name=l326 sig_type=std_logic lab=T3_5}
 C {lab_pin.sym} 220 1570 0 0 {name=l327 sig_type=std_logic lab=O5_x2}
 C {lab_pin.sym} 220 1600 0 0 {name=l328 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNO5_3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNO5_3 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l329 sig_type=std_logic lab=TB5}
 C {lab_pin.sym} 380 1600 0 0 {name=l330 sig_type=std_logic lab=T3_5}
 C {lab_pin.sym} 420 1630 0 0 {name=l331 sig_type=std_logic lab=VSS}
