@@ -196,6 +196,93 @@ Open problems this session found and left:
   59 ns (missed triggers), so that figure is not a valid jitter measurement. MNS1 (W 10, NB-starved,
   pulls OUT down on reset) was not scaled with the 8x cell: the first thing to try.
 
+## Why the extracted envelope was misshapen (session 5, measured)
+
+Probe runs of the whole shaper, tt 27 C 1.8 V, setting 1, LO phase 0, both views, every net of the
+drive chain saved (line-1 taps T1_k -> tapmux NOR4 outputs TBk -> pulse_drive outputs DIk -> dbuf
+outputs Dk -> the DAC's DDk/DBk and switch gates GSk/GDk). Intervals are 50 % crossings of
+successive rising (TB: falling) edges, in ps:
+
+| net | schematic | extracted (session-4 layout) | 10-90 % edge sch / ext |
+|---|---|---|---|
+| line taps T1_0..T1_5 | 111 111 111 111 111 | 147 149 146 152 155 | 69-73 / 108-123 |
+| mux outputs TB0..TB5 | 111 x 5 | 121 144 146 160 207 | 82 / 331-390 |
+| pulse_drive DI1..DI6 | 112 112 111 111 111 | 86 149 134 163 206 | 118 / 294-336 |
+| drive nets D1..D6 | 114 110 113 112 113 | **37** 150 131 175 255 | 83-114 / 135-289 |
+
+So the tap delay of 123 ps that the report quoted ((D5 - D1)/4) was a coincidence of a late D1
+(~50 ps) on a line that runs at 148-155 ps in place: the D spacing itself ran from 37 to 255 ps.
+With D1 -> D2 at 37 ps the weight-1 cell never switched to SA (GS1 stayed above 1.17 V) and the
+weight-4 cell's dump gate GD3 never released during the pulse: the envelope was not the 1:2:4:2:1
+staircase at all. (TRIG -> D1 is 4.1 ns extracted against 1.7 ns: TRIGD's edge is 1.0 ns 10-90 %
+against 0.15 ns, which delays the pulse but does not shape it.)
+
+Cause: weak gates on long, coupled routes, and a dbuf sized for the schematic's loads. Extracted C
+(wiring, total incl. coupling): D1..D6 119/137/171/190/157/129 fF, of which 20-35 fF is coupling to the
+neighbouring D track (D1-D2 35 fF, D2-D3 26, D3-D4 27, D4-D5 28, D4-D6 20); TB0..TB5 61-67 fF (13 fF to
+each neighbouring TB) on a 0.84 um NOR pull-down; DI 34-51 fF on a 1.5/3 inverter. dbuf drove D1/D6 with
+one 4/12 unit (m 1/3/6/6/3/1, scaled to the DAC gate load of each weight): with ~150 fF of route plus
+gates on every D, the weight-1 drives carried twice the load per unit of the others, so D1 and D6 came
+~50 ps late. Rising edges that follow each other on coupled tracks at less than an edge time also pull on
+each other (the first and last of each bus get no help from one side), which compresses the first
+interval and stretches the last.
+
+Bisection on the extracted netlist (same geometry, devices or capacitors edited in the flat netlist):
+
+| variant | D1..D6 intervals | note |
+|---|---|---|
+| as extracted | 37 150 131 175 255 | |
+| TB/DI/D coupling capacitors moved to ground (same total C) | 90 169 123 144 197 | coupling is a part of it |
+| tapmux NOR pull-downs and pulse_drive x3 | 78 159 142 167 212 | D1/D6 still late |
+| dbuf D stage m 3/4/6/6/4/3 only | 72 154 131 170 211 | D edges 88-154 ps, TB/DI still skewed |
+| both | 126 161 142 160 170 | I/Q: sigma 189 ps, RMS dev 14.2 % |
+
+Swap (extracted RF half, schematic timing): the extracted netlist with the dbuf outputs cut and
+D1..D6 driven by the schematic's D waveforms gives sigma 98 ps at tau 112 ps (sigma/tau 0.875),
+RMS deviation 7.8 %, peak 171 mV. The extracted dac_steer/gilbert/outstage pass the fit with clean
+timing; they give a narrower envelope than the schematic RF half (116 ps, sigma/tau 1.03 on the same
+probe), a figure for the mixer's owner, not changed here.
+
+Fix (schematic, layout rebuilt by the same builders, same area 0.1176 mm2, DRC 0 on both decks, rings
+ok, LVS match): dbuf D stage m 3/4/6/6/4/3 (balance dummies 3/2/0/0/2/3, so every first-stage node still
+sees 6 units and the block did not grow), pulse_drive inverters 4.5/9 (were 1.5/3), tapmux NOR4
+pull-downs 2.52 um (were 0.84). Re-extracted, same probe:
+
+| net | extracted after the fix | 10-90 % |
+|---|---|---|
+| line taps T1_0..T1_5 | 150 154 158 155 158 | 112-128 |
+| TB0..TB5 | 151 140 159 156 174 | 151-183 |
+| DI1..DI6 | 144 141 158 154 170 | 118-135 |
+| D1..D6 | 146 143 162 152 161 | 97-148 |
+
+I/Q pair (output probe), tt setting 1: extracted sigma 174 ps at tau 151 ps, sigma/tau 1.154
+(+0.2 % from the hand figure; limit 7 %), RMS deviation 14.4 % (was 20.1 %; limit 10 %), peak 197 mV.
+A further x2 on the NOR pull-downs (netlist edit, not adopted) gave D 152/152/164/155/157 and 3 ps more
+per tap on the line.
+
+Schematic view with the new sizes (`tests/test_shaper_schematic.py`, tail-current probe,
+reports/schematic-short.md): tt setting 1 tau 117.6 ps (was 112.3: the wider NOR inputs load the
+taps), sigma/tau 1.199 / 1.189 at LO 0 / 90 degrees (was 1.135 / 1.244, the 90-degree case now
+passes); tt setting 0 1.198 (was 1.405), ff/ll 125 C settings 0 / 3 1.173 / 1.226 (were 1.281 / 1.253)
+now pass; ss/hh -40 C setting 3 now runs (tau 321 ps, 1.155). Worse: tt setting 2 sigma/tau 1.062
+(was 1.092; 7.7 % under the hand figure, limit 7 %), and ss/hh -40 C setting 0 now stops at 65 ps
+(timestep too small), the operating-point problem listed under session 4 that stopped setting 3
+before: it moves with any netlist change, so setting 3 running now is not a fix of it.
+
+What is still open:
+- The extracted line runs at 150-158 ps in place against 111 ps in the schematic (+37 %); the
+  line-alone harness gives 121 vs 97 ps with 20 fF taps, the in-place taps carry 24-35 fF of route to
+  the mux. That is the delay-cell owner's; it is why the extracted and schematic sigma no longer agree
+  (174 vs ~116 ps) even though sigma/tau now matches the hand figure.
+- RMS deviation 14.4 %: the D spacing still spreads by +-6 % (143-162 ps), TB4 -> TB5 is still the
+  longest interval (the last of a coupled bus), and the D edges are slower than in the schematic
+  (97-148 against 83-114 ps). Next steps in order: space or shield the D and TB routes (20-35 fF and
+  13 fF of neighbour coupling, above; where on the floor plan that coupling sits was not traced), then a
+  local inverter pair at the DAC end of each D route.
+- The interim-cell oddity (sigma 127 vs 113 ps with the reset-side-only change) was not re-measured;
+  with the D spacing as measured above, (D5 - D1)/4 is not a safe tap figure: any cell or bias change that
+  moves D1 relative to the rest changes it.
+
 ## Commands
 
 - `qushape pex [--full-rc]` writes build/pex/shaper.spice (mode printed).

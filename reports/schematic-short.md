@@ -4,15 +4,15 @@ Pulse bench `ngspice/tb_shaper_pulse.spice` on `xschem/shaper.sch`; LO 1 GHz, 0.
 
 | corner | set | LO phase | fault | tau ps | peak mV | fit RMS % | sigma/tau | verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt 27C 1.80V | 0 | 0 |  | 69.4 | 119.7 | 8.09 | 1.405 | FAIL: sigma |
-| tt 27C 1.80V | 1 | 0 |  | 112.3 | 204.8 | 8.01 | 1.135 | PASS |
-| tt 27C 1.80V | 1 | 90 |  | 112.3 | 135.3 | 7.82 | 1.244 | FAIL: sigma |
-| tt 27C 1.80V | 2 | 0 |  | 150.9 | 198.0 | 9.16 | 1.092 | PASS |
-| tt 27C 1.80V | 3 | 0 |  | 214.8 | 204.4 | 6.94 | 1.213 | PASS |
-| ss/hh -40C 1.62V | 0 | 0 |  | 94.6 | 76.4 | 10.83 | 0.937 | FAIL: peak, fit, sigma |
-| ss/hh -40C 1.62V | 3 | 0 |  | nan | 0.0 | 17.38 | nan | FAIL: peak, fit, sigma |
-| ff/ll 125C 1.98V | 0 | 0 |  | 57.6 | 241.3 | 6.45 | 1.281 | FAIL: sigma |
-| ff/ll 125C 1.98V | 3 | 0 |  | 146.6 | 232.0 | 6.68 | 1.253 | FAIL: sigma |
-| tt 27C 1.80V | 1 | 0 | tail_half | 112.3 | 97.0 | nan | 0.009 | caught |
-| tt 27C 1.80V | 1 | 90 | tail_half | 112.3 | 76.6 | nan | 0.009 | caught |
-| tt 27C 1.80V | 2 | 0 | dac_w4_as_2 | 150.9 | 113.1 | 8.26 | 1.415 | caught |
+| tt 27C 1.80V | 0 | 0 |  | 74.0 | 154.5 | 7.99 | 1.198 | PASS |
+| tt 27C 1.80V | 1 | 0 |  | 117.6 | 201.7 | 7.34 | 1.199 | PASS |
+| tt 27C 1.80V | 1 | 90 |  | 117.6 | 122.1 | 7.94 | 1.189 | PASS |
+| tt 27C 1.80V | 2 | 0 |  | 157.4 | 205.7 | 8.45 | 1.062 | FAIL: sigma |
+| tt 27C 1.80V | 3 | 0 |  | 222.7 | 174.1 | 7.37 | 1.191 | PASS |
+| ss/hh -40C 1.62V | 0 | 0 |  | nan | 0.0 | nan | nan | FAIL: peak, fit, sigma |
+| ss/hh -40C 1.62V | 3 | 0 |  | 321.3 | 144.9 | 9.25 | 1.155 | PASS |
+| ff/ll 125C 1.98V | 0 | 0 |  | 62.1 | 244.3 | 4.95 | 1.173 | PASS |
+| ff/ll 125C 1.98V | 3 | 0 |  | 154.8 | 249.6 | 6.64 | 1.226 | PASS |
+| tt 27C 1.80V | 1 | 0 | tail_half | 117.6 | 109.0 | nan | 0.009 | caught |
+| tt 27C 1.80V | 1 | 90 | tail_half | 117.6 | 62.0 | nan | 0.009 | caught |
+| tt 27C 1.80V | 2 | 0 | dac_w4_as_2 | 157.4 | 121.5 | 6.20 | 1.373 | caught |
