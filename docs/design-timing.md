@@ -313,8 +313,8 @@ shaper (`qushape sim corners`), where it had 0.55 mA by hand.
 | ctbv_bias | CTAT OTA as above; MPC 5/1 m2; R2 res_high_po_0p35 L 60; CC MIM 10×10; per line: MPP 0.625/1 m=86/13/4/3, MPQ 0.625/1 m=73/26/20/11, MND 2/0.3 m=DM, MNM 2/0.3 m=2, MPD 4/0.3 m=DM (DM = 2,1,1,1), switches N 4/0.15, P 8/0.15, pull-up P 0.42/0.15; filter RF res_xhigh_po_0p35 L 4, MCN nfet 5.5/15.5 m=2 (MOS cap) |
 | ctrl_in | pull-down N 0.42/8; Schmitt N 0.42/0.5 ×2, N 0.42/0.15 feedback, P-hvt 0.42/0.5 ×2, P-hvt 0.42/0.15; INV N 0.42 / P-hvt 0.84 |
 | ctrl_io | 3 × ctrl_in; NAND3 N 1.26 / P-hvt 0.84; INV N 0.42 / P-hvt 0.84 |
-| tapmux | TRIG pull-down N 0.42/8; NAND2 N 1/ P 1; INV 1/2; NOR4 N 0.84 / P 1.26; INV 0.84/1.68 |
-| pulse_drive | NOR2 N 0.84 / P 3.2; INV 0.84/1.68; INV 2/4; dummy NOR2 |
+| tapmux | TRIG pull-down N 0.42/8; NAND2 N 1/ P 1; INV 1/2; NOR4 N 2.52 (0.84 until session 5, sized for the 62-67 fF extracted TB routes, docs/extraction.md) / P 1.26; INV 0.84/1.68 |
+| pulse_drive | NOR2 N 0.84 / P 3.2; INV 0.84/1.68; INV 2/4; dummy NOR2 (earlier form; the current schematic is one INV per tap, 4.5/9 since session 5, was 1.5/3; dbuf D stage m 3/4/6/6/4/3, was 1/3/6/6/3/1) |
 | ctbv_timing | header P-hvt 5/0.15 m=40 (gate ENB_I); decoupling MIM 20×20 m=4 (≈ 3.2 pF) on VDDS |
 
 
