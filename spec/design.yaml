@@ -52,7 +52,7 @@ mixer:
   # envelope part K 4 Iu (eta = 0.93) is commuted; the pedestal cancels
   i_tail_ma: 6.45
   eta: 0.93
-  tail_mismatch: {pedestal_devices: 3, mirror_diode_um2: 10.8, mirror_tail_um2: 32.4, vov: 0.20}
+  tail_mismatch: {pedestal_devices: 3, mirror_diode_um2: 25.2, mirror_tail_um2: 75.6, vov: 0.20}   # 24 and 72 x 3/0.35
   r_load_ohm: 299.0        # res_high_po 5.73 x 4 per side to VDD
   r_ext_diff_ohm: 100.0
   c_out_ff: 300.0          # per side at the quad drains: quad, load, MIM bottom plate

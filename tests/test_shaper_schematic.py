@@ -15,19 +15,21 @@ from .conftest import need
 
 CASES = check.cases()
 
-# measured 2026-12-16 14:20 (session 4: resized delay cell, re-centred line bias; reports/schematic-short.md), keyed
-# (corner, setting, LO phase). The sigma failures come from the DAC-to-mixer-tail path, not the drive: the tail
-# current settles with a ~80 ps time constant (SA diode node), which adds in quadrature to the drive's 1.1*tau and
-# weighs most at setting 0; the LO phase also moves the sigma measured on the tail currents by up to +-10 %.
+# measured 2026-12-16 17:38 (session 5: mixer mirror MDA/MDB/MTA/MTB at L = 0.35 instead of 0.15 for LO leakage;
+# reports/schematic-short.md), keyed (corner, setting, LO phase). The sigma failures come from the DAC-to-mixer-tail
+# path, not the drive: the tail current follows the SA diode node with a ~80 ps time constant at L = 0.15, slower at
+# L = 0.35 (2.3x the gate area), which adds in quadrature to the drive's 1.1*tau and weighs most at setting 0; the LO
+# phase also moves the sigma measured on the tail currents by up to +-10 %. Before -> after the L change in brackets.
 KNOWN_FAIL = {
-    ("tt 27C 1.80V", 0, 0): "setting 0: sigma/tau 1.41, the ~80 ps DAC/tail settling widens a 69 ps-tau envelope",
-    ("tt 27C 1.80V", 1, 90): "setting 1: sigma/tau 1.24 at this LO phase (1.14 at 0 deg, which passes)",
-    ("ss/hh -40C 1.62V", 0, 0): "slow corner setting 0: 76 mV peak, fit 10.8 %, sigma/tau 0.94",
+    ("tt 27C 1.80V", 0, 0): "setting 0: sigma/tau 1.62 (1.41 at L=0.15), the DAC/tail settling widens a 69 ps-tau envelope",
+    ("tt 27C 1.80V", 1, 90): "setting 1: sigma/tau 1.29 at this LO phase (1.21 at 0 deg, which passes; 1.24 at L=0.15)",
+    ("ss/hh -40C 1.62V", 0, 0): "slow corner setting 0: 58.9 mV peak, fit 14.0 %, sigma/tau 1.95 (76 mV, 10.8 %, 0.94 at "
+                                "L=0.15; the worst LO phase, 90 deg, rose 38 -> 52 mV)",
     ("ss/hh -40C 1.62V", 3, 0): "slow corner setting 3: the transient stops at 80 ps (timestep too small): the operating "
                                 "point puts NB3 at -376 V. Session-4 regression (new line-3 bias with the 8x delay cell; "
                                 "either one alone gives a sane NB3), docs/extraction.md",
-    ("ff/ll 125C 1.98V", 0, 0): "fast corner setting 0: sigma/tau 1.28 (58 ps tau against the DAC/tail settling)",
-    ("ff/ll 125C 1.98V", 3, 0): "fast corner setting 3: sigma/tau 1.25",
+    ("ff/ll 125C 1.98V", 0, 0): "fast corner setting 0: sigma/tau 1.54 (1.28 at L=0.15; 58 ps tau against the DAC/tail settling)",
+    ("ff/ll 125C 1.98V", 3, 0): "fast corner setting 3: sigma/tau 1.28 (1.25 at L=0.15)",
 }
 
 

@@ -24,22 +24,22 @@ C {lab_pin.sym} 380 130 0 0 {name=l15 lab=ENB}
 C {lab_pin.sym} 340 100 0 1 {name=l16 lab=EN}
 C {lab_pin.sym} 380 70 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 100 0 0 {name=l18 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MDA W=3 L=0.15 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MDA W=3 L=0.35 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 0 {name=l20 lab=SA}
 C {lab_pin.sym} 600 100 0 1 {name=l21 lab=SA}
 C {lab_pin.sym} 640 130 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 640 100 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MDB W=3 L=0.15 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MDB W=3 L=0.35 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l25 lab=SB}
 C {lab_pin.sym} 860 100 0 1 {name=l26 lab=SB}
 C {lab_pin.sym} 900 130 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 900 100 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 100 0 0 {name=MTA W=3 L=0.15 nf=1 mult=72 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 100 0 0 {name=MTA W=3 L=0.35 nf=1 mult=72 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 70 0 0 {name=l30 lab=CA}
 C {lab_pin.sym} 1120 100 0 1 {name=l31 lab=SA}
 C {lab_pin.sym} 1160 130 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1160 100 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MTB W=3 L=0.15 nf=1 mult=72 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MTB W=3 L=0.35 nf=1 mult=72 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l35 lab=CB}
 C {lab_pin.sym} 1380 100 0 1 {name=l36 lab=SB}
 C {lab_pin.sym} 1420 130 0 0 {name=l37 lab=VSS}

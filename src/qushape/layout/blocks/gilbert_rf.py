@@ -301,7 +301,7 @@ def build(cfg: dict | None = None, outdir: Path | None = None, blocks: dict | No
         elif n in strapped and abs(xo - xc) < 1.5:  # the column lands on the array's via4 pad (met4)
             y_top = yo
         elif n in strapped:                         # met5 run over the row, then down to the pad
-            y_top = snap(yo + over.get("run_dy", 14.0))
+            y_top = snap(yo + over.get("run_dy_net", {}).get(n, over.get("run_dy", 14.0)))
             _via4(a, xc, y_top)
             a.rect("met5", box(xc - 0.8, y_top - 0.8, xo + 0.8, y_top + 0.8))
             a.rect("met5", box(xo - 0.8, yo - 0.8, xo + 0.8, y_top + 0.8))
