@@ -18,11 +18,11 @@ from qushape.spec import margin
 from qushape.tables import spec_row
 
 SETTING = 1
-ENVELOPE = ("KNOWN FAIL (measured 2026-12-16 14:50, session 4): the hand-placed delay line brought the extracted tap "
-            "to within 10 % of the schematic (tt setting 1: 123 vs 112 ps, was 272 vs 113), but the extracted envelope "
-            "is misshapen: sigma 183 vs 116 ps, RMS deviation 20 %. An interim cell (reset side MP0 8, MPS0 16/0.15) "
-            "measured 127 vs 113 ps and passed both checks; it was dropped because it stopped the ss/hh -40 C transient. "
-            "Not diagnosed further (docs/extraction.md).")
+ENVELOPE = ("KNOWN FAIL (measured 2026-12-16 17:40, session 5): after the drive chain was sized for its extracted "
+            "routes (dbuf D stage, pulse_drive, tapmux pull-downs; docs/extraction.md) the extracted D1..D6 spacing is "
+            "146/143/162/152/161 ps and sigma/tau 1.154 matches the hand figure, but the extracted line runs at "
+            "150-158 ps in place against 111 ps in the schematic, so the extracted sigma (174 ps) is far from the "
+            "schematic's (135 ps, tau 118 ps, same I/Q probe; 29 %, limit 15 %). The line speed is the delay-cell owner's.")
 
 
 def qushape(*args):
@@ -57,12 +57,25 @@ def test_envelope_probe_is_the_output(views):
     assert env.max() > 20 * np.median(env)
 
 
-@pytest.mark.xfail(strict=True, reason=ENVELOPE)
 def test_extracted_sigma_in_spec(views):
+    """Passes since session 5 (tt setting 1: sigma/tau 1.154, +0.2 % from the hand figure, limit 7 %)."""
     f = views["fig"]["extracted"]
     lim = spec_row("envelope_sigma")["limit"]
     m = margin(lim, abs(f["sigma_dev_pct"]))
     assert m is not None and m >= 0, f"sigma/tau {f['sigma_over_tau']:.3f} ({f['sigma_dev_pct']:+.1f}% from hand)"
+
+
+FIT = ("KNOWN FAIL (measured 2026-12-16 17:40, session 5): extracted RMS deviation from the Gaussian fit 14.4 % "
+       "(limit 10 %; was 20.1 % before the drive chain was sized). D1..D6 still spread 143-162 ps with slower edges "
+       "(97-148 ps 10-90 against 83-114 ps); with the schematic's D waveforms forced on the extracted RF half the fit "
+       "is 7.8 % (docs/extraction.md).")
+
+
+@pytest.mark.xfail(strict=True, reason=FIT)
+def test_extracted_envelope_fit_in_spec(views):
+    f = views["fig"]["extracted"]
+    lim = spec_row("envelope_rms_dev")["limit"]["max"]
+    assert f["rms_dev_pct"] <= lim, f"RMS deviation {f['rms_dev_pct']:.1f} % of peak"
 
 
 @pytest.mark.xfail(strict=True, reason=ENVELOPE)
