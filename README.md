@@ -28,7 +28,12 @@ extracted tap delay came from 2.4x the schematic to 1.1x (tt setting 1: 123 vs 1
 1.24x, was 1.94x), the extracted peak from 49 to 81 mV worst (ss/hh), and the layout from 0.1245 to
 0.1176 mm2 (the timing half now meets its 0.042 mm2 share). What this session measured and did not fix:
 
-- the extracted envelope is misshapen (tt setting 1: sigma 183 vs 116 ps, RMS deviation 20 %), not diagnosed;
+- the extracted envelope was misshapen (tt setting 1: sigma 183 vs 116 ps, RMS deviation 20 %). Session 5
+  traced it to the drive chain, not the line: weak gates on 60-190 fF coupled routes spaced D1..D6 at
+  37-255 ps (the 123 ps 'tap' was (D5-D1)/4 over a line running at ~150 ps in place). tapmux, pulse_drive
+  and dbuf were sized for their extracted loads: D spacing 143-162 ps, extracted sigma/tau 1.154 (in spec),
+  RMS deviation 14.4 % (still over 10 %), sigma 174 vs 135 ps schematic (the in-place line is +37 %);
+  docs/extraction.md. reports/extracted.md (3 corners) still holds the session-4 figures;
 - the new cell's tap delay spreads wider over corners (setting 3: 148 ps at ff/ll 125 C 1.98 V, 311 ps at
   ss/hh -40 C 1.62 V, 214 ps at tt), so the schematic tap-delay row now fails at the fast-hot corner;
 - at ss/hh -40 C 1.62 V the whole-shaper transient stops at 80 ps for setting 3 (and setting 1 in the

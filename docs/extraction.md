@@ -257,23 +257,26 @@ pull-downs 2.52 um (were 0.84). Re-extracted, same probe:
 
 I/Q pair (output probe), tt setting 1: extracted sigma 174 ps at tau 151 ps, sigma/tau 1.154
 (+0.2 % from the hand figure; limit 7 %), RMS deviation 14.4 % (was 20.1 %; limit 10 %), peak 197 mV.
+tests/test_extracted.py (tt setting 1): 6 passed, 2 strict xfails (RMS fit 14.4 %; sigma agreement 29 %);
+the sigma-in-spec check now passes. `python -m qushape.sim.extracted 1 2` (3 corners) was not re-run this
+session: reports/extracted.md still holds the session-4 figures.
 A further x2 on the NOR pull-downs (netlist edit, not adopted) gave D 152/152/164/155/157 and 3 ps more
 per tap on the line.
 
 Schematic view with the new sizes (`tests/test_shaper_schematic.py`, tail-current probe,
-reports/schematic-short.md): tt setting 1 tau 117.6 ps (was 112.3: the wider NOR inputs load the
-taps), sigma/tau 1.199 / 1.189 at LO 0 / 90 degrees (was 1.135 / 1.244, the 90-degree case now
+reports/schematic-short.md): tt setting 1 tau 117.6 ps (was 112.3), sigma/tau 1.199 / 1.189 at LO 0 / 90 degrees (was 1.135 / 1.244, the 90-degree case now
 passes); tt setting 0 1.198 (was 1.405), ff/ll 125 C settings 0 / 3 1.173 / 1.226 (were 1.281 / 1.253)
 now pass; ss/hh -40 C setting 3 now runs (tau 321 ps, 1.155). Worse: tt setting 2 sigma/tau 1.062
 (was 1.092; 7.7 % under the hand figure, limit 7 %), and ss/hh -40 C setting 0 now stops at 65 ps
 (timestep too small), the operating-point problem listed under session 4 that stopped setting 3
-before: it moves with any netlist change, so setting 3 running now is not a fix of it.
+before: it moved with this netlist change, so setting 3 running now is not a fix of it.
 
 What is still open:
 - The extracted line runs at 150-158 ps in place against 111 ps in the schematic (+37 %); the
   line-alone harness gives 121 vs 97 ps with 20 fF taps, the in-place taps carry 24-35 fF of route to
   the mux. That is the delay-cell owner's; it is why the extracted and schematic sigma no longer agree
-  (174 vs ~116 ps) even though sigma/tau now matches the hand figure.
+  (174 vs 135 ps on the I/Q probe, 29 %, limit 15 %; schematic tau 118 ps, sigma/tau 1.147, RMS 7.9 %)
+  even though the extracted sigma/tau (1.154) now matches the hand figure.
 - RMS deviation 14.4 %: the D spacing still spreads by +-6 % (143-162 ps), TB4 -> TB5 is still the
   longest interval (the last of a coupled bus), and the D edges are slower than in the schematic
   (97-148 against 83-114 ps). Next steps in order: space or shield the D and TB routes (20-35 fF and
