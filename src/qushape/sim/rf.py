@@ -3,7 +3,7 @@ drive): xschem/tb_mixer.sch, tb_leak.sch with the control decks
 ngspice/rf_mixer.cir and rf_leak.cir.  (Was ngspice/rf_run.py; the corner
 header, the parallel runner and the measurements are the package's own.)
 
-    python -m qushape.sim.rf short|full|rc|fault|off|leakmc|winlead [--jobs N]
+    python -m qushape.sim.rf short|full|rc|fault|off|leakmc|leaksplit|winlead [--jobs N]
 
 prints per-corner tables; the spec rows themselves are `qushape sim corners`.
 """
@@ -110,6 +110,42 @@ def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int = 7, f_lo: float = FL
     return amps
 
 
+def leak_split(c: Corner, net_dir: Path, runs: int, seed: int = 7) -> dict:
+    """leak_mc with the tail and mirror-diode currents of every run: the LO amplitude is fitted
+    (complex, least squares) on the tail difference dI = I(XMTA) - I(XMTB), and dI is split into
+    the part from the diode currents (pedestal sources + switches) and the part from the x K mirror
+    ratios (diode-to-tail mismatch). Returns rms/max leak and the rms leak each part explains."""
+    mc = Corner(c.fet, c.rc, c.temp, c.vdd, mm=True)
+    dev = lambda x: f"@m.xrf.xmix.{x}.msky130_fd_pr__nfet_01v8[id]"   # noqa: E731
+    deck = render("rf_leaksplit.cir", lib=section_lib(mc.section), corner=mc.section, net=net_dir, temp=c.temp,
+                  vdd=c.vdd, iref=IREF, per=PERIOD, alo=ALO, flo=FLO, seed=seed, runs=runs,
+                  ta=dev("xmta"), tb=dev("xmtb"), da=dev("xmda"), db=dev("xmdb"))
+    _, run = _run("tb_leak", deck, mc, f"_split{runs}_seed{seed}", clean=("split.txt",))
+    a = np.loadtxt(run / "split.txt", ndmin=2)
+    cuts = [0] + [k for k in range(1, len(a)) if a[k, 0] < a[k - 1, 0]] + [len(a)]
+    ph, cur = [], []
+    for i, j in zip(cuts[:-1], cuts[1:]):
+        t = a[i:j, 0]
+        tu = np.linspace(1.0e-9, 3.0e-9, 4000, endpoint=False)
+        vu = np.interp(tu, t, a[i:j, 1])
+        ph.append(2 * np.mean((vu - vu.mean()) * np.exp(-2j * np.pi * FLO * tu)))
+        m = t >= 1.0e-9
+        cur.append([float(np.trapezoid(a[i:j, k][m], t[m]) / (t[m][-1] - t[m][0])) for k in (3, 5, 7, 9)])
+    if len(ph) != runs:
+        raise QushapeError(f"tb_leak: {len(ph)} records for {runs} Monte Carlo runs")
+    ph, (ta, tb, da, db) = np.array(ph), np.abs(np.array(cur)).T
+    di = ta - tb
+    g = complex(np.sum(ph * di) / np.sum(di * di))          # V per A of tail difference
+    ka, kb = ta / da, tb / db
+    d_ped = (da - db) * (ka + kb) / 2                         # diode-current (pedestal) part of dI
+    d_mir = (ka - kb) * (da + db) / 2                         # mirror-ratio part of dI
+    rms = lambda x: float(np.sqrt(np.mean(np.abs(x) ** 2)))  # noqa: E731
+    return {"leak_rms": rms(ph), "leak_max": float(np.max(np.abs(ph))), "gain_v_per_a": abs(g),
+            "residual_rms": rms(ph - g * di), "pedestal_rms": abs(g) * float(np.std(d_ped)),
+            "mirror_rms": abs(g) * float(np.std(d_mir)), "k_mismatch_pct": 100 * float(np.std((ka - kb) / ka)),
+            "tail_ua": 1e6 * float(np.mean(ta)), "diode_ua": 1e6 * float(np.mean(da))}
+
+
 def rf_off(c: Corner, net_dir: Path) -> float:
     """Supply current of the RF half with EN low (operating point), A."""
     deck = render("rf_leak.cir", lib=section_lib(c.section), corner=c.section, net=net_dir, temp=c.temp, vdd=c.vdd,
@@ -168,7 +204,7 @@ def _table(jobs_in: list, res: list) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m qushape.sim.rf", description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=["short", "full", "rc", "fault", "off", "leakmc", "winlead"])
+    ap.add_argument("what", choices=["short", "full", "rc", "fault", "off", "leakmc", "leaksplit", "winlead"])
     ap.add_argument("--runs", type=int, default=40)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--jobs", type=int, default=None)
@@ -195,6 +231,14 @@ def main(argv=None) -> int:
             res = run_parallel([lambda c=c: rf_off(c, net) for c in pvt], "rf off", a.jobs)
             for c, i in sorted(zip(pvt, res), key=lambda x: -x[1])[:5]:
                 print(f"{str(c):<22} I(EN=0) = {1e9 * i:.1f} nA")
+        elif a.what == "leaksplit":
+            c = Corner()
+            r = leak_split(c, net, a.runs, a.seed)
+            print(f"{str(c)} MC {a.runs} runs seed {a.seed}: LO leak rms {1e3 * r['leak_rms']:.3f} mV, max "
+                  f"{1e3 * r['leak_max']:.3f} mV; tail {r['tail_ua']:.0f} uA, diode {r['diode_ua']:.0f} uA\n"
+                  f"  rms leak from the mirror ratios (sigma {r['k_mismatch_pct']:.2f} %) {1e3 * r['mirror_rms']:.3f} mV, "
+                  f"from the diode currents (pedestal sources) {1e3 * r['pedestal_rms']:.3f} mV, "
+                  f"not explained by the tail difference (quad, loads) {1e3 * r['residual_rms']:.3f} mV")
         else:
             pvt = _pvt("short")
             res = run_parallel([lambda c=c: leak_mc(c, net, a.runs, a.seed) for c in pvt], "rf leakmc", a.jobs)

@@ -14,7 +14,7 @@ All numbers below were measured with ngspice 45 and the kit models on this machi
 | `xschem/tb_dac.sch` | DC bench: each cell steered on alone, pedestal, supply; MC |
 | `xschem/tb_mixer.sch` | transient bench: D1..D5 ideal pulses at τ, WIN, LO, 2×50 Ω load; DAC current probe (VAMA) between DAC and mixer |
 | `xschem/tb_leak.sch` | bench on the wrapper `gilbert_rf`: LO leakage with window open and no pulse (MC), disabled current (EN=0) |
-| `ngspice/rf_mixer.cir`, `rf_dac.cir`, `rf_leak.cir` | control-deck templates (rendered per corner) |
+| `ngspice/rf_mixer.cir`, `rf_dac.cir`, `rf_leak.cir`, `rf_leaksplit.cir` | control-deck templates (rendered per corner) |
 | `src/qushape/sim/rf.py` (`python -m qushape.sim.rf`; was ngspice/rf_run.py) | netlists every .sch with xschem headless, renders the decks, runs one ngspice per core (`num_threads=1`), measures, prints tables; `short`, `full`, `rc`, `mc`, `dac`, `leakmc`, `off`, `fault`, `winlead` |
 
 Pin orders (from the netlists xschem writes with `top_is_subckt 1`):
@@ -47,14 +47,15 @@ Waveforms (for the lead's Python): every mixer/envelope job writes `build/rf/job
                                                                                +- MDk (pfet 12/0.15 x w) -> DUMP (nfet diode, keeps Xk at its signal-state voltage)
  pedestal: 3 base devices -> (switch on while WIN) -> SA, and 3 -> SB; MSBL = always-off twin of the 5 signal switches on SB
  EN: hvt header MHDR (pfet_01v8_hvt 100 x 10/0.15) feeds the DAC rail VDDA (sources, switches, drivers, window logic)
- mixer lower stage: SA -> MDA diode (24 x 3/0.15)  -> XMTA tail (72 x 3/0.15, K = 3) -> quad pair A (MQ1 to XP, MQ2 to XN)
-                    SB -> MDB diode (24 x 3/0.15)  -> XMTB tail (72 x 3/0.15)        -> quad pair B (MQ3 to XN, MQ4 to XP)
+ mixer lower stage: SA -> MDA diode (24 x 3/0.35)  -> XMTA tail (72 x 3/0.35, K = 3) -> quad pair A (MQ1 to XP, MQ2 to XN)
+                    SB -> MDB diode (24 x 3/0.35)  -> XMTB tail (72 x 3/0.35)        -> quad pair B (MQ3 to XN, MQ4 to XP)
+                    (L was 0.15 up to session 5; 0.35 for matching: see "Session 5: LO leakage" below)
  quad 4 x (16 x 5/0.15), gates GLP/GLN = LO via MIM + 20.9k to VCM;  loads res_high_po 5.73 x 4 (299 ohm) to VDD
  outstage: XP/XN -> 2 x (30x30) MIM -> OUTP/OUTN ; VDD-VSS decap 4 x (30x30) MIM (7.3 pF)
 ```
 
 * **Current-mode Gilbert.** The DAC current (envelope + pedestal) is mirrored ×3 into tail A; a matched pedestal is mirrored into tail B. The quad is a standard double-balanced quad with crossed outputs, so every current common to both tails (the pedestal) cancels at the output; only the envelope is up-converted. Keeping the envelope in current form makes it linear by construction (no voltage-driven transconductor to compress the level-4 step); the mirror gain K = 3 is a device-count ratio.
-* **Mixer tail device = `XMTA`** (in `gilbert`, `m=72` of nfet 3/0.15). The output is ∝ its multiplier. Planted fault = `m=36` (`python -m qushape.sim.rf fault` edits a copy of the netlist).
+* **Mixer tail device = `XMTA`** (in `gilbert`, `m=72` of nfet 3/0.35). The output is ∝ its multiplier. Planted fault = `m=36` (`python -m qushape.sim.rf fault` edits a copy of the netlist).
 * **Pedestal** (150 µA per side into SA/SB, i.e. 0.45 mA per tail) keeps the mirror diodes alive so that the level-1 step does not start from a dead node; it costs LO leakage only through tail mismatch (double balance).
 * **Dump into a diode** (MNDUMP, 96 × 3/0.15) instead of VSS: the steering node Xk sits at almost the same voltage whether the cell steers to SA or to DUMP, so the big unit-device drain capacitance is not recharged at every step.
 * **Drivers**: D → pass gate → NAND(·, WQ) → signal switch gate; D → inverter → NAND(·, WQ) → dump switch gate (both two stages). The signal-gate NAND has a weak pull-up: the signal switch turns on fast and off slowly, which removed a 30 ps dip between consecutive cells (the pfet switch turns off at 1/3 of its gate swing but on at 2/3). With WQ low (window closed) both switches of every cell are off, so the DAC draws nothing.
@@ -84,6 +85,7 @@ Waveforms (for the lead's Python): every mixer/envelope job writes `build/rf/job
 qushape sim corners --rows dac_weight_error   # DC cell currents and MC (was rf_run dac)
 qushape sim mc --view schematic --runs 40 --seed 7   # weight error, tt_mm (was rf_run mc)
 .venv/bin/python -m qushape.sim.rf leakmc --runs 40 --seed 7  # LO leakage with mismatch (tt/ss/ff _mm, window open, no pulse)
+.venv/bin/python -m qushape.sim.rf leaksplit --runs 40 --seed 7  # tt_mm: the leak split into mirror-ratio / pedestal / rest (ngspice/rf_leaksplit.cir)
 .venv/bin/python -m qushape.sim.rf off        # disabled current (EN=0, IREF=0, LO off) over 27 PVT
 .venv/bin/python -m qushape.sim.rf fault      # XMTA halved on a copy of the netlist, short corners
 .venv/bin/python -m qushape.sim.rf winlead    # output peak vs WIN lead time
@@ -259,3 +261,75 @@ Findings from scratch runs (netlist edits, not in the design):
   envelope at set3 against 6.95 mA at ff/ll 125 C. That is outside the RF half.
 * Other rows after the change (`qushape sim corners --short --rows ...`): supply_avg 1.757 -> 1.935 mA (ff/ll 125 C
   1.98 V set0; PASS, margin 3.3 %: lvt off-current in the hot idle state), disabled_current 0.251 -> 0.297 uA (PASS).
+
+## Session 5 (2026-12-16): LO leakage — what dominates it, and the mirror at L = 0.35
+
+**Adopted:** MDA/MDB (24 ×) and MTA/MTB (72 ×) nfet_01v8 W = 3 µm, **L 0.15 → 0.35 µm** (K = 3 kept; gilbert.sch,
+the tail unit array follows in the layout; gilbert_rf gap routing: `run_dy_net` in layout/gilbert_rf.yaml). Nothing
+else in the circuit changed.
+
+**Which mismatch dominates** (`python -m qushape.sim.rf leaksplit`, tb_leak, tt_mm 27 C 1.8 V, 40 runs, seed 7; the
+1 GHz output phasor of each run is fitted on the tail difference ΔI = I(XMTA) − I(XMTB), and ΔI is split into the
+diode-current part and the ×K mirror-ratio part):
+
+| | L = 0.15 (before) | L = 0.35 (now) |
+|---|---|---|
+| LO leak rms / largest of 40 runs | 1.63 / 4.54 mV | 0.87 / 2.21 mV |
+| σ of the mirror ratio K_A vs K_B | 4.40 % | 2.33 % |
+| rms leak from the mirror ratios (diode-to-tail Vt mismatch) | **1.75 mV** | 0.74 mV |
+| rms leak from the diode currents (pedestal sources MPA/MPB, 3 lvt units each) | 0.67 mV | 0.50 mV |
+| rms leak not carried by ΔI (quad Vos, loads, feedthrough) | 0.13 mV | 0.25 mV |
+| tail / diode current (pedestal, window open) | 384 / 135 µA | 441 / 149 µA |
+
+The quad contributes almost nothing (its Vos moves the LO crossing, which makes 2·f_LO, not f_LO). The ×3 mirror
+dominates: the kit's mismatch model gives σ(Vt) = 3.36 mV·µm/√(WLm) × 1.67 at 3/0.15 (short-narrow factors in
+the model's delvto), i.e. 1.7 mV for the diode and 1.0 mV for the tail, and the pedestal (140 µA in 24 fingers)
+runs the diode in moderate inversion (gm/I ≈ 20 /V): 2 × 1.96 mV × 20 /V ≈ 4 % ratio difference (measured 4.4 %).
+The hand figure in `spec` (Vov 0.2 V, A_VT 5 mV·µm, long-channel) under-predicts this by ≈ 1.8×.
+
+**Sizing (Pelgrom: area against matching; the same runs, and the whole shaper at tt setting 0, worst LO phase):**
+
+| variant (scratch netlist edits) | leak rms / max mV | σ K % | tt set0 ph90 peak mV | tt set0 σ ps |
+|---|---|---|---|---|
+| L 0.15 (before) | 1.63 / 4.54 | 4.40 | 80.9 | 87.5 |
+| L 0.25 | 1.12 / 3.07 | 3.16 | | |
+| L 0.30 | 0.97 / 2.58 | 2.68 | 81.4 | 105.5 |
+| **L 0.35 (adopted)** | 0.87 / 2.21 | 2.33 | 90.5 (corners) | |
+| L 0.40 | 0.81 / 1.94 | 2.07 | | |
+| L 0.35, W 2 | 1.01 / 2.72 | 2.73 | | |
+| pedestal 2 units per side (L 0.15) | 1.21 / 3.43 | 4.58 | | |
+| K = 4 (diode 18, L 0.15) | 2.11 / 5.95 | 4.74 | | |
+| K = 4 (diode 18), L 0.25 | 1.48 / 4.13 | 3.35 | 91.2 | 98.4 |
+| K = 4 (tail 96), L 0.30 | 1.14 / 2.92 | 2.58 | 118.5 (ss/hh −40 C 1.62 V: 62.1) | 128.9 (fit 10.5 %) |
+| K = 5 (tail 120), L 0.30 | 1.30 / 3.15 | 2.52 | 148.2 (ss/hh: 65.5) | 174 (fit 11.9 %) |
+
+**Measured with the change** (spec rows; `qushape sim corners --short --rows lo_leakage,out_peak --jobs 2`):
+lo_leakage −25.0 dB → **−32.24 dB, PASS** (+2.2 dB; largest leak 2.211 mV of 40 runs over the reference peak
+90.5 mV, tt set0 ph90). The full-form row (`qushape sim corners --rows lo_leakage`: set0 at four LO phases) gives the same −32.24 dB.
+`python -m qushape.sim.rf leakmc --runs 40 --seed 7` (max of 40 runs): tt 2.21 mV, ss/125 C/1.62 V 1.69 mV,
+ff/−40 C/1.98 V 3.01 mV (the spec row is held at tt; the ff cold leak is 2.7 dB above tt's).
+Other rows (`qushape sim corners --short --rows supply_avg,disabled_current`): supply_avg 1.634 mA (ff/ll 125 C
+1.98 V set0, PASS), disabled_current 0.203 µA (PASS). Layout: `tests/test_layout_rf.py` 10 passed + the area xfail
+(gilbert_rf DRC 0 on both decks, hierarchical LVS match), gilbert block tests in test_layout_blocks2 pass (incl.
+its tail-halved LVS fault); whole top `qushape layout && drc && lvs`: DRC clean, ring ok, LVS match, xrf still
+312 × 188 µm (the 4.8 µm wider tail array stays inside dac_steer's width). Extracted view not re-run. out_peak (short form) worst 51.6 mV at ss/hh −40 C 1.62 V set0 ph90 (this tree before the
+change: 38.1 mV at the same point): still FAIL. The CI short check (`tests/test_shaper_schematic.py`, 6 passed,
+6 xfailed, same cases as before) moves: tt set0 σ/τ 1.41 → 1.62, tt set1 ph90 1.24 → 1.29, ff/ll 125 C set0
+1.28 → 1.54, set3 1.25 → 1.28, ss/hh set0 ph0 peak 76.4 → 58.9 mV and fit 10.8 → 14.0 %; tt set2 σ/τ 1.09 → 1.21
+and set3 1.21 → 1.20 still pass (limit 1.151 ± 7 %). Tail-halved fault (tt set1, worst of ph0/ph90): 76.6 → 99.7 mV,
+still caught, but only 0.3 mV under the 100 mV limit — a weak detector now (its LO leak is the stronger sign).
+
+**Findings on the output peak and the SA node** (brief item 2):
+* At setting 0 the worst-LO-phase peak is set by the **charge** of the envelope, not by the SA node's speed: L 0.15 →
+  0.30 (gate area ×2, slower node, σ 87.5 → 105.5 ps) left the tt ph90 peak at 81 mV, while K = 4/5 (more tail
+  charge) raised it to 118/148 mV. A ~70 ps-τ pulse is narrower than half an LO period; at the phase that puts the
+  LO zero on the envelope maximum the output is ≈ env(t)·sin(ωt), whose maximum ∝ peak·σ ∝ charge.
+* A faster node narrows the envelope (helps σ/τ and fit) but not the worst-phase peak; a slower one (the L change)
+  widens it. Larger K with a bigger tail (K = 4/5) wrecks the slow corner: at ss/hh −40 C 1.62 V the tail node with
+  the PTAT unit current is so slow that σ reaches 360–430 ps and the fit 14–17 %. The lvt/halved mirror of session 3
+  (faster) did not move the worst-phase peak either (75.4 → 73.3 mV).
+* So out_peak ≥ 100 mV at ss/hh −40 C needs ≈ 1.9× the set-0 charge there (unit current or K), with a tail node that
+  stays fast at the cold corner's low current — not reachable by mirror sizing alone. Not done.
+* The ideal-D bench (tb_mixer, τ = 80 ps, ideal 20 ps edges, IREF 20 µA) gives 180 mV worst over six phases at tt,
+  the whole shaper 81 mV at tt set0 ph90 with a similar tail-current peak (3.5–3.8 mA). Not explained yet (phase
+  sampling 30° vs the real drive's edges); the whole-shaper figure is the one that counts.
