@@ -312,7 +312,8 @@ Other rows (`qushape sim corners --short --rows supply_avg,disabled_current`): s
 1.98 V set0, PASS), disabled_current 0.203 µA (PASS). Layout: `tests/test_layout_rf.py` 10 passed + the area xfail
 (gilbert_rf DRC 0 on both decks, hierarchical LVS match), gilbert block tests in test_layout_blocks2 pass (incl.
 its tail-halved LVS fault); whole top `qushape layout && drc && lvs`: DRC clean, ring ok, LVS match, xrf still
-312 × 188 µm (the 4.8 µm wider tail array stays inside dac_steer's width). Extracted view not re-run. out_peak (short form) worst 51.6 mV at ss/hh −40 C 1.62 V set0 ph90 (this tree before the
+312 × 188 µm (the 4.8 µm wider tail array stays inside dac_steer's width). `tests/test_extracted.py` on
+this layout (pex + tt setting 1 I/Q pair): 5 passed, 2 xfailed, the same outcome as before (figures not re-read). out_peak (short form) worst 51.6 mV at ss/hh −40 C 1.62 V set0 ph90 (this tree before the
 change: 38.1 mV at the same point): still FAIL. The CI short check (`tests/test_shaper_schematic.py`, 6 passed,
 6 xfailed, same cases as before) moves: tt set0 σ/τ 1.41 → 1.62, tt set1 ph90 1.24 → 1.29, ff/ll 125 C set0
 1.28 → 1.54, set3 1.25 → 1.28, ss/hh set0 ph0 peak 76.4 → 58.9 mV and fit 10.8 → 14.0 %; tt set2 σ/τ 1.09 → 1.21
