@@ -351,6 +351,9 @@ builder now wraps resistors into rows no wider than the pfet ring (`res_wrap` in
 108 × 68 µm (was 112 × 62). `tests/test_layout_timing.py`: 11 passed (DRC 0 on both decks, LVS match, rings).
 Whole shaper (`qushape layout`, `drc`, `lvs`): timing block 308 × 129 µm (was 311 × 123), top bbox 346.4 × 336.4 µm =
 0.1165 mm² (was 0.1176 mm², still over the 0.1 mm² row), DRC 0 on both decks, rings ok, LVS "Circuits match uniquely".
+Extracted view after it (`tests/test_extracted.py`, tt setting 1; the run ended before its schematic pair, figures
+re-read from the extracted I/Q pair): tau 133.5 ps, sigma 205 ps, fit 18.0 %, peak 188 mV: the envelope still fails
+as in its known-fail entry (session 4: sigma 183 ps, 20 %); not re-diagnosed here.
 Noise: the xhigh_po body resistor is a behavioural (voltage-dependent) element, which ngspice treats as
 noiseless, so the old `.noise` had no thermal noise of RFk at all (checked: `.noise` of each resistor into 1 fF at
 1 kHz, tt 27 °C: xhigh_po L 4 gives 1.9 nV/√Hz, only its two head resistors; high_po L 28.5 gives 22.0 nV/√Hz =
