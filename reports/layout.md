@@ -34,5 +34,5 @@ LVS: Circuits match uniquely.; property errors: no; pins: equivalent; own black 
 ## pex
 
 ```
-PEX /work/wt-env/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9948 C (30.6 s)
+PEX /work/wt-env/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9948 C (36.9 s)
 ```
