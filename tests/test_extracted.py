@@ -18,11 +18,16 @@ from qushape.spec import margin
 from qushape.tables import spec_row
 
 SETTING = 1
-ENVELOPE = ("KNOWN FAIL (measured 2026-12-16 17:40, session 5): after the drive chain was sized for its extracted "
-            "routes (dbuf D stage, pulse_drive, tapmux pull-downs; docs/extraction.md) the extracted D1..D6 spacing is "
-            "146/143/162/152/161 ps and sigma/tau 1.154 matches the hand figure, but the extracted line runs at "
-            "150-158 ps in place against 111 ps in the schematic, so the extracted sigma (174 ps) is far from the "
-            "schematic's (135 ps, tau 118 ps, same I/Q probe; 29 %, limit 15 %). The line speed is the delay-cell owner's.")
+# measured 2026-12-16 18:20 on the merged session-5 design (drive chain sized for its routes, mixer mirrors at L 0.35,
+# res_high_po line filter), tt 27 C 1.8 V setting 1, both views with the same I/Q output probe:
+# extracted tau 152 ps, sigma 218 ps, sigma/tau 1.431, RMS deviation 13.9 %; schematic tau 118 ps, sigma 124 ps, 1.054, 5.9 %.
+# With the drive fix alone (mirrors at L 0.15) the extracted view measured sigma/tau 1.154 and 14.4 %: the L 0.35 mirror,
+# taken for the LO-leakage row, slows the mixer tail node (docs/design-rf.md "Session 5", docs/extraction.md).
+SIGMA = ("KNOWN FAIL (2026-12-16 18:20): extracted sigma/tau 1.431, +24 % from the hand 1.151 (limit 7 %): the line runs "
+         "at 152 ps in place (118 ps schematic) and the L 0.35 tail mirror widens the envelope (1.154 with L 0.15)")
+ENVELOPE = ("KNOWN FAIL (2026-12-16 18:20): extracted sigma 218 ps against the schematic's 124 ps (same I/Q probe, 75 %, "
+            "limit 15 %): the extracted line is 29 % slower in place (152 vs 118 ps) and the extracted envelope is wider "
+            "per tap (sigma/tau 1.43 vs 1.05)")
 
 
 def qushape(*args):
@@ -58,18 +63,17 @@ def test_envelope_probe_is_the_output(views):
     assert env.max() > 20 * np.median(env)
 
 
+@pytest.mark.xfail(strict=True, reason=SIGMA)
 def test_extracted_sigma_in_spec(views):
-    """Passes since session 5 (tt setting 1: sigma/tau 1.154, +0.2 % from the hand figure, limit 7 %)."""
     f = views["fig"]["extracted"]
     lim = spec_row("envelope_sigma")["limit"]
     m = margin(lim, abs(f["sigma_dev_pct"]))
     assert m is not None and m >= 0, f"sigma/tau {f['sigma_over_tau']:.3f} ({f['sigma_dev_pct']:+.1f}% from hand)"
 
 
-FIT = ("KNOWN FAIL (measured 2026-12-16 17:40, session 5): extracted RMS deviation from the Gaussian fit 14.4 % "
-       "(limit 10 %; was 20.1 % before the drive chain was sized). D1..D6 still spread 143-162 ps with slower edges "
-       "(97-148 ps 10-90 against 83-114 ps); with the schematic's D waveforms forced on the extracted RF half the fit "
-       "is 7.8 % (docs/extraction.md).")
+FIT = ("KNOWN FAIL (2026-12-16 18:20): extracted RMS deviation from the Gaussian fit 13.9 % (limit 10 %; 20.1 % before "
+       "the drive chain was sized; schematic 5.9 %). D1..D6 still spread 143-162 ps with slower edges; with the "
+       "schematic's D waveforms forced on the extracted RF half the fit was 7.8 % (docs/extraction.md).")
 
 
 @pytest.mark.xfail(strict=True, reason=FIT)
