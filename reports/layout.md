@@ -5,51 +5,34 @@ Written by `qushape layout|drc|lvs|pex` (src/qushape/verify/signoff.py) from the
 ## layout
 
 ```
-layout /work/wt-env/build/layout/shaper.gds
-  bbox 349.67 x 336.41 um = 0.1176 mm2, limit 0.1 mm2 (spec row area): OVER by 0.0176 mm2 (17.6 % of the limit)
+layout /work/main/build/layout/shaper.gds
+  bbox 346.42 x 336.41 um = 0.1165 mm2, limit 0.1 mm2 (spec row area): OVER by 0.0165 mm2 (16.5 % of the limit)
   18 top nets, 42 risers
-<<<<<<< HEAD
-  blocks: xtim 311 x 123, xrf 312 x 188, xwin 29 x 28, xdb 70 x 46, xcdec 35 x 130 (sum 0.1056 mm2)
-  seconds: xtim 18.8, xrf 14.3, xwin 1.0, xdb 2.6, xcdec 0.4, assemble 11.7, total 49.1
-=======
-  blocks: xtim 311 x 123, xrf 312 x 188, xwin 29 x 28, xdb 65 x 46, xcdec 35 x 130 (sum 0.1053 mm2)
-  seconds: xtim 19.6, xrf 15.9, xwin 0.9, xdb 2.6, xcdec 0.5, assemble 12.3, total 52.1
->>>>>>> h-env
+  blocks: xtim 308 x 129, xrf 312 x 188, xwin 29 x 28, xdb 65 x 46, xcdec 35 x 130 (sum 0.1069 mm2)
+  seconds: xtim 25.0, xrf 18.6, xwin 1.3, xdb 2.9, xcdec 0.6, assemble 14.9, total 63.6
 ```
 
 ## drc
 
 ```
-<<<<<<< HEAD
-not run
-=======
-klayout: 0 errors (22.8 s)
-magic: 0 errors (53.8 s)
+klayout: 0 errors (18.5 s)
+magic: 0 errors (63.4 s)
 ring check:
   xtim/XL80: ring ok
   xtim/XL120: ring ok
   xtim/XL160: ring ok
   xtim/XL240: ring ok
-DRC clean, ring ok (76.6 s + 1.7 s)
->>>>>>> h-env
+DRC clean, ring ok (81.9 s + 2.5 s)
 ```
 
 ## lvs
 
 ```
-<<<<<<< HEAD
-not run
-=======
-LVS: Circuits match uniquely.; property errors: no; pins: equivalent; own black boxes: none -> ok (132.7 s, report /work/wt-env/build/verify/lvs/lvs.report)
->>>>>>> h-env
+LVS: Circuits match uniquely.; property errors: no; pins: equivalent; own black boxes: none -> ok (134.6 s, report /work/main/build/verify/lvs/lvs.report)
 ```
 
 ## pex
 
 ```
-<<<<<<< HEAD
-PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 6283 C (25.6 s)
-=======
-PEX /work/wt-env/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9948 C (30.6 s)
->>>>>>> h-env
+PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9879 C (32.8 s)
 ```
