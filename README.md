@@ -21,44 +21,55 @@ qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and kee
 
 ## Where it stands (from `docs/datasheet.md`, written by `qushape views`)
 
-The design does **not** meet the whole table yet. Session 4 (issue 5) rebuilt the delay line: a hand
-floor plan (`src/qushape/layout/blocks/delay_line.py`, identical abutted cells, the delay node and the tap
-local) and a resized delay cell (MOS cap on the delay node, 8x starve device, stronger output stage). The
-extracted tap delay came from 2.4x the schematic to 1.1x (tt setting 1: 123 vs 112 ps; the line alone
-1.24x, was 1.94x), the extracted peak from 49 to 81 mV worst (ss/hh), and the layout from 0.1245 to
-0.1176 mm2 (the timing half now meets its 0.042 mm2 share). What this session measured and did not fix:
+The design does **not** meet the whole table yet. Session 5 (issue 5) measured and fixed three causes and
+traded one row for another:
 
-- the extracted envelope was misshapen (tt setting 1: sigma 183 vs 116 ps, RMS deviation 20 %). Session 5
-  traced it to the drive chain, not the line: weak gates on 60-190 fF coupled routes spaced D1..D6 at
-  37-255 ps (the 123 ps 'tap' was (D5-D1)/4 over a line running at ~150 ps in place). tapmux, pulse_drive
-  and dbuf were sized for their extracted loads: D spacing 143-162 ps, extracted sigma/tau 1.154 (in spec),
-  RMS deviation 14.4 % (still over 10 %), sigma 174 vs 135 ps schematic (the in-place line is +37 %);
-  docs/extraction.md. reports/extracted.md (3 corners) still holds the session-4 figures;
-- the new cell's tap delay spreads wider over corners (setting 3: 148 ps at ff/ll 125 C 1.98 V, 311 ps at
-  ss/hh -40 C 1.62 V, 214 ps at tt), so the schematic tap-delay row now fails at the fast-hot corner;
-- at ss/hh -40 C 1.62 V the whole-shaper transient stops at 80 ps for setting 3 (and setting 1 in the
-  output-probe bench): the operating point puts NB3 at -376 V (either the new line bias or the new cell
-  alone gives a sane one);
-- the line-3 cells reset too slowly for the jitter bench (edges missed even at a 10 ns trigger period),
-  so the jitter row has no valid figure this session (3.48 ps with the session-3 cell).
+- **Extracted envelope misshapen: the drive chain, not the line.** Weak gates on 60-190 fF coupled routes
+  spaced D1..D6 at 37-255 ps in the extracted view (the session-4 "123 ps tap" was (D5-D1)/4 over a line
+  running at ~150 ps in place). tapmux NOR pull-downs, pulse_drive and dbuf are now sized for their
+  extracted loads: D spacing 143-162 ps, extracted RMS deviation 20.1 -> 13.9-14.4 % (docs/extraction.md).
+- **ss/hh -40 C 1.62 V operating point (NB3 = -376 V): a spurious DC solution** of the res_xhigh_po model
+  (its voltage coefficient turns negative past ~60 V). The line filter resistors are res_high_po now (same
+  29.3 kohm); source stepping, a supply ramp and the default .op all give NB3 = 0.797 V, and the whole-shaper
+  transient runs at that corner for every setting (docs/design-timing.md 4.8).
+- **Jitter has a valid figure: 0.73 ps rms** (tt 125 C 1.62 V, 20 edges all on their trigger slots): the
+  session-4 "missed resets" were a misreading of the bench (the std of absolute edge times on a 10 ns grid).
+  The trnoise sources were re-derived from .noise with the new resistor (docs/design-timing.md 4.9).
+- **LO leakage -24.4 -> -32.2 dB (passes, +2.2 dB)**: the x3 mirror's diode-to-tail Vt mismatch dominated
+  (measured split: 1.75 of 1.9 mV rms); MDA/MDB/MTA/MTB at L 0.35 instead of 0.15 (docs/design-rf.md
+  "Session 5"). **Cost:** the slower tail node widens the envelope at setting 0 and in the extracted view
+  (tt setting 1 extracted sigma/tau 1.154 with L 0.15, 1.431 with L 0.35). Taken because the sigma row fails
+  at some corner either way while the leakage row passes only with it; a faster mirror at the same matching
+  is the open design question.
 
-The figures in the table below are the stored session-3 full-corner run (`reports/schematic.md`, not
-re-run for the new cell: ~1.5 h) and the session-4 extracted report (`reports/extracted.md`); the session-4
-schematic figures are in `reports/schematic-short.md` and docs/extraction.md.
+Still failing (measured): out_peak at setting 0 at the slow-cold corner (70.7 mV; the worst-LO-phase peak of
+a ~70 ps-tau pulse is set by its charge: docs/design-rf.md), the sigma row at setting 0 and in the extracted
+view, the extracted RMS deviation, the tap-delay corner spread (51 corners re-run: setting 3 spreads 2.15x,
+-39.5 % at ff/ll 125 C 1.98 V; a bias current falling faster with temperature is needed), the area
+(0.1165 mm2) and the view agreement. reports/schematic.md is the stored session-3 full-corner run (~1.5 h,
+not re-run); the session-5 schematic figures are in reports/schematic-short.md, docs/design-timing.md and
+docs/design-rf.md; reports/extracted.md was re-measured on the session-5 design (3 corners, both views,
+now with the supply, floating-select and LO-leakage rows on the extracted view too).
+
+Extracted view on the session-5 design (reports/extracted.md, tt / ss/hh -40 C 1.62 V / ff/ll 125 C 1.98 V x
+settings 1-2): the extracted line runs 29-39 % slower in place than the schematic (tt s1 152 vs 118 ps, ss/hh s2
+293 vs 210 ps), which drives the tap-delay row to +83 % at ss/hh; the resized tapmux NOR inputs now load the taps
+more, so the next step is the line bias re-centred for its in-place load. Schematic figures below marked "s5" are
+session-5 measurements (sources in brackets); the others are the stored session-3 run.
 
 | row | user figure | our limit | hand | schematic worst | extracted worst | margin |
 |---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | session 3: 26.1 % (ff/ll 125C 1.98V set3); session 4 (5 corners, tb_tapdelay): set3 311 ps at ss/hh -40C 1.62V (+30 %), ~148 ps at ff/ll 125C 1.98V (-38 %) FAIL | 51.95 % from target (ss/hh -40C 1.62V s2) FAIL | -21.9 % (extracted) |
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | s5, 51 corners (tapdelay sweep, session-4 cell): set3 145-311 ps, -39.5 % at ff/ll 125C 1.98V; sets 0-2 -30.1..-34 % at fast corners; monotonic everywhere FAIL | 83.0 % from target (ss/hh -40C 1.62V s2: 293 ps) FAIL | -53 points (extracted) |
 | dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | 1.955 % (tt_mm 27C 1.80V, 40 runs seed 7, cell 1) | +2.2 % (extracted) |
-| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 20.11 % (tt 27C 1.80V s1) FAIL | -101.1 % (extracted) |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 66.69 % from hand sigma/tau (ff/ll 125C 1.98V s2) FAIL | -59.7 % (extracted) |
-| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 90.45 mV (ss/hh -40C 1.62V s1) FAIL | -9.5 % (extracted) |
-| lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | not measured | -5.6 dB (schematic) |
-| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 2.182 mA (ff/ll 125C 1.98V s1) FAIL | -9.1 % (extracted) |
-| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | not measured | +50.6 % (schematic) |
-| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2085 uA (ff/ll 125C 1.98V) | +79.1 % (extracted) |
-| jitter | <= 2 ps | <= 2 ps | 1.233 ps | session 3: 3.732 ps (tt 125C 1.62V) FAIL; session 4: no valid figure (line 3 misses resets in the bench) | not measured | - |
-| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1176 mm2 (349.7 x 336.4 um, layout bbox) FAIL | 0.1176 mm2 (layout bbox) FAIL | -17.6 % (layout) |
+| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | s5 short check: 9.73 % worst of the CI cases (ss/hh -40C 1.62V set0); I/Q probe 14.2 % (ss/hh s2) FAIL | 14.78 % (ss/hh -40C 1.62V s1) FAIL | -47.8 % (extracted) |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | s5 short check: sigma/tau 1.495 (tt set0), 1.406 (ff/ll set0) FAIL | 42.0 % from hand sigma/tau (ss/hh -40C 1.62V s1: 1.635) FAIL | -35.0 % (extracted) |
+| out_peak | >= 100 mV | >= 100 mV | 257 mV | s5 short check: 70.7 mV (ss/hh -40C 1.62V set0 ph0) FAIL | 111.8 mV (ss/hh -40C 1.62V s1; settings 1-2 only) | +11.8 % (extracted, s1-2) |
+| lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | s5: -32.24 dB (tt_mm MC 40 runs seed 7, 2.21 mV over 90.5 mV tt set0 ph90; docs/design-rf.md) | -36.0 dB (2.61 mV over 164.9 mV, reference settings 1-2 only) | +2.2 dB (schematic) |
+| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | s5: 1.634 mA (ff/ll 125C 1.98V set0; docs/design-rf.md) | 1.533 mA (ff/ll 125C 1.98V s1, 30 ns supply bench) | +18.3 % (schematic) |
+| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 1.133 mA (ff/ll 125C 1.98V, 1 Mohm to mid-rail; reports/extracted.md schematic column) | 0.806 mA (ff/ll 125C 1.98V, 1 Mohm to mid-rail) | +43.3 % (schematic) |
+| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2019 uA (ff/ll 125C 1.98V) | +79.8 % (extracted) |
+| jitter | <= 2 ps | <= 2 ps | 1.233 ps | s5: 0.73 ps (tt 125C 1.62V, 20 edges on their slots; docs/design-timing.md 4.9) | not measured | +63 % (schematic) |
+| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1165 mm2 (346.4 x 336.4 um, layout bbox) FAIL | 0.1165 mm2 (layout bbox) FAIL | -16.5 % (layout) |
 | agreement | <= 15 % | <= 15 % | 1.988 % | 16.3 % (reports/agree-schematic.md) FAIL | not run | -8.7 % (schematic) |
 
 ![layout](docs/img/layout.png)
