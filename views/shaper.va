@@ -24,7 +24,7 @@ module shaper_beh(lop, lon, outp, outn, env);
     parameter real c_side = 3e-13 from [0:inf);  // capacitance per side at the quad
     parameter real c_couple = 3.64e-12 from (0:inf); // output coupling MIM per side
     parameter real vsw = 0.15 from (0:inf);        // switching softness
-    parameter real lo_leak = 0.00189439;                  // LO feed-through / i_tail
+    parameter real lo_leak = 0.00136814;                  // LO feed-through / i_tail
     parameter real tstep = 0.5e-12 from (0:inf);
 
     real t, tk, e, sw, id;

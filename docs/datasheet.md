@@ -1,6 +1,6 @@
 # qushape shaper: datasheet
 
-Written by `qushape views`; do not edit by hand. Every figure and plot comes from a run made by that command, from reports/schematic.json and reports/extracted.json (the spec checks) or from reports/agree-*.md (`qushape agree`). Views beside it: views/shaper.sym, views/shaper.va (Verilog-A, design parameters), views/shaper.lef.
+Written by `qushape views` (SHORT FORM: one setting, tt tap delay only, 8 MC runs; run `qushape views` for the full sheet); do not edit by hand. Every figure and plot comes from a run made by that command, from reports/schematic.json and reports/extracted.json (the spec checks) or from reports/agree-*.md (`qushape agree`). Views beside it: views/shaper.sym, views/shaper.va (Verilog-A, design parameters), views/shaper.lef.
 
 UWB Gaussian pulse shaper, SKY130 1.8 V: delay line of buffer taps (four settings 80, 120, 160, 240 ps), current-steering DAC weighted 1:2:4:2:1, double-balanced Gilbert mixer on an external differential LO of 0.5-2 GHz.
 
@@ -23,24 +23,24 @@ UWB Gaussian pulse shaper, SKY130 1.8 V: delay line of buffer taps (four setting
 
 | row | user figure | our limit | hand | schematic worst | extracted worst | margin |
 |---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 26.1 % from target (ff/ll 125C 1.98V set3: 177.4 ps of 240) | 210.3 % from target (ss/hh -40C 1.62V s2) FAIL | -180.3 % (extracted) |
+| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 26.1 % from target (ff/ll 125C 1.98V set3: 177.4 ps of 240) | 82.97 % from target (ss/hh -40C 1.62V s2) FAIL | -53.0 % (extracted) |
 | dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | 1.955 % (tt_mm 27C 1.80V, 40 runs seed 7, cell 1) | +2.2 % (extracted) |
-| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 12.14 % (ff/ll 125C 1.98V s1) FAIL | -21.4 % (extracted) |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 73.37 % from hand sigma/tau (ss/hh -40C 1.62V s2) FAIL | -66.4 % (extracted) |
-| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 49.26 mV (ss/hh -40C 1.62V s2) FAIL | -50.7 % (extracted) |
-| lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | not measured | -5.6 dB (schematic) |
-| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 2.318 mA (ff/ll 125C 1.98V s2) FAIL | -15.9 % (extracted) |
-| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | not measured | +50.6 % (schematic) |
-| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2511 uA (ff/ll 125C 1.98V) | +74.9 % (extracted) |
+| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.84 % (ss -40C 1.62V set1 ph0) FAIL | 14.78 % (ss/hh -40C 1.62V s1) FAIL | -47.8 % (extracted) |
+| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | 21.36 % (ff -40C 1.98V set0 ph0 (sigma/tau 1.397)) FAIL | 42.02 % from hand sigma/tau (ss/hh -40C 1.62V s1) FAIL | -35.0 % (extracted) |
+| out_peak | >= 100 mV | >= 100 mV | 257 mV | 57.88 mV (ss/hh -40C 1.62V set0 ph90) FAIL | 111.8 mV (ss/hh -40C 1.62V s1) | +11.8 % (extracted) |
+| lo_leakage | <= -30 dB | <= -30 dB | -47.1 dB | -24.39 dB (tt 27C 1.80V MC 40 runs seed 7) FAIL | -36 dB (tt_mm MC 40 runs seed 7: 2.614 mV over 164.9 mV (tt 27C 1.80V s1)) | +6.0 % (extracted) |
+| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.757 mA (ff/ll 125C 1.98V set0) | 1.533 mA (ff/ll 125C 1.98V s1) | +23.4 % (extracted) |
+| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 0.9887 mA (ff/ll 125C 1.98V (open, pin 0.1 mV)) | 0.8058 mA (ff/ll 125C 1.98V (1 Mohm to mid-rail, pin 86 mV)) | +59.7 % (extracted) |
+| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2019 uA (ff/ll 125C 1.98V) | +79.8 % (extracted) |
 | jitter | <= 2 ps | <= 2 ps | 1.233 ps | 3.732 ps (tt 125C 1.62V) FAIL | not measured | -86.6 % (schematic) |
-| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1245 mm2 (350.2 x 355.7 um, layout bbox) FAIL | 0.1245 mm2 (350.2 x 355.7 um, layout bbox) FAIL | -24.5 % (layout) |
+| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1165 mm2 (346.4 x 336.4 um, layout bbox) FAIL | 0.1165 mm2 (346.4 x 336.4 um, layout bbox) FAIL | -16.5 % (layout) |
 | agreement | <= 15 % | <= 15 % | 1.988 % | 16.3 % (reports/agree-schematic.md) FAIL | not run | -8.7 % (schematic) |
 
 `not run`: that report file does not exist yet.
 
 ## Envelope per setting
 
-Transistor: tail-current difference of the mixer in the whole-shaper pulse bench at tt 27C 1.80V (settings 0, 1, 2, 3); model: the current the behavioural quad commutes (parameters from spec/design.yaml, not fitted).
+Transistor: tail-current difference of the mixer in the whole-shaper pulse bench at tt 27C 1.80V (settings 1); model: the current the behavioural quad commutes (parameters from spec/design.yaml, not fitted).
 
 ![envelopes](img/envelopes.png)
 
@@ -54,11 +54,8 @@ Figures of these tt runs against the model:
 schematic (tt, LO 1 GHz) view vs behavioural model (limit 15 % on sigma and BW; fc reported)
 set LO GHz |   sigma ps tr/model     d% |   fc GHz tr/model     d% |   BW GHz tr/model     d% | verdict
 -------------------------------------------------------------------------------------------------------
-  0      1 |    105.3/92.8        13.5 |   3.026/2.900       4.3 |   5.294/5.454       2.9 | PASS
-  1      1 |    134.1/139.1        3.6 |   1.875/1.825       2.7 |   3.662/3.557       3.0 | PASS
-  2      1 |    164.7/185.5       11.2 |   1.086/1.073       1.3 |   2.076/2.052       1.1 | PASS
-  3      1 |    268.3/278.3        3.6 |   1.082/1.078       0.4 |   1.675/1.626       3.0 | PASS
-worst sigma/BW difference: 13.5 % (limit 15 %); 4/4 cases pass
+  1      1 |    141.7/139.1        1.8 |   1.750/1.888       7.3 |   3.404/3.680       7.5 | PASS
+worst sigma/BW difference: 7.5 % (limit 15 %); 1/1 cases pass
 ```
 
 ## Agreement over all settings and LO frequencies
@@ -88,13 +85,13 @@ worst sigma/BW difference: 16.3 % (limit 15 %); 11/12 cases pass
 
 ## Tap delay over corners
 
-Bench tb_tapdelay at tt 27C 1.80V, ss/hh 125C 1.62V, ss/hh -40C 1.62V, ff/ll -40C 1.98V, ff/ll 125C 1.98V.
+Bench tb_tapdelay at tt 27C 1.80V.
 
 ![tap delay](img/tap_delay.png)
 
 ## DAC weight error (Monte Carlo)
 
-Bench tb_dac, 40 runs, seed 7, tt with device mismatch.
+Bench tb_dac, 8 runs, seed 7, tt with device mismatch.
 
 ![weight error](img/weight_error.png)
 

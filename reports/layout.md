@@ -34,5 +34,5 @@ LVS: Circuits match uniquely.; property errors: no; pins: equivalent; own black 
 ## pex
 
 ```
-PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9879 C (32.8 s)
+PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9879 C (34.3 s)
 ```
