@@ -290,6 +290,31 @@ What is still open:
   with the D spacing as measured above, (D5 - D1)/4 is not a safe tap figure: any cell or bias change that
   moves D1 relative to the rest changes it.
 
+## The merged session-5 design, extracted (reports/extracted.md, measured 2026-12-16 19:15)
+
+The drive-chain sizing above was measured with the mixer mirrors at L 0.15. The merged design also carries the
+L 0.35 mirrors (LO leakage, docs/design-rf.md "Session 5") and the res_high_po line filter. Same harness, both
+views with the I/Q output probe:
+
+| corner | set | tap sch / ext ps | sigma sch / ext ps | sigma/tau ext | fit % sch / ext | peak mV ext |
+|---|---|---|---|---|---|---|
+| tt | 1 | 118 / 152 | 124 / 218 | 1.431 | 5.9 / 13.9 | 179 |
+| tt | 2 | 157 / 220 | 169 / 309 | 1.406 | 12.7 / 11.1 | 220 |
+| ss/hh -40 C 1.62 V | 1 | 154 / 203 | 203 / 331 | 1.635 | 11.1 / 14.8 | 112 |
+| ss/hh -40 C 1.62 V | 2 | 210 / 293 | 179 / 299 | 1.022 | 14.2 / 11.8 | 134 |
+| ff/ll 125 C 1.98 V | 1 | 91 / 119 | 110 / 179 | 1.506 | 11.6 / 13.4 | 214 |
+| ff/ll 125 C 1.98 V | 2 | 119 / 170 | 193 / 261 | 1.533 | 11.3 / 12.2 | 264 |
+
+- The line in place is 29-39 % slower extracted than in the schematic (it was 1.24x alone, session 4). The tapmux
+  NOR4 pull-downs were tripled in session 5 (0.84 -> 2.52 um) so the taps now see more gate load; the line bias
+  was centred for the old load. Re-centring the line units for the in-place load is the next step for the tap row.
+- The extracted sigma/tau (1.41-1.64 at the settings' own tap) is wider than with the L 0.15 mirror (1.154 at tt s1):
+  the L 0.35 tail node is slower. The schematic tail-probe check shows the same at setting 0 (tests/test_shaper_schematic.py).
+- Rows that pass on the extracted view: out_peak (111.8 mV worst, settings 1-2), supply_avg (1.53 mA, 30 ns bench),
+  disabled (0.20 uA), floating selects (0.81 mA), DAC weight error (1.96 %), LO leakage (-36.0 dB against the
+  extracted view's own smallest tt peak of settings 1-2, 164.9 mV; the schematic row's reference is setting 0's
+  worst LO phase, 90.5 mV, so the two are not the same figure).
+
 ## Commands
 
 - `qushape pex [--full-rc]` writes build/pex/shaper.spice (mode printed).
