@@ -48,12 +48,23 @@ def _run(bench: str, deck: str, c: Corner, extra: str, clean=()) -> tuple:
     return run_deck(run / f"{bench}.cir", run, timeout=3000), run
 
 
-def lo_amplitude(t, v, t1, t2, f=FLO) -> float:
-    """Amplitude of the f component of v over [t1, t2]."""
+def lo_phasor(t, v, t1, t2, f=FLO) -> complex:
+    """Complex amplitude of the f component of v over [t1, t2]."""
     tu = np.linspace(t1, t2, 4000, endpoint=False)
     vu = np.interp(tu, t, v)
     vu = vu - vu.mean()
-    return float(abs(2 * np.mean(vu * np.exp(-2j * np.pi * f * tu))))
+    return complex(2 * np.mean(vu * np.exp(-2j * np.pi * f * tu)))
+
+
+def lo_amplitude(t, v, t1, t2, f=FLO) -> float:
+    """Amplitude of the f component of v over [t1, t2]."""
+    return abs(lo_phasor(t, v, t1, t2, f))
+
+
+def mc_records(a: np.ndarray) -> list:
+    """The runs of an appended Monte Carlo wrdata table: a new record starts where time falls back."""
+    cuts = [0] + [k for k in range(1, len(a)) if a[k, 0] < a[k - 1, 0]] + [len(a)]
+    return [a[i:j] for i, j in zip(cuts[:-1], cuts[1:])]
 
 
 # ---------------------------------------------------------------- mixer with ideal drive
@@ -104,8 +115,7 @@ def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int = 7, f_lo: float = FL
                   vdd=c.vdd, en=1, iref=IREF, per=PERIOD, alo=ALO, flo=f_lo, seed=seed, runs=runs)
     _, run = _run("tb_leak", deck, mc, f"_mc{runs}_seed{seed}{extra}", clean=("leak.txt",))
     a = np.loadtxt(run / "leak.txt", ndmin=2)
-    cuts = [0] + [k for k in range(1, len(a)) if a[k, 0] < a[k - 1, 0]] + [len(a)]
-    amps = [lo_amplitude(a[i:j, 0], a[i:j, 1], 1.0e-9, 3.0e-9, f_lo) for i, j in zip(cuts[:-1], cuts[1:])]
+    amps = [lo_amplitude(r[:, 0], r[:, 1], 1.0e-9, 3.0e-9, f_lo) for r in mc_records(a)]
     if len(amps) != runs:
         raise QushapeError(f"tb_leak: {len(amps)} records for {runs} Monte Carlo runs")
     return amps
@@ -133,15 +143,12 @@ def leak_split(c: Corner, net_dir: Path, runs: int, seed: int = 7) -> dict:
                   ta=dev("xmta"), tb=dev("xmtb"), da=dev("xmda"), db=dev("xmdb"))
     _, run = _run("tb_leak", deck, mc, f"_split{runs}_seed{seed}", clean=("split.txt",))
     a = np.loadtxt(run / "split.txt", ndmin=2)
-    cuts = [0] + [k for k in range(1, len(a)) if a[k, 0] < a[k - 1, 0]] + [len(a)]
     ph, cur = [], []
-    for i, j in zip(cuts[:-1], cuts[1:]):
-        t = a[i:j, 0]
-        tu = np.linspace(1.0e-9, 3.0e-9, 4000, endpoint=False)
-        vu = np.interp(tu, t, a[i:j, 1])
-        ph.append(2 * np.mean((vu - vu.mean()) * np.exp(-2j * np.pi * FLO * tu)))
+    for r in mc_records(a):
+        t = r[:, 0]
+        ph.append(lo_phasor(t, r[:, 1], 1.0e-9, 3.0e-9))
         m = t >= 1.0e-9
-        cur.append([float(np.trapezoid(a[i:j, k][m], t[m]) / (t[m][-1] - t[m][0])) for k in (3, 5, 7, 9)])
+        cur.append([float(np.trapezoid(r[:, k][m], t[m]) / (t[m][-1] - t[m][0])) for k in (3, 5, 7, 9)])
     if len(ph) != runs:
         raise QushapeError(f"tb_leak: {len(ph)} records for {runs} Monte Carlo runs")
     ph, (ta, tb, da, db) = np.array(ph), np.abs(np.array(cur)).T
