@@ -24,7 +24,9 @@ tools:
 run: venv tools
 	scripts/flow.sh
 
+# the open-figures list first (spec/open.yaml: every figure not yet met), then the checks
 test: venv tools
+	$(BIN)/python -m qushape.cli open
 	$(BIN)/python -m pytest -q
 
 bench: venv tools

@@ -21,7 +21,7 @@ TINY = {"tap_delay": [sweep.Point("tapdelay", Corner())],
 def tiny(monkeypatch):
     """Shrink the two rows' plans to one point each."""
     for name, pts in TINY.items():
-        monkeypatch.setitem(sweep.ROWS, name, sweep.Row(lambda s, pts=pts: pts, sweep.ROWS[name].reduce))
+        monkeypatch.setitem(sweep.ROWS, name, sweep.Row(lambda s, pts=pts: pts, sweep.ROWS[name].figures))
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +30,7 @@ def real(tmp_path_factory):
     need("ngspice")
     mp = pytest.MonkeyPatch()
     for name, pts in TINY.items():
-        mp.setitem(sweep.ROWS, name, sweep.Row(lambda s, pts=pts: pts, sweep.ROWS[name].reduce))
+        mp.setitem(sweep.ROWS, name, sweep.Row(lambda s, pts=pts: pts, sweep.ROWS[name].figures))
     stem = tmp_path_factory.mktemp("corners") / "schematic"
     log = io.StringIO()
     out = sweep.run(list(TINY), jobs=2, report=stem, out=log)
@@ -40,7 +40,7 @@ def real(tmp_path_factory):
 
 def test_report_rows_from_a_real_run(real):
     out, stem, log = real
-    data = json.loads(stem.with_suffix(".json").read_text())
+    data = json.loads(stem.with_suffix(".json").read_text())["rows"]
     md = stem.with_suffix(".md").read_text()
     assert "[2/2]" in log and "tb_tapdelay" in log
     for name in TINY:
@@ -49,15 +49,24 @@ def test_report_rows_from_a_real_run(real):
         assert isinstance(r["pass"], bool) and math.isfinite(r["worst"])
         assert set(r) >= {"worst", "corner", "margin_pct", "pass", "unit", "user", "limit", "hand", "n_points"}
         assert f"| {name} |" in md
-    # the worst tap deviation is the largest over the point's four settings
+    # tap delay: one figure per setting (ps) and one monotonic step; the worst is the least margin
     pt = json.loads(sweep.point_file(TINY["tap_delay"][0]).read_text())
     taps = pt["figures"]["tap_ps"]
-    devs = [100 * abs(t / g - 1) for t, g in zip(taps, spec_row("tap_delay")["limit"]["target"])]
-    assert data["tap_delay"]["worst"] == pytest.approx(max(devs))
-    assert data["tap_delay"]["margin_pct"] == pytest.approx(30.0 - max(devs))
+    tgt = spec_row("tap_delay")["limit"]["target"]
+    devs = [100 * abs(t / g - 1) for t, g in zip(taps, tgt)]
+    r = data["tap_delay"]
+    assert r["n_figures"] == len(taps) + 1
+    k = max(range(len(taps)), key=lambda s: devs[s])
+    step = min(b - a for a, b in zip(taps, taps[1:]))
+    if step > 30.0 - devs[k]:     # the least margin is a setting's deviation, not the monotonic step
+        assert r["worst"] == pytest.approx(taps[k]) and r["margin_pct"] == pytest.approx(30.0 - devs[k])
+        assert f"set{k}" in r["corner"]
+    assert r["pass"] == (max(devs) <= 30.0 and step > 0)
     # rows measured elsewhere stay in the table, without data
     assert data["area"]["source"] == "from layout" and data["area"]["worst"] is None
-    assert data["disabled_current"]["unit"] == "uA" and 0 < data["disabled_current"]["worst"] < 1e3
+    # disabled current at ff 125 C 1.98 V: leakage only, far below the 1 uA limit and not zero
+    d = data["disabled_current"]
+    assert d["unit"] == "uA" and 0.001 < d["worst"] < 1.0 and d["pass"], d
 
 
 def test_resume_reuses_points_and_a_failing_figure_fails_the_row(real, tiny, tmp_path, capsys):
@@ -74,7 +83,7 @@ def test_resume_reuses_points_and_a_failing_figure_fails_the_row(real, tiny, tmp
     err = capsys.readouterr().err
     assert "reused 1 points" in err
     assert rc == 1
-    r = json.loads(rep.with_suffix(".json").read_text())["disabled_current"]
+    r = json.loads(rep.with_suffix(".json").read_text())["rows"]["disabled_current"]
     assert r["pass"] is False and r["worst"] == pytest.approx(5 * limit) and "SEL high" in r["corner"]
     f.unlink()   # the doctored point must not be reused by anything else
 
@@ -108,13 +117,20 @@ def test_plans_cover_the_spec_conditions():
     full = sweep.ROWS["tap_delay"].plan(False)
     assert len(full) == 27 + 24
     env = sweep.pulse_points(False)
-    assert {p.setting for p in env} == {0, 1, 2, 3}
-    assert {p.phase for p in env if p.setting == 0} == {0.0, 45.0, 90.0, 135.0}
+    assert {p.setting for p in env} == {0, 1, 2, 3} and all(p.phase is None for p in env)  # phase: searched
     for name in ("supply_avg", "float_select_current", "disabled_current"):
         assert {p.corner.vdd for p in sweep.ROWS[name].plan(False)} == {1.98}
         assert {p.corner.temp for p in sweep.ROWS[name].plan(False)} >= {-40.0, 125.0}
+        assert {p.corner.vdd for p in sweep.ROWS[name].plan(True)} == {1.98}
     short = [p for r in sweep.ROWS.values() for p in r.plan(True)]
     assert {p.corner.fet for p in short} == {"tt", "ss", "ff"}
+    # the gate's corners are the spec's, value by value
+    from qushape.tables import load_spec
+    g = load_spec()["gate"]["corners"]
+    assert [(c.fet, c.rc, c.temp, c.vdd) for c in sweep.gate_corners()] == [
+        (x["process"], x["rc"], float(x["temp_c"]), float(x["vdd_v"])) for x in g]
+    runs, seed = spec_row("dac_weight_error")["conditions"]["runs"], spec_row("dac_weight_error")["conditions"]["seed"]
+    assert {(p.runs, p.seed) for p in sweep.ROWS["dac_weight_error"].plan(True)} == {(runs, seed)}
 
 
 def test_rf_deck_with_an_unset_field_is_an_error():

@@ -86,22 +86,23 @@ def transistor_figures(w: dict) -> dict:
 
 
 def model_waves(setting: int, f_lo_ghz: float, t: np.ndarray, mu_t: float = math.nan,
-                lo_phase_deg: float = 0.0) -> tuple:
+                lo_phase_deg: float = 0.0, tau: float | None = None) -> tuple:
     """The behavioural model on the transistor bench's grid and LO phase: (waves, LO phase in deg).
 
     mu_t is the transistor envelope centre; the model's LO phase is chosen so
     that the LO has the same phase at the model's own envelope centre.  With
     no transistor pulse the model's LO crest is aligned with its envelope.
+    tau (s): the model's tap delay, when not the design's (a corner's measured timing).
     """
     from .model.behav import params_from_design, simulate
     f_lo = f_lo_ghz * 1e9
-    p = params_from_design(setting, f_lo, lo_phase_deg=0.0, t_trig=T_TRIG)
+    p = params_from_design(setting, f_lo, lo_phase_deg=0.0, t_trig=T_TRIG, tau=tau)
     mu_m = p.t_centre  # symmetric weights and edges: the envelope centre is exact
     if math.isnan(mu_t):
         ph = math.degrees(math.pi / 2 - 2 * math.pi * f_lo * mu_m) % 360.0
     else:
         ph = (lo_phase_deg + 360.0 * f_lo * (mu_t - mu_m)) % 360.0
-    p = params_from_design(setting, f_lo, lo_phase_deg=ph, t_trig=T_TRIG)
+    p = params_from_design(setting, f_lo, lo_phase_deg=ph, t_trig=T_TRIG, tau=tau)
     w = simulate(p, np.asarray(t, dtype=float))
     # the current the quad commutes: the model's counterpart of the bench's tail difference
     w["i_steer"] = p.eta * p.i_tail * w["env"] / (p.peak_units * p.iunit)
@@ -109,18 +110,18 @@ def model_waves(setting: int, f_lo_ghz: float, t: np.ndarray, mu_t: float = math
 
 
 def model_figures(setting: int, f_lo_ghz: float, t: np.ndarray, mu_t: float = math.nan,
-                  lo_phase_deg: float = 0.0) -> dict:
-    w, ph = model_waves(setting, f_lo_ghz, t, mu_t, lo_phase_deg)
+                  lo_phase_deg: float = 0.0, tau: float | None = None) -> dict:
+    w, ph = model_waves(setting, f_lo_ghz, t, mu_t, lo_phase_deg, tau)
     fit = measure.envelope_fit(w["t"], w["env"])
     sp = measure.centre_and_bw(w["t"], w["vout"])
     return {"sigma_ps": 1e12 * fit["sigma"], "fc_ghz": sp["fc"] / 1e9, "bw_ghz": sp["bw"] / 1e9,
             "mu": fit["mu"], "lo_phase_deg": ph}
 
 
-def compare(setting: int, f_lo_ghz: float, w: dict, lo_phase_deg: float = 0.0) -> dict:
-    """One row: both views' figures and the difference in % of the model's."""
+def compare(setting: int, f_lo_ghz: float, w: dict, lo_phase_deg: float = 0.0, tau: float | None = None) -> dict:
+    """One row: both views' figures and the difference in % of the model's (tau: model_waves)."""
     tr = transistor_figures(w)
-    mo = model_figures(setting, f_lo_ghz, w["t"], tr["mu"], lo_phase_deg)
+    mo = model_figures(setting, f_lo_ghz, w["t"], tr["mu"], lo_phase_deg, tau)
     diff = {k: (measure.rel_diff(tr[k], mo[k]) if math.isfinite(tr[k]) else math.nan) for k in KEYS}
     lim = limit_pct()
     ok = all(math.isfinite(diff[k]) and diff[k] <= lim for k in GATED)

@@ -1,4 +1,4 @@
-"""qushape command line: spec | char | sim envelope | sim mc | agree | layout | drc | lvs | pex | views."""
+"""qushape command line: spec | open | char | sim envelope | sim mc | agree | layout | drc | lvs | pex | views."""
 from __future__ import annotations
 
 import argparse
@@ -82,6 +82,7 @@ def build_parser() -> argparse.ArgumentParser:
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     sp = sub.add_parser("spec", help="print the specification table with hand figures")
     sp.add_argument("--json", action="store_true")
+    sub.add_parser("open", help="print the open-figures list (spec/open.yaml): every figure not yet met")
     ch = sub.add_parser("char", help="characterise the behavioural view (numpy and Verilog-A)")
     ch.add_argument("--no-va", action="store_true", help="skip the Verilog-A twin")
     sim = sub.add_parser("sim", help="run benches")
@@ -98,7 +99,9 @@ def build_parser() -> argparse.ArgumentParser:
     mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
     mc.add_argument("--pulse", action="store_true", help="schematic: also the whole-shaper pulse with mismatch (sigma, fit and peak spread)")
     mc.add_argument("--setting", type=_setting, default=2, help="setting of the pulse Monte Carlo")
-    simsub.add_parser("check", help="whole-shaper pulse bench, short form, with the tail fault; writes reports/schematic-short.md")
+    ck = simsub.add_parser("check", help="the CI gate: every row at the gate corners, the planted faults, held to the "
+                                         "open-figures list; writes reports/schematic-short.md")
+    ck.add_argument("--jobs", type=_positive, default=None, help="ngspice runs in parallel (default: the CPUs allowed)")
     co = simsub.add_parser("corners", help="every bench over its corner plan; writes reports/schematic.md and .json")
     co.add_argument("--short", action="store_true", help="typical and the extremes of each row (CI)")
     co.add_argument("--rows", default=None, help="comma-separated spec rows, e.g. tap_delay,out_peak (default: all simulated rows)")

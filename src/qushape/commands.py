@@ -52,6 +52,12 @@ def format_spectrum(rows) -> str:
     return "\n".join(lines)
 
 
+def cmd_open(args) -> int:
+    from .gates import format_open
+    print(format_open())
+    return 0
+
+
 # ---------------------------------------------------------------- behavioural
 def cmd_char(args) -> int:
     from .behavioural import sweep
@@ -77,14 +83,7 @@ def cmd_sim(args) -> int:
     if args.bench == "corners":
         return sim_corners(args)
     if args.bench == "check":
-        from .sim import check
-        rs = check.rows(check.run())
-        check.write(rs)
-        text = check.report(rs)
-        print(text)
-        design_ok = all(r["peak_ok"] and r["fit_ok"] and r["sigma_ok"] for r in rs if not r["fault"])
-        faults_caught = all(not r["peak_ok"] for r in rs if r["fault"])
-        return 0 if design_ok and faults_caught else 1
+        return sim_check(args)
     if args.view == "extracted" and args.bench != "envelope":
         if args.pulse:
             raise QushapeError("sim mc --view extracted --pulse: the pulse Monte Carlo runs on the schematic view only")
@@ -98,17 +97,38 @@ def cmd_sim(args) -> int:
     return sim_mc_behavioural(args)
 
 
+def sim_check(args) -> int:
+    """The CI gate on the schematic: every simulated row at the spec's gate corners, the planted faults,
+    and the run held to the open-figures list; exit 1 on any disagreement or a fault not caught."""
+    from .gates import format_open, reconcile
+    from .sim import sweep
+    out = sweep.run(sweep.parse_rows(None), short=True, jobs=args.jobs, faults=True)
+    _print_rows(out["rows"])
+    problems = reconcile(out["figures"])
+    problems += [f"planted fault {f['fault']} NOT CAUGHT: {f['figures']}" for f in out["faults"] if not f["caught"]]
+    print(f"wrote {out['report'].with_suffix('.md')} and .json")
+    print(format_open())
+    for p in problems:
+        print(f"GATE: {p}")
+    print("gate: the run agrees with the open-figures list" if not problems else f"gate: {len(problems)} problem(s)")
+    return 1 if problems else 0
+
+
+def _print_rows(res: dict) -> None:
+    for name, r in res.items():
+        if r["pass"] is None:
+            continue
+        m = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.3g} {r['margin_unit']}"
+        w = "-" if r["worst"] is None else f"{r['worst']:.4g} {r['worst_unit']}"
+        print(f"{name:<21} {w:>14}  margin {m:<18} {'PASS' if r['pass'] else 'FAIL'}  at {r['corner']}")
+
+
 def sim_corners(args) -> int:
     from .sim import sweep
     rows = sweep.parse_rows(args.rows)
     out = sweep.run(rows, short=args.short, jobs=args.jobs, resume=args.resume, report=args.report)
     res = out["rows"]
-    for name, r in res.items():
-        if r["pass"] is None:
-            continue
-        m = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f} {r['margin_unit']}"
-        w = "-" if r["worst"] is None else f"{r['worst']:.4g} {r['worst_unit']}"
-        print(f"{name:<21} {w:>14}  margin {m:<18} {'PASS' if r['pass'] else 'FAIL'}  at {r['corner']}")
+    _print_rows(res)
     print(f"wrote {out['report'].with_suffix('.md')} and .json")
     return 0 if all(r["pass"] for r in res.values() if r["pass"] is not None) else 1
 
@@ -143,7 +163,7 @@ def sim_envelope_behavioural(args) -> int:
 
 
 def sim_envelope_schematic(args) -> int:
-    from .sim.check import tap_from_drive
+    from .sim.shaper import tap_from_drive
     from .sim.corners import Corner
     from .sim.dac import cell_currents
     from .sim.shaper import pulse, pulse_figures
@@ -204,7 +224,7 @@ def sim_mc_schematic(args) -> int:
 def _pulse_mc(args) -> bool:
     """Whole-shaper pulse with mismatch (tt_mm): spread of sigma/tau, fit and peak; run k has seed+k."""
     import numpy as np
-    from .sim.check import tap_from_drive
+    from .sim.shaper import tap_from_drive
     from .sim.corners import Corner, corner_lib
     from .sim.runner import run_parallel
     from .sim.shaper import netlist, pulse, pulse_figures
@@ -328,6 +348,6 @@ def cmd_later(args) -> int:
 
 
 def dispatch(args) -> int:
-    table = {"spec": cmd_spec, "char": cmd_char, "sim": cmd_sim, "agree": cmd_agree, "views": cmd_views,
+    table = {"spec": cmd_spec, "open": cmd_open, "char": cmd_char, "sim": cmd_sim, "agree": cmd_agree, "views": cmd_views,
              "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "pex": cmd_pex}
     return table.get(args.cmd, cmd_later)(args)

@@ -74,16 +74,18 @@ class ShaperParams:
 
 
 def params_from_design(setting: int = 1, f_lo: float = 1e9, lo_phase_deg: float | None = None,
-                       weights=None, i_tail_scale: float = 1.0, t_trig: float = 0.2e-9) -> ShaperParams:
+                       weights=None, i_tail_scale: float = 1.0, t_trig: float = 0.2e-9,
+                       tau: float | None = None) -> ShaperParams:
     """Model parameters for one delay setting from spec/design.yaml.
 
+    tau (s) replaces the setting's design tap delay (the model at a corner's measured timing).
     lo_phase_deg=None aligns the LO crest with the envelope centre (trigger
     coherent with the LO, as in the radar).
     """
     if not 0.1e9 <= f_lo <= 10e9:
         raise QushapeError(f"LO frequency {f_lo:g} Hz outside 0.1-10 GHz")
     d = load_design()
-    tau = tau_s(setting)
+    tau = tau_s(setting) if tau is None else float(tau)
     dac, mix, dl = d["dac"], d["mixer"], d["delay"]
     w = tuple(float(x) for x in (weights if weights is not None else dac["weights"]))
     p = ShaperParams(

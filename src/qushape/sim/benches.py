@@ -17,12 +17,12 @@ import numpy as np
 from .. import QushapeError, measure, project_root
 from ..spec import hand_envelope_sigma
 from ..tables import load_design
-from .check import tap_from_drive
-from . import rf
+from .shaper import tap_from_drive
+from . import phase, rf
 from .corners import Corner
 from .dac import cell_currents, weight_error
 from .ngspice import run_deck
-from .runner import header, prepare_dir
+from .runner import header, prepare_dir, run_parallel
 from .shaper import netlist as shaper_netlist, pulse, pulse_figures
 from .tapdelay import netlist as tb_netlist, parse as tapdelay_parse, run_corner as tapdelay_corner
 
@@ -100,22 +100,87 @@ def dac_mc(c: Corner, runs: int, seed: int) -> dict:
 
 
 # ---------------------------------------------------------------- envelope rows + out_peak: whole shaper
-def shaper_pulse(c: Corner, setting: int, phase: float, nets: dict, f_lo: float = 1e9) -> dict:
-    """One trigger through the whole shaper: envelope fit, sigma/tau against the
-    hand figure (tau from the D1..D5 drive edges), output peak at this LO phase,
-    and the mean supply current of the record."""
-    w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=phase, net=nets["shaper"], tag=TAG)
+def pulse_point(w: dict) -> dict:
+    """Spec figures of one pulse run: output peak, tap interval from the drive
+    edges, envelope fit, sigma/tau against the hand figure."""
     out = {"peak_mv": 1e3 * measure.diff_peak(w["vout"]), "tau_ps": 1e12 * tap_from_drive(w)}
     try:
         f = pulse_figures(w)
+        mu = measure.envelope_fit(w["t"], w["env"] - np.median(w["env"]))["mu"]
     except Exception as exc:  # no envelope to fit is a measured failure of that point, not a crash
         raise QushapeError(f"no envelope to fit ({exc}); peak {out['peak_mv']:.1f} mV")
     hs = hand_envelope_sigma(load_design())["value"]
     sig = f["sigma_ps"] / out["tau_ps"]
-    out.update({"sigma_ps": f["sigma_ps"], "rms_dev_pct": f["rms_dev_pct"], "sigma_over_tau": sig,
+    out.update({"mu_s": mu, "sigma_ps": f["sigma_ps"], "rms_dev_pct": f["rms_dev_pct"], "sigma_over_tau": sig,
                 "sigma_dev_pct": 100 * (sig / hs - 1), "fc_ghz": f["fc_ghz"], "bw_ghz": f["bw_ghz"],
                 "i_rec_ma": f["i_avg_ma"]})
     return out
+
+
+SEARCH_RECORD = 8e-9   # the search's record: the slowest pulse (ss/hh -40 C 1.62 V, setting 3) is over by ~6 ns
+
+
+def settled(w: dict) -> bool:
+    """The output has died away before the record ends: |vout| in its last ns below 5 % of the peak."""
+    v, t = np.abs(w["vout"]), w["t"]
+    return bool(v[t > t[-1] - 1e-9].max() < 0.05 * v.max())
+
+
+def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault: str | None = None,
+                  workers: int = 1, model_tau: bool = False) -> dict:
+    """The whole-shaper pulse at its worst LO phase, found by search (qushape.sim.phase).
+
+    The phase-0 run gives the envelope centre (mixer tail-current envelope);
+    the search runs the phases around the LO zero there and the crest-aligned
+    phase.  Gated figures are the worst over every run made: lowest peak,
+    largest RMS deviation, largest |sigma/tau - hand|.  The phase-0 run is also
+    compared with the behavioural model (agreement figures; model_tau: the
+    model takes this run's measured tap interval instead of the design's)."""
+    from .. import agree
+    net = nets["shaper" if fault is None else f"shaper_{fault}"]
+    tag = TAG + (f"_{fault}" if fault else "")
+    waves, figs = {}, {}
+
+    def one(ph):
+        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag, t_stop=SEARCH_RECORD)
+        if not settled(w):   # the pulse runs into the end of the short record: the full one
+            w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag)
+        return w
+
+    def peaks_at(phases):
+        todo = [ph for ph in phases if ph not in waves]
+        jobs = [lambda ph=ph: one(ph) for ph in todo]
+        ws = run_parallel(jobs, "", workers=workers, quiet=True) if workers > 1 else [j() for j in jobs]
+        for ph, w in zip(todo, ws):
+            waves[ph], figs[ph] = w, pulse_point(w)
+        return {ph: figs[ph]["peak_mv"] for ph in phases}
+
+    first = peaks_at([0.0])
+    s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first)
+    rms_ph = max(figs, key=lambda ph: figs[ph]["rms_dev_pct"])
+    sig_ph = max(figs, key=lambda ph: abs(figs[ph]["sigma_dev_pct"]))
+    f0 = figs[0.0]
+    ag = agree.compare(setting, f_lo / 1e9, waves[0.0], tau=f0["tau_ps"] * 1e-12 if model_tau else None)
+    return {"peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"], "worst_phase_deg": s["worst_phase_deg"],
+            "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": s["zero_phase_deg"], "swept_mv": s["swept"],
+            "rms_dev_pct": figs[rms_ph]["rms_dev_pct"], "rms_dev_phase_deg": rms_ph,
+            "sigma_dev_pct": figs[sig_ph]["sigma_dev_pct"], "sigma_over_tau": figs[sig_ph]["sigma_over_tau"],
+            "sigma_ps": figs[sig_ph]["sigma_ps"], "sigma_phase_deg": sig_ph,
+            "tau_ps": f0["tau_ps"], "mu_ns": 1e9 * f0["mu_s"], "fc_ghz": f0["fc_ghz"], "bw_ghz": f0["bw_ghz"],
+            "i_rec_ma": f0["i_rec_ma"], "runs": len(figs),
+            "agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"],
+                      "model_tau_ps": None if not model_tau else f0["tau_ps"]},
+            "per_phase": {f"{ph:g}": {k: figs[ph][k] for k in ("peak_mv", "rms_dev_pct", "sigma_over_tau", "tau_ps")}
+                          for ph in sorted(figs)}}
+
+
+def shaper_agree(c: Corner, setting: int, nets: dict, f_lo: float) -> dict:
+    """One pulse at LO phase 0 compared with the behavioural model (agreement at another LO)."""
+    from .. import agree
+    w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=0.0, net=nets["shaper"], tag=TAG)
+    ag = agree.compare(setting, f_lo / 1e9, w)
+    return {"agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"], "model_tau_ps": None},
+            "sigma_ps": ag["transistor"]["sigma_ps"], "bw_ghz": ag["transistor"]["bw_ghz"]}
 
 
 SUPPLY = "tb_supply"

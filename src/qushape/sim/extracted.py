@@ -20,7 +20,7 @@ from ..tables import load_design, spec_row
 from ..tools import atomic_write
 from . import benches
 from .benches import PERIOD, echoed, run_text
-from .check import tap_from_drive
+from .shaper import tap_from_drive
 from .corners import Corner
 from .runner import header, run_parallel
 from .shaper import pulse, pulse_figures

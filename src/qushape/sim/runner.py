@@ -37,14 +37,17 @@ def run_bench(bench: str, body: str, control: str, c: Corner, extra: str = "", o
     return {name: read_wrdata(run / name) for name in outputs}
 
 
-def run_parallel(jobs: list, label: str = "", workers: int | None = None) -> list:
-    """jobs: zero-argument callables.  Results in job order; progress on stderr."""
+def run_parallel(jobs: list, label: str = "", workers: int | None = None, quiet: bool = False) -> list:
+    """jobs: zero-argument callables.  Results in job order; progress on stderr (quiet: none, for
+    runs nested inside a job that reports its own progress)."""
     workers = workers or max(1, os.cpu_count() or 1)
     results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futs = {pool.submit(j): i for i, j in enumerate(jobs)}
         for n, f in enumerate(as_completed(futs), 1):
             results[futs[f]] = f.result()
+            if quiet:
+                continue
             bar = "#" * int(30 * n / len(jobs))
             print(f"\r[{bar:<30}] {n}/{len(jobs)} {label}", end="" if n < len(jobs) else "\n",
                   file=sys.stderr, flush=True)

@@ -76,6 +76,14 @@ def pulse(c: Corner, setting: int, f_lo: float = 1e9, lo_phase_deg: float = 0.0,
             "d1": w["v(x1.d1)"], "d5": w["v(x1.d5)"], "vdd": c.vdd}
 
 
+def tap_from_drive(w: dict) -> float:
+    """Tap interval seen by the DAC: (D5 rise - D1 rise) / 4."""
+    vdd = w["vdd"]
+    r1 = measure.crossings(w["t"], w["d1"], vdd / 2)
+    r5 = measure.crossings(w["t"], w["d5"], vdd / 2)
+    return float((r5[0] - r1[0]) / 4) if r1.size and r5.size else float("nan")
+
+
 def pulse_figures(w: dict) -> dict:
     """Spec figures of one shaper pulse."""
     t = w["t"]

@@ -24,8 +24,9 @@ from pathlib import Path
 from typing import Callable
 
 from .. import QushapeError, project_root
-from ..spec import margin, table
-from ..tables import load_design, spec_row
+from ..gates import Figure, judge, point as gate_point, point_text
+from ..spec import table
+from ..tables import load_design, load_spec, spec_row
 from ..tools import atomic_write, build_dir
 from . import benches
 from .corners import Corner, full_plan
@@ -41,6 +42,7 @@ class Point:
     f_lo: float = 1e9
     runs: int = 0                # Monte Carlo runs (0: none)
     seed: int = 7
+    fault: str | None = None     # a planted fault (qushape.sim.shaper.FAULTS) on a copy of the netlist
 
     @property
     def key(self) -> str:
@@ -53,6 +55,8 @@ class Point:
             parts.append(f"lo{self.f_lo / 1e9:g}G".replace(".", "p"))
         if self.runs:
             parts.append(f"mc{self.runs}s{self.seed}")
+        if self.fault:
+            parts.append(self.fault)
         return "_".join(parts)
 
     @property
@@ -67,6 +71,8 @@ class Point:
             s += f" LO {self.f_lo / 1e9:g} GHz"
         if self.runs:
             s += f" MC {self.runs} seed {self.seed}"
+        if self.fault:
+            s += f" FAULT {self.fault}"
         return s
 
 
@@ -82,8 +88,13 @@ class Bench:
 BENCHES = {
     "tapdelay": Bench("tb_tapdelay", ("tb_tapdelay",), ("timing_tapdelay.control",),
                       lambda p, n: benches.tap_delay(p.corner, n), 20),
-    "pulse": Bench("tb_shaper_pulse", ("shaper",), ("tb_shaper_pulse.spice", "tb_shaper_pulse.control"),
-                   lambda p, n: benches.shaper_pulse(p.corner, p.setting, p.phase, n, p.f_lo), 60),
+    "pulse": Bench("tb_shaper_pulse (worst LO phase search)", ("shaper",),
+                   ("tb_shaper_pulse.spice", "tb_shaper_pulse.control"),
+                   lambda p, n: benches.shaper_search(p.corner, p.setting, n, p.f_lo, p.fault,
+                                                      model_tau=p.corner != TT), 120),
+    "agree": Bench("tb_shaper_pulse (LO phase 0, against the model)", ("shaper",),
+                   ("tb_shaper_pulse.spice", "tb_shaper_pulse.control"),
+                   lambda p, n: benches.shaper_agree(p.corner, p.setting, n, p.f_lo), 25),
     "supply": Bench("tb_supply", ("shaper",), ("tb_shaper_pulse.spice",),
                     lambda p, n: benches.supply(p.corner, p.setting, n, p.f_lo), 40),
     "dac_mc": Bench("tb_dac", ("tb_dac",), ("rf_dac.cir",),
@@ -99,7 +110,8 @@ BENCHES = {
     "jitter_quiet": Bench("tb_jitter noiseless", ("tb_jitter",), ("timing_jitter.control",),
                           lambda p, n: benches.jitter_edges(p.corner, n, noise=False), 200),
 }
-CODE = ("sim/benches.py", "sim/shaper.py", "sim/check.py", "sim/dac.py", "sim/tapdelay.py", "measure.py")
+CODE = ("sim/benches.py", "sim/shaper.py", "sim/phase.py", "sim/dac.py", "sim/tapdelay.py", "measure.py",
+        "agree.py", "model/behav.py")
 
 
 # ---------------------------------------------------------------- corner sets (see plan_notes for the reasons)
@@ -117,251 +129,300 @@ def _temps():
 TT = Corner()
 
 
+def gate_corners(vdd: float | None = None, mm: bool = False) -> list:
+    """The CI gate's corners from spec/shaper.yaml (gate.corners): typical and the two
+    extremes; vdd: a row whose conditions fix the supply keeps it."""
+    return [Corner(g["process"], g["rc"], float(g["temp_c"]), float(g["vdd_v"] if vdd is None else vdd), mm=mm)
+            for g in load_spec()["gate"]["corners"]]
+
+
+def _row_vdd(name: str) -> float | None:
+    """The one supply a row's spec conditions fix (supply, floating-select, disabled rows), else None."""
+    v = spec_row(name)["conditions"].get("vdd_v")
+    return float(v[0]) if isinstance(v, list) and len(v) == 1 else None
+
+
+def _mc(name: str) -> tuple:
+    """Monte Carlo runs and seed of a row, from its spec conditions."""
+    c = spec_row(name)["conditions"]
+    return int(c["runs"]), int(c["seed"])
+
+
 def env_corners(short: bool) -> list:
-    """Whole-shaper pulse corners: tt, and the corners where the drive is slowest
-    (ss, 1.62 V) and fastest (ff, 1.98 V) at both temperature ends, with FET-only
-    and FET+R/C (ss_hh, ff_ll) models."""
+    """Whole-shaper pulse corners.  Short (the gate): spec gate corners.  Full: tt, and the corners
+    where the drive is slowest (ss, 1.62 V) and fastest (ff, 1.98 V) at both temperature ends,
+    with FET-only and FET+R/C (ss_hh, ff_ll) models."""
+    if short:
+        return gate_corners()
     lo, _, hi = _vdds()
     cold, hot = _temps()
-    if short:
-        return [TT, Corner("ss", "hh", cold, lo), Corner("ff", "ll", hot, hi)]
     out = [TT]
     for fet, rc, v in (("ss", "typ", lo), ("ff", "typ", hi), ("ss", "hh", lo), ("ff", "ll", hi)):
         out += [Corner(fet, rc, cold, v), Corner(fet, rc, hot, v)]
     return out
 
 
-def supply_corners(short: bool) -> list:
-    """Rows held at 1.98 V (spec conditions): FETs tt/ss/ff and the R/C pairs at both temperature ends."""
-    _, _, hi = _vdds()
-    cold, hot = _temps()
+def supply_corners(short: bool, row: str = "supply_avg") -> list:
+    """Rows held at their fixed supply (1.98 V): the gate corners, or FETs tt/ss/ff and the R/C pairs at both
+    temperature ends."""
+    v = _row_vdd(row)
     if short:
-        return [Corner("tt", "typ", 27.0, hi), Corner("ss", "hh", cold, hi), Corner("ff", "ll", hot, hi)]
-    return [Corner(f, rc, t, hi) for f, rc in (("tt", "typ"), ("ss", "typ"), ("ff", "typ"), ("ss", "hh"), ("ff", "ll"))
+        return gate_corners(v)
+    cold, hot = _temps()
+    return [Corner(f, rc, t, v) for f, rc in (("tt", "typ"), ("ss", "typ"), ("ff", "typ"), ("ss", "hh"), ("ff", "ll"))
             for t in (cold, hot)]
 
 
 def tap_corners(short: bool) -> list:
-    lo, _, hi = _vdds()
-    cold, hot = _temps()
-    if short:
-        return [TT, Corner("ss", "hh", cold, lo), Corner("ff", "ll", cold, hi), Corner("ff", "ll", hot, hi)]
-    return full_plan()
-
-
-def pulse_points(short: bool) -> list:
-    """Settings x LO phases per corner.  |vout| repeats every 180 deg of LO
-    phase.  Every setting carries the same DAC current, so the output peak is
-    lowest for the shortest pulse (setting 0) at its worst phase: setting 0 is
-    run at four phases 45 deg apart, the others at one (their envelope
-    figures do not depend on the LO phase)."""
-    n = len(load_design()["delay"]["settings_ps"])
-    pts = []
-    for c in env_corners(short):
-        for s in range(n):
-            if short and c != TT and s not in (0, n - 1):
-                continue
-            phases = ((0.0, 90.0) if short else (0.0, 45.0, 90.0, 135.0)) if s == 0 else (0.0,)
-            pts += [Point("pulse", c, s, ph) for ph in phases]
-    return pts
-
-
-def plan_notes(short: bool) -> str:
-    n_tap, n_env, n_sup = len(tap_corners(short)), len(env_corners(short)), len(supply_corners(short))
-    form = "short form (CI): typical and the extremes of each row" if short else "full form"
-    return "\n".join([
-        f"Plan ({form}); corner = FET section_R/C section, temperature, supply. R/C `typ`: kit's nominal resistor/MIM; "
-        "`hh`/`ll`: res_high_po and MIM high/low (qushape.sim.corners: the kit moves them only in ll/hh).",
-        f"- tap_delay: `tb_tapdelay` (ctbv_timing, all four settings per run) at {n_tap} corners"
-        + ("" if short else ": tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V, and ss/tt/ff x hh/ll at the temperature and supply extremes") + ".",
-        f"- envelope_rms_dev, envelope_sigma, out_peak: whole-shaper pulse bench at {n_env} corners: tt/27/1.8 and "
-        + ("ss_hh/-40 C/1.62 V, ff_ll/125 C/1.98 V (settings 0 and 3 there). " if short else
-           "for ss at 1.62 V and ff at 1.98 V, both temperature ends with typical and with hh (ss) / ll (ff) R/C. ")
-        + "Why not all 27+: the pulse run costs ~1 min; the drive and the DAC current move monotonically with FET speed "
-        "and supply (slowest: ss, 1.62 V; fastest: ff, 1.98 V), temperature is taken at both ends because the delay "
-        "line inverts its temperature slope at low supply, and R/C high/low is paired with the FET corner it worsens. "
-        + "out_peak is the worst LO phase: |vout| repeats every 180 deg and every setting carries the same DAC current, "
-        "so the lowest peak is the shortest pulse (setting 0) at its worst phase; setting 0 runs at "
-        + ("2 phases 90 deg apart (short form)" if short else "4 LO phases 45 deg apart (worst phase within 22.5 deg)")
-        + ", settings 1-3 at one phase (their envelope figures do not depend on it; their peaks are in the minimum too).",
-        "- sigma/tau uses tau measured on the same run from the D1..D5 drive edges, (D5 rise - D1 rise)/4.",
-        "- dac_weight_error: `tb_dac`, tt_mm 27 C 1.8 V, 40 Monte Carlo runs, seed 7 (setseed + mc_source).",
-        "- lo_leakage: `tb_leak` (gilbert_rf, window open, no pulse), tt_mm 27 C 1.8 V, 40 runs, seed 7; largest LO "
-        "amplitude of the runs over the smallest output peak (worst LO phase, any setting) of the whole shaper at tt/27/1.8.",
-        f"- supply_avg: `tb_supply` = the whole-shaper pulse deck with a 2 GHz LO, 30 ns record on a 5 ps step, at "
-        f"{n_sup} corners at 1.98 V, settings 0 and 3 (shortest and longest window); charge of the record plus, for the "
-        "rest of the 100 ns period, the larger of the operating-point current and the current at the record's end.",
-        f"- float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at {n_sup} corners: "
-        "(a) pin with only its pull-down and gate load, started at VDD/2, average over 10..20 ns; "
-        "(b) pin 1 Mohm to VDD/2 (operating point). Worst of the two.",
-        f"- disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at "
-        f"{len(disabled_corners(short))} corners at 1.98 V (every FET corner and R/C pair at every temperature).",
-        "- jitter: `tb_jitter` (line 240 ps, trnoise sized from .noise) at tt/125 C/1.62 V: sigma over 20 edges of "
-        "(noisy - noiseless) T5 edge times.",
-        "- area, agreement: from the layout and from `qushape agree`; not simulated here."])
+    return gate_corners() if short else full_plan()
 
 
 def disabled_corners(short: bool) -> list:
-    _, _, hi = _vdds()
-    cold, hot = _temps()
-    if short:
-        return [Corner("tt", "typ", 27.0, hi), Corner("ss", "hh", hot, hi), Corner("ff", "ll", hot, hi)]
-    return [c for c in full_plan() if c.vdd == hi]
+    v = _row_vdd("disabled_current")
+    return gate_corners(v) if short else [c for c in full_plan() if c.vdd == v]
 
 
-# ---------------------------------------------------------------- rows: plan + reduction
-def _tt_pulses(short: bool) -> list:
-    return [p for p in pulse_points(short) if p.corner == TT]
+def pulse_points(short: bool) -> list:
+    """One worst-LO-phase search per corner and setting: every setting at typical; the gate's
+    extreme settings at the extreme corners (short form), every setting there (full form)."""
+    n = len(load_design()["delay"]["settings_ps"])
+    ext = load_spec()["gate"]["extreme_settings"]
+    return [Point("pulse", c, s) for c in env_corners(short) for s in range(n)
+            if not short or c == TT or s in ext]
 
 
+def fault_points() -> list:
+    """The planted schematic faults the gate must catch: mixer tail halved (out_peak, worst LO phase)
+    and the weight-4 cell built as weight 2 (envelope rows), at typical, setting 1."""
+    return [Point("pulse", TT, 1, fault=f) for f in ("tail_half", "dac_w4_as_2")]
+
+
+def agree_points(short: bool) -> list:
+    """Agreement at the LOs other than 1 GHz (the 1 GHz figures come from the pulse searches):
+    typical, setting 1 (short) or every setting (full)."""
+    n = len(load_design()["delay"]["settings_ps"])
+    los = [float(f) for f in spec_row("agreement")["conditions"]["lo_ghz"] if float(f) != 1.0]
+    return [Point("agree", TT, s, f_lo=f * 1e9) for s in ((1,) if short else range(n)) for f in los]
+
+
+def plan_notes(short: bool) -> str:
+    form = ("short form (the CI gate: spec gate.corners, typical and the two extremes)" if short
+            else "full form")
+    corners = ", ".join(str(c) for c in env_corners(short))
+    return "\n".join([
+        f"Plan ({form}); corner = FET section/R-C pair, temperature, supply. R/C `typ`: kit's nominal resistor/MIM; "
+        "`hh`/`ll`: res_high_po and MIM high/low (qushape.sim.corners: the kit moves them only in ll/hh).",
+        f"- tap_delay: `tb_tapdelay` (ctbv_timing, all four settings per run) at {len(tap_corners(short))} corners"
+        + ("" if short else ": tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V, and ss/tt/ff x hh/ll at the temperature and "
+                            "supply extremes") + "; each setting against its target, and successive settings increasing.",
+        f"- envelope_rms_dev, envelope_sigma, out_peak: whole-shaper pulse bench at {corners}"
+        + (" (settings " + "/".join(str(s) for s in load_spec()['gate']['extreme_settings'])
+           + " at the extremes, every setting at typical). " if short else ", every setting. ")
+        + "Worst LO phase by search (qushape.sim.phase): a phase-0 run finds the envelope centre (mixer tail-current "
+        "envelope), then the LO zero is placed there and swept +-10 deg in 10 deg steps, walking on while the lowest "
+        "peak is at the sweep's edge; the crest-aligned run is reported beside it. Each gated figure is the worst over "
+        "every run of the search: lowest peak, largest RMS deviation, largest |sigma/tau - hand| (tau from the same "
+        "run's D1..D5 drive edges, (D5 rise - D1 rise)/4).",
+        "- planted faults (short form): mixer tail halved must fail out_peak, weight-4 cell as weight 2 must fail an "
+        "envelope row, both at tt setting 1 with the same search.",
+        "- dac_weight_error: `tb_dac`, Monte Carlo (kit _mm models) with the spec's runs and seed at each gate corner.",
+        "- lo_leakage: `tb_leak` (gilbert_rf, window open, no pulse), Monte Carlo with the spec's runs and seed at each "
+        "gate corner; largest LO amplitude of the runs over the smallest worst-phase output peak (any setting) of the "
+        "whole shaper at the same corner.",
+        f"- supply_avg: `tb_supply` = the whole-shaper pulse deck with a 2 GHz LO, 30 ns record on a 5 ps step, at "
+        f"{len(supply_corners(short))} corners at {_row_vdd('supply_avg'):g} V, settings 0 and 3 (shortest and longest "
+        "window); charge of the record plus, for the rest of the 100 ns period, the larger of the operating-point "
+        "current and the current at the record's end.",
+        f"- float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at "
+        f"{len(supply_corners(short, 'float_select_current'))} corners: (a) pin with only its pull-down and gate load, "
+        "started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated.",
+        f"- disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at "
+        f"{len(disabled_corners(short))} corners at {_row_vdd('disabled_current'):g} V.",
+        "- jitter: `tb_jitter` (line 240 ps, trnoise sized from .noise) at the spec's condition (tt/125 C/1.62 V): "
+        "sigma over 20 edges of (noisy - noiseless) T5 edge times.",
+        "- agreement: sigma and -10 dB BW of each pulse search's phase-0 run against the behavioural model at 1 GHz "
+        "(typical: the model's design parameters; extremes: the model given the run's measured tap interval), and "
+        "at the spec's other LOs at typical setting 1" + ("" if short else " (every setting)") + ".",
+        "- area: from the layout; not simulated here."])
+
+
+# ---------------------------------------------------------------- rows: plan + figures
 @dataclass(frozen=True)
 class Row:
-    plan: Callable    # short -> [Point]
-    reduce: Callable  # [(Point, figures)] -> {"worst", "at", "detail", "fail"}
+    plan: Callable     # short -> [Point]
+    figures: Callable  # [(Point, figures)] -> {"figures": [Figure], "detail": str, "fail": [str]}
 
 
-def _at(p: Point, extra: str = "") -> str:
-    s = str(p.corner)
-    if p.setting is not None:
-        s += f" set{p.setting}"
-    if p.phase is not None and p.bench == "pulse" and p.f_lo == 1e9:
-        s += f" ph{p.phase:g}"
-    return s + (f" ({extra})" if extra else "")
+def _fig(row: str, p: Point, value, **kw) -> Figure:
+    """A schematic-view figure at a sweep point (corner; setting and case as given)."""
+    note = kw.pop("note", "")
+    return Figure(row, "schematic", gate_point(corner=str(p.corner), **kw), float("nan") if value is None else value,
+                  note)
 
 
-def _extreme(items, fn=max):
-    """items: [(value, at)] -> (value, at) of the extreme."""
-    return fn(items, key=lambda x: x[0]) if items else (None, "")
-
-
-def reduce_tap(res):
-    lim = spec_row("tap_delay")["limit"]
-    items, fails = [], []
+def fig_tap(res):
+    out, per = [], []
     for p, f in res:
-        taps = f["tap_ps"]
-        if any(t is None for t in taps):
-            fails.append(f"{p.corner}: tap delay not measured for setting(s) "
-                         + ",".join(str(s) for s, t in enumerate(taps) if t is None))
-            continue
-        if not all(b > a for a, b in zip(taps, taps[1:])):
-            fails.append(f"{p.corner}: not monotonic ({'/'.join(f'{t:.1f}' for t in taps)} ps)")
-        for s, (t, tgt) in enumerate(zip(taps, lim["target"])):
-            items.append((100 * abs(t / tgt - 1), f"{p.corner} set{s}: {t:.1f} ps of {tgt}"))
+        taps = [float("nan") if t is None else t for t in f["tap_ps"]]
+        out += [_fig("tap_delay", p, t, setting=s) for s, t in enumerate(taps)]
+        out.append(_fig("tap_delay", p, min(b - a for a, b in zip(taps, taps[1:])), case="monotonic",
+                        note="/".join(f"{t:.1f}" for t in taps) + " ps"))
     warn = sorted({f["warning"] for _, f in res if f.get("warning")})
-    per = [f"bench warning: {w}" for w in warn]
-    for s, tgt in enumerate(lim["target"]):
+    per += [f"bench warning: {w}" for w in warn]
+    n = len(spec_row("tap_delay")["limit"]["target"])
+    for s in range(n):
         ts = [f["tap_ps"][s] for _, f in res if f["tap_ps"][s] is not None]
         if ts:
-            per.append(f"set{s} ({tgt} ps): {min(ts):.1f}..{max(ts):.1f} ps")
-    return {"items": items, "fn": max, "detail": "; ".join(per), "fail": fails, "unit": "% from target"}
+            per.append(f"set{s}: {min(ts):.1f}..{max(ts):.1f} ps")
+    return {"figures": out, "detail": "; ".join(per), "fail": []}
 
 
-def _per_setting(res, field, fn) -> str:
-    """Worst of a field per tap setting (pulse rows)."""
+def _pulses(res):
+    return [(p, f) for p, f in res if p.bench == "pulse" and p.fault is None]
+
+
+def fig_peak(res):
+    out = [_fig("out_peak", p, f["peak_mv"], setting=p.setting, lo_phase="worst",
+                note=f"worst at {f['worst_offset_deg']:+g} deg from the LO zero at the envelope centre "
+                     f"({f['runs']} runs); crest-aligned {f['peak_crest_mv']:.1f} mV")
+           for p, f in _pulses(res)]
+    crest = "; ".join(f"{p.corner} set{p.setting}: {f['peak_mv']:.1f} worst / {f['peak_crest_mv']:.1f} crest"
+                      for p, f in _pulses(res))
+    return {"figures": out, "detail": f"worst-phase / crest-aligned peak mV: {crest}", "fail": []}
+
+
+def fig_rms(res):
+    out = [_fig("envelope_rms_dev", p, f["rms_dev_pct"], setting=p.setting, lo_phase="worst",
+                note=f"at LO source phase {f['rms_dev_phase_deg']:g} deg") for p, f in _pulses(res)]
+    return {"figures": out, "detail": "worst over the LO phases of each search", "fail": []}
+
+
+def fig_sigma(res):
+    out = [_fig("envelope_sigma", p, f["sigma_dev_pct"], setting=p.setting, lo_phase="worst",
+                note=f"sigma/tau {f['sigma_over_tau']:.3f} (tau {f['tau_ps']:.1f} ps) at LO source phase "
+                     f"{f['sigma_phase_deg']:g} deg") for p, f in _pulses(res)]
+    return {"figures": out, "detail": "sigma/tau against the hand figure, % (worst |dev| over the LO phases)",
+            "fail": []}
+
+
+def fig_agree(res):
     out = []
-    for s in sorted({p.setting for p, _ in res if p.setting is not None}):
-        v = [f[field] for p, f in res if p.setting == s and f.get(field) is not None and math.isfinite(f[field])]
-        if v:
-            out.append(f"set{s}: {fn(v, key=abs) if fn is _absmax else fn(v):.3g}")
-    return ("worst per setting " + ", ".join(out)) if out else ""
-
-
-def _absmax(v, key=abs):
-    return max(v, key=key)
-
-
-def _simple(field, fn=max):
-    def red(res):
-        items = [(f[field], _at(p)) for p, f in res]
-        return {"items": items, "fn": fn, "detail": _per_setting(res, field, fn), "fail": []}
-    return red
-
-
-def reduce_sigma(res):
-    items = [(f["sigma_dev_pct"], _at(p, f"sigma/tau {f['sigma_over_tau']:.3f}")) for p, f in res]
-    return {"items": items, "fn": lambda xs, key: max(xs, key=lambda x: abs(x[0])),
-            "detail": _per_setting(res, "sigma_dev_pct", _absmax) + " % (sigma/tau against the hand figure)", "fail": []}
-
-
-def reduce_dac(res):
-    (p, f), = res
-    e = f["err_pct"]
-    return {"items": [(max(e), f"{p.corner} MC {f['runs']} runs seed {p.seed}, cell {e.index(max(e)) + 1}")],
-            "fn": max, "detail": "per cell " + "/".join(f"{x:.2f}" for x in e) + " %", "fail": []}
-
-
-def reduce_leak(res):
-    leak = [(p, f) for p, f in res if p.bench == "leak_mc"]
-    peaks = [(f["peak_mv"], p) for p, f in res if p.bench == "pulse"]
-    if not leak or not peaks:
-        return {"items": [], "fn": max, "detail": "", "fail": ["leak or reference pulse missing"]}
-    (p, f), = leak
-    ref, rp = min(peaks, key=lambda x: x[0])
-    worst = max(f["leak_mv"])
-    db = 20 * math.log10(max(worst, 1e-12) / ref)
-    return {"items": [(db, f"{p.corner} MC {len(f['leak_mv'])} runs seed {p.seed}")], "fn": max,
-            "detail": f"largest LO leak {worst:.3f} mV of {len(f['leak_mv'])} runs, reference peak {ref:.1f} mV "
-                      f"({_at(rp)})", "fail": []}
-
-
-def reduce_supply(res):
-    items = [(f["i_avg_ma"], _at(p)) for p, f in res]
-    w = max(res, key=lambda pf: pf[1]["i_avg_ma"])[1]
-    return {"items": items, "fn": max, "fail": [],
-            "detail": f"at the worst point: operating point {w['i_idle_ma']:.3f} mA, end of the 30 ns record "
-                      f"{w['i_end_ma']:.3f} mA, charge of the record {w['q_pc']:.1f} pC"}
-
-
-def reduce_float(res):
-    items = []
     for p, f in res:
-        items.append((f["open_avg_ma"], _at(p, f"open, pin {1e3 * f['open_vsel_v']:.1f} mV")))
-        items.append((f["mid1meg_ma"], _at(p, f"1 Mohm to mid-rail, pin {1e3 * f['mid1meg_vsel_v']:.0f} mV")))
-    peak = max(f["open_peak_ma"] for _, f in res)
-    return {"items": items, "fn": max, "detail": f"largest instantaneous current while the open pin settles "
-                                                 f"{peak:.2f} mA", "fail": []}
+        if p.fault is not None or p.bench not in ("pulse", "agree"):
+            continue
+        a = f["agree"]
+        model = "design tau" if a["model_tau_ps"] is None else f"model at the measured tau {a['model_tau_ps']:.1f} ps"
+        for case, key in (("sigma", "sigma_pct"), ("BW", "bw_pct")):
+            out.append(_fig("agreement", p, a[key], setting=p.setting, case=f"{case}, LO {p.f_lo / 1e9:g} GHz",
+                            note=model))
+    return {"figures": out, "detail": "transistor vs behavioural model, % of the model's figure", "fail": []}
 
 
-def reduce_disabled(res):
-    items = []
+def fig_dac(res):
+    out = []
     for p, f in res:
-        items += [(f["i_sel0_ua"], _at(p, "SEL low")), (f["i_sel1_ua"], _at(p, "SEL high"))]
-    return {"items": items, "fn": max, "detail": "", "fail": []}
+        e = f["err_pct"]
+        out.append(_fig("dac_weight_error", p, max(e), case=f"MC {f['runs']} runs seed {p.seed}",
+                        note=f"cell {e.index(max(e)) + 1}; per cell " + "/".join(f"{x:.2f}" for x in e) + " %"))
+    return {"figures": out, "detail": "largest cell error (1 sigma RMS) per corner", "fail": []}
 
 
-def reduce_jitter(res):
+def fig_leak(res):
+    out, fails = [], []
+    for p, f in res:
+        if p.bench != "leak_mc":
+            continue
+        same = Corner(p.corner.fet, p.corner.rc, p.corner.temp, p.corner.vdd)
+        peaks = [(g["peak_mv"], q) for q, g in _pulses(res) if q.corner == same]
+        if not peaks:
+            fails.append(f"{same}: no reference pulse at the leak corner")
+            continue
+        ref, rp = min(peaks, key=lambda x: x[0])
+        worst = max(f["leak_mv"])
+        db = 20 * math.log10(max(worst, 1e-12) / ref)
+        out.append(_fig("lo_leakage", p, db, case=f"MC {len(f['leak_mv'])} runs seed {p.seed}",
+                        note=f"largest leak {worst:.3f} mV over the worst-phase peak {ref:.1f} mV (set{rp.setting})"))
+    return {"figures": out, "detail": "largest LO amplitude of the runs over the smallest worst-phase peak at the "
+                                      "same corner", "fail": fails}
+
+
+def fig_supply(res):
+    out = [_fig("supply_avg", p, f["i_avg_ma"], setting=p.setting,
+                note=f"operating point {f['i_idle_ma']:.3f} mA, record end {f['i_end_ma']:.3f} mA, "
+                     f"record charge {f['q_pc']:.1f} pC") for p, f in res]
+    return {"figures": out, "detail": "", "fail": []}
+
+
+def fig_float(res):
+    out = []
+    for p, f in res:
+        out.append(_fig("float_select_current", p, f["open_avg_ma"], case="open",
+                        note=f"pin settles at {1e3 * f['open_vsel_v']:.1f} mV; largest instantaneous current "
+                             f"{f['open_peak_ma']:.2f} mA"))
+        out.append(_fig("float_select_current", p, f["mid1meg_ma"], case="1 Mohm to mid-rail",
+                        note=f"pin at {1e3 * f['mid1meg_vsel_v']:.0f} mV"))
+    return {"figures": out, "detail": "", "fail": []}
+
+
+def fig_disabled(res):
+    out = []
+    for p, f in res:
+        out += [_fig("disabled_current", p, f["i_sel0_ua"], case="SEL low"),
+                _fig("disabled_current", p, f["i_sel1_ua"], case="SEL high")]
+    return {"figures": out, "detail": "", "fail": []}
+
+
+def fig_jitter(res):
     by = {p.bench: (p, f) for p, f in res}
     if set(by) != {"jitter", "jitter_quiet"}:
-        return {"items": [], "fn": max, "detail": "", "fail": ["noisy or noiseless jitter run missing"]}
+        return {"figures": [], "detail": "", "fail": ["noisy or noiseless jitter run missing"]}
     p, noisy = by["jitter"]
     try:
         f = benches.jitter(noisy["edges_s"], by["jitter_quiet"][1]["edges_s"], noisy["period_s"])
     except QushapeError as exc:   # a missed trigger: no valid jitter figure, a failed row
-        return {"items": [], "fn": max, "detail": "", "fail": [str(exc)]}
-    return {"items": [(f["jitter_ps"], _at(p))], "fn": max, "fail": [],
+        return {"figures": [_fig("jitter", p, None, setting=3, note=str(exc))], "detail": "", "fail": [str(exc)]}
+    return {"figures": [_fig("jitter", p, f["jitter_ps"], setting=3)], "fail": [],
             "detail": f"{f['edges']} edges; noisy edges about the trigger grid {f['raw_sigma_ps']:.2f} ps rms, "
                       f"noiseless edge drift {f['quiet_drift_ps']:.2f} ps p-p"}
 
 
-def _pulse_1g(short):
+def _pulse_plan(short):
     return pulse_points(short)
 
 
+def _leak_plan(short):
+    runs, seed = _mc("lo_leakage")
+    cs = gate_corners()
+    return [Point("leak_mc", c, runs=runs, seed=seed) for c in cs] + [p for p in pulse_points(short) if p.corner in cs]
+
+
+def _dac_plan(short):
+    runs, seed = _mc("dac_weight_error")
+    return [Point("dac_mc", c, runs=runs, seed=seed) for c in gate_corners()]
+
+
+def _jitter_plan(short):
+    c = spec_row("jitter")["conditions"]
+    corner = Corner(c["process"][0], "typ", float(c["temp_c"][0]), float(c["vdd_v"][0]))
+    return [Point(b, corner) for b in ("jitter", "jitter_quiet")]
+
+
 ROWS = {
-    "tap_delay": Row(lambda s: [Point("tapdelay", c) for c in tap_corners(s)], reduce_tap),
-    "dac_weight_error": Row(lambda s: [Point("dac_mc", Corner(), runs=40, seed=7)], reduce_dac),
-    "envelope_rms_dev": Row(_pulse_1g, _simple("rms_dev_pct")),
-    "envelope_sigma": Row(_pulse_1g, reduce_sigma),
-    "out_peak": Row(_pulse_1g, _simple("peak_mv", min)),
-    "lo_leakage": Row(lambda s: [Point("leak_mc", Corner(), runs=40, seed=7)] + _tt_pulses(s), reduce_leak),
+    "tap_delay": Row(lambda s: [Point("tapdelay", c) for c in tap_corners(s)], fig_tap),
+    "dac_weight_error": Row(_dac_plan, fig_dac),
+    "envelope_rms_dev": Row(_pulse_plan, fig_rms),
+    "envelope_sigma": Row(_pulse_plan, fig_sigma),
+    "out_peak": Row(_pulse_plan, fig_peak),
+    "lo_leakage": Row(_leak_plan, fig_leak),
     "supply_avg": Row(lambda s: [Point("supply", c, st, f_lo=2e9) for c in supply_corners(s) for st in (0, 3)],
-                      reduce_supply),
-    "float_select_current": Row(lambda s: [Point("float_sel", c) for c in supply_corners(s)], reduce_float),
-    "disabled_current": Row(lambda s: [Point("disabled", c) for c in disabled_corners(s)], reduce_disabled),
-    "jitter": Row(lambda s: [Point(b, Corner("tt", "typ", _temps()[1], _vdds()[0])) for b in ("jitter", "jitter_quiet")],
-                  reduce_jitter),
+                      fig_supply),
+    "float_select_current": Row(lambda s: [Point("float_sel", c) for c in supply_corners(s, "float_select_current")],
+                                fig_float),
+    "disabled_current": Row(lambda s: [Point("disabled", c) for c in disabled_corners(s)], fig_disabled),
+    "jitter": Row(_jitter_plan, fig_jitter),
+    "agreement": Row(lambda s: pulse_points(s) + agree_points(s), fig_agree),
 }
-ELSEWHERE = {"area": "from layout", "agreement": "from agree"}
+ELSEWHERE = {"area": "from layout"}
 
 
 def parse_rows(text: str | None) -> list:
@@ -399,6 +460,9 @@ def prepare(points: list) -> tuple:
         if not dst.is_file():
             atomic_write(dst, path.read_text())
         nets[c] = dst
+    for f in sorted({p.fault for p in points if p.fault}):   # planted faults: edited copies of the shaper
+        from .shaper import plant
+        nets[f"shaper_{f}"] = plant(nets["shaper"], f)
     pkg = Path(__file__).resolve().parents[1]
     code = [(pkg / f).read_bytes() for f in CODE if (pkg / f).is_file()]
     ng = project_root() / "ngspice"
@@ -465,29 +529,62 @@ def run_points(points: list, jobs: int, resume: bool, out=None) -> dict:
 
 # ---------------------------------------------------------------- verdicts and report
 def verdict(name: str, pts: list, done: dict) -> dict:
-    row = spec_row(name)
+    """A row over its points: every figure judged by qushape.gates.judge; the worst is the figure with the
+    least margin.  A point whose bench failed, or a figure that is not a number, fails the row."""
     ok = [(p, done[p]["figures"]) for p in pts if done[p]["figures"] is not None]
     errors = [f"{p.label}: {done[p]['error']}" for p in pts if done[p]["figures"] is None]
     try:
-        red = ROWS[name].reduce(ok) if ok else {"items": [], "fn": max, "detail": "", "fail": []}
+        red = ROWS[name].figures(ok) if ok else {"figures": [], "detail": "", "fail": []}
     except (KeyError, ValueError, TypeError) as exc:
-        red = {"items": [], "fn": max, "detail": "", "fail": [f"figures could not be reduced: {exc}"]}
-    items = [(v, a) for v, a in red["items"] if v is not None and math.isfinite(v)]
-    nonfinite = len(red["items"]) - len(items)
-    worst, at = red["fn"](items, key=lambda x: x[0]) if items else (None, "")
-    m = None if worst is None else margin(row["limit"], worst, row["unit"])
-    fails = list(red["fail"]) + errors + ([f"{nonfinite} figure(s) not finite"] if nonfinite else [])
-    return {"worst": worst, "worst_unit": red.get("unit", row["unit"]), "corner": at, "margin_pct": m,
-            "margin_unit": _margin_unit(row),
-            "pass": bool(m is not None and m >= 0 and not fails), "n_points": len(pts),
+        red = {"figures": [], "detail": "", "fail": [f"figures could not be read: {exc}"]}
+    figs = red["figures"]
+    judged = [(f, f.verdict()) for f in figs]
+    fails = list(red["fail"]) + errors
+    if not figs and not fails:
+        fails.append("no figure measured")
+    worst = min(judged, key=lambda fv: fv[1].margin) if judged else None
+    w = {"worst": None, "corner": "", "margin_pct": None, "margin_unit": ""}
+    if worst:
+        f, v = worst
+        w = {"worst": f.value, "corner": point_text(f.point) + (f" ({f.note})" if f.note else ""),
+             "margin_pct": v.margin, "margin_unit": v.margin_unit}
+    return {**w, "worst_unit": spec_row(name)["unit"],
+            "pass": bool(judged and all(v.ok for _, v in judged) and not fails), "n_points": len(pts),
+            "n_figures": len(figs), "n_failing": sum(not v.ok for _, v in judged),
+            "figures": [{"point": dict(f.point), "value": f.value, "ok": v.ok, "margin": v.margin, "note": f.note}
+                        for f, v in judged],
             "detail": red["detail"], "problems": fails}
 
 
-def _margin_unit(row: dict) -> str:
-    lim = row["limit"]
-    if row["unit"] == "dB" and "max" in lim:
-        return "dB"
-    return "% points" if ("max_abs" in lim or "tol_frac" in lim) else "% of limit"
+def figures_of(rows: list, done: dict, short: bool) -> list:
+    """Every Figure of the rows, for the open-figures list (qushape.gates.reconcile)."""
+    out = []
+    for name in rows:
+        pts = list(dict.fromkeys(ROWS[name].plan(short)))
+        ok = [(p, done[p]["figures"]) for p in pts if done[p]["figures"] is not None]
+        out += ROWS[name].figures(ok)["figures"] if ok else []
+    return out
+
+
+def fault_results(done: dict) -> list:
+    """Each planted fault and whether the row it targets fails: tail_half -> out_peak,
+    dac_w4_as_2 -> envelope_rms_dev or envelope_sigma."""
+    out = []
+    for p in fault_points():
+        d = done.get(p)
+        if d is None:
+            continue
+        f = d["figures"]
+        if f is None:   # a faulty circuit that gives no pulse at all is caught, and says so
+            out.append({"fault": p.fault, "point": p.label, "caught": True, "figures": d["error"]})
+            continue
+        targets = {"tail_half": ("out_peak",), "dac_w4_as_2": ("envelope_rms_dev", "envelope_sigma")}[p.fault]
+        keys = {"out_peak": "peak_mv", "envelope_rms_dev": "rms_dev_pct", "envelope_sigma": "sigma_dev_pct"}
+        verdicts = {r: judge(r, f[keys[r]], p.setting) for r in targets}
+        out.append({"fault": p.fault, "point": p.label, "caught": any(not v.ok for v in verdicts.values()),
+                    "figures": "; ".join(f"{r} {f[keys[r]]:.4g} ({'fails' if not v.ok else 'passes'} {v.limit})"
+                                         for r, v in verdicts.items())})
+    return out
 
 
 def results(rows: list, done: dict, short: bool) -> dict:
@@ -500,8 +597,8 @@ def results(rows: list, done: dict, short: bool) -> dict:
             out[name] = {**verdict(name, pts, done), **base, "source": "schematic"}
         else:
             src = ELSEWHERE.get(name, "not selected")
-            out[name] = {"worst": None, "worst_unit": r["unit"], "corner": "", "margin_pct": None, "pass": None,
-                         "n_points": 0, **base, "source": src, "detail": "", "problems": []}
+            out[name] = {"worst": None, "worst_unit": r["unit"], "corner": "", "margin_pct": None, "margin_unit": "",
+                         "pass": None, "n_points": 0, **base, "source": src, "detail": "", "problems": []}
     return out
 
 
@@ -511,25 +608,35 @@ def _fmt(v, unit):
     return f"{v:.4g} {unit}"
 
 
-def markdown(res: dict, short: bool, seconds: float, n_points: int, jobs: int, when: float | None = None) -> str:
-    title = "Schematic view over corners" + (" (short form)" if short else "")
+def markdown(res: dict, short: bool, seconds: float, n_points: int, jobs: int, when: float | None = None,
+             faults: list | None = None) -> str:
+    title = "Schematic view over corners" + (" (short form: the CI gate)" if short else "")
     lines = [f"# {title}", "",
              f"Written by `qushape sim corners{' --short' if short else ''}` "
              f"(run started {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime(when))}): {n_points} simulation points, "
              f"{seconds / 60:.1f} min with {jobs} parallel ngspice runs. "
-             "Netlists from `xschem/` as they stood at the run; worst value over every point of the row's plan.", "",
-             "| row | user figure | our limit | hand | worst measured | at | margin | points | verdict |",
+             "Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit "
+             "(qushape.gates.judge); the worst is the figure with the least margin.", "",
+             "| row | user figure | our limit | hand | worst measured | at | margin | figures failing | verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, r in res.items():
         verdict_txt = ("PASS" if r["pass"] else "FAIL") if r["pass"] is not None else r["source"]
-        m = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f} {r['margin_unit']}"
+        m = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.3g} {r['margin_unit']}"
+        nf = f"{r['n_failing']}/{r['n_figures']}" if "n_figures" in r else "-"
         lines.append(f"| {name} | {r['user']} | {r['limit']} | {r['hand']:.4g} {r['hand_unit']} | "
-                     f"{_fmt(r['worst'], r['worst_unit'])} | {r['corner'] or '-'} | {m} | {r['n_points'] or '-'} | {verdict_txt} |")
-    lines += ["", "## Details", ""]
+                     f"{_fmt(r['worst'], r['worst_unit'])} | {r['corner'] or '-'} | {m} | {nf} | {verdict_txt} |")
+    if faults:
+        lines += ["", "## Planted faults", "", "| fault | point | figures | verdict |", "|---|---|---|---|"]
+        lines += [f"| {f['fault']} | {f['point']} | {f['figures']} | {'caught' if f['caught'] else 'NOT CAUGHT'} |"
+                  for f in faults]
+    lines += ["", "## Every figure", ""]
     for name, r in res.items():
         if r["source"] != "schematic":
             continue
-        lines.append(f"- **{name}**: " + (r["detail"] or "-"))
+        lines.append(f"- **{name}** ({r['limit']}): " + (r["detail"] or ""))
+        for f in r.get("figures", []):
+            lines.append(f"  - {point_text(gate_point(**f['point']))}: {f['value']:.4g} {r['unit']} "
+                         f"{'ok' if f['ok'] else 'FAIL'} (margin {f['margin']:+.3g}){' ' + f['note'] if f['note'] else ''}")
         for prob in r["problems"][:12]:
             lines.append(f"  - problem: {prob}")
         if len(r["problems"]) > 12:
@@ -539,22 +646,27 @@ def markdown(res: dict, short: bool, seconds: float, n_points: int, jobs: int, w
 
 
 def default_report(short: bool, rows: list) -> Path:
-    if not short and rows == parse_rows(None):
-        return project_root() / "reports" / "schematic"
-    return build_dir("sim", "corners") / ("schematic-short" if short else "schematic-partial")
+    if rows == parse_rows(None):
+        return project_root() / "reports" / ("schematic-short" if short else "schematic")
+    return build_dir("sim", "corners") / ("schematic-short-partial" if short else "schematic-partial")
 
 
 def run(rows: list, short: bool = False, jobs: int | None = None, resume: bool = False,
-        report: Path | None = None, out=None) -> dict:
-    jobs = jobs or os.cpu_count() or 1
-    points = list(dict.fromkeys(p for r in rows for p in ROWS[r].plan(short)))
+        report: Path | None = None, out=None, faults: bool = False) -> dict:
+    """Every point of the rows' plans (and, with faults, the planted faults), then the report.
+    Returns the rows' verdicts, the Figures and the fault verdicts."""
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1   # the CPUs this process may use (CI: 2)
+    points = list(dict.fromkeys([p for r in rows for p in ROWS[r].plan(short)] + (fault_points() if faults else [])))
     t0 = time.time()
     with warnings.catch_warnings():   # fit warnings of a bad point: its figures say so (non-finite or error)
         warnings.simplefilter("ignore")
         done = run_points(points, jobs, resume, out)
     res = results(rows, done, short)
+    figs = figures_of(rows, done, short)
+    flt = fault_results(done) if faults else []
     stem = Path(report) if report else default_report(short, rows)
     # JSON first, then the page: both complete or (on a crash before) both old
-    atomic_write(stem.with_suffix(".json"), json.dumps(res, indent=1, default=float))
-    atomic_write(stem.with_suffix(".md"), markdown(res, short, time.time() - t0, len(points), jobs, when=t0))
-    return {"rows": res, "report": stem}
+    atomic_write(stem.with_suffix(".json"), json.dumps({"rows": res, "faults": flt}, indent=1, default=float))
+    atomic_write(stem.with_suffix(".md"), markdown(res, short, time.time() - t0, len(points), jobs, when=t0,
+                                                   faults=flt))
+    return {"rows": res, "figures": figs, "faults": flt, "report": stem}

@@ -1,0 +1,171 @@
+"""Every spec row's gate, and the open-figures list a run is held to.
+
+A Figure is one measured value of one spec row at one point (view, corner,
+setting, LO phase, case).  `judge` holds it against that row's limit in
+spec/shaper.yaml and gives the signed margin; benches, commands, reports and
+tests all call it.  `spec/open.yaml` is the one place where a figure not yet
+met is written; `reconcile` fails a run whose figures and that list disagree:
+a failing figure not listed, a listed figure that passes, a listed figure out
+of its band (worse or better), a listed figure not measured.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from functools import lru_cache
+
+import yaml
+
+from . import QushapeError, project_root
+from .spec import limit_text, margin
+from .tables import spec_row
+
+POINT_KEYS = ("corner", "setting", "lo_phase", "case")
+VIEWS = ("schematic", "extracted", "layout", "behavioural")
+
+
+def point(corner=None, setting=None, lo_phase=None, case=None) -> tuple:
+    """A point as a hashable, ordered tuple of its set fields."""
+    vals = {"corner": corner, "setting": setting, "lo_phase": lo_phase, "case": case}
+    return tuple((k, vals[k]) for k in POINT_KEYS if vals[k] is not None)
+
+
+def point_text(p: tuple) -> str:
+    d = dict(p)
+    parts = [str(d["corner"])] if "corner" in d else []
+    if "setting" in d:
+        parts.append(f"set{d['setting']}")
+    if "lo_phase" in d:
+        parts.append(f"LO {d['lo_phase']}")
+    if "case" in d:
+        parts.append(str(d["case"]))
+    return " ".join(parts) or "-"
+
+
+@dataclass(frozen=True)
+class Figure:
+    row: str
+    view: str
+    point: tuple
+    value: float
+    note: str = field(default="", compare=False)
+
+    @property
+    def key(self) -> tuple:
+        return (self.row, self.view, self.point)
+
+    def verdict(self) -> "Verdict":
+        d = dict(self.point)
+        return judge(self.row, self.value, d.get("setting"), d.get("case"))
+
+
+@dataclass(frozen=True)
+class Verdict:
+    ok: bool
+    margin: float       # signed: positive passes
+    margin_unit: str
+    limit: str          # the limit as text, for reports and the open list
+
+
+def judge(row: str, value: float, setting: int | None = None, case: str | None = None) -> Verdict:
+    """Hold one figure against its row's limit.  A figure that is not a finite
+    number fails.  tap_delay: value in ps at a setting, or (case 'monotonic')
+    the smallest step between successive settings in ps."""
+    r = spec_row(row)
+    lim, unit = r["limit"], r["unit"]
+    finite = value is not None and math.isfinite(value)
+    if "target" in lim:
+        if case == "monotonic":
+            return Verdict(finite and value > 0, value if finite else -math.inf, "ps",
+                           "successive settings increase")
+        if setting is None or not 0 <= setting < len(lim["target"]):
+            raise QushapeError(f"{row}: a tap-delay figure needs a setting 0..{len(lim['target']) - 1}")
+        tgt = lim["target"][setting]
+        dev = 100 * abs(value / tgt - 1) if finite else math.inf
+        m = margin(lim, dev)
+        return Verdict(m >= 0, m, "% points", f"{tgt} {unit} +-{100 * lim['tol_frac']:g} %")
+    if not any(k in lim for k in ("max", "min", "max_abs")):
+        raise QushapeError(f"{row}: the spec limit {lim} has no gate")
+    m = margin(lim, value, unit) if finite else -math.inf
+    mu = "dB" if unit == "dB" and "max" in lim else ("% points" if "max_abs" in lim else "% of limit")
+    return Verdict(m >= 0, m, mu, limit_text(lim, unit))
+
+
+# ---------------------------------------------------------------- the open-figures list
+OPEN = "spec/open.yaml"
+ENTRY_KEYS = {"row", "view", "point", "figure", "band", "limit", "why"}
+
+
+@lru_cache(maxsize=None)
+def load_open() -> tuple:
+    """Entries of spec/open.yaml, checked for form (a malformed list is an error, not a pass)."""
+    path = project_root() / OPEN
+    data = yaml.safe_load(path.read_text()) or {}
+    entries = data.get("open") or []
+    out, seen = [], set()
+    for i, e in enumerate(entries):
+        where = f"{OPEN} entry {i + 1}"
+        if set(e) != ENTRY_KEYS:
+            raise QushapeError(f"{where}: keys {sorted(e)} (need {sorted(ENTRY_KEYS)})")
+        spec_row(e["row"])
+        if e["view"] not in VIEWS:
+            raise QushapeError(f"{where}: unknown view {e['view']!r}")
+        bad = set(e["point"]) - set(POINT_KEYS)
+        if bad:
+            raise QushapeError(f"{where}: unknown point field(s) {sorted(bad)}")
+        lo, hi = e["band"]
+        if not lo <= e["figure"] <= hi:
+            raise QushapeError(f"{where}: figure {e['figure']} outside its own band {e['band']}")
+        if not str(e["why"]).strip():
+            raise QushapeError(f"{where}: says no why")
+        p = point(**e["point"])
+        if (e["row"], e["view"], p) in seen:
+            raise QushapeError(f"{where}: listed twice")
+        seen.add((e["row"], e["view"], p))
+        out.append({**e, "point": p})
+    return tuple(out)
+
+
+def reconcile(figures: list, entries=None) -> list:
+    """Problems between a run's figures and the open list, for the (row, view)
+    pairs the run measured; an empty list means the list is true for them."""
+    entries = load_open() if entries is None else entries
+    scope = {(f.row, f.view) for f in figures}
+    listed = {(e["row"], e["view"], e["point"]): e for e in entries if (e["row"], e["view"]) in scope}
+    problems, seen = [], set()
+    for f in figures:
+        v = f.verdict()
+        e = listed.get(f.key)
+        where = f"{f.row} {f.view} {point_text(f.point)}: {f.value:.4g}"
+        if f.key in seen:
+            problems.append(f"{where}: measured twice in one run")
+        seen.add(f.key)
+        if e is None:
+            if not v.ok:
+                problems.append(f"{where} FAILS {v.limit} (margin {v.margin:+.3g} {v.margin_unit}) and is not in {OPEN}")
+            continue
+        if e["limit"] != v.limit:
+            problems.append(f"{where}: {OPEN} says the limit is {e['limit']!r}, the spec {v.limit!r}")
+        if v.ok:
+            problems.append(f"{where} now PASSES {v.limit}: take it out of {OPEN}")
+        elif not (e["band"][0] <= f.value <= e["band"][1]):
+            problems.append(f"{where} left its band {e['band']} in {OPEN} (listed {e['figure']}): "
+                            "update the entry with the new figure and why")
+    for k, e in listed.items():
+        if k not in seen:
+            problems.append(f"{e['row']} {e['view']} {point_text(k[2])}: listed in {OPEN} but not measured in this run")
+    return problems
+
+
+def format_open(entries=None) -> str:
+    entries = load_open() if entries is None else entries
+    if not entries:
+        return f"open figures ({OPEN}): none: every gated figure meets its limit"
+    head = f"{'row':<21} {'view':<10} {'point':<34} {'figure':>9} {'band':>17}  {'limit':<22} why"
+    lines = [f"open figures ({OPEN}): {len(entries)} not yet met; no release while this list holds a row", head,
+             "-" * len(head)]
+    for e in entries:
+        band = f"{e['band'][0]:g}..{e['band'][1]:g}"
+        lines.append(f"{e['row']:<21} {e['view']:<10} {point_text(e['point']):<34} {e['figure']:>9.4g} {band:>17}  "
+                     f"{e['limit']:<22} {' '.join(str(e['why']).split())}")
+    return "\n".join(lines)

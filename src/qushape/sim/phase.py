@@ -1,0 +1,82 @@
+"""Worst LO phase of one pulse, found by search (spec `gate.lo_phase_search`).
+
+The design does not yet fix the LO phase under the envelope, so out_peak and
+the envelope rows are judged at the worst LO phase.  A first run measures the
+envelope centre; the LO zero is placed there and a coarse grid runs from it
+(every `coarse_deg`: the zero itself and the crest-aligned phase are on it);
+then +-`step_deg` around the worst so far, walking on while the lowest peak is
+at the edge (at most `max_extra_steps` more runs).  Why not the zero alone:
+measured on the schematic, the worst phase of a short pulse (setting 0, sigma
+~110 ps at 1 GHz) is near crest alignment (the output coupling high-passes a
+monopulse), of a long one near the zero.  Every run made counts towards the
+worst: never the larger of two runs.  The crest-aligned peak is reported.
+
+The bench LO is sin(2 pi f t + ph) (ngspice `sin(0 A f 0 0 ph)`); |vout| of a
+double-balanced mixer repeats every 180 degrees of LO phase, so phases are
+kept in [0, 180).
+"""
+from __future__ import annotations
+
+from typing import Callable
+
+from .. import QushapeError
+from ..tables import load_spec
+
+
+def settings() -> dict:
+    """coarse_deg, step_deg, max_extra_steps from spec/shaper.yaml."""
+    s = load_spec()["gate"]["lo_phase_search"]
+    ok = (0 < s["step_deg"] < s["coarse_deg"] <= 90 and 180 % s["coarse_deg"] == 0 and 90 % s["coarse_deg"] == 0
+          and s["max_extra_steps"] >= 0)
+    if not ok:
+        raise QushapeError(f"gate.lo_phase_search in spec/shaper.yaml is not a search: {s}")
+    return s
+
+
+def wrap(ph: float) -> float:
+    """LO source phase in [0, 180), rounded to 0.01 deg (it names run folders)."""
+    return round(ph % 180.0, 2) % 180.0
+
+
+def zero_phase(mu: float, f_lo: float) -> float:
+    """Source phase that puts an LO zero crossing at time mu."""
+    return wrap(-360.0 * f_lo * mu)
+
+
+def distance(a: float, b: float) -> float:
+    """Distance of two phases on the 180-degree circle."""
+    d = (a - b) % 180.0
+    return min(d, 180.0 - d)
+
+
+def search(peaks_at: Callable[[list], dict], mu: float, f_lo: float, done: dict | None = None) -> dict:
+    """peaks_at(phases) runs the pulse at each source phase and returns {phase: peak}.
+
+    done: peaks already measured (the run that found mu); they count too.
+    Returns the zero and crest phases, every phase run with its peak, the worst
+    (lowest) peak with its phase and offset from the zero, and the crest peak."""
+    cfg = settings()
+    coarse, step, extra = float(cfg["coarse_deg"]), float(cfg["step_deg"]), int(cfg["max_extra_steps"])
+    z = zero_phase(mu, f_lo)
+    crest = wrap(z + 90.0)
+    peaks = dict(done or {})
+    grid = [wrap(z + k * coarse) for k in range(int(round(180.0 / coarse)))]
+    peaks.update(peaks_at([ph for ph in grid if ph not in peaks]))
+
+    def unsampled(ph):
+        return all(distance(ph, q) > step / 2 for q in peaks)
+
+    for _ in range(1 + extra):   # +-step around the worst, then walk on, by count
+        low = min(peaks, key=peaks.get)
+        nxt = [wrap(low + d) for d in (-step, step) if unsampled(wrap(low + d))]
+        if not nxt:
+            break
+        peaks.update(peaks_at(nxt[:1] if len(peaks) > len(grid) + 2 else nxt))
+    worst = min(peaks, key=peaks.get)
+    return {"zero_phase_deg": z, "crest_phase_deg": crest, "peaks": {f"{ph:g}": v for ph, v in sorted(peaks.items())},
+            "worst_phase_deg": worst, "worst_offset_deg": offset(worst, z),
+            "peak_worst": peaks[worst], "peak_crest": peaks[crest], "runs": len(peaks)}
+def offset(ph: float, z: float) -> float:
+    """Phase ph relative to the zero phase z, in (-90, 90]."""
+    d = (ph - z) % 180.0
+    return round(d - 180.0 if d > 90.0 else d, 2)
