@@ -14,15 +14,15 @@ conditions: &pvt
 # Pulse rows run every setting at typical and the extreme settings at the extremes.
 # out_peak and the envelope rows are the worst over LO phase found by search
 # (qushape.sim.phase): LO zero at the measured envelope centre and a grid every
-# coarse_deg from it (zero and crest on it), then +-step_deg around the worst,
-# walking on while the lowest peak is at the edge (at most max_extra_steps runs).
+# coarse_deg from it (zero and crest on it), then +-d around the worst so far for
+# each d of refine_deg (the bracket halves each time).
 gate:
   corners:
     - {name: typical, process: tt, rc: typ, temp_c: 27, vdd_v: 1.8}
     - {name: slow, process: ss, rc: hh, temp_c: -40, vdd_v: 1.62}
     - {name: fast, process: ff, rc: ll, temp_c: 125, vdd_v: 1.98}
   extreme_settings: [0, 3]
-  lo_phase_search: {coarse_deg: 45, step_deg: 10, max_extra_steps: 1}
+  lo_phase_search: {coarse_deg: 45, refine_deg: [20, 10, 5]}
 rows:
   - name: tap_delay
     text: "Tap delay settings 80/120/160/240 ps, each within +-30 %, monotonic"

@@ -53,21 +53,18 @@ def test_shaper_layout_builds(shaper_chain):
     assert "bbox" in r.stdout and (project_root() / "build" / "layout" / "shaper.gds").is_file()
 
 
-def test_shaper_area(shaper_chain, request):
-    """Area row (0.1 mm2, no revision): the built bbox is read back from the GDS, not from the
-    printout. Strict xfail only while it is over, with the measured figure in the reason (16 Dec
-    05:40: 429 x 387 um = 0.166 mm2, block bboxes alone 0.131 mm2)."""
+def test_shaper_area(shaper_chain):
+    """Area row (0.1 mm2): the built bbox read back from the GDS, the command prints what was built and
+    exits 1 over the limit, and the figure is held to the open-figures list (view layout)."""
+    from qushape.gates import Figure, reconcile
     from qushape.layout.place import bbox_area
-    from qushape.tables import spec_row
     r = shaper_chain["layout"]
     area = bbox_area(project_root() / "build" / "layout" / "shaper.gds", "shaper")
-    limit = spec_row("area")["limit"]["max"]
-    if area["area_mm2"] > limit:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            f"shaper bbox {area['width_um']:.0f} x {area['height_um']:.0f} um = {area['area_mm2']:.4f} mm2 "
-            f"> {limit} mm2: blocks still larger than their targets")))
+    fig = Figure("area", "layout", (), area["area_mm2"])
     assert f"= {area['area_mm2']:.4f} mm2" in r.stdout      # the command prints what was built
-    assert r.returncode == 0 and "OVER" not in r.stdout and area["area_mm2"] <= limit
+    assert r.returncode == (0 if fig.verdict().ok else 1) and (("OVER" in r.stdout) != fig.verdict().ok)
+    problems = reconcile([fig])
+    assert not problems, "\n".join(problems)
 
 
 def test_shaper_drc_and_rings(shaper_chain):

@@ -1,8 +1,10 @@
-"""Extracted view of the whole shaper simulates and meets the envelope rows (issue 5).
+"""Extracted view of the whole shaper, gated in CI (issues 5, 11).
 
-One setting at tt: `qushape pex` (signal mode: supply meshes collapsed, all C kept),
-then the I/Q output-probe pulse pair on the extracted netlist and on the schematic.
-Budget: ~5 min on 2 cores (extraction 20 s, the extracted pair ~4 min in parallel).
+One setting at tt: `qushape pex` (signal mode: supply meshes collapsed, all C kept), then the
+pulse bench on the extracted netlist with the envelope from the outputs (I/Q pair) and out_peak at
+the worst LO phase found by search; the DAC Monte Carlo on the extracted dac_steer.  Every figure
+is judged by qushape.gates and the run is held to the open-figures list (spec/open.yaml, view
+`extracted`): a failing figure must be listed there with its band, a listed one must still fail.
 """
 import subprocess
 import sys
@@ -10,24 +12,13 @@ import sys
 import numpy as np
 import pytest
 
-from qushape import measure, project_root
+from qushape import project_root
+from qushape.gates import Figure, point, reconcile
 from qushape.sim.corners import Corner
-from qushape.sim.extracted import figures, iq_pulse, pex_bench_net
-from qushape.sim.shaper import netlist
-from qushape.spec import margin
-from qushape.tables import spec_row
+from qushape.sim.extracted import pex_bench_net, search_point
 
 SETTING = 1
-# measured 2026-12-16 18:20 on the merged session-5 design (drive chain sized for its routes, mixer mirrors at L 0.35,
-# res_high_po line filter), tt 27 C 1.8 V setting 1, both views with the same I/Q output probe:
-# extracted tau 152 ps, sigma 218 ps, sigma/tau 1.431, RMS deviation 13.9 %; schematic tau 118 ps, sigma 124 ps, 1.054, 5.9 %.
-# With the drive fix alone (mirrors at L 0.15) the extracted view measured sigma/tau 1.154 and 14.4 %: the L 0.35 mirror,
-# taken for the LO-leakage row, slows the mixer tail node (docs/design-rf.md "Session 5", docs/extraction.md).
-SIGMA = ("KNOWN FAIL (2026-12-16 18:20): extracted sigma/tau 1.431, +24 % from the hand 1.151 (limit 7 %): the line runs "
-         "at 152 ps in place (118 ps schematic) and the L 0.35 tail mirror widens the envelope (1.154 with L 0.15)")
-ENVELOPE = ("KNOWN FAIL (2026-12-16 18:20): extracted sigma 218 ps against the schematic's 124 ps (same I/Q probe, 75 %, "
-            "limit 15 %): the extracted line is 29 % slower in place (152 vs 118 ps) and the extracted envelope is wider "
-            "per tap (sigma/tau 1.43 vs 1.05)")
+CORNER = Corner()
 
 
 def qushape(*args):
@@ -35,59 +26,67 @@ def qushape(*args):
                           cwd=project_root())
 
 
-@pytest.fixture(scope="module")
-def views():
+def _layout():
     gds = project_root() / "build" / "layout" / "shaper.gds"
     if not gds.is_file():
         r = qushape("layout")        # exit 1 over the area row: the GDS is still written
         assert gds.is_file(), r.stderr
+    return gds
+
+
+@pytest.fixture(scope="module")
+def pulse():
+    _layout()
     r = qushape("pex")
     assert r.returncode == 0, r.stderr
     assert "mode signal" in r.stdout
-    c = Corner()
-    ext = iq_pulse(c, SETTING, pex_bench_net(), "_ci_extracted")
-    sch = iq_pulse(c, SETTING, netlist(), "_ci_schematic")
-    return {"extracted": ext, "schematic": sch, "fig": {"extracted": figures(ext), "schematic": figures(sch)}}
+    return search_point(CORNER, SETTING, pex_bench_net(), "_ci_extracted")
 
 
-def test_extracted_netlist_is_simulable_size(views):
+@pytest.fixture(scope="module")
+def dac_err():
+    from qushape.sim.dac import cell_currents, weight_error
+    from qushape.tables import spec_row
+    _layout()
+    c = spec_row("dac_weight_error")["conditions"]
+    return weight_error(cell_currents(CORNER, runs=c["runs"], seed=c["seed"], view="extracted")), c
+
+
+def extracted_figures(f: dict, err: np.ndarray, mc: dict) -> list:
+    """The extracted view's gated figures at tt, setting 1."""
+    c = str(CORNER)
+    figs = [Figure("tap_delay", "extracted", point(corner=c, setting=SETTING), f["tau_ps"]),
+            Figure("envelope_sigma", "extracted", point(corner=c, setting=SETTING, lo_phase="worst"), f["sigma_dev_pct"]),
+            Figure("envelope_rms_dev", "extracted", point(corner=c, setting=SETTING, lo_phase="worst"), f["rms_dev_pct"]),
+            Figure("out_peak", "extracted", point(corner=c, setting=SETTING, lo_phase="worst"), f["peak_mv"]),
+            Figure("dac_weight_error", "extracted", point(corner=c, case=f"MC {mc['runs']} runs seed {mc['seed']}"),
+                   float(err.max()))]
+    for case, key in (("sigma", "sigma_pct"), ("BW", "bw_pct")):
+        figs.append(Figure("agreement", "extracted", point(corner=c, setting=SETTING, case=f"{case}, LO 1 GHz"),
+                           f["agree"][key]))
+    return figs
+
+
+def test_extracted_netlist_is_simulable_size(pulse):
     """The default extraction keeps the supply meshes out (they made the transient impractical)."""
     text = (project_root() / "build" / "pex" / "shaper.spice").read_text()
     n_r = sum(1 for line in text.splitlines() if line[:1] in "Rr")
     assert n_r < 1000, f"{n_r} resistors: the supply meshes were not collapsed"
 
 
-def test_envelope_probe_is_the_output(views):
-    """The envelope is a pulse at the outputs: its peak stands far above the record's baseline."""
-    env = views["extracted"]["env"]
-    assert env.max() > 20 * np.median(env)
+def test_out_peak_is_the_worst_of_a_search(pulse):
+    """At least the I/Q pair, the 45-degree grid from the LO zero and the +-10 degree refinement; the worst is
+    the lowest peak of every run made and the crest-aligned peak is one of them."""
+    assert pulse["lo_runs"] >= 2 + 3 + 2, pulse["peaks_mv"]
+    assert pulse["peak_mv"] == pytest.approx(min(pulse["peaks_mv"].values()))
+    assert pulse["peak_crest_mv"] in pulse["peaks_mv"].values()
 
 
-@pytest.mark.xfail(strict=True, reason=SIGMA)
-def test_extracted_sigma_in_spec(views):
-    f = views["fig"]["extracted"]
-    lim = spec_row("envelope_sigma")["limit"]
-    m = margin(lim, abs(f["sigma_dev_pct"]))
-    assert m is not None and m >= 0, f"sigma/tau {f['sigma_over_tau']:.3f} ({f['sigma_dev_pct']:+.1f}% from hand)"
-
-
-FIT = ("KNOWN FAIL (2026-12-16 18:20): extracted RMS deviation from the Gaussian fit 13.9 % (limit 10 %; 20.1 % before "
-       "the drive chain was sized; schematic 5.9 %). D1..D6 still spread 143-162 ps with slower edges; with the "
-       "schematic's D waveforms forced on the extracted RF half the fit was 7.8 % (docs/extraction.md).")
-
-
-@pytest.mark.xfail(strict=True, reason=FIT)
-def test_extracted_envelope_fit_in_spec(views):
-    f = views["fig"]["extracted"]
-    lim = spec_row("envelope_rms_dev")["limit"]["max"]
-    assert f["rms_dev_pct"] <= lim, f"RMS deviation {f['rms_dev_pct']:.1f} % of peak"
-
-
-@pytest.mark.xfail(strict=True, reason=ENVELOPE)
-def test_extracted_sigma_agrees_with_schematic(views):
-    fe, fs = views["fig"]["extracted"], views["fig"]["schematic"]
-    shift = measure.rel_diff(fe["sigma_ps"], fs["sigma_ps"])
-    assert shift <= 15.0, f"extracted sigma {fe['sigma_ps']:.1f} ps vs schematic {fs['sigma_ps']:.1f} ps ({shift:.1f}%)"
+def test_extracted_figures_agree_with_the_open_list(pulse, dac_err):
+    err, mc = dac_err
+    figs = extracted_figures(pulse, err, mc)
+    problems = reconcile(figs)
+    assert not problems, "\n".join(problems)
 
 
 def test_collapse_nets_shorts_only_supply_meshes():
@@ -101,19 +100,6 @@ def test_collapse_nets_shorts_only_supply_meshes():
     assert "C0 VDD VSS 1f" in lines                     # supply C stays, on the collapsed nodes
     assert not any(line.startswith("C1") for line in lines)
     assert "X0 A.t0 A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines
-
-
-def test_extracted_dac_weight_error_short_mc():
-    """DAC Monte Carlo on the extracted dac_steer (kit _mm mismatch on the extracted devices),
-    the row's own 40 runs, seed 7 (8 runs read 2.03 % on cell 5: the margin is thin), every cell within the row."""
-    from qushape.sim.dac import cell_currents, weight_error
-    gds = project_root() / "build" / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
-    if not gds.is_file():
-        qushape("layout")            # exit 1 over the area row, the GDS is still written
-    assert gds.is_file(), "qushape layout wrote no dac_steer"
-    err = weight_error(cell_currents(Corner(), runs=40, seed=7, view="extracted"))
-    lim = spec_row("dac_weight_error")["limit"]["max"]
-    assert len(err) == 5 and err.max() <= lim, f"weight error per cell {np.round(err, 2)} % (limit {lim} %)"
 
 
 def test_extracted_dac_is_not_the_schematic():

@@ -40,7 +40,7 @@ def real(tmp_path_factory):
 
 def test_report_rows_from_a_real_run(real):
     out, stem, log = real
-    data = json.loads(stem.with_suffix(".json").read_text())["rows"]
+    data = json.loads(stem.with_suffix(".json").read_text())
     md = stem.with_suffix(".md").read_text()
     assert "[2/2]" in log and "tb_tapdelay" in log
     for name in TINY:
@@ -83,7 +83,7 @@ def test_resume_reuses_points_and_a_failing_figure_fails_the_row(real, tiny, tmp
     err = capsys.readouterr().err
     assert "reused 1 points" in err
     assert rc == 1
-    r = json.loads(rep.with_suffix(".json").read_text())["rows"]["disabled_current"]
+    r = json.loads(rep.with_suffix(".json").read_text())["disabled_current"]
     assert r["pass"] is False and r["worst"] == pytest.approx(5 * limit) and "SEL high" in r["corner"]
     f.unlink()   # the doctored point must not be reused by anything else
 

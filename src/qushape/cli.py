@@ -82,7 +82,9 @@ def build_parser() -> argparse.ArgumentParser:
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     sp = sub.add_parser("spec", help="print the specification table with hand figures")
     sp.add_argument("--json", action="store_true")
-    sub.add_parser("open", help="print the open-figures list (spec/open.yaml): every figure not yet met")
+    op = sub.add_parser("open", help="print the open-figures list (spec/open.yaml): every figure not yet met")
+    op.add_argument("--propose", metavar="REPORT_JSON", default=None,
+                    help="print the entries a `qushape sim corners` report's failing figures need (YAML, to review)")
     ch = sub.add_parser("char", help="characterise the behavioural view (numpy and Verilog-A)")
     ch.add_argument("--no-va", action="store_true", help="skip the Verilog-A twin")
     sim = sub.add_parser("sim", help="run benches")

@@ -53,7 +53,13 @@ def format_spectrum(rows) -> str:
 
 
 def cmd_open(args) -> int:
-    from .gates import format_open
+    from pathlib import Path
+    from .gates import figures_from_report, format_open, propose
+    if args.propose:
+        if not Path(args.propose).is_file():
+            raise QushapeError(f"report {args.propose} not found")
+        print(propose(figures_from_report(args.propose)))
+        return 0
     print(format_open())
     return 0
 

@@ -169,3 +169,39 @@ def format_open(entries=None) -> str:
         lines.append(f"{e['row']:<21} {e['view']:<10} {point_text(e['point']):<34} {e['figure']:>9.4g} {band:>17}  "
                      f"{e['limit']:<22} {' '.join(str(e['why']).split())}")
     return "\n".join(lines)
+
+
+def band(f: Figure) -> list:
+    """The band a new entry gets: the figure +-3 % (at least 1 % of the limit's scale), rounded outwards."""
+    lim = spec_row(f.row)["limit"]
+    scale = next((abs(lim[k]) for k in ("max", "min", "max_abs") if k in lim), None)
+    if scale is None:   # tap delay: the setting's target
+        scale = lim["target"][dict(f.point).get("setting") or 0]
+    h = max(0.03 * abs(f.value), 0.01 * scale)
+    return [float(f"{f.value - h:.4g}"), float(f"{f.value + h:.4g}")]
+
+
+def propose(figures: list, entries=None) -> str:
+    """YAML for the open list that this run's failing figures need: a listed figure keeps its why (and its
+    band while inside it); a new one gets a band and a why to write.  For a person to review, not to paste blind."""
+    entries = load_open() if entries is None else entries
+    old = {(e["row"], e["view"], e["point"]): e for e in entries}
+    out = []
+    for f in figures:
+        v = f.verdict()
+        if v.ok or not math.isfinite(f.value):
+            continue
+        e = old.get(f.key)
+        keep = e is not None and e["band"][0] <= f.value <= e["band"][1]
+        out.append({"row": f.row, "view": f.view, "point": dict(f.point), "figure": float(f"{f.value:.4g}"),
+                    "band": e["band"] if keep else band(f), "limit": v.limit,
+                    "why": e["why"] if e else f"WRITE WHY ({f.note})".strip()})
+    return yaml.safe_dump({"open": out}, sort_keys=False, width=110, allow_unicode=True)
+
+
+def figures_from_report(path, view: str = "schematic") -> list:
+    """The Figures a `qushape sim corners` report (.json) holds."""
+    import json
+    data = json.loads(open(path).read())
+    return [Figure(row, view, point(**x["point"]), x["value"], x.get("note", ""))
+            for row, r in data.items() for x in r.get("figures", [])]

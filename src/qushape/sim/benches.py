@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import QushapeError, measure, project_root
+from .. import QushapeError, agree, measure, project_root
 from ..spec import hand_envelope_sigma
 from ..tables import load_design
 from .shaper import tap_from_drive
@@ -121,9 +121,10 @@ SEARCH_RECORD = 8e-9   # the search's record: the slowest pulse (ss/hh -40 C 1.6
 
 
 def settled(w: dict) -> bool:
-    """The output has died away before the record ends: |vout| in its last ns below 5 % of the peak."""
-    v, t = np.abs(w["vout"]), w["t"]
-    return bool(v[t > t[-1] - 1e-9].max() < 0.05 * v.max())
+    """The pulse is over before the record ends: the mixer tail-current envelope (the output holds the LO
+    leakage for ever) is back within 5 % of its peak from its baseline in the record's last ns."""
+    e, t = np.abs(w["env"] - np.median(w["env"])), w["t"]
+    return bool(e[t > t[-1] - 1e-9].max() < 0.05 * e.max())
 
 
 def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault: str | None = None,
@@ -136,14 +137,15 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
     largest RMS deviation, largest |sigma/tau - hand|.  The phase-0 run is also
     compared with the behavioural model (agreement figures; model_tau: the
     model takes this run's measured tap interval instead of the design's)."""
-    from .. import agree
     net = nets["shaper" if fault is None else f"shaper_{fault}"]
     tag = TAG + (f"_{fault}" if fault else "")
     waves, figs = {}, {}
 
+    rec = [SEARCH_RECORD]
+
     def one(ph):
-        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag, t_stop=SEARCH_RECORD)
-        if not settled(w):   # the pulse runs into the end of the short record: the full one
+        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag, t_stop=rec[0])
+        if not settled(w):   # the pulse runs into the end of the record: the full one
             w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag)
         return w
 
@@ -156,13 +158,16 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
         return {ph: figs[ph]["peak_mv"] for ph in phases}
 
     first = peaks_at([0.0])
+    # the search's records end 1 ns after the first run's envelope (centre + 4 sigma): half the run time at tt
+    end = figs[0.0]["mu_s"] + 4e-12 * figs[0.0]["sigma_ps"] + 1e-9
+    rec[0] = min(SEARCH_RECORD, max(4e-9, 0.5e-9 * np.ceil(end / 0.5e-9)))
     s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first)
     rms_ph = max(figs, key=lambda ph: figs[ph]["rms_dev_pct"])
     sig_ph = max(figs, key=lambda ph: abs(figs[ph]["sigma_dev_pct"]))
     f0 = figs[0.0]
     ag = agree.compare(setting, f_lo / 1e9, waves[0.0], tau=f0["tau_ps"] * 1e-12 if model_tau else None)
     return {"peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"], "worst_phase_deg": s["worst_phase_deg"],
-            "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": s["zero_phase_deg"], "swept_mv": s["swept"],
+            "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": s["zero_phase_deg"], "peaks_by_phase_mv": s["peaks"],
             "rms_dev_pct": figs[rms_ph]["rms_dev_pct"], "rms_dev_phase_deg": rms_ph,
             "sigma_dev_pct": figs[sig_ph]["sigma_dev_pct"], "sigma_over_tau": figs[sig_ph]["sigma_over_tau"],
             "sigma_ps": figs[sig_ph]["sigma_ps"], "sigma_phase_deg": sig_ph,
@@ -176,7 +181,6 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
 
 def shaper_agree(c: Corner, setting: int, nets: dict, f_lo: float) -> dict:
     """One pulse at LO phase 0 compared with the behavioural model (agreement at another LO)."""
-    from .. import agree
     w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=0.0, net=nets["shaper"], tag=TAG)
     ag = agree.compare(setting, f_lo / 1e9, w)
     return {"agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"], "model_tau_ps": None},

@@ -14,11 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import QushapeError, measure, project_root
+from .. import QushapeError, agree, measure, project_root
 from ..spec import hand_envelope_sigma, margin
 from ..tables import load_design, spec_row
 from ..tools import atomic_write
-from . import benches
+from . import benches, phase
 from .benches import PERIOD, echoed, run_text
 from .shaper import tap_from_drive
 from .corners import Corner
@@ -59,6 +59,44 @@ def combine(w_i: dict, w_q: dict, f_lo: float = 1e9) -> dict:
     return w
 
 
+def search_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9) -> dict:
+    """figures() of one view with out_peak at the worst LO phase found by search (qushape.sim.phase).
+
+    The I/Q pair (0/90 deg) gives the output envelope and its centre; the search runs the LO zero
+    there, the crest and the grid between, then refines around the worst.  The envelope rows are
+    the worse of the two I/Q pairs the search holds (0/90 and zero/crest)."""
+    w = iq_pulse(c, setting, net, tag, jobs, f_lo)
+    fit = measure.envelope_fit(w["t"], w["env"])
+    # the search's records end 1 ns after the pulse (centre + 4 sigma); one time grid for every run
+    t_stop = min(float(w["t"][-1]), max(4e-9, 0.5e-9 * np.ceil((fit["mu"] + 4 * fit["sigma"] + 1e-9) / 0.5e-9)))
+    f = figures(w)
+    w_full = w
+    keep = w["t"] <= t_stop + 1e-15
+    w = {k: (v[keep] if isinstance(v, np.ndarray) and v.shape == w["t"].shape else v) for k, v in w.items()}
+    vouts = {0.0: w["vout"], 90.0: w["vout_q"]}
+
+    def peaks_at(phases):
+        todo = [ph for ph in phases if ph not in vouts]
+        runs = run_parallel([lambda ph=ph: pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag + TAG,
+                                                 probe="out", t_stop=t_stop) for ph in todo],
+                            label=f"{c} s{setting}{tag} LO phase search", workers=jobs)
+        for ph, r in zip(todo, runs):
+            vouts[ph] = r["vout"][:len(w["t"])]
+        return {ph: 1e3 * measure.diff_peak(vouts[ph]) for ph in phases}
+
+    s = phase.search(peaks_at, fit["mu"], f_lo, done={ph: 1e3 * measure.diff_peak(v) for ph, v in vouts.items()})
+    z, cr = s["zero_phase_deg"], s["crest_phase_deg"]
+    # the second pair: I at the zero phase, Q at the crest (zero + 90): |I + jQ| does not depend on the start phase
+    f2 = figures(dict(w, vout=vouts[z], vout_q=vouts[cr], env=measure.iq_envelope(vouts[z], vouts[cr], w["t"], f_lo)))
+    sig = max((f, f2), key=lambda x: abs(x["sigma_dev_pct"]))
+    worse = {"rms_dev_pct": max(f["rms_dev_pct"], f2["rms_dev_pct"]), "sigma_dev_pct": sig["sigma_dev_pct"],
+             "sigma_over_tau": sig["sigma_over_tau"], "sigma_ps": sig["sigma_ps"]}
+    ag = agree.compare(setting, f_lo / 1e9, w_full)   # the I/Q pair's envelope against the behavioural model
+    return {**f, **worse, "peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"],
+            "worst_offset_deg": s["worst_offset_deg"], "lo_runs": s["runs"], "peaks_mv": s["peaks"],
+            "agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"]}}
+
+
 def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: float = 10e-9) -> dict:
     """The I/Q pair of a finished run() read back from its run folders (re-measure without
     ngspice), with the same longer-record rule as iq_pulse."""
@@ -80,8 +118,19 @@ def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: f
     return w
 
 
+def stored_figures(c: Corner, setting: int, view: str) -> dict:
+    """figures() re-measured from the stored I/Q pair, with the out_peak search result of the run that made it
+    (the search's other runs are not re-read)."""
+    f = figures(stored_pair(c, setting, view))
+    keep = project_root() / "build" / "sim" / "extracted_points.json"
+    old = json.loads(keep.read_text()).get(f"{c}|{setting}", {}).get(view, {}) if keep.is_file() else {}
+    if "lo_runs" not in old:
+        raise QushapeError(f"no stored out_peak search for {c} s{setting} {view}: run without --stored")
+    return {**f, **{k: old[k] for k in ("peak_mv", "peak_crest_mv", "worst_offset_deg", "lo_runs", "peaks_mv")}}
+
+
 def figures(w: dict) -> dict:
-    """Spec figures of one I/Q pulse: tap delay, envelope, output peak, mean supply."""
+    """Spec figures of one I/Q pulse: tap delay, envelope, mean supply (out_peak: search_point)."""
     tau = tap_from_drive(w)
     f = pulse_figures(w)
     hs = hand_envelope_sigma(load_design())["value"]
@@ -90,8 +139,8 @@ def figures(w: dict) -> dict:
     i_idle = float(np.mean(isup[(t > 0.1e-9) & (t < 0.9e-9)]))
     q = float(np.trapezoid(isup, t))
     return {**f, "tau_ps": 1e12 * tau, "sigma_over_tau": sig, "sigma_dev_pct": 100 * (sig / hs - 1),
-            "peak_mv": 1e3 * max(measure.diff_peak(w["vout"]), measure.diff_peak(w["vout_q"])),
-            "peak_min_mv": 1e3 * min(measure.diff_peak(w["vout"]), measure.diff_peak(w["vout_q"])),
+            # the I and Q runs' peaks: two LO phases, not the worst (search_point finds that)
+            "peak_iq_mv": [1e3 * measure.diff_peak(w["vout"]), 1e3 * measure.diff_peak(w["vout_q"])],
             "i_idle_ma": 1e3 * i_idle,
             # one 10 ns record at 1 GHz LO, then idle for the rest of the 100 ns period
             "i_avg_ma": 1e3 * (q + max(i_idle, float(np.mean(isup[t > t[-1] - 1e-9]))) * (PERIOD - t[-1])) / PERIOD}
@@ -140,7 +189,7 @@ def measure_point(c: Corner, setting: int, nets: dict, jobs: int = 2, stored: bo
     def pair(view, net):
         t0 = time.time()
         try:
-            f = figures(stored_pair(c, setting, view) if stored else iq_pulse(c, setting, net, f"_{view}", jobs))
+            f = stored_figures(c, setting, view) if stored else search_point(c, setting, net, f"_{view}", jobs)
         except Exception as exc:  # a pulse that cannot be fitted is a measured failure of that point
             f = {"error": str(exc)}
         return f, None if stored else round(time.time() - t0, 1)
@@ -262,8 +311,8 @@ def leak_row(points: dict, stored: bool = False) -> dict:
     tt = str(Corner())
     per = {}
     for v, mv in leak.items():
-        peaks = [(p[v]["peak_min_mv"], f"{lab} s{s}") for (lab, s), p in points.items()
-                 if lab == tt and "peak_min_mv" in p.get(v, {})]
+        peaks = [(p[v]["peak_mv"], f"{lab} s{s}") for (lab, s), p in points.items()
+                 if lab == tt and "peak_mv" in p.get(v, {})]
         if not peaks:
             per[v] = ((None, ""), 1)
             continue
@@ -304,7 +353,7 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
                      f"{mg} | {f(r['schematic_worst'])} | {sh} | {r['n_points']} | {'PASS' if r['pass'] else 'FAIL'} |")
     lines += ["", "Tap-delay and sigma rows hold the deviation in % (from the setting's target and from the hand "
               "sigma/tau); margins in % of the limit (in points for +-% rows).", "",
-              "## Points", "", "| corner | setting | view | tau ps | sigma ps | sigma/tau | rms dev % | peak mV | "
+              "## Points", "", "| corner | setting | view | tau ps | sigma ps | sigma/tau | rms dev % | peak mV worst / crest | "
               "I avg mA | I idle mA | run s |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (lab, s), p in points.items():
         for view in ("schematic", "extracted"):
@@ -313,13 +362,15 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
                 lines.append(f"| {lab} | {s} | {view} | error: {f['error'][:80]} |||||||")
                 continue
             lines.append(f"| {lab} | {s} | {view} | {f['tau_ps']:.1f} | {f['sigma_ps']:.1f} | {f['sigma_over_tau']:.3f} | "
-                         f"{f['rms_dev_pct']:.2f} | {f['peak_mv']:.1f} | {f['i_avg_ma']:.3f} | {f['i_idle_ma']:.3f} | "
+                         f"{f['rms_dev_pct']:.2f} | {f['peak_mv']:.1f} / {f['peak_crest_mv']:.1f} | {f['i_avg_ma']:.3f} | {f['i_idle_ma']:.3f} | "
                          f"{p['seconds'][view] or '-'} |")
     lines += ["", "## Notes", "",
               "- Both views carry the same bench (TRIG high 1-7 ns, 50 ohm loads, LO 0.5 V per side at 1 GHz); "
               "a pulse whose envelope peaks in the last 2 ns of the 10 ns record is run again on a longer "
               "record (same trigger), which the slow extracted line needs at ss.",
-              "- out_peak is the larger of the I and Q runs' peaks (LO phase 0 and 90 degrees).",
+              "- out_peak is the worst LO phase found by search (qushape.sim.phase: LO zero at the I/Q envelope "
+              "centre, a 45-degree grid from it with the crest on it, then +-10 degrees around the worst); the "
+              "envelope rows are the worse of the two I/Q pairs the search holds (0/90 and zero/crest).",
               "- supply_avg: the schematic report's supply bench on both views (one trigger, 2 GHz LO, 30 ns "
               "record on a 5 ps step; its charge plus, for the rest of the 100 ns period, the larger of the idle "
               "and end-of-record currents). The table's I avg column is that figure.",
@@ -331,7 +382,7 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
               "undriven: left open from mid-rail, and 1 Mohm to mid-rail) on both views, at each corner.",
               "- lo_leakage: tb_leak (gilbert_rf, window open, no pulse) with the schematic's and with the extracted "
               "gilbert_rf (the laid-out RF half), tt_mm 40 runs seed 7; reference: the smallest output peak of "
-              "that view at tt (the smaller of the I and Q runs' peaks, any setting run).",
+              "that view at tt (the worst-phase peak, any setting run).",
               "- jitter is not run on the extracted view yet (its bench is the delay line alone, with noise "
               "sources sized per device from .noise)."]
     lines += ["", "## Disabled current (EN low)", ""]

@@ -3,12 +3,13 @@
 The design does not yet fix the LO phase under the envelope, so out_peak and
 the envelope rows are judged at the worst LO phase.  A first run measures the
 envelope centre; the LO zero is placed there and a coarse grid runs from it
-(every `coarse_deg`: the zero itself and the crest-aligned phase are on it);
-then +-`step_deg` around the worst so far, walking on while the lowest peak is
-at the edge (at most `max_extra_steps` more runs).  Why not the zero alone:
-measured on the schematic, the worst phase of a short pulse (setting 0, sigma
-~110 ps at 1 GHz) is near crest alignment (the output coupling high-passes a
-monopulse), of a long one near the zero.  Every run made counts towards the
+(every `coarse_deg`: the zero and the crest-aligned phase are on it); then the
+worst so far is refined by runs at +-d around it for each d of `refine_deg`
+(e.g. 20, 10, 5: the bracket halves each time).  Why not the zero alone:
+measured on the schematic (tt, setting 0, sigma ~110 ps at 1 GHz), the peak
+against LO phase is V-shaped where the largest lobe hands over to the next,
+with its minimum 20 degrees from crest alignment and 70 from the zero; a long
+pulse has its minimum nearer the zero.  Every run made counts towards the
 worst: never the larger of two runs.  The crest-aligned peak is reported.
 
 The bench LO is sin(2 pi f t + ph) (ngspice `sin(0 A f 0 0 ph)`); |vout| of a
@@ -24,10 +25,11 @@ from ..tables import load_spec
 
 
 def settings() -> dict:
-    """coarse_deg, step_deg, max_extra_steps from spec/shaper.yaml."""
+    """coarse_deg and refine_deg from spec/shaper.yaml."""
     s = load_spec()["gate"]["lo_phase_search"]
-    ok = (0 < s["step_deg"] < s["coarse_deg"] <= 90 and 180 % s["coarse_deg"] == 0 and 90 % s["coarse_deg"] == 0
-          and s["max_extra_steps"] >= 0)
+    r = s["refine_deg"]
+    ok = (0 < s["coarse_deg"] <= 90 and 90 % s["coarse_deg"] == 0 and r and all(x > 0 for x in r)
+          and list(r) == sorted(r, reverse=True) and r[0] < s["coarse_deg"])
     if not ok:
         raise QushapeError(f"gate.lo_phase_search in spec/shaper.yaml is not a search: {s}")
     return s
@@ -56,26 +58,23 @@ def search(peaks_at: Callable[[list], dict], mu: float, f_lo: float, done: dict 
     Returns the zero and crest phases, every phase run with its peak, the worst
     (lowest) peak with its phase and offset from the zero, and the crest peak."""
     cfg = settings()
-    coarse, step, extra = float(cfg["coarse_deg"]), float(cfg["step_deg"]), int(cfg["max_extra_steps"])
+    coarse = float(cfg["coarse_deg"])
     z = zero_phase(mu, f_lo)
     crest = wrap(z + 90.0)
     peaks = dict(done or {})
     grid = [wrap(z + k * coarse) for k in range(int(round(180.0 / coarse)))]
     peaks.update(peaks_at([ph for ph in grid if ph not in peaks]))
-
-    def unsampled(ph):
-        return all(distance(ph, q) > step / 2 for q in peaks)
-
-    for _ in range(1 + extra):   # +-step around the worst, then walk on, by count
+    for d in cfg["refine_deg"]:   # +-d around the worst so far; a phase run within d/2 already is not run again
         low = min(peaks, key=peaks.get)
-        nxt = [wrap(low + d) for d in (-step, step) if unsampled(wrap(low + d))]
-        if not nxt:
-            break
-        peaks.update(peaks_at(nxt[:1] if len(peaks) > len(grid) + 2 else nxt))
+        nxt = [ph for ph in (wrap(low - d), wrap(low + d)) if all(distance(ph, q) > d / 2 for q in peaks)]
+        if nxt:
+            peaks.update(peaks_at(nxt))
     worst = min(peaks, key=peaks.get)
     return {"zero_phase_deg": z, "crest_phase_deg": crest, "peaks": {f"{ph:g}": v for ph, v in sorted(peaks.items())},
             "worst_phase_deg": worst, "worst_offset_deg": offset(worst, z),
             "peak_worst": peaks[worst], "peak_crest": peaks[crest], "runs": len(peaks)}
+
+
 def offset(ph: float, z: float) -> float:
     """Phase ph relative to the zero phase z, in (-90, 90]."""
     d = (ph - z) % 180.0

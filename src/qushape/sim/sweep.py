@@ -666,7 +666,7 @@ def run(rows: list, short: bool = False, jobs: int | None = None, resume: bool =
     flt = fault_results(done) if faults else []
     stem = Path(report) if report else default_report(short, rows)
     # JSON first, then the page: both complete or (on a crash before) both old
-    atomic_write(stem.with_suffix(".json"), json.dumps({"rows": res, "faults": flt}, indent=1, default=float))
+    atomic_write(stem.with_suffix(".json"), json.dumps(res, indent=1, default=float))   # faults: in the page
     atomic_write(stem.with_suffix(".md"), markdown(res, short, time.time() - t0, len(points), jobs, when=t0,
                                                    faults=flt))
     return {"rows": res, "figures": figs, "faults": flt, "report": stem}

@@ -48,6 +48,7 @@ def _load(cfg: dict, step: str) -> dict | None:
 def layout(floorplan: Path | None = None) -> dict:
     """Build every block and the top into build/layout/<top>.gds; area against the spec row."""
     from ..layout import top
+    from ..gates import judge
     from ..layout.place import bbox_area
     from ..tables import spec_row
     cfg = _cfg(floorplan)
@@ -57,7 +58,7 @@ def layout(floorplan: Path | None = None) -> dict:
     # the blocks' own bboxes: their sum is what no floorplan can go below
     blocks = {i: bbox_area(g, cfg["blocks"][i]["cell"]) for i, g in res["blocks"].items()}
     out = {"gds": str(res["gds"]), "area": area, "area_limit_mm2": limit,
-           "area_ok": area["area_mm2"] <= limit, "area_margin_mm2": limit - area["area_mm2"],
+           "area_ok": judge("area", area["area_mm2"]).ok, "area_margin_mm2": limit - area["area_mm2"],
            "block_areas": blocks, "seconds": res["seconds"], "nets": res["nets"],
            "risers": res["risers"], "blocks": res["blocks"]}
     _save(cfg, "layout", out)
