@@ -2,23 +2,26 @@
 the xschem schematic, guard-ring check; planted faults on copies of the GDS."""
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
+import klayout.db  # noqa: F401  (a declared dependency: missing = a collection error)
 import pytest
 
-pytest.importorskip("klayout.db")
-for _t in ("magic", "netgen", "klayout", "xschem"):
-    if shutil.which(_t) is None:
-        pytest.skip(f"{_t} not on PATH", allow_module_level=True)
+from qushape.layout import ring
+from qushape.layout.blocks import dac_array, mixer_quad
+from qushape.layout.place import bbox_area
+from qushape.tools import build_dir
+from qushape.verify import drc, lvs
+from tests.layout_checks import assert_lvs_match
+
+from .conftest import need
 
 
-from qushape.layout import ring  # noqa: E402
-from qushape.layout.blocks import dac_array, mixer_quad  # noqa: E402
-from qushape.layout.place import bbox_area  # noqa: E402
-from qushape.tools import build_dir  # noqa: E402
-from qushape.verify import drc, lvs  # noqa: E402
-from tests.layout_checks import assert_lvs_match  # noqa: E402
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    """EDA tools are part of the machine: a missing one fails every test here."""
+    for t in ("magic", "netgen", "klayout", "xschem"):
+        need(t)
 
 
 # The delay line is laid out by the netlist-driven row builder inside ctbv_timing; its

@@ -3,21 +3,25 @@ against the xschem schematic (sizes, counts and pins); a planted count fault mus
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
+import klayout.db  # noqa: F401  (a declared dependency: missing = a collection error)
 import pytest
 
-pytest.importorskip("klayout.db")
-for _t in ("magic", "netgen", "klayout", "xschem"):
-    if shutil.which(_t) is None:
-        pytest.skip(f"{_t} not on PATH", allow_module_level=True)
+from qushape.layout.blocks import gilbert, outstage, ptat_ref
+from qushape.layout.place import bbox_area
+from qushape.tools import build_dir
+from qushape.verify import drc, lvs
+from tests.layout_checks import assert_lvs_match
 
-from qushape.layout.blocks import gilbert, outstage, ptat_ref  # noqa: E402
-from qushape.layout.place import bbox_area  # noqa: E402
-from qushape.tools import build_dir  # noqa: E402
-from qushape.verify import drc, lvs  # noqa: E402
-from tests.layout_checks import assert_lvs_match  # noqa: E402
+from .conftest import need
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    """EDA tools are part of the machine: a missing one fails every test here."""
+    for t in ("magic", "netgen", "klayout", "xschem"):
+        need(t)
 
 
 def _ndevices(netlist, cell):

@@ -3,24 +3,26 @@ and the three planted layout faults, each on a copy of the GDS."""
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from qushape import QushapeError
+from qushape.layout import faults, gen, ring, sample
+from qushape.layout.place import bbox_area, load_tech as sample_tech
+from qushape.tools import build_dir
+from qushape.verify import drc, lvs, pex
 
-pytest.importorskip("klayout.db")
-for _t in ("magic", "netgen", "klayout", "xschem", "ngspice"):
-    if shutil.which(_t) is None:
-        pytest.skip(f"{_t} not on PATH", allow_module_level=True)
+from .conftest import need
 
-import klayout.db as kdb  # noqa: E402
 
-from qushape.layout import faults, gen, ring, sample  # noqa: E402
-from qushape.layout.place import bbox_area, load_tech as sample_tech  # noqa: E402
-from qushape.tools import build_dir  # noqa: E402
-from qushape.verify import drc, lvs, pex  # noqa: E402
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    """EDA tools are part of the machine: a missing one fails every test here."""
+    for t in ("magic", "netgen", "klayout", "xschem", "ngspice"):
+        need(t)
+
 
 CELL = "sample"
 BENCH = """VDD vdd 0 1.8
