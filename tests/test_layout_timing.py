@@ -7,28 +7,30 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-pytest.importorskip("klayout.db")
-for _t in ("magic", "netgen", "klayout", "xschem"):
-    if shutil.which(_t) is None:
-        pytest.fail(f"{_t} not on PATH", pytrace=False)
+from qushape import QushapeError
+from qushape.layout import faults, ring
+from qushape.layout.blocks import ctbv_timing, logic_rows, timing_met5
+from qushape.layout.blocks.common import inst_nodes, subckts
+from qushape.layout.place import bbox_area
+from qushape.tools import build_dir
+from qushape.verify import drc, lvs
 
-import klayout.db as kdb  # noqa: E402
-
-from qushape import QushapeError  # noqa: E402
-from qushape.layout import faults, ring  # noqa: E402
-from qushape.layout.blocks import ctbv_timing, logic_rows, timing_met5  # noqa: E402
-from qushape.layout.blocks.common import subckts  # noqa: E402
-from qushape.layout.place import bbox_area  # noqa: E402
-from qushape.tools import build_dir  # noqa: E402
-from qushape.verify import drc, lvs  # noqa: E402
+from .conftest import need
 
 LINES = ("XL80", "XL120", "XL160", "XL240")
 WORK = build_dir("layout", "ctbv_timing_test").resolve()
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    """EDA tools are part of the machine: a missing one fails every layout test here."""
+    for t in ("magic", "netgen", "klayout", "xschem"):
+        need(t)
 
 
 @pytest.fixture(scope="module")
@@ -109,48 +111,125 @@ def test_met5_spacing_rules():
     assert m.clear([(0.6, 10.4, 1.0, 12.0)], "B", 0.8)         # beside it in x, clear in y
 
 
-def _flat_copy(tim, line: str, out: Path) -> tuple[kdb.Layout, kdb.Cell, kdb.DCplxTrans]:
-    """Copy of the top with the instance of ``line`` flattened into the top cell; returns the
-    layout, its top and the line's placement (block -> top coordinates)."""
+def _top_nets(report: str, cell: str) -> tuple[int, int]:
+    """(layout, schematic) net counts netgen gives for ``cell`` (its first summary block)."""
+    m = re.search(rf"Circuit 1: {cell} +\|Circuit 2: {cell}\s*\n(?:.*\n)*?"
+                  r"Number of nets: (\d+).*\|Number of nets: (\d+)", report)
+    assert m, f"no net counts for {cell} in the report"
+    return int(m.group(1)), int(m.group(2))
+
+
+def _region(top: kdb.Cell, layer: tuple[int, int]) -> kdb.Region:
+    ly = top.layout()
+    return kdb.Region(top.begin_shapes_rec(ly.layer(*layer))).merged()
+
+
+def _same_piece(reg: kdb.Region, a: kdb.DPoint, b: kdb.DPoint, dbu: float) -> bool:
+    """Do points ``a`` and ``b`` lie on one merged polygon of ``reg``?"""
+    pa = kdb.Region(kdb.DBox(a.x - 0.01, a.y - 0.01, a.x + 0.01, a.y + 0.01).to_itype(dbu))
+    pb = kdb.Region(kdb.DBox(b.x - 0.01, b.y - 0.01, b.x + 0.01, b.y + 0.01).to_itype(dbu))
+    ia, ib = reg.interacting(pa), reg.interacting(pb)
+    assert ia.count() == 1 and ib.count() == 1, (a, b)
+    return not (ia & ib).is_empty()
+
+
+@pytest.fixture(scope="module")
+def lines_flat(tim):
+    """Copy of the top with all four ctbv_line instances flattened into it, their pin labels
+    dropped first (flattened labels of one name would join the four lines' T0..T5 by name).
+    The layout then has no ctbv_line cell and netgen flattens the schematic's ctbv_line as
+    well: the lines are compared flat against flat, every other block still as its subckt.
+    Returns {'gds', 'trans': {line: line cell -> top}}."""
     groups = json.loads(Path(tim["groups"]).read_text())["groups"]
-    lg = json.loads(Path(tim["line"]["groups"]).read_text())["groups"]["line"]
-    dx = groups[line]["box"][0] - lg["box"][0]
-    dy = groups[line]["box"][1] - lg["box"][1]
     ly = kdb.Layout()
     ly.read(str(tim["gds"]))
     top = ly.cell(tim["cell"])
-    c = kdb.DPoint(*[(groups[line]["box"][i] + groups[line]["box"][i + 2]) / 2 for i in (0, 1)])
-    hit = [i for i in top.each_inst() if i.cell.name == "ctbv_line" and i.dbbox().contains(c)]
-    assert len(hit) == 1
-    hit[0].flatten()
+    line = ly.cell("ctbv_line")
+    for li in ly.layer_indexes():
+        sh = line.shapes(li)
+        for t in list(sh.each(kdb.Shapes.STexts)):
+            sh.erase(t)
+    trans = {}
+    for inst in list(top.each_inst()):
+        if inst.cell.name != "ctbv_line":
+            continue
+        name = [n for n in LINES if inst.dbbox().contains(kdb.DBox(*groups[n]["box"]).center())]
+        assert len(name) == 1, name
+        trans[name[0]] = inst.dcplx_trans
+        inst.flatten()
+    assert sorted(trans) == sorted(LINES)
+    line.prune_cell()                      # no longer placed: one top cell in the copy
+    assert not [i for i in top.each_inst() if i.cell.name == "ctbv_line"]
+    fdir = WORK / "lines_flat"
+    fdir.mkdir(parents=True, exist_ok=True)
+    out = fdir / "flat.gds"
     ly.write(str(out))
-    return ly, top, kdb.DCplxTrans(1.0, 0, False, dx, dy)
+    return {"gds": out, "trans": trans}
 
 
-def test_fault_tap_opened_fails_lvs(tim, tim_lvs):
-    """Cut the met3 track of tap T2 of XL120 between its verticals (on a copy): LVS fails."""
-    assert tim_lvs["ok"]
+def test_fault_tap_opened_fails_lvs(tim, lines_flat):
+    """Open tap T2 of XL120 on met2 between its driver (the XD2 output vertical) and its met3
+    pin stub, on the lines-flat copy: that copy without the cut matches; the cut splits T2's
+    met2 in two and LVS fails with exactly one net more in the layout."""
     fdir = WORK / "fault_tap"
     fdir.mkdir(parents=True, exist_ok=True)
-    flat = fdir / "flat.gds"
-    _, _, tr = _flat_copy(tim, "XL120", flat)
-    y, x0, x1 = tim["line"]["tracks"]["T2"]
-    xm = (x0 + x1) / 2
-    p = tr * kdb.DPoint(xm, y)
-    bad = faults.cut(flat, fdir / "tap_open.gds", ["met3"], kdb.DBox(p.x - 0.15, p.y - 0.5, p.x + 0.15, p.y + 0.5))
+    flat = Path(lines_flat["gds"])
+    # (a) control: the same flat copy without the cut matches
+    ok = lvs.lvs(flat, tim["cell"], tim["netlist"], workdir=fdir / "lvs_flat", sch_cell=tim["cell"])
+    assert ok["ok"] and ok["final"] == "Circuits match uniquely.", ok
+    text = Path(ok["report"]).read_text()
+    assert "Flattening unmatched subcell ctbv_line in circuit ctbv_timing (1)(4 instances)" in text
+    n_lay, n_sch = _top_nets(text, tim["cell"])
+    assert n_lay == n_sch, (n_lay, n_sch)
+    # the T2 stub: a via2 on the met2 run from the driver vertical (left) to the next cell's input
+    tr = lines_flat["trans"]["XL120"]
+    y, xs, _ = tim["line"]["tracks"]["T2"]
+    ly = kdb.Layout()
+    ly.read(str(flat))
+    top = ly.cell(tim["cell"])
+    m2 = _region(top, (69, 20))
+    stub = tr * kdb.DPoint(xs, y)
+    run = (m2 & kdb.Region((tr * kdb.DBox(xs - 20.0, y - 0.05, xs, y + 0.05)).to_itype(ly.dbu))
+           ).interacting(kdb.Region((tr * kdb.DBox(xs - 0.3, y - 0.05, xs, y + 0.05)).to_itype(ly.dbu)))
+    assert run.count() == 1
+    left = (tr.inverted() * run.bbox().to_dtype(ly.dbu)).left      # the driver vertical's edge
+    assert xs - left > 2.0, (left, xs)
+    xc = (left + 0.3 + xs - 0.2) / 2                # mid-run, clear of the vertical and the via2 pad
+    drv = tr * kdb.DPoint(left + 0.15, y)
+    assert _same_piece(m2, drv, stub, ly.dbu)
+    hole = tr * kdb.DBox(xc - 0.15, y - 0.25, xc + 0.15, y + 0.25)
+    bad = faults.cut(flat, fdir / "tap_open.gds", ["met2"], hole, cell=tim["cell"])
+    # (b) the cut splits T2's met2: driver and stub on two pieces now
+    ly2 = kdb.Layout()
+    ly2.read(str(bad))
+    m2c = _region(ly2.cell(tim["cell"]), (69, 20))
+    assert not _same_piece(m2c, drv, stub, ly2.dbu)
+    assert m2c.count() == m2.count() + 1
+    # (c) LVS fails, and for the cut: one net more in the layout, the rest as in the control
     res = lvs.lvs(bad, tim["cell"], tim["netlist"], workdir=fdir / "lvs", sch_cell=tim["cell"])
-    assert not res["ok"]
-    assert not res["match"], res["final"]
+    assert not res["ok"] and not res["match"], res["final"]
+    text = Path(res["report"]).read_text()
+    assert _top_nets(text, tim["cell"]) == (n_sch + 1, n_sch), text[-3000:]
+    assert not res["pin_mismatch"] and not res["property_errors"]
+    # the one schematic net netgen cannot match is XL120's T2 (its top-level name)
+    subs = subckts(Path(tim["netlist"]))
+    xl = next(inst_nodes(l) for l in subs[tim["cell"]]["lines"] if inst_nodes(l)[0] == "XL120")
+    t2 = xl[1][subs["ctbv_line"]["pins"].index("T2")]
+    frag = text.split("NET mismatches")[1].split("Netlists do not match")[0]
+    assert re.findall(r"\|Net: (\S+)", frag) == [t2], frag
 
 
 def test_fault_met5_track_cut_fails_lvs(tim, tim_lvs):
-    """Cut the met5 track of a two-pin net between its two via4s (on a copy): LVS fails."""
+    """Cut the met5 track of a two-pin net between its two via4s (on a copy): the uncut design
+    matches, the cut splits the track in two and LVS fails with one net more, that net named."""
     assert tim_lvs["ok"]
+    n_lay, n_sch = _top_nets(Path(tim_lvs["report"]).read_text(), tim["cell"])
+    assert n_lay == n_sch
     pins = set(subckts(Path(tim["netlist"]))["ctbv_timing"]["pins"])
     two = sorted((n, y, xs) for n, (y, xs) in tim["met5_tracks"].items()
                  if n not in pins and len(xs) == 2 and xs[1] - xs[0] > 4.0)
     assert two, "no two-pin met5 net to cut"
-    _net, y, (xa, xb) = two[0]
+    net, y, (xa, xb) = two[0]
     fdir = WORK / "fault_met5"
     fdir.mkdir(parents=True, exist_ok=True)
     xm = (xa + xb) / 2
@@ -160,31 +239,40 @@ def test_fault_met5_track_cut_fails_lvs(tim, tim_lvs):
     hole = kdb.Region(kdb.DBox(xm - 0.5, y - 1.0, xm + 0.5, y + 1.0).to_itype(ly.dbu))
     reg = kdb.Region(shapes)
     assert not (reg & hole).is_empty()
+    a, b = kdb.DPoint(xa, y), kdb.DPoint(xb, y)
+    assert _same_piece(reg.merged(), a, b, ly.dbu)
     shapes.clear()
     shapes.insert(reg - hole)
+    assert not _same_piece((reg - hole).merged(), a, b, ly.dbu)
     bad = fdir / "met5_open.gds"
     ly.write(str(bad))
     res = lvs.lvs(bad, tim["cell"], tim["netlist"], workdir=fdir / "lvs", sch_cell=tim["cell"])
-    assert not res["ok"]
-    assert not res["match"], res["final"]
+    assert not res["ok"] and not res["match"], res["final"]
+    text = Path(res["report"]).read_text()
+    assert _top_nets(text, tim["cell"]) == (n_sch + 1, n_sch), text[-3000:]
+    frag = text.split("NET mismatches")[1].split("Netlists do not match")[0]
+    assert re.search(rf"\|Net: {re.escape(net)}\s", frag), frag
 
 
-def test_fault_ring_gap_names_the_line(tim):
-    """A gap through tap/li1/met1 and the cuts on the left side of XL160's ring (on a copy):
-    the ring check fails and names XL160 only."""
+def test_fault_ring_gap_names_the_line(tim, lines_flat):
+    """A gap through tap/li1/met1 and the cuts on the left side of XL160's ring (on the
+    lines-flat copy, which passes the ring check uncut): the check fails, naming XL160 only,
+    for an open ring."""
     fdir = WORK / "fault_ring"
     fdir.mkdir(parents=True, exist_ok=True)
-    flat = fdir / "flat.gds"
-    _flat_copy(tim, "XL160", flat)
+    flat = Path(lines_flat["gds"])
+    ok = ring.check_rings(flat, tim["cell"], tim["groups"])
+    assert ok["ok"] and sorted(ok["groups"]) == sorted(LINES), ring.format_result(ok)
     g = json.loads(Path(tim["groups"]).read_text())["groups"]["XL160"]
     ol, ob, _, ot = g["ring_outer"]
     il = g["ring_inner"][0]
     yc = (ob + ot) / 2 + 2.0
     bad = faults.cut(flat, fdir / "ring_gap.gds", ["tap", "li1", "met1", "licon", "mcon"],
-                     kdb.DBox(ol - 0.3, yc - 0.5, il + 0.05, yc + 0.5))
+                     kdb.DBox(ol - 0.3, yc - 0.5, il + 0.05, yc + 0.5), cell=tim["cell"])
     res = ring.check_rings(bad, tim["cell"], tim["groups"])
     assert not res["ok"]
     assert res["missing"] == ["XL160"], ring.format_result(res)
+    assert not res["groups"]["XL160"]["closed"], ring.format_result(res)
 
 
 # ---------------------------------------------------------------- logic-row builder units
