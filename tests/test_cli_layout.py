@@ -89,16 +89,19 @@ def _cell_results(report: str) -> dict:
     return out
 
 
-def test_shaper_lvs(shaper_chain, request):
+def test_shaper_lvs(shaper_chain):
     r = shaper_chain["lvs"]
     rep = (project_root() / "build" / "verify" / "lvs" / "lvs.report").read_text()
     cells = _cell_results(rep)
     # the top assembly itself (blocks, CDEC and the top wiring) must match with its pins
     assert cells.get("shaper") == "Netlists match uniquely.", cells.get("shaper")
     assert "Cell pin lists are equivalent" in rep.split("Circuit 1: shaper")[-1]
-    bad = sorted(c for c, v in cells.items() if v != "Netlists match uniquely.")
-    if bad:   # block layouts behind their schematics: owned by the block helpers
-        request.applymarker(pytest.mark.xfail(strict=True, reason=f"block cells fail LVS: {', '.join(bad)}"))
+    # every block cell of the hierarchical comparison matches as well (the four schematic
+    # blocks compared as their own cells; shaper_cdec has no subckt, netgen flattens it)
+    for blk in ("ctbv_timing", "gilbert_rf", "trig_win", "dbuf"):
+        assert blk in cells, f"{blk} not compared as its own cell: {sorted(cells)}"
+    bad = {c: v for c, v in sorted(cells.items()) if v != "Netlists match uniquely."}
+    assert not bad, f"cells failing LVS: {bad}"
     assert r.returncode == 0, r.stdout
 
 
