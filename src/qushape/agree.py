@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import QushapeError, measure, project_root
+from .gates import judge
 from .tables import load_design, spec_row
 
 T_TRIG = 1e-9  # trigger edge of ngspice/tb_shaper_pulse (qushape.sim.shaper.pulse)
@@ -123,8 +124,7 @@ def compare(setting: int, f_lo_ghz: float, w: dict, lo_phase_deg: float = 0.0, t
     tr = transistor_figures(w)
     mo = model_figures(setting, f_lo_ghz, w["t"], tr["mu"], lo_phase_deg, tau)
     diff = {k: (measure.rel_diff(tr[k], mo[k]) if math.isfinite(tr[k]) else math.nan) for k in KEYS}
-    lim = limit_pct()
-    ok = all(math.isfinite(diff[k]) and diff[k] <= lim for k in GATED)
+    ok = all(judge("agreement", diff[k]).ok for k in GATED)
     return {"setting": setting, "lo_ghz": f_lo_ghz, "transistor": tr, "model": mo, "diff_pct": diff, "pass": ok}
 
 
@@ -179,7 +179,7 @@ def table(rows: list, view: str) -> str:
 
     for r in rows:
         t, m, d = r["transistor"], r["model"], r["diff_pct"]
-        bad = [k.split("_")[0] for k in GATED if not (math.isfinite(d[k]) and d[k] <= lim)]
+        bad = [k.split("_")[0] for k in GATED if not judge("agreement", d[k]).ok]
         verdict = "PASS" if r["pass"] else "FAIL " + ",".join(bad)
         if t["error"]:
             verdict += f" (no pulse: peak {t['peak_mv']:.1f} mV)"
