@@ -162,7 +162,7 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
     f0 = figs[0.0]
     ag = agree.compare(setting, f_lo / 1e9, waves[0.0], tau=f0["tau_ps"] * 1e-12 if model_tau else None)
     return {"peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"], "worst_phase_deg": s["worst_phase_deg"],
-            "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": s["zero_phase_deg"], "swept_mv": s["swept"],
+            "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": s["zero_phase_deg"], "swept_mv": s["peaks"],
             "rms_dev_pct": figs[rms_ph]["rms_dev_pct"], "rms_dev_phase_deg": rms_ph,
             "sigma_dev_pct": figs[sig_ph]["sigma_dev_pct"], "sigma_over_tau": figs[sig_ph]["sigma_over_tau"],
             "sigma_ps": figs[sig_ph]["sigma_ps"], "sigma_phase_deg": sig_ph,
