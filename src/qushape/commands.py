@@ -312,7 +312,8 @@ def cmd_views(args) -> int:
         print(f"datasheet: {k} not included: {v}")
     for k, v in res["skipped"].items():
         print(f"skipped {k}: {v}")
-    return 1 if res["skipped"] else 0
+    # a datasheet section left out (its run failed, or no layout) is as much a gap as a skipped view
+    return 1 if res["skipped"] or res["datasheet"]["notes"] else 0
 
 
 def cmd_layout(args) -> int:
@@ -340,7 +341,7 @@ def cmd_pex(args) -> int:
     from .verify import signoff
     r = signoff.pex(args.floorplan, mode="full" if args.full_rc else "signal")
     print(signoff.format_pex(r))
-    return 0
+    return 0 if r["ok"] else 1
 
 
 def cmd_later(args) -> int:

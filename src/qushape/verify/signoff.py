@@ -97,16 +97,33 @@ def lvs(floorplan: Path | None = None) -> dict:
 def pex(floorplan: Path | None = None, mode: str = "signal") -> dict:
     """Magic R+C extraction of the flattened top into build/pex/<top>.spice.
     mode "signal" (default) collapses the supply R meshes, "full" keeps every R
-    (docs/extraction.md)."""
+    (docs/extraction.md).  The result says whether it worked: ok is False, with
+    the reason in 'error', when Magic fails or writes no netlist, or the netlist
+    holds no devices; a failed run removes the previous build/pex/<top>.spice so
+    the extracted view cannot read a netlist of another layout."""
     from . import pex as pex_mod
     cfg = _cfg(floorplan)
     gds = _need_gds(cfg)
-    res = pex_mod.pex(gds, cfg["cell"], build_dir("pex", cfg["cell"]).resolve(), mode=mode)
     dst = paths(cfg)["pex"]
-    tmp = dst.with_name(dst.name + ".tmp")
-    shutil.copyfile(res["netlist"], tmp)
-    tmp.replace(dst)
-    res["netlist"] = str(dst)
+    t0 = time.time()
+    try:
+        res = pex_mod.pex(gds, cfg["cell"], build_dir("pex", cfg["cell"]).resolve(), mode=mode)
+    except QushapeError as exc:
+        res = {"netlist": None, "mode": mode, "seconds": round(time.time() - t0, 1), "error": str(exc)}
+    else:
+        net = Path(res["netlist"])
+        if not net.is_file() or net.stat().st_size == 0:
+            res["error"] = f"extraction wrote no netlist ({net})"
+        elif res["devices"] == 0:
+            res["error"] = f"the extracted netlist {net.name} holds no devices"
+    res["ok"] = "error" not in res
+    if res["ok"]:
+        tmp = dst.with_name(dst.name + ".tmp")
+        shutil.copyfile(res["netlist"], tmp)
+        tmp.replace(dst)
+        res["netlist"] = str(dst)
+    else:
+        dst.unlink(missing_ok=True)
     _save(cfg, "pex", res)
     return res
 
@@ -151,6 +168,8 @@ def format_lvs(r: dict) -> str:
 
 
 def format_pex(r: dict) -> str:
+    if not r.get("ok", True):
+        return f"PEX FAILED (mode {r.get('mode', 'full')}): {r['error']} ({r['seconds']} s)"
     return (f"PEX {r['netlist']} (mode {r.get('mode', 'full')}): {r['devices']} devices, {r['resistors']} R, {r['capacitors']} C "
             f"({r['seconds']} s)")
 
