@@ -2,13 +2,13 @@
 from __future__ import annotations
 
 import argparse
-import json
 import sys
 
 from . import QushapeError
+from .sim.corners import FETS, RCS
 from .tables import load_design
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
+CORNERS = FETS        # FET corners; the resistor/MIM pair is --rc
 
 
 class _Parser(argparse.ArgumentParser):
@@ -30,8 +30,17 @@ def _setting(text: str) -> int:
 
 
 def _corner(text: str) -> str:
+    if text in RCS:
+        raise argparse.ArgumentTypeError(f"{text!r} is a resistor/MIM corner, not a FET corner: give it as --rc {text} "
+                                         f"(FET corners: {', '.join(CORNERS)})")
     if text not in CORNERS:
-        raise argparse.ArgumentTypeError(f"unknown corner {text!r}: choose one of {', '.join(CORNERS)}")
+        raise argparse.ArgumentTypeError(f"unknown FET corner {text!r}: choose one of {', '.join(CORNERS)}")
+    return text
+
+
+def _rc(text: str) -> str:
+    if text not in RCS:
+        raise argparse.ArgumentTypeError(f"unknown resistor/MIM corner {text!r}: choose one of {', '.join(RCS)}")
     return text
 
 
@@ -87,12 +96,17 @@ def build_parser() -> argparse.ArgumentParser:
     ch.add_argument("--no-va", action="store_true", help="skip the Verilog-A twin")
     sim = sub.add_parser("sim", help="run benches")
     simsub = sim.add_subparsers(dest="bench", required=True, parser_class=_Parser)
-    env = simsub.add_parser("envelope", help="tap delays, DAC cell currents, envelope sigma")
-    env.add_argument("--corner", type=_corner, default="tt")
+    env = simsub.add_parser("envelope", help="tap delay, DAC cell currents, envelope sigma and fit, output peak "
+                                             "(worst LO phase), each held to its spec row; exit 1 if one fails")
+    env.add_argument("--corner", type=_corner, default="tt", help=f"FET corner: {', '.join(CORNERS)}")
+    env.add_argument("--rc", type=_rc, default=None,
+                     help=f"resistor/MIM corner: {', '.join(RCS)} (default: the pair the spec's gate corners "
+                          "give the FET corner; typ for sf/fs)")
     env.add_argument("--setting", type=_setting, default=1)
     env.add_argument("--temp", type=_temp, default=27.0)
     env.add_argument("--vdd", type=_vdd, default=1.8)
-    env.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
+    env.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="schematic",
+                     help="schematic (default): transistor netlist in ngspice; behavioural: the nominal model")
     mc = simsub.add_parser("mc", help="Monte Carlo of DAC weight error")
     mc.add_argument("--runs", type=_positive, default=40)
     mc.add_argument("--seed", type=int, default=7)

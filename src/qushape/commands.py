@@ -133,54 +133,119 @@ def sim_corners(args) -> int:
     return 0 if all(r["pass"] for r in res.values() if r["pass"] is not None) else 1
 
 
+def envelope_rc(fet: str, rc: str | None) -> tuple:
+    """(R/C pair, where it came from) for `sim envelope`: the one given, else the pair the spec's
+    gate corners put with this FET corner (tt/typ, ss/hh, ff/ll), else typ (sf, fs)."""
+    if rc is not None:
+        return rc, "given by --rc"
+    from .tables import load_spec
+    pairs = {g["process"]: g["rc"] for g in load_spec()["gate"]["corners"]}
+    if fet in pairs:
+        return pairs[fet], f"paired with {fet} in spec/shaper.yaml gate.corners"
+    return "typ", f"{fet} has no gate corner in spec/shaper.yaml: typical"
+
+
+def gate_line(label: str, value: str, v) -> str:
+    """One printed figure with its gate verdict (qushape.gates.judge)."""
+    return (f"  {label:<22} {value:<44} limit {v.limit:<18} margin {v.margin:+7.1f} {v.margin_unit:<10} "
+            f"{'PASS' if v.ok else 'FAIL'}")
+
+
+def cell_errors_pct(cells, weights) -> np.ndarray:
+    """Signed error of each cell current against its nominal share of the total, %."""
+    i, w = np.asarray(cells, dtype=float), np.asarray(weights, dtype=float)
+    return 100.0 * (i / (w * i.sum() / w.sum()) - 1.0)
+
+
+def _verdict_text(verdicts) -> str:
+    bad = sum(not v.ok for v in verdicts)
+    return (f"all {len(verdicts)} figures pass" if not bad else f"{bad} of {len(verdicts)} figures FAIL")
+
+
 def sim_envelope_behavioural(args) -> int:
     from . import measure
+    from .gates import judge
     from .model.behav import params_from_design, simulate
-    from .spec import margin
+    from .spec import hand_envelope_sigma
     p = params_from_design(args.setting)
     w = simulate(p)
-    lim = spec_row("tap_delay")["limit"]
-    target = lim["target"][args.setting]
-    print(f"behavioural view, setting {args.setting} (corner {args.corner}, {args.temp:g} C, {args.vdd:g} V "
-          "are transistor conditions; the model is nominal)")
-    dl = 1e12 * np.diff(w["taps"])
-    for k, x in enumerate(dl):
-        dev = 100 * abs(x / target - 1)
-        print(f"  tap T{k}->T{k+1}: {x:7.1f} ps  (limit {target} ps +-{100*lim['tol_frac']:.0f}%, margin {margin(lim, dev):+.1f}%)")
+    print(f"behavioural view, setting {args.setting} (corner {args.corner}{'/' + args.rc if args.rc else ''}, "
+          f"{args.temp:g} C, {args.vdd:g} V are transistor conditions; the model is nominal)")
+    vs = []
+
+    def show(label, value, v):
+        vs.append(v)
+        print(gate_line(label, value, v))
+
+    for k, x in enumerate(1e12 * np.diff(w["taps"])):
+        show(f"tap T{k}->T{k+1}", f"{x:.1f} ps", judge("tap_delay", x, setting=args.setting))
     # DC current of each cell when steered on alone (what the transistor bench measures)
     cells = [wk * (1 + ek) * p.iunit for wk, ek in zip(p.weights, p.cell_err)]
-    for k, c in enumerate(cells):
-        print(f"  DAC cell {k+1} (weight {p.weights[k]:g}): {1e6*c:7.1f} uA")
+    for k, (cur, e) in enumerate(zip(cells, cell_errors_pct(cells, p.weights))):
+        show(f"DAC cell {k+1} (w {p.weights[k]:g})", f"{1e6*cur:.1f} uA, weight error {e:+.2f} %",
+             judge("dac_weight_error", abs(e)))
     fit = measure.envelope_fit(w["t"], w["env"])
-    from .spec import hand_envelope_sigma
     hs = hand_envelope_sigma(load_design())["value"]
     dev = 100 * (fit["sigma"] / p.tau / hs - 1)
-    print(f"  envelope sigma: {1e12*fit['sigma']:.1f} ps = {fit['sigma']/p.tau:.3f} tau "
-          f"(hand {hs:.3f} tau, {dev:+.1f}%, margin {margin(spec_row('envelope_sigma')['limit'], dev):+.1f}%)")
-    print(f"  RMS deviation from Gaussian fit: {fit['rms_dev_pct']:.2f} % of peak "
-          f"(margin {margin(spec_row('envelope_rms_dev')['limit'], fit['rms_dev_pct']):+.1f}%)")
-    return 0
+    show("envelope sigma", f"{1e12*fit['sigma']:.1f} ps = {fit['sigma']/p.tau:.3f} tau ({dev:+.1f} % of hand {hs:.3f})",
+         judge("envelope_sigma", dev))
+    show("RMS dev from Gaussian", f"{fit['rms_dev_pct']:.2f} % of peak", judge("envelope_rms_dev", fit["rms_dev_pct"]))
+    print(_verdict_text(vs))
+    return 0 if all(v.ok for v in vs) else 1
 
 
 def sim_envelope_schematic(args) -> int:
-    from .sim.shaper import tap_from_drive
+    """Transistor view: the whole-shaper pulse bench at its worst LO phase (benches.shaper_search)
+    and tb_dac at the same corner; every printed figure is held to its spec row."""
+    import os
+    from .gates import judge
+    from .sim import benches, dac
+    from .sim.corners import Corner
+    rc, why = envelope_rc(args.corner, args.rc)
+    if args.view == "extracted":
+        return sim_envelope_extracted(args, rc, why)
+    c = Corner(args.corner, rc, args.temp, args.vdd)
+    print(f"schematic view (transistors, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
+    nets = benches.netlists(("shaper",))
+    workers = min(4, len(os.sched_getaffinity(0)))
+    f = benches.shaper_search(c, args.setting, nets, workers=workers)
+    cells = dac.cell_currents(c)[0]
+    weights = load_design()["dac"]["weights"]
+    vs = []
+
+    def show(label, value, v):
+        vs.append(v)
+        print(gate_line(label, value, v))
+
+    show("tap delay", f"{f['tau_ps']:.1f} ps (D1..D5 drive edges)", judge("tap_delay", f["tau_ps"], setting=args.setting))
+    for k, (cur, e) in enumerate(zip(cells, cell_errors_pct(cells, weights))):
+        show(f"DAC cell {k+1} (w {weights[k]:g})", f"{1e6*cur:.1f} uA, weight error {e:+.2f} %",
+             judge("dac_weight_error", abs(e)))
+    show("envelope sigma", f"{f['sigma_ps']:.1f} ps = {f['sigma_over_tau']:.3f} tau ({f['sigma_dev_pct']:+.1f} % of hand)",
+         judge("envelope_sigma", f["sigma_dev_pct"]))
+    show("RMS dev from Gaussian", f"{f['rms_dev_pct']:.2f} % of peak", judge("envelope_rms_dev", f["rms_dev_pct"]))
+    show("output peak", f"{f['peak_mv']:.1f} mV worst LO ({f['worst_offset_deg']:+g} deg), crest {f['peak_crest_mv']:.1f}",
+         judge("out_peak", f["peak_mv"]))
+    print(f"({f['runs']} pulse runs over LO phase; sigma and RMS are the worst over them; LO offset from the zero at "
+          "the envelope centre; DAC weight error: this corner's cells against the 1-sigma MC row's limit)")
+    print(_verdict_text(vs))
+    return 0 if all(v.ok for v in vs) else 1
+
+
+def sim_envelope_extracted(args, rc: str, why: str) -> int:
+    """The PEX subckt in place of the schematic's shaper in the same bench; envelope from the
+    outputs (I/Q pair of runs) in both views.  Margins only: no gate verdict or exit code yet."""
     from .sim.corners import Corner
     from .sim.dac import cell_currents
-    from .sim.shaper import pulse, pulse_figures
+    from .sim.extracted import iq_pulse, pex_bench_net
+    from .sim.shaper import netlist, pulse_figures, tap_from_drive
     from .spec import hand_envelope_sigma, margin
-    c = Corner(args.corner, "typ", args.temp, args.vdd)
-    view = getattr(args, "view", "schematic")
-    ws = None
-    if view == "extracted":   # the PEX subckt replaces the schematic's shaper in the same bench; envelope
-        from .sim.extracted import iq_pulse, pex_bench_net   # from the outputs (I/Q pair) in both views
-        from .sim.shaper import netlist
-        w = iq_pulse(c, args.setting, pex_bench_net(), "_extracted")
-        ws = iq_pulse(c, args.setting, netlist(), "_schematic")
-    else:
-        w = pulse(c, args.setting)
+    c = Corner(args.corner, rc, args.temp, args.vdd)
+    w = iq_pulse(c, args.setting, pex_bench_net(), "_extracted")
+    ws = iq_pulse(c, args.setting, netlist(), "_schematic")
     lim = spec_row("tap_delay")["limit"]
     target = lim["target"][args.setting]
-    print(f"{view} view, setting {args.setting}, {c}")
+    print(f"extracted view, setting {args.setting}, {c}; R/C pair {rc} ({why})")
     tau = tap_from_drive(w)
     dev = 100 * abs(tau * 1e12 / target - 1)
     print(f"  tap delay (D1->D5 rise / 4): {1e12*tau:.1f} ps (limit {target} ps +-{100*lim['tol_frac']:.0f}%, "
@@ -196,11 +261,10 @@ def sim_envelope_schematic(args) -> int:
     print(f"  RMS deviation from Gaussian fit: {f['rms_dev_pct']:.2f} % (margin "
           f"{margin(spec_row('envelope_rms_dev')['limit'], f['rms_dev_pct']):+.1f}%)")
     print(f"  output peak at LO phase 0: {f['peak_mv']:.1f} mV (margin {margin(spec_row('out_peak')['limit'], f['peak_mv']):+.1f}%)")
-    if ws is not None:
-        fs, taus = pulse_figures(ws), tap_from_drive(ws)
-        print(f"  schematic, same output I/Q probe: tap delay {1e12*taus:.1f} ps, sigma {fs['sigma_ps']:.1f} ps, "
-              f"peak {fs['peak_mv']:.1f} mV; extracted shift: tap delay {100*(tau/taus-1):+.1f}%, "
-              f"sigma {100*(f['sigma_ps']/fs['sigma_ps']-1):+.1f}%, peak {100*(f['peak_mv']/fs['peak_mv']-1):+.1f}%")
+    fs, taus = pulse_figures(ws), tap_from_drive(ws)
+    print(f"  schematic, same output I/Q probe: tap delay {1e12*taus:.1f} ps, sigma {fs['sigma_ps']:.1f} ps, "
+          f"peak {fs['peak_mv']:.1f} mV; extracted shift: tap delay {100*(tau/taus-1):+.1f}%, "
+          f"sigma {100*(f['sigma_ps']/fs['sigma_ps']-1):+.1f}%, peak {100*(f['peak_mv']/fs['peak_mv']-1):+.1f}%")
     return 0
 
 
