@@ -85,7 +85,7 @@ Why each row stands as it does: `docs/spec-review.md`.
 |---|---|
 | `qushape spec [--json]` | the table: user figure, our limit, hand figure, margin, basis; hand spectrum and axial resolution per setting and LO |
 | `qushape char [--no-va]` | behavioural characterisation, 4 settings x 0.5/1/2 GHz LO, numpy and Verilog-A; writes `reports/behavioural.md` |
-| `qushape sim envelope --setting N [--corner C --temp T --vdd V] [--view behavioural\|schematic]` | tap delay, DAC cell currents, envelope sigma and fit, output peak, with margins (schematic: whole-shaper pulse bench + `tb_dac`) |
+| `qushape sim envelope --setting N [--corner tt\|ss\|ff\|sf\|fs --rc typ\|hh\|ll\|hl\|lh --temp T --vdd V] [--view schematic\|behavioural]` | default: the transistor netlist in ngspice, whole-shaper pulse bench at its worst LO phase (search of `gate.lo_phase_search`) plus `tb_dac` at the same corner; `--rc` defaults to the pair the spec's gate corners give the FET corner (tt/typ, ss/hh, ff/ll; typ for sf/fs) and the one used is printed. Prints tap delay, each DAC cell current with its weight error, envelope sigma (ps, sigma/tau), RMS deviation from a Gaussian, output peak at the worst LO phase (crest-aligned beside it), each with limit, margin and PASS/FAIL (`qushape.gates.judge`); exit 1 if any fails. `--view behavioural`: the nominal model, same gates and exit code |
 | `qushape sim mc --runs N --seed S [--view behavioural\|schematic\|extracted] [--pulse --setting N]` | DAC weight-error Monte Carlo (kit `_mm` models, `setseed` + `mc_source`, repeatable); `--view extracted` runs it on the Magic extraction of the laid-out `dac_steer` (needs `qushape layout`); `--pulse` (schematic): also the whole shaper with mismatch (run k seeded S+k), spread of sigma/tau, fit and peak |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
 | `qushape agree --view schematic\|extracted [--setting N] [--lo GHZ] [--jobs J]` | whole-shaper pulse bench (tt) against the behavioural model, 4 settings x 0.5/1/2 GHz LO; table of both values and the difference; exit 1 beyond 15 % on sigma or BW; full sweep writes `reports/agree-<view>.md`; extracted needs `qushape pex` first |
@@ -93,7 +93,7 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape sim check` | whole shaper (`xschem/shaper.sch`), pulse bench at tt and two extreme corners, 4 settings, plus the planted mixer-tail fault; writes `reports/schematic-short.md` |
 | `qushape sim corners [--short] [--rows a,b] [--jobs N] [--resume]` | every transistor bench over its corner plan (tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V with the hh/ll resistor/MIM pairs; per-row reductions stated in the report), in parallel, one progress line per point; writes `reports/schematic.md` + `.json` (worst value, its corner, margin, verdict per spec row; `--short`/`--rows` write under `build/sim/corners/`); per-point figures in `build/sim/corners/*.json` for `--resume`; exit 1 if a row fails |
 | `qushape layout` | builds every block and the top (`layout/shaper.yaml`: two rows around a met3 routing channel, met4 risers to the block pins) into `build/layout/shaper.gds`; prints the bbox area against the 0.1 mm² row; exit 1 over the limit |
-| `qushape drc` / `lvs` / `pex` | on `build/layout/shaper.gds` ("run qushape layout first" otherwise): KLayout sky130A_mr.drc feol+beol+offgrid and Magic drc(full) counts per rule plus the ring check; netgen hierarchical LVS (match, property errors, pins); Magic extraction into `build/pex/shaper.spice` (all C, R on the signal nets, supply meshes collapsed; `pex --full-rc` keeps every R: docs/extraction.md); results in `build/verify/`, `reports/layout.md`; `--floorplan` takes another top (the tests use `tests/cases/layout_top/mini_top.yaml`) |
+| `qushape drc` / `lvs` / `pex` | on `build/layout/shaper.gds` ("run qushape layout first" otherwise): KLayout sky130A_mr.drc feol+beol+offgrid and Magic drc(full) counts per rule plus the ring check; netgen hierarchical LVS (match, property errors, pins); Magic extraction into `build/pex/shaper.spice` (all C, R on the signal nets, supply meshes collapsed; `pex --full-rc` keeps every R: docs/extraction.md), exit 1 with `PEX FAILED: <reason>` when Magic fails, writes no netlist or one without devices (the old netlist is removed); results in `build/verify/`, `reports/layout.md`; `--floorplan` takes another top (the tests use `tests/cases/layout_top/mini_top.yaml`) |
 | `qushape sim envelope --view extracted` | the pulse bench with the PEX `shaper` (pins reordered to the schematic's) in place of the schematic one, envelope read at the outputs (I/Q pair of runs, LO 0/90 deg) in both views; prints the schematic's figures for the extracted netlist, then the schematic with the same probe and the shift; needs `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views) |
 
 Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
