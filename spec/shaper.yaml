@@ -23,6 +23,9 @@ gate:
     - {name: fast, process: ff, rc: ll, temp_c: 125, vdd_v: 1.98}
   extreme_settings: [0, 3]
   lo_phase_search: {coarse_deg: 45, refine_deg: [20, 10, 5]}
+  # jitter in the short form: the first 10 of tb_jitter's 20 triggers (a 10-edge sigma is known to
+  # +-24 %, 1 sigma; the full corner run keeps all 20)
+  jitter_edges: 10
 rows:
   - name: tap_delay
     text: "Tap delay settings 80/120/160/240 ps, each within +-30 %, monotonic"

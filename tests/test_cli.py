@@ -111,8 +111,8 @@ def fake_benches(monkeypatch):
     seen = {}
     state = {"figures": None, "cells": np.ones_like(WEIGHTS)}
 
-    def search(c, setting, nets, f_lo=1e9, fault=None, workers=1, model_tau=False):
-        seen.update(corner=c, setting=setting, nets=nets, workers=workers, fault=fault, f_lo=f_lo)
+    def search(c, setting, nets, f_lo=1e9, fault=None, workers=1, model_tau=False, tag="_corners"):
+        seen.update(corner=c, setting=setting, nets=nets, workers=workers, fault=fault, f_lo=f_lo, tag=tag)
         return state["figures"] or _figures(setting)
 
     def cells(c, runs=0, seed=7, fault=None, view="schematic"):
@@ -239,22 +239,24 @@ def test_signoff_pex_reports_magic_failure(fake_signoff, monkeypatch):
     assert signoff.format_pex(r).startswith("PEX FAILED")
 
 
+def _fake_pex_netlist(pex_mod, monkeypatch, tmp, body: str, devices: int):
+    net = tmp / "t_pex.spice"
+    net.write_text(body)
+    monkeypatch.setattr(pex_mod, "pex", lambda *a, **k: {"netlist": str(net), "devices": devices, "resistors": 0,
+                                                         "capacitors": 0, "seconds": 0.1, "mode": "signal"})
+    return net
+
+
 def test_signoff_pex_refuses_an_empty_netlist(fake_signoff, monkeypatch):
     signoff, pex_mod, dst, _, tmp = fake_signoff
-    net = tmp / "t_pex.spice"
-    net.write_text(".subckt t a\n.ends\n")
-    monkeypatch.setattr(pex_mod, "pex", lambda *a, **k: {"netlist": str(net), "devices": 0, "resistors": 0,
-                                                         "capacitors": 0, "seconds": 0.1, "mode": "signal"})
+    _fake_pex_netlist(pex_mod, monkeypatch, tmp, ".subckt t a\n.ends\n", 0)
     r = signoff.pex()
     assert r["ok"] is False and "no devices" in r["error"]
 
 
 def test_signoff_pex_ok_copies_the_netlist(fake_signoff, monkeypatch):
     signoff, pex_mod, dst, _, tmp = fake_signoff
-    net = tmp / "t_pex.spice"
-    net.write_text(".subckt t a\nX1 a b sky130_fd_pr__nfet_01v8\n.ends\n")
-    monkeypatch.setattr(pex_mod, "pex", lambda *a, **k: {"netlist": str(net), "devices": 1, "resistors": 0,
-                                                         "capacitors": 0, "seconds": 0.1, "mode": "signal"})
+    net = _fake_pex_netlist(pex_mod, monkeypatch, tmp, ".subckt t a\nX1 a b sky130_fd_pr__nfet_01v8\n.ends\n", 1)
     r = signoff.pex()
     assert r["ok"] is True and r["netlist"] == str(dst) and dst.read_text() == net.read_text()
 

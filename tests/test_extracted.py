@@ -1,10 +1,13 @@
 """Extracted view of the whole shaper, gated in CI (issues 5, 11).
 
 One setting at tt: `qushape pex` (signal mode: supply meshes collapsed, all C kept), then the
-pulse bench on the extracted netlist with the envelope from the outputs (I/Q pair) and out_peak at
-the worst LO phase found by search; the DAC Monte Carlo on the extracted dac_steer.  Every figure
-is judged by qushape.gates and the run is held to the open-figures list (spec/open.yaml, view
-`extracted`): a failing figure must be listed there with its band, a listed one must still fail.
+pulse bench on the extracted netlist with the envelope from the outputs (|I + jQ| of an LO 0/90
+degree pair: it does not depend on the LO phase); the DAC Monte Carlo on the extracted dac_steer.
+Every figure is judged by qushape.gates and the run is held to the open-figures list
+(spec/open.yaml, view `extracted`): a failing figure must be listed there with its band, a listed
+one must still fail.  out_peak of the extracted view needs the worst-LO-phase search (about ten
+extracted runs, ~20 min of one core): it is in reports/extracted.md (`python -m
+qushape.sim.extracted`), not in CI.
 """
 import subprocess
 import sys
@@ -15,7 +18,7 @@ import pytest
 from qushape import project_root
 from qushape.gates import Figure, point, reconcile
 from qushape.sim.corners import Corner
-from qushape.sim.extracted import pex_bench_net, search_point
+from qushape.sim.extracted import pair_point, pex_bench_net
 
 SETTING = 1
 CORNER = Corner()
@@ -40,7 +43,7 @@ def pulse():
     r = qushape("pex")
     assert r.returncode == 0, r.stderr
     assert "mode signal" in r.stdout
-    return search_point(CORNER, SETTING, pex_bench_net(), "_ci_extracted")
+    return pair_point(CORNER, SETTING, pex_bench_net(), "_ci_extracted")[1]
 
 
 @pytest.fixture(scope="module")
@@ -56,9 +59,8 @@ def extracted_figures(f: dict, err: np.ndarray, mc: dict) -> list:
     """The extracted view's gated figures at tt, setting 1."""
     c = str(CORNER)
     figs = [Figure("tap_delay", "extracted", point(corner=c, setting=SETTING), f["tau_ps"]),
-            Figure("envelope_sigma", "extracted", point(corner=c, setting=SETTING, lo_phase="worst"), f["sigma_dev_pct"]),
-            Figure("envelope_rms_dev", "extracted", point(corner=c, setting=SETTING, lo_phase="worst"), f["rms_dev_pct"]),
-            Figure("out_peak", "extracted", point(corner=c, setting=SETTING, lo_phase="worst"), f["peak_mv"]),
+            Figure("envelope_sigma", "extracted", point(corner=c, setting=SETTING, lo_phase="I/Q"), f["sigma_dev_pct"]),
+            Figure("envelope_rms_dev", "extracted", point(corner=c, setting=SETTING, lo_phase="I/Q"), f["rms_dev_pct"]),
             Figure("dac_weight_error", "extracted", point(corner=c, case=f"MC {mc['runs']} runs seed {mc['seed']}"),
                    float(err.max()))]
     for case, key in (("sigma", "sigma_pct"), ("BW", "bw_pct")):
@@ -74,12 +76,9 @@ def test_extracted_netlist_is_simulable_size(pulse):
     assert n_r < 1000, f"{n_r} resistors: the supply meshes were not collapsed"
 
 
-def test_out_peak_is_the_worst_of_a_search(pulse):
-    """At least the I/Q pair, the 45-degree grid from the LO zero and the +-10 degree refinement; the worst is
-    the lowest peak of every run made and the crest-aligned peak is one of them."""
-    assert pulse["lo_runs"] >= 2 + 3 + 2, pulse["peaks_mv"]
-    assert pulse["peak_mv"] == pytest.approx(min(pulse["peaks_mv"].values()))
-    assert pulse["peak_crest_mv"] in pulse["peaks_mv"].values()
+def test_envelope_probe_is_the_output(pulse):
+    """The I/Q envelope is a pulse at the outputs: the fit's window holds it, with the tap interval measured."""
+    assert pulse["sigma_ps"] > 0 and 0.5 < pulse["sigma_over_tau"] < 3 and pulse["tau_ps"] > 0
 
 
 def test_extracted_figures_agree_with_the_open_list(pulse, dac_err):

@@ -214,7 +214,7 @@ def sim_envelope_schematic(args) -> int:
     print(f"schematic view (transistors, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
     nets = benches.netlists(("shaper",))
     workers = min(4, len(os.sched_getaffinity(0)))
-    f = benches.shaper_search(c, args.setting, nets, workers=workers)
+    f = benches.shaper_search(c, args.setting, nets, workers=workers, tag="_envelope")
     cells = dac.cell_currents(c)[0]
     weights = load_design()["dac"]["weights"]
     vs = []

@@ -106,7 +106,10 @@ def pulse_point(w: dict) -> dict:
     out = {"peak_mv": 1e3 * measure.diff_peak(w["vout"]), "tau_ps": 1e12 * tap_from_drive(w)}
     try:
         f = pulse_figures(w)
-        mu = measure.envelope_fit(w["t"], w["env"] - np.median(w["env"]))["mu"]
+        e = w["env"] - np.median(w["env"])
+        mu = measure.envelope_fit(w["t"], e)["mu"]
+        if not w["t"][0] < mu < w["t"][-1]:   # a fit that left the record (a planted fault's envelope): centroid
+            mu = float(np.sum(w["t"] * np.abs(e)) / np.sum(np.abs(e)))
     except Exception as exc:  # no envelope to fit is a measured failure of that point, not a crash
         raise QushapeError(f"no envelope to fit ({exc}); peak {out['peak_mv']:.1f} mV")
     hs = hand_envelope_sigma(load_design())["value"]
@@ -120,15 +123,20 @@ def pulse_point(w: dict) -> dict:
 SEARCH_RECORD = 8e-9   # the search's record: the slowest pulse (ss/hh -40 C 1.62 V, setting 3) is over by ~6 ns
 
 
-def settled(w: dict) -> bool:
-    """The pulse is over before the record ends: the mixer tail-current envelope (the output holds the LO
-    leakage for ever) is back within 5 % of its peak from its baseline in the record's last ns."""
+def settle_time(w: dict) -> float:
+    """Last time the mixer tail-current envelope (the output holds the LO leakage for ever) is more than
+    5 % of its peak away from its baseline."""
     e, t = np.abs(w["env"] - np.median(w["env"])), w["t"]
-    return bool(e[t > t[-1] - 1e-9].max() < 0.05 * e.max())
+    return float(t[np.nonzero(e > 0.05 * e.max())[0][-1]])
+
+
+def settled(w: dict) -> bool:
+    """The pulse is over before the record ends: settle_time more than 0.5 ns before the end."""
+    return settle_time(w) < w["t"][-1] - 0.5e-9
 
 
 def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault: str | None = None,
-                  workers: int = 1, model_tau: bool = False) -> dict:
+                  workers: int = 1, model_tau: bool = False, tag: str = TAG) -> dict:
     """The whole-shaper pulse at its worst LO phase, found by search (qushape.sim.phase).
 
     The phase-0 run gives the envelope centre (mixer tail-current envelope);
@@ -138,7 +146,7 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
     compared with the behavioural model (agreement figures; model_tau: the
     model takes this run's measured tap interval instead of the design's)."""
     net = nets["shaper" if fault is None else f"shaper_{fault}"]
-    tag = TAG + (f"_{fault}" if fault else "")
+    tag = tag + (f"_{fault}" if fault else "")   # run folders: each caller its own (tag), each fault its own
     waves, figs = {}, {}
 
     rec = [SEARCH_RECORD]
@@ -158,10 +166,10 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
         return {ph: figs[ph]["peak_mv"] for ph in phases}
 
     first = peaks_at([0.0])
-    # the search's records end 1 ns after the first run's envelope (centre + 4 sigma): half the run time at tt
-    end = figs[0.0]["mu_s"] + 4e-12 * figs[0.0]["sigma_ps"] + 1e-9
-    rec[0] = min(SEARCH_RECORD, max(4e-9, 0.5e-9 * np.ceil(end / 0.5e-9)))
-    s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first)
+    # the search's records end 1.5 ns after the first run's envelope has died away: half the run time at tt
+    rec[0] = min(rec[0], max(4e-9, 0.5e-9 * np.ceil((settle_time(waves[0.0]) + 1.5e-9) / 0.5e-9)))
+    # a planted fault needs only to fail: the coarse grid's lowest peak bounds the worst from above
+    s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first, refine=fault is None)
     rms_ph = max(figs, key=lambda ph: figs[ph]["rms_dev_pct"])
     sig_ph = max(figs, key=lambda ph: abs(figs[ph]["sigma_dev_pct"]))
     f0 = figs[0.0]
@@ -273,17 +281,34 @@ def float_select_figures(log: str) -> dict:
 
 
 # ---------------------------------------------------------------- jitter: tb_jitter
-def jitter_edges(c: Corner, nets: dict, noise: bool = True) -> dict:
-    """T5 edge times (s) of tb_jitter's 20 triggers, with its trnoise sources or with them zeroed."""
-    edit = None if noise else (lambda s: re.sub(r"trnoise\(\s*\S+", "trnoise(0", s))
-    log, _ = run_text("tb_jitter", corner_deck(nets["tb_jitter"], c, edit=edit), c, extra="" if noise else "_noiseless")
+def jitter_edges(c: Corner, nets: dict, noise: bool = True, edges: int | None = None) -> dict:
+    """T5 edge times (s) of tb_jitter's triggers (20, or the first `edges` of them on a record cut to
+    match: the CI gate's short form), with its trnoise sources or with them zeroed."""
+    net = nets["tb_jitter"]
+    m = re.search(r"^VIN\s+\S+\s+\S+\s+pulse\(([^)]*)\)", net.read_text(), flags=re.M | re.I)
+    if not m or len(m.group(1).split()) < 7:
+        raise QushapeError("tb_jitter: no VIN pulse(...) source to read the trigger period from")
+    period = _spice_num(m.group(1).split()[6])
+    extra = ("" if noise else "_noiseless") + (f"_{edges}edges" if edges else "")
+    ctl = project_root() / "ngspice" / "timing_jitter.control"
+    if edges:   # a copy of the control script with the first `edges` measurements and a record to match
+        text = ctl.read_text()
+        text = re.sub(r"^tran 1p \S+$", f"tran 1p {(edges * period + 1e-9) * 1e9:g}n", text, flags=re.M)
+        text = re.sub(r"vector\(20\)", f"vector({edges})", text)
+        text = "\n".join(ln for ln in text.splitlines()
+                         if not re.search(r"\b(t5_|dt\[)(\d+)", ln) or int(re.search(r"\b(?:t5_|dt\[)(\d+)", ln).group(1)) < edges)
+        ctl = prepare_dir("tb_jitter", c, extra + TAG) / f"timing_jitter_{edges}.control"
+        ctl.write_text(text + "\n")
+    def edit(s):
+        s = re.sub(r"^\.include\s+\S*timing_jitter\.control\s*$", f".include {ctl}", s, flags=re.M)
+        return s if noise else re.sub(r"trnoise\(\s*\S+", "trnoise(0", s)
+    log, _ = run_text("tb_jitter", corner_deck(net, c, edit=edit), c, extra=extra)
     e = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^t5_(\d+)\s*=\s*(\S+)", log, flags=re.M))]
     if len(e) < 2:
         raise QushapeError("tb_jitter: fewer than two T5 edges measured")
-    m = re.search(r"^VIN\s+\S+\s+\S+\s+pulse\(([^)]*)\)", nets["tb_jitter"].read_text(), flags=re.M | re.I)
-    if not m or len(m.group(1).split()) < 7:
-        raise QushapeError("tb_jitter: no VIN pulse(...) source to read the trigger period from")
-    return {"edges_s": e, "period_s": _spice_num(m.group(1).split()[6])}
+    if edges and len(e) != edges:
+        raise QushapeError(f"tb_jitter: {len(e)} T5 edges measured, {edges} asked for")
+    return {"edges_s": e, "period_s": period}
 
 
 def _spice_num(tok: str) -> float:

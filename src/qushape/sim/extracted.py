@@ -59,18 +59,26 @@ def combine(w_i: dict, w_q: dict, f_lo: float = 1e9) -> dict:
     return w
 
 
+def pair_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9) -> tuple:
+    """The I/Q pair of one view: (waveforms, figures() with the agreement against the behavioural model).
+    The envelope |I + jQ| does not depend on the LO phase; out_peak does: search_point."""
+    w = iq_pulse(c, setting, net, tag, jobs, f_lo)
+    f = figures(w)
+    ag = agree.compare(setting, f_lo / 1e9, w)
+    f["agree"] = {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"]}
+    return w, f
+
+
 def search_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9) -> dict:
-    """figures() of one view with out_peak at the worst LO phase found by search (qushape.sim.phase).
+    """pair_point's figures with out_peak at the worst LO phase found by search (qushape.sim.phase).
 
     The I/Q pair (0/90 deg) gives the output envelope and its centre; the search runs the LO zero
     there, the crest and the grid between, then refines around the worst.  The envelope rows are
     the worse of the two I/Q pairs the search holds (0/90 and zero/crest)."""
-    w = iq_pulse(c, setting, net, tag, jobs, f_lo)
+    w, f = pair_point(c, setting, net, tag, jobs, f_lo)
     fit = measure.envelope_fit(w["t"], w["env"])
     # the search's records end 1 ns after the pulse (centre + 4 sigma); one time grid for every run
     t_stop = min(float(w["t"][-1]), max(4e-9, 0.5e-9 * np.ceil((fit["mu"] + 4 * fit["sigma"] + 1e-9) / 0.5e-9)))
-    f = figures(w)
-    w_full = w
     keep = w["t"] <= t_stop + 1e-15
     w = {k: (v[keep] if isinstance(v, np.ndarray) and v.shape == w["t"].shape else v) for k, v in w.items()}
     vouts = {0.0: w["vout"], 90.0: w["vout_q"]}
@@ -91,10 +99,8 @@ def search_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_
     sig = max((f, f2), key=lambda x: abs(x["sigma_dev_pct"]))
     worse = {"rms_dev_pct": max(f["rms_dev_pct"], f2["rms_dev_pct"]), "sigma_dev_pct": sig["sigma_dev_pct"],
              "sigma_over_tau": sig["sigma_over_tau"], "sigma_ps": sig["sigma_ps"]}
-    ag = agree.compare(setting, f_lo / 1e9, w_full)   # the I/Q pair's envelope against the behavioural model
     return {**f, **worse, "peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"],
-            "worst_offset_deg": s["worst_offset_deg"], "lo_runs": s["runs"], "peaks_mv": s["peaks"],
-            "agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"]}}
+            "worst_offset_deg": s["worst_offset_deg"], "lo_runs": s["runs"], "peaks_mv": s["peaks"]}
 
 
 def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: float = 10e-9) -> dict:

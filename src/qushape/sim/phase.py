@@ -51,10 +51,13 @@ def distance(a: float, b: float) -> float:
     return min(d, 180.0 - d)
 
 
-def search(peaks_at: Callable[[list], dict], mu: float, f_lo: float, done: dict | None = None) -> dict:
+def search(peaks_at: Callable[[list], dict], mu: float, f_lo: float, done: dict | None = None,
+           refine: bool = True) -> dict:
     """peaks_at(phases) runs the pulse at each source phase and returns {phase: peak}.
 
     done: peaks already measured (the run that found mu); they count too.
+    refine=False stops at the coarse grid: an upper bound of the worst peak, enough to show that a
+    planted fault fails a minimum (if the bound is under the limit, the worst is too), never a gated figure.
     Returns the zero and crest phases, every phase run with its peak, the worst
     (lowest) peak with its phase and offset from the zero, and the crest peak."""
     cfg = settings()
@@ -64,7 +67,7 @@ def search(peaks_at: Callable[[list], dict], mu: float, f_lo: float, done: dict 
     peaks = dict(done or {})
     grid = [wrap(z + k * coarse) for k in range(int(round(180.0 / coarse)))]
     peaks.update(peaks_at([ph for ph in grid if ph not in peaks]))
-    for d in cfg["refine_deg"]:   # +-d around the worst so far; a phase run within d/2 already is not run again
+    for d in cfg["refine_deg"] if refine else ():   # +-d around the worst so far; not again within d/2 of a run
         low = min(peaks, key=peaks.get)
         nxt = [ph for ph in (wrap(low - d), wrap(low + d)) if all(distance(ph, q) > d / 2 for q in peaks)]
         if nxt:

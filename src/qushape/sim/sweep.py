@@ -43,6 +43,7 @@ class Point:
     runs: int = 0                # Monte Carlo runs (0: none)
     seed: int = 7
     fault: str | None = None     # a planted fault (qushape.sim.shaper.FAULTS) on a copy of the netlist
+    edges: int = 0               # jitter: the first N trigger edges only (0: the bench's 20)
 
     @property
     def key(self) -> str:
@@ -57,6 +58,8 @@ class Point:
             parts.append(f"mc{self.runs}s{self.seed}")
         if self.fault:
             parts.append(self.fault)
+        if self.edges:
+            parts.append(f"{self.edges}edges")
         return "_".join(parts)
 
     @property
@@ -73,6 +76,8 @@ class Point:
             s += f" MC {self.runs} seed {self.seed}"
         if self.fault:
             s += f" FAULT {self.fault}"
+        if self.edges:
+            s += f" {self.edges} edges"
         return s
 
 
@@ -106,9 +111,9 @@ BENCHES = {
     "float_sel": Bench("tb_shaper_static SEL open", ("shaper",), ("tb_shaper_static.spice",),
                        lambda p, n: benches.float_select(p.corner, n), 10),
     "jitter": Bench("tb_jitter", ("tb_jitter",), ("timing_jitter.control",),
-                    lambda p, n: benches.jitter_edges(p.corner, n), 200),
+                    lambda p, n: benches.jitter_edges(p.corner, n, edges=p.edges or None), 200),
     "jitter_quiet": Bench("tb_jitter noiseless", ("tb_jitter",), ("timing_jitter.control",),
-                          lambda p, n: benches.jitter_edges(p.corner, n, noise=False), 200),
+                          lambda p, n: benches.jitter_edges(p.corner, n, noise=False, edges=p.edges or None), 200),
 }
 CODE = ("sim/benches.py", "sim/shaper.py", "sim/phase.py", "sim/dac.py", "sim/tapdelay.py", "measure.py",
         "agree.py", "model/behav.py")
@@ -218,20 +223,24 @@ def plan_notes(short: bool) -> str:
         f"- envelope_rms_dev, envelope_sigma, out_peak: whole-shaper pulse bench at {corners}"
         + (" (settings " + "/".join(str(s) for s in load_spec()['gate']['extreme_settings'])
            + " at the extremes, every setting at typical). " if short else ", every setting. ")
-        + "Worst LO phase by search (qushape.sim.phase): a phase-0 run finds the envelope centre (mixer tail-current "
-        "envelope), then the LO zero is placed there and swept +-10 deg in 10 deg steps, walking on while the lowest "
-        "peak is at the sweep's edge; the crest-aligned run is reported beside it. Each gated figure is the worst over "
+        + "Worst LO phase by search (qushape.sim.phase, spec gate.lo_phase_search): a phase-0 run finds the envelope "
+        "centre (mixer tail-current envelope); the LO zero is placed there and a 45-degree grid runs from it (the "
+        "crest-aligned phase is on it, reported beside the worst), then +-20, +-10 and +-5 degrees around the worst so "
+        "far. Each gated figure is the worst over "
         "every run of the search: lowest peak, largest RMS deviation, largest |sigma/tau - hand| (tau from the same "
         "run's D1..D5 drive edges, (D5 rise - D1 rise)/4).",
         "- planted faults (short form): mixer tail halved must fail out_peak, weight-4 cell as weight 2 must fail an "
-        "envelope row, both at tt setting 1 with the same search.",
+        "envelope row, both at tt setting 1 with the search's coarse grid only (its lowest peak bounds the worst from "
+        "above: a bound under the limit is a caught fault).",
         "- dac_weight_error: `tb_dac`, Monte Carlo (kit _mm models) with the spec's runs and seed at each gate corner.",
         "- lo_leakage: `tb_leak` (gilbert_rf, window open, no pulse), Monte Carlo with the spec's runs and seed at each "
         "gate corner; largest LO amplitude of the runs over the smallest worst-phase output peak (any setting) of the "
         "whole shaper at the same corner.",
         f"- supply_avg: `tb_supply` = the whole-shaper pulse deck with a 2 GHz LO, 30 ns record on a 5 ps step, at "
-        f"{len(supply_corners(short))} corners at {_row_vdd('supply_avg'):g} V, settings 0 and 3 (shortest and longest "
-        "window); charge of the record plus, for the rest of the 100 ns period, the larger of the operating-point "
+        f"{len(supply_corners(short))} corners at {_row_vdd('supply_avg'):g} V, "
+        + ("setting 0 (it drew the most at every gate corner: s0/s3 1.07/0.78 mA tt, 0.81/0.56 ss/hh, 1.65/1.30 ff/ll "
+           "on 2026-12-17; the full form runs both)" if short else "settings 0 and 3 (shortest and longest window)")
+        + "; charge of the record plus, for the rest of the 100 ns period, the larger of the operating-point "
         "current and the current at the record's end.",
         f"- float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at "
         f"{len(supply_corners(short, 'float_select_current'))} corners: (a) pin with only its pull-down and gate load, "
@@ -239,7 +248,8 @@ def plan_notes(short: bool) -> str:
         f"- disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at "
         f"{len(disabled_corners(short))} corners at {_row_vdd('disabled_current'):g} V.",
         "- jitter: `tb_jitter` (line 240 ps, trnoise sized from .noise) at the spec's condition (tt/125 C/1.62 V): "
-        "sigma over 20 edges of (noisy - noiseless) T5 edge times.",
+        f"sigma over {load_spec()['gate']['jitter_edges'] if short else 20} edges of (noisy - noiseless) T5 edge "
+        "times (1 ps steps: ~2.3 s of one core per ns of record).",
         "- agreement: sigma and -10 dB BW of each pulse search's phase-0 run against the behavioural model at 1 GHz "
         "(typical: the model's design parameters; extremes: the model given the run's measured tap interval), and "
         "at the spec's other LOs at typical setting 1" + ("" if short else " (every setting)") + ".",
@@ -402,9 +412,11 @@ def _dac_plan(short):
 
 
 def _jitter_plan(short):
+    """The spec's one condition; the short form (CI) on the first gate.jitter_edges triggers of the 20."""
     c = spec_row("jitter")["conditions"]
     corner = Corner(c["process"][0], "typ", float(c["temp_c"][0]), float(c["vdd_v"][0]))
-    return [Point(b, corner) for b in ("jitter", "jitter_quiet")]
+    n = int(load_spec()["gate"]["jitter_edges"]) if short else 0
+    return [Point(b, corner, edges=n) for b in ("jitter", "jitter_quiet")]
 
 
 ROWS = {
@@ -414,8 +426,8 @@ ROWS = {
     "envelope_sigma": Row(_pulse_plan, fig_sigma),
     "out_peak": Row(_pulse_plan, fig_peak),
     "lo_leakage": Row(_leak_plan, fig_leak),
-    "supply_avg": Row(lambda s: [Point("supply", c, st, f_lo=2e9) for c in supply_corners(s) for st in (0, 3)],
-                      fig_supply),
+    "supply_avg": Row(lambda s: [Point("supply", c, st, f_lo=2e9) for c in supply_corners(s)
+                                 for st in ((0,) if s else (0, 3))], fig_supply),
     "float_select_current": Row(lambda s: [Point("float_sel", c) for c in supply_corners(s, "float_select_current")],
                                 fig_float),
     "disabled_current": Row(lambda s: [Point("disabled", c) for c in disabled_corners(s)], fig_disabled),
