@@ -283,7 +283,7 @@ def float_select_figures(log: str) -> dict:
 # ---------------------------------------------------------------- jitter: tb_jitter
 def jitter_edges(c: Corner, nets: dict, noise: bool = True, edges: int | None = None) -> dict:
     """T5 edge times (s) of tb_jitter's triggers (20, or the first `edges` of them on a record cut to
-    match: the CI gate's short form), with its trnoise sources or with them zeroed."""
+    match: the CI gate's short form), with its trrandom noise sources or with them zeroed."""
     net = nets["tb_jitter"]
     m = re.search(r"^VIN\s+\S+\s+\S+\s+pulse\(([^)]*)\)", net.read_text(), flags=re.M | re.I)
     if not m or len(m.group(1).split()) < 7:
@@ -301,7 +301,12 @@ def jitter_edges(c: Corner, nets: dict, noise: bool = True, edges: int | None = 
         ctl.write_text(text + "\n")
     def edit(s):
         s = re.sub(r"^\.include\s+\S*timing_jitter\.control\s*$", f".include {ctl}", s, flags=re.M)
-        return s if noise else re.sub(r"trnoise\(\s*\S+", "trnoise(0", s)
+        if noise:
+            return s
+        quiet, n = re.subn(r"trrandom\(\s*(\S+\s+\S+\s+\S+)\s+\S+", r"trrandom(\1 0", s)   # SIGMA -> 0
+        if n == 0:
+            raise QushapeError("tb_jitter: no trrandom noise source to silence")
+        return quiet
     log, _ = run_text("tb_jitter", corner_deck(net, c, edit=edit), c, extra=extra)
     e = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^t5_(\d+)\s*=\s*(\S+)", log, flags=re.M))]
     if len(e) < 2:

@@ -247,7 +247,7 @@ def plan_notes(short: bool) -> str:
         "started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated.",
         f"- disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at "
         f"{len(disabled_corners(short))} corners at {_row_vdd('disabled_current'):g} V.",
-        "- jitter: `tb_jitter` (line 240 ps, trnoise sized from .noise) at the spec's condition (tt/125 C/1.62 V): "
+        "- jitter: `tb_jitter` (line 240 ps, trrandom Gaussian sources sized from .noise, repeatable under setseed) at the spec's condition (tt/125 C/1.62 V): "
         f"sigma over {load_spec()['gate']['jitter_edges'] if short else 20} edges of (noisy - noiseless) T5 edge "
         "times (1 ps steps: ~2.3 s of one core per ns of record).",
         "- agreement: sigma and -10 dB BW of each pulse search's phase-0 run against the behavioural model at 1 GHz "

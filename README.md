@@ -2,7 +2,7 @@
 
 ```
 make run     # installs .venv, then the whole flow with progress: spec, behavioural, schematic corners + MC, layout, DRC, LVS, PEX, extracted view, agree, views/datasheet (~1.5 h on 8 cores; summary per step, exit 1 if a step fails)
-make test    # installs .venv and runs the checks (what CI runs)
+make test    # installs .venv, prints the open-figures list (spec/open.yaml), runs every check (what CI runs: ~40 min on 2 cores)
 ```
 
 qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and keeps them in agreement:
@@ -19,58 +19,51 @@ qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and kee
   klayout.db, DRC-clean on both kit decks, LVS-clean (hierarchical netgen), rings checked, extracted
   (`docs/layout-top.md`, `docs/layout-blocks.md`, `docs/extraction.md`).
 
-## Where it stands (from `docs/datasheet.md`, written by `qushape views`)
+## Where it stands: the CI gate and the open-figures list
 
-The design does **not** meet the whole table yet. Session 5 (issue 5) measured and fixed three causes and
-traded one row for another:
+The design does **not** meet the whole table yet, and the checks now say so everywhere (issue 11).
+`make test` (what `.ci/run` runs) measures every spec row on real figures and holds the run to one list:
 
-- **Extracted envelope misshapen: the drive chain, not the line.** Weak gates on 60-190 fF coupled routes
-  spaced D1..D6 at 37-255 ps in the extracted view (the session-4 "123 ps tap" was (D5-D1)/4 over a line
-  running at ~150 ps in place). tapmux NOR pull-downs, pulse_drive and dbuf are now sized for their
-  extracted loads: D spacing 143-162 ps, extracted RMS deviation 20.1 -> 13.9-14.4 % (docs/extraction.md).
-- **ss/hh -40 C 1.62 V operating point (NB3 = -376 V): a spurious DC solution** of the res_xhigh_po model
-  (its voltage coefficient turns negative past ~60 V). The line filter resistors are res_high_po now (same
-  29.3 kohm); source stepping, a supply ramp and the default .op all give NB3 = 0.797 V, and the whole-shaper
-  transient runs at that corner for every setting (docs/design-timing.md 4.8).
-- **Jitter has a valid figure: 0.73 ps rms** (tt 125 C 1.62 V, 20 edges all on their trigger slots): the
-  session-4 "missed resets" were a misreading of the bench (the std of absolute edge times on a 10 ns grid).
-  The trnoise sources were re-derived from .noise with the new resistor (docs/design-timing.md 4.9).
-- **LO leakage -24.4 -> -32.2 dB (passes, +2.2 dB)**: the x3 mirror's diode-to-tail Vt mismatch dominated
-  (measured split: 1.75 of 1.9 mV rms); MDA/MDB/MTA/MTB at L 0.35 instead of 0.15 (docs/design-rf.md
-  "Session 5"). **Cost:** the slower tail node widens the envelope at setting 0 and in the extracted view
-  (tt setting 1 extracted sigma/tau 1.154 with L 0.15, 1.431 with L 0.35). Taken because the sigma row fails
-  at some corner either way while the leakage row passes only with it; a faster mirror at the same matching
-  is the open design question.
+- **The gate** (`qushape sim check`, `tests/test_gate.py`): every simulated row on the schematic at typical
+  and the two extreme corners named in `spec/shaper.yaml` (`gate:` tt 27 C 1.8 V; ss/hh -40 C 1.62 V; ff/ll
+  125 C 1.98 V; rows held at 1.98 V keep it), each figure judged against its limit by one function,
+  `qushape.gates.judge`. out_peak and the envelope rows are the **worst over LO phase found by search**
+  (`qushape.sim.phase`: LO zero at the measured envelope centre, a 45-degree grid from it with the crest on it,
+  then +-20/10/5 degrees around the worst), never the larger of two runs; the crest-aligned peak is reported
+  beside it. The planted faults (mixer tail halved, weight-4 cell as weight 2) must fail. Report:
+  `reports/schematic-short.md`.
+- **The extracted view** (`tests/test_extracted.py`, tt setting 1) and **the layout** (`tests/test_cli_layout.py`:
+  DRC both decks, rings, LVS with every block cell matched, area).
+- **The open-figures list** `spec/open.yaml`: the one place where a figure not yet met is written (row, view,
+  exact point, figure with a band, limit, why). `qushape open` prints it; `.ci/run` prints it before and after
+  every run. CI fails when a figure fails and is not listed, when a listed figure passes, when a listed figure
+  leaves its band either way, and when a listed figure is not measured. `qushape open --propose
+  reports/schematic-short.json` drafts the entries a new run needs. Nothing in `tests/` is skipped or xfailed.
 
-Still failing (measured): out_peak at setting 0 at the slow-cold corner (70.7 mV; the worst-LO-phase peak of
-a ~70 ps-tau pulse is set by its charge: docs/design-rf.md), the sigma row at setting 0 and in the extracted
-view, the extracted RMS deviation, the tap-delay corner spread (51 corners re-run: setting 3 spreads 2.15x,
--39.5 % at ff/ll 125 C 1.98 V; a bias current falling faster with temperature is needed), the area
-(0.1165 mm2) and the view agreement. reports/schematic.md is the stored session-3 full-corner run (~1.5 h,
-not re-run); the session-5 schematic figures are in reports/schematic-short.md, docs/design-timing.md and
-docs/design-rf.md; reports/extracted.md was re-measured on the session-5 design (3 corners, both views,
-now with the supply, floating-select and LO-leakage rows on the extracted view too).
+What the gate measured (2026-12-17, `reports/schematic-short.md`; 22 figures open, `qushape open`):
 
-Extracted view on the session-5 design (reports/extracted.md, tt / ss/hh -40 C 1.62 V / ff/ll 125 C 1.98 V x
-settings 1-2): the extracted line runs 29-39 % slower in place than the schematic (tt s1 152 vs 118 ps, ss/hh s2
-293 vs 210 ps), which drives the tap-delay row to +83 % at ss/hh; the resized tapmux NOR inputs now load the taps
-more, so the next step is the line bias re-centred for its in-place load. Schematic figures below marked "s5" are
-session-5 measurements (sources in brackets); the others are the stored session-3 run.
+| row | limit | worst on the schematic gate (3 corners) | extracted, tt setting 1 | verdict |
+|---|---|---|---|---|
+| tap_delay | 80/120/160/240 ps +-30 % | set3 150.7 ps at ff/ll 125C 1.98V (-37.2 %), 316.4 ps at ss/hh -40C 1.62V (+31.8 %) | 152 ps (+26.7 %) | FAIL (open-loop line: issue 12) |
+| dac_weight_error | <= 2 % | 0.90 % (ss/hh MC 40 runs seed 7) | 1.96 % | pass |
+| envelope_rms_dev | <= 10 % | 11.7 % (ss/hh set0, worst LO phase) | 13.9 % (I/Q) | FAIL |
+| envelope_sigma | \|dev\| <= 7 % | +31.4 % (tt set0: sigma/tau 1.51); 7 of 8 points fail | +24.3 % (I/Q) | FAIL |
+| out_peak | >= 100 mV | 43.8 mV (ss/hh set0 worst phase; crest 70.2); tt set0 75.3 mV (crest 97.1) | in reports/extracted.md | FAIL |
+| lo_leakage | <= -30 dB | -27.7 dB at ss/hh (1.81 mV over the 43.8 mV worst-phase peak); tt passes | - | FAIL |
+| supply_avg | <= 2 mA | 1.653 mA (ff/ll 125C 1.98V set0) | - | pass (+17 %) |
+| float_select_current | <= 2 mA | 1.133 mA (ff/ll, pin open) | - | pass (+43 %) |
+| disabled_current | <= 1 uA | 0.202 uA (ff/ll 125C 1.98V) | - | pass (+80 %) |
+| jitter | <= 2 ps | 0.84 ps (tt 125C 1.62V set3, 10 edges) | - | pass |
+| area | <= 0.1 mm2 | 0.1165 mm2 (layout) | - | FAIL |
+| agreement | <= 15 % | 38.6 % (ff/ll set3 BW, model at the measured tap) | 56.4 % (sigma) | FAIL |
 
-| row | user figure | our limit | hand | schematic worst | extracted worst | margin |
-|---|---|---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | s5, 51 corners (tapdelay sweep, session-4 cell): set3 145-311 ps, -39.5 % at ff/ll 125C 1.98V; sets 0-2 -30.1..-34 % at fast corners; monotonic everywhere FAIL | 83.0 % from target (ss/hh -40C 1.62V s2: 293 ps) FAIL | -53 points (extracted) |
-| dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.739 % (tt 27C 1.80V MC 40 runs seed 7, cell 5) | 1.955 % (tt_mm 27C 1.80V, 40 runs seed 7, cell 1) | +2.2 % (extracted) |
-| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | s5 short check: 9.73 % worst of the CI cases (ss/hh -40C 1.62V set0); I/Q probe 14.2 % (ss/hh s2) FAIL | 14.78 % (ss/hh -40C 1.62V s1) FAIL | -47.8 % (extracted) |
-| envelope_sigma | sigma = 1.095 tau, no tolerance | \|dev\| <= 7 % | 1.151 x tau | s5 short check: sigma/tau 1.495 (tt set0), 1.406 (ff/ll set0) FAIL | 42.0 % from hand sigma/tau (ss/hh -40C 1.62V s1: 1.635) FAIL | -35.0 % (extracted) |
-| out_peak | >= 100 mV | >= 100 mV | 257 mV | s5 short check: 70.7 mV (ss/hh -40C 1.62V set0 ph0) FAIL | 111.8 mV (ss/hh -40C 1.62V s1; settings 1-2 only) | +11.8 % (extracted, s1-2) |
-| lo_leakage | <= -30 dB | <= -30 dB | -44.28 dB | s5: -32.24 dB (tt_mm MC 40 runs seed 7, 2.21 mV over 90.5 mV tt set0 ph90; docs/design-rf.md) | -36.0 dB (2.61 mV over 164.9 mV, reference settings 1-2 only) | +2.2 dB (schematic) |
-| supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | s5: 1.634 mA (ff/ll 125C 1.98V set0; docs/design-rf.md) | 1.533 mA (ff/ll 125C 1.98V s1, 30 ns supply bench) | +18.3 % (schematic) |
-| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 1.133 mA (ff/ll 125C 1.98V, 1 Mohm to mid-rail; reports/extracted.md schematic column) | 0.806 mA (ff/ll 125C 1.98V, 1 Mohm to mid-rail) | +43.3 % (schematic) |
-| disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2511 uA (ff/hh 125C 1.98V (SEL low)) | 0.2019 uA (ff/ll 125C 1.98V) | +79.8 % (extracted) |
-| jitter | <= 2 ps | <= 2 ps | 1.233 ps | s5: 0.73 ps (tt 125C 1.62V, 20 edges on their slots; docs/design-timing.md 4.9) | not measured | +63 % (schematic) |
-| area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | 0.1165 mm2 (346.4 x 336.4 um, layout bbox) FAIL | 0.1165 mm2 (layout bbox) FAIL | -16.5 % (layout) |
-| agreement | <= 15 % | <= 15 % | 1.988 % | 16.3 % (reports/agree-schematic.md) FAIL | not run | -8.7 % (schematic) |
+The worst-phase search changed the picture: the old two-phase short check read tt setting 0 at 120.7 mV and
+ss/hh setting 0 at 70.7 mV; the worst phases are 75.3 and 43.8 mV (for a ~75 ps-tau pulse the worst phase lies
+near crest alignment, 70 degrees from the LO zero at the envelope centre: the output coupling high-passes a
+monopulse). LO leakage, gated against the worst-phase peak at each corner, now fails at ss/hh. The causes and the
+decisions that follow are issues 12 (timing core) and 13 (envelope chain); the session notes of issue 5 are in
+docs/design-timing.md, docs/design-rf.md and docs/extraction.md. reports/schematic.md is the stored session-3
+full-corner run (`qushape sim corners`, ~1.5 h; not re-run).
 
 ![layout](docs/img/layout.png)
 
@@ -84,17 +77,18 @@ Why each row stands as it does: `docs/spec-review.md`.
 | command | what it does |
 |---|---|
 | `qushape spec [--json]` | the table: user figure, our limit, hand figure, margin, basis; hand spectrum and axial resolution per setting and LO |
+| `qushape open [--propose REPORT.json]` | prints the open-figures list `spec/open.yaml` (every figure not yet met, with its band and why); `--propose` drafts the entries a `sim corners`/`sim check` report's failing figures need |
 | `qushape char [--no-va]` | behavioural characterisation, 4 settings x 0.5/1/2 GHz LO, numpy and Verilog-A; writes `reports/behavioural.md` |
 | `qushape sim envelope --setting N [--corner tt\|ss\|ff\|sf\|fs --rc typ\|hh\|ll\|hl\|lh --temp T --vdd V] [--view schematic\|behavioural]` | default: the transistor netlist in ngspice, whole-shaper pulse bench at its worst LO phase (search of `gate.lo_phase_search`) plus `tb_dac` at the same corner; `--rc` defaults to the pair the spec's gate corners give the FET corner (tt/typ, ss/hh, ff/ll; typ for sf/fs) and the one used is printed. Prints tap delay, each DAC cell current with its weight error, envelope sigma (ps, sigma/tau), RMS deviation from a Gaussian, output peak at the worst LO phase (crest-aligned beside it), each with limit, margin and PASS/FAIL (`qushape.gates.judge`); exit 1 if any fails. `--view behavioural`: the nominal model, same gates and exit code |
 | `qushape sim mc --runs N --seed S [--view behavioural\|schematic\|extracted] [--pulse --setting N]` | DAC weight-error Monte Carlo (kit `_mm` models, `setseed` + `mc_source`, repeatable); `--view extracted` runs it on the Magic extraction of the laid-out `dac_steer` (needs `qushape layout`); `--pulse` (schematic): also the whole shaper with mismatch (run k seeded S+k), spread of sigma/tau, fit and peak |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
 | `qushape agree --view schematic\|extracted [--setting N] [--lo GHZ] [--jobs J]` | whole-shaper pulse bench (tt) against the behavioural model, 4 settings x 0.5/1/2 GHz LO; table of both values and the difference; exit 1 beyond 15 % on sigma or BW; full sweep writes `reports/agree-<view>.md`; extracted needs `qushape pex` first |
 | `qushape views [--short] [--jobs J]` | writes `views/shaper.sym` (pins checked against the schematic), `views/shaper.va`, `views/shaper.lef` (Magic `lef write` from `build/layout/shaper.gds`; skipped with exit 1 when there is no layout) and `docs/datasheet.md` with PNGs in `docs/img/` from runs (matplotlib) |
-| `qushape sim check` | whole shaper (`xschem/shaper.sch`), pulse bench at tt and two extreme corners, 4 settings, plus the planted mixer-tail fault; writes `reports/schematic-short.md` |
-| `qushape sim corners [--short] [--rows a,b] [--jobs N] [--resume]` | every transistor bench over its corner plan (tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V with the hh/ll resistor/MIM pairs; per-row reductions stated in the report), in parallel, one progress line per point; writes `reports/schematic.md` + `.json` (worst value, its corner, margin, verdict per spec row; `--short`/`--rows` write under `build/sim/corners/`); per-point figures in `build/sim/corners/*.json` for `--resume`; exit 1 if a row fails |
+| `qushape sim check [--jobs J]` | the CI gate: every simulated row at the spec's gate corners (`spec/shaper.yaml` `gate:`), worst LO phase by search, the planted faults; writes `reports/schematic-short.md`/`.json`; prints the open-figures list and every disagreement with it; exit 1 on a disagreement or a fault not caught |
+| `qushape sim corners [--short] [--rows a,b] [--jobs N] [--resume]` | every transistor bench over its corner plan (tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V with the hh/ll resistor/MIM pairs; out_peak and envelope rows by worst-LO-phase search; the plan is stated in the report), in parallel, one progress line per point; writes `reports/schematic.md` + `.json` (every figure judged by `qushape.gates.judge`; the worst is the figure with the least margin; `--short` is the gate's plan and writes `reports/schematic-short.*`, `--rows` writes under `build/sim/corners/`); per-point figures in `build/sim/corners/*.json` for `--resume`; exit 1 if a row fails |
 | `qushape layout` | builds every block and the top (`layout/shaper.yaml`: two rows around a met3 routing channel, met4 risers to the block pins) into `build/layout/shaper.gds`; prints the bbox area against the 0.1 mm² row; exit 1 over the limit |
 | `qushape drc` / `lvs` / `pex` | on `build/layout/shaper.gds` ("run qushape layout first" otherwise): KLayout sky130A_mr.drc feol+beol+offgrid and Magic drc(full) counts per rule plus the ring check; netgen hierarchical LVS (match, property errors, pins); Magic extraction into `build/pex/shaper.spice` (all C, R on the signal nets, supply meshes collapsed; `pex --full-rc` keeps every R: docs/extraction.md), exit 1 with `PEX FAILED: <reason>` when Magic fails, writes no netlist or one without devices (the old netlist is removed); results in `build/verify/`, `reports/layout.md`; `--floorplan` takes another top (the tests use `tests/cases/layout_top/mini_top.yaml`) |
-| `qushape sim envelope --view extracted` | the pulse bench with the PEX `shaper` (pins reordered to the schematic's) in place of the schematic one, envelope read at the outputs (I/Q pair of runs, LO 0/90 deg) in both views; prints the schematic's figures for the extracted netlist, then the schematic with the same probe and the shift; needs `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views) |
+| `qushape sim envelope --view extracted` | the pulse bench with the PEX `shaper` (pins reordered to the schematic's) in place of the schematic one, envelope read at the outputs (I/Q pair of runs, LO 0/90 deg) in both views; prints the schematic's figures for the extracted netlist, then the schematic with the same probe and the shift; needs `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views; out_peak at the worst LO phase by search, ~1 h on 4 cores) |
 
 Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
 of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are written atomically.

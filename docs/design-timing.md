@@ -410,6 +410,18 @@ re-centring line 0 by ≈ +9 % would fit it; setting 3 (2.15×) cannot be fixed 
 temperature at the fast corners, so line 3 needs a current that falls faster with temperature (more CTAT than
 the 5/18 units, or a cell with less |Vtp| dependence). Not changed this session (item 3 of the brief, no time).
 
+### 4.11 A repeatable jitter figure: trrandom sources (session 6, issue 11)
+The jitter row ran three times on the same deck with `setseed 7` and read 0.65, 0.84 and 0.51 ps (10 edges):
+ngspice draws `trnoise` white noise from a pool it seeds from the process id before the deck is read, and no
+`setseed`, `set rndseed` or `.option seed` reaches it (checked here: two runs of the first three edges differed by
+up to 1.3 ps with each of the three). `trrandom(2 TS 0 SIGMA 0)` draws a Gaussian from the generator `setseed`
+seeds and holds it for TS; its one-sided PSD below 1/(2 TS) is 2 SIGMA^2 TS, the same as `trnoise(SIGMA TS 0 0)`,
+so the eight sources of `xschem/tb_jitter.sch` keep their .noise-derived amplitudes (4.78 uA per cell, 50.2 uA
+shared, TS 1 ps) as trrandom sources. Two runs now give the same edges to the femtosecond. The spec row's
+"trnoise source sized from .noise" is kept in its meaning: a transient noise source sized from `.noise`.
+The CI gate runs the first 10 of the 20 triggers (spec `gate.jitter_edges`; ~2.3 s of one core per ns of
+record at 1 ps steps); the full corner run keeps 20.
+
 ## 5. Device sizes (µm, W/L, m)
 | block | devices |
 |---|---|
