@@ -128,3 +128,18 @@ def test_qushape_open_prints_the_list(capsys):
     out = capsys.readouterr().out
     assert "open figures (spec/open.yaml)" in out
     assert (project_root() / "spec" / "open.yaml").is_file()
+
+
+def test_propose_drafts_entries_for_failing_figures_only(tmp_path, capsys):
+    import json
+    rep = {"out_peak": {"figures": [
+        {"point": {"corner": "tt 27C 1.80V", "setting": 0, "lo_phase": "worst"}, "value": 75.0, "note": "n"},
+        {"point": {"corner": "tt 27C 1.80V", "setting": 1, "lo_phase": "worst"}, "value": 130.0, "note": ""}]},
+        "area": {"figures": []}}
+    path = tmp_path / "rep.json"
+    path.write_text(json.dumps(rep))
+    assert main(["open", "--propose", str(path)]) == 0
+    out = yaml.safe_load(capsys.readouterr().out)["open"]
+    assert len(out) == 1 and out[0]["figure"] == 75.0 and out[0]["band"][0] < 75.0 < out[0]["band"][1]
+    assert out[0]["limit"] == ">= 100 mV" and out[0]["point"]["setting"] == 0
+    assert main(["open", "--propose", str(tmp_path / "none.json")]) == 2
