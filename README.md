@@ -53,7 +53,7 @@ What the gate measured (2026-12-17, `reports/schematic-short.md`; 22 figures ope
 | supply_avg | <= 2 mA | 1.653 mA (ff/ll 125C 1.98V set0) | - | pass (+17 %) |
 | float_select_current | <= 2 mA | 1.133 mA (ff/ll, pin open) | - | pass (+43 %) |
 | disabled_current | <= 1 uA | 0.202 uA (ff/ll 125C 1.98V) | - | pass (+80 %) |
-| jitter | <= 2 ps | 0.84 ps (tt 125C 1.62V set3, 10 edges) | - | pass |
+| jitter | <= 2 ps | 0.78 ps (tt 125C 1.62V set3, 10 edges, trrandom sources: repeatable) | - | pass (+61 %) |
 | area | <= 0.1 mm2 | 0.1165 mm2 (layout) | - | FAIL |
 | agreement | <= 15 % | 38.6 % (ff/ll set3 BW, model at the measured tap) | 56.4 % (sigma) | FAIL |
 

@@ -1,6 +1,6 @@
 # Schematic view over corners (short form: the CI gate)
 
-Written by `qushape sim corners --short` (run started 2026-12-17 01:13 UTC): 32 simulation points, 5.8 min with 6 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
+Written by `qushape sim corners --short` (run started 2026-12-17 01:58 UTC): 32 simulation points, 9.4 min with 4 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
 
 | row | user figure | our limit | hand | worst measured | at | margin | figures failing | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ Written by `qushape sim corners --short` (run started 2026-12-17 01:13 UTC): 32 
 | supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.653 mA | ff/ll 125C 1.98V set0 (operating point 0.886 mA, record end 0.804 mA, record charge 103.3 pC) | +17.3 % of limit | 0/3 | PASS |
 | float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 1.133 mA | ff/ll 125C 1.98V open (pin settles at 0.1 mV; largest instantaneous current 1.29 mA) | +43.3 % of limit | 0/6 | PASS |
 | disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2019 uA | ff/ll 125C 1.98V SEL low | +79.8 % of limit | 0/6 | PASS |
-| jitter | <= 2 ps | <= 2 ps | 1.233 ps | 0.8388 ps | tt 125C 1.62V set3 | +58.1 % of limit | 0/1 | PASS |
+| jitter | <= 2 ps | <= 2 ps | 1.233 ps | 0.7834 ps | tt 125C 1.62V set3 | +60.8 % of limit | 0/1 | PASS |
 | area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | - | - | - | - | from layout |
 | agreement | <= 15 % | <= 15 % | 1.988 % | 38.61 % | ff/ll 125C 1.98V set3 BW, LO 1 GHz (model at the measured tau 154.8 ps) | -157 % of limit | 4/20 | FAIL |
 
@@ -95,8 +95,8 @@ Written by `qushape sim corners --short` (run started 2026-12-17 01:13 UTC): 32 
   - ss/hh -40C 1.98V SEL high: 0.0005759 uA ok (margin +99.9)
   - ff/ll 125C 1.98V SEL low: 0.2019 uA ok (margin +79.8)
   - ff/ll 125C 1.98V SEL high: 0.2001 uA ok (margin +80)
-- **jitter** (<= 2 ps): 10 edges; noisy edges about the trigger grid 1.44 ps rms, noiseless edge drift 4.17 ps p-p
-  - tt 125C 1.62V set3: 0.8388 ps ok (margin +58.1)
+- **jitter** (<= 2 ps): 10 edges; noisy edges about the trigger grid 1.49 ps rms, noiseless edge drift 4.17 ps p-p
+  - tt 125C 1.62V set3: 0.7834 ps ok (margin +60.8)
 - **agreement** (<= 15 %): transistor vs behavioural model, % of the model's figure
   - tt 27C 1.80V set0 sigma, LO 1 GHz: 19.39 % FAIL (margin -29.3) design tau
   - tt 27C 1.80V set0 BW, LO 1 GHz: 14.81 % ok (margin +1.29) design tau
@@ -130,6 +130,6 @@ Plan (short form (the CI gate: spec gate.corners, typical and the two extremes))
 - supply_avg: `tb_supply` = the whole-shaper pulse deck with a 2 GHz LO, 30 ns record on a 5 ps step, at 3 corners at 1.98 V, setting 0 (it drew the most at every gate corner: s0/s3 1.07/0.78 mA tt, 0.81/0.56 ss/hh, 1.65/1.30 ff/ll on 2026-12-17; the full form runs both); charge of the record plus, for the rest of the 100 ns period, the larger of the operating-point current and the current at the record's end.
 - float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at 3 corners: (a) pin with only its pull-down and gate load, started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated.
 - disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at 3 corners at 1.98 V.
-- jitter: `tb_jitter` (line 240 ps, trnoise sized from .noise) at the spec's condition (tt/125 C/1.62 V): sigma over 10 edges of (noisy - noiseless) T5 edge times (1 ps steps: ~2.3 s of one core per ns of record).
+- jitter: `tb_jitter` (line 240 ps, trrandom Gaussian sources sized from .noise, repeatable under setseed) at the spec's condition (tt/125 C/1.62 V): sigma over 10 edges of (noisy - noiseless) T5 edge times (1 ps steps: ~2.3 s of one core per ns of record).
 - agreement: sigma and -10 dB BW of each pulse search's phase-0 run against the behavioural model at 1 GHz (typical: the model's design parameters; extremes: the model given the run's measured tap interval), and at the spec's other LOs at typical setting 1.
 - area: from the layout; not simulated here.
