@@ -152,8 +152,8 @@ open:
   limit: '>= 100 mV'
   why: 'worst LO phase found by search (+70 deg from the LO zero at the tail-current envelope centre, crest-aligned
     97.1 mV; the old two-phase check read 120.7 mV at phase 0): a ~75 ps-tau pulse carries too little charge past
-    the output coupling; the output-peak condition (LO-synchronous trigger) is the envelope chain is decided in
-    issue 13'
+    the output coupling; the output-peak condition (a trigger synchronous with the LO) is decided with the
+    envelope chain in issue 13'
 - row: out_peak
   view: schematic
   point:
