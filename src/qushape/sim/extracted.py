@@ -94,13 +94,19 @@ def search_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_
 
     s = phase.search(peaks_at, fit["mu"], f_lo, done={ph: 1e3 * measure.diff_peak(v) for ph, v in vouts.items()})
     z, cr = s["zero_phase_deg"], s["crest_phase_deg"]
-    # the second pair: I at the zero phase, Q at the crest (zero + 90): |I + jQ| does not depend on the start phase
-    f2 = figures(dict(w, vout=vouts[z], vout_q=vouts[cr], env=measure.iq_envelope(vouts[z], vouts[cr], w["t"], f_lo)))
+    return {**f, **worse_pair(f, w, vouts[z], vouts[cr], f_lo), "peak_mv": s["peak_worst"],
+            "peak_crest_mv": s["peak_crest"], "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": z,
+            "search_record_ns": 1e9 * t_stop, "lo_runs": s["runs"], "peaks_mv": s["peaks"]}
+
+
+def worse_pair(f: dict, w: dict, v_zero, v_crest, f_lo: float) -> dict:
+    """Envelope rows as the worse of the 0/90 pair (figures f) and the zero/crest pair (I at the LO zero,
+    Q at the crest, on w's time grid): |I + jQ| does not depend on the start phase, but a switching quad
+    leaves a phase-dependent ripple in it."""
+    f2 = figures(dict(w, vout=v_zero, vout_q=v_crest, env=measure.iq_envelope(v_zero, v_crest, w["t"], f_lo)))
     sig = max((f, f2), key=lambda x: abs(x["sigma_dev_pct"]))
-    worse = {"rms_dev_pct": max(f["rms_dev_pct"], f2["rms_dev_pct"]), "sigma_dev_pct": sig["sigma_dev_pct"],
-             "sigma_over_tau": sig["sigma_over_tau"], "sigma_ps": sig["sigma_ps"]}
-    return {**f, **worse, "peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"],
-            "worst_offset_deg": s["worst_offset_deg"], "lo_runs": s["runs"], "peaks_mv": s["peaks"]}
+    return {"rms_dev_pct": max(f["rms_dev_pct"], f2["rms_dev_pct"]), "sigma_dev_pct": sig["sigma_dev_pct"],
+            "sigma_over_tau": sig["sigma_over_tau"], "sigma_ps": sig["sigma_ps"]}
 
 
 def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: float = 10e-9) -> dict:
@@ -124,15 +130,31 @@ def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: f
     return w
 
 
-def stored_figures(c: Corner, setting: int, view: str) -> dict:
-    """figures() re-measured from the stored I/Q pair, with the out_peak search result of the run that made it
-    (the search's other runs are not re-read)."""
-    f = figures(stored_pair(c, setting, view))
+def stored_figures(c: Corner, setting: int, view: str, f_lo: float = 1e9) -> dict:
+    """search_point's figures re-measured from the stored runs: the 0/90 pair and the zero/crest pair read back
+    from their run folders, out_peak from the search result the run that made them kept."""
+    from ..tools import build_dir
+    from .ngspice import read_wrdata
     keep = project_root() / "build" / "sim" / "extracted_points.json"
     old = json.loads(keep.read_text()).get(f"{c}|{setting}", {}).get(view, {}) if keep.is_file() else {}
     if "lo_runs" not in old:
         raise QushapeError(f"no stored out_peak search for {c} s{setting} {view}: run without --stored")
-    return {**f, **{k: old[k] for k in ("peak_mv", "peak_crest_mv", "worst_offset_deg", "lo_runs", "peaks_mv")}}
+    w = stored_pair(c, setting, view, f_lo)
+    f = figures(w)
+    worst = float(min(old["peaks_mv"], key=old["peaks_mv"].get))
+    z = old.get("zero_phase_deg", phase.wrap(worst - old["worst_offset_deg"]))
+    runs = []
+    for ph in (z, phase.wrap(z + 90.0)):
+        stem = f"{c.tag}_s{setting}_lo{f_lo / 1e9:g}_ph{ph:g}"   # a search record as long as the pair's has no _rec
+        hits = sorted(p for pat in (f"{stem}_{view}{TAG}", f"{stem}_rec*ns_{view}{TAG}")
+                      for p in build_dir("sim", "tb_shaper_pulse_out").glob(f"{pat}/out.txt"))
+        if not hits:
+            raise QushapeError(f"no stored search run at LO phase {ph:g} for {c} s{setting} {view}")
+        runs.append(read_wrdata(hits[-1]))
+    n = min(len(r["time"]) for r in runs)
+    short = {k: (v[:n] if isinstance(v, np.ndarray) and v.shape == w["t"].shape else v) for k, v in w.items()}
+    return {**f, **worse_pair(f, short, runs[0]["vdiff"][:n], runs[1]["vdiff"][:n], f_lo),
+            **{k: old[k] for k in ("peak_mv", "peak_crest_mv", "worst_offset_deg", "lo_runs", "peaks_mv")}}
 
 
 def figures(w: dict) -> dict:
@@ -355,7 +377,8 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
         f = (lambda v: "-" if v is None else f"{v:.4g}")
         mg = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f}"
         sh = "-" if r["shift_pct"] is None else f"{r['shift_pct']:+.1f} %"
-        lines.append(f"| {name} | {r['user']} | {r['limit']} | {f(r['worst'])} {r['unit']} | {r['corner'] or '-'} | "
+        user, lim = (s.replace("|", r"\|") for s in (r["user"], r["limit"]))   # a | inside a table cell
+        lines.append(f"| {name} | {user} | {lim} | {f(r['worst'])} {r['unit']} | {r['corner'] or '-'} | "
                      f"{mg} | {f(r['schematic_worst'])} | {sh} | {r['n_points']} | {'PASS' if r['pass'] else 'FAIL'} |")
     lines += ["", "Tap-delay and sigma rows hold the deviation in % (from the setting's target and from the hand "
               "sigma/tau); margins in % of the limit (in points for +-% rows).", "",
