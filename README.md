@@ -48,7 +48,7 @@ What the gate measured (2026-12-17, `reports/schematic-short.md`; 22 figures ope
 | dac_weight_error | <= 2 % | 0.90 % (ss/hh MC 40 runs seed 7) | 1.96 % | pass |
 | envelope_rms_dev | <= 10 % | 11.7 % (ss/hh set0, worst LO phase) | 13.9 % (I/Q) | FAIL |
 | envelope_sigma | \|dev\| <= 7 % | +31.4 % (tt set0: sigma/tau 1.51); 7 of 8 points fail | +24.3 % (I/Q) | FAIL |
-| out_peak | >= 100 mV | 43.8 mV (ss/hh set0 worst phase; crest 70.2); tt set0 75.3 mV (crest 97.1) | in reports/extracted.md | FAIL |
+| out_peak | >= 100 mV | 43.8 mV (ss/hh set0 worst phase; crest 70.2); tt set0 75.3 mV (crest 97.1) | 153.7 mV; 82.9 mV at ss/hh s1 (reports/extracted.md: worst-phase search, 3 corners x settings 1-2; the old report read 113.2 mV there) | FAIL |
 | lo_leakage | <= -30 dB | -27.7 dB at ss/hh (1.81 mV over the 43.8 mV worst-phase peak); tt passes | - | FAIL |
 | supply_avg | <= 2 mA | 1.653 mA (ff/ll 125C 1.98V set0) | - | pass (+17 %) |
 | float_select_current | <= 2 mA | 1.133 mA (ff/ll, pin open) | - | pass (+43 %) |
