@@ -270,6 +270,27 @@ def test_views_with_a_missing_datasheet_section_exits_1(monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------- the one real run (ngspice, transistors)
+@pytest.mark.parametrize("peak, rc", [(99.9, 1), (100.1, 0)])
+def test_envelope_extracted_view_is_gated_too(fake_benches, monkeypatch, capsys, peak, rc):
+    """--view extracted: the worst-LO-phase search on the PEX netlist (faked here), the DAC cells of the extracted
+    dac_steer, the same nine gated lines and the same exit code."""
+    from qushape.sim import extracted
+    seen, _ = fake_benches
+    got = {}
+
+    def search_point(c, setting, net, tag, jobs=2, f_lo=1e9):
+        got.update(corner=c, setting=setting, tag=tag)
+        return {**_figures(setting, peak_mv=peak), "lo_runs": 11}
+    monkeypatch.setattr(extracted, "search_point", search_point)
+    monkeypatch.setattr(extracted, "pex_bench_net", lambda: "pex.spice")
+    assert cli.main(["sim", "envelope", "--view", "extracted", "--corner", "ss", "--setting", "2"]) == rc
+    out = capsys.readouterr().out
+    assert out.startswith("extracted view (PEX netlist, ngspice), setting 2") and "R/C pair hh" in out
+    assert got["corner"].rc == "hh" and got["setting"] == 2 and seen["dac_corner"].rc == "hh"
+    gated = [l for l in out.splitlines() if " margin " in l]
+    assert len(gated) == 9 and _line(out, "output peak").rstrip().endswith("FAIL" if rc else "PASS")
+
+
 def test_envelope_real_schematic_run():
     """`qushape sim envelope` with no --view runs the transistor netlist (worst-LO-phase search
     and tb_dac): nine gated lines, and the exit code is 1 exactly when one of them fails."""

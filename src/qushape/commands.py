@@ -201,21 +201,36 @@ def sim_envelope_behavioural(args) -> int:
 
 
 def sim_envelope_schematic(args) -> int:
-    """Transistor view: the whole-shaper pulse bench at its worst LO phase (benches.shaper_search)
-    and tb_dac at the same corner; every printed figure is held to its spec row."""
+    """Transistor view (schematic, or --view extracted: the PEX netlist in the same bench, envelope from the
+    outputs' I/Q pair): the whole-shaper pulse at its worst LO phase and tb_dac at the same corner; every printed
+    figure is held to its spec row, exit 1 when one fails."""
     import os
-    from .gates import judge
     from .sim import benches, dac
     from .sim.corners import Corner
     rc, why = envelope_rc(args.corner, args.rc)
-    if args.view == "extracted":
-        return sim_envelope_extracted(args, rc, why)
     c = Corner(args.corner, rc, args.temp, args.vdd)
-    print(f"schematic view (transistors, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
-    nets = benches.netlists(("shaper",))
     workers = min(4, len(os.sched_getaffinity(0)))
-    f = benches.shaper_search(c, args.setting, nets, workers=workers, tag="_envelope")
-    cells = dac.cell_currents(c)[0]
+    if args.view == "extracted":
+        from .sim.extracted import pex_bench_net, search_point
+        print(f"extracted view (PEX netlist, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
+        f = search_point(c, args.setting, pex_bench_net(), "_envelope", jobs=workers)
+        f["runs"] = f["lo_runs"]
+        note = "sigma and RMS from the worse of two I/Q output pairs"
+    else:
+        print(f"schematic view (transistors, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
+        f = benches.shaper_search(c, args.setting, benches.netlists(("shaper",)), workers=workers, tag="_envelope")
+        note = "sigma and RMS are the worst over them"
+    cells = dac.cell_currents(c, view=args.view)[0]
+    vs = envelope_lines(f, cells, args.setting)
+    print(f"({f['runs']} pulse runs over LO phase; {note}; LO offset from the zero at the envelope centre; DAC weight "
+          "error: this corner's cells against the 1-sigma MC row's limit)")
+    print(_verdict_text(vs))
+    return 0 if all(v.ok for v in vs) else 1
+
+
+def envelope_lines(f: dict, cells, setting: int) -> list:
+    """Print the envelope command's figures, each with its gate; returns the verdicts."""
+    from .gates import judge
     weights = load_design()["dac"]["weights"]
     vs = []
 
@@ -223,7 +238,7 @@ def sim_envelope_schematic(args) -> int:
         vs.append(v)
         print(gate_line(label, value, v))
 
-    show("tap delay", f"{f['tau_ps']:.1f} ps (D1..D5 drive edges)", judge("tap_delay", f["tau_ps"], setting=args.setting))
+    show("tap delay", f"{f['tau_ps']:.1f} ps (D1..D5 drive edges)", judge("tap_delay", f["tau_ps"], setting=setting))
     for k, (cur, e) in enumerate(zip(cells, cell_errors_pct(cells, weights))):
         show(f"DAC cell {k+1} (w {weights[k]:g})", f"{1e6*cur:.1f} uA, weight error {e:+.2f} %",
              judge("dac_weight_error", abs(e)))
@@ -232,46 +247,7 @@ def sim_envelope_schematic(args) -> int:
     show("RMS dev from Gaussian", f"{f['rms_dev_pct']:.2f} % of peak", judge("envelope_rms_dev", f["rms_dev_pct"]))
     show("output peak", f"{f['peak_mv']:.1f} mV worst LO ({f['worst_offset_deg']:+g} deg), crest {f['peak_crest_mv']:.1f}",
          judge("out_peak", f["peak_mv"]))
-    print(f"({f['runs']} pulse runs over LO phase; sigma and RMS are the worst over them; LO offset from the zero at "
-          "the envelope centre; DAC weight error: this corner's cells against the 1-sigma MC row's limit)")
-    print(_verdict_text(vs))
-    return 0 if all(v.ok for v in vs) else 1
-
-
-def sim_envelope_extracted(args, rc: str, why: str) -> int:
-    """The PEX subckt in place of the schematic's shaper in the same bench; envelope from the
-    outputs (I/Q pair of runs) in both views.  Margins only: no gate verdict or exit code yet."""
-    from .sim.corners import Corner
-    from .sim.dac import cell_currents
-    from .sim.extracted import iq_pulse, pex_bench_net
-    from .sim.shaper import netlist, pulse_figures, tap_from_drive
-    from .spec import hand_envelope_sigma, margin
-    c = Corner(args.corner, rc, args.temp, args.vdd)
-    w = iq_pulse(c, args.setting, pex_bench_net(), "_extracted")
-    ws = iq_pulse(c, args.setting, netlist(), "_schematic")
-    lim = spec_row("tap_delay")["limit"]
-    target = lim["target"][args.setting]
-    print(f"extracted view, setting {args.setting}, {c}; R/C pair {rc} ({why})")
-    tau = tap_from_drive(w)
-    dev = 100 * abs(tau * 1e12 / target - 1)
-    print(f"  tap delay (D1->D5 rise / 4): {1e12*tau:.1f} ps (limit {target} ps +-{100*lim['tol_frac']:.0f}%, "
-          f"margin {margin(lim, dev):+.1f}%)")
-    cells = cell_currents(c)[0]
-    for k, i in enumerate(cells):
-        print(f"  DAC cell {k+1}: {1e6*i:8.1f} uA")
-    f = pulse_figures(w)
-    hs = hand_envelope_sigma(load_design())["value"]
-    sdev = 100 * (f["sigma_ps"] / (1e12 * tau) / hs - 1)
-    print(f"  envelope sigma: {f['sigma_ps']:.1f} ps = {f['sigma_ps']/(1e12*tau):.3f} tau (hand {hs:.3f}, {sdev:+.1f}%, "
-          f"margin {margin(spec_row('envelope_sigma')['limit'], sdev):+.1f}%)")
-    print(f"  RMS deviation from Gaussian fit: {f['rms_dev_pct']:.2f} % (margin "
-          f"{margin(spec_row('envelope_rms_dev')['limit'], f['rms_dev_pct']):+.1f}%)")
-    print(f"  output peak at LO phase 0: {f['peak_mv']:.1f} mV (margin {margin(spec_row('out_peak')['limit'], f['peak_mv']):+.1f}%)")
-    fs, taus = pulse_figures(ws), tap_from_drive(ws)
-    print(f"  schematic, same output I/Q probe: tap delay {1e12*taus:.1f} ps, sigma {fs['sigma_ps']:.1f} ps, "
-          f"peak {fs['peak_mv']:.1f} mV; extracted shift: tap delay {100*(tau/taus-1):+.1f}%, "
-          f"sigma {100*(f['sigma_ps']/fs['sigma_ps']-1):+.1f}%, peak {100*(f['peak_mv']/fs['peak_mv']-1):+.1f}%")
-    return 0
+    return vs
 
 
 def sim_mc_schematic(args) -> int:

@@ -88,7 +88,7 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape sim corners [--short] [--rows a,b] [--jobs N] [--resume]` | every transistor bench over its corner plan (tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V with the hh/ll resistor/MIM pairs; out_peak and envelope rows by worst-LO-phase search; the plan is stated in the report), in parallel, one progress line per point; writes `reports/schematic.md` + `.json` (every figure judged by `qushape.gates.judge`; the worst is the figure with the least margin; `--short` is the gate's plan and writes `reports/schematic-short.*`, `--rows` writes under `build/sim/corners/`); per-point figures in `build/sim/corners/*.json` for `--resume`; exit 1 if a row fails |
 | `qushape layout` | builds every block and the top (`layout/shaper.yaml`: two rows around a met3 routing channel, met4 risers to the block pins) into `build/layout/shaper.gds`; prints the bbox area against the 0.1 mm² row; exit 1 over the limit |
 | `qushape drc` / `lvs` / `pex` | on `build/layout/shaper.gds` ("run qushape layout first" otherwise): KLayout sky130A_mr.drc feol+beol+offgrid and Magic drc(full) counts per rule plus the ring check; netgen hierarchical LVS (match, property errors, pins); Magic extraction into `build/pex/shaper.spice` (all C, R on the signal nets, supply meshes collapsed; `pex --full-rc` keeps every R: docs/extraction.md), exit 1 with `PEX FAILED: <reason>` when Magic fails, writes no netlist or one without devices (the old netlist is removed); results in `build/verify/`, `reports/layout.md`; `--floorplan` takes another top (the tests use `tests/cases/layout_top/mini_top.yaml`) |
-| `qushape sim envelope --view extracted` | the pulse bench with the PEX `shaper` (pins reordered to the schematic's) in place of the schematic one, envelope read at the outputs (I/Q pair of runs, LO 0/90 deg) in both views; prints the schematic's figures for the extracted netlist, then the schematic with the same probe and the shift; needs `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views; out_peak at the worst LO phase by search, ~1 h on 4 cores) |
+| `qushape sim envelope --view extracted` | the same nine gated lines and exit code on the PEX `shaper` (pins reordered to the schematic's) in the same bench: envelope from the outputs (I/Q pair of runs; sigma and RMS the worse of the 0/90 and zero/crest pairs), out_peak at the worst LO phase by search (~11 extracted runs, ~20 min of one core), DAC cells from the extracted `dac_steer`; needs `qushape layout` and `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views; out_peak at the worst LO phase by search, ~1 h on 4 cores) |
 
 Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
 of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are written atomically.
