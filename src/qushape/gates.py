@@ -196,7 +196,7 @@ def propose(figures: list, entries=None) -> str:
         out.append({"row": f.row, "view": f.view, "point": dict(f.point), "figure": float(f"{f.value:.4g}"),
                     "band": e["band"] if keep else band(f), "limit": v.limit,
                     "why": e["why"] if e else f"WRITE WHY ({f.note})".strip()})
-    return yaml.safe_dump({"open": out}, sort_keys=False, width=110, allow_unicode=True)
+    return yaml.safe_dump({"open": out}, sort_keys=False, width=110, allow_unicode=True, default_flow_style=None)
 
 
 def figures_from_report(path, view: str = "schematic") -> list:
