@@ -78,8 +78,7 @@ def transistor_figures(w: dict) -> dict:
     from .sim.shaper import pulse_figures
     try:
         f = pulse_figures(w)
-        mu = measure.envelope_fit(w["t"], w["env"] - np.median(w["env"]))["mu"]
-        return {"sigma_ps": f["sigma_ps"], "fc_ghz": f["fc_ghz"], "bw_ghz": f["bw_ghz"], "mu": mu,
+        return {"sigma_ps": f["sigma_ps"], "fc_ghz": f["fc_ghz"], "bw_ghz": f["bw_ghz"], "mu": f["mu_s"],
                 "peak_mv": f["peak_mv"], "error": ""}
     except Exception as exc:  # noqa: BLE001 -- any failure to find a pulse is reported per case
         return {"sigma_ps": math.nan, "fc_ghz": math.nan, "bw_ghz": math.nan, "mu": math.nan,

@@ -199,9 +199,13 @@ def propose(figures: list, entries=None) -> str:
     return yaml.safe_dump({"open": out}, sort_keys=False, width=110, allow_unicode=True, default_flow_style=None)
 
 
+def figures_from_rows(rows: dict, view: str = "schematic") -> list:
+    """The Figures a `qushape sim corners` verdict table holds (each row's judged `figures`)."""
+    return [Figure(row, view, point(**x["point"]), x["value"], x.get("note", ""))
+            for row, r in rows.items() for x in r.get("figures", [])]
+
+
 def figures_from_report(path, view: str = "schematic") -> list:
     """The Figures a `qushape sim corners` report (.json) holds."""
     import json
-    data = json.loads(open(path).read())
-    return [Figure(row, view, point(**x["point"]), x["value"], x.get("note", ""))
-            for row, r in data.items() for x in r.get("figures", [])]
+    return figures_from_rows(json.loads(open(path).read()), view)

@@ -106,10 +106,10 @@ def pulse_point(w: dict) -> dict:
     out = {"peak_mv": 1e3 * measure.diff_peak(w["vout"]), "tau_ps": 1e12 * tap_from_drive(w)}
     try:
         f = pulse_figures(w)
-        e = w["env"] - np.median(w["env"])
-        mu = measure.envelope_fit(w["t"], e)["mu"]
+        mu = f["mu_s"]
         if not w["t"][0] < mu < w["t"][-1]:   # a fit that left the record (a planted fault's envelope): centroid
-            mu = float(np.sum(w["t"] * np.abs(e)) / np.sum(np.abs(e)))
+            e = np.abs(w["env"] - np.median(w["env"]))
+            mu = float(np.sum(w["t"] * e) / np.sum(e))
     except Exception as exc:  # no envelope to fit is a measured failure of that point, not a crash
         raise QushapeError(f"no envelope to fit ({exc}); peak {out['peak_mv']:.1f} mV")
     hs = hand_envelope_sigma(load_design())["value"]
@@ -148,11 +148,10 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
     net = nets["shaper" if fault is None else f"shaper_{fault}"]
     tag = tag + (f"_{fault}" if fault else "")   # run folders: each caller its own (tag), each fault its own
     waves, figs = {}, {}
-
-    rec = [SEARCH_RECORD]
+    rec = SEARCH_RECORD
 
     def one(ph):
-        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag, t_stop=rec[0])
+        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag, t_stop=rec)
         if not settled(w):   # the pulse runs into the end of the record: the full one
             w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag)
         return w
@@ -167,7 +166,7 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
 
     first = peaks_at([0.0])
     # the search's records end 1.5 ns after the first run's envelope has died away: half the run time at tt
-    rec[0] = min(rec[0], max(4e-9, 0.5e-9 * np.ceil((settle_time(waves[0.0]) + 1.5e-9) / 0.5e-9)))
+    rec = min(rec, max(4e-9, 0.5e-9 * np.ceil((settle_time(waves[0.0]) + 1.5e-9) / 0.5e-9)))
     # a planted fault needs only to fail: the coarse grid's lowest peak bounds the worst from above
     s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first, refine=fault is None)
     rms_ph = max(figs, key=lambda ph: figs[ph]["rms_dev_pct"])
@@ -296,7 +295,7 @@ def jitter_edges(c: Corner, nets: dict, noise: bool = True, edges: int | None = 
         text = re.sub(r"^tran 1p \S+$", f"tran 1p {(edges * period + 1e-9) * 1e9:g}n", text, flags=re.M)
         text = re.sub(r"vector\(20\)", f"vector({edges})", text)
         text = "\n".join(ln for ln in text.splitlines()
-                         if not re.search(r"\b(t5_|dt\[)(\d+)", ln) or int(re.search(r"\b(?:t5_|dt\[)(\d+)", ln).group(1)) < edges)
+                         if (m := re.search(r"\b(?:t5_|dt\[)(\d+)", ln)) is None or int(m.group(1)) < edges)
         ctl = prepare_dir("tb_jitter", c, extra + TAG) / f"timing_jitter_{edges}.control"
         ctl.write_text(text + "\n")
     def edit(s):

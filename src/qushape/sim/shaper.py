@@ -89,5 +89,6 @@ def pulse_figures(w: dict) -> dict:
     t = w["t"]
     fit = measure.envelope_fit(t, w["env"] - np.median(w["env"]))
     sp = measure.centre_and_bw(t, w["vout"])
-    return {"sigma_ps": 1e12 * fit["sigma"], "rms_dev_pct": fit["rms_dev_pct"], "peak_mv": 1e3 * measure.diff_peak(w["vout"]),
+    return {"sigma_ps": 1e12 * fit["sigma"], "mu_s": fit["mu"], "rms_dev_pct": fit["rms_dev_pct"],
+            "peak_mv": 1e3 * measure.diff_peak(w["vout"]),
             "fc_ghz": sp["fc"] / 1e9, "bw_ghz": sp["bw"] / 1e9, "i_avg_ma": 1e3 * measure.avg_current(t, w["isup"])}

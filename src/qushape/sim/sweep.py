@@ -24,7 +24,7 @@ from pathlib import Path
 from typing import Callable
 
 from .. import QushapeError, project_root
-from ..gates import Figure, judge, point as gate_point, point_text
+from ..gates import Figure, figures_from_rows, judge, point as gate_point, point_text
 from ..spec import table
 from ..tables import load_design, load_spec, spec_row
 from ..tools import atomic_write, build_dir
@@ -134,10 +134,10 @@ def _temps():
 TT = Corner()
 
 
-def gate_corners(vdd: float | None = None, mm: bool = False) -> list:
+def gate_corners(vdd: float | None = None) -> list:
     """The CI gate's corners from spec/shaper.yaml (gate.corners): typical and the two
     extremes; vdd: a row whose conditions fix the supply keeps it."""
-    return [Corner(g["process"], g["rc"], float(g["temp_c"]), float(g["vdd_v"] if vdd is None else vdd), mm=mm)
+    return [Corner(g["process"], g["rc"], float(g["temp_c"]), float(g["vdd_v"] if vdd is None else vdd))
             for g in load_spec()["gate"]["corners"]]
 
 
@@ -396,10 +396,6 @@ def fig_jitter(res):
                       f"noiseless edge drift {f['quiet_drift_ps']:.2f} ps p-p"}
 
 
-def _pulse_plan(short):
-    return pulse_points(short)
-
-
 def _leak_plan(short):
     runs, seed = _mc("lo_leakage")
     cs = gate_corners()
@@ -422,9 +418,9 @@ def _jitter_plan(short):
 ROWS = {
     "tap_delay": Row(lambda s: [Point("tapdelay", c) for c in tap_corners(s)], fig_tap),
     "dac_weight_error": Row(_dac_plan, fig_dac),
-    "envelope_rms_dev": Row(_pulse_plan, fig_rms),
-    "envelope_sigma": Row(_pulse_plan, fig_sigma),
-    "out_peak": Row(_pulse_plan, fig_peak),
+    "envelope_rms_dev": Row(pulse_points, fig_rms),
+    "envelope_sigma": Row(pulse_points, fig_sigma),
+    "out_peak": Row(pulse_points, fig_peak),
     "lo_leakage": Row(_leak_plan, fig_leak),
     "supply_avg": Row(lambda s: [Point("supply", c, st, f_lo=2e9) for c in supply_corners(s)
                                  for st in ((0,) if s else (0, 3))], fig_supply),
@@ -568,16 +564,6 @@ def verdict(name: str, pts: list, done: dict) -> dict:
             "detail": red["detail"], "problems": fails}
 
 
-def figures_of(rows: list, done: dict, short: bool) -> list:
-    """Every Figure of the rows, for the open-figures list (qushape.gates.reconcile)."""
-    out = []
-    for name in rows:
-        pts = list(dict.fromkeys(ROWS[name].plan(short)))
-        ok = [(p, done[p]["figures"]) for p in pts if done[p]["figures"] is not None]
-        out += ROWS[name].figures(ok)["figures"] if ok else []
-    return out
-
-
 def fault_results(done: dict) -> list:
     """Each planted fault and whether the row it targets fails: tail_half -> out_peak,
     dac_w4_as_2 -> envelope_rms_dev or envelope_sigma."""
@@ -674,7 +660,7 @@ def run(rows: list, short: bool = False, jobs: int | None = None, resume: bool =
         warnings.simplefilter("ignore")
         done = run_points(points, jobs, resume, out)
     res = results(rows, done, short)
-    figs = figures_of(rows, done, short)
+    figs = figures_from_rows(res)
     flt = fault_results(done) if faults else []
     stem = Path(report) if report else default_report(short, rows)
     # JSON first, then the page: both complete or (on a crash before) both old
