@@ -3,14 +3,8 @@
 # measured results; every figure derived from them lives in qushape.spec.
 # Device data (mismatch coefficients, leakage, noise) is in `device:` with its
 # provenance.
-supply: {vdd: 1.8, tol: 0.10}
-corners:
-  process: [tt, ss, ff]
-  temp_c: [-40, 27, 125]
-  # res_high_po (+-14 %) and MIM (+-11.5 %) move only in the ll/hh/hl/lh
-  # sections; the plan runs hh and ll as the resistor/capacitor extremes
-  # beside the FET corners (see docs/spec-review.md).
-  rc_sections: [ll, hh]
+# Supply, temperatures, corners, R/C pairs, LO frequencies, pulse rate, Monte
+# Carlo runs and seeds are conditions of the spec: spec/shaper.yaml alone.
 device:
   source: "recipes/toolchain.md (measured on this kit) and build/hand ngspice probes"
   # Pelgrom: nfet_01v8 2/0.5 um at Vgs=Vds=0.9 V gave sigma(Id)=3.0 % (400 MC runs).
@@ -20,8 +14,9 @@ device:
   ioff_p_a_per_um_l05: 3.6e-13 # pfet_01v8 l=0.5, same corner (probe); l=0.15 leaks 2.1e-7 A/um
   mim_f_per_um2: 2.0e-15
   r_sheet_high_po: 319.0   # ohm/sq, res_high_po_0p35 l=10 gave 10.9 kohm
-  # first-order spreads over the corner plan
-  spread: {vdd: 0.10, r_poly: 0.14, c_gate: 0.05, mim: 0.115}
+  # first-order device spreads over the corner plan (the supply's comes from the spec's conditions);
+  # res_high_po (+-14 %) and MIM (+-11.5 %) move only in the kit's ll/hh/hl/lh sections
+  spread: {r_poly: 0.14, c_gate: 0.05, mim: 0.115}
 delay:
   settings_ps: [80, 120, 160, 240]
   intervals: 5             # taps T0..T5, cell k conducts from T(k-1) to T(k)
@@ -57,13 +52,12 @@ mixer:
   r_ext_diff_ohm: 100.0
   c_out_ff: 300.0          # per side at the quad drains: quad, load, MIM bottom plate
   c_couple_pf: 3.64        # output coupling MIM per side (2 x 30x30 um)
-  lo: {amp_v: 1.0, vsw: 0.15, freqs_ghz: [0.5, 1.0, 2.0]}   # 0.5 V peak per side
+  lo: {amp_v: 1.0, vsw: 0.15}   # 0.5 V peak per side
   tail_gated: true
   window_ns: 2.5           # WIN: 0.7 ns lead + 5 tau_max + 0.6 ns lag
 bias:
   i_static_ua: 250.0       # PTAT core, delay-line bias, IREF mirror, LO-bias divider
   pulldown_ohm: 200.0e+3    # select/enable pull-down (long-L nfet), effective
-  float_r_ohm: 1.0e+6       # bench: undriven pin coupled to mid-rail
   footer_w_um: 600.0       # total nfet width standing off VDD when disabled
 area:
   mim_coupling_pf: 9.1     # 2 x 3.64 pF output + 2 x 0.8 pF LO coupling
@@ -72,5 +66,3 @@ area:
   res_um2: 400.0
   pnp_um2: 1200.0   # 9 pnp_05v5 W3p40 cells with spacing
   routing_factor: 2.5
-pulse:
-  rate_hz: 10.0e+6

@@ -8,6 +8,26 @@ conditions: &pvt
   process: [tt, ss, ff]
   temp_c: [-40, 125]
   vdd_v: [1.62, 1.98]
+# Where the benches run.  Every corner plan, temperature, supply, R/C pair, LO
+# frequency, Monte Carlo count and seed a bench or command uses is read from
+# this file (qushape.sim.corners) and compared with it value by value
+# (tests/test_plans.py).  The kit moves res_high_po and MIM only in its ll/hh
+# (hl/lh) sections: `rc` names the section beside the FET corner (typ: kit
+# nominal; hh: both high; ll: both low; docs/spec-review.md).
+plan:
+  nominal: &nominal {process: tt, rc: typ, temp_c: 27, vdd_v: 1.8}
+  # the full sweep: each FET corner with typical R/C over every temperature and
+  # supply (the extremes of `conditions` and the nominal), and with each of
+  # `rc_extremes` at the temperature and supply extremes
+  rc_extremes: [hh, ll]
+  # FET/R-C pairs the whole-shaper benches run at both temperature ends: slow
+  # pairs at the low supply, fast pairs at the high one (pulse rows), or at the
+  # row's own supply (current rows)
+  slow_pairs: [[ss, typ], [ss, hh]]
+  fast_pairs: [[ff, typ], [ff, ll]]
+  # the extracted view's report and the datasheet's corner figures run the gate corners
+  # `qushape views --short` (tests only, labelled short in the sheet): Monte Carlo runs
+  short_mc_runs: 8
 # The CI gate (issue 11): every row is held against its limit at typical and at
 # the two extreme corners (FET section, resistor/MIM pair, temperature, supply);
 # a row whose conditions fix the supply (1.98 V) keeps its own supply there.
@@ -18,10 +38,14 @@ conditions: &pvt
 # each d of refine_deg (the bracket halves each time).
 gate:
   corners:
-    - {name: typical, process: tt, rc: typ, temp_c: 27, vdd_v: 1.8}
+    - {name: typical, <<: *nominal}
     - {name: slow, process: ss, rc: hh, temp_c: -40, vdd_v: 1.62}
     - {name: fast, process: ff, rc: ll, temp_c: 125, vdd_v: 1.98}
   extreme_settings: [0, 3]
+  # the Monte Carlo rows (dac_weight_error, lo_leakage) name tt_mm with their runs and seed; the gate runs
+  # the same runs and seed with mismatch at every gate corner (a block counts when it meets its spec over
+  # PVT and mismatch): tt_mm is the first of them
+  mc_corners: [typical, slow, fast]
   lo_phase_search: {coarse_deg: 45, refine_deg: [20, 10, 5]}
   # jitter in the short form: the first 10 of tb_jitter's 20 triggers (a 10-edge sigma is known to
   # +-24 %, 1 sigma; the full corner run keeps all 20)
@@ -96,7 +120,11 @@ rows:
     unit: mA
     user: {max: 2.0}
     limit: {max: 2.0}
-    conditions: {process: [tt, ss, ff], temp_c: [-40, 125], vdd_v: [1.98], pin: "open, and 1 Mohm to mid-rail"}
+    conditions: {process: [tt, ss, ff], temp_c: [-40, 125], vdd_v: [1.98], pin: "open, and 1 Mohm to mid-rail",
+                 r_mid_ohm: 1.0e+6}
+    # a current alone can fall while a pin floats into the logic threshold: each select pin's settled
+    # voltage is held below the falling threshold VT- of its own input cell at the same corner (issue 14)
+    pin_gate: "each pin below its input's VT-, open and through r_mid_ohm to mid-rail, at every corner"
     hand: hand_float_select
     bench: tb_float_sel
     measure: avg_current

@@ -7,7 +7,7 @@ import pytest
 
 from qushape import QushapeError, agree
 from qushape.cli import main
-from qushape.sim.corners import Corner, corner_lib
+from qushape.sim.corners import corner_lib, nominal
 from qushape.sim.runner import run_parallel
 from qushape.sim.shaper import netlist, pulse
 
@@ -25,7 +25,7 @@ def runs():
     """The design and the planted fault, run side by side (2 ngspice)."""
     nets = {f: agree.private_copy(netlist(fault=f), "test_agree") for f in (None, "dac_w4_as_2")}
     corner_lib()
-    jobs = [lambda f=f: (f, pulse(Corner(), SETTING, f_lo=1e9, net=nets[f], tag=f"_test_agree_{f}")) for f in nets]
+    jobs = [lambda f=f: (f, pulse(nominal(), SETTING, f_lo=1e9, net=nets[f], tag=f"_test_agree_{f}")) for f in nets]
     return dict(run_parallel(jobs, "test agree", workers=2))
 
 

@@ -2,7 +2,7 @@
 planted weight-4-as-2 fault, on xschem/tb_dac.sch."""
 import pytest
 
-from qushape.sim.corners import Corner
+from qushape.sim.corners import Corner, nominal
 from qushape.sim.dac import cell_currents, weight_error
 from qushape.tables import spec_row
 
@@ -18,8 +18,8 @@ def tools():
 
 
 def test_mc_weight_error_within_limit_and_repeatable():
-    a = cell_currents(Corner(), runs=8, seed=7)
-    b = cell_currents(Corner(), runs=8, seed=7)
+    a = cell_currents(nominal(), runs=8, seed=7)
+    b = cell_currents(nominal(), runs=8, seed=7)
     assert a.shape == (8, 5)
     assert (a == b).all()
     assert weight_error(a).max() <= LIMIT
@@ -31,5 +31,5 @@ def test_nominal_weights_at_extremes(corner):
 
 
 def test_fault_weight4_as_2_fails_weight_error():
-    err = weight_error(cell_currents(Corner(), fault="dac_w4_as_2"))
+    err = weight_error(cell_currents(nominal(), fault="dac_w4_as_2"))
     assert err.max() > LIMIT

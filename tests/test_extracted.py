@@ -17,11 +17,11 @@ import pytest
 
 from qushape import project_root
 from qushape.gates import Figure, point, reconcile
-from qushape.sim.corners import Corner
+from qushape.sim.corners import nominal
 from qushape.sim.extracted import pair_point, pex_bench_net
 
 SETTING = 1
-CORNER = Corner()
+CORNER = nominal()
 
 
 def qushape(*args):
@@ -108,8 +108,8 @@ def test_extracted_dac_is_not_the_schematic():
     gds = project_root() / "build" / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
     if not gds.is_file():
         qushape("layout")
-    sch = cell_currents(Corner(), runs=0)[0]
-    ext = cell_currents(Corner(), runs=0, view="extracted")[0]
+    sch = cell_currents(nominal(), runs=0)[0]
+    ext = cell_currents(nominal(), runs=0, view="extracted")[0]
     assert abs(ext[0] / sch[0] - 1) > 0.01, f"unit cell {ext[0]*1e6:.1f} uA extracted vs {sch[0]*1e6:.1f} uA schematic"
 
 
@@ -117,7 +117,8 @@ def test_static_rows_take_the_worst_corner_and_fail_on_a_missing_one():
     """The disabled and floating-select rows of reports/extracted.md: largest figure over the corners of each
     view; a corner whose bench did not run leaves the row failed, whatever the others measured."""
     from qushape.sim.extracted import rows_from
-    fs = lambda a, b: {"open_avg_ma": a, "open_peak_ma": a, "open_vsel_v": 1e-4, "mid1meg_ma": b, "mid1meg_vsel_v": 0.07}
+    fs = lambda a, b: {"open_avg_ma": a, "open_peak_ma": a, "mid1meg_ma": b, "vt_fall_v": 0.6, "open_vsel0_v": 1e-4,
+                       "open_vsel1_v": 1e-4, "mid_vsel0_v": 0.07, "mid_vsel1_v": 0.07}
     dis = {"tt": {"extracted": {"i_disabled_ua": 0.01}, "schematic": {"i_disabled_ua": 0.01}},
            "ff": {"extracted": {"i_disabled_ua": 0.3}, "schematic": {"i_disabled_ua": 0.2}}}
     fsel = {"tt": {"extracted": fs(0.7, 0.5), "schematic": fs(0.6, 0.5)},
@@ -125,7 +126,7 @@ def test_static_rows_take_the_worst_corner_and_fail_on_a_missing_one():
     rows = rows_from({}, dis, fsel)
     assert rows["disabled_current"]["worst"] == 0.3 and rows["disabled_current"]["pass"]
     r = rows["float_select_current"]
-    assert r["worst"] == 2.4 and r["corner"].startswith("ff (1 Mohm") and not r["pass"]
+    assert r["worst"] == 2.4 and r["corner"].startswith("ff 1 Mohm to mid-rail") and not r["pass"]
     assert r["schematic_worst"] == 1.0
     fsel["ff"]["extracted"] = {"error": "no convergence"}
     r = rows_from({}, dis, fsel)["float_select_current"]

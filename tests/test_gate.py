@@ -36,7 +36,7 @@ def test_row_is_held_to_its_limit_and_the_open_list(gate, row):
 def test_row_is_measured_at_the_gate_corners(gate, row):
     """tt and both extremes for every row; jitter at the spec's single condition."""
     corners = {dict(f.point)["corner"] for f in gate["figures"] if f.row == row}
-    want = {str(c) for c in sweep.gate_corners(sweep._row_vdd(row))}
+    want = {str(c) for c in sweep.gate_corners(sweep.row_vdd(row))}
     if row == "jitter":
         want = {str(p.corner) for p in sweep.ROWS["jitter"].plan(True)}
     assert want <= corners, f"{row}: measured at {sorted(corners)}, the gate wants {sorted(want)}"

@@ -196,7 +196,7 @@ def test_place_rows_tuck_on_shelf():
 
 def test_layout_text_gives_margin():
     r = {"gds": "g", "area": {"width_um": 300, "height_um": 300, "area_mm2": 0.09}, "area_limit_mm2": 0.1,
-         "area_ok": True, "area_margin_mm2": 0.01, "nets": [], "risers": 0, "seconds": {}}
-    assert "ok, margin 0.0100 mm2 (10.0 % of the limit)" in signoff.format_layout(r)
-    r.update(area={"width_um": 400, "height_um": 300, "area_mm2": 0.12}, area_ok=False, area_margin_mm2=-0.02)
-    assert "OVER by 0.0200 mm2 (20.0 % of the limit)" in signoff.format_layout(r)
+         "area_ok": True, "nets": [], "risers": 0, "seconds": {}}
+    assert "ok, margin 0.0100 mm2 (10.0 % of limit)" in signoff.format_layout(r)
+    r.update(area={"width_um": 400, "height_um": 300, "area_mm2": 0.12}, area_ok=False)
+    assert "OVER by 0.0200 mm2 (20.0 % of limit)" in signoff.format_layout(r)

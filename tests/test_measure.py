@@ -8,9 +8,22 @@ from qushape import QushapeError, measure
 def test_gaussian_fit_exact():
     t = np.linspace(0, 2e-9, 4001)
     g = 3.0 * np.exp(-0.5 * ((t - 1e-9) / 150e-12) ** 2)
-    f = measure.envelope_fit(t, g)
+    f = measure.envelope_fit(t, g, sigma_hold=150e-12)
     assert f["sigma"] == pytest.approx(150e-12, rel=1e-6)
-    assert f["rms_dev_pct"] < 1e-6
+    assert f["rms_free_pct"] < 1e-6 and f["rms_dev_pct"] < 1e-6
+    assert "rms_dev_pct" not in measure.envelope_fit(t, g)   # the spec's figure needs the held sigma
+
+
+def test_held_sigma_fit_sees_a_wrong_width():
+    """sigma held 20 % wide of a true Gaussian: amplitude and centre still fitted (centre exact), the RMS
+    deviation grows from 0 to several % of peak while the free fit stays exact."""
+    t = np.linspace(0, 2e-9, 4001)
+    g = 3.0 * np.exp(-0.5 * ((t - 1e-9) / 150e-12) ** 2)
+    f = measure.envelope_fit(t, g, sigma_hold=180e-12)
+    assert f["mu_held"] == pytest.approx(1e-9, abs=1e-13)
+    assert 3.0 < f["rms_dev_pct"] < 10.0 and f["rms_free_pct"] < 1e-6
+    with pytest.raises(QushapeError):
+        measure.envelope_fit(t, g, sigma_hold=float("nan"))
 
 
 def test_crossings_and_tap_delays():

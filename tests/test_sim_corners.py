@@ -8,12 +8,12 @@ import pytest
 
 from qushape import cli
 from qushape.sim import sweep
-from qushape.sim.corners import Corner
+from qushape.sim.corners import Corner, nominal
 from qushape.tables import spec_row
 
 from .conftest import need
 
-TINY = {"tap_delay": [sweep.Point("tapdelay", Corner())],
+TINY = {"tap_delay": [sweep.Point("tapdelay", nominal())],
         "disabled_current": [sweep.Point("disabled", Corner("ff", "typ", 125.0, 1.98))]}
 
 

@@ -26,12 +26,10 @@ KEYS = ("sigma_ps", "fc_ghz", "bw_ghz")
 GATED = ("sigma_ps", "bw_ghz")  # the spec row `agreement` holds these two; fc is reported
 
 
-def limit_pct() -> float:
-    return float(spec_row("agreement")["limit"]["max"])
-
-
 def lo_list() -> list:
-    return [float(f) for f in load_design()["mixer"]["lo"]["freqs_ghz"]]
+    """The agreement row's LO frequencies (GHz), from its spec conditions."""
+    from .sim.corners import row_los
+    return row_los("agreement")
 
 
 def pex_netlist() -> Path:
@@ -130,10 +128,10 @@ def compare(setting: int, f_lo_ghz: float, w: dict, lo_phase_deg: float = 0.0, t
 def run(view: str = "schematic", settings=(0, 1, 2, 3), los=None, jobs: int = 2, fault: str | None = None,
         corner=None) -> list:
     """Pulse bench for each setting x LO (parallel), compared with the model."""
-    from .sim.corners import Corner, corner_lib
+    from .sim.corners import corner_lib, nominal
     from .sim.runner import run_parallel
     from .sim.shaper import pulse
-    c = corner or Corner()
+    c = corner or nominal()
     los = lo_list() if los is None else [float(f) for f in los]
     net = transistor_netlist(view, fault)
     tag = f"_agree_{view}" + (f"_{fault}" if fault else "")
@@ -162,16 +160,17 @@ def run(view: str = "schematic", settings=(0, 1, 2, 3), los=None, jobs: int = 2,
 
 
 def worst(rows: list) -> float:
-    """Largest gated difference; NaN (no pulse) counts as infinitely bad."""
-    vals = [r["diff_pct"][k] for r in rows for k in GATED]
-    return max((v if math.isfinite(v) else math.inf) for v in vals) if vals else math.nan
+    """The gated difference with the least margin (qushape.gates.worst); NaN (no pulse) is the worst."""
+    from .gates import worst as least
+    vals = {(i, k): r["diff_pct"][k] for i, r in enumerate(rows) for k in GATED}
+    return vals[least("agreement", vals)] if vals else math.nan
 
 
 def table(rows: list, view: str) -> str:
-    lim = limit_pct()
+    lim = judge("agreement", 0.0).limit
     head = (f"{'set':>3} {'LO GHz':>6} | {'sigma ps tr/model':>19} {'d%':>6} | {'fc GHz tr/model':>17} {'d%':>6} | "
             f"{'BW GHz tr/model':>17} {'d%':>6} | verdict")
-    lines = [f"{view} view vs behavioural model (limit {lim:g} % on sigma and BW; fc reported)", head, "-" * len(head)]
+    lines = [f"{view} view vs behavioural model (limit {lim} on sigma and BW; fc reported)", head, "-" * len(head)]
 
     def pct(v):
         return f"{v:6.1f}" if math.isfinite(v) else f"{'-':>6}"
@@ -187,7 +186,7 @@ def table(rows: list, view: str) -> str:
                      f"{t['bw_ghz']:>7.3f}/{m['bw_ghz']:<8.3f} {pct(d['bw_ghz'])} | {verdict}")
     wv = worst(rows)
     ws = f"{wv:.1f} %" if math.isfinite(wv) else "no pulse in some case"
-    lines.append(f"worst sigma/BW difference: {ws} (limit {lim:g} %); "
+    lines.append(f"worst sigma/BW difference: {ws} (limit {lim}); "
                  f"{sum(r['pass'] for r in rows)}/{len(rows)} cases pass")
     return "\n".join(lines)
 

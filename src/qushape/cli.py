@@ -5,8 +5,7 @@ import argparse
 import sys
 
 from . import QushapeError
-from .sim.corners import FETS, RCS
-from .tables import load_design
+from .sim.corners import FETS, RCS, cli_ranges, mc_plan, nominal
 
 CORNERS = FETS        # FET corners; the resistor/MIM pair is --rc
 
@@ -19,7 +18,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def _setting(text: str) -> int:
-    n = len(load_design()["delay"]["settings_ps"])
+    n = cli_ranges()["settings"]
     try:
         v = int(text)
     except ValueError:
@@ -54,28 +53,23 @@ def _positive(text: str) -> int:
     return v
 
 
-def _lo_ghz(text: str) -> float:
-    try:
-        v = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"LO frequency must be a number in GHz, not {text!r}")
-    if not 0.5 <= v <= 2.0:
-        raise argparse.ArgumentTypeError(f"LO {v:g} GHz outside 0.5..2")
-    return v
+def _in_range(key: str, what: str, unit: str):
+    """A type for a number inside the spec's range (cli_ranges()[key]: the conditions' extremes)."""
+    def parse(text: str) -> float:
+        lo, hi = cli_ranges()[key]
+        try:
+            v = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what} must be a number in {unit}, not {text!r}")
+        if not lo <= v <= hi:
+            raise argparse.ArgumentTypeError(f"{what} {v:g} {unit} outside {lo:g}..{hi:g} (spec/shaper.yaml)")
+        return v
+    return parse
 
 
-def _temp(text: str) -> float:
-    v = float(text)
-    if not -40 <= v <= 125:
-        raise argparse.ArgumentTypeError(f"temperature {v:g} C outside -40..125")
-    return v
-
-
-def _vdd(text: str) -> float:
-    v = float(text)
-    if not 1.62 <= v <= 1.98:
-        raise argparse.ArgumentTypeError(f"supply {v:g} V outside 1.62..1.98")
-    return v
+_lo_ghz = _in_range("lo_ghz", "LO frequency", "GHz")
+_temp = _in_range("temp_c", "temperature", "C")
+_vdd = _in_range("vdd_v", "supply", "V")
 
 
 def _floorplan(text: str):
@@ -100,18 +94,20 @@ def build_parser() -> argparse.ArgumentParser:
     simsub = sim.add_subparsers(dest="bench", required=True, parser_class=_Parser)
     env = simsub.add_parser("envelope", help="tap delay, DAC cell currents, envelope sigma and fit, output peak "
                                              "(worst LO phase), each held to its spec row; exit 1 if one fails")
-    env.add_argument("--corner", type=_corner, default="tt", help=f"FET corner: {', '.join(CORNERS)}")
+    nom = nominal()
+    env.add_argument("--corner", type=_corner, default=nom.fet, help=f"FET corner: {', '.join(CORNERS)}")
     env.add_argument("--rc", type=_rc, default=None,
                      help=f"resistor/MIM corner: {', '.join(RCS)} (default: the pair the spec's gate corners "
                           "give the FET corner; typ for sf/fs)")
     env.add_argument("--setting", type=_setting, default=1)
-    env.add_argument("--temp", type=_temp, default=27.0)
-    env.add_argument("--vdd", type=_vdd, default=1.8)
+    env.add_argument("--temp", type=_temp, default=nom.temp)
+    env.add_argument("--vdd", type=_vdd, default=nom.vdd)
     env.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="schematic",
                      help="schematic (default): transistor netlist in ngspice; behavioural: the nominal model")
     mc = simsub.add_parser("mc", help="Monte Carlo of DAC weight error")
-    mc.add_argument("--runs", type=_positive, default=40)
-    mc.add_argument("--seed", type=int, default=7)
+    runs, seed = mc_plan("dac_weight_error")
+    mc.add_argument("--runs", type=_positive, default=runs)
+    mc.add_argument("--seed", type=int, default=seed)
     mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
     mc.add_argument("--pulse", action="store_true", help="schematic: also the whole-shaper pulse with mismatch (sigma, fit and peak spread)")
     mc.add_argument("--setting", type=_setting, default=2, help="setting of the pulse Monte Carlo")

@@ -190,12 +190,13 @@ def sim_envelope_behavioural(args) -> int:
     for k, (cur, e) in enumerate(zip(cells, cell_errors_pct(cells, p.weights))):
         show(f"DAC cell {k+1} (w {p.weights[k]:g})", f"{1e6*cur:.1f} uA, weight error {e:+.2f} %",
              judge("dac_weight_error", abs(e)))
-    fit = measure.envelope_fit(w["t"], w["env"])
     hs = hand_envelope_sigma(load_design())["value"]
+    fit = measure.envelope_fit(w["t"], w["env"], sigma_hold=hs * p.tau)
     dev = 100 * (fit["sigma"] / p.tau / hs - 1)
     show("envelope sigma", f"{1e12*fit['sigma']:.1f} ps = {fit['sigma']/p.tau:.3f} tau ({dev:+.1f} % of hand {hs:.3f})",
          judge("envelope_sigma", dev))
-    show("RMS dev from Gaussian", f"{fit['rms_dev_pct']:.2f} % of peak", judge("envelope_rms_dev", fit["rms_dev_pct"]))
+    show("RMS dev from Gaussian", f"{fit['rms_dev_pct']:.2f} % of peak, sigma held at hand (free fit "
+         f"{fit['rms_free_pct']:.2f} %)", judge("envelope_rms_dev", fit["rms_dev_pct"]))
     print(_verdict_text(vs))
     return 0 if all(v.ok for v in vs) else 1
 
@@ -244,93 +245,92 @@ def envelope_lines(f: dict, cells, setting: int) -> list:
              judge("dac_weight_error", abs(e)))
     show("envelope sigma", f"{f['sigma_ps']:.1f} ps = {f['sigma_over_tau']:.3f} tau ({f['sigma_dev_pct']:+.1f} % of hand)",
          judge("envelope_sigma", f["sigma_dev_pct"]))
-    show("RMS dev from Gaussian", f"{f['rms_dev_pct']:.2f} % of peak", judge("envelope_rms_dev", f["rms_dev_pct"]))
+    show("RMS dev from Gaussian", f"{f['rms_dev_pct']:.2f} % of peak, sigma held at hand (free fit "
+         f"{f['rms_free_pct']:.2f} %)", judge("envelope_rms_dev", f["rms_dev_pct"]))
     show("output peak", f"{f['peak_mv']:.1f} mV worst LO ({f['worst_offset_deg']:+g} deg), crest {f['peak_crest_mv']:.1f}",
          judge("out_peak", f["peak_mv"]))
     return vs
 
 
 def sim_mc_schematic(args) -> int:
-    from .sim.corners import Corner
+    from .gates import judge
+    from .sim.corners import nominal
     from .sim.dac import cell_currents, weight_error
-    from .spec import margin
     view = getattr(args, "view", "schematic")
-    cur = cell_currents(Corner(), runs=args.runs, seed=args.seed, view=view)
-    lim = spec_row("dac_weight_error")["limit"]
+    cur = cell_currents(nominal(), runs=args.runs, seed=args.seed, view=view)
     err = weight_error(cur)
-    print(f"{view} DAC Monte Carlo (tt_mm, 27 C, 1.8 V): {len(cur)} runs, seed {args.seed}")
-    for k, e in enumerate(err):
-        print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
-    ok = err.max() <= lim["max"]
+    print(f"{view} DAC Monte Carlo ({nominal(mm=True)}): {len(cur)} runs, seed {args.seed}")
+    vs = [judge("dac_weight_error", e) for e in err]
+    for k, (e, v) in enumerate(zip(err, vs)):
+        print(gate_line(f"cell {k+1}", f"weight error {e:.2f} % (1 sigma RMS)", v))
+    ok = all(v.ok for v in vs)
     if args.pulse:
         ok = _pulse_mc(args) and ok
     return 0 if ok else 1
 
 
 def _pulse_mc(args) -> bool:
-    """Whole-shaper pulse with mismatch (tt_mm): spread of sigma/tau, fit and peak; run k has seed+k."""
+    """Whole-shaper pulse with mismatch (tt_mm): spread of sigma/tau, fit and peak; run k has seed+k.
+    Each run is at LO phase 0 (not the worst phase): the peak is printed, not gated."""
     import numpy as np
-    from .sim.shaper import tap_from_drive
-    from .sim.corners import Corner, corner_lib
+    from .gates import judge, worst
+    from .sim.corners import corner_lib, nominal, row_lo
     from .sim.runner import run_parallel
     from .sim.shaper import netlist, pulse, pulse_figures
-    from .spec import hand_envelope_sigma
-    c = Corner(mm=True)
+    c = nominal(mm=True)
+    f_lo = row_lo("out_peak")
     corner_lib()
     net = netlist()   # once: parallel runs must not re-netlist the shared file under each other
-    jobs = [lambda k=k: pulse(c, args.setting, net=net, seed=args.seed + k) for k in range(args.runs)]
-    figs = []
-    for w in run_parallel(jobs, f"pulse MC setting {args.setting}"):
-        f = pulse_figures(w)
-        f["sigma_over_tau"] = f["sigma_ps"] / (1e12 * tap_from_drive(w))
-        figs.append(f)
-    hand = hand_envelope_sigma(load_design())["value"]
+    jobs = [lambda k=k: pulse(c, args.setting, f_lo=f_lo, net=net, seed=args.seed + k) for k in range(args.runs)]
+    figs = [pulse_figures(w) for w in run_parallel(jobs, f"pulse MC setting {args.setting}")]
     st = np.array([f["sigma_over_tau"] for f in figs])
-    dev = 100 * (st - hand) / hand
-    fit = np.array([f["rms_dev_pct"] for f in figs])
     pk = np.array([f["peak_mv"] for f in figs])
     sd = lambda x: x.std(ddof=1) if len(x) > 1 else 0.0
-    lim_s, lim_f = spec_row("envelope_sigma")["limit"]["max_abs"], spec_row("envelope_rms_dev")["limit"]["max"]
-    print(f"schematic pulse Monte Carlo (tt_mm, 27 C, 1.8 V, setting {args.setting}, LO 1 GHz, phase 0): "
+    print(f"schematic pulse Monte Carlo ({c}, setting {args.setting}, LO {f_lo / 1e9:g} GHz, phase 0): "
           f"{len(figs)} runs, seeds {args.seed}..{args.seed + args.runs - 1}")
-    print(f"  sigma/tau  mean {st.mean():.3f}  sd {sd(st):.3f}  worst dev from hand {dev[np.argmax(abs(dev))]:+.1f} % "
-          f"(limit +-{lim_s:g} %)")
-    print(f"  fit RMS    mean {fit.mean():.2f} %  sd {sd(fit):.2f} %  worst {fit.max():.2f} % (limit {lim_f:g} %)")
-    print(f"  peak       mean {pk.mean():.1f} mV  sd {sd(pk):.1f} mV  min {pk.min():.1f} mV")
-    return bool(abs(dev).max() <= lim_s and fit.max() <= lim_f)
+    vs = []
+    for row, key, label in (("envelope_sigma", "sigma_dev_pct", "sigma/tau dev"), ("envelope_rms_dev", "rms_dev_pct",
+                                                                                   "fit RMS (held)")):
+        k = worst(row, {i: f[key] for i, f in enumerate(figs)})
+        vs.append(judge(row, figs[k][key]))
+        print(gate_line(f"worst {label}", f"{figs[k][key]:+.2f} % (seed {args.seed + k})", vs[-1]))
+    print(f"  sigma/tau  mean {st.mean():.3f}  sd {sd(st):.3f}")
+    print(f"  peak       mean {pk.mean():.1f} mV  sd {sd(pk):.1f} mV  min {pk.min():.1f} mV (LO phase 0, not gated)")
+    return all(v.ok for v in vs)
 
 
 def sim_mc_behavioural(args) -> int:
     from .behavioural import model_mc
-    from .spec import margin
+    from .gates import judge
     res = model_mc(args.runs, args.seed)
-    lim = spec_row("dac_weight_error")["limit"]
     print(f"behavioural DAC Monte Carlo: {args.runs} runs, seed {args.seed}")
-    for k, e in enumerate(res["weight_err_pct"]):
-        print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
+    vs = [judge("dac_weight_error", e) for e in res["weight_err_pct"]]
+    for k, (e, v) in enumerate(zip(res["weight_err_pct"], vs)):
+        print(gate_line(f"cell {k+1}", f"weight error {e:.2f} % (1 sigma RMS)", v))
     s = res["sigma_over_tau"]
     print(f"  sigma/tau: mean {s.mean():.4f}, spread {s.std(ddof=1) if s.size > 1 else 0.0:.4f}")
-    worst = float(res["weight_err_pct"].max())
-    return 0 if worst <= lim["max"] else 1
+    return 0 if all(v.ok for v in vs) else 1
 
 
 def cmd_agree(args) -> int:
     if args.view != "va":
         return agree_transistor(args)
     from .behavioural import sweep
+    from .gates import judge, worst
     from .measure import rel_diff
-    lim = spec_row("agreement")["limit"]["max"]
     rows = sweep(run_va=True, progress=lambda i, n: progress(i, n, "model vs Verilog-A"))
-    worst = 0.0
+    diffs = {}
     print(f"{'set':>3} {'LO':>4} {'sigma m/va ps':>17} {'d%':>6} {'fc m/va GHz':>15} {'d%':>6} {'BW m/va GHz':>15} {'d%':>6}")
     for r in rows:
         m, v = r["model"], r["va"]
         ds, df, db = (rel_diff(v[k], m[k]) for k in ("sigma_ps", "fc_ghz", "bw_ghz"))
-        worst = max(worst, ds, db)
+        diffs.update({(r["setting"], r["lo_ghz"], "sigma"): ds, (r["setting"], r["lo_ghz"], "BW"): db})
         print(f"{r['setting']:>3} {r['lo_ghz']:>4} {m['sigma_ps']:>8.2f}/{v['sigma_ps']:<8.2f} {ds:>6.2f} "
               f"{m['fc_ghz']:>7.3f}/{v['fc_ghz']:<7.3f} {df:>6.2f} {m['bw_ghz']:>7.3f}/{v['bw_ghz']:<7.3f} {db:>6.2f}")
-    print(f"worst sigma/BW difference {worst:.2f} % (limit {lim:g} %, margin {lim - worst:+.2f} points)")
-    return 0 if worst <= lim else 1
+    k = worst("agreement", diffs)
+    v = judge("agreement", diffs[k])
+    print(f"worst sigma/BW difference {diffs[k]:.2f} % (set{k[0]} LO {k[1]:g} GHz {k[2]}; limit {v.limit}, margin {v.margin:+.2f} {v.margin_unit})")
+    return 0 if v.ok else 1
 
 
 def agree_transistor(args) -> int:
@@ -342,10 +342,10 @@ def agree_transistor(args) -> int:
     text = agree.table(rows, args.view)
     print(text)
     if not args.setting and not args.lo:  # only the whole sweep is the report
-        from .sim.corners import Corner
-        atomic_write(project_root() / "reports" / f"agree-{args.view}.md", agree.report_md(rows, args.view, str(Corner())))
-    w = agree.worst(rows)
-    return 0 if math.isfinite(w) and w <= agree.limit_pct() else 1
+        from .sim.corners import nominal
+        atomic_write(project_root() / "reports" / f"agree-{args.view}.md", agree.report_md(rows, args.view, str(nominal())))
+    from .gates import judge
+    return 0 if judge("agreement", agree.worst(rows)).ok else 1
 
 
 def cmd_views(args) -> int:

@@ -67,10 +67,17 @@ class Verdict:
     limit: str          # the limit as text, for reports and the open list
 
 
+def limits(row: str) -> dict:
+    """A row's limit as spec/shaper.yaml writes it (for drawing it: plots; judge holds figures to it)."""
+    return dict(spec_row(row)["limit"])
+
+
 def judge(row: str, value: float, setting: int | None = None, case: str | None = None) -> Verdict:
     """Hold one figure against its row's limit.  A figure that is not a finite
     number fails.  tap_delay: value in ps at a setting, or (case 'monotonic')
-    the smallest step between successive settings in ps."""
+    the smallest step between successive settings in ps.  float_select_current:
+    a current in mA, or (case 'pin ...') a pin's headroom below its input's
+    logic-0 threshold VT- in mV, which must be positive (spec row `pin_gate`)."""
     r = spec_row(row)
     lim, unit = r["limit"], r["unit"]
     finite = value is not None and math.isfinite(value)
@@ -84,11 +91,29 @@ def judge(row: str, value: float, setting: int | None = None, case: str | None =
         dev = 100 * abs(value / tgt - 1) if finite else math.inf
         m = margin(lim, dev)
         return Verdict(m >= 0, m, "% points", f"{tgt} {unit} +-{100 * lim['tol_frac']:g} %")
+    if row == "float_select_current" and case is not None and case.startswith("pin "):
+        # an undriven select pin: its headroom below the falling threshold VT- of its input (mV)
+        return Verdict(finite and value > 0, value if finite else -math.inf, "mV", "pin below its input's VT-")
     if not any(k in lim for k in ("max", "min", "max_abs")):
         raise QushapeError(f"{row}: the spec limit {lim} has no gate")
     m = margin(lim, value, unit) if finite else -math.inf
     mu = "dB" if unit == "dB" and "max" in lim else ("% points" if "max_abs" in lim else "% of limit")
     return Verdict(m >= 0, m, mu, limit_text(lim, unit))
+
+
+def least_margin(figures: list) -> tuple | None:
+    """(Figure, Verdict) of the figure with the least margin: the worst of a row's figures (None if none)."""
+    judged = [(f, f.verdict()) for f in figures]
+    return min(judged, key=lambda fv: fv[1].margin) if judged else None
+
+
+def worst(row: str, candidates: dict, setting: int | None = None):
+    """The key of {key: value} whose value has the least margin against the row's limit: the one
+    worst-case reduction (the lowest value for a minimum, the highest for a maximum, the largest |x|
+    for a limit on |x|, the farthest from target for a tap delay; a non-number is the worst)."""
+    if not candidates:
+        raise QushapeError(f"{row}: no figure to reduce")
+    return min(candidates, key=lambda k: judge(row, candidates[k], setting).margin)
 
 
 # ---------------------------------------------------------------- the open-figures list

@@ -55,11 +55,16 @@ def _gauss(t, a, mu, s):
     return a * np.exp(-0.5 * ((t - mu) / s) ** 2)
 
 
-def envelope_fit(t: np.ndarray, env: np.ndarray) -> dict:
+def envelope_fit(t: np.ndarray, env: np.ndarray, sigma_hold: float | None = None) -> dict:
     """Gaussian fit of an envelope: sigma, centre, amplitude and RMS deviation.
 
-    The RMS deviation is taken over |t - mu| <= 3 sigma (the pulse; the
-    baseline outside holds no shape information) and given in % of peak.
+    Two fits.  Free (amplitude, centre, sigma): `sigma`, `mu`, `amp` and
+    `rms_free_pct`.  With `sigma_hold` (s), the spec's envelope-fit figure
+    `rms_dev_pct`: amplitude and centre free, sigma held at the hand figure,
+    so a wrong weight, which a free fit absorbs into its sigma, shows
+    (docs/spec-review.md, measurement definitions).  Each RMS deviation is
+    taken over |t - mu| <= 3 sigma of its own fit (the pulse; the baseline
+    outside holds no shape information), in % of the envelope's peak.
     """
     env = np.asarray(env, dtype=float)
     peak = env.max()
@@ -70,9 +75,19 @@ def envelope_fit(t: np.ndarray, env: np.ndarray) -> dict:
     s0 = np.sqrt(max(np.sum((t - mu0) ** 2 * env) / m0, (t[1] - t[0]) ** 2))
     (a, mu, s), _ = curve_fit(_gauss, t, env, p0=[peak, mu0, s0], maxfev=20000)
     s = abs(s)
+    out = {"sigma": s, "mu": mu, "amp": a, "rms_free_pct": _rms_pct(t, env, a, mu, s, peak)}
+    if sigma_hold is not None:
+        if not sigma_hold > 0:
+            raise QushapeError(f"held sigma {sigma_hold!r} s is not positive")
+        (ah, muh), _ = curve_fit(lambda x, aa, mm: _gauss(x, aa, mm, sigma_hold), t, env, p0=[a, mu], maxfev=20000)
+        out.update({"mu_held": muh, "amp_held": ah, "sigma_held": sigma_hold,
+                    "rms_dev_pct": _rms_pct(t, env, ah, muh, sigma_hold, peak)})
+    return out
+
+
+def _rms_pct(t, env, a, mu, s, peak) -> float:
     win = np.abs(t - mu) <= 3 * s
-    rms = np.sqrt(np.mean((env[win] - _gauss(t[win], a, mu, s)) ** 2))
-    return {"sigma": s, "mu": mu, "amp": a, "rms_dev_pct": 100.0 * rms / peak}
+    return float(100.0 * np.sqrt(np.mean((env[win] - _gauss(t[win], a, mu, s)) ** 2)) / peak)
 
 
 def spectrum(t: np.ndarray, v: np.ndarray, df: float = 2e6):

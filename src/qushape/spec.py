@@ -10,7 +10,8 @@ import math
 
 import numpy as np
 
-from .tables import load_design, load_spec
+from .sim.corners import nominal, pulse_period, row_los, row_vdd, supplies
+from .tables import load_design, load_spec, spec_row
 
 C0 = 299_792_458.0
 K_B = 1.380649e-23
@@ -60,21 +61,28 @@ def hand_envelope_sigma(d: dict) -> dict:
 
 
 def hand_envelope_fit(d: dict) -> dict:
+    """RMS deviation of the ideal staircase (edges edge_rise_frac tau) from a Gaussian whose sigma is held at
+    the hand figure (amplitude and centre free: the spec's envelope-fit definition, docs/spec-review.md)."""
     from .measure import envelope_fit
     r = edge_t0_over_tau(d)
+    hs = sigma_staircase(d["dac"]["weights"], r)
     t, e = staircase(d["dac"]["weights"], r)
-    fit = envelope_fit(t, e)
+    fit = envelope_fit(t, e, sigma_hold=hs)
     t, e0 = staircase(d["dac"]["weights"], 1e-3)
-    sharp = envelope_fit(t, e0)
+    sharp = envelope_fit(t, e0, sigma_hold=hs)
     return {"value": fit["rms_dev_pct"], "unit": "%", "sigma_fit_over_tau": fit["sigma"],
-            "note": f"staircase with 10-90% edges {d['delay']['edge_rise_frac']:.2f} tau; "
-                    f"sharp steps would give {sharp['rms_dev_pct']:.1f} %"}
+            "free_pct": fit["rms_free_pct"],
+            "note": f"staircase with 10-90% edges {d['delay']['edge_rise_frac']:.2f} tau, sigma held at "
+                    f"{hs:.3f} tau (free fit {fit['rms_free_pct']:.1f} %); sharp steps would give "
+                    f"{sharp['rms_dev_pct']:.1f} %"}
 
 
 # ---------------------------------------------------------------- delay
 def delay_spread_ratio(d: dict) -> float:
-    """Worst max/min tap delay: first-order sensitivities stacked worst case."""
-    sp, sens = d["device"]["spread"], d["delay"]["sens"]
+    """Worst max/min tap delay: first-order sensitivities stacked worst case (the supply's spread from the
+    spec's conditions, the devices' from spec/design.yaml)."""
+    lo, hi = supplies()
+    sp, sens = {**d["device"]["spread"], "vdd": (hi - lo) / (hi + lo)}, d["delay"]["sens"]
     hi = lo = 1.0
     for key, s in sens.items():
         hi *= 1 + s * sp[key]
@@ -88,7 +96,7 @@ def hand_tap_delay(d: dict) -> dict:
     With the nominal centred between the extremes, the deviation is
     (r - 1)/(r + 1) for a spread ratio r.
     """
-    vdd, c = d["supply"]["vdd"], d["delay"]["c_node_ff"] * 1e-15
+    vdd, c = nominal().vdd, d["delay"]["c_node_ff"] * 1e-15
     taus = d["delay"]["settings_ps"]
     r = delay_spread_ratio(d)
     dev = (r - 1) / (r + 1)
@@ -190,9 +198,9 @@ def hand_lo_leakage(d: dict, k_sigma: float = 3.0) -> dict:
 
 # ---------------------------------------------------------------- currents
 def hand_supply_avg(d: dict) -> dict:
-    vdd = d["supply"]["vdd"] * (1 + d["supply"]["tol"])
+    vdd = row_vdd("supply_avg")
     m, dac, dl = d["mixer"], d["dac"], d["delay"]
-    rate = d["pulse"]["rate_hz"]
+    rate = 1 / pulse_period()
     i_gated = m["i_tail_ma"] * 1e-3 + sum(dac["weights"]) * dac["iunit_ua"] * 1e-6
     duty = m["window_ns"] * 1e-9 * rate if m["tail_gated"] else 1.0
     n_nodes = (dl["intervals"] + 1) * dl["inverters_per_tap"] + 8  # taps + mux/drive
@@ -206,9 +214,10 @@ def hand_supply_avg(d: dict) -> dict:
 def hand_float_select(d: dict) -> dict:
     """Pull-down holds the pin at 0.9 V * Rpd/(Rpd + 1 Mohm), below Vt: logic 0."""
     b = d["bias"]
-    vdd = d["supply"]["vdd"] * (1 + d["supply"]["tol"])
-    v_pin = 0.5 * vdd * b["pulldown_ohm"] / (b["pulldown_ohm"] + b["float_r_ohm"])
-    i = b["i_static_ua"] * 1e-6 + 2 * 0.5 * vdd / (b["pulldown_ohm"] + b["float_r_ohm"])
+    vdd = row_vdd("float_select_current")
+    r_mid = float(spec_row("float_select_current")["conditions"]["r_mid_ohm"])
+    v_pin = 0.5 * vdd * b["pulldown_ohm"] / (b["pulldown_ohm"] + r_mid)
+    i = b["i_static_ua"] * 1e-6 + 2 * 0.5 * vdd / (b["pulldown_ohm"] + r_mid)
     return {"value": 1e3 * i, "unit": "mA", "v_pin": v_pin,
             "note": f"pin held at {1e3*v_pin:.0f} mV with 1 Mohm to mid-rail"}
 
@@ -224,10 +233,11 @@ def hand_jitter(d: dict) -> dict:
     """Starved stage: charge noise of the bias device over the stage time,
     sigma_t = sqrt(S_i/2 * t_stage) / I, S_i = 4 k T gamma gm, summed over stages."""
     dl = d["delay"]
-    T = 273.15 + 125
+    cond = spec_row("jitter")["conditions"]
+    T = 273.15 + float(cond["temp_c"][0])
     tau = max(dl["settings_ps"]) * 1e-12
     c = dl["c_node_ff"] * 1e-15
-    vdd = d["supply"]["vdd"] * (1 - d["supply"]["tol"])
+    vdd = float(cond["vdd_v"][0])
     i = c * vdd / tau
     gm = 2 * i / dl["vov_starve"]
     s_i = 4 * K_B * T * dl["noise_gamma"] * gm
@@ -325,7 +335,7 @@ def spectrum_rows() -> list:
     s = sigma_staircase(d["dac"]["weights"], edge_t0_over_tau(d))
     out = []
     for k, tau in enumerate(d["delay"]["settings_ps"]):
-        for f_lo in d["mixer"]["lo"]["freqs_ghz"]:
+        for f_lo in row_los("agreement"):
             sp = hand_spectrum(s * tau * 1e-12, f_lo * 1e9)
             out.append({"setting": k, "tau_ps": tau, "lo_ghz": f_lo, "sigma_ps": s * tau,
                         "fc_ghz": sp["fc"] / 1e9, "bw_ghz": sp["bw"] / 1e9,

@@ -73,15 +73,18 @@ class ShaperParams:
         return self.t_trig + self.t_first + 0.5 * n * self.tau
 
 
-def params_from_design(setting: int = 1, f_lo: float = 1e9, lo_phase_deg: float | None = None,
+def params_from_design(setting: int = 1, f_lo: float | None = None, lo_phase_deg: float | None = None,
                        weights=None, i_tail_scale: float = 1.0, t_trig: float = 0.2e-9,
                        tau: float | None = None) -> ShaperParams:
     """Model parameters for one delay setting from spec/design.yaml.
 
     tau (s) replaces the setting's design tap delay (the model at a corner's measured timing).
     lo_phase_deg=None aligns the LO crest with the envelope centre (trigger
-    coherent with the LO, as in the radar).
+    coherent with the LO, as in the radar).  f_lo None: the out_peak row's LO.
     """
+    if f_lo is None:
+        from ..sim.corners import row_lo
+        f_lo = row_lo("out_peak")
     if not 0.1e9 <= f_lo <= 10e9:
         raise QushapeError(f"LO frequency {f_lo:g} Hz outside 0.1-10 GHz")
     d = load_design()

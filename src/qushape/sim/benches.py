@@ -15,19 +15,19 @@ from pathlib import Path
 import numpy as np
 
 from .. import QushapeError, agree, measure, project_root
-from ..spec import hand_envelope_sigma
-from ..tables import load_design
-from .shaper import tap_from_drive
+from ..gates import worst
+from ..tables import load_design, spec_row
 from . import phase, rf
-from .corners import Corner
+from .corners import Corner, pulse_period, row_lo
 from .dac import cell_currents, weight_error
 from .ngspice import run_deck
 from .runner import header, prepare_dir, run_parallel
-from .shaper import netlist as shaper_netlist, pulse, pulse_figures
+from .shaper import F_LO, netlist as shaper_netlist, pulse, pulse_figures
 from .tapdelay import netlist as tb_netlist, parse as tapdelay_parse, run_corner as tapdelay_corner
 
 TB_CELLS = ("tb_tapdelay", "tb_jitter", "tb_leak")
-PERIOD = 1.0 / load_design()["pulse"]["rate_hz"]   # 10 MHz pulse rate
+PERIOD = pulse_period()   # the supply row's trigger rate
+SUPPLY_LO, LEAK_LO = row_lo("supply_avg"), row_lo("lo_leakage")
 
 
 # ---------------------------------------------------------------- netlists and decks
@@ -101,23 +101,18 @@ def dac_mc(c: Corner, runs: int, seed: int) -> dict:
 
 # ---------------------------------------------------------------- envelope rows + out_peak: whole shaper
 def pulse_point(w: dict) -> dict:
-    """Spec figures of one pulse run: output peak, tap interval from the drive
-    edges, envelope fit, sigma/tau against the hand figure."""
-    out = {"peak_mv": 1e3 * measure.diff_peak(w["vout"]), "tau_ps": 1e12 * tap_from_drive(w)}
+    """Spec figures of one pulse run (shaper.pulse_figures); a run with no envelope to fit is a
+    measured failure of that point."""
+    peak = 1e3 * measure.diff_peak(w["vout"])
     try:
         f = pulse_figures(w)
-        mu = f["mu_s"]
-        if not w["t"][0] < mu < w["t"][-1]:   # a fit that left the record (a planted fault's envelope): centroid
-            e = np.abs(w["env"] - np.median(w["env"]))
-            mu = float(np.sum(w["t"] * e) / np.sum(e))
     except Exception as exc:  # no envelope to fit is a measured failure of that point, not a crash
-        raise QushapeError(f"no envelope to fit ({exc}); peak {out['peak_mv']:.1f} mV")
-    hs = hand_envelope_sigma(load_design())["value"]
-    sig = f["sigma_ps"] / out["tau_ps"]
-    out.update({"mu_s": mu, "sigma_ps": f["sigma_ps"], "rms_dev_pct": f["rms_dev_pct"], "sigma_over_tau": sig,
-                "sigma_dev_pct": 100 * (sig / hs - 1), "fc_ghz": f["fc_ghz"], "bw_ghz": f["bw_ghz"],
-                "i_rec_ma": f["i_avg_ma"]})
-    return out
+        raise QushapeError(f"no envelope to fit ({exc}); peak {peak:.1f} mV")
+    mu = f["mu_s"]
+    if not w["t"][0] < mu < w["t"][-1]:   # a fit that left the record (a planted fault's envelope): centroid
+        e = np.abs(w["env"] - np.median(w["env"]))
+        mu = float(np.sum(w["t"] * e) / np.sum(e))
+    return {**f, "mu_s": mu, "i_rec_ma": f["i_avg_ma"]}
 
 
 SEARCH_RECORD = 8e-9   # the search's record: the slowest pulse (ss/hh -40 C 1.62 V, setting 3) is over by ~6 ns
@@ -135,7 +130,7 @@ def settled(w: dict) -> bool:
     return settle_time(w) < w["t"][-1] - 0.5e-9
 
 
-def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault: str | None = None,
+def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = F_LO, fault: str | None = None,
                   workers: int = 1, model_tau: bool = False, tag: str = TAG) -> dict:
     """The whole-shaper pulse at its worst LO phase, found by search (qushape.sim.phase).
 
@@ -169,20 +164,22 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = 1e9, fault:
     rec = min(rec, max(4e-9, 0.5e-9 * np.ceil((settle_time(waves[0.0]) + 1.5e-9) / 0.5e-9)))
     # a planted fault needs only to fail: the coarse grid's lowest peak bounds the worst from above
     s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first, refine=fault is None)
-    rms_ph = max(figs, key=lambda ph: figs[ph]["rms_dev_pct"])
-    sig_ph = max(figs, key=lambda ph: abs(figs[ph]["sigma_dev_pct"]))
+    rms_ph = worst("envelope_rms_dev", {ph: f["rms_dev_pct"] for ph, f in figs.items()})
+    sig_ph = worst("envelope_sigma", {ph: f["sigma_dev_pct"] for ph, f in figs.items()})
     f0 = figs[0.0]
     ag = agree.compare(setting, f_lo / 1e9, waves[0.0], tau=f0["tau_ps"] * 1e-12 if model_tau else None)
     return {"peak_mv": s["peak_worst"], "peak_crest_mv": s["peak_crest"], "worst_phase_deg": s["worst_phase_deg"],
             "worst_offset_deg": s["worst_offset_deg"], "zero_phase_deg": s["zero_phase_deg"], "peaks_by_phase_mv": s["peaks"],
             "rms_dev_pct": figs[rms_ph]["rms_dev_pct"], "rms_dev_phase_deg": rms_ph,
+            "rms_free_pct": figs[rms_ph]["rms_free_pct"],
             "sigma_dev_pct": figs[sig_ph]["sigma_dev_pct"], "sigma_over_tau": figs[sig_ph]["sigma_over_tau"],
             "sigma_ps": figs[sig_ph]["sigma_ps"], "sigma_phase_deg": sig_ph,
             "tau_ps": f0["tau_ps"], "mu_ns": 1e9 * f0["mu_s"], "fc_ghz": f0["fc_ghz"], "bw_ghz": f0["bw_ghz"],
             "i_rec_ma": f0["i_rec_ma"], "runs": len(figs),
             "agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"],
                       "model_tau_ps": None if not model_tau else f0["tau_ps"]},
-            "per_phase": {f"{ph:g}": {k: figs[ph][k] for k in ("peak_mv", "rms_dev_pct", "sigma_over_tau", "tau_ps")}
+            "per_phase": {f"{ph:g}": {k: figs[ph][k] for k in ("peak_mv", "rms_dev_pct", "rms_free_pct",
+                                                                              "sigma_over_tau", "tau_ps")}
                           for ph in sorted(figs)}}
 
 
@@ -197,12 +194,12 @@ def shaper_agree(c: Corner, setting: int, nets: dict, f_lo: float) -> dict:
 SUPPLY = "tb_supply"
 
 
-def supply_dir(setting: int, f_lo: float = 2e9, extra: str = "") -> str:
+def supply_dir(setting: int, f_lo: float = SUPPLY_LO, extra: str = "") -> str:
     """Run-folder suffix of one supply run (read back by the extracted view's --stored report)."""
     return f"_s{setting}_lo{f_lo / 1e9:g}{extra}"
 
 
-def supply(c: Corner, setting: int, nets: dict, f_lo: float = 2e9, t_stop: float = 30e-9, extra: str = "") -> dict:
+def supply(c: Corner, setting: int, nets: dict, f_lo: float = SUPPLY_LO, t_stop: float = 30e-9, extra: str = "") -> dict:
     """Average supply current at the pulse rate: the whole-shaper pulse deck
     (one trigger, LO running) over a 30 ns record on a 5 ps step; the charge
     of the record plus, for the rest of the period, the larger of the
@@ -232,7 +229,7 @@ def supply_figures(log: str, t_stop: float = 30e-9) -> dict:
 
 
 # ---------------------------------------------------------------- lo_leakage: tb_leak MC (window open, no pulse)
-def lo_leak_mc(c: Corner, runs: int, seed: int, nets: dict, f_lo: float = 1e9) -> dict:
+def lo_leak_mc(c: Corner, runs: int, seed: int, nets: dict, f_lo: float = LEAK_LO) -> dict:
     """LO fundamental at the output with the window open and no pulse, one
     amplitude per Monte Carlo run (setseed + mc_source: repeatable)."""
     return {"leak_mv": [1e3 * x for x in rf.leak_mc(c, nets["tb_leak"].parent, runs, seed, f_lo)]}
@@ -251,32 +248,65 @@ def disabled(c: Corner, nets: dict) -> dict:
 
 
 FLOAT_SEL = "tb_float_sel_shaper"
+PINS = ("sel0", "sel1")
 
 
 def float_select(c: Corner, nets: dict, extra: str = "") -> dict:
     """Supply current, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven:
     (a) pin with only its pull-down and gate load, started at mid-rail
-    (.ic), average over the last 10 ns of 20 ns; (b) each pin 1 Mohm to VDD/2 (op).
-    ``extra`` names the run folder (another view of the shaper runs apart)."""
+    (.ic), average over the last 10 ns of 20 ns; (b) each pin through the spec's r_mid_ohm to VDD/2 (op).
+    Each pin's settled voltage in both, and the static falling threshold VT- of the pins' input cell at
+    the same corner (input_vt_fall).  ``extra`` names the run folder (another view of the shaper runs apart)."""
     tpl = (project_root() / "ngspice" / "tb_shaper_static.spice").read_text()
+    r_mid = float(spec_row("float_select_current")["conditions"]["r_mid_ohm"])
     body = tpl.format(netlist=nets["shaper"], en="{vdd}", sel0="RF0 sel0 mid {rf}", sel1="RF1 sel1 mid {rf}",
                       ic=".ic v(sel0)={vdd/2} v(sel1)={vdd/2}\nVMID mid 0 {vdd/2}")
     ctl = ("set num_threads=1\ntran 20p 20n\n"
            "meas tran iavg_a avg i(vvdd) from=10n to=20n\nmeas tran imax_a min i(vvdd) from=0.1n to=20n\n"
-           "meas tran vsel_a find v(sel0) at=20n\n"
-           "let ia=-iavg_a\nlet im=-imax_a\necho \"open_avg = $&ia\"\necho \"open_peak = $&im\"\necho \"open_vsel = $&vsel_a\"\n"
-           "alterparam rf=1e6\nreset\nop\nlet ib=-i(vvdd)\nlet vb=v(sel0)\n"
-           "echo \"mid1meg = $&ib\"\necho \"mid1meg_vsel = $&vb\"\n")
+           + "".join(f"meas tran v{p}_a find v({p}) at=20n\n" for p in PINS)
+           + "let ia=-iavg_a\nlet im=-imax_a\necho \"open_avg = $&ia\"\necho \"open_peak = $&im\"\n"
+           + "".join(f"echo \"open_v{p} = $&v{p}_a\"\n" for p in PINS)
+           + f"alterparam rf={r_mid:g}\nreset\nop\nlet ib=-i(vvdd)\necho \"mid1meg = $&ib\"\n"
+           + "".join(f"let v{p}_b=v({p})\necho \"mid_v{p} = $&v{p}_b\"\n" for p in PINS))
     log, _ = run_text(FLOAT_SEL, header(c) + ".param rf=1e15\n" + body + "\n.control\n" + ctl
                       + "quit\n.endc\n.end\n", c, extra)
-    return float_select_figures(log)
+    return {**float_select_figures(log), "vt_fall_v": input_vt_fall(c, nets, extra)}
+
+
+VT_RAMP = 200e-6   # input ramp VDD -> 0 for VT-: slow enough to be static (20 us reads 1-5 % lower, 20 ns 7-14x)
+
+
+def input_vt_fall(c: Corner, nets: dict, extra: str = "", ramp_s: float = VT_RAMP) -> float:
+    """Static falling threshold VT- (V) of the select pins' input cell (ctrl_in: pull-down + 6T Schmitt),
+    alone on the corner's supply: its input ramped from VDD to 0 over ramp_s, VT- where Z falls through
+    VDD/2.  A floating pin is static, so the ramp is slow: near the trip the Schmitt's ZB node charges by
+    subthreshold current (a 20 ns ramp reads 61 mV at tt for a static 426 mV).  A DC sweep is no
+    substitute: in this deck it jumps state early (870 mV at tt)."""
+    deck = (header(c) + f".include {nets['shaper']}\nVVDD vdd 0 {c.vdd:g}\nVP pin 0 pwl(0 {c.vdd:g} {ramp_s:g} 0)\n"
+            "X1 pin z zb vdd 0 ctrl_in\n.control\nset num_threads=1\n"
+            f"tran {ramp_s / 2000:g} {ramp_s:g}\nmeas tran t_vt when v(z)={c.vdd / 2:g} fall=1\n"
+            "meas tran vt find v(pin) at=t_vt\necho \"vt_fall = $&vt\"\nquit\n.endc\n.end\n")
+    log, _ = run_text("tb_ctrl_in_vt", deck, c, extra + ("" if ramp_s == VT_RAMP else f"_ramp{ramp_s * 1e9:g}ns"))
+    return echoed(log, "vt_fall")
 
 
 def float_select_figures(log: str) -> dict:
-    """The floating-select figures echoed in a tb_float_sel_shaper log."""
+    """The floating-select figures echoed in a tb_float_sel_shaper log (currents in mA, voltages in V)."""
     return {"open_avg_ma": 1e3 * echoed(log, "open_avg"), "open_peak_ma": 1e3 * echoed(log, "open_peak"),
-            "open_vsel_v": echoed(log, "open_vsel"), "mid1meg_ma": 1e3 * echoed(log, "mid1meg"),
-            "mid1meg_vsel_v": echoed(log, "mid1meg_vsel")}
+            "mid1meg_ma": 1e3 * echoed(log, "mid1meg"),
+            **{f"open_v{p}_v": echoed(log, f"open_v{p}") for p in PINS},
+            **{f"mid_v{p}_v": echoed(log, f"mid_v{p}") for p in PINS}}
+
+
+def float_select_gated(f: dict) -> list:
+    """[(value, case, note)] of the floating-select row: the supply current with the pins open and through
+    the mid-rail resistor, and each pin's headroom below VT- of its input (mV, must be > 0) in both."""
+    out = [(f["open_avg_ma"], "open", f"largest instantaneous current {f['open_peak_ma']:.2f} mA"),
+           (f["mid1meg_ma"], "1 Mohm to mid-rail", "")]
+    for cond, key in (("open", "open"), ("1 Mohm to mid-rail", "mid")):
+        out += [(1e3 * (f["vt_fall_v"] - f[f"{key}_v{p}_v"]), f"pin {p.upper()} {cond}",
+                 f"pin at {1e3 * f[f'{key}_v{p}_v']:.1f} mV, VT- {1e3 * f['vt_fall_v']:.0f} mV") for p in PINS]
+    return out
 
 
 # ---------------------------------------------------------------- jitter: tb_jitter

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import QushapeError
-from ..tables import load_design
+from ..tables import load_spec, spec_row
 from ..tools import atomic_write, build_dir, pdk_root
 
 FETS = ("tt", "ss", "ff", "sf", "fs")
@@ -29,10 +29,11 @@ RCS = {"typ": ("nom", "nom", "res_typical__cap_typical"),
 
 @dataclass(frozen=True)
 class Corner:
-    fet: str = "tt"
-    rc: str = "typ"
-    temp: float = 27.0
-    vdd: float = 1.8
+    """One simulation corner: FET section, R/C section, temperature, supply (nominal(): the spec's)."""
+    fet: str
+    rc: str
+    temp: float
+    vdd: float
     mm: bool = False     # device mismatch on (Monte Carlo)
 
     def __post_init__(self):
@@ -115,25 +116,105 @@ def section_lib(section: str) -> Path:
     return out
 
 
+# ---------------------------------------------------------------- plans: from spec/shaper.yaml alone
+def _corner(d: dict, vdd: float | None = None, mm: bool = False) -> Corner:
+    return Corner(d["process"], d["rc"], float(d["temp_c"]), float(d["vdd_v"] if vdd is None else vdd), mm)
+
+
+def nominal(mm: bool = False) -> Corner:
+    """The spec's nominal corner (plan.nominal); mm: with device mismatch (tt_mm)."""
+    return _corner(load_spec()["plan"]["nominal"], mm=mm)
+
+
+def temps() -> tuple:
+    """Temperature extremes of the spec's conditions (C)."""
+    t = load_spec()["conditions"]["temp_c"]
+    return float(min(t)), float(max(t))
+
+
+def supplies() -> tuple:
+    """Supply extremes of the spec's conditions (V)."""
+    v = load_spec()["conditions"]["vdd_v"]
+    return float(min(v)), float(max(v))
+
+
+def row_vdd(row: str) -> float | None:
+    """The one supply a row's spec conditions fix (supply, floating-select, disabled rows), else None."""
+    v = spec_row(row)["conditions"].get("vdd_v")
+    return float(v[0]) if isinstance(v, list) and len(v) == 1 else None
+
+
+def row_lo(row: str) -> float:
+    """The one LO frequency a row's spec conditions fix, in Hz."""
+    f = spec_row(row)["conditions"]["lo_ghz"]
+    if isinstance(f, list):
+        raise QushapeError(f"{row}: its conditions name several LO frequencies {f}")
+    return float(f) * 1e9
+
+
+def row_los(row: str) -> list:
+    """Every LO frequency a row's spec conditions name, in GHz."""
+    f = spec_row(row)["conditions"]["lo_ghz"]
+    return [float(x) for x in (f if isinstance(f, list) else [f])]
+
+
+def pulse_period() -> float:
+    """Trigger period of the supply row's conditions (rate_mhz), in s."""
+    return 1e-6 / float(spec_row("supply_avg")["conditions"]["rate_mhz"])
+
+
+def mc_plan(row: str) -> tuple:
+    """Monte Carlo runs and seed of a row, from its spec conditions."""
+    c = spec_row(row)["conditions"]
+    return int(c["runs"]), int(c["seed"])
+
+
+def gate_corners(vdd: float | None = None) -> list:
+    """The CI gate's corners (spec gate.corners): typical and the two extremes; vdd: a row whose
+    conditions fix the supply keeps it."""
+    return [_corner(g, vdd) for g in load_spec()["gate"]["corners"]]
+
+
+def mc_corners() -> list:
+    """The gate corners the Monte Carlo rows run at, with mismatch (spec gate.mc_corners)."""
+    names = load_spec()["gate"]["mc_corners"]
+    by = {g["name"]: g for g in load_spec()["gate"]["corners"]}
+    unknown = [n for n in names if n not in by]
+    if unknown:
+        raise QushapeError(f"spec gate.mc_corners names no gate corner {unknown}")
+    return [_corner(by[n], mm=True) for n in names]
+
+
 def full_plan() -> list:
-    """tt/ss/ff x -40/27/125 C x 1.62/1.8/1.98 V with typical R/C, plus the
-    resistor/MIM extremes (hh, ll) at the temperature and supply extremes."""
-    d = load_design()
-    vdd, tol = d["supply"]["vdd"], d["supply"]["tol"]
-    vs = (round(vdd * (1 - tol), 3), vdd, round(vdd * (1 + tol), 3))
-    plan = [Corner(f, "typ", t, v) for f in d["corners"]["process"] for t in d["corners"]["temp_c"] for v in vs]
-    for f in d["corners"]["process"]:
-        for rc in d["corners"]["rc_sections"]:
-            for t in (d["corners"]["temp_c"][0], d["corners"]["temp_c"][-1]):
-                for v in (vs[0], vs[-1]):
-                    plan.append(Corner(f, rc, t, v))
+    """Each FET corner with typical R/C over the extreme and nominal temperatures and supplies, and
+    with each R/C extreme at the temperature and supply extremes (spec conditions and plan)."""
+    spec, nom = load_spec(), load_spec()["plan"]["nominal"]
+    ts = sorted({*temps(), float(nom["temp_c"])})
+    vs = sorted({*supplies(), float(nom["vdd_v"])})
+    fets = spec["conditions"]["process"]
+    plan = [Corner(f, nom["rc"], t, v) for f in fets for t in ts for v in vs]
+    plan += [Corner(f, rc, t, v) for f in fets for rc in spec["plan"]["rc_extremes"] for t in temps() for v in supplies()]
     return plan
 
 
-def short_plan() -> list:
-    """CI: typical and the two extremes that bracket speed and current."""
-    return [Corner("tt", "typ", 27.0, 1.8),
-            Corner("ss", "hh", 125.0, 1.62),
-            Corner("ss", "hh", -40.0, 1.62),
-            Corner("ff", "ll", -40.0, 1.98),
-            Corner("ff", "ll", 125.0, 1.98)]
+def pair_corners(vdd: float | None = None) -> list:
+    """The spec's slow and fast FET/R-C pairs at both temperature ends: slow pairs at the low supply, fast
+    ones at the high supply, or all at ``vdd`` (a row that fixes its supply)."""
+    p = load_spec()["plan"]
+    lo, hi = supplies()
+    return [Corner(f, rc, t, v if vdd is None else vdd)
+            for pairs, v in ((p["slow_pairs"], lo), (p["fast_pairs"], hi)) for f, rc in pairs for t in temps()]
+
+
+def n_settings() -> int:
+    """How many tap-delay settings the spec names (its targets)."""
+    from ..gates import limits
+    return len(limits("tap_delay")["target"])
+
+
+def cli_ranges() -> dict:
+    """What the command line accepts, from the spec: temperature and supply extremes, the settings,
+    the LO band of the agreement row."""
+    los = row_los("agreement")
+    return {"temp_c": temps(), "vdd_v": supplies(),
+            "settings": n_settings(), "lo_ghz": (min(los), max(los))}

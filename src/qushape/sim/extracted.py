@@ -15,15 +15,15 @@ from pathlib import Path
 import numpy as np
 
 from .. import QushapeError, agree, measure, project_root
-from ..spec import hand_envelope_sigma, margin
-from ..tables import load_design, spec_row
+from ..gates import Figure, least_margin, point as gate_point, point_text, worst
+from ..spec import table
+from ..tables import spec_row
 from ..tools import atomic_write
 from . import benches, phase
 from .benches import PERIOD, echoed, run_text
-from .shaper import tap_from_drive
-from .corners import Corner
+from .corners import Corner, gate_corners, mc_plan, nominal
 from .runner import header, run_parallel
-from .shaper import pulse, pulse_figures
+from .shaper import F_LO, pulse, pulse_figures
 
 TAG = "_xview"          # run folders of this module, apart from the other sweeps'
 PHASES = (0.0, 90.0)    # I and Q runs
@@ -38,7 +38,7 @@ def pex_bench_net() -> Path:
     return bench_netlist(pex)
 
 
-def iq_pulse(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9,
+def iq_pulse(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = F_LO,
              t_stop: float = 10e-9) -> dict:
     """The I and Q pulse runs of one view; waveforms of the I run with env = |I + jQ|.
     A pulse that runs into the end of the record (peak in its last 2 ns: the extracted
@@ -52,14 +52,14 @@ def iq_pulse(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: 
     return w
 
 
-def combine(w_i: dict, w_q: dict, f_lo: float = 1e9) -> dict:
+def combine(w_i: dict, w_q: dict, f_lo: float = F_LO) -> dict:
     w = dict(w_i)
     w["env"] = measure.iq_envelope(w_i["vout"], w_q["vout"], w_i["t"], f_lo)
     w["vout_q"] = w_q["vout"]
     return w
 
 
-def pair_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9) -> tuple:
+def pair_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = F_LO) -> tuple:
     """The I/Q pair of one view: (waveforms, figures() with the agreement against the behavioural model).
     The envelope |I + jQ| does not depend on the LO phase; out_peak does: search_point."""
     w = iq_pulse(c, setting, net, tag, jobs, f_lo)
@@ -69,7 +69,7 @@ def pair_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo
     return w, f
 
 
-def search_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = 1e9) -> dict:
+def search_point(c: Corner, setting: int, net: Path, tag: str, jobs: int = 2, f_lo: float = F_LO) -> dict:
     """pair_point's figures with out_peak at the worst LO phase found by search (qushape.sim.phase).
 
     The I/Q pair (0/90 deg) gives the output envelope and its centre; the search runs the LO zero
@@ -104,12 +104,14 @@ def worse_pair(f: dict, w: dict, v_zero, v_crest, f_lo: float) -> dict:
     Q at the crest, on w's time grid): |I + jQ| does not depend on the start phase, but a switching quad
     leaves a phase-dependent ripple in it."""
     f2 = figures(dict(w, vout=v_zero, vout_q=v_crest, env=measure.iq_envelope(v_zero, v_crest, w["t"], f_lo)))
-    sig = max((f, f2), key=lambda x: abs(x["sigma_dev_pct"]))
-    return {"rms_dev_pct": max(f["rms_dev_pct"], f2["rms_dev_pct"]), "sigma_dev_pct": sig["sigma_dev_pct"],
-            "sigma_over_tau": sig["sigma_over_tau"], "sigma_ps": sig["sigma_ps"]}
+    pair = {"0/90": f, "zero/crest": f2}
+    rms = pair[worst("envelope_rms_dev", {k: x["rms_dev_pct"] for k, x in pair.items()})]
+    sig = pair[worst("envelope_sigma", {k: x["sigma_dev_pct"] for k, x in pair.items()})]
+    return {"rms_dev_pct": rms["rms_dev_pct"], "rms_free_pct": rms["rms_free_pct"],
+            "sigma_dev_pct": sig["sigma_dev_pct"], "sigma_over_tau": sig["sigma_over_tau"], "sigma_ps": sig["sigma_ps"]}
 
 
-def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: float = 10e-9) -> dict:
+def stored_pair(c: Corner, setting: int, view: str, f_lo: float = F_LO, t_stop: float = 10e-9) -> dict:
     """The I/Q pair of a finished run() read back from its run folders (re-measure without
     ngspice), with the same longer-record rule as iq_pulse."""
     from ..tools import build_dir
@@ -130,7 +132,7 @@ def stored_pair(c: Corner, setting: int, view: str, f_lo: float = 1e9, t_stop: f
     return w
 
 
-def stored_figures(c: Corner, setting: int, view: str, f_lo: float = 1e9) -> dict:
+def stored_figures(c: Corner, setting: int, view: str, f_lo: float = F_LO) -> dict:
     """search_point's figures re-measured from the stored runs: the 0/90 pair and the zero/crest pair read back
     from their run folders, out_peak from the search result the run that made them kept."""
     from ..tools import build_dir
@@ -159,14 +161,11 @@ def stored_figures(c: Corner, setting: int, view: str, f_lo: float = 1e9) -> dic
 
 def figures(w: dict) -> dict:
     """Spec figures of one I/Q pulse: tap delay, envelope, mean supply (out_peak: search_point)."""
-    tau = tap_from_drive(w)
     f = pulse_figures(w)
-    hs = hand_envelope_sigma(load_design())["value"]
-    sig = f["sigma_ps"] / (1e12 * tau)
     t, isup = w["t"], w["isup"]
     i_idle = float(np.mean(isup[(t > 0.1e-9) & (t < 0.9e-9)]))
     q = float(np.trapezoid(isup, t))
-    return {**f, "tau_ps": 1e12 * tau, "sigma_over_tau": sig, "sigma_dev_pct": 100 * (sig / hs - 1),
+    return {**f,
             # the I and Q runs' peaks: two LO phases, not the worst (search_point finds that)
             "peak_iq_mv": [1e3 * measure.diff_peak(w["vout"]), 1e3 * measure.diff_peak(w["vout_q"])],
             "i_idle_ma": 1e3 * i_idle,
@@ -198,7 +197,6 @@ def float_select(c: Corner, net: Path, tag: str, stored: bool = False) -> dict:
 
 
 # ---------------------------------------------------------------- report
-PLAN = (Corner("tt", "typ", 27.0, 1.8), Corner("ss", "hh", -40.0, 1.62), Corner("ff", "ll", 125.0, 1.98))
 
 
 def supply_avg(c: Corner, setting: int, net: Path, tag: str, stored: bool = False) -> dict:
@@ -241,124 +239,111 @@ def measure_point(c: Corner, setting: int, nets: dict, jobs: int = 2, stored: bo
     return out
 
 
-ROWS = {  # spec row: (figure, how it is held)
-    "tap_delay": ("tau_ps", "tap"),
-    "envelope_sigma": ("sigma_dev_pct", "abs"),
-    "envelope_rms_dev": ("rms_dev_pct", "max"),
-    "out_peak": ("peak_mv", "min"),
-    "supply_avg": ("i_avg_ma", "max"),
+ROWS = {  # spec row: the pulse figure that it holds
+    "tap_delay": "tau_ps",
+    "envelope_sigma": "sigma_dev_pct",
+    "envelope_rms_dev": "rms_dev_pct",
+    "out_peak": "peak_mv",
+    "supply_avg": "i_avg_ma",
 }
-
-
-def _tap_dev(setting: int, tau_ps: float) -> float:
-    target = spec_row("tap_delay")["limit"]["target"][setting]
-    return 100 * abs(tau_ps / target - 1)
+BOTH = ("extracted", "schematic")
 
 
 def rows_from(points: dict, dis: dict, fsel: dict) -> dict:
     """{row: {worst, corner, margin_pct, pass, unit, user, limit, hand, n_points, schematic_worst, shift_pct}}.
 
     points: {(corner label, setting): measure_point(...)}; dis, fsel: {corner label: {view: figs}} of the
-    disabled and floating-select benches."""
-    from ..spec import table
-    spec = {r["name"]: r for r in table()}
+    disabled and floating-select benches.  Every figure is judged by qushape.gates.judge; a point whose
+    bench failed is missing and fails the row."""
+    nan = float("nan")
     out = {}
-    for name, (key, how) in ROWS.items():
-        per = {}
-        for view in ("extracted", "schematic"):
-            items = []
-            for (lab, s), p in points.items():
-                f = p.get(view, {})
-                if key not in f or not np.isfinite(f[key]):
-                    items.append((float("nan"), f"{lab} s{s}"))
-                    continue
-                v = f[key]
-                if how == "tap":
-                    v = _tap_dev(s, v)
-                items.append((abs(v) if how == "abs" else v, f"{lab} s{s}"))
-            good = [x for x in items if np.isfinite(x[0])]
-            fn = min if how == "min" else max
-            per[view] = (fn(good, key=lambda x: x[0]) if good else (None, ""), len(items) - len(good))
-        out[name] = _row(spec[name], per, len(points), "% from target" if how == "tap" else
-                         "% from hand sigma/tau" if how == "abs" else None)
-    out["disabled_current"] = _static_row(spec["disabled_current"], dis, lambda f: [(f["i_disabled_ua"], "")])
-    out["float_select_current"] = _static_row(
-        spec["float_select_current"], fsel,
-        lambda f: [(f["open_avg_ma"], f"open, pin {1e3 * f['open_vsel_v']:.1f} mV"),
-                   (f["mid1meg_ma"], f"1 Mohm to mid-rail, pin {1e3 * f['mid1meg_vsel_v']:.0f} mV")])
+    for name, key in ROWS.items():
+        figs = {v: [Figure(name, v, gate_point(corner=lab, setting=s), p.get(v, {}).get(key, nan))
+                    for (lab, s), p in points.items()] for v in BOTH}
+        out[name] = _row(name, figs, len(points))
+    out["disabled_current"] = _row("disabled_current", _static_figs("disabled_current", dis, lambda f: [
+        (f["i_disabled_ua"], None, "")]), len(dis))
+    out["float_select_current"] = _row("float_select_current", _static_figs(
+        "float_select_current", fsel, benches.float_select_gated), len(fsel))
     return out
 
 
-def _static_row(r: dict, per_corner: dict, values) -> dict:
-    """Worst (largest) of a static bench's figures over the corners, both views; values(figs) -> [(value, where)]."""
-    per = {}
-    for v in ("extracted", "schematic"):
-        items = [(x, f"{lab} ({at})" if at else lab) for lab, d in per_corner.items()
-                 if "error" not in d.get(v, {"error": 1}) for x, at in values(d[v])]
-        n_ok = sum(1 for d in per_corner.values() if "error" not in d.get(v, {"error": 1}))
-        per[v] = (max(items) if items else (None, ""), len(per_corner) - n_ok)
-    return _row(r, per, len(per_corner))
-
-
-DAC_MC = {"runs": 40, "seed": 7}    # the row's own Monte Carlo, tt_mm 27 C 1.8 V
+def _static_figs(row: str, per_corner: dict, values) -> dict:
+    """A static bench's Figures per view; values(figs) -> [(value, case, note)]; a corner whose bench failed:
+    NaN."""
+    nan = float("nan")
+    return {v: [Figure(row, v, gate_point(corner=lab, case=case), x, note)
+                for lab, d in per_corner.items()
+                for x, case, note in (values(d[v]) if "error" not in d.get(v, {"error": 1}) else [(nan, None, "")])]
+            for v in BOTH}
 
 
 def dac_row(stored: bool = False) -> dict:
     """Weight-error row from the DAC Monte Carlo on both views (extracted: the Magic
     extraction of the laid-out dac_steer); stored=True reads the figures a previous run kept."""
-    from ..spec import table
     from .dac import cell_currents, weight_error
+    runs, seed = mc_plan("dac_weight_error")
     keep = project_root() / "build" / "sim" / "extracted_dac.json"
     if stored and keep.is_file():
         err = json.loads(keep.read_text())
     else:
-        err = {v: [float(e) for e in weight_error(cell_currents(Corner(), view=v, **DAC_MC))]
-               for v in ("extracted", "schematic")}
+        err = {v: [float(e) for e in weight_error(cell_currents(nominal(), view=v, runs=runs, seed=seed))]
+               for v in BOTH}
         atomic_write(keep, json.dumps(err))
-    at = f"tt_mm 27C 1.80V, {DAC_MC['runs']} runs seed {DAC_MC['seed']}"
-    per = {v: ((max(e), f"{at}, cell {int(np.argmax(e)) + 1}"), 0) for v, e in err.items()}
-    spec = {r["name"]: r for r in table()}
-    return _row(spec["dac_weight_error"], per, DAC_MC["runs"])
+    at = f"{nominal(mm=True)}, {runs} runs seed {seed}"
+    return _row("dac_weight_error", {v: [Figure("dac_weight_error", v, gate_point(corner=at, case=f"cell {k + 1}"), x)
+                                         for k, x in enumerate(e)] for v, e in err.items()}, runs)
 
 
 def leak_row(points: dict, stored: bool = False) -> dict:
     """LO-leakage row on both views: tb_leak (window open, no pulse) with the schematic's gilbert_rf and
-    with the extraction of the laid-out one, the row's own Monte Carlo (tt_mm, 40 runs, seed 7); the
-    largest leak over the smallest output peak of that view at tt (either LO phase, any setting run)."""
-    from ..spec import table
+    with the extraction of the laid-out one, the row's own Monte Carlo (spec runs and seed, nominal corner
+    with mismatch); the largest leak over the smallest output peak of that view at the nominal corner
+    (any setting run)."""
     from .rf import extracted_leak_dir, leak_mc
     from .tapdelay import netlist as tb_netlist
+    runs, seed = mc_plan("lo_leakage")
     keep = project_root() / "build" / "sim" / "extracted_leak.json"
     if stored and keep.is_file():
         leak = json.loads(keep.read_text())
     else:
         dirs = {"schematic": tb_netlist("tb_leak").parent, "extracted": extracted_leak_dir()}
-        leak = {v: [1e3 * a for a in leak_mc(Corner(), d, DAC_MC["runs"], DAC_MC["seed"], extra=f"_{v}{TAG}")]
+        leak = {v: [1e3 * a for a in leak_mc(nominal(), d, runs, seed, extra=f"_{v}{TAG}")]
                 for v, d in dirs.items()}
         atomic_write(keep, json.dumps(leak))
-    tt = str(Corner())
-    per = {}
+    tt = str(nominal())
+    figs = {}
     for v, mv in leak.items():
-        peaks = [(p[v]["peak_mv"], f"{lab} s{s}") for (lab, s), p in points.items()
-                 if lab == tt and "peak_mv" in p.get(v, {})]
+        peaks = {f"{lab} s{s}": p[v]["peak_mv"] for (lab, s), p in points.items()
+                 if lab == tt and "peak_mv" in p.get(v, {})}
         if not peaks:
-            per[v] = ((None, ""), 1)
+            figs[v] = [Figure("lo_leakage", v, gate_point(corner=tt), float("nan"), "no reference peak")]
             continue
-        ref, at = min(peaks)
-        db = 20 * np.log10(max(max(mv), 1e-9) / ref)
-        per[v] = ((float(db), f"tt_mm MC {len(mv)} runs seed {DAC_MC['seed']}: {max(mv):.3f} mV over {ref:.1f} mV "
-                              f"({at})"), 0)
-    spec = {r["name"]: r for r in table()}
-    return _row(spec["lo_leakage"], per, DAC_MC["runs"])
+        at = worst("out_peak", peaks)
+        dbs = {k: 20 * np.log10(max(x, 1e-9) / peaks[at]) for k, x in enumerate(mv)}
+        k = worst("lo_leakage", dbs)
+        figs[v] = [Figure("lo_leakage", v, gate_point(corner=f"{nominal(mm=True)} MC {len(mv)} runs seed {seed}"),
+                          float(dbs[k]), f"{mv[k]:.3f} mV over {peaks[at]:.1f} mV ({at})")]
+    return _row("lo_leakage", figs, runs)
 
 
-def _row(r: dict, per: dict, n: int, unit: str | None = None) -> dict:
-    (worst, at), missing = per["extracted"]
-    (sch, _), _ = per["schematic"]
-    m = None if worst is None else margin(spec_row(r["name"])["limit"], worst, r["unit"])
-    return {"worst": worst, "corner": at, "margin_pct": m, "pass": bool(m is not None and m >= 0 and not missing),
-            "unit": unit or r["unit"], "user": r["user"], "limit": r["limit"], "hand": r["hand"], "n_points": n,
-            "schematic_worst": sch, "shift_pct": None if worst is None or not sch else 100 * (worst / sch - 1),
+def _row(name: str, figs: dict, n: int) -> dict:
+    """The row over both views' Figures: the extracted worst (least margin, qushape.gates) with its margin,
+    the schematic worst beside it; a figure that is not a number is a missing point and fails the row."""
+    r = spec_row(name)
+    lim = {x["name"]: x for x in table()}[name]
+    best = {}
+    for v in BOTH:
+        ok = [f for f in figs[v] if np.isfinite(f.value)]
+        best[v] = (least_margin(ok), len(figs[v]) - len(ok))
+    (we, missing), (ws, _) = best["extracted"], best["schematic"]
+    worst_v, at, m = (None, "", None) if we is None else (we[0].value, point_text(we[0].point)
+                                                           + (f" ({we[0].note})" if we[0].note else ""), we[1].margin)
+    sch = None if ws is None else ws[0].value
+    return {"worst": worst_v, "corner": at, "margin_pct": m, "margin_unit": "" if we is None else we[1].margin_unit,
+            "pass": bool(we is not None and all(f.verdict().ok for f in figs["extracted"]) and not missing),
+            "unit": r["unit"], "user": lim["user"], "limit": lim["limit"], "hand": lim["hand"], "n_points": n,
+            "schematic_worst": sch, "shift_pct": None if worst_v is None or not sch else 100 * (worst_v / sch - 1),
             "missing_points": missing}
 
 
@@ -375,13 +360,13 @@ def markdown(rows: dict, points: dict, dis: dict, fsel: dict, pex: dict, seconds
              "|---|---|---|---|---|---|---|---|---|---|"]
     for name, r in rows.items():
         f = (lambda v: "-" if v is None else f"{v:.4g}")
-        mg = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f}"
+        mg = "-" if r["margin_pct"] is None else f"{r['margin_pct']:+.1f} {r['margin_unit']}"
         sh = "-" if r["shift_pct"] is None else f"{r['shift_pct']:+.1f} %"
         user, lim = (s.replace("|", r"\|") for s in (r["user"], r["limit"]))   # a | inside a table cell
         lines.append(f"| {name} | {user} | {lim} | {f(r['worst'])} {r['unit']} | {r['corner'] or '-'} | "
                      f"{mg} | {f(r['schematic_worst'])} | {sh} | {r['n_points']} | {'PASS' if r['pass'] else 'FAIL'} |")
-    lines += ["", "Tap-delay and sigma rows hold the deviation in % (from the setting's target and from the hand "
-              "sigma/tau); margins in % of the limit (in points for +-% rows).", "",
+    lines += ["", "Every figure judged by its row's gate (qushape.gates.judge); the worst is the one with the least "
+              "margin.  The sigma row holds sigma/tau's deviation from the hand figure in %.", "",
               "## Points", "", "| corner | setting | view | tau ps | sigma ps | sigma/tau | rms dev % | peak mV worst / crest | "
               "I avg mA | I idle mA | run s |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (lab, s), p in points.items():
@@ -436,12 +421,14 @@ def _static(bench, c: Corner, nets: dict, stored: bool) -> dict:
     return out
 
 
-def run(settings=(1, 2), plan=PLAN, jobs: int = 2, stored: bool = False) -> dict:
-    """Both views over ``plan`` x ``settings``; writes reports/extracted.md and .json.
+def run(settings=(1, 2), plan=None, jobs: int = 2, stored: bool = False) -> dict:
+    """Both views over ``plan`` (default: the spec's gate corners) x ``settings``; writes reports/extracted.md
+    and .json.
     stored=True re-measures the runs a previous run() left in build/sim (no ngspice)."""
     from .shaper import netlist
     t0 = time.time()
     nets = {"schematic": netlist(), "extracted": pex_bench_net()}
+    plan = gate_corners() if plan is None else plan
     points, dis, fsel = {}, {}, {}
     for c in plan:
         for s in settings:

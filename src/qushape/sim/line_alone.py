@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import QushapeError
 from ..tools import atomic_write
-from .corners import Corner, section_lib
+from .corners import Corner, nominal, section_lib
 from .ngspice import run_deck
 
 NB_V, PB_V, TAP_LOAD_F = 0.932, 0.314, 20e-15
@@ -39,7 +39,7 @@ def _deck(include: Path, pins: list[str], c: Corner) -> str:
 
 def intervals(include: Path, pins: list[str], workdir: Path, c: Corner | None = None) -> list[float]:
     """Tap-to-tap intervals (s) of the line in ``include`` (subckt ctbv_line with pin order ``pins``)."""
-    c = c or Corner()
+    c = c or nominal()
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "line.sp"
     atomic_write(deck, _deck(include, pins, c))

@@ -21,6 +21,7 @@ from __future__ import annotations
 from typing import Callable
 
 from .. import QushapeError
+from ..gates import worst
 from ..tables import load_spec
 
 
@@ -68,14 +69,14 @@ def search(peaks_at: Callable[[list], dict], mu: float, f_lo: float, done: dict 
     grid = [wrap(z + k * coarse) for k in range(int(round(180.0 / coarse)))]
     peaks.update(peaks_at([ph for ph in grid if ph not in peaks]))
     for d in cfg["refine_deg"] if refine else ():   # +-d around the worst so far; not again within d/2 of a run
-        low = min(peaks, key=peaks.get)
+        low = worst("out_peak", peaks)
         nxt = [ph for ph in (wrap(low - d), wrap(low + d)) if all(distance(ph, q) > d / 2 for q in peaks)]
         if nxt:
             peaks.update(peaks_at(nxt))
-    worst = min(peaks, key=peaks.get)
+    low = worst("out_peak", peaks)
     return {"zero_phase_deg": z, "crest_phase_deg": crest, "peaks": {f"{ph:g}": v for ph, v in sorted(peaks.items())},
-            "worst_phase_deg": worst, "worst_offset_deg": offset(worst, z),
-            "peak_worst": peaks[worst], "peak_crest": peaks[crest], "runs": len(peaks)}
+            "worst_phase_deg": low, "worst_offset_deg": offset(low, z),
+            "peak_worst": peaks[low], "peak_crest": peaks[crest], "runs": len(peaks)}
 
 
 def offset(ph: float, z: float) -> float:

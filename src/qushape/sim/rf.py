@@ -18,14 +18,14 @@ import numpy as np
 
 from .. import QushapeError, measure, project_root
 from ..tables import load_design
-from .corners import Corner, section_lib
+from .corners import Corner, full_plan, gate_corners, mc_plan, nominal, pulse_period, row_lo, section_lib
 from .ngspice import run_deck
 from .runner import prepare_dir, run_parallel
 
 IREF = 20e-6        # bench reference current into IREF_DAC (the PTAT block's nominal)
 ALO = 0.5           # LO amplitude per side at the source, V peak
-FLO = 1e9
-PERIOD = 1.0 / load_design()["pulse"]["rate_hz"]
+FLO = row_lo("out_peak")
+PERIOD = pulse_period()
 TAIL = "@m.xmix.xmta.msky130_fd_pr__nfet_01v8[id]"
 TAILB = "@m.xmix.xmtb.msky130_fd_pr__nfet_01v8[id]"
 
@@ -107,7 +107,7 @@ def mixer(c: Corner, net_dir: Path, tau: float, dph: float, alo: float = ALO, tl
 
 
 # ---------------------------------------------------------------- LO leakage (MC) and disabled current, tb_leak
-def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int = 7, f_lo: float = FLO, extra: str = "") -> list:
+def leak_mc(c: Corner, net_dir: Path, runs: int, seed: int, f_lo: float = FLO, extra: str = "") -> list:
     """LO amplitude at the output, window open and no pulse, one per Monte Carlo run;
     net_dir holds the tb_leak.spice to run (``extra`` names its run folder)."""
     mc = Corner(c.fet, c.rc, c.temp, c.vdd, mm=True)
@@ -131,7 +131,7 @@ def extracted_leak_dir() -> Path:
     return bench_with_extracted(tb_netlist("tb_leak"), "gilbert_rf", gds, build_dir("net", "extracted_leak")).parent
 
 
-def leak_split(c: Corner, net_dir: Path, runs: int, seed: int = 7) -> dict:
+def leak_split(c: Corner, net_dir: Path, runs: int, seed: int) -> dict:
     """leak_mc with the tail and mirror-diode currents of every run: the LO amplitude is fitted
     (complex, least squares) on the tail difference dI = I(XMTA) - I(XMTB), and dI is split into
     the part from the diode currents (pedestal sources + switches) and the part from the x K mirror
@@ -190,14 +190,14 @@ def _nets(fault: str | None = None) -> Path:
 
 
 def _pvt(kind: str) -> list:
-    d = load_design()
-    v, tol = d["supply"]["vdd"], d["supply"]["tol"]
-    vs = (round(v * (1 - tol), 3), v, round(v * (1 + tol), 3))
+    """Corners of an exploration run, from the spec's plans: short = the gate corners, rc = the nominal FETs
+    with each R/C extreme, full = the FET corners with typical R/C."""
+    nom = nominal()
     if kind == "short":
-        return [Corner(), Corner("ss", "typ", 125, vs[0]), Corner("ff", "typ", -40, vs[2])]
+        return gate_corners()
     if kind == "rc":
-        return [Corner("tt", rc, t, vv) for rc in ("ll", "hh", "hl", "lh") for t in (-40, 125) for vv in (vs[0], vs[2])]
-    return [Corner(f, "typ", t, vv) for f in ("tt", "ss", "ff") for t in (-40, 27, 125) for vv in vs]
+        return [c for c in full_plan() if c.fet == nom.fet and c.rc != nom.rc]
+    return [c for c in full_plan() if c.rc == nom.rc]
 
 
 def _table(jobs_in: list, res: list) -> None:
@@ -223,14 +223,16 @@ def _table(jobs_in: list, res: list) -> None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m qushape.sim.rf", description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=["short", "full", "rc", "fault", "off", "leakmc", "leaksplit", "winlead"])
-    ap.add_argument("--runs", type=int, default=40)
-    ap.add_argument("--seed", type=int, default=7)
+    runs, seed = mc_plan("lo_leakage")
+    ap.add_argument("--runs", type=int, default=runs)
+    ap.add_argument("--seed", type=int, default=seed)
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     try:
         net = _nets("tail_half" if a.what == "fault" else None)
         if a.what in ("short", "full", "rc", "fault"):
-            taus = {"full": (80e-12, 120e-12, 160e-12, 240e-12), "rc": (80e-12,)}.get(a.what, (80e-12, 240e-12))
+            st = [1e-12 * x for x in load_design()["delay"]["settings_ps"]]
+            taus = {"full": st, "rc": st[:1]}.get(a.what, (st[0], st[-1]))
             phases = (0, 30, 60, 90, 120, 150) if a.what in ("short", "fault") else (0, 60, 120)
             pvt = _pvt("short" if a.what == "fault" else a.what)
             jobs = [(c, tau, dph, alo) for c in pvt for tau in taus
@@ -241,7 +243,8 @@ def main(argv=None) -> int:
         elif a.what == "winlead":
             leads = (0.2e-9, 0.4e-9, 0.7e-9, 1.0e-9, 3e-9)
             jobs = [(c, tl) for c in _pvt("short") for tl in leads]
-            res = run_parallel([lambda j=j: mixer(j[0], net, 80e-12, 90, tlead=j[1]) for j in jobs], "rf winlead", a.jobs)
+            tau0 = 1e-12 * load_design()["delay"]["settings_ps"][0]
+            res = run_parallel([lambda j=j: mixer(j[0], net, tau0, 90, tlead=j[1]) for j in jobs], "rf winlead", a.jobs)
             for (c, tl), r in zip(jobs, res):
                 print(f"{str(c):<22} lead {tl * 1e9:4.1f} ns: vpk {1e3 * r['vpk']:6.1f} mV, I_avg {1e6 * r['i_avg']:6.1f} uA")
         elif a.what == "off":
@@ -250,7 +253,7 @@ def main(argv=None) -> int:
             for c, i in sorted(zip(pvt, res), key=lambda x: -x[1])[:5]:
                 print(f"{str(c):<22} I(EN=0) = {1e9 * i:.1f} nA")
         elif a.what == "leaksplit":
-            c = Corner()
+            c = nominal()
             r = leak_split(c, net, a.runs, a.seed)
             print(f"{str(c)} MC {a.runs} runs seed {a.seed}: LO leak rms {1e3 * r['leak_rms']:.3f} mV, max "
                   f"{1e3 * r['leak_max']:.3f} mV; tail {r['tail_ua']:.0f} uA, diode {r['diode_ua']:.0f} uA\n"

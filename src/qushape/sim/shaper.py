@@ -9,8 +9,10 @@ import numpy as np
 
 from .. import QushapeError, measure, project_root
 from ..tools import build_dir, pdk_root, tool
-from .corners import Corner
+from .corners import Corner, row_lo
 from .runner import run_bench
+
+F_LO = row_lo("out_peak")   # the pulse benches' LO: the out_peak row's condition
 
 
 def netlist(cell: str = "shaper", fault: str | None = None) -> Path:
@@ -50,7 +52,7 @@ def plant(net: Path, fault: str) -> Path:
     return out
 
 
-def pulse(c: Corner, setting: int, f_lo: float = 1e9, lo_phase_deg: float = 0.0, net: Path | None = None,
+def pulse(c: Corner, setting: int, f_lo: float = F_LO, lo_phase_deg: float = 0.0, net: Path | None = None,
           tag: str = "", probe: str = "tail", t_stop: float = 10e-9, seed: int | None = None) -> dict:
     """One trigger through the whole shaper; returns waveforms on a 1 ps grid.
 
@@ -85,10 +87,18 @@ def tap_from_drive(w: dict) -> float:
 
 
 def pulse_figures(w: dict) -> dict:
-    """Spec figures of one shaper pulse."""
-    t = w["t"]
-    fit = measure.envelope_fit(t, w["env"] - np.median(w["env"]))
+    """Spec figures of one shaper pulse: the tap interval seen by the DAC (drive edges), the envelope
+    fit (sigma held at the hand figure for that interval, and free), sigma/tau against the hand figure,
+    peak, spectrum and mean supply current."""
+    from ..spec import hand_envelope_sigma
+    from ..tables import load_design
+    t, tau = w["t"], tap_from_drive(w)
+    hs = hand_envelope_sigma(load_design())["value"]
+    fit = measure.envelope_fit(t, w["env"] - np.median(w["env"]), sigma_hold=hs * tau)
     sp = measure.centre_and_bw(t, w["vout"])
-    return {"sigma_ps": 1e12 * fit["sigma"], "mu_s": fit["mu"], "rms_dev_pct": fit["rms_dev_pct"],
+    sig = fit["sigma"] / tau
+    return {"tau_ps": 1e12 * tau, "sigma_ps": 1e12 * fit["sigma"], "mu_s": fit["mu"],
+            "rms_dev_pct": fit["rms_dev_pct"], "rms_free_pct": fit["rms_free_pct"],
+            "sigma_over_tau": sig, "sigma_dev_pct": 100 * (sig / hs - 1),
             "peak_mv": 1e3 * measure.diff_peak(w["vout"]),
             "fc_ghz": sp["fc"] / 1e9, "bw_ghz": sp["bw"] / 1e9, "i_avg_ma": 1e3 * measure.avg_current(t, w["isup"])}

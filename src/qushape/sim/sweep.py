@@ -24,12 +24,13 @@ from pathlib import Path
 from typing import Callable
 
 from .. import QushapeError, project_root
-from ..gates import Figure, figures_from_rows, judge, point as gate_point, point_text
+from ..gates import Figure, figures_from_rows, judge, least_margin, point as gate_point, point_text, worst
 from ..spec import table
 from ..tables import load_design, load_spec, spec_row
 from ..tools import atomic_write, build_dir
 from . import benches
-from .corners import Corner, full_plan
+from .corners import (Corner, full_plan, gate_corners, mc_corners, mc_plan, n_settings, nominal, pair_corners,
+                      row_lo, row_los, row_vdd, temps)
 
 
 # ---------------------------------------------------------------- points
@@ -39,9 +40,9 @@ class Point:
     corner: Corner
     setting: int | None = None
     phase: float | None = None   # LO source phase, degrees
-    f_lo: float = 1e9
+    f_lo: float | None = None    # LO frequency, Hz (benches with an LO)
     runs: int = 0                # Monte Carlo runs (0: none)
-    seed: int = 7
+    seed: int | None = None      # Monte Carlo seed
     fault: str | None = None     # a planted fault (qushape.sim.shaper.FAULTS) on a copy of the netlist
     edges: int = 0               # jitter: the first N trigger edges only (0: the bench's 20)
 
@@ -52,7 +53,7 @@ class Point:
             parts.append(f"set{self.setting}")
         if self.phase is not None:
             parts.append(f"ph{self.phase:g}")
-        if self.f_lo != 1e9:
+        if self.f_lo is not None:
             parts.append(f"lo{self.f_lo / 1e9:g}G".replace(".", "p"))
         if self.runs:
             parts.append(f"mc{self.runs}s{self.seed}")
@@ -70,7 +71,7 @@ class Point:
             s += f" set{self.setting}"
         if self.phase is not None:
             s += f" ph{self.phase:g}"
-        if self.f_lo != 1e9:
+        if self.f_lo is not None:
             s += f" LO {self.f_lo / 1e9:g} GHz"
         if self.runs:
             s += f" MC {self.runs} seed {self.seed}"
@@ -120,62 +121,22 @@ CODE = ("sim/benches.py", "sim/shaper.py", "sim/phase.py", "sim/dac.py", "sim/ta
 
 
 # ---------------------------------------------------------------- corner sets (see plan_notes for the reasons)
-def _vdds():
-    d = load_design()
-    v, tol = d["supply"]["vdd"], d["supply"]["tol"]
-    return round(v * (1 - tol), 3), v, round(v * (1 + tol), 3)
-
-
-def _temps():
-    t = load_design()["corners"]["temp_c"]
-    return t[0], t[-1]
-
-
-TT = Corner()
-
-
-def gate_corners(vdd: float | None = None) -> list:
-    """The CI gate's corners from spec/shaper.yaml (gate.corners): typical and the two
-    extremes; vdd: a row whose conditions fix the supply keeps it."""
-    return [Corner(g["process"], g["rc"], float(g["temp_c"]), float(g["vdd_v"] if vdd is None else vdd))
-            for g in load_spec()["gate"]["corners"]]
-
-
-def _row_vdd(name: str) -> float | None:
-    """The one supply a row's spec conditions fix (supply, floating-select, disabled rows), else None."""
-    v = spec_row(name)["conditions"].get("vdd_v")
-    return float(v[0]) if isinstance(v, list) and len(v) == 1 else None
-
-
-def _mc(name: str) -> tuple:
-    """Monte Carlo runs and seed of a row, from its spec conditions."""
-    c = spec_row(name)["conditions"]
-    return int(c["runs"]), int(c["seed"])
+TT = nominal()
 
 
 def env_corners(short: bool) -> list:
-    """Whole-shaper pulse corners.  Short (the gate): spec gate corners.  Full: tt, and the corners
-    where the drive is slowest (ss, 1.62 V) and fastest (ff, 1.98 V) at both temperature ends,
-    with FET-only and FET+R/C (ss_hh, ff_ll) models."""
-    if short:
-        return gate_corners()
-    lo, _, hi = _vdds()
-    cold, hot = _temps()
-    out = [TT]
-    for fet, rc, v in (("ss", "typ", lo), ("ff", "typ", hi), ("ss", "hh", lo), ("ff", "ll", hi)):
-        out += [Corner(fet, rc, cold, v), Corner(fet, rc, hot, v)]
-    return out
+    """Whole-shaper pulse corners.  Short (the gate): spec gate corners.  Full: the nominal and the spec's
+    slow pairs at the low supply and fast pairs at the high one, at both temperature ends."""
+    return gate_corners() if short else [TT] + pair_corners()
 
 
 def supply_corners(short: bool, row: str = "supply_avg") -> list:
-    """Rows held at their fixed supply (1.98 V): the gate corners, or FETs tt/ss/ff and the R/C pairs at both
-    temperature ends."""
-    v = _row_vdd(row)
+    """Rows held at their fixed supply: the gate corners, or the nominal FET/R-C and the spec's pairs at
+    both temperature ends."""
+    v = row_vdd(row)
     if short:
         return gate_corners(v)
-    cold, hot = _temps()
-    return [Corner(f, rc, t, v) for f, rc in (("tt", "typ"), ("ss", "typ"), ("ff", "typ"), ("ss", "hh"), ("ff", "ll"))
-            for t in (cold, hot)]
+    return [Corner(TT.fet, TT.rc, t, v) for t in temps()] + pair_corners(v)
 
 
 def tap_corners(short: bool) -> list:
@@ -183,31 +144,32 @@ def tap_corners(short: bool) -> list:
 
 
 def disabled_corners(short: bool) -> list:
-    v = _row_vdd("disabled_current")
+    v = row_vdd("disabled_current")
     return gate_corners(v) if short else [c for c in full_plan() if c.vdd == v]
 
 
 def pulse_points(short: bool) -> list:
     """One worst-LO-phase search per corner and setting: every setting at typical; the gate's
     extreme settings at the extreme corners (short form), every setting there (full form)."""
-    n = len(load_design()["delay"]["settings_ps"])
+    n = n_settings()
     ext = load_spec()["gate"]["extreme_settings"]
-    return [Point("pulse", c, s) for c in env_corners(short) for s in range(n)
+    f_lo = row_lo("out_peak")
+    return [Point("pulse", c, s, f_lo=f_lo) for c in env_corners(short) for s in range(n)
             if not short or c == TT or s in ext]
 
 
 def fault_points() -> list:
     """The planted schematic faults the gate must catch: mixer tail halved (out_peak, worst LO phase)
     and the weight-4 cell built as weight 2 (envelope rows), at typical, setting 1."""
-    return [Point("pulse", TT, 1, fault=f) for f in ("tail_half", "dac_w4_as_2")]
+    return [Point("pulse", TT, 1, f_lo=row_lo("out_peak"), fault=f) for f in ("tail_half", "dac_w4_as_2")]
 
 
 def agree_points(short: bool) -> list:
     """Agreement at the LOs other than 1 GHz (the 1 GHz figures come from the pulse searches):
     typical, setting 1 (short) or every setting (full)."""
-    n = len(load_design()["delay"]["settings_ps"])
-    los = [float(f) for f in spec_row("agreement")["conditions"]["lo_ghz"] if float(f) != 1.0]
-    return [Point("agree", TT, s, f_lo=f * 1e9) for s in ((1,) if short else range(n)) for f in los]
+    n = n_settings()
+    los = [f * 1e9 for f in row_los("agreement") if f * 1e9 != row_lo("out_peak")]
+    return [Point("agree", TT, s, f_lo=f) for s in ((1,) if short else range(n)) for f in los]
 
 
 def plan_notes(short: bool) -> str:
@@ -237,7 +199,7 @@ def plan_notes(short: bool) -> str:
         "gate corner; largest LO amplitude of the runs over the smallest worst-phase output peak (any setting) of the "
         "whole shaper at the same corner.",
         f"- supply_avg: `tb_supply` = the whole-shaper pulse deck with a 2 GHz LO, 30 ns record on a 5 ps step, at "
-        f"{len(supply_corners(short))} corners at {_row_vdd('supply_avg'):g} V, "
+        f"{len(supply_corners(short))} corners at {row_vdd('supply_avg'):g} V, "
         + ("setting 0 (it drew the most at every gate corner: s0/s3 1.07/0.78 mA tt, 0.81/0.56 ss/hh, 1.65/1.30 ff/ll "
            "on 2026-12-17; the full form runs both)" if short else "settings 0 and 3 (shortest and longest window)")
         + "; charge of the record plus, for the rest of the 100 ns period, the larger of the operating-point "
@@ -246,7 +208,7 @@ def plan_notes(short: bool) -> str:
         f"{len(supply_corners(short, 'float_select_current'))} corners: (a) pin with only its pull-down and gate load, "
         "started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated.",
         f"- disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at "
-        f"{len(disabled_corners(short))} corners at {_row_vdd('disabled_current'):g} V.",
+        f"{len(disabled_corners(short))} corners at {row_vdd('disabled_current'):g} V.",
         "- jitter: `tb_jitter` (line 240 ps, trrandom Gaussian sources sized from .noise, repeatable under setseed) at the spec's condition (tt/125 C/1.62 V): "
         f"sigma over {load_spec()['gate']['jitter_edges'] if short else 20} edges of (noisy - noiseless) T5 edge "
         "times (1 ps steps: ~2.3 s of one core per ns of record).",
@@ -279,7 +241,7 @@ def fig_tap(res):
                         note="/".join(f"{t:.1f}" for t in taps) + " ps"))
     warn = sorted({f["warning"] for _, f in res if f.get("warning")})
     per += [f"bench warning: {w}" for w in warn]
-    n = len(spec_row("tap_delay")["limit"]["target"])
+    n = n_settings()
     for s in range(n):
         ts = [f["tap_ps"][s] for _, f in res if f["tap_ps"][s] is not None]
         if ts:
@@ -343,15 +305,16 @@ def fig_leak(res):
         if p.bench != "leak_mc":
             continue
         same = Corner(p.corner.fet, p.corner.rc, p.corner.temp, p.corner.vdd)
-        peaks = [(g["peak_mv"], q) for q, g in _pulses(res) if q.corner == same]
+        peaks = {q: g["peak_mv"] for q, g in _pulses(res) if q.corner == same}
         if not peaks:
             fails.append(f"{same}: no reference pulse at the leak corner")
             continue
-        ref, rp = min(peaks, key=lambda x: x[0])
-        worst = max(f["leak_mv"])
-        db = 20 * math.log10(max(worst, 1e-12) / ref)
-        out.append(_fig("lo_leakage", p, db, case=f"MC {len(f['leak_mv'])} runs seed {p.seed}",
-                        note=f"largest leak {worst:.3f} mV over the worst-phase peak {ref:.1f} mV (set{rp.setting})"))
+        rp = worst("out_peak", peaks)
+        dbs = {k: 20 * math.log10(max(x, 1e-12) / peaks[rp]) for k, x in enumerate(f["leak_mv"])}
+        k = worst("lo_leakage", dbs)
+        out.append(_fig("lo_leakage", p, dbs[k], case=f"MC {len(f['leak_mv'])} runs seed {p.seed}",
+                        note=f"largest leak {f['leak_mv'][k]:.3f} mV (run {k + 1}) over the worst-phase peak "
+                             f"{peaks[rp]:.1f} mV (set{rp.setting})"))
     return {"figures": out, "detail": "largest LO amplitude of the runs over the smallest worst-phase peak at the "
                                       "same corner", "fail": fails}
 
@@ -364,14 +327,10 @@ def fig_supply(res):
 
 
 def fig_float(res):
-    out = []
-    for p, f in res:
-        out.append(_fig("float_select_current", p, f["open_avg_ma"], case="open",
-                        note=f"pin settles at {1e3 * f['open_vsel_v']:.1f} mV; largest instantaneous current "
-                             f"{f['open_peak_ma']:.2f} mA"))
-        out.append(_fig("float_select_current", p, f["mid1meg_ma"], case="1 Mohm to mid-rail",
-                        note=f"pin at {1e3 * f['mid1meg_vsel_v']:.0f} mV"))
-    return {"figures": out, "detail": "", "fail": []}
+    out = [_fig("float_select_current", p, v, case=case, note=note)
+           for p, f in res for v, case, note in benches.float_select_gated(f)]
+    return {"figures": out, "detail": "supply current (mA) and each pin's headroom below its input's VT- (mV)",
+            "fail": []}
 
 
 def fig_disabled(res):
@@ -397,20 +356,22 @@ def fig_jitter(res):
 
 
 def _leak_plan(short):
-    runs, seed = _mc("lo_leakage")
-    cs = gate_corners()
-    return [Point("leak_mc", c, runs=runs, seed=seed) for c in cs] + [p for p in pulse_points(short) if p.corner in cs]
+    runs, seed = mc_plan("lo_leakage")
+    cs = mc_corners()
+    plain = [Corner(c.fet, c.rc, c.temp, c.vdd) for c in cs]
+    return ([Point("leak_mc", c, f_lo=row_lo("lo_leakage"), runs=runs, seed=seed) for c in cs]
+            + [p for p in pulse_points(short) if p.corner in plain])
 
 
 def _dac_plan(short):
-    runs, seed = _mc("dac_weight_error")
-    return [Point("dac_mc", c, runs=runs, seed=seed) for c in gate_corners()]
+    runs, seed = mc_plan("dac_weight_error")
+    return [Point("dac_mc", c, runs=runs, seed=seed) for c in mc_corners()]
 
 
 def _jitter_plan(short):
     """The spec's one condition; the short form (CI) on the first gate.jitter_edges triggers of the 20."""
     c = spec_row("jitter")["conditions"]
-    corner = Corner(c["process"][0], "typ", float(c["temp_c"][0]), float(c["vdd_v"][0]))
+    corner = Corner(c["process"][0], TT.rc, float(c["temp_c"][0]), float(c["vdd_v"][0]))
     n = int(load_spec()["gate"]["jitter_edges"]) if short else 0
     return [Point(b, corner, edges=n) for b in ("jitter", "jitter_quiet")]
 
@@ -422,7 +383,7 @@ ROWS = {
     "envelope_sigma": Row(pulse_points, fig_sigma),
     "out_peak": Row(pulse_points, fig_peak),
     "lo_leakage": Row(_leak_plan, fig_leak),
-    "supply_avg": Row(lambda s: [Point("supply", c, st, f_lo=2e9) for c in supply_corners(s)
+    "supply_avg": Row(lambda s: [Point("supply", c, st, f_lo=row_lo("supply_avg")) for c in supply_corners(s)
                                  for st in ((0,) if s else (0, 3))], fig_supply),
     "float_select_current": Row(lambda s: [Point("float_sel", c) for c in supply_corners(s, "float_select_current")],
                                 fig_float),
@@ -550,10 +511,10 @@ def verdict(name: str, pts: list, done: dict) -> dict:
     fails = list(red["fail"]) + errors
     if not figs and not fails:
         fails.append("no figure measured")
-    worst = min(judged, key=lambda fv: fv[1].margin) if judged else None
+    least = least_margin(figs)
     w = {"worst": None, "corner": "", "margin_pct": None, "margin_unit": ""}
-    if worst:
-        f, v = worst
+    if least:
+        f, v = least
         w = {"worst": f.value, "corner": point_text(f.point) + (f" ({f.note})" if f.note else ""),
              "margin_pct": v.margin, "margin_unit": v.margin_unit}
     return {**w, "worst_unit": spec_row(name)["unit"],

@@ -48,17 +48,16 @@ def _load(cfg: dict, step: str) -> dict | None:
 def layout(floorplan: Path | None = None) -> dict:
     """Build every block and the top into build/layout/<top>.gds; area against the spec row."""
     from ..layout import top
-    from ..gates import judge
+    from ..gates import judge, limits
     from ..layout.place import bbox_area
-    from ..tables import spec_row
     cfg = _cfg(floorplan)
     res = top.build(cfg=cfg, outdir=build_dir("layout"))    # also writes paths(cfg)["build"]
     area = bbox_area(res["gds"], cfg["cell"])
-    limit = spec_row("area")["limit"]["max"]
+    limit = limits("area")["max"]
     # the blocks' own bboxes: their sum is what no floorplan can go below
     blocks = {i: bbox_area(g, cfg["blocks"][i]["cell"]) for i, g in res["blocks"].items()}
     out = {"gds": str(res["gds"]), "area": area, "area_limit_mm2": limit,
-           "area_ok": judge("area", area["area_mm2"]).ok, "area_margin_mm2": limit - area["area_mm2"],
+           "area_ok": judge("area", area["area_mm2"]).ok,
            "block_areas": blocks, "seconds": res["seconds"], "nets": res["nets"],
            "risers": res["risers"], "blocks": res["blocks"]}
     _save(cfg, "layout", out)
@@ -133,10 +132,11 @@ def pex(floorplan: Path | None = None, mode: str = "signal") -> dict:
 def format_layout(r: dict) -> str:
     a = r["area"]
     s = r["seconds"]
+    from ..gates import judge
     lim = r["area_limit_mm2"]
-    margin = r.get("area_margin_mm2", lim - a["area_mm2"])
-    verdict = (f"ok, margin {margin:.4f} mm2 ({100 * margin / lim:.1f} % of the limit)" if r["area_ok"]
-               else f"OVER by {-margin:.4f} mm2 ({-100 * margin / lim:.1f} % of the limit)")
+    v = judge("area", a["area_mm2"])
+    verdict = (f"ok, margin {lim - a['area_mm2']:.4f} mm2 ({v.margin:.1f} {v.margin_unit})" if v.ok
+               else f"OVER by {a['area_mm2'] - lim:.4f} mm2 ({-v.margin:.1f} {v.margin_unit})")
     lines = [f"layout {r['gds']}",
              f"  bbox {a['width_um']:.2f} x {a['height_um']:.2f} um = {a['area_mm2']:.4f} mm2, "
              f"limit {lim} mm2 (spec row area): {verdict}",

@@ -13,20 +13,23 @@ from pathlib import Path
 import numpy as np
 
 from .. import QushapeError, project_root
-from ..tables import load_design, spec_row
+from ..gates import judge, limits
+from ..tables import load_design, load_spec, spec_row
 from ..tools import atomic_write
 from . import plots
 
-LO_GHZ = 1.0
-SEED = 7
-
-
 def plan(short: bool) -> dict:
-    """What the datasheet runs; the short form is for tests and says so in the sheet."""
-    from ..sim.corners import Corner, short_plan
+    """What the datasheet runs, from the spec: the nominal corner's pulses at the out_peak row's LO, tap delay
+    at the gate corners, the weight-error row's Monte Carlo; the short form (tests) one setting, the nominal
+    corner and plan.short_mc_runs runs, and says so in the sheet."""
+    from ..sim.corners import gate_corners, mc_plan, n_settings, nominal, row_lo
+    runs, seed = mc_plan("dac_weight_error")
+    n = n_settings()
+    base = {"lo_ghz": row_lo("out_peak") / 1e9, "seed": seed, "corner": nominal()}
     if short:
-        return {"settings": (1,), "tap_corners": [Corner()], "mc_runs": 8, "short": True}
-    return {"settings": (0, 1, 2, 3), "tap_corners": short_plan(), "mc_runs": 40, "short": False}
+        return {**base, "settings": (1,), "tap_corners": [nominal()],
+                "mc_runs": int(load_spec()["plan"]["short_mc_runs"]), "short": True}
+    return {**base, "settings": tuple(range(n)), "tap_corners": gate_corners(), "mc_runs": runs, "short": False}
 
 
 def _attempt(name: str, fn, notes: dict):
@@ -40,7 +43,7 @@ def _attempt(name: str, fn, notes: dict):
 
 def collect(short: bool = False, jobs: int = 2) -> dict:
     from .. import agree
-    from ..sim.corners import Corner, corner_lib
+    from ..sim.corners import corner_lib
     from ..sim.runner import run_parallel
     p = plan(short)
     notes: dict = {}
@@ -49,7 +52,7 @@ def collect(short: bool = False, jobs: int = 2) -> dict:
         from ..sim.shaper import netlist, pulse
         net = agree.private_copy(netlist(), "views")
         corner_lib()
-        return run_parallel([lambda s=s: (s, pulse(Corner(), s, f_lo=LO_GHZ * 1e9, net=net, tag="_views"))
+        return run_parallel([lambda s=s: (s, pulse(p["corner"], s, f_lo=p["lo_ghz"] * 1e9, net=net, tag="_views"))
                              for s in p["settings"]], "datasheet: tt pulse benches", workers=jobs)
 
     def taps():
@@ -58,10 +61,10 @@ def collect(short: bool = False, jobs: int = 2) -> dict:
 
     def mc():
         from ..sim.dac import cell_currents
-        return cell_currents(Corner(), runs=p["mc_runs"], seed=SEED)
+        return cell_currents(p["corner"], runs=p["mc_runs"], seed=p["seed"])
 
     waves = dict(_attempt("pulse", pulses, notes) or [])
-    rows = {s: agree.compare(s, LO_GHZ, w) for s, w in waves.items()}
+    rows = {s: agree.compare(s, p["lo_ghz"], w) for s, w in waves.items()}
     return {"plan": p, "waves": waves, "agree": rows, "taps": _attempt("tapdelay", taps, notes),
             "mc": _attempt("mc", mc, notes), "notes": notes}
 
@@ -76,7 +79,7 @@ def figures(data: dict, img: Path) -> dict:
     for s in range(len(d["delay"]["settings_ps"])):
         w = data["waves"].get(s)
         mu = data["agree"][s]["transistor"]["mu"] if s in data["agree"] else math.nan
-        mw, _ = agree.model_waves(s, LO_GHZ, w["t"] if w is not None else grid, mu)
+        mw, _ = agree.model_waves(s, data["plan"]["lo_ghz"], w["t"] if w is not None else grid, mu)
         model_env[s] = (mw["t"], mw["i_steer"])
         if w is not None:
             tr_env[s] = (w["t"], w["env"])
@@ -84,14 +87,14 @@ def figures(data: dict, img: Path) -> dict:
     s1 = 1 if 1 in data["waves"] else next(iter(data["waves"]), None)
     if s1 is not None:
         w = data["waves"][s1]
-        mw, ph = agree.model_waves(s1, LO_GHZ, w["t"], data["agree"][s1]["transistor"]["mu"])
-        out["pulse"] = plots.pulse_spectrum(w, mw, f"setting {s1}, LO {LO_GHZ:g} GHz, tt 27 C 1.8 V",
+        mw, ph = agree.model_waves(s1, data["plan"]["lo_ghz"], w["t"], data["agree"][s1]["transistor"]["mu"])
+        out["pulse"] = plots.pulse_spectrum(w, mw, f"setting {s1}, LO {data['plan']['lo_ghz']:g} GHz, {data['plan']['corner']}",
                                             img / "pulse_spectrum.png")
     if data["taps"]:
-        lim = spec_row("tap_delay")["limit"]
+        lim = limits("tap_delay")
         out["taps"] = plots.tap_delay(data["taps"], lim["target"], lim["tol_frac"], img / "tap_delay.png")
     if data["mc"] is not None:
-        out["mc"] = plots.weight_hist(data["mc"], d["dac"]["weights"], spec_row("dac_weight_error")["limit"]["max"],
+        out["mc"] = plots.weight_hist(data["mc"], d["dac"]["weights"], limits("dac_weight_error")["max"],
                                       img / "weight_error.png")
     gds = project_root() / "build" / "layout" / "shaper.gds"
     if gds.is_file():
@@ -142,16 +145,13 @@ def _layout_area(row: dict) -> list[str]:
     if not gds.is_file():
         return ["layout not built", "layout not built", ""]
     a = bbox_area(gds, "shaper")
-    lim = float(spec_row("area")["limit"]["max"])
-    fig = f"{a['area_mm2']:.4f} mm2 ({a['width_um']:.1f} x {a['height_um']:.1f} um, layout bbox)"
-    ok = a["area_mm2"] <= lim
-    return [fig + ("" if ok else " FAIL"), fig + ("" if ok else " FAIL"),
-            f"{100 * (lim - a['area_mm2']) / lim:+.1f} % (layout)"]
+    v = judge("area", a["area_mm2"])
+    fig = f"{a['area_mm2']:.4f} mm2 ({a['width_um']:.1f} x {a['height_um']:.1f} um, layout bbox)" + ("" if v.ok else " FAIL")
+    return [fig, fig, f"{v.margin:+.1f} {v.margin_unit} (layout)"]
 
 
 def _agreement(row: dict) -> list[str]:
     """Worst sigma/BW difference from the reports `qushape agree --view <view>` wrote."""
-    lim = float(spec_row("agreement")["limit"]["max"])
     out, worst = [], None
     for view in ("schematic", "extracted"):
         rep = project_root() / "reports" / f"agree-{view}.md"
@@ -160,9 +160,9 @@ def _agreement(row: dict) -> list[str]:
             out.append("not run")
             continue
         v = float(m.group(1))
-        out.append(f"{v:.3g} % (reports/agree-{view}.md)" + ("" if v <= lim else " FAIL"))
-        worst = (view, v)
-    out.append(f"{100 * (lim - worst[1]) / lim:+.1f} % ({worst[0]})" if worst else "")
+        out.append(f"{v:.3g} % (reports/agree-{view}.md)" + ("" if judge("agreement", v).ok else " FAIL"))
+        worst = (view, judge("agreement", v))
+    out.append(f"{worst[1].margin:+.1f} {worst[1].margin_unit} ({worst[0]})" if worst else "")
     return out
 
 
@@ -243,7 +243,7 @@ def render(data: dict, figs: dict, doc: Path, pins: dict) -> str:
         "",
         "## Envelope per setting",
         "",
-        f"Transistor: tail-current difference of the mixer in the whole-shaper pulse bench at {Corner()} "
+        f"Transistor: tail-current difference of the mixer in the whole-shaper pulse bench at {p['corner']} "
         f"(settings {', '.join(str(s) for s in sorted(data['waves'])) or 'none'}); model: the current the "
         "behavioural quad commutes (parameters from spec/design.yaml, not fitted).",
         "",
@@ -261,7 +261,7 @@ def render(data: dict, figs: dict, doc: Path, pins: dict) -> str:
         parts += [f"Bench tb_tapdelay at {corners}.", "", f"![tap delay]({img_rel('taps')})", ""]
     parts += ["## DAC weight error (Monte Carlo)", ""]
     if img_rel("mc"):
-        parts += [f"Bench tb_dac, {p['mc_runs']} runs, seed {SEED}, tt with device mismatch.", "",
+        parts += [f"Bench tb_dac, {p['mc_runs']} runs, seed {p['seed']}, {p['corner']} with device mismatch.", "",
                   f"![weight error]({img_rel('mc')})", ""]
     parts += ["## Layout", ""]
     if img_rel("layout"):
