@@ -11,6 +11,7 @@ import pytest
 
 from qushape import cli
 from qushape.tables import load_design
+from qushape.sim.corners import row_lo
 
 
 def run(*args):
@@ -29,6 +30,12 @@ def run(*args):
     ["sim", "envelope", "--rc", "ss"],           # a FET corner given as the R/C pair
     ["sim", "mc", "--runs", "0"],
     ["sim", "envelope", "--temp", "200"],
+    ["sim", "envelope", "--temp", "125.01"],     # just past the spec's temperature and supply extremes
+    ["sim", "envelope", "--temp", "-40.01"],
+    ["sim", "envelope", "--vdd", "1.981"],
+    ["sim", "envelope", "--vdd", "1.619"],
+    ["agree", "--view", "schematic", "--lo", "2.01"],
+    ["agree", "--view", "schematic", "--lo", "0.49"],
 ])
 def test_bad_input_one_line_exit_2(args):
     r = run(*args)
@@ -88,7 +95,7 @@ TARGET = load_design()["delay"]["settings_ps"]
 
 def _figures(setting, **over):
     f = {"peak_mv": 150.0, "peak_crest_mv": 190.0, "worst_offset_deg": -45.0, "rms_dev_pct": 5.0,
-         "sigma_dev_pct": 1.0, "sigma_over_tau": 1.106, "sigma_ps": 1.106 * TARGET[setting],
+         "rms_free_pct": 4.9, "sigma_dev_pct": 1.0, "sigma_over_tau": 1.106, "sigma_ps": 1.106 * TARGET[setting],
          "tau_ps": float(TARGET[setting]), "runs": 8, "per_phase": {}}
     f.update(over)
     return f
@@ -134,7 +141,7 @@ def test_envelope_default_is_the_transistor_view(fake_benches, capsys):
     seen, _ = fake_benches
     assert cli.main(["sim", "envelope", "--corner", "tt", "--setting", "1"]) == 0
     out = capsys.readouterr().out
-    assert seen["setting"] == 1 and seen["fault"] is None and seen["f_lo"] == 1e9
+    assert seen["setting"] == 1 and seen["fault"] is None and seen["f_lo"] == row_lo("out_peak")
     assert seen["workers"] == min(4, len(os.sched_getaffinity(0)))
     assert seen["corner"] == seen["dac_corner"]
     assert out.startswith("schematic view (transistors")

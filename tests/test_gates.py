@@ -143,3 +143,102 @@ def test_propose_drafts_entries_for_failing_figures_only(tmp_path, capsys):
     assert len(out) == 1 and out[0]["figure"] == 75.0 and out[0]["band"][0] < 75.0 < out[0]["band"][1]
     assert out[0]["limit"] == ">= 100 mV" and out[0]["point"]["setting"] == 0
     assert main(["open", "--propose", str(tmp_path / "none.json")]) == 2
+
+
+# ---------------------------------------------------------------- issue 14: each gate just past its limit
+# (row, just past the limit: must fail, just inside: must pass); the numbers are the issue's
+EDGE = [("dac_weight_error", 2.01, 1.99), ("envelope_rms_dev", 10.01, 9.99), ("out_peak", 99.9, 100.1),
+        ("lo_leakage", -29.9, -30.1), ("supply_avg", 2.001, 1.999), ("float_select_current", 2.001, 1.999),
+        ("disabled_current", 1.001, 0.999), ("jitter", 2.001, 1.999), ("area", 0.1001, 0.0999),
+        ("agreement", 15.01, 14.99), ("envelope_sigma", 7.01, 6.99), ("envelope_sigma", -7.01, -6.99)]
+
+
+@pytest.mark.parametrize("row, past, inside", EDGE, ids=[f"{r}{'+' if p > 0 else ''}{p}" for r, p, _ in EDGE])
+def test_each_gate_fails_just_past_and_passes_just_inside(row, past, inside):
+    assert not judge(row, past).ok and judge(row, past).margin < 0
+    assert judge(row, inside).ok and judge(row, inside).margin > 0
+
+
+@pytest.mark.parametrize("setting, target", list(enumerate([80, 120, 160, 240])))
+def test_tap_delay_fails_at_30p5_percent_either_side(setting, target):
+    for f in (1.305, 0.695):
+        assert not judge("tap_delay", target * f, setting).ok
+    for f in (1.295, 0.705):
+        assert judge("tap_delay", target * f, setting).ok
+
+
+def test_a_non_monotonic_step_fails():
+    from qushape.sim.sweep import Point, fig_tap, TT
+    figs = fig_tap([(Point("tapdelay", TT), {"tap_ps": [80.0, 120.0, 119.0, 240.0]})])["figures"]
+    (mono,) = [f for f in figs if dict(f.point).get("case") == "monotonic"]
+    assert mono.value == pytest.approx(-1.0) and not mono.verdict().ok
+    figs = fig_tap([(Point("tapdelay", TT), {"tap_ps": [80.0, 120.0, 160.0, 240.0]})])["figures"]
+    assert all(f.verdict().ok for f in figs)
+
+
+@pytest.mark.parametrize("key, case", [("sigma_pct", "sigma"), ("bw_pct", "BW")])
+def test_agreement_gated_on_sigma_and_on_bw_separately(key, case):
+    from qushape.sim.sweep import Point, fig_agree, TT
+    for value, ok in ((15.01, False), (14.99, True)):
+        a = {"sigma_pct": 0.0, "bw_pct": 0.0, "model_tau_ps": None, key: value}
+        figs = fig_agree([(Point("agree", TT, 1, f_lo=2e9), {"agree": a})])["figures"]
+        by = {dict(f.point)["case"].split(",")[0]: f.verdict().ok for f in figs}
+        assert by == {"sigma": True, "BW": True, case: ok}
+
+
+def test_a_select_pin_at_or_above_its_threshold_fails():
+    from qushape.sim.benches import float_select_gated
+    for headroom, ok in ((-0.1, False), (0.0, False), (0.1, True), (math.nan, False)):
+        v = judge("float_select_current", headroom, case="pin SEL0 open")
+        assert v.ok is ok and v.margin_unit == "mV"
+    f = {"open_avg_ma": 0.8, "open_peak_ma": 0.9, "mid1meg_ma": 0.5, "vt_fall_v": 0.40,
+         "open_vsel0_v": 0.0, "open_vsel1_v": 0.0, "mid_vsel0_v": 0.39, "mid_vsel1_v": 0.401}
+    got = {case: judge("float_select_current", v, case=case).ok for v, case, _ in float_select_gated(f)}
+    assert got == {"open": True, "1 Mohm to mid-rail": True, "pin SEL0 open": True, "pin SEL1 open": True,
+                   "pin SEL0 1 Mohm to mid-rail": True, "pin SEL1 1 Mohm to mid-rail": False}
+
+
+# ---------------------------------------------------------------- the worst-case reduction
+WORST = [("out_peak", None, {"a": 120.0, "b": 80.0, "c": 150.0}, "b"),           # a minimum: the lowest
+         ("envelope_rms_dev", None, {"a": 5.0, "b": 12.0, "c": 3.0}, "b"),       # a maximum: the highest
+         ("envelope_sigma", None, {"a": 3.0, "b": -9.0, "c": 8.0}, "b"),         # a +-limit: the largest |x|
+         ("lo_leakage", None, {"a": -35.0, "b": -28.0, "c": -40.0}, "b"),        # dB maximum: the highest
+         ("tap_delay", 1, {"a": 120.0, "b": 80.0, "c": 150.0}, "b"),            # farthest from the target
+         ("out_peak", None, {"a": 120.0, "b": math.nan, "c": 90.0}, "b")]        # a non-number is the worst
+
+
+@pytest.mark.parametrize("row, setting, cands, want", WORST)
+def test_worst_is_the_least_margin_and_a_swapped_min_max_is_caught(row, setting, cands, want):
+    assert gates.worst(row, cands, setting) == want
+    swapped = max(cands, key=lambda k: judge(row, cands[k], setting).margin)   # min and max swapped
+    assert swapped != want, "this case cannot tell a swapped reduction"
+
+
+def test_every_reducer_goes_through_the_one_worst(monkeypatch):
+    """Swap min and max in gates.worst: the phase search, the leakage row and the run verdict all report a
+    different (wrong) figure, so the tests above guard every reduction."""
+    from qushape.sim import phase, sweep
+    from qushape.sim.sweep import Point, fig_leak, TT, verdict
+
+    def run():
+        peaks = {0.0: 120.0, 45.0: 80.0, 90.0: 150.0, 135.0: 100.0}
+        s = phase.search(lambda phs: {p: peaks.get(p, 130.0) for p in phs}, 0.0, 1e9, done={}, refine=False)
+        pulse = [(Point("pulse", TT, s_, f_lo=1e9), {"peak_mv": pk}) for s_, pk in ((0, 70.0), (1, 95.0))]
+        leak = (Point("leak_mc", TT, runs=3, seed=7, f_lo=1e9), {"leak_mv": [1.0, 3.0, 2.0]})
+        lk = fig_leak(pulse + [leak])["figures"][0].value
+        v = verdict("out_peak", [p for p, _ in pulse], {p: {"figures": {"peak_mv": f["peak_mv"], "worst_offset_deg": 0,
+                                                                       "runs": 1, "peak_crest_mv": 0},
+                                                            "error": None, "label": str(p)} for p, f in pulse})
+        return s["peak_worst"], lk, v["worst"]
+
+    assert run() == (80.0, pytest.approx(20 * math.log10(3.0 / 70.0)), 70.0)
+    real = gates.worst
+    swapped = lambda row, c, setting=None: max(c, key=lambda k: judge(row, c[k], setting).margin)
+    for mod in (gates, phase, sweep):
+        monkeypatch.setattr(mod, "worst", swapped, raising=False)
+    monkeypatch.setattr(gates, "least_margin", lambda figs: max(((f, f.verdict()) for f in figs),
+                                                                key=lambda fv: fv[1].margin))
+    monkeypatch.setattr(sweep, "least_margin", gates.least_margin)
+    bad = run()
+    assert bad[0] != 80.0 and bad[1] != pytest.approx(20 * math.log10(3.0 / 70.0)) and bad[2] != 70.0
+    assert real is not swapped

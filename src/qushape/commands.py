@@ -207,7 +207,7 @@ def sim_envelope_schematic(args) -> int:
     figure is held to its spec row, exit 1 when one fails."""
     import os
     from .sim import benches, dac
-    from .sim.corners import Corner
+    from .sim.corners import Corner, row_lo
     rc, why = envelope_rc(args.corner, args.rc)
     c = Corner(args.corner, rc, args.temp, args.vdd)
     workers = min(4, len(os.sched_getaffinity(0)))
@@ -219,7 +219,8 @@ def sim_envelope_schematic(args) -> int:
         note = "sigma and RMS from the worse of two I/Q output pairs"
     else:
         print(f"schematic view (transistors, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
-        f = benches.shaper_search(c, args.setting, benches.netlists(("shaper",)), workers=workers, tag="_envelope")
+        f = benches.shaper_search(c, args.setting, benches.netlists(("shaper",)), f_lo=row_lo("out_peak"),
+                                  workers=workers, tag="_envelope")
         note = "sigma and RMS are the worst over them"
     cells = dac.cell_currents(c, view=args.view)[0]
     vs = envelope_lines(f, cells, args.setting)

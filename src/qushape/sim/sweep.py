@@ -190,7 +190,9 @@ def plan_notes(short: bool) -> str:
         "crest-aligned phase is on it, reported beside the worst), then +-20, +-10 and +-5 degrees around the worst so "
         "far. Each gated figure is the worst over "
         "every run of the search: lowest peak, largest RMS deviation, largest |sigma/tau - hand| (tau from the same "
-        "run's D1..D5 drive edges, (D5 rise - D1 rise)/4).",
+        "run's D1..D5 drive edges, (D5 rise - D1 rise)/4). The RMS deviation is that of a Gaussian with amplitude "
+        "and centre free and sigma held at the hand sigma/tau times that tau (docs/spec-review.md); the free fit's "
+        "is reported beside it.",
         "- planted faults (short form): mixer tail halved must fail out_peak, weight-4 cell as weight 2 must fail an "
         "envelope row, both at tt setting 1 with the search's coarse grid only (its lowest peak bounds the worst from "
         "above: a bound under the limit is a caught fault).",
@@ -206,7 +208,9 @@ def plan_notes(short: bool) -> str:
         "current and the current at the record's end.",
         f"- float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at "
         f"{len(supply_corners(short, 'float_select_current'))} corners: (a) pin with only its pull-down and gate load, "
-        "started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated.",
+        "started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated, and in "
+        "both each pin's settled voltage against the static falling threshold VT- of its input cell (ctrl_in alone "
+        "at the same corner, input ramped VDD -> 0 over 200 us): the headroom in mV must be positive.",
         f"- disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at "
         f"{len(disabled_corners(short))} corners at {row_vdd('disabled_current'):g} V.",
         "- jitter: `tb_jitter` (line 240 ps, trrandom Gaussian sources sized from .noise, repeatable under setseed) at the spec's condition (tt/125 C/1.62 V): "
@@ -526,8 +530,8 @@ def verdict(name: str, pts: list, done: dict) -> dict:
 
 
 def fault_results(done: dict) -> list:
-    """Each planted fault and whether the row it targets fails: tail_half -> out_peak,
-    dac_w4_as_2 -> envelope_rms_dev or envelope_sigma."""
+    """Each planted fault and whether every row it targets fails: tail_half -> out_peak,
+    dac_w4_as_2 -> envelope_rms_dev (the mission's envelope-fit row, sigma held) and envelope_sigma."""
     out = []
     for p in fault_points():
         d = done.get(p)
@@ -540,7 +544,7 @@ def fault_results(done: dict) -> list:
         targets = {"tail_half": ("out_peak",), "dac_w4_as_2": ("envelope_rms_dev", "envelope_sigma")}[p.fault]
         keys = {"out_peak": "peak_mv", "envelope_rms_dev": "rms_dev_pct", "envelope_sigma": "sigma_dev_pct"}
         verdicts = {r: judge(r, f[keys[r]], p.setting) for r in targets}
-        out.append({"fault": p.fault, "point": p.label, "caught": any(not v.ok for v in verdicts.values()),
+        out.append({"fault": p.fault, "point": p.label, "caught": all(not v.ok for v in verdicts.values()),
                     "figures": "; ".join(f"{r} {f[keys[r]]:.4g} ({'fails' if not v.ok else 'passes'} {v.limit})"
                                          for r, v in verdicts.items())})
     return out
