@@ -17,7 +17,6 @@ import argparse
 import json
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,15 +41,15 @@ def amplitudes(fet: str = "tt", temp: float = 125, vdd: float = 1.62) -> dict:
                     "-o", str(net), "-N", "ctbv_timing.spice", "ctbv_timing.sch"],
                    cwd=ROOT / "xschem", check=True, capture_output=True)
     run = ROOT / "build" / "jitter_noise" / f"{fet}_{temp:g}_{vdd:g}"
-    (run / "ngspice").mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk / "sky130A" / "libs.tech" / "ngspice" / "spinit", run / "ngspice" / ".spiceinit")
+    from qushape.sim.ngspice import ngspice, prepare_run
+    prepare_run(run / "ngspice")   # the kit's spinit and one thread, as every run folder of the package
     deck = (ROOT / "ngspice" / "timing_noise.spice").read_text()
     deck = re.sub(r"^\.lib (\S+) \S+$", rf".lib \1 {fet}", deck, flags=re.M)
     deck = re.sub(r"^\.option temp=.*$", f".option temp={temp:g}", deck, flags=re.M)
     deck = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", deck, flags=re.M)
     deck = deck.replace("../build/netlist/", str(net) + "/").replace("../build/", str(run) + "/")
     (run / "ngspice" / "timing_noise.spice").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "timing_noise.spice"], cwd=run / "ngspice", capture_output=True, text=True)
+    p = ngspice(run / "ngspice" / "timing_noise.spice", run / "ngspice", timeout=3000)
     log = p.stdout + p.stderr
     (run / "timing_noise.log").write_text(log)
 

@@ -54,6 +54,19 @@ def _positive(text: str) -> int:
     return v
 
 
+SEED_MAX = 2**31 - 1   # ngspice's setseed / .option seed take 1..INT_MAX and skip 0 with a warning
+
+
+def _seed(text: str) -> int:
+    try:
+        v = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"seed must be a whole number 1..{SEED_MAX}, not {text!r}")
+    if not 1 <= v <= SEED_MAX:
+        raise argparse.ArgumentTypeError(f"seed {v} out of range 1..{SEED_MAX}")
+    return v
+
+
 def _lo_ghz(text: str) -> float:
     try:
         v = float(text)
@@ -111,7 +124,7 @@ def build_parser() -> argparse.ArgumentParser:
                      help="schematic (default): transistor netlist in ngspice; behavioural: the nominal model")
     mc = simsub.add_parser("mc", help="Monte Carlo of DAC weight error")
     mc.add_argument("--runs", type=_positive, default=40)
-    mc.add_argument("--seed", type=int, default=7)
+    mc.add_argument("--seed", type=_seed, default=7)
     mc.add_argument("--view", choices=("behavioural", "schematic", "extracted"), default="behavioural")
     mc.add_argument("--pulse", action="store_true", help="schematic: also the whole-shaper pulse with mismatch (sigma, fit and peak spread)")
     mc.add_argument("--setting", type=_setting, default=2, help="setting of the pulse Monte Carlo")

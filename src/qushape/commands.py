@@ -255,6 +255,10 @@ def sim_mc_schematic(args) -> int:
     from .sim.dac import cell_currents, weight_error
     from .spec import margin
     view = getattr(args, "view", "schematic")
+    if args.pulse:
+        from .cli import SEED_MAX
+        if args.seed + args.runs - 1 > SEED_MAX:   # pulse run k has seed+k; ngspice skips a seed past INT_MAX
+            raise QushapeError(f"--pulse: seeds {args.seed}..{args.seed + args.runs - 1} pass {SEED_MAX}")
     cur = cell_currents(Corner(), runs=args.runs, seed=args.seed, view=view)
     lim = spec_row("dac_weight_error")["limit"]
     err = weight_error(cur)

@@ -10,8 +10,6 @@ the kit's sections use; nothing of the kit is copied.
 from __future__ import annotations
 
 import itertools
-import os
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,9 +89,6 @@ def corner_lib() -> Path:
     return out
 
 
-_LIB_LOCK = threading.Lock()
-
-
 def section_lib(section: str) -> Path:
     """A library file holding one section only.  ngspice reads every section's
     includes of a multi-section file: loading the shaper took 43 s from
@@ -107,11 +102,10 @@ def section_lib(section: str) -> Path:
     text = (f"* qushape corner library, section {section} only\n* kit: {combined}\n"
             + _section(section, fet, rc, bool(mm)).replace(".include ", f".include {combined}/"))
     out = build_dir("corners") / f"{section}.lib"
-    with _LIB_LOCK:  # benches of one sweep run in threads; other processes write the same file
-        if not out.exists() or out.read_text() != text:
-            tmp = out.with_name(f"{out.name}.{os.getpid()}.tmp")
-            tmp.write_text(text)
-            os.replace(tmp, out)
+    # benches of one sweep run in threads and other processes write the same file: each atomic_write
+    # renames a whole file of its own over it (the same text)
+    if not out.exists() or out.read_text() != text:
+        atomic_write(out, text)
     return out
 
 

@@ -2,14 +2,13 @@
 from __future__ import annotations
 
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from ..tools import build_dir, pdk_root
+from ..tools import build_dir
 from .corners import Corner, section_lib
-from .ngspice import read_wrdata, run_deck
+from .ngspice import prepare_run, read_wrdata, run_deck
 
 
 def header(c: Corner) -> str:
@@ -19,13 +18,8 @@ def header(c: Corner) -> str:
 
 
 def prepare_dir(bench: str, c: Corner, extra: str = "") -> Path:
-    run = build_dir("sim", bench, c.tag + extra)
-    spinit = pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    rc = run / ".spiceinit"
-    if not rc.exists():
-        text = spinit.read_text() if spinit.is_file() else "set ngbehavior=hsa\nset ng_nomodcheck\n"
-        rc.write_text(text + "\nset num_threads=1\n")
-    return run
+    """build/sim/<bench>/<corner tag><extra>: the run folder of one bench point (ngspice.prepare_run)."""
+    return prepare_run(build_dir("sim", bench, c.tag + extra))
 
 
 def run_bench(bench: str, body: str, control: str, c: Corner, extra: str = "", outputs=("out.txt",)) -> dict:

@@ -1,6 +1,7 @@
 """Compile shaper.va with OpenVAF and run it in ngspice on the ideal-source bench."""
 from __future__ import annotations
 
+import os
 import subprocess
 from dataclasses import asdict
 from importlib import resources
@@ -10,7 +11,7 @@ import numpy as np
 
 from .. import QushapeError, project_root
 from ..model.behav import R_CM, ShaperParams, time_grid
-from ..tools import build_dir, tool
+from ..tools import build_dir, temp_path, tool
 from .ngspice import read_wrdata, run_deck
 
 
@@ -19,9 +20,16 @@ def compile_va() -> Path:
     src = Path(str(resources.files("qushape.model") / "shaper.va"))
     out = build_dir("va") / "shaper.osdi"
     if not out.exists() or out.stat().st_mtime < src.stat().st_mtime:
-        proc = subprocess.run([tool("openvaf"), str(src), "-o", str(out)], capture_output=True, text=True)
-        if proc.returncode != 0:
-            raise QushapeError(f"openvaf failed: {(proc.stderr or proc.stdout).strip().splitlines()[-1]}")
+        # compiled under a name of this process and thread, then renamed: a broken or half-written
+        # .osdi (newer than the source) is never left where the next run would take it
+        tmp = temp_path(out)
+        try:
+            proc = subprocess.run([tool("openvaf"), str(src), "-o", str(tmp)], capture_output=True, text=True)
+            if proc.returncode != 0:
+                raise QushapeError(f"openvaf failed: {(proc.stderr or proc.stdout).strip().splitlines()[-1]}")
+            os.replace(tmp, out)
+        finally:
+            tmp.unlink(missing_ok=True)
     return out
 
 
@@ -39,7 +47,7 @@ def run_va(p: ShaperParams, tag: str = "run", dt: float = 0.5e-12) -> dict:
     template = (project_root() / "ngspice" / "tb_va_shaper.spice").read_text()
     deck = run / "tb_va_shaper.spice"
     deck.write_text(template.format(**vals))
-    run_deck(deck, run)
+    run_deck(deck, run, kit=False)   # no kit models: no PDK needed
     w = read_wrdata(run / "out.txt")
     tv = w["time"]
     vout = np.interp(t, tv, w[[k for k in w if k.startswith("v(outp")][0]])

@@ -6,12 +6,11 @@ for the schematic view (``--view extracted``).
 from __future__ import annotations
 
 import re
-import subprocess
 import time
 from pathlib import Path
 
 from .. import QushapeError
-from ..tools import atomic_write, build_dir, pdk_root, tool
+from ..tools import atomic_write, build_dir, pdk_root
 from .lvs import magic
 
 
@@ -121,19 +120,13 @@ def simulate(netlist: Path, cell: str, bench: str, workdir: Path, corner: str = 
              timeout: int = 300) -> dict:
     """Run ngspice on ``bench`` (body lines with an X instance of ``cell``, analyses and
     .meas lines, without .lib/.include/.end). Returns {'ok', 'meas': {name: value}, 'log'}."""
+    from ..sim.ngspice import ngspice
     workdir.mkdir(parents=True, exist_ok=True)
     lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    spinit = pdk_root() / "sky130A/libs.tech/ngspice/spinit"
-    init = spinit.read_text() if spinit.is_file() else "set ngbehavior=hsa\nset ng_nomodcheck\n"
-    atomic_write(workdir / ".spiceinit", init + "\nset num_threads=1\n")
     deck = workdir / "bench.spice"
     atomic_write(deck, f"* qushape smoke bench for {cell}\n.lib {lib} {corner}\n.include {Path(netlist).resolve()}\n"
                  f"{bench}\n.end\n")
-    try:
-        r = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                           timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as exc:
-        raise QushapeError(f"ngspice timed out after {timeout} s on {deck}") from exc
+    r = ngspice(deck, workdir, timeout)   # run folder with its .spiceinit (kit spinit, one thread)
     log = r.stdout + r.stderr
     (workdir / "bench.log").write_text(log)
     meas = {}
