@@ -90,8 +90,14 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape drc` / `lvs` / `pex` | on `build/layout/shaper.gds` ("run qushape layout first" otherwise): KLayout sky130A_mr.drc feol+beol+offgrid and Magic drc(full) counts per rule plus the ring check; netgen hierarchical LVS (match, property errors, pins); Magic extraction into `build/pex/shaper.spice` (all C, R on the signal nets, supply meshes collapsed; `pex --full-rc` keeps every R: docs/extraction.md), exit 1 with `PEX FAILED: <reason>` when Magic fails, writes no netlist or one without devices (the old netlist is removed); results in `build/verify/`, `reports/layout.md`; `--floorplan` takes another top (the tests use `tests/cases/layout_top/mini_top.yaml`) |
 | `qushape sim envelope --view extracted` | the same nine gated lines and exit code on the PEX `shaper` (pins reordered to the schematic's) in the same bench: envelope from the outputs (I/Q pair of runs; sigma and RMS the worse of the 0/90 and zero/crest pairs), out_peak at the worst LO phase by search (~11 extracted runs, ~20 min of one core), DAC cells from the extracted `dac_steer`; needs `qushape layout` and `qushape pex` first. `python -m qushape.sim.extracted [settings]` writes `reports/extracted.md/.json` (3 corners, both views; out_peak at the worst LO phase by search, ~1 h on 4 cores) |
 
-Bad input (unknown command or corner, setting out of 0..3, zero runs, temperature or supply out
-of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are written atomically.
+Bad input (unknown command or corner, setting out of 0..3, zero runs, a seed outside 1..2^31-1,
+temperature or supply out of range, a missing EDA tool or PDK, `PDK` naming a kit other than sky130A)
+prints one line and exits 2. Reports are written atomically.
+
+Every ngspice run starts in a run folder of its own (`build/sim/<bench>/<point>/`, `build/va/<case>/`)
+that holds a `.spiceinit`: the kit's spinit (`ngbehavior=hsa`) for decks on the kit's models, and
+`set num_threads=1` always; `HOME` and `SPICE_USERINIT_DIR` point at the folder for that run, so a
+`~/.spiceinit` of yours is never read.
 
 `make bench` times one behavioural envelope+spectrum evaluation against one Verilog-A ngspice run.
 
@@ -99,7 +105,7 @@ of range, a missing EDA tool or PDK) prints one line and exits 2. Reports are wr
 
 Python packages install from PyPI into `.venv` (numpy, scipy, PyYAML, matplotlib, klayout, pytest: see pyproject.toml). The EDA tools
 (ngspice, openvaf, xschem, magic, netgen, klayout) are taken from PATH and the kit from
-`$PDK_ROOT/sky130A`; `scripts/check_tools.sh` names any that is missing.
+`$PDK_ROOT/sky130A` (`PDK`, if set, must be `sky130A`); `scripts/check_tools.sh` names any that is missing.
 
 ## Layout of the repository
 
