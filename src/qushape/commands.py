@@ -258,6 +258,10 @@ def sim_mc_schematic(args) -> int:
     from .sim.corners import nominal
     from .sim.dac import cell_currents, weight_error
     view = getattr(args, "view", "schematic")
+    if args.pulse:
+        from .cli import SEED_MAX
+        if args.seed + args.runs - 1 > SEED_MAX:   # pulse run k has seed+k; ngspice skips a seed past INT_MAX
+            raise QushapeError(f"--pulse: seeds {args.seed}..{args.seed + args.runs - 1} pass {SEED_MAX}")
     cur = cell_currents(nominal(), runs=args.runs, seed=args.seed, view=view)
     err = weight_error(cur)
     print(f"{view} DAC Monte Carlo ({nominal(mm=True)}): {len(cur)} runs, seed {args.seed}")
