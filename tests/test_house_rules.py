@@ -12,7 +12,7 @@ import pytest
 from qushape import cli, project_root, tools
 from qushape.model.behav import params_from_design
 from qushape.sim import corners, line_alone, ngspice, runner, va
-from qushape.sim.corners import Corner
+from qushape.sim.corners import Corner, nominal
 from qushape.tools import atomic_write, build_dir
 from qushape.verify import pex
 
@@ -78,7 +78,7 @@ def test_stale_spiceinit_is_replaced(tmp_path):
 
 def test_bench_run_folders_hold_the_spiceinit():
     """runner.prepare_dir: the folder of every transistor bench (run_bench, benches, dac, rf, tapdelay)."""
-    for c in (Corner(), Corner("ss", "hh", 125.0, 1.62)):
+    for c in (nominal(), Corner("ss", "hh", 125.0, 1.62)):
         d = runner.prepare_dir("house_probe", c, "_x")
         assert d.parent == build_dir("sim", "house_probe")
         assert (d / ".spiceinit").read_text() == ngspice.spiceinit_text()
