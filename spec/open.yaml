@@ -213,11 +213,12 @@ open:
     corner: tt 27C 1.80V
     setting: 1
     lo_phase: I/Q
-  figure: 13.92
-  band: [13.5, 14.34]
+  figure: 14.49
+  band: [14.05, 14.92]
   limit: <= 10 %
-  why: extracted D1..D6 still spread 143-162 ps with slower edges; with the schematic's D waveforms on the extracted
-    RF half the fit was 7.8 % (docs/extraction.md); the envelope chain is decided in issue 13
+  why: fit with sigma held at 1.151 x the run's 152 ps tap (the spec's definition since issue 14; the free fit read 13.9 % on 2026-12-17);
+    extracted D1..D6 still spread 143-162 ps with slower edges; with the schematic's D waveforms on the extracted
+    RF half the free fit was 7.8 % (docs/extraction.md); the envelope chain is decided in issue 13
 - row: agreement
   view: extracted
   point:

@@ -6,10 +6,10 @@ Written by `qushape layout|drc|lvs|pex` (src/qushape/verify/signoff.py) from the
 
 ```
 layout /work/main/build/layout/shaper.gds
-  bbox 346.42 x 336.41 um = 0.1165 mm2, limit 0.1 mm2 (spec row area): OVER by 0.0165 mm2 (16.5 % of the limit)
+  bbox 346.42 x 336.41 um = 0.1165 mm2, limit 0.1 mm2 (spec row area): OVER by 0.0165 mm2 (16.5 % of limit)
   18 top nets, 42 risers
   blocks: xtim 308 x 129, xrf 312 x 188, xwin 29 x 28, xdb 65 x 46, xcdec 35 x 130 (sum 0.1069 mm2)
-  seconds: xtim 19.7, xrf 13.5, xwin 0.9, xdb 2.0, xcdec 0.4, assemble 7.6, total 44.4
+  seconds: xtim 40.7, xrf 29.2, xwin 2.1, xdb 4.1, xcdec 0.9, assemble 22.8, total 100.2
 ```
 
 ## drc
@@ -27,5 +27,5 @@ not run
 ## pex
 
 ```
-PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9879 C (18.6 s)
+PEX /work/main/build/pex/shaper.spice (mode signal): 1796 devices, 45 R, 9879 C (50.0 s)
 ```
