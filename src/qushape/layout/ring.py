@@ -3,7 +3,8 @@
 For each named group (a delay line) the devices' bounding box must lie inside a
 hole of a closed p-tap ring (tap outside nwell), and the ring must be contacted
 all the way up: a closed li1 ring over it with licon cuts, and a closed met1 ring
-over the li1 with mcon cuts. Any group failing this is reported by name.
+over the li1 with mcon cuts. Each group must have a ring of its own: two groups
+in the same ring hole both fail. Any group failing is reported by name.
 """
 from __future__ import annotations
 
@@ -21,24 +22,34 @@ except ImportError as exc:  # pragma: no cover
 MIN_CUTS_PER_SIDE = 2
 
 
-def _closed_around(region: "kdb.Region", target: "kdb.Box") -> "kdb.Region":
-    """The polygons of ``region`` that close around ``target``: the polygon with its
-    holes filled covers the target and one of its holes overlaps it (wires may reach
-    in from the ring to the devices, so the hole need not hold the whole target)."""
-    hit = kdb.Region()
+def _closing_holes(region: "kdb.Region", target: "kdb.Box"):
+    """(polygon, its holes that overlap ``target``) for each polygon of ``region`` that closes
+    around ``target``: the polygon with its holes filled covers the target and one of its
+    holes overlaps it (wires may reach in from the ring to the devices, so the hole need
+    not hold the whole target)."""
     t = kdb.Region(target)
     for poly in region.each():
-        if poly.holes() == 0:
+        if poly.holes() == 0 or not (t - kdb.Region(kdb.Polygon(list(poly.each_point_hull())))).is_empty():
             continue
-        hull = kdb.Region(kdb.Polygon(list(poly.each_point_hull())))
-        if not (t - hull).is_empty():
-            continue
-        for h in range(poly.holes()):
-            hole = kdb.Region(kdb.Polygon(list(poly.each_point_hole(h))))
-            if not (hole & t).is_empty():
-                hit.insert(poly)
-                break
+        holes = [kdb.Polygon(list(poly.each_point_hole(h))) for h in range(poly.holes())]
+        holes = [h for h in holes if not (kdb.Region(h) & t).is_empty()]
+        if holes:
+            yield poly, holes
+
+
+def _closed_around(region: "kdb.Region", target: "kdb.Box") -> "kdb.Region":
+    """The polygons of ``region`` that close around ``target``."""
+    hit = kdb.Region()
+    for poly, _ in _closing_holes(region, target):
+        hit.insert(poly)
     return hit
+
+
+def _own_hole(region: "kdb.Region", target: "kdb.Box") -> "kdb.Polygon | None":
+    """The innermost hole of ``region`` that closes around ``target``: the group's own ring
+    (a ring drawn around several groups' rings closes around each of them as well)."""
+    return min((h for _, holes in _closing_holes(region, target) for h in holes),
+               key=lambda h: h.area(), default=None)
 
 
 def check_rings(gds: Path, cell: str | None = None, groups: dict | Path | None = None,
@@ -47,7 +58,9 @@ def check_rings(gds: Path, cell: str | None = None, groups: dict | Path | None =
     (the members' bounding box in um), or the <cell>.groups.json written by
     place.Assembly (default: beside the GDS).
 
-    Returns {'ok', 'groups': {name: {'closed', 'contacted', 'reason'}}, 'missing': [names]}.
+    The ring gate: returns {'ok', 'groups': {name: {'ok', 'closed', 'contacted', 'own',
+    'shared_with', 'reason'}}, 'missing': [names of the failing groups]}. Called by
+    `qushape drc` (signoff.drc), layout.flow.check and the layout tests.
     """
     gds = Path(gds)
     tech = tech or load_tech()
@@ -74,16 +87,18 @@ def check_rings(gds: Path, cell: str | None = None, groups: dict | Path | None =
     ptap = (reg("tap") & reg("psdm")) - nwell
     li1, met1, licon, mcon = reg("li1"), reg("met1"), reg("licon"), reg("mcon")
     out: dict[str, dict] = {}
+    holes: dict[str, "kdb.Polygon"] = {}
     for name, g in groups.items():
         x1, y1, x2, y2 = g["box"] if isinstance(g, dict) else g
         target = kdb.DBox(x1, y1, x2, y2).to_itype(ly.dbu)
-        res = {"closed": False, "contacted": False, "reason": ""}
+        res = {"ok": False, "closed": False, "contacted": False, "own": True, "shared_with": [], "reason": ""}
         tap_ring = _closed_around(ptap, target)
         if tap_ring.is_empty():
             res["reason"] = "no closed p-tap ring around the group"
             out[name] = res
             continue
         res["closed"] = True
+        holes[name] = _own_hole(ptap, target)
         li_ring = _closed_around(li1.interacting(tap_ring), target)
         m1_ring = _closed_around(met1.interacting(li_ring), target)
         lic = licon & tap_ring & li_ring
@@ -110,12 +125,21 @@ def check_rings(gds: Path, cell: str | None = None, groups: dict | Path | None =
             else:
                 res["contacted"] = True
         out[name] = res
-    missing = [n for n, r in out.items() if not (r["closed"] and r["contacted"])]
+    # one ring per group: groups whose innermost closed tap ring has the same hole share it
+    for n, h in holes.items():
+        others = [m for m, k in holes.items() if m != n and k == h]
+        if others:
+            r = out[n]
+            r["own"], r["shared_with"] = False, others
+            r["reason"] = "; ".join(filter(None, [r["reason"], "shares its ring with " + ", ".join(others)]))
+    for r in out.values():
+        r["ok"] = r["closed"] and r["contacted"] and r["own"]
+    missing = [n for n, r in out.items() if not r["ok"]]
     return {"ok": not missing, "groups": out, "missing": missing}
 
 
 def format_result(res: dict) -> str:
     lines = []
     for n, r in res["groups"].items():
-        lines.append(f"{n}: {'ring ok' if r['closed'] and r['contacted'] else 'FAIL: ' + r['reason']}")
+        lines.append(f"{n}: {'ring ok' if r['ok'] else 'FAIL: ' + r['reason']}")
     return "\n".join(lines)

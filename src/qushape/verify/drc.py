@@ -99,11 +99,19 @@ close $fo
 
 
 def drc(gds: Path, cell: str, workdir: Path | None = None, threads: int = 2) -> dict:
-    """Both decks. Returns {'ok', 'klayout': {...}, 'magic': {...}}; writes drc.json."""
+    """The DRC gate: both decks, zero errors in each is the pass.
+
+    Returns {'ok', 'klayout': {...}, 'magic': {...}, 'failures': [one line per failing
+    deck with its rules and counts]}; writes drc.json. Called by `qushape drc`
+    (signoff.drc), layout.flow.check and the layout tests.
+    """
     workdir = (Path(workdir) if workdir else build_dir("layout", cell, "drc")).resolve()
     k = klayout_drc(gds, cell, workdir, threads)
     m = magic_drc(gds, cell, workdir)
-    res = {"ok": k["total"] == 0 and m["total"] == 0, "klayout": k, "magic": m}
+    failures = [f"{deck}: {r['total']} error{'s' * (r['total'] != 1)} ("
+                + ", ".join(f"{rule}: {n}" for rule, n in sorted(r["rules"].items())) + ")"
+                for deck, r in (("klayout", k), ("magic", m)) if r["total"]]
+    res = {"ok": not failures, "klayout": k, "magic": m, "failures": failures}
     atomic_write(workdir / "drc.json", json.dumps(res, indent=1))
     return res
 

@@ -1,7 +1,8 @@
 """LVS: xschem netlist vs Magic extraction, compared by netgen with the kit setup.
 
-netgen exits 0 on a mismatch, so the report is parsed: pass only on
-"Circuits match uniquely." with no property errors and matching pins.
+netgen exits 0 on a mismatch, so its report is read (parse_report, the one reader): pass
+only on "Circuits match uniquely." with no property error, equivalent pins, equal device
+and net counts and no black box of our own cells.
 """
 from __future__ import annotations
 
@@ -88,32 +89,122 @@ ext2spice -p {{{workdir}}} -o {{{out}}} {cell}
     return out
 
 
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def _own(cell: str) -> bool:
+    """A subcircuit of ours, not one of the kit's device models (netgen places those as
+    placeholder black boxes by design)."""
+    return not cell.startswith(KIT_PREFIX)
+
+
+def _columns(block: list[str], sep: int) -> list[tuple[str, str]]:
+    """Split netgen's two-column lines at the column separator (net names like
+    ``pfet/(1|3)`` hold a bar of their own, so the split is by position)."""
+    return [(l[:sep].strip(), l[sep + 1:].strip()) for l in block if len(l) > sep and l[sep] == "|"]
+
+
+def _summaries(text: str) -> tuple[dict, list[dict], list[str]]:
+    """Every "Subcircuit summary" of a netgen report: {cell: {'devices': [lay, sch],
+    'nets': [lay, sch], 'result': netgen's line}}, the nets netgen found no partner for
+    ([{'cell', 'side', 'net'}]) and the property errors (one line per parameter)."""
+    cells: dict[str, dict] = {}
+    unmatched: list[dict] = []
+    props: list[str] = []
+    for part in text.split("Subcircuit summary:")[1:]:
+        lines = part.strip("\n").splitlines()
+        head = lines[0]
+        sep = head.find("|Circuit 2:")
+        cell = head[:sep].replace("Circuit 1:", "").strip() if sep > 0 else head.strip()
+        rows = _columns(lines, sep) if sep > 0 else []
+        counts = {}
+        for key, label in (("devices", "Number of devices:"), ("nets", "Number of nets:")):
+            row = next((r for r in rows if r[0].startswith(label)), None)
+            if row:
+                counts[key] = [int(re.search(r"\d+", c).group()) if re.search(r"\d+", c) else None
+                               for c in row]
+        result = next((l.strip() for l in lines if re.match(r"(Netlists|Circuits) ", l)), "no result")
+        cells[cell] = {**counts, "result": result}
+        # nets facing "(no matching net)" in the NET mismatches fragments
+        for lay, sch in rows:
+            for mine, other, side in ((lay, sch, "layout"), (sch, lay, "schematic")):
+                if other == "(no matching net)" and mine.startswith("Net: "):
+                    unmatched.append({"cell": cell, "side": side, "net": mine[5:].strip()})
+        # property errors follow netgen's "... with property errors." line
+        dev = None
+        for l in lines:
+            m = re.match(r"^(\S+) vs\. (\S+):$", l.strip())
+            if m:
+                dev = m.group(2).rstrip(":")
+                continue
+            m = re.match(r"^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)", l)
+            if m and dev:
+                props.append(f"{cell}: {dev} {m.group(1)} layout {m.group(2)}, schematic {m.group(3)}")
+            elif l.startswith("Subcircuit pins:"):
+                break
+    return cells, unmatched, props
+
+
+def _black_boxes(text: str, log_text: str) -> list[str]:
+    """Our own subcircuits netgen did not compare device by device: empty on one side or
+    both ("Circuit X contains no devices." in netgen's output), named as black boxes or
+    placeholders in the report, or compared by their pins only (no summary of their own)."""
+    names = set(re.findall(r"^Circuit (\S+) contains no devices\.", log_text, re.M))
+    names |= set(re.findall(r"cell (\S+) and Circuit 2 cell \S+ are black boxes", text))
+    names |= set(re.findall(r"cell (\S+) is a placeholder, treated as a black box", text))
+    compared = set(re.findall(r"^Device classes (\S+) and \S+ are equivalent", text, re.M))
+    summarised = set(re.findall(r"Subcircuit summary:\s*\nCircuit 1: (\S+)", text))
+    names |= compared - summarised
+    return sorted(n for n in names if _own(n))
+
+
 def parse_report(report: Path, log_text: str = "") -> dict:
-    """Read a netgen report: match, property errors, pin match, device/net counts."""
+    """The LVS verdict from netgen's report (and its console output ``log_text``).
+
+    Passes only on "Circuits match uniquely." with no property errors, equivalent pin
+    lists, equal device and net counts in every compared cell, and no black box of our
+    own. Returns {'ok', 'match', 'final', 'property_errors': [one line per parameter],
+    'pin_mismatch', 'black_boxes': [cells], 'unmatched_nets': [{'cell', 'side', 'net'}],
+    'cells': {cell: {'devices': [lay, sch], 'nets': [lay, sch], 'result'}},
+    'failures': [one line per reason]}.
+    """
     text = Path(report).read_text() if Path(report).is_file() else ""
     finals = re.findall(r"Final result:\s*(.*)", text)
     match = "Circuits match uniquely." in text and bool(finals) and all("match uniquely" in f for f in finals)
-    prop_err = ("Property errors were found" in text or "with property errors" in text
-                or bool(re.search(r"^.*property.*mismatch", text, re.I | re.M)))
+    no_match = "Netlists do not match" in text or "do not match" in " ".join(finals)
+    cells, unmatched, props = _summaries(text)
+    if not props and ("Property errors were found" in text or "with property errors" in text
+                      or re.search(r"^.*property.*mismatch", text, re.I | re.M)):
+        props = ["netgen reports property errors (no parameter lines read)"]
     pin_lines = re.findall(r"^Cell pin lists.*$", text, re.M)
     pin_err = (not pin_lines) or "equivalent" not in pin_lines[-1] or bool(
         re.search(r"Mismatch in number of pins|no matching pin", text, re.I))
-    # a black box is allowed only for the kit's primitive device models
-    boxes = re.findall(r"cell (\S+) and Circuit 2 cell \S+ are black boxes", text)
-    own_black_box = [b for b in boxes if not b.startswith("sky130_fd_pr__")]
-    no_match = "Netlists do not match" in text or "do not match" in " ".join(finals)
-    return {"match": match and not no_match, "property_errors": prop_err, "pin_mismatch": pin_err,
+    boxes = _black_boxes(text, log_text)
+    failures = []
+    for cell, c in cells.items():
+        for key in ("devices", "nets"):
+            if key in c and c[key][0] != c[key][1]:
+                failures.append(f"{cell}: {c[key][0]} {key} in the layout, {c[key][1]} in the schematic")
+    failures += [f"{u['cell']}: {u['side']} net {u['net']} has no match" for u in unmatched]
+    failures += [f"property error: {p}" for p in props]
+    failures += [f"black box: {b} (our own subcircuit, not compared device by device)" for b in boxes]
+    if pin_err:
+        failures.append("pin lists differ" if pin_lines else "no pin comparison in the report")
+    if not (match and not no_match) and not failures:
+        failures.append(f"netgen: {finals[-1].strip() if finals else 'no final result'}")
+    return {"match": match and not no_match, "property_errors": props, "pin_mismatch": pin_err,
             "final": finals[-1].strip() if finals else "no final result",
-            "black_boxes": own_black_box,
-            "ok": match and not no_match and not prop_err and not pin_err and not own_black_box}
+            "black_boxes": boxes, "unmatched_nets": unmatched, "cells": cells, "failures": failures,
+            "ok": match and not no_match and not failures}
 
 
 def lvs(gds: Path, cell: str, schematic: Path, workdir: Path | None = None, sch_cell: str | None = None) -> dict:
-    """Extract ``cell`` from ``gds`` and compare with ``schematic`` (.sch or .spice).
+    """The LVS gate: extract ``cell`` from ``gds`` and compare with ``schematic`` (.sch or .spice).
 
-    Returns {'ok', 'match', 'property_errors', 'pin_mismatch', 'final', 'report',
-    'layout_netlist', 'schematic_netlist', 'seconds'}. Does not raise on a mismatch;
-    raises QushapeError only when a tool fails to produce its output.
+    Returns parse_report's verdict plus 'report', 'layout_netlist', 'schematic_netlist',
+    'seconds'. Does not raise on a mismatch; raises QushapeError only when a tool fails
+    to produce its output. Called by `qushape lvs` (signoff.lvs), layout.flow.check and
+    the layout tests.
     """
     t0 = time.time()
     workdir = (Path(workdir) if workdir else build_dir("layout", cell, "lvs")).resolve()
@@ -132,5 +223,6 @@ def lvs(gds: Path, cell: str, schematic: Path, workdir: Path | None = None, sch_
     res = parse_report(report, out)
     res.update({"report": str(report), "layout_netlist": str(lay), "schematic_netlist": str(sch_net),
                 "seconds": round(time.time() - t0, 1)})
-    atomic_write(workdir / "lvs.json", json.dumps(res, indent=1))
+    # netgen -json writes lvs.json beside lvs.report: the verdict goes to a file of its own
+    atomic_write(workdir / "lvs_verdict.json", json.dumps(res, indent=1))
     return res
