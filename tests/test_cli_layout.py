@@ -75,30 +75,23 @@ def test_shaper_drc_and_rings(shaper_chain):
         assert f"xtim/{line}: ring ok" in r.stdout
 
 
-def _cell_results(report: str) -> dict:
-    """{cell: netgen's verdict line} for every cell compared in a netgen report."""
-    out = {}
-    for part in report.split("Subcircuit summary:")[1:]:
-        head = part.strip().splitlines()[0]
-        cell = head.split("|")[0].replace("Circuit 1:", "").strip()
-        verdict = next((l.strip() for l in part.splitlines() if l.startswith("Netlists ")), "?")
-        out[cell] = verdict
-    return out
-
-
 def test_shaper_lvs(shaper_chain):
+    """The verdict `qushape lvs` saved (the LVS gate's, read from netgen's report): the top and
+    every block cell compared as its own cell, all matching, no failure of any kind."""
+    import json
     r = shaper_chain["lvs"]
-    rep = (project_root() / "build" / "verify" / "lvs" / "lvs.report").read_text()
-    cells = _cell_results(rep)
+    verdict = json.loads((project_root() / "build" / "verify" / "shaper_lvs.json").read_text())
+    cells = {c: v["result"] for c, v in verdict["cells"].items()}
     # the top assembly itself (blocks, CDEC and the top wiring) must match with its pins
     assert cells.get("shaper") == "Netlists match uniquely.", cells.get("shaper")
-    assert "Cell pin lists are equivalent" in rep.split("Circuit 1: shaper")[-1]
+    assert not verdict["pin_mismatch"]
     # every block cell of the hierarchical comparison matches as well (the four schematic
     # blocks compared as their own cells; shaper_cdec has no subckt, netgen flattens it)
     for blk in ("ctbv_timing", "gilbert_rf", "trig_win", "dbuf"):
         assert blk in cells, f"{blk} not compared as its own cell: {sorted(cells)}"
     bad = {c: v for c, v in sorted(cells.items()) if v != "Netlists match uniquely."}
     assert not bad, f"cells failing LVS: {bad}"
+    assert verdict["ok"] and verdict["failures"] == [] and verdict["black_boxes"] == [], verdict["failures"]
     assert r.returncode == 0, r.stdout
 
 

@@ -83,6 +83,10 @@ def test_fault_open_tap_fails_lvs(built, faultdir):
                      kdb.DBox(x + 0.5, y - 0.3, x + 0.9, y + 0.3))
     res = lvs.lvs(bad, CELL, built["netlist"], faultdir / "lvs_open", sch_cell=CELL)
     assert not res["ok"] and not res["match"], res
+    # the reason: TAP1 in two pieces, one net more in the layout, that piece unmatched
+    assert res["cells"][CELL]["nets"] == [7, 6], res["cells"]
+    assert [u["side"] for u in res["unmatched_nets"]] == ["layout"], res["unmatched_nets"]
+    assert not res["property_errors"] and not res["black_boxes"]
 
 
 def test_fault_ring_gap_fails_ring_check(built, faultdir):
@@ -140,3 +144,5 @@ def test_missized_device_gives_property_error(built, faultdir):
     bad.write_text(text.replace(line, line.replace(" W=1 ", " W=1.5 ")))
     res = lvs.lvs(built["gds"], CELL, bad, faultdir / "lvs_missized", sch_cell=CELL)
     assert res["property_errors"] and not res["ok"], res
+    assert res["property_errors"] == [f"{CELL}: sky130_fd_pr__nfet_01v8:M3 w layout 1, schematic 1.5"]
+    assert res["match"] and not res["unmatched_nets"]

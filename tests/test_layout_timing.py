@@ -111,12 +111,10 @@ def test_met5_spacing_rules():
     assert m.clear([(0.6, 10.4, 1.0, 12.0)], "B", 0.8)         # beside it in x, clear in y
 
 
-def _top_nets(report: str, cell: str) -> tuple[int, int]:
-    """(layout, schematic) net counts netgen gives for ``cell`` (its first summary block)."""
-    m = re.search(rf"Circuit 1: {cell} +\|Circuit 2: {cell}\s*\n(?:.*\n)*?"
-                  r"Number of nets: (\d+).*\|Number of nets: (\d+)", report)
-    assert m, f"no net counts for {cell} in the report"
-    return int(m.group(1)), int(m.group(2))
+def _top_nets(res: dict, cell: str) -> tuple[int, int]:
+    """(layout, schematic) net counts of ``cell`` in the LVS gate's verdict."""
+    assert cell in res["cells"], f"no net counts for {cell} in the verdict: {sorted(res['cells'])}"
+    return tuple(res["cells"][cell]["nets"])
 
 
 def _region(top: kdb.Cell, layer: tuple[int, int]) -> kdb.Region:
@@ -179,7 +177,7 @@ def test_fault_tap_opened_fails_lvs(tim, lines_flat):
     assert ok["ok"] and ok["final"] == "Circuits match uniquely.", ok
     text = Path(ok["report"]).read_text()
     assert "Flattening unmatched subcell ctbv_line in circuit ctbv_timing (1)(4 instances)" in text
-    n_lay, n_sch = _top_nets(text, tim["cell"])
+    n_lay, n_sch = _top_nets(ok, tim["cell"])
     assert n_lay == n_sch, (n_lay, n_sch)
     # the T2 stub: a via2 on the met2 run from the driver vertical (left) to the next cell's input
     tr = lines_flat["trans"]["XL120"]
@@ -209,7 +207,7 @@ def test_fault_tap_opened_fails_lvs(tim, lines_flat):
     res = lvs.lvs(bad, tim["cell"], tim["netlist"], workdir=fdir / "lvs", sch_cell=tim["cell"])
     assert not res["ok"] and not res["match"], res["final"]
     text = Path(res["report"]).read_text()
-    assert _top_nets(text, tim["cell"]) == (n_sch + 1, n_sch), text[-3000:]
+    assert _top_nets(res, tim["cell"]) == (n_sch + 1, n_sch), text[-3000:]
     assert not res["pin_mismatch"] and not res["property_errors"]
     # the one schematic net netgen cannot match is XL120's T2 (its top-level name)
     subs = subckts(Path(tim["netlist"]))
@@ -223,7 +221,7 @@ def test_fault_met5_track_cut_fails_lvs(tim, tim_lvs):
     """Cut the met5 track of a two-pin net between its two via4s (on a copy): the uncut design
     matches, the cut splits the track in two and LVS fails with one net more, that net named."""
     assert tim_lvs["ok"]
-    n_lay, n_sch = _top_nets(Path(tim_lvs["report"]).read_text(), tim["cell"])
+    n_lay, n_sch = _top_nets(tim_lvs, tim["cell"])
     assert n_lay == n_sch
     pins = set(subckts(Path(tim["netlist"]))["ctbv_timing"]["pins"])
     two = sorted((n, y, xs) for n, (y, xs) in tim["met5_tracks"].items()
@@ -249,7 +247,7 @@ def test_fault_met5_track_cut_fails_lvs(tim, tim_lvs):
     res = lvs.lvs(bad, tim["cell"], tim["netlist"], workdir=fdir / "lvs", sch_cell=tim["cell"])
     assert not res["ok"] and not res["match"], res["final"]
     text = Path(res["report"]).read_text()
-    assert _top_nets(text, tim["cell"]) == (n_sch + 1, n_sch), text[-3000:]
+    assert _top_nets(res, tim["cell"]) == (n_sch + 1, n_sch), text[-3000:]
     frag = text.split("NET mismatches")[1].split("Netlists do not match")[0]
     assert re.search(rf"\|Net: {re.escape(net)}\s", frag), frag
 

@@ -163,7 +163,7 @@ def format_drc(r: dict) -> str:
 
 def format_lvs(r: dict) -> str:
     pe = r["property_errors"]          # a list (one line per parameter); a bool in results of older runs
-    head = (f"LVS: {r['final']}; property errors: {len(pe) if isinstance(pe, list) else ('yes' if pe else 'no')}; "
+    head = (f"LVS: {r['final']}; property errors: {(len(pe) if isinstance(pe, list) else 'yes') if pe else 'no'}; "
             f"pins: {'MISMATCH' if r['pin_mismatch'] else 'equivalent'}; "
             f"own black boxes: {', '.join(r['black_boxes']) or 'none'} -> {'ok' if r['ok'] else 'FAILED'} "
             f"({r['seconds']} s, report {r['report']})")

@@ -14,10 +14,10 @@ Everything generated goes to `build/layout/<cell>/` (ignored); no GDS, .ext or e
 | assembly | `qushape.layout.place.Assembly(name)`: `add_device(inst, gds, kind)`, `place(inst, x, y, rot=0, mirror=False)`, `bbox(inst)`, `terminals(inst)`, `rect(layer, DBox)`, `wire(layer, pts, width=None)`, `via(name, x, y)`, `stack(x, y, lower, upper)`, `pin(net, metal, x, y)`, `declare_group(name, members)`, `guard_ring(name, inner_box, members)`, `write(gds)` | `write` also writes `<cell>.groups.json` for the ring check |
 | area | `qushape.layout.place.bbox_area(gds, cell=None)` | `{"width_um","height_um","area_um2","area_mm2"}` |
 | sample | `qushape.layout.sample.build(cfg=None, outdir=None)` | `{"gds","cell","netlist","groups","devices"}` |
-| DRC | `qushape.verify.drc.drc(gds, cell, workdir=None, threads=2)`; also `klayout_drc(...)`, `magic_drc(...)`, `format_counts(res)` | `{"ok","klayout":{"total","rules":{rule:n},"report","seconds"},"magic":{...}}` |
-| LVS | `qushape.verify.lvs.lvs(gds, cell, schematic, workdir=None, sch_cell=None)` (schematic `.sch` or `.spice`) | `{"ok","match","property_errors","pin_mismatch","black_boxes","final","report",...}`; never raises on a mismatch |
+| DRC gate | `qushape.verify.drc.drc(gds, cell, workdir=None, threads=2)` (the one `qushape drc`, `layout.flow.check` and the tests call); also `klayout_drc(...)`, `magic_drc(...)`, `format_counts(res)` | `{"ok","klayout":{"total","rules":{rule:n},"report","seconds"},"magic":{...},"failures":["klayout: 1 error (m1.7: 1)", ...]}` |
+| LVS gate | `qushape.verify.lvs.lvs(gds, cell, schematic, workdir=None, sch_cell=None)` (schematic `.sch` or `.spice`; the one `qushape lvs`, `layout.flow.check` and the tests call); its verdict is `parse_report(report, netgen_output)` | `{"ok","match","final","property_errors":[one line per parameter],"pin_mismatch","black_boxes":[own cells],"unmatched_nets":[{"cell","side","net"}],"cells":{cell:{"devices":[lay,sch],"nets":[lay,sch],"result"}},"failures":[...],"report",...}`; writes `lvs_verdict.json` (netgen's own JSON stays `lvs.json`); never raises on a mismatch |
 | PEX | `qushape.verify.pex.pex(gds, cell, workdir=None, rthresh=1.0, cthresh=0.01, mode="full")` (mode "signal": supply meshes collapsed, docs/extraction.md); `simulate(netlist, cell, bench, workdir, corner="tt")`; `subckt_pins(netlist, cell)` | `{"netlist","resistors","capacitors","devices","seconds"}`; `simulate` -> `{"ok","meas","log"}` |
-| ring | `qushape.layout.ring.check_rings(gds, cell=None, groups=None)`; `format_result(res)` | `{"ok","groups":{name:{"closed","contacted","reason"}},"missing":[names]}` |
+| ring gate | `qushape.layout.ring.check_rings(gds, cell=None, groups=None)`; `format_result(res)` | `{"ok","groups":{name:{"ok","closed","contacted","own","shared_with","reason"}},"missing":[names]}`; two groups in one ring hole (their innermost closed tap ring) both fail |
 | picture | `qushape.layout.picture.picture(gds, png=None, width=1600, height=900)` | Path of the PNG (klayout `-zz`, `pya.LayoutView`, kit `.lyp`) |
 | all checks | `qushape.layout.flow.check(gds, cell, schematic, sch_cell=None, groups=None, area_limit_mm2=None)` | all of the above plus seconds per step; writes `flow.json` |
 | faults | `qushape.layout.faults.cut(gds, out, layers, DBox)`, `move(gds, out, layer, inside_DBox, dx, dy)`, `pin_position(gds, net)` | always on a copy |
@@ -53,6 +53,27 @@ Planted faults (each on a copy of the GDS or netlist), all caught:
 - TAP2's met2 drain strap moved to 0.10 um from a via1 pad: KLayout `m2.2` (Magic also: met2.2).
 - M3 W=1.5 in the schematic copy: netgen "Property errors were found" -> not ok.
 - generator clamp (nfet W=0.2): `QushapeError ... (clamped)`.
+
+## The gates just past their limits (`tests/test_gate_limits_layout.py`, about 35 s)
+
+Tiny layouts built in the test, each case one step past a rule and its twin one step inside:
+
+| Gate | Case | Verdict |
+|---|---|---|
+| DRC | met1 hole 0.375 x 0.375 um (0.1406 um2) and poly 0.075 um from n-diff | passes both decks |
+| DRC | the hole 0.370 x 0.375 um (0.1388 um2 < 0.14) | `klayout: 1 error (m1.7: 1)`, Magic 0 (no hole rule) |
+| DRC | poly 0.070 um from n-diff | `magic: 1 error (poly spacing to Diffusion < 0.075um (poly.4): 1)`, KLayout 0 (no poly.4 in the deck) |
+| LVS | `lvs_top` = two of our cell `lvs_cap` (one MIM 2 x 2) in series, `tests/cases/lvs_tiny/lvs_top.spice` | match |
+| LVS | cap W 2.03 in the schematic (1.5 %, netgen's kit tolerance is 1 %; 2.01 passes) | `property error: lvs_cap: sky130_fd_pr__cap_mim_m3_1:C1 w layout 2, schematic 2.03` |
+| LVS | X2 on a net M2 of its own in the schematic | `lvs_top: 3 nets in the layout, 4 in the schematic`, `schematic net M2 has no match` |
+| LVS | `lvs_cap` emptied in the schematic | netgen says "Circuits match uniquely." (compares the cell by its pins only); the gate: `black box: lvs_cap` |
+| ring | two lines, each in its own ring; abutting rings (one tap polygon, two holes); both inside a third ring | passes |
+| ring | 1 um gap through the left side of L2's ring | fails, `missing == ["L2"]`, "no closed p-tap ring around the group" |
+| ring | one ring around both lines | fails, both named, "shares its ring with L2" / "... L1" |
+
+Black boxes are read from netgen's console output ("Circuit X contains no devices.") and its
+report ("are black boxes", "treated as a black box", a cell compared by its pins with no
+summary of its own); the kit's device models (`sky130_fd_pr__*`) are placeholders by design.
 
 ## Rules learned the hard way
 
