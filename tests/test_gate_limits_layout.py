@@ -163,6 +163,8 @@ def test_lvs_gate_fails_on_our_own_black_box(tiny):
     assert r["black_boxes"] == ["lvs_cap"]
     assert r["failures"] == ["black box: lvs_cap (our own subcircuit, not compared device by device)"]
     assert "lvs_cap" not in r["cells"]                  # no device-by-device summary of it
+    # the report alone says it too (a cell compared by its pins only), without netgen's console
+    assert lvs.parse_report(Path(r["report"]))["black_boxes"] == ["lvs_cap"]
 
 
 # ---------------------------------------------------------------- ring: a gap, a shared ring

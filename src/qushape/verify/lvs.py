@@ -121,8 +121,7 @@ def _summaries(text: str) -> tuple[dict, list[dict], list[str]]:
         for key, label in (("devices", "Number of devices:"), ("nets", "Number of nets:")):
             row = next((r for r in rows if r[0].startswith(label)), None)
             if row:
-                counts[key] = [int(re.search(r"\d+", c).group()) if re.search(r"\d+", c) else None
-                               for c in row]
+                counts[key] = [int(n[0]) if (n := re.findall(r"\d+", c)) else None for c in row]
         result = next((l.strip() for l in lines if re.match(r"(Netlists|Circuits) ", l)), "no result")
         cells[cell] = {**counts, "result": result}
         # nets facing "(no matching net)" in the NET mismatches fragments
