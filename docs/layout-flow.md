@@ -54,7 +54,7 @@ Planted faults (each on a copy of the GDS or netlist), all caught:
 - M3 W=1.5 in the schematic copy: netgen "Property errors were found" -> not ok.
 - generator clamp (nfet W=0.2): `QushapeError ... (clamped)`.
 
-## The gates just past their limits (`tests/test_gate_limits_layout.py`, about 35 s)
+## The gates just past their limits (`tests/test_gate_limits_layout.py`, 24-36 s on 2 cores)
 
 Tiny layouts built in the test, each case one step past a rule and its twin one step inside:
 
