@@ -1,8 +1,9 @@
 * rf_dac: DAC cell currents, each cell steered on alone (DC), optional MC (tb_dac); rendered by qushape.sim.dac
-* rows: DACROW pedestal cell1..cell5 (current into SA incl. pedestal) supply
+* per run: ped (current into SA, all cells off), isup (supply), iref (ptat_ref current into IREF_DAC, read by VIREF),
+* then c1..c5 (current into SA with that cell alone on, pedestal included)
 .lib @LIB@ @CORNER@
 .include @NET@/tb_dac.spice
-.param vdd=@VDD@ iref=@IREF@ en=1 win=1 vsa=0.75
+.param vdd=@VDD@ en=1 win=1 vsa=0.75
 .temp @TEMP@
 .control
 set num_threads=1
@@ -16,8 +17,10 @@ while run < @RUNS@
   op
   let ped = i(vsa)
   let isup = -i(vvdd)
+  let iref = i(viref)
   print ped
   print isup
+  print iref
   alter vd1 = @VDD@
   op
   let c1 = i(vsa)

@@ -106,7 +106,7 @@ def _cell_scale(k: int, err: float) -> np.ndarray:
 
 @pytest.fixture
 def fake_benches(monkeypatch):
-    """shaper_search, netlists and cell_currents replaced; records what the command asked for."""
+    """shaper_search, netlists and dac_currents replaced; records what the command asked for."""
     from qushape.sim import benches, dac
     seen = {}
     state = {"figures": None, "cells": np.ones_like(WEIGHTS)}
@@ -117,11 +117,11 @@ def fake_benches(monkeypatch):
 
     def cells(c, runs=0, seed=7, fault=None, view="schematic"):
         seen["dac_corner"] = c
-        return (470e-6 * WEIGHTS * state["cells"])[None, :]
+        return dac.DacCurrents((470e-6 * WEIGHTS * state["cells"])[None, :], np.array([20e-6]))
 
     monkeypatch.setattr(benches, "netlists", lambda cells=("shaper",): {"shaper": "fake.spice"})
     monkeypatch.setattr(benches, "shaper_search", search)
-    monkeypatch.setattr(dac, "cell_currents", cells)
+    monkeypatch.setattr(dac, "dac_currents", cells)
     return seen, state
 
 
@@ -142,6 +142,8 @@ def test_envelope_default_is_the_transistor_view(fake_benches, capsys):
     for lab in labels:
         assert _line(out, lab).rstrip().endswith("PASS")
     assert "crest 190.0" in _line(out, "output peak")
+    ref = _line(out, "DAC reference")          # beside the cells, not gated
+    assert "20.00 uA from ptat_ref" in ref and "unit cell 470.0 uA = 23.50 x IREF" in ref and " margin " not in ref
 
 
 @pytest.mark.parametrize("fet, rc, want", [("tt", None, "typ"), ("ss", None, "hh"), ("ff", None, "ll"),

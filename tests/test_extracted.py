@@ -9,6 +9,7 @@ one must still fail.  out_peak of the extracted view needs the worst-LO-phase se
 extracted runs, ~20 min of one core): it is in reports/extracted.md (`python -m
 qushape.sim.extracted`), not in CI.
 """
+import re
 import subprocess
 import sys
 
@@ -103,14 +104,22 @@ def test_collapse_nets_shorts_only_supply_meshes():
 
 def test_extracted_dac_is_not_the_schematic():
     """The extracted bench really swaps the block: its nominal cell currents differ from the
-    schematic's (no nrd/nrs on extracted devices, SA/SB wiring R), so the check above sees layout."""
-    from qushape.sim.dac import cell_currents
+    schematic's (no nrd/nrs on extracted devices, SA/SB wiring R), so the check above sees layout.
+    Only dac_steer is swapped: ptat_ref stays the schematic and feeds the same reference current."""
+    from pathlib import Path
+    from qushape.sim.dac import dac_currents, extracted_bench_netlist
     gds = project_root() / "build" / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
     if not gds.is_file():
         qushape("layout")
-    sch = cell_currents(Corner(), runs=0)[0]
-    ext = cell_currents(Corner(), runs=0, view="extracted")[0]
-    assert abs(ext[0] / sch[0] - 1) > 0.01, f"unit cell {ext[0]*1e6:.1f} uA extracted vs {sch[0]*1e6:.1f} uA schematic"
+    sch = dac_currents(Corner(), runs=0)
+    ext = dac_currents(Corner(), runs=0, view="extracted")
+    a, b = sch.cells[0], ext.cells[0]
+    assert abs(b[0] / a[0] - 1) > 0.01, f"unit cell {b[0]*1e6:.1f} uA extracted vs {a[0]*1e6:.1f} uA schematic"
+    assert abs(ext.iref[0] / sch.iref[0] - 1) < 0.01
+    text = (Path(extracted_bench_netlist()) / "tb_dac.spice").read_text().lower()
+    subckts = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert "ptat_ref" in subckts and "dac_steer" not in subckts
+    assert len(re.findall(r"^\.include \S*dac_steer\S*", text, re.M)) == 1
 
 
 def test_static_rows_take_the_worst_corner_and_fail_on_a_missing_one():

@@ -49,6 +49,8 @@ def test_views_short_writes_what_it_can_and_names_the_missing_lef(tmp_path):
             assert f"- tapdelay: {res['datasheet']['notes']['tapdelay']}" in text and not p.exists()
             continue
         assert p.read_bytes()[:4] == b"\x89PNG" and f"img/{png}.png" in text
+    # the DAC Monte Carlo names the reference its cells ran on (ptat_ref, not an ideal source)
+    assert re.search(r"IREF_DAC from the ptat_ref block: \d+\.\d\d uA mean", text)
     # the tt run behind the plots is compared with the model in the sheet
     row = res["datasheet"]["agree"][1]
     assert row["transistor"]["sigma_ps"] > 0 and f"{row['transistor']['sigma_ps']:.1f}/" in text

@@ -163,6 +163,12 @@ def cell_errors_pct(cells, weights) -> np.ndarray:
     return 100.0 * (i / (w * i.sum() / w.sum()) - 1.0)
 
 
+def reference_text(iref, cells, weights) -> str:
+    """The ptat_ref current into IREF_DAC and the unit current per unit of it (the DAC's mirror gain)."""
+    unit = float(np.sum(cells)) / float(np.sum(weights))
+    return f"{1e6*iref:.2f} uA from ptat_ref into IREF_DAC; unit cell {1e6*unit:.1f} uA = {unit/iref:.2f} x IREF"
+
+
 def _verdict_text(verdicts) -> str:
     bad = sum(not v.ok for v in verdicts)
     return (f"all {len(verdicts)} figures pass" if not bad else f"{bad} of {len(verdicts)} figures FAIL")
@@ -220,16 +226,17 @@ def sim_envelope_schematic(args) -> int:
         print(f"schematic view (transistors, ngspice), setting {args.setting}, {c}; R/C pair {rc} ({why})")
         f = benches.shaper_search(c, args.setting, benches.netlists(("shaper",)), workers=workers, tag="_envelope")
         note = "sigma and RMS are the worst over them"
-    cells = dac.cell_currents(c, view=args.view)[0]
-    vs = envelope_lines(f, cells, args.setting)
+    d = dac.dac_currents(c, view=args.view)
+    vs = envelope_lines(f, d.cells[0], d.iref[0], args.setting)
     print(f"({f['runs']} pulse runs over LO phase; {note}; LO offset from the zero at the envelope centre; DAC weight "
           "error: this corner's cells against the 1-sigma MC row's limit)")
     print(_verdict_text(vs))
     return 0 if all(v.ok for v in vs) else 1
 
 
-def envelope_lines(f: dict, cells, setting: int) -> list:
-    """Print the envelope command's figures, each with its gate; returns the verdicts."""
+def envelope_lines(f: dict, cells, iref: float, setting: int) -> list:
+    """Print the envelope command's figures, each with its gate; returns the verdicts. ``iref``: the
+    ptat_ref current into IREF_DAC the cells were measured with (printed beside them, not gated)."""
     from .gates import judge
     weights = load_design()["dac"]["weights"]
     vs = []
@@ -242,6 +249,7 @@ def envelope_lines(f: dict, cells, setting: int) -> list:
     for k, (cur, e) in enumerate(zip(cells, cell_errors_pct(cells, weights))):
         show(f"DAC cell {k+1} (w {weights[k]:g})", f"{1e6*cur:.1f} uA, weight error {e:+.2f} %",
              judge("dac_weight_error", abs(e)))
+    print(f"  {'DAC reference':<22} {reference_text(iref, cells, weights)}")
     show("envelope sigma", f"{f['sigma_ps']:.1f} ps = {f['sigma_over_tau']:.3f} tau ({f['sigma_dev_pct']:+.1f} % of hand)",
          judge("envelope_sigma", f["sigma_dev_pct"]))
     show("RMS dev from Gaussian", f"{f['rms_dev_pct']:.2f} % of peak", judge("envelope_rms_dev", f["rms_dev_pct"]))
@@ -252,15 +260,19 @@ def envelope_lines(f: dict, cells, setting: int) -> list:
 
 def sim_mc_schematic(args) -> int:
     from .sim.corners import Corner
-    from .sim.dac import cell_currents, weight_error
+    from .sim.dac import dac_currents, weight_error
     from .spec import margin
     view = getattr(args, "view", "schematic")
-    cur = cell_currents(Corner(), runs=args.runs, seed=args.seed, view=view)
+    d = dac_currents(Corner(), runs=args.runs, seed=args.seed, view=view)
+    cur = d.cells
     lim = spec_row("dac_weight_error")["limit"]
     err = weight_error(cur)
     print(f"{view} DAC Monte Carlo (tt_mm, 27 C, 1.8 V): {len(cur)} runs, seed {args.seed}")
     for k, e in enumerate(err):
-        print(f"  cell {k+1}: weight error {e:.2f} % (1 sigma RMS)  margin {margin(lim, e):+.1f}%")
+        print(f"  cell {k+1}: {1e6*cur[:, k].mean():.1f} uA mean, weight error {e:.2f} % (1 sigma RMS)  "
+              f"margin {margin(lim, e):+.1f}%")
+    sd = f", sd {1e6*d.iref.std(ddof=1):.2f} uA over the runs" if len(d.iref) > 1 else ""
+    print(f"  reference: {reference_text(d.iref.mean(), cur.mean(axis=0), load_design()['dac']['weights'])}{sd}")
     ok = err.max() <= lim["max"]
     if args.pulse:
         ok = _pulse_mc(args) and ok

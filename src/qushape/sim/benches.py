@@ -20,7 +20,7 @@ from ..tables import load_design
 from .shaper import tap_from_drive
 from . import phase, rf
 from .corners import Corner
-from .dac import cell_currents, weight_error
+from .dac import dac_currents, weight_error
 from .ngspice import run_deck
 from .runner import header, prepare_dir, run_parallel
 from .shaper import netlist as shaper_netlist, pulse, pulse_figures
@@ -94,9 +94,11 @@ def tap_delay(c: Corner, nets: dict) -> dict:
 
 # ---------------------------------------------------------------- dac_weight_error: tb_dac MC
 def dac_mc(c: Corner, runs: int, seed: int) -> dict:
-    cur = cell_currents(c, runs=runs, seed=seed)
+    d = dac_currents(c, runs=runs, seed=seed)
+    cur = d.cells
     return {"err_pct": weight_error(cur).tolist(), "runs": int(len(cur)),
-            "unit_ua_mean": float(1e6 * cur.sum(axis=1).mean() / sum(load_design()["dac"]["weights"]))}
+            "unit_ua_mean": float(1e6 * cur.sum(axis=1).mean() / sum(load_design()["dac"]["weights"])),
+            "iref_ua_mean": float(1e6 * d.iref.mean())}
 
 
 # ---------------------------------------------------------------- envelope rows + out_peak: whole shaper

@@ -1,9 +1,11 @@
 """DAC cell currents (DC, each cell steered on alone) and their Monte Carlo,
-on xschem/tb_dac.sch with the control deck ngspice/rf_dac.cir."""
+on xschem/tb_dac.sch with the control deck ngspice/rf_dac.cir. The DAC's IREF_DAC is fed by
+the real ptat_ref (wired as in the shaper); each run also reads that reference current."""
 from __future__ import annotations
 
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +16,6 @@ from ..tools import build_dir, pdk_root, tool
 from .corners import Corner, section_lib
 from .ngspice import run_deck
 from .runner import prepare_dir
-
-IREF = 20e-6  # bench reference current into IREF_DAC (the PTAT block's nominal)
 
 
 def bench_netlist(fault: str | None = None) -> str:
@@ -44,35 +44,54 @@ def extracted_bench_netlist() -> str:
                                     build_dir("net", "extracted")).parent)
 
 
-def cell_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = None,
-                  view: str = "schematic") -> np.ndarray:
-    """(runs or 1, 5) cell currents in A, pedestal removed; view schematic or extracted."""
+@dataclass(frozen=True)
+class DacCurrents:
+    """One tb_dac run set: ``cells`` (runs or 1, 5) in A, pedestal removed; ``iref`` (runs or 1,)
+    in A, the current ptat_ref pushes into the DAC's IREF_DAC in the same run (read by VIREF)."""
+    cells: np.ndarray
+    iref: np.ndarray
+
+
+def dac_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = None,
+                 view: str = "schematic") -> DacCurrents:
+    """Cell currents and the reference current of tb_dac; view schematic or extracted (dac_steer
+    only: ptat_ref stays the schematic)."""
     if runs < 0:
         raise QushapeError("runs must be >= 0")
+    if view == "extracted" and fault:
+        raise QushapeError("planted DAC faults are schematic edits: use the schematic view")
     mc = runs > 0
     c = Corner(c.fet, c.rc, c.temp, c.vdd, mm=mc)
     deck_t = (project_root() / "ngspice" / "rf_dac.cir").read_text()
-    vals = {"LIB": section_lib(c.section), "CORNER": c.section, "NET": extracted_bench_netlist() if view == "extracted" else bench_netlist(fault), "VDD": c.vdd, "IREF": IREF,
+    net = extracted_bench_netlist() if view == "extracted" else bench_netlist(fault)
+    vals = {"LIB": section_lib(c.section), "CORNER": c.section, "NET": net, "VDD": c.vdd,
             "TEMP": c.temp, "SEED": seed, "MC": 1 if mc else 0, "RUNS": max(runs, 1)}
     deck = re.sub(r"@([A-Z_]+)@", lambda m: str(vals[m.group(1)]), deck_t)
-    if view == "extracted" and fault:
-        raise QushapeError("planted DAC faults are schematic edits: use the schematic view")
     run = prepare_dir("tb_dac", c, f"_mc{runs}_seed{seed}" + (f"_{fault}" if fault else "")
                       + ("_extracted" if view == "extracted" else ""))
     (run / "tb_dac.cir").write_text(deck)
     log = run_deck(run / "tb_dac.cir", run, timeout=3000)
-    names = ["ped", "c1", "c2", "c3", "c4", "c5"]
-    rows, cur = [], {}
+    names = ["ped", "iref", "c1", "c2", "c3", "c4", "c5"]
+    rows, irefs, cur = [], [], {}
     for ln in log.splitlines():
         m = re.match(r"^(\w+)\s*=\s*(\S+)", ln)
         if m and m.group(1) in names:
             cur[m.group(1)] = float(m.group(2))
             if m.group(1) == "c5":
-                rows.append([cur[n] - cur["ped"] for n in names[1:]])
+                if "iref" not in cur:
+                    raise QushapeError(f"no reference current in the log of {run}")
+                rows.append([cur[f"c{k}"] - cur["ped"] for k in range(1, 6)])
+                irefs.append(cur["iref"])
                 cur = {}
     if not rows:
         raise QushapeError(f"no DAC currents in the log of {run}")
-    return np.abs(np.array(rows))
+    return DacCurrents(np.abs(np.array(rows)), np.array(irefs))
+
+
+def cell_currents(c: Corner, runs: int = 0, seed: int = 7, fault: str | None = None,
+                  view: str = "schematic") -> np.ndarray:
+    """(runs or 1, 5) cell currents in A, pedestal removed (``dac_currents(...).cells``)."""
+    return dac_currents(c, runs, seed, fault, view).cells
 
 
 def weight_error(currents: np.ndarray) -> np.ndarray:

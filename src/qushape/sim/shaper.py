@@ -30,11 +30,18 @@ def netlist(cell: str = "shaper", fault: str | None = None) -> Path:
     return net
 
 
+def _halve(m) -> str:
+    """Both multiplier fields of a matched device line (groups 2 and 4) halved."""
+    return f"{m.group(1)}{int(m.group(2))//2}{m.group(3)}{int(m.group(4))//2}"
+
+
 FAULTS = {
     # mixer tail device XMTA halved (planted on a copy, never in the design)
-    "tail_half": (r"^(XMTA .*?mult=)(\d+)( m=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2))//2}{m.group(3)}{int(m.group(4))//2}"),
+    "tail_half": (r"^(XMTA .*?mult=)(\d+)( m=)(\d+)", _halve),
     # weight-4 DAC cell built with weight-2 unit count
-    "dac_w4_as_2": (r"^(XMU3 .*?mult=)(\d+)( m=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2))//2}{m.group(3)}{int(m.group(4))//2}"),
+    "dac_w4_as_2": (r"^(XMU3 .*?mult=)(\d+)( m=)(\d+)", _halve),
+    # ptat_ref core ratio 1:8 built as 1:4 (Q8 with half its devices): dVbe = VT ln 4, reference x ln4/ln8 = 2/3
+    "ptat_q8_as_4": (r"^(XQ8 .*?pnp_05v5\S* m=)(\d+)( mult=)(\d+)", _halve),
 }
 
 

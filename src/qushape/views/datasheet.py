@@ -57,8 +57,8 @@ def collect(short: bool = False, jobs: int = 2) -> dict:
         return sweep(corners=p["tap_corners"], workers=jobs)
 
     def mc():
-        from ..sim.dac import cell_currents
-        return cell_currents(Corner(), runs=p["mc_runs"], seed=SEED)
+        from ..sim.dac import dac_currents
+        return dac_currents(Corner(), runs=p["mc_runs"], seed=SEED)
 
     waves = dict(_attempt("pulse", pulses, notes) or [])
     rows = {s: agree.compare(s, LO_GHZ, w) for s, w in waves.items()}
@@ -91,7 +91,7 @@ def figures(data: dict, img: Path) -> dict:
         lim = spec_row("tap_delay")["limit"]
         out["taps"] = plots.tap_delay(data["taps"], lim["target"], lim["tol_frac"], img / "tap_delay.png")
     if data["mc"] is not None:
-        out["mc"] = plots.weight_hist(data["mc"], d["dac"]["weights"], spec_row("dac_weight_error")["limit"]["max"],
+        out["mc"] = plots.weight_hist(data["mc"].cells, d["dac"]["weights"], spec_row("dac_weight_error")["limit"]["max"],
                                       img / "weight_error.png")
     gds = project_root() / "build" / "layout" / "shaper.gds"
     if gds.is_file():
@@ -261,7 +261,10 @@ def render(data: dict, figs: dict, doc: Path, pins: dict) -> str:
         parts += [f"Bench tb_tapdelay at {corners}.", "", f"![tap delay]({img_rel('taps')})", ""]
     parts += ["## DAC weight error (Monte Carlo)", ""]
     if img_rel("mc"):
-        parts += [f"Bench tb_dac, {p['mc_runs']} runs, seed {SEED}, tt with device mismatch.", "",
+        ref = data["mc"].iref
+        parts += [f"Bench tb_dac, {p['mc_runs']} runs, seed {SEED}, tt with device mismatch; IREF_DAC from the "
+                  f"ptat_ref block: {1e6*ref.mean():.2f} uA mean, {1e6*ref.std(ddof=1):.2f} uA sd; cell currents "
+                  f"(mean) {', '.join(f'{1e6*x:.1f}' for x in data['mc'].cells.mean(axis=0))} uA.", "",
                   f"![weight error]({img_rel('mc')})", ""]
     parts += ["## Layout", ""]
     if img_rel("layout"):

@@ -79,8 +79,8 @@ Why each row stands as it does: `docs/spec-review.md`.
 | `qushape spec [--json]` | the table: user figure, our limit, hand figure, margin, basis; hand spectrum and axial resolution per setting and LO |
 | `qushape open [--propose REPORT.json]` | prints the open-figures list `spec/open.yaml` (every figure not yet met, with its band and why); `--propose` drafts the entries a `sim corners`/`sim check` report's failing figures need |
 | `qushape char [--no-va]` | behavioural characterisation, 4 settings x 0.5/1/2 GHz LO, numpy and Verilog-A; writes `reports/behavioural.md` |
-| `qushape sim envelope --setting N [--corner tt\|ss\|ff\|sf\|fs --rc typ\|hh\|ll\|hl\|lh --temp T --vdd V] [--view schematic\|behavioural]` | default: the transistor netlist in ngspice, whole-shaper pulse bench at its worst LO phase (search of `gate.lo_phase_search`) plus `tb_dac` at the same corner; `--rc` defaults to the pair the spec's gate corners give the FET corner (tt/typ, ss/hh, ff/ll; typ for sf/fs) and the one used is printed. Prints tap delay, each DAC cell current with its weight error, envelope sigma (ps, sigma/tau), RMS deviation from a Gaussian, output peak at the worst LO phase (crest-aligned beside it), each with limit, margin and PASS/FAIL (`qushape.gates.judge`); exit 1 if any fails. `--view behavioural`: the nominal model, same gates and exit code |
-| `qushape sim mc --runs N --seed S [--view behavioural\|schematic\|extracted] [--pulse --setting N]` | DAC weight-error Monte Carlo (kit `_mm` models, `setseed` + `mc_source`, repeatable); `--view extracted` runs it on the Magic extraction of the laid-out `dac_steer` (needs `qushape layout`); `--pulse` (schematic): also the whole shaper with mismatch (run k seeded S+k), spread of sigma/tau, fit and peak |
+| `qushape sim envelope --setting N [--corner tt\|ss\|ff\|sf\|fs --rc typ\|hh\|ll\|hl\|lh --temp T --vdd V] [--view schematic\|behavioural]` | default: the transistor netlist in ngspice, whole-shaper pulse bench at its worst LO phase (search of `gate.lo_phase_search`) plus `tb_dac` at the same corner; `--rc` defaults to the pair the spec's gate corners give the FET corner (tt/typ, ss/hh, ff/ll; typ for sf/fs) and the one used is printed. Prints tap delay, each DAC cell current with its weight error (and, ungated, the `ptat_ref` current into IREF_DAC they ran on), envelope sigma (ps, sigma/tau), RMS deviation from a Gaussian, output peak at the worst LO phase (crest-aligned beside it), each with limit, margin and PASS/FAIL (`qushape.gates.judge`); exit 1 if any fails. `--view behavioural`: the nominal model, same gates and exit code |
+| `qushape sim mc --runs N --seed S [--view behavioural\|schematic\|extracted] [--pulse --setting N]` | DAC weight-error Monte Carlo (kit `_mm` models, `setseed` + `mc_source`, repeatable; `tb_dac` runs on the real `ptat_ref`, whose mean current is printed with the mean cell currents); `--view extracted` runs it on the Magic extraction of the laid-out `dac_steer` (needs `qushape layout`); `--pulse` (schematic): also the whole shaper with mismatch (run k seeded S+k), spread of sigma/tau, fit and peak |
 | `qushape agree --view va` | numpy model against the Verilog-A twin: sigma, centre frequency, -10 dB bandwidth |
 | `qushape agree --view schematic\|extracted [--setting N] [--lo GHZ] [--jobs J]` | whole-shaper pulse bench (tt) against the behavioural model, 4 settings x 0.5/1/2 GHz LO; table of both values and the difference; exit 1 beyond 15 % on sigma or BW; full sweep writes `reports/agree-<view>.md`; extracted needs `qushape pex` first |
 | `qushape views [--short] [--jobs J]` | writes `views/shaper.sym` (pins checked against the schematic), `views/shaper.va`, `views/shaper.lef` (Magic `lef write` from `build/layout/shaper.gds`; skipped with exit 1 when there is no layout) and `docs/datasheet.md` with PNGs in `docs/img/` from runs (matplotlib) |

@@ -11,7 +11,7 @@ All numbers below were measured with ngspice 45 and the kit models on this machi
 | `xschem/gilbert.sch/.sym` | subckt `gilbert` — current-mode lower stage (mirror diodes + **tail devices XMTA/XMTB**), quad, res_high_po loads, LO AC coupling + on-chip LO bias |
 | `xschem/outstage.sch/.sym` | subckt `outstage` — MIM output coupling, MIM supply decoupling |
 | `xschem/gilbert_rf.sch/.sym` | subckt `gilbert_rf` — the three blocks wired together (what the lead instantiates in `shaper`) |
-| `xschem/tb_dac.sch` | DC bench: each cell steered on alone, pedestal, supply; MC |
+| `xschem/tb_dac.sch` | DC bench: each cell steered on alone, pedestal, supply; MC; IREF_DAC from the real `ptat_ref` (no ideal reference) |
 | `xschem/tb_mixer.sch` | transient bench: D1..D5 ideal pulses at τ, WIN, LO, 2×50 Ω load; DAC current probe (VAMA) between DAC and mixer |
 | `xschem/tb_leak.sch` | bench on the wrapper `gilbert_rf`: LO leakage with window open and no pulse (MC), disabled current (EN=0) |
 | `ngspice/rf_mixer.cir`, `rf_dac.cir`, `rf_leak.cir`, `rf_leaksplit.cir` | control-deck templates (rendered per corner) |
@@ -202,6 +202,16 @@ Per tap setting, over the 27 PVT corners:
 **DAC MC** (tt_mm, 27 °C, 1.8 V, 40 runs, `setseed 7` + `mc_source`): weight error 1σ per cell (1:2:4:2:1) = 0.73 % / 0.38 % / 0.30 % / 0.53 % / 0.64 %
 
 **DAC DC** (`rf_run.py dac`, SA held at 0.75 V): unit current 361 µA (ss/-40/1.62) … 560 µA (ff/125/1.98), tt/27/1.8: 470 µA; each cell alone within 0.01 % of its weight at every corner.
+
+**tb_dac on the PTAT reference (issue 14).** The DAC figures above were taken with an ideal 20 µA source into IREF_DAC. Since issue 14 `tb_dac` feeds `dac_steer` from the real `ptat_ref`, wired as in the shaper (`ctbv_timing` XP: EN/ENB on EN_I/ENB_I, here bench sources in place of `ctrl_io`; its VDD on VDDS behind the same hvt header MPH; PGP/NBP/VBE go only to gates in `ctbv_bias`, so they are left open), with a 0 V meter VIREF in the IREF_DAC line; `qushape.sim.dac.dac_currents` returns the cell currents with that reference current, and `qushape sim envelope`, `qushape sim mc` and the datasheet print it beside them. Measured (`dac_currents`, nominal; MC `runs=40, seed=7`; extracted view: only `dac_steer` is swapped, the PTAT stays the schematic):
+
+| corner | IREF_DAC, ideal → PTAT | unit cell (weight 1), ideal → PTAT | weight error MC 1σ worst, ideal → PTAT | PTAT IREF in MC, mean ± sd (min…max) |
+|---|---|---|---|---|
+| tt/typ 27 °C 1.80 V | 20.00 → 18.40 µA | 470.3 → 438.0 µA | 0.74 → 0.66 % | 18.5 ± 2.0 µA (13.4…23.6) |
+| ss/hh −40 °C 1.62 V | 20.00 → 13.26 µA | 361.5 → 256.1 µA | 0.90 → 1.06 % | 13.4 ± 1.9 µA (8.5…18.1) |
+| ff/ll 125 °C 1.98 V | 20.00 → 26.09 µA | 560.3 → 698.0 µA | 0.54 → 0.40 % | 26.2 ± 2.3 µA (20.6…31.9) |
+
+The weight error follows the operating point, not the reference as such: the ideal source set to the PTAT's mean current gives 0.77 / 1.23 / 0.47 % (same seed), so the cold corner's lower unit current (smaller overdrive, larger relative mismatch) moves it; the rest is the other draw sequence (more devices in the bench). Worst 1.06 % at ss/hh against the 2 % limit. The planted fault `ptat_q8_as_4` (Q8 of the 1:8 pnp pair built with 4 devices) scales the reference by 0.665 (hand ln4/ln8 = 0.667) and every cell by 0.701 at tt (0.688 ss/hh, 0.712 ff/ll), the weights within 0.001 %: the cells follow the reference with a slope d ln I_cell / d ln IREF ≈ 0.87, not 1:1, from the CLM of the nfet reference mirror and the lvt units (unit cell = 23.8 × IREF at 18.4 µA, 25.1 × at 12.2 µA). The PTAT's own mismatch (≈ 11 % 1σ of IREF) does not show in the weights but moves the output peak with it.
 
 **WIN lead time** (τ = 80 ps, LO phase 90°): output peak relative to a 3 ns lead, and I_avg at 10 MHz
 
