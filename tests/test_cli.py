@@ -146,6 +146,19 @@ def test_envelope_default_is_the_transistor_view(fake_benches, capsys):
     assert "20.00 uA from ptat_ref" in ref and "unit cell 470.0 uA = 23.50 x IREF" in ref and " margin " not in ref
 
 
+def test_mc_schematic_prints_the_reference_beside_the_cells(monkeypatch, capsys):
+    """`sim mc --view schematic`: each cell's mean current with its weight error, then the ptat_ref current
+    the runs had (mean, unit cell per IREF, spread); exit 0 within the limit."""
+    from qushape.sim import dac
+    cells = 470e-6 * WEIGHTS * np.array([[1.0], [1.01], [0.99]])
+    monkeypatch.setattr(dac, "dac_currents", lambda c, runs=0, seed=7, fault=None, view="schematic":
+                        dac.DacCurrents(cells, np.array([19e-6, 20e-6, 21e-6])))
+    assert cli.main(["sim", "mc", "--view", "schematic", "--runs", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "cell 3: 1880.0 uA mean, weight error 0.00 %" in out
+    assert "reference: 20.00 uA from ptat_ref into IREF_DAC; unit cell 470.0 uA = 23.50 x IREF; IREF sd 1.00 uA" in out
+
+
 @pytest.mark.parametrize("fet, rc, want", [("tt", None, "typ"), ("ss", None, "hh"), ("ff", None, "ll"),
                                            ("sf", None, "typ"), ("fs", None, "typ"), ("ss", "lh", "lh")])
 def test_envelope_rc_pair(fake_benches, capsys, fet, rc, want):

@@ -271,7 +271,7 @@ def sim_mc_schematic(args) -> int:
     for k, e in enumerate(err):
         print(f"  cell {k+1}: {1e6*cur[:, k].mean():.1f} uA mean, weight error {e:.2f} % (1 sigma RMS)  "
               f"margin {margin(lim, e):+.1f}%")
-    sd = f", sd {1e6*d.iref.std(ddof=1):.2f} uA over the runs" if len(d.iref) > 1 else ""
+    sd = f"; IREF sd {1e6*d.iref.std(ddof=1):.2f} uA over the runs" if len(d.iref) > 1 else ""
     print(f"  reference: {reference_text(d.iref.mean(), cur.mean(axis=0), load_design()['dac']['weights'])}{sd}")
     ok = err.max() <= lim["max"]
     if args.pulse:
