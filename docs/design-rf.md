@@ -211,7 +211,7 @@ Per tap setting, over the 27 PVT corners:
 | ss/hh −40 °C 1.62 V | 20.00 → 13.26 µA | 361.5 → 256.1 µA | 0.90 → 1.06 % | 13.4 ± 1.9 µA (8.5…18.1) |
 | ff/ll 125 °C 1.98 V | 20.00 → 26.09 µA | 560.3 → 698.0 µA | 0.54 → 0.40 % | 26.2 ± 2.3 µA (20.6…31.9) |
 
-The weight error follows the operating point, not the reference as such: the ideal source set to the PTAT's mean current gives 0.77 / 1.23 / 0.47 % (same seed), so the cold corner's lower unit current (smaller overdrive, larger relative mismatch) moves it; the rest is the other draw sequence (more devices in the bench). Worst 1.06 % at ss/hh against the 2 % limit. The planted fault `ptat_q8_as_4` (Q8 of the 1:8 pnp pair built with 4 devices) scales the reference by 0.665 (hand ln4/ln8 = 0.667) and every cell by 0.701 at tt (0.688 ss/hh, 0.712 ff/ll), the weights within 0.001 %: the cells follow the reference with a slope d ln I_cell / d ln IREF ≈ 0.87, not 1:1, from the CLM of the nfet reference mirror and the lvt units (unit cell = 23.8 × IREF at 18.4 µA, 25.1 × at 12.2 µA). The PTAT's own mismatch (≈ 11 % 1σ of IREF) does not show in the weights but moves the output peak with it.
+The weight error follows the operating point, not the reference as such: the ideal source set to the PTAT's mean current gives 0.77 / 1.23 / 0.47 % (same seed), so the cold corner's lower unit current (smaller overdrive, larger relative mismatch) moves it; the rest is the other draw sequence (more devices in the bench). Worst 1.06 % at ss/hh against the 2 % limit. Extracted `dac_steer` (tt_mm, 40 runs, seed 7): 1.955 % with the ideal source (reports/extracted.md) → 1.77 % on the PTAT (IREF 18.3 µA mean). The planted fault `ptat_q8_as_4` (Q8 of the 1:8 pnp pair built with 4 devices) scales the reference by 0.665 (hand ln4/ln8 = 0.667) and every cell by 0.701 at tt (0.688 ss/hh, 0.712 ff/ll), the weights within 0.001 %: the cells follow the reference with a slope d ln I_cell / d ln IREF ≈ 0.87, not 1:1, from the CLM of the nfet reference mirror and the lvt units (unit cell = 23.8 × IREF at 18.4 µA, 25.1 × at 12.2 µA). The PTAT's own mismatch (≈ 11 % 1σ of IREF) does not show in the weights but moves the output peak with it.
 
 **WIN lead time** (τ = 80 ps, LO phase 90°): output peak relative to a 3 ns lead, and I_avg at 10 MHz
 
