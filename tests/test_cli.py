@@ -113,7 +113,7 @@ def _cell_scale(k: int, err: float) -> np.ndarray:
 
 @pytest.fixture
 def fake_benches(monkeypatch):
-    """shaper_search, netlists and cell_currents replaced; records what the command asked for."""
+    """shaper_search, netlists and dac_currents replaced; records what the command asked for."""
     from qushape.sim import benches, dac
     seen = {}
     state = {"figures": None, "cells": np.ones_like(WEIGHTS)}
@@ -124,11 +124,11 @@ def fake_benches(monkeypatch):
 
     def cells(c, runs=0, seed=7, fault=None, view="schematic"):
         seen["dac_corner"] = c
-        return (470e-6 * WEIGHTS * state["cells"])[None, :]
+        return dac.DacCurrents((470e-6 * WEIGHTS * state["cells"])[None, :], np.array([20e-6]))
 
     monkeypatch.setattr(benches, "netlists", lambda cells=("shaper",): {"shaper": "fake.spice"})
     monkeypatch.setattr(benches, "shaper_search", search)
-    monkeypatch.setattr(dac, "cell_currents", cells)
+    monkeypatch.setattr(dac, "dac_currents", cells)
     return seen, state
 
 
@@ -149,6 +149,21 @@ def test_envelope_default_is_the_transistor_view(fake_benches, capsys):
     for lab in labels:
         assert _line(out, lab).rstrip().endswith("PASS")
     assert "crest 190.0" in _line(out, "output peak")
+    ref = _line(out, "DAC reference")          # beside the cells, not gated
+    assert "20.00 uA from ptat_ref" in ref and "unit cell 470.0 uA = 23.50 x IREF" in ref and " margin " not in ref
+
+
+def test_mc_schematic_prints_the_reference_beside_the_cells(monkeypatch, capsys):
+    """`sim mc --view schematic`: each cell's mean current with its weight error, then the ptat_ref current
+    the runs had (mean, unit cell per IREF, spread); exit 0 within the limit."""
+    from qushape.sim import dac
+    cells = 470e-6 * WEIGHTS * np.array([[1.0], [1.01], [0.99]])
+    monkeypatch.setattr(dac, "dac_currents", lambda c, runs=0, seed=7, fault=None, view="schematic":
+                        dac.DacCurrents(cells, np.array([19e-6, 20e-6, 21e-6])))
+    assert cli.main(["sim", "mc", "--view", "schematic", "--runs", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "1880.0 uA mean, weight error 0.00 %" in _line(out, "cell 3") and _line(out, "cell 3").endswith("PASS")
+    assert "reference: 20.00 uA from ptat_ref into IREF_DAC; unit cell 470.0 uA = 23.50 x IREF; IREF sd 1.00 uA" in out
 
 
 @pytest.mark.parametrize("fet, rc, want", [("tt", None, "typ"), ("ss", None, "hh"), ("ff", None, "ll"),

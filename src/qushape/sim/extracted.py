@@ -290,7 +290,7 @@ def dac_row(stored: bool = False) -> dict:
         err = {v: [float(e) for e in weight_error(cell_currents(nominal(), view=v, runs=runs, seed=seed))]
                for v in BOTH}
         atomic_write(keep, json.dumps(err))
-    at = f"{nominal(mm=True)}, {runs} runs seed {seed}"
+    at = f"{nominal()} mismatch, {runs} runs seed {seed}"
     return _row("dac_weight_error", {v: [Figure("dac_weight_error", v, gate_point(corner=at, case=f"cell {k + 1}"), x)
                                          for k, x in enumerate(e)] for v, e in err.items()}, runs)
 
@@ -322,7 +322,7 @@ def leak_row(points: dict, stored: bool = False) -> dict:
         at = worst("out_peak", peaks)
         dbs = {k: 20 * np.log10(max(x, 1e-9) / peaks[at]) for k, x in enumerate(mv)}
         k = worst("lo_leakage", dbs)
-        figs[v] = [Figure("lo_leakage", v, gate_point(corner=f"{nominal(mm=True)} MC {len(mv)} runs seed {seed}"),
+        figs[v] = [Figure("lo_leakage", v, gate_point(corner=f"{nominal()} mismatch MC {len(mv)} runs seed {seed}"),
                           float(dbs[k]), f"{mv[k]:.3f} mV over {peaks[at]:.1f} mV ({at})")]
     return _row("lo_leakage", figs, runs)
 

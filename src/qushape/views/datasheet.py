@@ -60,8 +60,8 @@ def collect(short: bool = False, jobs: int = 2) -> dict:
         return sweep(corners=p["tap_corners"], workers=jobs)
 
     def mc():
-        from ..sim.dac import cell_currents
-        return cell_currents(p["corner"], runs=p["mc_runs"], seed=p["seed"])
+        from ..sim.dac import dac_currents
+        return dac_currents(p["corner"], runs=p["mc_runs"], seed=p["seed"])
 
     waves = dict(_attempt("pulse", pulses, notes) or [])
     rows = {s: agree.compare(s, p["lo_ghz"], w) for s, w in waves.items()}
@@ -94,7 +94,7 @@ def figures(data: dict, img: Path) -> dict:
         lim = limits("tap_delay")
         out["taps"] = plots.tap_delay(data["taps"], lim["target"], lim["tol_frac"], img / "tap_delay.png")
     if data["mc"] is not None:
-        out["mc"] = plots.weight_hist(data["mc"], d["dac"]["weights"], limits("dac_weight_error")["max"],
+        out["mc"] = plots.weight_hist(data["mc"].cells, d["dac"]["weights"], limits("dac_weight_error")["max"],
                                       img / "weight_error.png")
     gds = project_root() / "build" / "layout" / "shaper.gds"
     if gds.is_file():
@@ -261,7 +261,10 @@ def render(data: dict, figs: dict, doc: Path, pins: dict) -> str:
         parts += [f"Bench tb_tapdelay at {corners}.", "", f"![tap delay]({img_rel('taps')})", ""]
     parts += ["## DAC weight error (Monte Carlo)", ""]
     if img_rel("mc"):
-        parts += [f"Bench tb_dac, {p['mc_runs']} runs, seed {p['seed']}, {p['corner']} with device mismatch.", "",
+        ref = data["mc"].iref
+        parts += [f"Bench tb_dac, {p['mc_runs']} runs, seed {p['seed']}, {p['corner']} with device mismatch; IREF_DAC "
+                  f"from the ptat_ref block: {1e6*ref.mean():.2f} uA mean, {1e6*ref.std(ddof=1):.2f} uA sd; cell "
+                  f"currents (mean) {', '.join(f'{1e6*x:.1f}' for x in data['mc'].cells.mean(axis=0))} uA.", "",
                   f"![weight error]({img_rel('mc')})", ""]
     parts += ["## Layout", ""]
     if img_rel("layout"):
