@@ -70,7 +70,20 @@ full-corner run (`qushape sim corners`, ~1.5 h; not re-run).
 The user's request is `../shared/mission.md`; the specification table is data in
 `spec/shaper.yaml` (limits, user figures, benches, measurements), the design choices it is
 analysed with are in `spec/design.yaml`, and the hand analysis is code in `src/qushape/spec.py`.
-Why each row stands as it does: `docs/spec-review.md`.
+Why each row stands as it does, and how the envelope-fit and floating-select figures are measured:
+`docs/spec-review.md`.
+
+**The spec is the one place for every condition and limit.** Corners, R/C pairs, temperatures,
+supplies, LO frequencies, pulse rate, Monte Carlo runs and seeds and the command line's ranges are read
+from `spec/shaper.yaml` (`conditions`, `plan`, `gate`, each row's `conditions`) by `qushape.sim.corners`;
+`spec/design.yaml` holds design choices only. `tests/test_plans.py` builds every bench's plan (the gate,
+the full sweep, the extracted report, the datasheet, the RF exploration benches, the CLI defaults) and
+compares it with the spec value by value, and compares every limit with the user's table. Every figure is
+held to its row by one function, `qushape.gates.judge`, and every worst case is the figure with the least
+margin (`qushape.gates.worst`); `tests/test_gates.py` holds each gate just past and just inside its limit
+(the numbers of issue 14) and shows a reduction with min and max swapped is caught; DRC (one error in
+either deck), LVS (one property error, one unmatched net, one black box) and the ring check (one gap, one
+ring shared by two lines) have theirs in `tests/test_gate_limits_layout.py`.
 
 ## Commands
 
