@@ -34,10 +34,33 @@ open:
 - row: envelope_rms_dev
   view: schematic
   point:
+    corner: tt 27C 1.80V
+    setting: 0
+    lo_phase: worst
+  figure: 11.64
+  band: [11.29, 11.99]
+  limit: <= 10 %
+  why: 'fit with sigma held at 1.151 x the run''s 74 ps tap (the definition since issue 14): the envelope is 31 % wider
+    than hand (sigma/tau 1.51, the mixer-tail pole), so a hand-width Gaussian misses it (the free fit reads 8.5 %);
+    the envelope chain is decided in issue 13'
+- row: envelope_rms_dev
+  view: schematic
+  point:
+    corner: ff/ll 125C 1.98V
+    setting: 0
+    lo_phase: worst
+  figure: 10.84
+  band: [10.51, 11.16]
+  limit: <= 10 %
+  why: 'fit with sigma held at 1.151 x the run''s 62 ps tap: the envelope is 30 % wider than hand (sigma/tau 1.49, the
+    tail-node pole against the shortest tap; the free fit reads 6.7 %); the envelope chain is decided in issue 13'
+- row: envelope_rms_dev
+  view: schematic
+  point:
     corner: ss/hh -40C 1.62V
     setting: 0
     lo_phase: worst
-  figure: 11.7
+  figure: 11.76
   band: [11.35, 12.05]
   limit: <= 10 %
   why: 'slow-cold, 101 ps tap: the DAC drive rests on narrow pulses (cell charge ss/hh s0 1.78:3.01:4.54:0.58:0.10
@@ -49,11 +72,11 @@ open:
     corner: ss/hh -40C 1.62V
     setting: 3
     lo_phase: worst
-  figure: 10.54
+  figure: 10.45
   band: [10.22, 10.85]
   limit: <= 10 %
-  why: 'slow-cold, 321 ps tap: 10.5 %, shape of the drive-pulse charge at the worst LO phase; the envelope chain
-    is decided in issue 13'
+  why: 'slow-cold, 321 ps tap: 10.5 % with sigma held (free 10.3 %), shape of the drive-pulse charge at the worst LO
+    phase; the envelope chain is decided in issue 13'
 - row: envelope_sigma
   view: schematic
   point:

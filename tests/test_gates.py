@@ -242,3 +242,14 @@ def test_every_reducer_goes_through_the_one_worst(monkeypatch):
     bad = run()
     assert bad[0] != 80.0 and bad[1] != pytest.approx(20 * math.log10(3.0 / 70.0)) and bad[2] != 70.0
     assert real is not swapped
+
+
+def test_the_worst_of_a_row_fails_first_and_compares_like_with_like():
+    """A passing pin headroom (mV) never hides the row's current figures (% of limit), nor a failing one."""
+    cur = Figure("float_select_current", "schematic", point(corner="tt", case="open"), 1.5)
+    pin = Figure("float_select_current", "schematic", point(corner="tt", case="pin SEL0 open"), 20.0)
+    f, v = gates.least_margin([pin, cur])
+    assert f is cur and v.unit == "mA"
+    bad_pin = Figure("float_select_current", "schematic", point(corner="tt", case="pin SEL1 open"), -1.0)
+    f, v = gates.least_margin([cur, pin, bad_pin])
+    assert f is bad_pin and not v.ok and v.unit == "mV"

@@ -127,6 +127,7 @@ def build_parser() -> argparse.ArgumentParser:
     ck = simsub.add_parser("check", help="the CI gate: every row at the gate corners, the planted faults, held to the "
                                          "open-figures list; writes reports/schematic-short.md")
     ck.add_argument("--jobs", type=_positive, default=None, help="ngspice runs in parallel (default: the CPUs allowed)")
+    ck.add_argument("--resume", action="store_true", help="reuse points in build/sim/corners whose inputs did not change")
     co = simsub.add_parser("corners", help="every bench over its corner plan; writes reports/schematic.md and .json")
     co.add_argument("--short", action="store_true", help="typical and the extremes of each row (CI)")
     co.add_argument("--rows", default=None, help="comma-separated spec rows, e.g. tap_delay,out_peak (default: all simulated rows)")

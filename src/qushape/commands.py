@@ -108,7 +108,7 @@ def sim_check(args) -> int:
     and the run held to the open-figures list; exit 1 on any disagreement or a fault not caught."""
     from .gates import format_open, reconcile
     from .sim import sweep
-    out = sweep.run(sweep.parse_rows(None), short=True, jobs=args.jobs, faults=True)
+    out = sweep.run(sweep.parse_rows(None), short=True, jobs=args.jobs, resume=args.resume, faults=True)
     _print_rows(out["rows"])
     problems = reconcile(out["figures"])
     problems += [f"planted fault {f['fault']} NOT CAUGHT: {f['figures']}" for f in out["faults"] if not f["caught"]]

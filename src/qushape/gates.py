@@ -65,6 +65,7 @@ class Verdict:
     margin: float       # signed: positive passes
     margin_unit: str
     limit: str          # the limit as text, for reports and the open list
+    unit: str = ""      # the unit of the figure judged (the row's, or a case gate's own: ps, mV)
 
 
 def limits(row: str) -> dict:
@@ -84,27 +85,32 @@ def judge(row: str, value: float, setting: int | None = None, case: str | None =
     if "target" in lim:
         if case == "monotonic":
             return Verdict(finite and value > 0, value if finite else -math.inf, "ps",
-                           "successive settings increase")
+                           "successive settings increase", "ps")
         if setting is None or not 0 <= setting < len(lim["target"]):
             raise QushapeError(f"{row}: a tap-delay figure needs a setting 0..{len(lim['target']) - 1}")
         tgt = lim["target"][setting]
         dev = 100 * abs(value / tgt - 1) if finite else math.inf
         m = margin(lim, dev)
-        return Verdict(m >= 0, m, "% points", f"{tgt} {unit} +-{100 * lim['tol_frac']:g} %")
+        return Verdict(m >= 0, m, "% points", f"{tgt} {unit} +-{100 * lim['tol_frac']:g} %", unit)
     if row == "float_select_current" and case is not None and case.startswith("pin "):
         # an undriven select pin: its headroom below the falling threshold VT- of its input (mV)
-        return Verdict(finite and value > 0, value if finite else -math.inf, "mV", "pin below its input's VT-")
+        return Verdict(finite and value > 0, value if finite else -math.inf, "mV", "pin below its input's VT-", "mV")
     if not any(k in lim for k in ("max", "min", "max_abs")):
         raise QushapeError(f"{row}: the spec limit {lim} has no gate")
     m = margin(lim, value, unit) if finite else -math.inf
     mu = "dB" if unit == "dB" and "max" in lim else ("% points" if "max_abs" in lim else "% of limit")
-    return Verdict(m >= 0, m, mu, limit_text(lim, unit))
+    return Verdict(m >= 0, m, mu, limit_text(lim, unit), unit)
 
 
 def least_margin(figures: list) -> tuple | None:
-    """(Figure, Verdict) of the figure with the least margin: the worst of a row's figures (None if none)."""
+    """(Figure, Verdict) of the worst of a row's figures (None if none): a failing figure before any passing
+    one, then a figure on the row's own limit before one on a case gate of another unit (a tap's monotonic
+    step in ps, a select pin's headroom in mV), then the least margin."""
     judged = [(f, f.verdict()) for f in figures]
-    return min(judged, key=lambda fv: fv[1].margin) if judged else None
+    if not judged:
+        return None
+    own = {f.row: judge(f.row, 0.0, 0).margin_unit for f, _ in judged}
+    return min(judged, key=lambda fv: (fv[1].ok, fv[1].margin_unit != own[fv[0].row], fv[1].margin))
 
 
 def worst(row: str, candidates: dict, setting: int | None = None):

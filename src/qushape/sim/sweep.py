@@ -520,12 +520,12 @@ def verdict(name: str, pts: list, done: dict) -> dict:
     if least:
         f, v = least
         w = {"worst": f.value, "corner": point_text(f.point) + (f" ({f.note})" if f.note else ""),
-             "margin_pct": v.margin, "margin_unit": v.margin_unit}
-    return {**w, "worst_unit": spec_row(name)["unit"],
+             "margin_pct": v.margin, "margin_unit": v.margin_unit, "worst_unit": v.unit}
+    return {"worst_unit": spec_row(name)["unit"], **w,
             "pass": bool(judged and all(v.ok for _, v in judged) and not fails), "n_points": len(pts),
             "n_figures": len(figs), "n_failing": sum(not v.ok for _, v in judged),
-            "figures": [{"point": dict(f.point), "value": f.value, "ok": v.ok, "margin": v.margin, "note": f.note}
-                        for f, v in judged],
+            "figures": [{"point": dict(f.point), "value": f.value, "unit": v.unit, "ok": v.ok, "margin": v.margin,
+                         "note": f.note} for f, v in judged],
             "detail": red["detail"], "problems": fails}
 
 
@@ -598,7 +598,7 @@ def markdown(res: dict, short: bool, seconds: float, n_points: int, jobs: int, w
             continue
         lines.append(f"- **{name}** ({r['limit']}): " + (r["detail"] or ""))
         for f in r.get("figures", []):
-            lines.append(f"  - {point_text(gate_point(**f['point']))}: {f['value']:.4g} {r['unit']} "
+            lines.append(f"  - {point_text(gate_point(**f['point']))}: {f['value']:.4g} {f.get('unit') or r['unit']} "
                          f"{'ok' if f['ok'] else 'FAIL'} (margin {f['margin']:+.3g}){' ' + f['note'] if f['note'] else ''}")
         for prob in r["problems"][:12]:
             lines.append(f"  - problem: {prob}")

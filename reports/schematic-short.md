@@ -1,17 +1,17 @@
 # Schematic view over corners (short form: the CI gate)
 
-Written by `qushape sim corners --short` (run started 2026-12-17 01:58 UTC): 32 simulation points, 9.4 min with 4 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
+Written by `qushape sim corners --short` (run started 2026-12-17 05:02 UTC): 32 simulation points, 49.7 min with 2 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
 
 | row | user figure | our limit | hand | worst measured | at | margin | figures failing | verdict |
 |---|---|---|---|---|---|---|---|---|
 | tap_delay | 80/120/160/240 ps +-30%, monotonic | 80/120/160/240 ps +-30%, monotonic | 28.33 % worst | 150.7 ps | ff/ll 125C 1.98V set3 | -7.2 % points | 2/15 | FAIL |
-| dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 0.8973 % | ss/hh -40C 1.62V MC 40 runs seed 7 (cell 5; per cell 0.88/0.66/0.30/0.55/0.90 %) | +55.1 % of limit | 0/3 | PASS |
-| envelope_rms_dev | <= 10 % | <= 10 % | 7.037 % | 11.7 % | ss/hh -40C 1.62V set0 LO worst (at LO source phase 133.07 deg) | -17 % of limit | 2/8 | FAIL |
+| dac_weight_error | <= 2 % | <= 2 % | 0.4025 % | 1.063 % | ss/hh -40C 1.62V MC 40 runs seed 7 (cell 5; per cell 0.95/0.69/0.41/0.75/1.06 %) | +46.9 % of limit | 0/3 | PASS |
+| envelope_rms_dev | <= 10 % | <= 10 % | 7.067 % | 11.76 % | ss/hh -40C 1.62V set0 LO worst (at LO source phase 133.07 deg) | -17.6 % of limit | 4/8 | FAIL |
 | envelope_sigma | sigma = 1.095 tau, no tolerance | |dev| <= 7 % | 1.151 x tau | 31.37 % | tt 27C 1.80V set0 LO worst (sigma/tau 1.513 (tau 74.1 ps) at LO source phase 17.23 deg) | -24.4 % points | 6/8 | FAIL |
 | out_peak | >= 100 mV | >= 100 mV | 257 mV | 43.84 mV | ss/hh -40C 1.62V set0 LO worst (worst at -20 deg from the LO zero at the envelope centre (11 runs); crest-aligned 70.2 mV) | -56.2 % of limit | 2/8 | FAIL |
-| lo_leakage | <= -30 dB | <= -30 dB | -47.1 dB | -27.7 dB | ss/hh -40C 1.62V MC 40 runs seed 7 (largest leak 1.806 mV over the worst-phase peak 43.8 mV (set0)) | -2.3 dB | 1/3 | FAIL |
+| lo_leakage | <= -30 dB | <= -30 dB | -47.1 dB | -27.7 dB | ss/hh -40C 1.62V MC 40 runs seed 7 (largest leak 1.806 mV (run 14) over the worst-phase peak 43.8 mV (set0)) | -2.3 dB | 1/3 | FAIL |
 | supply_avg | <= 2 mA | <= 2 mA | 0.5458 mA | 1.653 mA | ff/ll 125C 1.98V set0 (operating point 0.886 mA, record end 0.804 mA, record charge 103.3 pC) | +17.3 % of limit | 0/3 | PASS |
-| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 1.133 mA | ff/ll 125C 1.98V open (pin settles at 0.1 mV; largest instantaneous current 1.29 mA) | +43.3 % of limit | 0/6 | PASS |
+| float_select_current | <= 2 mA | <= 2 mA | 0.2517 mA | 1.133 mA | ff/ll 125C 1.98V open (largest instantaneous current 1.29 mA) | +43.3 % of limit | 0/18 | PASS |
 | disabled_current | <= 1 uA | <= 1 uA | 0.12 uA | 0.2019 uA | ff/ll 125C 1.98V SEL low | +79.8 % of limit | 0/6 | PASS |
 | jitter | <= 2 ps | <= 2 ps | 1.233 ps | 0.7834 ps | tt 125C 1.62V set3 | +60.8 % of limit | 0/1 | PASS |
 | area | <= 0.1 mm2 | <= 0.1 mm2 | 0.05538 mm2 | - | - | - | - | from layout |
@@ -21,8 +21,8 @@ Written by `qushape sim corners --short` (run started 2026-12-17 01:58 UTC): 32 
 
 | fault | point | figures | verdict |
 |---|---|---|---|
-| tail_half | tb_shaper_pulse (worst LO phase search) tt_typ 27C 1.80V set1 FAULT tail_half | out_peak 93.08 (fails >= 100 mV) | caught |
-| dac_w4_as_2 | tb_shaper_pulse (worst LO phase search) tt_typ 27C 1.80V set1 FAULT dac_w4_as_2 | envelope_rms_dev 4.521 (passes <= 10 %); envelope_sigma 29.45 (fails |dev| <= 7 %) | caught |
+| tail_half | tb_shaper_pulse (worst LO phase search) tt_typ 27C 1.80V set1 LO 1 GHz FAULT tail_half | out_peak 93.08 (fails >= 100 mV) | caught |
+| dac_w4_as_2 | tb_shaper_pulse (worst LO phase search) tt_typ 27C 1.80V set1 LO 1 GHz FAULT dac_w4_as_2 | envelope_rms_dev 10.86 (fails <= 10 %); envelope_sigma 29.45 (fails |dev| <= 7 %) | caught |
 
 ## Every figure
 
@@ -43,18 +43,18 @@ Written by `qushape sim corners --short` (run started 2026-12-17 01:58 UTC): 32 
   - ff/ll 125C 1.98V set3: 150.7 ps FAIL (margin -7.2)
   - ff/ll 125C 1.98V monotonic: 27.91 ps ok (margin +27.9) 58.0/86.8/114.7/150.7 ps
 - **dac_weight_error** (<= 2 %): largest cell error (1 sigma RMS) per corner
-  - tt 27C 1.80V MC 40 runs seed 7: 0.739 % ok (margin +63.1) cell 5; per cell 0.67/0.51/0.22/0.41/0.74 %
-  - ss/hh -40C 1.62V MC 40 runs seed 7: 0.8973 % ok (margin +55.1) cell 5; per cell 0.88/0.66/0.30/0.55/0.90 %
-  - ff/ll 125C 1.98V MC 40 runs seed 7: 0.5435 % ok (margin +72.8) cell 5; per cell 0.48/0.37/0.16/0.29/0.54 %
+  - tt 27C 1.80V MC 40 runs seed 7: 0.6596 % ok (margin +67) cell 5; per cell 0.60/0.43/0.26/0.48/0.66 %
+  - ss/hh -40C 1.62V MC 40 runs seed 7: 1.063 % ok (margin +46.9) cell 5; per cell 0.95/0.69/0.41/0.75/1.06 %
+  - ff/ll 125C 1.98V MC 40 runs seed 7: 0.3956 % ok (margin +80.2) cell 5; per cell 0.36/0.26/0.15/0.29/0.40 %
 - **envelope_rms_dev** (<= 10 %): worst over the LO phases of each search
-  - tt 27C 1.80V set0 LO worst: 9.358 % ok (margin +6.42) at LO source phase 127.23 deg
-  - tt 27C 1.80V set1 LO worst: 6.8 % ok (margin +32) at LO source phase 49.77 deg
-  - tt 27C 1.80V set2 LO worst: 6.656 % ok (margin +33.4) at LO source phase 26.06 deg
-  - tt 27C 1.80V set3 LO worst: 7.008 % ok (margin +29.9) at LO source phase 128.08 deg
-  - ss/hh -40C 1.62V set0 LO worst: 11.7 % FAIL (margin -17) at LO source phase 133.07 deg
-  - ss/hh -40C 1.62V set3 LO worst: 10.54 % FAIL (margin -5.35) at LO source phase 101.79 deg
-  - ff/ll 125C 1.98V set0 LO worst: 7.026 % ok (margin +29.7) at LO source phase 128.42 deg
-  - ff/ll 125C 1.98V set3 LO worst: 5.079 % ok (margin +49.2) at LO source phase 92.68 deg
+  - tt 27C 1.80V set0 LO worst: 11.64 % FAIL (margin -16.4) at LO source phase 17.23 deg
+  - tt 27C 1.80V set1 LO worst: 7.462 % ok (margin +25.4) at LO source phase 64.77 deg
+  - tt 27C 1.80V set2 LO worst: 6.879 % ok (margin +31.2) at LO source phase 26.06 deg
+  - tt 27C 1.80V set3 LO worst: 7.004 % ok (margin +30) at LO source phase 128.08 deg
+  - ss/hh -40C 1.62V set0 LO worst: 11.76 % FAIL (margin -17.6) at LO source phase 133.07 deg
+  - ss/hh -40C 1.62V set3 LO worst: 10.45 % FAIL (margin -4.53) at LO source phase 76.79 deg
+  - ff/ll 125C 1.98V set0 LO worst: 10.84 % FAIL (margin -8.4) at LO source phase 143.42 deg
+  - ff/ll 125C 1.98V set3 LO worst: 5.735 % ok (margin +42.6) at LO source phase 87.68 deg
 - **envelope_sigma** (|dev| <= 7 %): sigma/tau against the hand figure, % (worst |dev| over the LO phases)
   - tt 27C 1.80V set0 LO worst: 31.37 % FAIL (margin -24.4) sigma/tau 1.513 (tau 74.1 ps) at LO source phase 17.23 deg
   - tt 27C 1.80V set1 LO worst: 10.12 % FAIL (margin -3.12) sigma/tau 1.268 (tau 117.6 ps) at LO source phase 74.77 deg
@@ -74,20 +74,32 @@ Written by `qushape sim corners --short` (run started 2026-12-17 01:58 UTC): 32 
   - ff/ll 125C 1.98V set0 LO worst: 142.4 mV ok (margin +42.4) worst at +25 deg from the LO zero at the envelope centre (11 runs); crest-aligned 205.7 mV
   - ff/ll 125C 1.98V set3 LO worst: 138.5 mV ok (margin +38.5) worst at +85 deg from the LO zero at the envelope centre (11 runs); crest-aligned 144.9 mV
 - **lo_leakage** (<= -30 dB): largest LO amplitude of the runs over the smallest worst-phase peak at the same corner
-  - tt 27C 1.80V MC 40 runs seed 7: -30.64 dB ok (margin +0.64) largest leak 2.211 mV over the worst-phase peak 75.3 mV (set0)
-  - ss/hh -40C 1.62V MC 40 runs seed 7: -27.7 dB FAIL (margin -2.3) largest leak 1.806 mV over the worst-phase peak 43.8 mV (set0)
-  - ff/ll 125C 1.98V MC 40 runs seed 7: -33.23 dB ok (margin +3.23) largest leak 3.022 mV over the worst-phase peak 138.5 mV (set3)
+  - tt 27C 1.80V MC 40 runs seed 7: -30.64 dB ok (margin +0.64) largest leak 2.211 mV (run 14) over the worst-phase peak 75.3 mV (set0)
+  - ss/hh -40C 1.62V MC 40 runs seed 7: -27.7 dB FAIL (margin -2.3) largest leak 1.806 mV (run 14) over the worst-phase peak 43.8 mV (set0)
+  - ff/ll 125C 1.98V MC 40 runs seed 7: -33.23 dB ok (margin +3.23) largest leak 3.022 mV (run 14) over the worst-phase peak 138.5 mV (set3)
 - **supply_avg** (<= 2 mA): 
   - tt 27C 1.98V set0: 1.071 mA ok (margin +46.5) operating point 0.534 mA, record end 0.519 mA, record charge 69.7 pC
   - ss/hh -40C 1.98V set0: 0.812 mA ok (margin +59.4) operating point 0.433 mA, record end 0.434 mA, record charge 50.8 pC
   - ff/ll 125C 1.98V set0: 1.653 mA ok (margin +17.3) operating point 0.886 mA, record end 0.804 mA, record charge 103.3 pC
-- **float_select_current** (<= 2 mA): 
-  - tt 27C 1.98V open: 0.8049 mA ok (margin +59.8) pin settles at 0.0 mV; largest instantaneous current 0.95 mA
-  - tt 27C 1.98V 1 Mohm to mid-rail: 0.5078 mA ok (margin +74.6) pin at 67 mV
-  - ss/hh -40C 1.98V open: 0.6868 mA ok (margin +65.7) pin settles at 0.0 mV; largest instantaneous current 0.86 mA
-  - ss/hh -40C 1.98V 1 Mohm to mid-rail: 0.425 mA ok (margin +78.7) pin at 57 mV
-  - ff/ll 125C 1.98V open: 1.133 mA ok (margin +43.3) pin settles at 0.1 mV; largest instantaneous current 1.29 mA
-  - ff/ll 125C 1.98V 1 Mohm to mid-rail: 0.8003 mA ok (margin +60) pin at 86 mV
+- **float_select_current** (<= 2 mA): supply current (mA) and each pin's headroom below its input's VT- (mV)
+  - tt 27C 1.98V open: 0.8049 mA ok (margin +59.8) largest instantaneous current 0.95 mA
+  - tt 27C 1.98V 1 Mohm to mid-rail: 0.5078 mA ok (margin +74.6)
+  - tt 27C 1.98V pin SEL0 open: 426.1 mA ok (margin +426) pin at 0.0 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL1 open: 426.1 mA ok (margin +426) pin at 0.0 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL0 1 Mohm to mid-rail: 358.8 mA ok (margin +359) pin at 67.4 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL1 1 Mohm to mid-rail: 358.8 mA ok (margin +359) pin at 67.4 mV, VT- 426 mV
+  - ss/hh -40C 1.98V open: 0.6868 mA ok (margin +65.7) largest instantaneous current 0.86 mA
+  - ss/hh -40C 1.98V 1 Mohm to mid-rail: 0.425 mA ok (margin +78.7)
+  - ss/hh -40C 1.98V pin SEL0 open: 853.6 mA ok (margin +854) pin at 0.0 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL1 open: 853.6 mA ok (margin +854) pin at 0.0 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL0 1 Mohm to mid-rail: 797 mA ok (margin +797) pin at 56.6 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL1 1 Mohm to mid-rail: 797 mA ok (margin +797) pin at 56.6 mV, VT- 854 mV
+  - ff/ll 125C 1.98V open: 1.133 mA ok (margin +43.3) largest instantaneous current 1.29 mA
+  - ff/ll 125C 1.98V 1 Mohm to mid-rail: 0.8003 mA ok (margin +60)
+  - ff/ll 125C 1.98V pin SEL0 open: 393.2 mA ok (margin +393) pin at 0.1 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL1 open: 393.2 mA ok (margin +393) pin at 0.1 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL0 1 Mohm to mid-rail: 307.3 mA ok (margin +307) pin at 86.0 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL1 1 Mohm to mid-rail: 307.3 mA ok (margin +307) pin at 86.0 mV, VT- 393 mV
 - **disabled_current** (<= 1 uA): 
   - tt 27C 1.98V SEL low: 0.001479 uA ok (margin +99.9)
   - tt 27C 1.98V SEL high: 0.00146 uA ok (margin +99.9)
