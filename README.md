@@ -40,24 +40,29 @@ The design does **not** meet the whole table yet, and the checks now say so ever
   leaves its band either way, and when a listed figure is not measured. `qushape open --propose
   reports/schematic-short.json` drafts the entries a new run needs. Nothing in `tests/` is skipped or xfailed.
 
-What the gate measured (2026-12-17, `reports/schematic-short.md`; 22 figures open, `qushape open`):
+What the gate measured (2026-12-17, `reports/schematic-short.md`; 24 figures open, `qushape open`):
 
 | row | limit | worst on the schematic gate (3 corners) | extracted, tt setting 1 | verdict |
 |---|---|---|---|---|
 | tap_delay | 80/120/160/240 ps +-30 % | set3 150.7 ps at ff/ll 125C 1.98V (-37.2 %), 316.4 ps at ss/hh -40C 1.62V (+31.8 %) | 152 ps (+26.7 %) | FAIL (open-loop line: issue 12) |
-| dac_weight_error | <= 2 % | 0.90 % (ss/hh MC 40 runs seed 7) | 1.96 % | pass |
-| envelope_rms_dev | <= 10 % | 11.7 % (ss/hh set0, worst LO phase) | 13.9 % (I/Q) | FAIL |
+| dac_weight_error | <= 2 % | 1.06 % (ss/hh MC 40 runs seed 7; tb_dac on the real ptat_ref, 13.3 uA there) | 1.77 % (ideal reference: 1.96 %) | pass |
+| envelope_rms_dev | <= 10 % | 11.76 % (ss/hh set0, worst LO phase); 4 of 8 points fail with sigma held at hand (tt set0 11.64 %, free fit 8.5 %) | 14.49 % (I/Q, sigma held) | FAIL |
 | envelope_sigma | \|dev\| <= 7 % | +31.4 % (tt set0: sigma/tau 1.51); 7 of 8 points fail | +24.3 % (I/Q) | FAIL |
 | out_peak | >= 100 mV | 43.8 mV (ss/hh set0 worst phase; crest 70.2); tt set0 75.3 mV (crest 97.1) | 153.7 mV; 82.9 mV at ss/hh s1 (reports/extracted.md: worst-phase search, 3 corners x settings 1-2; the old report read 113.2 mV there) | FAIL |
 | lo_leakage | <= -30 dB | -27.7 dB at ss/hh (1.81 mV over the 43.8 mV worst-phase peak); tt passes | - | FAIL |
 | supply_avg | <= 2 mA | 1.653 mA (ff/ll 125C 1.98V set0) | - | pass (+17 %) |
-| float_select_current | <= 2 mA | 1.133 mA (ff/ll, pin open) | - | pass (+43 %) |
+| float_select_current | <= 2 mA; each pin below its input's VT- | 1.133 mA (ff/ll, pin open); pin headroom 307 mV at ff/ll, 1 Mohm to mid-rail (pin 86 mV, VT- 393 mV) | - | pass (+43 %) |
 | disabled_current | <= 1 uA | 0.202 uA (ff/ll 125C 1.98V) | - | pass (+80 %) |
 | jitter | <= 2 ps | 0.78 ps (tt 125C 1.62V set3, 10 edges, trrandom sources: repeatable) | - | pass (+61 %) |
 | area | <= 0.1 mm2 | 0.1165 mm2 (layout) | - | FAIL |
 | agreement | <= 15 % | 38.6 % (ff/ll set3 BW, model at the measured tap) | 56.4 % (sigma) | FAIL |
 
-The worst-phase search changed the picture: the old two-phase short check read tt setting 0 at 120.7 mV and
+Since issue 14 the envelope-fit row holds the Gaussian's sigma at the hand figure for the run's own tap
+(1.151 tau, `docs/spec-review.md`): the mission's planted fault (weight-4 cell as weight 2) now fails the
+fit row itself (10.86 % at tt setting 1 on the coarse phase grid; healthy 7.46 %; hand 16.9 % against
+7.1 %), and the points whose envelope is too wide (the mixer-tail pole of issue 13) fail it too.
+`reports/extracted.md` predates that definition (and the PTAT-fed tb_dac): its envelope-fit column is
+the free fit. The worst-phase search changed the picture: the old two-phase short check read tt setting 0 at 120.7 mV and
 ss/hh setting 0 at 70.7 mV; the worst phases are 75.3 and 43.8 mV (for a ~75 ps-tau pulse the worst phase lies
 near crest alignment, 70 degrees from the LO zero at the envelope centre: the output coupling high-passes a
 monopulse). LO leakage, gated against the worst-phase peak at each corner, now fails at ss/hh. The causes and the
