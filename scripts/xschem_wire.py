@@ -7,12 +7,14 @@ spec.yaml: {title, pins: {NAME: in|out|inout}, instances: [{sym, name, x, y,
 nets: {PIN: NET}, attrs: "..."}]}.  Kept small: the schematic is the source,
 this only saves placing fifty labels by hand.
 """
-import os
 import re
 import sys
 from pathlib import Path
 
 import yaml
+
+from qushape import QushapeError
+from qushape.tools import atomic_write, pdk_root
 
 
 def sym_pins(sym: Path) -> dict:
@@ -39,7 +41,7 @@ def main(spec_file, out_file):
         lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={inst['name']} {attrs}}}".replace(" }", "}"))
         path = base / sym
         if not path.exists():  # a kit symbol
-            path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem" / sym
+            path = pdk_root() / "sky130A" / "libs.tech" / "xschem" / sym
         pins = sym_pins(path)
         for pin, net in inst["nets"].items():
             px, py = pins[pin]
@@ -49,7 +51,7 @@ def main(spec_file, out_file):
     for lab in spec.get("labels", []):
         lines.append(f"C {{lab_pin.sym}} {lab['x']:g} {lab['y']:g} 0 {lab.get('flip', 0)} {{name=l{n} lab={lab['net']}}}")
         n += 1
-    Path(out_file).write_text("\n".join(lines) + "\n")
+    atomic_write(Path(out_file), "\n".join(lines) + "\n")
 
 
 
@@ -68,10 +70,16 @@ def write_sym(spec_file, out_sym):
                   f"B 5 -122.5 {y - 2.5} -117.5 {y + 2.5} {{name={name} dir={d}}}",
                   f"T {{{name}}} -95 {y - 6} 0 0 0.2 0.2 {{}}"]
     lines.append(f"T {{@symname}} -60 {h - 15} 0 0 0.3 0.3 {{}}")
-    Path(out_sym).write_text("\n".join(lines) + "\n")
+    atomic_write(Path(out_sym), "\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
-    if len(sys.argv) > 3:
-        write_sym(sys.argv[1], sys.argv[3])
+    if len(sys.argv) < 3:
+        sys.exit("usage: python scripts/xschem_wire.py spec.yaml out.sch [out.sym]")
+    try:
+        main(*sys.argv[1:3])
+        if len(sys.argv) > 3:
+            write_sym(sys.argv[1], sys.argv[3])
+    except (QushapeError, OSError, KeyError, TypeError) as exc:   # bad input: one line, exit 2
+        print(f"xschem_wire: error: {exc}", file=sys.stderr)
+        sys.exit(2)

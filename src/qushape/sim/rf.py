@@ -221,11 +221,12 @@ def _table(jobs_in: list, res: list) -> None:
 
 
 def main(argv=None) -> int:
+    from ..cli import _seed
     ap = argparse.ArgumentParser(prog="python -m qushape.sim.rf", description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=["short", "full", "rc", "fault", "off", "leakmc", "leaksplit", "winlead"])
     runs, seed = mc_plan("lo_leakage")
     ap.add_argument("--runs", type=int, default=runs)
-    ap.add_argument("--seed", type=int, default=seed)
+    ap.add_argument("--seed", type=_seed, default=seed)
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     try:

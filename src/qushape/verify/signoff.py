@@ -7,7 +7,6 @@ present. A missing GDS is a one-line error: run qushape layout first.
 from __future__ import annotations
 
 import json
-import shutil
 import time
 from pathlib import Path
 
@@ -118,9 +117,7 @@ def pex(floorplan: Path | None = None, mode: str = "signal") -> dict:
             res["error"] = f"the extracted netlist {net.name} holds no devices"
     res["ok"] = "error" not in res
     if res["ok"]:
-        tmp = dst.with_name(dst.name + ".tmp")
-        shutil.copyfile(res["netlist"], tmp)
-        tmp.replace(dst)
+        atomic_write(dst, Path(res["netlist"]).read_bytes())
         res["netlist"] = str(dst)
     else:
         dst.unlink(missing_ok=True)

@@ -104,9 +104,7 @@ def figures(data: dict, img: Path) -> dict:
             from ..tools import build_dir
             png = picture(gds, build_dir("views", "picture") / "layout.png", 1000, 560)
             img.mkdir(parents=True, exist_ok=True)
-            tmp = img / "layout.tmp.png"
-            tmp.write_bytes(png.read_bytes())
-            tmp.replace(img / "layout.png")
+            atomic_write(img / "layout.png", png.read_bytes())
             out["layout"] = img / "layout.png"
         except QushapeError as exc:
             data["notes"]["layout picture"] = str(exc)

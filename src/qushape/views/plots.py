@@ -2,7 +2,6 @@
 takes measured or simulated arrays; none holds a number of its own."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import matplotlib
@@ -12,20 +11,21 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .. import measure  # noqa: E402
+from ..tools import atomic_write  # noqa: E402
 
 SIZE = (6.4, 3.4)
 DPI = 90
 
 
 def _save(fig, png: Path) -> Path:
-    """Write atomically: a temporary file renamed over the old PNG."""
+    """Write atomically (qushape.tools.atomic_write: a temporary file of this writer's own, renamed)."""
+    import io
     png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    tmp = png.with_name(png.stem + ".tmp.png")
+    buf = io.BytesIO()
     fig.tight_layout()
-    fig.savefig(tmp, dpi=DPI)
+    fig.savefig(buf, dpi=DPI, format="png")
     plt.close(fig)
-    os.replace(tmp, png)
+    atomic_write(png, buf.getvalue())
     return png
 
 
