@@ -7,9 +7,10 @@ import pytest
 
 from qushape import QushapeError, agree
 from qushape.cli import main
+from qushape.gates import judge
 from qushape.sim.corners import corner_lib, nominal
 from qushape.sim.runner import run_parallel
-from qushape.sim.shaper import netlist, pulse
+from qushape.sim.shaper import F_LO, netlist, pulse
 
 # Measured 2026-12-16 (tt, LO 1 GHz), sigma / BW difference to the model, design -> fault:
 # setting 1: 3.9/2.6 % -> 15.9/17.8 % (session 3); with the session-4 delay cell the fault's sigma is
@@ -25,7 +26,7 @@ def runs():
     """The design and the planted fault, run side by side (2 ngspice)."""
     nets = {f: agree.private_copy(netlist(fault=f), "test_agree") for f in (None, "dac_w4_as_2")}
     corner_lib()
-    jobs = [lambda f=f: (f, pulse(nominal(), SETTING, f_lo=1e9, net=nets[f], tag=f"_test_agree_{f}")) for f in nets]
+    jobs = [lambda f=f: (f, pulse(nominal(), SETTING, f_lo=F_LO, net=nets[f], tag=f"_test_agree_{f}")) for f in nets]
     return dict(run_parallel(jobs, "test agree", workers=2))
 
 
@@ -37,7 +38,7 @@ def test_design_agrees_at_one_setting_and_lo(runs):
     assert mo["sigma_ps"] == pytest.approx(agree.model_figures(SETTING, 1.0, runs[None]["t"])["sigma_ps"], rel=1e-6)
     for k in agree.KEYS:
         assert d[k] == pytest.approx(100 * abs(tr[k] - mo[k]) / mo[k])
-    assert row["pass"] == all(d[k] <= agree.limit_pct() for k in agree.GATED)
+    assert row["pass"] == all(judge("agreement", d[k]).ok for k in agree.GATED)
     assert row["pass"], agree.table([row], "schematic")
     text = agree.table([row], "schematic")
     assert f"{tr['sigma_ps']:.1f}/{mo['sigma_ps']:.1f}" in text and "1/1 cases pass" in text
@@ -49,8 +50,8 @@ def test_planted_weight_fault_fails_agreement(runs):
     tests/test_shaper_schematic.py catches it on sigma/tau)."""
     row = agree.compare(SETTING, 1.0, runs["dac_w4_as_2"])
     assert not row["pass"]
-    bad = [k for k in agree.GATED if row["diff_pct"][k] > agree.limit_pct()]
-    assert bad, f"no gated figure beyond {agree.limit_pct()} %: {row['diff_pct']}"
+    bad = [k for k in agree.GATED if not judge("agreement", row["diff_pct"][k]).ok]
+    assert bad, f"no gated figure beyond {judge('agreement', 0.0).limit}: {row['diff_pct']}"
     assert "FAIL" in agree.table([row], "schematic")
 
 
@@ -60,7 +61,7 @@ def test_no_pulse_is_a_failure_not_a_crash(runs):
     w["vout"] = 0 * w["vout"]
     row = agree.compare(SETTING, 1.0, w)
     assert not row["pass"] and math.isnan(row["diff_pct"]["sigma_ps"])
-    assert agree.worst([row]) == math.inf
+    assert math.isnan(agree.worst([row])) and not judge("agreement", agree.worst([row])).ok   # NaN is the worst
     assert "no pulse" in agree.table([row], "schematic")
 
 
