@@ -575,7 +575,7 @@ def markdown(res: dict, short: bool, seconds: float, n_points: int, jobs: int, w
              faults: list | None = None) -> str:
     title = "Schematic view over corners" + (" (short form: the CI gate)" if short else "")
     lines = [f"# {title}", "",
-             f"Written by `qushape sim corners{' --short' if short else ''}` "
+             f"Written by `qushape sim {'check` (the gate) or `qushape sim corners --short' if short else 'corners'}` "
              f"(run started {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime(when))}): {n_points} simulation points, "
              f"{seconds / 60:.1f} min with {jobs} parallel ngspice runs. "
              "Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit "

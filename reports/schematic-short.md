@@ -1,6 +1,6 @@
 # Schematic view over corners (short form: the CI gate)
 
-Written by `qushape sim corners --short` (run started 2026-12-17 05:02 UTC): 32 simulation points, 49.7 min with 2 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
+Written by `qushape sim check` (the gate) or `qushape sim corners --short` (run started 2026-12-17 06:13 UTC): 32 simulation points, 47.9 min with 2 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
 
 | row | user figure | our limit | hand | worst measured | at | margin | figures failing | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -84,22 +84,22 @@ Written by `qushape sim corners --short` (run started 2026-12-17 05:02 UTC): 32 
 - **float_select_current** (<= 2 mA): supply current (mA) and each pin's headroom below its input's VT- (mV)
   - tt 27C 1.98V open: 0.8049 mA ok (margin +59.8) largest instantaneous current 0.95 mA
   - tt 27C 1.98V 1 Mohm to mid-rail: 0.5078 mA ok (margin +74.6)
-  - tt 27C 1.98V pin SEL0 open: 426.1 mA ok (margin +426) pin at 0.0 mV, VT- 426 mV
-  - tt 27C 1.98V pin SEL1 open: 426.1 mA ok (margin +426) pin at 0.0 mV, VT- 426 mV
-  - tt 27C 1.98V pin SEL0 1 Mohm to mid-rail: 358.8 mA ok (margin +359) pin at 67.4 mV, VT- 426 mV
-  - tt 27C 1.98V pin SEL1 1 Mohm to mid-rail: 358.8 mA ok (margin +359) pin at 67.4 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL0 open: 426.1 mV ok (margin +426) pin at 0.0 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL1 open: 426.1 mV ok (margin +426) pin at 0.0 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL0 1 Mohm to mid-rail: 358.8 mV ok (margin +359) pin at 67.4 mV, VT- 426 mV
+  - tt 27C 1.98V pin SEL1 1 Mohm to mid-rail: 358.8 mV ok (margin +359) pin at 67.4 mV, VT- 426 mV
   - ss/hh -40C 1.98V open: 0.6868 mA ok (margin +65.7) largest instantaneous current 0.86 mA
   - ss/hh -40C 1.98V 1 Mohm to mid-rail: 0.425 mA ok (margin +78.7)
-  - ss/hh -40C 1.98V pin SEL0 open: 853.6 mA ok (margin +854) pin at 0.0 mV, VT- 854 mV
-  - ss/hh -40C 1.98V pin SEL1 open: 853.6 mA ok (margin +854) pin at 0.0 mV, VT- 854 mV
-  - ss/hh -40C 1.98V pin SEL0 1 Mohm to mid-rail: 797 mA ok (margin +797) pin at 56.6 mV, VT- 854 mV
-  - ss/hh -40C 1.98V pin SEL1 1 Mohm to mid-rail: 797 mA ok (margin +797) pin at 56.6 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL0 open: 853.6 mV ok (margin +854) pin at 0.0 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL1 open: 853.6 mV ok (margin +854) pin at 0.0 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL0 1 Mohm to mid-rail: 797 mV ok (margin +797) pin at 56.6 mV, VT- 854 mV
+  - ss/hh -40C 1.98V pin SEL1 1 Mohm to mid-rail: 797 mV ok (margin +797) pin at 56.6 mV, VT- 854 mV
   - ff/ll 125C 1.98V open: 1.133 mA ok (margin +43.3) largest instantaneous current 1.29 mA
   - ff/ll 125C 1.98V 1 Mohm to mid-rail: 0.8003 mA ok (margin +60)
-  - ff/ll 125C 1.98V pin SEL0 open: 393.2 mA ok (margin +393) pin at 0.1 mV, VT- 393 mV
-  - ff/ll 125C 1.98V pin SEL1 open: 393.2 mA ok (margin +393) pin at 0.1 mV, VT- 393 mV
-  - ff/ll 125C 1.98V pin SEL0 1 Mohm to mid-rail: 307.3 mA ok (margin +307) pin at 86.0 mV, VT- 393 mV
-  - ff/ll 125C 1.98V pin SEL1 1 Mohm to mid-rail: 307.3 mA ok (margin +307) pin at 86.0 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL0 open: 393.2 mV ok (margin +393) pin at 0.1 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL1 open: 393.2 mV ok (margin +393) pin at 0.1 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL0 1 Mohm to mid-rail: 307.3 mV ok (margin +307) pin at 86.0 mV, VT- 393 mV
+  - ff/ll 125C 1.98V pin SEL1 1 Mohm to mid-rail: 307.3 mV ok (margin +307) pin at 86.0 mV, VT- 393 mV
 - **disabled_current** (<= 1 uA): 
   - tt 27C 1.98V SEL low: 0.001479 uA ok (margin +99.9)
   - tt 27C 1.98V SEL high: 0.00146 uA ok (margin +99.9)
@@ -135,12 +135,12 @@ Written by `qushape sim corners --short` (run started 2026-12-17 05:02 UTC): 32 
 
 Plan (short form (the CI gate: spec gate.corners, typical and the two extremes)); corner = FET section/R-C pair, temperature, supply. R/C `typ`: kit's nominal resistor/MIM; `hh`/`ll`: res_high_po and MIM high/low (qushape.sim.corners: the kit moves them only in ll/hh).
 - tap_delay: `tb_tapdelay` (ctbv_timing, all four settings per run) at 3 corners; each setting against its target, and successive settings increasing.
-- envelope_rms_dev, envelope_sigma, out_peak: whole-shaper pulse bench at tt 27C 1.80V, ss/hh -40C 1.62V, ff/ll 125C 1.98V (settings 0/3 at the extremes, every setting at typical). Worst LO phase by search (qushape.sim.phase, spec gate.lo_phase_search): a phase-0 run finds the envelope centre (mixer tail-current envelope); the LO zero is placed there and a 45-degree grid runs from it (the crest-aligned phase is on it, reported beside the worst), then +-20, +-10 and +-5 degrees around the worst so far. Each gated figure is the worst over every run of the search: lowest peak, largest RMS deviation, largest |sigma/tau - hand| (tau from the same run's D1..D5 drive edges, (D5 rise - D1 rise)/4).
+- envelope_rms_dev, envelope_sigma, out_peak: whole-shaper pulse bench at tt 27C 1.80V, ss/hh -40C 1.62V, ff/ll 125C 1.98V (settings 0/3 at the extremes, every setting at typical). Worst LO phase by search (qushape.sim.phase, spec gate.lo_phase_search): a phase-0 run finds the envelope centre (mixer tail-current envelope); the LO zero is placed there and a 45-degree grid runs from it (the crest-aligned phase is on it, reported beside the worst), then +-20, +-10 and +-5 degrees around the worst so far. Each gated figure is the worst over every run of the search: lowest peak, largest RMS deviation, largest |sigma/tau - hand| (tau from the same run's D1..D5 drive edges, (D5 rise - D1 rise)/4). The RMS deviation is that of a Gaussian with amplitude and centre free and sigma held at the hand sigma/tau times that tau (docs/spec-review.md); the free fit's is reported beside it.
 - planted faults (short form): mixer tail halved must fail out_peak, weight-4 cell as weight 2 must fail an envelope row, both at tt setting 1 with the search's coarse grid only (its lowest peak bounds the worst from above: a bound under the limit is a caught fault).
 - dac_weight_error: `tb_dac`, Monte Carlo (kit _mm models) with the spec's runs and seed at each gate corner.
 - lo_leakage: `tb_leak` (gilbert_rf, window open, no pulse), Monte Carlo with the spec's runs and seed at each gate corner; largest LO amplitude of the runs over the smallest worst-phase output peak (any setting) of the whole shaper at the same corner.
 - supply_avg: `tb_supply` = the whole-shaper pulse deck with a 2 GHz LO, 30 ns record on a 5 ps step, at 3 corners at 1.98 V, setting 0 (it drew the most at every gate corner: s0/s3 1.07/0.78 mA tt, 0.81/0.56 ss/hh, 1.65/1.30 ff/ll on 2026-12-17; the full form runs both); charge of the record plus, for the rest of the 100 ns period, the larger of the operating-point current and the current at the record's end.
-- float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at 3 corners: (a) pin with only its pull-down and gate load, started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated.
+- float_select_current: whole shaper, EN high, TRIG idle, LO at rest, SEL0/SEL1 undriven at 3 corners: (a) pin with only its pull-down and gate load, started at VDD/2, average over 10..20 ns; (b) pin 1 Mohm to VDD/2 (operating point). Both gated, and in both each pin's settled voltage against the static falling threshold VT- of its input cell (ctrl_in alone at the same corner, input ramped VDD -> 0 over 200 us): the headroom in mV must be positive.
 - disabled_current: whole shaper, EN driven low, TRIG low, LO at rest, SEL low and high, at 3 corners at 1.98 V.
 - jitter: `tb_jitter` (line 240 ps, trrandom Gaussian sources sized from .noise, repeatable under setseed) at the spec's condition (tt/125 C/1.62 V): sigma over 10 edges of (noisy - noiseless) T5 edge times (1 ps steps: ~2.3 s of one core per ns of record).
 - agreement: sigma and -10 dB BW of each pulse search's phase-0 run against the behavioural model at 1 GHz (typical: the model's design parameters; extremes: the model given the run's measured tap interval), and at the spec's other LOs at typical setting 1.
