@@ -482,7 +482,7 @@ def run_points(points: list, jobs: int, resume: bool, out=None) -> dict:
     for p in points:
         old = load_point(p, prints[p.bench]) if resume else None
         if old is not None:
-            done[p] = old
+            done[p] = {**old, "reused": True}
         else:
             todo.append(p)
     n, total = len(done), len(points)
@@ -572,12 +572,14 @@ def _fmt(v, unit):
 
 
 def markdown(res: dict, short: bool, seconds: float, n_points: int, jobs: int, when: float | None = None,
-             faults: list | None = None) -> str:
+             faults: list | None = None, reused: int = 0) -> str:
     title = "Schematic view over corners" + (" (short form: the CI gate)" if short else "")
     lines = [f"# {title}", "",
              f"Written by `qushape sim {'check` (the gate) or `qushape sim corners --short' if short else 'corners'}` "
              f"(run started {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime(when))}): {n_points} simulation points, "
-             f"{seconds / 60:.1f} min with {jobs} parallel ngspice runs. "
+             f"{seconds / 60:.1f} min with {jobs} parallel ngspice runs"
+             + (f" ({reused} of them reused from build/sim/corners: measured by an earlier run on the same inputs, "
+                "--resume)" if reused else "") + ". "
              "Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit "
              "(qushape.gates.judge); the worst is the figure with the least margin.", "",
              "| row | user figure | our limit | hand | worst measured | at | margin | figures failing | verdict |",
@@ -630,6 +632,7 @@ def run(rows: list, short: bool = False, jobs: int | None = None, resume: bool =
     stem = Path(report) if report else default_report(short, rows)
     # JSON first, then the page: both complete or (on a crash before) both old
     atomic_write(stem.with_suffix(".json"), json.dumps(res, indent=1, default=float))   # faults: in the page
+    reused = sum(bool(d.get("reused")) for d in done.values())
     atomic_write(stem.with_suffix(".md"), markdown(res, short, time.time() - t0, len(points), jobs, when=t0,
-                                                   faults=flt))
+                                                   faults=flt, reused=reused))
     return {"rows": res, "figures": figs, "faults": flt, "report": stem}

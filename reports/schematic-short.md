@@ -1,6 +1,6 @@
 # Schematic view over corners (short form: the CI gate)
 
-Written by `qushape sim check` (the gate) or `qushape sim corners --short` (run started 2026-12-17 06:13 UTC): 32 simulation points, 47.9 min with 2 parallel ngspice runs. Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
+Written by `qushape sim check` (the gate) or `qushape sim corners --short` (run started 2026-12-17 07:02 UTC): 32 simulation points, 0.0 min with 2 parallel ngspice runs (32 of them reused from build/sim/corners: measured by an earlier run on the same inputs, --resume). Netlists from `xschem/` as they stood at the run. Every figure is judged by its row's limit (qushape.gates.judge); the worst is the figure with the least margin.
 
 | row | user figure | our limit | hand | worst measured | at | margin | figures failing | verdict |
 |---|---|---|---|---|---|---|---|---|
