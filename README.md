@@ -2,7 +2,7 @@
 
 ```
 make run     # installs .venv, then the whole flow with progress: spec, behavioural, schematic corners + MC, layout, DRC, LVS, PEX, extracted view, agree, views/datasheet (~1.5 h on 8 cores; summary per step, exit 1 if a step fails)
-make test    # installs .venv, prints the open-figures list (spec/open.yaml), runs every check (what CI runs: 37 min on 2 cores)
+make test    # installs .venv, prints the open-figures list (spec/open.yaml), runs every check (what CI runs: 96 min on 2 cores of the 2026-12-17 machine, whose gate took 55.7 min for the plan that took 19 min on the machine of the day before)
 ```
 
 qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and keeps them in agreement:
