@@ -7,7 +7,6 @@ as the mission writes it (typed here from the mission, not read from the spec): 
 """
 import math
 import re
-from pathlib import Path
 
 import pytest
 

@@ -1,7 +1,6 @@
 """qushape views: symbol pins checked against the schematic, LEF abstract by
 Magic, and a short datasheet from real runs with a missing layout reported."""
 import re
-import shutil
 
 import pytest
 

@@ -19,7 +19,6 @@ import numpy as np
 
 from . import QushapeError, measure, project_root
 from .gates import judge
-from .tables import load_design, spec_row
 
 T_TRIG = 1e-9  # trigger edge of ngspice/tb_shaper_pulse (qushape.sim.shaper.pulse)
 KEYS = ("sigma_ps", "fc_ghz", "bw_ghz")

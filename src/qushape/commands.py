@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import QushapeError, project_root
-from .tables import load_design, spec_row
+from .tables import load_design
 from .tools import atomic_write
 
 
@@ -351,7 +351,6 @@ def cmd_agree(args) -> int:
 
 def agree_transistor(args) -> int:
     """--view schematic|extracted: pulse benches against the behavioural model (issue 5)."""
-    import math
     from . import agree
     settings = tuple(sorted(set(args.setting))) if args.setting else tuple(range(len(load_design()["delay"]["settings_ps"])))
     rows = agree.run(args.view, settings=settings, los=sorted(set(args.lo)) if args.lo else None, jobs=args.jobs)

@@ -26,7 +26,7 @@ from typing import Callable
 from .. import QushapeError, project_root
 from ..gates import Figure, figures_from_rows, judge, least_margin, point as gate_point, point_text, worst
 from ..spec import table
-from ..tables import load_design, load_spec, spec_row
+from ..tables import load_spec, spec_row
 from ..tools import atomic_write, build_dir
 from . import benches
 from .corners import (Corner, full_plan, gate_corners, mc_corners, mc_plan, n_settings, nominal, pair_corners,

@@ -6,7 +6,6 @@ Both functions return per-rule violation counts; zero in both is the pass.
 from __future__ import annotations
 
 import json
-import re
 import subprocess
 import time
 import xml.etree.ElementTree as ET

@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import QushapeError, project_root
 from ..gates import judge, limits
-from ..tables import load_design, load_spec, spec_row
+from ..tables import load_design, load_spec
 from ..tools import atomic_write
 from . import plots
 
@@ -209,7 +209,6 @@ def _agree_reports() -> str:
 
 
 def render(data: dict, figs: dict, doc: Path, pins: dict) -> str:
-    from ..sim.corners import Corner
     img_rel = lambda k: Path(figs[k]).relative_to(doc.parent).as_posix() if k in figs else None  # noqa: E731
     p = data["plan"]
     d = load_design()
