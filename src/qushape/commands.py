@@ -175,7 +175,7 @@ def _verdict_text(verdicts) -> str:
 
 
 def sim_envelope_behavioural(args) -> int:
-    from . import measure
+    from .behavioural import pulse_figures
     from .gates import judge
     from .model.behav import params_from_design, simulate
     from .spec import hand_envelope_sigma
@@ -197,9 +197,9 @@ def sim_envelope_behavioural(args) -> int:
         show(f"DAC cell {k+1} (w {p.weights[k]:g})", f"{1e6*cur:.1f} uA, weight error {e:+.2f} %",
              judge("dac_weight_error", abs(e)))
     hs = hand_envelope_sigma(load_design())["value"]
-    fit = measure.envelope_fit(w["t"], w["env"], sigma_hold=hs * p.tau)
-    dev = 100 * (fit["sigma"] / p.tau / hs - 1)
-    show("envelope sigma", f"{1e12*fit['sigma']:.1f} ps = {fit['sigma']/p.tau:.3f} tau ({dev:+.1f} % of hand {hs:.3f})",
+    fit = pulse_figures(p, w)   # the model's own figures: the envelope fit with sigma held, and free
+    dev = 100 * (fit["sigma_over_tau"] / hs - 1)
+    show("envelope sigma", f"{fit['sigma_ps']:.1f} ps = {fit['sigma_over_tau']:.3f} tau ({dev:+.1f} % of hand {hs:.3f})",
          judge("envelope_sigma", dev))
     show("RMS dev from Gaussian", f"{fit['rms_dev_pct']:.2f} % of peak, sigma held at hand (free fit "
          f"{fit['rms_free_pct']:.2f} %)", judge("envelope_rms_dev", fit["rms_dev_pct"]))

@@ -10,7 +10,7 @@ import math
 
 import numpy as np
 
-from .sim.corners import nominal, pulse_period, row_los, row_vdd, supplies
+from .sim.corners import float_r_mid, nominal, pulse_period, row_los, row_vdd, supplies
 from .tables import load_design, load_spec, spec_row
 
 C0 = 299_792_458.0
@@ -215,7 +215,7 @@ def hand_float_select(d: dict) -> dict:
     """Pull-down holds the pin at 0.9 V * Rpd/(Rpd + 1 Mohm), below Vt: logic 0."""
     b = d["bias"]
     vdd = row_vdd("float_select_current")
-    r_mid = float(spec_row("float_select_current")["conditions"]["r_mid_ohm"])
+    r_mid = float_r_mid()
     v_pin = 0.5 * vdd * b["pulldown_ohm"] / (b["pulldown_ohm"] + r_mid)
     i = b["i_static_ua"] * 1e-6 + 2 * 0.5 * vdd / (b["pulldown_ohm"] + r_mid)
     return {"value": 1e3 * i, "unit": "mA", "v_pin": v_pin,

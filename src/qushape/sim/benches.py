@@ -16,9 +16,9 @@ import numpy as np
 
 from .. import QushapeError, agree, measure, project_root
 from ..gates import worst
-from ..tables import load_design, spec_row
+from ..tables import load_design
 from . import phase, rf
-from .corners import Corner, pulse_period, row_lo
+from .corners import Corner, float_r_mid, pulse_period, row_lo
 from .dac import dac_currents, weight_error
 from .ngspice import run_deck
 from .runner import header, prepare_dir, run_parallel
@@ -260,7 +260,7 @@ def float_select(c: Corner, nets: dict, extra: str = "") -> dict:
     Each pin's settled voltage in both, and the static falling threshold VT- of the pins' input cell at
     the same corner (input_vt_fall).  ``extra`` names the run folder (another view of the shaper runs apart)."""
     tpl = (project_root() / "ngspice" / "tb_shaper_static.spice").read_text()
-    r_mid = float(spec_row("float_select_current")["conditions"]["r_mid_ohm"])
+    r_mid = float_r_mid()
     body = tpl.format(netlist=nets["shaper"], en="{vdd}", sel0="RF0 sel0 mid {rf}", sel1="RF1 sel1 mid {rf}",
                       ic=".ic v(sel0)={vdd/2} v(sel1)={vdd/2}\nVMID mid 0 {vdd/2}")
     ctl = ("set num_threads=1\ntran 20p 20n\n"

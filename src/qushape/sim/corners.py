@@ -138,18 +138,23 @@ def row_vdd(row: str) -> float | None:
     return float(v[0]) if isinstance(v, list) and len(v) == 1 else None
 
 
-def row_lo(row: str) -> float:
-    """The one LO frequency a row's spec conditions fix, in Hz."""
-    f = spec_row(row)["conditions"]["lo_ghz"]
-    if isinstance(f, list):
-        raise QushapeError(f"{row}: its conditions name several LO frequencies {f}")
-    return float(f) * 1e9
-
-
 def row_los(row: str) -> list:
     """Every LO frequency a row's spec conditions name, in GHz."""
     f = spec_row(row)["conditions"]["lo_ghz"]
     return [float(x) for x in (f if isinstance(f, list) else [f])]
+
+
+def row_lo(row: str) -> float:
+    """The one LO frequency a row's spec conditions fix, in Hz."""
+    f = row_los(row)
+    if len(f) != 1:
+        raise QushapeError(f"{row}: its conditions name several LO frequencies {f}")
+    return f[0] * 1e9
+
+
+def float_r_mid() -> float:
+    """The floating-select row's resistor from each select pin to mid-rail (ohm)."""
+    return float(spec_row("float_select_current")["conditions"]["r_mid_ohm"])
 
 
 def pulse_period() -> float:

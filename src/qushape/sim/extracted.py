@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import json
 import time
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,6 @@ import numpy as np
 from .. import QushapeError, agree, measure, project_root
 from ..gates import Figure, least_margin, point as gate_point, point_text, worst
 from ..spec import table
-from ..tables import spec_row
 from ..tools import atomic_write
 from . import benches, phase
 from .benches import PERIOD, echoed, run_text
@@ -327,11 +327,16 @@ def leak_row(points: dict, stored: bool = False) -> dict:
     return _row("lo_leakage", figs, runs)
 
 
+@lru_cache(maxsize=None)
+def _table() -> dict:
+    """The spec table with its hand figures (qushape.spec.table), by row, computed once for a report."""
+    return {x["name"]: x for x in table()}
+
+
 def _row(name: str, figs: dict, n: int) -> dict:
     """The row over both views' Figures: the extracted worst (least margin, qushape.gates) with its margin,
     the schematic worst beside it; a figure that is not a number is a missing point and fails the row."""
-    r = spec_row(name)
-    lim = {x["name"]: x for x in table()}[name]
+    lim = _table()[name]
     best = {}
     for v in BOTH:
         ok = [f for f in figs[v] if np.isfinite(f.value)]
@@ -342,7 +347,7 @@ def _row(name: str, figs: dict, n: int) -> dict:
     sch = None if ws is None else ws[0].value
     return {"worst": worst_v, "corner": at, "margin_pct": m, "margin_unit": "" if we is None else we[1].margin_unit,
             "pass": bool(we is not None and all(f.verdict().ok for f in figs["extracted"]) and not missing),
-            "unit": r["unit"], "user": lim["user"], "limit": lim["limit"], "hand": lim["hand"], "n_points": n,
+            "unit": lim["unit"], "user": lim["user"], "limit": lim["limit"], "hand": lim["hand"], "n_points": n,
             "schematic_worst": sch, "shift_pct": None if worst_v is None or not sch else 100 * (worst_v / sch - 1),
             "missing_points": missing}
 
