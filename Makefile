@@ -24,10 +24,11 @@ tools:
 run: venv tools
 	scripts/flow.sh
 
-# the open-figures list first (spec/open.yaml: every figure not yet met), then the checks
+# the open-figures list first (spec/open.yaml: every figure not yet met), then the checks in two
+# workers (the gate beside the other test files, each in its own build folder: scripts/test_workers.sh)
 test: venv tools
 	$(BIN)/python -m qushape.cli open
-	$(BIN)/python -m pytest -q
+	PY=$(BIN)/python scripts/test_workers.sh
 
 bench: venv tools
 	$(BIN)/python bench/bench_model_vs_va.py

@@ -6,9 +6,10 @@
 2. runs ngspice/timing_noise.spice (corner lines swapped for the ones given) in build/jitter_noise/;
 3. local = copy B at 10 MHz, shared = sqrt(A^2 - B^2) at 10 MHz (A/rtHz, drain current of MNS0);
    v_n = i_n / gm(MNS0); trnoise(NA NT 0 0) has one-sided PSD 2 NA^2 NT, so NA = v_n / (R sqrt(2 NT))
-   with NT = 1 ps, R = 100 ohm (shared, RNS) and 1 kohm (per cell, RN0..RN6);
-4. prints the figures as JSON; --write puts the two NA values into xschem/tb_jitter.sch
-   (trnoise takes no {param}), which is the spec corner's bench (tt, 125 C, 1.62 V).
+   with NT = 5 ps, R = 100 ohm (shared, RNS) and 1 kohm (per cell, RN0..RN6);
+4. prints the figures as JSON; --write puts NT and the two NA values into xschem/tb_jitter.sch as
+   trrandom(2 NT 0 NA 0) sources (same PSD as trnoise(NA NT 0 0), repeatable under setseed;
+   docs/design-timing.md 4.11), which is the spec corner's bench (tt, 125 C, 1.62 V).
 `amplitudes(...)` returns the same dict for other corners (e.g. the 27 C check).
 """
 from __future__ import annotations
@@ -22,7 +23,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-NT = 1e-12
+# Noise held for NT: white to 1/(2 NT) = 100 GHz.  Each source reaches its gate through R into the
+# starve gates (~35 fF on a cell's NB: pole ~4.5 GHz; the shared 100 ohm one far lower), so the gate
+# sees atan(100/4.5)/(pi/2) = 97 % of the power a 1 ps hold gives (sigma -1.5 %), at a third of the
+# transient's time steps (measured: 0.752 ps at 5 ps, 0.783 ps at 1 ps, 10 edges, other draws).
+NT = 5e-12
 R_SHARED, R_LOCAL = 100.0, 1e3
 
 
@@ -34,13 +39,13 @@ def _pdk() -> Path:
 
 def amplitudes(fet: str = "tt", temp: float = 125, vdd: float = 1.62) -> dict:
     pdk = _pdk()
-    net = ROOT / "build" / "netlist"
-    net.mkdir(parents=True, exist_ok=True)
+    from qushape.tools import build_dir
+    net = build_dir("netlist")
     rc = pdk / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
     subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
                     "-o", str(net), "-N", "ctbv_timing.spice", "ctbv_timing.sch"],
                    cwd=ROOT / "xschem", check=True, capture_output=True)
-    run = ROOT / "build" / "jitter_noise" / f"{fet}_{temp:g}_{vdd:g}"
+    run = build_dir("jitter_noise", f"{fet}_{temp:g}_{vdd:g}")
     from qushape.sim.ngspice import ngspice, prepare_run
     prepare_run(run / "ngspice")   # the kit's spinit and one thread, as every run folder of the package
     deck = (ROOT / "ngspice" / "timing_noise.spice").read_text()
@@ -76,10 +81,16 @@ def amplitudes(fet: str = "tt", temp: float = 125, vdd: float = 1.62) -> dict:
 
 
 def trnoise_edit(a: dict):
-    """Text edit of a tb_jitter netlist/schematic: shared (INS) and per-cell (INk) amplitudes."""
+    """Text edit of a tb_jitter netlist/schematic: hold time and the shared (INS) and per-cell (INk)
+    amplitudes of its trrandom(2 NT 0 NA 0) sources."""
+    hold = f"{NT * 1e12:g}p"
     def edit(text: str) -> str:
-        text = re.sub(r"(INS\b[^\n]*?trnoise\()\s*[^\s)]+", rf"\g<1>{a['na_shared_uA']:.3g}u", text)
-        return re.sub(r"(IN[0-6]\b[^\n]*?trnoise\()\s*[^\s)]+", rf"\g<1>{a['na_local_uA']:.3g}u", text)
+        for name, key in (("INS", "na_shared_uA"), ("IN[0-6]", "na_local_uA")):
+            text, n = re.subn(rf"(name={name}\b[^\n]*?trrandom\(2\s+)\S+(\s+0\s+)\S+",
+                              rf"\g<1>{hold}\g<2>{a[key]:.4g}u", text)
+            if n == 0:
+                raise SystemExit(f"tb_jitter: no trrandom source {name} to write")
+        return text
     return edit
 
 

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 from qushape import project_root
+from qushape.tools import build_root
 from qushape.verify import signoff
 
 
@@ -50,7 +51,7 @@ def shaper_chain():
 def test_shaper_layout_builds(shaper_chain):
     r = shaper_chain["layout"]
     assert r.returncode in (0, 1), r.stderr          # 1 = over the area limit, still built
-    assert "bbox" in r.stdout and (project_root() / "build" / "layout" / "shaper.gds").is_file()
+    assert "bbox" in r.stdout and (build_root() / "layout" / "shaper.gds").is_file()
 
 
 def test_shaper_area(shaper_chain):
@@ -59,7 +60,7 @@ def test_shaper_area(shaper_chain):
     from qushape.gates import Figure, reconcile
     from qushape.layout.place import bbox_area
     r = shaper_chain["layout"]
-    area = bbox_area(project_root() / "build" / "layout" / "shaper.gds", "shaper")
+    area = bbox_area(build_root() / "layout" / "shaper.gds", "shaper")
     fig = Figure("area", "layout", (), area["area_mm2"])
     assert f"= {area['area_mm2']:.4f} mm2" in r.stdout      # the command prints what was built
     assert r.returncode == (0 if fig.verdict().ok else 1) and (("OVER" in r.stdout) != fig.verdict().ok)
@@ -80,7 +81,7 @@ def test_shaper_lvs(shaper_chain):
     every block cell compared as its own cell, all matching, no failure of any kind."""
     import json
     r = shaper_chain["lvs"]
-    verdict = json.loads((project_root() / "build" / "verify" / "shaper_lvs.json").read_text())
+    verdict = json.loads((build_root() / "verify" / "shaper_lvs.json").read_text())
     cells = {c: v["result"] for c, v in verdict["cells"].items()}
     # the top assembly itself (blocks, CDEC and the top wiring) must match with its pins
     assert cells.get("shaper") == "Netlists match uniquely.", cells.get("shaper")
@@ -98,5 +99,5 @@ def test_shaper_lvs(shaper_chain):
 def test_shaper_pex(shaper_chain):
     r = shaper_chain["pex"]
     assert r.returncode == 0, r.stderr
-    net = project_root() / "build" / "pex" / "shaper.spice"
+    net = build_root() / "pex" / "shaper.spice"
     assert net.is_file() and ".subckt shaper" in net.read_text()

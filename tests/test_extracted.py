@@ -20,6 +20,7 @@ from qushape import project_root
 from qushape.gates import Figure, point, reconcile
 from qushape.sim.corners import nominal
 from qushape.sim.extracted import pair_point, pex_bench_net
+from qushape.tools import build_root
 
 SETTING = 1
 CORNER = nominal()
@@ -31,7 +32,7 @@ def qushape(*args):
 
 
 def _layout():
-    gds = project_root() / "build" / "layout" / "shaper.gds"
+    gds = build_root() / "layout" / "shaper.gds"
     if not gds.is_file():
         r = qushape("layout")        # exit 1 over the area row: the GDS is still written
         assert gds.is_file(), r.stderr
@@ -72,7 +73,7 @@ def extracted_figures(f: dict, err: np.ndarray, mc: dict) -> list:
 
 def test_extracted_netlist_is_simulable_size(pulse):
     """The default extraction keeps the supply meshes out (they made the transient impractical)."""
-    text = (project_root() / "build" / "pex" / "shaper.spice").read_text()
+    text = (build_root() / "pex" / "shaper.spice").read_text()
     n_r = sum(1 for line in text.splitlines() if line[:1] in "Rr")
     assert n_r < 1000, f"{n_r} resistors: the supply meshes were not collapsed"
 
@@ -108,7 +109,7 @@ def test_extracted_dac_is_not_the_schematic():
     Only dac_steer is swapped: ptat_ref stays the schematic and feeds the same reference current."""
     from pathlib import Path
     from qushape.sim.dac import dac_currents, extracted_bench_netlist
-    gds = project_root() / "build" / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
+    gds = build_root() / "layout" / "gilbert_rf" / "dac_steer" / "dac_steer.gds"
     if not gds.is_file():
         qushape("layout")
     sch = dac_currents(nominal(), runs=0)

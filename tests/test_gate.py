@@ -58,3 +58,15 @@ def test_worst_phase_is_a_search_not_two_runs(gate):
         assert "crest-aligned" in f.note, point_text(f.point)
     per = gate["rows"]["out_peak"]["figures"]
     assert all(x["note"] for x in per)
+
+
+def test_replayed_timing_half_matches_the_whole_shaper(gate):
+    """Each search runs its further LO phases on the analog block driven by the recorded timing half;
+    its worst phase is run by the other route too, and the two agree to well under a factor that could
+    hide a failing figure (0.5 % of peak, 0.2 points of RMS deviation, 0.5 % of sigma/tau)."""
+    checks = gate["replay_checks"]
+    assert len(checks) == len([p for p in sweep.pulse_points(True)]), sorted(checks)
+    for label, k in checks.items():
+        assert abs(k["peak_mv_replay"] / k["peak_mv_whole"] - 1) < 0.005, (label, k)
+        assert abs(k["rms_dev_pct_replay"] - k["rms_dev_pct_whole"]) < 0.2, (label, k)
+        assert abs(k["sigma_over_tau_replay"] / k["sigma_over_tau_whole"] - 1) < 0.005, (label, k)

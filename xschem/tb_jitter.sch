@@ -39,7 +39,7 @@ C {lab_pin.sym} 900 -1850 0 0 {name=l29 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 900 -1830 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -1810 0 0 {name=l31 sig_type=std_logic lab=0}
 C {res.sym} 1600 160 0 0 {name=RNS value=100 m=1}
-C {isource.sym} 1800 160 0 0 {name=INS value="dc 0 trrandom(2 1p 0 50.2u 0)"}
+C {isource.sym} 1800 160 0 0 {name=INS value="dc 0 trrandom(2 5p 0 22.45u 0)"}
 C {lab_pin.sym} 1800 130 0 0 {name=l300 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 1800 190 0 0 {name=l301 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 1600 130 0 0 {name=l101 sig_type=std_logic lab=NBN}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1300 -1990 0 0 {name=l106 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 1300 -1970 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 -1950 0 0 {name=l108 sig_type=std_logic lab=0}
 C {res.sym} 0 0 0 0 {name=RN0 value=1k m=1}
-C {isource.sym} 100 0 0 0 {name=IN0 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 100 0 0 0 {name=IN0 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 100 -30 0 0 {name=l302 sig_type=std_logic lab=NBC0}
 C {lab_pin.sym} 100 30 0 0 {name=l303 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 0 -30 0 0 {name=l109 sig_type=std_logic lab=NBC0}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1700 -1990 0 0 {name=l114 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 1700 -1970 0 0 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -1950 0 0 {name=l116 sig_type=std_logic lab=0}
 C {res.sym} 200 0 0 0 {name=RN1 value=1k m=1}
-C {isource.sym} 300 0 0 0 {name=IN1 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 300 0 0 0 {name=IN1 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 300 -30 0 0 {name=l304 sig_type=std_logic lab=NBC1}
 C {lab_pin.sym} 300 30 0 0 {name=l305 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 200 -30 0 0 {name=l117 sig_type=std_logic lab=NBC1}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 2100 -1990 0 0 {name=l122 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2100 -1970 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 -1950 0 0 {name=l124 sig_type=std_logic lab=0}
 C {res.sym} 400 0 0 0 {name=RN2 value=1k m=1}
-C {isource.sym} 500 0 0 0 {name=IN2 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 500 0 0 0 {name=IN2 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 500 -30 0 0 {name=l306 sig_type=std_logic lab=NBC2}
 C {lab_pin.sym} 500 30 0 0 {name=l307 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 400 -30 0 0 {name=l125 sig_type=std_logic lab=NBC2}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 2500 -1990 0 0 {name=l130 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 2500 -1970 0 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2500 -1950 0 0 {name=l132 sig_type=std_logic lab=0}
 C {res.sym} 600 0 0 0 {name=RN3 value=1k m=1}
-C {isource.sym} 700 0 0 0 {name=IN3 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 700 0 0 0 {name=IN3 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 700 -30 0 0 {name=l308 sig_type=std_logic lab=NBC3}
 C {lab_pin.sym} 700 30 0 0 {name=l309 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 600 -30 0 0 {name=l133 sig_type=std_logic lab=NBC3}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 2900 -1990 0 0 {name=l138 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 2900 -1970 0 0 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2900 -1950 0 0 {name=l140 sig_type=std_logic lab=0}
 C {res.sym} 800 0 0 0 {name=RN4 value=1k m=1}
-C {isource.sym} 900 0 0 0 {name=IN4 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 900 0 0 0 {name=IN4 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 900 -30 0 0 {name=l310 sig_type=std_logic lab=NBC4}
 C {lab_pin.sym} 900 30 0 0 {name=l311 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 800 -30 0 0 {name=l141 sig_type=std_logic lab=NBC4}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 3300 -1990 0 0 {name=l146 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 3300 -1970 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3300 -1950 0 0 {name=l148 sig_type=std_logic lab=0}
 C {res.sym} 1000 0 0 0 {name=RN5 value=1k m=1}
-C {isource.sym} 1100 0 0 0 {name=IN5 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 1100 0 0 0 {name=IN5 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 1100 -30 0 0 {name=l312 sig_type=std_logic lab=NBC5}
 C {lab_pin.sym} 1100 30 0 0 {name=l313 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 1000 -30 0 0 {name=l149 sig_type=std_logic lab=NBC5}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 3700 -1990 0 0 {name=l154 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 3700 -1970 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3700 -1950 0 0 {name=l156 sig_type=std_logic lab=0}
 C {res.sym} 1200 0 0 0 {name=RN6 value=1k m=1}
-C {isource.sym} 1300 0 0 0 {name=IN6 value="dc 0 trrandom(2 1p 0 4.78u 0)"}
+C {isource.sym} 1300 0 0 0 {name=IN6 value="dc 0 trrandom(2 5p 0 2.137u 0)"}
 C {lab_pin.sym} 1300 -30 0 0 {name=l314 sig_type=std_logic lab=NBC6}
 C {lab_pin.sym} 1300 30 0 0 {name=l315 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 1200 -30 0 0 {name=l157 sig_type=std_logic lab=NBC6}

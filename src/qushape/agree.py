@@ -17,8 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import QushapeError, measure, project_root
+from . import QushapeError, measure
 from .gates import judge
+from .tools import build_root
 
 T_TRIG = 1e-9  # trigger edge of ngspice/tb_shaper_pulse (qushape.sim.shaper.pulse)
 KEYS = ("sigma_ps", "fc_ghz", "bw_ghz")
@@ -32,7 +33,7 @@ def lo_list() -> list:
 
 
 def pex_netlist() -> Path:
-    return project_root() / "build" / "pex" / "shaper.spice"
+    return build_root() / "pex" / "shaper.spice"
 
 
 def transistor_netlist(view: str, fault: str | None = None) -> Path:

@@ -33,8 +33,14 @@ def pdk_root() -> Path:
     return Path(root)
 
 
+def build_root() -> Path:
+    """Where runs and generated files go: build/, or $QUSHAPE_BUILD (one folder per worker when two
+    test runs share a checkout, as `make test` does)."""
+    return project_root() / os.environ.get("QUSHAPE_BUILD", "build")
+
+
 def build_dir(*parts: str) -> Path:
-    p = project_root().joinpath("build", *parts)
+    p = build_root().joinpath(*parts)
     p.mkdir(parents=True, exist_ok=True)
     return p
 

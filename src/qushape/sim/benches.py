@@ -17,12 +17,13 @@ import numpy as np
 from .. import QushapeError, agree, measure, project_root
 from ..gates import worst
 from ..tables import load_design
+from ..tools import build_dir
 from . import phase, rf
 from .corners import Corner, float_r_mid, pulse_period, row_lo
 from .dac import dac_currents, weight_error
 from .ngspice import run_deck
 from .runner import header, prepare_dir, run_parallel
-from .shaper import F_LO, netlist as shaper_netlist, pulse, pulse_figures
+from .shaper import F_LO, metered, netlist as shaper_netlist, pulse, pulse_figures, replay_netlist
 from .tapdelay import netlist as tb_netlist, parse as tapdelay_parse, run_corner as tapdelay_corner
 
 TB_CELLS = ("tb_tapdelay", "tb_jitter", "tb_leak")
@@ -142,15 +143,17 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = F_LO, fault
     largest RMS deviation, largest |sigma/tau - hand|.  The phase-0 run is also
     compared with the behavioural model (agreement figures; model_tau: the
     model takes this run's measured tap interval instead of the design's)."""
-    net = nets["shaper" if fault is None else f"shaper_{fault}"]
+    net = metered(nets["shaper" if fault is None else f"shaper_{fault}"])
     tag = tag + (f"_{fault}" if fault else "")   # run folders: each caller its own (tag), each fault its own
     waves, figs = {}, {}
-    rec = SEARCH_RECORD
+    rec, replay = SEARCH_RECORD, None
 
-    def one(ph):
-        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag, t_stop=rec)
+    def one(ph, whole=False):
+        """The first run (and the check) on the whole shaper, recorded; the others on the replay."""
+        run_net, run_tag = (net, tag) if whole or replay is None else (replay, tag + "_replay")
+        w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=run_net, tag=run_tag, t_stop=rec, record=run_net == net)
         if not settled(w):   # the pulse runs into the end of the record: the full one
-            w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=net, tag=tag)
+            w = pulse(c, setting, f_lo=f_lo, lo_phase_deg=ph, net=run_net, tag=run_tag, record=run_net == net)
         return w
 
     def peaks_at(phases):
@@ -164,8 +167,19 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = F_LO, fault
     first = peaks_at([0.0])
     # the search's records end 1.5 ns after the first run's envelope has died away: half the run time at tt
     rec = min(rec, max(4e-9, 0.5e-9 * np.ceil((settle_time(waves[0.0]) + 1.5e-9) / 0.5e-9)))
+    replay = replay_netlist(net, waves[0.0]["boundary"],
+                            build_dir("sim", "replay") / f"{c.tag}_s{setting}_lo{f_lo / 1e9:g}{tag}.spice")
     # a planted fault needs only to fail: the coarse grid's lowest peak bounds the worst from above
     s = phase.search(peaks_at, figs[0.0]["mu_s"], f_lo, done=first, refine=fault is None)
+    check = None
+    if fault is None:   # the worst phase by the other route too: the replay's error, and one more run that counts
+        ph = s["worst_phase_deg"]
+        other = pulse_point(one(ph, whole=ph != 0.0))
+        pair = {"whole": other, "replay": figs[ph]} if ph != 0.0 else {"whole": figs[ph], "replay": other}
+        check = {"phase_deg": ph, **{f"{k}_{v}": f[k] for v, f in pair.items()
+                                     for k in ("peak_mv", "rms_dev_pct", "sigma_over_tau")}}
+        peaks = {"search": s["peak_worst"], "other route": other["peak_mv"]}
+        s["peak_worst"] = peaks[worst("out_peak", peaks)]
     rms_ph = worst("envelope_rms_dev", {ph: f["rms_dev_pct"] for ph, f in figs.items()})
     sig_ph = worst("envelope_sigma", {ph: f["sigma_dev_pct"] for ph, f in figs.items()})
     f0 = figs[0.0]
@@ -177,7 +191,7 @@ def shaper_search(c: Corner, setting: int, nets: dict, f_lo: float = F_LO, fault
             "sigma_dev_pct": figs[sig_ph]["sigma_dev_pct"], "sigma_over_tau": figs[sig_ph]["sigma_over_tau"],
             "sigma_ps": figs[sig_ph]["sigma_ps"], "sigma_phase_deg": sig_ph,
             "tau_ps": f0["tau_ps"], "mu_ns": 1e9 * f0["mu_s"], "fc_ghz": f0["fc_ghz"], "bw_ghz": f0["bw_ghz"],
-            "i_rec_ma": f0["i_rec_ma"], "runs": len(figs),
+            "i_rec_ma": f0["i_rec_ma"], "runs": len(figs), "replay_check": check,
             "agree": {"sigma_pct": ag["diff_pct"]["sigma_ps"], "bw_pct": ag["diff_pct"]["bw_ghz"],
                       "model_tau_ps": None if not model_tau else f0["tau_ps"]},
             "per_phase": {f"{ph:g}": {k: figs[ph][k] for k in ("peak_mv", "rms_dev_pct", "rms_free_pct",

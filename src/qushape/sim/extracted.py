@@ -18,7 +18,7 @@ import numpy as np
 from .. import QushapeError, agree, measure, project_root
 from ..gates import Figure, least_margin, point as gate_point, point_text, worst
 from ..spec import table
-from ..tools import atomic_write
+from ..tools import atomic_write, build_root
 from . import benches, phase
 from .benches import PERIOD, echoed, run_text
 from .corners import Corner, gate_corners, mc_plan, nominal
@@ -32,7 +32,7 @@ PHASES = (0.0, 90.0)    # I and Q runs
 def pex_bench_net() -> Path:
     """build/pex/shaper.spice with the schematic's pin order, or a one-line error."""
     from ..verify.pex import bench_netlist
-    pex = project_root() / "build" / "pex" / "shaper.spice"
+    pex = build_root() / "pex" / "shaper.spice"
     if not pex.is_file():
         raise QushapeError("no build/pex/shaper.spice: run qushape layout and qushape pex first")
     return bench_netlist(pex)
@@ -137,7 +137,7 @@ def stored_figures(c: Corner, setting: int, view: str, f_lo: float = F_LO) -> di
     from their run folders, out_peak from the search result the run that made them kept."""
     from ..tools import build_dir
     from .ngspice import read_wrdata
-    keep = project_root() / "build" / "sim" / "extracted_points.json"
+    keep = build_root() / "sim" / "extracted_points.json"
     old = json.loads(keep.read_text()).get(f"{c}|{setting}", {}).get(view, {}) if keep.is_file() else {}
     if "lo_runs" not in old:
         raise QushapeError(f"no stored out_peak search for {c} s{setting} {view}: run without --stored")
@@ -283,7 +283,7 @@ def dac_row(stored: bool = False) -> dict:
     extraction of the laid-out dac_steer); stored=True reads the figures a previous run kept."""
     from .dac import cell_currents, weight_error
     runs, seed = mc_plan("dac_weight_error")
-    keep = project_root() / "build" / "sim" / "extracted_dac.json"
+    keep = build_root() / "sim" / "extracted_dac.json"
     if stored and keep.is_file():
         err = json.loads(keep.read_text())
     else:
@@ -303,7 +303,7 @@ def leak_row(points: dict, stored: bool = False) -> dict:
     from .rf import extracted_leak_dir, leak_mc
     from .tapdelay import netlist as tb_netlist
     runs, seed = mc_plan("lo_leakage")
-    keep = project_root() / "build" / "sim" / "extracted_leak.json"
+    keep = build_root() / "sim" / "extracted_leak.json"
     if stored and keep.is_file():
         leak = json.loads(keep.read_text())
     else:
@@ -444,15 +444,15 @@ def run(settings=(1, 2), plan=None, jobs: int = 2, stored: bool = False) -> dict
     rows["dac_weight_error"] = dac_row(stored)
     rows["lo_leakage"] = leak_row(points, stored)
     # the extraction the runs used: saved beside the runs, so --stored reports it and not a later one
-    pj = project_root() / "build" / "verify" / "shaper_pex.json"
-    pj_runs = project_root() / "build" / "sim" / "extracted_pex.json"
+    pj = build_root() / "verify" / "shaper_pex.json"
+    pj_runs = build_root() / "sim" / "extracted_pex.json"
     if not stored and pj.is_file():
         atomic_write(pj_runs, pj.read_text())
     pex = json.loads(pj_runs.read_text()) if pj_runs.is_file() else {}
     rep = project_root() / "reports"
     atomic_write(rep / "extracted.json", json.dumps(rows, indent=1, default=str))
     atomic_write(rep / "extracted.md", markdown(rows, points, dis, fsel, pex, None if stored else time.time() - t0))
-    atomic_write(project_root() / "build" / "sim" / "extracted_points.json",
+    atomic_write(build_root() / "sim" / "extracted_points.json",
                  json.dumps({f"{k[0]}|{k[1]}": v for k, v in points.items()} | {"disabled": dis, "float_select": fsel},
                             indent=1, default=str))
     return rows

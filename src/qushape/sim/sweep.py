@@ -215,7 +215,7 @@ def plan_notes(short: bool) -> str:
         f"{len(disabled_corners(short))} corners at {row_vdd('disabled_current'):g} V.",
         "- jitter: `tb_jitter` (line 240 ps, trrandom Gaussian sources sized from .noise, repeatable under setseed) at the spec's condition (tt/125 C/1.62 V): "
         f"sigma over {load_spec()['gate']['jitter_edges'] if short else 20} edges of (noisy - noiseless) T5 edge "
-        "times (1 ps steps: ~2.3 s of one core per ns of record).",
+        "times (noise held 5 ps: ~0.8 s of one core per ns of record).",
         "- agreement: sigma and -10 dB BW of each pulse search's phase-0 run against the behavioural model at 1 GHz "
         "(typical: the model's design parameters; extremes: the model given the run's measured tap interval), and "
         "at the spec's other LOs at typical setting 1" + ("" if short else " (every setting)") + ".",
@@ -264,7 +264,10 @@ def fig_peak(res):
            for p, f in _pulses(res)]
     crest = "; ".join(f"{p.corner} set{p.setting}: {f['peak_mv']:.1f} worst / {f['peak_crest_mv']:.1f} crest"
                       for p, f in _pulses(res))
-    return {"figures": out, "detail": f"worst-phase / crest-aligned peak mV: {crest}", "fail": []}
+    check = "; ".join(f"{p.corner} set{p.setting} at {k['phase_deg']:g} deg: {k['peak_mv_whole']:.2f} / "
+                      f"{k['peak_mv_replay']:.2f}" for p, f in _pulses(res) if (k := f.get("replay_check")))
+    return {"figures": out, "detail": f"worst-phase / crest-aligned peak mV: {crest}. Each search's worst phase "
+                                      f"on the whole shaper / on the replayed timing half, mV: {check}", "fail": []}
 
 
 def fig_rms(res):
@@ -635,4 +638,6 @@ def run(rows: list, short: bool = False, jobs: int | None = None, resume: bool =
     reused = sum(bool(d.get("reused")) for d in done.values())
     atomic_write(stem.with_suffix(".md"), markdown(res, short, time.time() - t0, len(points), jobs, when=t0,
                                                    faults=flt, reused=reused))
-    return {"rows": res, "figures": figs, "faults": flt, "report": stem}
+    checks = {p.label: d["figures"]["replay_check"] for p, d in done.items()
+              if p.bench == "pulse" and d["figures"] and d["figures"].get("replay_check")}
+    return {"rows": res, "figures": figs, "faults": flt, "report": stem, "replay_checks": checks}

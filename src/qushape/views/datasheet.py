@@ -15,7 +15,7 @@ import numpy as np
 from .. import QushapeError, project_root
 from ..gates import judge, limits
 from ..tables import load_design, load_spec
-from ..tools import atomic_write
+from ..tools import atomic_write, build_root
 from . import plots
 
 def plan(short: bool) -> dict:
@@ -96,7 +96,7 @@ def figures(data: dict, img: Path) -> dict:
     if data["mc"] is not None:
         out["mc"] = plots.weight_hist(data["mc"].cells, d["dac"]["weights"], limits("dac_weight_error")["max"],
                                       img / "weight_error.png")
-    gds = project_root() / "build" / "layout" / "shaper.gds"
+    gds = build_root() / "layout" / "shaper.gds"
     if gds.is_file():
         from ..layout.picture import picture
         try:
@@ -139,7 +139,7 @@ def _worst(rep: dict | None, row: str) -> str:
 def _layout_area(row: dict) -> list[str]:
     """Area is measured on the layout (bbox of build/layout/shaper.gds), not by a bench."""
     from ..layout.place import bbox_area
-    gds = project_root() / "build" / "layout" / "shaper.gds"
+    gds = build_root() / "layout" / "shaper.gds"
     if not gds.is_file():
         return ["layout not built", "layout not built", ""]
     a = bbox_area(gds, "shaper")

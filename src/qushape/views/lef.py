@@ -5,15 +5,15 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .. import QushapeError, project_root
-from ..tools import atomic_write, build_dir
+from .. import QushapeError
+from ..tools import atomic_write, build_dir, build_root
 
 POWER = {"VDD": "power", "VSS": "ground"}
 CLASS = {"in": "input", "out": "output", "inout": "inout"}
 
 
 def layout_gds(cell: str = "shaper") -> Path:
-    return project_root() / "build" / "layout" / f"{cell}.gds"
+    return build_root() / "layout" / f"{cell}.gds"
 
 
 def lef(gds: Path, cell: str, pins: dict, workdir: Path | None = None) -> str:

@@ -422,6 +422,14 @@ shared, TS 1 ps) as trrandom sources. Two runs now give the same edges to the fe
 The CI gate runs the first 10 of the 20 triggers (spec `gate.jitter_edges`; ~2.3 s of one core per ns of
 record at 1 ps steps); the full corner run keeps 20.
 
+**Noise held 5 ps (2026-12-17, CI time).** Each source's hold time TS sets how fine the transient must step
+(one breakpoint per TS): at 1 ps the two 10-edge gate runs took 463 + 440 s of one core. Each source reaches its
+gate through 1 kohm into the cell's starve gates (~35 fF: pole ~4.5 GHz), so noise above a few GHz never reaches
+the timing node; held 5 ps (white to 100 GHz, SIGMA scaled by 1/sqrt(5) to keep the PSD: 2.137 uA per cell,
+22.45 uA shared, written by `scripts/jitter_noise.py --write`) the gate keeps atan(100/4.5)/(pi/2) = 97 % of the
+power (sigma -1.5 %). Measured, 10 edges, seed 7: 0.752 ps in 163 + 158 s against 0.783 ps at 1 ps (other draws,
+so the two differ by the 10-edge sampling too); a 10 ps hold read 0.534 ps (131 + 127 s) and was not taken.
+
 ## 5. Device sizes (µm, W/L, m)
 | block | devices |
 |---|---|
