@@ -61,12 +61,14 @@ def line_include() -> Path:
     return out
 
 
-def curve_body(c: Corner, load_f: float, include: Path) -> str:
-    """Line in place: IN edge, trimmed bias (ideal ITRIM into the kit diode), every tap loaded."""
+def curve_body(c: Corner, load_f: float, include: Path, fall_at: float | None = None) -> str:
+    """Line in place: IN edge (and a falling one at fall_at), trimmed bias (ideal ITRIM into the kit
+    diode), every tap loaded."""
+    fall = "" if fall_at is None else f" {fall_at:g} {c.vdd:g} {fall_at + EDGE_RISE:g} 0"
     loads = "".join(f"CT{i} t{i} 0 {load_f:g}\n" for i in range(6))
     return (f".include {SPICE}\n.include {include}\nVVDD vdd 0 {c.vdd:g}\nITRIM vdd nbd dc 20u\n"
             f"XB nbd nb pb vdd 0 arch_calhold_bias\n"
-            f"VIN in 0 pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + EDGE_RISE:g} {c.vdd:g})\n"
+            f"VIN in 0 pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + EDGE_RISE:g} {c.vdd:g}{fall})\n"
             f"XL in nb pb t0 t1 t2 t3 t4 t5 vdd 0 ctbv_line\n{loads}")
 
 
@@ -78,7 +80,7 @@ def curve_control(c: Corner, stop_s: float) -> str:
     nfet when its tap crosses VDD/2 (headroom), diode node, static supply current."""
     half = c.vdd / 2
     meas = "".join(f"meas tran r{i} when v(t{i})={half:g} rise=1\n" for i in range(6))
-    vals = " ".join(f"$&r{i}" for i in range(6))
+    vals = " ".join(f"{k}=$&{'vds' if k == 'vdsat' else k}" for k in CURVE_KEYS)
     return (f"save v(in) v(nbd) v(pb) " + " ".join(f"v(t{i})" for i in range(6))
             + f" v(xl.xd2.xn0) {_DEV}[vdsat] i(VVDD)\n"
             f"foreach iv {' '.join(f'{i:.4g}u' for i in TRIM_UA)}\n"
@@ -88,7 +90,7 @@ def curve_control(c: Corner, stop_s: float) -> str:
             f"meas tran vds find {_DEV}[vdsat] when v(t2)={half:g} rise=1\n"
             f"meas tran vnbd find v(nbd) at={EDGE_AT * 0.9:g}\n"
             f"meas tran idd avg i(VVDD) from={EDGE_AT * 0.5:g} to={EDGE_AT * 0.9:g}\n"
-            f"echo \"pt $iv {vals} $&vx $&vds $&vnbd $&idd\"\n"
+            f"echo \"pt $iv {vals}\"\n"
             "destroy all\nend\n")
 
 
@@ -96,18 +98,27 @@ _PT = re.compile(r"^pt\s+(\S+)u\s+(.*)$", re.M)
 CURVE_KEYS = ("r0", "r1", "r2", "r3", "r4", "r5", "vx", "vdsat", "vnbd", "idd")
 
 
+def _positional(vals: list[str]) -> dict:
+    """Rows of the first sweep's logs (values without names; a failed measure printed nothing): taps fail
+    from the last one back, and vx/vdsat are measured at T2, so the missing ones are known by count."""
+    rises = len(vals) - 4 if len(vals) - 4 >= 3 else len(vals) - 2
+    names = [f"r{i}" for i in range(rises)] + (["vx", "vdsat"] if rises >= 3 else []) + ["vnbd", "idd"]
+    if rises < 0 or rises > 6 or len(names) != len(vals):
+        raise QushapeError(f"curve bench: cannot read a 'pt' line of {len(vals)} values")
+    return dict(zip(names, vals))
+
+
 def parse_curve(log_text: str) -> list[dict]:
     """One row per trim current: {'i_ua', 'r0'..'r5' (s), 'vx', 'vdsat', 'vnbd' (V), 'idd' (A)};
-    a failed measure (its name echoed unexpanded) is None."""
+    a failed measure is None."""
     rows = []
     for cur, rest in _PT.findall(log_text):
         vals = rest.split()
-        if len(vals) != len(CURVE_KEYS):
-            raise QushapeError(f"curve bench: {len(vals)} values in a 'pt' line, expected {len(CURVE_KEYS)}")
+        named = dict(v.partition("=")[::2] for v in vals) if all("=" in v for v in vals) else _positional(vals)
         row = {"i_ua": float(cur)}
-        for k, v in zip(CURVE_KEYS, vals):
+        for k in CURVE_KEYS:
             try:
-                row[k] = float(v)
+                row[k] = float(named.get(k, ""))
             except ValueError:
                 row[k] = None
         rows.append(row)
@@ -115,7 +126,7 @@ def parse_curve(log_text: str) -> list[dict]:
 
 
 def run_curve(c: Corner, load: str, include: Path) -> list[dict]:
-    stop = EDGE_AT + 7e-9 if load == "route" else EDGE_AT + 5e-9
+    stop = EDGE_AT + 7e-9 if load == "route" else EDGE_AT + 5e-9   # the lowest currents may not reach T5: dropped
     tag = f"_{load}"
     try:
         run_bench(f"arch_{NAME}_curve", curve_body(c, LOADS_F[load], include), curve_control(c, stop), c,
@@ -156,3 +167,721 @@ def curves(jobs: int, reuse: bool) -> dict:
             have.setdefault(corner_key(c), {})[load] = rows
         atomic_write(cache, json.dumps(have))
     return have
+
+
+# --------------------------------------------------------------------------------------- the τ(I) curves
+V_COMPLIANCE = 0.30        # hand: |Vdsat| of an L 1 trim-DAC unit pfet (~0.2 V) + its series switch (~0.1 V)
+
+
+@dataclasses.dataclass
+class Curve:
+    """One corner and load: trim current (uA, ascending) against the spec's tap (mean T0->T5 / 5, ps), the
+    span from the launch edge to each tap (ps), headroom figures."""
+    corner: str
+    load: str
+    vdd: float
+    i_ua: np.ndarray
+    tap_ps: np.ndarray
+    span_ps: np.ndarray       # shape (currents, 6): IN -> T(N-1) for N = 1..6
+    vx: np.ndarray
+    vdsat: np.ndarray
+    vnbd: np.ndarray
+    idd_ua: np.ndarray
+
+    @classmethod
+    def from_rows(cls, corner: str, load: str, vdd: float, rows: list[dict]) -> "Curve":
+        ok = [r for r in rows if all(r[k] is not None for k in CURVE_KEYS)]
+        if len(ok) < 4:
+            raise QushapeError(f"{corner} {load}: only {len(ok)} trim currents measured")
+        t_in = (EDGE_AT + EDGE_RISE / 2) * 1e12
+        col = lambda k: np.array([r[k] for r in ok])
+        span = np.array([[r[f"r{i}"] * 1e12 - t_in for i in range(6)] for r in ok])
+        return cls(corner, load, vdd, col("i_ua"), (col("r5") - col("r0")) * 1e12 / 5, span,
+                   col("vx"), col("vdsat"), col("vnbd"), -col("idd") * 1e6)
+
+    def tap_at(self, i_ua: float) -> float:
+        """Tap delay (ps) at a trim current: log-log interpolation (clamped at the ends)."""
+        return float(np.exp(np.interp(math.log(i_ua), np.log(self.i_ua), np.log(self.tap_ps))))
+
+    def span_at(self, i_ua: float, cells: int) -> float:
+        return float(np.exp(np.interp(math.log(i_ua), np.log(self.i_ua), np.log(self.span_ps[:, cells - 1]))))
+
+    def _invert(self, y: np.ndarray, target: float, clamp: bool = False) -> float | None:
+        """Current (uA) at which the decreasing quantity y reaches target; None (clamp: the end current)
+        beyond the measured range."""
+        ly, lx = np.log(y)[::-1], np.log(self.i_ua)[::-1]
+        if np.any(np.diff(ly) <= 0):
+            raise QushapeError(f"{self.corner} {self.load}: delay not monotonic in the trim current")
+        if not clamp and not (ly[0] <= math.log(target) <= ly[-1]):
+            return None
+        return float(np.exp(np.interp(math.log(target), ly, lx)))
+
+    def current_for_tap(self, tap_ps: float) -> float | None:
+        return self._invert(self.tap_ps, tap_ps)
+
+    def current_for_span(self, span_ps: float, cells: int, clamp: bool = False) -> float | None:
+        return self._invert(self.span_ps[:, cells - 1], span_ps, clamp)
+
+    def i_cap(self) -> float:
+        """Largest trim current the DAC can deliver: diode node at VDD - V_COMPLIANCE (uA)."""
+        lim = self.vdd - V_COMPLIANCE
+        if self.vnbd[-1] <= lim:
+            return float(self.i_ua[-1])
+        return float(np.exp(np.interp(lim, self.vnbd, np.log(self.i_ua))))
+
+    def at(self, key: str, i_ua: float) -> float:
+        return float(np.interp(math.log(i_ua), np.log(self.i_ua), getattr(self, key)))
+
+    def starve_headroom(self, i_ua: float) -> float:
+        """V(xn0) - vdsat of cell 2's starve nfet when its tap crosses VDD/2 (V): < 0 = triode, the
+        current no longer sets the delay."""
+        return self.at("vx", i_ua) - self.at("vdsat", i_ua)
+
+
+def load_curves(raw: dict) -> dict:
+    """{(corner tag, load): Curve} from the cached bench rows."""
+    by_tag = {c.tag: c for c in curve_points()}
+    return {(tag, load): Curve.from_rows(tag, load, by_tag[tag].vdd, rows)
+            for tag, loads in raw.items() if tag in by_tag for load, rows in loads.items()}
+
+
+# ------------------------------------------------------------------------------- band table: (m, N) per band
+M_MAX = 32                 # largest count of LO half-periods the M counter is given
+
+
+def band_edges(bits: int) -> list[tuple[float, float]]:
+    """(f_low, f_high) in Hz of each of the 2**bits equal-ratio LO bands (qushape.arch.bands)."""
+    lo, _ = bands.lo_range()
+    r = bands.band_ratio(bits)
+    return [(lo * r ** b, lo * r ** (b + 1)) for b in range(2 ** bits)]
+
+
+def direct_error(m: int, cells: int, tau_s: float, f: float) -> float:
+    """Relative tap error when N cells are locked to m LO half-periods at LO f: m/(2 N f tau) - 1."""
+    return m / (2.0 * cells * f * tau_s) - 1.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Lock:
+    """How one setting is calibrated in one LO band: N cells of the line span m LO half-periods, and the
+    held trim current is the locked one times rho (a fixed per-band ratio that moves the lock point from
+    m/(2 N f) to the target at the band centre; rho = 1: a pure lock)."""
+    setting: int
+    band: tuple
+    m: int
+    cells: int
+    rho: float
+    band_err: float       # worst |tap/target - 1| of the lock itself over the band, on the design curve
+
+    def span_ps(self, f: float) -> float:
+        return self.m / (2.0 * f) * 1e12
+
+    def tau_lock_ps(self, f: float) -> float:
+        return self.span_ps(f) / self.cells
+
+
+LOCK_FLOOR_MARGIN = 1.15   # a lock must be this much slower than the design line's fastest tap (slow corners)
+
+
+def nearest_mn(tau_s: float, band: tuple, floor_s: float) -> tuple[int, int]:
+    """(m, N) whose lock m/(2 N f_c) is nearest the target in ratio at the band centre, among those the
+    line can still reach at the band's top (lock >= LOCK_FLOOR_MARGIN x the design floor); ties to even
+    m (whole LO periods: no duty-cycle term), then to more cells."""
+    f_c = math.sqrt(band[0] * band[1])
+    cands = [(round(abs(math.log(m / (2.0 * n * f_c * tau_s))), 9), m % 2, -n, m, n)
+             for n in range(1, MAX_CELLS + 1) for m in range(1, M_MAX + 1)
+             if m / (2.0 * n * band[1]) >= LOCK_FLOOR_MARGIN * floor_s]
+    if not cands:
+        raise QushapeError(f"no lock of at most {M_MAX} half-periods over {MAX_CELLS} cells for {tau_s:g} s")
+    return min(cands)[3:]
+
+
+RHO_UNITY = 0.01           # a ratio within 1 % of one is left out (rho = 1)
+
+
+def lock_for(setting: int, band: tuple, design: Curve) -> Lock:
+    """The (m, N) nearest the target at the band's geometric centre and the ratio rho that puts the design
+    curve (nominal corner, in-place route load) on the target there."""
+    f_c = math.sqrt(band[0] * band[1])
+    tau_s = TARGETS_PS[setting]
+    m, cells = nearest_mn(tau_s * 1e-12, band, design.tap_at(design.i_cap()) * 1e-12)
+    lock = Lock(setting, band, m, cells, 1.0, 0.0)
+    i_cal = design.current_for_span(lock.span_ps(f_c), cells, clamp=True)
+    i_tgt = design.current_for_tap(tau_s) or design.i_cap()    # unreachable target: the DAC's top
+    rho = i_tgt / i_cal if abs(i_tgt / i_cal - 1) > RHO_UNITY else 1.0
+    worst = max(abs(design.tap_at(rho * design.current_for_span(lock.span_ps(f), cells, clamp=True)) / tau_s - 1)
+                for f in band)
+    return dataclasses.replace(lock, rho=rho, band_err=worst)
+
+
+def lock_table(design: Curve) -> dict:
+    """{bits: [Lock per setting and band]}"""
+    return {bits: [lock_for(s, band, design) for s in range(len(TARGETS_PS)) for band in band_edges(bits)]
+            for bits in BAND_BITS}
+
+
+# ---------------------------------------------------------------------------------- trim DAC and the SAR
+def plan_tags() -> list[str]:
+    return [c.tag for c in full_plan()]
+
+
+def lock_current(curve: Curve, lock: Lock, f: float) -> float | None:
+    """Held trim current (uA): rho x the current at which the line locks; None: the lock or the held
+    current is beyond the DAC's compliance at this corner (or below the measured range: the lowest)."""
+    i = curve.current_for_span(lock.span_ps(f), lock.cells)
+    if i is None and curve.span_ps[-1, lock.cells - 1] > lock.span_ps(f):
+        return None
+    i = float(curve.i_ua[0]) if i is None else i
+    return lock.rho * i if max(i, lock.rho * i) <= curve.i_cap() else None
+
+
+@dataclasses.dataclass(frozen=True)
+class Dac:
+    """Linear binary-weighted trim DAC of one setting: I(code) = lo + code (hi - lo) / (2**bits - 1) is the
+    held current; while calibrating in a band the line runs at I(code) / rho (a fixed mirror ratio)."""
+    lo: float
+    hi: float
+    bits: int
+
+    def current(self, code: int) -> float:
+        return self.lo + code * (self.hi - self.lo) / (2 ** self.bits - 1)
+
+    @property
+    def top(self) -> int:
+        return 2 ** self.bits - 1
+
+
+def dac_range(setting: int, locks: list[Lock], cvs: dict) -> tuple[float, float, int]:
+    """(lo, hi, unreachable points) of the lock currents of one setting over the plan, both loads and
+    both ends of every band."""
+    need, miss = [], 0
+    for lock in (k for k in locks if k.setting == setting):
+        for tag in plan_tags():
+            for load in LOADS_F:
+                for f in lock.band:
+                    i = lock_current(cvs[(tag, load)], lock, f)
+                    miss += i is None
+                    need += [] if i is None else [i]
+    return min(need), max(need), miss
+
+
+def sar_code(curve: Curve, lock: Lock, f: float, dac: Dac, offset_ps: float) -> int:
+    """Successive approximation, MSB first, the line running at DAC(code) / rho while it calibrates: a bit
+    stays when the line is still late (span longer than m half-periods + the decision offset); the held
+    code is the first one that is not late."""
+    cap = curve.i_cap()
+    late = lambda c: curve.span_at(min(dac.current(c) / lock.rho, cap), lock.cells) > lock.span_ps(f) + offset_ps
+    code = 0
+    for bit in reversed(range(dac.bits)):
+        if late(code | 1 << bit):
+            code |= 1 << bit
+    return code + 1 if late(code) and code < dac.top else code
+
+
+def held_tap(curve: Curve, dac: Dac, code: int) -> float:
+    return curve.tap_at(min(dac.current(code), curve.i_cap()))
+
+
+def residuals(locks: list[Lock], cvs: dict, sar_bits: int, window_ps: float) -> list[dict]:
+    """Every setting x band x band end/centre x plan point x load x decision offset (+-window/2): the held
+    tap against the target (total) and against the lock's own design-curve value (calibration part)."""
+    design = cvs[(nominal().tag, "gate")]
+    rows = []
+    for s in range(len(TARGETS_PS)):
+        lo, hi, _ = dac_range(s, locks, cvs)
+        dac = Dac(lo, hi, sar_bits)
+        for lock in (k for k in locks if k.setting == s):
+            freqs = (lock.band[0], math.sqrt(lock.band[0] * lock.band[1]), lock.band[1])
+            for f in freqs:
+                i_design = design.current_for_span(lock.span_ps(f), lock.cells, clamp=True)
+                lock_tap = design.tap_at(lock.rho * i_design)
+                for tag in plan_tags():
+                    for load in LOADS_F:
+                        cv = cvs[(tag, load)]
+                        for off in (-window_ps / 2, window_ps / 2):
+                            code = sar_code(cv, lock, f, dac, off)
+                            tap = held_tap(cv, dac, code)
+                            step = held_tap(cv, dac, max(code - 1, 0)) / tap - 1
+                            rows.append({"setting": s, "band": lock.band, "f": f, "corner": tag, "load": load,
+                                         "code": code, "tap_ps": tap, "total": tap / TARGETS_PS[s] - 1,
+                                         "cal": tap / lock_tap - 1, "step": step,
+                                         "railed": code in (0, dac.top)})
+    return rows
+
+
+# ------------------------------------------------------------------------- (d) decision flip-flop window
+FF_OFFSETS_PS = tuple(range(-40, 41))      # data edge - clock edge, 1 ps steps
+FF_CLOCK_AT = 1.0e-9
+FF_STOP = 2.0e-9
+
+
+def ff_body(c: Corner, offsets_ps) -> str:
+    """One flip-flop per offset, each with its own clock buffer; clock and data edges are ideal 30 ps
+    ramps shaped by two kit inverters each (a tap's stage-2 edge, an LO-derived clock buffer); a first
+    clock edge with D low clears every flip-flop; every Q carries 5 fF."""
+    v, r, t0 = c.vdd, EDGE_RISE, FF_CLOCK_AT
+    lines = [f".include {SPICE}", f"VVDD vdd 0 {v:g}",
+             f"VCK ck0 0 pwl(0 0 {0.3 * t0:g} 0 {0.3 * t0 + r:g} {v:g} {0.6 * t0:g} {v:g} {0.6 * t0 + r:g} 0 "
+             f"{t0:g} 0 {t0 + r:g} {v:g})"]
+    for k, off in enumerate(offsets_ps):
+        t = t0 + off * 1e-12
+        lines += [f"VD{k} d0_{k} 0 pwl(0 0 {t:g} 0 {t + r:g} {v:g})",
+                  f"XDA{k} d0_{k} db_{k} vdd 0 arch_calhold_inv", f"XDB{k} db_{k} d_{k} vdd 0 arch_calhold_inv",
+                  f"XCA{k} ck0 ckb_{k} vdd 0 arch_calhold_inv", f"XCB{k} ckb_{k} ck_{k} vdd 0 arch_calhold_inv",
+                  f"XF{k} d_{k} ck_{k} q_{k} vdd 0 arch_calhold_dff", f"CQ{k} q_{k} 0 5f"]
+    return "\n".join(lines) + "\n"
+
+
+def ff_control(c: Corner, offsets_ps) -> str:
+    """Clock and data crossings at VDD/2 (the skew actually seen at the flip-flop pins), each Q's final
+    value and its first crossing of VDD/2 after the clock."""
+    half = c.vdd / 2
+    out = [f"tran 1p {FF_STOP:g}"]
+    for k in range(len(offsets_ps)):
+        out += [f"meas tran tck when v(ck_{k})={half:g} rise=2",
+                f"meas tran td{k} when v(d_{k})={half:g} rise=1",
+                f"meas tran qf{k} find v(q_{k}) at={FF_STOP * 0.99:g}",
+                f"meas tran tq{k} when v(q_{k})={half:g} cross=1 td={FF_CLOCK_AT:g}",
+                f"echo \"ff {k} td=$&td{k} qf=$&qf{k} tq=$&tq{k} tck=$&tck\""]
+    return "\n".join(out) + "\n"
+
+
+_FF = re.compile(r"^ff\s+(\d+)\s+(.*)$", re.M)
+
+
+def _named(rest: str) -> dict:
+    """'k=v k=v' of an echo line; a failed measure (empty or unexpanded) is None."""
+    out = {}
+    for tok in rest.split():
+        k, _, v = tok.partition("=")
+        try:
+            out[k] = float(v)
+        except ValueError:
+            out[k] = None
+    return out
+
+
+def parse_ff(log_text: str, vdd: float) -> list[dict]:
+    """Rows {'skew_ps' (data - clock at the pins), 'q' (0/1), 'tcq_ps' (None: Q never crossed)}."""
+    rows = []
+    for k, rest in _FF.findall(log_text):
+        v = _named(rest)
+        if any(v.get(x) is None for x in ("td", "qf", "tck")):
+            raise QushapeError(f"ff bench: instance {k} not measured")
+        rows.append({"skew_ps": (v["td"] - v["tck"]) * 1e12, "q": int(v["qf"] > vdd / 2),
+                     "tcq_ps": None if v.get("tq") is None else (v["tq"] - v["tck"]) * 1e12})
+    return sorted(rows, key=lambda r: r["skew_ps"])
+
+
+def run_ff(c: Corner, offsets_ps=FF_OFFSETS_PS, tag: str = "") -> list[dict]:
+    bench = f"arch_{NAME}_ff"
+    try:
+        run_bench(bench, ff_body(c, offsets_ps), ff_control(c, offsets_ps), c, extra=tag, outputs=())
+    except QushapeError as e:
+        if "measure" not in str(e):      # a Q that never crosses (data late): tcq missing, by design
+            raise
+    return parse_ff((prepare_dir(bench, c, tag) / f"{bench}.log").read_text(), c.vdd)
+
+
+# ------------------------------------------------------------------ reset of the line between launches
+RESET_FALL_AT = EDGE_AT + 8e-9
+RESET_STOP = RESET_FALL_AT + 30e-9
+
+
+def run_reset(c: Corner, currents_ua, include: Path) -> list[dict]:
+    """IN falls 8 ns after the launch: time until T5 is back below VDD/2 (the next launch may start only
+    then), per trim current, in-place route load."""
+    bench, half = f"arch_{NAME}_reset", c.vdd / 2
+    ctl = (f"foreach iv {' '.join(f'{i:.4g}u' for i in currents_ua)}\nalter ITRIM dc=$iv\n"
+           f"tran {TRAN_STEP_S:g} {RESET_STOP:g}\nmeas tran f5 when v(t5)={half:g} fall=1\n"
+           f"echo \"rs $iv f5=$&f5\"\ndestroy all\nend\n")
+    try:
+        run_bench(bench, curve_body(c, LOADS_F["route"], include, RESET_FALL_AT), ctl, c, outputs=())
+    except QushapeError as e:
+        if "measure" not in str(e):
+            raise
+    text = (prepare_dir(bench, c) / f"{bench}.log").read_text()
+    out = []
+    for cur, rest in re.findall(r"^rs\s+(\S+)u\s+(.*)$", text, re.M):
+        f5 = _named(rest).get("f5")
+        out.append({"i_ua": float(cur),
+                    "reset_ns": None if f5 is None else (f5 - RESET_FALL_AT - EDGE_RISE / 2) * 1e9})
+    return out
+
+
+# ------------------------------------------------------------------------------------------ the figures
+def slow_corner() -> Corner:
+    """ss/hh at the low temperature and supply: the slowest plan point (largest trim current)."""
+    return next(c for c in full_plan() if c.fet == "ss" and c.rc == "hh" and c.temp == temps()[0]
+                and c.vdd == supplies()[0])
+
+
+def log_slope(curve: Curve, i_ua: float) -> float:
+    """d ln(tap) / d ln(I) at a trim current, from the neighbouring points of the curve."""
+    k = int(np.clip(np.searchsorted(curve.i_ua, i_ua), 1, len(curve.i_ua) - 1))
+    return float(np.log(curve.tap_ps[k] / curve.tap_ps[k - 1]) / np.log(curve.i_ua[k] / curve.i_ua[k - 1]))
+
+
+def trim_figures(cvs: dict, locks: dict, res: dict) -> list[dict]:
+    """(a) per setting: the target current over the plan, the DAC range the locks need, the fastest tap
+    the compliance allows at the slow corner, headroom there, the worst tap step per bit."""
+    slow, out = slow_corner().tag, []
+    for s, tau in enumerate(TARGETS_PS):
+        row = {"setting": s, "target_ps": tau}
+        for load in LOADS_F:
+            need = {t: cvs[(t, load)].current_for_tap(tau) for t in plan_tags()}
+            need = {t: (i if i is not None and i <= cvs[(t, load)].i_cap() else None) for t, i in need.items()}
+            ok = {t: i for t, i in need.items() if i is not None}
+            row[load] = {"i_min_ua": min(ok.values()) if ok else None, "i_max_ua": max(ok.values()) if ok else None,
+                         "i_max_corner": max(ok, key=ok.get) if ok else None,
+                         "unreachable": sorted(t for t, i in need.items() if i is None)}
+            sc = cvs[(slow, load)]
+            i_top = max([i for i in (lock_current(sc, k, f) for k in locks[BAND_BITS[0]] if k.setting == s
+                                     for f in k.band) if i is not None] or [sc.i_cap()])
+            row[load].update({"slow_tap_floor_ps": sc.tap_at(sc.i_cap()), "slow_i_top_ua": i_top,
+                              "slow_starve_headroom_v": sc.starve_headroom(i_top),
+                              "slow_dac_headroom_v": sc.vdd - sc.at("vnbd", i_top)})
+        for bits in BAND_BITS:
+            lo, hi, miss = dac_range(s, locks[bits], cvs)
+            row[f"dac_{bits}"] = {"lo_ua": lo, "hi_ua": hi, "ratio": hi / lo, "unreachable": miss}
+        design = cvs[(nominal().tag, "gate")]
+        lo, hi, _ = dac_range(s, locks[BAND_BITS[0]], cvs)
+        row["step"] = {b: {"measured": max(r["step"] for r in res[(BAND_BITS[0], b)] if r["setting"] == s),
+                           "hand": -log_slope(design, lo) * (hi - lo) / (2 ** b - 1) / lo} for b in SAR_BITS}
+        out.append(row)
+    return out
+
+
+def residual_figures(locks: dict, res: dict, window_ps: float) -> list[dict]:
+    """(b) per band bits, SAR bits and setting: worst held-tap error against the target (+-30 %) and the
+    calibration part against +-30 % minus the band quantisation; hand: lock error on the design curve +
+    one trim step + the decision window over the span."""
+    out = []
+    for (bits, b), rows in res.items():
+        for s in range(len(TARGETS_PS)):
+            rs = [r for r in rows if r["setting"] == s]
+            worst = max(rs, key=lambda r: abs(r["total"]))
+            cal = max(rs, key=lambda r: abs(r["cal"]))
+            ls = [k for k in locks[bits] if k.setting == s]
+            step = max(r["step"] for r in rs)
+            span = min(k.span_ps(k.band[1]) for k in ls)
+            hand = max(k.band_err for k in ls) + step + window_ps / span
+            alloc = SPEC_TOL - bands.band_error(bits)
+            out.append({"band_bits": bits, "sar_bits": b, "setting": s, "total": worst["total"],
+                        "total_at": f"{worst['corner']} {worst['load']} {worst['f'] / 1e9:.3f} GHz",
+                        "total_margin": SPEC_TOL - abs(worst["total"]), "hand_total": hand,
+                        "cal": cal["cal"], "cal_at": f"{cal['corner']} {cal['load']} {cal['f'] / 1e9:.3f} GHz",
+                        "cal_alloc": alloc, "cal_margin": alloc - abs(cal["cal"]),
+                        "railed": sum(r["railed"] for r in rs), "points": len(rs)})
+    return out
+
+
+def drift_pairs() -> list[tuple[Corner, Corner, str]]:
+    """(calibrated at, moved to, what): nominal +-20 C, +-5 % supply (drift points), range ends and
+    +-10 % (plan points); each FET corner at 27 C / 1.8 V to its own range ends."""
+    nom, plan = nominal(), full_plan()
+    out = [(nom, c, f"{c.temp - nom.temp:+g} C") for c in drift_corners() if c.temp != nom.temp]
+    out += [(nom, c, f"{(c.vdd / nom.vdd - 1) * 100:+.0f} % VDD") for c in drift_corners() if c.vdd != nom.vdd]
+    for fet in ("tt", "ss", "ff"):
+        base = dataclasses.replace(nom, fet=fet)
+        for c in plan:
+            if c.fet == fet and c.rc == nom.rc and (c.vdd == nom.vdd) != (c.temp == nom.temp):
+                what = f"{c.temp:+g} C" if c.vdd == nom.vdd else f"{(c.vdd / nom.vdd - 1) * 100:+.0f} % VDD"
+                out.append((base, c, what))
+    return out
+
+
+def drift_figures(cvs: dict, load: str = "route") -> list[dict]:
+    """(c) calibrate exactly to the target at one point, hold the trim current, move T or VDD: tap change.
+    Hand: the line's sensitivity at the held current from the other pair on the same axis (small
+    steps from the range ends, the range ends from the small steps), applied linearly in ln(tap)."""
+    pairs = drift_pairs()
+    nom = nominal()
+    out = []
+    for s, tau in enumerate(TARGETS_PS):
+        for base, moved, what in pairs:
+            cb = cvs.get((base.tag, load))
+            i = cb.current_for_tap(tau) if cb else None
+            if i is None or (moved.tag, load) not in cvs:
+                continue
+            tap = cvs[(moved.tag, load)].tap_at(i)
+            axis = "temp" if moved.vdd == base.vdd else "vdd"
+            out.append({"setting": s, "cal_at": base.tag, "moved_to": moved.tag, "what": what, "axis": axis,
+                        "delta": (moved.temp - base.temp) if axis == "temp" else (moved.vdd - base.vdd),
+                        "drift": tap / tau - 1, "i_ua": i})
+    # hand: slope from the other step size on the same axis, tt nominal only
+    for r in out:
+        if r["cal_at"] != nom.tag:
+            continue
+        others = [o for o in out if o["setting"] == r["setting"] and o["cal_at"] == nom.tag
+                  and o["axis"] == r["axis"] and (abs(o["delta"]) > 1.5 * abs(r["delta"])
+                                                  or abs(r["delta"]) > 1.5 * abs(o["delta"]))]
+        if len(others) >= 2:
+            lo, hi = min(others, key=lambda o: o["delta"]), max(others, key=lambda o: o["delta"])
+            slope = math.log((1 + hi["drift"]) / (1 + lo["drift"])) / (hi["delta"] - lo["delta"])
+            r["hand"] = math.exp(slope * r["delta"]) - 1
+    return out
+
+
+SLOWED_PS = 10.0          # a decision whose clock-to-Q is this much longer than far from the edge: metastable
+TAU_M_HAND_PS = 5e-15 / 0.6e-3 * 1e12   # hand: latch node ~5 fF over gm ~0.6 mS (W 0.84/1.68 inverter)
+
+
+def ff_figures(rows: list[dict]) -> dict:
+    """(d) the skew at which the decision flips (the flip-flop's setup time: a systematic offset of the
+    lock), the window of skews where Q is slowed by more than SLOWED_PS or glitches, clock-to-Q far from
+    the edge. Hand window: t_edge exp(-SLOWED_PS / tau_m)."""
+    flip = next((k for k in range(1, len(rows)) if rows[k - 1]["q"] == 1 and rows[k]["q"] == 0), None)
+    if flip is None:
+        raise QushapeError("ff bench: the decision never flips over the swept skews")
+    setup = (rows[flip - 1]["skew_ps"] + rows[flip]["skew_ps"]) / 2
+    far = float(np.median([r["tcq_ps"] for r in rows if r["q"] and r["skew_ps"] < setup - 15]))
+    meta = [r for r in rows if (r["q"] and r["tcq_ps"] is not None and r["tcq_ps"] > far + SLOWED_PS)
+            or (not r["q"] and r["tcq_ps"] is not None)]
+    step = rows[1]["skew_ps"] - rows[0]["skew_ps"]
+    return {"setup_ps": setup, "tcq_ps": far, "window_ps": len(meta) * step, "step_ps": step,
+            "tcq_max_ps": max(r["tcq_ps"] for r in rows if r["tcq_ps"] is not None),
+            "hand_window_ps": EDGE_RISE * 1e12 * math.exp(-SLOWED_PS / TAU_M_HAND_PS),
+            "hand_tau_m_ps": TAU_M_HAND_PS}
+
+
+# ----------------------------------------------------------------------- (e)-(g): time, power, area, pins
+LAUNCHES_PER_BIT = 1
+GATE_DEVICE_UM2 = 2.0        # hand: one minimum logic device with its share of routing (0.46 um poly
+#                              pitch x ~2.7 um row / 2 devices ~ 0.6 um2, x ~3 for custom rows and wiring)
+DEVICES = {"latch (per bit)": 10, "SAR bit: flip-flop + gates (per bit)": 30, "M counter bit": 30,
+           "decision flip-flop + launch/replica paths": 36, "LO receiver + EN gating": 12,
+           "control: start, bit counter, READY, select-change detector": 120,
+           "band ROM (m, N, rho per setting x band) and rho ratio switches": 150}
+DAC_UA_PER_UM = 1.2          # hand: L 1 pfet at |Vov| 0.2 V: 0.5 x 60 uA/V2 x 0.04 V2 per um of W
+DAC_OVERHEAD = 2.5           # device area to gate area, plus switches
+C_SWITCHED_LO_F = 65e-15     # hand: LO receiver 30 fF + first counter stage 15 fF + decision clock 5 fF
+#                              + ripple stages ~15 fF, all at the LO rate during calibration
+
+
+def cal_time(bits: int, f_lo: float, m: int, reset_s: float) -> float:
+    """Hand: per bit, the bias settles (filter) then LAUNCHES_PER_BIT launches, each waiting up to one
+    LO period for its launch edge, m half-periods of span, and the line's reset."""
+    return bits * (FILTER_SETTLE_S + LAUNCHES_PER_BIT * (1.0 / f_lo + m / (2 * f_lo) + reset_s))
+
+
+def logic_devices(sar_bits: int, m_bits: int) -> int:
+    per_bit = DEVICES["latch (per bit)"] + DEVICES["SAR bit: flip-flop + gates (per bit)"]
+    fixed = sum(v for k, v in DEVICES.items() if "per bit" not in k and k != "M counter bit")
+    return sar_bits * per_bit + m_bits * DEVICES["M counter bit"] + fixed
+
+
+def area_um2(sar_bits: int, m_bits: int, dac_full_scale_ua: float) -> dict:
+    dac = dac_full_scale_ua / DAC_UA_PER_UM * 1.0 * DAC_OVERHEAD          # W (um) x L 1 um x overhead
+    logic = logic_devices(sar_bits, m_bits) * GATE_DEVICE_UM2
+    return {"dac_um2": dac, "logic_um2": logic, "total_um2": dac + logic}
+
+
+def lo_current(f_lo: float, vdd: float) -> float:
+    """Hand: supply current of what the LO clocks during calibration, C V f (A)."""
+    return C_SWITCHED_LO_F * vdd * f_lo
+
+
+def no_lo_figures(cvs: dict, locks: list[Lock], sar_bits: int) -> list[dict]:
+    """(f) no LO: the SAR gets no clock and holds its reset code, chosen as the code of the target on the
+    design curve; the tap that code gives over the plan and both loads (an untrimmed fixed current)."""
+    design, out = cvs[(nominal().tag, "gate")], []
+    for s, tau in enumerate(TARGETS_PS):
+        lo, hi, _ = dac_range(s, locks, cvs)
+        dac = Dac(lo, hi, sar_bits)
+        i_t = design.current_for_tap(tau) or design.i_cap()
+        code = int(np.clip(round((i_t - lo) / (hi - lo) * dac.top), 0, dac.top))
+        devs = {(t, ld): cvs[(t, ld)].tap_at(min(dac.current(code), cvs[(t, ld)].i_cap())) / tau - 1
+                for t in plan_tags() for ld in LOADS_F}
+        lo_k, hi_k = min(devs, key=devs.get), max(devs, key=devs.get)
+        out.append({"setting": s, "code": code, "i_ua": dac.current(code), "min": devs[lo_k],
+                    "min_at": " ".join(lo_k), "max": devs[hi_k], "max_at": " ".join(hi_k)})
+    return out
+
+
+# ---------------------------------------------------------------------------------------------- the run
+def run_all(jobs: int, reuse: bool) -> dict:
+    raw = curves(jobs, reuse)
+    cvs = load_curves(raw)
+    design = cvs[(nominal().tag, "gate")]
+    locks = lock_table(design)
+    cache = build_dir("arch", NAME) / "ff_reset.json"
+    if reuse and cache.is_file():
+        side = json.loads(cache.read_text())
+    else:
+        from ..sim.corners import gate_corners
+        log("decision flip-flop: skew sweep at the gate corners; line reset at nominal")
+        side = {"ff": {c.tag: run_ff(c) for c in gate_corners()},
+                "reset": run_reset(nominal(), (5.0, 10.0, 20.0, 40.0), line_include())}
+        atomic_write(cache, json.dumps(side))
+    ff = {tag: ff_figures(rows) for tag, rows in side["ff"].items()}
+    ff_nom = ff[nominal().tag]
+    setups = [f["setup_ps"] for f in ff.values()]
+    window = ff_nom["window_ps"] + ff_nom["step_ps"] + (max(setups) - min(setups))
+    res = {(bits, b): residuals(locks[bits], cvs, b, window) for bits in BAND_BITS for b in SAR_BITS}
+    return {"cvs": cvs, "locks": locks, "ff": ff, "window_ps": window, "reset": side["reset"], "res": res,
+            "trim": trim_figures(cvs, locks, res), "resid": residual_figures(locks, res, window),
+            "drift": drift_figures(cvs), "no_lo": no_lo_figures(cvs, locks[BAND_BITS[0]], SAR_BITS[1])}
+
+
+def hand_budget(r: dict) -> dict:
+    """(e) calibration time, (g) power, area and pins from the hand formulas and the measured curves."""
+    nom = nominal()
+    reset = max(x["reset_ns"] for x in r["reset"] if x["reset_ns"] is not None) * 1e-9
+    m_max = max(k.m for ls in r["locks"].values() for k in ls)
+    m_bits = math.ceil(math.log2(m_max + 1)) + 1
+    f_lo, f_hi = bands.lo_range()
+    full_scale = max(t[f"dac_{bits}"]["hi_ua"] for t in r["trim"] for bits in BAND_BITS)
+    design = r["cvs"][(nom.tag, "gate")]
+    idd = {s: design.at("idd_ua", design.current_for_tap(tau) or design.i_cap())
+           for s, tau in enumerate(TARGETS_PS)}
+    return {"time_us": {b: {f"{f / 1e9:g} GHz": cal_time(b, f, m_max, reset) * 1e6 for f in (f_lo, f_hi)}
+                        for b in SAR_BITS},
+            "reset_ns": reset * 1e9, "m_max": m_max, "m_bits": m_bits,
+            "lo_current_ua": {f"{f / 1e9:g} GHz": lo_current(f, nom.vdd) * 1e6 for f in (f_lo, f_hi)},
+            "line_bias_ua": idd, "area": {b: area_um2(b, m_bits, full_scale) for b in SAR_BITS},
+            "dac_full_scale_ua": full_scale,
+            "pins": {f"{bits} band bits": bits + 1 for bits in BAND_BITS}}
+
+
+# -------------------------------------------------------------------------------------------- the report
+def pct(x: float | None) -> str:
+    return "-" if x is None else f"{x * 100:+.1f} %"
+
+
+def num(x: float | None, fmt: str = ".1f") -> str:
+    return "-" if x is None else format(x, fmt)
+
+
+def md_locks(locks: dict) -> list[str]:
+    out = ["## Lock table: N cells of the line span m LO half-periods; rho = held/locked current (design curve)", ""]
+    for bits, ls in locks.items():
+        out += [f"Band bits {bits} (band quantisation +-{bands.band_error(bits) * 100:.1f} %):", "",
+                "| setting | band (GHz) | m | N | lock at centre (ps) | rho | worst lock error over band |",
+                "|---|---|---|---|---|---|---|"]
+        for k in ls:
+            fc = math.sqrt(k.band[0] * k.band[1])
+            out.append(f"| {k.setting} ({TARGETS_PS[k.setting]:g} ps) | {k.band[0] / 1e9:.3f}-{k.band[1] / 1e9:.3f} | "
+                       f"{k.m} | {k.cells} | {k.tau_lock_ps(fc):.1f} | {k.rho:.3f} | {pct(k.band_err)} |")
+        out.append("")
+    return out
+
+
+def md_trim(trim: list[dict]) -> list[str]:
+    out = ["## (a) Tap delay vs trim current over full_plan() (51 points), in place", "",
+           f"Trim current to reach the target exactly (DAC compliance: diode node <= VDD - {V_COMPLIANCE} V); "
+           f"slow corner = {slow_corner()} at the largest lock current its bands need:", "",
+           "| setting | load | I min..max (uA) | max at | unreachable points | slow: fastest tap (ps) | slow: I top (uA) | "
+           "starve headroom V(xn0)-Vdsat (V) | DAC headroom VDD-V(NBD) (V, need >= 0.30) |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for t in trim:
+        for load in LOADS_F:
+            d = t[load]
+            out.append(f"| {t['setting']} ({t['target_ps']:g}) | {load} | {num(d['i_min_ua'])}..{num(d['i_max_ua'])} | "
+                       f"{d['i_max_corner'] or '-'} | {len(d['unreachable'])} | {d['slow_tap_floor_ps']:.1f} | "
+                       f"{d['slow_i_top_ua']:.0f} | {d['slow_starve_headroom_v']:+.3f} | {d['slow_dac_headroom_v']:.2f} |")
+    out += ["", "DAC range the locks need (both loads, band ends) and the worst tap step per LSB (measured at the held "
+            "code; hand: -dln(tap)/dln(I) x LSB / I_lo at nominal):", "",
+            "| setting | DAC lo..hi (uA), 2 / 3 band bits | ratio | unreachable | step B=5 | B=6 | B=7 |",
+            "|---|---|---|---|---|---|---|"]
+    for t in trim:
+        d2, d3 = t[f"dac_{BAND_BITS[0]}"], t[f"dac_{BAND_BITS[1]}"]
+        steps = " | ".join(f"{pct(t['step'][b]['measured'])} (hand {pct(t['step'][b]['hand'])})" for b in SAR_BITS)
+        out.append(f"| {t['setting']} | {d2['lo_ua']:.1f}..{d2['hi_ua']:.0f} / {d3['lo_ua']:.1f}..{d3['hi_ua']:.0f} | "
+                   f"{d2['ratio']:.1f} / {d3['ratio']:.1f} | {d2['unreachable']} / {d3['unreachable']} | {steps} |")
+    return out + [""]
+
+
+def md_resid(resid: list[dict], window: float) -> list[str]:
+    out = ["## (b) Residual after calibration (Python SAR on the measured curves)", "",
+           f"Decision offset +-{window / 2:.1f} ps on the span (window + 1 ps step + setup spread over the gate "
+           "corners, (d)). Total = held tap vs target (limit +-30 %); cal = held tap vs the lock's own value on the "
+           "design curve (allocation +-30 % minus the band quantisation).", "",
+           "| band bits | B | setting | total worst | at | margin | hand | cal worst | allocation | margin | railed |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in resid:
+        out.append(f"| {r['band_bits']} | {r['sar_bits']} | {r['setting']} | {pct(r['total'])} | {r['total_at']} | "
+                   f"{pct(r['total_margin'])} | {pct(r['hand_total'])} | {pct(r['cal'])} | {pct(r['cal_alloc'])} | "
+                   f"{pct(r['cal_margin'])} | {r['railed']}/{r['points']} |")
+    return out + [""]
+
+
+def md_drift(drift: list[dict]) -> list[str]:
+    out = ["## (c) Drift with the code held (route load; trim current held exactly, DAC reference ideal)", "",
+           "| setting | calibrated at | moved | tap change | hand (slope of the other step) |", "|---|---|---|---|---|"]
+    for d in drift:
+        out.append(f"| {d['setting']} | {d['cal_at']} | {d['what']} | {pct(d['drift'])} | {pct(d.get('hand'))} |")
+    return out + [""]
+
+
+def md_ff(ff: dict) -> list[str]:
+    out = ["## (d) Decision flip-flop (kit devices, TG master-slave), data edge vs clock edge, 1 ps steps", "",
+           f"| corner | flips at skew (setup, ps) | clock-to-Q (ps) | window slowed > {SLOWED_PS:g} ps or glitching (ps) | "
+           "hand window (ps) | worst clock-to-Q (ps) |", "|---|---|---|---|---|---|"]
+    for tag, f in ff.items():
+        out.append(f"| {tag} | {f['setup_ps']:+.1f} | {f['tcq_ps']:.1f} | {f['window_ps']:.0f} | "
+                   f"{f['hand_window_ps']:.1f} (tau_m {f['hand_tau_m_ps']:.1f} ps) | {f['tcq_max_ps']:.1f} |")
+    return out + [""]
+
+
+def md_hand(h: dict, no_lo: list[dict]) -> list[str]:
+    out = ["## (e) Calibration time (hand: B x (0.44 us filter settling + one launch: <= 1 LO period to the launch "
+           f"edge + m_max = {h['m_max']} half-periods + line reset {h['reset_ns']:.1f} ns, measured at nominal, 5 uA))", "",
+           "| B | " + " | ".join(h["time_us"][SAR_BITS[0]]) + " |", "|---|---|---|"]
+    for b, t in h["time_us"].items():
+        out.append(f"| {b} | " + " | ".join(f"{v:.2f} us" for v in t.values()) + " |")
+    out += ["", "## (f) No LO: the SAR holds its reset code (target on the design curve) and READY stays low", "",
+            "| setting | reset code (B=6) | I (uA) | tap error min (at) | max (at) |", "|---|---|---|---|---|"]
+    for n in no_lo:
+        out.append(f"| {n['setting']} | {n['code']} | {n['i_ua']:.1f} | {pct(n['min'])} ({n['min_at']}) | "
+                   f"{pct(n['max'])} ({n['max_at']}) |")
+    out += ["", "## (g) Power, area, pins (hand)", "",
+            "LO-clocked logic during calibration (C V f, C = 65 fF): " +
+            ", ".join(f"{k}: {v:.0f} uA" for k, v in h["lo_current_ua"].items()) +
+            "; after calibration the divider is stopped: 0 dynamic.",
+            "Trimmed line bias at nominal (measured supply current of the diode + mirror branch at the target "
+            "current, gate load): " + ", ".join(f"setting {s}: {v:.0f} uA" for s, v in h["line_bias_ua"].items()) + ".",
+            f"DAC full scale {h['dac_full_scale_ua']:.0f} uA; M counter {h['m_bits']} bits.", "",
+            "| B | DAC (um2) | logic (um2) | total (mm2) |", "|---|---|---|---|"]
+    for b, a in h["area"].items():
+        out.append(f"| {b} | {a['dac_um2']:.0f} | {a['logic_um2']:.0f} | {a['total_um2'] / 1e6:.4f} |")
+    out += ["", "Pins added: " + ", ".join(f"{k}: {v} (band pins + READY)" for k, v in h["pins"].items()) + ".", ""]
+    return out
+
+
+IDEAL = ["trim current: an ideal DC source per point into the kit diode (no DAC devices, no DAC drift)",
+         "launch edge: ideal 30 ps ramp at the line input (the mux NAND/INV and the launch replica not simulated)",
+         "tap loads: ideal capacitors (23 fF, 23 + 35 fF)",
+         "SAR, lock table, rho ratio: Python on the measured curves (rho applied exactly)",
+         "flip-flop bench: ideal ramps shaped by two kit inverters; no device noise"]
+
+
+def write_report(r: dict) -> None:
+    h = hand_budget(r)
+    lines = ["# Timing core B: calibrate-and-hold (issue 12)", "",
+             "Generated by `python -m qushape.arch.calhold`. Ideal parts: " + "; ".join(IDEAL) + ".", ""]
+    lines += md_locks(r["locks"]) + md_trim(r["trim"]) + md_resid(r["resid"], r["window_ps"])
+    lines += md_drift(r["drift"]) + md_ff(r["ff"]) + md_hand(h, r["no_lo"])
+    out = project_root() / "reports" / "arch"
+    atomic_write(out / f"{NAME}.md", "\n".join(lines) + "\n")
+    data = {"ideal": IDEAL, "window_ps": r["window_ps"], "trim": r["trim"], "residual": r["resid"],
+            "drift": r["drift"], "ff": r["ff"], "no_lo": r["no_lo"], "hand": h, "reset": r["reset"],
+            "locks": {str(b): [dataclasses.asdict(k) for k in ls] for b, ls in r["locks"].items()},
+            "curves": {f"{k[0]} {k[1]}": {"i_ua": c.i_ua.tolist(), "tap_ps": c.tap_ps.tolist()}
+                       for k, c in r["cvs"].items()}}
+    atomic_write(out / f"{NAME}.json", json.dumps(data, indent=1, default=str))
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(prog=f"python -m qushape.arch.{NAME}", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--reuse", action="store_true", help="reuse the cached bench results in build/arch/calhold")
+    a = ap.parse_args(argv)
+    if a.jobs < 1:
+        raise QushapeError("--jobs must be >= 1")
+    write_report(run_all(a.jobs, a.reuse))
+    log(f"wrote reports/arch/{NAME}.md and .json")
+
+
+if __name__ == "__main__":
+    main()
