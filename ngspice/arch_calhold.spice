@@ -23,6 +23,7 @@ XN A C Y VSS sky130_fd_pr__nfet_01v8 W={w} L=0.15 nf=1 mult=1 m=1 ad='int((nf+1)
 XP A CB Y VDD sky130_fd_pr__pfet_01v8 W={w} L=0.15 nf=1 mult=1 m=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 .ends
 .subckt arch_calhold_dff D CK Q VDD VSS
+* M2 = not D while CK is low; the slave passes it on the rising edge: Q = not S1 = D (QB a spare buffer)
 XI1 CK CKB VDD VSS arch_calhold_inv
 XI2 CKB CKI VDD VSS arch_calhold_inv
 * master: transparent while CK is low
@@ -32,8 +33,8 @@ XI4 M2 M3 VDD VSS arch_calhold_inv wn=0.42 wp=0.42
 XT2 M3 M1 CKI CKB VDD VSS arch_calhold_tg w=0.42
 * slave: transparent while CK is high
 XT3 M2 S1 CKI CKB VDD VSS arch_calhold_tg
-XI5 S1 QB VDD VSS arch_calhold_inv
-XI6 QB S3 VDD VSS arch_calhold_inv wn=0.42 wp=0.42
+XI5 S1 Q VDD VSS arch_calhold_inv
+XI6 Q S3 VDD VSS arch_calhold_inv wn=0.42 wp=0.42
 XT4 S3 S1 CKB CKI VDD VSS arch_calhold_tg w=0.42
-XI7 QB Q VDD VSS arch_calhold_inv
+XI7 Q QB VDD VSS arch_calhold_inv
 .ends

@@ -70,8 +70,16 @@ def test_hand_figures():
 def test_ff_window_from_rows():
     rows = [{"skew_ps": float(s), "q": int(s < 0), "tcq_ps": (60.0 + (30.0 if s == -1 else 0.0)) if s < 0 else None}
             for s in range(-30, 10)]
-    f = ch.ff_figures(rows)
+    f = ch.ff_figures(rows, 500.0)
     assert f["setup_ps"] == pytest.approx(-0.5) and f["tcq_ps"] == pytest.approx(60.0)
     assert f["window_ps"] == pytest.approx(1.0) and f["tcq_max_ps"] == pytest.approx(90.0)
+    assert f["unresolved_ps"] == 0
     with pytest.raises(QushapeError):
-        ch.ff_figures([dict(r, q=1) for r in rows])
+        ch.ff_figures([dict(r, q=1) for r in rows], 500.0)
+
+
+def test_ff_regeneration_constant_from_a_log_law():
+    # clock-to-Q = 100 - 20 ln(distance): tau_m = 20 ps
+    rows = [{"skew_ps": float(s), "q": int(s < 0),
+             "tcq_ps": 100.0 - 20.0 * math.log(-0.5 - s) if s < 0 else None} for s in range(-30, 10)]
+    assert ch.ff_figures(rows, 500.0)["tau_m_ps"] == pytest.approx(20.0, rel=1e-6)

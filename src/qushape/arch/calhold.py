@@ -149,6 +149,13 @@ def curve_points() -> list[Corner]:
     return plan + [c for c in drift_corners() if c not in plan]
 
 
+def logged_curve(c: Corner, load: str) -> list[dict] | None:
+    """The rows of an earlier run of this point, if its log holds every trim current."""
+    logf = build_dir("sim", f"arch_{NAME}_curve", c.tag + f"_{load}") / f"arch_{NAME}_curve.log"
+    rows = parse_curve(logf.read_text()) if logf.is_file() else []
+    return rows if len(rows) == len(TRIM_UA) else None
+
+
 def corner_key(c: Corner) -> str:
     return c.tag
 
@@ -159,6 +166,12 @@ def curves(jobs: int, reuse: bool) -> dict:
     points = curve_points()
     have = json.loads(cache.read_text()) if reuse and cache.is_file() else {}
     todo = [(c, load) for c in points for load in LOADS_F if load not in have.get(corner_key(c), {})]
+    if reuse:       # a run folder whose log holds every trim current counts as cached
+        for c, load in list(todo):
+            rows = logged_curve(c, load)
+            if rows is not None:
+                have.setdefault(corner_key(c), {})[load] = rows
+                todo.remove((c, load))
     if todo:
         include = line_include()
         log(f"curve bench: {len(todo)} decks of {len(TRIM_UA)} trim currents")
@@ -410,7 +423,7 @@ def residuals(locks: list[Lock], cvs: dict, sar_bits: int, window_ps: float) -> 
 
 
 # ------------------------------------------------------------------------- (d) decision flip-flop window
-FF_OFFSETS_PS = tuple(range(-40, 41))      # data edge - clock edge, 1 ps steps
+FF_OFFSETS_PS = tuple(range(-20, 21))      # data edge - clock edge, 1 ps steps (the flip is near 0)
 FF_CLOCK_AT = 1.0e-9
 FF_STOP = 2.0e-9
 
@@ -539,12 +552,20 @@ def trim_figures(cvs: dict, locks: dict, res: dict) -> list[dict]:
             i_top = max([i for i in (lock_current(sc, k, f) for k in locks[BAND_BITS[0]] if k.setting == s
                                      for f in k.band) if i is not None] or [sc.i_cap()])
             row[load].update({"slow_tap_floor_ps": sc.tap_at(sc.i_cap()), "slow_i_top_ua": i_top,
+                              "slow_tap_at_max_ps": float(sc.tap_ps[-1]),
                               "slow_starve_headroom_v": sc.starve_headroom(i_top),
                               "slow_dac_headroom_v": sc.vdd - sc.at("vnbd", i_top)})
+        design = cvs[(nominal().tag, "gate")]
+        i_nom = design.current_for_tap(tau) or design.i_cap()
+        taps = [cvs[(t, ld)].tap_at(i_nom) for t in plan_tags() for ld in LOADS_F]
+        slope = abs(log_slope(design, i_nom))
         for bits in BAND_BITS:
             lo, hi, miss = dac_range(s, locks[bits], cvs)
-            row[f"dac_{bits}"] = {"lo_ua": lo, "hi_ua": hi, "ratio": hi / lo, "unreachable": miss}
-        design = cvs[(nominal().tag, "gate")]
+            e = bands.band_error(bits)
+            # a slope under 0.2 (the line at its floor) makes the hand ratio meaningless: None
+            hand = (max(taps) / min(taps) * (1 + e) / (1 - e)) ** (1 / slope) if slope > 0.2 else None
+            row[f"dac_{bits}"] = {"lo_ua": lo, "hi_ua": hi, "ratio": hi / lo, "unreachable": miss,
+                                  "hand_ratio": hand}
         lo, hi, _ = dac_range(s, locks[BAND_BITS[0]], cvs)
         row["step"] = {b: {"measured": max(r["step"] for r in res[(BAND_BITS[0], b)] if r["setting"] == s),
                            "hand": -log_slope(design, lo) * (hi - lo) / (2 ** b - 1) / lo} for b in SAR_BITS}
@@ -562,6 +583,8 @@ def residual_figures(locks: dict, res: dict, window_ps: float) -> list[dict]:
             rs = [r for r in rows if r["setting"] == s]
             worst = max(rs, key=lambda r: abs(r["total"]))
             cal = max(rs, key=lambda r: abs(r["cal"]))
+            free = [r for r in rs if not r["railed"]]
+            cal_free = max(free, key=lambda r: abs(r["cal"]))["cal"] if free else None
             ls = [k for k in locks[bits] if k.setting == s]
             step = max(r["step"] for r in rs)
             span = min(k.span_ps(k.band[1]) for k in ls)
@@ -572,7 +595,7 @@ def residual_figures(locks: dict, res: dict, window_ps: float) -> list[dict]:
                         "total_margin": SPEC_TOL - abs(worst["total"]), "hand_total": hand,
                         "cal": cal["cal"], "cal_at": f"{cal['corner']} {cal['load']} {cal['f'] / 1e9:.3f} GHz",
                         "cal_alloc": alloc, "cal_margin": alloc - abs(cal["cal"]),
-                        "railed": sum(r["railed"] for r in rs), "points": len(rs)})
+                        "cal_unrailed": cal_free, "railed": sum(r["railed"] for r in rs), "points": len(rs)})
     return out
 
 
@@ -627,20 +650,27 @@ SLOWED_PS = 10.0          # a decision whose clock-to-Q is this much longer than
 TAU_M_HAND_PS = 5e-15 / 0.6e-3 * 1e12   # hand: latch node ~5 fF over gm ~0.6 mS (W 0.84/1.68 inverter)
 
 
-def ff_figures(rows: list[dict]) -> dict:
+def ff_figures(rows: list[dict], resolve_ps: float) -> dict:
     """(d) the skew at which the decision flips (the flip-flop's setup time: a systematic offset of the
-    lock), the window of skews where Q is slowed by more than SLOWED_PS or glitches, clock-to-Q far from
-    the edge. Hand window: t_edge exp(-SLOWED_PS / tau_m)."""
+    lock), the window of skews where Q is slowed by more than SLOWED_PS (or glitches), the window where it
+    is not resolved within resolve_ps, clock-to-Q far from the edge, and the regeneration time constant
+    from the slope of clock-to-Q against ln(skew distance) within 8 ps of the flip.
+    Hand window: t_edge exp(-SLOWED_PS / tau_m), tau_m = C/gm."""
     flip = next((k for k in range(1, len(rows)) if rows[k - 1]["q"] == 1 and rows[k]["q"] == 0), None)
     if flip is None:
         raise QushapeError("ff bench: the decision never flips over the swept skews")
     setup = (rows[flip - 1]["skew_ps"] + rows[flip]["skew_ps"]) / 2
     far = float(np.median([r["tcq_ps"] for r in rows if r["q"] and r["skew_ps"] < setup - 15]))
-    meta = [r for r in rows if (r["q"] and r["tcq_ps"] is not None and r["tcq_ps"] > far + SLOWED_PS)
-            or (not r["q"] and r["tcq_ps"] is not None)]
+    slowed = lambda r, lim: (r["q"] and r["tcq_ps"] is not None and r["tcq_ps"] > lim) or \
+        (not r["q"] and r["tcq_ps"] is not None)
     step = rows[1]["skew_ps"] - rows[0]["skew_ps"]
-    return {"setup_ps": setup, "tcq_ps": far, "window_ps": len(meta) * step, "step_ps": step,
-            "tcq_max_ps": max(r["tcq_ps"] for r in rows if r["tcq_ps"] is not None),
+    near = [r for r in rows if r["q"] and r["tcq_ps"] is not None and 0 < setup - r["skew_ps"] < 8]
+    tau = (-np.polyfit(np.log([setup - r["skew_ps"] for r in near]), [r["tcq_ps"] for r in near], 1)[0]
+           if len(near) >= 3 else None)
+    return {"setup_ps": setup, "tcq_ps": far, "step_ps": step,
+            "window_ps": sum(slowed(r, far + SLOWED_PS) for r in rows) * step,
+            "unresolved_ps": sum(slowed(r, resolve_ps) for r in rows) * step, "resolve_ps": resolve_ps,
+            "tcq_max_ps": max(r["tcq_ps"] for r in rows if r["tcq_ps"] is not None), "tau_m_ps": tau,
             "hand_window_ps": EDGE_RISE * 1e12 * math.exp(-SLOWED_PS / TAU_M_HAND_PS),
             "hand_tau_m_ps": TAU_M_HAND_PS}
 
@@ -714,7 +744,8 @@ def run_all(jobs: int, reuse: bool) -> dict:
         side = {"ff": {c.tag: run_ff(c) for c in gate_corners()},
                 "reset": run_reset(nominal(), (5.0, 10.0, 20.0, 40.0), line_include())}
         atomic_write(cache, json.dumps(side))
-    ff = {tag: ff_figures(rows) for tag, rows in side["ff"].items()}
+    resolve = 1e12 / bands.lo_range()[1]        # the decision is read one LO period later, at the top LO
+    ff = {tag: ff_figures(rows, resolve) for tag, rows in side["ff"].items()}
     ff_nom = ff[nominal().tag]
     setups = [f["setup_ps"] for f in ff.values()]
     window = ff_nom["window_ps"] + ff_nom["step_ps"] + (max(setups) - min(setups))
@@ -739,7 +770,8 @@ def hand_budget(r: dict) -> dict:
                         for b in SAR_BITS},
             "reset_ns": reset * 1e9, "m_max": m_max, "m_bits": m_bits,
             "lo_current_ua": {f"{f / 1e9:g} GHz": lo_current(f, nom.vdd) * 1e6 for f in (f_lo, f_hi)},
-            "line_bias_ua": idd, "area": {b: area_um2(b, m_bits, full_scale) for b in SAR_BITS},
+            "line_bias_ua": idd, "line_bias_hand_ua": {s: 2 * (design.current_for_tap(tau) or design.i_cap())
+                                                       for s, tau in enumerate(TARGETS_PS)}, "area": {b: area_um2(b, m_bits, full_scale) for b in SAR_BITS},
             "dac_full_scale_ua": full_scale,
             "pins": {f"{bits} band bits": bits + 1 for bits in BAND_BITS}}
 
@@ -771,24 +803,24 @@ def md_trim(trim: list[dict]) -> list[str]:
     out = ["## (a) Tap delay vs trim current over full_plan() (51 points), in place", "",
            f"Trim current to reach the target exactly (DAC compliance: diode node <= VDD - {V_COMPLIANCE} V); "
            f"slow corner = {slow_corner()} at the largest lock current its bands need:", "",
-           "| setting | load | I min..max (uA) | max at | unreachable points | slow: fastest tap (ps) | slow: I top (uA) | "
-           "starve headroom V(xn0)-Vdsat (V) | DAC headroom VDD-V(NBD) (V, need >= 0.30) |",
+           "| setting | load | I min..max (uA) | max at | unreachable points | slow: fastest tap at compliance (at 1.28 mA) (ps) | "
+           "slow: I top (uA) | starve headroom V(xn0)-Vdsat (V) | DAC headroom VDD-V(NBD) (V, need >= 0.30) |",
            "|---|---|---|---|---|---|---|---|---|"]
     for t in trim:
         for load in LOADS_F:
             d = t[load]
             out.append(f"| {t['setting']} ({t['target_ps']:g}) | {load} | {num(d['i_min_ua'])}..{num(d['i_max_ua'])} | "
-                       f"{d['i_max_corner'] or '-'} | {len(d['unreachable'])} | {d['slow_tap_floor_ps']:.1f} | "
+                       f"{d['i_max_corner'] or '-'} | {len(d['unreachable'])} | {d['slow_tap_floor_ps']:.1f} ({d['slow_tap_at_max_ps']:.1f}) | "
                        f"{d['slow_i_top_ua']:.0f} | {d['slow_starve_headroom_v']:+.3f} | {d['slow_dac_headroom_v']:.2f} |")
     out += ["", "DAC range the locks need (both loads, band ends) and the worst tap step per LSB (measured at the held "
             "code; hand: -dln(tap)/dln(I) x LSB / I_lo at nominal):", "",
-            "| setting | DAC lo..hi (uA), 2 / 3 band bits | ratio | unreachable | step B=5 | B=6 | B=7 |",
+            "| setting | DAC lo..hi (uA), 2 / 3 band bits | ratio (hand) | unreachable | step B=5 | B=6 | B=7 |",
             "|---|---|---|---|---|---|---|"]
     for t in trim:
         d2, d3 = t[f"dac_{BAND_BITS[0]}"], t[f"dac_{BAND_BITS[1]}"]
         steps = " | ".join(f"{pct(t['step'][b]['measured'])} (hand {pct(t['step'][b]['hand'])})" for b in SAR_BITS)
         out.append(f"| {t['setting']} | {d2['lo_ua']:.1f}..{d2['hi_ua']:.0f} / {d3['lo_ua']:.1f}..{d3['hi_ua']:.0f} | "
-                   f"{d2['ratio']:.1f} / {d3['ratio']:.1f} | {d2['unreachable']} / {d3['unreachable']} | {steps} |")
+                   f"{d2['ratio']:.1f} ({num(d2['hand_ratio'])}) / {d3['ratio']:.1f} ({num(d3['hand_ratio'])}) | {d2['unreachable']} / {d3['unreachable']} | {steps} |")
     return out + [""]
 
 
@@ -797,30 +829,40 @@ def md_resid(resid: list[dict], window: float) -> list[str]:
            f"Decision offset +-{window / 2:.1f} ps on the span (window + 1 ps step + setup spread over the gate "
            "corners, (d)). Total = held tap vs target (limit +-30 %); cal = held tap vs the lock's own value on the "
            "design curve (allocation +-30 % minus the band quantisation).", "",
-           "| band bits | B | setting | total worst | at | margin | hand | cal worst | allocation | margin | railed |",
-           "|---|---|---|---|---|---|---|---|---|---|---|"]
+           "| band bits | B | setting | total worst | at | margin | hand | cal worst | allocation | margin | railed code | "
+           "cal worst, code not railed |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in resid:
         out.append(f"| {r['band_bits']} | {r['sar_bits']} | {r['setting']} | {pct(r['total'])} | {r['total_at']} | "
                    f"{pct(r['total_margin'])} | {pct(r['hand_total'])} | {pct(r['cal'])} | {pct(r['cal_alloc'])} | "
-                   f"{pct(r['cal_margin'])} | {r['railed']}/{r['points']} |")
+                   f"{pct(r['cal_margin'])} | {r['railed']}/{r['points']} | {pct(r['cal_unrailed'])} |")
     return out + [""]
 
 
 def md_drift(drift: list[dict]) -> list[str]:
+    moves = list(dict.fromkeys(d["what"] for d in drift))
     out = ["## (c) Drift with the code held (route load; trim current held exactly, DAC reference ideal)", "",
-           "| setting | calibrated at | moved | tap change | hand (slope of the other step) |", "|---|---|---|---|---|"]
-    for d in drift:
-        out.append(f"| {d['setting']} | {d['cal_at']} | {d['what']} | {pct(d['drift'])} | {pct(d.get('hand'))} |")
+           "Tap change after calibrating exactly to the target at the row's point; in brackets the hand figure "
+           "(tt only: ln(tap) slope of the other step on the same axis, applied linearly).", "",
+           "| setting | calibrated at | " + " | ".join(moves) + " |", "|---|---|" + "---|" * len(moves)]
+    for key in dict.fromkeys((d["setting"], d["cal_at"]) for d in drift):
+        cells = {d["what"]: d for d in drift if (d["setting"], d["cal_at"]) == key}
+        row = [pct(cells[m]["drift"]) + (f" ({pct(cells[m]['hand'])})" if "hand" in cells[m] else "")
+               if m in cells else "-" for m in moves]
+        out.append(f"| {key[0]} | {key[1]} | " + " | ".join(row) + " |")
     return out + [""]
 
 
 def md_ff(ff: dict) -> list[str]:
     out = ["## (d) Decision flip-flop (kit devices, TG master-slave), data edge vs clock edge, 1 ps steps", "",
-           f"| corner | flips at skew (setup, ps) | clock-to-Q (ps) | window slowed > {SLOWED_PS:g} ps or glitching (ps) | "
-           "hand window (ps) | worst clock-to-Q (ps) |", "|---|---|---|---|---|---|"]
+           "The flip point is deterministic here (no noise): the decision resolves the skew to the 1 ps step. "
+           "Its setup time is a systematic offset of the lock (its spread over corners is not calibrated out).", "",
+           f"| corner | flips at skew (setup, ps) | clock-to-Q far (ps) | window slowed > {SLOWED_PS:g} ps (ps) | "
+           "hand (ps) | unresolved after one 2 GHz period (ps) | tau_m from the slope (ps) | hand tau_m = C/gm (ps) | "
+           "worst clock-to-Q (ps) |", "|---|---|---|---|---|---|---|---|---|"]
     for tag, f in ff.items():
         out.append(f"| {tag} | {f['setup_ps']:+.1f} | {f['tcq_ps']:.1f} | {f['window_ps']:.0f} | "
-                   f"{f['hand_window_ps']:.1f} (tau_m {f['hand_tau_m_ps']:.1f} ps) | {f['tcq_max_ps']:.1f} |")
+                   f"{f['hand_window_ps']:.1f} | {f['unresolved_ps']:.0f} | {num(f['tau_m_ps'])} | "
+                   f"{f['hand_tau_m_ps']:.1f} | {f['tcq_max_ps']:.1f} |")
     return out + [""]
 
 
@@ -830,17 +872,26 @@ def md_hand(h: dict, no_lo: list[dict]) -> list[str]:
            "| B | " + " | ".join(h["time_us"][SAR_BITS[0]]) + " |", "|---|---|---|"]
     for b, t in h["time_us"].items():
         out.append(f"| {b} | " + " | ".join(f"{v:.2f} us" for v in t.values()) + " |")
+    out += ["", "No behavioural-SAR transient was run: the SAR is Python on the measured curves (b)."]
     out += ["", "## (f) No LO: the SAR holds its reset code (target on the design curve) and READY stays low", "",
             "| setting | reset code (B=6) | I (uA) | tap error min (at) | max (at) |", "|---|---|---|---|---|"]
     for n in no_lo:
         out.append(f"| {n['setting']} | {n['code']} | {n['i_ua']:.1f} | {pct(n['min'])} ({n['min_at']}) | "
                    f"{pct(n['max'])} ({n['max_at']}) |")
-    out += ["", "## (g) Power, area, pins (hand)", "",
+    out += ["", "READY rises only when the SAR has run its B decisions; with no LO the SAR gets no clock, so READY "
+            "stays low and the reset code above is held (the taps are those of an untrimmed fixed current). No "
+            "watchdog: telling 'no LO' from 'slow LO' needs a second time base (the line as a ring could be one).",
+            "Disabled (EN low) with the LO running: the SAR, latches, counters and the LO receiver sit behind the "
+            "existing header MPH, so with VDDS off the LO toggles only gate inputs (charge from the LO source, not "
+            f"VDD): 0 uA added (hand). Were the LO receiver on the always-on rail: 30 fF x VDD x 2 GHz = "
+            f"{30e-15 * nominal().vdd * 2e9 * 1e6:.0f} uA against the 1 uA limit, so it must be gated.", "",
+            "## (g) Power, area, pins (hand)", "",
             "LO-clocked logic during calibration (C V f, C = 65 fF): " +
             ", ".join(f"{k}: {v:.0f} uA" for k, v in h["lo_current_ua"].items()) +
             "; after calibration the divider is stopped: 0 dynamic.",
             "Trimmed line bias at nominal (measured supply current of the diode + mirror branch at the target "
-            "current, gate load): " + ", ".join(f"setting {s}: {v:.0f} uA" for s, v in h["line_bias_ua"].items()) + ".",
+            "current, gate load; hand 2 x I_trim: diode + PB mirror): " +
+            ", ".join(f"setting {s}: {v:.0f} uA (hand {h['line_bias_hand_ua'][s]:.0f})" for s, v in h["line_bias_ua"].items()) + ".",
             f"DAC full scale {h['dac_full_scale_ua']:.0f} uA; M counter {h['m_bits']} bits.", "",
             "| B | DAC (um2) | logic (um2) | total (mm2) |", "|---|---|---|---|"]
     for b, a in h["area"].items():
