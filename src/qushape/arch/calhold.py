@@ -178,7 +178,7 @@ def curves(jobs: int, reuse: bool) -> dict:
         res = run_parallel([lambda c=c, l=load: run_curve(c, l, include) for c, load in todo], "curve", jobs)
         for (c, load), rows in zip(todo, res):
             have.setdefault(corner_key(c), {})[load] = rows
-        atomic_write(cache, json.dumps(have))
+    atomic_write(cache, json.dumps(have))
     return have
 
 
@@ -423,7 +423,8 @@ def residuals(locks: list[Lock], cvs: dict, sar_bits: int, window_ps: float) -> 
 
 
 # ------------------------------------------------------------------------- (d) decision flip-flop window
-FF_OFFSETS_PS = tuple(range(-20, 21))      # data edge - clock edge, 1 ps steps (the flip is near 0)
+FF_OFFSETS_PS = tuple(range(-35, 6))       # source offsets, 1 ps steps: the data path is ~7 ps slower than the
+#                                            clock's, and ss needs the data earlier
 FF_CLOCK_AT = 1.0e-9
 FF_STOP = 2.0e-9
 
@@ -660,7 +661,8 @@ def ff_figures(rows: list[dict], resolve_ps: float) -> dict:
     if flip is None:
         raise QushapeError("ff bench: the decision never flips over the swept skews")
     setup = (rows[flip - 1]["skew_ps"] + rows[flip]["skew_ps"]) / 2
-    far = float(np.median([r["tcq_ps"] for r in rows if r["q"] and r["skew_ps"] < setup - 15]))
+    early = [r["tcq_ps"] for r in rows if r["q"] and r["tcq_ps"] is not None]
+    far = float(np.median(early[:5]))            # the five earliest data edges: far from the flip
     slowed = lambda r, lim: (r["q"] and r["tcq_ps"] is not None and r["tcq_ps"] > lim) or \
         (not r["q"] and r["tcq_ps"] is not None)
     step = rows[1]["skew_ps"] - rows[0]["skew_ps"]
@@ -736,19 +738,23 @@ def run_all(jobs: int, reuse: bool) -> dict:
     design = cvs[(nominal().tag, "gate")]
     locks = lock_table(design)
     cache = build_dir("arch", NAME) / "ff_reset.json"
-    if reuse and cache.is_file():
-        side = json.loads(cache.read_text())
-    else:
+    side = json.loads(cache.read_text()) if reuse and cache.is_file() else {}
+    if "ff" not in side:
         from ..sim.corners import gate_corners
-        log("decision flip-flop: skew sweep at the gate corners; line reset at nominal")
-        side = {"ff": {c.tag: run_ff(c) for c in gate_corners()},
-                "reset": run_reset(nominal(), (5.0, 10.0, 20.0, 40.0), line_include())}
+        log("decision flip-flop: skew sweep at the gate corners")
+        side["ff"] = {c.tag: run_ff(c) for c in gate_corners()}
+        atomic_write(cache, json.dumps(side))
+    if "reset" not in side:
+        log("line reset at nominal")
+        side["reset"] = run_reset(nominal(), (5.0, 10.0, 20.0, 40.0), line_include())
         atomic_write(cache, json.dumps(side))
     resolve = 1e12 / bands.lo_range()[1]        # the decision is read one LO period later, at the top LO
     ff = {tag: ff_figures(rows, resolve) for tag, rows in side["ff"].items()}
     ff_nom = ff[nominal().tag]
     setups = [f["setup_ps"] for f in ff.values()]
-    window = ff_nom["window_ps"] + ff_nom["step_ps"] + (max(setups) - min(setups))
+    # decision error on the span: the sweep step, the widest window still unresolved one 2 GHz period after
+    # the edge, and the setup-time spread over the corners (its centre is a designed-in offset)
+    window = ff_nom["step_ps"] + max(f["unresolved_ps"] for f in ff.values()) + (max(setups) - min(setups))
     res = {(bits, b): residuals(locks[bits], cvs, b, window) for bits in BAND_BITS for b in SAR_BITS}
     return {"cvs": cvs, "locks": locks, "ff": ff, "window_ps": window, "reset": side["reset"], "res": res,
             "trim": trim_figures(cvs, locks, res), "resid": residual_figures(locks, res, window),
@@ -813,7 +819,9 @@ def md_trim(trim: list[dict]) -> list[str]:
                        f"{d['i_max_corner'] or '-'} | {len(d['unreachable'])} | {d['slow_tap_floor_ps']:.1f} ({d['slow_tap_at_max_ps']:.1f}) | "
                        f"{d['slow_i_top_ua']:.0f} | {d['slow_starve_headroom_v']:+.3f} | {d['slow_dac_headroom_v']:.2f} |")
     out += ["", "DAC range the locks need (both loads, band ends) and the worst tap step per LSB (measured at the held "
-            "code; hand: -dln(tap)/dln(I) x LSB / I_lo at nominal):", "",
+            "code; hand: -dln(tap)/dln(I) x LSB / I_lo at nominal). Hand ratio: (tap spread at a fixed current x band "
+            "range)^(1/slope) at nominal, a constant slope; the measured range is wider where the slow corners "
+            "approach the line's floor (the slope flattens there); '-': slope under 0.2.", "",
             "| setting | DAC lo..hi (uA), 2 / 3 band bits | ratio (hand) | unreachable | step B=5 | B=6 | B=7 |",
             "|---|---|---|---|---|---|---|"]
     for t in trim:
@@ -826,8 +834,8 @@ def md_trim(trim: list[dict]) -> list[str]:
 
 def md_resid(resid: list[dict], window: float) -> list[str]:
     out = ["## (b) Residual after calibration (Python SAR on the measured curves)", "",
-           f"Decision offset +-{window / 2:.1f} ps on the span (window + 1 ps step + setup spread over the gate "
-           "corners, (d)). Total = held tap vs target (limit +-30 %); cal = held tap vs the lock's own value on the "
+           f"Decision offset +-{window / 2:.1f} ps on the span (1 ps step + window unresolved after 0.5 ns + setup "
+           "spread over the gate corners, (d)). Total = held tap vs target (limit +-30 %); cal = held tap vs the lock's own value on the "
            "design curve (allocation +-30 % minus the band quantisation).", "",
            "| band bits | B | setting | total worst | at | margin | hand | cal worst | allocation | margin | railed code | "
            "cal worst, code not railed |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -868,7 +876,8 @@ def md_ff(ff: dict) -> list[str]:
 
 def md_hand(h: dict, no_lo: list[dict]) -> list[str]:
     out = ["## (e) Calibration time (hand: B x (0.44 us filter settling + one launch: <= 1 LO period to the launch "
-           f"edge + m_max = {h['m_max']} half-periods + line reset {h['reset_ns']:.1f} ns, measured at nominal, 5 uA))", "",
+           f"edge + m_max = {h['m_max']} half-periods + line reset {h['reset_ns']:.1f} ns, measured at nominal at the "
+           "lowest trim current that resets within 30 ns, 10 uA; 5 uA takes longer))", "",
            "| B | " + " | ".join(h["time_us"][SAR_BITS[0]]) + " |", "|---|---|---|"]
     for b, t in h["time_us"].items():
         out.append(f"| {b} | " + " | ".join(f"{v:.2f} us" for v in t.values()) + " |")
@@ -911,7 +920,7 @@ def write_report(r: dict) -> None:
     h = hand_budget(r)
     lines = ["# Timing core B: calibrate-and-hold (issue 12)", "",
              "Generated by `python -m qushape.arch.calhold`. Ideal parts: " + "; ".join(IDEAL) + ".", ""]
-    lines += md_locks(r["locks"]) + md_trim(r["trim"]) + md_resid(r["resid"], r["window_ps"])
+    lines += md_summary(r, h) + md_notes(r) + md_locks(r["locks"]) + md_trim(r["trim"]) + md_resid(r["resid"], r["window_ps"])
     lines += md_drift(r["drift"]) + md_ff(r["ff"]) + md_hand(h, r["no_lo"])
     out = project_root() / "reports" / "arch"
     atomic_write(out / f"{NAME}.md", "\n".join(lines) + "\n")
@@ -932,6 +941,106 @@ def main(argv=None) -> None:
         raise QushapeError("--jobs must be >= 1")
     write_report(run_all(a.jobs, a.reuse))
     log(f"wrote reports/arch/{NAME}.md and .json")
+
+
+
+def summary_rows(r: dict, h: dict) -> list[tuple]:
+    """(figure, where, measured, hand, allocation, margin) of the headline figures."""
+    slow, rows = slow_corner(), []
+    for t in r["trim"]:
+        d = t["route"]
+        tol = t["target_ps"] * (1 + SPEC_TOL)
+        rows.append((f"(a) fastest tap, setting {t['setting']}, route load", str(slow),
+                     f"{d['slow_tap_floor_ps']:.0f} ps", "-", f"<= {tol:.0f} ps (+30 %)",
+                     f"{tol - d['slow_tap_floor_ps']:+.0f} ps"))
+    for t in r["trim"]:
+        d = t[f"dac_{BAND_BITS[1]}"]
+        rows.append((f"(a) trim range, setting {t['setting']}", f"plan, 2 loads, {BAND_BITS[1]} band bits",
+                     f"{d['ratio']:.1f}x ({d['lo_ua']:.0f}-{d['hi_ua']:.0f} uA)",
+                     "-" if d["hand_ratio"] is None else f"{d['hand_ratio']:.1f}x", "-", "-"))
+    for t in r["trim"]:
+        d = t["route"]
+        rows.append((f"(a) starve headroom at I top, setting {t['setting']}", f"{slow} route",
+                     f"{d['slow_starve_headroom_v']:+.2f} V", "-", ">= 0 V (saturation)",
+                     f"{d['slow_starve_headroom_v']:+.2f} V"))
+    for x in r["resid"]:
+        if x["band_bits"] == BAND_BITS[1] and x["sar_bits"] in (6, 7):
+            rows.append((f"(b) residual, setting {x['setting']}, B={x['sar_bits']}, {x['band_bits']} band bits",
+                         x["cal_at"], f"cal {pct(x['cal'])} (unrailed {pct(x['cal_unrailed'])})",
+                         pct(x["hand_total"]) + " total", f"+-{x['cal_alloc'] * 100:.1f} %",
+                         pct(x["cal_margin"])))
+    nom = nominal().tag
+    for d in r["drift"]:
+        if d["cal_at"] == nom and d["setting"] in (1, 3):
+            rows.append((f"(c) drift, setting {d['setting']}, {d['what']}", nom, pct(d["drift"]),
+                         pct(d.get("hand")), "-", "-"))
+    f = r["ff"][nom]
+    setups = [x["setup_ps"] for x in r["ff"].values()]
+    rows.append(("(d) decision flip point (setup)", "gate corners", f"{min(setups):+.1f}..{max(setups):+.1f} ps",
+                 "-", "offset in (b)", "-"))
+    rows.append(("(d) window slowed > 10 ps / unresolved in 0.5 ns", nom,
+                 f"{f['window_ps']:.0f} / {f['unresolved_ps']:.0f} ps", f"{f['hand_window_ps']:.0f} ps", "-", "-"))
+    for b in (6, 7):
+        t = h["time_us"][b]
+        rows.append((f"(e) calibration time, B={b}", "0.5 / 2 GHz", "-",
+                     " / ".join(f"{v:.2f} us" for v in t.values()), "-", "-"))
+    for n in r["no_lo"]:
+        rows.append((f"(f) no LO, reset code held, setting {n['setting']}", "plan, 2 loads",
+                     f"{pct(n['min'])}..{pct(n['max'])}", "-", "+-30 %",
+                     pct(SPEC_TOL - max(abs(n["min"]), abs(n["max"])))))
+    for k, v in h["lo_current_ua"].items():
+        rows.append(("(g) supply current during calibration (LO-clocked logic)", k, "-", f"{v:.0f} uA", "-", "-"))
+    a = h["area"][7]
+    rows.append(("(g) area, B=7", "hand", "-", f"{a['total_um2'] / 1e6:.4f} mm2", "0.1 mm2 whole shaper", "-"))
+    rows.append(("(g) pins added", "-", "-", ", ".join(f"{v} ({k})" for k, v in h["pins"].items()), "-", "-"))
+    return rows
+
+
+def md_summary(r: dict, h: dict) -> list[str]:
+    out = ["## Summary", "", "| figure | where | measured | hand | allocation | margin |", "|---|---|---|---|---|---|"]
+    out += [f"| {' | '.join(row)} |" for row in summary_rows(r, h)]
+    return out + [""]
+
+
+def md_notes(r: dict) -> list[str]:
+    """What the calibration removes, what it does not, and the candidate's weak points (numbers from r)."""
+    route = {t["setting"]: t["route"] for t in r["trim"]}
+    rho_max = max(k.rho for ls in r["locks"].values() for k in ls)
+    vdd = [d for d in r["drift"] if d["cal_at"] == nominal().tag and d["axis"] == "vdd"]
+    worst_v = max(vdd, key=lambda d: abs(d["drift"])) if vdd else None
+    return [
+        "## What is calibrated out, what is not", "",
+        "Calibrated out (at the moment of calibration): FET corner, temperature and supply; the res_high_po/MIM "
+        "corner (with a trim current the hh/ll points equal their typ points: no resistor sets the line current); "
+        "the in-place tap load and the extraction slow-down of the line; line-to-line mismatch (each selected line "
+        "is trimmed in place).", "",
+        "Not calibrated out: (1) drift after the hold, (c): T and above all VDD with the current held"
+        + (f" (worst {pct(worst_v['drift'])} at {worst_v['what']}, setting {worst_v['setting']})" if worst_v else "")
+        + "; (2) the trim DAC reference's own T/V drift (ideal here; it adds x |dln tap/dln I| ~ 0.6-0.9); "
+        "(3) the LO's place inside its band and the (m, N) rounding, and the open-loop ratio rho that moves the "
+        f"lock onto the target (up to {rho_max:.1f}x for 80 ps at the low LO), whose PVT dependence is the 'cal' "
+        "column of (b); (4) targets the line cannot reach (its floor, (a)): the code rails; (5) the decision "
+        "flip-flop's setup-time spread over corners, the launch/sample replica mismatch (not simulated) and the LO "
+        "duty cycle when m is odd; (6) the first cell (IN->T0) against the mean interval (in the curves); "
+        "(7) everything after the taps: mux, D drivers (docs 4.2), DAC, mixer; (8) jitter and interval "
+        "unevenness (only the N-cell sum is locked); (9) DAC DNL and rho-mirror mismatch (not simulated).", "",
+        "## Weak points", "",
+        f"* The line's floor: with the route load the fastest tap at {slow_corner()} is "
+        f"{route[0]['slow_tap_floor_ps']:.0f} ps (80 ps target, 104 ps limit) and the starve nfet is in triode "
+        f"there ({route[0]['slow_starve_headroom_v']:+.2f} V): above ~60-100 uA the current no longer sets the delay. "
+        "No trim reaches 80 ps in place at the slow corners, and 120 ps fails at some; the cell (stage 2 and the "
+        "MN0 switch, or a tap buffer) must get faster before any calibration helps those settings.",
+        "* Lock granularity: N <= 6 cells and whole LO half-periods give lock points 10-25 % apart, and the short "
+        "taps at the low LO need m/(2 N f) far above the target, so an open-loop ratio rho carries part of the "
+        "correction exactly where the line is least linear in 1/I.",
+        "* Held current vs supply: the calibration holds a current, not a delay; the tap then follows VDD as an "
+        "open-loop starved cell does (c).",
+        "* Wide trim range (5-14x per setting): a linear binary DAC needs 7 bits for ~3-5 % steps at its low end, "
+        "and a ~1 mA full scale for setting 0.",
+        "* It depends on the user and the LO: a valid LO in the band the pins name at EN and at every select "
+        "change; no LO leaves READY low and the untrimmed reset code (f); 2.3-3.2 us per calibration (filter "
+        "settling), taps invalid meanwhile; the M counter and LO receiver must toggle at 2 GHz at ss/-40 C/1.62 V "
+        "(the kit-device flip-flop here has ~150-200 ps clock-to-Q: a TSPC first stage would be needed).", ""]
 
 
 if __name__ == "__main__":
