@@ -83,3 +83,12 @@ def test_ff_regeneration_constant_from_a_log_law():
     rows = [{"skew_ps": float(s), "q": int(s < 0),
              "tcq_ps": 100.0 - 20.0 * math.log(-0.5 - s) if s < 0 else None} for s in range(-30, 10)]
     assert ch.ff_figures(rows, 500.0)["tau_m_ps"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_settle_time_of_an_exponential():
+    # 100 mV step, tau 50 ns, band 1 mV: ln(100) x 50 ns = 230 ns after the step
+    t = np.linspace(0, 2e-6, 20001)
+    v = np.where(t < ch.SETTLE_STEP_AT, 0.0, 0.1 * (1 - np.exp(-(t - ch.SETTLE_STEP_AT) / 50e-9)))
+    assert ch.settle_time({"time": t, "v(nb)": v}, 0.1, 1e-3) == pytest.approx(math.log(100) * 50e-9, rel=1e-3)
+    with pytest.raises(QushapeError):
+        ch.settle_time({"time": t, "v(nb)": v}, 0.2, 1e-3)

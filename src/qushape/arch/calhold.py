@@ -523,6 +523,55 @@ def run_reset(c: Corner, currents_ua, include: Path) -> list[dict]:
     return out
 
 
+# ----------------------------------------------------------- (e) bias settling after the SAR's MSB step
+SETTLE_STEP_AT = 0.1e-6
+SETTLE_STOP = 2.1e-6
+
+
+def settle_body(c: Corner, load_f: float, include: Path, i_from: float, i_to: float) -> str:
+    """The curve bench with the trim current stepped (10 ns ramp) and the line idle (IN low): NB through the
+    kit filter of ctbv_bias, loaded by the line's starve gates."""
+    body = curve_body(c, load_f, include).replace(
+        "ITRIM vdd nbd dc 20u", f"ITRIM vdd nbd pwl(0 {i_from:g}u {SETTLE_STEP_AT:g} {i_from:g}u "
+                                f"{SETTLE_STEP_AT + 10e-9:g} {i_to:g}u)")
+    return re.sub(r"^VIN in 0 .*$", "VIN in 0 0", body, flags=re.M)
+
+
+def run_settle(c: Corner, include: Path, i_from: float, i_to: float, tag: str) -> dict:
+    """v(nb) after the step: {'time': s, 'v(nb)': V} (wrdata)."""
+    ctl = (f"set wr_singlescale\nset wr_vecnames\ntran 1n {SETTLE_STOP:g}\n"
+           "wrdata out.txt v(nb)\n")
+    return run_bench(f"arch_{NAME}_settle", settle_body(c, LOADS_F["route"], include, i_from, i_to), ctl, c,
+                     extra=tag)["out.txt"]
+
+
+def settle_time(wave: dict, v_final: float, band_v: float) -> float:
+    """Time after the step at which v(nb) last leaves v_final +- band_v (s)."""
+    t, v = wave["time"], wave["v(nb)"]
+    out = np.nonzero(np.abs(v - v_final) > band_v)[0]
+    if len(out) == 0 or out[-1] == len(t) - 1:
+        raise QushapeError("settle bench: NB never settles inside the band")
+    return float(t[out[-1] + 1] - SETTLE_STEP_AT)
+
+
+def settle_figures(cvs: dict, locks: list[Lock], include: Path) -> list[dict]:
+    """MSB step (lo -> mid) of each setting's B=7 DAC at nominal: settling to half an LSB of the trim current
+    on NB (the band in volts from the DC curve's dV/dI). Hand: docs/design-timing.md 4.6, 0.44 us."""
+    nom, out = nominal(), []
+    cv = cvs[(nom.tag, "route")]
+    bits = SAR_BITS[-1]
+    for s in range(len(TARGETS_PS)):
+        lo, hi, _ = dac_range(s, locks, cvs)
+        lsb, i_to = (hi - lo) / (2 ** bits - 1), (lo + hi) / 2
+        wave = run_settle(nom, include, lo, i_to, f"_s{s}")
+        dvdi = (cv.at("vnbd", i_to + lsb) - cv.at("vnbd", i_to - lsb)) / (2 * lsb)
+        band = 0.5 * lsb * dvdi
+        ts = settle_time(wave, float(wave["v(nb)"][-1]), band)
+        out.append({"setting": s, "from_ua": lo, "to_ua": i_to, "half_lsb_mv": band * 1e3,
+                    "settle_us": ts * 1e6, "hand_us": FILTER_SETTLE_S * 1e6})
+    return out
+
+
 # ------------------------------------------------------------------------------------------ the figures
 def slow_corner() -> Corner:
     """ss/hh at the low temperature and supply: the slowest plan point (largest trim current)."""
@@ -744,6 +793,10 @@ def run_all(jobs: int, reuse: bool) -> dict:
         log("decision flip-flop: skew sweep at the gate corners")
         side["ff"] = {c.tag: run_ff(c) for c in gate_corners()}
         atomic_write(cache, json.dumps(side))
+    if "settle" not in side:
+        log("bias settling after the MSB step at nominal")
+        side["settle"] = settle_figures(cvs, locks[BAND_BITS[1]], line_include())
+        atomic_write(cache, json.dumps(side))
     if "reset" not in side:
         log("line reset at nominal")
         side["reset"] = run_reset(nominal(), (5.0, 10.0, 20.0, 40.0), line_include())
@@ -757,6 +810,7 @@ def run_all(jobs: int, reuse: bool) -> dict:
     window = ff_nom["step_ps"] + max(f["unresolved_ps"] for f in ff.values()) + (max(setups) - min(setups))
     res = {(bits, b): residuals(locks[bits], cvs, b, window) for bits in BAND_BITS for b in SAR_BITS}
     return {"cvs": cvs, "locks": locks, "ff": ff, "window_ps": window, "reset": side["reset"], "res": res,
+            "settle": side["settle"],
             "trim": trim_figures(cvs, locks, res), "resid": residual_figures(locks, res, window),
             "drift": drift_figures(cvs), "no_lo": no_lo_figures(cvs, locks[BAND_BITS[0]], SAR_BITS[1])}
 
@@ -874,14 +928,19 @@ def md_ff(ff: dict) -> list[str]:
     return out + [""]
 
 
-def md_hand(h: dict, no_lo: list[dict]) -> list[str]:
+def md_hand(h: dict, no_lo: list[dict], settle: list[dict]) -> list[str]:
     out = ["## (e) Calibration time (hand: B x (0.44 us filter settling + one launch: <= 1 LO period to the launch "
            f"edge + m_max = {h['m_max']} half-periods + line reset {h['reset_ns']:.1f} ns, measured at nominal at the "
            "lowest trim current that resets within 30 ns, 10 uA; 5 uA takes longer))", "",
            "| B | " + " | ".join(h["time_us"][SAR_BITS[0]]) + " |", "|---|---|---|"]
     for b, t in h["time_us"].items():
         out.append(f"| {b} | " + " | ".join(f"{v:.2f} us" for v in t.values()) + " |")
-    out += ["", "No behavioural-SAR transient was run: the SAR is Python on the measured curves (b)."]
+    out += ["", "No behavioural-SAR transient was run: the SAR is Python on the measured curves (b). Bias settling "
+            "measured instead (transient at nominal, route load, line idle, kit filter RF/MCN): the trim current "
+            "steps from the DAC bottom to mid-scale (the MSB decision, 3 band bits) and NB must come within half a "
+            "B=7 LSB:", "", "| setting | step (uA) | half LSB on NB (mV) | settling (us) | hand (us) |", "|---|---|---|---|---|"]
+    out += [f"| {s['setting']} | {s['from_ua']:.0f} -> {s['to_ua']:.0f} | {s['half_lsb_mv']:.2f} | {s['settle_us']:.2f} | "
+            f"{s['hand_us']:.2f} |" for s in settle]
     out += ["", "## (f) No LO: the SAR holds its reset code (target on the design curve) and READY stays low", "",
             "| setting | reset code (B=6) | I (uA) | tap error min (at) | max (at) |", "|---|---|---|---|---|"]
     for n in no_lo:
@@ -921,11 +980,12 @@ def write_report(r: dict) -> None:
     lines = ["# Timing core B: calibrate-and-hold (issue 12)", "",
              "Generated by `python -m qushape.arch.calhold`. Ideal parts: " + "; ".join(IDEAL) + ".", ""]
     lines += md_summary(r, h) + md_notes(r) + md_locks(r["locks"]) + md_trim(r["trim"]) + md_resid(r["resid"], r["window_ps"])
-    lines += md_drift(r["drift"]) + md_ff(r["ff"]) + md_hand(h, r["no_lo"])
+    lines += md_drift(r["drift"]) + md_ff(r["ff"]) + md_hand(h, r["no_lo"], r["settle"])
     out = project_root() / "reports" / "arch"
     atomic_write(out / f"{NAME}.md", "\n".join(lines) + "\n")
     data = {"ideal": IDEAL, "window_ps": r["window_ps"], "trim": r["trim"], "residual": r["resid"],
             "drift": r["drift"], "ff": r["ff"], "no_lo": r["no_lo"], "hand": h, "reset": r["reset"],
+            "settle": r["settle"],
             "locks": {str(b): [dataclasses.asdict(k) for k in ls] for b, ls in r["locks"].items()},
             "curves": {f"{k[0]} {k[1]}": {"i_ua": c.i_ua.tolist(), "tap_ps": c.tap_ps.tolist()}
                        for k, c in r["cvs"].items()}}
@@ -980,6 +1040,9 @@ def summary_rows(r: dict, h: dict) -> list[tuple]:
                  "-", "offset in (b)", "-"))
     rows.append(("(d) window slowed > 10 ps / unresolved in 0.5 ns", nom,
                  f"{f['window_ps']:.0f} / {f['unresolved_ps']:.0f} ps", f"{f['hand_window_ps']:.0f} ps", "-", "-"))
+    st = max(r["settle"], key=lambda s: s["settle_us"])
+    rows.append(("(e) bias settling, MSB step to half a B=7 LSB", f"{nominal()}, setting {st['setting']}",
+                 f"{st['settle_us']:.2f} us", f"{st['hand_us']:.2f} us", "-", "-"))
     for b in (6, 7):
         t = h["time_us"][b]
         rows.append((f"(e) calibration time, B={b}", "0.5 / 2 GHz", "-",
