@@ -75,19 +75,25 @@ def curve_body(c: Corner, load_f: float, include: Path, fall_at: float | None = 
 _DEV = "@m.xl.xd2.xmns0.msky130_fd_pr__nfet_01v8"
 
 
-def curve_control(c: Corner, stop_s: float) -> str:
+MID_TRIP = 0.6            # x VDD: MID at the stage-2 trip point (docs 4.6: 1.01 V at 1.62 V), where the
+#                           starve nfet sets the delay
+
+
+def curve_control(c: Corner, stop_s: float, at_mid: bool = False) -> str:
     """Per trim current: rising edge of every tap, starve-node voltage and vdsat of cell 2's starve
-    nfet when its tap crosses VDD/2 (headroom), diode node, static supply current."""
+    nfet (headroom) when its tap crosses VDD/2 (at_mid: when its MID falls through the stage-2 trip
+    point, the instant that sets the delay), diode node, static supply current."""
     half = c.vdd / 2
+    when = f"v(xl.xd2.mid)={MID_TRIP * c.vdd:g} fall=1" if at_mid else f"v(t2)={half:g} rise=1"
     meas = "".join(f"meas tran r{i} when v(t{i})={half:g} rise=1\n" for i in range(6))
     vals = " ".join(f"{k}=$&{'vds' if k == 'vdsat' else k}" for k in CURVE_KEYS)
     return (f"save v(in) v(nbd) v(pb) " + " ".join(f"v(t{i})" for i in range(6))
-            + f" v(xl.xd2.xn0) {_DEV}[vdsat] i(VVDD)\n"
+            + f" v(xl.xd2.xn0) v(xl.xd2.mid) {_DEV}[vdsat] i(VVDD)\n"
             f"foreach iv {' '.join(f'{i:.4g}u' for i in TRIM_UA)}\n"
             "alter ITRIM dc=$iv\n"
             f"tran {TRAN_STEP_S:g} {stop_s:g}\n{meas}"
-            f"meas tran vx find v(xl.xd2.xn0) when v(t2)={half:g} rise=1\n"
-            f"meas tran vds find {_DEV}[vdsat] when v(t2)={half:g} rise=1\n"
+            f"meas tran vx find v(xl.xd2.xn0) when {when}\n"
+            f"meas tran vds find {_DEV}[vdsat] when {when}\n"
             f"meas tran vnbd find v(nbd) at={EDGE_AT * 0.9:g}\n"
             f"meas tran idd avg i(VVDD) from={EDGE_AT * 0.5:g} to={EDGE_AT * 0.9:g}\n"
             f"echo \"pt $iv {vals}\"\n"
@@ -125,16 +131,17 @@ def parse_curve(log_text: str) -> list[dict]:
     return rows
 
 
-def run_curve(c: Corner, load: str, include: Path) -> list[dict]:
+def run_curve(c: Corner, load: str, include: Path, at_mid: bool = False) -> list[dict]:
+    """The curve bench at one point (at_mid: headroom taken at the MID trip crossing, bench ..._headroom)."""
     stop = EDGE_AT + 7e-9 if load == "route" else EDGE_AT + 5e-9   # the lowest currents may not reach T5: dropped
-    tag = f"_{load}"
+    bench, tag = f"arch_{NAME}_" + ("headroom" if at_mid else "curve"), f"_{load}"
     try:
-        run_bench(f"arch_{NAME}_curve", curve_body(c, LOADS_F[load], include), curve_control(c, stop), c,
+        run_bench(bench, curve_body(c, LOADS_F[load], include), curve_control(c, stop, at_mid), c,
                   extra=tag, outputs=())
     except QushapeError as e:
         if "measure" not in str(e):          # a tap that never rises at the lowest current: a missing value
             raise
-    return parse_curve((prepare_dir(f"arch_{NAME}_curve", c, tag) / f"arch_{NAME}_curve.log").read_text())
+    return parse_curve((prepare_dir(bench, c, tag) / f"{bench}.log").read_text())
 
 
 def drift_corners() -> list[Corner]:
@@ -244,6 +251,17 @@ class Curve:
 
     def at(self, key: str, i_ua: float) -> float:
         return float(np.interp(math.log(i_ua), np.log(self.i_ua), getattr(self, key)))
+
+    def triode_current(self) -> float | None:
+        """Trim current (uA) above which the starve nfet is in triode at the measured instant; None: never."""
+        h = self.vx - self.vdsat
+        k = np.nonzero(h < 0)[0]
+        if len(k) == 0:
+            return None
+        k = int(k[0])
+        if k == 0:
+            return float(self.i_ua[0])
+        return float(np.exp(np.interp(0.0, [h[k], h[k - 1]], [np.log(self.i_ua[k]), np.log(self.i_ua[k - 1])])))
 
     def starve_headroom(self, i_ua: float) -> float:
         """V(xn0) - vdsat of cell 2's starve nfet when its tap crosses VDD/2 (V): < 0 = triode, the
@@ -585,7 +603,7 @@ def log_slope(curve: Curve, i_ua: float) -> float:
     return float(np.log(curve.tap_ps[k] / curve.tap_ps[k - 1]) / np.log(curve.i_ua[k] / curve.i_ua[k - 1]))
 
 
-def trim_figures(cvs: dict, locks: dict, res: dict) -> list[dict]:
+def trim_figures(cvs: dict, locks: dict, res: dict, hr: dict) -> list[dict]:
     """(a) per setting: the target current over the plan, the DAC range the locks need, the fastest tap
     the compliance allows at the slow corner, headroom there, the worst tap step per bit."""
     slow, out = slow_corner().tag, []
@@ -603,7 +621,7 @@ def trim_figures(cvs: dict, locks: dict, res: dict) -> list[dict]:
                                      for f in k.band) if i is not None] or [sc.i_cap()])
             row[load].update({"slow_tap_floor_ps": sc.tap_at(sc.i_cap()), "slow_i_top_ua": i_top,
                               "slow_tap_at_max_ps": float(sc.tap_ps[-1]),
-                              "slow_starve_headroom_v": sc.starve_headroom(i_top),
+                              "slow_starve_headroom_v": hr[(slow, load)].starve_headroom(i_top),
                               "slow_dac_headroom_v": sc.vdd - sc.at("vnbd", i_top)})
         design = cvs[(nominal().tag, "gate")]
         i_nom = design.current_for_tap(tau) or design.i_cap()
@@ -620,6 +638,16 @@ def trim_figures(cvs: dict, locks: dict, res: dict) -> list[dict]:
         row["step"] = {b: {"measured": max(r["step"] for r in res[(BAND_BITS[0], b)] if r["setting"] == s),
                            "hand": -log_slope(design, lo) * (hi - lo) / (2 ** b - 1) / lo} for b in SAR_BITS}
         out.append(row)
+    return out
+
+
+def triode_figures(hr: dict) -> list[dict]:
+    """Trim current above which the starve nfet leaves saturation when MID crosses the stage-2 trip point,
+    and the tap there (the fastest tap still set by the current)."""
+    out = []
+    for (tag, load), cv in hr.items():
+        i = cv.triode_current()
+        out.append({"corner": tag, "load": load, "i_ua": i, "tap_ps": None if i is None else cv.tap_at(i)})
     return out
 
 
@@ -793,6 +821,11 @@ def run_all(jobs: int, reuse: bool) -> dict:
         log("decision flip-flop: skew sweep at the gate corners")
         side["ff"] = {c.tag: run_ff(c) for c in gate_corners()}
         atomic_write(cache, json.dumps(side))
+    if "headroom" not in side:
+        log("starve headroom at the MID trip crossing: nominal and the slow corner")
+        side["headroom"] = {c.tag: {ld: run_curve(c, ld, line_include(), at_mid=True) for ld in LOADS_F}
+                            for c in (nominal(), slow_corner())}
+        atomic_write(cache, json.dumps(side))
     if "settle" not in side:
         log("bias settling after the MSB step at nominal")
         side["settle"] = settle_figures(cvs, locks[BAND_BITS[1]], line_include())
@@ -803,6 +836,9 @@ def run_all(jobs: int, reuse: bool) -> dict:
         atomic_write(cache, json.dumps(side))
     resolve = 1e12 / bands.lo_range()[1]        # the decision is read one LO period later, at the top LO
     ff = {tag: ff_figures(rows, resolve) for tag, rows in side["ff"].items()}
+    by_tag = {c.tag: c for c in curve_points()}
+    hr = {(tag, ld): Curve.from_rows(tag, ld, by_tag[tag].vdd, rows)
+          for tag, loads in side["headroom"].items() for ld, rows in loads.items()}
     ff_nom = ff[nominal().tag]
     setups = [f["setup_ps"] for f in ff.values()]
     # decision error on the span: the sweep step, the widest window still unresolved one 2 GHz period after
@@ -811,7 +847,7 @@ def run_all(jobs: int, reuse: bool) -> dict:
     res = {(bits, b): residuals(locks[bits], cvs, b, window) for bits in BAND_BITS for b in SAR_BITS}
     return {"cvs": cvs, "locks": locks, "ff": ff, "window_ps": window, "reset": side["reset"], "res": res,
             "settle": side["settle"],
-            "trim": trim_figures(cvs, locks, res), "resid": residual_figures(locks, res, window),
+            "trim": trim_figures(cvs, locks, res, hr), "triode": triode_figures(hr), "resid": residual_figures(locks, res, window),
             "drift": drift_figures(cvs), "no_lo": no_lo_figures(cvs, locks[BAND_BITS[0]], SAR_BITS[1])}
 
 
@@ -859,12 +895,12 @@ def md_locks(locks: dict) -> list[str]:
     return out
 
 
-def md_trim(trim: list[dict]) -> list[str]:
+def md_trim(trim: list[dict], triode: list[dict]) -> list[str]:
     out = ["## (a) Tap delay vs trim current over full_plan() (51 points), in place", "",
            f"Trim current to reach the target exactly (DAC compliance: diode node <= VDD - {V_COMPLIANCE} V); "
            f"slow corner = {slow_corner()} at the largest lock current its bands need:", "",
            "| setting | load | I min..max (uA) | max at | unreachable points | slow: fastest tap at compliance (at 1.28 mA) (ps) | "
-           "slow: I top (uA) | starve headroom V(xn0)-Vdsat (V) | DAC headroom VDD-V(NBD) (V, need >= 0.30) |",
+           "slow: I top (uA) | starve headroom V(xn0)-Vdsat at the MID trip (V) | DAC headroom VDD-V(NBD) (V, need >= 0.30) |",
            "|---|---|---|---|---|---|---|---|---|"]
     for t in trim:
         for load in LOADS_F:
@@ -872,6 +908,10 @@ def md_trim(trim: list[dict]) -> list[str]:
             out.append(f"| {t['setting']} ({t['target_ps']:g}) | {load} | {num(d['i_min_ua'])}..{num(d['i_max_ua'])} | "
                        f"{d['i_max_corner'] or '-'} | {len(d['unreachable'])} | {d['slow_tap_floor_ps']:.1f} ({d['slow_tap_at_max_ps']:.1f}) | "
                        f"{d['slow_i_top_ua']:.0f} | {d['slow_starve_headroom_v']:+.3f} | {d['slow_dac_headroom_v']:.2f} |")
+    out += ["", "Starve nfet (MNS0 of cell 2) at the instant MID falls through the stage-2 trip point (0.6 VDD): "
+            "above this trim current it is in triode, and the current no longer sets the delay:", "",
+            "| corner | load | triode above (uA) | tap there (ps) |", "|---|---|---|---|"]
+    out += [f"| {x['corner']} | {x['load']} | {num(x['i_ua'], '.0f')} | {num(x['tap_ps'])} |" for x in triode]
     out += ["", "DAC range the locks need (both loads, band ends) and the worst tap step per LSB (measured at the held "
             "code; hand: -dln(tap)/dln(I) x LSB / I_lo at nominal). Hand ratio: (tap spread at a fixed current x band "
             "range)^(1/slope) at nominal, a constant slope; the measured range is wider where the slow corners "
@@ -979,11 +1019,11 @@ def write_report(r: dict) -> None:
     h = hand_budget(r)
     lines = ["# Timing core B: calibrate-and-hold (issue 12)", "",
              "Generated by `python -m qushape.arch.calhold`. Ideal parts: " + "; ".join(IDEAL) + ".", ""]
-    lines += md_summary(r, h) + md_notes(r) + md_locks(r["locks"]) + md_trim(r["trim"]) + md_resid(r["resid"], r["window_ps"])
+    lines += md_summary(r, h) + md_notes(r) + md_locks(r["locks"]) + md_trim(r["trim"], r["triode"]) + md_resid(r["resid"], r["window_ps"])
     lines += md_drift(r["drift"]) + md_ff(r["ff"]) + md_hand(h, r["no_lo"], r["settle"])
     out = project_root() / "reports" / "arch"
     atomic_write(out / f"{NAME}.md", "\n".join(lines) + "\n")
-    data = {"ideal": IDEAL, "window_ps": r["window_ps"], "trim": r["trim"], "residual": r["resid"],
+    data = {"ideal": IDEAL, "window_ps": r["window_ps"], "trim": r["trim"], "triode": r["triode"], "residual": r["resid"],
             "drift": r["drift"], "ff": r["ff"], "no_lo": r["no_lo"], "hand": h, "reset": r["reset"],
             "settle": r["settle"],
             "locks": {str(b): [dataclasses.asdict(k) for k in ls] for b, ls in r["locks"].items()},
@@ -1090,7 +1130,10 @@ def md_notes(r: dict) -> list[str]:
         "## Weak points", "",
         f"* The line's floor: with the route load the fastest tap at {slow_corner()} is "
         f"{route[0]['slow_tap_floor_ps']:.0f} ps (80 ps target, 104 ps limit) and the starve nfet is in triode "
-        f"there ({route[0]['slow_starve_headroom_v']:+.2f} V): above ~60-100 uA the current no longer sets the delay. "
+        f"there ({route[0]['slow_starve_headroom_v']:+.2f} V): above " + "/".join(
+            f"{x['i_ua']:.0f}" for x in r["triode"] if x["i_ua"] is not None) + " uA (" + ", ".join(
+            f"{x['corner']} {x['load']}" for x in r["triode"] if x["i_ua"] is not None) +
+        ") the current no longer sets the delay. "
         "No trim reaches 80 ps in place at the slow corners, and 120 ps fails at some; the cell (stage 2 and the "
         "MN0 switch, or a tap buffer) must get faster before any calibration helps those settings.",
         "* Lock granularity: N <= 6 cells and whole LO half-periods give lock points 10-25 % apart, and the short "
