@@ -951,6 +951,10 @@ def md_drift(drift: list[dict]) -> list[str]:
         row = [pct(cells[m]["drift"]) + (f" ({pct(cells[m]['hand'])})" if "hand" in cells[m] else "")
                if m in cells else "-" for m in moves]
         out.append(f"| {key[0]} | {key[1]} | " + " | ".join(row) + " |")
+    missing = [s for s in range(len(TARGETS_PS)) if s not in {d["setting"] for d in drift}]
+    if missing:
+        out += ["", f"Setting(s) {missing}: the target is beyond the route-loaded line at the calibration points "
+                "(its floor, (a)), so there is nothing to hold."]
     return out + [""]
 
 

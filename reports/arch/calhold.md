@@ -210,6 +210,8 @@ Tap change after calibrating exactly to the target at the row's point; in bracke
 | 3 | ss_typ_27C_1p80V | - | - | - | - | +6.8 % | +8.6 % | -6.5 % | -8.9 % |
 | 3 | ff_typ_27C_1p80V | - | - | - | - | +11.1 % | +8.1 % | -6.3 % | -11.9 % |
 
+Setting(s) [0]: the target is beyond the route-loaded line at the calibration points (its floor, (a)), so there is nothing to hold.
+
 ## (d) Decision flip-flop (kit devices, TG master-slave), data edge vs clock edge, 1 ps steps
 
 The flip point is deterministic here (no noise): the decision resolves the skew to the 1 ps step. Its setup time is a systematic offset of the lock (its spread over corners is not calibrated out).
