@@ -318,6 +318,7 @@ def active_figures(w: dict, c: Corner, f: float) -> dict:
     v = lo_phasor(t, w["v(lop)"], t0, t1, f)
     i = lo_phasor(t, -w["i(vlop)"], t0, t1, f)
     out["c_in"] = (i / v).imag / (2 * math.pi * f)
+    out["r_par"] = 1 / (i / v).real if (i / v).real > 0 else math.inf     # the input's resistive part
     out["loss_db"] = 20 * math.log10(abs(v) / ALO)
     return out
 
@@ -411,11 +412,18 @@ def _ua(x: float) -> str:
 
 def _ghz(f: float) -> str:
     """Key of a per-LO hand figure: the frequency in GHz."""
-    return _ghz(f)
+    return f"{f / 1e9:g}"
 
 
 def _worst(rows: list, key) -> dict:
     return max(rows, key=key)
+
+
+def divider_excess(rows: list, hand: dict) -> dict:
+    """The divider stage whose measured current exceeds its hand figure the most (ratio)."""
+    cands = [{"ratio": r["i"][s] / hand["i"][_ghz(r["f_lo"])][s], "stage": s, "corner": r["corner"], "f_lo": r["f_lo"]}
+             for r in rows for s in STAGES[1:]]
+    return max(cands, key=lambda x: x["ratio"])
 
 
 def summarise(sim: dict, hand: dict) -> dict:
@@ -442,6 +450,7 @@ def summarise(sim: dict, hand: dict) -> dict:
         "cal": [{"t_cal": T_CAL, "t_repeat": tr, "i_avg": cal_average(i_run, T_CAL, tr),
                  "margin": supply_alloc - cal_average(i_run, T_CAL, tr)} for tr in T_REPEAT],
         "q_cal": i_run * T_CAL,
+        "excess": divider_excess(at_gates, hand),
         "disabled": {"i_lo": worst_off["i_lo"], "i_op": worst_off["i_op"], "corner": worst_off["corner"],
                      "alloc": dis_alloc, "margin": dis_alloc - worst_off["i_lo"], "limit": dis_lim},
         "toggle": {"points": len(plan_hi), "failing": bad, "duty_min": min(duty), "duty_max": max(duty)},
@@ -480,10 +489,15 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
         L.append(f"| {r['corner']} | {r['f_lo'] / 1e9:g} | " + " | ".join(f"{_ua(r['i'][s])} | {_ua(h[s])}" for s in STAGES) + " |")
     L += ["", "Hand: sum over each block's switching nodes of C_node VDD f_node (gate + junction C from the sizes; "
           "every node of the squarer at f_LO, of divider k at f_LO/2^k). The squarer's first inverters also run "
-          "class A (self-biased at their trip point under a sine): not in the hand figure.", "",
+          "class A (self-biased at their trip point under a sine): not in the hand figure, and it dominates at the "
+          "lowest LO.", f"Largest divider excess over its hand figure: {summ['excess']['ratio']:.1f}x, "
+          f"{summ['excess']['stage']} at {summ['excess']['corner']}, {summ['excess']['f_lo'] / 1e9:g} GHz LO "
+          "(a TSPC cell holds its state on dynamic nodes; clocked slowly and hot they leak towards mid-rail and the "
+          "next gate conducts).", "",
           f"## Toggling at {f_hi / 1e9:g} GHz over the plan, and duty cycle", "",
           f"- {tog['points'] - len(tog['failing'])} of {tog['points']} corners: every stage toggles (rising-edge count "
-          "= whole periods in the window, every interval within 25 % of 2^k LO periods)"
+          "= whole periods in the window less one, every interval within 25 % of 2^k LO periods; the window holds two "
+          "periods of the last divider at 2 GHz, one below, where its interval check is void)"
           + (f"; failing: {', '.join(tog['failing'])}" if tog["failing"] else "") + ".",
           f"- squarer duty cycle (CK above VDD/2) over the plan: {100 * tog['duty_min']:.1f} .. "
           f"{100 * tog['duty_max']:.1f} % (allocation 40-60 %: margin {100 * min(tog['duty_min'] - 0.4, 0.6 - tog['duty_max']):+.1f} % points).",
@@ -494,16 +508,17 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
     for r in gate_rows:
         L.append(f"| {r['corner']} | {r['f_lo'] / 1e9:g} | {'/'.join(str(r['edges'][s]) for s in STAGES)} | "
                  f"{'yes' if all(r['toggles'].values()) else 'NO'} | {100 * r['duty']:.1f} |")
-    L += ["", "## Load on LOP/LON", "", "| corner | LO GHz | C_in measured fF | hand fF | amplitude loss dB | hand dB |",
-          "|---|---|---|---|---|---|"]
+    L += ["", "## Load on LOP/LON", "",
+          "| corner | LO GHz | C_in measured fF | hand fF | parallel R measured kohm | amplitude loss dB | hand dB |",
+          "|---|---|---|---|---|---|---|"]
     for r in gate_rows:
         L.append(f"| {r['corner']} | {r['f_lo'] / 1e9:g} | {r['c_in'] * 1e15:.1f} | {hand['c_in'] * 1e15:.1f} | "
-                 f"{r['loss_db']:.4f} | {hand['loss_db'][_ghz(r['f_lo'])]:.5f} |")
+                 f"{r['r_par'] / 1e3:.1f} | {r['loss_db']:.4f} | {hand['loss_db'][_ghz(r['f_lo'])]:.5f} |")
     L += ["", f"Hand C_in: the 6x6 um MIM in series with the first inverter's gates (Miller left out). For scale, the "
           f"mixer's own LOP load (20x20 um MIM in series with its quad gates) is {hand['c_in_mixer'] * 1e15:.0f} fF by "
           f"the same hand; the squarer's extra loss on top of it at {f_hi / 1e9:g} GHz is "
           f"{hand['loss_both_db'][_ghz(f_hi)]:.4f} dB. Measured loss: |V(LOP)| against the open-circuit {ALO:g} V "
-          "(includes the resistive part of the input).", "",
+          "(includes the resistive part of the input, which the hand leaves out).", "",
           "## Added jitter and area (hand only)", "",
           "| figure | hand | allocation | margin |", "|---|---|---|---|"]
     for f, j in hand["jitter"].items():
