@@ -273,13 +273,22 @@ def window(f: float, enabled: bool) -> tuple:
     return T_SETTLE, T_SETTLE + n * DIVIDE["d4"] / f
 
 
-def run_point(c: Corner, f: float, enabled: bool, body: str) -> dict:
-    t0, t1 = window(f, enabled)
-    pre = render("arch_lofront.spice", en=int(enabled), alo=ALO, flo=f"{f:g}", rsrc=f"{lo_source_resistance():g}",
-                 cload=f"{C_LOAD:g}")
-    ctl = render("arch_lofront.control", step=f"{STEP:g}", tstop=f"{t1:g}")
-    tag = f"_{f / 1e9:g}G_{'on' if enabled else 'off'}"
-    return run_bench("arch_lofront", body + "\n" + pre, ctl.split("\n", 2)[2], c, extra=tag)["out.txt"]
+def _control(template: str, **vals) -> str:
+    """A control template's commands, its '*' comment lines dropped (run_bench writes the .control block)."""
+    return "\n".join(ln for ln in render(template, **vals).splitlines() if not ln.startswith("*"))
+
+
+def _params(f: float, enabled: bool) -> str:
+    return render("arch_lofront.spice", en=int(enabled), alo=ALO, flo=f"{f:g}", rsrc=f"{lo_source_resistance():g}",
+                  cload=f"{C_LOAD:g}")
+
+
+def run_point(c: Corner, f: float, enabled: bool, body: str, extra: str = "", tag: str = "") -> dict:
+    """One transient of the bench (extra: netlist lines added, e.g. noise sources)."""
+    _, t1 = window(f, enabled)
+    ctl = _control("arch_lofront.control", step=f"{STEP:g}", tstop=f"{t1:g}")
+    tag = f"_{f / 1e9:g}G_{'on' if enabled else 'off'}{tag}"
+    return run_bench("arch_lofront", body + "\n" + _params(f, enabled) + extra, ctl, c, extra=tag)["out.txt"]
 
 
 def average(t, y, t0: float, t1: float) -> float:
@@ -350,10 +359,59 @@ def chip_worst(row: str) -> float:
         raise QushapeError(f"{path.name}: no worst figure for {row}") from e
 
 
+# ---------------------------------------------------------------- jitter: trnoise sized from .noise
+NT_NOISE = 5e-12          # trnoise sample interval: white to ~1/(2 NT) = 100 GHz, far above the edges' bandwidth
+NOISE_SEED = 7
+
+
+def jitter_corner() -> Corner:
+    """The jitter row's corner (its spec conditions), typical R/C."""
+    cond = spec_row("jitter")["conditions"]
+    return Corner(cond["process"][0], "typ", float(cond["temp_c"][0]), float(cond["vdd_v"][0]))
+
+
+def input_noise(c: Corner, f: float, body: str) -> float:
+    """Noise density of CK referred to its LO source (LON), V/sqrt(Hz) at f: ngspice .noise at the operating
+    point.  By symmetry the CKB side (from LOP) has the same."""
+    ctl = _control("arch_lofront_noise.control", fmin=f"{f / 10:g}", fmax=f"{f * 10:g}")
+    # ngspice's noise analysis does not run on KLU (the corner header's solver): sparse for this one
+    out = run_bench("arch_lofront", body + "\n" + _params(f, True) + ".options sparse\n", ctl, c, extra=f"_{f / 1e9:g}G_noise",
+                    outputs=("noise.txt",))["noise.txt"]
+    return float(np.interp(f, out["frequency"], out["inoise_spectrum"]))
+
+
+def trnoise_sources(density: float, r_src: float) -> str:
+    """Independent white noise currents into LOP and LON, each equal to the referred noise voltage behind the
+    source resistance (Norton): one-sided density S = 2 NA^2 NT of ngspice's trnoise, so NA = sqrt(S / (2 NT)) / R."""
+    na = density / r_src / math.sqrt(2 * NT_NOISE)
+    return f"\n.option seed={NOISE_SEED}\n" + "".join(f"IN{p} 0 {p} dc 0 trnoise({na:g} {NT_NOISE:g} 0 0)\n"
+                                                      for p in ("lop", "lon"))
+
+
+def edge_jitter(quiet: dict, noisy: dict, c: Corner, f: float, stage: str) -> float:
+    """rms difference of a stage's rising-edge times, noisy run against the noiseless one."""
+    t0, t1 = window(f, True)
+    a, b = (rising_edges(w["time"], w[OUTPUT[stage]], c.vdd / 2, t0, t1) for w in (quiet, noisy))
+    n = min(len(a), len(b))
+    d = b[:n] - a[:n]
+    if n < 2 or np.any(np.abs(d) > 0.25 * DIVIDE[stage] / f):
+        raise QushapeError(f"jitter run at {c}, {f / 1e9:g} GHz: the {stage} edges of the two runs do not pair")
+    return float(np.std(d))
+
+
+def measured_jitter(c: Corner, f: float, body: str) -> dict:
+    density = input_noise(c, f, body)
+    quiet = run_point(c, f, True, body, tag="_quiet")
+    noisy = run_point(c, f, True, body, extra=trnoise_sources(density, lo_source_resistance()), tag="_trnoise")
+    return {"corner": str(c), "f_lo": f, "density": density,
+            **{f"sigma_{s}": edge_jitter(quiet, noisy, c, f, s) for s in ("sq", "d1")}}
+
+
 # ---------------------------------------------------------------- the study
 def simulate(jobs: int, short: bool = False) -> dict:
     """Active runs at every LO of the agreement row at the gate corners, the highest LO over the whole plan
-    (short: the gate corners only), and the disabled runs at the highest LO."""
+    (short: the gate corners only), the disabled runs at the highest LO, and the trnoise jitter runs at the
+    jitter row's corner at the lowest and highest LO."""
     body = bench_body()
     devices = flatten(netlist(BENCH).read_text())
     los = [x * 1e9 for x in row_los("agreement")]
@@ -362,10 +420,14 @@ def simulate(jobs: int, short: bool = False) -> dict:
     plan = gates if short else full_plan()
     active = [(c, f) for c in gates for f in los if f != f_hi] + [(c, f_hi) for c in plan]
     off = [(c, f_hi) for c in (disabled_corners()[-1:] if short else disabled_corners())]
+    jit = [(jitter_corner(), f) for f in (min(los), f_hi)]
     work = ([lambda c=c, f=f: active_figures(run_point(c, f, True, body), c, f) for c, f in active]
-            + [lambda c=c, f=f: disabled_figure(run_point(c, f, False, body), c, f) for c, f in off])
+            + [lambda c=c, f=f: disabled_figure(run_point(c, f, False, body), c, f) for c, f in off]
+            + [lambda c=c, f=f: measured_jitter(c, f, body) for c, f in jit])
     res = run_parallel(work, "lofront", jobs)
-    return {"devices": devices, "active": res[:len(active)], "disabled": res[len(active):], "los": los,
+    n_on, n_off = len(active), len(off)
+    return {"devices": devices, "active": res[:n_on], "disabled": res[n_on:n_on + n_off], "jitter": res[n_on + n_off:],
+            "los": los,
             "gates": [str(c) for c in gates], "vdd_nom": gates[0].vdd}
 
 
@@ -468,6 +530,20 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
          f"bench's RSP), the supplies and EN, {C_LOAD * 1e15:g} fF on the last output; a dummy lo_div2 loads CKB. "
          "Hand figures: typical devices at the nominal supply, from the device sizes of the netlist "
          "(constants in the module).", "",
+         "## Design", "",
+         "- `lo_sq` taps LOP/LON at the pins, before the mixer's own 20x20 um coupling MIMs, through its own 6x6 um "
+         "MIMs into self-biased inverters (res_high_po 0.35x20 um feedback, ~110 kohm): each input sits at its own "
+         "inverter's trip point, so the duty cycle does not depend on a bias network. After the mixer's MIMs the "
+         "gates would sit at the quad's VCM (~1.3 V, far from a trip point) behind 0.8 pF, and the squarer's "
+         "kick-back would land on the quad gates. Each side: 4 inverters (W_n 1.26/1.26/0.84/1.68 um, W_p = 3 W_n: "
+         "the pfet is the slow side at ss -40 C 1.62 V); LON gives CK, LOP gives CKB; no cross-coupling (a keeper "
+         "tried between the sides stalled the chain at ss/hh -40 C 1.62 V).",
+         "- `lo_div2`: TSPC (Yuan-Svensson 9T, D = its own inverted state DQ) + output inverter: one clock phase, "
+         "two series discharges per CK-high half period; a static master-slave would need CK and CKB at every stage "
+         "and about twice the switched C.",
+         "- Enable: each cell has an always-on EN inverter (hvt pfet, L 1 nfet) and an hvt pfet header (lo_sq 2 x 5 "
+         "um, lo_div2 2 x 2 um) onto its local rail VDDL; EN low leaves only the headers' and the EN inverters' "
+         "leakage. The cells take EN (the shaper's EN_I).", "",
          f"## What a {f_hi / 1e9:g} GHz LO costs", "",
          "| case | supply current | allocation | margin |", "|---|---|---|---|",
          f"| squarer + 4 dividers running continuously (worst gate corner {run['corner']}) | {_ua(run['i_run'])} uA "
@@ -519,18 +595,26 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
           f"the same hand; the squarer's extra loss on top of it at {f_hi / 1e9:g} GHz is "
           f"{hand['loss_both_db'][_ghz(f_hi)]:.4f} dB. Measured loss: |V(LOP)| against the open-circuit {ALO:g} V "
           "(includes the resistive part of the input, which the hand leaves out).", "",
-          "## Added jitter and area (hand only)", "",
-          "| figure | hand | allocation | margin |", "|---|---|---|---|"]
+          "## Added jitter and area", "",
+          "| figure | measured | hand | allocation | margin |", "|---|---|---|---|---|"]
+    meas = {_ghz(r["f_lo"]): r for r in sim["jitter"]}
     for f, j in hand["jitter"].items():
-        L.append(f"| added rms jitter, squarer + 4 dividers, {f} GHz LO | {j * 1e12:.3f} ps | 2 ps (jitter row, whole "
-                 f"pulse) | {2 - j * 1e12:.2f} ps |")
+        m = meas.get(f)
+        got = (f"{m['sigma_sq'] * 1e12:.3f} ps CK, {m['sigma_d1'] * 1e12:.3f} ps div1 ({m['corner']})" if m else "-")
+        worst = max(j, m["sigma_sq"], m["sigma_d1"]) if m else j
+        L.append(f"| added rms jitter at {f} GHz LO | {got} | {j * 1e12:.3f} ps | 2 ps (jitter row, whole pulse) | "
+                 f"{2 - worst * 1e12:.2f} ps |")
     area_lim = float(spec_row("area")["limit"]["max"])
-    L += [f"| area (sum of device areas x {ROUTING:g}) | {hand['area_mm2'] * 1e6:.0f} um2 (squarer "
+    L += [f"| area (sum of device areas x {ROUTING:g}) | no layout | {hand['area_mm2'] * 1e6:.0f} um2 (squarer "
           f"{hand['area_sq_mm2'] * 1e6:.0f}, one divider {hand['area_div_mm2'] * 1e6:.0f}) | {area_lim:g} mm2 whole chip | "
           f"{100 * hand['area_mm2'] / area_lim:.2f} % of it |", "",
           "Jitter hand: kT/C of the squarer's input and first output nodes over the input slope 2 pi f A_in, plus kT/C "
-          "of each divider's state node over its edge slope; worst at the lowest LO (shallowest slope). No trnoise "
-          "run was made.", ""]
+          "of each divider's state node over its edge slope; worst at the lowest LO (shallowest slope). Measured: "
+          "ngspice .noise of CK at the operating point referred to the LO source ("
+          + ", ".join(f"{r['density'] * 1e9:.1f} nV/rtHz at {_ghz(r['f_lo'])} GHz" for r in sim["jitter"])
+          + f"), applied as independent white trnoise currents into LOP and LON behind the {hand['r_src']:g} ohm "
+          "source (Norton), rms of the rising-edge time differences against the same run without noise "
+          "(fixed seed; the LO source itself is noiseless otherwise).", ""]
     return "\n".join(L)
 
 
@@ -545,7 +629,7 @@ def main(argv=None) -> int:
     hand = hand_figures(sim["devices"], sim["los"], sim["vdd_nom"])
     summ = summarise(sim, hand)
     out = project_root() / "reports" / "arch"
-    data = {"hand": hand, "summary": summ, "active": sim["active"], "disabled": sim["disabled"]}
+    data = {"hand": hand, "summary": summ, **{k: sim[k] for k in ("active", "disabled", "jitter")}}
     atomic_write(out / "lofront.json", json.dumps(data, indent=1, default=float) + "\n")
     atomic_write(out / "lofront.md", report_md(sim, hand, summ))
     print(f"wrote {out / 'lofront.md'}", file=sys.stderr)
