@@ -34,12 +34,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1140 100 0 0 {name=RFP L=20 model=res_high
 C {lab_pin.sym} 1140 70 0 0 {name=l15 lab=AP}
 C {lab_pin.sym} 1140 130 0 0 {name=l16 lab=BP}
 C {lab_pin.sym} 1120 100 0 1 {name=l17 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MP1P W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=MP1P W=3.78 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l18 lab=VDDL}
 C {lab_pin.sym} 1380 100 0 1 {name=l19 lab=AP}
 C {lab_pin.sym} 1420 130 0 0 {name=l20 lab=BP}
 C {lab_pin.sym} 1420 100 0 0 {name=l21 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 100 0 0 {name=MN1P W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 100 0 0 {name=MN1P W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 70 0 0 {name=l22 lab=BP}
 C {lab_pin.sym} 1640 100 0 1 {name=l23 lab=AP}
 C {lab_pin.sym} 1680 130 0 0 {name=l24 lab=VSS}
@@ -81,12 +81,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1660 320 0 0 {name=RFN L=20 model=res_high
 C {lab_pin.sym} 1660 290 0 0 {name=l52 lab=AN}
 C {lab_pin.sym} 1660 350 0 0 {name=l53 lab=BN}
 C {lab_pin.sym} 1640 320 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 320 0 0 {name=MP1N W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 320 0 0 {name=MP1N W=3.78 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 290 0 0 {name=l55 lab=VDDL}
 C {lab_pin.sym} 1900 320 0 1 {name=l56 lab=AN}
 C {lab_pin.sym} 1940 350 0 0 {name=l57 lab=BN}
 C {lab_pin.sym} 1940 320 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MN1N W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 540 0 0 {name=MN1N W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 510 0 0 {name=l59 lab=BN}
 C {lab_pin.sym} 80 540 0 1 {name=l60 lab=AN}
 C {lab_pin.sym} 120 570 0 0 {name=l61 lab=VSS}

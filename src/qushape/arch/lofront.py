@@ -45,7 +45,8 @@ BENCH_LOAD = {"q4": C_LOAD, "qdum": C_LOAD}                    # the bench's ide
 T_SETTLE = 4e-9           # bias of the self-biased inputs settles in R_fb (C_c + C_g) ~ 10 ns from zero, but
                           # the run starts at its operating point: 4 ns lets the dividers leave their op state
 STEP = 4e-12              # print step = largest time step of the transient
-T_DISABLED = 10e-9        # disabled run: average over the last 8 LO periods of it
+T_DISABLED = 100e-9       # disabled run: the LO pumps the dead rails' nodes through the MIMs at first (~90 nA,
+                          # decaying for 100s of ns): its last 8 LO periods are reported, still an upper bound
 
 # hand constants of a 1.8 V SKY130 device (4.1 nm oxide): typical values, not corner-dependent
 COX = 8.3e-15             # F/um^2, gate oxide
@@ -53,6 +54,7 @@ COV = 0.25e-15            # F/um per side, gate overlap + fringe
 CJ_W = 0.5e-15            # F per um of width, one drain/source (0.29 um deep diffusion + sidewall)
 MIM_CA, MIM_DW = 2e-15, 0.15   # F/um^2 and um: the kit's cap_mim_m3_1 area term, C = ca (w + dw)(l + dw)
 IDSAT = {"nfet": 500e-6, "pfet": 200e-6}    # A/um at VGS = VDD = 1.8 V, typical
+I_OFF_HVT = 1e-9          # A/um: off hvt pfet at ff 125 C (docs/design-timing.md 2.1)
 DIFF_EXT = 0.29           # um: source/drain diffusion length of xschem's ad/as (W * 0.29)
 ROUTING = 2.5             # area: routing factor over the sum of device areas
 KT = 1.380649e-23 * 300.15
@@ -68,6 +70,7 @@ class Device:
     w: float
     l: float
     m: int = 1
+    model: str = ""
 
 
 # ---------------------------------------------------------------- netlist: devices of the bench, flattened
@@ -93,7 +96,8 @@ def _device(name: str, words: list) -> Device | None:
     if kind is None:
         raise QushapeError(f"{name}: device model {model} not handled by the hand figures")
     w = float(prm.get("W", prm.get("w", 0.35)))
-    return Device(name, kind, nodes, w, float(prm["L"]), int(float(prm.get("mult", prm.get("MF", 1)))))
+    return Device(name, kind, nodes, w, float(prm["L"]), int(float(prm.get("mult", prm.get("MF", 1)))),
+                  model.removeprefix("sky130_fd_pr__"))
 
 
 def parse_netlist(text: str) -> tuple:
@@ -245,6 +249,13 @@ def hand_jitter(devices: list, f_lo: float, a_lo: float, vdd: float) -> float:
     return math.sqrt(sine + edges)
 
 
+def hand_disabled(devices: list) -> float:
+    """Leakage with EN low: the off hvt headers (gate ENB) of the front end's blocks, W x I_off(ff, 125 C)."""
+    insts = tuple(INSTANCE[s] + "." for s in STAGES)
+    return sum(d.w * d.m * I_OFF_HVT for d in devices if d.name.startswith(insts) and d.model == "pfet_01v8_hvt"
+               and d.nodes[1].endswith(".ENB"))
+
+
 def source_loss_db(r_src: float, c_in: float, f: float) -> float:
     """LO amplitude loss of an RC divider, a source resistance into a capacitive load: -10 log(1 + (w R C)^2)."""
     return -10 * math.log10(1 + (2 * math.pi * f * r_src * c_in) ** 2)
@@ -334,11 +345,12 @@ def active_figures(w: dict, c: Corner, f: float) -> dict:
 
 def disabled_figure(w: dict, c: Corner, f: float) -> dict:
     """Supply current of the whole front end (squarer + 4 dividers; the bench's dummy divider left out) with
-    EN low: at t = 0 (operating point, LO at zero) and averaged over the window with the LO running."""
+    EN low: at t = 0 (operating point, LO at zero), and averaged over the first and the last 8 LO periods."""
     t = w["time"]
     total = sum(w[SUPPLY[s]] for s in STAGES)
     t0, t1 = window(f, False)
-    return {"corner": str(c), "i_op": -float(total[0]), "i_lo": -average(t, total, t0, t1)}
+    return {"corner": str(c), "i_op": -float(total[0]), "i_lo": -average(t, total, t0, t1),
+            "i_lo_first": -average(t, total, 0.0, t1 - t0)}
 
 
 def disabled_corners() -> list:
@@ -362,6 +374,7 @@ def chip_worst(row: str) -> float:
 # ---------------------------------------------------------------- jitter: trnoise sized from .noise
 NT_NOISE = 5e-12          # trnoise sample interval: white to ~1/(2 NT) = 100 GHz, far above the edges' bandwidth
 NOISE_SEED = 7
+F_ABOVE = (2.5e9, 3e9, 3.5e9, 4e9, 5e9)    # LO steps above the band: the measured toggle limit
 
 
 def jitter_corner() -> Corner:
@@ -410,8 +423,9 @@ def measured_jitter(c: Corner, f: float, body: str) -> dict:
 # ---------------------------------------------------------------- the study
 def simulate(jobs: int, short: bool = False) -> dict:
     """Active runs at every LO of the agreement row at the gate corners, the highest LO over the whole plan
-    (short: the gate corners only), the disabled runs at the highest LO, and the trnoise jitter runs at the
-    jitter row's corner at the lowest and highest LO."""
+    (short: the gate corners only), the disabled runs at the highest LO, the trnoise jitter runs at the
+    jitter row's corner at the lowest and highest LO, and LO steps above the band at the typical and slow gate
+    corners (where the chain stops toggling)."""
     body = bench_body()
     devices = flatten(netlist(BENCH).read_text())
     los = [x * 1e9 for x in row_los("agreement")]
@@ -421,12 +435,15 @@ def simulate(jobs: int, short: bool = False) -> dict:
     active = [(c, f) for c in gates for f in los if f != f_hi] + [(c, f_hi) for c in plan]
     off = [(c, f_hi) for c in (disabled_corners()[-1:] if short else disabled_corners())]
     jit = [(jitter_corner(), f) for f in (min(los), f_hi)]
+    above = [(c, f) for c in gates[:2] for f in F_ABOVE]
     work = ([lambda c=c, f=f: active_figures(run_point(c, f, True, body), c, f) for c, f in active]
             + [lambda c=c, f=f: disabled_figure(run_point(c, f, False, body), c, f) for c, f in off]
-            + [lambda c=c, f=f: measured_jitter(c, f, body) for c, f in jit])
+            + [lambda c=c, f=f: measured_jitter(c, f, body) for c, f in jit]
+            + [lambda c=c, f=f: active_figures(run_point(c, f, True, body), c, f) for c, f in above])
     res = run_parallel(work, "lofront", jobs)
-    n_on, n_off = len(active), len(off)
-    return {"devices": devices, "active": res[:n_on], "disabled": res[n_on:n_on + n_off], "jitter": res[n_on + n_off:],
+    n_on, n_off, n_jit = len(active), len(off), len(jit)
+    return {"devices": devices, "active": res[:n_on], "disabled": res[n_on:n_on + n_off],
+            "jitter": res[n_on + n_off:n_on + n_off + n_jit], "above": res[n_on + n_off + n_jit:],
             "los": los,
             "gates": [str(c) for c in gates], "vdd_nom": gates[0].vdd}
 
@@ -444,6 +461,7 @@ def hand_figures(devices: list, los: list, vdd: float) -> dict:
         "loss_both_db": {_ghz(f): source_loss_db(r_src, c_sq + c_mix, f) - source_loss_db(r_src, c_mix, f)
                          for f in los},
         "jitter": {_ghz(f): hand_jitter(devices, f, ALO, vdd) for f in los},
+        "i_disabled": hand_disabled(devices),
         "area_mm2": hand_area(devices, [INSTANCE[s] for s in STAGES]),
         "area_sq_mm2": hand_area(devices, ["xsq"]), "area_div_mm2": hand_area(devices, ["xd1"]),
         "r_src": r_src,
@@ -481,6 +499,20 @@ def _worst(rows: list, key) -> dict:
     return max(rows, key=key)
 
 
+def toggle_limit(rows: list, f_band: float) -> dict:
+    """Per corner: the highest LO up to which every stage toggled at every step (the band's top counts as
+    passed: the plan checks it)."""
+    out = {}
+    for c in dict.fromkeys(r["corner"] for r in rows):
+        ok = f_band
+        for r in sorted((r for r in rows if r["corner"] == c), key=lambda r: r["f_lo"]):
+            if not all(r["toggles"].values()):
+                break
+            ok = r["f_lo"]
+        out[c] = ok
+    return out
+
+
 def divider_excess(rows: list, hand: dict) -> dict:
     """The divider stage whose measured current exceeds its hand figure the most (ratio)."""
     cands = [{"ratio": r["i"][s] / hand["i"][_ghz(r["f_lo"])][s], "stage": s, "corner": r["corner"], "f_lo": r["f_lo"]}
@@ -513,10 +545,15 @@ def summarise(sim: dict, hand: dict) -> dict:
                  "margin": supply_alloc - cal_average(i_run, T_CAL, tr)} for tr in T_REPEAT],
         "q_cal": i_run * T_CAL,
         "excess": divider_excess(at_gates, hand),
+        "toggle_limit": toggle_limit(sim["above"], f_hi),
         "disabled": {"i_lo": worst_off["i_lo"], "i_op": worst_off["i_op"], "corner": worst_off["corner"],
+                     "i_lo_first": max(r["i_lo_first"] for r in sim["disabled"]), "hand": hand["i_disabled"],
                      "alloc": dis_alloc, "margin": dis_alloc - worst_off["i_lo"], "limit": dis_lim},
         "toggle": {"points": len(plan_hi), "failing": bad, "duty_min": min(duty), "duty_max": max(duty)},
     }
+
+
+NAMED_POINTS = ("ss/hh -40C 1.62V", "ss 125C 1.62V")     # the brief's corners for the 2 GHz divider
 
 
 def report_md(sim: dict, hand: dict, summ: dict) -> str:
@@ -536,8 +573,10 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
          "inverter's trip point, so the duty cycle does not depend on a bias network. After the mixer's MIMs the "
          "gates would sit at the quad's VCM (~1.3 V, far from a trip point) behind 0.8 pF, and the squarer's "
          "kick-back would land on the quad gates. Each side: 4 inverters (W_n 1.26/1.26/0.84/1.68 um, W_p = 3 W_n: "
-         "the pfet is the slow side at ss -40 C 1.62 V); LON gives CK, LOP gives CKB; no cross-coupling (a keeper "
-         "tried between the sides stalled the chain at ss/hh -40 C 1.62 V).",
+         "the pfet is the slow side at ss -40 C 1.62 V); the self-biased first stage is lvt (nfet_01v8_lvt L 0.15, "
+         "pfet_01v8_lvt L 0.35): with standard devices it sits near threshold at its trip point at ss/hh -40 C "
+         "1.62 V and the chain stopped toggling between 2 and 2.5 GHz (with lvt: 3 GHz passes). LON gives CK, LOP "
+         "gives CKB; no cross-coupling (a keeper tried between the sides stalled the chain at ss/hh -40 C 1.62 V).",
          "- `lo_div2`: TSPC (Yuan-Svensson 9T, D = its own inverted state DQ) + output inverter: one clock phase, "
          "two series discharges per CK-high half period; a static master-slave would need CK and CKB at every stage "
          "and about twice the switched C.",
@@ -553,8 +592,12 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
         L.append(f"| on for {c['t_cal'] * 1e6:g} us every {c['t_repeat'] * 1e3:g} ms | {_ua(c['i_avg'])} uA | "
                  f"{_ua(run['alloc'])} uA | {_ua(c['margin'])} uA |")
     L += [f"| EN low, LO running at {f_hi / 1e9:g} GHz (worst of {len(sim['disabled'])} corners: {dis['corner']}) | "
-          f"{dis['i_lo'] * 1e9:.1f} nA (LO at rest: {dis['i_op'] * 1e9:.1f} nA) | {dis['alloc'] * 1e9:.0f} nA "
-          f"(1 uA less the shaper's worst) | {dis['margin'] * 1e9:.0f} nA |", "",
+          f"{dis['i_lo'] * 1e9:.1f} nA (LO at rest: {dis['i_op'] * 1e9:.1f} nA; hand {dis['hand'] * 1e9:.0f} nA) | "
+          f"{dis['alloc'] * 1e9:.0f} nA (1 uA less the shaper's worst) | {dis['margin'] * 1e9:.0f} nA |", "",
+          f"Disabled: averaged over the last 8 LO periods of a {T_DISABLED * 1e9:g} ns run; over the first 8 periods "
+          f"it is up to {dis['i_lo_first'] * 1e9:.0f} nA (the LO pumps the dead rails' nodes through the squarer's "
+          "MIMs; it decays over hundreds of ns, so the figure is an upper bound). Hand: the off hvt headers, "
+          f"W x {I_OFF_HVT * 1e9:g} nA/um (ff 125 C), the EN inverters' nfets left out.", "",
           f"One calibration of {T_CAL * 1e6:g} us takes {summ['q_cal'] * 1e12:.0f} pC. Waking takes the input bias "
           "settling, R_fb (C_c + C_g) ~ 10 ns, negligible against the calibration.", "",
           "## Supply current per block (average, uA) at the gate corners", "",
@@ -577,6 +620,13 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
           + (f"; failing: {', '.join(tog['failing'])}" if tog["failing"] else "") + ".",
           f"- squarer duty cycle (CK above VDD/2) over the plan: {100 * tog['duty_min']:.1f} .. "
           f"{100 * tog['duty_max']:.1f} % (allocation 40-60 %: margin {100 * min(tog['duty_min'] - 0.4, 0.6 - tog['duty_max']):+.1f} % points).",
+          "- measured toggle limit (LO steps " + "/".join(f"{x / 1e9:g}" for x in F_ABOVE) + " GHz): "
+          + ", ".join(f"{c}: every stage toggles up to {f / 1e9:g} GHz" for c, f in summ["toggle_limit"].items())
+          + (" (the highest step)" if all(f == max(F_ABOVE) for f in summ["toggle_limit"].values()) else "") + ".",
+          "- the brief's named points: " + "; ".join(
+              f"{r['corner']}: edges {'/'.join(str(r['edges'][s]) for s in STAGES)}, "
+              f"{'all toggle' if all(r['toggles'].values()) else 'FAILS'}, duty {100 * r['duty']:.1f} %"
+              for r in sim["active"] if r["f_lo"] == f_hi and r["corner"] in NAMED_POINTS) + ".",
           f"- hand maximum toggle rate: squarer {hand['fmax_sq'] / 1e9:.1f} GHz (each stage slews fully in half a "
           f"period on its pfet), TSPC divider {hand['fmax_div'] / 1e9:.1f} GHz input (two series discharges, Y then "
           "DQ, in the CK-high half); typical devices, so the slow corner's margin is smaller than this suggests.", "",
@@ -629,7 +679,7 @@ def main(argv=None) -> int:
     hand = hand_figures(sim["devices"], sim["los"], sim["vdd_nom"])
     summ = summarise(sim, hand)
     out = project_root() / "reports" / "arch"
-    data = {"hand": hand, "summary": summ, **{k: sim[k] for k in ("active", "disabled", "jitter")}}
+    data = {"hand": hand, "summary": summ, **{k: sim[k] for k in ("active", "disabled", "jitter", "above")}}
     atomic_write(out / "lofront.json", json.dumps(data, indent=1, default=float) + "\n")
     atomic_write(out / "lofront.md", report_md(sim, hand, summ))
     print(f"wrote {out / 'lofront.md'}", file=sys.stderr)
