@@ -94,3 +94,13 @@ def test_trnoise_sized_from_density():
 def test_jitter_corner_is_the_jitter_rows():
     c = lf.jitter_corner()
     assert (c.fet, c.temp, c.vdd) == ("tt", 125.0, 1.62)
+
+
+def test_hand_jitter_is_kt_over_c_over_slope():
+    """Every term is kT/C over a slope squared: the figure goes as sqrt(T), and the squarer's sine part as 1/f."""
+    from qushape.sim.tapdelay import netlist
+    devs = lf.flatten(netlist(lf.BENCH).read_text())
+    hot, cold = (lf.hand_jitter(devs, 1e9, 0.5, 1.8, t) for t in (125.0, -40.0))
+    assert hot / cold == pytest.approx(math.sqrt(398.15 / 233.15), rel=1e-9)
+    slow, fast = (lf.hand_jitter(devs, f, 0.5, 1.8, 27.0) for f in (0.5e9, 2e9))
+    assert 3.0 < slow / fast <= 4.0

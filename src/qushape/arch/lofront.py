@@ -45,8 +45,8 @@ BENCH_LOAD = {"q4": C_LOAD, "qdum": C_LOAD}                    # the bench's ide
 T_SETTLE = 4e-9           # bias of the self-biased inputs settles in R_fb (C_c + C_g) ~ 10 ns from zero, but
                           # the run starts at its operating point: 4 ns lets the dividers leave their op state
 STEP = 4e-12              # print step = largest time step of the transient
-T_DISABLED = 100e-9       # disabled run: the LO pumps the dead rails' nodes through the MIMs at first (~90 nA,
-                          # decaying for 100s of ns): its last 8 LO periods are reported, still an upper bound
+T_DISABLED = 100e-9       # disabled run: the LO pumps the dead rails' nodes through the MIMs at first (up to
+                          # ~0.4 uA, decaying over 100s of ns): its last 8 LO periods are reported, an upper bound
 
 # hand constants of a 1.8 V SKY130 device (4.1 nm oxide): typical values, not corner-dependent
 COX = 8.3e-15             # F/um^2, gate oxide
@@ -57,7 +57,7 @@ IDSAT = {"nfet": 500e-6, "pfet": 200e-6}    # A/um at VGS = VDD = 1.8 V, typical
 I_OFF_HVT = 1e-9          # A/um: off hvt pfet at ff 125 C (docs/design-timing.md 2.1)
 DIFF_EXT = 0.29           # um: source/drain diffusion length of xschem's ad/as (W * 0.29)
 ROUTING = 2.5             # area: routing factor over the sum of device areas
-KT = 1.380649e-23 * 300.15
+K_B = 1.380649e-23
 EN_NETS = ("en", "EN")    # the enable net of the bench and of a cell netlisted alone
 
 
@@ -95,7 +95,7 @@ def _device(name: str, words: list) -> Device | None:
             else "nfet" if "nfet" in model else "pfet" if "pfet" in model else None)
     if kind is None:
         raise QushapeError(f"{name}: device model {model} not handled by the hand figures")
-    w = float(prm.get("W", prm.get("w", 0.35)))
+    w = float(prm.get("W", 0.35))     # a res_high_po_0p35 has no W: its width is in its name
     return Device(name, kind, nodes, w, float(prm["L"]), int(float(prm.get("mult", prm.get("MF", 1)))),
                   model.removeprefix("sky130_fd_pr__"))
 
@@ -228,24 +228,25 @@ def hand_area(devices: list, insts: list) -> float:
     return ROUTING * sum(device_area(d) for i in insts for d in block_devices(devices, i)) * 1e-6
 
 
-def hand_jitter(devices: list, f_lo: float, a_lo: float, vdd: float) -> float:
+def hand_jitter(devices: list, f_lo: float, a_lo: float, vdd: float, temp_c: float) -> float:
     """Added rms jitter, output noise over slope: the squarer's two sine-like nodes (input A after the MIM,
     first output B) carry kT/C each against the input slope 2 pi f A_in (A_in = A_LO C_c / (C_c + C_g));
     each divider adds its state node DQ, a full-swing edge: kT/C over VDD / t_edge, t_edge = C V / (Idsat_n W / 2)."""
+    kt = K_B * (temp_c + 273.15)
     inst = INSTANCE["sq"]
     mim = next(d for d in block_devices(devices, inst) if d.kind == "mim")
     a_node = mim.nodes[1]
     c_a = node_cap(devices, a_node)
     a_in = a_lo * series(mim_cap(mim), c_a) / c_a
     b_node = next(d.nodes[0] for d in devices if d.kind == "nfet" and d.nodes[1] == a_node)
-    sine = (KT / (c_a + mim_cap(mim)) + KT / node_cap(devices, b_node)) / (2 * math.pi * f_lo * a_in) ** 2
+    sine = (kt / (c_a + mim_cap(mim)) + kt / node_cap(devices, b_node)) / (2 * math.pi * f_lo * a_in) ** 2
     edges = 0.0
     for s in STAGES[1:]:
         inst = INSTANCE[s]
         c = node_cap(devices, f"{inst}.DQ")
         w = next(d.w for d in block_devices(devices, inst) if d.name.endswith(".XM8"))
         slope = vdd / stage_time(devices, f"{inst}.DQ", w, "nfet", vdd, 2)
-        edges += KT / c / slope ** 2
+        edges += kt / c / slope ** 2
     return math.sqrt(sine + edges)
 
 
@@ -449,8 +450,10 @@ def simulate(jobs: int, short: bool = False) -> dict:
 
 
 def hand_figures(devices: list, los: list, vdd: float) -> dict:
-    """Every hand figure of the study, at the nominal supply and typical devices."""
+    """Every hand figure of the study, at the nominal supply and typical devices (jitter: at the jitter row's
+    temperature and supply)."""
     r_src = lo_source_resistance()
+    jc = jitter_corner()
     mixer = flatten_cell("gilbert")
     c_sq, c_mix = input_cap(devices, "lop"), input_cap(mixer, "LOP")
     return {
@@ -460,7 +463,7 @@ def hand_figures(devices: list, los: list, vdd: float) -> dict:
         "loss_db": {_ghz(f): source_loss_db(r_src, c_sq, f) for f in los},
         "loss_both_db": {_ghz(f): source_loss_db(r_src, c_sq + c_mix, f) - source_loss_db(r_src, c_mix, f)
                          for f in los},
-        "jitter": {_ghz(f): hand_jitter(devices, f, ALO, vdd) for f in los},
+        "jitter": {_ghz(f): hand_jitter(devices, f, ALO, jc.vdd, jc.temp) for f in los},
         "i_disabled": hand_disabled(devices),
         "area_mm2": hand_area(devices, [INSTANCE[s] for s in STAGES]),
         "area_sq_mm2": hand_area(devices, ["xsq"]), "area_div_mm2": hand_area(devices, ["xd1"]),
@@ -470,7 +473,7 @@ def hand_figures(devices: list, los: list, vdd: float) -> dict:
 
 def flatten_cell(cell: str) -> list:
     """Devices of one xschem cell netlisted alone (its top level is the cell: pins keep their names)."""
-    subckts, top = parse_netlist(netlist(cell).read_text())
+    _, top = parse_netlist(netlist(cell).read_text())
     return [d for d in top if isinstance(d, Device)]
 
 
@@ -493,10 +496,6 @@ def _ua(x: float) -> str:
 def _ghz(f: float) -> str:
     """Key of a per-LO hand figure: the frequency in GHz."""
     return f"{f / 1e9:g}"
-
-
-def _worst(rows: list, key) -> dict:
-    return max(rows, key=key)
 
 
 def toggle_limit(rows: list, f_band: float) -> dict:
@@ -526,13 +525,13 @@ def summarise(sim: dict, hand: dict) -> dict:
     at_gates = [r for r in act if r["corner"] in sim["gates"]]
     at_hi = [r for r in at_gates if r["f_lo"] == f_hi]
     run_total = lambda r: sum(r["i"].values())
-    worst_run = _worst(at_hi, run_total)
+    worst_run = max(at_hi, key=run_total)
     i_run = run_total(worst_run)
     supply_lim = float(spec_row("supply_avg")["limit"]["max"]) * 1e-3
     supply_alloc = supply_lim - chip_worst("supply_avg") * 1e-3
     dis_lim = float(spec_row("disabled_current")["limit"]["max"]) * 1e-6
     dis_alloc = dis_lim - chip_worst("disabled_current") * 1e-6
-    worst_off = _worst(sim["disabled"], lambda r: r["i_lo"])
+    worst_off = max(sim["disabled"], key=lambda r: r["i_lo"])
     plan_hi = [r for r in act if r["f_lo"] == f_hi]
     bad = [r["corner"] for r in plan_hi if not all(r["toggles"].values())]
     duty = [r["duty"] for r in plan_hi]
