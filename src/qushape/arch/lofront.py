@@ -643,7 +643,9 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
           f"mixer's own LOP load (20x20 um MIM in series with its quad gates) is {hand['c_in_mixer'] * 1e15:.0f} fF by "
           f"the same hand; the squarer's extra loss on top of it at {f_hi / 1e9:g} GHz is "
           f"{hand['loss_both_db'][_ghz(f_hi)]:.4f} dB. Measured loss: |V(LOP)| against the open-circuit {ALO:g} V "
-          "(includes the resistive part of the input, which the hand leaves out).", "",
+          "(includes the resistive part of the input, which the hand leaves out: it is the feedback resistor seen "
+          "through the first inverter's gain, R_fb / (1 + A); a side trial with R_fb doubled nearly doubled it). "
+          "LON carries the same load (the cell is symmetric); only LOP is measured.", "",
           "## Added jitter and area", "",
           "| figure | measured | hand | allocation | margin |", "|---|---|---|---|---|"]
     meas = {_ghz(r["f_lo"]): r for r in sim["jitter"]}
