@@ -73,15 +73,15 @@ Largest divider excess over its hand figure: 9.3x, d4 at ff/ll 125C 1.98V, 0.5 G
 | tt 27C 1.80V | 1 | 10.6 | 12.6 | 8.6 | -0.0508 | -0.00007 |
 | tt 27C 1.80V | 2 | 7.2 | 12.6 | 9.2 | -0.0494 | -0.00027 |
 
-Hand C_in: the 6x6 um MIM in series with the first inverter's gates (Miller left out). For scale, the mixer's own LOP load (20x20 um MIM in series with its quad gates) is 208 fF by the same hand; the squarer's extra loss on top of it at 2 GHz is -0.0091 dB. Measured loss: |V(LOP)| against the open-circuit 0.5 V (includes the resistive part of the input, which the hand leaves out).
+Hand C_in: the 6x6 um MIM in series with the first inverter's gates (Miller left out). For scale, the mixer's own LOP load (20x20 um MIM in series with its quad gates) is 208 fF by the same hand; the squarer's extra loss on top of it at 2 GHz is -0.0091 dB. Measured loss: |V(LOP)| against the open-circuit 0.5 V (includes the resistive part of the input, which the hand leaves out: it is the feedback resistor seen through the first inverter's gain, R_fb / (1 + A); a side trial with R_fb doubled nearly doubled it). LON carries the same load (the cell is symmetric); only LOP is measured.
 
 ## Added jitter and area
 
 | figure | measured | hand | allocation | margin |
 |---|---|---|---|---|
-| added rms jitter at 0.5 GHz LO | 0.416 ps CK, 0.420 ps div1 (tt 125C 1.62V) | 0.566 ps | 2 ps (jitter row, whole pulse) | 1.43 ps |
+| added rms jitter at 0.5 GHz LO | 0.487 ps CK, 0.501 ps div1 (tt 125C 1.62V) | 0.566 ps | 2 ps (jitter row, whole pulse) | 1.43 ps |
 | added rms jitter at 1 GHz LO | - | 0.286 ps | 2 ps (jitter row, whole pulse) | 1.71 ps |
-| added rms jitter at 2 GHz LO | 0.195 ps CK, 0.208 ps div1 (tt 125C 1.62V) | 0.148 ps | 2 ps (jitter row, whole pulse) | 1.79 ps |
+| added rms jitter at 2 GHz LO | 0.185 ps CK, 0.177 ps div1 (tt 125C 1.62V) | 0.148 ps | 2 ps (jitter row, whole pulse) | 1.82 ps |
 | area (sum of device areas x 2.5) | no layout | 427 um2 (squarer 314, one divider 28) | 0.1 mm2 whole chip | 0.43 % of it |
 
 Jitter hand: kT/C of the squarer's input and first output nodes over the input slope 2 pi f A_in, plus kT/C of each divider's state node over its edge slope; worst at the lowest LO (shallowest slope). Measured: ngspice .noise of CK at the operating point referred to the LO source (14.7 nV/rtHz at 0.5 GHz, 14.9 nV/rtHz at 2 GHz), applied as independent white trnoise currents into LOP and LON behind the 50 ohm source (Norton), rms of the rising-edge time differences against the same run without noise (fixed seed; the LO source itself is noiseless otherwise).
