@@ -1,0 +1,812 @@
+"""Today's per-block figures for spec/budget.yaml: supply current, area, tap load, jitter.
+
+Supply: the supply row's deck (qushape.sim.benches.supply: whole shaper, one trigger, 2 GHz LO,
+30 ns record on a 5 ps step, the rest of the 100 ns period at the larger of the operating-point
+and end-of-record current) on a COPY of the shaper netlist with a 0 V meter in series with each
+block's supply pin.  The meters change no node voltage, so the bench's total is the same figure;
+the blocks must sum to it (KCL) and the report says by how much they do.  Hand figure per block:
+static bias from the design's formulas plus C V f of the nets the block drives that switch in
+the run (gate capacitance from the device sizes and the kit's oxide/overlap figures).
+Area: block bounding boxes of the built layout (build/layout/shaper/shaper.gds).
+Tap load: gate capacitance each tap net drives (device sizes, hand) beside the node capacitance
+an AC probe reads at the operating point (ngspice, whole shaper).
+Jitter: hand figure of the stages the tb_jitter bench does not hold.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import QushapeError, project_root
+from ..sim import benches
+from ..sim.corners import Corner, gate_corners, nominal, row_vdd
+from ..sim.runner import header, prepare_dir
+from ..sim.ngspice import run_deck
+from ..sim.shaper import netlist as shaper_netlist
+from ..tools import atomic_write, build_dir
+
+NAME = "budget_today"
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
+
+
+def log(msg: str) -> None:
+    print(f"[{NAME}] {msg}", file=sys.stderr, flush=True)
+
+
+# ================================================================ netlist surgery
+@dataclass(frozen=True)
+class Meter:
+    """A 0 V source in series with pin net `net` of instance `inst` inside subckt `parent`."""
+    parent: str
+    inst: str
+    net: str
+    label: str
+    group: str      # "top": a block of the shaper; "timing": a block inside ctbv_timing; "rf": inside gilbert_rf
+
+
+METERS = (
+    Meter("shaper", "xwin", "VDD", "trig_win", "top"),
+    Meter("shaper", "xtim", "VDD", "ctbv_timing", "top"),
+    Meter("shaper", "xdb", "VDD", "dbuf", "top"),
+    Meter("shaper", "XCDEC", "VDD", "decap_top", "top"),
+    Meter("gilbert_rf", "xdac", "VDD", "dac_steer", "rf"),
+    Meter("gilbert_rf", "xmix", "VDD", "gilbert", "rf"),
+    Meter("gilbert_rf", "xout", "VDD", "outstage", "rf"),
+    Meter("ctbv_timing", "XC", "VDD", "ctrl_io", "timing"),
+    Meter("ctbv_timing", "XP", "VDDS", "ptat_ref", "timing"),
+    Meter("ctbv_timing", "XB", "VDDS", "ctbv_bias", "timing"),
+    Meter("ctbv_timing", "XL80", "VDDS", "line80", "timing"),
+    Meter("ctbv_timing", "XL120", "VDDS", "line120", "timing"),
+    Meter("ctbv_timing", "XL160", "VDDS", "line160", "timing"),
+    Meter("ctbv_timing", "XL240", "VDDS", "line240", "timing"),
+    Meter("ctbv_timing", "XM", "VDDS", "tapmux", "timing"),
+    Meter("ctbv_timing", "XD", "VDDS", "pulse_drive", "timing"),
+    Meter("ctbv_timing", "XCDS", "VDDS", "decap_vdds", "timing"),
+)
+# hierarchical path of each metered subckt in the bench (the shaper is X1 there)
+PATHS = {"shaper": "x1", "gilbert_rf": "x1.xrf", "ctbv_timing": "x1.xtim"}
+
+
+def joined_lines(text: str) -> list:
+    """Netlist lines with '+' continuations folded into their card."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def subckt_span(lines: list, name: str) -> tuple:
+    """(first, last) line index of the body of .subckt `name`."""
+    start = next((i for i, ln in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}\s", ln, re.I)), None)
+    if start is None:
+        raise QushapeError(f"no .subckt {name} in the netlist")
+    end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
+    return start + 1, end
+
+
+def card_nodes(card: str) -> list:
+    """Node tokens of an X card: every token after the name that is not a parameter, less the last
+    one (the subckt or model name)."""
+    bare = re.sub(r"\S+='[^']*'", "", card)   # quoted expressions hold spaces
+    toks = [t for t in bare.split()[1:] if "=" not in t]
+    return toks[:-1]
+
+
+def meter_text(text: str, meters=METERS) -> str:
+    """The netlist with every meter inserted: the instance's pin net renamed, a 0 V source from the
+    net to the renamed one, inside the parent subckt."""
+    lines = joined_lines(text)
+    for m in meters:
+        first, last = subckt_span(lines, m.parent)
+        idx = next((i for i in range(first, last) if lines[i].split()[:1] == [m.inst]), None)
+        if idx is None:
+            raise QushapeError(f"no instance {m.inst} in .subckt {m.parent}")
+        toks = lines[idx].split()
+        nodes = card_nodes(lines[idx])
+        if m.net not in nodes:
+            raise QushapeError(f"{m.inst} in {m.parent} has no pin on net {m.net}")
+        inner = f"{m.net}_m_{m.label}"
+        toks = [toks[0]] + [inner if (t == m.net and k < len(nodes)) else t for k, t in enumerate(toks[1:])]
+        lines[idx] = " ".join(toks)
+        lines.insert(idx, f"Vm_{m.label} {m.net} {inner} 0")
+    return "\n".join(lines) + "\n"
+
+
+def metered_netlist(net: Path) -> Path:
+    out = net.with_name(f"{net.stem}_metered.spice")
+    atomic_write(out, meter_text(net.read_text()))
+    return out
+
+
+def meter_vector(m: Meter) -> str:
+    return f"i(v.{PATHS[m.parent]}.vm_{m.label})"
+
+
+# ================================================================ supply per block
+T_STOP = 30e-9     # the supply bench's record (qushape.sim.benches.supply)
+T_TRIG, T_FALL = 1e-9, 7e-9
+
+
+def supply_body(net: Path, setting: int, f_lo: float = benches.SUPPLY_LO) -> str:
+    """The supply bench's netlist body: the same template and fields as qushape.sim.benches.supply."""
+    return (project_root() / "ngspice" / "tb_shaper_pulse.spice").read_text().format(
+        netlist=net, en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
+        t_trig=T_TRIG, t_trig_r=T_TRIG + 50e-12, t_fall=T_FALL, t_fall_r=T_FALL + 50e-12,
+        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=0.0)
+
+
+def meas_lines(vec: str, suffix: str = "", t_stop: float = T_STOP) -> str:
+    """The supply bench's three measurements (operating point before the trigger, end of record,
+    charge of the record) of one current vector."""
+    return (f"meas tran i_idle{suffix} avg {vec} from=0.1n to=0.9n\n"
+            f"meas tran i_end{suffix} avg {vec} from={t_stop - 2e-9:g} to={t_stop:g}\n"
+            f"meas tran q{suffix} integ {vec} from=0 to={t_stop:g}\n")
+
+
+def supply_control(meters=METERS, raw: Path | None = None, t_stop: float = T_STOP) -> str:
+    ctl = f"set num_threads=1\ntran 5p {t_stop:g}\nlet isup=-i(vvdd)\n" + meas_lines("isup", "", t_stop)
+    for m in meters:
+        ctl += f"let b_{m.label}={meter_vector(m)}\n" + meas_lines(f"b_{m.label}", f"_{m.label}", t_stop)
+    if raw is not None:   # node voltages for the activity of each net (hand C V f)
+        ctl += f"write {raw}\n"
+    return ctl
+
+
+def supply_run(c: Corner, setting: int, net: Path, raw: bool = False) -> tuple:
+    """Run the metered supply deck; (log text, raw file or None)."""
+    run = prepare_dir("budget_supply", c, f"_s{setting}")
+    rawf = run / "nodes.raw" if raw else None
+    deck = run / "budget_supply.spice"
+    deck.write_text(f"* budget_today supply at {c}\n" + header(c) + supply_body(net, setting)
+                    + "\n.control\n" + supply_control(raw=rawf) + "quit\n.endc\n.end\n")
+    text = run_deck(deck, run, timeout=6000)
+    aborted = re.search(r"^.*(timestep too small|simulation\(s\) aborted).*$", text, flags=re.M | re.I)
+    if aborted:   # ngspice ends a failed transient without an error line: its meas print 0
+        raise QushapeError(f"supply run at {c} did not finish: {aborted.group(0).strip()}")
+    return text, rawf
+
+
+def average(q: float, rest: float) -> float:
+    """Average current over the pulse period: the record's charge plus the rest of the period at `rest`."""
+    return (q + rest * (benches.PERIOD - T_STOP)) / benches.PERIOD
+
+
+def block_currents(log_text: str, meters=METERS) -> dict:
+    """Total (benches.supply_figures) and each block's figures in mA: operating point, end of record,
+    average; the block's rest-of-period current is taken where the total's is (same formula, so the
+    blocks sum to the total exactly when the meters see every branch)."""
+    tot = benches.supply_figures(log_text, T_STOP)
+    rest_key = "i_idle" if tot["i_idle_ma"] >= tot["i_end_ma"] else "i_end"
+    out = {"total": tot, "rest_from": rest_key, "blocks": {}}
+    for m in meters:
+        i_idle, i_end = benches.echoed(log_text, f"i_idle_{m.label}"), benches.echoed(log_text, f"i_end_{m.label}")
+        q = benches.echoed(log_text, f"q_{m.label}")
+        rest = i_idle if rest_key == "i_idle" else i_end
+        avg = average(q, rest)
+        out["blocks"][m.label] = {"group": m.group, "i_idle_ma": 1e3 * i_idle, "i_end_ma": 1e3 * i_end,
+                                  "q_pc": 1e12 * q, "i_avg_ma": 1e3 * avg,
+                                  "i_switch_ma": 1e3 * (avg - i_idle)}
+    return out
+
+
+def sums(res: dict) -> dict:
+    """The closure checks: top blocks vs the bench total; gilbert_rf's and ctbv_timing's parts."""
+    b = {k: v["i_avg_ma"] for k, v in res["blocks"].items()}
+    top = sum(v for k, v in b.items() if res["blocks"][k]["group"] in ("top", "rf"))
+    timing_parts = sum(v for k, v in b.items() if res["blocks"][k]["group"] == "timing")
+    total = res["total"]["i_avg_ma"]
+    return {"blocks_ma": top, "total_ma": total, "closure_pct": 100 * (top / total - 1),
+            "timing_ma": b["ctbv_timing"], "timing_parts_ma": timing_parts,
+            "timing_header_residual_ma": b["ctbv_timing"] - timing_parts}
+
+
+# ================================================================ flat device list (hand capacitances)
+@dataclass(frozen=True)
+class Fet:
+    path: str       # hierarchical instance path (ngspice style, lower case)
+    block: str      # the metered block it belongs to (deepest meter on its path)
+    kind: str       # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: float        # um, per device
+    l: float
+    m: int
+    model: str
+
+
+BENCH_PORTS = "vdd 0 trig sel0 sel1 en lop lon outp outn".split()   # X1 of ngspice/tb_shaper_pulse.spice
+FET_MODEL = re.compile(r"sky130_fd_pr__([np])fet_01v8\w*$")
+
+
+def subckts(text: str) -> dict:
+    """{name: (ports, body cards)} of every .subckt in a netlist."""
+    lines, out = joined_lines(text), {}
+    for i, ln in enumerate(lines):
+        m = re.match(r"\.subckt\s+(\S+)\s+(.*)", ln, re.I)
+        if m:
+            first, last = subckt_span(lines, m.group(1))
+            out[m.group(1)] = (m.group(2).split(), [c for c in lines[first:last] if c[:1] in "xX"])
+    return out
+
+
+def param(card: str, key: str) -> float:
+    m = re.search(rf"\b{key}=([-+0-9.eE]+)\b", card)
+    if not m:
+        raise QushapeError(f"no {key}= on card: {card[:60]}")
+    return float(m.group(1))
+
+
+def flatten(text: str, top: str = "shaper") -> list:
+    """Every kit FET of `top` with its nets named as ngspice names them in the bench (X1)."""
+    cells = subckts(text)
+    owner = {(m.parent, m.inst.lower()): m.label for m in METERS}
+    fets = []
+
+    def walk(cell, path, netmap, block):
+        ports, cards = cells[cell]
+        local = lambda n: netmap.get(n, f"{path}.{n}".lower())
+        for card in cards:
+            name, nodes = card.split()[0], card_nodes(card)
+            model = card.split()[len(nodes) + 1]
+            sub = f"{path}.{name}".lower()
+            if model in cells:
+                inner = dict(zip(cells[model][0], (local(n) for n in nodes)))
+                walk(model, sub, inner, owner.get((cell, name.lower()), block))
+            elif (fm := FET_MODEL.match(model)):
+                d, g, s = (local(n) for n in nodes[:3])
+                fets.append(Fet(sub, block, fm.group(1), d, g, s, param(card, "W"), param(card, "L"),
+                                int(param(card, "mult")), model))
+
+    walk(top, "x1", dict(zip(cells[top][0], BENCH_PORTS)), "shaper")
+    return fets
+
+
+def gate_ff(f: Fet, dev: dict) -> float:
+    """Gate capacitance of one device, fF: Cox W L + overlap/fringe per width (both edges)."""
+    k = dev[f.kind]
+    return f.m * (k["cox_ff_um2"] * f.w * f.l + k["cov_ff_um"] * f.w)
+
+
+def junction_ff(f: Fet, dev: dict) -> float:
+    """Drain (or source) diffusion capacitance of one device, fF (nf=1 layout, per width)."""
+    return f.m * dev[f.kind]["cj_ff_um"] * f.w
+
+
+SUPPLY_NETS = re.compile(r"^(vdd|0|x1\.xtim\.vdds|x1\.xrf\.xdac\.vdda)$")
+
+
+def net_caps(fets: list, dev: dict) -> dict:
+    """{net: {"gate": fF of gates on it, "junction": fF of drains/sources on it}} (supplies left out)."""
+    caps = {}
+    for f in fets:
+        caps.setdefault(f.g, {"gate": 0.0, "junction": 0.0})["gate"] += gate_ff(f, dev)
+        for n in {f.d, f.s}:
+            caps.setdefault(n, {"gate": 0.0, "junction": 0.0})["junction"] += junction_ff(f, dev)
+    return {n: c for n, c in caps.items() if not SUPPLY_NETS.match(n)}
+
+
+def pullup_block(fets: list) -> dict:
+    """{net: block} of the block whose pfet drain sits on the net: the supply that charges it."""
+    out = {}
+    for f in fets:
+        if f.kind == "p":
+            for n in (f.d, f.s):
+                if not SUPPLY_NETS.match(n):
+                    out.setdefault(n, f.block)
+    return out
+
+
+# ================================================================ ngspice raw file (node activity)
+def read_raw(path: Path) -> dict:
+    """{vector name: array} of an ngspice binary raw file (real, one plot)."""
+    data = Path(path).read_bytes()
+    head, _, body = data.partition(b"Binary:\n")
+    lines = head.decode(errors="replace").splitlines()
+    nvar = int(next(ln for ln in lines if ln.startswith("No. Variables")).split(":")[1])
+    npts = int(next(ln for ln in lines if ln.startswith("No. Points")).split(":")[1])
+    at = next(i for i, ln in enumerate(lines) if ln.startswith("Variables:"))
+    names = [lines[at + 1 + k].split()[1] for k in range(nvar)]
+    arr = np.frombuffer(body[:8 * nvar * npts], dtype="<f8").reshape(npts, nvar)
+    return {n.lower(): arr[:, k] for k, n in enumerate(names)}
+
+
+def rises(v: np.ndarray, frac: float = 0.1, vdd: float = 1.8) -> tuple:
+    """(swing V, number of rising transitions) of a node: crossings of the middle of its range with
+    hysteresis of a quarter of the swing; a swing under frac * VDD counts as none."""
+    lo, hi = float(v.min()), float(v.max())
+    if hi - lo < frac * vdd:
+        return hi - lo, 0
+    up, dn = lo + 0.75 * (hi - lo), lo + 0.25 * (hi - lo)
+    state, n = v[0] > up, 0
+    for x in v:
+        if not state and x > up:
+            state, n = True, n + 1
+        elif state and x < dn:
+            state = False
+    return hi - lo, n
+
+
+def activity(raw: dict, nets, vdd: float) -> dict:
+    """{net: (swing, rises)} for the nets present in the raw file."""
+    out = {}
+    for n in nets:
+        v = raw.get(n) if n in raw else raw.get(f"v({n})")
+        if v is not None:
+            out[n] = rises(np.asarray(v), vdd=vdd)
+    return out
+
+
+def switching_hand(fets: list, dev: dict, act: dict, vdd: float) -> dict:
+    """Hand C V f per block, mA: every net with a pull-up that rises in the record costs its supply
+    C (gates + diffusions on it) x swing per rise, once per pulse period."""
+    caps, owner = net_caps(fets, dev), pullup_block(fets)
+    q, c_sw = {}, {}
+    for net, (swing, n) in act.items():
+        if n == 0 or net not in owner or net not in caps:
+            continue
+        c = caps[net]["gate"] + caps[net]["junction"]
+        b = owner[net]
+        q[b] = q.get(b, 0.0) + 1e-15 * c * min(swing, vdd) * n   # overshoot past the rail is coupled, not supplied
+        c_sw[b] = c_sw.get(b, 0.0) + c * n
+    return {b: {"i_ma": 1e3 * q[b] / benches.PERIOD, "c_switched_ff": c_sw[b]} for b in q}
+
+
+# ================================================================ device constants (probe at the corner)
+F_PROBE = 100e6
+W_PROBE = 10.0
+
+
+def _fet_card(name: str, kind: str, d: str, g: str, s: str, b: str, w: float, l: float) -> str:
+    # nf=1 diffusion geometry as xschem writes it: AD = 0.29 W, PD = 2 (W + 0.29)
+    return (f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind}fet_01v8 W={w:g} L={l:g} nf=1 ad={0.29 * w:g} "
+            f"as={0.29 * w:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g} mult=1 m=1\n")
+
+
+def probe_deck(c: Corner) -> str:
+    """Per FET type: gate capacitance on (Vgs = VDD, Vds = 0) at L = 1 and 0.15 um (Cox from the
+    difference, overlap from the rest), drain capacitance off at Vds = VDD/2, and Id at Vgs = Vds = VDD."""
+    v, body = c.vdd, ""
+    for k in "np":
+        on, off, rail, gnd = (v, 0, 0, 0) if k == "n" else (0, v, v, v)
+        for tag, l in (("long", 1.0), ("short", 0.15)):
+            body += f"VG{k}{tag} g{k}{tag} 0 dc {on:g} ac 1\n" + _fet_card(f"{k}{tag}", k, f"s{k}", f"g{k}{tag}",
+                                                                             f"s{k}", f"s{k}", W_PROBE, l)
+        body += f"VS{k} s{k} 0 {rail:g}\n"
+        body += f"VD{k} d{k} 0 dc {v / 2:g} ac 1\nVGO{k} go{k} 0 {off:g}\n" + _fet_card(f"{k}off", k, f"d{k}", f"go{k}",
+                                                                                       f"s{k}", f"s{k}", W_PROBE, 0.15)
+        body += (f"VDI{k} di{k} 0 {v - rail:g}\nVGI{k} gi{k} 0 {on:g}\n"
+                 + _fet_card(f"{k}ion", k, f"di{k}", f"gi{k}", f"s{k}", f"s{k}", 1.0, 0.15))
+    ctl = "set num_threads=1\nop\n"
+    ctl += "".join(f"let ion_{k}=abs(i(vdi{k}))\necho \"ion_{k} = $&ion_{k}\"\n" for k in "np")
+    ctl += f"ac lin 1 {F_PROBE:g} {F_PROBE:g}\n"
+    for k in "np":
+        for tag in ("long", "short"):
+            ctl += f"let c_{k}{tag}=abs(imag(i(vg{k}{tag})))/(2*pi*{F_PROBE:g})\necho \"c_{k}{tag} = $&c_{k}{tag}\"\n"
+        ctl += f"let c_{k}off=abs(imag(i(vd{k})))/(2*pi*{F_PROBE:g})\necho \"c_{k}off = $&c_{k}off\"\n"
+    return header(c) + body + ".control\n" + ctl + "quit\n.endc\n.end\n"
+
+
+def device_constants(c: Corner) -> dict:
+    """{'n'|'p': cox_ff_um2, cov_ff_um (both gate edges), cj_ff_um (off drain per width), ion_ua_um}."""
+    run = prepare_dir("budget_devices", c)
+    deck = run / "budget_devices.spice"
+    deck.write_text(f"* budget_today device probe at {c}\n" + probe_deck(c))
+    text = run_deck(deck, run)
+    out = {}
+    for k in "np":
+        long_, short = (1e15 * benches.echoed(text, f"c_{k}{t}") for t in ("long", "short"))
+        cox = (long_ - short) / (W_PROBE * (1.0 - 0.15))
+        out[k] = {"cox_ff_um2": cox, "cov_ff_um": (short - cox * W_PROBE * 0.15) / W_PROBE,
+                  "cj_ff_um": 1e15 * benches.echoed(text, f"c_{k}off") / W_PROBE,
+                  "ion_ua_um": 1e6 * benches.echoed(text, f"ion_{k}")}
+    return out
+
+
+# ================================================================ tap loads
+TAPS = 6
+SETTING = 0      # the supply row's worst point runs setting 0: line 80 carries the pulse
+
+
+def tap_chain(k: int, line: int = SETTING) -> list:
+    """(stage, subckt, local net, ngspice name) of the nets tap k drives on its way to the DAC:
+    the line tap (next delay cell + mux NOR4 input), the NOR output (mux buffer + pulse_drive),
+    the drive output D (dbuf input + route to the top), the dbuf output (DAC drivers)."""
+    return [("line tap", "ctbv_timing", f"T{line}_{k}", f"x1.xtim.t{line}_{k}"),
+            ("mux out TB", "ctbv_timing", f"TB{k}", f"x1.xtim.tb{k}"),
+            ("drive out DI", "shaper", f"DI{k + 1}", f"x1.di{k + 1}"),
+            ("dbuf out D", "shaper", f"D{k + 1}", f"x1.d{k + 1}")]
+
+
+def probe_text(text: str, probes: list) -> str:
+    """The netlist with an AC current source (magnitude .param ap<i>, 0 by default) on each probed net."""
+    lines = joined_lines(text)
+    for i, (_, cell, net, _) in enumerate(probes):
+        first, _ = subckt_span(lines, cell)
+        lines.insert(first, f"Iprobe{i} 0 {net} dc 0 ac {{ap{i}}}")
+    return "\n".join(lines) + "\n"
+
+
+def tap_ac(c: Corner, net: Path) -> dict:
+    """Node capacitance (fF) of every tap-chain net at the operating point before the trigger (setting 0):
+    1 A AC into one net at a time, C = Im(1/V) / omega at 100 MHz (the drivers' output conductance is the
+    real part).  Includes the driver's own diffusion, so it reads above the gate load it drives."""
+    probes = [p for k in range(TAPS) for p in tap_chain(k)]
+    pnet = net.with_name(f"{net.stem}_tapprobe.spice")
+    atomic_write(pnet, probe_text(net.read_text(), probes))
+    ctl = "set num_threads=1\n"
+    for i, (*_, flat) in enumerate(probes):
+        prev = f"alterparam ap{i - 1}=0\n" if i else ""
+        ctl += (prev + f"alterparam ap{i}=1\nreset\nac lin 1 {F_PROBE:g} {F_PROBE:g}\n"
+                f"let cp{i}=abs(imag(1/v({flat})))/(2*pi*{F_PROBE:g})\necho \"cp{i} = $&cp{i}\"\n")
+    params = "".join(f".param ap{i}=0\n" for i in range(len(probes)))
+    run = prepare_dir("budget_tap_ac", c)
+    deck = run / "budget_tap_ac.spice"
+    deck.write_text(f"* budget_today tap-node AC probe at {c}\n" + header(c) + params + supply_body(pnet, SETTING)
+                    + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
+    text = run_deck(deck, run)
+    return {flat: 1e15 * benches.echoed(text, f"cp{i}") for i, (*_, flat) in enumerate(probes)}
+
+
+def tap_loads(fets: list, dev: dict, ac: dict | None) -> list:
+    """Per tap and stage: gate load by block (hand, fF), diffusion on the net, AC node capacitance."""
+    by_gate = {}
+    for f in fets:
+        by_gate.setdefault(f.g, {}).setdefault(f.block, 0.0)
+        by_gate[f.g][f.block] += gate_ff(f, dev)
+    caps = net_caps(fets, dev)
+    rows = []
+    for k in range(TAPS):
+        for stage, _, _, flat in tap_chain(k):
+            gates = by_gate.get(flat, {})
+            rows.append({"tap": k, "stage": stage, "net": flat, "gate_ff": sum(gates.values()),
+                         "gate_by_block_ff": gates, "junction_ff": caps.get(flat, {}).get("junction", 0.0),
+                         "ac_ff": None if ac is None else ac.get(flat)})
+    return rows
+
+
+# ================================================================ area
+def layout_build() -> dict:
+    """The built layout's record (build/layout/shaper.build.json); built here when missing (~1-2 min)."""
+    rec = build_dir("layout") / "shaper.build.json"
+    if not rec.is_file():
+        from ..verify.signoff import layout
+        log("no built layout: running the layout step")
+        layout()
+    return json.loads(rec.read_text())
+
+
+def child_boxes(gds: str, cell: str) -> list:
+    """(instance cell, width, height) of every cell placed in `cell` of a GDS, um."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    if top is None:
+        raise QushapeError(f"{gds}: no cell {cell}")
+    return [(i.cell.name, i.dbbox().width(), i.dbbox().height()) for i in top.each_inst()]
+
+
+def areas(hand_total_mm2: float) -> dict:
+    """Bounding boxes: the top, each top block (as placed), and the parts of ctbv_timing and gilbert_rf."""
+    from ..layout.place import bbox_area
+    rec = layout_build()
+    top = bbox_area(Path(rec["gds"]), rec["cell"])
+    blocks = {name: {"w_um": w, "h_um": h, "area_mm2": w * h * 1e-6}
+              for name, w, h in child_boxes(rec["gds"], rec["cell"])}
+    parts = {}
+    for cell in ("ctbv_timing", "gilbert_rf"):
+        gds = next(g for g in rec["blocks"].values() if Path(g).stem == cell)
+        for name, w, h in child_boxes(gds, cell):
+            parts.setdefault(cell, []).append({"cell": name, "w_um": w, "h_um": h, "area_mm2": w * h * 1e-6})
+    return {"top": {"w_um": top["width_um"], "h_um": top["height_um"], "area_mm2": top["area_mm2"]},
+            "blocks": blocks, "parts": parts, "hand_mm2": hand_total_mm2,
+            "blocks_sum_mm2": sum(b["area_mm2"] for b in blocks.values())}
+
+
+# ================================================================ jitter of the stages tb_jitter does not hold
+def jitter_paths(k: int, line: int = SETTING) -> dict:
+    """Nets (one per stage) from TRIG to the DAC switch gates of tap k that tb_jitter leaves out
+    (it holds line 240's seven delay cells and their NB bias noise alone)."""
+    return {"trig_win": [f"x1.xwin.nd{j}" for j in range(7)] + ["x1.trigd"],
+            "tapmux": ["x1.xtim.xm.i{0}b".format(line), f"x1.xtim.i{line}", f"x1.xtim.tb{k}"],
+            "pulse_drive": [f"x1.di{k + 1}"],
+            "dbuf": [f"x1.xdb.db{k + 1}", f"x1.d{k + 1}"],
+            "dac_steer": [f"x1.xrf.xdac.db{k + 1}", f"x1.xrf.xdac.gs{k + 1}"]}
+
+
+def stage_jitter(net: str, fets: list, dev: dict, caps: dict, temp_c: float, vdd: float, gamma: float,
+                 vt: float) -> float:
+    """Thermal jitter of one switching stage, s: the driving device's drain noise S_i = 4 k T gamma gm
+    (gm = 2 I / Vov) integrated over the stage's slew time t = C VDD / (2 I) as charge, over the slope:
+    sigma_t^2 = S_i / 2 * t / I^2 = 2 k T gamma C VDD / (Vov I^2); mean of the rising and falling edge
+    (I: the widest single n or p device on the net at its on-current)."""
+    c = 1e-15 * (caps[net]["gate"] + caps[net]["junction"])
+    drivers = [f for f in fets if f.d == net or f.s == net]
+    var = []
+    for kind in "np":
+        w = max((f.w * f.m for f in drivers if f.kind == kind), default=0.0)
+        if w:
+            i = 1e-6 * dev[kind]["ion_ua_um"] * w
+            var.append(2 * K_B * (273.15 + temp_c) * gamma * c * vdd / ((vdd - vt) * i * i))
+    if not var:
+        raise QushapeError(f"no driver on {net}")
+    return math.sqrt(sum(var) / len(var))
+
+
+def jitter_hand(fets: list, dev: dict, c: Corner, gamma: float, vt: float = 0.45) -> dict:
+    """Per block (root sum square of its stages), ps; the worst tap."""
+    caps = net_caps(fets, dev)
+    per_tap = []
+    for k in range(TAPS):
+        per_tap.append({b: 1e12 * math.sqrt(sum(stage_jitter(n, fets, dev, caps, c.temp, c.vdd, gamma, vt) ** 2
+                                                 for n in nets))
+                        for b, nets in jitter_paths(k).items()})
+    worst = {b: max(t[b] for t in per_tap) for b in per_tap[0]}
+    return {"per_block_ps": worst, "stages": {b: len(n) for b, n in jitter_paths(0).items()},
+            "rss_ps": math.sqrt(sum(v * v for v in worst.values())), "per_tap_ps": per_tap}
+
+
+# ================================================================ static current: where it flows
+def static_consumers(c: Corner, net: Path, fets: list, top: int = 12) -> list:
+    """The largest drain currents of the pfets sourced from a supply (VDD, VDDS, VDDA) at the
+    operating point before the trigger (setting 0): where each block's static current goes."""
+    heads = [f for f in fets if f.kind == "p" and SUPPLY_NETS.match(f.s) and f.s != "0"]
+    ctl = "set num_threads=1\nop\n"
+    for i, f in enumerate(heads):
+        ctl += f"let id{i}=abs(@m.{f.path}.m{f.model.lower()}[id])\necho \"id{i} = $&id{i}\"\n"
+    run = prepare_dir("budget_static", c)
+    deck = run / "budget_static.spice"
+    deck.write_text(f"* budget_today static currents at {c}\n" + header(c) + supply_body(net, SETTING)
+                    + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
+    text = run_deck(deck, run)
+    rows = [{"device": f.path, "block": f.block, "w_um": f.w, "l_um": f.l, "m": f.m, "gate": f.g,
+             "id_ua": 1e6 * benches.echoed(text, f"id{i}")} for i, f in enumerate(heads)]
+    return sorted(rows, key=lambda r: -r["id_ua"])[:top]
+
+
+# ================================================================ hand: static bias per block
+VBE_27C, VBE_TC = 0.65, -2.0e-3   # pnp_05v5 emitter-base voltage near 10 uA, V and V/K (hand assumption)
+
+
+def r_poly(design: dict, c: Corner, length: float, width: float = 0.35) -> float:
+    """res_high_po of `length` x `width` um at the corner's R section (design spread +-r_poly for hh/ll)."""
+    spread = design["device"]["spread"]["r_poly"]
+    k = {"hh": 1 + spread, "ll": 1 - spread}.get(c.rc, 1.0)
+    return design["device"]["r_sheet_high_po"] * length / width * k
+
+
+def static_hand(design: dict, c: Corner) -> dict:
+    """Static bias per block, mA, from the schematic's topology:
+    ptat_ref: five mirror branches of I_ptat = VT ln 8 / R1 (core A/B, amplifier tail, NBP, IREF out);
+    ctbv_bias: its amplifier tail (I_ptat) + the CTAT branch VBE / R2 + the selected line's NBD and PB
+    branches, each (I_ptat + I_ctat) / 8 (0.625/5 mirrors); dac_steer: the IREF mirror into VBP
+    (one unit of IREF_DAC = iunit / 25); gilbert: the LO-bias divider VDD / (R_T + R_B);
+    CMOS logic (lines, mux, drive, dbuf, trig_win, ctrl_io): none but leakage."""
+    vt = K_B * (273.15 + c.temp) / Q_E
+    i_ptat = vt * math.log(8) / r_poly(design, c, 5)
+    vbe = VBE_27C + VBE_TC * (c.temp - 27)
+    i_ctat = vbe / r_poly(design, c, 60)
+    iref = design["dac"]["iunit_ua"] * 1e-6 / 25
+    return {"ptat_ref": 1e3 * 5 * i_ptat,
+            "ctbv_bias": 1e3 * (i_ptat + i_ctat + 2 * (i_ptat + i_ctat) / 8),
+            "dac_steer": 1e3 * iref,
+            "gilbert": 1e3 * c.vdd / (r_poly(design, c, 28) + r_poly(design, c, 72))}
+
+
+def gated_hand(design: dict) -> dict:
+    """The DAC and mixer tail current gated by the window (spec.hand_supply_avg's terms), mA averaged:
+    dac_steer carries the DAC cells' current, gilbert the tail (K x (DAC + pedestal))."""
+    m, dac = design["mixer"], design["dac"]
+    duty = m["window_ns"] * 1e-9 / benches.PERIOD
+    return {"dac_steer": 1e3 * sum(dac["weights"]) * dac["iunit_ua"] * 1e-6 * duty,
+            "gilbert": m["i_tail_ma"] * duty}
+
+
+# ================================================================ the run
+def supply_corner(c: Corner, net: Path, fets: list, design: dict) -> dict:
+    """Supply per block at one corner with its hand figures (static + gated + C V f)."""
+    log(f"supply per block at {c} (~2 min)")
+    text, raw = supply_run(c, SETTING, net, raw=True)
+    res = block_currents(text)
+    res["sums"] = sums(res)
+    dev = device_constants(c)
+    act = activity(read_raw(raw), net_caps(fets, dev), c.vdd)
+    raw.unlink()   # ~100 MB of node voltages: read once
+    cv, stat, gated = switching_hand(fets, dev, act, c.vdd), static_hand(design, c), gated_hand(design)
+    for label, b in res["blocks"].items():
+        b["hand_static_ma"] = stat.get(label, 0.0)
+        b["hand_gated_ma"] = gated.get(label, 0.0)
+        b["hand_cv_ma"] = cv.get(label, {}).get("i_ma", 0.0)
+        b["hand_c_switched_ff"] = cv.get(label, {}).get("c_switched_ff", 0.0)
+    # ctbv_timing's hand is the sum of its parts' hands
+    parts = [b for b in res["blocks"].values() if b["group"] == "timing"]
+    for key in ("hand_static_ma", "hand_gated_ma", "hand_cv_ma", "hand_c_switched_ff"):
+        res["blocks"]["ctbv_timing"][key] = sum(b[key] for b in parts)
+    for b in res["blocks"].values():
+        b["hand_ma"] = b["hand_static_ma"] + b["hand_gated_ma"] + b["hand_cv_ma"]
+    res["corner"], res["devices"] = str(c), dev
+    return res
+
+
+def jitter_corner() -> Corner:
+    """The jitter row's one condition (spec conditions; R/C nominal), as qushape.sim.sweep plans it."""
+    from ..tables import spec_row
+    cond = spec_row("jitter")["conditions"]
+    return Corner(cond["process"][0], nominal().rc, float(cond["temp_c"][0]), float(cond["vdd_v"][0]))
+
+
+def jitter_today(c: Corner) -> dict:
+    """tb_jitter as the sweep runs it (noisy and noiseless, 20 triggers): today's jitter row figure."""
+    log(f"tb_jitter at {c}, noisy and noiseless (~2 x 2 min)")
+    nets = benches.netlists(("tb_jitter",))
+    noisy, quiet = benches.jitter_edges(c, nets), benches.jitter_edges(c, nets, noise=False)
+    return benches.jitter(noisy["edges_s"], quiet["edges_s"], noisy["period_s"])
+
+
+def run(corners: list, with_jitter_bench: bool = True) -> dict:
+    from ..gates import limits
+    from ..spec import hand_area
+    from ..tables import load_design
+    design = load_design()
+    plain = shaper_netlist()
+    net, fets = metered_netlist(plain), flatten(plain.read_text())
+    out = {"supply": {}, "limits": {r: limits(r) for r in ("supply_avg", "area", "jitter")}}
+    for c in corners:
+        try:
+            out["supply"][str(c)] = supply_corner(c, net, fets, design)
+        except QushapeError as exc:   # a corner that does not run is reported, not hidden
+            out["supply"][str(c)] = {"error": str(exc)}
+            log(f"  {c}: {exc}")
+    ok = {k: v for k, v in out["supply"].items() if "error" not in v}
+    if ok:
+        worst = max(ok, key=lambda k: ok[k]["total"]["i_avg_ma"])
+        out["supply_worst"] = worst
+        log(f"static currents at {worst}")
+        out["static_consumers"] = static_consumers(next(c for c in corners if str(c) == worst), net, fets)
+    log("area from the built layout")
+    out["area"] = areas(hand_area(design)["value"])
+    tc = nominal()
+    log(f"tap loads at {tc}")
+    dev_t = device_constants(tc)
+    out["tap"] = {"corner": str(tc), "devices": dev_t, "rows": tap_loads(fets, dev_t, tap_ac(tc, net))}
+    jc = jitter_corner()
+    dev_j = device_constants(jc)
+    out["jitter"] = {"corner": str(jc), "hand": jitter_hand(fets, dev_j, jc, design["delay"]["noise_gamma"]),
+                     "devices": dev_j,
+                     "bench": jitter_today(jc) if with_jitter_bench else None}
+    return out
+
+
+# ================================================================ report
+def _f(x, nd=3) -> str:
+    return "-" if x is None else f"{x:.{nd}f}"
+
+
+def supply_table(res: dict, limit: float) -> list:
+    tot = res["total"]["i_avg_ma"]
+    rows = ["| block | inside | static (op) mA | switching mA | average mA | share | hand static | hand gated | "
+            "hand C V f (C switched) | hand total |", "|" + "---|" * 10]
+    for label, b in res["blocks"].items():
+        rows.append(f"| {label} | {b['group']} | {_f(b['i_idle_ma'])} | {_f(b['i_switch_ma'])} | {_f(b['i_avg_ma'])} | "
+                    f"{100 * b['i_avg_ma'] / tot:.1f} % | {_f(b['hand_static_ma'])} | {_f(b['hand_gated_ma'])} | "
+                    f"{_f(b['hand_cv_ma'])} ({b['hand_c_switched_ff'] / 1e3:.2f} pF) | {_f(b['hand_ma'])} |")
+    s, t = res["sums"], res["total"]
+    rows += ["", f"Bench total (benches.supply_figures): **{tot:.4f} mA** (op {t['i_idle_ma']:.4f} mA, end of record "
+             f"{t['i_end_ma']:.4f} mA, record charge {t['q_pc']:.2f} pC; rest of period at the {res['rest_from']} "
+             f"current); limit {limit:g} mA, margin {limit - tot:+.3f} mA ({100 * (1 - tot / limit):+.1f} % of limit).",
+             f"Closure: top blocks (group top + rf) sum to {s['blocks_ma']:.4f} mA, {s['closure_pct']:+.4f} % of the "
+             f"total; ctbv_timing {s['timing_ma']:.4f} mA = its parts {s['timing_parts_ma']:.4f} mA + header/bulk "
+             f"residual {1e3 * s['timing_header_residual_ma']:.3f} uA."]
+    tim = res["blocks"]["ctbv_timing"]
+    rows.append(f"Timing half (ctbv_timing): static {tim['i_idle_ma']:.4f} mA "
+                f"({100 * tim['i_idle_ma'] / tim['i_avg_ma']:.0f} %), switching {tim['i_switch_ma']:.4f} mA "
+                f"({100 * tim['i_switch_ma'] / tim['i_avg_ma']:.0f} %) of {tim['i_avg_ma']:.4f} mA.")
+    return rows
+
+
+def report_md(r: dict) -> str:
+    lim = r["limits"]
+    md = ["# Today's per-block figures (supply, area, tap load, jitter)", "",
+          f"Written by `python -m qushape.arch.{NAME}` (src/qushape/arch/{NAME}.py) from one run. "
+          "Figures of the design as it is on main; hand figure beside each, margin against the spec row's "
+          "limit where the row is whole-shaper (allocations per block are the lead's, spec/budget.yaml).", "",
+          "## 1. Supply current per block (supply row's bench: setting 0, 2 GHz LO, 10 MHz pulse rate)", "",
+          "Bench: `ngspice/tb_shaper_pulse.spice` as `qushape.sim.benches.supply` runs it (one trigger, 30 ns "
+          "record on a 5 ps step, charge of the record + the rest of the 100 ns period at the larger of the "
+          "operating-point and end-of-record current), on a copy of the shaper netlist with a 0 V source in "
+          "series with each block's supply pin (a block's rest-of-period current taken where the total's is). "
+          "Static = the operating point before the trigger; switching = average - static. "
+          "Hand: static bias from the topology (`static_hand`), the window-gated DAC/tail current "
+          "(`gated_hand`, spec.hand_supply_avg's terms), and C V f: every net with a pull-up that rises in the "
+          "run (node voltages of the same run) costs C x swing per rise, C = gates (Cox W L + overlap W) + "
+          "diffusions (per width) from the device sizes with the corner's Cox/overlap/junction from a "
+          "one-device ngspice probe.", ""]
+    for name, res in r["supply"].items():
+        md += [f"### {name}", ""]
+        md += [f"Did not run: {res['error']}", ""] if "error" in res else supply_table(res, lim["supply_avg"]["max"]) + [""]
+    if r.get("static_consumers"):
+        md += [f"Largest static currents at {r['supply_worst']} (pfets sourced from VDD/VDDS/VDDA, op):", "",
+               "| device | block | W/L um x m | gate | Id uA |", "|---|---|---|---|---|"]
+        md += [f"| {s['device']} | {s['block']} | {s['w_um']:g}/{s['l_um']:g} x {s['m']} | {s['gate']} | "
+               f"{s['id_ua']:.1f} |" for s in r["static_consumers"]] + [""]
+    a = r["area"]
+    md += ["## 2. Area (bounding boxes of the built layout, build/layout/shaper.gds)", "",
+           f"Top: {a['top']['w_um']:.2f} x {a['top']['h_um']:.2f} um = **{a['top']['area_mm2']:.4f} mm2**; limit "
+           f"{lim['area']['max']:g} mm2, margin {lim['area']['max'] - a['top']['area_mm2']:+.4f} mm2; hand "
+           f"(spec.hand_area) {a['hand_mm2']:.4f} mm2. Top blocks' bboxes sum to {a['blocks_sum_mm2']:.4f} mm2 "
+           f"(the rest, {a['top']['area_mm2'] - a['blocks_sum_mm2']:.4f} mm2, is channel and white space).", "",
+           "| block | w x h um | mm2 | share of top |", "|---|---|---|---|"]
+    md += [f"| {n} | {b['w_um']:.1f} x {b['h_um']:.1f} | {b['area_mm2']:.4f} | "
+           f"{100 * b['area_mm2'] / a['top']['area_mm2']:.1f} % |" for n, b in a["blocks"].items()]
+    for cell, parts in a["parts"].items():
+        tot = sum(p["area_mm2"] for p in parts)
+        md += ["", f"Inside {cell} (placed cells; bboxes may overlap, e.g. outstage's MIMs over dac_steer): "
+               f"sum {tot:.4f} mm2 against the block's {a['blocks'][cell]['area_mm2']:.4f} mm2.", "",
+               "| cell | w x h um | mm2 |", "|---|---|---|"]
+        md += [f"| {p['cell']} | {p['w_um']:.1f} x {p['h_um']:.1f} | {p['area_mm2']:.4f} |" for p in parts]
+    t = r["tap"]
+    md += ["", f"## 3. Tap load per tap (schematic, setting 0: line 80, {t['corner']})", "",
+           "Hand: gate capacitance on the net from the device sizes (Cox W L + overlap W, by block), and the "
+           "diffusions on it; measured: node capacitance at the operating point (1 A AC into the net, "
+           "Im(1/V)/omega at 100 MHz; it includes the driver's own diffusion and the Miller part of the "
+           "loads' overlap). No route capacitance here (schematic).", "",
+           "| tap | stage | net | gate load fF (by block) | diffusion fF | hand total fF | AC measured fF |",
+           "|---|---|---|---|---|---|---|"]
+    for row in t["rows"]:
+        by = ", ".join(f"{b} {v:.1f}" for b, v in row["gate_by_block_ff"].items())
+        md.append(f"| T{row['tap']} | {row['stage']} | {row['net']} | {row['gate_ff']:.1f} ({by}) | "
+                  f"{row['junction_ff']:.1f} | {row['gate_ff'] + row['junction_ff']:.1f} | {_f(row['ac_ff'], 1)} |")
+    dv = t["devices"]
+    md += ["", "Device constants at this corner (one-device probe): " + "; ".join(
+        f"{k}fet Cox {v['cox_ff_um2']:.2f} fF/um2, overlap {v['cov_ff_um']:.3f} fF/um, diffusion "
+        f"{v['cj_ff_um']:.3f} fF/um, Ion {v['ion_ua_um']:.0f} uA/um" for k, v in dv.items()) + ".", ""]
+    j = r["jitter"]
+    h = j["hand"]
+    md += [f"## 4. Jitter ({j['corner']}, the jitter row's condition)", ""]
+    if j["bench"]:
+        b = j["bench"]
+        md.append(f"tb_jitter today (line 240's seven delay cells with their NB noise, ideal trigger edge): "
+                  f"**{b['jitter_ps']:.3f} ps** over {b['edges']} edges; limit {lim['jitter']['max']:g} ps.")
+    md += ["", "Stages the bench does not hold, hand per block (worst tap): thermal drain noise of each stage's "
+           "driver over its slew, sigma_t^2 = 2 k T gamma C VDD / (Vov I^2), C the net's gates + diffusions, "
+           "I the widest single driver at its on-current (probe), Vov = VDD - 0.45 V, gamma from design.yaml; "
+           "root sum square over the stages.", "",
+           "| block | stages | hand ps |", "|---|---|---|"]
+    md += [f"| {blk} | {h['stages'][blk]} | {v:.3f} |" for blk, v in h["per_block_ps"].items()]
+    md.append(f"| all not held (RSS) | {sum(h['stages'].values())} | {h['rss_ps']:.3f} |")
+    if j["bench"]:
+        tot = math.hypot(j["bench"]["jitter_ps"], h["rss_ps"])
+        md += ["", f"Bench + not-held stages (RSS): {tot:.3f} ps; limit {lim['jitter']['max']:g} ps, margin "
+               f"{lim['jitter']['max'] - tot:+.3f} ps. Not in any figure here: supply and substrate noise, "
+               "the PB (pfet starve) noise of the line, flicker noise."]
+    return "\n".join(md) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog=f"python -m qushape.arch.{NAME}", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=1, help="accepted for the common interface; runs are sequential")
+    ap.add_argument("--no-jitter-bench", action="store_true", help="skip the two tb_jitter runs (~4 min)")
+    args = ap.parse_args(argv)
+    corners = gate_corners(row_vdd("supply_avg"))
+    r = run(corners, with_jitter_bench=not args.no_jitter_bench)
+    out = project_root() / "reports" / "arch"
+    atomic_write(out / f"{NAME}.json", json.dumps(r, indent=1, default=str))
+    atomic_write(out / f"{NAME}.md", report_md(r))
+    log(f"wrote {out / NAME}.md and .json")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
