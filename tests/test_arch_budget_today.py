@@ -84,12 +84,18 @@ def test_block_currents_average_and_closure():
     assert r["blocks"]["first"]["i_switch_ma"] == pytest.approx(0.4 + 0.175 - 0.25)
 
 
-def test_static_hand_ptat_worked_number():
-    design = {"device": {"r_sheet_high_po": 319.0, "spread": {"r_poly": 0.14}}, "dac": {"iunit_ua": 500.0}}
-    h = bt.static_hand(design, Corner("tt", "typ", 27.0, 1.8))
-    # 5 x VT ln 8 / (319 x 5 / 0.35) at 300.15 K = 5 x 53.77 mV / 4557 ohm = 59.0 uA
-    assert h["ptat_ref"] == pytest.approx(0.0590, rel=2e-3)
-    assert h["dac_steer"] == pytest.approx(0.020)
+def test_reference_currents_worked_numbers():
+    design = {"device": {"r_sheet_high_po": 319.0, "spread": {"r_poly": 0.14}}}
+    # VT ln 8 / (319 x 5 / 0.35) at 300.15 K = 53.77 mV / 4557 ohm = 11.80 uA; ll: R x 0.86
+    assert bt.ptat_current(design, Corner("tt", "typ", 27.0, 1.8)) == pytest.approx(11.80e-6, rel=2e-3)
+    assert bt.ptat_current(design, Corner("tt", "ll", 27.0, 1.8)) == pytest.approx(11.80e-6 / 0.86, rel=2e-3)
+    # VBE 0.65 V / (319 x 60 / 0.35) = 11.89 uA
+    assert bt.ctat_current(design, Corner("tt", "typ", 27.0, 1.8)) == pytest.approx(11.89e-6, rel=2e-3)
+
+
+def test_mirror_ratio():
+    mp = next(f for f in bt.flatten(MINI) if f.path == "x1.xa.xmp")
+    assert bt.ratio(mp) == pytest.approx(2 * 3 / 0.15)
 
 
 def test_stage_jitter_worked_number():

@@ -33,6 +33,7 @@ from ..sim.shaper import netlist as shaper_netlist
 from ..tools import atomic_write, build_dir
 
 NAME = "budget_today"
+SETTING = 0      # the supply row's worst point runs setting 0: line 80 carries the pulse
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 
@@ -63,14 +64,14 @@ METERS = (
     Meter("ctbv_timing", "XC", "VDD", "ctrl_io", "timing"),
     Meter("ctbv_timing", "XP", "VDDS", "ptat_ref", "timing"),
     Meter("ctbv_timing", "XB", "VDDS", "ctbv_bias", "timing"),
-    Meter("ctbv_timing", "XL80", "VDDS", "line80", "timing"),
-    Meter("ctbv_timing", "XL120", "VDDS", "line120", "timing"),
-    Meter("ctbv_timing", "XL160", "VDDS", "line160", "timing"),
-    Meter("ctbv_timing", "XL240", "VDDS", "line240", "timing"),
+    # no meter on the four delay lines: one per line made the tt transient 10x slower (>15 min against
+    # 2 min), one shared stopped its first step; the lines are ctbv_timing less its metered parts
+    # (with the header's bulk and the VDDS decap, both ~0 on average), split by the operating point
     Meter("ctbv_timing", "XM", "VDDS", "tapmux", "timing"),
     Meter("ctbv_timing", "XD", "VDDS", "pulse_drive", "timing"),
-    Meter("ctbv_timing", "XCDS", "VDDS", "decap_vdds", "timing"),
 )
+# blocks without a meter of their own: ctbv_timing less its metered parts
+DERIVED = {"lines": ("ctbv_timing", ("XL80", "XL120", "XL160", "XL240"))}
 # hierarchical path of each metered subckt in the bench (the shaper is X1 there)
 PATHS = {"shaper": "x1", "gilbert_rf": "x1.xrf", "ctbv_timing": "x1.xtim"}
 
@@ -104,22 +105,27 @@ def card_nodes(card: str) -> list:
 
 
 def meter_text(text: str, meters=METERS) -> str:
-    """The netlist with every meter inserted: the instance's pin net renamed, a 0 V source from the
-    net to the renamed one, inside the parent subckt."""
+    """The netlist with every meter inserted: the pin net of the meter's instances renamed, one 0 V
+    source from the net to the renamed one, inside the parent subckt."""
     lines = joined_lines(text)
     for m in meters:
         first, last = subckt_span(lines, m.parent)
-        idx = next((i for i in range(first, last) if lines[i].split()[:1] == [m.inst]), None)
-        if idx is None:
-            raise QushapeError(f"no instance {m.inst} in .subckt {m.parent}")
-        toks = lines[idx].split()
-        nodes = card_nodes(lines[idx])
-        if m.net not in nodes:
-            raise QushapeError(f"{m.inst} in {m.parent} has no pin on net {m.net}")
         inner = f"{m.net}_m_{m.label}"
-        toks = [toks[0]] + [inner if (t == m.net and k < len(nodes)) else t for k, t in enumerate(toks[1:])]
-        lines[idx] = " ".join(toks)
-        lines.insert(idx, f"Vm_{m.label} {m.net} {inner} 0")
+        at = None
+        for inst in m.inst.split():
+            idx = next((i for i in range(first, last) if lines[i].split()[:1] == [inst]), None)
+            if idx is None:
+                raise QushapeError(f"no instance {inst} in .subckt {m.parent}")
+            nodes = card_nodes(lines[idx])
+            if m.net not in nodes:
+                raise QushapeError(f"{inst} in {m.parent} has no pin on net {m.net}")
+            toks = lines[idx].split()
+            lines[idx] = " ".join([toks[0]] + [inner if (t == m.net and k < len(nodes)) else t
+                                               for k, t in enumerate(toks[1:])])
+            at = idx if at is None else at
+        # the source goes just before its (first) instance: the card order is the matrix order, and the
+        # deck's first transient step is fragile at TRIGD (a meter at the top of its subckt stopped it)
+        lines.insert(at, f"Vm_{m.label} {m.net} {inner} 0")
     return "\n".join(lines) + "\n"
 
 
@@ -131,6 +137,25 @@ def metered_netlist(net: Path) -> Path:
 
 def meter_vector(m: Meter) -> str:
     return f"i(v.{PATHS[m.parent]}.vm_{m.label})"
+
+
+LINE_METERS = tuple(Meter("ctbv_timing", inst, "VDDS", f"line{inst[2:]}", "line")
+                    for inst in ("XL80", "XL120", "XL160", "XL240"))
+
+
+def op_split(c: Corner, plain: Path, setting: int = SETTING) -> dict:
+    """Operating-point current of each delay line (mA), one meter each: the split of the shared `lines`
+    meter (the lines not selected only leak: their average is their operating-point current)."""
+    net = plain.with_name(f"{plain.stem}_linemeters.spice")
+    atomic_write(net, meter_text(plain.read_text(), LINE_METERS))
+    ctl = "set num_threads=1\nop\n" + "".join(
+        f"let {m.label}={meter_vector(m)}\necho \"{m.label} = $&{m.label}\"\n" for m in LINE_METERS)
+    run = prepare_dir("budget_lines_op", c, f"_s{setting}")
+    deck = run / "budget_lines_op.spice"
+    deck.write_text(f"* budget_today line currents at {c}\n" + header(c) + supply_body(net, setting)
+                    + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
+    text = run_deck(deck, run)
+    return {m.label: 1e3 * benches.echoed(text, m.label) for m in LINE_METERS}
 
 
 # ================================================================ supply per block
@@ -163,18 +188,30 @@ def supply_control(meters=METERS, raw: Path | None = None, t_stop: float = T_STO
     return ctl
 
 
-def supply_run(c: Corner, setting: int, net: Path, raw: bool = False) -> tuple:
-    """Run the metered supply deck; (log text, raw file or None)."""
+def supply_run(c: Corner, setting: int, net: Path, reuse: bool = False) -> tuple:
+    """Run the metered supply deck; (log text, node activity {net: (swing, rises)}).  The node voltages
+    (~0.1-0.5 GB raw) are read once into run/activity.json and dropped.  reuse: take the folder's log
+    and activity when its deck is this very text (a long tt run is ~15 min)."""
     run = prepare_dir("budget_supply", c, f"_s{setting}")
-    rawf = run / "nodes.raw" if raw else None
-    deck = run / "budget_supply.spice"
-    deck.write_text(f"* budget_today supply at {c}\n" + header(c) + supply_body(net, setting)
-                    + "\n.control\n" + supply_control(raw=rawf) + "quit\n.endc\n.end\n")
-    text = run_deck(deck, run, timeout=6000)
-    aborted = re.search(r"^.*(timestep too small|simulation\(s\) aborted).*$", text, flags=re.M | re.I)
+    rawf, deck, actf = run / "nodes.raw", run / "budget_supply.spice", run / "activity.json"
+    text = (f"* budget_today supply at {c}\n" + header(c) + supply_body(net, setting)
+            + "\n.control\n" + supply_control(raw=rawf) + "quit\n.endc\n.end\n")
+    logf = run / "budget_supply.log"
+    same = reuse and deck.is_file() and deck.read_text() == text and logf.is_file()
+    if same and (actf.is_file() or rawf.is_file()):
+        log(f"  reusing {logf}")
+        out = logf.read_text()
+    else:
+        deck.write_text(text)
+        out = run_deck(deck, run, timeout=6000)
+    aborted = re.search(r"^.*(timestep too small|simulation\(s\) aborted).*$", out, flags=re.M | re.I)
     if aborted:   # ngspice ends a failed transient without an error line: its meas print 0
         raise QushapeError(f"supply run at {c} did not finish: {aborted.group(0).strip()}")
-    return text, rawf
+    if rawf.is_file():
+        act = activity(read_raw(rawf), c.vdd)
+        atomic_write(actf, json.dumps(act))
+        rawf.unlink()
+    return out, {k: tuple(v) for k, v in json.loads(actf.read_text()).items()}
 
 
 def average(q: float, rest: float) -> float:
@@ -197,18 +234,20 @@ def block_currents(log_text: str, meters=METERS) -> dict:
         out["blocks"][m.label] = {"group": m.group, "i_idle_ma": 1e3 * i_idle, "i_end_ma": 1e3 * i_end,
                                   "q_pc": 1e12 * q, "i_avg_ma": 1e3 * avg,
                                   "i_switch_ma": 1e3 * (avg - i_idle)}
+    if any(m.label == "ctbv_timing" for m in meters):
+        b = out["blocks"]
+        parts = [v for v in b.values() if v["group"] == "timing"]
+        b["lines"] = {"group": "timing", "derived": True,
+                      **{k: b["ctbv_timing"][k] - sum(p[k] for p in parts)
+                         for k in ("i_idle_ma", "i_end_ma", "q_pc", "i_avg_ma", "i_switch_ma")}}
     return out
 
 
 def sums(res: dict) -> dict:
-    """The closure checks: top blocks vs the bench total; gilbert_rf's and ctbv_timing's parts."""
-    b = {k: v["i_avg_ma"] for k, v in res["blocks"].items()}
-    top = sum(v for k, v in b.items() if res["blocks"][k]["group"] in ("top", "rf"))
-    timing_parts = sum(v for k, v in b.items() if res["blocks"][k]["group"] == "timing")
+    """The closure check: the top blocks (gilbert_rf by its three parts) against the bench total."""
+    top = sum(v["i_avg_ma"] for v in res["blocks"].values() if v["group"] in ("top", "rf"))
     total = res["total"]["i_avg_ma"]
-    return {"blocks_ma": top, "total_ma": total, "closure_pct": 100 * (top / total - 1),
-            "timing_ma": b["ctbv_timing"], "timing_parts_ma": timing_parts,
-            "timing_header_residual_ma": b["ctbv_timing"] - timing_parts}
+    return {"blocks_ma": top, "total_ma": total, "closure_pct": 100 * (top / total - 1)}
 
 
 # ================================================================ flat device list (hand capacitances)
@@ -251,7 +290,8 @@ def param(card: str, key: str) -> float:
 def flatten(text: str, top: str = "shaper") -> list:
     """Every kit FET of `top` with its nets named as ngspice names them in the bench (X1)."""
     cells = subckts(text)
-    owner = {(m.parent, m.inst.lower()): m.label for m in METERS}
+    owner = {(m.parent, i.lower()): m.label for m in METERS for i in m.inst.split()}
+    owner.update({(parent, i.lower()): label for label, (parent, insts) in DERIVED.items() for i in insts})
     fets = []
 
     def walk(cell, path, netmap, block):
@@ -329,23 +369,16 @@ def rises(v: np.ndarray, frac: float = 0.1, vdd: float = 1.8) -> tuple:
     if hi - lo < frac * vdd:
         return hi - lo, 0
     up, dn = lo + 0.75 * (hi - lo), lo + 0.25 * (hi - lo)
-    state, n = v[0] > up, 0
-    for x in v:
-        if not state and x > up:
-            state, n = True, n + 1
-        elif state and x < dn:
-            state = False
-    return hi - lo, n
+    level = np.where(v > up, 1, np.where(v < dn, -1, 0))
+    seq = level[level != 0]
+    if v[0] <= up:   # starts low (or between): its first pass above `up` is a rise
+        seq = np.concatenate(([-1], seq))
+    return hi - lo, int(np.count_nonzero((seq[:-1] == -1) & (seq[1:] == 1)))
 
 
-def activity(raw: dict, nets, vdd: float) -> dict:
-    """{net: (swing, rises)} for the nets present in the raw file."""
-    out = {}
-    for n in nets:
-        v = raw.get(n) if n in raw else raw.get(f"v({n})")
-        if v is not None:
-            out[n] = rises(np.asarray(v), vdd=vdd)
-    return out
+def activity(raw: dict, vdd: float) -> dict:
+    """{net: (swing, rises)} of every node voltage in the raw file (currents and time left out)."""
+    return {n: rises(np.asarray(v), vdd=vdd) for n, v in raw.items() if n != "time" and not n.startswith("i(")}
 
 
 def switching_hand(fets: list, dev: dict, act: dict, vdd: float) -> dict:
@@ -416,7 +449,6 @@ def device_constants(c: Corner) -> dict:
 
 # ================================================================ tap loads
 TAPS = 6
-SETTING = 0      # the supply row's worst point runs setting 0: line 80 carries the pulse
 
 
 def tap_chain(k: int, line: int = SETTING) -> list:
@@ -430,30 +462,30 @@ def tap_chain(k: int, line: int = SETTING) -> list:
 
 
 def probe_text(text: str, probes: list) -> str:
-    """The netlist with an AC current source (magnitude .param ap<i>, 0 by default) on each probed net."""
+    """The netlist with an AC current source (magnitude 0) on each probed net, inside its subckt."""
     lines = joined_lines(text)
     for i, (_, cell, net, _) in enumerate(probes):
         first, _ = subckt_span(lines, cell)
-        lines.insert(first, f"Iprobe{i} 0 {net} dc 0 ac {{ap{i}}}")
+        lines.insert(first, f"Iprobe{i} 0 {net} dc 0 ac 0")
     return "\n".join(lines) + "\n"
 
 
 def tap_ac(c: Corner, net: Path) -> dict:
     """Node capacitance (fF) of every tap-chain net at the operating point before the trigger (setting 0):
-    1 A AC into one net at a time, C = Im(1/V) / omega at 100 MHz (the drivers' output conductance is the
-    real part).  Includes the driver's own diffusion, so it reads above the gate load it drives."""
+    1 A AC into one net at a time (`alter` of its source's magnitude), C = Im(1/V) / omega at 100 MHz (the
+    drivers' output conductance is the real part).  It includes the driver's own diffusion, so it reads
+    above the gate load the net drives."""
     probes = [p for k in range(TAPS) for p in tap_chain(k)]
     pnet = net.with_name(f"{net.stem}_tapprobe.spice")
     atomic_write(pnet, probe_text(net.read_text(), probes))
+    src = lambda i: f"@i.{PATHS[probes[i][1]]}.iprobe{i}[acmag]"
     ctl = "set num_threads=1\n"
     for i, (*_, flat) in enumerate(probes):
-        prev = f"alterparam ap{i - 1}=0\n" if i else ""
-        ctl += (prev + f"alterparam ap{i}=1\nreset\nac lin 1 {F_PROBE:g} {F_PROBE:g}\n"
+        ctl += ((f"alter {src(i - 1)}=0\n" if i else "") + f"alter {src(i)}=1\nac lin 1 {F_PROBE:g} {F_PROBE:g}\n"
                 f"let cp{i}=abs(imag(1/v({flat})))/(2*pi*{F_PROBE:g})\necho \"cp{i} = $&cp{i}\"\n")
-    params = "".join(f".param ap{i}=0\n" for i in range(len(probes)))
     run = prepare_dir("budget_tap_ac", c)
     deck = run / "budget_tap_ac.spice"
-    deck.write_text(f"* budget_today tap-node AC probe at {c}\n" + header(c) + params + supply_body(pnet, SETTING)
+    deck.write_text(f"* budget_today tap-node AC probe at {c}\n" + header(c) + supply_body(pnet, SETTING)
                     + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
     text = run_deck(deck, run)
     return {flat: 1e15 * benches.echoed(text, f"cp{i}") for i, (*_, flat) in enumerate(probes)}
@@ -523,7 +555,8 @@ def jitter_paths(k: int, line: int = SETTING) -> dict:
             "tapmux": ["x1.xtim.xm.i{0}b".format(line), f"x1.xtim.i{line}", f"x1.xtim.tb{k}"],
             "pulse_drive": [f"x1.di{k + 1}"],
             "dbuf": [f"x1.xdb.db{k + 1}", f"x1.d{k + 1}"],
-            "dac_steer": [f"x1.xrf.xdac.db{k + 1}", f"x1.xrf.xdac.gs{k + 1}"]}
+            # cell j (1..5) switches on at D(j) and off at D(j+1): D6 reaches cell 5's switch gate
+            "dac_steer": [f"x1.xrf.xdac.db{k + 1}", f"x1.xrf.xdac.gs{min(k + 1, TAPS - 1)}"]}
 
 
 def stage_jitter(net: str, fets: list, dev: dict, caps: dict, temp_c: float, vdd: float, gamma: float,
@@ -587,22 +620,56 @@ def r_poly(design: dict, c: Corner, length: float, width: float = 0.35) -> float
     return design["device"]["r_sheet_high_po"] * length / width * k
 
 
-def static_hand(design: dict, c: Corner) -> dict:
-    """Static bias per block, mA, from the schematic's topology:
-    ptat_ref: five mirror branches of I_ptat = VT ln 8 / R1 (core A/B, amplifier tail, NBP, IREF out);
-    ctbv_bias: its amplifier tail (I_ptat) + the CTAT branch VBE / R2 + the selected line's NBD and PB
-    branches, each (I_ptat + I_ctat) / 8 (0.625/5 mirrors); dac_steer: the IREF mirror into VBP
-    (one unit of IREF_DAC = iunit / 25); gilbert: the LO-bias divider VDD / (R_T + R_B);
+def ptat_current(design: dict, c: Corner) -> float:
+    """ptat_ref's core current VT ln 8 / R1 (R1 res_high_po 0.35 x 5 um), A."""
+    return K_B * (273.15 + c.temp) / Q_E * math.log(8) / r_poly(design, c, 5)
+
+
+def ctat_current(design: dict, c: Corner) -> float:
+    """ctbv_bias's CTAT current VBE / R2 (R2 res_high_po 0.35 x 60 um), A."""
+    return (VBE_27C + VBE_TC * (c.temp - 27)) / r_poly(design, c, 60)
+
+
+def ratio(f: Fet) -> float:
+    """Mirror weight of a device: W m / L."""
+    return f.w * f.m / f.l
+
+
+def static_hand(design: dict, c: Corner, fets: list, setting: int = SETTING) -> dict:
+    """Static bias per block, mA: the two references and every mirror of them, by W m / L from the netlist.
+    I_ptat = VT ln 8 / R1 flows in ptat_ref's core device XMPB; every pfet gated by PGP carries I_ptat in
+    its ratio to XMPB; I_ctat = VBE / R2 flows in ctbv_bias's XMPC and every pfet gated by PGC carries it in
+    ratio; the amplifier tails XMN5 mirror XMP6's current through the NBP diode XMN7; the selected line's
+    PB branch XMNM mirrors its NBD branch (XMPP + XMPQ) through XMND; dac_steer's XMN1 mirrors IREF_DAC
+    (ptat_ref's XMPO) through XMN0; gilbert's LO-bias divider draws VDD / (R_T + R_B).
     CMOS logic (lines, mux, drive, dbuf, trig_win, ctrl_io): none but leakage."""
-    vt = K_B * (273.15 + c.temp) / Q_E
-    i_ptat = vt * math.log(8) / r_poly(design, c, 5)
-    vbe = VBE_27C + VBE_TC * (c.temp - 27)
-    i_ctat = vbe / r_poly(design, c, 60)
-    iref = design["dac"]["iunit_ua"] * 1e-6 / 25
-    return {"ptat_ref": 1e3 * 5 * i_ptat,
-            "ctbv_bias": 1e3 * (i_ptat + i_ctat + 2 * (i_ptat + i_ctat) / 8),
-            "dac_steer": 1e3 * iref,
-            "gilbert": 1e3 * c.vdd / (r_poly(design, c, 28) + r_poly(design, c, 72))}
+    dev = {f.path: f for f in fets}
+    i_ptat, i_ctat = ptat_current(design, c), ctat_current(design, c)
+    xp, xb = "x1.xtim.xp", "x1.xtim.xb"
+    per_ptat, per_ctat = i_ptat / ratio(dev[f"{xp}.xmpb"]), i_ctat / ratio(dev[f"{xb}.xmpc"])
+    cur = {}   # device path -> A
+    for f in fets:
+        if f.kind == "p" and f.g == dev[f"{xp}.xmpb"].g:
+            cur[f.path] = per_ptat * ratio(f)
+        elif f.kind == "p" and f.g == dev[f"{xb}.xmpc"].g:
+            cur[f.path] = per_ctat * ratio(f)
+    diode = dev[f"{xp}.xmn7"]
+    for tail in (f"{xp}.xmn5", f"{xb}.xmn5"):
+        cur[tail] = cur[f"{xp}.xmp6"] * ratio(dev[tail]) / ratio(diode)
+    for k in range(len(design["delay"]["settings_ps"])):
+        if k != setting:   # lines not selected: their NBD branch has no path to ground (XMNW off)
+            cur.pop(f"{xb}.xmpp{k}", None)
+            cur.pop(f"{xb}.xmpq{k}", None)
+    nbd = cur[f"{xb}.xmpp{setting}"] + cur[f"{xb}.xmpq{setting}"]
+    cur[f"{xb}.xmnm{setting}"] = nbd * ratio(dev[f"{xb}.xmnm{setting}"]) / ratio(dev[f"{xb}.xmnd{setting}"])
+    dac = "x1.xrf.xdac"
+    cur[f"{dac}.xmn1"] = cur[f"{xp}.xmpo"] * ratio(dev[f"{dac}.xmn1"]) / ratio(dev[f"{dac}.xmn0"])
+    # XMPO's current leaves ptat_ref's supply and sinks in dac_steer's XMN0: count it in ptat_ref only
+    out = {}
+    for path, i in cur.items():
+        out[dev[path].block] = out.get(dev[path].block, 0.0) + 1e3 * i
+    out["gilbert"] = out.get("gilbert", 0.0) + 1e3 * c.vdd / (r_poly(design, c, 28) + r_poly(design, c, 72))
+    return out
 
 
 def gated_hand(design: dict) -> dict:
@@ -615,16 +682,17 @@ def gated_hand(design: dict) -> dict:
 
 
 # ================================================================ the run
-def supply_corner(c: Corner, net: Path, fets: list, design: dict) -> dict:
-    """Supply per block at one corner with its hand figures (static + gated + C V f)."""
-    log(f"supply per block at {c} (~2 min)")
-    text, raw = supply_run(c, SETTING, net, raw=True)
+def supply_corner(c: Corner, net: Path, plain: Path, fets: list, design: dict, reuse: bool = False) -> dict:
+    """Supply per block at one corner with its hand figures (static + gated + C V f), and the split of
+    the lines' meter by the operating point."""
+    log(f"supply per block at {c} (~2 min + 2 min without meters)")
+    text, act = supply_run(c, SETTING, net, reuse)
     res = block_currents(text)
     res["sums"] = sums(res)
+    log(f"  the bench itself (no meters) at {c}")
+    res["plain"] = benches.supply(c, SETTING, {"shaper": plain}, extra="_budget")
     dev = device_constants(c)
-    act = activity(read_raw(raw), net_caps(fets, dev), c.vdd)
-    raw.unlink()   # ~100 MB of node voltages: read once
-    cv, stat, gated = switching_hand(fets, dev, act, c.vdd), static_hand(design, c), gated_hand(design)
+    cv, stat, gated = switching_hand(fets, dev, act, c.vdd), static_hand(design, c, fets), gated_hand(design)
     for label, b in res["blocks"].items():
         b["hand_static_ma"] = stat.get(label, 0.0)
         b["hand_gated_ma"] = gated.get(label, 0.0)
@@ -636,6 +704,12 @@ def supply_corner(c: Corner, net: Path, fets: list, design: dict) -> dict:
         res["blocks"]["ctbv_timing"][key] = sum(b[key] for b in parts)
     for b in res["blocks"].values():
         b["hand_ma"] = b["hand_static_ma"] + b["hand_gated_ma"] + b["hand_cv_ma"]
+    op = op_split(c, plain)
+    lines = res["blocks"]["lines"]
+    active = f"line{design['delay']['settings_ps'][SETTING]}"
+    idle = sum(v for k, v in op.items() if k != active)
+    res["line_split"] = {"op_ma": op, "active": active, "active_avg_ma": lines["i_avg_ma"] - idle,
+                         "idle_lines_ma": idle, "op_sum_vs_meter_ma": sum(op.values()) - lines["i_idle_ma"]}
     res["corner"], res["devices"] = str(c), dev
     return res
 
@@ -655,7 +729,7 @@ def jitter_today(c: Corner) -> dict:
     return benches.jitter(noisy["edges_s"], quiet["edges_s"], noisy["period_s"])
 
 
-def run(corners: list, with_jitter_bench: bool = True) -> dict:
+def run(corners: list, with_jitter_bench: bool = True, reuse: bool = False) -> dict:
     from ..gates import limits
     from ..spec import hand_area
     from ..tables import load_design
@@ -665,7 +739,7 @@ def run(corners: list, with_jitter_bench: bool = True) -> dict:
     out = {"supply": {}, "limits": {r: limits(r) for r in ("supply_avg", "area", "jitter")}}
     for c in corners:
         try:
-            out["supply"][str(c)] = supply_corner(c, net, fets, design)
+            out["supply"][str(c)] = supply_corner(c, net, plain, fets, design, reuse)
         except QushapeError as exc:   # a corner that does not run is reported, not hidden
             out["supply"][str(c)] = {"error": str(exc)}
             log(f"  {c}: {exc}")
@@ -707,8 +781,14 @@ def supply_table(res: dict, limit: float) -> list:
              f"{t['i_end_ma']:.4f} mA, record charge {t['q_pc']:.2f} pC; rest of period at the {res['rest_from']} "
              f"current); limit {limit:g} mA, margin {limit - tot:+.3f} mA ({100 * (1 - tot / limit):+.1f} % of limit).",
              f"Closure: top blocks (group top + rf) sum to {s['blocks_ma']:.4f} mA, {s['closure_pct']:+.4f} % of the "
-             f"total; ctbv_timing {s['timing_ma']:.4f} mA = its parts {s['timing_parts_ma']:.4f} mA + header/bulk "
-             f"residual {1e3 * s['timing_header_residual_ma']:.3f} uA."]
+             f"metered deck's total; the same deck without meters (benches.supply) reads "
+             f"{res['plain']['i_avg_ma']:.4f} mA ({100 * (tot / res['plain']['i_avg_ma'] - 1):+.4f} %)."]
+    ls = res["line_split"]
+    rows.append(f"Lines (ctbv_timing less its metered parts; includes the header's bulk and the VDDS decap): "
+                "operating point per line (op, one meter each) " + ", ".join(f"{k} {v:.4f}" for k, v in ls["op_ma"].items())
+                + f" mA, their sum {1e3 * ls['op_sum_vs_meter_ma']:+.3f} uA off the derived static figure; the selected "
+                f"{ls['active']} averages {ls['active_avg_ma']:.4f} mA, the three others only leak "
+                f"({ls['idle_lines_ma']:.4f} mA).")
     tim = res["blocks"]["ctbv_timing"]
     rows.append(f"Timing half (ctbv_timing): static {tim['i_idle_ma']:.4f} mA "
                 f"({100 * tim['i_idle_ma'] / tim['i_avg_ma']:.0f} %), switching {tim['i_switch_ma']:.4f} mA "
@@ -798,9 +878,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog=f"python -m qushape.arch.{NAME}", description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=1, help="accepted for the common interface; runs are sequential")
     ap.add_argument("--no-jitter-bench", action="store_true", help="skip the two tb_jitter runs (~4 min)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="take a supply run's log from its folder when the deck there is the same text")
     args = ap.parse_args(argv)
     corners = gate_corners(row_vdd("supply_avg"))
-    r = run(corners, with_jitter_bench=not args.no_jitter_bench)
+    r = run(corners, with_jitter_bench=not args.no_jitter_bench, reuse=args.reuse)
     out = project_root() / "reports" / "arch"
     atomic_write(out / f"{NAME}.json", json.dumps(r, indent=1, default=str))
     atomic_write(out / f"{NAME}.md", report_md(r))
