@@ -491,7 +491,7 @@ def tap_ac(c: Corner, net: Path) -> dict:
     return {flat: 1e15 * benches.echoed(text, f"cp{i}") for i, (*_, flat) in enumerate(probes)}
 
 
-def tap_loads(fets: list, dev: dict, ac: dict | None) -> list:
+def tap_loads(fets: list, dev: dict, ac: dict | None, route: dict | None = None) -> list:
     """Per tap and stage: gate load by block (hand, fF), diffusion on the net, AC node capacitance."""
     by_gate = {}
     for f in fets:
@@ -504,8 +504,45 @@ def tap_loads(fets: list, dev: dict, ac: dict | None) -> list:
             gates = by_gate.get(flat, {})
             rows.append({"tap": k, "stage": stage, "net": flat, "gate_ff": sum(gates.values()),
                          "gate_by_block_ff": gates, "junction_ff": caps.get(flat, {}).get("junction", 0.0),
-                         "ac_ff": None if ac is None else ac.get(flat)})
+                         "ac_ff": None if ac is None else ac.get(flat),
+                         "route_ff": None if route is None else route.get(flat)})
     return rows
+
+
+# ================================================================ route capacitance (extracted netlist)
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def cap_value(tok: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+?)([afpnum]?)f?", tok.strip().lower())
+    if not m:
+        raise QushapeError(f"not a capacitance: {tok!r}")
+    return float(m.group(1)) * SCALE[m.group(2)]
+
+
+def pex_pattern(flat: str, cells: dict) -> re.Pattern:
+    """How Magic names a bench net in the flattened extraction: instances become <cell>_<n> joined by
+    '.', and the net takes the label of any cell below (x1.xtim.t0_0 -> ctbv_timing_0.tapmux_0.T0_0)."""
+    *insts, local = flat.split(".")[1:]
+    prefix = "".join(rf"{re.escape(cells[i].lower())}_\d+\." for i in insts)
+    return re.compile(rf"^{prefix}(\w+_\d+\.)*{re.escape(local)}$", re.I)
+
+
+def route_caps(pex: Path, nets: list, text: str) -> dict:
+    """Parasitic capacitance (fF) on each net in Magic's extracted netlist (`text`: the schematic netlist,
+    for the instance -> cell names): every C card with a terminal on the net, coupling included."""
+    cells = {card.split()[0].lower(): card.split()[len(card_nodes(card)) + 1]
+             for card in subckts(text)["shaper"][1]}
+    pats = {n: pex_pattern(n, cells) for n in nets}
+    out = {n: 0.0 for n in nets}
+    for card in joined_lines(pex.read_text()):
+        tok = card.split()
+        if card[:1] not in "cC" or len(tok) < 4:
+            continue
+        for n, pat in pats.items():
+            if pat.match(tok[1]) or pat.match(tok[2]):
+                out[n] += 1e15 * cap_value(tok[3])
+    return {n: (v if v else None) for n, v in out.items()}
 
 
 # ================================================================ area
@@ -754,7 +791,11 @@ def run(corners: list, with_jitter_bench: bool = True, reuse: bool = False) -> d
     tc = nominal()
     log(f"tap loads at {tc}")
     dev_t = device_constants(tc)
-    out["tap"] = {"corner": str(tc), "devices": dev_t, "rows": tap_loads(fets, dev_t, tap_ac(tc, net))}
+    pex = build_dir("pex") / "shaper.spice"   # `qushape pex` output, when the layout has been extracted
+    route = (route_caps(pex, [p[3] for k in range(TAPS) for p in tap_chain(k)], plain.read_text())
+             if pex.is_file() else None)
+    out["tap"] = {"corner": str(tc), "devices": dev_t, "pex": str(pex) if route else None,
+                  "rows": tap_loads(fets, dev_t, tap_ac(tc, net), route)}
     jc = jitter_corner()
     dev_j = device_constants(jc)
     out["jitter"] = {"corner": str(jc), "hand": jitter_hand(fets, dev_j, jc, design["delay"]["noise_gamma"]),
@@ -841,13 +882,16 @@ def report_md(r: dict) -> str:
            "Hand: gate capacitance on the net from the device sizes (Cox W L + overlap W, by block), and the "
            "diffusions on it; measured: node capacitance at the operating point (1 A AC into the net, "
            "Im(1/V)/omega at 100 MHz; it includes the driver's own diffusion and the Miller part of the "
-           "loads' overlap). No route capacitance here (schematic).", "",
-           "| tap | stage | net | gate load fF (by block) | diffusion fF | hand total fF | AC measured fF |",
-           "|---|---|---|---|---|---|---|"]
+           "loads' overlap). Route: every capacitor on the net (and its R-network nodes) in `qushape pex`'s "
+           f"extracted netlist ({t['pex'] or 'not built: no route figures'}); it holds the devices' "
+           "diffusion too where Magic extracts it as a capacitor.", "",
+           "| tap | stage | net | gate load fF (by block) | diffusion fF | hand total fF | AC measured fF | "
+           "route fF (extracted) |", "|---|---|---|---|---|---|---|---|"]
     for row in t["rows"]:
         by = ", ".join(f"{b} {v:.1f}" for b, v in row["gate_by_block_ff"].items())
         md.append(f"| T{row['tap']} | {row['stage']} | {row['net']} | {row['gate_ff']:.1f} ({by}) | "
-                  f"{row['junction_ff']:.1f} | {row['gate_ff'] + row['junction_ff']:.1f} | {_f(row['ac_ff'], 1)} |")
+                  f"{row['junction_ff']:.1f} | {row['gate_ff'] + row['junction_ff']:.1f} | {_f(row['ac_ff'], 1)} | "
+                  f"{_f(row['route_ff'], 1)} |")
     dv = t["devices"]
     md += ["", "Device constants at this corner (one-device probe): " + "; ".join(
         f"{k}fet Cox {v['cox_ff_um2']:.2f} fF/um2, overlap {v['cov_ff_um']:.3f} fF/um, diffusion "
