@@ -114,3 +114,30 @@ def test_read_raw_binary(tmp_path):
     (tmp_path / "a.raw").write_bytes(head + data.astype("<f8").tobytes())
     raw = bt.read_raw(tmp_path / "a.raw")
     assert list(raw) == ["time", "x1.mid"] and raw["x1.mid"][2] == 3.0
+
+
+def test_lines_are_timing_less_its_metered_parts():
+    meters = (bt.Meter("shaper", "xtim", "VDD", "ctbv_timing", "top"),
+              bt.Meter("ctbv_timing", "XP", "VDDS", "ptat_ref", "timing"))
+    log = _log({"i_idle": 1e-3, "i_end": 1e-3, "q": 3e-11,
+                "i_idle_ctbv_timing": 1e-3, "i_end_ctbv_timing": 1e-3, "q_ctbv_timing": 3e-11,
+                "i_idle_ptat_ref": 0.1e-3, "i_end_ptat_ref": 0.1e-3, "q_ptat_ref": 0.3e-11})
+    lines = bt.block_currents(log, meters)["blocks"]["lines"]
+    assert lines["derived"] and lines["i_idle_ma"] == pytest.approx(0.9)
+    assert lines["i_avg_ma"] == pytest.approx(0.9)
+
+
+def test_cap_value_suffixes():
+    assert bt.cap_value("0.40225f") == pytest.approx(0.40225e-15)
+    assert bt.cap_value("1.5e-15") == pytest.approx(1.5e-15)
+    with pytest.raises(QushapeError):
+        bt.cap_value("abc")
+
+
+def test_pex_pattern_follows_magic_names():
+    cells = {"xtim": "ctbv_timing"}
+    tap = bt.pex_pattern("x1.xtim.t0_0", cells)
+    assert tap.match("ctbv_timing_0.tapmux_0.T0_0") and tap.match("ctbv_timing_0.T0_0")
+    assert not tap.match("ctbv_timing_0.tapmux_0.T0_00") and not tap.match("T0_0")
+    top = bt.pex_pattern("x1.d1", cells)
+    assert top.match("D1") and not top.match("ctbv_timing_0.ptat_ref_0.D1")

@@ -3,14 +3,15 @@
 Supply: the supply row's deck (qushape.sim.benches.supply: whole shaper, one trigger, 2 GHz LO,
 30 ns record on a 5 ps step, the rest of the 100 ns period at the larger of the operating-point
 and end-of-record current) on a COPY of the shaper netlist with a 0 V meter in series with each
-block's supply pin.  The meters change no node voltage, so the bench's total is the same figure;
-the blocks must sum to it (KCL) and the report says by how much they do.  Hand figure per block:
-static bias from the design's formulas plus C V f of the nets the block drives that switch in
-the run (gate capacitance from the device sizes and the kit's oxide/overlap figures).
-Area: block bounding boxes of the built layout (build/layout/shaper/shaper.gds).
-Tap load: gate capacitance each tap net drives (device sizes, hand) beside the node capacitance
-an AC probe reads at the operating point (ngspice, whole shaper).
-Jitter: hand figure of the stages the tb_jitter bench does not hold.
+block's supply pin (the delay lines: ctbv_timing less its metered parts, split per line by the
+operating point).  The top blocks must sum to the deck's total (KCL), and that total must be the
+bench's own (run here without meters).  Hand per block: static bias by mirror ratios from the
+netlist and the two reference currents, the window-gated DAC/tail current, and C V f of every net
+with a pull-up that rises in the run (C from the device sizes and a one-device probe).
+Area: bounding boxes in the built layout (build/layout/shaper.gds; built when missing).
+Tap load: gate load of each tap-chain net from the device sizes (hand), node capacitance by AC
+at the operating point, route capacitance from `qushape pex` output when present.
+Jitter: tb_jitter today, and a hand figure of each stage it does not hold.
 """
 from __future__ import annotations
 
