@@ -134,10 +134,9 @@ def test_cap_value_suffixes():
         bt.cap_value("abc")
 
 
-def test_pex_pattern_follows_magic_names():
-    cells = {"xtim": "ctbv_timing"}
-    tap = bt.pex_pattern("x1.xtim.t0_0", cells)
-    assert tap.match("ctbv_timing_0.tapmux_0.T0_0") and tap.match("ctbv_timing_0.T0_0")
-    assert not tap.match("ctbv_timing_0.tapmux_0.T0_00") and not tap.match("T0_0")
-    top = bt.pex_pattern("x1.d1", cells)
-    assert top.match("D1") and not top.match("ctbv_timing_0.ptat_ref_0.D1")
+def test_net_aliases_follow_magic_names():
+    alias = bt.net_aliases(MINI)
+    mid = alias["x1.mid"]   # MID of the top is A of xb and Y of xa
+    assert mid.match("MID") and mid.match("inv_0.Y") and mid.match("inv_3.A")
+    assert not mid.match("inv_0.MID") and not mid.match("inv_0.VDD")
+    assert alias["vdd"].match("inv_1.VDD") and not alias["vdd"].match("inv_1.Y")

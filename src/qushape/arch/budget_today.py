@@ -151,11 +151,8 @@ def op_split(c: Corner, plain: Path, setting: int = SETTING) -> dict:
     atomic_write(net, meter_text(plain.read_text(), LINE_METERS))
     ctl = "set num_threads=1\nop\n" + "".join(
         f"let {m.label}={meter_vector(m)}\necho \"{m.label} = $&{m.label}\"\n" for m in LINE_METERS)
-    run = prepare_dir("budget_lines_op", c, f"_s{setting}")
-    deck = run / "budget_lines_op.spice"
-    deck.write_text(f"* budget_today line currents at {c}\n" + header(c) + supply_body(net, setting)
-                    + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
-    text = run_deck(deck, run)
+    text = deck_run("budget_lines_op", c, f"_s{setting}", f"* budget_today line currents at {c}\n" + header(c)
+                    + supply_body(net, setting) + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
     return {m.label: 1e3 * benches.echoed(text, m.label) for m in LINE_METERS}
 
 
@@ -189,6 +186,21 @@ def supply_control(meters=METERS, raw: Path | None = None, t_stop: float = T_STO
     return ctl
 
 
+REUSE = {"on": False}   # --reuse: a deck whose folder holds the same text and its log is read, not run
+
+
+def deck_run(bench: str, c: Corner, extra: str, text: str) -> str:
+    """Write and run one deck in build/sim/<bench>/<corner><extra> (or, under --reuse, read the log of
+    the very same deck)."""
+    run = prepare_dir(bench, c, extra)
+    deck, logf = run / f"{bench}.spice", run / f"{bench}.log"
+    if REUSE["on"] and deck.is_file() and logf.is_file() and deck.read_text() == text:
+        log(f"  reusing {logf}")
+        return logf.read_text()
+    deck.write_text(text)
+    return run_deck(deck, run, timeout=6000)
+
+
 def supply_run(c: Corner, setting: int, net: Path, reuse: bool = False) -> tuple:
     """Run the metered supply deck; (log text, node activity {net: (swing, rises)}).  The node voltages
     (~0.1-0.5 GB raw) are read once into run/activity.json and dropped.  reuse: take the folder's log
@@ -198,7 +210,7 @@ def supply_run(c: Corner, setting: int, net: Path, reuse: bool = False) -> tuple
     text = (f"* budget_today supply at {c}\n" + header(c) + supply_body(net, setting)
             + "\n.control\n" + supply_control(raw=rawf) + "quit\n.endc\n.end\n")
     logf = run / "budget_supply.log"
-    same = reuse and deck.is_file() and deck.read_text() == text and logf.is_file()
+    same = (reuse or REUSE["on"]) and deck.is_file() and deck.read_text() == text and logf.is_file()
     if same and (actf.is_file() or rawf.is_file()):
         log(f"  reusing {logf}")
         out = logf.read_text()
@@ -212,7 +224,7 @@ def supply_run(c: Corner, setting: int, net: Path, reuse: bool = False) -> tuple
         act = activity(read_raw(rawf), c.vdd)
         atomic_write(actf, json.dumps(act))
         rawf.unlink()
-    return out, {k: tuple(v) for k, v in json.loads(actf.read_text()).items()}
+    return out, {node_name(k): tuple(v) for k, v in json.loads(actf.read_text()).items()}
 
 
 def average(q: float, rest: float) -> float:
@@ -377,9 +389,16 @@ def rises(v: np.ndarray, frac: float = 0.1, vdd: float = 1.8) -> tuple:
     return hi - lo, int(np.count_nonzero((seq[:-1] == -1) & (seq[1:] == 1)))
 
 
+def node_name(vec: str) -> str:
+    """A raw file's node vector as the netlist names it: `v(x1.d1)` and `x1.d1` are both x1.d1."""
+    m = re.fullmatch(r"v\((.*)\)", vec)
+    return m.group(1) if m else vec
+
+
 def activity(raw: dict, vdd: float) -> dict:
     """{net: (swing, rises)} of every node voltage in the raw file (currents and time left out)."""
-    return {n: rises(np.asarray(v), vdd=vdd) for n, v in raw.items() if n != "time" and not n.startswith("i(")}
+    return {node_name(n): rises(np.asarray(v), vdd=vdd) for n, v in raw.items()
+            if n != "time" and not n.startswith("i(")}
 
 
 def switching_hand(fets: list, dev: dict, act: dict, vdd: float) -> dict:
@@ -434,10 +453,7 @@ def probe_deck(c: Corner) -> str:
 
 def device_constants(c: Corner) -> dict:
     """{'n'|'p': cox_ff_um2, cov_ff_um (both gate edges), cj_ff_um (off drain per width), ion_ua_um}."""
-    run = prepare_dir("budget_devices", c)
-    deck = run / "budget_devices.spice"
-    deck.write_text(f"* budget_today device probe at {c}\n" + probe_deck(c))
-    text = run_deck(deck, run)
+    text = deck_run("budget_devices", c, "", f"* budget_today device probe at {c}\n" + probe_deck(c))
     out = {}
     for k in "np":
         long_, short = (1e15 * benches.echoed(text, f"c_{k}{t}") for t in ("long", "short"))
@@ -484,11 +500,8 @@ def tap_ac(c: Corner, net: Path) -> dict:
     for i, (*_, flat) in enumerate(probes):
         ctl += ((f"alter {src(i - 1)}=0\n" if i else "") + f"alter {src(i)}=1\nac lin 1 {F_PROBE:g} {F_PROBE:g}\n"
                 f"let cp{i}=abs(imag(1/v({flat})))/(2*pi*{F_PROBE:g})\necho \"cp{i} = $&cp{i}\"\n")
-    run = prepare_dir("budget_tap_ac", c)
-    deck = run / "budget_tap_ac.spice"
-    deck.write_text(f"* budget_today tap-node AC probe at {c}\n" + header(c) + supply_body(pnet, SETTING)
-                    + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
-    text = run_deck(deck, run)
+    text = deck_run("budget_tap_ac", c, "", f"* budget_today tap-node AC probe at {c}\n" + header(c)
+                    + supply_body(pnet, SETTING) + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
     return {flat: 1e15 * benches.echoed(text, f"cp{i}") for i, (*_, flat) in enumerate(probes)}
 
 
@@ -521,20 +534,33 @@ def cap_value(tok: str) -> float:
     return float(m.group(1)) * SCALE[m.group(2)]
 
 
-def pex_pattern(flat: str, cells: dict) -> re.Pattern:
-    """How Magic names a bench net in the flattened extraction: instances become <cell>_<n> joined by
-    '.', and the net takes the label of any cell below (x1.xtim.t0_0 -> ctbv_timing_0.tapmux_0.T0_0)."""
-    *insts, local = flat.split(".")[1:]
-    prefix = "".join(rf"{re.escape(cells[i].lower())}_\d+\." for i in insts)
-    return re.compile(rf"^{prefix}(\w+_\d+\.)*{re.escape(local)}$", re.I)
+def net_aliases(text: str, top: str = "shaper") -> dict:
+    """{bench net: regex of every name Magic may give it}: the flattened extraction names a net by the
+    label of any cell it passes through, instances written <cell>_<n> and joined by '.'
+    (x1.xtim.t0_0 -> ctbv_timing_0.tapmux_0.T0_0; x1.d1 -> D1 or dbuf_0.D1, never ptat_ref's own D1)."""
+    cells, names = subckts(text), {}
+
+    def walk(cell, path, netmap, prefix):
+        ports, cards = cells[cell]
+        local = lambda n: netmap.get(n, f"{path}.{n}".lower())
+        for n in set(ports) | {n for card in cards for n in card_nodes(card)}:
+            names.setdefault(local(n), set()).add(prefix + re.escape(n))
+        for card in cards:
+            nodes = card_nodes(card)
+            model = card.split()[len(nodes) + 1]
+            if model in cells:
+                inner = dict(zip(cells[model][0], (local(n) for n in nodes)))
+                walk(model, f"{path}.{card.split()[0]}".lower(), inner, prefix + rf"{re.escape(model)}_\d+\.")
+
+    walk(top, "x1", dict(zip(cells[top][0], BENCH_PORTS)), "")
+    return {n: re.compile("^(" + "|".join(sorted(v)) + ")$", re.I) for n, v in names.items()}
 
 
 def route_caps(pex: Path, nets: list, text: str) -> dict:
     """Parasitic capacitance (fF) on each net in Magic's extracted netlist (`text`: the schematic netlist,
-    for the instance -> cell names): every C card with a terminal on the net, coupling included."""
-    cells = {card.split()[0].lower(): card.split()[len(card_nodes(card)) + 1]
-             for card in subckts(text)["shaper"][1]}
-    pats = {n: pex_pattern(n, cells) for n in nets}
+    for the names): every C card with a terminal on the net, coupling capacitors included."""
+    alias = net_aliases(text)
+    pats = {n: alias[n] for n in nets}
     out = {n: 0.0 for n in nets}
     for card in joined_lines(pex.read_text()):
         tok = card.split()
@@ -637,11 +663,8 @@ def static_consumers(c: Corner, net: Path, fets: list, top: int = 12) -> list:
     ctl = "set num_threads=1\nop\n"
     for i, f in enumerate(heads):
         ctl += f"let id{i}=abs(@m.{f.path}.m{f.model.lower()}[id])\necho \"id{i} = $&id{i}\"\n"
-    run = prepare_dir("budget_static", c)
-    deck = run / "budget_static.spice"
-    deck.write_text(f"* budget_today static currents at {c}\n" + header(c) + supply_body(net, SETTING)
-                    + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
-    text = run_deck(deck, run)
+    text = deck_run("budget_static", c, "", f"* budget_today static currents at {c}\n" + header(c)
+                    + supply_body(net, SETTING) + "\n.control\n" + ctl + "quit\n.endc\n.end\n")
     rows = [{"device": f.path, "block": f.block, "w_um": f.w, "l_um": f.l, "m": f.m, "gate": f.g,
              "id_ua": 1e6 * benches.echoed(text, f"id{i}")} for i, f in enumerate(heads)]
     return sorted(rows, key=lambda r: -r["id_ua"])[:top]
@@ -728,7 +751,7 @@ def supply_corner(c: Corner, net: Path, plain: Path, fets: list, design: dict, r
     res = block_currents(text)
     res["sums"] = sums(res)
     log(f"  the bench itself (no meters) at {c}")
-    res["plain"] = benches.supply(c, SETTING, {"shaper": plain}, extra="_budget")
+    res["plain"] = plain_supply(c, plain)
     dev = device_constants(c)
     cv, stat, gated = switching_hand(fets, dev, act, c.vdd), static_hand(design, c, fets), gated_hand(design)
     for label, b in res["blocks"].items():
@@ -752,6 +775,26 @@ def supply_corner(c: Corner, net: Path, plain: Path, fets: list, design: dict, r
     return res
 
 
+def newer_than_sources(logf: Path) -> bool:
+    """A log written after the last change to any schematic or bench file (netlists are rewritten on
+    every run, so their dates say nothing)."""
+    root = project_root()
+    src = [f.stat().st_mtime for d in ("xschem", "ngspice") for f in (root / d).iterdir() if f.is_file()]
+    return logf.is_file() and logf.stat().st_mtime > max(src)
+
+
+PLAIN = "_budget"   # run-folder suffix of this module's runs of the project's own benches
+
+
+def plain_supply(c: Corner, plain: Path) -> dict:
+    """The supply bench itself (benches.supply, no meters); under --reuse the log it left is read."""
+    logf = prepare_dir(benches.SUPPLY, c, benches.supply_dir(SETTING, extra=PLAIN) + benches.TAG) / "tb_supply.log"
+    if REUSE["on"] and newer_than_sources(logf):
+        log(f"  reusing {logf}")
+        return benches.supply_figures(logf.read_text())
+    return benches.supply(c, SETTING, {"shaper": plain}, extra=PLAIN)
+
+
 def jitter_corner() -> Corner:
     """The jitter row's one condition (spec conditions; R/C nominal), as qushape.sim.sweep plans it."""
     from ..tables import spec_row
@@ -761,13 +804,28 @@ def jitter_corner() -> Corner:
 
 def jitter_today(c: Corner) -> dict:
     """tb_jitter as the sweep runs it (noisy and noiseless, 20 triggers): today's jitter row figure."""
-    log(f"tb_jitter at {c}, noisy and noiseless (~2 x 2 min)")
+    log(f"tb_jitter at {c}, noisy and noiseless (~2 x 13 min on one core)")
     nets = benches.netlists(("tb_jitter",))
-    noisy, quiet = benches.jitter_edges(c, nets), benches.jitter_edges(c, nets, noise=False)
+    runs = [stored_edges(c, nets["tb_jitter"], noise) if REUSE["on"] else None for noise in (True, False)]
+    noisy, quiet = (r or benches.jitter_edges(c, nets, noise=noise) for r, noise in zip(runs, (True, False)))
     return benches.jitter(noisy["edges_s"], quiet["edges_s"], noisy["period_s"])
 
 
+def stored_edges(c: Corner, net: Path, noise: bool) -> dict | None:
+    """--reuse: the T5 edges of the tb_jitter log benches.jitter_edges left (newer than the netlist), as
+    it returns them; None when there is none."""
+    logf = prepare_dir("tb_jitter", c, ("" if noise else "_noiseless") + benches.TAG) / "tb_jitter.log"
+    if not newer_than_sources(logf):
+        return None
+    log(f"  reusing {logf}")
+    text = logf.read_text()
+    edges = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^t5_(\d+)\s*=\s*(\S+)", text, re.M))]
+    pulse = re.search(r"^VIN\s+\S+\s+\S+\s+pulse\(([^)]*)\)", net.read_text(), flags=re.M | re.I)
+    return {"edges_s": edges, "period_s": benches._spice_num(pulse.group(1).split()[6])}
+
+
 def run(corners: list, with_jitter_bench: bool = True, reuse: bool = False) -> dict:
+    REUSE["on"] = reuse
     from ..gates import limits
     from ..spec import hand_area
     from ..tables import load_design
@@ -827,8 +885,8 @@ def supply_table(res: dict, limit: float) -> list:
              f"{res['plain']['i_avg_ma']:.4f} mA ({100 * (tot / res['plain']['i_avg_ma'] - 1):+.4f} %)."]
     ls = res["line_split"]
     rows.append(f"Lines (ctbv_timing less its metered parts; includes the header's bulk and the VDDS decap): "
-                "operating point per line (op, one meter each) " + ", ".join(f"{k} {v:.4f}" for k, v in ls["op_ma"].items())
-                + f" mA, their sum {1e3 * ls['op_sum_vs_meter_ma']:+.3f} uA off the derived static figure; the selected "
+                "operating point per line (op, one meter each) " + ", ".join(f"{k} {1e3 * v:.2f}" for k, v in ls["op_ma"].items())
+                + f" uA, their sum {1e3 * ls['op_sum_vs_meter_ma']:+.3f} uA off the derived static figure; the selected "
                 f"{ls['active']} averages {ls['active_avg_ma']:.4f} mA, the three others only leak "
                 f"({ls['idle_lines_ma']:.4f} mA).")
     tim = res["blocks"]["ctbv_timing"]
@@ -874,8 +932,9 @@ def report_md(r: dict) -> str:
            f"{100 * b['area_mm2'] / a['top']['area_mm2']:.1f} % |" for n, b in a["blocks"].items()]
     for cell, parts in a["parts"].items():
         tot = sum(p["area_mm2"] for p in parts)
-        md += ["", f"Inside {cell} (placed cells; bboxes may overlap, e.g. outstage's MIMs over dac_steer): "
-               f"sum {tot:.4f} mm2 against the block's {a['blocks'][cell]['area_mm2']:.4f} mm2.", "",
+        overlap = " (outstage's coupling MIMs sit over dac_steer: the bboxes overlap)" if cell == "gilbert_rf" else ""
+        md += ["", f"Inside {cell}, placed cells{overlap}: sum {tot:.4f} mm2 against the block's "
+               f"{a['blocks'][cell]['area_mm2']:.4f} mm2.", "",
                "| cell | w x h um | mm2 |", "|---|---|---|"]
         md += [f"| {p['cell']} | {p['w_um']:.1f} x {p['h_um']:.1f} | {p['area_mm2']:.4f} |" for p in parts]
     t = r["tap"]
@@ -922,9 +981,10 @@ def report_md(r: dict) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog=f"python -m qushape.arch.{NAME}", description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=1, help="accepted for the common interface; runs are sequential")
-    ap.add_argument("--no-jitter-bench", action="store_true", help="skip the two tb_jitter runs (~4 min)")
+    ap.add_argument("--no-jitter-bench", action="store_true", help="skip the two tb_jitter runs (~25 min)")
     ap.add_argument("--reuse", action="store_true",
-                    help="take a supply run's log from its folder when the deck there is the same text")
+                    help="read the log a run left in its folder when the deck there is the same text (the "
+                         "project's benches: a log newer than the netlist) instead of running it again")
     args = ap.parse_args(argv)
     corners = gate_corners(row_vdd("supply_avg"))
     r = run(corners, with_jitter_bench=not args.no_jitter_bench, reuse=args.reuse)
