@@ -20,6 +20,12 @@ def load_spec() -> dict:
         return yaml.safe_load(fh)
 
 
+def load_budget() -> dict:
+    """spec/budget.yaml: per block, today's figure and its allocation (docs/architecture.md)."""
+    with open(project_root() / "spec" / "budget.yaml") as fh:
+        return yaml.safe_load(fh)
+
+
 def spec_row(name: str) -> dict:
     for row in load_spec()["rows"]:
         if row["name"] == name:
