@@ -41,14 +41,14 @@ RS_HIGH_PO = 319.0                  # ohm/sq, res_high_po (the kit's figure the 
 R_END = 1340.0                      # ohm per end: kit model, L 20 um measured 20.86 k at tt (20.86k - 319*20/0.35)/2
 W_RES = 0.35                        # um, res_high_po_0p35
 COX_F_PER_UM2 = 8.07e-15            # nfet_01v8 gate C in inversion: W 4 L 1 measured 32.3 fF at 1.4 V, tt
-C_FIXED_F = 6.0e-15                 # per CML output: next pair's gate (W 2, ~2.6 fF), pair and tail drains,
-                                    # the resistor's body, the converter's input pair (hand estimate)
-LN2 = math.log(2.0)
-K_CHAIN = 1.0                       # stage delay / (R C) in a chain of equal stages: > ln2 because each
-                                    # stage is driven by an RC edge, not a step (hand; checked at tt)
-C_LAYOUT_F = 3.0e-15                # wiring C per CML node from a hand floor plan: the present cell's MID
-                                    # node gained ~6 fF over a longer run (docs/extraction.md); CML nodes are
-                                    # short abutted met1 (a cell's output to the next pair's gate + a converter)
+C_FIXED_F = 5.0e-15                 # per CML output: next pair's gate (W 2 L 0.15: 2.6 fF measured at W 4 / 2),
+                                    # pair drain, the resistor's body, the converter's pair gate (hand estimate)
+K_CHAIN = math.log(2.0)             # stage delay / (R C): the 50 % point of an RC step response
+C_LAYOUT_F = 5.0e-15                # hand wiring C per CML node in layout: the present cell's MID node, which
+                                    # joins as many devices (load, drain, MOS cap, next gate, converter gate),
+                                    # gained ~6 fF in the hand floor plan (docs/extraction.md); 5 +- 2 fF taken
+C_LAYOUT_BAND_F = (3.0e-15, 7.0e-15)
+SWING_FRAC = None                   # read from the drawn divider (swing_fraction)
 EXTRACTED_LINE_ALONE = 121.0 / 97.0  # docs/extraction.md: the present line alone, schematic 97 -> extracted 121 ps
 ROUTING = 2.5                       # area routing factor (brief)
 
@@ -78,19 +78,29 @@ def r_load(l_um: float) -> float:
     return RS_HIGH_PO * l_um / W_RES + 2 * R_END
 
 
-def c_node(p: dict, layout: bool = False) -> float:
-    """Capacitance of one CML output (F): MOS cap + fixed device C (+ hand wiring C)."""
-    return COX_F_PER_UM2 * p["CW"] * p["CL"] + C_FIXED_F + (C_LAYOUT_F if layout else 0.0)
+def c_node(p: dict, wiring: float = 0.0) -> float:
+    """Capacitance of one CML output (F): MOS cap + fixed device C + ``wiring``."""
+    return COX_F_PER_UM2 * p["CW"] * p["CL"] + C_FIXED_F + wiring
 
 
-def hand_delay(p: dict, layout: bool = False) -> float:
+def hand_delay(p: dict, wiring: float = 0.0) -> float:
     """Tap delay of one cell (s): K_CHAIN R C."""
-    return K_CHAIN * r_load(p["RL"]) * c_node(p, layout)
+    return K_CHAIN * r_load(p["RL"]) * c_node(p, wiring)
 
 
-def extracted_factor(p: dict) -> float:
+def extracted_factor(p: dict, wiring: float = C_LAYOUT_F) -> float:
     """Hand slow-down of a line in layout: (C + wiring)/C, the delay being R C."""
-    return c_node(p, True) / c_node(p)
+    return c_node(p, wiring) / c_node(p)
+
+
+def swing_fraction(net: Path | None = None) -> float:
+    """Swing / VDD set by the divider RD1 (VDD->VREF) / RD2 of cml_bias: R(LD1)/(R(LD1)+R(LD2))."""
+    text = Path(net or core_netlist()).read_text()
+    m = re.search(r"^XB .* cml_bias (.*)$", text, re.M)
+    if not m:
+        raise QushapeError("cml_core holds no cml_bias instance XB")
+    q = {a: float(b) for a, b in re.findall(r"(\w+)=(\S+)", m.group(1))}
+    return r_load(q["LD1"]) / (r_load(q["LD1"]) + r_load(q["LD2"]))
 
 
 def hand_jitter(p: dict, swing: float, temp_c: float, stages: int) -> float:
@@ -104,11 +114,11 @@ def hand_jitter(p: dict, swing: float, temp_c: float, stages: int) -> float:
     return v_noise / (swing / tau) * math.sqrt(stages)
 
 
-def hand_current(p: dict, swing: float, cells: int = 7, convs: int = 7, bias_a: float = 0.0) -> float:
-    """Static current of one biased line (A): every cell and converter tail is 2 units, a unit carries
-    half the cell current swing/R."""
+def hand_current(p: dict, swing: float) -> float:
+    """Static current of one biased line (A): 7 cells of 2 tail units (swing/R each cell) and 6 converters
+    of 1 unit with a half-size output mirror (0.75 swing/R each); the bias block's ~50 uA not counted."""
     i_cell = swing / r_load(p["RL"])
-    return cells * i_cell + (convs - 1) * i_cell + bias_a
+    return 7 * i_cell + 6 * 0.75 * i_cell
 
 
 def hand_area(params: dict) -> dict:
@@ -179,8 +189,251 @@ def run_taps(c: Corner, cload: float, setting: int, control: str | None = None, 
     return parse((prepare_dir("arch_cml", c, extra) / "arch_cml.log").read_text())
 
 
+
+def disabled_control() -> str:
+    """EN low, every select low (ctrl_io forces Lk low with EN): operating-point supply current."""
+    sel = "\n".join(f"alter VL{k} dc=0\nalter VL{k}B dc=$&vdd_c" for k in SETTINGS)
+    return f"set num_threads=1\nalter VEN dc=0\nalter VENB dc=$&vdd_c\n{sel}\nop\nlet ioff=-i(VDD)\necho \"ioff = $&ioff\""
+
+
+def run_disabled(c: Corner) -> float:
+    """Supply current (A) of the whole core (four lines) with EN low."""
+    run_bench("arch_cml", deck_body(LOADS_F[0]), disabled_control(), c, extra="_off", outputs=())
+    log = (prepare_dir("arch_cml", c, "_off") / "arch_cml.log").read_text()
+    m = re.search(r"^ioff = (\S+)", log, re.M)
+    if not m:
+        raise QushapeError(f"no disabled current in the log at {c}")
+    return float(m.group(1))
+
+
+def mc_control(setting: int, runs: int, seed: int) -> str:
+    """``runs`` mismatch draws (setseed + mc_source, as rf_dac.cir), one tran each: tap edges."""
+    body = [_select(setting), f"tran 2p {stop_time(setting):.4g} 0 2p"]
+    body += [f"meas tran t{j} when v(T{setting}_{j})=$&half rise=1" for j in range(6)]
+    body += [f"let d=t{j}-t{j - 1}\necho \"mc_$&run_{j} = $&d\"" for j in range(1, 6)]
+    return "\n".join(["set num_threads=1", "let half=vdd_c/2", f"setseed {seed}", "let run=0",
+                      f"while run < {runs}", "mc_source", *body, "destroy all", "let run=run+1", "end"])
+
+
+def run_mc(setting: int, runs: int = MC_RUNS, seed: int = MC_SEED) -> list:
+    """[[5 intervals (s)] per run] at the nominal corner with mismatch."""
+    c = nominal(mm=True)
+    extra = f"_s{setting}_mc{runs}_seed{seed}"
+    run_bench("arch_cml", deck_body(LOADS_F[0], setting), mc_control(setting, runs, seed), c, extra=extra, outputs=())
+    log = (prepare_dir("arch_cml", c, extra) / "arch_cml.log").read_text()
+    vals = {}
+    for r, j, v in re.findall(r"^mc_(\d+)_(\d) = (\S+)", log, re.M):
+        vals.setdefault(int(float(r)), [None] * 5)[int(j) - 1] = float(v)
+    if len(vals) != runs or any(None in v for v in vals.values()):
+        raise QushapeError(f"Monte Carlo setting {setting}: {len(vals)} of {runs} runs measured")
+    return [vals[r] for r in sorted(vals)]
+
+
+# ---------------------------------------------------------------- sweep and figures
+def sweep(corners: list, loads=LOADS_F, workers: int = 1) -> list:
+    """Rows {corner, setting, load_ff, tap_ps, int_ps, lat_ps, idd_ua} over corners x settings x loads."""
+    jobs = [(c, s, cl) for c in corners for cl in loads for s in SETTINGS]
+    res = run_parallel([lambda j=j: run_taps(j[0], j[2], j[1]) for j in jobs], "arch_cml", workers)
+    rows = []
+    for (c, s, cl), r in zip(jobs, res):
+        d = r.get(s, {})
+        ps = (lambda x: None if x is None else x * 1e12)
+        rows.append({"corner": str(c), "tag": c.tag, "setting": s, "load_ff": round(cl * 1e15),
+                     "tap_ps": ps(d.get("tap")), "int_ps": [ps(x) for x in d.get("int", [])],
+                     "lat_ps": ps(d.get("lat")), "idd_ua": None if d.get("idd") is None else -d["idd"] * 1e6})
+    return rows
+
+
+def spread(rows: list, setting: int, load_ff: int, nominal_tag: str) -> dict:
+    """max/min, extremes with their corners and the margins against +-tol when centred on the nominal."""
+    tol = limits("tap_delay")["tol_frac"]
+    sel = [r for r in rows if r["setting"] == setting and r["load_ff"] == load_ff]
+    bad = [r["corner"] for r in sel if r["tap_ps"] is None]
+    ok = [r for r in sel if r["tap_ps"] is not None]
+    if not ok:
+        raise QushapeError(f"setting {setting}, {load_ff} fF: no tap measured")
+    lo, hi = min(ok, key=lambda r: r["tap_ps"]), max(ok, key=lambda r: r["tap_ps"])
+    nom = next(r["tap_ps"] for r in ok if r["tag"] == nominal_tag)
+    worst_int = max(abs(x / r["tap_ps"] - 1) for r in ok for x in r["int_ps"] if x is not None)
+    return {"setting": setting, "load_ff": load_ff, "n": len(ok), "failed": bad, "tt_ps": nom,
+            "min_ps": lo["tap_ps"], "min_corner": lo["corner"], "max_ps": hi["tap_ps"], "max_corner": hi["corner"],
+            "ratio": hi["tap_ps"] / lo["tap_ps"], "margin_lo_pct": 100 * (lo["tap_ps"] / nom - (1 - tol)),
+            "margin_hi_pct": 100 * ((1 + tol) - hi["tap_ps"] / nom), "worst_interval_pct": 100 * worst_int,
+            "allowed_ratio": (1 + tol) / (1 - tol)}
+
+
+def hand_r_spread(rc_frac: float = 0.14, t_ratio: float = 1.71 / 1.58) -> float:
+    """max/min of a delay proportional to res_high_po alone: the hh/ll sections +-14 % (docs/design-timing.md
+    2.3) times the -40..125 C ratio (4.3: PTAT current ratio 1.58 against 1.71 for pure T: R rises 8 %)."""
+    if not 0 <= rc_frac < 1 or t_ratio <= 0:
+        raise QushapeError("bad resistor spread inputs")
+    return (1 + rc_frac) / (1 - rc_frac) * t_ratio
+
+
+def mc_figures(intervals: list) -> dict:
+    """Interval spread over Monte Carlo runs: sigma of single intervals about each run's mean (%), the
+    worst single interval off its run's mean (%), and sigma of the run means (tap delay, %)."""
+    import numpy as np
+    a = np.asarray(intervals, float)
+    if a.ndim != 2 or a.shape[1] != 5:
+        raise QushapeError("Monte Carlo intervals must be runs x 5")
+    rel = a / a.mean(axis=1, keepdims=True) - 1
+    taps = a.mean(axis=1)
+    return {"runs": len(a), "sigma_int_pct": 100 * float(rel.std(ddof=1)), "worst_int_pct": 100 * float(abs(rel).max()),
+            "sigma_tap_pct": 100 * float(taps.std(ddof=1) / taps.mean()), "mean_tap_ps": 1e12 * float(taps.mean())}
+
+
+def hand_table(params: dict, swing_frac: float) -> dict:
+    """Every hand figure of the report, from the drawn values."""
+    jc = spec_row("jitter")["conditions"]
+    j_t, j_v, j_s = float(jc["temp_c"][0]), float(jc["vdd_v"][0]), int(jc["setting"])
+    vdd = nominal().vdd
+    out = {"r_spread": hand_r_spread(), "swing_v": swing_frac * vdd, "settings": {}}
+    for k, p in params.items():
+        out["settings"][k] = {
+            "r_ohm": r_load(p["RL"]), "c_ff": 1e15 * c_node(p), "delay_ps": 1e12 * hand_delay(p),
+            "ext_factor": extracted_factor(p), "ext_band": [extracted_factor(p, w) for w in C_LAYOUT_BAND_F],
+            "i_cell_ua": 1e6 * swing_frac * vdd / r_load(p["RL"]),
+            "i_line_ua": 1e6 * hand_current(p, swing_frac * vdd)}
+    p3 = params[j_s]
+    out["jitter_ps"] = 1e12 * hand_jitter(p3, swing_frac * j_v, j_t, stages=6)
+    out["jitter_point"] = f"tt {j_t:g}C {j_v:.2f}V set{j_s}"
+    out["area"] = hand_area(params)
+    return out
+
+
+# ---------------------------------------------------------------- the run and its report
+CHIP_SUPPLY_MA = 1.63          # the chip's supply_avg today at ff/ll 125 C 1.98 V (reports/schematic-short.md)
+PRESENT_LINE_MA = 0.58         # present ctbv_bias + line at that corner, setting 0: docs/design-timing.md 4.7's
+                               # 661 uA static timing half less ~80 uA of ptat_ref (hand split)
+EXTRACTED_PRESENT = 121.0 / 97.0   # docs/extraction.md, the present line alone: schematic 97 -> extracted 121 ps
+
+
+def row_corners(row: str) -> list:
+    """The corners a row's spec conditions name (process x temp x vdd, typical R/C)."""
+    c = spec_row(row)["conditions"]
+    return [Corner(f, "typ", float(t), float(v)) for f in c["process"] for t in c["temp_c"] for v in c["vdd_v"]]
+
+
+def supply_figures(rows: list) -> list:
+    """Static supply current per setting at the supply row's corners and the gate's fast corner."""
+    fast = [g for g in gate_corners(row_vdd("supply_avg")) if g.fet == "ff"]
+    out = []
+    for c in row_corners("supply_avg") + fast:
+        per = {r["setting"]: r["idd_ua"] for r in rows if r["tag"] == c.tag and r["load_ff"] == round(LOADS_F[0] * 1e15)}
+        if per:
+            i_ma = max(v for v in per.values() if v is not None) / 1e3
+            out.append({"corner": str(c), "idd_ua": per, "core_ma": i_ma,
+                        "chip_est_ma": CHIP_SUPPLY_MA - PRESENT_LINE_MA + i_ma})
+    return out
+
+
+def _f(x, fmt=".1f"):
+    return "-" if x is None else format(x, fmt)
+
+
+def write_report(res: dict) -> None:
+    out = project_root() / "reports" / "arch"
+    atomic_write(out / "cml.json", json.dumps(res, indent=1, default=str) + "\n")
+    h = res["hand"]
+    tgt = TARGETS_PS
+    md = ["# Candidate C: open-loop CML delay line (qushape.arch.cml)", "",
+          "Bench: `ngspice/arch_cml.spice` around the xschem netlist of `xschem/cml_core.sch` (cml_bias + four",
+          "cml_line of 6 cml_cell + 1 dummy, each tap through cml2cmos). Ideal: supply, EN/ENB, one-hot selects,",
+          "the complementary trigger TRIGP/TRIGN (50 ps edges), tap loads (capacitors). Everything in the blocks is",
+          "kit devices. Tap delay = (T5 - T0)/5 at VDD/2 on the converter outputs; one setting per deck (the",
+          "unselected lines are unbiased and left out).", "",
+          f"Design: RL = {res['params'][0]['RL']:g} um res_high_po_0p35 on every line (hand {h['settings'][0]['r_ohm']/1e3:.2f} kohm), "
+          f"swing = {100*res['swing_frac']:.1f} % of VDD ({h['swing_v']*1e3:.0f} mV at nominal) from the replica, MOS cap per line "
+          + ", ".join(f"s{k} {p['CW']:g}x{p['CL']:g}" for k, p in res["params"].items()) + " um.", "",
+          "## (a) Tap delay over full_plan() (51 points)", "",
+          "| setting | load | tt | min (corner) | max (corner) | max/min (allowed) | margin -30/+30 % centred on tt | worst interval vs its mean | hand delay R C ln2 | hand ext. factor (C_wire 3/5/7 fF) | ext. tt vs target (5 fF) | ext. tt vs target (x1.25, present line) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in res["spread"]:
+        k = s["setting"]
+        hs = h["settings"][k]
+        ext = s["tt_ps"] * hs["ext_factor"] / tgt[k] - 1
+        ext125 = s["tt_ps"] * EXTRACTED_PRESENT / tgt[k] - 1
+        md.append(f"| {k} ({tgt[k]:g}) | {s['load_ff']} fF | {s['tt_ps']:.1f} | {s['min_ps']:.1f} ({s['min_corner']}) | "
+                  f"{s['max_ps']:.1f} ({s['max_corner']}) | {s['ratio']:.3f} ({s['allowed_ratio']:.3f}) | "
+                  f"{s['margin_lo_pct']:+.1f} / {s['margin_hi_pct']:+.1f} % | {s['worst_interval_pct']:.1f} % | "
+                  f"{hs['delay_ps']:.1f} | {hs['ext_band'][0]:.2f}/{hs['ext_factor']:.2f}/{hs['ext_band'][1]:.2f} | "
+                  f"{100*ext:+.1f} % | {100*ext125:+.1f} % |" + (f" failed at {s['failed']}" if s["failed"] else ""))
+    md += ["", f"Hand R-only spread: {h['r_spread']:.3f} (hh/ll +-14 %, +8 % over -40..125 C). Monotonic at every point: "
+           f"{'yes' if res['monotonic'] else 'NO'}.", "",
+           "## (b) Static supply current of the core (selected line + its converters + bias), mA", "",
+           "| corner | per setting 0/1/2/3 | core (worst setting) | chip estimate = 1.63 - 0.58 (present line) + core | limit 2 mA: margin |",
+           "|---|---|---|---|---|"]
+    for r in res["supply"]:
+        per = "/".join(_f(r["idd_ua"].get(k) and r["idd_ua"][k] / 1e3, ".3f") for k in SETTINGS)
+        md.append(f"| {r['corner']} | {per} | {r['core_ma']:.3f} | {r['chip_est_ma']:.2f} | {2.0 - r['chip_est_ma']:+.2f} mA |")
+    md += ["", f"Hand at nominal: cell {h['settings'][0]['i_cell_ua']:.0f} uA x 7 + converters 6 x 0.75 cell = "
+           f"{h['settings'][0]['i_line_ua']/1e3:.3f} mA + bias.", "",
+           "## (c) Jitter", "",
+           f"Hand at {h['jitter_point']}: sqrt(2kT/C)/(swing/RC) per cell x sqrt(6 cells) = {h['jitter_ps']:.2f} ps "
+           "(limit 2 ps; present line 0.78 ps measured). " + res.get("jitter_note", "No trnoise/.noise check run."), "",
+           "## (d) Mismatch: Monte Carlo at nominal with mismatch", ""]
+    if res.get("mc"):
+        md += [f"Seed {res['mc_seed']}, {res['mc_runs']} runs per setting (setseed + mc_source).", "",
+               "| setting | mean tap | sigma of tap over runs | sigma of an interval about its run's mean | worst interval |",
+               "|---|---|---|---|---|"]
+        for k, m in res["mc"].items():
+            md.append(f"| {k} | {m['mean_tap_ps']:.1f} ps | {m['sigma_tap_pct']:.2f} % | {m['sigma_int_pct']:.2f} % | {m['worst_int_pct']:.2f} % |")
+    md += ["", "## (e) Disabled current, LO, pins", ""]
+    for c, i in res.get("disabled", {}).items():
+        md.append(f"- EN low, {c}: {i*1e9:.1f} nA (core: bias + four lines; limit 1 uA for the chip)")
+    md += ["- No LO needed (open loop, no reference); no pin added (TRIGP/TRIGN are the mux's internal NAND/INV pair).", "",
+           "## (f) Area (hand)", "",
+           f"Resistors {h['area']['res_um2']:.0f} um2 + devices {h['area']['dev_um2']:.0f} um2 = {h['area']['core_um2']:.0f} um2, "
+           f"x {ROUTING} routing = {h['area']['total_um2']/1e6:.4f} mm2 (the whole chip's limit is 0.1 mm2).", ""]
+    atomic_write(out / "cml.md", "\n".join(md) + "\n")
+
+
+def monotonic(rows: list) -> bool:
+    """Tap delay rises with the setting at every corner and load (a missing tap counts as not)."""
+    by = {}
+    for r in rows:
+        by.setdefault((r["tag"], r["load_ff"]), {})[r["setting"]] = r["tap_ps"]
+    for v in by.values():
+        taps = [v[k] for k in sorted(v)]
+        if None in taps or any(b <= a for a, b in zip(taps, taps[1:])):
+            return False
+    return True
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m qushape.arch.cml", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--stored", action="store_true", help="reuse build/arch_cml/rows.json for the corner sweep")
+    a = ap.parse_args(argv)
+    if a.jobs < 1:
+        raise QushapeError("--jobs must be >= 1")
+    params, sf = line_params(), swing_fraction()
+    stored = build_dir("arch_cml") / "rows.json"
+    if a.stored:
+        if not stored.is_file():
+            raise QushapeError(f"{stored} not found: run without --stored first")
+        rows = json.loads(stored.read_text())
+    else:
+        rows = sweep(full_plan(), workers=a.jobs)
+        atomic_write(stored, json.dumps(rows))
+    nom = nominal().tag
+    res = {"params": params, "swing_frac": sf, "hand": hand_table(params, sf),
+           "spread": [spread(rows, s, round(cl * 1e15), nom) for cl in LOADS_F for s in SETTINGS],
+           "monotonic": monotonic(rows), "supply": supply_figures(rows), "mc_runs": MC_RUNS, "mc_seed": MC_SEED}
+    print("disabled current ...", file=sys.stderr)
+    res["disabled"] = dict(zip(map(str, row_corners("disabled_current")),
+                               run_parallel([lambda c=c: run_disabled(c) for c in row_corners("disabled_current")],
+                                            "disabled", a.jobs)))
+    res["mc"] = dict(zip(SETTINGS, run_parallel([lambda s=s: mc_figures(run_mc(s)) for s in SETTINGS], "mc", a.jobs)))
+    res["rows"] = rows
+    write_report(res)
+    return 0
+
+
 if __name__ == "__main__":
-    import time
-    for s in SETTINGS:
-        t0 = time.time()
-        print(run_taps(nominal(), LOADS_F[0], s), time.time() - t0)
+    try:
+        sys.exit(main())
+    except QushapeError as exc:
+        print(f"arch.cml: error: {exc}", file=sys.stderr)
+        sys.exit(2)
