@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cml_bias: replica half-cell (2 RL in series, the on-pair device, one tail unit) held by an OTA at VDD - V(swing), V(swing) from the RD1/RD2 divider: tail current tracks 1/R, swing I*R constant; NB mirrored by MND; line k gets NB through MSk when Lk, else 0 V; EN low opens the divider and OTA tail, parks OY at VDD and NB at 0} -400 -300 0 0 0.4 0.4 {}
+T {cml_bias: replica half-cell (2 RL in series, the on-pair device, one tail unit) held by an OTA at VDD - V(swing), V(swing) from the RD1/RD2 divider: tail current tracks 1/R, swing I*R constant; NB mirrored by MND; line k gets NB through MSk when Lk, else 0 V; EN low opens the divider and OTA tail, parks OY at VDD and NB at 0, and the hvt header MHB cuts the lvt pfets' leakage} -400 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p0 lab=EN}
 C {ipin.sym} -400 -170 0 0 {name=p1 lab=ENB}
 C {ipin.sym} -400 -140 0 0 {name=p2 lab=L0}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 20 220 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 220 0 0 {name=MO3 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 250 0 0 {name=l32 sig_type=std_logic lab=OX}
 C {lab_pin.sym} 240 220 0 1 {name=l33 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 280 190 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 190 0 0 {name=l34 sig_type=std_logic lab=VDB}
 C {lab_pin.sym} 280 220 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MO4 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 250 0 0 {name=l36 sig_type=std_logic lab=OY}
 C {lab_pin.sym} 500 220 0 1 {name=l37 sig_type=std_logic lab=OX}
-C {lab_pin.sym} 540 190 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 190 0 0 {name=l38 sig_type=std_logic lab=VDB}
 C {lab_pin.sym} 540 220 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 780 220 0 0 {name=RO L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 190 0 0 {name=l40 sig_type=std_logic lab=TO}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1060 220 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 220 0 0 {name=MPB W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 250 0 0 {name=l47 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1280 220 0 1 {name=l48 sig_type=std_logic lab=OY}
-C {lab_pin.sym} 1320 190 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 190 0 0 {name=l49 sig_type=std_logic lab=VDB}
 C {lab_pin.sym} 1320 220 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 220 0 0 {name=MND W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 0 {name=l51 sig_type=std_logic lab=NB}
@@ -101,48 +101,53 @@ C {lab_pin.sym} 20 470 0 0 {name=l59 sig_type=std_logic lab=OY}
 C {lab_pin.sym} -20 440 0 1 {name=l60 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 410 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 440 0 0 {name=l62 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=MDN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 410 0 0 {name=l63 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 440 0 0 {name=MHB W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 280 470 0 0 {name=l63 sig_type=std_logic lab=VDB}
 C {lab_pin.sym} 240 440 0 1 {name=l64 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 280 470 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 440 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 440 0 0 {name=MS0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 410 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 440 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 440 0 0 {name=MDN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l67 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 500 440 0 1 {name=l68 sig_type=std_logic lab=L0}
-C {lab_pin.sym} 540 470 0 0 {name=l69 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 500 440 0 1 {name=l68 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 540 470 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 440 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 440 0 0 {name=MZ0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 410 0 0 {name=l71 sig_type=std_logic lab=NB0}
-C {lab_pin.sym} 760 440 0 1 {name=l72 sig_type=std_logic lab=L0B}
-C {lab_pin.sym} 800 470 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 440 0 0 {name=MS0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 410 0 0 {name=l71 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 760 440 0 1 {name=l72 sig_type=std_logic lab=L0}
+C {lab_pin.sym} 800 470 0 0 {name=l73 sig_type=std_logic lab=NB0}
 C {lab_pin.sym} 800 440 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 0 {name=l75 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1020 440 0 1 {name=l76 sig_type=std_logic lab=L1}
-C {lab_pin.sym} 1060 470 0 0 {name=l77 sig_type=std_logic lab=NB1}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MZ0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 410 0 0 {name=l75 sig_type=std_logic lab=NB0}
+C {lab_pin.sym} 1020 440 0 1 {name=l76 sig_type=std_logic lab=L0B}
+C {lab_pin.sym} 1060 470 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 440 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 440 0 0 {name=MZ1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 410 0 0 {name=l79 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 1280 440 0 1 {name=l80 sig_type=std_logic lab=L1B}
-C {lab_pin.sym} 1320 470 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 440 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 410 0 0 {name=l79 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1280 440 0 1 {name=l80 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 1320 470 0 0 {name=l81 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1320 440 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=MS2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l83 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1540 440 0 1 {name=l84 sig_type=std_logic lab=L2}
-C {lab_pin.sym} 1580 470 0 0 {name=l85 sig_type=std_logic lab=NB2}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=MZ1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 410 0 0 {name=l83 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 1540 440 0 1 {name=l84 sig_type=std_logic lab=L1B}
+C {lab_pin.sym} 1580 470 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 440 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 440 0 0 {name=MZ2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 410 0 0 {name=l87 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1800 440 0 1 {name=l88 sig_type=std_logic lab=L2B}
-C {lab_pin.sym} 1840 470 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 440 0 0 {name=MS2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 410 0 0 {name=l87 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1800 440 0 1 {name=l88 sig_type=std_logic lab=L2}
+C {lab_pin.sym} 1840 470 0 0 {name=l89 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1840 440 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MS3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l91 sig_type=std_logic lab=NB}
-C {lab_pin.sym} -20 660 0 1 {name=l92 sig_type=std_logic lab=L3}
-C {lab_pin.sym} 20 690 0 0 {name=l93 sig_type=std_logic lab=NB3}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MZ2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l91 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} -20 660 0 1 {name=l92 sig_type=std_logic lab=L2B}
+C {lab_pin.sym} 20 690 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 660 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MZ3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 630 0 0 {name=l95 sig_type=std_logic lab=NB3}
-C {lab_pin.sym} 240 660 0 1 {name=l96 sig_type=std_logic lab=L3B}
-C {lab_pin.sym} 280 690 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MS3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 630 0 0 {name=l95 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 240 660 0 1 {name=l96 sig_type=std_logic lab=L3}
+C {lab_pin.sym} 280 690 0 0 {name=l97 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 280 660 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MZ3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 630 0 0 {name=l99 sig_type=std_logic lab=NB3}
+C {lab_pin.sym} 500 660 0 1 {name=l100 sig_type=std_logic lab=L3B}
+C {lab_pin.sym} 540 690 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 660 0 0 {name=l102 sig_type=std_logic lab=VSS}

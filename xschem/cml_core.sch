@@ -60,7 +60,7 @@ C {lab_pin.sym} -120 240 0 1 {name=l12 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} -120 260 0 1 {name=l13 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} -120 280 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -120 300 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {cml_line.sym} 260 0 0 0 {name=XL0 RL=8 WP=2 CW=0.42 CL=0.61}
+C {cml_line.sym} 260 0 0 0 {name=XL0 RL=8 WP=2 CW=0.42 CL=0.53}
 C {lab_pin.sym} 140 0 0 1 {name=l16 sig_type=std_logic lab=TRIGP}
 C {lab_pin.sym} 140 20 0 1 {name=l17 sig_type=std_logic lab=TRIGN}
 C {lab_pin.sym} 140 40 0 1 {name=l18 sig_type=std_logic lab=NB0}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 140 160 0 1 {name=l24 sig_type=std_logic lab=T0_4}
 C {lab_pin.sym} 140 180 0 1 {name=l25 sig_type=std_logic lab=T0_5}
 C {lab_pin.sym} 140 200 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 140 220 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {cml_line.sym} 520 0 0 0 {name=XL1 RL=8 WP=2 CW=1 CL=1.01}
+C {cml_line.sym} 520 0 0 0 {name=XL1 RL=8 WP=2 CW=1 CL=0.98}
 C {lab_pin.sym} 400 0 0 1 {name=l28 sig_type=std_logic lab=TRIGP}
 C {lab_pin.sym} 400 20 0 1 {name=l29 sig_type=std_logic lab=TRIGN}
 C {lab_pin.sym} 400 40 0 1 {name=l30 sig_type=std_logic lab=NB1}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 400 160 0 1 {name=l36 sig_type=std_logic lab=T1_4}
 C {lab_pin.sym} 400 180 0 1 {name=l37 sig_type=std_logic lab=T1_5}
 C {lab_pin.sym} 400 200 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 220 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {cml_line.sym} 780 0 0 0 {name=XL2 RL=8 WP=2 CW=2 CL=0.88}
+C {cml_line.sym} 780 0 0 0 {name=XL2 RL=8 WP=2 CW=2 CL=0.87}
 C {lab_pin.sym} 660 0 0 1 {name=l40 sig_type=std_logic lab=TRIGP}
 C {lab_pin.sym} 660 20 0 1 {name=l41 sig_type=std_logic lab=TRIGN}
 C {lab_pin.sym} 660 40 0 1 {name=l42 sig_type=std_logic lab=NB2}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 660 160 0 1 {name=l48 sig_type=std_logic lab=T2_4}
 C {lab_pin.sym} 660 180 0 1 {name=l49 sig_type=std_logic lab=T2_5}
 C {lab_pin.sym} 660 200 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 220 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {cml_line.sym} 1040 0 0 0 {name=XL3 RL=8 WP=2 CW=3.5 CL=0.935}
+C {cml_line.sym} 1040 0 0 0 {name=XL3 RL=8 WP=2 CW=3.5 CL=0.92}
 C {lab_pin.sym} 920 0 0 1 {name=l52 sig_type=std_logic lab=TRIGP}
 C {lab_pin.sym} 920 20 0 1 {name=l53 sig_type=std_logic lab=TRIGN}
 C {lab_pin.sym} 920 40 0 1 {name=l54 sig_type=std_logic lab=NB3}

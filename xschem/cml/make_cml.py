@@ -41,18 +41,24 @@ write("cml_cell", "cml_cell: nfet pair, res_high_po loads RL, tail 2 units of th
 conv = [fet("n", "MAP", 1, 0.15, "XP", "INP", "TC", "VSS"),
         fet("n", "MAN", 1, 0.15, "XN", "INN", "TC", "VSS"),
         fet("n", "MTC", 2, 0.5, "TC", "NB", "VSS", "VSS"),
-        fet("p", "MDP", 2, 0.35, "XP", "XP", "VDD", "VDD", lvt=True),
-        fet("p", "MDN", 2, 0.35, "XN", "XN", "VDD", "VDD", lvt=True),
-        fet("p", "MOP", 1, 0.35, "Y", "XP", "VDD", "VDD", lvt=True),
-        fet("p", "MON", 1, 0.35, "W", "XN", "VDD", "VDD", lvt=True),
-        fet("n", "MNW", 1, 0.5, "W", "W", "VSS", "VSS"),
-        fet("n", "MNY", 1, 0.5, "Y", "W", "VSS", "VSS"),
+        fet("n", "MBP", 0.5, 0.5, "XP", "NB", "VSS", "VSS"),
+        fet("n", "MBN", 0.5, 0.5, "XN", "NB", "VSS", "VSS"),
+        {"sym": "sky130_fd_pr/pfet_01v8_hvt.sym", "name": "MH", "attrs": "W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X",
+         "nets": {"D": "VDC", "G": "OFF", "S": "VDD", "B": "VDD"}},
+        fet("p", "MDP", 1, 0.35, "XP", "XP", "VDC", "VDD", lvt=True),
+        fet("p", "MDN", 1, 0.35, "XN", "XN", "VDC", "VDD", lvt=True),
+        fet("p", "MOP", 1, 0.35, "Y", "XP", "VDC", "VDD", lvt=True),
+        fet("p", "MON", 0.5, 0.35, "W", "XN", "VDC", "VDD", lvt=True),
+        fet("n", "MNW", 0.5, 0.5, "W", "W", "VSS", "VSS"),
+        fet("n", "MNY", 0.5, 0.5, "Y", "W", "VSS", "VSS"),
         fet("n", "MOFF", 0.42, 0.15, "Y", "OFF", "VSS", "VSS"),
-        fet("n", "MN1", 0.65, 0.15, "Z", "Y", "VSS", "VSS"),
-        fet("p", "MP1", 1.3, 0.15, "Z", "Y", "VDD", "VDD"),
+        fet("n", "MN1", 0.42, 0.15, "Z", "Y", "VSS", "VSS"),
+        {"sym": "sky130_fd_pr/pfet_01v8_hvt.sym", "name": "MP1", "attrs": "W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X",
+         "nets": {"D": "Z", "G": "Y", "S": "VDD", "B": "VDD"}},
         fet("n", "MN2", 2, 0.15, "OUT", "Z", "VSS", "VSS"),
-        fet("p", "MP2", 4, 0.15, "OUT", "Z", "VDD", "VDD")]
-write("cml2cmos", "cml2cmos: nfet pair (tail 1 unit from NB) into lvt pfet diodes, mirrored at 1/2 to a rail-to-rail output Y (pfet up, nfet mirror down: a plain mirror-load pair stops at its tail node, ~0.7 V), then two inverters (last 2/4 for the ~58 fF tap load); OFF high pulls Y and so OUT low (idle line: static low, as tapmux expects)",
+        {"sym": "sky130_fd_pr/pfet_01v8_hvt.sym", "name": "MP2", "attrs": "W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X",
+         "nets": {"D": "OUT", "G": "Z", "S": "VDD", "B": "VDD"}}]
+write("cml2cmos", "cml2cmos: nfet pair (tail 1 unit from NB, a 1/4-unit bleed in each diode so the mirror gates never turn off: the timed edge moves a current, it does not charge an idle mirror gate) into lvt pfet diodes, mirrored to a rail-to-rail output Y (pfet up 1:1, nfet mirror down 1:2: the timed rising edge does not race an equal, decaying pull-down; a plain mirror-load pair stops at its tail node, ~0.7 V); hvt header MH (gate OFF) cuts the lvt leakage of an unselected or disabled converter; hvt pfets in the inverters (idle OUT low holds MP2 off), then two inverters (last 2/4 for the ~58 fF tap load); OFF high pulls Y and so OUT low (idle line: static low, as tapmux expects)",
       {"INP": "in", "INN": "in", "NB": "in", "OFF": "in", "OUT": "out", "VDD": "inout", "VSS": "inout"}, conv)
 
 bias = [res("RD1", "LD1", "VDD", "VREF"), res("RD2", "LD2", "VREF", "DV"),
@@ -62,19 +68,21 @@ bias = [res("RD1", "LD1", "VDD", "VREF"), res("RD2", "LD2", "VREF", "DV"),
         fet("n", "MTR", 2, 0.5, "TR", "NB", "VSS", "VSS"),
         fet("n", "MO1", 2, 0.5, "OX", "VREF", "TO", "VSS"),
         fet("n", "MO2", 2, 0.5, "OY", "REP", "TO", "VSS"),
-        fet("p", "MO3", 2, 0.5, "OX", "OX", "VDD", "VDD", lvt=True),
-        fet("p", "MO4", 2, 0.5, "OY", "OX", "VDD", "VDD", lvt=True),
+        fet("p", "MO3", 2, 0.5, "OX", "OX", "VDB", "VDD", lvt=True),
+        fet("p", "MO4", 2, 0.5, "OY", "OX", "VDB", "VDD", lvt=True),
         res("RO", 60, "TO", "DO"),
         fet("n", "MEN2", 2, 0.15, "DO", "EN", "VSS", "VSS"),
-        fet("p", "MPB", 2, 0.35, "NB", "OY", "VDD", "VDD", lvt=True),
+        fet("p", "MPB", 2, 0.35, "NB", "OY", "VDB", "VDD", lvt=True),
         fet("n", "MND", 2, 0.5, "NB", "NB", "VSS", "VSS"),
         fet("p", "MCY", 4, 4, "VDD", "OY", "VDD", "VDD"),
         fet("p", "MDY", 1, 0.15, "OY", "EN", "VDD", "VDD"),
+        {"sym": "sky130_fd_pr/pfet_01v8_hvt.sym", "name": "MHB", "attrs": "W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X",
+         "nets": {"D": "VDB", "G": "ENB", "S": "VDD", "B": "VDD"}},
         fet("n", "MDN", 1, 0.15, "NB", "ENB", "VSS", "VSS")]
 for k in range(4):
     bias += [fet("n", f"MS{k}", 2, 0.15, "NB", f"L{k}", f"NB{k}", "VSS"),
              fet("n", f"MZ{k}", 1, 0.15, f"NB{k}", f"L{k}B", "VSS", "VSS")]
-write("cml_bias", "cml_bias: replica half-cell (2 RL in series, the on-pair device, one tail unit) held by an OTA at VDD - V(swing), V(swing) from the RD1/RD2 divider: tail current tracks 1/R, swing I*R constant; NB mirrored by MND; line k gets NB through MSk when Lk, else 0 V; EN low opens the divider and OTA tail, parks OY at VDD and NB at 0",
+write("cml_bias", "cml_bias: replica half-cell (2 RL in series, the on-pair device, one tail unit) held by an OTA at VDD - V(swing), V(swing) from the RD1/RD2 divider: tail current tracks 1/R, swing I*R constant; NB mirrored by MND; line k gets NB through MSk when Lk, else 0 V; EN low opens the divider and OTA tail, parks OY at VDD and NB at 0, and the hvt header MHB cuts the lvt pfets' leakage",
       {"EN": "in", "ENB": "in", **{f"L{k}": "in" for k in range(4)}, **{f"L{k}B": "in" for k in range(4)},
        **{f"NB{k}": "out" for k in range(4)}, "VDD": "inout", "VSS": "inout"}, bias,
       {"RL": 8, "WP": 2, "LD1": 20, "LD2": 70})
@@ -108,8 +116,8 @@ for name in ("cml_cell", "cml2cmos", "cml_bias", "cml_line"):
             'template="name=x1"', f'template="name=x1 {tpl}"')
         sym.write_text(t)
 
-LINES = {0: dict(RL=8, WP=2, CW=0.42, CL=0.61), 1: dict(RL=8, WP=2, CW=1, CL=1.01),
-         2: dict(RL=8, WP=2, CW=2, CL=0.88), 3: dict(RL=8, WP=2, CW=3.5, CL=0.935)}
+LINES = {0: dict(RL=8, WP=2, CW=0.42, CL=0.53), 1: dict(RL=8, WP=2, CW=1, CL=0.98),
+         2: dict(RL=8, WP=2, CW=2, CL=0.87), 3: dict(RL=8, WP=2, CW=3.5, CL=0.92)}
 import json, os
 if os.environ.get("CML_LINES"):
     LINES = {int(k): v for k, v in json.loads(os.environ["CML_LINES"]).items()}

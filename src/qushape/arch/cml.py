@@ -178,11 +178,14 @@ def deck_body(cload: float, setting: int | None = None) -> str:
     return "\n".join(keep) + "\n" + bench.replace(".param cload=23f", f".param cload={cload:g}") + "\n.csparam vdd_c={vdd}\n"
 
 
-def run_taps(c: Corner, cload: float, setting: int, control: str | None = None, tag: str = "") -> dict:
-    """One setting at one corner and load: {setting: {'tap', 'lat', 'idd', 'int': [5]}} (s, A)."""
+def run_taps(c: Corner, cload: float, setting: int, control: str | None = None, tag: str = "",
+             add: str = "") -> dict:
+    """One setting at one corner and load: {setting: {'tap', 'lat', 'idd', 'int': [5]}} (s, A); ``add``:
+    extra bench lines (a diagnostic source)."""
     extra = f"_s{setting}_c{cload * 1e15:.0f}f{tag}"
     try:
-        run_bench("arch_cml", deck_body(cload, setting), control or tap_control((setting,)), c, extra=extra, outputs=())
+        run_bench("arch_cml", deck_body(cload, setting) + add, control or tap_control((setting,)), c, extra=extra,
+                  outputs=())
     except QushapeError as e:
         if "measure" not in str(e):
             raise
@@ -210,7 +213,7 @@ def mc_control(setting: int, runs: int, seed: int) -> str:
     """``runs`` mismatch draws (setseed + mc_source, as rf_dac.cir), one tran each: tap edges."""
     body = [_select(setting), f"tran 2p {stop_time(setting):.4g} 0 2p"]
     body += [f"meas tran t{j} when v(T{setting}_{j})=$&half rise=1" for j in range(6)]
-    body += [f"let d=t{j}-t{j - 1}\necho \"mc_$&run_{j} = $&d\"" for j in range(1, 6)]
+    body += [f"let d=t{j}-t{j - 1}\necho \"mc $&run {j} = $&d\"" for j in range(1, 6)]
     return "\n".join(["set num_threads=1", "let half=vdd_c/2", f"setseed {seed}", "let run=0",
                       f"while run < {runs}", "mc_source", *body, "destroy all", "let run=run+1", "end"])
 
@@ -222,7 +225,7 @@ def run_mc(setting: int, runs: int = MC_RUNS, seed: int = MC_SEED) -> list:
     run_bench("arch_cml", deck_body(LOADS_F[0], setting), mc_control(setting, runs, seed), c, extra=extra, outputs=())
     log = (prepare_dir("arch_cml", c, extra) / "arch_cml.log").read_text()
     vals = {}
-    for r, j, v in re.findall(r"^mc_(\d+)_(\d) = (\S+)", log, re.M):
+    for r, j, v in re.findall(r"^mc (\S+) (\d) = (\S+)", log, re.M):
         vals.setdefault(int(float(r)), [None] * 5)[int(j) - 1] = float(v)
     if len(vals) != runs or any(None in v for v in vals.values()):
         raise QushapeError(f"Monte Carlo setting {setting}: {len(vals)} of {runs} runs measured")
@@ -302,6 +305,88 @@ def hand_table(params: dict, swing_frac: float) -> dict:
     return out
 
 
+def fixed_swing_taps(setting: int = 0) -> dict:
+    """Diagnostic: the swing held by an ideal source (VREF = VDD - the nominal swing) instead of the VDD
+    divider, at the FET-grid temperature and supply extremes of tt: how much of the spread is the supply
+    term of a swing proportional to VDD.  {corner: (tap divider, tap fixed)} in ps."""
+    sw = swing_fraction() * nominal().vdd
+    out = {}
+    for c in (x for x in full_plan() if x.fet == nominal().fet and x.rc == nominal().rc and x.temp != nominal().temp):
+        a = run_taps(c, LOADS_F[0], setting)[setting]["tap"]
+        b = run_taps(c, LOADS_F[0], setting, tag="_fixsw", add=f"VFIXSW xb.vref VDD {-sw:.4f}\n")[setting]["tap"]
+        out[str(c)] = (1e12 * a, 1e12 * b)
+    return out
+
+
+# ---------------------------------------------------------------- jitter transient (trrandom sources)
+JIT_EDGES, JIT_PERIOD, JIT_TS, JIT_SEED = 20, 4e-9, 2e-12, 7
+_DEV = "@m.xl{s}.xc{j}.{d}.msky130_fd_pr__nfet_01v8[gm]"
+
+
+def jitter_point() -> tuple:
+    """(corner, setting) of the jitter row's conditions."""
+    c = spec_row("jitter")["conditions"]
+    return Corner(c["process"][0], "typ", float(c["temp_c"][0]), float(c["vdd_v"][0])), int(c["setting"])
+
+
+def _tail_gm(c: Corner, s: int) -> float:
+    """gm (S) of a cell's tail and of a pair device at the operating point (TRIG low: one side on)."""
+    ctl = "\n".join(["set num_threads=1", _select(s), "op",
+                      f"print {_DEV.format(s=s, j=2, d='xmt')} {_DEV.format(s=s, j=2, d='xmnp')}"])
+    run_bench("arch_cml", deck_body(LOADS_F[0], s), ctl, c, extra=f"_s{s}_gm", outputs=())
+    log = (prepare_dir("arch_cml", c, f"_s{s}_gm") / "arch_cml.log").read_text()
+    g = [float(v) for v in re.findall(r"\[gm\] = (\S+)", log)]
+    if len(g) != 2:
+        raise QushapeError(f"no gm in the operating point at {c}")
+    return max(g)
+
+
+def noise_sources(s: int, r_ohm: float, gm: float, temp_c: float) -> str:
+    """Gaussian white current sources (trrandom, step JIT_TS: one-sided PSD 2 sigma^2 TS) on every cell of
+    line s: 4kT/R across each load, 4kT gm (gamma 1, the larger of the tail's and the on pair device's gm)
+    across each tail and each pair device."""
+    kt4 = 4 * K_B * (273.15 + temp_c)
+    sig = lambda psd: math.sqrt(psd / (2 * JIT_TS))
+    out = []
+    for j in range(7):
+        b = f"T{j}" if j < 6 else "TD"          # the cell's output net in cml_line
+        cell = f"xl{s}.xc{j}"
+        for n, (p, m, psd) in enumerate([("VDD", f"xl{s}.{b}p", kt4 / r_ohm), ("VDD", f"xl{s}.{b}n", kt4 / r_ohm),
+                                          (f"{cell}.ts", "VSS", kt4 * gm), (f"xl{s}.{b}n", f"{cell}.ts", kt4 * gm),
+                                          (f"xl{s}.{b}p", f"{cell}.ts", kt4 * gm)]):
+            out.append(f"INZ{j}_{n} {p} {m} dc 0 trrandom(2 {JIT_TS:g} 0 {sig(psd):.4g} 0)")
+    return "\n".join(out) + "\n"
+
+
+def jitter_control(s: int) -> str:
+    stop = JIT_EDGES * JIT_PERIOD + 1e-9
+    lines = ["set num_threads=1", f"setseed {JIT_SEED}", "let half=vdd_c/2", _select(s),
+             f"tran {JIT_TS:g} {stop:g} 0 {JIT_TS:g}"]
+    lines += [f"meas tran e{n} when v(T{s}_5)=$&half rise={n + 1}\necho \"t5_{n} = $&e{n}\"" for n in range(JIT_EDGES)]
+    return "\n".join(lines)
+
+
+def run_jitter() -> dict:
+    """Edge jitter of T5 (noisy - noiseless, qushape.sim.benches.jitter) at the jitter row's point."""
+    from ..sim.benches import jitter
+    c, s = jitter_point()
+    p = line_params()[s]
+    gm = _tail_gm(c, s)
+    trig = (f"VTP TRIGP 0 pulse(0 {{vdd}} 1n 50p 50p {JIT_PERIOD / 2:g} {JIT_PERIOD:g})\n"
+            f"VTN TRIGN 0 pulse({{vdd}} 0 1n 50p 50p {JIT_PERIOD / 2:g} {JIT_PERIOD:g})\n")
+    edges = {}
+    for noisy in (True, False):
+        body = re.sub(r"^VT[PN] .*$\n?", "", deck_body(LOADS_F[0], s), flags=re.M) + trig
+        if noisy:
+            body += noise_sources(s, r_load(p["RL"]), gm, c.temp)
+        extra = f"_s{s}_jitter" + ("" if noisy else "_quiet")
+        run_bench("arch_cml", body, jitter_control(s), c, extra=extra, outputs=())
+        log = (prepare_dir("arch_cml", c, extra) / "arch_cml.log").read_text()
+        edges[noisy] = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^t5_(\d+) = (\S+)", log, re.M))]
+    out = jitter(edges[True], edges[False], JIT_PERIOD)
+    return {**out, "gm_ms": gm * 1e3, "point": f"{c} set{s}", "seed": JIT_SEED}
+
+
 # ---------------------------------------------------------------- the run and its report
 CHIP_SUPPLY_MA = 1.63          # the chip's supply_avg today at ff/ll 125 C 1.98 V (reports/schematic-short.md)
 PRESENT_LINE_MA = 0.58         # present ctbv_bias + line at that corner, setting 0: docs/design-timing.md 4.7's
@@ -361,7 +446,13 @@ def write_report(res: dict) -> None:
                   f"{100*ext:+.1f} % | {100*ext125:+.1f} % |" + (f" failed at {s['failed']}" if s["failed"] else ""))
     md += ["", f"Hand R-only spread: {h['r_spread']:.3f} (hh/ll +-14 %, +8 % over -40..125 C). Monotonic at every point: "
            f"{'yes' if res['monotonic'] else 'NO'}.", "",
-           "## (b) Static supply current of the core (selected line + its converters + bias), mA", "",
+           ]
+    fs = res.get("fixed_swing")
+    if fs:
+        md += ["", "Diagnostic, setting 0, 23 fF: the swing from the VDD divider against an ideal VREF = VDD - "
+               f"{res['swing_frac'] * nominal().vdd * 1e3:.0f} mV (tt):", "", "| corner | divider | fixed swing |", "|---|---|---|"]
+        md += [f"| {c} | {a:.1f} | {b:.1f} |" for c, (a, b) in fs.items()]
+    md += ["", "## (b) Static supply current of the core (selected line + its converters + bias), mA", "",
            "| corner | per setting 0/1/2/3 | core (worst setting) | chip estimate = 1.63 - 0.58 (present line) + core | limit 2 mA: margin |",
            "|---|---|---|---|---|"]
     for r in res["supply"]:
@@ -371,8 +462,15 @@ def write_report(res: dict) -> None:
            f"{h['settings'][0]['i_line_ua']/1e3:.3f} mA + bias.", "",
            "## (c) Jitter", "",
            f"Hand at {h['jitter_point']}: sqrt(2kT/C)/(swing/RC) per cell x sqrt(6 cells) = {h['jitter_ps']:.2f} ps "
-           "(limit 2 ps; present line 0.78 ps measured). " + res.get("jitter_note", "No trnoise/.noise check run."), "",
-           "## (d) Mismatch: Monte Carlo at nominal with mismatch", ""]
+           "(limit 2 ps; present line 0.78 ps measured).", ""]
+    j = res.get("jitter")
+    if j:
+        md += [f"Transient check at {j['point']}: **{j['jitter_ps']:.2f} ps** rms of T5 (noisy - noiseless, {j['edges']} edges "
+               f"{JIT_PERIOD * 1e9:g} ns apart, setseed {j['seed']}). Sources (trrandom, white, {JIT_TS * 1e12:g} ps step): 4kT/R across "
+               f"every load, 4kT gm (gamma 1, gm {j['gm_ms']:.3f} mS: the larger of tail and on pair device at the operating "
+               "point) across every tail and pair device of the 7 cells; converters and bias noiseless. Sized by hand, "
+               "not from .noise (conservative: gamma 1, and the pair devices carry that noise at all times).", ""]
+    md += ["## (d) Mismatch: Monte Carlo at nominal with mismatch", ""]
     if res.get("mc"):
         md += [f"Seed {res['mc_seed']}, {res['mc_runs']} runs per setting (setseed + mc_source).", "",
                "| setting | mean tap | sigma of tap over runs | sigma of an interval about its run's mean | worst interval |",
@@ -426,6 +524,10 @@ def main(argv=None) -> int:
                                run_parallel([lambda c=c: run_disabled(c) for c in row_corners("disabled_current")],
                                             "disabled", a.jobs)))
     res["mc"] = dict(zip(SETTINGS, run_parallel([lambda s=s: mc_figures(run_mc(s)) for s in SETTINGS], "mc", a.jobs)))
+    print("jitter transient ...", file=sys.stderr)
+    res["jitter"] = run_jitter()
+    print("fixed-swing diagnostic ...", file=sys.stderr)
+    res["fixed_swing"] = fixed_swing_taps(0)
     res["rows"] = rows
     write_report(res)
     return 0
