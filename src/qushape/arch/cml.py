@@ -24,10 +24,9 @@ from pathlib import Path
 
 from .. import QushapeError, project_root
 from ..gates import limits
-from ..sim.corners import Corner, full_plan, gate_corners, mc_plan, nominal, row_vdd, spec_row
+from ..sim.corners import Corner, full_plan, gate_corners, nominal, row_vdd, spec_row
 from ..sim.runner import prepare_dir, run_bench, run_parallel
 from ..sim.tapdelay import TARGETS_PS, netlist, parse
-from ..tables import load_spec
 from ..tools import atomic_write, build_dir
 
 K_B = 1.380649e-23
@@ -48,8 +47,6 @@ C_LAYOUT_F = 5.0e-15                # hand wiring C per CML node in layout: the 
                                     # joins as many devices (load, drain, MOS cap, next gate, converter gate),
                                     # gained ~6 fF in the hand floor plan (docs/extraction.md); 5 +- 2 fF taken
 C_LAYOUT_BAND_F = (3.0e-15, 7.0e-15)
-SWING_FRAC = None                   # read from the drawn divider (swing_fraction)
-EXTRACTED_LINE_ALONE = 121.0 / 97.0  # docs/extraction.md: the present line alone, schematic 97 -> extracted 121 ps
 ROUTING = 2.5                       # area routing factor (brief)
 
 
@@ -93,13 +90,17 @@ def extracted_factor(p: dict, wiring: float = C_LAYOUT_F) -> float:
     return c_node(p, wiring) / c_node(p)
 
 
-def swing_fraction(net: Path | None = None) -> float:
-    """Swing / VDD set by the divider RD1 (VDD->VREF) / RD2 of cml_bias: R(LD1)/(R(LD1)+R(LD2))."""
-    text = Path(net or core_netlist()).read_text()
-    m = re.search(r"^XB .* cml_bias (.*)$", text, re.M)
+def bias_params(net: Path | None = None) -> dict:
+    """{RL, WP, LD1, LD2} of the cml_bias instance XB as drawn in cml_core."""
+    m = re.search(r"^XB .* cml_bias (.*)$", Path(net or core_netlist()).read_text(), re.M)
     if not m:
         raise QushapeError("cml_core holds no cml_bias instance XB")
-    q = {a: float(b) for a, b in re.findall(r"(\w+)=(\S+)", m.group(1))}
+    return {a: float(b) for a, b in re.findall(r"(\w+)=(\S+)", m.group(1))}
+
+
+def swing_fraction(net: Path | None = None) -> float:
+    """Swing / VDD set by the divider RD1 (VDD->VREF) / RD2 of cml_bias: R(LD1)/(R(LD1)+R(LD2))."""
+    q = bias_params(net)
     return r_load(q["LD1"]) / (r_load(q["LD1"]) + r_load(q["LD2"]))
 
 
@@ -114,26 +115,38 @@ def hand_jitter(p: dict, swing: float, temp_c: float, stages: int) -> float:
     return v_noise / (swing / tau) * math.sqrt(stages)
 
 
+CONV_UNITS = 1 + 2 * 0.25 + 1.25 * 0.5 + 0.25   # converter, idle, in tail units: tail + two 1/4 bleeds + the
+                                               # half-size MON leg (tail + bleed) + MOP carrying the XP bleed
+
+
 def hand_current(p: dict, swing: float) -> float:
-    """Static current of one biased line (A): 7 cells of 2 tail units (swing/R each cell) and 6 converters
-    of 1 unit with a half-size output mirror (0.75 swing/R each); the bias block's ~50 uA not counted."""
-    i_cell = swing / r_load(p["RL"])
-    return 7 * i_cell + 6 * 0.75 * i_cell
+    """Static current of one biased line (A), in tail units of swing/(2R): 7 cells of 2 units and 6 converters
+    of CONV_UNITS; the bias block (replica, its mirror, divider, OTA: ~60 uA) not counted."""
+    unit = swing / (2 * r_load(p["RL"]))
+    return (7 * 2 + 6 * CONV_UNITS) * unit
 
 
-def hand_area(params: dict) -> dict:
-    """Resistor area (0.35 um wide res_high_po + 2 x 1.5 um of heads per resistor) + device gate area x 4
-    for diffusion/contacts, x ROUTING.  um^2."""
+# gate areas W x L (um^2) of the drawn devices other than the per-line loads and MOS caps
+GATES_CELL_FIXED = 2 * 2 * 0.5                     # tail, 2 units of W 2 L 0.5 (pair added per line: WP x 0.15)
+GATES_CONV = (2 * 1 * 0.15 + 2 * 0.5 + 2 * 0.25 + 2 * 0.35 + 0.35 + 0.175 + 2 * 0.25 + 4 * 0.15
+              + 0.42 * 0.15 + 1.26 * 0.15 + 6 * 0.15)   # pair, tail, bleeds, lvt mirror, nfet mirror, header, inverters
+GATES_BIAS = 2 * 0.3 + 4 * 1.0 + 2 * 0.7 + 1.0 + 16.0 + 10 * 0.3   # replica, OTA, MPB/MND, cap on OY, switches
+R_OTA_L = 60.0                                     # um, the OTA tail resistor RO of cml_bias
+DIFF_FACTOR = 4.0                                  # device area / gate area: diffusion, contacts, spacing
+
+
+def hand_area(params: dict, bias: dict) -> dict:
+    """um^2: resistors as 0.35 um wide res_high_po plus 1 um spacing and 2 x 1.5 um heads, devices as gate
+    area x DIFF_FACTOR (MOS caps x 1.5: no diffusion between fingers), all x ROUTING."""
+    def resistor(l_um):
+        return (l_um + 3.0) * (W_RES + 1.0)
     res = dev = 0.0
-    for p in params.values():
-        res += 7 * 2 * (p["RL"] + 3.0) * (W_RES + 1.0)      # 2 loads per cell, 7 cells; 1 um spacing
-        dev += 7 * (2 * p["WP"] * 0.15 * 4 + 2 * 2 * 0.5 * 4 + 2 * p["CW"] * p["CL"] * 1.5)
-        dev += 7 * (2 * 1 * 0.15 + 2 * 2 * 0.15 + 2 * 2 * 0.5 + 0.42 * 0.15 + 1.95 * 0.15 + 6 * 0.15) * 4
-    p = params[0]
-    bias_res = (2 * (p["RL"] + 3) + 20 + 70 + 60 + 9) * (W_RES + 1.0)
-    bias_dev = 200.0 + 16 * 4                              # OTA, replica, MPB/MND, MOS cap on OY (W4 L4 x4)
-    core = res + dev + bias_res + bias_dev
-    return {"res_um2": res + bias_res, "dev_um2": dev + bias_dev, "core_um2": core, "total_um2": core * ROUTING}
+    for p in params.values():                      # 7 cells and 7 converters per line
+        res += 7 * 2 * resistor(p["RL"])
+        dev += 7 * ((2 * p["WP"] * 0.15 + GATES_CELL_FIXED + GATES_CONV) * DIFF_FACTOR + 2 * p["CW"] * p["CL"] * 1.5)
+    res += 2 * resistor(bias["RL"]) + resistor(bias["LD1"]) + resistor(bias["LD2"]) + resistor(R_OTA_L)
+    dev += GATES_BIAS * DIFF_FACTOR
+    return {"res_um2": res, "dev_um2": dev, "core_um2": res + dev, "total_um2": (res + dev) * ROUTING}
 
 
 # ---------------------------------------------------------------- benches
@@ -301,7 +314,7 @@ def hand_table(params: dict, swing_frac: float) -> dict:
     p3 = params[j_s]
     out["jitter_ps"] = 1e12 * hand_jitter(p3, swing_frac * j_v, j_t, stages=6)
     out["jitter_point"] = f"tt {j_t:g}C {j_v:.2f}V set{j_s}"
-    out["area"] = hand_area(params)
+    out["area"] = hand_area(params, bias_params())
     return out
 
 
@@ -458,8 +471,9 @@ def write_report(res: dict) -> None:
     for r in res["supply"]:
         per = "/".join(_f(r["idd_ua"].get(k) and r["idd_ua"][k] / 1e3, ".3f") for k in SETTINGS)
         md.append(f"| {r['corner']} | {per} | {r['core_ma']:.3f} | {r['chip_est_ma']:.2f} | {2.0 - r['chip_est_ma']:+.2f} mA |")
-    md += ["", f"Hand at nominal: cell {h['settings'][0]['i_cell_ua']:.0f} uA x 7 + converters 6 x 0.75 cell = "
-           f"{h['settings'][0]['i_line_ua']/1e3:.3f} mA + bias.", "",
+    md += ["", f"Hand at nominal: cells 7 x {h['settings'][0]['i_cell_ua']:.0f} uA + converters 6 x {CONV_UNITS / 2:.2f} cell = "
+           f"{h['settings'][0]['i_line_ua']/1e3:.3f} mA + bias (~0.06 mA). All settings draw the same (one RL). The "
+           "dynamic part (converter inverters into 58 fF, 12 edges per pulse at 10 MHz) is ~0.01 mA.", "",
            "## (c) Jitter", "",
            f"Hand at {h['jitter_point']}: sqrt(2kT/C)/(swing/RC) per cell x sqrt(6 cells) = {h['jitter_ps']:.2f} ps "
            "(limit 2 ps; present line 0.78 ps measured).", ""]
@@ -484,7 +498,40 @@ def write_report(res: dict) -> None:
            "## (f) Area (hand)", "",
            f"Resistors {h['area']['res_um2']:.0f} um2 + devices {h['area']['dev_um2']:.0f} um2 = {h['area']['core_um2']:.0f} um2, "
            f"x {ROUTING} routing = {h['area']['total_um2']/1e6:.4f} mm2 (the whole chip's limit is 0.1 mm2).", ""]
+    md += weak_points(res)
     atomic_write(out / "cml.md", "\n".join(md) + "\n")
+
+
+def weak_points(res: dict) -> list:
+    """The candidate's weak points, each with its figure from this run."""
+    sp = [s for s in res["spread"] if s["load_ff"] == round(LOADS_F[0] * 1e15)]
+    worst = min(sp, key=lambda s: min(s["margin_lo_pct"], s["margin_hi_pct"]))
+    r = max(s["ratio"] for s in sp)
+    h = res["hand"]["settings"]
+    band0 = [f * sp[0]["tt_ps"] / TARGETS_PS[0] - 1 for f in h[0]["ext_band"]]
+    out = ["", "## Weak points (this study's view)", "",
+           f"- Spread is set by res_high_po: max/min up to {r:.3f} (allowed {sp[0]['allowed_ratio']:.3f}); slowest "
+           f"{worst['max_corner']}, fastest {worst['min_corner']}. Centred on tt the margins are "
+           f"{worst['margin_lo_pct']:+.1f} / {worst['margin_hi_pct']:+.1f} % (setting {worst['setting']}); centred so that "
+           f"both sides are equal they would be {100 * (limits('tap_delay')['tol_frac'] - (r - 1) / (r + 1)):+.1f} % each.",
+           f"- Setting 0's CML nodes carry only ~{h[0]['c_ff']:.1f} fF, so the layout's wiring C moves it most: "
+           f"3/5/7 fF of wiring put its extracted tt at {100 * band0[0]:+.0f} / {100 * (h[0]['ext_factor'] * sp[0]['tt_ps'] / TARGETS_PS[0] - 1):+.0f} / "
+           f"{100 * band0[1]:+.0f} % of 80 ps: the centring error left exceeds the corner margin unless the wiring is known "
+           "to ~1 fF (or setting 0 gets more C and current)."]
+    if res.get("mc"):
+        m0, m3 = res["mc"].get("0") or res["mc"].get(0), res["mc"].get("3") or res["mc"].get(3)
+        out.append(f"- Mismatch: each tap's converter adds its own latency (TRIG->T0 ~0.4 ns at tt, mostly the converter) "
+                   f"and mismatch scatters it: sigma of an interval {m0['sigma_int_pct']:.0f} % of the tap at setting 0, "
+                   f"{m3['sigma_int_pct']:.0f} % at setting 3 (8 runs). The CML crossings themselves scatter far less; a "
+                   "converter whose timing is decided at its input (regenerative comparator) is what this candidate lacks.")
+    sup = max(res["supply"], key=lambda x: x["core_ma"])
+    out.append(f"- Static current: the core draws {sup['core_ma']:.2f} mA at {sup['corner']} at every setting (CML is "
+               f"class A); chip estimate {sup['chip_est_ma']:.2f} mA against 2 mA.")
+    if res.get("jitter"):
+        out.append(f"- Jitter: {res['jitter']['jitter_ps']:.2f} ps in the transient check (conservative sources) against "
+                   f"{res['hand']['jitter_ps']:.2f} ps by kT/C; limit 2 ps.")
+    out.append("- Swing proportional to VDD (divider): part of the supply term (diagnostic table, section a).")
+    return out
 
 
 def monotonic(rows: list) -> bool:
@@ -503,7 +550,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m qushape.arch.cml", description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--stored", action="store_true", help="reuse build/arch_cml/rows.json for the corner sweep")
+    ap.add_argument("--render", action="store_true", help="rewrite the report from reports/arch/cml.json (no run)")
     a = ap.parse_args(argv)
+    if a.render:
+        res = json.loads((project_root() / "reports" / "arch" / "cml.json").read_text())
+        res["params"] = {int(k): v for k, v in res["params"].items()}
+        res["hand"] = hand_table(line_params(), swing_fraction())
+        write_report(res)
+        return 0
     if a.jobs < 1:
         raise QushapeError("--jobs must be >= 1")
     params, sf = line_params(), swing_fraction()
