@@ -95,3 +95,10 @@ def test_drawn_line_setting0_tt():
     assert r["tap"] == pytest.approx(hand, rel=0.20)
     assert max(abs(x / r["tap"] - 1) for x in r["int"]) < 0.03
     assert -r["idd"] < 1e-3                     # the core's static current at tt below 1 mA
+
+
+def test_hand_area_resistors_worked():
+    # 4 lines x 14 loads x (8 + 3) um x 1.35 um pitch = 831.6; bias: 2 x 11 + 23 + 73 + 63 (OTA tail) um x 1.35
+    a = cml.hand_area({k: P0 for k in range(4)}, {"RL": 8.0, "LD1": 20.0, "LD2": 70.0})
+    assert a["res_um2"] == pytest.approx(831.6 + (22 + 23 + 73 + 63) * 1.35)
+    assert a["total_um2"] == pytest.approx(2.5 * a["core_um2"])

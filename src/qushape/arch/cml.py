@@ -469,7 +469,8 @@ def write_report(res: dict) -> None:
            "| corner | per setting 0/1/2/3 | core (worst setting) | chip estimate = 1.63 - 0.58 (present line) + core | limit 2 mA: margin |",
            "|---|---|---|---|---|"]
     for r in res["supply"]:
-        per = "/".join(_f(r["idd_ua"].get(k) and r["idd_ua"][k] / 1e3, ".3f") for k in SETTINGS)
+        per_ua = {int(k): v for k, v in r["idd_ua"].items()}        # JSON keys are strings
+        per = "/".join(_f(None if per_ua.get(k) is None else per_ua[k] / 1e3, ".3f") for k in SETTINGS)
         md.append(f"| {r['corner']} | {per} | {r['core_ma']:.3f} | {r['chip_est_ma']:.2f} | {2.0 - r['chip_est_ma']:+.2f} mA |")
     md += ["", f"Hand at nominal: cells 7 x {h['settings'][0]['i_cell_ua']:.0f} uA + converters 6 x {CONV_UNITS / 2:.2f} cell = "
            f"{h['settings'][0]['i_line_ua']/1e3:.3f} mA + bias (~0.06 mA). All settings draw the same (one RL). The "
@@ -522,8 +523,9 @@ def weak_points(res: dict) -> list:
         m0, m3 = res["mc"].get("0") or res["mc"].get(0), res["mc"].get("3") or res["mc"].get(3)
         out.append(f"- Mismatch: each tap's converter adds its own latency (TRIG->T0 ~0.4 ns at tt, mostly the converter) "
                    f"and mismatch scatters it: sigma of an interval {m0['sigma_int_pct']:.0f} % of the tap at setting 0, "
-                   f"{m3['sigma_int_pct']:.0f} % at setting 3 (8 runs). The CML crossings themselves scatter far less; a "
-                   "converter whose timing is decided at its input (regenerative comparator) is what this candidate lacks.")
+                   f"{m3['sigma_int_pct']:.0f} % at setting 3 ({res['mc_runs']} runs). The CML crossings scatter too, but less (one "
+                   "run of setting 0 with an earlier converter: crossing intervals 52-62 ps, its converter outputs' far wider): a "
+                   "converter whose timing is decided at its input (a regenerative comparator) is what this candidate lacks.")
     sup = max(res["supply"], key=lambda x: x["core_ma"])
     out.append(f"- Static current: the core draws {sup['core_ma']:.2f} mA at {sup['corner']} at every setting (CML is "
                f"class A); chip estimate {sup['chip_est_ma']:.2f} mA against 2 mA.")
