@@ -47,7 +47,7 @@ jitter_ps:
 tap_load_ff:
   # one line tap net in place (gates + diffusion + route): the load the timing core's cell is sized for
   # (docs/architecture.md); the DAC drive (issue 13) must present no more
-  limit: {value: 25.0, why: "the calibrated line's cell is sized for 25 fF per tap (docs/architecture.md)"}
+  cap: {value: 25.0, why: "the calibrated line's cell is sized for 25 fF per tap (docs/architecture.md)"}
   combine: sum
   where: "a line tap net, setting 0"
   source: "reports/arch/budget_today.md: gates 23.1 + diffusion 8.1 (AC 25.2) in the schematic, 38-44 route with diffusion extracted"
@@ -58,7 +58,7 @@ tap_load_ff:
 ci_minutes:
   # wall minutes of `.ci/run` on 2 cores: install, then make test's two workers side by side (the gate
   # beside the other files), so the wall time is install + the larger worker's sum
-  limit: {value: 60.0, why: "the mission: CI ends within 60 minutes"}
+  cap: {value: 60.0, why: "the mission: CI ends within 60 minutes"}
   combine: workers
   where: "clean clone, 2 cores, empty HOME"
   source: "junit times printed by scripts/test_minutes.py at the end of make test"

@@ -12,8 +12,8 @@ TOTAL_TOL = 0.005   # today's figures against the measured total: rounding of th
 
 
 def limit(col: dict) -> float:
-    """The column's limit: its spec row's maximum, or its own value."""
-    return float(limits(col["row"])["max"]) if "row" in col else float(col["limit"]["value"])
+    """The column's limit: its spec row's maximum, or its own cap (value and reason)."""
+    return float(limits(col["row"])["max"]) if "row" in col else float(col["cap"]["value"])
 
 
 def combined(col: dict, key: str) -> float:

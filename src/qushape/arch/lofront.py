@@ -27,6 +27,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from .. import QushapeError, project_root
+from ..gates import limits
 from ..tables import spec_row
 from ..tools import atomic_write
 from ..sim.corners import Corner, full_plan, gate_corners, pair_corners, row_los, row_vdd
@@ -527,9 +528,9 @@ def summarise(sim: dict, hand: dict) -> dict:
     run_total = lambda r: sum(r["i"].values())
     worst_run = max(at_hi, key=run_total)
     i_run = run_total(worst_run)
-    supply_lim = float(spec_row("supply_avg")["limit"]["max"]) * 1e-3
+    supply_lim = float(limits("supply_avg")["max"]) * 1e-3
     supply_alloc = supply_lim - chip_worst("supply_avg") * 1e-3
-    dis_lim = float(spec_row("disabled_current")["limit"]["max"]) * 1e-6
+    dis_lim = float(limits("disabled_current")["max"]) * 1e-6
     dis_alloc = dis_lim - chip_worst("disabled_current") * 1e-6
     worst_off = max(sim["disabled"], key=lambda r: r["i_lo"])
     plan_hi = [r for r in act if r["f_lo"] == f_hi]
@@ -655,7 +656,7 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
         worst = max(j, m["sigma_sq"], m["sigma_d1"]) if m else j
         L.append(f"| added rms jitter at {f} GHz LO | {got} | {j * 1e12:.3f} ps | 2 ps (jitter row, whole pulse) | "
                  f"{2 - worst * 1e12:.2f} ps |")
-    area_lim = float(spec_row("area")["limit"]["max"])
+    area_lim = float(limits("area")["max"])
     L += [f"| area (sum of device areas x {ROUTING:g}) | no layout | {hand['area_mm2'] * 1e6:.0f} um2 (squarer "
           f"{hand['area_sq_mm2'] * 1e6:.0f}, one divider {hand['area_div_mm2'] * 1e6:.0f}) | {area_lim:g} mm2 whole chip | "
           f"{100 * hand['area_mm2'] / area_lim:.2f} % of it |", "",

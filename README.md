@@ -66,7 +66,11 @@ the free fit. The worst-phase search changed the picture: the old two-phase shor
 ss/hh setting 0 at 70.7 mV; the worst phases are 75.3 and 43.8 mV (for a ~75 ps-tau pulse the worst phase lies
 near crest alignment, 70 degrees from the LO zero at the envelope centre: the output coupling high-passes a
 monopulse). LO leakage, gated against the worst-phase peak at each corner, now fails at ss/hh. The causes and the
-decisions that follow are issues 12 (timing core) and 13 (envelope chain); the session notes of issue 5 are in
+decisions that follow are issues 12 (timing core) and 13 (envelope chain): `docs/architecture.md` holds them,
+each backed by a study in `src/qushape/arch/` (reports in `reports/arch/`) and one budget, `spec/budget.yaml`
+(per block: today's figure and the allocation the next design issue must stay inside; `tests/test_budget.py`).
+The timing core is decided: calibrate-and-hold against the LO (three band pins and READY added), on one faster
+line sized for 25 fF per tap. The session notes of issue 5 are in
 docs/design-timing.md, docs/design-rf.md and docs/extraction.md. reports/schematic.md is the stored session-3
 full-corner run (`qushape sim corners`, ~1.5 h; not re-run).
 
@@ -128,10 +132,11 @@ Python packages install from PyPI into `.venv` (numpy, scipy, PyYAML, matplotlib
 ## Layout of the repository
 
 ```
-spec/        shaper.yaml (the table), design.yaml (design choices + device data)
+spec/        shaper.yaml (the table), design.yaml (design choices + device data), budget.yaml (per block)
 src/qushape/ spec.py (hand analysis), measure.py (one measurement module for every view),
-             model/ (numpy + shaper.va), sim/ (ngspice, OpenVAF), behavioural.py, cli.py, commands.py
+             model/ (numpy + shaper.va), sim/ (ngspice, OpenVAF), behavioural.py, cli.py, commands.py,
+             arch/ (architecture studies: one module per candidate, reports/arch/), budget.py
 ngspice/     decks and control scripts      xschem/  schematics and benches
-docs/        spec-review.md                 tests/   pytest (tests/cases: inputs we write)
+docs/        spec-review.md, architecture.md tests/   pytest (tests/cases: inputs we write)
 bench/       make bench                     build/   everything generated (ignored)
 ```

@@ -46,19 +46,19 @@ A loop told the LO's band sets the tap to M LO periods over N taps; a fixed (M, 
 
 | figure | A: DLL on the LO (`dll`) | B: calibrate-and-hold (`calhold`) | C: R-defined CML line (`cml`) |
 |---|---|---|---|
-| how | replica of N cells launched on an LO edge, compared with the edge M periods later; charge pump (50-100 uA) on a 2 pF MIM sets the lines' bias continuously | at EN and at a select change a 7-bit SAR trims the selected line's bias current so that N taps of the line itself span m LO half-periods; a flip-flop samples the tap at an LO-derived edge; the code is held in latches and the LO divider stops | nfet pairs on res_high_po loads (8 um, ~10 kohm), a replica holds the swing I R constant; four lines by load capacitance; CML-to-CMOS converter per tap |
-| tap over the 51-point plan, in place | replica and line at the same load (52.5 fF): s2, s3 within 0.1 %, s1 +17.5 %, s0 +76 % (the replica cannot run that fast: VC at the rail at 38 of 51 points for s0); a 23 or 58 fF line on a 52.5 fF replica: -24 ... +85 % | after calibration, 3 band bits, B = 7: s2 +17.1 % worst, s3 +12.2 % (margins +12.9, +17.8 points); 2 band bits +23.1 % (+6.9); s0, s1 beyond the line's reach at the slow corners (below) | max/min 1.64-1.66 for every setting and both loads (allowed 1.857 centred); centred on tt +9.1 / -1.4 points; tt is 47/85/126/207 ps against 80/120/160/240 until re-centred on the extracted view (hand: +42 % at s0 with 5 fF of wire per node) |
-| the line's own floor (fastest tap at any current) | same cell: as B | 108 ps at 23 fF, 153 ps at 58 fF per tap at ss/hh -40 C 1.62 V; the starve device goes triode above 111-196 uA | 37-47 ps at s0 |
-| mismatch (8 MC runs at tt) | replica to line sigma 0.13 / 0.34 / 0.76 % (s1/s2/s3) | the line itself is calibrated: only the flip-flop's offset and the launch path | `reports/arch/cml.md` (d) |
+| how | replica of N cells launched on an LO edge, compared with the edge M periods later; charge pump (50-100 uA) on a 2 pF MIM sets the lines' bias continuously | at EN and at a select change a 7-bit SAR trims the selected line's bias current so that N taps of the line itself span m LO half-periods; a flip-flop samples the tap at an LO-derived edge; the code is held in latches and the LO divider stops | nfet pairs W 2/0.15 on res_high_po loads (8 um, ~9 kohm), a replica holds the swing I R at 23.9 % of VDD; four lines by MOS-cap load; a CML-to-CMOS converter per tap |
+| tap over the 51-point plan, in place | replica and line at the same load (52.5 fF): s2, s3 within 0.1 %, s1 +17.5 %, s0 +76 % (the replica cannot run that fast: VC at the rail at 38 of 51 points for s0); a 23 or 58 fF line on a 52.5 fF replica: -24 ... +85 % | after calibration, 3 band bits, B = 7: s2 +17.1 % worst, s3 +12.2 % (margins +12.9, +17.8 points); 2 band bits +23.1 % (+6.9); s0, s1 beyond the line's reach at the slow corners (below) | max/min 1.60-1.64 for every setting (the converter isolates the route: 23 and 58 fF read the same; allowed 1.857 centred); centred on tt the slow side (ff/hh 125 C 1.62 V) keeps 0.4-1.8 points, equal-sided centring 5.9; the schematic is aimed at the extracted view (47/86/127/206 ps at tt for 5 fF of wire per node): +-2 fF of wire moves s0 by -15 / +20 % |
+| the line's own floor (fastest tap at any current) | same cell: as B | 108 ps at 23 fF, 153 ps at 58 fF per tap at ss/hh -40 C 1.62 V; the starve device goes triode above 111-196 uA | 37 ps at s0 (ss/ll -40 C 1.98 V) |
+| mismatch (8 MC runs at tt) | replica to line sigma 0.13 / 0.34 / 0.76 % (s1/s2/s3) | the line itself is calibrated: only the flip-flop's offset and the launch path | interval sigma 57/34/27/22 % of the tap (s0..s3; tap sigma 19/12/9/6 %), mostly the converters' lvt mirrors |
 | drift after lock or hold | tracked continuously | code held: +-20 C: 0.3-2.6 %; -40 / 125 C: +9.0 / -11.1 % (s3); VDD -5 / -10 %: +7.0 / +16.4 % (s1) | none to hold |
 | LO front end at 2 GHz (`lofront`: squarer + 4 TSPC dividers, toggles at all 51 points, 1.5x speed margin at ss/hh) | 450 uA continuously at ff/ll 125 C 1.98 V (hand 391): over the 243 uA the supply row leaves | the same, only during ~3.3 us of calibration: 2.25 nC per calibration, 0.02 mA average at one calibration every 0.1 ms | none |
-| whole core's supply | 549 uA at tt (replica + bias 150, LO front end 396 hand, PD/CP 3.4) | trimmed line bias 478/158/93/45 uA (s0..s3, tt, today's cell and load) | 0.63-0.73 mA static per setting (chip estimate 1.78 mA at ff/ll, +0.22 mA) |
-| jitter, trigger asynchronous to the LO | deterministic: the control ripple at each compare moves T0->T5 by 1.75 (23 fF) / 1.98 (58 fF) ps rms over 16 trigger phases (6-7 ps p-p): alone nearly the 2 ps row; random 0.80 ps | deterministic: none (the LO front end is off and the code static in operation); random: the line's 0.767 ps + 0.179 ps other stages | random 1.17 ps (hand, 6 cells) |
+| whole core's supply | 549 uA at tt (replica + bias 150, LO front end 396 hand, PD/CP 3.4) | trimmed line bias 478/158/93/45 uA (s0..s3, tt, today's cell and load) | 0.88 mA static at ff/ll for every setting (chip estimate 1.93 mA, +0.07 mA) |
+| jitter, trigger asynchronous to the LO | deterministic: the control ripple at each compare moves T0->T5 by 1.75 (23 fF) / 1.98 (58 fF) ps rms over 16 trigger phases (6-7 ps p-p): alone nearly the 2 ps row; random 0.80 ps | deterministic: none (the LO front end is off and the code static in operation); random: the line's 0.767 ps + 0.179 ps other stages | random 2.72 ps (20-edge transient, hand-sized sources, gamma 1: pessimistic); hand 1.16 ps (kT/C) |
 | lock / calibration time | 1.4 us at 0.5 GHz, 3.4 us at 2 GHz (hand, loop bandwidth 0.6 / 0.23 MHz) | 3.2 us (B = 7: 7 x bias settling 0.44 us hand, 0.31-0.33 us measured, + launches) | none |
 | no LO | REF stuck high: VC falls to 0 in 1 us and the line stops; stuck low: VC holds (leak 1 % in 10 ms) | READY stays low, the reset code is held: tap -28 ... +96 % (untrimmed) | not affected |
-| disabled, LO running | 0.05-0.23 uA (replica, bias, lines) + LO front end gated (17 nA measured) | LO front end 17 nA measured (behind EN), logic behind the header: 0 | 1.2 nA-67 uA: the CML tails leak at 125 C (fails 1 uA as drawn; an hvt header would be needed) |
+| disabled, LO running | 0.05-0.23 uA (replica, bias, lines) + LO front end gated (17 nA measured) | LO front end 17 nA measured (behind EN), logic behind the header: 0 | 0.35 uA worst (ff 125 C 1.98 V), core alone |
 | pins added | 2-3 band bits | 3 band bits + READY | none |
-| area | +0.0042 mm2 (replica, 2 pF MIM, PD/CP) - three lines | +0.0035 mm2 (7-bit trim DAC 0.0021, SAR, latches, counter); one line instead of four saves 3 x 0.0028 + the tap mux 0.0034 | 0.0056 mm2 (hand) replacing the four lines |
+| area | +0.0042 mm2 (replica, 2 pF MIM, PD/CP) - three lines | +0.0035 mm2 (7-bit trim DAC 0.0021, SAR, latches, counter); one line instead of four saves 3 x 0.0028 + the tap mux 0.0034 | 0.0055 mm2 (hand) replacing the four lines |
 
 ### 2.3 Decision and why
 **B: calibrate-and-hold against the LO, three band pins and READY, on one faster line.**
@@ -72,12 +72,13 @@ A loop told the LO's band sets the tap to M LO periods over N taps; a fixed (M, 
   calibration. The DLL needs that front end all the time, and the supply row has 243 uA left (A fails the
   supply row with it), and its charge-pump ripple alone costs 1.75-1.98 ps rms of deterministic jitter
   against the 2 ps row.
-- C, the R-defined line, needs no LO and no pins, but its spread (1.64-1.66 max/min) is a property of
-  res_high_po (+-14 % hh/ll and its temperature coefficient) and of the device capacitance: centred
-  perfectly it leaves 5-9 points of margin, before the extracted view's centring error (the CML nodes gain
-  wire capacitance; hand +42 % at s0 with 5 fF per node) and mismatch; it draws 0.63-0.73 mA static and,
-  as drawn, leaks up to 67 uA disabled at 125 C. No amount of design effort moves a process spread; a
-  calibrated line's margin grows with band bits.
+- C, the R-defined line, needs no LO and no pins, but its spread (1.60-1.64 max/min) is a property of
+  res_high_po (+-14 % hh/ll and its temperature coefficient) and of the device capacitance: centred on tt
+  its slow side keeps 0.4-1.8 points (5.9 equal-sided) before the extracted view's centring error (s0's
+  nodes carry 6.8 fF: +-2 fF of wire moves it -15 / +20 %) and mismatch (interval sigma 22-57 % through
+  the converters); it draws 0.88 mA whenever enabled (chip 1.93 mA of 2) and its jitter transient reads
+  2.72 ps. No amount of design effort moves a process spread; a calibrated line's margin grows with band
+  bits.
 - Rejected with them: the present open-loop line (floor 1.68-1.99 measured).
 
 The cost is the user's: three band pins (the LO band the user runs, 0.5-0.59, ..., 1.68-2 GHz), a valid
@@ -124,7 +125,7 @@ the band pins are strapped like the select pins (pulled down, Schmitt inputs).
 |---|---|---|---|
 | `qushape.arch.dll` | replica and lines from `delay_cell`/`ctbv_line`, `dll_bias` (`ngspice/arch_dll.spice`) | behavioural PD/CP, LO-derived edges | `python -m qushape.arch.dll` |
 | `qushape.arch.calhold` | `xschem/trim_dac.sch` (drawn, not yet in a bench), bias copy and flip-flop (`ngspice/arch_calhold.spice`) | ideal trim current, 30 ps launch ramp, SAR in Python on the measured curves | `python -m qushape.arch.calhold` (35 min, `--reuse` 1 min) |
-| `qushape.arch.cml` | `xschem/cml_cell.sch`, `cml2cmos.sch`, `cml_line.sch`, `cml_core.sch`, replica bias | ideal selects, complementary trigger | `python -m qushape.arch.cml` |
+| `qushape.arch.cml` | `xschem/cml_cell.sch`, `cml2cmos.sch`, `cml_bias.sch`, `cml_line.sch`, `cml_core.sch` (generated from `xschem/cml/*.yaml`) | ideal selects, complementary trigger, hand-sized noise | `python -m qushape.arch.cml` (35 min, `--stored`) |
 | `qushape.arch.lofront` | `xschem/lo_sq.sch`, `xschem/lo_div2.sch` (`xschem/tb_arch_lofront.sch`) | LO sources with 50 ohm per side | `python -m qushape.arch.lofront` (13 min) |
 | `qushape.arch.budget_today` | the shaper as on main, metered | the supply row's bench | `python -m qushape.arch.budget_today` |
 | `qushape.arch.bands` | - | hand: band quantisation | - |
