@@ -23,7 +23,7 @@ import numpy as np
 
 from .. import QushapeError, project_root
 from ..gates import limits
-from ..sim.corners import Corner, full_plan, nominal
+from ..sim.corners import Corner, full_plan, nominal, supplies, temps
 from ..sim.line_alone import schematic_subckts
 from ..sim.runner import run_bench, run_parallel
 from ..sim.tapdelay import netlist
@@ -33,7 +33,7 @@ from .bands import band_error, band_ratio, lo_range
 # ------------------------------------------------------------------ design choices (hand)
 N_MAX = 24              # replica cells (a tap mux picks cell N): the 80 ps setting in the lowest band needs 21-23
 C_LOOP = 2e-12          # loop MIM, 2 fF/um2 -> 1000 um2
-I_CP = 20e-6            # charge-pump current
+I_CP = 50e-6            # charge-pump current
 CP_MISMATCH = 0.10      # UP/DN mismatch assumed for the PFD reset pulse
 T_RESET = 100e-12       # PFD reset (both-on) pulse
 T_CMP_AIM = 32e-9       # compare period aimed at: REF = LO / K, K a power of two per band
@@ -44,8 +44,11 @@ MIM_F_PER_UM2 = 2e-15
 PIN_PITCH_NOTE = "band bits"
 JITTER_LINE_PS = 0.78   # the line's own random jitter today (tt 125 C 1.62 V, setting 3)
 PD_CP_AREA_UM2 = 400.0  # PFD (2 DFF + NAND) + CP (4 devices + bias) + REF/R counter, hand
-DELAY_CELL_AREA_UM2 = 6.0 * 9.0  # one delay_cell in the line's row pitch, hand from the layout (ctbv_line)
+DELAY_CELL_AREA_UM2 = 3027.0 / 7  # ctbv_line layout (7 cells in a guard ring, docs/layout-blocks.md)
 C_PD_CP_SWITCHED = 60e-15  # PFD + CP + counter switched C per compare, hand
+C_OX = 8.4e-15          # gate oxide F/um2 (tox 4.1 nm), hand
+C_GATE_CELL = C_OX * (32 * 0.3 + 10 * 0.3)   # a delay_cell's NB gate area (MNS0 + MNS1)
+C_MCN = C_OX * 2 * 5.5 * 15.5                # the NB filter's MOS cap (ctbv_bias MCN)
 
 
 def targets_s() -> list:
@@ -99,6 +102,12 @@ def table_worst(rows: list) -> float:
 
 
 # ------------------------------------------------------------------ loop hand figures
+def c_control(n_rep: int, n_main: int = 7) -> float:
+    """C the charge pump sees below the NB filter's pole (~4 MHz, the loop runs far below it): the loop MIM,
+    the filter's MOS cap, the NB gates of the replica (launch + N + dummy + R path 2) and of one output line."""
+    return C_LOOP + C_MCN + (n_rep + 4 + n_main) * C_GATE_CELL
+
+
 def loop_gain(icp: float, c: float, k_dl: float) -> float:
     """Per-compare loop gain g = Icp * K_DL / C: a replica error dt leaves Icp*dt on C, which moves the
     replica by K_DL * Icp * dt / C (K_DL = |d(N*tap)/dVC|, s/V)."""
@@ -352,3 +361,404 @@ def sweep_transfer(corners: list, jobs: int = 1, loads: tuple = MAIN_LOADS, tag:
     """transfer() at each corner (cached per corner)."""
     return run_parallel([lambda c=c: cached(f"xfer{tag}_{c.tag}", transfer, c, loads) for c in corners],
                         f"transfer{tag}", jobs)
+
+
+# ------------------------------------------------------------------ (c)-(h): the closed loop
+def closed_loop(lp: Loop, c: Corner, tstop: float, extra: str, *, t_en: float = 0.0, enabled: bool = True,
+                lo_stop: float | None = None, stuck_high: bool = False, trigs: tuple = (), vc0: float | None = None,
+                tmax: float = 20e-12) -> dict:
+    """The loop with behavioural PD/CP: EN rises at t_en (VC held at 0 before); REF every K LO periods
+    from t_en + 2 ns, R' M LO periods later; the LO stops at lo_stop (stuck_high: REF stays high after its
+    last edge and R never comes); trigs: trigger times of the output lines; vc0: start VC and NBM there.
+    Returns the waveforms and the REF and R edge times."""
+    half = lp.k // 2 * lp.t_lo
+    t_on = t_en + 2e-9
+    rises = [t for t in np.arange(t_on, tstop, lp.t_cmp) if lo_stop is None or t < lo_stop]
+    r_rises = [t + lp.m * lp.t_lo for t in rises][:len(rises) - (1 if stuck_high else 0)]
+    enb = "{vdd}" if not enabled else (f"PWL(0 {{vdd}} {t_en:g} {{vdd}} {t_en + 1e-9:g} 0)" if t_en > 0 else "0")
+    body = deck_head(enb, pwl_pulses(list(trigs), 3e-9) if trigs else "0") + [
+        "XBa vca enb pbra nbma pbma vddr 0 dll_bias", f"VREFa refa 0 {pwl_pulses(rises, half, hold_last=stuck_high)}",
+        f"VRRa rra 0 {pwl_pulses(r_rises, half - lp.m * lp.t_lo)}",
+        f"VRSTa rsta 0 {pwl_pulses(r_rises, T_RESET, high='1')}",
+        *replica_netlist("a", lp.n, "vca", "pbra", "refa", "rra"), pd_cp("a", lp.icp, lp.mismatch, f"ra_{lp.n}"),
+        *mains_netlist("a", "nbma", "pbma", lp.mains)]
+    if vc0 is not None:
+        body.append(f".ic v(vca)={vc0:.5g} v(nbma)={vc0:.5g}")
+    vecs = ["v(vca)", "v(nbma)", f"v(ra_{lp.n})", "v(rpa)", "i(vvddr)", "i(vvddm)"] + \
+        [f"v(tam{j}_{i})" for j in range(len(lp.mains)) for i in (0, 5)]
+    w = run_wave("dll_loop", body, c, tstop, vecs, extra=extra, tmax=tmax)
+    w["ref_rises"], w["r_rises"] = np.array(rises), np.array(r_rises)
+    return w
+
+
+def compare_errors(w: dict, lp: Loop, vdd: float) -> list:
+    """(t_REF, D - R') per compare (s); None where D or R' did not come inside REF's high half."""
+    half = lp.k // 2 * lp.t_lo
+    d, r = (rising(w["time"], w[v], vdd / 2) for v in (f"v(ra_{lp.n})", "v(rpa)"))
+    out = []
+    for t in w["ref_rises"]:
+        td, tr = first_in(d, t, t + half), first_in(r, t, t + half)
+        out.append((float(t), None if td is None or tr is None else td - tr))
+    return out
+
+
+def lock_instant(errs: list, lp: Loop, tol: float = 0.01) -> float | None:
+    """REF time of the first compare after which every replica error stays within tol of M*T_LO."""
+    lim = tol * lp.m * lp.t_lo
+    bad = [i for i, (_, e) in enumerate(errs) if e is None or abs(e) > lim]
+    k = (bad[-1] + 1) if bad else 0
+    return errs[k][0] if k < len(errs) - 3 else None
+
+
+def line_intervals(w: dict, j: int, trigs: tuple, vdd: float, span: float = 3e-9) -> list:
+    """T0 -> T5 interval (s) of main line j for each trigger."""
+    t0, t5 = (rising(w["time"], w[f"v(tam{j}_{i})"], vdd / 2) for i in (0, 5))
+    out = []
+    for t in trigs:
+        a, b = first_in(t0, t, t + span), first_in(t5, t, t + span)
+        out.append(None if a is None or b is None else b - a)
+    return out
+
+
+def window(w: dict, vec: str, t0: float, t1: float) -> np.ndarray:
+    m = (w["time"] >= t0) & (w["time"] <= t1)
+    return w[vec][m]
+
+
+# ------------------------------------------------------------------ benches -> figures
+SEED = 7                 # Monte Carlo: run i draws with setseed SEED + i
+MC_RUNS = 8
+A_VT_MV_UM = 5.0         # nfet Pelgrom coefficient assumed for the hand mismatch figure (mV*um)
+S_LOAD_PS_PER_FF = 0.8   # tap delay per fF of tap load (delay_cell note), hand
+C_DIV_STAGE = 30e-15     # switched C of one LO divider stage (hand; the divider is another helper's)
+C_SQUARER = 50e-15       # switched C of the LO squarer at f_LO (hand; another helper's)
+MARGIN_TOL = limits("tap_delay")["tol_frac"]
+
+
+def _dev(x: float, target: float) -> float:
+    return (x / target - 1) * 100
+
+
+def hot_fast() -> Corner:
+    """ff FETs at the hot end and the high supply of the spec's conditions: the leakiest point."""
+    return Corner("ff", nominal().rc, temps()[1], supplies()[1])
+
+
+def figures_a(rows_by_corner: list, corners: list) -> dict:
+    """Per setting: the main taps at lock (aim = target) over the plan, and with the band ends of the
+    2- and 3-bit tables, against +-30 %."""
+    out = {}
+    for s, tap in enumerate(targets_s()):
+        locks = [lock_point(rows, tap) for rows in rows_by_corner]
+        per_load = []
+        for j, cl in enumerate(MAIN_LOADS):
+            devs = [_dev(lk["main"][j], tap) for lk in locks]
+            lo, hi = int(np.argmin(devs)), int(np.argmax(devs))
+            per_load.append({"load_ff": cl * 1e15, "min_pct": devs[lo], "min_at": str(corners[lo]),
+                             "max_pct": devs[hi], "max_at": str(corners[hi]),
+                             "hand_pct": S_LOAD_PS_PER_FF * (cl - C_REPLICA) * 1e15 / (tap * 1e12) * 100})
+        bands = {}
+        for bits in (2, 3):
+            ends = [e for r in mn_table(bits) if r["setting"] == s for e in (r["err_lo_pct"], r["err_hi_pct"])]
+            aims = (tap * (1 + min(ends) / 100), tap * (1 + max(ends) / 100))
+            devs = [_dev(lock_point(rows, a)["main"][j], tap) for rows in rows_by_corner for a in aims
+                    for j in range(len(MAIN_LOADS))]
+            bands[bits] = {"min_pct": min(devs), "max_pct": max(devs),
+                           "margin_pct": min(min(devs) + MARGIN_TOL * 100, MARGIN_TOL * 100 - max(devs))}
+        out[s] = {"target_ps": tap * 1e12, "rails": [str(c) for c, lk in zip(corners, locks) if lk["rail"]],
+                  "loads": per_load, "bands": bands,
+                  "vc_range": [min(lk["vc"] for lk in locks), max(lk["vc"] for lk in locks)]}
+    return out
+
+
+def mc_pre(i: int) -> str:
+    return f"setseed {SEED + i}\nmc_source"
+
+
+def figures_b(jobs: int) -> dict:
+    """Replica-to-main mismatch: (main tap / replica tap - 1) at lock, matched load, over MC_RUNS runs."""
+    c = nominal(mm=True)
+    runs = run_parallel([lambda i=i: cached(f"xfer_mc{i}_{c.tag}", transfer, c, MATCHED, extra=f"_mc{i}",
+                                            pre=mc_pre(i)) for i in range(MC_RUNS)], "mc", jobs)
+    nom = cached(f"xfer_matched_{nominal().tag}", transfer, nominal(), MATCHED)
+    out = {}
+    for s, tap in enumerate(targets_s()):
+        lk = lock_point(nom, tap)
+        if lk["rail"]:
+            continue
+        errs = [(lock_point(r, tap)["main"][2] / tap - 1) * 100 for r in runs]
+        # hand: per-cell sigma from the starve device's Vt mismatch and the measured gm/I of the delay
+        sig_vt = A_VT_MV_UM / math.sqrt(32 * 0.3) * 1e-3
+        sig_cell = sig_vt * abs(lk["dtap_dv"]) / tap
+        out[s] = {"sigma_pct": float(np.std(errs, ddof=1)), "max_abs_pct": float(max(map(abs, errs))),
+                  "mean_pct": float(np.mean(errs)), "nominal_pct": (lk["main"][2] / tap - 1) * 100,
+                  "hand_sigma_pct": sig_cell * math.sqrt(1 / 5 + 1 / N_XFER) * 100, "runs": errs}
+    return out
+
+
+def design_loop(setting: int, f_lo: float, bits: int = 2) -> Loop:
+    """The table's loop for a setting and LO, with the worst-route main line (and the bare one)."""
+    return loop_for(setting, f_lo, bits, mains=MAIN_LOADS)
+
+
+def k_dl(rows: list, lp: Loop) -> float:
+    """|d(N * tap)/dVC| (s/V) of the replica at this loop's lock."""
+    return lp.n * abs(lock_point(rows, lp.aim)["dtap_dv"])
+
+
+def figures_c(tt_rows: list, setting: int = 3) -> dict:
+    """Lock time from EN at the ends of the LO range (tt), beside the hand figure."""
+    out = {}
+    for f_lo in lo_range():
+        lp = design_loop(setting, f_lo)
+        kdl = k_dl(tt_rows, lp)
+        vlock = lock_point(tt_rows, lp.aim)["vc"]
+        duty = (lp.k // 2 - lp.m) / lp.k          # UP on from R' to REF's fall while D is absent
+        cc = c_control(lp.n, 7 * len(lp.mains))
+        hand = lock_time(lp.icp, cc, kdl, 1 / lp.t_cmp, vlock, duty, v_linear=0.1)
+        t_en, tstop = 20e-9, min(max(2.5 * hand, 1.0e-6), 3e-6)
+        w = cached(f"lock_{f_lo / 1e9:g}", lambda: _lock_run(lp, tstop, t_en))
+        out[f"{f_lo / 1e9:g}"] = {
+            "M": lp.m, "N": lp.n, "K": lp.k, "aim_ps": lp.aim * 1e12, "k_dl_ns_per_v": kdl * 1e9,
+            "c_eff_pf": cc * 1e12, "gain": loop_gain(lp.icp, cc, kdl),
+            "bw_mhz": loop_bandwidth(lp.icp, cc, kdl, 1 / lp.t_cmp) / 1e6,
+            "hand_lock_us": hand * 1e6, "vc_lock_v": vlock, **w}
+    return out
+
+
+def _lock_run(lp: Loop, tstop: float, t_en: float) -> dict:
+    c = nominal()
+    trig = (tstop - 8e-9,)
+    w = closed_loop(lp, c, tstop, f"_lock_{lp.f_lo / 1e9:g}", t_en=t_en, trigs=trig, tmax=40e-12)
+    errs = compare_errors(w, lp, c.vdd)
+    t_lock = lock_instant(errs, lp)
+    ints = [line_intervals(w, j, trig, c.vdd) for j in range(len(lp.mains))]
+    return {"lock_us": None if t_lock is None else (t_lock - t_en) * 1e6, "vc_end_v": float(w["v(vca)"][-1]),
+            "nbm_end_v": float(w["v(nbma)"][-1]), "last_err_ps": [None if e is None else e * 1e12 for _, e in errs[-3:]],
+            "main_tap_end_ps": [None if x[0] is None else x[0] / 5 * 1e12 for x in ints],
+            "vc_trace": [[float(t), float(np.interp(t, w["time"], w["v(vca)"]))] for t, _ in errs]}
+
+
+def figures_d(tt_rows: list, setting: int = 3, n_phase: int = 16) -> dict:
+    """Deterministic jitter: locked at 2 GHz (tt), n_phase triggers that slide by T_cmp/n_phase against the
+    compare instants; the spread of T0->T5 per main load beside 5 * ripple(NBM) * |d tap/dV|."""
+    c, lp = nominal(), design_loop(setting, lo_range()[1])
+    lk = lock_point(tt_rows, lp.aim)
+    t_set = 300e-9
+    trigs = tuple(t_set + k * lp.t_cmp * (1 + 1 / n_phase) for k in range(n_phase))
+    tstop = trigs[-1] + 6e-9
+
+    def run_d():
+        w = closed_loop(lp, c, tstop, "_ripple", trigs=trigs, vc0=lk["vc"])
+        t0, t1 = t_set, tstop
+        out = {"vc_pp_mv": float(np.ptp(window(w, "v(vca)", t0, t1))) * 1e3,
+               "nbm_pp_mv": float(np.ptp(window(w, "v(nbma)", t0, t1))) * 1e3,
+               "i_vddr_ua": supply_avg(w, "vvddr", t0, t1) * 1e6, "i_vddm_ua": supply_avg(w, "vvddm", t0, t1) * 1e6,
+               "errs_ps": [None if e is None else e * 1e12 for t, e in compare_errors(w, lp, c.vdd) if t > t0]}
+        for j in range(len(lp.mains)):
+            iv = [x for x in line_intervals(w, j, trigs, c.vdd) if x is not None]
+            out[f"load{j}"] = {"n": len(iv), "mean_ps": float(np.mean(iv)) * 1e12, "pp_ps": float(np.ptp(iv)) * 1e12,
+                               "rms_ps": float(np.std(iv)) * 1e12}
+        return out
+
+    out = cached("ripple_2", run_d)
+    out.update({"M": lp.m, "N": lp.n, "K": lp.k, "aim_ps": lp.aim * 1e12, "dtap_dv_ps_per_mv": lk["dtap_dv"] * 1e9,
+                "hand_pp_ps": ripple_jitter(out["nbm_pp_mv"] * 1e-3, lk["dtap_dv"]) * 1e12,
+                "hand_vc_pp_ps": ripple_jitter(out["vc_pp_mv"] * 1e-3, lk["dtap_dv"]) * 1e12})
+    return out
+
+
+def figures_e(tt_rows: list, g_max: float, setting: int = 3) -> dict:
+    """Random jitter, hand: the line's own jitter stays; the loop adds the replica's own jitter, sampled
+    once a compare and low-passed by the loop: var(VC-borne replica error) = g/(2-g) var(replica), and it
+    reaches T0->T5 scaled by 5/N."""
+    lp = design_loop(setting, lo_range()[1])
+    sig_tap = JITTER_LINE_PS / math.sqrt(6)              # the line's jitter spread evenly over its 6 taps
+    sig_rep = sig_tap * math.sqrt(lp.n + 1)              # launch + N cells
+    loop_part = 5 / lp.n * sig_rep * math.sqrt(g_max / (2 - g_max))
+    return {"line_ps": JITTER_LINE_PS, "loop_ps": loop_part, "total_ps": math.hypot(JITTER_LINE_PS, loop_part),
+            "g": g_max, "N": lp.n}
+
+
+def figures_f(tt_rows: list, ff_rows: list, setting: int = 3) -> dict:
+    """No LO, from lock at 2 GHz: (1) the divider stops with REF high before R: the CP pumps DN and VC
+    falls to 0; (2) REF stops low: the CP is idle and VC holds, drifting by leakage (ff 125 C 1.98 V)."""
+    lp = design_loop(setting, lo_range()[1])
+    out = {}
+    for name, c, rows, stuck in (("stuck_high", nominal(), tt_rows, True),
+                                 ("stuck_low", hot_fast(), ff_rows, False)):
+        vc0 = lock_point(rows, lp.aim)["vc"]
+        t_stop, tstop = 100e-9, 1.1e-6
+        trig = (tstop - 8e-9,)
+
+        def run_f(c=c, stuck=stuck, vc0=vc0, trig=trig):
+            w = closed_loop(lp, c, tstop, f"_nolo_{stuck}", lo_stop=t_stop, stuck_high=stuck, trigs=trig, vc0=vc0,
+                            tmax=100e-12)
+            vc = w["v(vca)"]
+            below = w["time"][vc < 0.5 * vc0]
+            ints = [line_intervals(w, j, trig, c.vdd)[0] for j in range(len(lp.mains))]
+            return {"vc0_v": vc0, "vc_end_v": float(vc[-1]), "t_half_ns": None if not below.size else float(below[0] - t_stop) * 1e9,
+                    "slope_v_per_s": float((np.interp(tstop - 20e-9, w["time"], vc) - np.interp(t_stop + 200e-9, w["time"], vc))
+                                           / (tstop - 220e-9 - t_stop)),
+                    "main_tap_ps": [None if x is None else x / 5 * 1e12 for x in ints],
+                    "i_vddr_ua": supply_avg(w, "vvddr", tstop - 200e-9, tstop - 10e-9) * 1e6,
+                    "i_vddm_ua": supply_avg(w, "vvddm", tstop - 200e-9, tstop - 10e-9) * 1e6}
+        r = cached(f"nolo_{name}", run_f)
+        r["corner"] = str(c)
+        slope = r["slope_v_per_s"]                                   # V/s = mV/ms
+        r["leak_na"] = abs(slope) * c_control(lp.n, 7 * len(lp.mains)) * 1e9     # C dV/dt
+        r["t_1pct_us"] = (0.01 * lp.aim / (abs(lock_point(rows, lp.aim)["dtap_dv"]) * abs(slope)) * 1e6
+                          if slope else None)
+        r["hand_t_zero_ns"] = c_control(lp.n, 7 * len(lp.mains)) * vc0 / lp.icp * 1e9 if stuck else None
+        out[name] = r
+    return out
+
+
+def figures_g(setting: int = 3) -> dict:
+    """EN low with the LO running (REF toggling into the replica): supply currents, tt and ff 125 C 1.98 V."""
+    lp = design_loop(setting, lo_range()[1])
+    out = {}
+    for c in (nominal(), hot_fast()):
+        def run_g(c=c):
+            tstop = 6 * lp.t_cmp
+            w = closed_loop(lp, c, tstop, "_disabled", enabled=False, tmax=50e-12)
+            return {"i_vddr_ua": supply_avg(w, "vvddr", 2 * lp.t_cmp, tstop) * 1e6,
+                    "i_vddm_ua": supply_avg(w, "vvddm", 2 * lp.t_cmp, tstop) * 1e6, "vc_v": float(w["v(vca)"][-1])}
+        out[str(c)] = cached(f"disabled_{c.tag}", run_g)
+    f = lo_range()[1]
+    out["hand_divider_ua"] = (C_SQUARER + 2 * C_DIV_STAGE) * nominal().vdd * f * 1e6
+    out["hand_launch_ua"] = 2 * (C_REPLICA + 10e-15) * nominal().vdd / lp.t_cmp * 1e6
+    return out
+
+
+def figures_h(d: dict, setting: int = 3) -> dict:
+    """Power at 2 GHz (tt): measured replica + bias current, hand PD/CP, hand squarer/divider; area; pins."""
+    lp = design_loop(setting, lo_range()[1])
+    vdd, f_cmp = nominal().vdd, 1 / lp.t_cmp
+    hand_rep = (lp.n + 3) * (C_REPLICA + 30e-15) * vdd * f_cmp      # launch, N, dummy + R path: C*V*f
+    hand_pdcp = C_PD_CP_SWITCHED * vdd * f_cmp
+    hand_div = (C_SQUARER + 2 * C_DIV_STAGE) * vdd * lo_range()[1]
+    cells = N_MAX + 3
+    area = {"replica_um2": cells * DELAY_CELL_AREA_UM2, "mim_um2": mim_area_um2(C_LOOP), "pd_cp_um2": PD_CP_AREA_UM2,
+            "filter_um2": 171.0 + 40.0, "saved_lines_um2": -3 * 7 * DELAY_CELL_AREA_UM2}
+    return {"i_replica_meas_ua": d["i_vddr_ua"], "i_replica_hand_ua": hand_rep * 1e6, "i_pdcp_hand_ua": hand_pdcp * 1e6,
+            "i_divider_hand_ua": hand_div * 1e6,
+            "i_total_ua": d["i_vddr_ua"] + (hand_pdcp + hand_div) * 1e6,
+            "p_total_uw": (d["i_vddr_ua"] + (hand_pdcp + hand_div) * 1e6) * vdd,
+            "area": area, "area_total_um2": sum(area.values()), "pins": {"band bits (2-bit table)": 2, "(3-bit table)": 3}}
+
+
+# ------------------------------------------------------------------ report
+def _f(x, fmt: str = ".1f") -> str:
+    return "-" if x is None else format(x, fmt)
+
+
+def summary_rows(fig: dict) -> list:
+    """The report's table: what, where, measured, hand, allocation, margin."""
+    rows = []
+    for s, a in fig["a"].items():
+        for ld in a["loads"]:
+            rows.append([f"(a) set {s} main tap at lock, {ld['load_ff']:.0f} fF/tap (replica {C_REPLICA * 1e15:.1f})",
+                         f"51 pts; min {ld['min_at']}, max {ld['max_at']}",
+                         f"{ld['min_pct']:+.1f} / {ld['max_pct']:+.1f} %", f"{ld['hand_pct']:+.1f} % (load)",
+                         "+-30 %", f"{min(ld['min_pct'] + 30, 30 - ld['max_pct']):+.1f} %"])
+        for bits, b in a["bands"].items():
+            rows.append([f"(a) set {s} with {bits}-bit band ends", "51 pts x both loads",
+                         f"{b['min_pct']:+.1f} / {b['max_pct']:+.1f} %", f"+-{band_error(bits) * 100:.1f} % (band)",
+                         "+-30 %", f"{b['margin_pct']:+.1f} %"])
+    for s, b in fig["b"].items():
+        rows.append([f"(b) set {s} main/replica mismatch, matched load", f"tt mm, {MC_RUNS} runs, seed {SEED}+i",
+                     f"sigma {b['sigma_pct']:.2f} %, max {b['max_abs_pct']:.2f} %", f"sigma {b['hand_sigma_pct']:.2f} %",
+                     "(shares +-30 %)", "-"])
+    for f, c in fig["c"].items():
+        rows.append([f"(c) lock time from EN, LO {f} GHz (set 3, M {c['M']} N {c['N']} K {c['K']})", "tt",
+                     f"{_f(c['lock_us'], '.2f')} us", f"{c['hand_lock_us']:.2f} us (BW {c['bw_mhz']:.2f} MHz, g {c['gain']:.3f})",
+                     "-", "-"])
+    d = fig["d"]
+    for j, cl in enumerate(MAIN_LOADS):
+        ld = d[f"load{j}"]
+        rows.append([f"(d) T0->T5 spread, trigger async, {cl * 1e15:.0f} fF", f"tt, LO 2 GHz, {ld['n']} phases",
+                     f"{ld['rms_ps']:.2f} rms / {ld['pp_ps']:.2f} pp ps", f"{d['hand_pp_ps']:.2f} pp ps (NBM ripple {d['nbm_pp_mv']:.2f} mV)",
+                     "2 ps rms (jitter row)", f"{2 - math.hypot(ld['rms_ps'], fig['e']['total_ps']):.2f} ps"])
+    e = fig["e"]
+    rows.append(["(e) random jitter", "tt 125 C 1.62 V, set 3 (line)", "-", f"{e['total_ps']:.2f} ps rms (line {e['line_ps']}, loop {e['loop_ps']:.2f})",
+                 "2 ps rms", f"{2 - e['total_ps']:.2f} ps"])
+    for name, f in fig["f"].items():
+        rows.append([f"(f) no LO, REF {name.replace('_', ' ')}", f["corner"],
+                     f"VC {f['vc0_v']:.3f} -> {f['vc_end_v']:.3f} V in 1 us; tap {_f(f['main_tap_ps'][1])} ps; "
+                     f"I {f['i_vddr_ua'] + f['i_vddm_ua']:.0f} uA",
+                     (f"VC to 0 in {f['hand_t_zero_ns']:.0f} ns (C VC/Icp)" if f["hand_t_zero_ns"] else
+                      f"leak {f['leak_na']:.3f} nA, 1 % drift in {_f(f['t_1pct_us'], '.0f')} us"), "-", "-"])
+    for k, g in fig["g"].items():
+        if isinstance(g, dict):
+            rows.append(["(g) disabled, LO running (replica + bias + lines)", k, f"{(g['i_vddr_ua'] + g['i_vddm_ua']) * 1e3:.1f} nA",
+                         f"launch {fig['g']['hand_launch_ua']:.2f} uA ungated; divider {fig['g']['hand_divider_ua']:.0f} uA ungated",
+                         "1 uA", f"{1 - (g['i_vddr_ua'] + g['i_vddm_ua']):.3f} uA"])
+    h = fig["h"]
+    rows.append(["(h) replica + bias current, locked", "tt, LO 2 GHz", f"{h['i_replica_meas_ua']:.1f} uA",
+                 f"{h['i_replica_hand_ua']:.1f} uA (C V f_cmp, switching only)", "-", "-"])
+    rows.append(["(h) DLL supply (replica meas + PD/CP + squarer/divider hand)", "tt, LO 2 GHz", f"{h['i_total_ua']:.0f} uA",
+                 f"PD/CP {h['i_pdcp_hand_ua']:.1f} + LO {h['i_divider_hand_ua']:.0f} uA", "2 mA (whole shaper)",
+                 f"{2000 - h['i_total_ua']:.0f} uA before the shaper's own"])
+    rows.append(["(h) area added (replica, MIM, PD/CP, filter) less 3 lines", "hand", "-",
+                 f"{h['area_total_um2']:.0f} um2", "0.1 mm2 (whole shaper)", "-"])
+    rows.append(["(h) pins added", "-", "-", "2 (2-bit) or 3 (3-bit) band bits", "-", "-"])
+    return rows
+
+
+def write_report(fig: dict) -> None:
+    rows = summary_rows(fig)
+    md = ["# Timing candidate: DLL on the LO (issue 12)", "",
+          "Generated by `python -m qushape.arch.dll`. Ideal in the benches: supply, LO-derived REF/R edges (the",
+          "squarer/divider is another helper's: its current is a hand C*V*f here), the trigger edge, the phase",
+          "detector + charge pump (one B-source, Icp = %.0f uA, UP/DN mismatch %.0f %% over a %.0f ps reset pulse)." % (
+              I_CP * 1e6, CP_MISMATCH * 100, T_RESET * 1e12),
+          "Kit devices: replica and lines (`delay_cell`, `ctbv_line`), `dll_bias` (loop MIM %.0f pF, VC reset, NB filter,"
+          % (C_LOOP * 1e12), "PB mirrors: `ngspice/arch_dll.spice`).", "",
+          "| what | where | measured | hand | allocation | margin |", "|---|---|---|---|---|---|"]
+    md += ["| " + " | ".join(r) + " |" for r in rows]
+    md += ["", "## (M, N) per setting and band", ""]
+    for bits in (2, 3):
+        md += [f"### {bits} band bits (band error +-{band_error(bits) * 100:.1f} %, worst with integer M/N "
+               f"{table_worst(fig['table'][bits]):.1f} %)", "",
+               "| setting | band (GHz) | M | N | K | tap at band middle (ps) | error at band ends (%) |", "|---|---|---|---|---|---|---|"]
+        md += [f"| {r['setting']} | {r['f_lo_ghz']:.3f}-{r['f_hi_ghz']:.3f} | {r['M']} | {r['N']} | {r['K']} | "
+               f"{r['tap_mid_ps']:.1f} | {r['err_lo_pct']:+.1f} / {r['err_hi_pct']:+.1f} |" for r in fig["table"][bits]]
+        md.append("")
+    md += ["## Lock VC range and rails (a)", ""]
+    for s, a in fig["a"].items():
+        md.append(f"- setting {s}: VC at lock {a['vc_range'][0]:.3f}-{a['vc_range'][1]:.3f} V; loop at the rail "
+                  f"(replica cannot run that fast) at {len(a['rails'])} of 51 points"
+                  + (f" (e.g. {a['rails'][0]})" if a["rails"] else ""))
+    atomic_write(project_root() / "reports" / "arch" / "dll.md", "\n".join(md) + "\n")
+    atomic_write(project_root() / "reports" / "arch" / "dll.json", json.dumps({"rows": rows, **fig}, indent=1, default=float))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="qushape.arch.dll", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=1)
+    args = ap.parse_args(argv)
+    plan = full_plan()
+    print("(a) transfer over the plan", file=sys.stderr)
+    rows = sweep_transfer(plan, args.jobs)
+    tt_rows = rows[plan.index(nominal())]
+    ff_rows = rows[plan.index(hot_fast())]
+    fig = {"table": {b: mn_table(b) for b in (2, 3)}, "a": figures_a(rows, plan)}
+    print("(b) Monte Carlo", file=sys.stderr)
+    fig["b"] = figures_b(args.jobs)
+    print("(c) lock", file=sys.stderr)
+    fig["c"] = {k: {x: y for x, y in v.items() if x != "vc_trace"} for k, v in figures_c(tt_rows).items()}
+    print("(d) ripple", file=sys.stderr)
+    fig["d"] = figures_d(tt_rows)
+    fig["e"] = figures_e(tt_rows, max(c["gain"] for c in fig["c"].values()))
+    print("(f) no LO, (g) disabled", file=sys.stderr)
+    fig["f"] = figures_f(tt_rows, ff_rows)
+    fig["g"] = figures_g()
+    fig["h"] = figures_h(fig["d"])
+    write_report(fig)
+    print("wrote reports/arch/dll.md, .json", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
