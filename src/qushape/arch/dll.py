@@ -23,7 +23,7 @@ import numpy as np
 
 from .. import QushapeError, project_root
 from ..gates import limits
-from ..sim.corners import Corner, full_plan, nominal, supplies, temps
+from ..sim.corners import Corner, full_plan, gate_corners, nominal, supplies, temps
 from ..sim.line_alone import schematic_subckts
 from ..sim.runner import run_bench, run_parallel
 from ..sim.tapdelay import netlist
@@ -359,7 +359,7 @@ def cached(name: str, fn, *args, **kw):
 
 def sweep_transfer(corners: list, jobs: int = 1, loads: tuple = MAIN_LOADS, tag: str = "") -> list:
     """transfer() at each corner (cached per corner)."""
-    return run_parallel([lambda c=c: cached(f"xfer{tag}_{c.tag}", transfer, c, loads) for c in corners],
+    return run_parallel([lambda c=c: cached(f"xfer{tag}_{c.tag}", transfer, c, loads, extra=tag) for c in corners],
                         f"transfer{tag}", jobs)
 
 
@@ -461,13 +461,25 @@ def figures_a(rows_by_corner: list, corners: list) -> dict:
         for bits in (2, 3):
             ends = [e for r in mn_table(bits) if r["setting"] == s for e in (r["err_lo_pct"], r["err_hi_pct"])]
             aims = (tap * (1 + min(ends) / 100), tap * (1 + max(ends) / 100))
-            devs = [_dev(lock_point(rows, a)["main"][j], tap) for rows in rows_by_corner for a in aims
-                    for j in range(len(MAIN_LOADS))]
-            bands[bits] = {"min_pct": min(devs), "max_pct": max(devs),
-                           "margin_pct": min(min(devs) + MARGIN_TOL * 100, MARGIN_TOL * 100 - max(devs))}
+            for j, cl in enumerate(MAIN_LOADS):
+                devs = [_dev(lock_point(rows, a)["main"][j], tap) for rows in rows_by_corner for a in aims]
+                bands[f"{bits}bit_{cl * 1e15:.0f}fF"] = {
+                    "bits": bits, "load_ff": cl * 1e15, "min_pct": min(devs), "max_pct": max(devs),
+                    "margin_pct": min(min(devs) + MARGIN_TOL * 100, MARGIN_TOL * 100 - max(devs))}
         out[s] = {"target_ps": tap * 1e12, "rails": [str(c) for c, lk in zip(corners, locks) if lk["rail"]],
                   "loads": per_load, "bands": bands,
                   "vc_range": [min(lk["vc"] for lk in locks), max(lk["vc"] for lk in locks)]}
+    return out
+
+
+def figures_a_matched(jobs: int) -> dict:
+    """Main line with the replica's own load at the gate corners: what a replica tracks when loads match."""
+    cs = gate_corners()
+    rows = sweep_transfer(cs, jobs, MATCHED, "_matched")
+    out = {}
+    for s, tap in enumerate(targets_s()):
+        devs = [_dev(lock_point(r, tap)["main"][2], tap) for r in rows]
+        out[s] = {"min_pct": min(devs), "max_pct": max(devs), "corners": [str(c) for c in cs], "devs": devs}
     return out
 
 
@@ -480,7 +492,7 @@ def figures_b(jobs: int) -> dict:
     c = nominal(mm=True)
     runs = run_parallel([lambda i=i: cached(f"xfer_mc{i}_{c.tag}", transfer, c, MATCHED, extra=f"_mc{i}",
                                             pre=mc_pre(i)) for i in range(MC_RUNS)], "mc", jobs)
-    nom = cached(f"xfer_matched_{nominal().tag}", transfer, nominal(), MATCHED)
+    nom = cached(f"xfer_matched_{nominal().tag}", transfer, nominal(), MATCHED, extra="_matched")   # also a gate corner
     out = {}
     for s, tap in enumerate(targets_s()):
         lk = lock_point(nom, tap)
@@ -662,10 +674,14 @@ def summary_rows(fig: dict) -> list:
                          f"51 pts; min {ld['min_at']}, max {ld['max_at']}",
                          f"{ld['min_pct']:+.1f} / {ld['max_pct']:+.1f} %", f"{ld['hand_pct']:+.1f} % (load)",
                          "+-30 %", f"{min(ld['min_pct'] + 30, 30 - ld['max_pct']):+.1f} %"])
-        for bits, b in a["bands"].items():
-            rows.append([f"(a) set {s} with {bits}-bit band ends", "51 pts x both loads",
-                         f"{b['min_pct']:+.1f} / {b['max_pct']:+.1f} %", f"+-{band_error(bits) * 100:.1f} % (band)",
+        for b in a["bands"].values():
+            rows.append([f"(a) set {s} at the {b['bits']}-bit band ends, {b['load_ff']:.0f} fF/tap", "51 pts",
+                         f"{b['min_pct']:+.1f} / {b['max_pct']:+.1f} %", f"+-{band_error(b['bits']) * 100:.1f} % (band)",
                          "+-30 %", f"{b['margin_pct']:+.1f} %"])
+    for s, m in fig["a_matched"].items():
+        rows.append([f"(a) set {s} main tap at lock, matched load {C_REPLICA * 1e15:.1f} fF", "gate corners",
+                     f"{m['min_pct']:+.1f} / {m['max_pct']:+.1f} %", "0 (same load)", "+-30 %",
+                     f"{min(m['min_pct'] + 30, 30 - m['max_pct']):+.1f} %"])
     for s, b in fig["b"].items():
         rows.append([f"(b) set {s} main/replica mismatch, matched load", f"tt mm, {MC_RUNS} runs, seed {SEED}+i",
                      f"sigma {b['sigma_pct']:.2f} %, max {b['max_abs_pct']:.2f} %", f"sigma {b['hand_sigma_pct']:.2f} %",
@@ -744,6 +760,7 @@ def main(argv=None) -> int:
     tt_rows = rows[plan.index(nominal())]
     ff_rows = rows[plan.index(hot_fast())]
     fig = {"table": {b: mn_table(b) for b in (2, 3)}, "a": figures_a(rows, plan)}
+    fig["a_matched"] = figures_a_matched(args.jobs)
     print("(b) Monte Carlo", file=sys.stderr)
     fig["b"] = figures_b(args.jobs)
     print("(c) lock", file=sys.stderr)
