@@ -33,10 +33,11 @@ from .bands import band_error, band_ratio, lo_range
 # ------------------------------------------------------------------ design choices (hand)
 N_MAX = 24              # replica cells (a tap mux picks cell N): the 80 ps setting in the lowest band needs 21-23
 C_LOOP = 2e-12          # loop MIM, 2 fF/um2 -> 1000 um2
-I_CP = 50e-6            # charge-pump current
+I_CP = 100e-6           # charge-pump current (loop gain per compare 0.002-0.3 over the 2-bit table at tt)
 CP_MISMATCH = 0.10      # UP/DN mismatch assumed for the PFD reset pulse
 T_RESET = 100e-12       # PFD reset (both-on) pulse
 T_CMP_AIM = 32e-9       # compare period aimed at: REF = LO / K, K a power of two per band
+T_PRESET = 20e-9        # start-up: VC held at VDD this long after EN (dll_bias MPRE)
 C_GATE = 23e-15         # mux/drive gate load on every tap
 C_ROUTE = (0.0, 35e-15)  # route on a main-line tap: none (schematic) and the extraction's worst
 C_REPLICA = C_GATE + 29.5e-15  # replica tap's design load: gate + the middle of the 24-35 fF route range
@@ -122,6 +123,26 @@ def loop_bandwidth(icp: float, c: float, k_dl: float, f_cmp: float) -> float:
     return f_cmp * -math.log(1 - g) / (2 * math.pi)
 
 
+def c_control(n_rep: int, n_main: int = 7) -> float:
+    """C the charge pump sees below the NB filter's pole (~4 MHz, the loop runs far below it): the loop MIM,
+    the filter's MOS cap, the NB gates of the replica (launch + N + dummy + R path 2) and of one output line."""
+    return C_LOOP + C_MCN + (n_rep + 4 + n_main) * C_GATE_CELL
+
+
+def loop_gain(icp: float, c: float, k_dl: float) -> float:
+    """Per-compare loop gain g = Icp * K_DL / C: a replica error dt leaves Icp*dt on C, which moves the
+    replica by K_DL * Icp * dt / C (K_DL = |d(N*tap)/dVC|, s/V)."""
+    return icp * k_dl / c
+
+
+def loop_bandwidth(icp: float, c: float, k_dl: float, f_cmp: float) -> float:
+    """-3 dB bandwidth (Hz) of the first-order sampled loop: f_cmp * -ln(1-g) / (2 pi)."""
+    g = loop_gain(icp, c, k_dl)
+    if not 0 < g < 1:
+        raise QushapeError(f"loop gain per compare {g:.3g} outside (0, 1): the loop rings or does not lock")
+    return f_cmp * -math.log(1 - g) / (2 * math.pi)
+
+
 def lock_time(icp: float, c: float, k_dl: float, f_cmp: float, v_lock: float, duty: float,
               v_linear: float, tol: float = 0.01) -> float:
     """From EN (VC = 0): slew to v_lock - v_linear at Icp*duty, then settle v_linear to tol of the
@@ -129,6 +150,35 @@ def lock_time(icp: float, c: float, k_dl: float, f_cmp: float, v_lock: float, du
     slew = c * max(v_lock - v_linear, 0.0) / (icp * duty)
     g = loop_gain(icp, c, k_dl)
     return slew + math.log(1 / tol) / -math.log(1 - g) / f_cmp
+
+
+def tap_at(rows: list, vc: float) -> float | None:
+    """Replica tap at VC, log-interpolated in the transfer rows; None below the slowest row (no edge)."""
+    rows = sorted(rows, key=lambda r: r["vc"])
+    if vc < rows[0]["vc"]:
+        return None
+    vc = min(vc, rows[-1]["vc"])
+    k = next(i for i, r in enumerate(rows) if r["vc"] >= vc)
+    if k == 0:
+        return rows[0]["rep"]
+    a, b = rows[k - 1], rows[k]
+    f = (vc - a["vc"]) / (b["vc"] - a["vc"])
+    return math.exp((1 - f) * math.log(a["rep"]) + f * math.log(b["rep"]))
+
+
+def lock_model(rows: list, m_t: float, n: int, half: float, icp: float, c: float, v0: float,
+               tol: float = 0.01, max_cmp: int = 5000) -> int | None:
+    """Compares from VC = v0 until the replica error stays within tol of M*T_LO: the sampled loop
+    V += Icp * err / C on the measured transfer (err = N*tap - M*T, clipped to REF's high half)."""
+    v, inside = v0, 0
+    for k in range(max_cmp):
+        tap = tap_at(rows, v)
+        err = (half - m_t) if tap is None else max(min(n * tap - m_t, half - m_t), -m_t)
+        inside = inside + 1 if abs(err) <= tol * m_t else 0
+        if inside == 3:
+            return k - 2
+        v += icp * err / c
+    return None
 
 
 def ripple_jitter(ripple_v: float, dtap_dv: float, n_int: int = 5) -> float:
@@ -309,7 +359,7 @@ def transfer(c: Corner, loads: tuple = MAIN_LOADS, extra: str = "", pre: str = "
     vcs = xfer_vcs(c)
     body = deck_head(trig=f"PWL(0 0 0.3n 0 {0.3e-9 + EDGE:g} {{vdd}})")
     for g, vc in enumerate(vcs):
-        body += [f"XBg{g} vcg{g} 0 pbrg{g} nbmg{g} pbmg{g} vddr 0 dll_bias", f"VFCg{g} vcg{g} 0 {vc}",
+        body += [f"XBg{g} vcg{g} 0 vddr pbrg{g} nbmg{g} pbmg{g} vddr 0 dll_bias", f"VFCg{g} vcg{g} 0 {vc}",
                  f"VFNg{g} nbmg{g} 0 {vc}", *replica_netlist(f"g{g}", N_XFER, f"vcg{g}", f"pbrg{g}", "trig", None),
                  *mains_netlist(f"g{g}", f"nbmg{g}", f"pbmg{g}", loads)]
     names = lambda g: [f"v(rg{g}_0)", f"v(rg{g}_{N_XFER})"] + [f"v(tg{g}m{j}_{i})" for j in range(len(loads))
@@ -369,7 +419,8 @@ def closed_loop(lp: Loop, c: Corner, tstop: float, extra: str, *, t_en: float = 
                 tmax: float = 20e-12) -> dict:
     """The loop with behavioural PD/CP: EN rises at t_en (VC held at 0 before); REF every K LO periods
     from t_en + 2 ns, R' M LO periods later; the LO stops at lo_stop (stuck_high: REF stays high after its
-    last edge and R never comes); trigs: trigger times of the output lines; vc0: start VC and NBM there.
+    last edge and R never comes); trigs: trigger times of the output lines; vc0: start VC and NBM there;
+    preset: how long PREB holds VC at VDD after EN (the start-up preset).
     Returns the waveforms and the REF and R edge times."""
     half = lp.k // 2 * lp.t_lo
     t_on = t_en + 2e-9
@@ -377,7 +428,9 @@ def closed_loop(lp: Loop, c: Corner, tstop: float, extra: str, *, t_en: float = 
     r_rises = [t + lp.m * lp.t_lo for t in rises][:len(rises) - (1 if stuck_high else 0)]
     enb = "{vdd}" if not enabled else (f"PWL(0 {{vdd}} {t_en:g} {{vdd}} {t_en + 1e-9:g} 0)" if t_en > 0 else "0")
     body = deck_head(enb, pwl_pulses(list(trigs), 3e-9) if trigs else "0") + [
-        "XBa vca enb pbra nbma pbma vddr 0 dll_bias", f"VREFa refa 0 {pwl_pulses(rises, half, hold_last=stuck_high)}",
+        "XBa vca enb preb pbra nbma pbma vddr 0 dll_bias",
+        "VPREB preb 0 " + (f"PWL(0 {{vdd}} {t_en:g} {{vdd}} {t_en + EDGE:g} 0 {t_en + preset:g} 0 "
+                           f"{t_en + preset + EDGE:g} {{vdd}})" if preset else "{vdd}"), f"VREFa refa 0 {pwl_pulses(rises, half, hold_last=stuck_high)}",
         f"VRRa rra 0 {pwl_pulses(r_rises, half - lp.m * lp.t_lo)}",
         f"VRSTa rsta 0 {pwl_pulses(r_rises, T_RESET, high='1')}",
         *replica_netlist("a", lp.n, "vca", "pbra", "refa", "rra"), pd_cp("a", lp.icp, lp.mismatch, f"ra_{lp.n}"),
@@ -525,23 +578,23 @@ def figures_c(tt_rows: list, setting: int = 3) -> dict:
         lp = design_loop(setting, f_lo)
         kdl = k_dl(tt_rows, lp)
         vlock = lock_point(tt_rows, lp.aim)["vc"]
-        duty = (lp.k // 2 - lp.m) / lp.k          # UP on from R' to REF's fall while D is absent
         cc = c_control(lp.n, 7 * len(lp.mains))
-        hand = lock_time(lp.icp, cc, kdl, 1 / lp.t_cmp, vlock, duty, v_linear=0.1)
-        t_en, tstop = 20e-9, min(max(2.5 * hand, 1.0e-6), 3e-6)
+        n_cmp = lock_model(tt_rows, lp.m * lp.t_lo, lp.n, lp.k // 2 * lp.t_lo, lp.icp, cc, nominal().vdd)
+        hand = None if n_cmp is None else (n_cmp + 1) * lp.t_cmp + T_PRESET
+        t_en, tstop = 20e-9, min(max(1.5 * (hand or 4e-6), 1.0e-6), 8e-6)
         w = cached(f"lock_{f_lo / 1e9:g}", lambda: _lock_run(lp, tstop, t_en))
         out[f"{f_lo / 1e9:g}"] = {
             "M": lp.m, "N": lp.n, "K": lp.k, "aim_ps": lp.aim * 1e12, "k_dl_ns_per_v": kdl * 1e9,
             "c_eff_pf": cc * 1e12, "gain": loop_gain(lp.icp, cc, kdl),
             "bw_mhz": loop_bandwidth(lp.icp, cc, kdl, 1 / lp.t_cmp) / 1e6,
-            "hand_lock_us": hand * 1e6, "vc_lock_v": vlock, **w}
+            "hand_lock_us": None if hand is None else hand * 1e6, "vc_lock_v": vlock, **w}
     return out
 
 
 def _lock_run(lp: Loop, tstop: float, t_en: float) -> dict:
     c = nominal()
     trig = (tstop - 8e-9,)
-    w = closed_loop(lp, c, tstop, f"_lock_{lp.f_lo / 1e9:g}", t_en=t_en, trigs=trig, tmax=40e-12)
+    w = closed_loop(lp, c, tstop, f"_lock_{lp.f_lo / 1e9:g}", t_en=t_en, trigs=trig, preset=T_PRESET, tmax=40e-12)
     errs = compare_errors(w, lp, c.vdd)
     t_lock = lock_instant(errs, lp)
     ints = [line_intervals(w, j, trig, c.vdd) for j in range(len(lp.mains))]
@@ -553,24 +606,42 @@ def _lock_run(lp: Loop, tstop: float, t_en: float) -> dict:
 
 def figures_d(tt_rows: list, setting: int = 3, n_phase: int = 16) -> dict:
     """Deterministic jitter: locked at 2 GHz (tt), n_phase triggers that slide by T_cmp/n_phase against the
-    compare instants; the spread of T0->T5 per main load beside 5 * ripple(NBM) * |d tap/dV|."""
+    compare instants; the spread of T0->T5 per main load (raw, and less the loop's own slow settling,
+    5/N of the replica error at that time) beside 5 * ripple(NBM, output line idle) * |d tap/dV|."""
     c, lp = nominal(), design_loop(setting, lo_range()[1])
     lk = lock_point(tt_rows, lp.aim)
+    kdl = lp.n * abs(lk["dtap_dv"])
     t_set = 300e-9
     trigs = tuple(t_set + k * lp.t_cmp * (1 + 1 / n_phase) for k in range(n_phase))
     tstop = trigs[-1] + 6e-9
 
+    def start_vc() -> float:
+        # the transfer bench's lock VC, corrected once by the closed loop's own offset (kick-back, CP mismatch)
+        w = closed_loop(lp, c, 200e-9, "_ripple_pre", vc0=lk["vc"])
+        errs = [e for _, e in compare_errors(w, lp, c.vdd)[-3:] if e is not None]
+        return lk["vc"] + float(np.mean(errs)) / kdl
+
     def run_d():
-        w = closed_loop(lp, c, tstop, "_ripple", trigs=trigs, vc0=lk["vc"])
-        t0, t1 = t_set, tstop
-        out = {"vc_pp_mv": float(np.ptp(window(w, "v(vca)", t0, t1))) * 1e3,
-               "nbm_pp_mv": float(np.ptp(window(w, "v(nbma)", t0, t1))) * 1e3,
-               "i_vddr_ua": supply_avg(w, "vvddr", t0, t1) * 1e6, "i_vddm_ua": supply_avg(w, "vvddm", t0, t1) * 1e6,
-               "errs_ps": [None if e is None else e * 1e12 for t, e in compare_errors(w, lp, c.vdd) if t > t0]}
+        vc0 = start_vc()
+        w = closed_loop(lp, c, tstop, "_ripple", trigs=trigs, vc0=vc0)
+        errs = compare_errors(w, lp, c.vdd)
+        t_err = np.array([t for t, e in errs if e is not None])
+        v_err = np.array([e for t, e in errs if e is not None])
+        idle = np.ones_like(w["time"], dtype=bool)
+        for tr in trigs:                                  # the output line's own kick on NBM is not ripple
+            idle &= ~((w["time"] > tr - 0.1e-9) & (w["time"] < tr + 12e-9))
+        sel = idle & (w["time"] > t_set)
+        out = {"vc0_v": vc0, "vc_pp_mv": float(np.ptp(window(w, "v(vca)", t_set, tstop))) * 1e3,
+               "nbm_pp_mv": float(np.ptp(w["v(nbma)"][sel])) * 1e3,
+               "i_vddr_ua": supply_avg(w, "vvddr", t_set, tstop) * 1e6, "i_vddm_ua": supply_avg(w, "vvddm", t_set, tstop) * 1e6,
+               "errs_ps": [e * 1e12 for t, e in zip(t_err, v_err) if t > t_set]}
         for j in range(len(lp.mains)):
-            iv = [x for x in line_intervals(w, j, trigs, c.vdd) if x is not None]
+            pairs = [(tr, x) for tr, x in zip(trigs, line_intervals(w, j, trigs, c.vdd)) if x is not None]
+            iv = np.array([x for _, x in pairs])
+            corr = iv - 5 / lp.n * np.interp([tr for tr, _ in pairs], t_err, v_err)
             out[f"load{j}"] = {"n": len(iv), "mean_ps": float(np.mean(iv)) * 1e12, "pp_ps": float(np.ptp(iv)) * 1e12,
-                               "rms_ps": float(np.std(iv)) * 1e12}
+                               "rms_ps": float(np.std(iv)) * 1e12, "pp_corr_ps": float(np.ptp(corr)) * 1e12,
+                               "rms_corr_ps": float(np.std(corr)) * 1e12}
         return out
 
     out = cached("ripple_2", run_d)
@@ -688,14 +759,14 @@ def summary_rows(fig: dict) -> list:
                      "(shares +-30 %)", "-"])
     for f, c in fig["c"].items():
         rows.append([f"(c) lock time from EN, LO {f} GHz (set 3, M {c['M']} N {c['N']} K {c['K']})", "tt",
-                     f"{_f(c['lock_us'], '.2f')} us", f"{c['hand_lock_us']:.2f} us (BW {c['bw_mhz']:.2f} MHz, g {c['gain']:.3f})",
+                     f"{_f(c['lock_us'], '.2f')} us", f"{_f(c['hand_lock_us'], '.2f')} us (sampled-loop model; BW {c['bw_mhz']:.2f} MHz, g {c['gain']:.3f})",
                      "-", "-"])
     d = fig["d"]
     for j, cl in enumerate(MAIN_LOADS):
         ld = d[f"load{j}"]
         rows.append([f"(d) T0->T5 spread, trigger async, {cl * 1e15:.0f} fF", f"tt, LO 2 GHz, {ld['n']} phases",
-                     f"{ld['rms_ps']:.2f} rms / {ld['pp_ps']:.2f} pp ps", f"{d['hand_pp_ps']:.2f} pp ps (NBM ripple {d['nbm_pp_mv']:.2f} mV)",
-                     "2 ps rms (jitter row)", f"{2 - math.hypot(ld['rms_ps'], fig['e']['total_ps']):.2f} ps"])
+                     f"{ld['rms_corr_ps']:.2f} rms / {ld['pp_corr_ps']:.2f} pp ps (raw {ld['rms_ps']:.2f} / {ld['pp_ps']:.2f})", f"{d['hand_pp_ps']:.2f} pp ps (NBM ripple {d['nbm_pp_mv']:.2f} mV)",
+                     "2 ps rms (jitter row)", f"{2 - math.hypot(ld['rms_corr_ps'], fig['e']['total_ps']):.2f} ps"])
     e = fig["e"]
     rows.append(["(e) random jitter", "tt 125 C 1.62 V, set 3 (line)", "-", f"{e['total_ps']:.2f} ps rms (line {e['line_ps']}, loop {e['loop_ps']:.2f})",
                  "2 ps rms", f"{2 - e['total_ps']:.2f} ps"])
