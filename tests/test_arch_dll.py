@@ -80,3 +80,19 @@ def test_control_capacitance_counts_filter_and_gates():
     c = dll.c_control(5, 7)
     assert c == pytest.approx(dll.C_LOOP + dll.C_MCN + 16 * dll.C_GATE_CELL)
     assert 3e-12 < c < 6e-12
+
+
+def test_summary_rows_from_fixture():
+    # a figure set as the module writes it (reports/arch/dll.json, trimmed), read back from JSON
+    import json
+    from pathlib import Path
+    fig = json.loads((Path(__file__).parent / "cases" / "arch_dll" / "fig.json").read_text())
+    rows = dll.summary_rows(fig)
+    assert all(len(r) == 6 for r in rows)
+    whats = [r[0] for r in rows]
+    assert sum(w.startswith("(a)") for w in whats) == 4 * (2 + 4) + 4
+    assert any(w.startswith("(c) lock time") for w in whats) and any(w.startswith("(g)") for w in whats)
+    # the (a) margin is the smaller distance to +-30 %
+    ld = fig["a"]["3"]["loads"][1]
+    row = next(r for r in rows if r[0].startswith("(a) set 3 main tap at lock, 58 fF"))
+    assert row[5] == f"{min(ld['min_pct'] + 30, 30 - ld['max_pct']):+.1f} %"

@@ -167,7 +167,7 @@ def tap_at(rows: list, vc: float) -> float | None:
 
 
 def lock_model(rows: list, m_t: float, n: int, half: float, icp: float, c: float, v0: float,
-               tol: float = 0.01, max_cmp: int = 5000) -> int | None:
+               tol: float = 0.005, max_cmp: int = 5000) -> int | None:
     """Compares from VC = v0 until the replica error stays within tol of M*T_LO: the sampled loop
     V += Icp * err / C on the measured transfer (err = N*tap - M*T, clipped to REF's high half)."""
     v, inside = v0, 0
@@ -416,7 +416,7 @@ def sweep_transfer(corners: list, jobs: int = 1, loads: tuple = MAIN_LOADS, tag:
 # ------------------------------------------------------------------ (c)-(h): the closed loop
 def closed_loop(lp: Loop, c: Corner, tstop: float, extra: str, *, t_en: float = 0.0, enabled: bool = True,
                 lo_stop: float | None = None, stuck_high: bool = False, trigs: tuple = (), vc0: float | None = None,
-                tmax: float = 20e-12) -> dict:
+                preset: float = 0.0, tmax: float = 20e-12) -> dict:
     """The loop with behavioural PD/CP: EN rises at t_en (VC held at 0 before); REF every K LO periods
     from t_en + 2 ns, R' M LO periods later; the LO stops at lo_stop (stuck_high: REF stays high after its
     last edge and R never comes); trigs: trigger times of the output lines; vc0: start VC and NBM there;
@@ -455,10 +455,12 @@ def compare_errors(w: dict, lp: Loop, vdd: float) -> list:
     return out
 
 
-def lock_instant(errs: list, lp: Loop, tol: float = 0.01) -> float | None:
-    """REF time of the first compare after which every replica error stays within tol of M*T_LO."""
+def lock_instant(errs: list, lp: Loop, tol: float = 0.005) -> float | None:
+    """REF time of the first compare after which the replica error stays within tol of M*T_LO of its final
+    value (the mean of the last three compares: the loop's static offset is reported apart)."""
+    final = float(np.mean([e for _, e in errs[-3:] if e is not None] or [np.nan]))
     lim = tol * lp.m * lp.t_lo
-    bad = [i for i, (_, e) in enumerate(errs) if e is None or abs(e) > lim]
+    bad = [i for i, (_, e) in enumerate(errs) if e is None or not abs(e - final) <= lim]
     k = (bad[-1] + 1) if bad else 0
     return errs[k][0] if k < len(errs) - 3 else None
 
@@ -595,10 +597,14 @@ def _lock_run(lp: Loop, tstop: float, t_en: float) -> dict:
     c = nominal()
     trig = (tstop - 8e-9,)
     w = closed_loop(lp, c, tstop, f"_lock_{lp.f_lo / 1e9:g}", t_en=t_en, trigs=trig, preset=T_PRESET, tmax=40e-12)
-    errs = compare_errors(w, lp, c.vdd)
+    # the output line's pulse kicks NBM and, through RF, VC: the compare that holds the trigger is left out
+    errs = [(t, e) for t, e in compare_errors(w, lp, c.vdd) if not any(t <= tr < t + lp.t_cmp for tr in trig)]
     t_lock = lock_instant(errs, lp)
     ints = [line_intervals(w, j, trig, c.vdd) for j in range(len(lp.mains))]
+    final = [e for _, e in errs[-3:] if e is not None]
     return {"lock_us": None if t_lock is None else (t_lock - t_en) * 1e6, "vc_end_v": float(w["v(vca)"][-1]),
+            "offset_ps": float(np.mean(final)) * 1e12 if final else None,
+            "offset_tap_pct": float(np.mean(final)) / (lp.m * lp.t_lo) * 100 if final else None,
             "nbm_end_v": float(w["v(nbma)"][-1]), "last_err_ps": [None if e is None else e * 1e12 for _, e in errs[-3:]],
             "main_tap_end_ps": [None if x[0] is None else x[0] / 5 * 1e12 for x in ints],
             "vc_trace": [[float(t), float(np.interp(t, w["time"], w["v(vca)"]))] for t, _ in errs]}
@@ -758,8 +764,8 @@ def summary_rows(fig: dict) -> list:
                      f"sigma {b['sigma_pct']:.2f} %, max {b['max_abs_pct']:.2f} %", f"sigma {b['hand_sigma_pct']:.2f} %",
                      "(shares +-30 %)", "-"])
     for f, c in fig["c"].items():
-        rows.append([f"(c) lock time from EN, LO {f} GHz (set 3, M {c['M']} N {c['N']} K {c['K']})", "tt",
-                     f"{_f(c['lock_us'], '.2f')} us", f"{_f(c['hand_lock_us'], '.2f')} us (sampled-loop model; BW {c['bw_mhz']:.2f} MHz, g {c['gain']:.3f})",
+        rows.append([f"(c) lock time from EN (0.5 % settling), LO {f} GHz (set 3, M {c['M']} N {c['N']} K {c['K']})", "tt",
+                     f"{_f(c['lock_us'], '.2f')} us; static offset {_f(c['offset_tap_pct'], '+.2f')} % of tap", f"{_f(c['hand_lock_us'], '.2f')} us (sampled-loop model; BW {c['bw_mhz']:.2f} MHz, g {c['gain']:.3f})",
                      "-", "-"])
     d = fig["d"]
     for j, cl in enumerate(MAIN_LOADS):
