@@ -527,6 +527,14 @@ def figures_a(rows_by_corner: list, corners: list) -> dict:
     return out
 
 
+def fastest(rows_by_corner: list, corners: list) -> dict:
+    """The slowest corner's fastest replica tap (VC = VDD) and the main taps there: the loop's range."""
+    tops = [(next(r for r in rows if r["vc"] == c.vdd), c) for rows, c in zip(rows_by_corner, corners)]
+    top, c = max(tops, key=lambda x: x[0]["rep"])
+    return {"corner": str(c), "rep_ps": top["rep"] * 1e12, "main23_ps": top["main"][0] * 1e12,
+            "main58_ps": top["main"][1] * 1e12}
+
+
 def figures_a_matched(jobs: int) -> dict:
     """Main line with the replica's own load at the gate corners: what a replica tracks when loads match."""
     cs = gate_corners()
@@ -778,10 +786,11 @@ def summary_rows(fig: dict) -> list:
                  "2 ps rms", f"{2 - e['total_ps']:.2f} ps"])
     for name, f in fig["f"].items():
         rows.append([f"(f) no LO, REF {name.replace('_', ' ')}", f["corner"],
-                     f"VC {f['vc0_v']:.3f} -> {f['vc_end_v']:.3f} V in 1 us; tap {_f(f['main_tap_ps'][1])} ps; "
+                     f"VC {f['vc0_v']:.3f} -> {f['vc_end_v']:.3f} V in 1 us; tap (58 fF) "
+                     f"{'no edge' if f['main_tap_ps'][1] is None else format(f['main_tap_ps'][1], '.1f') + ' ps'}; "
                      f"I {f['i_vddr_ua'] + f['i_vddm_ua']:.0f} uA",
                      (f"VC to 0 in {f['hand_t_zero_ns']:.0f} ns (C VC/Icp)" if f["hand_t_zero_ns"] else
-                      f"leak {f['leak_na']:.3f} nA, 1 % drift in {_f(f['t_1pct_us'], '.0f')} us"), "-", "-"])
+                      f"leak {f['leak_na']:.1f} nA (C dV/dt), 1 % tap drift in {_f(f['t_1pct_us'], '.2f')} us"), "-", "-"])
     for k, g in fig["g"].items():
         if isinstance(g, dict):
             rows.append(["(g) disabled, LO running (replica + bias + lines)", k, f"{(g['i_vddr_ua'] + g['i_vddm_ua']) * 1e3:.1f} nA",
@@ -799,6 +808,43 @@ def summary_rows(fig: dict) -> list:
     return rows
 
 
+def weak_points(fig: dict) -> list:
+    """The candidate's weak points, with the figures that show them."""
+    a, h = fig["a"], fig["h"]
+    rails = {s: len(v["rails"]) for s, v in a.items()}
+    g = fig["g"]
+    hot = next(v for k, v in g.items() if isinstance(v, dict) and k.startswith("ff"))
+    low = fig["f"]["stuck_low"]
+    return [
+        f"- Range, not tracking: the loop can only slow the cell. With VC at VDD the fastest replica tap is "
+        f"{fig['fastest']['rep_ps']:.0f} ps at {fig['fastest']['corner']} ({fig['fastest']['main23_ps']:.0f} / "
+        f"{fig['fastest']['main58_ps']:.0f} ps on a 23 / 58 fF main tap), so setting 0 rails at {rails[0]} of 51 points "
+        f"and setting 1 at {rails[1]}. A DLL core needs a faster cell (more stage-2 drive, less MID C), paid in current.",
+        "- Load match: the replica copies the tap load, not the line. 23 vs 52.5 fF moves the main tap by -10..-24 % "
+        "of target, 58 vs 52.5 fF by +2..+4 %; with matched load the main tracks the replica to 0.1 % (gate corners) "
+        "and mismatch adds sigma 0.1-0.8 % (b). The replica must carry a drawn copy of the mux gate + route of a tap.",
+        f"- Band bits: 2 bits leave +-{table_worst(fig['table'][2]):.0f} % of the +-30 % to the band alone "
+        f"(3 bits: +-{table_worst(fig['table'][3]):.0f} %); settings 1-3 keep margin only with the route-matched load "
+        "and 3 bits; the user must set the band pins right (a wrong band is a +-41 % tap error).",
+        "- Replica length and compare rate: N up to 23 cells (80 ps in the lowest band); the starved cell also resets "
+        "slowly (~0.5-1 ns a cell at low VC: the falling OUT goes through the NB-starved W 1 nfet), so REF's low half "
+        "must hold the whole replica's reset (K >= 16 here).",
+        f"- Power: the replica toggles at f_cmp all the time the LO runs: {h['i_replica_meas_ua']:.0f} uA measured at "
+        f"31 MHz compare (hand switching {h['i_replica_hand_ua']:.0f} uA: the starved cell's crowbar and the PB mirrors "
+        f"make the rest), plus ~{h['i_divider_hand_ua']:.0f} uA (hand) of LO squarer/divider that the present line does not need.",
+        f"- No LO: REF stuck high pumps VC to 0 in tens of ns (line stops: no pulse); REF stuck low leaves VC on leakage "
+        f"({low['leak_na']:.0f} nA at {low['corner']}, mostly the preset pfet): the tap drifts 1 % in "
+        f"{_f(low['t_1pct_us'], '.2f')} us. An LO-present detector with a fallback bias (the present PTAT/CTAT one) "
+        "is needed, so ctbv_bias stays.",
+        f"- Disabled: {hot['i_vddr_ua'] + hot['i_vddm_ua']:.2f} uA at the hot fast corner (preset pfet + reset nfet "
+        "leak path VDD->VC->VSS): the DLL bias must sit behind the existing hvt header (or use hvt devices), and the "
+        "LO squarer/divider must be gated by EN at the LO input (else ~0.4 mA).",
+        "- Start-up: at VC = 0 neither replica nor R-path launch cell passes an edge, the PFD sees nothing (dead "
+        "start): VC is preset to VDD after EN; lock then takes ~1-2 us at tt, and loop gain per compare spans "
+        "0.002-0.3 over the table (Icp per band/setting would even it out).",
+    ]
+
+
 def write_report(fig: dict) -> None:
     rows = summary_rows(fig)
     md = ["# Timing candidate: DLL on the LO (issue 12)", "",
@@ -810,6 +856,19 @@ def write_report(fig: dict) -> None:
           % (C_LOOP * 1e12), "PB mirrors: `ngspice/arch_dll.spice`).", "",
           "| what | where | measured | hand | allocation | margin |", "|---|---|---|---|---|---|"]
     md += ["| " + " | ".join(r) + " |" for r in rows]
+    md += ["", "## How the figures were made", "",
+           "- (a), (b): the lock point of an ideal PD is where the replica tap equals the aim; a transfer bench forces "
+           "VC (and NBM) to 11 values per corner, one replica (launch + 7 cells + dummy, 52.5 fF a tap) and the main "
+           "lines (`ctbv_line`, 23 and 58 fF a tap) per value, one edge; the main/replica ratio is interpolated in "
+           "log(replica tap). The closed loop's own static offset (c: PFD mismatch, kick-back) comes on top.",
+           "- (c)-(h): the closed loop (behavioural PFD/CP into `dll_bias`), replica N and M, K from the 2-bit table; "
+           "(c) from EN with the VC preset; its hand figure iterates V += Icp*err/C over the measured tt transfer with "
+           "C = loop MIM + NB filter MOS cap + NB gates (the filter side lags during the slew, so it runs slow).",
+           "- (d): started at the lock VC, corrected once by a 200 ns pre-run; 16 triggers slide by T_cmp/16; the "
+           "spread is given less 5/N of the replica error at each trigger (the loop's own settling), raw beside it; "
+           "the hand figure takes NBM's ripple with the output line idle.",
+           f"- Monte Carlo: `setseed {SEED}+i; mc_source` for run i = 0..{MC_RUNS - 1}, tt mismatch section.",
+           "", "## Weak points", ""] + weak_points(fig)
     md += ["", "## (M, N) per setting and band", ""]
     for bits in (2, 3):
         md += [f"### {bits} band bits (band error +-{band_error(bits) * 100:.1f} %, worst with integer M/N "
@@ -836,7 +895,7 @@ def main(argv=None) -> int:
     rows = sweep_transfer(plan, args.jobs)
     tt_rows = rows[plan.index(nominal())]
     ff_rows = rows[plan.index(hot_fast())]
-    fig = {"table": {b: mn_table(b) for b in (2, 3)}, "a": figures_a(rows, plan)}
+    fig = {"table": {b: mn_table(b) for b in (2, 3)}, "a": figures_a(rows, plan), "fastest": fastest(rows, plan)}
     fig["a_matched"] = figures_a_matched(args.jobs)
     print("(b) Monte Carlo", file=sys.stderr)
     fig["b"] = figures_b(args.jobs)
