@@ -14,9 +14,8 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import re
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -42,7 +41,6 @@ C_GATE = 23e-15         # mux/drive gate load on every tap
 C_ROUTE = (0.0, 35e-15)  # route on a main-line tap: none (schematic) and the extraction's worst
 C_REPLICA = C_GATE + 29.5e-15  # replica tap's design load: gate + the middle of the 24-35 fF route range
 MIM_F_PER_UM2 = 2e-15
-PIN_PITCH_NOTE = "band bits"
 JITTER_LINE_PS = 0.78   # the line's own random jitter today (tt 125 C 1.62 V, setting 3)
 PD_CP_AREA_UM2 = 400.0  # PFD (2 DFF + NAND) + CP (4 devices + bias) + REF/R counter, hand
 DELAY_CELL_AREA_UM2 = 3027.0 / 7  # ctbv_line layout (7 cells in a guard ring, docs/layout-blocks.md)
@@ -121,35 +119,6 @@ def loop_bandwidth(icp: float, c: float, k_dl: float, f_cmp: float) -> float:
     if not 0 < g < 1:
         raise QushapeError(f"loop gain per compare {g:.3g} outside (0, 1): the loop rings or does not lock")
     return f_cmp * -math.log(1 - g) / (2 * math.pi)
-
-
-def c_control(n_rep: int, n_main: int = 7) -> float:
-    """C the charge pump sees below the NB filter's pole (~4 MHz, the loop runs far below it): the loop MIM,
-    the filter's MOS cap, the NB gates of the replica (launch + N + dummy + R path 2) and of one output line."""
-    return C_LOOP + C_MCN + (n_rep + 4 + n_main) * C_GATE_CELL
-
-
-def loop_gain(icp: float, c: float, k_dl: float) -> float:
-    """Per-compare loop gain g = Icp * K_DL / C: a replica error dt leaves Icp*dt on C, which moves the
-    replica by K_DL * Icp * dt / C (K_DL = |d(N*tap)/dVC|, s/V)."""
-    return icp * k_dl / c
-
-
-def loop_bandwidth(icp: float, c: float, k_dl: float, f_cmp: float) -> float:
-    """-3 dB bandwidth (Hz) of the first-order sampled loop: f_cmp * -ln(1-g) / (2 pi)."""
-    g = loop_gain(icp, c, k_dl)
-    if not 0 < g < 1:
-        raise QushapeError(f"loop gain per compare {g:.3g} outside (0, 1): the loop rings or does not lock")
-    return f_cmp * -math.log(1 - g) / (2 * math.pi)
-
-
-def lock_time(icp: float, c: float, k_dl: float, f_cmp: float, v_lock: float, duty: float,
-              v_linear: float, tol: float = 0.01) -> float:
-    """From EN (VC = 0): slew to v_lock - v_linear at Icp*duty, then settle v_linear to tol of the
-    replica delay: ln(v_linear*K_DL/(tol*T_rep))... taken simply as ln(1/tol) compares per -ln(1-g)."""
-    slew = c * max(v_lock - v_linear, 0.0) / (icp * duty)
-    g = loop_gain(icp, c, k_dl)
-    return slew + math.log(1 / tol) / -math.log(1 - g) / f_cmp
 
 
 def tap_at(rows: list, vc: float) -> float | None:
@@ -665,7 +634,7 @@ def figures_d(tt_rows: list, setting: int = 3, n_phase: int = 16) -> dict:
     return out
 
 
-def figures_e(tt_rows: list, g_max: float, setting: int = 3) -> dict:
+def figures_e(g_max: float, setting: int = 3) -> dict:
     """Random jitter, hand: the line's own jitter stays; the loop adds the replica's own jitter, sampled
     once a compare and low-passed by the loop: var(VC-borne replica error) = g/(2-g) var(replica), and it
     reaches T0->T5 scaled by 5/N."""
@@ -903,7 +872,7 @@ def main(argv=None) -> int:
     fig["c"] = {k: {x: y for x, y in v.items() if x != "vc_trace"} for k, v in figures_c(tt_rows).items()}
     print("(d) ripple", file=sys.stderr)
     fig["d"] = figures_d(tt_rows)
-    fig["e"] = figures_e(tt_rows, max(c["gain"] for c in fig["c"].values()))
+    fig["e"] = figures_e(max(c["gain"] for c in fig["c"].values()))
     print("(f) no LO, (g) disabled", file=sys.stderr)
     fig["f"] = figures_f(tt_rows, ff_rows)
     fig["g"] = figures_g()
