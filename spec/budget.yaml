@@ -60,7 +60,46 @@ ci_minutes:
   # beside the other files), so the wall time is install + the larger worker's sum
   cap: {value: 60.0, why: "the mission: CI ends within 60 minutes"}
   combine: workers
-  where: "clean clone, 2 cores, empty HOME"
-  source: "junit times printed by scripts/test_minutes.py at the end of make test"
-  install: {today: 0.0, allocation: 3.0}
-  workers: {}
+  where: "clean clone, 2 cores (taskset), empty HOME, on the 2026-12-17 machine (8 x AMD EPYC; its serial
+    suite took 96 min where the official CI took 62: these minutes are about 1.5x the official CI's)"
+  source: "junit times printed by scripts/test_minutes.py at the end of make test (50.8 min wall in all);
+    files merged after that run: a local run's seconds"
+  total_today: 47.0   # per-file minutes of a run with test_gate.py alone in its worker (50.8 min wall); with the two layout files beside it: 47.0
+  install: {today: 0.6, allocation: 2.0}
+  workers:
+    gate:
+      test_gate.py:                {today: 39.59, allocation: 43.6}
+      test_layout_rf.py:           {today: 3.45, allocation: 3.8}
+      test_layout_timing.py:       {today: 3.39, allocation: 3.8}
+    rest:
+      test_extracted.py:           {today: 15.58, allocation: 17.2}
+      test_cli_layout.py:          {today: 9.78, allocation: 10.8}
+      test_cli.py:                 {today: 4.04, allocation: 4.5}
+      test_agree.py:               {today: 2.61, allocation: 2.9}
+      test_layout_blocks2.py:      {today: 2.36, allocation: 2.6}
+      test_layout_blocks.py:       {today: 2.11, allocation: 2.4}
+      test_layout_top.py:          {today: 1.51, allocation: 1.7}
+      test_views2.py:              {today: 1.41, allocation: 1.6}
+      test_delay_line.py:          {today: 0.83, allocation: 1.0}
+      test_gate_limits_layout.py:  {today: 0.74, allocation: 0.9}
+      test_layout_flow.py:         {today: 0.70, allocation: 0.8}
+      test_sim_corners.py:         {today: 0.47, allocation: 0.6}
+      test_dac_schematic.py:       {today: 0.43, allocation: 0.5}
+      test_house_rules.py:         {today: 0.42, allocation: 0.5}
+      test_float_pin.py:           {today: 0.10, allocation: 0.2}
+      test_va.py:                  {today: 0.09, allocation: 0.2}
+      test_arch_cml.py:            {today: 0.06, allocation: 0.1}
+      test_model.py:               {today: 0.05, allocation: 0.1}
+      test_plans.py:               {today: 0.03, allocation: 0.1}
+      test_arch_lofront.py:        {today: 0.03, allocation: 0.1}
+      test_arch_budget_today.py:   {today: 0.02, allocation: 0.1}
+      test_budget.py:              {today: 0.02, allocation: 0.1}
+      test_replay.py:              {today: 0.01, allocation: 0.1}
+      test_arch_dll.py:            {today: 0.01, allocation: 0.1}
+      test_views.py:               {today: 0.01, allocation: 0.1}
+      test_arch_calhold.py:        {today: 0.01, allocation: 0.1}
+      test_gates.py:               {today: 0.00, allocation: 0.1}
+      test_hand.py:                {today: 0.00, allocation: 0.1}
+      test_measure.py:             {today: 0.00, allocation: 0.1}
+      test_phase.py:               {today: 0.00, allocation: 0.1}
+      test_tapdelay_parse.py:      {today: 0.00, allocation: 0.1}

@@ -47,16 +47,16 @@ A loop told the LO's band sets the tap to M LO periods over N taps; a fixed (M, 
 | figure | A: DLL on the LO (`dll`) | B: calibrate-and-hold (`calhold`) | C: R-defined CML line (`cml`) |
 |---|---|---|---|
 | how | replica of N cells launched on an LO edge, compared with the edge M periods later; charge pump (50-100 uA) on a 2 pF MIM sets the lines' bias continuously | at EN and at a select change a 7-bit SAR trims the selected line's bias current so that N taps of the line itself span m LO half-periods; a flip-flop samples the tap at an LO-derived edge; the code is held in latches and the LO divider stops | nfet pairs W 2/0.15 on res_high_po loads (8 um, ~9 kohm), a replica holds the swing I R at 23.9 % of VDD; four lines by MOS-cap load; a CML-to-CMOS converter per tap |
-| tap over the 51-point plan, in place | replica and line at the same load (52.5 fF): s2, s3 within 0.1 %, s1 +17.5 %, s0 +76 % (the replica cannot run that fast: VC at the rail at 38 of 51 points for s0); a 23 or 58 fF line on a 52.5 fF replica: -24 ... +85 % | after calibration, 3 band bits, B = 7: s2 +17.1 % worst, s3 +12.2 % (margins +12.9, +17.8 points); 2 band bits +23.1 % (+6.9); s0, s1 beyond the line's reach at the slow corners (below) | max/min 1.60-1.64 for every setting (the converter isolates the route: 23 and 58 fF read the same; allowed 1.857 centred); centred on tt the slow side (ff/hh 125 C 1.62 V) keeps 0.4-1.8 points, equal-sided centring 5.9; the schematic is aimed at the extracted view (47/86/127/206 ps at tt for 5 fF of wire per node): +-2 fF of wire moves s0 by -15 / +20 % |
+| tap over the 51-point plan, in place | replica and line at the same load (52.5 fF): s2, s3 within 0.1 %; 58 fF line on the 52.5 fF replica, 3 band bits at the band ends: s1/s2/s3 -7.5/+23.3, -8.4/+14.9, -8.5/+14.7 % (margins +6.7/+15.1/+15.3 points); a 23 fF line on it: -10 to -24 % more; s0 cannot lock at 38 of 51 points, s1 at 7 (VC at VDD: the replica cannot run that fast) | after calibration, 3 band bits, B = 7: s2 +17.1 % worst, s3 +12.2 % (margins +12.9, +17.8 points); 2 band bits +23.1 % (+6.9); s0, s1 beyond the line's reach at the slow corners (below) | max/min 1.60-1.64 for every setting (the converter isolates the route: 23 and 58 fF read the same; allowed 1.857 centred); centred on tt the slow side (ff/hh 125 C 1.62 V) keeps 0.4-1.8 points, equal-sided centring 5.9; the schematic is aimed at the extracted view (47/86/127/206 ps at tt for 5 fF of wire per node): +-2 fF of wire moves s0 by -15 / +20 % |
 | the line's own floor (fastest tap at any current) | same cell: as B | 108 ps at 23 fF, 153 ps at 58 fF per tap at ss/hh -40 C 1.62 V; the starve device goes triode above 111-196 uA | 37 ps at s0 (ss/ll -40 C 1.98 V) |
-| mismatch (8 MC runs at tt) | replica to line sigma 0.13 / 0.34 / 0.76 % (s1/s2/s3) | the line itself is calibrated: only the flip-flop's offset and the launch path | interval sigma 57/34/27/22 % of the tap (s0..s3; tap sigma 19/12/9/6 %), mostly the converters' lvt mirrors |
+| mismatch (8 MC runs at tt) | replica to line sigma 0.13 / 0.34 / 0.76 % (s1/s2/s3; hand 0.19/0.34/0.78) | the line itself is calibrated: only the flip-flop's offset and the launch path | interval sigma 57/34/27/22 % of the tap (s0..s3; tap sigma 19/12/9/6 %), mostly the converters' lvt mirrors |
 | drift after lock or hold | tracked continuously | code held: +-20 C: 0.3-2.6 %; -40 / 125 C: +9.0 / -11.1 % (s3); VDD -5 / -10 %: +7.0 / +16.4 % (s1) | none to hold |
-| LO front end at 2 GHz (`lofront`: squarer + 4 TSPC dividers, toggles at all 51 points, 1.5x speed margin at ss/hh) | 450 uA continuously at ff/ll 125 C 1.98 V (hand 391): over the 243 uA the supply row leaves | the same, only during ~3.3 us of calibration: 2.25 nC per calibration, 0.02 mA average at one calibration every 0.1 ms | none |
-| whole core's supply | 549 uA at tt (replica + bias 150, LO front end 396 hand, PD/CP 3.4) | trimmed line bias 478/158/93/45 uA (s0..s3, tt, today's cell and load) | 0.88 mA static at ff/ll for every setting (chip estimate 1.93 mA, +0.07 mA) |
-| jitter, trigger asynchronous to the LO | deterministic: the control ripple at each compare moves T0->T5 by 1.75 (23 fF) / 1.98 (58 fF) ps rms over 16 trigger phases (6-7 ps p-p): alone nearly the 2 ps row; random 0.80 ps | deterministic: none (the LO front end is off and the code static in operation); random: the line's 0.767 ps + 0.179 ps other stages | random 2.72 ps (20-edge transient, hand-sized sources, gamma 1: pessimistic); hand 1.16 ps (kT/C) |
-| lock / calibration time | 1.4 us at 0.5 GHz, 3.4 us at 2 GHz (hand, loop bandwidth 0.6 / 0.23 MHz) | 3.2 us (B = 7: 7 x bias settling 0.44 us hand, 0.31-0.33 us measured, + launches) | none |
-| no LO | REF stuck high: VC falls to 0 in 1 us and the line stops; stuck low: VC holds (leak 1 % in 10 ms) | READY stays low, the reset code is held: tap -28 ... +96 % (untrimmed) | not affected |
-| disabled, LO running | 0.05-0.23 uA (replica, bias, lines) + LO front end gated (17 nA measured) | LO front end 17 nA measured (behind EN), logic behind the header: 0 | 0.35 uA worst (ff 125 C 1.98 V), core alone |
+| LO front end at 2 GHz (`lofront`: squarer + 4 TSPC dividers, toggles at all 51 points, 1.5x speed margin at ss/hh) | 450 uA continuously at ff/ll 125 C 1.98 V (hand 391): over the 0.24-0.35 mA the supply row leaves (2 mA less the shaper's 1.65 mA at the gate's worst corner, 1.76 mA in the last full-plan run) | the same, only during ~3.3 us of calibration: 2.25 nC per calibration, 0.02 mA average at one calibration every 0.1 ms | none |
+| whole core's supply | 548 uA at tt (replica + bias 148, LO front end 396 hand, PD/CP 3.4) | trimmed line bias 478/158/93/45 uA (s0..s3, tt, today's cell and load) | 0.88 mA static at ff/ll for every setting (chip estimate 1.93 mA, +0.07 mA) |
+| jitter, trigger asynchronous to the LO | deterministic: the control ripple at each compare moves T0->T5 by 0.58 (23 fF) / 0.61 (58 fF) ps rms over 16 trigger phases (2.2-2.4 ps p-p; hand 2.36 p-p); random 0.83 ps (line 0.78, loop 0.28) | deterministic: none (the LO front end is off and the code static in operation); random: the line's 0.767 ps + 0.179 ps other stages | random 2.72 ps (20-edge transient, hand-sized sources, gamma 1: pessimistic); hand 1.16 ps (kT/C) |
+| lock / calibration time | 1.31 us at 0.5 GHz, 1.83 us at 2 GHz to 0.5 % (hand 2.1 / 5.1 us), static offset -0.9 / -2.0 % of the tap | 3.2 us (B = 7: 7 x bias settling 0.44 us hand, 0.31-0.33 us measured, + launches) | none |
+| no LO | REF stuck high: VC falls to 0 (half in 11 ns) and the line stops; stuck low: VC drifts +18 mV/us at ff 125 C (the tap 1 % in 0.11 us): an LO-present detector and a fallback bias would be needed | READY stays low, the reset code is held: tap -28 ... +96 % (untrimmed) | not affected |
+| disabled, LO running | 0.05-0.60 uA (replica, bias, lines; tt / ff 125 C) + LO front end gated (17 nA measured) | LO front end 17 nA measured (behind EN), logic behind the header: 0 | 0.35 uA worst (ff 125 C 1.98 V), core alone |
 | pins added | 2-3 band bits | 3 band bits + READY | none |
 | area | +0.0042 mm2 (replica, 2 pF MIM, PD/CP) - three lines | +0.0035 mm2 (7-bit trim DAC 0.0021, SAR, latches, counter); one line instead of four saves 3 x 0.0028 + the tap mux 0.0034 | 0.0055 mm2 (hand) replacing the four lines |
 
@@ -69,9 +69,12 @@ A loop told the LO's band sets the tap to M LO periods over N taps; a fixed (M, 
   LSB), the flip-flop's offset (+-7.4 ps on the span) and drift after the hold. With 3 band bits the study
   holds settings 2 and 3 to +17.1 / +12.2 % against +-30 %.
 - It costs nothing in operation: the LO front end (450 uA at ff/ll) runs only during the ~3 us
-  calibration. The DLL needs that front end all the time, and the supply row has 243 uA left (A fails the
-  supply row with it), and its charge-pump ripple alone costs 1.75-1.98 ps rms of deterministic jitter
-  against the 2 ps row.
+  calibration. The DLL needs that front end all the time, plus ~150 uA of replica current, and the supply
+  row has 0.24-0.35 mA left: A fails the supply row. Its other costs: the replica must carry a drawn copy of each
+  tap's real load (23 against 52.5 fF moves the tap by -10 to -24 %), it needs an LO-present detector and a
+  fallback bias (with no LO its control runs to a rail or drifts), and its loop parts leak up to 0.6 uA of
+  the 1 uA disabled row at 125 C. Its tracking (drift removed continuously, ripple 0.6 ps rms) is what B
+  gives up; B's drift after the hold is small over temperature and is the user's to refresh (2.4, item 5).
 - C, the R-defined line, needs no LO and no pins, but its spread (1.60-1.64 max/min) is a property of
   res_high_po (+-14 % hh/ll and its temperature coefficient) and of the device capacitance: centred on tt
   its slow side keeps 0.4-1.8 points (5.9 equal-sided) before the extracted view's centring error (s0's
@@ -88,7 +91,7 @@ the band pins are strapped like the select pins (pulled down, Schmitt inputs).
 ### 2.4 What the decision needs from the rest of the design (the next issues)
 1. **A faster cell.** Calibration trims only within the line's reach: today's cell tops out at 108 ps
    (23 fF per tap) and 153 ps (58 fF) at ss/hh -40 C 1.62 V, so settings 0 and 1 cannot be reached at the
-   slow corners by any timing core built on it (A hits the same floor: VC at the rail at 38 of 51 points).
+   slow corners by any timing core built on it (A hits the same floor: its replica tops out at 141 ps at ss -40 C 1.62 V, no lock at 38 of 51 points for s0).
    The next cell must reach **70 ps per tap at ss/hh -40 C 1.62 V at the top trim code with 25 fF per tap**
    (the 80 ps target less the residual budget), the starve device still in saturation there.
 2. **The tap load it is sized for: 25 fF per tap in place** (gates 12 fF, route and diffusion 13 fF;
