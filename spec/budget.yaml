@@ -25,14 +25,14 @@ area_mm2:
   source: "reports/arch/budget_today.md (build/layout/shaper.gds); top 346.4 x 336.4 um"
   total_today: 0.1165
   blocks:
-    timing_core: {today: 0.0398, allocation: 0.0300}   # one calibrated line, no tap mux, trim DAC + calibration logic 0.0035
+    timing_core: {today: 0.0398, allocation: 0.0340}   # one 23-cell calibrated line, no tap mux, trim DAC + calibration logic 0.0035
     lo_front:    {today: 0.0,    allocation: 0.0005}   # squarer + 4 TSPC dividers, 427 um2 by hand
-    gilbert_rf:  {today: 0.0588, allocation: 0.0500}   # dac_steer is 60 % empty (docs/layout-top.md): issue 13
+    gilbert_rf:  {today: 0.0588, allocation: 0.0470}   # dac_steer is 60 % empty (docs/layout-top.md): issue 13
     dbuf:        {today: 0.0030, allocation: 0.0030}
     trig_win:    {today: 0.0008, allocation: 0.0010}
     shaper_cdec: {today: 0.0045, allocation: 0.0045}
-    channel:     {today: 0.0096, allocation: 0.0080}   # routing channel and white space between blocks
-    reserve:     {today: 0.0,    allocation: 0.0030}
+    channel:     {today: 0.0096, allocation: 0.0075}   # routing channel and white space between blocks
+    reserve:     {today: 0.0,    allocation: 0.0020}
 jitter_ps:
   row: jitter
   combine: rss
@@ -98,6 +98,7 @@ ci_minutes:
       test_arch_dll.py:            {today: 0.01, allocation: 0.1}
       test_views.py:               {today: 0.01, allocation: 0.1}
       test_arch_calhold.py:        {today: 0.01, allocation: 0.1}
+      test_arch.py:                {today: 0.01, allocation: 0.1}
       test_gates.py:               {today: 0.00, allocation: 0.1}
       test_hand.py:                {today: 0.00, allocation: 0.1}
       test_measure.py:             {today: 0.00, allocation: 0.1}

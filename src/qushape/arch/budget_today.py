@@ -15,7 +15,6 @@ Jitter: tb_jitter today, and a hand figure of each stage it does not hold.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import re
@@ -26,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import QushapeError, project_root
+from . import study_main
 from ..sim import benches
 from ..sim.corners import Corner, gate_corners, nominal, row_vdd
 from ..sim.runner import header, prepare_dir
@@ -979,20 +979,22 @@ def report_md(r: dict) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog=f"python -m qushape.arch.{NAME}", description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=1, help="accepted for the common interface; runs are sequential")
-    ap.add_argument("--no-jitter-bench", action="store_true", help="skip the two tb_jitter runs (~25 min)")
-    ap.add_argument("--reuse", action="store_true",
-                    help="read the log a run left in its folder when the deck there is the same text (the "
-                         "project's benches: a log newer than the netlist) instead of running it again")
-    args = ap.parse_args(argv)
+    def opts(ap):
+        ap.add_argument("--no-jitter-bench", action="store_true", help="skip the two tb_jitter runs (~25 min)")
+        ap.add_argument("--reuse", action="store_true",
+                        help="read the log a run left in its folder when the deck there is the same text (the "
+                             "project's benches: a log newer than the netlist) instead of running it again")
+    return study_main(f"python -m qushape.arch.{NAME}", __doc__, opts, _run, argv)
+
+
+def _run(args) -> None:
+    """The runs are sequential (--jobs is accepted for the common interface)."""
     corners = gate_corners(row_vdd("supply_avg"))
     r = run(corners, with_jitter_bench=not args.no_jitter_bench, reuse=args.reuse)
     out = project_root() / "reports" / "arch"
     atomic_write(out / f"{NAME}.json", json.dumps(r, indent=1, default=str))
     atomic_write(out / f"{NAME}.md", report_md(r))
     log(f"wrote {out / NAME}.md and .json")
-    return 0
 
 
 if __name__ == "__main__":

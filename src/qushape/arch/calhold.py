@@ -15,7 +15,6 @@ The SAR, the band table and the code search are Python on the measured curves (b
 """
 from __future__ import annotations
 
-import argparse
 import dataclasses
 import json
 import math
@@ -26,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import QushapeError, project_root
+from . import study_main
 from ..sim.corners import Corner, full_plan, nominal, supplies, temps
 from ..sim.line_alone import schematic_subckts
 from ..sim.runner import prepare_dir, run_bench, run_parallel
@@ -1036,13 +1036,13 @@ def write_report(r: dict) -> None:
     atomic_write(out / f"{NAME}.json", json.dumps(data, indent=1, default=str))
 
 
-def main(argv=None) -> None:
-    ap = argparse.ArgumentParser(prog=f"python -m qushape.arch.{NAME}", description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=1)
-    ap.add_argument("--reuse", action="store_true", help="reuse the cached bench results in build/arch/calhold")
-    a = ap.parse_args(argv)
-    if a.jobs < 1:
-        raise QushapeError("--jobs must be >= 1")
+def main(argv=None) -> int:
+    def args(ap):
+        ap.add_argument("--reuse", action="store_true", help="reuse the cached bench results in build/arch/calhold")
+    return study_main(f"python -m qushape.arch.{NAME}", __doc__, args, _run, argv)
+
+
+def _run(a) -> None:
     write_report(run_all(a.jobs, a.reuse))
     log(f"wrote reports/arch/{NAME}.md and .json")
 
@@ -1154,4 +1154,4 @@ def md_notes(r: dict) -> list[str]:
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

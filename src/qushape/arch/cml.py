@@ -14,7 +14,6 @@ writes reports/arch/cml.md and reports/arch/cml.json from one run; every figure 
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import re
@@ -23,6 +22,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import QushapeError, project_root
+from . import study_main
 from ..gates import limits
 from ..sim.corners import Corner, full_plan, gate_corners, nominal, row_vdd, spec_row
 from ..sim.runner import prepare_dir, run_bench, run_parallel
@@ -549,19 +549,19 @@ def monotonic(rows: list) -> bool:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m qushape.arch.cml", description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=1)
-    ap.add_argument("--stored", action="store_true", help="reuse build/arch_cml/rows.json for the corner sweep")
-    ap.add_argument("--render", action="store_true", help="rewrite the report from reports/arch/cml.json (no run)")
-    a = ap.parse_args(argv)
+    def args(ap):
+        ap.add_argument("--stored", action="store_true", help="reuse build/arch_cml/rows.json for the corner sweep")
+        ap.add_argument("--render", action="store_true", help="rewrite the report from reports/arch/cml.json (no run)")
+    return study_main("python -m qushape.arch.cml", __doc__, args, _run, argv)
+
+
+def _run(a) -> None:
     if a.render:
         res = json.loads((project_root() / "reports" / "arch" / "cml.json").read_text())
         res["params"] = {int(k): v for k, v in res["params"].items()}
         res["hand"] = hand_table(line_params(), swing_fraction())
         write_report(res)
-        return 0
-    if a.jobs < 1:
-        raise QushapeError("--jobs must be >= 1")
+        return
     params, sf = line_params(), swing_fraction()
     stored = build_dir("arch_cml") / "rows.json"
     if a.stored:
@@ -586,12 +586,7 @@ def main(argv=None) -> int:
     res["fixed_swing"] = fixed_swing_taps(0)
     res["rows"] = rows
     write_report(res)
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except QushapeError as exc:
-        print(f"arch.cml: error: {exc}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(main())

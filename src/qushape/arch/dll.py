@@ -11,7 +11,6 @@ and the phase detector + charge pump (one B-source: Icp * REF * (R' - D), with a
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import sys
@@ -21,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import QushapeError, project_root
+from . import study_main
 from ..gates import limits
 from ..sim.corners import Corner, full_plan, gate_corners, nominal, supplies, temps
 from ..sim.line_alone import schematic_subckts
@@ -856,9 +856,10 @@ def write_report(fig: dict) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="qushape.arch.dll", description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=1)
-    args = ap.parse_args(argv)
+    return study_main("python -m qushape.arch.dll", __doc__, lambda ap: None, _run, argv)
+
+
+def _run(args) -> None:
     plan = full_plan()
     print("(a) transfer over the plan", file=sys.stderr)
     rows = sweep_transfer(plan, args.jobs)
@@ -879,7 +880,6 @@ def main(argv=None) -> int:
     fig["h"] = figures_h(fig["d"])
     write_report(fig)
     print("wrote reports/arch/dll.md, .json", file=sys.stderr)
-    return 0
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@ and about twice the switched capacitance.  Its dynamic nodes hold for nanosecond
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import re
@@ -27,6 +26,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from .. import QushapeError, project_root
+from . import study_main
 from ..gates import limits
 from ..tables import spec_row
 from ..tools import atomic_write
@@ -671,12 +671,12 @@ def report_md(sim: dict, hand: dict, summ: dict) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m qushape.arch.lofront", description=__doc__.split("\n")[0])
-    ap.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs (pin the process to your cores)")
-    ap.add_argument("--short", action="store_true", help="gate corners only, one disabled corner (a check)")
-    a = ap.parse_args(argv)
-    if a.jobs < 1:
-        raise QushapeError("--jobs must be >= 1")
+    def args(ap):
+        ap.add_argument("--short", action="store_true", help="gate corners only, one disabled corner (a check)")
+    return study_main("python -m qushape.arch.lofront", __doc__, args, _run, argv)
+
+
+def _run(a) -> None:
     sim = simulate(a.jobs, a.short)
     hand = hand_figures(sim["devices"], sim["los"], sim["vdd_nom"])
     summ = summarise(sim, hand)
@@ -685,7 +685,6 @@ def main(argv=None) -> int:
     atomic_write(out / "lofront.json", json.dumps(data, indent=1, default=float) + "\n")
     atomic_write(out / "lofront.md", report_md(sim, hand, summ))
     print(f"wrote {out / 'lofront.md'}", file=sys.stderr)
-    return 0
 
 
 if __name__ == "__main__":

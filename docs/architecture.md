@@ -18,7 +18,7 @@ bounding boxes of the built layout, tap-net capacitance in the schematic and in 
 | column | limit | today | allocations | what the timing core gets |
 |---|---|---|---|---|
 | supply, ff/ll 125 C 1.98 V, set 0, 2 GHz LO, 10 MHz | 2 mA (supply row) | 1.653 mA: timing 0.640 (bias 0.460, PTAT 0.064, four lines 0.087 of which 0.056 is the three idle lines' leakage), DAC 0.712, mixer 0.257, dbuf 0.042 | sum 1.69 + reserve 0.31 | timing core 0.55, LO front end 0.03 (average) |
-| area | 0.1 mm2 (area row) | 0.1165 mm2: gilbert_rf 0.0588, ctbv_timing 0.0398 (each line 0.0028, tap mux 0.0034, bias 0.0073), channel 0.0096 | sum 0.097 + reserve 0.003 | timing core 0.030, LO front end 0.0005 |
+| area | 0.1 mm2 (area row) | 0.1165 mm2: gilbert_rf 0.0588, ctbv_timing 0.0398 (each line 0.0028, tap mux 0.0034, bias 0.0073), channel 0.0096 | sum 0.0975 + reserve 0.002 | timing core 0.034, LO front end 0.0005 |
 | jitter, tt 125 C 1.62 V, set 3 | 2 ps rms (jitter row), root sum square | 0.788 ps: line 0.767 (`tb_jitter`, 20 edges), other stages 0.179 (hand) | rss 1.39 | line 1.2, timing core 0.5, LO front end 0.5 |
 | tap load per line tap, in place | 25 fF (this decision, 2.4) | 67 fF: gates 23.1 (next cell 17.6 + NOR4 5.5), route and diffusion 43.9 (extracted) | 25 | the cell is sized for it |
 | CI wall time on 2 cores | 60 min (mission) | per test file, two workers side by side (`scripts/test_minutes.py`) | install + the larger worker | - |
@@ -87,6 +87,17 @@ A loop told the LO's band sets the tap to M LO periods over N taps; a fixed (M, 
 The cost is the user's: three band pins (the LO band the user runs, 0.5-0.59, ..., 1.68-2 GHz), a valid
 LO at EN and at each select change, and ~3.3 us after them before READY. A radar front end knows its LO;
 the band pins are strapped like the select pins (pulled down, Schmitt inputs).
+
+B against the budget (`spec/budget.yaml`): **supply**: in operation the core is one line's held bias
+(today's cell and load: 478/158/93/45 uA for s0..s3 at tt; the tap load cut from ~60 to 25 fF roughly halves
+s0's), the PTAT (0.064 mA) and the trim DAC's reference, against the timing core's 0.55 mA (today 0.640, of
+which the three idle lines leak 0.056 and line 80's bias branch takes 0.24 mA); the LO front end averages
+0.02 mA at one calibration every 0.1 ms against its 0.03. **Area**: today's 0.0398 mm2 less four 7-cell
+lines (0.0112) and the tap mux (0.0034), plus one 23-cell line (0.0092), the trim DAC and logic (0.0035),
+less the per-line unit arrays of three lines in ctbv_bias (about 0.004 of its 0.0073): about 0.034 mm2, the
+allocation; with the LO front end's 0.0005 the shaper's 0.1 mm2 then needs gilbert_rf at 0.047 (issue 13).
+**Jitter**: the line's own 0.767 ps within its 1.2; the trim DAC's noise on the held bias is filtered by the
+NB filter as the PTAT's is today (within the timing core's 0.5; not yet measured).
 
 ### 2.4 What the decision needs from the rest of the design (the next issues)
 1. **A faster cell.** Calibration trims only within the line's reach: today's cell tops out at 108 ps
