@@ -60,44 +60,44 @@ ci_minutes:
   # beside the other files), so the wall time is install + the larger worker's sum
   cap: {value: 60.0, why: "the mission: CI ends within 60 minutes"}
   combine: workers
-  where: "clean clone, 2 cores (taskset), empty HOME, on the 2026-12-17 machine (8 x AMD EPYC; its serial
+  where: "clean clone, 2 cores (taskset), empty HOME, on the session-8 machine (8 x AMD EPYC, the pace of the session-7 one, whose serial
     suite took 96 min where the official CI took 62: these minutes are about 1.5x the official CI's)"
-  source: "junit times printed by scripts/test_minutes.py at the end of make test (50.8 min wall in all);
-    files merged after that run: a local run's seconds"
-  total_today: 47.0   # per-file minutes of a run with test_gate.py alone in its worker (50.8 min wall); with the two layout files beside it: 47.0
+  source: "junit times printed by scripts/test_minutes.py at the end of make test: 38.5 min wall in all
+    (install 0.6, gate worker 37.9, the other worker 37.2); test_arch.py came after that run (0.01)"
+  total_today: 38.5
   install: {today: 0.6, allocation: 2.0}
   workers:
     gate:
-      test_gate.py:                {today: 39.59, allocation: 43.6}
-      test_layout_rf.py:           {today: 3.45, allocation: 3.8}
-      test_layout_timing.py:       {today: 3.39, allocation: 3.8}
+      test_gate.py:                {today: 31.54, allocation: 43.6}
+      test_layout_rf.py:           {today: 2.87, allocation: 3.8}
+      test_layout_timing.py:       {today: 3.53, allocation: 3.8}
     rest:
-      test_extracted.py:           {today: 15.58, allocation: 17.2}
-      test_cli_layout.py:          {today: 9.78, allocation: 10.8}
-      test_cli.py:                 {today: 4.04, allocation: 4.5}
-      test_agree.py:               {today: 2.61, allocation: 2.9}
-      test_layout_blocks2.py:      {today: 2.36, allocation: 2.6}
-      test_layout_blocks.py:       {today: 2.11, allocation: 2.4}
-      test_layout_top.py:          {today: 1.51, allocation: 1.7}
-      test_views2.py:              {today: 1.41, allocation: 1.6}
-      test_delay_line.py:          {today: 0.83, allocation: 1.0}
-      test_gate_limits_layout.py:  {today: 0.74, allocation: 0.9}
-      test_layout_flow.py:         {today: 0.70, allocation: 0.8}
-      test_sim_corners.py:         {today: 0.47, allocation: 0.6}
-      test_dac_schematic.py:       {today: 0.43, allocation: 0.5}
-      test_house_rules.py:         {today: 0.42, allocation: 0.5}
-      test_float_pin.py:           {today: 0.10, allocation: 0.2}
-      test_va.py:                  {today: 0.09, allocation: 0.2}
+      test_extracted.py:           {today: 15.83, allocation: 17.2}
+      test_cli_layout.py:          {today: 7.48, allocation: 10.8}
+      test_cli.py:                 {today: 3.53, allocation: 4.5}
+      test_agree.py:               {today: 2.24, allocation: 2.9}
+      test_layout_blocks2.py:      {today: 1.05, allocation: 2.6}
+      test_layout_blocks.py:       {today: 0.80, allocation: 2.4}
+      test_layout_top.py:          {today: 1.39, allocation: 1.7}
+      test_views2.py:              {today: 1.50, allocation: 1.6}
+      test_delay_line.py:          {today: 0.74, allocation: 1.0}
+      test_gate_limits_layout.py:  {today: 0.70, allocation: 0.9}
+      test_layout_flow.py:         {today: 0.40, allocation: 0.8}
+      test_sim_corners.py:         {today: 0.40, allocation: 0.6}
+      test_dac_schematic.py:       {today: 0.58, allocation: 0.5}
+      test_house_rules.py:         {today: 0.20, allocation: 0.5}
+      test_float_pin.py:           {today: 0.14, allocation: 0.2}
+      test_va.py:                  {today: 0.12, allocation: 0.2}
       test_arch_cml.py:            {today: 0.06, allocation: 0.1}
-      test_model.py:               {today: 0.05, allocation: 0.1}
-      test_plans.py:               {today: 0.03, allocation: 0.1}
-      test_arch_lofront.py:        {today: 0.03, allocation: 0.1}
-      test_arch_budget_today.py:   {today: 0.02, allocation: 0.1}
-      test_budget.py:              {today: 0.02, allocation: 0.1}
+      test_model.py:               {today: 0.06, allocation: 0.1}
+      test_plans.py:               {today: 0.02, allocation: 0.1}
+      test_arch_lofront.py:        {today: 0.01, allocation: 0.1}
+      test_arch_budget_today.py:   {today: 0.00, allocation: 0.1}
+      test_budget.py:              {today: 0.00, allocation: 0.1}
       test_replay.py:              {today: 0.01, allocation: 0.1}
-      test_arch_dll.py:            {today: 0.01, allocation: 0.1}
-      test_views.py:               {today: 0.01, allocation: 0.1}
-      test_arch_calhold.py:        {today: 0.01, allocation: 0.1}
+      test_arch_dll.py:            {today: 0.00, allocation: 0.1}
+      test_views.py:               {today: 0.00, allocation: 0.1}
+      test_arch_calhold.py:        {today: 0.00, allocation: 0.1}
       test_arch.py:                {today: 0.01, allocation: 0.1}
       test_gates.py:               {today: 0.00, allocation: 0.1}
       test_hand.py:                {today: 0.00, allocation: 0.1}

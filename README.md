@@ -2,7 +2,7 @@
 
 ```
 make run     # installs .venv, then the whole flow with progress: spec, behavioural, schematic corners + MC, layout, DRC, LVS, PEX, extracted view, agree, views/datasheet (~1.5 h on 8 cores; summary per step, exit 1 if a step fails)
-make test    # installs .venv, prints the open-figures list (spec/open.yaml), runs every check (what CI runs: 96 min on 2 cores of the 2026-12-17 machine, whose gate took 55.7 min for the plan that took 19 min on the machine of the day before)
+make test    # installs .venv, prints the open-figures list (spec/open.yaml), runs every check in two workers (what CI runs: 38.5 min on 2 cores of a machine on which the serial suite took 96; minutes per test file at the end and in spec/budget.yaml)
 ```
 
 qushape holds two views of one UWB Gaussian pulse shaper on SKY130 1.8 V and keeps them in agreement:
@@ -44,7 +44,7 @@ What the gate measured (2026-12-17, `reports/schematic-short.md`; 24 figures ope
 
 | row | limit | worst on the schematic gate (3 corners) | extracted, tt setting 1 | verdict |
 |---|---|---|---|---|
-| tap_delay | 80/120/160/240 ps +-30 % | set3 150.7 ps at ff/ll 125C 1.98V (-37.2 %), 316.4 ps at ss/hh -40C 1.62V (+31.8 %) | 152 ps (+26.7 %) | FAIL (open-loop line: issue 12) |
+| tap_delay | 80/120/160/240 ps +-30 % | set3 150.7 ps at ff/ll 125C 1.98V (-37.2 %), 316.4 ps at ss/hh -40C 1.62V (+31.8 %) | 152 ps (+26.7 %) | FAIL (open-loop line; decided: calibrate-and-hold against the LO, docs/architecture.md) |
 | dac_weight_error | <= 2 % | 1.06 % (ss/hh MC 40 runs seed 7; tb_dac on the real ptat_ref, 13.3 uA there) | 1.77 % (ideal reference: 1.96 %) | pass |
 | envelope_rms_dev | <= 10 % | 11.76 % (ss/hh set0, worst LO phase); 4 of 8 points fail with sigma held at hand (tt set0 11.64 %, free fit 8.5 %) | 14.49 % (I/Q, sigma held) | FAIL |
 | envelope_sigma | \|dev\| <= 7 % | +31.4 % (tt set0: sigma/tau 1.51); 7 of 8 points fail | +24.3 % (I/Q) | FAIL |
@@ -53,7 +53,7 @@ What the gate measured (2026-12-17, `reports/schematic-short.md`; 24 figures ope
 | supply_avg | <= 2 mA | 1.653 mA (ff/ll 125C 1.98V set0) | - | pass (+17 %) |
 | float_select_current | <= 2 mA; each pin below its input's VT- | 1.133 mA (ff/ll, pin open); pin headroom 307 mV at ff/ll, 1 Mohm to mid-rail (pin 86 mV, VT- 393 mV) | - | pass (+43 %) |
 | disabled_current | <= 1 uA | 0.202 uA (ff/ll 125C 1.98V) | - | pass (+80 %) |
-| jitter | <= 2 ps | 0.78 ps (tt 125C 1.62V set3, 10 edges, trrandom sources: repeatable) | - | pass (+61 %) |
+| jitter | <= 2 ps | 0.75 ps (tt 125C 1.62V set3, 10 edges, trrandom sources held 5 ps: repeatable) | - | pass (+62 %) |
 | area | <= 0.1 mm2 | 0.1165 mm2 (layout) | - | FAIL |
 | agreement | <= 15 % | 38.6 % (ff/ll set3 BW, model at the measured tap) | 56.4 % (sigma) | FAIL |
 
