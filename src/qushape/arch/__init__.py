@@ -2,29 +2,18 @@
 chains, each with its hand figure beside it.  One module per candidate; each writes
 reports/arch/<module>.md and .json from one run (``python -m qushape.arch.<module>``)."""
 
-import argparse
 import sys
 from typing import Callable
 
 from .. import QushapeError
 
 
-def _jobs(text: str) -> int:
-    try:
-        n = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"--jobs must be a whole number, not {text!r}")
-    if n < 1:
-        raise argparse.ArgumentTypeError("--jobs must be >= 1")
-    return n
-
-
 def study_main(prog: str, doc: str, add_args: Callable, body: Callable, argv=None) -> int:
     """A study's command line: --jobs (parallel ngspice runs, >= 1) and the study's own options; bad
     input or a bench that cannot run is one line on stderr and exit status 2."""
-    from ..cli import _Parser
+    from ..cli import _Parser, _positive
     ap = _Parser(prog=prog, description=doc.strip().splitlines()[0])
-    ap.add_argument("--jobs", type=_jobs, default=1, help="parallel ngspice runs (pin the process to your cores)")
+    ap.add_argument("--jobs", type=_positive, default=1, help="parallel ngspice runs (pin the process to your cores)")
     add_args(ap)
     try:
         body(ap.parse_args(argv))

@@ -30,7 +30,8 @@ from ..sim import benches
 from ..sim.corners import Corner, gate_corners, nominal, row_vdd
 from ..sim.runner import header, prepare_dir
 from ..sim.ngspice import run_deck
-from ..sim.shaper import netlist as shaper_netlist
+from ..sim.benches import supply_meas
+from ..sim.shaper import netlist as shaper_netlist, pulse_body
 from ..tools import atomic_write, build_dir
 
 NAME = "budget_today"
@@ -158,29 +159,17 @@ def op_split(c: Corner, plain: Path, setting: int = SETTING) -> dict:
 
 # ================================================================ supply per block
 T_STOP = 30e-9     # the supply bench's record (qushape.sim.benches.supply)
-T_TRIG, T_FALL = 1e-9, 7e-9
 
 
 def supply_body(net: Path, setting: int, f_lo: float = benches.SUPPLY_LO) -> str:
-    """The supply bench's netlist body: the same template and fields as qushape.sim.benches.supply."""
-    return (project_root() / "ngspice" / "tb_shaper_pulse.spice").read_text().format(
-        netlist=net, en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
-        t_trig=T_TRIG, t_trig_r=T_TRIG + 50e-12, t_fall=T_FALL, t_fall_r=T_FALL + 50e-12,
-        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=0.0)
-
-
-def meas_lines(vec: str, suffix: str = "", t_stop: float = T_STOP) -> str:
-    """The supply bench's three measurements (operating point before the trigger, end of record,
-    charge of the record) of one current vector."""
-    return (f"meas tran i_idle{suffix} avg {vec} from=0.1n to=0.9n\n"
-            f"meas tran i_end{suffix} avg {vec} from={t_stop - 2e-9:g} to={t_stop:g}\n"
-            f"meas tran q{suffix} integ {vec} from=0 to={t_stop:g}\n")
+    """The supply bench's netlist body (qushape.sim.benches.supply's)."""
+    return pulse_body(net, setting, f_lo)
 
 
 def supply_control(meters=METERS, raw: Path | None = None, t_stop: float = T_STOP) -> str:
-    ctl = f"set num_threads=1\ntran 5p {t_stop:g}\nlet isup=-i(vvdd)\n" + meas_lines("isup", "", t_stop)
+    ctl = f"set num_threads=1\ntran 5p {t_stop:g}\nlet isup=-i(vvdd)\n" + supply_meas("isup", "", t_stop)
     for m in meters:
-        ctl += f"let b_{m.label}={meter_vector(m)}\n" + meas_lines(f"b_{m.label}", f"_{m.label}", t_stop)
+        ctl += f"let b_{m.label}={meter_vector(m)}\n" + supply_meas(f"b_{m.label}", f"_{m.label}", t_stop)
     if raw is not None:   # node voltages for the activity of each net (hand C V f)
         ctl += f"write {raw}\n"
     return ctl

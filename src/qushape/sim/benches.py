@@ -23,7 +23,7 @@ from .corners import Corner, float_r_mid, pulse_period, row_lo
 from .dac import dac_currents, weight_error
 from .ngspice import run_deck
 from .runner import header, prepare_dir, run_parallel
-from .shaper import F_LO, metered, netlist as shaper_netlist, pulse, pulse_figures, replay_netlist
+from .shaper import F_LO, metered, netlist as shaper_netlist, pulse, pulse_body, pulse_figures, replay_netlist
 from .tapdelay import netlist as tb_netlist, parse as tapdelay_parse, run_corner as tapdelay_corner
 
 TB_CELLS = ("tb_tapdelay", "tb_jitter", "tb_leak")
@@ -215,22 +215,22 @@ def supply_dir(setting: int, f_lo: float = SUPPLY_LO, extra: str = "") -> str:
     return f"_s{setting}_lo{f_lo / 1e9:g}{extra}"
 
 
+def supply_meas(vec: str, suffix: str = "", t_stop: float = 30e-9) -> str:
+    """The supply bench's three measurements of one current vector: the operating point before the
+    trigger, the end of the record, the charge of the record."""
+    return (f"meas tran i_idle{suffix} avg {vec} from=0.1n to=0.9n\n"
+            f"meas tran i_end{suffix} avg {vec} from={t_stop - 2e-9:g} to={t_stop:g}\n"
+            f"meas tran q{suffix} integ {vec} from=0 to={t_stop:g}\n")
+
+
 def supply(c: Corner, setting: int, nets: dict, f_lo: float = SUPPLY_LO, t_stop: float = 30e-9, extra: str = "") -> dict:
     """Average supply current at the pulse rate: the whole-shaper pulse deck
     (one trigger, LO running) over a 30 ns record on a 5 ps step; the charge
     of the record plus, for the rest of the period, the larger of the
     operating-point current (before the trigger) and the current at the end
     of the record (in case it has not settled back)."""
-    root = project_root() / "ngspice"
-    t_trig, t_fall = 1e-9, 7e-9
-    body = (root / "tb_shaper_pulse.spice").read_text().format(
-        netlist=nets["shaper"], en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
-        t_trig=t_trig, t_trig_r=t_trig + 50e-12, t_fall=t_fall, t_fall_r=t_fall + 50e-12,
-        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=0.0)
-    ctl = (f"set num_threads=1\ntran 5p {t_stop:g}\nlet isup=-i(vvdd)\n"
-           "meas tran i_idle avg isup from=0.1n to=0.9n\n"
-           f"meas tran i_end avg isup from={t_stop - 2e-9:g} to={t_stop:g}\n"
-           f"meas tran q integ isup from=0 to={t_stop:g}\n")
+    body = pulse_body(nets["shaper"], setting, f_lo)
+    ctl = f"set num_threads=1\ntran 5p {t_stop:g}\nlet isup=-i(vvdd)\n" + supply_meas("isup", "", t_stop)
     log, _ = run_text(SUPPLY, header(c) + body + "\n.control\n" + ctl + "quit\n.endc\n.end\n", c,
                       extra=supply_dir(setting, f_lo, extra))
     return supply_figures(log, t_stop)

@@ -32,7 +32,7 @@ PHASES = (0.0, 90.0)    # I and Q runs
 def pex_bench_net() -> Path:
     """build/pex/shaper.spice with the schematic's pin order, or a one-line error."""
     from ..verify.pex import bench_netlist
-    pex = build_root() / "pex" / "shaper.spice"
+    pex = agree.pex_netlist()
     if not pex.is_file():
         raise QushapeError("no build/pex/shaper.spice: run qushape layout and qushape pex first")
     return bench_netlist(pex)

@@ -59,6 +59,18 @@ def plant(net: Path, fault: str) -> Path:
     return out
 
 
+T_TRIG, T_FALL = 1e-9, 7e-9   # trigger rise and fall of tb_shaper_pulse (50 ps edges)
+
+
+def pulse_body(net: Path, setting: int, f_lo: float, lo_phase_deg: float = 0.0) -> str:
+    """ngspice/tb_shaper_pulse.spice filled in: enabled, the setting's selects, one trigger, the LO at
+    its source phase (the corner header is the runner's)."""
+    return (project_root() / "ngspice" / "tb_shaper_pulse.spice").read_text().format(
+        netlist=net, en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
+        t_trig=T_TRIG, t_trig_r=T_TRIG + 50e-12, t_fall=T_FALL, t_fall_r=T_FALL + 50e-12,
+        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=lo_phase_deg)
+
+
 def pulse(c: Corner, setting: int, f_lo: float = F_LO, lo_phase_deg: float = 0.0, net: Path | None = None,
           tag: str = "", probe: str = "tail", t_stop: float = 10e-9, seed: int | None = None,
           record: bool = False) -> dict:
@@ -70,16 +82,11 @@ def pulse(c: Corner, setting: int, f_lo: float = F_LO, lo_phase_deg: float = 0.0
     record: also return "boundary", every net the LO-driven block takes from the timing half
     (``net`` must be ``metered``), for ``replay_netlist``."""
     net = net or netlist()
-    root = project_root() / "ngspice"
-    t_trig, t_fall = 1e-9, 7e-9
     if t_stop != 10e-9:   # a longer record only (same trigger): its own run folder
         tag = f"_rec{t_stop * 1e9:g}ns{tag}"
-    body = (root / "tb_shaper_pulse.spice").read_text().format(
-        netlist=net, en="{vdd}", s0="{vdd}" if setting & 1 else 0, s1="{vdd}" if setting & 2 else 0,
-        t_trig=t_trig, t_trig_r=t_trig + 50e-12, t_fall=t_fall, t_fall_r=t_fall + 50e-12,
-        lo_amp=0.5, lo_amp_n=-0.5, f_lo=f_lo, ph=lo_phase_deg)
+    body = pulse_body(net, setting, f_lo, lo_phase_deg)
     bench = {"tail": "tb_shaper_pulse", "out": "tb_shaper_pulse_out"}[probe]
-    ctl = (root / f"{bench}.control").read_text().format(t_stop=t_stop)
+    ctl = (project_root() / "ngspice" / f"{bench}.control").read_text().format(t_stop=t_stop)
     if seed is not None:   # Monte Carlo (c.mm): this run's mismatch is drawn at parse time from its seed
         body = body + f"\n.option seed={seed}\n"
         tag = f"_seed{seed}{tag}"

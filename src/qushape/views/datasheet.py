@@ -15,8 +15,9 @@ import numpy as np
 from .. import QushapeError, project_root
 from ..gates import judge, limits
 from ..tables import load_design, load_spec
-from ..tools import atomic_write, build_root
+from ..tools import atomic_write
 from . import plots
+from .lef import layout_gds
 
 def plan(short: bool) -> dict:
     """What the datasheet runs, from the spec: the nominal corner's pulses at the out_peak row's LO, tap delay
@@ -96,7 +97,7 @@ def figures(data: dict, img: Path) -> dict:
     if data["mc"] is not None:
         out["mc"] = plots.weight_hist(data["mc"].cells, d["dac"]["weights"], limits("dac_weight_error")["max"],
                                       img / "weight_error.png")
-    gds = build_root() / "layout" / "shaper.gds"
+    gds = layout_gds("shaper")
     if gds.is_file():
         from ..layout.picture import picture
         try:
@@ -139,7 +140,7 @@ def _worst(rep: dict | None, row: str) -> str:
 def _layout_area(row: dict) -> list[str]:
     """Area is measured on the layout (bbox of build/layout/shaper.gds), not by a bench."""
     from ..layout.place import bbox_area
-    gds = build_root() / "layout" / "shaper.gds"
+    gds = layout_gds("shaper")
     if not gds.is_file():
         return ["layout not built", "layout not built", ""]
     a = bbox_area(gds, "shaper")
